@@ -1,0 +1,35 @@
+PYTHON ?= python3
+CORNER ?= tt
+SIGNOFF ?= signoff
+
+.PHONY: setup lane lane-all test unit headroom channel signoff pending plots clean
+
+setup:
+	$(PYTHON) -m pip install --quiet numpy pytest matplotlib
+
+# LANE
+lane: setup
+	$(PYTHON) bench/lane.py --corner $(CORNER) --plot doc/eye_$(CORNER).png
+
+lane-all:
+	$(SIGNOFF) sim signoff/nikso.toml lane
+
+# TESTS
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: unit signoff pending
+
+signoff:
+	$(SIGNOFF) run signoff/nikso.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# PLOTS
+plots: setup
+	$(PYTHON) bench/plot_channel.py
+
+clean:
+	rm -rf build

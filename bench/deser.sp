@@ -1,0 +1,213 @@
+nikso_deser: four streams at their sampler timing, 8 GHz clocks from the buffers, CK2G from the divider, every word checked
+
+.param cm=0.5 amp=0.09 lagd=58p lage=73p
+
+* TSPC nodes float while a clock rests at a rail, so the operating point needs a shunt.
+.options rshunt=1e9
+
+* SUPPLIES
+VDDC VDDC 0 {vdd}
+VDDX VDDX 0 {vdd}
+VDDV VDDV 0 {vdd}
+VDDL VDDL 0 {vdd}
+
+* CLOCKS
+VSDP SDP 0 SIN({cm} {amp} 8G 0 0 0)
+VSDN SDN 0 SIN({cm} {amp} 8G 0 0 180)
+VSEP SEP 0 SIN({cm} {amp} 8G 0 0 -90)
+VSEN SEN 0 SIN({cm} {amp} 8G 0 0 90)
+RSDP SDP IDP 500
+RSDN SDN IDN 500
+RSEP SEP IEP 500
+RSEN SEN IEN 500
+XDATA IDP IDN CKD CKDB VDDC 0 nikso_clkbuf
+XEDGE IEP IEN CKE CKEB VDDC 0 nikso_clkbuf
+
+* SAMPLER CLOCK PINS
+NLP1 L1 CKD VDDL VDDL pmos_lvt l=21n nfin=6
+NLN1 L1 CKD 0 0 nmos_lvt l=21n nfin=6
+NLP2 L2 CKDB VDDL VDDL pmos_lvt l=21n nfin=6
+NLN2 L2 CKDB 0 0 nmos_lvt l=21n nfin=6
+NLP3 L3 CKE VDDL VDDL pmos_lvt l=21n nfin=6
+NLN3 L3 CKE 0 0 nmos_lvt l=21n nfin=6
+NLP4 L4 CKEB VDDL VDDL pmos_lvt l=21n nfin=6
+NLN4 L4 CKEB 0 0 nmos_lvt l=21n nfin=6
+CWD1 CKD 0 0.5f
+CWD2 CKDB 0 0.5f
+CWE1 CKE 0 0.5f
+CWE2 CKEB 0 0.5f
+
+* DIVIDER
+VRST RSTB 0 PWL(0 0 300p 0 320p {vdd})
+XDIV CKE RSTB CK2G VDDV 0 nikso_div4
+NLGP LG CK2G VDDL VDDL pmos_lvt l=21n nfin=51
+NLGN LG CK2G 0 0 nmos_lvt l=21n nfin=51
+CLG LG 0 1f
+CWG CK2G 0 3f
+
+* SAMPLER OUTPUTS
+* Bit k of a stream leaves its latch lagd (data) or lage (edge) after its sampler fires. The
+* data streams take the early end of the latch delay (hold side), the edge streams the late end.
+VDDE SDE 0 PWL(0 {1*vdd} {125p+lagd} {1*vdd} {125p+lagd+12p} {0*vdd} {250p+lagd} {0*vdd} {250p+lagd+12p} {1*vdd} {375p+lagd} {1*vdd} {375p+lagd+12p} {0*vdd}
++ {750p+lagd} {0*vdd} {750p+lagd+12p} {1*vdd} {875p+lagd} {1*vdd} {875p+lagd+12p} {0*vdd} {1375p+lagd} {0*vdd} {1375p+lagd+12p} {1*vdd} {1625p+lagd} {1*vdd} {1625p+lagd+12p} {0*vdd}
++ {2000p+lagd} {0*vdd} {2000p+lagd+12p} {1*vdd} {2125p+lagd} {1*vdd} {2125p+lagd+12p} {0*vdd} {2625p+lagd} {0*vdd} {2625p+lagd+12p} {1*vdd} {2750p+lagd} {1*vdd} {2750p+lagd+12p} {0*vdd}
++ {3250p+lagd} {0*vdd} {3250p+lagd+12p} {1*vdd} {3500p+lagd} {1*vdd} {3500p+lagd+12p} {0*vdd} {3750p+lagd} {0*vdd} {3750p+lagd+12p} {1*vdd} {3875p+lagd} {1*vdd} {3875p+lagd+12p} {0*vdd}
++ {4250p+lagd} {0*vdd} {4250p+lagd+12p} {1*vdd} {4375p+lagd} {1*vdd} {4375p+lagd+12p} {0*vdd} {4875p+lagd} {0*vdd} {4875p+lagd+12p} {1*vdd} {5750p+lagd} {1*vdd} {5750p+lagd+12p} {0*vdd})
+VDEE SEE 0 PWL(0 {0*vdd} {281.25p+lage} {0*vdd} {281.25p+lage+12p} {1*vdd} {906.25p+lage} {1*vdd} {906.25p+lage+12p} {0*vdd} {1156.25p+lage} {0*vdd} {1156.25p+lage+12p} {1*vdd}
++ {1281.25p+lage} {1*vdd} {1281.25p+lage+12p} {0*vdd} {1406.25p+lage} {0*vdd} {1406.25p+lage+12p} {1*vdd} {1531.25p+lage} {1*vdd} {1531.25p+lage+12p} {0*vdd} {1656.25p+lage} {0*vdd} {1656.25p+lage+12p} {1*vdd}
++ {1906.25p+lage} {1*vdd} {1906.25p+lage+12p} {0*vdd} {2156.25p+lage} {0*vdd} {2156.25p+lage+12p} {1*vdd} {2781.25p+lage} {1*vdd} {2781.25p+lage+12p} {0*vdd} {3031.25p+lage} {0*vdd} {3031.25p+lage+12p} {1*vdd}
++ {3281.25p+lage} {1*vdd} {3281.25p+lage+12p} {0*vdd} {3531.25p+lage} {0*vdd} {3531.25p+lage+12p} {1*vdd} {4156.25p+lage} {1*vdd} {4156.25p+lage+12p} {0*vdd} {4281.25p+lage} {0*vdd} {4281.25p+lage+12p} {1*vdd}
++ {4531.25p+lage} {1*vdd} {4531.25p+lage+12p} {0*vdd} {4781.25p+lage} {0*vdd} {4781.25p+lage+12p} {1*vdd} {4906.25p+lage} {1*vdd} {4906.25p+lage+12p} {0*vdd} {5156.25p+lage} {0*vdd} {5156.25p+lage+12p} {1*vdd}
++ {5281.25p+lage} {1*vdd} {5281.25p+lage+12p} {0*vdd} {5531.25p+lage} {0*vdd} {5531.25p+lage+12p} {1*vdd} {5906.25p+lage} {1*vdd} {5906.25p+lage+12p} {0*vdd})
+VDDO SDO 0 PWL(0 {0*vdd} {187.5p+lagd} {0*vdd} {187.5p+lagd+12p} {1*vdd} {562.5p+lagd} {1*vdd} {562.5p+lagd+12p} {0*vdd} {687.5p+lagd} {0*vdd} {687.5p+lagd+12p} {1*vdd}
++ {1312.5p+lagd} {1*vdd} {1312.5p+lagd+12p} {0*vdd} {2312.5p+lagd} {0*vdd} {2312.5p+lagd+12p} {1*vdd} {2437.5p+lagd} {1*vdd} {2437.5p+lagd+12p} {0*vdd} {2562.5p+lagd} {0*vdd} {2562.5p+lagd+12p} {1*vdd}
++ {2812.5p+lagd} {1*vdd} {2812.5p+lagd+12p} {0*vdd} {3062.5p+lagd} {0*vdd} {3062.5p+lagd+12p} {1*vdd} {3437.5p+lagd} {1*vdd} {3437.5p+lagd+12p} {0*vdd} {3687.5p+lagd} {0*vdd} {3687.5p+lagd+12p} {1*vdd}
++ {4312.5p+lagd} {1*vdd} {4312.5p+lagd+12p} {0*vdd} {4437.5p+lagd} {0*vdd} {4437.5p+lagd+12p} {1*vdd} {4687.5p+lagd} {1*vdd} {4687.5p+lagd+12p} {0*vdd} {5187.5p+lagd} {0*vdd} {5187.5p+lagd+12p} {1*vdd}
++ {5312.5p+lagd} {1*vdd} {5312.5p+lagd+12p} {0*vdd} {5562.5p+lagd} {0*vdd} {5562.5p+lagd+12p} {1*vdd} {5687.5p+lagd} {1*vdd} {5687.5p+lagd+12p} {0*vdd})
+VDEO SEO 0 PWL(0 {0*vdd} {343.75p+lage} {0*vdd} {343.75p+lage+12p} {1*vdd} {468.75p+lage} {1*vdd} {468.75p+lage+12p} {0*vdd} {843.75p+lage} {0*vdd} {843.75p+lage+12p} {1*vdd}
++ {968.75p+lage} {1*vdd} {968.75p+lage+12p} {0*vdd} {1093.75p+lage} {0*vdd} {1093.75p+lage+12p} {1*vdd} {1593.75p+lage} {1*vdd} {1593.75p+lage+12p} {0*vdd} {1843.75p+lage} {0*vdd} {1843.75p+lage+12p} {1*vdd}
++ {2468.75p+lage} {1*vdd} {2468.75p+lage+12p} {0*vdd} {2843.75p+lage} {0*vdd} {2843.75p+lage+12p} {1*vdd} {3218.75p+lage} {1*vdd} {3218.75p+lage+12p} {0*vdd} {3593.75p+lage} {0*vdd} {3593.75p+lage+12p} {1*vdd}
++ {3718.75p+lage} {1*vdd} {3718.75p+lage+12p} {0*vdd} {3968.75p+lage} {0*vdd} {3968.75p+lage+12p} {1*vdd} {4093.75p+lage} {1*vdd} {4093.75p+lage+12p} {0*vdd} {4218.75p+lage} {0*vdd} {4218.75p+lage+12p} {1*vdd}
++ {4468.75p+lage} {1*vdd} {4468.75p+lage+12p} {0*vdd} {4593.75p+lage} {0*vdd} {4593.75p+lage+12p} {1*vdd} {4718.75p+lage} {1*vdd} {4718.75p+lage+12p} {0*vdd} {4843.75p+lage} {0*vdd} {4843.75p+lage+12p} {1*vdd}
++ {4968.75p+lage} {1*vdd} {4968.75p+lage+12p} {0*vdd} {5343.75p+lage} {0*vdd} {5343.75p+lage+12p} {1*vdd} {5468.75p+lage} {1*vdd} {5468.75p+lage+12p} {0*vdd} {5718.75p+lage} {0*vdd} {5718.75p+lage+12p} {1*vdd}
++ {5968.75p+lage} {1*vdd} {5968.75p+lage+12p} {0*vdd})
+RDE SDE DDE 300
+RDO SDO DDO 300
+REE SEE DEE 300
+REO SEO DEO 300
+CDE DDE 0 0.5f
+CDO DDO 0 0.5f
+CEE DEE 0 0.5f
+CEO DEO 0 0.5f
+
+* DESERIALISERS
+XDE DDE CKD CK2G Q0_DE Q1_DE Q2_DE Q3_DE VDDX 0 nikso_deser
+XEE DEE CKD CK2G Q0_EE Q1_EE Q2_EE Q3_EE VDDX 0 nikso_deser
+XDO DDO CKDB CK2G Q0_DO Q1_DO Q2_DO Q3_DO VDDX 0 nikso_deser
+XEO DEO CKDB CK2G Q0_EO Q1_EO Q2_EO Q3_EO VDDX 0 nikso_deser
+CQ0DE Q0_DE 0 1f
+CQ1DE Q1_DE 0 1f
+CQ2DE Q2_DE 0 1f
+CQ3DE Q3_DE 0 1f
+CQ0EE Q0_EE 0 1f
+CQ1EE Q1_EE 0 1f
+CQ2EE Q2_EE 0 1f
+CQ3EE Q3_EE 0 1f
+CQ0DO Q0_DO 0 1f
+CQ1DO Q1_DO 0 1f
+CQ2DO Q2_DO 0 1f
+CQ3DO Q3_DO 0 1f
+CQ0EO Q0_EO 0 1f
+CQ1EO Q1_EO 0 1f
+CQ2EO Q2_EO 0 1f
+CQ3EO Q3_EO 0 1f
+
+.control
+* SENT BITS
+compose bits_de values 1 0 1 0 0 0 1 0 0 0 0 1 1 0 0 0 1 0 0 0 0 1 0 0 0 0 1 1 0 0 1 0 0 0 1 0 0 0 0 1 1 1 1 1 1 1 0 0
+compose bits_ee values 0 0 1 1 1 1 1 0 0 1 0 1 0 1 1 0 0 1 1 1 1 1 0 0 1 1 0 0 1 1 1 1 1 0 1 1 0 0 1 0 0 1 0 0 1 1 1 0
+compose bits_do values 0 1 1 1 0 1 1 1 1 1 0 0 0 0 0 0 0 0 1 0 1 1 0 0 1 1 1 0 0 1 1 1 1 1 0 1 1 0 0 0 0 1 0 0 1 0 0 0
+compose bits_eo values 0 0 1 0 0 0 1 0 1 1 1 1 0 0 1 1 1 1 1 0 0 0 1 1 1 0 0 0 1 0 0 1 0 1 1 0 1 0 1 0 0 0 1 0 0 1 1 0
+
+* DATA CLOCK DELAY
+tran 0.25p 0.6n
+let supply = v(vddc)[0]
+let half = supply/2
+meas tran t_ck when v(ckd)=half rise=1 td=375p
+let clock_delay = t_ck - 375p
+echo "data_clock_delay = $&clock_delay"
+let lagd = clock_delay + 30p
+let lage = clock_delay + 45p
+alterparam lagd = $&lagd
+alterparam lage = $&lage
+
+* WORDS
+reset
+tran 0.25p 4.35n
+let word_errors = 0
+let words = 0
+let setup_slack = 1
+let hold_slack = 1
+let q_delay_max = 0
+let w = 2
+while w lt 9
+  meas tran tg when v(ck2g)=half rise=$&w
+  let ts = tg + 250p
+  let window = tg - 125p
+  foreach stream de ee do eo
+    if ( '$stream' eq 'de' ) | ( '$stream' eq 'ee' )
+      meas tran te when v(ckd)=half rise=1 td=$&window
+      let lag = lagd
+    else
+      meas tran te when v(ckdb)=half rise=1 td=$&window
+      let lag = lage
+    end
+    set quarter = 0
+    if '$stream' eq 'ee'
+      set quarter = 1
+      let lag = lage
+    end
+    if '$stream' eq 'do'
+      set quarter = 2
+      let lag = lagd
+    end
+    if '$stream' eq 'eo'
+      set quarter = 3
+    end
+
+    * compare the word with the four bits captured up to the last clock edge
+    let k = floor((te - $quarter*31.25p - lag)/125p)
+    let sent = bits_$stream
+    meas tran v0 find v(q0_$stream) at=$&ts
+    meas tran v1 find v(q1_$stream) at=$&ts
+    meas tran v2 find v(q2_$stream) at=$&ts
+    meas tran v3 find v(q3_$stream) at=$&ts
+    let wrong = ((v0 gt half) ne sent[k-3]) + ((v1 gt half) ne sent[k-2])
+    let wrong = wrong + ((v2 gt half) ne sent[k-1]) + ((v3 gt half) ne sent[k])
+    if wrong gt 0
+      let word_errors = word_errors + 1
+    end
+    let words = words + 1
+
+    * hand-over slack of the shift outputs against CK2G
+    foreach node s1 s2 s3 s4
+      if ( '$stream' eq 'de' ) | ( '$stream' eq 'ee' )
+        meas tran tu when v(x$stream.$node)=half cross=1 td=$&te
+        if tu lt tg
+          if tg - tu lt setup_slack
+            let setup_slack = tg - tu
+          end
+        end
+      else
+        meas tran tu when v(x$stream.$node)=half cross=1 td=$&tg
+        if tu - tg lt hold_slack
+          let hold_slack = tu - tg
+        end
+      end
+    end
+
+    * clock to output
+    foreach bit 0 1 2 3
+      meas tran tq when v(q$bit_$stream)=half cross=1 td=$&tg
+      if tq - tg lt 100p
+        if tq - tg gt q_delay_max
+          let q_delay_max = tq - tg
+        end
+      end
+    end
+  end
+  let w = w + 1
+end
+echo "word_errors = $&word_errors"
+echo "words_checked = $&words"
+echo "handover_setup_slack = $&setup_slack"
+echo "handover_hold_slack = $&hold_slack"
+echo "ck2g_to_q_max = $&q_delay_max"
+meas tran ideser avg i(vddx) from=2n to=4n
+meas tran idiv avg i(vddv) from=2n to=4n
+let deser_power_uw = -1e6*supply*ideser/4
+let div_power_uw = -1e6*supply*idiv
+echo "deser_power_uw = $&deser_power_uw"
+echo "div_power_uw = $&div_power_uw"
+.endc
+.end

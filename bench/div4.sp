@@ -1,0 +1,107 @@
+nikso_div4: reset, CK2G edge count, first edge after reset, duty and delay from CK
+
+.param cm=0.5 amp=0.09 release=1.5n
+
+* TSPC nodes float while a clock rests at a rail, so the operating point needs a shunt.
+.options rshunt=1e9
+
+* SUPPLIES
+VDDB VDDB 0 {vdd}
+VDDV VDDV 0 {vdd}
+VDDL VDDL 0 {vdd}
+
+* EDGE CLOCK
+VSEP SEP 0 SIN({cm} {amp} 8G 0 0 -90)
+VSEN SEN 0 SIN({cm} {amp} 8G 0 0 90)
+RSEP SEP IEP 500
+RSEN SEN IEN 500
+XEDGE IEP IEN CKE CKEB VDDB 0 nikso_clkbuf
+NLEP1 LE1 CKE VDDL VDDL pmos_lvt l=21n nfin=6
+NLEN1 LE1 CKE 0 0 nmos_lvt l=21n nfin=6
+NLEP2 LE2 CKEB VDDL VDDL pmos_lvt l=21n nfin=6
+NLEN2 LE2 CKEB 0 0 nmos_lvt l=21n nfin=6
+CWE1 CKE 0 0.5f
+CWE2 CKEB 0 0.5f
+
+* RESET FROM THE LOGIC
+VRST RSRC 0 PWL(0 0 {release} 0 {release+20p} {vdd})
+RRST RSRC RSTB 200
+CRST RSTB 0 1f
+
+* DIVIDER AND ITS LOAD
+* 34 code-register clock pins of 3 fins and 16 deserialiser output flops of 4 fins
+XDIV CKE RSTB CK2G VDDV 0 nikso_div4
+NLGP LG CK2G VDDL VDDL pmos_lvt l=21n nfin=83
+NLGN LG CK2G 0 0 nmos_lvt l=21n nfin=83
+CLG LG 0 2f
+CWG CK2G 0 3f
+
+.control
+let cycles = 8
+let runs = 0
+let early = 1000
+let late = 0
+let worst_ck2g_reset = 0
+let worst_runt = 0
+while runs lt cycles
+  let release = 1.5n + runs*125p/cycles
+  alterparam release = $&release
+  reset
+  tran 0.25p 4n
+  let supply = v(vddv)[0]
+  let half = supply/2
+  meas tran t_rel when v(rstb)=half rise=1
+  meas tran t_first when v(ck2g)=half rise=1
+  meas tran t_edge when v(cke)=half rise=1 td=$&t_rel
+  meas tran high_in_reset max v(ck2g) from=0.2n to=$&t_rel
+  if high_in_reset gt worst_ck2g_reset
+    let worst_ck2g_reset = high_in_reset
+  end
+
+  * CK edges from the release to the first CK2G rise
+  let edges = 0
+  let t = t_edge
+  while t lt t_first
+    let edges = edges + 1
+    meas tran t_next when v(cke)=half rise=1 td=$&t
+    let t = t_next + 1p
+  end
+  if edges lt early
+    let early = edges
+  end
+  if edges gt late
+    let late = edges
+  end
+
+  * a runt crosses the low threshold without reaching the high one
+  meas tran t_low when v(ck2g)=0.15*supply rise=4
+  meas tran t_high when v(ck2g)=0.85*supply rise=4
+  let runt = abs(t_high - t_low)
+  if runt gt worst_runt
+    let worst_runt = runt
+  end
+  let runs = runs + 1
+end
+echo "first_edge_min = $&early"
+echo "first_edge_max = $&late"
+echo "ck2g_in_reset_max = $&worst_ck2g_reset"
+echo "runt_spread = $&worst_runt"
+
+* delay, duty and power on the last run
+meas tran tg_r when v(ck2g)=half rise=2
+meas tran tg_f when v(ck2g)=half fall=1 td=$&tg_r
+meas tran tg_r2 when v(ck2g)=half rise=3
+let ck2g_period = tg_r2 - tg_r
+let ck2g_duty = 100*(tg_f - tg_r)/ck2g_period
+let window = tg_r - 60p
+meas tran tk_r when v(cke)=half rise=1 td=$&window
+let div_delay = tg_r - tk_r
+let window = tg_f - 60p
+meas tran tk_f when v(cke)=half rise=1 td=$&window
+let div_delay_fall = tg_f - tk_f
+meas tran g_rise trig v(ck2g) val=0.2*supply rise=2 targ v(ck2g) val=0.8*supply rise=2
+meas tran idiv avg i(vddv) from=2.5n to=3.5n
+let div_power_uw = -1e6*supply*idiv
+print ck2g_period ck2g_duty div_delay div_delay_fall g_rise div_power_uw
+.endc
+.end

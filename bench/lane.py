@@ -1,0 +1,398 @@
+#!/usr/bin/env python3
+"""PRBS7 at 16 Gb/s from the bench driver through the channel into the whole slice."""
+
+import argparse
+import os
+import re
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import deck  # noqa: E402
+import measure  # noqa: E402
+import stimulus  # noqa: E402
+
+ROOT = deck.ROOT
+UI = 62.5e-12
+PERIOD = 2 * UI
+BIT_RATE = 1 / UI
+DATA_START = 2.5e-9           # line idles while bias and divider start
+RESET_RELEASE = 0.3e-9
+TABLE_CODES = list(range(0, 128, 16))
+TABLE_DWELL = 0.625e-9        # five CK2G periods a code
+TABLE_SETTLE = 0.25e-9
+LANE_BITS_MIN = 254
+RTL_CYCLES_NS = 0.5 + 1.0     # 1:2 stage on CK2G, output register on CK1G
+BENCH_MODELS = ["driver.sp", "channel.sp", "pads.sp", "clocks.sp", "sources.sp"]
+SAVED = ["padp", "padn", "xrx.sampp", "xrx.sampn", "xrx.ckd", "xrx.ckdb", "xrx.cke",
+         "xrx.ckeb", "ck2g"] + [f"{stream}{bit}" for stream in ("de", "do", "ee", "eo")
+                                for bit in range(4)]
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+# CODE MAPPING
+
+def code_bits(code):
+    """Thermometer weight and quadrant bits of an interpolator code."""
+    if not 0 <= code < 128:
+        raise LaneError(f"interpolator code {code} out of range")
+    quadrant, rest = divmod(code, 32)
+    weight = rest if quadrant in (0, 2) else 32 - rest
+    s1 = 1 if quadrant in (2, 3) else 0
+    s0 = 1 if quadrant in (1, 2) else 0
+    return [1 if index < weight else 0 for index in range(32)], s0, s1
+
+
+# DECK TEXT
+
+def level(name, node, value, delay=0.0):
+    """A control input through the bench's source impedance."""
+    return f"X{name} {node} bench_level level={value} delay={delay:.4e}\n"
+
+
+def stepping(name, node, steps):
+    """A control input that steps between levels at given times, through 1 kohm."""
+    points = " ".join(f"{moment:.4e} {value}" for moment, value in steps)
+    return f"V{name} {name}_src 0 PWL({points})\nR{name} {name}_src {node} 1k\n"
+
+
+def controls(code_schedule, vdd, hysteresis=2):
+    """Static controls of the slice and the interpolator code as (time, code) steps."""
+    lines = [level("en", "en", vdd),
+             level("rstb", "rstb", vdd, RESET_RELEASE),
+             level("half", "half", 0),
+             level("hyst0", "hyst0", vdd if hysteresis & 1 else 0),
+             level("hyst1", "hyst1", vdd if hysteresis & 2 else 0)]
+    for stream in ("de", "do", "ee", "eo"):
+        for bit in range(6):
+            lines.append(level(f"trim{stream}{bit}", f"trim{stream}{bit}", 0))
+    for index in range(34):
+        node = f"piw{index}" if index < 32 else f"pis{index - 32}"
+        steps = []
+        for start, code in code_schedule:
+            weight, s0, s1 = code_bits(code)
+            value = vdd * (weight[index] if index < 32 else (s0 if index == 32 else s1))
+            if not steps:
+                steps.append((0.0, value))
+            elif steps[-1][1] != value:
+                steps += [(start, steps[-1][1]), (start + 10e-12, value)]
+        if len(steps) == 1:
+            lines.append(level(node, node, steps[0][1]))
+        else:
+            lines.append(stepping(node, node, steps))
+    return "".join(lines)
+
+
+def top_instance():
+    ports = ["padp", "padn", "ck0", "ck90", "ck180", "ck270", "iref", "rstb", "en", "half",
+             "hyst0", "hyst1"]
+    for stream in ("de", "do", "ee", "eo"):
+        ports += [f"trim{stream}{bit}" for bit in range(6)]
+    ports += [f"piw{index}" for index in range(32)] + ["pis0", "pis1"]
+    for stream in ("de", "do", "ee", "eo"):
+        ports += [f"{stream}{bit}" for bit in range(4)]
+    ports += ["ck2g", "vdd", "0"]
+    lines, line = [], "xrx"
+    for port in ports:
+        if len(line) > 88:
+            lines.append(line)
+            line = "+"
+        line += " " + port
+    lines.append(line + " nikso_rx")
+    return "\n".join(lines) + "\n"
+
+
+def bench_text(bits, code_schedule, stop, save_step, vdd):
+    includes = "".join(f".include $ROOT/bench/{name}\n" for name in BENCH_MODELS)
+    includes += ".include $ROOT/spice/nikso_rx.sp\n"
+    data = stimulus.pwl_source("vdata", "data", "0", [int(bit) for bit in bits], UI, 15e-12, 0.0, 1.0,
+                               start=DATA_START)
+    outputs = "".join(f"cout{stream}{bit} {stream}{bit} 0 1f\n" for stream in ("de", "do", "ee", "eo")
+                      for bit in range(4))
+    saved = " ".join(f"v({name})" for name in SAVED)
+    return f"""NIKSO lane: PRBS7 at 16 Gb/s through the package channel
+{includes}
+* SUPPLY AND REFERENCES
+* The run starts from power-up with every node at 0 V, because the dynamic flops leave
+* the operating point of the whole slice without a unique solution.
+vdd vdd 0 PWL(0 0 100p {{vdd}})
+xclocks ck0 ck90 ck180 ck270 bench_clocks
+xiref iref bench_iref
+
+* FAR END, CHANNEL AND PADS
+{data}vidle idle 0 PWL(0 1 {DATA_START - 20e-12:.4e} 1 {DATA_START - 10e-12:.4e} 0)
+xdriver data idle txp txn bench_driver
+xchannel txp txn padp padn bench_channel
+xpads padp padn bench_pad
+
+* SLICE
+{controls(code_schedule, vdd)}
+{top_instance()}
+cck2g ck2g 0 1f
+{outputs}
+.options method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran {save_step:.3e} {stop:.4e} 0 {save_step:.3e} uic
+linearize {saved} i(vdd)
+wrdata waves.txt {saved} i(vdd)
+.endc
+.end
+"""
+
+
+# SIMULATION
+
+def run_deck(name, text, folder, header_text, netlist_text, stop):
+    path = folder / f"{name}.sp"
+    path.write_text(deck.compose(text, header_text, netlist_text))
+    try:
+        figures, _ = deck.run(path, folder)
+    except deck.DeckError as exc:
+        raise LaneError(str(exc)) from exc
+    waves = folder / "waves.txt"
+    if not waves.exists():
+        raise LaneError(f"{name}: ngspice wrote no waveforms, see {folder}")
+    with open(waves) as handle:
+        names = handle.readline().split()
+    table = np.loadtxt(waves, skiprows=1)
+    target = folder / f"{name}.waves.npz"
+    np.savez_compressed(target, **{column: table[:, index] for index, column in enumerate(names)})
+    waves.unlink()
+    data = {column: table[:, index] for index, column in enumerate(names)}
+    if "time" not in data:
+        raise LaneError(f"{name}: no time column in the waveforms")
+    if data["time"][-1] < stop - 2e-12:
+        raise LaneError(f"{name}: the transient stopped at {data['time'][-1] * 1e9:.3f} ns "
+                        f"of {stop * 1e9:.3f} ns")
+    return data, figures["_cpu_seconds"]
+
+
+def vector(data, name):
+    key = f"v({name})"
+    if key not in data:
+        raise LaneError(f"vector {key} missing from the waveforms")
+    return data[key]
+
+
+def fire_times(data, net, vdd, direction):
+    """Crossings of a sampler clock through VDD/2 in one direction."""
+    times, sense = measure.crossings(data["time"], vector(data, net), vdd / 2)
+    return times[sense == direction]
+
+
+# PHASE TABLE
+
+def phase_table(data, vdd):
+    """Firing time of the DE sampler (CKDB falling) for each code, modulo the clock period."""
+    fires = fire_times(data, "xrx.ckdb", vdd, -1)
+    table = []
+    for index, code in enumerate(TABLE_CODES):
+        begin = DATA_START + index * TABLE_DWELL + TABLE_SETTLE
+        chosen = fires[(fires > begin) & (fires < DATA_START + (index + 1) * TABLE_DWELL)]
+        if chosen.size < 2:
+            raise LaneError(f"phase table: the data clock did not run at code {code}")
+        phase = np.angle(np.mean(np.exp(2j * np.pi * chosen / PERIOD))) / (2 * np.pi) * PERIOD
+        table.append(phase % PERIOD)
+    unwrapped = np.unwrap(np.array(table) / PERIOD * 2 * np.pi) / (2 * np.pi) * PERIOD
+    if np.any(np.diff(unwrapped) <= 0):
+        raise LaneError(f"phase table not monotonic: {np.round(unwrapped * 1e12, 1)} ps")
+    return unwrapped
+
+
+def choose_code(table, target):
+    """Code whose DE firing lands on target modulo one UI, by linear interpolation."""
+    codes = np.array(TABLE_CODES + [128])
+    phases = np.append(table, table[0] + PERIOD)
+    best = None
+    for code in range(128):
+        phase = np.interp(code, codes, phases)
+        error = (phase - target + UI / 2) % UI - UI / 2
+        if best is None or abs(error) < abs(best[1]):
+            best = (code, error)
+    return best
+
+
+# LANE FIGURES
+
+def word_bits(data, vdd, edges, stream):
+    """Output register contents of one stream read half a word after each CK2G edge."""
+    words = []
+    for edge in edges:
+        sample_time = edge + 2 * PERIOD
+        words.append([int(np.interp(sample_time, data["time"], vector(data, f"{stream}{bit}")) > vdd / 2)
+                      for bit in range(4)])
+    return np.array(words, dtype=np.int8)
+
+
+def output_delay(data, vdd, edges):
+    """Median CK2G-to-output delay of the deserialiser outputs."""
+    delays = []
+    for stream in ("de", "do"):
+        for bit in range(4):
+            times, _ = measure.crossings(data["time"], vector(data, f"{stream}{bit}"), vdd / 2)
+            for moment in times:
+                before = edges[edges < moment]
+                if before.size:
+                    delays.append(moment - before[-1])
+    if not delays:
+        raise LaneError("the deserialiser outputs never moved")
+    return float(np.median(delays))
+
+
+def count_devices(netlist_text, top="nikso_rx", rx_text=None):
+    """Transistors in the slice, counted through its hierarchy."""
+    if rx_text is None:
+        rx_text = (ROOT / "spice" / "nikso_rx.sp").read_text()
+    cells, current = {}, None
+    joined = re.sub(r"\n\+", " ", netlist_text + "\n" + rx_text)
+    for line in joined.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1].lower()
+            cells[current] = {"devices": 0, "children": []}
+        elif head.startswith(".ends"):
+            current = None
+        elif current and head.startswith("n"):
+            cells[current]["devices"] += 1
+        elif current and head.startswith("x"):
+            cells[current]["children"].append(words[-1].lower())
+
+    def total(name):
+        if name not in cells:
+            raise LaneError(f"cell {name} not found for the device count")
+        return cells[name]["devices"] + sum(total(child) for child in cells[name]["children"])
+
+    return total(top)
+
+
+def lane(folder, header_text, netlist_text, vdd, bits_wanted, plot=None):
+    figures = {}
+    cpu_start = clock.process_time()
+
+    # phase table with the pattern running
+    table_stop = DATA_START + len(TABLE_CODES) * TABLE_DWELL
+    table_bits = np.array(stimulus.prbs7(int((table_stop - DATA_START) / UI) + 8))
+    schedule = [(0.0, TABLE_CODES[0])] + [(DATA_START + index * TABLE_DWELL - 0.1e-9, code)
+                                          for index, code in enumerate(TABLE_CODES) if index]
+    data, cpu = run_deck("table", bench_text(table_bits, schedule, table_stop, 1e-12, vdd),
+                         folder, header_text, netlist_text, table_stop)
+    figures["table_cpu_seconds"] = cpu
+    table = phase_table(data, vdd)
+    sampler = vector(data, "xrx.sampp") - vector(data, "xrx.sampn")
+    delay = measure.find_delay(data["time"], sampler, table_bits[:48], UI, DATA_START, 1.5e-9)
+    first = 8
+    table_eye = measure.eye(data["time"], sampler, table_bits, UI, DATA_START + delay, first,
+                            int((table_stop - DATA_START - delay) / UI) - 1)
+    target = (DATA_START + delay + table_eye["eye_centre_ui"] * UI) % PERIOD
+    code, error = choose_code(table, target)
+    figures["pi_code"] = code
+    figures["pi_code_error_ps"] = error * 1e12
+
+    # the lane at the chosen code
+    stop = DATA_START + delay + (bits_wanted + 40) * UI
+    bits = np.array(stimulus.prbs7(int((stop - DATA_START) / UI) + 2))
+    data, cpu = run_deck("lane", bench_text(bits, [(0.0, code)], stop, 1e-12, vdd),
+                         folder, header_text, netlist_text, stop)
+    time = data["time"]
+    figures["lane_cpu_seconds"] = cpu
+
+    # received words
+    ck2g_edges = measure.word_capture_times(time, vector(data, "ck2g"), vdd / 2)
+    first_word = DATA_START + delay + 1.0e-9
+    last_word = DATA_START + delay + bits.size * UI
+    edges = ck2g_edges[(ck2g_edges > first_word) & (ck2g_edges + 4 * PERIOD < min(last_word, time[-1]))]
+    if edges.size < 4:
+        raise LaneError("too few word clock edges after start-up")
+    streams = {name: word_bits(data, vdd, edges, name) for name in ("de", "do", "ee", "eo")}
+    received = measure.serialise(streams["de"].ravel(), streams["do"].ravel())
+    result = measure.compare_bits(bits, received)
+    figures["bit_errors"] = result["bit_errors"]
+    figures["bits_compared"] = result["bits_compared"]
+    edge_samples = measure.serialise(streams["ee"].ravel(), streams["eo"].ravel())
+    sent = bits[result["lag"]:result["lag"] + received.size]
+    activity = measure.edge_check(sent, edge_samples)
+    figures.update(activity)
+    for name in ("ee", "eo"):
+        toggles = int(np.count_nonzero(np.diff(streams[name].ravel())))
+        figures[f"{name}_toggles"] = toggles
+        if toggles == 0:
+            raise LaneError(f"edge stream {name.upper()} never toggled")
+
+    # eye and edge bias at the data-sampler inputs
+    sampler = vector(data, "xrx.sampp") - vector(data, "xrx.sampn")
+    delay = measure.find_delay(time, sampler, bits[:64], UI, DATA_START, 1.5e-9)
+    last_bit = int((time[-1] - DATA_START - delay) / UI) - 1
+    result_eye = measure.eye(time, sampler, bits, UI, DATA_START + delay, 16, last_bit)
+    figures["eye_height_mv"] = result_eye["eye_height"] * 1e3
+    figures["eye_width_ui"] = result_eye["eye_width_ui"]
+    bias, _ = measure.edge_bias(time, sampler, UI, DATA_START + delay, result_eye["eye_centre_ui"],
+                                DATA_START + delay + 16 * UI, DATA_START + delay + last_bit * UI)
+    figures["edge_bias_ui"] = bias
+
+    # pad to deserialiser output
+    pad = vector(data, "padp") - vector(data, "padn")
+    pad_delay = measure.find_delay(time, pad, bits[:64], UI, DATA_START, 1.0e-9)
+    tcq = output_delay(data, vdd, ck2g_edges)
+    first_bits = result["lag"] + 8 * np.arange(edges.size)
+    pad_to_deser = measure.latency(DATA_START + pad_delay, UI, first_bits, edges + tcq)
+    figures["pad_to_deser_ns"] = pad_to_deser * 1e9
+    figures["latency_ns"] = pad_to_deser * 1e9 + RTL_CYCLES_NS
+
+    # energy over the compared words
+    energy = measure.energy_per_bit(time, data["i(vdd)"], vdd, edges[0], edges[-1], BIT_RATE)
+    figures["energy_pj_per_bit"] = energy * 1e12
+    figures["devices"] = count_devices(netlist_text)
+    simulated_bits = time[-1] / UI
+    figures["cpu_seconds_per_bit"] = figures["lane_cpu_seconds"] / simulated_bits
+    figures["bits_simulated"] = int(simulated_bits)
+    figures["script_cpu_seconds"] = clock.process_time() - cpu_start
+
+    if plot:
+        import plots
+        plots.eye(time, sampler, bits, UI, DATA_START + delay, 16, last_bit, plot,
+                  f"Data-sampler input, {os.environ.get('SIGNOFF_CORNER', 'tt')}, code {code}")
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--bits", type=int, default=272, help="bits to compare at least")
+    parser.add_argument("--plot", default=None, help="write the eye at the data-sampler inputs")
+    args = parser.parse_args()
+
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / args.corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    if os.environ.get("SIGNOFF_HEADER"):
+        header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        header_text = deck.header(args.corner)
+        netlist_text = deck.netlist()
+        vdd = deck.corners()[args.corner]["vdd"]
+    try:
+        figures = lane(folder, header_text, netlist_text, vdd, max(args.bits, LANE_BITS_MIN),
+                       args.plot)
+    except (LaneError, measure.MeasureError, ValueError) as exc:
+        print(f"lane: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,40 @@
+Design failures
+===============
+
+Each failure met while designing the slice, with its cause and the fix. Figures name the
+deck and corner that showed them.
+
+Comparator hysteresis switches in the drains
+--------------------------------------------
+
+The first comparator switched its cross-coupled pairs with NMOS devices in their drains.
+Their gate drive was only VDD less the output level, about 0.3 V, so they saturated and the
+window came out weak and spread over corners (``bench/frontend.sp``, all four corners). The
+switches are now PMOS devices in the sources of the cross-coupled pairs, driven through two
+small inverters.
+
+Comparator gain at code 0
+-------------------------
+
+With the headroom that ss_hot needs, the diode-loaded comparator gave a gain below 2 at
+code 0 (``bench/frontend.sp``). Two PMOS bleed loads now carry part of the pair current,
+which lowers the diode transconductance and lifts the gain to 2.2 to 2.8 over corners.
+
+Operating point of the whole slice
+----------------------------------
+
+The first lane deck stopped at its operating point: gmin and source stepping both failed on
+the dynamic nodes of the TSPC flops (``bench/lane.py``, tt). The lane now starts from
+power-up, with every node at 0 V and VDD ramped over 100 ps, which is also the start that
+the divider reset must survive.
+
+Bias start-up
+-------------
+
+The first bias cell fed 1 pF decoupling capacitors from the 20 µA reference alone. In the
+lane at tt NBIAS had reached only 17 mV after 1 ns, so the interpolators drew no current and
+the clocks never started. The reference is now mirrored up to 50 µA for the PBIAS diode and
+100 µA for the NBIAS diode (still 10 µA a fin), and the decoupling is 150 fF on NBIAS and
+50 fF on PBIAS. NBIAS reaches 99.6% of its final value 2.5 ns after power-up in a bias deck
+with the slice's gate load, and the lane sends its first bit at 2.5 ns.
+

@@ -1,0 +1,96 @@
+Slice interfaces and clocking
+=============================
+
+Every leaf block is one subcircuit in ``spice/``, written by hand on ``nmos_lvt`` and
+``pmos_lvt`` at ``l=21n``. Resistors and capacitors are ideal elements written as
+``{R*rscale}`` and ``{C*cscale}``, and each internal net carries a ``{0.15f*wire_scale}``
+capacitor to VSS. Nets between blocks get their wire load in ``spice/nikso_rx.sp``. No cell
+defines ``rscale``, ``cscale``, ``wire_scale`` or ``vdd``, because the corner sets them. No
+voltage or current source, controlled source, switch or XSPICE element appears in a cell.
+
+Leaf blocks
+-----------
+
+================  ==================================================================  =======================================
+Cell              Ports (in order)                                                    Notes
+================  ==================================================================  =======================================
+nikso_term        PADP PADN CT VSS                                                    two 50 Ω to CT, CT to VSS by 2 pF
+nikso_comp        INP INN OUTP OUTN HYST0 HYST1 NBIAS VDD VSS                         NMOS pair, PMOS diode loads, switched
+                                                                                      cross-coupled PMOS, code 0 is off
+nikso_gain        INP INN OUTP OUTN PBIAS VDD VSS                                     PMOS pair, resistor loads to VSS
+nikso_sampler     INP INN CLK Q QB T0 T1 T2 T3 T4 T5 VDD VSS                          PMOS-input StrongARM and SR latch
+nikso_pi          CKI CKIB CKQ CKQB W0..W31 S0 S1 HALF OUTP OUTN NBIAS VDD VSS        current-mode interpolator slice
+nikso_picode      CK2G PIW0..PIW31 PIS0 PIS1 W0..W31 S0 S1 VDD VSS                    code register shared by both slices
+nikso_clkbuf      INP INN CK CKB VDD VSS                                              CML to CMOS, CK follows INP
+nikso_div4        CK RSTB CK2G VDD VSS                                                divide by four, reset while RSTB low
+nikso_deser       D CK CK2G Q0 Q1 Q2 Q3 VDD VSS                                       1:4, Q0 holds the oldest bit
+nikso_bias        IREF EN NBIAS PBIAS VDD VSS                                         20 µA in, on while EN is high
+================  ==================================================================  =======================================
+
+The sampler trim T5..T0 is a two's complement number with T5 as its sign, so code 0 is
+zero offset and a search can work on it as on an offset-binary word with T5 inverted.
+Zero on every trim pin is the untrimmed sampler.
+
+Bias lines
+----------
+
+NBIAS is the gate of a 2-fin NMOS diode that carries the 20 µA reference, and PBIAS the
+gate of a 2-fin PMOS diode that carries 20 µA, so a block mirrors about 10 µA a fin.
+With EN low NBIAS is pulled to VSS and PBIAS to VDD.
+
+Clocking
+--------
+
+All phases below are of the 8 GHz recovered clock (125 ps, 0° is the data phase).
+
+=================  ======================  ===========================================
+Net                Source                  Loads
+=================  ======================  ===========================================
+CKD, CKDB          data clkbuf CK, CKB     CKD rises at 0°, CKDB at 180°
+CKE, CKEB          edge clkbuf CK, CKB     CKE rises at 90°, CKEB at 270°
+=================  ======================  ===========================================
+
+The sampler has a PMOS tail, so it regenerates while CLK is low and decides on the falling
+edge of CLK. The four samplers therefore take these clocks:
+
+========  =====  ======  ======================================================
+Sampler   CLK    fires   deserialiser CK (rising edge captures the sample)
+========  =====  ======  ======================================================
+DE        CKDB   0°      CKD, one full period after the decision
+EE        CKEB   90°     CKD, 270° after the decision
+DO        CKD    180°    CKDB, one full period after the decision
+EO        CKE    270°    CKDB, 270° after the decision
+========  =====  ======  ======================================================
+
+Each sample is held by the SR latch for a whole period, and its first deserialiser flop
+captures it on a data clock. Edge samples are thereby retimed onto a data clock inside the
+deserialiser, so the shift registers of DE and EE change just after 0° and those of DO and
+EO just after 180°. The divider runs on CKE, so CK2G rises near 90°, in the middle of the
+62.5 ps window between those two updates. Every deserialiser loads its output register on
+the rising edge of CK2G.
+
+In one 8 GHz period DE carries bit 2k and DO bit 2k+1. EE samples the boundary between
+those two bits and EO the boundary between bit 2k+1 and bit 2k+2.
+
+Interpolator code
+-----------------
+
+The code p runs from 0 to 127 and delays the clock by p × 360°/128. Its quadrant is
+q = p div 32 and its remainder r = p mod 32. The thermometer weight w sets W0 to W(w-1)
+high and the rest low. Pair A carries 32 − w unit currents and takes I (S0 low) or IB
+(S0 high). Pair B carries w unit currents and takes Q (S1 low) or QB (S1 high).
+
+====  ========  ========  ==============
+q     S1        S0        w
+====  ========  ========  ==============
+0     0         0         r
+1     0         1         32 − r
+2     1         1         r
+3     1         0         32 − r
+====  ========  ========  ==============
+
+Each step moves one unit cell, and a quadrant bit flips only where the pair that it
+steers carries no current. The data slice takes I, IB, Q, QB from CK0, CK180, CK90, CK270.
+The edge slice takes them from CK90, CK270, CK180, CK0, so it lags the data slice by 90°.
+The register ``nikso_picode`` loads the code on the rising edge of CK2G and drives both
+slices, so the slices never see skew on the code bus.

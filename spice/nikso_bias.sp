@@ -1,0 +1,29 @@
+.subckt nikso_bias IREF EN NBIAS PBIAS VDD VSS
+
+* REFERENCE
+NM1 IREF IREF VSS VSS nmos_lvt l=21n nfin=2          $ 2 fins: takes the 20 uA reference
+NM5 PBIAS IREF SRC VSS nmos_lvt l=21n nfin=5         $ 5 fins: 50 uA, so the lines charge in about 1 ns
+NM7 SRC EN VSS VSS nmos_lvt l=21n nfin=4             $ 4 fins: enable switch, 20 mV drop at 50 uA
+
+* PBIAS AND NBIAS DIODES
+NP5 PBIAS PBIAS VDD VDD pmos_lvt l=21n nfin=5        $ 5 fins at 50 uA: the 10 uA/fin PBIAS diode
+NP7 NBIAS PBIAS VDD VDD pmos_lvt l=21n nfin=10       $ twice NP5, 100 uA into the NBIAS diode
+NM6 NBIAS NBIAS VSS VSS nmos_lvt l=21n nfin=10       $ 10 fins at 100 uA: the 10 uA/fin NBIAS diode
+
+* ENABLE
+NP4 ENB EN VDD VDD pmos_lvt l=21n nfin=1             $ static, minimum size
+NM4 ENB EN VSS VSS nmos_lvt l=21n nfin=1             $ static, minimum size
+NM3 NBIAS ENB VSS VSS nmos_lvt l=21n nfin=2          $ 2 fins: empties the NBIAS decap when disabled
+NP6 PBIAS EN VDD VDD pmos_lvt l=21n nfin=2           $ 2 fins: lifts PBIAS to VDD when disabled
+
+* DECOUPLING
+* NBIAS feeds about 340 fins of gate under switching tails. 150 fF keeps the kickback to
+* a few millivolts and still lets 100 uA charge the line within the lane's start-up.
+* PBIAS only feeds the gain-stage tail and the NBIAS mirror, so it settles first.
+C1 NBIAS VSS {150f*cscale}
+C2 PBIAS VDD {50f*cscale}
+
+* WIRE LOAD
+CW_ENB ENB VSS {0.15f*wire_scale}
+CW_SRC SRC VSS {0.15f*wire_scale}
+.ends nikso_bias
