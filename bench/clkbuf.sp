@@ -30,16 +30,16 @@ XDATA IDP IDN CKD CKDB VDDD 0 nikso_clkbuf
 XEDGE IEP IEN CKE CKEB VDDE 0 nikso_clkbuf
 
 * LOADS
-* A sampler clock pin is taken as 6+6 fins and a deserialiser's shift clock as 8+8 fins.
+* A sampler clock pin is 24 PMOS and 10 NMOS fins, two deserialisers' shift clocks 8 and 12.
 * The edge CK carries the real divider.
-NLDP1 LD1 CKD VDDL VDDL pmos_lvt l=21n nfin=22
+NLDP1 LD1 CKD VDDL VDDL pmos_lvt l=21n nfin=32
 NLDN1 LD1 CKD 0 0 nmos_lvt l=21n nfin=22
-NLDP2 LD2 CKDB VDDL VDDL pmos_lvt l=21n nfin=22
+NLDP2 LD2 CKDB VDDL VDDL pmos_lvt l=21n nfin=32
 NLDN2 LD2 CKDB 0 0 nmos_lvt l=21n nfin=22
-NLEP1 LE1 CKE VDDL VDDL pmos_lvt l=21n nfin=6
-NLEN1 LE1 CKE 0 0 nmos_lvt l=21n nfin=6
-NLEP2 LE2 CKEB VDDL VDDL pmos_lvt l=21n nfin=6
-NLEN2 LE2 CKEB 0 0 nmos_lvt l=21n nfin=6
+NLEP1 LE1 CKE VDDL VDDL pmos_lvt l=21n nfin=24
+NLEN1 LE1 CKE 0 0 nmos_lvt l=21n nfin=10
+NLEP2 LE2 CKEB VDDL VDDL pmos_lvt l=21n nfin=24
+NLEN2 LE2 CKEB 0 0 nmos_lvt l=21n nfin=10
 CLD1 LD1 0 1f
 CLD2 LD2 0 1f
 CLE1 LE1 0 1f
@@ -84,6 +84,7 @@ let edge_skew_f = te_ck_f - te_ckb_r
 meas tran idata avg i(vddd) from=1.5n to=2.5n
 meas tran iedge avg i(vdde) from=1.5n to=2.5n
 let power_mw = -1000*supply*(idata + iedge)
-print data_period data_delay data_duty data_skew_r data_skew_f edge_delay edge_duty edge_skew_r edge_skew_f power_mw
+meas tran rise_d trig v(ckd) val=0.2*supply rise=12 targ v(ckd) val=0.8*supply rise=12
+print rise_d data_period data_delay data_duty data_skew_r data_skew_f edge_delay edge_duty edge_skew_r edge_skew_f power_mw
 .endc
 .end

@@ -24,26 +24,27 @@ XDATA IDP IDN CKD CKDB VDDC 0 nikso_clkbuf
 XEDGE IEP IEN CKE CKEB VDDC 0 nikso_clkbuf
 
 * SAMPLER CLOCK PINS
-NLP1 L1 CKD VDDL VDDL pmos_lvt l=21n nfin=6
-NLN1 L1 CKD 0 0 nmos_lvt l=21n nfin=6
-NLP2 L2 CKDB VDDL VDDL pmos_lvt l=21n nfin=6
-NLN2 L2 CKDB 0 0 nmos_lvt l=21n nfin=6
-NLP3 L3 CKE VDDL VDDL pmos_lvt l=21n nfin=6
-NLN3 L3 CKE 0 0 nmos_lvt l=21n nfin=6
-NLP4 L4 CKEB VDDL VDDL pmos_lvt l=21n nfin=6
-NLN4 L4 CKEB 0 0 nmos_lvt l=21n nfin=6
+NLP1 L1 CKD VDDL VDDL pmos_lvt l=21n nfin=24
+NLN1 L1 CKD 0 0 nmos_lvt l=21n nfin=10
+NLP2 L2 CKDB VDDL VDDL pmos_lvt l=21n nfin=24
+NLN2 L2 CKDB 0 0 nmos_lvt l=21n nfin=10
+NLP3 L3 CKE VDDL VDDL pmos_lvt l=21n nfin=24
+NLN3 L3 CKE 0 0 nmos_lvt l=21n nfin=10
+NLP4 L4 CKEB VDDL VDDL pmos_lvt l=21n nfin=24
+NLN4 L4 CKEB 0 0 nmos_lvt l=21n nfin=10
 CWD1 CKD 0 0.5f
 CWD2 CKDB 0 0.5f
 CWE1 CKE 0 0.5f
 CWE2 CKEB 0 0.5f
 
 * DIVIDER
+* CK2G also drives the code register's pulse generator (7 PMOS and 13 NMOS fins).
 VRST RSTB 0 PWL(0 0 300p 0 320p {vdd})
 XDIV CKE RSTB CK2G VDDV 0 nikso_div4
-NLGP LG CK2G VDDL VDDL pmos_lvt l=21n nfin=51
-NLGN LG CK2G 0 0 nmos_lvt l=21n nfin=51
+NLGP LG CK2G VDDL VDDL pmos_lvt l=21n nfin=7
+NLGN LG CK2G 0 0 nmos_lvt l=21n nfin=13
 CLG LG 0 1f
-CWG CK2G 0 3f
+CWG CK2G 0 2f
 
 * SAMPLER OUTPUTS
 * Bit k of a stream leaves its latch lagd (data) or lage (edge) after its sampler fires. The
@@ -120,10 +121,16 @@ let lagd = clock_delay + 30p
 let lage = clock_delay + 45p
 alterparam lagd = $&lagd
 alterparam lage = $&lage
+set lagd = $&lagd
+set lage = $&lage
 
 * WORDS
 reset
 tran 0.25p 4.35n
+let supply = v(vddc)[0]
+let half = supply/2
+let lagd = $lagd
+let lage = $lage
 let word_errors = 0
 let words = 0
 let setup_slack = 1
@@ -134,29 +141,23 @@ while w lt 9
   meas tran tg when v(ck2g)=half rise=$&w
   let ts = tg + 250p
   let window = tg - 125p
+  let quarter = 0
   foreach stream de ee do eo
-    if ( '$stream' eq 'de' ) | ( '$stream' eq 'ee' )
+    if quarter lt 2
       meas tran te when v(ckd)=half rise=1 td=$&window
-      let lag = lagd
     else
       meas tran te when v(ckdb)=half rise=1 td=$&window
+    end
+    let lag = lagd
+    if quarter eq 1
       let lag = lage
     end
-    set quarter = 0
-    if '$stream' eq 'ee'
-      set quarter = 1
+    if quarter eq 3
       let lag = lage
-    end
-    if '$stream' eq 'do'
-      set quarter = 2
-      let lag = lagd
-    end
-    if '$stream' eq 'eo'
-      set quarter = 3
     end
 
     * compare the word with the four bits captured up to the last clock edge
-    let k = floor((te - $quarter*31.25p - lag)/125p)
+    let k = floor((te - quarter*31.25p - lag)/125p)
     let sent = bits_$stream
     meas tran v0 find v(q0_$stream) at=$&ts
     meas tran v1 find v(q1_$stream) at=$&ts
@@ -169,32 +170,39 @@ while w lt 9
     end
     let words = words + 1
 
-    * hand-over slack of the shift outputs against CK2G
+    * hand-over slack, from the shift updates of DE and EE and to those of DO and EO
+    let j = 1
     foreach node s1 s2 s3 s4
-      if ( '$stream' eq 'de' ) | ( '$stream' eq 'ee' )
-        meas tran tu when v(x$stream.$node)=half cross=1 td=$&te
-        if tu lt tg
+      if quarter lt 2
+        if sent[k-j+1] ne sent[k-j]
+          meas tran tu when v(x{$stream}.{$node})=half cross=1 td=$&te
           if tg - tu lt setup_slack
             let setup_slack = tg - tu
           end
         end
       else
-        meas tran tu when v(x$stream.$node)=half cross=1 td=$&tg
-        if tu - tg lt hold_slack
-          let hold_slack = tu - tg
+        if sent[k-j+2] ne sent[k-j+1]
+          meas tran tu when v(x{$stream}.{$node})=half cross=1 td=$&tg
+          if tu - tg lt hold_slack
+            let hold_slack = tu - tg
+          end
         end
       end
+      let j = j + 1
     end
 
-    * clock to output
+    * CK2G to output, on bits that change
+    let j = 0
     foreach bit 0 1 2 3
-      meas tran tq when v(q$bit_$stream)=half cross=1 td=$&tg
-      if tq - tg lt 100p
+      if sent[k-3+j] ne sent[k-7+j]
+        meas tran tq when v(q{$bit}_$stream)=half cross=1 td=$&tg
         if tq - tg gt q_delay_max
           let q_delay_max = tq - tg
         end
       end
+      let j = j + 1
     end
+    let quarter = quarter + 1
   end
   let w = w + 1
 end

@@ -16,10 +16,10 @@ VSEN SEN 0 SIN({cm} {amp} 8G 0 0 90)
 RSEP SEP IEP 500
 RSEN SEN IEN 500
 XEDGE IEP IEN CKE CKEB VDDB 0 nikso_clkbuf
-NLEP1 LE1 CKE VDDL VDDL pmos_lvt l=21n nfin=6
-NLEN1 LE1 CKE 0 0 nmos_lvt l=21n nfin=6
-NLEP2 LE2 CKEB VDDL VDDL pmos_lvt l=21n nfin=6
-NLEN2 LE2 CKEB 0 0 nmos_lvt l=21n nfin=6
+NLEP1 LE1 CKE VDDL VDDL pmos_lvt l=21n nfin=24
+NLEN1 LE1 CKE 0 0 nmos_lvt l=21n nfin=10
+NLEP2 LE2 CKEB VDDL VDDL pmos_lvt l=21n nfin=24
+NLEN2 LE2 CKEB 0 0 nmos_lvt l=21n nfin=10
 CWE1 CKE 0 0.5f
 CWE2 CKEB 0 0.5f
 
@@ -29,12 +29,13 @@ RRST RSRC RSTB 200
 CRST RSTB 0 1f
 
 * DIVIDER AND ITS LOAD
-* 34 code-register clock pins of 3 fins and 16 deserialiser output flops of 4 fins
+* 16 deserialiser output flops (2 PMOS and 3 NMOS fins each) and the code register's
+* pulse generator (7 and 13)
 XDIV CKE RSTB CK2G VDDV 0 nikso_div4
-NLGP LG CK2G VDDL VDDL pmos_lvt l=21n nfin=83
-NLGN LG CK2G 0 0 nmos_lvt l=21n nfin=83
-CLG LG 0 2f
-CWG CK2G 0 3f
+NLGP LG CK2G VDDL VDDL pmos_lvt l=21n nfin=39
+NLGN LG CK2G 0 0 nmos_lvt l=21n nfin=61
+CLG LG 0 1f
+CWG CK2G 0 2f
 
 .control
 let cycles = 8
@@ -47,7 +48,7 @@ while runs lt cycles
   let release = 1.5n + runs*125p/cycles
   alterparam release = $&release
   reset
-  tran 0.25p 4n
+  tran 0.25p 3n
   let supply = v(vddv)[0]
   let half = supply/2
   meas tran t_rel when v(rstb)=half rise=1
@@ -74,8 +75,8 @@ while runs lt cycles
   end
 
   * a runt crosses the low threshold without reaching the high one
-  meas tran t_low when v(ck2g)=0.15*supply rise=4
-  meas tran t_high when v(ck2g)=0.85*supply rise=4
+  meas tran t_low when v(ck2g)=0.15*supply rise=3
+  meas tran t_high when v(ck2g)=0.85*supply rise=3
   let runt = abs(t_high - t_low)
   if runt gt worst_runt
     let worst_runt = runt
@@ -100,7 +101,7 @@ let window = tg_f - 60p
 meas tran tk_f when v(cke)=half rise=1 td=$&window
 let div_delay_fall = tg_f - tk_f
 meas tran g_rise trig v(ck2g) val=0.2*supply rise=2 targ v(ck2g) val=0.8*supply rise=2
-meas tran idiv avg i(vddv) from=2.5n to=3.5n
+meas tran idiv avg i(vddv) from=2n to=3n
 let div_power_uw = -1e6*supply*idiv
 print ck2g_period ck2g_duty div_delay div_delay_fall g_rise div_power_uw
 .endc

@@ -151,8 +151,11 @@ wrdata waves.txt {saved} i(vdd)
 
 # SIMULATION
 
-def run_deck(name, text, folder, header_text, netlist_text, stop):
+def run_deck(name, text, folder, header_text, netlist_text, stop, reuse=False):
     path = folder / f"{name}.sp"
+    saved = folder / f"{name}.waves.npz"
+    if reuse and saved.exists():
+        return dict(np.load(saved)), float("nan")
     path.write_text(deck.compose(text, header_text, netlist_text))
     try:
         figures, _ = deck.run(path, folder)
@@ -277,7 +280,7 @@ def count_devices(netlist_text, top="nikso_rx", rx_text=None):
     return total(top)
 
 
-def lane(folder, header_text, netlist_text, vdd, bits_wanted, plot=None):
+def lane(folder, header_text, netlist_text, vdd, bits_wanted, plot=None, reuse=False):
     figures = {}
     cpu_start = clock.process_time()
 
@@ -287,7 +290,7 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, plot=None):
     schedule = [(0.0, TABLE_CODES[0])] + [(DATA_START + index * TABLE_DWELL - 0.1e-9, code)
                                           for index, code in enumerate(TABLE_CODES) if index]
     data, cpu = run_deck("table", bench_text(table_bits, schedule, table_stop, 1e-12, vdd),
-                         folder, header_text, netlist_text, table_stop)
+                         folder, header_text, netlist_text, table_stop, reuse)
     figures["table_cpu_seconds"] = cpu
     table = phase_table(data, vdd)
     sampler = vector(data, "xrx.sampp") - vector(data, "xrx.sampn")
@@ -304,7 +307,7 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, plot=None):
     stop = DATA_START + delay + (bits_wanted + 40) * UI
     bits = np.array(stimulus.prbs7(int((stop - DATA_START) / UI) + 2))
     data, cpu = run_deck("lane", bench_text(bits, [(0.0, code)], stop, 1e-12, vdd),
-                         folder, header_text, netlist_text, stop)
+                         folder, header_text, netlist_text, stop, reuse)
     time = data["time"]
     figures["lane_cpu_seconds"] = cpu
 
@@ -316,11 +319,12 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, plot=None):
     if edges.size < 4:
         raise LaneError("too few word clock edges after start-up")
     streams = {name: word_bits(data, vdd, edges, name) for name in ("de", "do", "ee", "eo")}
-    received = measure.serialise(streams["de"].ravel(), streams["do"].ravel())
+    # DO is captured half a period before DE, so each pair in a word starts with DO
+    received = measure.serialise(streams["do"].ravel(), streams["de"].ravel())
     result = measure.compare_bits(bits, received)
     figures["bit_errors"] = result["bit_errors"]
     figures["bits_compared"] = result["bits_compared"]
-    edge_samples = measure.serialise(streams["ee"].ravel(), streams["eo"].ravel())
+    edge_samples = measure.serialise(streams["eo"].ravel(), streams["ee"].ravel())
     sent = bits[result["lag"]:result["lag"] + received.size]
     activity = measure.edge_check(sent, edge_samples)
     figures.update(activity)
@@ -340,6 +344,12 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, plot=None):
     bias, _ = measure.edge_bias(time, sampler, UI, DATA_START + delay, result_eye["eye_centre_ui"],
                                 DATA_START + delay + 16 * UI, DATA_START + delay + last_bit * UI)
     figures["edge_bias_ui"] = bias
+    fires = fire_times(data, "xrx.ckdb", vdd, -1)
+    fires = fires[(fires > DATA_START + delay + 16 * UI) & (fires < DATA_START + delay + last_bit * UI)]
+    if fires.size == 0:
+        raise LaneError("the DE sampler clock did not run during the pattern")
+    phase = np.median(((fires - DATA_START - delay) / UI - result_eye["eye_centre_ui"] + 0.5) % 1.0) - 0.5
+    figures["sampling_offset_ui"] = float(phase)
 
     # pad to deserialiser output
     pad = vector(data, "padp") - vector(data, "padn")
@@ -371,6 +381,8 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--bits", type=int, default=272, help="bits to compare at least")
     parser.add_argument("--plot", default=None, help="write the eye at the data-sampler inputs")
+    parser.add_argument("--reuse", action="store_true",
+                        help="measure the waveforms of an earlier run in the same folder")
     args = parser.parse_args()
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / args.corner)
@@ -385,7 +397,7 @@ def main():
         vdd = deck.corners()[args.corner]["vdd"]
     try:
         figures = lane(folder, header_text, netlist_text, vdd, max(args.bits, LANE_BITS_MIN),
-                       args.plot)
+                       args.plot, args.reuse)
     except (LaneError, measure.MeasureError, ValueError) as exc:
         print(f"lane: {exc}", file=sys.stderr)
         return 1

@@ -38,3 +38,26 @@ the clocks never started. The reference is now mirrored up to 50 µA for the PBI
 50 fF on PBIAS. NBIAS reaches 99.6% of its final value 2.5 ns after power-up in a bias deck
 with the slice's gate load, and the lane sends its first bit at 2.5 ns.
 
+Front end too slow for isolated bits
+------------------------------------
+
+In the first lane at tt the eye at the pad was 126 mV and 0.78 UI, but at the data-sampler
+inputs it was 40 mV and 0.19 UI (``bench/lane.py`` phase-table run, tt). An isolated one
+after a run of zeros reached only -47 mV there and never crossed zero. The comparator's
+outputs carried the gate of a 560-fin gain pair running at 0.6 µA a fin, which held the
+comparator near 10 GHz while its hysteresis slowed every flip further. The gain pair is now
+340 fins with a 50-fin tail, the comparator's diode and cross-coupled devices are smaller,
+and its tail is larger. The comparator now latches fully on every bit, and the eye at the
+sampler inputs is 589 mV and 0.66 UI at tt and 557 mV and 0.59 UI at ss_hot
+(``bench/frontend_eye.py``).
+
+Sampler trim range
+------------------
+
+The varactor trim gave a 2.3 mV average step and ±72 mV of range at tt
+(``bench/sampler_trim.sp``), short of the planned 3 mV and ±93 mV. The off-state overlap
+of the larger varactors loads the integrating nodes and compresses the top codes. A
+1-fin unit gave ±58 mV. The range still covers about 4.5 sigma of the estimated 15 mV
+input-referred offset. The offset bench, which is not built yet, will show whether it is
+enough over the mismatch run.
+

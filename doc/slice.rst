@@ -27,16 +27,19 @@ nikso_deser       D CK CK2G Q0 Q1 Q2 Q3 VDD VSS                                 
 nikso_bias        IREF EN NBIAS PBIAS VDD VSS                                         20 µA in, on while EN is high
 ================  ==================================================================  =======================================
 
-The sampler trim T5..T0 is a two's complement number with T5 as its sign, so code 0 is
+The edge samplers have trim pins of their own (TRIMEE, TRIMEO on the slice), so that the
+calibration can trim them like the data samplers. The sampler trim T5..T0 is a two's complement number with T5 as its sign, so code 0 is
 zero offset and a search can work on it as on an offset-binary word with T5 inverted.
 Zero on every trim pin is the untrimmed sampler.
 
 Bias lines
 ----------
 
-NBIAS is the gate of a 2-fin NMOS diode that carries the 20 µA reference, and PBIAS the
-gate of a 2-fin PMOS diode that carries 20 µA, so a block mirrors about 10 µA a fin.
-With EN low NBIAS is pulled to VSS and PBIAS to VDD.
+The 20 µA reference is mirrored up into a 5-fin PMOS diode (PBIAS) and a 10-fin NMOS diode
+(NBIAS), so that the bias lines charge within the lane's start-up. The enable switch in
+the source of the first mirror degenerates it, and at tt the diodes carry about 6 µA a
+fin rather than the 10 µA of their ratios. Every block is sized against the current that
+the bias cell delivers. With EN low NBIAS is pulled to VSS and PBIAS to VDD.
 
 Clocking
 --------

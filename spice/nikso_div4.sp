@@ -48,9 +48,9 @@ NPB4 YB CK VDD VDD pmos_lvt l=21n nfin=1 $ precharge, one fin
 NNB5 YB XB BB VSS nmos_lvt l=21n nfin=2 $ evaluate, two fins so YB falls before SB can glitch
 NNB6 BB CK VSS VSS nmos_lvt l=21n nfin=2 $ evaluate foot, two fins
 NPB7 SB YB VDD VDD pmos_lvt l=21n nfin=2 $ output pull-up, two fins into the buffer
-NNB8 SB CK CB VSS nmos_lvt l=21n nfin=2 $ output foot, two fins for a three-high stack
-NNB9 CB YB EB VSS nmos_lvt l=21n nfin=2 $ output pull-down, two fins for a three-high stack
-NNB10 EB RSTB VSS VSS nmos_lvt l=21n nfin=2 $ reset cut-off, two fins for a three-high stack
+NNB8 SB CK CB VSS nmos_lvt l=21n nfin=3 $ output foot, three fins for a three-high stack
+NNB9 CB YB EB VSS nmos_lvt l=21n nfin=3 $ output pull-down, three fins for a three-high stack
+NNB10 EB RSTB VSS VSS nmos_lvt l=21n nfin=3 $ reset cut-off, three fins for a three-high stack
 NPB11 SB RSTB VDD VDD pmos_lvt l=21n nfin=1 $ reset pull-up, one fin holds a static node
 CW_AB AB VSS {0.15f*wire_scale}
 CW_XB XB VSS {0.15f*wire_scale}
@@ -61,12 +61,7 @@ CW_EB EB VSS {0.15f*wire_scale}
 CW_SB SB VSS {0.15f*wire_scale}
 
 * CK2G BUFFER
-NPK1 K1 SB VDD VDD pmos_lvt l=21n nfin=2 $ fan-out 3 from SB
-NNK1 K1 SB VSS VSS nmos_lvt l=21n nfin=2 $ fan-out 3 from SB
-NPK2 K2 K1 VDD VDD pmos_lvt l=21n nfin=6 $ fan-out 3
-NNK2 K2 K1 VSS VSS nmos_lvt l=21n nfin=6 $ fan-out 3
-NPK3 CK2G K2 VDD VDD pmos_lvt l=21n nfin=20 $ drives about 15 fF of flop clock pins
-NNK3 CK2G K2 VSS VSS nmos_lvt l=21n nfin=20 $ drives about 15 fF of flop clock pins
-CW_K1 K1 VSS {0.15f*wire_scale}
-CW_K2 K2 VSS {0.15f*wire_scale}
+* One stage only, so CK2G rises close to the middle of the hand-over window.
+NPK CK2G SB VDD VDD pmos_lvt l=21n nfin=10 $ 10 fins raise about 10 fF of clock pins in 10 ps
+NNK CK2G SB VSS VSS nmos_lvt l=21n nfin=8 $ 8 fins, the falling edge has no timing load
 .ends nikso_div4
