@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 SIGNOFF ?= signoff
 
-.PHONY: setup lane lane-all test unit headroom channel signoff pending plots clean
+.PHONY: setup lane lane-all test unit signoff pending plots generated clean
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy pytest matplotlib
@@ -33,3 +33,11 @@ plots: setup
 
 clean:
 	rm -rf build
+
+# GENERATED FILES
+generated:
+	$(PYTHON) scripts/gen_pi.py
+	$(PYTHON) scripts/gen_pi_code.py
+	$(PYTHON) scripts/gen_pi_table.py --periods 2 --tmax 1.5p
+	$(PYTHON) scripts/gen_pi_table.py --periods 2 --tmax 1.5p --edge --title "PI QUADRATURE" --out bench/pi_quadrature.sp
+	$(PYTHON) scripts/gen_pi_table.py --periods 2 --tmax 1.5p --half --title "PI PHASE TABLE AT HALF SPEED" --out bench/pi_table_half.sp
