@@ -22,8 +22,9 @@ BIT_RATE = 1 / UI
 DATA_START = 2.5e-9           # line idles while bias and divider start
 RESET_RELEASE = 0.3e-9
 TABLE_CODES = list(range(0, 128, 16))
-TABLE_DWELL = 0.625e-9        # five CK2G periods a code
-TABLE_SETTLE = 0.25e-9
+TABLE_DWELL = 1.0e-9          # two CK2G periods a code
+TABLE_LEAD = 0.1e-9           # the next code is applied this long before its slot
+TABLE_SETTLE = 0.15e-9        # after the CK2G edge that loads a code
 LANE_BITS_MIN = 254
 RTL_CYCLES_NS = 0.5 + 1.0     # 1:2 stage on CK2G, output register on CK1G
 BENCH_MODELS = ["driver.sp", "channel.sp", "pads.sp", "clocks.sp", "sources.sp"]
@@ -195,12 +196,22 @@ def fire_times(data, net, vdd, direction):
 # PHASE TABLE
 
 def phase_table(data, vdd):
-    """Firing time of the DE sampler (CKDB falling) for each code, modulo the clock period."""
+    """Firing time of the DE sampler (CKDB falling) for each code, modulo the clock period.
+
+    A code waits in its register for the next CK2G edge, so each code is measured from that
+    edge plus the settling time until the next code is applied.
+    """
     fires = fire_times(data, "xrx.ckdb", vdd, -1)
+    loads = fire_times(data, "ck2g", vdd, 1)
     table = []
     for index, code in enumerate(TABLE_CODES):
-        begin = DATA_START + index * TABLE_DWELL + TABLE_SETTLE
-        chosen = fires[(fires > begin) & (fires < DATA_START + (index + 1) * TABLE_DWELL)]
+        applied = DATA_START + index * TABLE_DWELL - TABLE_LEAD
+        later = loads[loads > applied + 10e-12]
+        if later.size == 0:
+            raise LaneError(f"phase table: no CK2G edge loaded code {code}")
+        begin = later[0] + TABLE_SETTLE
+        end = applied + TABLE_DWELL
+        chosen = fires[(fires > begin) & (fires < end)]
         if chosen.size < 2:
             raise LaneError(f"phase table: the data clock did not run at code {code}")
         phase = np.angle(np.mean(np.exp(2j * np.pi * chosen / PERIOD))) / (2 * np.pi) * PERIOD
@@ -287,7 +298,7 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, plot=None, reuse=F
     # phase table with the pattern running
     table_stop = DATA_START + len(TABLE_CODES) * TABLE_DWELL
     table_bits = np.array(stimulus.prbs7(int((table_stop - DATA_START) / UI) + 8))
-    schedule = [(0.0, TABLE_CODES[0])] + [(DATA_START + index * TABLE_DWELL - 0.1e-9, code)
+    schedule = [(0.0, TABLE_CODES[0])] + [(DATA_START + index * TABLE_DWELL - TABLE_LEAD, code)
                                           for index, code in enumerate(TABLE_CODES) if index]
     data, cpu = run_deck("table", bench_text(table_bits, schedule, table_stop, 1e-12, vdd),
                          folder, header_text, netlist_text, table_stop, reuse)

@@ -68,3 +68,81 @@ X3 A A A A nikso_term
 .ends
 """
     assert lane.count_devices(netlist + text, top="top", rx_text="") == 4
+
+
+def square(time, period, delay, vdd=0.7):
+    """Rail-to-rail clock rising at delay + k * period, with 5 ps edges."""
+    phase = ((time - delay) / period) % 1.0
+    value = np.where(phase < 0.5, vdd, 0.0)
+    rise = phase > 1 - 2.5e-12 / period
+    value[rise] = vdd * (phase[rise] - (1 - 2.5e-12 / period)) * period / 5e-12
+    return value
+
+
+def table_waves(delays):
+    time = np.arange(0, lane.DATA_START + len(lane.TABLE_CODES) * lane.TABLE_DWELL, 0.25e-12)
+    ckdb = np.zeros_like(time)
+    for index, delay in enumerate(delays):
+        # the clock moves at the CK2G edge after the code is applied
+        begin = lane.DATA_START + index * lane.TABLE_DWELL - lane.TABLE_LEAD + 0.3e-9 if index else 0.0
+        inside = time >= begin
+        # CKDB falls at delay, so it rises half a period earlier
+        ckdb[inside] = square(time[inside], lane.PERIOD, delay - lane.PERIOD / 2)
+    # the word clock rises 0.3 ns after each code is applied
+    ck2g = square(time, 4 * lane.PERIOD, lane.DATA_START - lane.TABLE_LEAD + 0.3e-9)
+    return {"time": time, "v(xrx.ckdb)": ckdb, "v(ck2g)": ck2g}
+
+
+def test_phase_table_reads_the_falling_edge_of_each_code():
+    delays = [10e-12 + index * 15e-12 for index in range(8)]
+    table = lane.phase_table(table_waves(delays), 0.7)
+    assert np.allclose(table - table[0], np.array(delays) - delays[0], atol=0.3e-12)
+    assert table[0] % lane.PERIOD == pytest.approx(10e-12, abs=0.5e-12)
+
+
+def test_phase_table_rejects_a_backward_step():
+    delays = [10e-12 + index * 15e-12 for index in range(8)]
+    delays[4] = delays[2]
+    with pytest.raises(lane.LaneError):
+        lane.phase_table(table_waves(delays), 0.7)
+
+
+def test_phase_table_needs_the_clock():
+    waves = table_waves([10e-12] * 8)
+    waves["v(xrx.ckdb)"][:] = 0.0
+    with pytest.raises(lane.LaneError):
+        lane.phase_table(waves, 0.7)
+
+
+def test_word_bits_reads_each_output_between_edges():
+    time = np.arange(0, 3e-9, 1e-12)
+    edges = np.array([0.5e-9, 1.0e-9, 1.5e-9])
+    data = {"time": time}
+    pattern = [[1, 0, 0, 1], [0, 1, 1, 0], [1, 1, 0, 0]]
+    for bit in range(4):
+        value = np.zeros_like(time)
+        for word, edge in enumerate(edges):
+            value[(time >= edge + 20e-12) & (time < edge + 520e-12)] = 0.7 * pattern[word][bit]
+        data[f"v(de{bit})"] = value
+    assert lane.word_bits(data, 0.7, edges, "de").tolist() == pattern
+    with pytest.raises(lane.LaneError):
+        lane.word_bits(data, 0.7, edges, "do")
+
+
+def test_output_delay_is_measured_from_the_preceding_edge():
+    time = np.arange(0, 3e-9, 1e-12)
+    edges = np.array([0.5e-9, 1.0e-9, 1.5e-9, 2.0e-9])
+    data = {"time": time}
+    for stream in ("de", "do"):
+        for bit in range(4):
+            value = np.zeros_like(time)
+            for word, edge in enumerate(edges):
+                level = (word + bit) % 2
+                value[time >= edge + 23e-12] = 0.7 * level
+            data[f"v({stream}{bit})"] = value
+    assert lane.output_delay(data, 0.7, edges) == pytest.approx(23e-12, abs=1.5e-12)
+    for key in list(data):
+        if key != "time":
+            data[key] = np.zeros_like(time)
+    with pytest.raises(lane.LaneError):
+        lane.output_delay(data, 0.7, edges)
