@@ -194,10 +194,12 @@ while w lt 9
     * CK2G to output, on bits that change
     let j = 0
     foreach bit 0 1 2 3
-      if sent[k-3+j] ne sent[k-7+j]
-        meas tran tq when v(q{$bit}_$stream)=half cross=1 td=$&tg
-        if tq - tg gt q_delay_max
-          let q_delay_max = tq - tg
+      if k gt 6
+        if sent[k-3+j] ne sent[k-7+j]
+          meas tran tq when v(q{$bit}_$stream)=half cross=1 td=$&tg
+          if tq - tg gt q_delay_max
+            let q_delay_max = tq - tg
+          end
         end
       end
       let j = j + 1

@@ -61,3 +61,23 @@ of the larger varactors loads the integrating nodes and compresses the top codes
 input-referred offset. The offset bench, which is not built yet, will show whether it is
 enough over the mismatch run.
 
+Start-up under the full bias load
+---------------------------------
+
+With the first bit sent at 2.5 ns, the lane at ss_hot made one error in 288 bits, on the
+first isolated one after the idle line. It reached only 66 mV at the sampler inputs, where
+every later isolated one reached 259 mV, although the pad showed the same pulse both times
+(``bench/lane.py``, ss_hot). The front end alone, with the same bias cell but without the
+interpolators on NBIAS, reached 243 mV on that bit (``bench/frontend_eye.py``, ss_hot). The
+shared NBIAS line had not settled under the gate load of 64 interpolator unit cells. The
+line now idles until 3.5 ns before the first bit is sent.
+
+Interpolator table read across a code change
+--------------------------------------------
+
+The lane's first phase table measured each code in a fixed window after the code was
+applied. The code register loads on CK2G, up to 0.5 ns later, so some codes were read while
+the previous code still drove the clock. The DE decision landed 0.087 UI away from the eye
+centre at tt (``bench/lane.py``, tt). Each code is now read from the CK2G edge that loads
+it, and the offset fell to 0.007 UI.
+

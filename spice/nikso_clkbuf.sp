@@ -2,16 +2,17 @@
 
 * INPUT COUPLING
 * Each input inverter biases itself at its own threshold through RP or RN, so the
-* duty cycle holds whatever common mode the interpolator delivers.
+* duty cycle holds whatever common mode the interpolator delivers. RP and CP settle in
+* 0.3 ns, so the bias is within 2 mV about 1.5 ns after the clocks start.
 CP INP GP {20f*cscale}
 CN INN GN {20f*cscale}
-RP GP AP {50k*rscale}
-RN GN AN {50k*rscale}
+RP GP AP {15k*rscale}
+RN GN AN {15k*rscale}
 
 * SELF-BIASED INVERTERS
-NPP1 AP GP VDD VDD pmos_lvt l=21n nfin=2 $ two fins give a gain of 6 at the threshold
+NPP1 AP GP VDD VDD pmos_lvt l=21n nfin=2 $ two fins, about 9 uA while biased at the threshold
 NNP1 AP GP VSS VSS nmos_lvt l=21n nfin=2 $ matches the PMOS, threshold near mid-rail
-NPN1 AN GN VDD VDD pmos_lvt l=21n nfin=2 $ two fins give a gain of 6 at the threshold
+NPN1 AN GN VDD VDD pmos_lvt l=21n nfin=2 $ two fins, about 9 uA while biased at the threshold
 NNN1 AN GN VSS VSS nmos_lvt l=21n nfin=2 $ matches the PMOS, threshold near mid-rail
 
 * SECOND STAGE
@@ -21,6 +22,7 @@ NPN2 BN AN VDD VDD pmos_lvt l=21n nfin=3 $ fan-out 3 into the driver
 NNN2 BN AN VSS VSS nmos_lvt l=21n nfin=3 $ fan-out 3 into the driver
 
 * ALIGNMENT LATCH
+* The weak cross-coupled pair pulls BP and BN into antiphase, so CK and CKB cross together.
 * RDP and RDN unbalance the latch at DC only, so the operating point starts with CK high
 * instead of every clock load at mid-rail. They move an edge by well under a picosecond.
 RDP BP VDD {1meg*rscale}

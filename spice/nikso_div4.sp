@@ -19,6 +19,7 @@ CW_CR CR VSS {0.15f*wire_scale}
 CW_RN RN VSS {0.15f*wire_scale}
 
 * JOHNSON COUNTER
+* SA follows SB inverted and SB follows SA, so SB and CK2G run at CK/4.
 NPA1 AA SB VDD VDD pmos_lvt l=21n nfin=1 $ stage 1 pull-up, one fin
 NPA2 XA CK AA VDD pmos_lvt l=21n nfin=1 $ clocked stage 1, one fin
 NNA3 XA SB VSS VSS nmos_lvt l=21n nfin=1 $ stage 1 pull-down, one fin
@@ -34,12 +35,17 @@ CW_YA YA VSS {0.15f*wire_scale}
 CW_BA BA VSS {0.15f*wire_scale}
 CW_CA CA VSS {0.15f*wire_scale}
 CW_SA SA VSS {0.15f*wire_scale}
+
+* RESET GATE
+* RN high forces DB low, so the second flop loads SB high on every CK edge during reset.
 NPN1 DN SA VDD VDD pmos_lvt l=21n nfin=2 $ NOR series pull-up, two fins
 NPN2 DB RN DN VDD pmos_lvt l=21n nfin=2 $ NOR series pull-up, two fins
 NNN1 DB SA VSS VSS nmos_lvt l=21n nfin=1 $ NOR pull-down, one fin
 NNN2 DB RN VSS VSS nmos_lvt l=21n nfin=1 $ NOR pull-down, one fin
 CW_DN DN VSS {0.15f*wire_scale}
 CW_DB DB VSS {0.15f*wire_scale}
+
+* SECOND FLOP
 * The RSTB devices on SB hold CK2G low even with CK stopped.
 NPB1 AB DB VDD VDD pmos_lvt l=21n nfin=1 $ stage 1 pull-up, one fin
 NPB2 XB CK AB VDD pmos_lvt l=21n nfin=1 $ clocked stage 1, one fin
