@@ -81,3 +81,12 @@ the previous code still drove the clock. The DE decision landed 0.087 UI away fr
 centre at tt (``bench/lane.py``, tt). Each code is now read from the CK2G edge that loads
 it, and the offset fell to 0.007 UI.
 
+Lane device count
+-----------------
+
+The lane holds 887 transistors against the plan's 600. The interpolator slices have 144
+each, because a unit cell with a fixed reference on one switch gate did not fit under the
+clock pairs at 0.665 V, and the four deserialisers have 76 each. The lane costs 2.5 to 2.7
+CPU seconds a bit (``bench/lane.py``, all four corners), so one lane with its phase table
+takes about 23 minutes of one core, and the four corners run side by side in CI.
+
