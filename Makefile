@@ -18,7 +18,10 @@ lane-all:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: unit signoff pending
+# the pending list is printed whatever the verdict
+test: unit
+	$(SIGNOFF) run signoff/nikso.toml; status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 signoff:
 	$(SIGNOFF) run signoff/nikso.toml

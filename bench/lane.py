@@ -19,8 +19,8 @@ ROOT = deck.ROOT
 UI = 62.5e-12
 PERIOD = 2 * UI
 BIT_RATE = 1 / UI
-DATA_START = 3.5e-9           # line idles while bias and divider start
-RESET_RELEASE = 3.0e-9        # after the bias and the interpolators have started
+DATA_START = 5.5e-9           # line idles while bias and divider start
+RESET_RELEASE = 5.0e-9        # after the bias and the interpolators have started
 TABLE_CODES = list(range(0, 128, 16))
 TABLE_DWELL = 1.0e-9          # two CK2G periods a code
 TABLE_LEAD = 0.1e-9           # the next code is applied this long before its slot
@@ -193,6 +193,30 @@ def fire_times(data, net, vdd, direction):
     return times[sense == direction]
 
 
+def clock_start(data, net, vdd, period):
+    """First rising edge from which the clock keeps its period within 10%."""
+    edges = fire_times(data, net, vdd, 1)
+    steady = np.abs(np.diff(edges) - period) < 0.1 * period
+    for index in range(steady.size - 3):
+        if steady[index:index + 4].all():
+            return float(edges[index])
+    raise LaneError(f"clock {net} never settled to a {period * 1e12:.0f} ps period")
+
+
+def check_start(data, vdd):
+    """The recovered clocks run before the divider leaves reset, and CK2G keeps its period."""
+    started = clock_start(data, "xrx.cke", vdd, PERIOD)
+    if started + 2 * PERIOD > RESET_RELEASE:
+        raise LaneError(f"CKE started at {started * 1e9:.2f} ns, too late for the divider reset "
+                        f"released at {RESET_RELEASE * 1e9:.2f} ns")
+    words = clock_start(data, "ck2g", vdd, 4 * PERIOD)
+    edges = fire_times(data, "ck2g", vdd, 1)
+    later = np.diff(edges[edges >= words])
+    if later.size and np.abs(later - 4 * PERIOD).max() > 0.05 * 4 * PERIOD:
+        raise LaneError("CK2G lost its period after start-up")
+    return started, words
+
+
 # PHASE TABLE
 
 def phase_table(data, vdd):
@@ -291,7 +315,7 @@ def count_devices(netlist_text, top="nikso_rx", rx_text=None):
     return total(top)
 
 
-def lane(folder, header_text, netlist_text, vdd, bits_wanted, plot=None, reuse=False):
+def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, plot=None, reuse=False):
     figures = {}
     cpu_start = clock.process_time()
 
@@ -303,6 +327,7 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, plot=None, reuse=F
     data, cpu = run_deck("table", bench_text(table_bits, schedule, table_stop, 1e-12, vdd),
                          folder, header_text, netlist_text, table_stop, reuse)
     figures["table_cpu_seconds"] = cpu
+    check_start(data, vdd)
     table = phase_table(data, vdd)
     sampler = vector(data, "xrx.sampp") - vector(data, "xrx.sampn")
     delay = measure.find_delay(data["time"], sampler, table_bits[:48], UI, DATA_START, 1.5e-9)
@@ -321,10 +346,12 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, plot=None, reuse=F
                          folder, header_text, netlist_text, stop, reuse)
     time = data["time"]
     figures["lane_cpu_seconds"] = cpu
+    clock_started, words_started = check_start(data, vdd)
+    figures["clock_start_ns"] = clock_started * 1e9
 
     # received words
     ck2g_edges = measure.word_capture_times(time, vector(data, "ck2g"), vdd / 2)
-    first_word = DATA_START + delay + 1.0e-9
+    first_word = max(DATA_START + delay + 1.0e-9, words_started + 4 * PERIOD)
     last_word = DATA_START + delay + bits.size * UI
     edges = ck2g_edges[(ck2g_edges > first_word) & (ck2g_edges + 4 * PERIOD < min(last_word, time[-1]))]
     if edges.size < 4:
@@ -383,7 +410,7 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, plot=None, reuse=F
     if plot:
         import plots
         plots.eye(time, sampler, bits, UI, DATA_START + delay, 16, last_bit, plot,
-                  f"Data-sampler input, {os.environ.get('SIGNOFF_CORNER', 'tt')}, code {code}")
+                  f"Data-sampler inputs, lane bench at {corner}, code {code}")
     return figures
 
 
@@ -408,7 +435,7 @@ def main():
         vdd = deck.corners()[args.corner]["vdd"]
     try:
         figures = lane(folder, header_text, netlist_text, vdd, max(args.bits, LANE_BITS_MIN),
-                       args.plot, args.reuse)
+                       args.corner, args.plot, args.reuse)
     except (LaneError, measure.MeasureError, ValueError) as exc:
         print(f"lane: {exc}", file=sys.stderr)
         return 1

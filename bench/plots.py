@@ -9,7 +9,7 @@ import numpy as np  # noqa: E402
 
 def eye(time, value, bits, unit_interval, start, first_bit, last_bit, path, title):
     """Overlay of two-UI traces, one for each folded bit."""
-    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    figure, axes = plt.subplots(figsize=(4.6, 3.1), dpi=90)
     span = np.linspace(-0.5, 1.5, 161)
     for bit in range(first_bit, last_bit - 1):
         moments = start + (bit + span) * unit_interval

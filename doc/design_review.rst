@@ -31,8 +31,9 @@ Plan review
      - high
      - Bias on and divider in reset from the chip reset, registers and sequencer on the
        host clock CKREF.
-     - ``nikso_bias`` is on while EN is high and the lane raises EN at time zero. The
-       logic bench and Icarus reset test are pending.
+     - ``nikso_bias`` is on while EN is high. The lane raises EN at power-up and
+       releases the divider reset only once the recovered clocks run. The logic bench
+       and the Icarus reset test are pending.
    * - 3
      - Binary interpolator codes toggle up to seven bits at once, so bus skew glitches the
        sampler clocks and the divider.

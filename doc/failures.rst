@@ -69,8 +69,16 @@ first isolated one after the idle line. It reached only 66 mV at the sampler inp
 every later isolated one reached 259 mV, although the pad showed the same pulse both times
 (``bench/lane.py``, ss_hot). The front end alone, with the same bias cell but without the
 interpolators on NBIAS, reached 243 mV on that bit (``bench/frontend_eye.py``, ss_hot). The
-shared NBIAS line had not settled under the gate load of 64 interpolator unit cells. The
-line now idles until 3.5 ns before the first bit is sent.
+shared NBIAS line had not settled under the gate load of 64 interpolator unit cells.
+
+With the bias given more time, ss_cold failed next: the interpolators, and with them the
+recovered clocks, only started at 4.1 ns, after the divider reset had been released at
+3.0 ns. The divider's reset synchroniser never saw a clock while reset, CK2G first rose at
+8.5 ns, and the first word after it held three wrong bits, with only 232 bits left to
+compare (``bench/lane.py``, ss_cold). The bench now releases RSTB at 5.0 ns and sends the
+first bit at 5.5 ns. The lane script checks that CKE runs two periods before the reset is
+released and that CK2G keeps its period, and it compares words only from the second
+CK2G period on.
 
 Interpolator table read across a code change
 --------------------------------------------

@@ -46,7 +46,17 @@ every design failure met so far is in `doc/failures.rst`.
 
 | Cell | Devices | Function |
 |---|---|---|
-CELL_TABLE
+| `nikso_term` | 0 | two 50 Ω to the centre tap, 2 pF to VSS |
+| `nikso_comp` | 19 | NMOS pair, PMOS diode and bleed loads, cross-coupled PMOS in two binary steps (HYST1:0) |
+| `nikso_gain` | 3 | PMOS pair, 1.5 kΩ loads to VSS |
+| `nikso_bias` | 10 | 20 µA reference mirrored to NBIAS and PBIAS, on while EN is high |
+| `nikso_sampler` | 26 | PMOS-input StrongARM, NOR SR latch, six-bit varactor trim |
+| `nikso_pi` | 144 | current-mode interpolator slice, 32 unit cells, Gray quadrant bits |
+| `nikso_picode` | 92 | pulsed-latch code register shared by both slices, loaded on CK2G |
+| `nikso_clkbuf` | 16 | self-biased CML-to-CMOS converter with an alignment latch |
+| `nikso_div4` | 35 | reset synchroniser and two-flop Johnson counter on CKE |
+| `nikso_deser` | 76 | four TSPC shift flops on the data clock, four output flops on CK2G |
+| `nikso_rx` (top) | 887 in all | four samplers and deserialisers, two slices and buffers, one divider |
 
 Resistors and capacitors are ideal elements scaled by the corner's `rscale` and `cscale`,
 and every net carries `0.15f*wire_scale` of wire load.
