@@ -98,3 +98,16 @@ clock pairs at 0.665 V, and the four deserialisers have 76 each. The lane costs 
 CPU seconds a bit (``bench/lane.py``, all four corners), so one lane with its phase table
 takes about 23 minutes of one core, and the four corners run side by side in CI.
 
+Start-up deadlock of the code register at ss_cold
+-------------------------------------------------
+
+In the CI run of the lane at ss_cold the edge clock ran from 3.4 ns, stopped at 4.4 ns and
+only started again at 8.6 ns, so the lane stopped with no figures (``bench/lane.py``,
+ss_cold). The pulsed latches of ``nikso_picode`` open only on a CK2G edge, and CK2G only
+runs once the recovered clocks do. Until the first edge, the quadrant bits S0 and S1 hold
+whatever their resistive keepers settle to, and a mid-level S bit splits a tail between its
+two pairs, which cancels the clock. This cause is inferred from the circuit. The run saved
+no waveform of S0 and S1 to show it. The planned fix is to make the register transparent
+while RSTB is low, so the code bus reaches the slices before the divider starts. Until it
+is built and rerun, the lane rows at ss_cold stand in ``signoff/pending``.
+

@@ -19,7 +19,33 @@ on an idle line.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the transistor lane (`bench/lane.py`, schematic netlists with wire
+loads), in the CI run of `signoff run signoff/nikso.toml` on commit 50142ef, on this
+machine. PRBS7 at 16 Gb/s, hysteresis code 2, trims at zero.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| Bit errors | 0 | 0 | no figure | 0 | 0 |
+| Bits compared | 288 | 288 | no figure | 288 | at least 254 |
+| Eye height at the data-sampler inputs (mV) | 580 | 542 | no figure | 545 | at least 120 (slow corners) |
+| Eye width at the data-sampler inputs (UI) | 0.66 | 0.58 | no figure | 0.70 | at least 0.5 (slow corners) |
+| Edge bias (UI) | 0.008 | 0.015 | no figure | 0.005 | at most 0.05 |
+| DE decision against the eye centre (UI) | 0.009 | -0.009 | no figure | 0.006 | |
+| Pad to deserialiser output (ns) | 0.70 | 0.71 | no figure | 0.69 | |
+| Latency with 1.5 ns of RTL cycles (ns) | 2.20 | 2.21 | no figure | 2.19 | at most 4 |
+| Energy of the slice supply (pJ/bit) | 0.11 | 0.10 | no figure | 0.12 | at most 0.6 at tt (stretch) |
+| Interpolator code chosen | 46 | 25 | no figure | 125 | |
+| Transistors | 887 | 887 | 887 | 887 | about 600 planned |
+| CPU seconds a bit (lane transient) | 3.2 | 3.1 | no figure | 3.4 | |
+
+At ss_cold the recovered clocks stall after power-up and the lane script stops with no
+figures, so those rows stand in `signoff/pending` (see `doc/failures.rst`). The CPU
+figures are from four lanes running side by side with the unit tests. CI took 37.5 minutes
+of wall time on this 8-core machine, against an aim of 30 minutes: the unit tests take one
+minute and the four lanes with their phase tables 36 minutes.
+
+The eye at the data-sampler inputs at tt is in `doc/eye_tt.png` and the channel's loss in
+`doc/channel_loss.png`. The channel loses 7.0 dB at 8 GHz (`bench/channel_check.py`).
 
 ## Running it
 
@@ -66,7 +92,8 @@ and every net carries `0.15f*wire_scale` of wire load.
 `bench/lane.py` is the command bench `lane` of `signoff/nikso.toml`. It composes the
 corner header, the cells, `spice/nikso_rx.sp` and the bench models of `bench/`, runs
 ngspice in the run folder and prints its figures. Every run starts from power-up with
-VDD ramped over 100 ps and the line idle, and the first bit leaves the far end at 2.5 ns.
+VDD ramped over 100 ps and the line idle. The divider reset is released at 5.0 ns, once the
+recovered clocks run, and the first bit leaves the far end at 5.5 ns.
 
 Until the logic and the model exist, the interpolator code comes from a procedure that
 the script runs at each corner:
