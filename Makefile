@@ -39,8 +39,8 @@ clean:
 
 # GENERATED FILES
 generated:
-	$(PYTHON) scripts/gen_pi.py
-	$(PYTHON) scripts/gen_pi_code.py
-	$(PYTHON) scripts/gen_pi_table.py --periods 2 --tmax 1.5p
-	$(PYTHON) scripts/gen_pi_table.py --periods 2 --tmax 1.5p --edge --title "PI QUADRATURE" --out bench/pi_quadrature.sp
-	$(PYTHON) scripts/gen_pi_table.py --periods 2 --tmax 1.5p --half --title "PI PHASE TABLE AT HALF SPEED" --out bench/pi_table_half.sp
+	$(PYTHON) spice/gen_pi.py
+	$(PYTHON) bench/decks/gen_pi_code.py
+	$(PYTHON) bench/decks/gen_pi_table.py --periods 2 --tmax 1.5p
+	$(PYTHON) bench/decks/gen_pi_table.py --periods 2 --tmax 1.5p --edge --title "PI QUADRATURE" --out bench/decks/pi_quadrature.sp
+	$(PYTHON) bench/decks/gen_pi_table.py --periods 2 --tmax 1.5p --half --title "PI PHASE TABLE AT HALF SPEED" --out bench/decks/pi_table_half.sp

@@ -7,11 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import deck  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CHANNEL = ROOT / "bench" / "channel.sp"
+CHANNEL = ROOT / "bench" / "models" / "channel.sp"
 
 UI = 62.5e-12
 STEP_AC = 10e6

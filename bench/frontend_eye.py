@@ -8,13 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import deck  # noqa: E402
 import measure  # noqa: E402
 import stimulus  # noqa: E402
 
 ROOT = deck.ROOT
-DECK = ROOT / "bench" / "frontend_eye.sp"
+DECK = ROOT / "bench" / "decks" / "frontend_eye.sp"
 CELLS = ["nikso_term", "nikso_comp", "nikso_gain", "nikso_bias", "nikso_sampler"]
 UI = 62.5e-12
 DATA_START = 2.5e-9

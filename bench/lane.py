@@ -10,8 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import deck  # noqa: E402
+import interpolator_code  # noqa: E402
 import measure  # noqa: E402
 import stimulus  # noqa: E402
 
@@ -41,13 +42,10 @@ class LaneError(RuntimeError):
 
 def code_bits(code):
     """Thermometer weight and quadrant bits of an interpolator code."""
-    if not 0 <= code < 128:
-        raise LaneError(f"interpolator code {code} out of range")
-    quadrant, rest = divmod(code, 32)
-    weight = rest if quadrant in (0, 2) else 32 - rest
-    s1 = 1 if quadrant in (2, 3) else 0
-    s0 = 1 if quadrant in (1, 2) else 0
-    return [1 if index < weight else 0 for index in range(32)], s0, s1
+    try:
+        return interpolator_code.code_bits(code)
+    except interpolator_code.CodeError as exc:
+        raise LaneError(str(exc)) from exc
 
 
 # DECK TEXT
@@ -110,7 +108,7 @@ def top_instance():
 
 
 def bench_text(bits, code_schedule, stop, save_step, vdd):
-    includes = "".join(f".include $ROOT/bench/{name}\n" for name in BENCH_MODELS)
+    includes = "".join(f".include $ROOT/bench/models/{name}\n" for name in BENCH_MODELS)
     includes += ".include $ROOT/spice/nikso_rx.sp\n"
     data = stimulus.pwl_source("vdata", "data", "0", [int(bit) for bit in bits], UI, 15e-12, 0.0, 1.0,
                                start=DATA_START)

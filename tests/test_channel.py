@@ -8,6 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "bench" / "lib"))
 import channel_check  # noqa: E402
 
 
@@ -108,7 +109,7 @@ def test_missing_channel_fails(tmp_path):
 
 def test_garbled_channel_fails(tmp_path):
     garbled = tmp_path / "garbled.sp"
-    text = (ROOT / "bench" / "channel.sp").read_text()
+    text = (ROOT / "bench" / "models" / "channel.sp").read_text()
     garbled.write_text(text.replace(".ends bench_channel\n", ""))
     with pytest.raises(channel_check.ChannelError):
         channel_check.run("tt", channel=garbled, folder=tmp_path / "run")

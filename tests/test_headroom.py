@@ -62,7 +62,7 @@ def violations(figures, reference):
 
 def run_corner(corner, folder):
     result = subprocess.run(
-        [sys.executable, str(ROOT / "bench" / "deck.py"), str(ROOT / "bench" / "headroom.sp"),
+        [sys.executable, str(ROOT / "bench" / "lib" / "deck.py"), str(ROOT / "bench" / "decks" / "headroom.sp"),
          "--corner", corner, "--cells", CELLS, "--out", str(folder)],
         cwd=ROOT, capture_output=True, text=True, timeout=1800)
     if result.returncode != 0:

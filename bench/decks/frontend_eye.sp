@@ -1,8 +1,8 @@
 NIKSO front end: PRBS7 at 16 Gb/s from the bench driver into the samplers
-.include $ROOT/bench/driver.sp
-.include $ROOT/bench/channel.sp
-.include $ROOT/bench/pads.sp
-.include $ROOT/bench/sources.sp
+.include $ROOT/bench/models/driver.sp
+.include $ROOT/bench/models/channel.sp
+.include $ROOT/bench/models/pads.sp
+.include $ROOT/bench/models/sources.sp
 
 * SUPPLY AND REFERENCES
 * The run starts from power-up, so the bias lines charge as they do in the lane.

@@ -9,7 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "nikso.limits.toml"
 CONFIG = ROOT / "signoff" / "nikso.toml"
 MODELS = "$PDK_ROOT/asap7/models/ngspice/7nm_{process}.pm"
