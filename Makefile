@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 SIGNOFF ?= signoff
+CONFIG = signoff/nikso.toml
 
 .PHONY: setup lane lane-all test unit signoff pending plots generated clean
 
@@ -12,7 +13,7 @@ lane: setup
 	$(PYTHON) bench/lane.py --corner $(CORNER) --plot doc/eye_$(CORNER).png
 
 lane-all:
-	$(SIGNOFF) sim signoff/nikso.toml lane
+	$(SIGNOFF) sim $(CONFIG) lane
 
 # TESTS
 unit:
@@ -20,11 +21,11 @@ unit:
 
 # the pending list is printed whatever the verdict
 test: unit
-	$(SIGNOFF) run signoff/nikso.toml; status=$$?; \
-	echo "signoff/pending:"; cat signoff/pending; exit $$status
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 signoff:
-	$(SIGNOFF) run signoff/nikso.toml
+	$(SIGNOFF) run $(CONFIG)
 
 pending:
 	@echo "signoff/pending:"

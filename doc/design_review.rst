@@ -110,3 +110,117 @@ Second reading
      - One code register for both slices, and the lane builds its phase table from
        eight measured codes in one short transient. The full sweep stays in the pi bench.
      - Lane bench (``table_cpu_seconds``). The pi bench is pending.
+
+Block runs of the first lane
+----------------------------
+
+After the first lane closed at tt, its netlists were run in short block decks (the front end
+with 20 seeds of ``delvtrand`` at four corners, the hysteresis windows, the clock path from
+power-up at ss_cold, one interpolator slice over 128 codes) and the waveforms of a CI run
+were read. The revised plan was then worked through by hand once more, which gave 21 to 25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - At code 0 the comparator and gain stage have a gain of 13 to 26, so 2 mV sigma at
+       the pad becomes 25 to 48 mV sigma at the samplers. Seeds reach −114 mV at ss_cold
+       against ±72 mV of sampler trim.
+     - high
+     - Offset trim in the comparator at the pad (sign and 7 bits), searched before the
+       sampler trims.
+     - Offset bench at every corner (``offset_trimmed``, ``offset_trimmed_edge``, the
+       worst untrimmed offset against each trim range).
+   * - 13
+     - The code-2 window spans 0 to 28 mV over 20 seeds. The 2-fin bleed reference is
+       mirrored about 22 times, so its own mismatch sets the window.
+     - high
+     - Bleed reference of the loads' own fin count, so the window follows fin ratios.
+     - Offset bench (``idle_margin``, window of each seed) and hysteresis bench.
+   * - 14
+     - Dynamic weight lines float up during the supply ramp, the interpolator swing falls
+       to 0.18 Vppd and the clock buffer's alignment latch latches, so the recovered
+       clocks stall at ss_cold.
+     - high
+     - Static code register held at code 0 while RSTB is low. Clock buffer that starts
+       and runs from half the smallest interpolator swing.
+     - Lane at ss_cold, pi bench (``swing_min_vppd``) and the clock-buffer block deck.
+   * - 15
+     - The edge clock fires 81 to 83° after the data clock, 65 to 73° while it settles at
+       the slow corners, and the data clock's duty reaches 54%. The four phases drive
+       different loads.
+     - high
+     - Equal loads on CKD, CKDB, CKE and CKEB with dummy pins, and a divider buffer of
+       its own.
+     - Pi bench at every corner (``pi_quadrature``, duty of each clock).
+   * - 16
+     - The CKDB edge that moves DO and EO follows CK2G by only 4 to 15 ps.
+     - medium
+     - See 25.
+     - Lane capture margins (``capture_setup_ps``, ``capture_hold_ps``, a row of the
+       project's configuration).
+   * - 17
+     - Resistors of 100 kΩ act as inverters in the interpolator, 20 MΩ bleeders and
+       50 kΩ keepers hold the code, and 1 MΩ presets start the clock buffer.
+     - medium
+     - Transistors for every logic, keeper and preset function.
+     - ``tests/test_resistors.py`` lists every resistor of the cells against its role.
+   * - 18
+     - Hysteresis code 1 gives under 1 mV and code 3 only 3 to 5 mV more than code 2.
+     - medium
+     - Weights that give four distinct windows.
+     - Hysteresis bench prints the window of every code.
+   * - 19
+     - At ss_cold two interpolator steps advance by 0.04° and 0.15°, and a quadrant flip
+       settles for over 0.6 ns.
+     - medium
+     - Larger unit mirrors, quadrant and unit gates driven by CMOS inverters.
+     - Pi bench (``pi_monotonic``, ``dnl_worst_lsb``).
+   * - 20
+     - The eye at the sampler inputs is the limiter's swing, and the energy leaves out the
+       clock pins.
+     - medium
+     - The lane prints the pad eye beside the sampler eye, and energy with its clock
+       part. The model's eye width is compared with the transistors.
+     - Lane bench (``pad_eye_height_mv``, ``energy_clock_pj_per_bit``). Width agreement
+       is pending with the model.
+   * - 21
+     - A 90%/10% density check two steps out fails on ordinary seeds, with or without
+       noise.
+     - high
+     - The density must rise through 50% across the result, below 25% at m steps under
+       and above 75% at m steps over, with m set from the front end's noise.
+     - Offset bench (its checks count into ``calibration_failures``). The logic bench's
+       calibration cases are pending.
+   * - 22
+     - No window meets the idle margin over 80 samples without centring, because the
+       code-0 trim does not centre the code-2 window.
+     - high
+     - Centring step at code 2 with the comparator trim, window near 18 mV.
+     - Offset bench (``idle_margin``) and hysteresis bench.
+   * - 23
+     - Block runs at the 1,000 CPU second cap and four lanes exceed 45 minutes of CI, and
+       a 128-code sweep through the code register costs up to 3,650 CPU seconds a run.
+     - high
+     - CPU table of every run before the benches, sweep on the code inputs at 250 ps a
+       code, register and divider in a short run, faults on the cheapest bench, a
+       measured transient step.
+     - CPU table in the README, with each bench's ``cpu_seconds`` from the CI run.
+   * - 24
+     - Duty error was left out of the timing budget. 52% and 48% duty with 84°
+       quadrature put DO 0.093 UI off the eye centre.
+     - medium
+     - Both clocks within 50 ± 1% duty at the 6° quadrature row.
+     - Pi bench (duty of each clock) and the lane's DE and DO placement.
+   * - 25
+     - EE ended on the 180° clock, so one CK2G edge saw data changing every 62.5 ps.
+     - medium
+     - EE and DO retimed on the next CKD, EO on the next CKDB and then CKD, so every
+       stream changes on CKD and each edge sample resolves for at least 90 ps.
+     - Lane capture margins at every corner.
