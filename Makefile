@@ -3,7 +3,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG = signoff/nikso.toml
 
-.PHONY: setup lane lane-all test unit signoff pending plots generated clean
+.PHONY: setup lane lane-all crossings test unit signoff pending plots generated clean
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy pytest matplotlib
@@ -14,6 +14,10 @@ lane: setup
 
 lane-all:
 	$(SIGNOFF) sim $(CONFIG) lane
+
+# block benches at the crossings of the ranges, outside CI (doc/corners.rst)
+crossings: setup
+	$(PYTHON) bench/crossings.py
 
 # TESTS
 unit:

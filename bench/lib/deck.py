@@ -36,9 +36,12 @@ def cell_files(cells=None):
     return [ROOT / pattern.replace("{cell}", cell) for cell in cells or library["cells"]]
 
 
-def header(corner, overrides=None):
-    """The corner's models, temperature and parameters, as signoff writes them."""
-    spec = corners()[corner]
+def header(corner, overrides=None, spec=None):
+    """The corner's models, temperature and parameters, as signoff writes them.
+
+    spec, when given, is a corner of the same form as the locked ones and need not be locked.
+    """
+    spec = spec or corners()[corner]
     params = dict(spec.get("params", {}))
     params.update(overrides or {})
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
