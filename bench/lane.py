@@ -68,6 +68,8 @@ def controls(code_schedule, vdd, hysteresis=2):
              level("half", "half", 0),
              level("hyst0", "hyst0", vdd if hysteresis & 1 else 0),
              level("hyst1", "hyst1", vdd if hysteresis & 2 else 0)]
+    for bit in range(8):
+        lines.append(level(f"trimc{bit}", f"trimc{bit}", 0))
     for stream in ("de", "do", "ee", "eo"):
         for bit in range(6):
             lines.append(level(f"trim{stream}{bit}", f"trim{stream}{bit}", 0))
@@ -90,7 +92,7 @@ def controls(code_schedule, vdd, hysteresis=2):
 
 def top_instance():
     ports = ["padp", "padn", "ck0", "ck90", "ck180", "ck270", "iref", "rstb", "en", "half",
-             "hyst0", "hyst1"]
+             "hyst0", "hyst1"] + [f"trimc{bit}" for bit in range(8)]
     for stream in ("de", "do", "ee", "eo"):
         ports += [f"trim{stream}{bit}" for bit in range(6)]
     ports += [f"piw{index}" for index in range(32)] + ["pis0", "pis1"]

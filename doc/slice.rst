@@ -15,8 +15,9 @@ Leaf blocks
 Cell              Ports (in order)                                                    Notes
 ================  ==================================================================  =======================================
 nikso_term        PADP PADN CT VSS                                                    two 50 Ω to CT, CT to VSS by 2 pF
-nikso_comp        INP INN OUTP OUTN HYST0 HYST1 NBIAS VDD VSS                         NMOS pair, PMOS diode loads, switched
-                                                                                      cross-coupled PMOS, code 0 is off
+nikso_comp        INP INN OUTP OUTN HYST0 HYST1 TRIMC0..TRIMC7 NBIAS VDD VSS          NMOS pair, PMOS diode loads, switched
+                                                                                      cross-coupled PMOS, code 0 is off,
+                                                                                      sign and magnitude offset trim
 nikso_gain        INP INN OUTP OUTN PBIAS VDD VSS                                     PMOS pair, resistor loads to VSS
 nikso_sampler     INP INN CLK Q QB T0 T1 T2 T3 T4 T5 VDD VSS                          PMOS-input StrongARM and SR latch
 nikso_pi          CKI CKIB CKQ CKQB W0..W31 S0 S1 HALF OUTP OUTN NBIAS VDD VSS        current-mode interpolator slice
@@ -31,6 +32,14 @@ The edge samplers have trim pins of their own (TRIMEE, TRIMEO on the slice), so 
 calibration can trim them like the data samplers. The sampler trim T5..T0 is a two's complement number with T5 as its sign, so code 0 is
 zero offset and a search can work on it as on an offset-binary word with T5 inverted.
 Zero on every trim pin is the untrimmed sampler.
+
+The comparator trim is sign and magnitude. TRIMC6..TRIMC0 give the magnitude m and TRIMC7
+the sign, so the signed code is c = m with TRIMC7 low and c = −m with TRIMC7 high, and all
+zero is the untrimmed comparator. Each magnitude bit switches a binary-weighted stack of
+NMOS units from NBIAS, and the sign steers their sum to OUTP (c > 0) or OUTN (c < 0). A code
+c moves both trip points, referred to the differential pad voltage, by about c × 0.19 mV at
+tt, up for a positive code. A comparator whose trip point sits at +V (positive offset) is
+therefore cancelled by a negative code near −V / 0.19 mV. Code −0 equals code 0.
 
 Bias lines
 ----------

@@ -1,4 +1,4 @@
-.subckt nikso_comp INP INN OUTP OUTN HYST0 HYST1 NBIAS VDD VSS
+.subckt nikso_comp INP INN OUTP OUTN HYST0 HYST1 TRIMC0 TRIMC1 TRIMC2 TRIMC3 TRIMC4 TRIMC5 TRIMC6 TRIMC7 NBIAS VDD VSS
 
 * TAIL AND INPUT PAIR
 NM0 TAIL NBIAS VSS VSS nmos_lvt l=21n nfin=140       $ 140 fins: about 780 uA at tt from the NBIAS mirror
@@ -32,6 +32,43 @@ NM9 H0B HYST0 VSS VSS nmos_lvt l=21n nfin=1          $ static bit, minimum size
 NP10 H1B HYST1 VDD VDD pmos_lvt l=21n nfin=1         $ static bit, minimum size
 NM10 H1B HYST1 VSS VSS nmos_lvt l=21n nfin=1         $ static bit, minimum size
 
+* OFFSET TRIM
+* Each magnitude bit switches a stack of three NBIAS devices into TRIM, which the sign bit
+* steers to OUTP (positive code, trip point up) or OUTN (trip point down). The stacks run at a
+* third of the tail's density, so a 1-fin unit sinks about 1.8 uA, a fifth of a millivolt at the pad.
+NT0A U0A NBIAS VSS VSS nmos_lvt l=21n nfin=1         $ 1 fin: unit of about 1.8 uA
+NT0B U0B NBIAS U0A VSS nmos_lvt l=21n nfin=1
+NT0C U0C NBIAS U0B VSS nmos_lvt l=21n nfin=1
+NT0S TRIM TRIMC0 U0C VSS nmos_lvt l=21n nfin=1
+NT1A U1A NBIAS VSS VSS nmos_lvt l=21n nfin=2         $ 2 fins: weight 2
+NT1B U1B NBIAS U1A VSS nmos_lvt l=21n nfin=2
+NT1C U1C NBIAS U1B VSS nmos_lvt l=21n nfin=2
+NT1S TRIM TRIMC1 U1C VSS nmos_lvt l=21n nfin=2
+NT2A U2A NBIAS VSS VSS nmos_lvt l=21n nfin=4         $ 4 fins: weight 4
+NT2B U2B NBIAS U2A VSS nmos_lvt l=21n nfin=4
+NT2C U2C NBIAS U2B VSS nmos_lvt l=21n nfin=4
+NT2S TRIM TRIMC2 U2C VSS nmos_lvt l=21n nfin=4
+NT3A U3A NBIAS VSS VSS nmos_lvt l=21n nfin=8         $ 8 fins: weight 8
+NT3B U3B NBIAS U3A VSS nmos_lvt l=21n nfin=8
+NT3C U3C NBIAS U3B VSS nmos_lvt l=21n nfin=8
+NT3S TRIM TRIMC3 U3C VSS nmos_lvt l=21n nfin=8
+NT4A U4A NBIAS VSS VSS nmos_lvt l=21n nfin=16         $ 16 fins: weight 16
+NT4B U4B NBIAS U4A VSS nmos_lvt l=21n nfin=16
+NT4C U4C NBIAS U4B VSS nmos_lvt l=21n nfin=16
+NT4S TRIM TRIMC4 U4C VSS nmos_lvt l=21n nfin=16
+NT5A U5A NBIAS VSS VSS nmos_lvt l=21n nfin=32         $ 32 fins: weight 32
+NT5B U5B NBIAS U5A VSS nmos_lvt l=21n nfin=32
+NT5C U5C NBIAS U5B VSS nmos_lvt l=21n nfin=32
+NT5S TRIM TRIMC5 U5C VSS nmos_lvt l=21n nfin=32
+NT6A U6A NBIAS VSS VSS nmos_lvt l=21n nfin=64         $ 64 fins: weight 64
+NT6B U6B NBIAS U6A VSS nmos_lvt l=21n nfin=64
+NT6C U6C NBIAS U6B VSS nmos_lvt l=21n nfin=64
+NT6S TRIM TRIMC6 U6C VSS nmos_lvt l=21n nfin=64
+NT7P OUTP SIGNB TRIM VSS nmos_lvt l=21n nfin=24       $ 24 fins: 40 mV drop at full scale
+NT7N OUTN TRIMC7 TRIM VSS nmos_lvt l=21n nfin=24     $ matches NT7P
+NP14 SIGNB TRIMC7 VDD VDD pmos_lvt l=21n nfin=1      $ static bit, minimum size
+NM14 SIGNB TRIMC7 VSS VSS nmos_lvt l=21n nfin=1      $ static bit, minimum size
+
 * WIRE LOAD
 CW_TAIL TAIL VSS {0.15f*wire_scale}
 CW_PB PB VSS {0.15f*wire_scale}
@@ -39,4 +76,27 @@ CW_S1 S1 VSS {0.15f*wire_scale}
 CW_S2 S2 VSS {0.15f*wire_scale}
 CW_H0B H0B VSS {0.15f*wire_scale}
 CW_H1B H1B VSS {0.15f*wire_scale}
+CW_TRIM TRIM VSS {0.15f*wire_scale}
+CW_SIGNB SIGNB VSS {0.15f*wire_scale}
+CW_U0A U0A VSS {0.15f*wire_scale}
+CW_U0B U0B VSS {0.15f*wire_scale}
+CW_U0C U0C VSS {0.15f*wire_scale}
+CW_U1A U1A VSS {0.15f*wire_scale}
+CW_U1B U1B VSS {0.15f*wire_scale}
+CW_U1C U1C VSS {0.15f*wire_scale}
+CW_U2A U2A VSS {0.15f*wire_scale}
+CW_U2B U2B VSS {0.15f*wire_scale}
+CW_U2C U2C VSS {0.15f*wire_scale}
+CW_U3A U3A VSS {0.15f*wire_scale}
+CW_U3B U3B VSS {0.15f*wire_scale}
+CW_U3C U3C VSS {0.15f*wire_scale}
+CW_U4A U4A VSS {0.15f*wire_scale}
+CW_U4B U4B VSS {0.15f*wire_scale}
+CW_U4C U4C VSS {0.15f*wire_scale}
+CW_U5A U5A VSS {0.15f*wire_scale}
+CW_U5B U5B VSS {0.15f*wire_scale}
+CW_U5C U5C VSS {0.15f*wire_scale}
+CW_U6A U6A VSS {0.15f*wire_scale}
+CW_U6B U6B VSS {0.15f*wire_scale}
+CW_U6C U6C VSS {0.15f*wire_scale}
 .ends nikso_comp

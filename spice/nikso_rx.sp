@@ -1,5 +1,6 @@
-.subckt nikso_rx PADP PADN CK0 CK90 CK180 CK270 IREF RSTB EN HALF HYST0 HYST1 TRIMDE0 TRIMDE1 TRIMDE2 TRIMDE3
-+ TRIMDE4 TRIMDE5 TRIMDO0 TRIMDO1 TRIMDO2 TRIMDO3 TRIMDO4 TRIMDO5 TRIMEE0 TRIMEE1 TRIMEE2
+.subckt nikso_rx PADP PADN CK0 CK90 CK180 CK270 IREF RSTB EN HALF HYST0 HYST1 TRIMC0 TRIMC1 TRIMC2
++ TRIMC3 TRIMC4 TRIMC5 TRIMC6 TRIMC7 TRIMDE0 TRIMDE1 TRIMDE2 TRIMDE3 TRIMDE4 TRIMDE5 TRIMDO0
++ TRIMDO1 TRIMDO2 TRIMDO3 TRIMDO4 TRIMDO5 TRIMEE0 TRIMEE1 TRIMEE2
 + TRIMEE3 TRIMEE4 TRIMEE5 TRIMEO0 TRIMEO1 TRIMEO2 TRIMEO3 TRIMEO4 TRIMEO5 PIW0 PIW1 PIW2 PIW3
 + PIW4 PIW5 PIW6 PIW7 PIW8 PIW9 PIW10 PIW11 PIW12 PIW13 PIW14 PIW15 PIW16 PIW17 PIW18 PIW19
 + PIW20 PIW21 PIW22 PIW23 PIW24 PIW25 PIW26 PIW27 PIW28 PIW29 PIW30 PIW31 PIS0 PIS1 DE0 DE1
@@ -7,7 +8,8 @@
 
 * FRONT END
 XTERM PADP PADN CT VSS nikso_term
-XCOMP PADP PADN COMPP COMPN HYST0 HYST1 NBIAS VDD VSS nikso_comp
+XCOMP PADP PADN COMPP COMPN HYST0 HYST1 TRIMC0 TRIMC1 TRIMC2 TRIMC3 TRIMC4 TRIMC5 TRIMC6 TRIMC7
++ NBIAS VDD VSS nikso_comp
 XGAIN COMPP COMPN SAMPP SAMPN PBIAS VDD VSS nikso_gain
 XBIAS IREF EN NBIAS PBIAS VDD VSS nikso_bias
 

@@ -23,7 +23,7 @@ XTERM padp padn ct 0 nikso_term
 * FRONT END
 VH0 hyst0 0 0
 VH1 hyst1 0 0
-XCOMP padp padn compp compn hyst0 hyst1 nbias vddc 0 nikso_comp
+XCOMP padp padn compp compn hyst0 hyst1 0 0 0 0 0 0 0 0 nbias vddc 0 nikso_comp
 XGAIN compp compn sampp sampn pbias vddg 0 nikso_gain
 
 * SAMPLERS HELD IN RESET

@@ -22,7 +22,7 @@ xpads padp padn bench_pad
 
 * FRONT END
 xterm padp padn ct 0 nikso_term
-xcomp padp padn compp compn hyst0 hyst1 nbias vdd 0 nikso_comp
+xcomp padp padn compp compn hyst0 hyst1 0 0 0 0 0 0 0 0 nbias vdd 0 nikso_comp
 xgain compp compn sampp sampn pbias vdd 0 nikso_gain
 xbias iref en nbias pbias vdd 0 nikso_bias
 cwct ct 0 {0.15f*wire_scale}

@@ -1,0 +1,434 @@
+#!/usr/bin/env python3
+"""Hysteresis window, trim and idle hold of the front end at one corner."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+import deck  # noqa: E402
+import mismatch_cells  # noqa: E402
+import window  # noqa: E402
+
+ROOT = deck.ROOT
+CELLS = ["nikso_term", "nikso_comp", "nikso_gain", "nikso_bias", "nikso_sampler"]
+SEEDED = ["nikso_bias", "nikso_comp", "nikso_gain"]
+CODES = range(4)
+DEFAULT_CODE = 2
+TRIM_BITS = 7
+TRIM_CODES = [0, 1, -1, 63, 64, -63, -64, 127, -127]
+TRIM_CODES_WINDOW = [64, -64]
+UI = 62.5e-12
+PERIOD = 2 * UI
+SPAN = 0.035                  # pad differential reached by the sweep, each way
+RAMP = 25e-9                  # 2.8 mV/ns at the pads
+TRAN_STEP = 20e-12           # 60 ps loses the latching edge
+DC_STEP = 0.25e-3
+IDLE_UI = 2000
+IDLE_START = 3.0e-9           # bias settles and the samplers run before the count
+IDLE_NOISE = 1e-3             # differential rms at the pads
+IDLE_NOISE_STEP = 20e-12
+IDLE_SEED = 2026
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# DECK TEXT
+
+def trim_levels(code, vdd):
+    """Levels of TRIMC0..TRIMC7 for a signed code: bit 7 is the sign, 0..6 the magnitude."""
+    magnitude = abs(code)
+    if magnitude >= 2 ** TRIM_BITS:
+        raise BenchError(f"trim code {code} is out of range")
+    bits = [(magnitude >> bit) & 1 for bit in range(TRIM_BITS)] + [1 if code < 0 else 0]
+    return [vdd * bit for bit in bits]
+
+
+def hyst_levels(code, vdd):
+    return vdd * (code & 1), vdd * ((code >> 1) & 1)
+
+
+def front_end(tag, comp, gain, bias, samplers=True):
+    """One front end on its own nets, driven from the shared sources sp and sn."""
+    trims = " ".join(f"trimc{bit}" for bit in range(8))
+    text = f"""rsp{tag} sp padp{tag} 50
+rsn{tag} sn padn{tag} 50
+cpp{tag} padp{tag} 0 {{150f*cscale}}
+cpn{tag} padn{tag} 0 {{150f*cscale}}
+xterm{tag} padp{tag} padn{tag} ct{tag} 0 nikso_term
+xbias{tag} iref{tag} en nbias{tag} pbias{tag} vdd 0 {bias}
+iref{tag} vdd iref{tag} 20u
+xcomp{tag} padp{tag} padn{tag} compp{tag} compn{tag} hyst0 hyst1 {trims} nbias{tag} vdd 0 {comp}
+xgain{tag} compp{tag} compn{tag} sampp{tag} sampn{tag} pbias{tag} vdd 0 {gain}
+"""
+    for net in ("ct", "compp", "compn", "sampp", "sampn", "nbias", "pbias"):
+        text += f"cw{net}{tag} {net}{tag} 0 {{0.15f*wire_scale}}\n"
+    if samplers:
+        for name in ("de", "ee", "do", "eo"):
+            text += (f"xs{name}{tag} sampp{tag} sampn{tag} ckhold q{name}{tag} qb{name}{tag} "
+                     f"0 0 0 0 0 0 vdd 0 nikso_sampler\n")
+    return text
+
+
+def controls(vdd, trim_code=0, hyst_code=0):
+    lines = [f"vdd vdd 0 {vdd}", f"ven en_src 0 {vdd}", "ren en_src en 1k",
+             f"vckhold ckhold_src 0 {vdd}", "rckhold ckhold_src ckhold 1k"]
+    for bit, level in enumerate(hyst_levels(hyst_code, vdd)):
+        lines += [f"vh{bit} hyst{bit}_src 0 {level}", f"rh{bit} hyst{bit}_src hyst{bit} 1k"]
+    for bit, level in enumerate(trim_levels(trim_code, vdd)):
+        lines += [f"vtc{bit} trimc{bit}_src 0 {level}", f"rtc{bit} trimc{bit}_src trimc{bit} 1k"]
+    return "\n".join(lines) + "\n"
+
+
+def sweep_sources():
+    """The pads held apart by the source vsp about a 0.45 V common mode, swept up and down."""
+    low = 0.45 - SPAN
+    high = 0.45 + SPAN
+    return (f"vsp sp 0 pwl(0 {low} {RAMP:.4e} {high} {2 * RAMP:.4e} {low})\n"
+            "bsn sn 0 v = 0.9 - v(sp)\n")
+
+
+def sweep(prefix, tags, linear=False):
+    """Control lines for one sweep up and down, written per front end.
+
+    A front end without hysteresis has one solution at every input, so a DC sweep gives its
+    trip point. With hysteresis the sweep is a slow transient, which keeps the latched state.
+    """
+    vectors = " ".join(f"pad{tag} comp{tag}" for tag in tags)
+    lets = "\n".join(f"let pad{tag} = v(padp{tag}) - v(padn{tag})\n"
+                     f"let comp{tag} = v(compp{tag}) - v(compn{tag})" for tag in tags)
+    if linear:
+        low = 0.45 - SPAN
+        high = 0.45 + SPAN
+        return (f"dc vsp {low} {high} {DC_STEP}\n{lets}\nwrdata {prefix}_up.txt {vectors}\n"
+                f"dc vsp {high} {low} {-DC_STEP}\n{lets}\nwrdata {prefix}_down.txt {vectors}\n")
+    return (f"tran {TRAN_STEP:.3e} {2 * RAMP:.4e}\n{lets}\n"
+            f"wrdata {prefix}_sweep.txt {vectors}\n")
+
+
+def hyst_loop(vdd, tags, prefix):
+    """Control lines that sweep at every code."""
+    text = ""
+    for code in CODES:
+        level0, level1 = hyst_levels(code, vdd)
+        text += (f"alter vh0 dc = {level0}\nalter vh1 dc = {level1}\n"
+                 + sweep(f"{prefix}{code}", tags, linear=code == 0))
+    return text
+
+
+def window_deck(vdd, seed_text, seeds):
+    tags = ["n"] + [f"s{seed}" for seed in seeds]
+    body = sweep_sources() + controls(vdd)
+    body += front_end("n", "nikso_comp", "nikso_gain", "nikso_bias")
+    for seed in seeds:
+        body += front_end(f"s{seed}", f"nikso_comp_s{seed}", f"nikso_gain_s{seed}",
+                          f"nikso_bias_s{seed}", samplers=False)
+    return f"""NIKSO front-end hysteresis window at every code
+{seed_text}
+{body}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+{hyst_loop(vdd, tags, "window_code")}
+.endc
+.end
+"""
+
+
+def trim_deck(vdd):
+    """Trip points of the nominal front end at several trim codes, and its noise at code 0."""
+    control = ""
+    for hyst_code, codes in ((0, TRIM_CODES), (DEFAULT_CODE, TRIM_CODES_WINDOW)):
+        level0, level1 = hyst_levels(hyst_code, vdd)
+        control += f"alter vh0 dc = {level0}\nalter vh1 dc = {level1}\n"
+        for code in codes:
+            for bit, level in enumerate(trim_levels(code, vdd)):
+                control += f"alter vtc{bit} dc = {level}\n"
+            name = f"trim_h{hyst_code}_{'m' if code < 0 else 'p'}{abs(code)}"
+            control += sweep(name, ["n"], linear=hyst_code == 0)
+    return f"""NIKSO front-end trim and noise
+{sweep_sources()}{controls(vdd)}{front_end("n", "nikso_comp", "nikso_gain", "nikso_bias")}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+{control}
+.endc
+.end
+"""
+
+
+def noise_deck(vdd):
+    """Noise of the nominal front end at code 0 at the sampler inputs, and its gain."""
+    sources = ("vsp sp 0 dc 0.45 ac 0.5\n"
+               "vsn sn 0 dc 0.45 ac -0.5\n")
+    return f"""NIKSO front-end noise at code 0
+{sources}{controls(vdd)}{front_end("n", "nikso_comp", "nikso_gain", "nikso_bias")}
+.options sparse
+.control
+op
+ac dec 20 1meg 100g
+let gain_pad = mag((v(samppn) - v(sampnn)) / (v(padpn) - v(padnn)))
+let gain_dc = gain_pad[0]
+echo "front_end_gain_code0 = $&gain_dc"
+noise v(samppn, sampnn) vsp dec 20 1meg 100g
+setplot noise2
+let out_uv = 1e6 * onoise_total
+echo "output_noise_uv_rms = $&out_uv"
+.endc
+.end
+"""
+
+
+# IDLE LINE WITH CLOCKED SAMPLERS
+
+def noise_pwl(count, step, rms, seed):
+    """Seeded Gaussian samples, linearly joined, one differential half each side."""
+    rng = np.random.default_rng(seed)
+    values = rng.normal(0.0, rms, count)
+    return values
+
+
+def idle_deck(vdd, stop):
+    count = int(stop / IDLE_NOISE_STEP) + 2
+    noise = noise_pwl(count, IDLE_NOISE_STEP, IDLE_NOISE, IDLE_SEED)
+    # The bench sources see 50 ohm into 50 ohm, so each carries the pad's full differential.
+    plus = " ".join(f"{k * IDLE_NOISE_STEP * 1e12:.6g}p {0.45 + value:.6f}"
+                    for k, value in enumerate(noise))
+    minus = " ".join(f"{k * IDLE_NOISE_STEP * 1e12:.6g}p {0.45 - value:.6f}"
+                     for k, value in enumerate(noise))
+    level0, level1 = hyst_levels(DEFAULT_CODE, vdd)
+    text = f"""NIKSO front end on an idle line with clocked samplers
+vdd vdd 0 {vdd}
+ven en_src 0 {vdd}
+ren en_src en 1k
+vh0 hyst0_src 0 {level0}
+rh0 hyst0_src hyst0 1k
+vh1 hyst1_src 0 {level1}
+rh1 hyst1_src hyst1 1k
+"""
+    for bit in range(8):
+        text += f"vtc{bit} trimc{bit}_src 0 0\nrtc{bit} trimc{bit}_src trimc{bit} 1k\n"
+    text += f"vsp sp 0 pwl({plus})\nvsn sn 0 pwl({minus})\n"
+    text += front_end("n", "nikso_comp", "nikso_gain", "nikso_bias", samplers=False)
+    text += f"""
+* SAMPLER CLOCKS
+* Bench phases at 8 GHz through 50 ohm, each buffered by an inverter as the clock buffer's last
+* stage, so CKD rises at 0 degrees.
+vck0 ck0s 0 pulse(0 {vdd} 0 15p 15p 47.5p 125p)
+vck90 ck90s 0 pulse(0 {vdd} 31.25p 15p 15p 47.5p 125p)
+vck180 ck180s 0 pulse({vdd} 0 0 15p 15p 47.5p 125p)
+vck270 ck270s 0 pulse({vdd} 0 31.25p 15p 15p 47.5p 125p)
+rck0 ck0s ck0 50
+rck90 ck90s ck90 50
+rck180 ck180s ck180 50
+rck270 ck270s ck270 50
+npd ckd ck180 vdd vdd pmos_lvt l=21n nfin=4
+nnd ckd ck180 0 0 nmos_lvt l=21n nfin=3
+npdb ckdb ck0 vdd vdd pmos_lvt l=21n nfin=4
+nndb ckdb ck0 0 0 nmos_lvt l=21n nfin=3
+npe cke ck270 vdd vdd pmos_lvt l=21n nfin=4
+nne cke ck270 0 0 nmos_lvt l=21n nfin=3
+npeb ckeb ck90 vdd vdd pmos_lvt l=21n nfin=4
+nneb ckeb ck90 0 0 nmos_lvt l=21n nfin=3
+
+* SAMPLERS AND THEIR FLOP LOAD
+xsde samppn sampnn ckdb qde qbde 0 0 0 0 0 0 vdd 0 nikso_sampler
+xsee samppn sampnn ckeb qee qbee 0 0 0 0 0 0 vdd 0 nikso_sampler
+xsdo samppn sampnn ckd qdo qbdo 0 0 0 0 0 0 vdd 0 nikso_sampler
+xseo samppn sampnn cke qeo qbeo 0 0 0 0 0 0 vdd 0 nikso_sampler
+"""
+    for name in ("de", "ee", "do", "eo"):
+        text += f"cq{name} q{name} 0 1f\ncqb{name} qb{name} 0 1f\n"
+    return text + f"""
+.options method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 2p {stop:.4e} 0 2p
+linearize v(qde) v(qdo) v(ckd) v(ckdb) v(samppn) v(sampnn)
+wrdata idle.txt v(qde) v(qdo) v(ckd) v(ckdb) v(samppn) v(sampnn)
+.endc
+.end
+"""
+
+
+# RUNS
+
+def run(name, text, folder, header_text, netlist_text):
+    path = folder / f"{name}.sp"
+    path.write_text(deck.compose(text, header_text, netlist_text))
+    try:
+        figures, _ = deck.run(path, folder)
+    except deck.DeckError as exc:
+        raise BenchError(str(exc)) from exc
+    return figures
+
+
+def table(path):
+    if not path.exists():
+        raise BenchError(f"ngspice wrote no {path.name}")
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names):
+        raise BenchError(f"{path.name}: {len(names)} names for {data.shape[1]} columns")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def trips(folder, prefix, tag):
+    if (folder / f"{prefix}_sweep.txt").exists():
+        data = table(folder / f"{prefix}_sweep.txt")
+        rising = data["time"] <= RAMP
+        falling = data["time"] >= RAMP
+        up = {key: value[rising] for key, value in data.items()}
+        down = {key: value[falling] for key, value in data.items()}
+    else:
+        up = table(folder / f"{prefix}_up.txt")
+        down = table(folder / f"{prefix}_down.txt")
+    try:
+        return window.trip_points(up[f"pad{tag}"], up[f"comp{tag}"],
+                                  down[f"pad{tag}"], down[f"comp{tag}"])
+    except (KeyError, window.WindowError) as exc:
+        raise BenchError(f"front end {tag}, {prefix}: {exc}") from exc
+
+
+def decisions(time, q, clock, vdd, start):
+    """Sampler outputs read just before each falling edge of its clock after start."""
+    high = clock > vdd / 2
+    falling = np.flatnonzero(high[:-1] & ~high[1:])
+    falling = falling[time[falling] > start]
+    return (q[np.maximum(falling - 10, 0)] > vdd / 2).astype(int)
+
+
+def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False):
+    figures = {}
+    cpu = 0.0
+    for stale in folder.glob("*.txt"):
+        stale.unlink()
+
+    # window at every code, nominal and seeds
+    found = mismatch_cells.subcircuits(netlist_text)
+    missing = [cell for cell in CELLS if cell not in found]
+    if missing:
+        raise BenchError("netlist lacks " + ", ".join(missing))
+    seed_text = "".join(mismatch_cells.seeded_cells(netlist_text, SEEDED, seed, f"_s{seed}")
+                        for seed in seeds)
+    result = run("window", window_deck(vdd, seed_text, seeds), folder, header_text, netlist_text)
+    cpu += result["_cpu_seconds"]
+    spread = {code: [] for code in CODES}
+    for code in CODES:
+        rise, fall = trips(folder, f"window_code{code}", "n")
+        width, centre = window.window(rise, fall)
+        label = "width_mv" if code == DEFAULT_CODE else f"width_code{code}_mv"
+        figures[label] = 1e3 * width
+        figures[f"trip_up_code{code}_mv"] = 1e3 * rise
+        figures[f"trip_down_code{code}_mv"] = 1e3 * fall
+        for seed in seeds:
+            rise, fall = trips(folder, f"window_code{code}", f"s{seed}")
+            spread[code].append(window.window(rise, fall))
+    if seeds:
+        for code in CODES:
+            widths = 1e3 * np.array([item[0] for item in spread[code]])
+            centres = 1e3 * np.array([item[1] for item in spread[code]])
+            figures[f"seed_width_min_code{code}_mv"] = widths.min()
+            figures[f"seed_width_max_code{code}_mv"] = widths.max()
+            figures[f"seed_width_sigma_code{code}_mv"] = widths.std(ddof=1)
+            figures[f"seed_centre_sigma_code{code}_mv"] = centres.std(ddof=1)
+            index = np.argmax(np.abs(centres))
+            figures[f"seed_centre_worst_code{code}_mv"] = centres[index]
+        figures["seeds"] = len(seeds)
+
+    if study:
+        figures["cpu_seconds"] = cpu
+        return figures
+
+    # trim at code 0 and at the default code
+    result = run("trim", trim_deck(vdd), folder, header_text, netlist_text)
+    cpu += result["_cpu_seconds"]
+    centre = {}
+    for code in TRIM_CODES:
+        rise, fall = trips(folder, f"trim_h0_{'m' if code < 0 else 'p'}{abs(code)}", "n")
+        centre[code] = 0.5 * (rise + fall)
+    figures["trim_step_mv"] = 1e3 * (centre[127] - centre[-127]) / 254
+    figures["trim_lsb_mv"] = 1e3 * (centre[1] - centre[-1]) / 2
+    figures["trim_carry_mv"] = 1e3 * min(centre[64] - centre[63], centre[-63] - centre[-64])
+    figures["trim_range_low_mv"] = 1e3 * (centre[-127] - centre[0])
+    figures["trim_range_high_mv"] = 1e3 * (centre[127] - centre[0])
+    for code in TRIM_CODES_WINDOW:
+        rise, fall = trips(folder, f"trim_h{DEFAULT_CODE}_{'m' if code < 0 else 'p'}{abs(code)}", "n")
+        centre[code] = 0.5 * (rise + fall)
+        figures[f"width_trim{code:+d}_mv"] = 1e3 * (rise - fall)
+    figures["trim_step_code2_mv"] = 1e3 * (centre[64] - centre[-64]) / 128
+
+    # noise at code 0
+    result = run("noise", noise_deck(vdd), folder, header_text, netlist_text)
+    cpu += result["_cpu_seconds"]
+    for name in ("front_end_gain_code0", "output_noise_uv_rms"):
+        if name not in result:
+            raise BenchError(f"the noise deck printed no {name}")
+    figures["front_end_gain_code0"] = result["front_end_gain_code0"]
+    figures["output_noise_uv_rms"] = result["output_noise_uv_rms"]
+    figures["input_noise_uv_rms"] = result["output_noise_uv_rms"] / result["front_end_gain_code0"]
+
+    # idle line at the default code
+    if idle:
+        stop = IDLE_START + IDLE_UI * UI + PERIOD
+        result = run("idle", idle_deck(vdd, stop), folder, header_text, netlist_text)
+        cpu += result["_cpu_seconds"]
+        data = table(folder / "idle.txt")
+        time = data["time"]
+        counts = 0
+        total = 0
+        for q, clock in (("v(qde)", "v(ckdb)"), ("v(qdo)", "v(ckd)")):
+            samples = decisions(time, data[q], data[clock], vdd, IDLE_START)
+            samples = samples[:IDLE_UI // 2]
+            if samples.size < IDLE_UI // 2:
+                raise BenchError(f"only {samples.size} decisions of {q}")
+            counts += window.toggles(samples)
+            total += samples.size
+        figures["idle_toggles"] = counts
+        figures["idle_decisions"] = total
+    figures["cpu_seconds"] = cpu
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--seeds", type=int, default=0, help="mismatch seeds of the window study")
+    parser.add_argument("--no-idle", action="store_true", help="skip the idle-line run")
+    parser.add_argument("--study", action="store_true", help="window at every code over the seeds only")
+    parser.add_argument("--out", default=None, help="run folder (default build/hysteresis/CORNER)")
+    args = parser.parse_args()
+
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "hysteresis" / args.corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    if os.environ.get("SIGNOFF_HEADER"):
+        header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        header_text = deck.header(args.corner)
+        netlist_text = deck.netlist(deck.cell_files(CELLS))
+        vdd = deck.corners()[args.corner]["vdd"]
+    try:
+        figures = bench(folder, header_text, netlist_text, vdd, list(range(1, args.seeds + 1)),
+                        idle=not args.no_idle, study=args.study)
+    except (BenchError, mismatch_cells.MismatchError) as exc:
+        print(f"hysteresis: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,58 @@
+"""Trip points of a comparator from a slow up and down sweep of its input."""
+
+import numpy as np
+
+
+class WindowError(ValueError):
+    pass
+
+
+def _crossing(drive, output, rising):
+    """Drive value where the output crosses zero once in the given direction."""
+    sign = np.sign(output)
+    if rising:
+        index = np.flatnonzero((sign[:-1] <= 0) & (sign[1:] > 0))
+    else:
+        index = np.flatnonzero((sign[:-1] >= 0) & (sign[1:] < 0))
+    if index.size == 0:
+        raise WindowError("the output never crosses zero " + ("upwards" if rising else "downwards"))
+    if index.size > 1:
+        raise WindowError(f"the output crosses zero {index.size} times "
+                          + ("upwards" if rising else "downwards"))
+    i = index[0]
+    fraction = -output[i] / (output[i + 1] - output[i])
+    return float(drive[i] + fraction * (drive[i + 1] - drive[i]))
+
+
+def trip_points(up_drive, up_output, down_drive, down_output):
+    """Upward and downward trip points of the drive from a sweep up and a sweep down.
+
+    The output is positive when the drive is high and must change sign once on each sweep.
+    """
+    sweeps = []
+    for drive, output, rising in ((up_drive, up_output, True), (down_drive, down_output, False)):
+        drive = np.asarray(drive, dtype=float)
+        output = np.asarray(output, dtype=float)
+        if drive.ndim != 1 or drive.size < 4 or output.shape != drive.shape:
+            raise WindowError("drive and output must be equal 1-D arrays of at least 4 points")
+        if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(output))):
+            raise WindowError("drive or output holds a value that is not finite")
+        if not (drive[-1] > drive[0] if rising else drive[-1] < drive[0]):
+            raise WindowError("the drive of the " + ("up" if rising else "down") + " sweep runs the wrong way")
+        sweeps.append(_crossing(drive, output, rising))
+    return sweeps[0], sweeps[1]
+
+
+def window(rise, fall):
+    """Width and centre of a window from its two trip points."""
+    return rise - fall, 0.5 * (rise + fall)
+
+
+def toggles(samples):
+    """Count of changes in a sequence of decisions (0 or 1)."""
+    samples = np.asarray(samples)
+    if samples.ndim != 1 or samples.size < 2:
+        raise WindowError("need at least two decisions")
+    if not np.all((samples == 0) | (samples == 1)):
+        raise WindowError("decisions must be 0 or 1")
+    return int(np.count_nonzero(np.diff(samples)))

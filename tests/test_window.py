@@ -1,0 +1,72 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench" / "lib"))
+import window  # noqa: E402
+
+
+def hysteretic(rise, fall, points=801, span=0.03):
+    """A comparator with trip points rise and fall, swept up and then down."""
+    up = np.linspace(-span, span, points)
+    down = up[::-1]
+    up_out = np.where(up < rise, -0.3, 0.3) + 0.5 * (up - rise)
+    down_out = np.where(down > fall, 0.3, -0.3) + 0.5 * (down - fall)
+    return up, up_out, down, down_out
+
+
+def test_trip_points_of_a_known_window():
+    rise, fall = window.trip_points(*hysteretic(0.011, -0.007))
+    assert rise == pytest.approx(0.011, abs=1e-4)
+    assert fall == pytest.approx(-0.007, abs=1e-4)
+    width, centre = window.window(rise, fall)
+    assert width == pytest.approx(0.018, abs=2e-4)
+    assert centre == pytest.approx(0.002, abs=1e-4)
+
+
+def test_linear_stage_has_no_width():
+    drive = np.linspace(-0.03, 0.03, 241)
+    output = 20 * (drive - 0.0012)
+    rise, fall = window.trip_points(drive, output, drive[::-1], output[::-1])
+    assert rise == pytest.approx(0.0012, abs=1e-6)
+    assert fall == pytest.approx(0.0012, abs=1e-6)
+
+
+def test_swapped_sweeps_fail():
+    up, up_out, down, down_out = hysteretic(0.01, -0.01)
+    with pytest.raises(window.WindowError):
+        window.trip_points(down, down_out, up, up_out)
+
+
+def test_inverted_output_fails():
+    up, up_out, down, down_out = hysteretic(0.01, -0.01)
+    with pytest.raises(window.WindowError):
+        window.trip_points(up, -up_out, down, -down_out)
+
+
+def test_missing_and_repeated_crossings_fail():
+    up, up_out, down, down_out = hysteretic(0.01, -0.01)
+    with pytest.raises(window.WindowError):
+        window.trip_points(up, np.full_like(up, 0.3), down, down_out)
+    chatter = up_out.copy()
+    chatter[100:110] = 0.3
+    with pytest.raises(window.WindowError):
+        window.trip_points(up, chatter, down, down_out)
+    with pytest.raises(window.WindowError):
+        window.trip_points(up[:3], up_out[:3], down, down_out)
+    bad = up_out.copy()
+    bad[5] = np.nan
+    with pytest.raises(window.WindowError):
+        window.trip_points(up, bad, down, down_out)
+
+
+def test_toggles_count_changes_only():
+    assert window.toggles([0, 0, 0, 0]) == 0
+    assert window.toggles([1, 0, 0, 1, 1, 0]) == 3
+    assert window.toggles([0, 1]) == 1
+    with pytest.raises(window.WindowError):
+        window.toggles([0, 2, 1])
+    with pytest.raises(window.WindowError):
+        window.toggles([1])
