@@ -1,158 +1,325 @@
-.subckt nikso_picode CK2G PIW0 PIW1 PIW2 PIW3 PIW4 PIW5 PIW6 PIW7 PIW8 PIW9 PIW10 PIW11 PIW12 PIW13 PIW14 PIW15 PIW16 PIW17 PIW18 PIW19 PIW20 PIW21 PIW22 PIW23 PIW24 PIW25 PIW26 PIW27 PIW28 PIW29 PIW30 PIW31 PIS0 PIS1 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 W16 W17 W18 W19 W20 W21 W22 W23 W24 W25 W26 W27 W28 W29 W30 W31 S0 S1 VDD VSS
+.subckt nikso_picode CK2G RSTB PIW0 PIW1 PIW2 PIW3 PIW4 PIW5 PIW6 PIW7 PIW8 PIW9 PIW10 PIW11 PIW12 PIW13 PIW14 PIW15 PIW16 PIW17 PIW18 PIW19 PIW20 PIW21 PIW22 PIW23 PIW24 PIW25 PIW26 PIW27 PIW28 PIW29 PIW30 PIW31 PIS0 PIS1 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 W16 W17 W18 W19 W20 W21 W22 W23 W24 W25 W26 W27 W28 W29 W30 W31 S0 S1 VDD VSS
 
-* PULSE GENERATOR
-* The load pulse is three inverter delays wide, opening every latch just after the
-* rising edge of CK2G. The code bus must hold for the pulse width after that edge.
+* RESET
+NPR RST RSTB VDD VDD pmos_lvt l=21n nfin=2 $ drives 34 one-fin reset gates
+NNR RST RSTB VSS VSS nmos_lvt l=21n nfin=2 $ drives 34 one-fin reset gates
+
+* LOAD PULSE
+* PB falls for five inverter delays after CK2G rises, and never while RSTB is low, so
+* the reset devices do not fight an open latch. The code must hold until the pulse ends.
 NPD1 D1 CK2G VDD VDD pmos_lvt l=21n nfin=1 $ delay stage, minimum size
 NND1 D1 CK2G VSS VSS nmos_lvt l=21n nfin=1 $ delay stage, minimum size
 NPD2 D2 D1 VDD VDD pmos_lvt l=21n nfin=1 $ delay stage, minimum size
 NND2 D2 D1 VSS VSS nmos_lvt l=21n nfin=1 $ delay stage, minimum size
 NPD3 D3 D2 VDD VDD pmos_lvt l=21n nfin=1 $ delay stage, minimum size
 NND3 D3 D2 VSS VSS nmos_lvt l=21n nfin=1 $ delay stage, minimum size
-CD1 D1 VSS {1f*cscale}
-CD2 D2 VSS {1f*cscale}
-NPG1 PB CK2G VDD VDD pmos_lvt l=21n nfin=6 $ pulls PB up after the pulse within 10 ps
-NPG2 PB D3 VDD VDD pmos_lvt l=21n nfin=6 $ pulls PB up after the pulse within 10 ps
-NNG1 PB CK2G G VSS nmos_lvt l=21n nfin=12 $ stacked pull-down drives 70 fins of latch PMOS
-NNG2 G D3 VSS VSS nmos_lvt l=21n nfin=12 $ stacked pull-down drives 70 fins of latch PMOS
-NPP P PB VDD VDD pmos_lvt l=21n nfin=12 $ drives 70 fins of latch NMOS within 10 ps
-NNP P PB VSS VSS nmos_lvt l=21n nfin=8 $ drives 70 fins of latch NMOS within 10 ps
+NPD4 D4 D3 VDD VDD pmos_lvt l=21n nfin=1 $ delay stage, minimum size
+NND4 D4 D3 VSS VSS nmos_lvt l=21n nfin=1 $ delay stage, minimum size
+NPD5 D5 D4 VDD VDD pmos_lvt l=21n nfin=1 $ delay stage, minimum size
+NND5 D5 D4 VSS VSS nmos_lvt l=21n nfin=1 $ delay stage, minimum size
+NPG1 PB CK2G VDD VDD pmos_lvt l=21n nfin=4 $ ends the pulse within 10 ps
+NPG2 PB D5 VDD VDD pmos_lvt l=21n nfin=4 $ ends the pulse within 10 ps
+NPG3 PB RSTB VDD VDD pmos_lvt l=21n nfin=2 $ holds PB high in reset
+NNG1 PB CK2G G1 VSS nmos_lvt l=21n nfin=12 $ three-high stack drives 68 fins of latch PMOS
+NNG2 G1 D5 G2 VSS nmos_lvt l=21n nfin=12 $ three-high stack drives 68 fins of latch PMOS
+NNG3 G2 RSTB VSS VSS nmos_lvt l=21n nfin=12 $ three-high stack drives 68 fins of latch PMOS
+NPP P PB VDD VDD pmos_lvt l=21n nfin=12 $ drives 68 fins of latch NMOS within 10 ps
+NNP P PB VSS VSS nmos_lvt l=21n nfin=8 $ drives 68 fins of latch NMOS within 10 ps
 
 * WEIGHT LATCHES
-* Each weight bit is a transmission gate that the pulse opens, and the weight line holds
-* its charge between pulses. A 20 MOhm bleeder gives the line a DC level and lets it
-* fall to weight 0 within a microsecond if CK2G stops, against 1% droop in a cycle.
-NLN0 PIW0 P W0 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP0 PIW0 PB W0 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL0 W0 VSS {20meg*rscale}
-NLN1 PIW1 P W1 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP1 PIW1 PB W1 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL1 W1 VSS {20meg*rscale}
-NLN2 PIW2 P W2 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP2 PIW2 PB W2 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL2 W2 VSS {20meg*rscale}
-NLN3 PIW3 P W3 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP3 PIW3 PB W3 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL3 W3 VSS {20meg*rscale}
-NLN4 PIW4 P W4 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP4 PIW4 PB W4 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL4 W4 VSS {20meg*rscale}
-NLN5 PIW5 P W5 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP5 PIW5 PB W5 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL5 W5 VSS {20meg*rscale}
-NLN6 PIW6 P W6 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP6 PIW6 PB W6 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL6 W6 VSS {20meg*rscale}
-NLN7 PIW7 P W7 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP7 PIW7 PB W7 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL7 W7 VSS {20meg*rscale}
-NLN8 PIW8 P W8 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP8 PIW8 PB W8 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL8 W8 VSS {20meg*rscale}
-NLN9 PIW9 P W9 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP9 PIW9 PB W9 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL9 W9 VSS {20meg*rscale}
-NLN10 PIW10 P W10 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP10 PIW10 PB W10 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL10 W10 VSS {20meg*rscale}
-NLN11 PIW11 P W11 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP11 PIW11 PB W11 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL11 W11 VSS {20meg*rscale}
-NLN12 PIW12 P W12 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP12 PIW12 PB W12 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL12 W12 VSS {20meg*rscale}
-NLN13 PIW13 P W13 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP13 PIW13 PB W13 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL13 W13 VSS {20meg*rscale}
-NLN14 PIW14 P W14 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP14 PIW14 PB W14 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL14 W14 VSS {20meg*rscale}
-NLN15 PIW15 P W15 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP15 PIW15 PB W15 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL15 W15 VSS {20meg*rscale}
-NLN16 PIW16 P W16 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP16 PIW16 PB W16 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL16 W16 VSS {20meg*rscale}
-NLN17 PIW17 P W17 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP17 PIW17 PB W17 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL17 W17 VSS {20meg*rscale}
-NLN18 PIW18 P W18 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP18 PIW18 PB W18 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL18 W18 VSS {20meg*rscale}
-NLN19 PIW19 P W19 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP19 PIW19 PB W19 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL19 W19 VSS {20meg*rscale}
-NLN20 PIW20 P W20 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP20 PIW20 PB W20 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL20 W20 VSS {20meg*rscale}
-NLN21 PIW21 P W21 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP21 PIW21 PB W21 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL21 W21 VSS {20meg*rscale}
-NLN22 PIW22 P W22 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP22 PIW22 PB W22 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL22 W22 VSS {20meg*rscale}
-NLN23 PIW23 P W23 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP23 PIW23 PB W23 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL23 W23 VSS {20meg*rscale}
-NLN24 PIW24 P W24 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP24 PIW24 PB W24 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL24 W24 VSS {20meg*rscale}
-NLN25 PIW25 P W25 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP25 PIW25 PB W25 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL25 W25 VSS {20meg*rscale}
-NLN26 PIW26 P W26 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP26 PIW26 PB W26 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL26 W26 VSS {20meg*rscale}
-NLN27 PIW27 P W27 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP27 PIW27 PB W27 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL27 W27 VSS {20meg*rscale}
-NLN28 PIW28 P W28 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP28 PIW28 PB W28 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL28 W28 VSS {20meg*rscale}
-NLN29 PIW29 P W29 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP29 PIW29 PB W29 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL29 W29 VSS {20meg*rscale}
-NLN30 PIW30 P W30 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP30 PIW30 PB W30 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL30 W30 VSS {20meg*rscale}
-NLN31 PIW31 P W31 VSS nmos_lvt l=21n nfin=2 $ charges two slices' switch gates within the pulse
-NLP31 PIW31 PB W31 VDD pmos_lvt l=21n nfin=2 $ passes the high level at full drive
-RBL31 W31 VSS {20meg*rscale}
+* The pulse writes each weight line through a transmission gate, and a one-fin inverter
+* pair holds it. The line itself is the latch node and drives both slices.
+NTN0 PIW0 P W0 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP0 PIW0 PB W0 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP0 M0 W0 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN0 M0 W0 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP0 W0 M0 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN0 W0 M0 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS0 W0 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN1 PIW1 P W1 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP1 PIW1 PB W1 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP1 M1 W1 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN1 M1 W1 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP1 W1 M1 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN1 W1 M1 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS1 W1 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN2 PIW2 P W2 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP2 PIW2 PB W2 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP2 M2 W2 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN2 M2 W2 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP2 W2 M2 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN2 W2 M2 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS2 W2 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN3 PIW3 P W3 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP3 PIW3 PB W3 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP3 M3 W3 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN3 M3 W3 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP3 W3 M3 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN3 W3 M3 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS3 W3 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN4 PIW4 P W4 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP4 PIW4 PB W4 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP4 M4 W4 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN4 M4 W4 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP4 W4 M4 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN4 W4 M4 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS4 W4 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN5 PIW5 P W5 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP5 PIW5 PB W5 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP5 M5 W5 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN5 M5 W5 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP5 W5 M5 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN5 W5 M5 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS5 W5 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN6 PIW6 P W6 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP6 PIW6 PB W6 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP6 M6 W6 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN6 M6 W6 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP6 W6 M6 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN6 W6 M6 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS6 W6 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN7 PIW7 P W7 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP7 PIW7 PB W7 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP7 M7 W7 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN7 M7 W7 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP7 W7 M7 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN7 W7 M7 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS7 W7 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN8 PIW8 P W8 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP8 PIW8 PB W8 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP8 M8 W8 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN8 M8 W8 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP8 W8 M8 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN8 W8 M8 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS8 W8 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN9 PIW9 P W9 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP9 PIW9 PB W9 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP9 M9 W9 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN9 M9 W9 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP9 W9 M9 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN9 W9 M9 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS9 W9 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN10 PIW10 P W10 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP10 PIW10 PB W10 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP10 M10 W10 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN10 M10 W10 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP10 W10 M10 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN10 W10 M10 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS10 W10 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN11 PIW11 P W11 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP11 PIW11 PB W11 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP11 M11 W11 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN11 M11 W11 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP11 W11 M11 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN11 W11 M11 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS11 W11 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN12 PIW12 P W12 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP12 PIW12 PB W12 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP12 M12 W12 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN12 M12 W12 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP12 W12 M12 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN12 W12 M12 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS12 W12 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN13 PIW13 P W13 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP13 PIW13 PB W13 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP13 M13 W13 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN13 M13 W13 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP13 W13 M13 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN13 W13 M13 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS13 W13 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN14 PIW14 P W14 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP14 PIW14 PB W14 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP14 M14 W14 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN14 M14 W14 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP14 W14 M14 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN14 W14 M14 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS14 W14 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN15 PIW15 P W15 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP15 PIW15 PB W15 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP15 M15 W15 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN15 M15 W15 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP15 W15 M15 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN15 W15 M15 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS15 W15 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN16 PIW16 P W16 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP16 PIW16 PB W16 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP16 M16 W16 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN16 M16 W16 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP16 W16 M16 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN16 W16 M16 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS16 W16 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN17 PIW17 P W17 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP17 PIW17 PB W17 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP17 M17 W17 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN17 M17 W17 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP17 W17 M17 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN17 W17 M17 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS17 W17 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN18 PIW18 P W18 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP18 PIW18 PB W18 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP18 M18 W18 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN18 M18 W18 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP18 W18 M18 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN18 W18 M18 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS18 W18 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN19 PIW19 P W19 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP19 PIW19 PB W19 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP19 M19 W19 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN19 M19 W19 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP19 W19 M19 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN19 W19 M19 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS19 W19 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN20 PIW20 P W20 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP20 PIW20 PB W20 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP20 M20 W20 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN20 M20 W20 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP20 W20 M20 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN20 W20 M20 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS20 W20 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN21 PIW21 P W21 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP21 PIW21 PB W21 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP21 M21 W21 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN21 M21 W21 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP21 W21 M21 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN21 W21 M21 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS21 W21 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN22 PIW22 P W22 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP22 PIW22 PB W22 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP22 M22 W22 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN22 M22 W22 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP22 W22 M22 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN22 W22 M22 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS22 W22 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN23 PIW23 P W23 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP23 PIW23 PB W23 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP23 M23 W23 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN23 M23 W23 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP23 W23 M23 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN23 W23 M23 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS23 W23 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN24 PIW24 P W24 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP24 PIW24 PB W24 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP24 M24 W24 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN24 M24 W24 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP24 W24 M24 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN24 W24 M24 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS24 W24 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN25 PIW25 P W25 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP25 PIW25 PB W25 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP25 M25 W25 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN25 M25 W25 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP25 W25 M25 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN25 W25 M25 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS25 W25 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN26 PIW26 P W26 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP26 PIW26 PB W26 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP26 M26 W26 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN26 M26 W26 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP26 W26 M26 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN26 W26 M26 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS26 W26 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN27 PIW27 P W27 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP27 PIW27 PB W27 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP27 M27 W27 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN27 M27 W27 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP27 W27 M27 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN27 W27 M27 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS27 W27 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN28 PIW28 P W28 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP28 PIW28 PB W28 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP28 M28 W28 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN28 M28 W28 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP28 W28 M28 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN28 W28 M28 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS28 W28 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN29 PIW29 P W29 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP29 PIW29 PB W29 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP29 M29 W29 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN29 M29 W29 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP29 W29 M29 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN29 W29 M29 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS29 W29 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN30 PIW30 P W30 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP30 PIW30 PB W30 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP30 M30 W30 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN30 M30 W30 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP30 W30 M30 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN30 W30 M30 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS30 W30 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
+NTN31 PIW31 P W31 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NTP31 PIW31 PB W31 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NIP31 M31 W31 VDD VDD pmos_lvt l=21n nfin=1 $ latch inverter
+NIN31 M31 W31 VSS VSS nmos_lvt l=21n nfin=1 $ latch inverter
+NKP31 W31 M31 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NKN31 W31 M31 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRS31 W31 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to weight 0
 
 * QUADRANT LATCHES
-* The quadrant bits drive the wide quadrant switches and must never float, since a
-* mid-level S0 and S1 would cancel both pairs and stop the recovered clock. They get
-* a buffer and a weak keeper.
-NQN0 PIS0 P M0 VSS nmos_lvt l=21n nfin=2 $ overrides the resistive keeper
-NQP0 PIS0 PB M0 VDD pmos_lvt l=21n nfin=2 $ overrides the resistive keeper
-NKP0 MB0 M0 VDD VDD pmos_lvt l=21n nfin=3 $ fan-out 5 into the driver
-NKN0 MB0 M0 VSS VSS nmos_lvt l=21n nfin=2 $ fan-out 5 into the driver
-NFP0 F0 MB0 VDD VDD pmos_lvt l=21n nfin=1 $ keeper, weakened by its series resistor
-NFN0 F0 MB0 VSS VSS nmos_lvt l=21n nfin=1 $ keeper, weakened by its series resistor
-RF0 F0 M0 {50k*rscale}
-NSP0 S0 MB0 VDD VDD pmos_lvt l=21n nfin=16 $ drives 130 fins of quadrant switch gates in two slices
-NSN0 S0 MB0 VSS VSS nmos_lvt l=21n nfin=12 $ drives 130 fins of quadrant switch gates in two slices
-NQN1 PIS1 P M1 VSS nmos_lvt l=21n nfin=2 $ overrides the resistive keeper
-NQP1 PIS1 PB M1 VDD pmos_lvt l=21n nfin=2 $ overrides the resistive keeper
-NKP1 MB1 M1 VDD VDD pmos_lvt l=21n nfin=3 $ fan-out 5 into the driver
-NKN1 MB1 M1 VSS VSS nmos_lvt l=21n nfin=2 $ fan-out 5 into the driver
-NFP1 F1 MB1 VDD VDD pmos_lvt l=21n nfin=1 $ keeper, weakened by its series resistor
-NFN1 F1 MB1 VSS VSS nmos_lvt l=21n nfin=1 $ keeper, weakened by its series resistor
-RF1 F1 M1 {50k*rscale}
-NSP1 S1 MB1 VDD VDD pmos_lvt l=21n nfin=16 $ drives 130 fins of quadrant switch gates in two slices
-NSN1 S1 MB1 VSS VSS nmos_lvt l=21n nfin=12 $ drives 130 fins of quadrant switch gates in two slices
+* The quadrant bits drive 130 fins of switch gates, so each latch has a driver.
+NQN0 PIS0 P Q0 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NQP0 PIS0 PB Q0 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NJP0 QB0 Q0 VDD VDD pmos_lvt l=21n nfin=3 $ fan-out 9 into the driver
+NJN0 QB0 Q0 VSS VSS nmos_lvt l=21n nfin=2 $ fan-out 9 into the driver
+NHP0 Q0 QB0 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NHN0 Q0 QB0 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRQ0 Q0 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to quadrant 0
+NSP0 S0 QB0 VDD VDD pmos_lvt l=21n nfin=16 $ drives 130 fins of quadrant switch gates in two slices
+NSN0 S0 QB0 VSS VSS nmos_lvt l=21n nfin=12 $ drives 130 fins of quadrant switch gates in two slices
+NQN1 PIS1 P Q1 VSS nmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NQP1 PIS1 PB Q1 VDD pmos_lvt l=21n nfin=2 $ writes against the one-fin keeper
+NJP1 QB1 Q1 VDD VDD pmos_lvt l=21n nfin=3 $ fan-out 9 into the driver
+NJN1 QB1 Q1 VSS VSS nmos_lvt l=21n nfin=2 $ fan-out 9 into the driver
+NHP1 Q1 QB1 VDD VDD pmos_lvt l=21n nfin=1 $ keeper
+NHN1 Q1 QB1 VSS VSS nmos_lvt l=21n nfin=1 $ keeper
+NRQ1 Q1 RST VSS VSS nmos_lvt l=21n nfin=1 $ reset to quadrant 0
+NSP1 S1 QB1 VDD VDD pmos_lvt l=21n nfin=16 $ drives 130 fins of quadrant switch gates in two slices
+NSN1 S1 QB1 VSS VSS nmos_lvt l=21n nfin=12 $ drives 130 fins of quadrant switch gates in two slices
 
 * WIRE LOAD
+CW_RST RST VSS {0.15f*wire_scale}
 CW_D1 D1 VSS {0.15f*wire_scale}
 CW_D2 D2 VSS {0.15f*wire_scale}
 CW_D3 D3 VSS {0.15f*wire_scale}
+CW_D4 D4 VSS {0.15f*wire_scale}
+CW_D5 D5 VSS {0.15f*wire_scale}
 CW_PB PB VSS {0.15f*wire_scale}
 CW_P P VSS {0.15f*wire_scale}
-CW_G G VSS {0.15f*wire_scale}
+CW_G1 G1 VSS {0.15f*wire_scale}
+CW_G2 G2 VSS {0.15f*wire_scale}
 CW_M0 M0 VSS {0.15f*wire_scale}
 CW_M1 M1 VSS {0.15f*wire_scale}
-CW_MB0 MB0 VSS {0.15f*wire_scale}
-CW_MB1 MB1 VSS {0.15f*wire_scale}
-CW_F0 F0 VSS {0.15f*wire_scale}
-CW_F1 F1 VSS {0.15f*wire_scale}
+CW_M2 M2 VSS {0.15f*wire_scale}
+CW_M3 M3 VSS {0.15f*wire_scale}
+CW_M4 M4 VSS {0.15f*wire_scale}
+CW_M5 M5 VSS {0.15f*wire_scale}
+CW_M6 M6 VSS {0.15f*wire_scale}
+CW_M7 M7 VSS {0.15f*wire_scale}
+CW_M8 M8 VSS {0.15f*wire_scale}
+CW_M9 M9 VSS {0.15f*wire_scale}
+CW_M10 M10 VSS {0.15f*wire_scale}
+CW_M11 M11 VSS {0.15f*wire_scale}
+CW_M12 M12 VSS {0.15f*wire_scale}
+CW_M13 M13 VSS {0.15f*wire_scale}
+CW_M14 M14 VSS {0.15f*wire_scale}
+CW_M15 M15 VSS {0.15f*wire_scale}
+CW_M16 M16 VSS {0.15f*wire_scale}
+CW_M17 M17 VSS {0.15f*wire_scale}
+CW_M18 M18 VSS {0.15f*wire_scale}
+CW_M19 M19 VSS {0.15f*wire_scale}
+CW_M20 M20 VSS {0.15f*wire_scale}
+CW_M21 M21 VSS {0.15f*wire_scale}
+CW_M22 M22 VSS {0.15f*wire_scale}
+CW_M23 M23 VSS {0.15f*wire_scale}
+CW_M24 M24 VSS {0.15f*wire_scale}
+CW_M25 M25 VSS {0.15f*wire_scale}
+CW_M26 M26 VSS {0.15f*wire_scale}
+CW_M27 M27 VSS {0.15f*wire_scale}
+CW_M28 M28 VSS {0.15f*wire_scale}
+CW_M29 M29 VSS {0.15f*wire_scale}
+CW_M30 M30 VSS {0.15f*wire_scale}
+CW_M31 M31 VSS {0.15f*wire_scale}
+CW_Q0 Q0 VSS {0.15f*wire_scale}
+CW_Q1 Q1 VSS {0.15f*wire_scale}
+CW_QB0 QB0 VSS {0.15f*wire_scale}
+CW_QB1 QB1 VSS {0.15f*wire_scale}
 .ends nikso_picode

@@ -18,7 +18,7 @@ XSDO SAMPP SAMPN CKD QDO QBDO TRIMDO0 TRIMDO1 TRIMDO2 TRIMDO3 TRIMDO4 TRIMDO5 VD
 XSEO SAMPP SAMPN CKE QEO QBEO TRIMEO0 TRIMEO1 TRIMEO2 TRIMEO3 TRIMEO4 TRIMEO5 VDD VSS nikso_sampler
 
 * CLOCK PATH
-XCODE CK2G PIW0 PIW1 PIW2 PIW3 PIW4 PIW5 PIW6 PIW7 PIW8 PIW9 PIW10 PIW11 PIW12 PIW13 PIW14 PIW15
+XCODE CK2G RSTB PIW0 PIW1 PIW2 PIW3 PIW4 PIW5 PIW6 PIW7 PIW8 PIW9 PIW10 PIW11 PIW12 PIW13 PIW14 PIW15
 + PIW16 PIW17 PIW18 PIW19 PIW20 PIW21 PIW22 PIW23 PIW24 PIW25 PIW26 PIW27 PIW28 PIW29 PIW30
 + PIW31 PIS0 PIS1 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 W16 W17 W18 W19 W20
 + W21 W22 W23 W24 W25 W26 W27 W28 W29 W30 W31 S0 S1 VDD VSS nikso_picode
