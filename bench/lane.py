@@ -355,12 +355,13 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, plot=None,
     if edges.size < 4:
         raise LaneError("too few word clock edges after start-up")
     streams = {name: word_bits(data, vdd, edges, name) for name in ("de", "do", "ee", "eo")}
-    # DO is captured half a period before DE, so each pair in a word starts with DO
-    received = measure.serialise(streams["do"].ravel(), streams["de"].ravel())
+    # DE and DO enter their shift registers on the same CKD edge, so each pair starts with DE
+    received = measure.serialise(streams["de"].ravel(), streams["do"].ravel())
     result = measure.compare_bits(bits, received)
     figures["bit_errors"] = result["bit_errors"]
     figures["bits_compared"] = result["bits_compared"]
-    edge_samples = measure.serialise(streams["eo"].ravel(), streams["ee"].ravel())
+    # EO bit i samples the boundary ahead of DE bit i, so the first edge sample has no data pair
+    edge_samples = measure.serialise(streams["eo"].ravel(), streams["ee"].ravel())[1:]
     sent = bits[result["lag"]:result["lag"] + received.size]
     activity = measure.edge_check(sent, edge_samples)
     figures.update(activity)

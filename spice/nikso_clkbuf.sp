@@ -1,47 +1,69 @@
 .subckt nikso_clkbuf INP INN CK CKB VDD VSS
 
 * INPUT COUPLING
-* Each input inverter biases itself at its own threshold through RP or RN, so the
-* duty cycle holds whatever common mode the interpolator delivers. RP and CP settle in
-* 0.3 ns, so the bias is within 2 mV about 1.5 ns after the clocks start.
-CP INP GP {20f*cscale}
-CN INN GN {20f*cscale}
-RP GP AP {15k*rscale}
-RN GN AN {15k*rscale}
+* Each side is AC-coupled and every gain stage biases itself at its own threshold, so no
+* node has a second DC state to start in and the duty holds whatever common mode the
+* interpolator delivers.
+CP1 INP GP1 {20f*cscale}
+CN1 INN GN1 {20f*cscale}
+RP1 GP1 AP1 {20k*rscale}
+RN1 GN1 AN1 {20k*rscale}
 
-* SELF-BIASED INVERTERS
-NPP1 AP GP VDD VDD pmos_lvt l=21n nfin=2 $ two fins, about 9 uA while biased at the threshold
-NNP1 AP GP VSS VSS nmos_lvt l=21n nfin=2 $ matches the PMOS, threshold near mid-rail
-NPN1 AN GN VDD VDD pmos_lvt l=21n nfin=2 $ two fins, about 9 uA while biased at the threshold
-NNN1 AN GN VSS VSS nmos_lvt l=21n nfin=2 $ matches the PMOS, threshold near mid-rail
+* FIRST STAGE
+NPP1 AP1 GP1 VDD VDD pmos_lvt l=21n nfin=4 $ 4 fins set the gain at 8 GHz from 25 mV of input
+NNP1 AP1 GP1 VSS VSS nmos_lvt l=21n nfin=4 $ matches the PMOS
+NPN1 AN1 GN1 VDD VDD pmos_lvt l=21n nfin=4 $ 4 fins set the gain at 8 GHz from 25 mV of input
+NNN1 AN1 GN1 VSS VSS nmos_lvt l=21n nfin=4 $ matches the PMOS
 
 * SECOND STAGE
-NPP2 BP AP VDD VDD pmos_lvt l=21n nfin=3 $ fan-out 3 into the driver
-NNP2 BP AP VSS VSS nmos_lvt l=21n nfin=3 $ fan-out 3 into the driver
-NPN2 BN AN VDD VDD pmos_lvt l=21n nfin=3 $ fan-out 3 into the driver
-NNN2 BN AN VSS VSS nmos_lvt l=21n nfin=3 $ fan-out 3 into the driver
+CP2 AP1 GP2 {10f*cscale}
+CN2 AN1 GN2 {10f*cscale}
+RP2 GP2 AP2 {20k*rscale}
+RN2 GN2 AN2 {20k*rscale}
+NPP2 AP2 GP2 VDD VDD pmos_lvt l=21n nfin=4 $ second linear gain stage
+NNP2 AP2 GP2 VSS VSS nmos_lvt l=21n nfin=4 $ matches the PMOS
+NPN2 AN2 GN2 VDD VDD pmos_lvt l=21n nfin=4 $ second linear gain stage
+NNN2 AN2 GN2 VSS VSS nmos_lvt l=21n nfin=4 $ matches the PMOS
 
-* ALIGNMENT LATCH
-* The weak cross-coupled pair pulls BP and BN into antiphase, so CK and CKB cross together.
-* RDP and RDN unbalance the latch at DC only, so the operating point starts with CK high
-* instead of every clock load at mid-rail. They move an edge by well under a picosecond.
-RDP BP VDD {1meg*rscale}
-RDN BN VSS {1meg*rscale}
-NPX1 BN BP VDD VDD pmos_lvt l=21n nfin=1 $ one fin pulls the edges together without latching
-NNX1 BN BP VSS VSS nmos_lvt l=21n nfin=1 $ one fin pulls the edges together without latching
-NPX2 BP BN VDD VDD pmos_lvt l=21n nfin=1 $ one fin pulls the edges together without latching
-NNX2 BP BN VSS VSS nmos_lvt l=21n nfin=1 $ one fin pulls the edges together without latching
+* LIMITER
+* A third stage squares the edges, so the drivers see the same input slope whatever the swing.
+NPP3 CP3 AP2 VDD VDD pmos_lvt l=21n nfin=3 $ fan-out 2 into the pre-driver
+NNP3 CP3 AP2 VSS VSS nmos_lvt l=21n nfin=3 $ fan-out 2 into the pre-driver
+NPN3 CN3 AN2 VDD VDD pmos_lvt l=21n nfin=3 $ fan-out 2 into the pre-driver
+NNN3 CN3 AN2 VSS VSS nmos_lvt l=21n nfin=3 $ fan-out 2 into the pre-driver
+
+* PRE-DRIVERS
+NPP5 BP CP3 VDD VDD pmos_lvt l=21n nfin=6 $ fan-out 4 into the driver
+NNP5 BP CP3 VSS VSS nmos_lvt l=21n nfin=6 $ fan-out 4 into the driver
+NPN5 BN CN3 VDD VDD pmos_lvt l=21n nfin=6 $ fan-out 4 into the driver
+NNN5 BN CN3 VSS VSS nmos_lvt l=21n nfin=6 $ fan-out 4 into the driver
 
 * DRIVERS
-NPP3 CKB BP VDD VDD pmos_lvt l=21n nfin=8 $ 5 fF of sampler and flop clock pins in 10 ps
-NNP3 CKB BP VSS VSS nmos_lvt l=21n nfin=8 $ 5 fF of sampler and flop clock pins in 10 ps
-NPN3 CK BN VDD VDD pmos_lvt l=21n nfin=8 $ 5 fF of sampler and flop clock pins in 10 ps
-NNN3 CK BN VSS VSS nmos_lvt l=21n nfin=8 $ 5 fF of sampler and flop clock pins in 10 ps
+NPP4 CKB BP VDD VDD pmos_lvt l=21n nfin=16 $ 130 fins of sampler, flop and dummy clock pins in 10 ps
+NNP4 CKB BP VSS VSS nmos_lvt l=21n nfin=14 $ 130 fins of sampler, flop and dummy clock pins in 10 ps
+NPN4 CK BN VDD VDD pmos_lvt l=21n nfin=16 $ 130 fins of sampler, flop and dummy clock pins in 10 ps
+NNN4 CK BN VSS VSS nmos_lvt l=21n nfin=14 $ 130 fins of sampler, flop and dummy clock pins in 10 ps
 
-CW_GP GP VSS {0.15f*wire_scale}
-CW_GN GN VSS {0.15f*wire_scale}
-CW_AP AP VSS {0.15f*wire_scale}
-CW_AN AN VSS {0.15f*wire_scale}
+* OUTPUT ALIGNMENT
+* The cross-coupled pair makes CK and CKB cross together, which averages the rise and fall
+* delays of the two sides and puts the crossings half a period apart. It sits on the
+* outputs, where rail-to-rail drivers overrule it, so it cannot hold a small input still.
+NPX1 CKB CK VDD VDD pmos_lvt l=21n nfin=8 $ a quarter of the driver aligns without holding
+NNX1 CKB CK VSS VSS nmos_lvt l=21n nfin=7 $ a quarter of the driver aligns without holding
+NPX2 CK CKB VDD VDD pmos_lvt l=21n nfin=8 $ a quarter of the driver aligns without holding
+NNX2 CK CKB VSS VSS nmos_lvt l=21n nfin=7 $ a quarter of the driver aligns without holding
+
+* WIRE LOAD
+CW_GP1 GP1 VSS {0.15f*wire_scale}
+CW_GN1 GN1 VSS {0.15f*wire_scale}
+CW_AP1 AP1 VSS {0.15f*wire_scale}
+CW_AN1 AN1 VSS {0.15f*wire_scale}
+CW_GP2 GP2 VSS {0.15f*wire_scale}
+CW_GN2 GN2 VSS {0.15f*wire_scale}
+CW_AP2 AP2 VSS {0.15f*wire_scale}
+CW_AN2 AN2 VSS {0.15f*wire_scale}
+CW_CP3 CP3 VSS {0.15f*wire_scale}
+CW_CN3 CN3 VSS {0.15f*wire_scale}
 CW_BP BP VSS {0.15f*wire_scale}
 CW_BN BN VSS {0.15f*wire_scale}
 .ends nikso_clkbuf

@@ -31,12 +31,23 @@ XCKD PIDP PIDN CKD CKDB VDD VSS nikso_clkbuf
 XCKE PIEP PIEN CKE CKEB VDD VSS nikso_clkbuf
 XDIV CKE RSTB CK2G VDD VSS nikso_div4
 
+* EQUAL PHASE LOADS
+* Every phase carries one sampler, the clock pins of a 16-flop shift-register bank, one flop
+* and one buffer input. The dummies supply what a phase drives less.
+XLDD VSS CKD CKD VDD VSS nikso_clkload
+XLDB CKDB VSS CKDB VDD VSS nikso_clkload
+XLE CKE CKE VSS VDD VSS nikso_clkload
+XLEB CKEB CKEB CKEB VDD VSS nikso_clkload
+
 * DESERIALISERS
-* DE and EE are captured on the next 0 degree edge, DO and EO on the next 180 degree edge
+* Every shift register moves on CKD. DE and DO are captured on the next CKD edge after their
+* samplers fire, EE 270 degrees after it fires. EO is first retimed on the next CKDB edge,
+* from the sampler's QB since the flop inverts, and reaches its shift register on CKD.
+XRET QBEO CKDB EOR VDD VSS nikso_retime
 XDDE QDE CKD CK2G DE0 DE1 DE2 DE3 VDD VSS nikso_deser
 XDEE QEE CKD CK2G EE0 EE1 EE2 EE3 VDD VSS nikso_deser
-XDDO QDO CKDB CK2G DO0 DO1 DO2 DO3 VDD VSS nikso_deser
-XDEO QEO CKDB CK2G EO0 EO1 EO2 EO3 VDD VSS nikso_deser
+XDDO QDO CKD CK2G DO0 DO1 DO2 DO3 VDD VSS nikso_deser
+XDEO EOR CKD CK2G EO0 EO1 EO2 EO3 VDD VSS nikso_deser
 
 * WIRE LOAD
 CW_CT CT VSS {0.15f*wire_scale}
@@ -62,6 +73,7 @@ CW_QBDE QBDE VSS {0.15f*wire_scale}
 CW_QBDO QBDO VSS {0.15f*wire_scale}
 CW_QBEE QBEE VSS {0.15f*wire_scale}
 CW_QBEO QBEO VSS {0.15f*wire_scale}
+CW_EOR EOR VSS {0.15f*wire_scale}
 CW_S0 S0 VSS {0.15f*wire_scale}
 CW_S1 S1 VSS {0.15f*wire_scale}
 CW_W0 W0 VSS {0.15f*wire_scale}

@@ -1,90 +1,174 @@
-nikso_clkbuf: duty, CK/CKB skew, delay and power of the data and edge clock buffers
+nikso_clkbuf: stopping swing, start-up, duty and quadrature of the data and edge clock buffers
 
-.param cm=0.5 amp=0.09
+.param cm={vdd-0.13} amp=0.1
 
-* TSPC nodes float while a clock rests at a rail, so the operating point needs a shunt.
-.options rshunt=1e9
+* TSPC-like loads float while a clock rests at a rail, so the operating point needs a shunt.
+.options rshunt=1e9 method=gear
 
 * SUPPLIES
-VDDD VDDD 0 {vdd}
-VDDE VDDE 0 {vdd}
+* The buffer supply ramps from 0 V in 100 ps, so every run is a start-up.
+VDDB VDDB 0 pwl(0 0 100p {vdd})
 VDDL VDDL 0 {vdd}
 
 * INTERPOLATOR OUTPUTS
-* Anti-phase sine waves through the interpolator's 500 ohm loads, edge pair 90 degrees late
+* Sine sources behind the interpolator's 700 ohm loads and 45 fF filter caps, the edge
+* pair 90 degrees late. The swing is measured at the buffer inputs.
 VSDP SDP 0 SIN({cm} {amp} 8G 0 0 0)
 VSDN SDN 0 SIN({cm} {amp} 8G 0 0 180)
 VSEP SEP 0 SIN({cm} {amp} 8G 0 0 -90)
 VSEN SEN 0 SIN({cm} {amp} 8G 0 0 90)
-RSDP SDP IDP 500
-RSDN SDN IDN 500
-RSEP SEP IEP 500
-RSEN SEN IEN 500
-CIDP IDP 0 2f
-CIDN IDN 0 2f
-CIEP IEP 0 2f
-CIEN IEN 0 2f
+RSDP SDP IDP {700*rscale}
+RSDN SDN IDN {700*rscale}
+RSEP SEP IEP {700*rscale}
+RSEN SEN IEN {700*rscale}
+CIDP IDP 0 {45f*cscale}
+CIDN IDN 0 {45f*cscale}
+CIEP IEP 0 {45f*cscale}
+CIEN IEN 0 {45f*cscale}
 
 * BUFFERS
-XDATA IDP IDN CKD CKDB VDDD 0 nikso_clkbuf
-XEDGE IEP IEN CKE CKEB VDDE 0 nikso_clkbuf
+XDATA IDP IDN CKD CKDB VDDB 0 nikso_clkbuf
+XEDGE IEP IEN CKE CKEB VDDB 0 nikso_clkbuf
 
 * LOADS
-* A sampler clock pin is 24 PMOS and 10 NMOS fins, two deserialisers' shift clocks 8 and 12.
-* The edge CK carries the real divider.
-NLDP1 LD1 CKD VDDL VDDL pmos_lvt l=21n nfin=32
-NLDN1 LD1 CKD 0 0 nmos_lvt l=21n nfin=22
-NLDP2 LD2 CKDB VDDL VDDL pmos_lvt l=21n nfin=32
-NLDN2 LD2 CKDB 0 0 nmos_lvt l=21n nfin=22
-NLEP1 LE1 CKE VDDL VDDL pmos_lvt l=21n nfin=24
-NLEN1 LE1 CKE 0 0 nmos_lvt l=21n nfin=10
-NLEP2 LE2 CKEB VDDL VDDL pmos_lvt l=21n nfin=24
-NLEN2 LE2 CKEB 0 0 nmos_lvt l=21n nfin=10
-CLD1 LD1 0 1f
-CLD2 LD2 0 1f
-CLE1 LE1 0 1f
-CLE2 LE2 0 1f
-XDIV CKE VDDL CK2G VDDL 0 nikso_div4
-CLK2G CK2G 0 15f
-CWD1 CKD 0 0.5f
-CWD2 CKDB 0 0.5f
-CWE1 CKE 0 0.5f
-CWE2 CKEB 0 0.5f
+* Every phase carries one sampler clock pin (24 PMOS and 10 NMOS fins) and the clock pins
+* of 16 TSPC flops or their dummy (32 and 48 fins).
+.subckt phase_load CK VDD
+NLP LD CK VDD VDD pmos_lvt l=21n nfin=56
+NLN LD CK 0 0 nmos_lvt l=21n nfin=58
+CLD LD 0 1f
+CW CK 0 1f
+.ends phase_load
+XLD1 CKD VDDL phase_load
+XLD2 CKDB VDDL phase_load
+XLE1 CKE VDDL phase_load
+XLE2 CKEB VDDL phase_load
 
-EDD DD 0 IDP IDN 1
-EDE DE 0 IEP IEN 1
+BDIN DIN 0 V=v(idp)-v(idn)
 
 .control
-tran 0.2p 3n
-let supply = v(vddd)[0]
+* Accumulators live in the constant plot, where every later run can reach them.
+let duty_err = 0
+let quad_err = 0
+set amps = ( 0.05 0.01 0.005 0.0035 0.0025 0.0018 0.0013 0.0009 0.0006 0.0004 )
+let running_min = 1
+let stopped_max = 0
+let start_worst = 0
+foreach a $amps
+  alterparam amp = $a
+  reset
+  tran 2p 4n
+  let supply = v(vddl)[0]
+  let half = supply/2
+  meas tran inmax max v(din) from=3n to=4n
+  meas tran inmin min v(din) from=3n to=4n
+  let swing = inmax - inmin
+  meas tran ckmax max v(ckd) from=3n to=4n
+  meas tran ckmin min v(ckd) from=3n to=4n
+  meas tran ekmax max v(cke) from=3n to=4n
+  meas tran ekmin min v(cke) from=3n to=4n
+  let running = (ckmax - ckmin gt 0.8*supply) & (ekmax - ekmin gt 0.8*supply)
+  if running
+    if swing lt running_min
+      let running_min = swing
+    end
+
+    * start-up: first CKD rise from which the period holds
+    let k = 1
+    let t_start = 4n
+    while k lt 24
+      let k1 = k + 1
+      let k4 = k + 4
+      meas tran ta when v(ckd)=half rise=$&k
+      meas tran tb when v(ckd)=half rise=$&k4
+      if abs(tb - ta - 500p) lt 5p
+        let t_start = ta
+        let k = 24
+      end
+      let k = k + 1
+    end
+    if t_start gt start_worst
+      let start_worst = t_start
+    end
+  else
+    if swing gt stopped_max
+      let stopped_max = swing
+    end
+  end
+  echo "amp $a swing $&swing running $&running"
+end
+echo "stopped_swing_max_vppd = $&stopped_max"
+echo "running_swing_min_vppd = $&running_min"
+echo "start_time_max_ns = $&start_worst"
+
+* DUTY AND QUADRATURE
+* From the smallest interpolator swing (about 0.2 Vppd at mid-quadrant codes at ss_cold) up
+* to three times it.
+foreach a 0.035 0.07 0.2
+alterparam amp = $a
+reset
+tran 0.5p 4n
+let supply = v(vddl)[0]
 let half = supply/2
+meas tran inmax max v(din) from=3n to=4n
+meas tran inmin min v(din) from=3n to=4n
+let swing = inmax - inmin
 let period = 125p
-* data buffer, from the tenth input crossing on
-meas tran td_in when v(dd)=0 rise=1 td=1.25n
-meas tran td_ck_r when v(ckd)=half rise=1 td=$&td_in
-meas tran td_ck_f when v(ckd)=half fall=1 td=$&td_ck_r
-meas tran td_ckb_f when v(ckdb)=half fall=1 td=$&td_in
-meas tran td_ckb_r when v(ckdb)=half rise=1 td=$&td_ck_r
-meas tran td_ck_r4 when v(ckd)=half rise=5 td=$&td_in
-let data_delay = td_ck_r - td_in
-let data_duty = 100*(td_ck_f - td_ck_r)/period
-let data_skew_r = td_ck_r - td_ckb_f
-let data_skew_f = td_ck_f - td_ckb_r
-let data_period = (td_ck_r4 - td_ck_r)/4
-* edge buffer
-meas tran te_in when v(de)=0 rise=1 td=1.25n
-meas tran te_ck_r when v(cke)=half rise=1 td=$&te_in
-meas tran te_ck_f when v(cke)=half fall=1 td=$&te_ck_r
-meas tran te_ckb_f when v(ckeb)=half fall=1 td=$&te_in
-meas tran te_ckb_r when v(ckeb)=half rise=1 td=$&te_ck_r
-let edge_delay = te_ck_r - te_in
-let edge_duty = 100*(te_ck_f - te_ck_r)/period
-let edge_skew_r = te_ck_r - te_ckb_f
-let edge_skew_f = te_ck_f - te_ckb_r
-meas tran idata avg i(vddd) from=1.5n to=2.5n
-meas tran iedge avg i(vdde) from=1.5n to=2.5n
-let power_mw = -1000*supply*(idata + iedge)
-meas tran rise_d trig v(ckd) val=0.2*supply rise=12 targ v(ckd) val=0.8*supply rise=12
-print rise_d data_period data_delay data_duty data_skew_r data_skew_f edge_delay edge_duty edge_skew_r edge_skew_f power_mw
+meas tran tdr when v(ckd)=half rise=1 td=3n
+meas tran tdf when v(ckd)=half fall=1 td=$&tdr
+meas tran tdr2 when v(ckd)=half rise=5 td=3n
+meas tran tbr when v(ckdb)=half rise=1 td=3n
+meas tran tbf when v(ckdb)=half fall=1 td=$&tbr
+meas tran tbr2 when v(ckdb)=half rise=5 td=3n
+meas tran ter when v(cke)=half rise=1 td=3n
+meas tran tef when v(cke)=half fall=1 td=$&ter
+meas tran ter2 when v(cke)=half rise=5 td=3n
+meas tran tgr when v(ckeb)=half rise=1 td=3n
+meas tran tgf when v(ckeb)=half fall=1 td=$&tgr
+meas tran tgr2 when v(ckeb)=half rise=5 td=3n
+let duty_ckd = 100*(tdf - tdr)/((tdr2 - tdr)/4)
+let duty_ckdb = 100*(tbf - tbr)/((tbr2 - tbr)/4)
+let duty_cke = 100*(tef - ter)/((ter2 - ter)/4)
+let duty_ckeb = 100*(tgf - tgr)/((tgr2 - tgr)/4)
+echo "swing $&swing duty ckd $&duty_ckd ckdb $&duty_ckdb cke $&duty_cke ckeb $&duty_ckeb"
+foreach d $&duty_ckd $&duty_ckdb $&duty_cke $&duty_ckeb
+  if abs($d - 50) gt duty_err
+    let duty_err = abs($d - 50)
+  end
+end
+
+* firing edges: DE on CKDB falling, EE on CKEB falling, DO on CKD falling, EO on CKE falling
+meas tran fde when v(ckdb)=half fall=1 td=3n
+meas tran fee when v(ckeb)=half fall=1 td=$&fde
+meas tran fdo when v(ckd)=half fall=1 td=$&fde
+meas tran feo when v(cke)=half fall=1 td=$&fde
+meas tran fde2 when v(ckdb)=half fall=2 td=3n
+let q1 = 360*(fee - fde)/period - 90
+let q2 = 360*(fdo - fee)/period - 90
+let q3 = 360*(feo - fdo)/period - 90
+let q4 = 360*(fde2 - feo)/period - 90
+echo "swing $&swing quadrature $&q1 $&q2 $&q3 $&q4"
+foreach q $&q1 $&q2 $&q3 $&q4
+  if abs($q) gt quad_err
+    let quad_err = abs($q)
+  end
+end
+end
+echo "duty_error_max_pct = $&duty_err"
+echo "quadrature_error_max_deg = $&quad_err"
+
+* delay and power at 0.2 Vppd
+alterparam amp = 0.07
+reset
+tran 1p 4n
+let supply = v(vddl)[0]
+let half = supply/2
+meas tran tin when v(din)=0 rise=1 td=3n
+meas tran tout when v(ckd)=half rise=1 td=$&tin
+let delay_ps = (tout - tin)*1e12
+echo "buffer_delay_ps = $&delay_ps"
+meas tran ibuf avg i(vddb) from=3n to=4n
+let power_uw = -1e6*supply*ibuf/2
+echo "buffer_power_uw = $&power_uw"
 .endc
 .end
