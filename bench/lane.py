@@ -68,6 +68,8 @@ def controls(code_schedule, vdd, hysteresis=2):
              level("half", "half", 0),
              level("hyst0", "hyst0", vdd if hysteresis & 1 else 0),
              level("hyst1", "hyst1", vdd if hysteresis & 2 else 0)]
+    for bit in range(8):
+        lines.append(level(f"trimc{bit}", f"trimc{bit}", 0))
     for stream in ("de", "do", "ee", "eo"):
         for bit in range(6):
             lines.append(level(f"trim{stream}{bit}", f"trim{stream}{bit}", 0))
@@ -90,7 +92,7 @@ def controls(code_schedule, vdd, hysteresis=2):
 
 def top_instance():
     ports = ["padp", "padn", "ck0", "ck90", "ck180", "ck270", "iref", "rstb", "en", "half",
-             "hyst0", "hyst1"]
+             "hyst0", "hyst1"] + [f"trimc{bit}" for bit in range(8)]
     for stream in ("de", "do", "ee", "eo"):
         ports += [f"trim{stream}{bit}" for bit in range(6)]
     ports += [f"piw{index}" for index in range(32)] + ["pis0", "pis1"]
@@ -355,12 +357,13 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, plot=None,
     if edges.size < 4:
         raise LaneError("too few word clock edges after start-up")
     streams = {name: word_bits(data, vdd, edges, name) for name in ("de", "do", "ee", "eo")}
-    # DO is captured half a period before DE, so each pair in a word starts with DO
-    received = measure.serialise(streams["do"].ravel(), streams["de"].ravel())
+    # DE and DO enter their shift registers on the same CKD edge, so each pair starts with DE
+    received = measure.serialise(streams["de"].ravel(), streams["do"].ravel())
     result = measure.compare_bits(bits, received)
     figures["bit_errors"] = result["bit_errors"]
     figures["bits_compared"] = result["bits_compared"]
-    edge_samples = measure.serialise(streams["eo"].ravel(), streams["ee"].ravel())
+    # EO bit i samples the boundary ahead of DE bit i, so the first edge sample has no data pair
+    edge_samples = measure.serialise(streams["eo"].ravel(), streams["ee"].ravel())[1:]
     sent = bits[result["lag"]:result["lag"] + received.size]
     activity = measure.edge_check(sent, edge_samples)
     figures.update(activity)
