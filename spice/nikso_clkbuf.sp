@@ -38,20 +38,27 @@ NNP5 BP CP3 VSS VSS nmos_lvt l=21n nfin=6 $ fan-out 4 into the driver
 NPN5 BN CN3 VDD VDD pmos_lvt l=21n nfin=6 $ fan-out 4 into the driver
 NNN5 BN CN3 VSS VSS nmos_lvt l=21n nfin=6 $ fan-out 4 into the driver
 
+* PRE-DRIVER ALIGNMENT
+NPY1 BN BP VDD VDD pmos_lvt l=21n nfin=2 $ a third of the pre-driver lines up the driver inputs
+NNY1 BN BP VSS VSS nmos_lvt l=21n nfin=2 $ a third of the pre-driver lines up the driver inputs
+NPY2 BP BN VDD VDD pmos_lvt l=21n nfin=2 $ a third of the pre-driver lines up the driver inputs
+NNY2 BP BN VSS VSS nmos_lvt l=21n nfin=2 $ a third of the pre-driver lines up the driver inputs
+
 * DRIVERS
-NPP4 CKB BP VDD VDD pmos_lvt l=21n nfin=16 $ 130 fins of sampler, flop and dummy clock pins in 10 ps
-NNP4 CKB BP VSS VSS nmos_lvt l=21n nfin=14 $ 130 fins of sampler, flop and dummy clock pins in 10 ps
-NPN4 CK BN VDD VDD pmos_lvt l=21n nfin=16 $ 130 fins of sampler, flop and dummy clock pins in 10 ps
-NNN4 CK BN VSS VSS nmos_lvt l=21n nfin=14 $ 130 fins of sampler, flop and dummy clock pins in 10 ps
+NPP4 CKB BP VDD VDD pmos_lvt l=21n nfin=16 $ 123 fins of sampler, flop and dummy clock pins in 10 ps
+NNP4 CKB BP VSS VSS nmos_lvt l=21n nfin=14 $ 123 fins of sampler, flop and dummy clock pins in 10 ps
+NPN4 CK BN VDD VDD pmos_lvt l=21n nfin=16 $ 123 fins of sampler, flop and dummy clock pins in 10 ps
+NNN4 CK BN VSS VSS nmos_lvt l=21n nfin=14 $ 123 fins of sampler, flop and dummy clock pins in 10 ps
 
 * OUTPUT ALIGNMENT
-* The cross-coupled pair makes CK and CKB cross together, which averages the rise and fall
-* delays of the two sides and puts the crossings half a period apart. It sits on the
-* outputs, where rail-to-rail drivers overrule it, so it cannot hold a small input still.
-NPX1 CKB CK VDD VDD pmos_lvt l=21n nfin=8 $ a quarter of the driver aligns without holding
-NNX1 CKB CK VSS VSS nmos_lvt l=21n nfin=7 $ a quarter of the driver aligns without holding
-NPX2 CK CKB VDD VDD pmos_lvt l=21n nfin=8 $ a quarter of the driver aligns without holding
-NNX2 CK CKB VSS VSS nmos_lvt l=21n nfin=7 $ a quarter of the driver aligns without holding
+* The cross-coupled pairs make CK and CKB cross together, which averages the rise and fall
+* delays of the two sides and puts the crossings half a period apart, whatever the swing.
+* They sit behind three gain stages, where rail-to-rail edges overrule them, so they cannot
+* hold a small input still.
+NPX1 CKB CK VDD VDD pmos_lvt l=21n nfin=12 $ three quarters of the driver
+NNX1 CKB CK VSS VSS nmos_lvt l=21n nfin=10 $ three quarters of the driver
+NPX2 CK CKB VDD VDD pmos_lvt l=21n nfin=12 $ three quarters of the driver
+NNX2 CK CKB VSS VSS nmos_lvt l=21n nfin=10 $ three quarters of the driver
 
 * WIRE LOAD
 CW_GP1 GP1 VSS {0.15f*wire_scale}

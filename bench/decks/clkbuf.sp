@@ -50,7 +50,7 @@ BDIN DIN 0 V=v(idp)-v(idn)
 * Accumulators live in the constant plot, where every later run can reach them.
 let duty_err = 0
 let quad_err = 0
-set amps = ( 0.05 0.01 0.005 0.0035 0.0025 0.0018 0.0013 0.0009 0.0006 0.0004 )
+set amps = ( 0.05 0.01 0.007 0.005 0.0035 0.0025 0.0018 0.0013 0.0009 0.0006 0.0004 )
 let running_min = 1
 let stopped_max = 0
 let start_worst = 0
@@ -99,7 +99,8 @@ foreach a $amps
 end
 echo "stopped_swing_max_vppd = $&stopped_max"
 echo "running_swing_min_vppd = $&running_min"
-echo "start_time_max_ns = $&start_worst"
+let start_ns = start_worst*1e9
+echo "start_time_max_ns = $&start_ns"
 
 * DUTY AND QUADRATURE
 * From the smallest interpolator swing (about 0.2 Vppd at mid-quadrant codes at ss_cold) up
