@@ -235,11 +235,16 @@ while tg lt 5.5n
 end
 echo "word_errors = $&word_errors"
 echo "words_checked = $&words"
+let setup_slack = setup_slack*1e12
+let hold_slack = hold_slack*1e12
+let ck2g_lead_min = ck2g_lead_min*1e12
+let ck2g_lead_max = ck2g_lead_max*1e12
+let q_delay_max = q_delay_max*1e12
 echo "handover_setup_ps = $&setup_slack"
 echo "handover_hold_ps = $&hold_slack"
 echo "ck2g_after_ckd_min_ps = $&ck2g_lead_min"
 echo "ck2g_after_ckd_max_ps = $&ck2g_lead_max"
-echo "ck2g_to_q_max = $&q_delay_max"
+echo "ck2g_to_q_max_ps = $&q_delay_max"
 
 * SAMPLER FIRING EDGES AND DUTY WITH THE SLICE'S LOADS
 let period = 125p
