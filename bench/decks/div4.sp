@@ -63,7 +63,7 @@ while runs lt cycles
   alterparam release = $&release
   reset
   tran 1p 5.1n
-  let supply = v(vddv)[0]
+  let supply = v(vddl)[0]
   let half = supply/2
   meas tran t_rel when v(rstb)=half rise=1
   meas tran t_first when v(ck2g)=half rise=1
