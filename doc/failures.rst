@@ -98,16 +98,112 @@ clock pairs at 0.665 V, and the four deserialisers have 76 each. The lane costs 
 CPU seconds a bit (``bench/lane.py``, all four corners), so one lane with its phase table
 takes about 23 minutes of one core, and the four corners run side by side in CI.
 
-Start-up deadlock of the code register at ss_cold
--------------------------------------------------
+Start-up stall of the clock path at ss_cold
+-------------------------------------------
 
-In the CI run of the lane at ss_cold the edge clock ran from 3.4 ns, stopped at 4.4 ns and
-only started again at 8.6 ns, so the lane stopped with no figures (``bench/lane.py``,
-ss_cold). The pulsed latches of ``nikso_picode`` open only on a CK2G edge, and CK2G only
-runs once the recovered clocks do. Until the first edge, the quadrant bits S0 and S1 hold
-whatever their resistive keepers settle to, and a mid-level S bit splits a tail between its
-two pairs, which cancels the clock. This cause is inferred from the circuit. The run saved
-no waveform of S0 and S1 to show it. The planned fix is to make the register transparent
-while RSTB is low, so the code bus reaches the slices before the divider starts. Until it
-is built and rerun, the lane rows at ss_cold stand in ``signoff/pending``.
+In the CI run of the lane at ss_cold the recovered clocks stalled and CKE only started at
+9.26 ns, at a code with both quadrant bits low (``bench/lane.py``, ss_cold). Two cells
+caused it together.
 
+- The weight lines of the old ``nikso_picode`` were dynamic nodes held by 20 MΩ bleeders,
+  and its quadrant latches had 50 kΩ keepers. With the old register driving both slices, the
+  supply ramped from 0 V and CK2G held low as in reset, the code lines sat between
+  0.002 and 0.59 V at 4.9 ns, where every line should have been at 0 V or VDD
+  (scratch copy of ``bench/decks/pi_code.sp``, ss_cold).
+- The old ``nikso_clkbuf`` had a cross-coupled latch between its second-stage outputs, with
+  1 MΩ presets. In ``bench/decks/clkbuf.sp`` at ss_cold it stopped at 0.185 Vppd at its
+  inputs and first ran at 0.20 Vppd, which is all that a mid-quadrant code gives it.
+
+The code register is now a bank of static pulsed latches (seven devices a bit) that hold
+code 0 while RSTB is low and ignore CK2G until RSTB rises. In ``bench/decks/pi_code.sp`` no
+output rose above 8 mV during reset at any corner, and no output moved between load edges
+with 20 ps of skew on the bus. The clock buffer couples each input through a capacitor into
+self-biased stages, so no node has a second DC state, and its cross-coupled pairs sit on the
+pre-driver and driver outputs, where rail-to-rail edges overrule them. In
+``bench/decks/clkbuf.sp`` it starts from a 100 ps supply ramp at every corner and stops only
+below 8.4 mVppd at its inputs (ss_cold and ss_hot), against 2.3 to 3.7 mVppd at tt and
+ff_cold. No bleeder, keeper resistor or preset is left in either cell.
+
+Edge clock out of quadrature, duty off 50%
+------------------------------------------
+
+The CI waveforms put the edge clock 81 to 83° after the data clock at tt, and the data
+clock's duty at up to 54%. CKEB drove one sampler, CKE a sampler and the divider, and CKD and
+CKDB a sampler and two deserialisers each. The first-cut clock buffer deck, whose loads
+follow that wiring, does not show it: the two buffers differ by 0.5 ps of delay (1.6°) and
+keep 49.9 to 50.1% duty at tt and ss_cold (``bench/decks/clkbuf.sp`` of the first cut). Its
+sine inputs are larger than the interpolator's and never change code, so we take the CI
+figures to come from the interpolator's swing and from settling after code steps.
+
+Every phase now carries one sampler, the clock pins of a 16-flop bank, one flop and one
+buffer input, with ``nikso_clkload`` dummies where a phase drives less, and the divider
+has a buffer of its own. With those loads the four firing edges stay within 1.2° of
+quadrature and every duty between 49.8 and 50.2% (``bench/decks/deser.sp``, all four
+corners). The clock buffer alone keeps its duty within 0.5% of 50% at every corner, over
+input swings from 0.06 to 0.34 Vppd at ss_cold and from 0.09 to 0.50 Vppd at ff_cold
+(``bench/decks/clkbuf.sp``).
+
+The first version of the new buffer aligned only its outputs, with a pair half the size of
+the driver. Its duty followed the input swing, 49.9% at 0.06 Vppd and 50.6% at 0.42 Vppd at
+ss_cold, because a self-biased stage settles at the mean of its clipped output rather than
+at its threshold, and a weak pair averaged the two sides only in part. In the lane's phase
+table at ss_cold the duty then ranged from 47.8 to 53.1% across codes, read over the window
+that follows each 16-code step, and the quadrature needed three cycles after each step to
+come back within 1.5° (``bench/lane.py``, ss_cold). Driven by both interpolator slices at
+codes 0, 8 and 16 (``bench/decks/clkbuf_pi.sp``, ss_cold) it gave 50.3 to 50.8%. A second
+pair on the pre-driver outputs and an output pair of three quarters of the driver bring the
+spread over input swing under 0.25%, and the same deck gives 50.0 to 50.2%.
+
+Hand-over margin of CK2G
+------------------------
+
+The CI waveforms put CK2G 48 to 68 ps after CKD, while the CKDB edge that moved the DO and EO
+shift registers followed CK2G by only 4 to 15 ps at every corner. The first-cut
+deserialiser deck gives 15.9 ps of hold and 39.8 ps of setup (``bench/decks/deser.sp`` of
+the first cut, ss_cold). EE also landed on CKD only 62.5 ps after CKDB had moved the
+other half, so no CK2G edge had 30 ps each side.
+
+Every shift register now moves on CKD. EE and DO are taken on the next CKD edge, EO on the
+next CKDB edge through ``nikso_retime`` and then on CKD, so each edge sample has 93.75 ps to
+resolve. The divider runs on CKE through its own buffer, and CK2G rises 59 to 76 ps after
+CKD. The margins are in the slice notes, at least 49 ps of setup and 58 ps of hold at every
+corner. With the wire loads doubled the margins are 53 and 60 ps at ss_cold and 48 and 70 ps
+at ff_cold (``bench/decks/deser.sp`` with ``wire_scale=2``).
+
+Lane start-up check and the code loaded after reset
+---------------------------------------------------
+
+The new code register holds code 0 until the first CK2G edge after reset, and then loads
+the code on the bus. The lane drives its code from time zero, so the clocks jump by that
+code's phase at the first CK2G edge. At ss_cold the first word period came out 546 ps, which
+passes the 10% test that finds the start of the words but fails the later 5% test, and the
+lane stopped with "CK2G lost its period after start-up" (``bench/lane.py``, ss_cold, code
+44). Measured on the same waveforms without that first period, the lane had no errors in 288
+bits. The logic holds code 0 through reset, so the bench should too, or skip the period
+that loads the first code.
+
+Clock duty after a 16-code step
+-------------------------------
+
+In the lane's phase table at ss_cold the clocks settle slowly after each 16-code step. At
+code 0, which has been loaded since reset, the four firing edges are within 1.2° of
+quadrature and every duty is 50.2 to 50.3%. In the 0.5 to 0.9 ns that the table reads after
+a step, the duty averages 47.5 to 52.2% and the quadrature error reaches 12.9°
+(``bench/lane.py``, ss_cold). A step from code 80 to code 96 through both slices shows the
+cause: the duty swings to 46.5% and 52.9% and needs about 1.2 ns to return within 0.3% of its
+final value, the time constant of the input coupling and self-bias of the clock buffer
+(scratch copy of ``bench/decks/clkbuf_pi.sp`` with the code stepped, ss_cold). Halving both
+coupling time constants settles the duty within 0.9% from the first cycle and within 0.2%
+after four, but the buffer then first runs between 17 and 83 mVppd at ss_cold rather than at
+17 mVppd, so it is not yet adopted. In tracking the code moves one step a word, which moves
+the clocks by 2.8°, so this affects the lane's phase table rather than the locked loop.
+
+Clock duty under mismatch
+-------------------------
+
+Ten fixed seeds of ``delvtrand`` on the clock buffer at ss_cold give a duty from 49.0 to
+51.1% and a spacing of the two falling edges within 3.8° of 180° (scratch mismatch deck of
+``nikso_clkbuf``, about 0.2 Vppd of input). One seed falls outside 50 ± 1%. The threshold
+mismatch between the two sides' 4-fin gain stages is not cancelled by the output alignment,
+which only averages what the sides have in common. Wider first stages would lower it by the
+square root of their width.

@@ -20,10 +20,15 @@ nikso_comp        INP INN OUTP OUTN HYST0 HYST1 NBIAS VDD VSS                   
 nikso_gain        INP INN OUTP OUTN PBIAS VDD VSS                                     PMOS pair, resistor loads to VSS
 nikso_sampler     INP INN CLK Q QB T0 T1 T2 T3 T4 T5 VDD VSS                          PMOS-input StrongARM and SR latch
 nikso_pi          CKI CKIB CKQ CKQB W0..W31 S0 S1 HALF OUTP OUTN NBIAS VDD VSS        current-mode interpolator slice
-nikso_picode      CK2G PIW0..PIW31 PIS0 PIS1 W0..W31 S0 S1 VDD VSS                    code register shared by both slices
+nikso_picode      CK2G RSTB PIW0..PIW31 PIS0 PIS1 W0..W31 S0 S1 VDD VSS               static code register shared by both
+                                                                                      slices, code 0 while RSTB is low
 nikso_clkbuf      INP INN CK CKB VDD VSS                                              CML to CMOS, CK follows INP
-nikso_div4        CK RSTB CK2G VDD VSS                                                divide by four, reset while RSTB low
+nikso_div4        CK RSTB CK2G VDD VSS                                                divide by four on its own clock buffer,
+                                                                                      CK2G low while RSTB is low
 nikso_deser       D CK CK2G Q0 Q1 Q2 Q3 VDD VSS                                       1:4, Q0 holds the oldest bit
+nikso_retime      D CK Q VDD VSS                                                      TSPC flop, Q takes the inverse of D
+nikso_clkload     BANK FLOP BUF VDD VSS                                               dummy clock pins of a 16-flop bank,
+                                                                                      one flop and one buffer input
 nikso_bias        IREF EN NBIAS PBIAS VDD VSS                                         20 µA in, on while EN is high
 ================  ==================================================================  =======================================
 
@@ -44,36 +49,92 @@ the bias cell delivers. With EN low NBIAS is pulled to VSS and PBIAS to VDD.
 Clocking
 --------
 
-All phases below are of the 8 GHz recovered clock (125 ps, 0° is the data phase).
+All phases below are of the 8 GHz recovered clock (125 ps, 0° is the data phase). Each
+clock buffer couples its inputs through capacitors into two chains of self-biased
+inverters, and a cross-coupled pair on its outputs makes CK and CKB cross together. No node
+of the buffer has a second DC state, so it starts from power-up whatever the code, and the
+aligned crossings keep the duty near 50% whatever the rise and fall delays of each chain.
 
-=================  ======================  ===========================================
+=================  ======================  ====================================================
 Net                Source                  Loads
-=================  ======================  ===========================================
-CKD, CKDB          data clkbuf CK, CKB     CKD rises at 0°, CKDB at 180°
-CKE, CKEB          edge clkbuf CK, CKB     CKE rises at 90°, CKEB at 270°
-=================  ======================  ===========================================
+=================  ======================  ====================================================
+CKD                data clkbuf CK          sampler DO, the shift registers of all four
+                                           deserialisers, dummy flop and buffer pins
+CKDB               data clkbuf CKB         sampler DE, the EO retiming flop, dummy bank and
+                                           buffer pins
+CKE                edge clkbuf CK          sampler EO, the divider's clock buffer, dummy bank
+                                           and flop pins
+CKEB               edge clkbuf CKB         sampler EE, dummy bank, flop and buffer pins
+CK2G               divider                 the output registers of the four deserialisers, the
+                                           code register and the logic
+=================  ======================  ====================================================
+
+The clock buffer deck (``bench/decks/clkbuf.sp``) ramps the supply from 0 V with sine
+inputs behind the interpolator's load and finds the swing at which the buffer stops. The
+duty error is the worst of the four outputs over three input swings (0.06 to 0.34 Vppd at
+ss_cold), and delay and power are at about 0.12 Vppd for one buffer.
+
+=========  ==============  ================  ===========  ===========  ===========
+Corner     Stops (mVppd)   Starts at (ns)    Duty error   Delay (ps)   Power (µW)
+=========  ==============  ================  ===========  ===========  ===========
+tt         below 3.7       1.2               0.20%        30           195
+ss_hot     below 8.4       1.7               0.48%        44           164
+ss_cold    below 8.4       1.7               0.16%        40           130
+ff_cold    below 2.3       1.0               0.04%        19           252
+=========  ==============  ================  ===========  ===========  ===========
+
+The start time is the latest over the swings at which it runs, counted from the start of the
+supply ramp. A mid-quadrant code gives the buffer about 0.20 Vppd at ss_cold, more than
+twenty times the swing at which it stops.
+
+CKD rises at 0°, CKDB at 180°, CKE at 90° and CKEB at 270°. Every phase carries one
+sampler clock pin, the clock pins of one 16-flop bank, one flop and one buffer input, real
+or dummy (``nikso_clkload``), so the four buffers see equal loads.
 
 The sampler has a PMOS tail, so it regenerates while CLK is low and decides on the falling
-edge of CLK. The four samplers therefore take these clocks:
+edge of CLK. Every stream reaches its shift register on the rising edge of CKD:
 
-========  =====  ======  ======================================================
-Sampler   CLK    fires   deserialiser CK (rising edge captures the sample)
-========  =====  ======  ======================================================
-DE        CKDB   0°      CKD, one full period after the decision
-EE        CKEB   90°     CKD, 270° after the decision
-DO        CKD    180°    CKDB, one full period after the decision
-EO        CKE    270°    CKDB, 270° after the decision
-========  =====  ======  ======================================================
+========  =====  ======  =========================================================
+Sampler   CLK    fires   path to the shift register (rising edges)
+========  =====  ======  =========================================================
+DE        CKDB   0°      CKD one period after the decision
+EE        CKEB   90°     CKD 270° (93.75 ps) after the decision
+DO        CKD    180°    CKD 180° after the decision
+EO        CKE    270°    sampler QB, ``nikso_retime`` on CKDB 270° after the decision,
+                         then CKD 180° later
+========  =====  ======  =========================================================
 
-Each sample is held by the SR latch for a whole period, and its first deserialiser flop
-captures it on a data clock. Edge samples are thereby retimed onto a data clock inside the
-deserialiser, so the shift registers of DE and EE change just after 0° and those of DO and
-EO just after 180°. The divider runs on CKE, so CK2G rises near 90°, in the middle of the
-62.5 ps window between those two updates. Every deserialiser loads its output register on
-the rising edge of CK2G.
+Each edge sample therefore gets at least 93.75 ps to resolve before a flop takes it. The
+retiming flop inverts, which the QB output of the EO sampler undoes.
 
-In one 8 GHz period DE carries bit 2k and DO bit 2k+1. EE samples the boundary between
-those two bits and EO the boundary between bit 2k+1 and bit 2k+2.
+Hand-over to CK2G
+-----------------
+
+The divider runs on CKE through its own two-inverter buffer, and a three-stage buffer drives
+CK2G. CK2G therefore rises after the CKD edge that moves all four shift registers, in the
+middle of the 125 ps until the next one. The output register of each deserialiser takes the
+shift-register nets ``S1`` to ``S4`` (instances ``XDDE``, ``XDEE``, ``XDDO`` and ``XDEO`` of
+``nikso_rx``) on the rising edge of CK2G. The deserialiser deck (``bench/decks/deser.sp``)
+measures the margins from the last move of any of those nets to the CK2G edge (setup) and
+from the edge to the next move (hold):
+
+=========  ===========  ==========  =====================
+Corner     Setup (ps)   Hold (ps)   CK2G after CKD (ps)
+=========  ===========  ==========  =====================
+tt         52           66          66
+ss_hot     58           58          76
+ss_cold    54           63          70
+ff_cold    49           72          59
+=========  ===========  ==========  =====================
+
+Bit order
+---------
+
+In one 8 GHz period DE carries bit 2k and DO bit 2k+1, and both enter their shift
+registers on the same CKD edge. A word therefore runs DE0, DO0, DE1, DO1 up to DE3, DO3 in
+time order. EE_i samples the boundary between DE_i and DO_i. EO_i samples the boundary
+ahead of DE_i, between DO_(i-1) and DE_i, so EO0 samples the boundary between DO3 of the
+previous word and DE0.
 
 Interpolator code
 -----------------
@@ -96,4 +157,7 @@ Each step moves one unit cell, and a quadrant bit flips only where the pair that
 steers carries no current. The data slice takes I, IB, Q, QB from CK0, CK180, CK90, CK270.
 The edge slice takes them from CK90, CK270, CK180, CK0, so it lags the data slice by 90°.
 The register ``nikso_picode`` loads the code on the rising edge of CK2G and drives both
-slices, so the slices never see skew on the code bus.
+slices, so the slices never see skew on the code bus. Each bit is a static latch that a
+short pulse after the CK2G edge opens, so the bus must not move during that pulse. While
+RSTB is low the register holds code 0 (every W low, S0 and S1 low) and ignores CK2G, so the
+recovered clocks start from a defined code.
