@@ -180,7 +180,11 @@ passes the 10% test that finds the start of the words but fails the later 5% tes
 lane stopped with "CK2G lost its period after start-up" (``bench/lane.py``, ss_cold, code
 44). Measured on the same waveforms without that first period, the lane had no errors in 288
 bits. The logic holds code 0 through reset, so the bench should too, or skip the period
-that loads the first code.
+that loads the first code. With that period skipped and the final clock buffer, the lane at
+ss_cold chose code 106 and had no errors in 288 bits, an eye of 591 mV and 0.66 UI at the
+sampler inputs, no edge sample against still data, settled firing edges within 1.6° of
+quadrature and every clock duty between 50.1 and 50.2% (``bench/lane.py``, ss_cold, 3.27
+CPU seconds a bit with 1122 devices).
 
 Clock duty after a 16-code step
 -------------------------------
