@@ -51,7 +51,8 @@ Clocking
 
 All phases below are of the 8 GHz recovered clock (125 ps, 0° is the data phase). Each
 clock buffer couples its inputs through capacitors into two chains of self-biased
-inverters, and a cross-coupled pair on its outputs makes CK and CKB cross together. No node
+inverters, and cross-coupled pairs on its pre-driver and driver outputs make CK and CKB
+cross together. No node
 of the buffer has a second DC state, so it starts from power-up whatever the code, and the
 aligned crossings keep the duty near 50% whatever the rise and fall delays of each chain.
 
