@@ -27,11 +27,17 @@ TABLE_DWELL = 1.0e-9          # two CK2G periods a code
 TABLE_LEAD = 0.1e-9           # the next code is applied this long before its slot
 TABLE_SETTLE = 0.15e-9        # after the CK2G edge that loads a code
 LANE_BITS_MIN = 254
+FIRST_WORD_UI = 16
 RTL_CYCLES_NS = 0.5 + 1.0     # 1:2 stage on CK2G, output register on CK1G
+STEP = 1e-12                  # largest time step of both transients
 BENCH_MODELS = ["driver.sp", "channel.sp", "pads.sp", "clocks.sp", "sources.sp"]
+CLOCK_PINS = ["ck0", "ck90", "ck180", "ck270"]
+# output-register D inputs of the four deserialisers, captured on the CK2G rising edge
+CAPTURE_NETS = [f"xrx.{instance}.s{stage}" for instance in ("xdde", "xdee", "xddo", "xdeo")
+                for stage in range(1, 5)]
 SAVED = ["padp", "padn", "xrx.sampp", "xrx.sampn", "xrx.ckd", "xrx.ckdb", "xrx.cke",
          "xrx.ckeb", "ck2g"] + [f"{stream}{bit}" for stream in ("de", "do", "ee", "eo")
-                                for bit in range(4)]
+                                for bit in range(4)] + CAPTURE_NETS
 
 
 class LaneError(RuntimeError):
@@ -107,7 +113,7 @@ def top_instance():
     return "\n".join(lines) + "\n"
 
 
-def bench_text(bits, code_schedule, stop, save_step, vdd):
+def bench_text(bits, code_schedule, stop, step, vdd):
     includes = "".join(f".include $ROOT/bench/models/{name}\n" for name in BENCH_MODELS)
     includes += ".include $ROOT/spice/nikso_rx.sp\n"
     data = stimulus.pwl_source("vdata", "data", "0", [int(bit) for bit in bits], UI, 15e-12, 0.0, 1.0,
@@ -115,14 +121,16 @@ def bench_text(bits, code_schedule, stop, save_step, vdd):
     outputs = "".join(f"cout{stream}{bit} {stream}{bit} 0 1f\n" for stream in ("de", "do", "ee", "eo")
                       for bit in range(4))
     saved = " ".join(f"v({name})" for name in SAVED)
+    currents = " ".join(f"i(vi{pin})" for pin in CLOCK_PINS) + " i(vdd)"
+    ammeters = "".join(f"vi{pin} {pin}_src {pin} 0\n" for pin in CLOCK_PINS)
     return f"""NIKSO lane: PRBS7 at 16 Gb/s through the package channel
 {includes}
 * SUPPLY AND REFERENCES
 * The run starts from power-up with every node at 0 V, because the dynamic flops leave
 * the operating point of the whole slice without a unique solution.
 vdd vdd 0 PWL(0 0 100p {{vdd}})
-xclocks ck0 ck90 ck180 ck270 bench_clocks
-xiref iref bench_iref
+xclocks ck0_src ck90_src ck180_src ck270_src bench_clocks
+{ammeters}xiref iref bench_iref
 
 * FAR END, CHANNEL AND PADS
 {data}vidle idle 0 PWL(0 1 {DATA_START - 20e-12:.4e} 1 {DATA_START - 10e-12:.4e} 0)
@@ -136,13 +144,13 @@ xpads padp padn bench_pad
 cck2g ck2g 0 1f
 {outputs}
 .options method=gear
+.save {saved} {currents}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran {save_step:.3e} {stop:.4e} 0 {save_step:.3e} uic
-linearize {saved} i(vdd)
-wrdata waves.txt {saved} i(vdd)
+tran {step:.3e} {stop:.4e} 0 {step:.3e} uic
+wrdata waves.txt {saved} {currents}
 .endc
 .end
 """
@@ -154,7 +162,8 @@ def run_deck(name, text, folder, header_text, netlist_text, stop, reuse=False):
     path = folder / f"{name}.sp"
     saved = folder / f"{name}.waves.npz"
     if reuse and saved.exists():
-        return dict(np.load(saved)), float("nan")
+        data = dict(np.load(saved))
+        return data, float(data.pop("cpu_seconds", float("nan")))
     path.write_text(deck.compose(text, header_text, netlist_text))
     try:
         figures, _ = deck.run(path, folder)
@@ -166,8 +175,11 @@ def run_deck(name, text, folder, header_text, netlist_text, stop, reuse=False):
     with open(waves) as handle:
         names = handle.readline().split()
     table = np.loadtxt(waves, skiprows=1)
-    target = folder / f"{name}.waves.npz"
-    np.savez_compressed(target, **{column: table[:, index] for index, column in enumerate(names)})
+    # raw time points: keep the last of any repeated time at a breakpoint
+    keep = np.append(np.diff(table[:, 0]) > 0, True)
+    table = table[keep]
+    np.savez_compressed(saved, cpu_seconds=figures["_cpu_seconds"],
+                        **{column: table[:, index] for index, column in enumerate(names)})
     waves.unlink()
     data = {column: table[:, index] for index, column in enumerate(names)}
     if "time" not in data:
@@ -179,7 +191,7 @@ def run_deck(name, text, folder, header_text, netlist_text, stop, reuse=False):
 
 
 def vector(data, name):
-    key = f"v({name})"
+    key = name if name.startswith("i(") else f"v({name})"
     if key not in data:
         raise LaneError(f"vector {key} missing from the waveforms")
     return data[key]
@@ -313,7 +325,18 @@ def count_devices(netlist_text, top="nikso_rx", rx_text=None):
     return total(top)
 
 
-def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, plot=None, reuse=False):
+def lane_stop(delay, bits_wanted):
+    """End of the lane transient for at least bits_wanted compared bits.
+
+    Words are read from 16 UI after the first bit reaches the samplers, with one spare word
+    for the CK2G phase and one more CK2G period so the last word has settled when it is read.
+    """
+    words = -(-bits_wanted // 8) + 1
+    return DATA_START + delay + (FIRST_WORD_UI + 8 * words + 8) * UI
+
+
+def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, plot=None, reuse=False,
+         step=STEP):
     figures = {}
     cpu_start = clock.process_time()
 
@@ -322,9 +345,10 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, plot=None,
     table_bits = np.array(stimulus.prbs7(int((table_stop - DATA_START) / UI) + 8))
     schedule = [(0.0, TABLE_CODES[0])] + [(DATA_START + index * TABLE_DWELL - TABLE_LEAD, code)
                                           for index, code in enumerate(TABLE_CODES) if index]
-    data, cpu = run_deck("table", bench_text(table_bits, schedule, table_stop, 1e-12, vdd),
+    data, cpu = run_deck("table", bench_text(table_bits, schedule, table_stop, step, vdd),
                          folder, header_text, netlist_text, table_stop, reuse)
     figures["table_cpu_seconds"] = cpu
+    figures["table_simulated_ns"] = data["time"][-1] * 1e9
     check_start(data, vdd)
     table = phase_table(data, vdd)
     sampler = vector(data, "xrx.sampp") - vector(data, "xrx.sampn")
@@ -335,12 +359,13 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, plot=None,
     target = (DATA_START + delay + table_eye["eye_centre_ui"] * UI) % PERIOD
     code, error = choose_code(table, target)
     figures["pi_code"] = code
+    figures["code_from_eye_search"] = 1
     figures["pi_code_error_ps"] = error * 1e12
 
     # the lane at the chosen code
-    stop = DATA_START + delay + (bits_wanted + 40) * UI
+    stop = lane_stop(delay, bits_wanted)
     bits = np.array(stimulus.prbs7(int((stop - DATA_START) / UI) + 2))
-    data, cpu = run_deck("lane", bench_text(bits, [(0.0, code)], stop, 1e-12, vdd),
+    data, cpu = run_deck("lane", bench_text(bits, [(0.0, code)], stop, step, vdd),
                          folder, header_text, netlist_text, stop, reuse)
     time = data["time"]
     figures["lane_cpu_seconds"] = cpu
@@ -349,7 +374,7 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, plot=None,
 
     # received words
     ck2g_edges = measure.word_capture_times(time, vector(data, "ck2g"), vdd / 2)
-    first_word = max(DATA_START + delay + 1.0e-9, words_started + 4 * PERIOD)
+    first_word = max(DATA_START + delay + FIRST_WORD_UI * UI, words_started + 4 * PERIOD)
     last_word = DATA_START + delay + bits.size * UI
     edges = ck2g_edges[(ck2g_edges > first_word) & (ck2g_edges + 4 * PERIOD < min(last_word, time[-1]))]
     if edges.size < 4:
@@ -380,16 +405,29 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, plot=None,
     bias, _ = measure.edge_bias(time, sampler, UI, DATA_START + delay, result_eye["eye_centre_ui"],
                                 DATA_START + delay + 16 * UI, DATA_START + delay + last_bit * UI)
     figures["edge_bias_ui"] = bias
-    fires = fire_times(data, "xrx.ckdb", vdd, -1)
-    fires = fires[(fires > DATA_START + delay + 16 * UI) & (fires < DATA_START + delay + last_bit * UI)]
-    if fires.size == 0:
-        raise LaneError("the DE sampler clock did not run during the pattern")
-    phase = np.median(((fires - DATA_START - delay) / UI - result_eye["eye_centre_ui"] + 0.5) % 1.0) - 0.5
-    figures["sampling_offset_ui"] = float(phase)
+    # DE fires as CKDB falls and DO as CKD falls
+    for name, net in (("sampling_offset_ui", "xrx.ckdb"), ("sampling_offset_do_ui", "xrx.ckd")):
+        fires = fire_times(data, net, vdd, -1)
+        fires = fires[(fires > DATA_START + delay + 16 * UI) & (fires < DATA_START + delay + last_bit * UI)]
+        if fires.size == 0:
+            raise LaneError(f"sampler clock {net} did not run during the pattern")
+        figures[name] = measure.sampling_offset(fires, DATA_START + delay, UI, result_eye["eye_centre_ui"])
 
-    # pad to deserialiser output
+    # eye at the pads
     pad = vector(data, "padp") - vector(data, "padn")
     pad_delay = measure.find_delay(time, pad, bits[:64], UI, DATA_START, 1.0e-9)
+    last_pad_bit = int((time[-1] - DATA_START - pad_delay) / UI) - 1
+    pad_eye = measure.eye(time, pad, bits, UI, DATA_START + pad_delay, 16, last_pad_bit)
+    figures["pad_eye_height_mv"] = pad_eye["eye_height"] * 1e3
+    figures["pad_eye_width_ui"] = pad_eye["eye_width_ui"]
+
+    # hand-over from the shift registers to the output registers on CK2G
+    margins = measure.capture_margins(time, {net: vector(data, net) for net in CAPTURE_NETS},
+                                      edges, vdd / 2)
+    figures["capture_setup_ps"] = margins["setup"] * 1e12
+    figures["capture_hold_ps"] = margins["hold"] * 1e12
+
+    # pad to deserialiser output
     tcq = output_delay(data, vdd, ck2g_edges)
     first_bits = result["lag"] + 8 * np.arange(edges.size)
     pad_to_deser = measure.latency(DATA_START + pad_delay, UI, first_bits, edges + tcq)
@@ -397,12 +435,21 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, plot=None,
     figures["latency_ns"] = pad_to_deser * 1e9 + RTL_CYCLES_NS
 
     # energy over the compared words
-    energy = measure.energy_per_bit(time, data["i(vdd)"], vdd, edges[0], edges[-1], BIT_RATE)
-    figures["energy_pj_per_bit"] = energy * 1e12
+    supply = measure.energy_per_bit(time, vector(data, "i(vdd)"), vdd, edges[0], edges[-1], BIT_RATE)
+    clocks = measure.drawn_energy_per_bit(time, [vector(data, f"i(vi{pin})") for pin in CLOCK_PINS],
+                                          vdd, edges[0], edges[-1], BIT_RATE)
+    figures["energy_pj_per_bit"] = (supply + clocks) * 1e12
+    figures["energy_supply_pj_per_bit"] = supply * 1e12
+    figures["energy_clock_pj_per_bit"] = clocks * 1e12
+
+    # cost
     figures["devices"] = count_devices(netlist_text)
     simulated_bits = time[-1] / UI
-    figures["cpu_seconds_per_bit"] = figures["lane_cpu_seconds"] / simulated_bits
     figures["bits_simulated"] = int(simulated_bits)
+    figures["simulated_ns"] = time[-1] * 1e9
+    figures["step_ps"] = step * 1e12
+    figures["cpu_seconds_per_bit"] = figures["lane_cpu_seconds"] / simulated_bits
+    figures["cpu_seconds"] = figures["table_cpu_seconds"] + figures["lane_cpu_seconds"]
     figures["script_cpu_seconds"] = clock.process_time() - cpu_start
 
     if plot:
@@ -415,13 +462,16 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, plot=None,
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--bits", type=int, default=272, help="bits to compare at least")
+    parser.add_argument("--bits", type=int, default=LANE_BITS_MIN, help="bits to compare at least")
+    parser.add_argument("--step", type=float, default=STEP * 1e12,
+                        help="largest time step of the transients in ps")
+    parser.add_argument("--out", default=None, help="run folder (default build/lane/CORNER)")
     parser.add_argument("--plot", default=None, help="write the eye at the data-sampler inputs")
     parser.add_argument("--reuse", action="store_true",
                         help="measure the waveforms of an earlier run in the same folder")
     args = parser.parse_args()
 
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / args.corner)
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
     if os.environ.get("SIGNOFF_HEADER"):
         header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -433,7 +483,7 @@ def main():
         vdd = deck.corners()[args.corner]["vdd"]
     try:
         figures = lane(folder, header_text, netlist_text, vdd, max(args.bits, LANE_BITS_MIN),
-                       args.corner, args.plot, args.reuse)
+                       args.corner, args.plot, args.reuse, args.step * 1e-12)
     except (LaneError, measure.MeasureError, ValueError) as exc:
         print(f"lane: {exc}", file=sys.stderr)
         return 1

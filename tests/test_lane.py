@@ -165,3 +165,31 @@ def test_clock_start_finds_the_steady_clock_and_late_clocks_fail():
     stopped["v(xrx.cke)"] = np.zeros_like(time)
     with pytest.raises(lane.LaneError):
         lane.clock_start(stopped, "xrx.cke", 0.7, lane.PERIOD)
+
+
+def word_edges(stop, delay, phase):
+    """Word clock edges that the lane reads, for a CK2G phase in UI."""
+    edges = lane.DATA_START + (phase + 8 * np.arange(200)) * lane.UI
+    first = lane.DATA_START + delay + lane.FIRST_WORD_UI * lane.UI
+    return edges[(edges > first) & (edges + 4 * lane.PERIOD < stop)]
+
+
+def test_lane_stop_gives_enough_words_at_any_word_phase():
+    for delay in (0.3e-9, 0.77e-9, 1.2e-9):
+        stop = lane.lane_stop(delay, lane.LANE_BITS_MIN)
+        counts = [word_edges(stop, delay, phase).size for phase in np.linspace(0, 8, 33)]
+        assert 8 * min(counts) >= lane.LANE_BITS_MIN
+        # and no more than one spare word is simulated
+        assert 8 * min(counts) <= lane.LANE_BITS_MIN + 16
+
+
+def test_bench_deck_meters_the_clock_pins_and_saves_the_capture_nets():
+    text = lane.bench_text(np.array([0, 1] * 8), [(0.0, 0)], 3e-9, 2e-12, 0.7)
+    for pin in lane.CLOCK_PINS:
+        assert f"vi{pin} {pin}_src {pin} 0" in text
+        assert f"i(vi{pin})" in text
+    saved = next(line for line in text.splitlines() if line.startswith(".save"))
+    for net in lane.CAPTURE_NETS:
+        assert f"v({net})" in saved
+    assert len(lane.CAPTURE_NETS) == 16
+    assert "tran 2.000e-12 3.0000e-09 0 2.000e-12 uic" in text

@@ -192,3 +192,90 @@ def test_word_clock_edges_are_rising_only():
     edges = measure.word_capture_times(time, clock, 0.35)
     assert edges.size == 4
     assert np.allclose(np.diff(edges), 0.5e-9, atol=2e-12)
+
+
+def test_sampling_offset_sign_and_size():
+    fires = 1e-9 + (np.arange(40) + 0.5 + 0.1) * UI
+    assert measure.sampling_offset(fires, 1e-9, UI, 0.5) == pytest.approx(0.1, abs=1e-9)
+    assert measure.sampling_offset(fires, 1e-9, UI, 0.7) == pytest.approx(-0.1, abs=1e-9)
+    # an offset past half a UI wraps to the nearer side
+    assert measure.sampling_offset(fires, 1e-9, UI, 0.0) == pytest.approx(-0.4, abs=1e-9)
+
+
+def test_sampling_offset_needs_firings():
+    with pytest.raises(measure.MeasureError):
+        measure.sampling_offset([], 0.0, UI, 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.sampling_offset([np.nan], 0.0, UI, 0.5)
+
+
+def ramp_steps(time, moments, low=0.0, high=0.7, edge=4e-12):
+    """A logic waveform toggling at the given mid-swing moments."""
+    value = np.full_like(time, low)
+    level = low
+    for moment in moments:
+        target = high if level == low else low
+        fraction = np.clip((time - moment) / edge + 0.5, 0.0, 1.0)
+        value = np.where(time >= moment - edge / 2, level + (target - level) * fraction, value)
+        level = target
+    return value
+
+
+def test_capture_margins_known_answer():
+    time = np.arange(0, 3e-9, 0.1e-12)
+    edges = np.array([1.0e-9, 2.0e-9])
+    inputs = {"s1": ramp_steps(time, [0.9e-9, 1.03e-9, 1.95e-9, 2.04e-9]),
+              "s2": ramp_steps(time, [0.92e-9, 1.05e-9, 1.90e-9, 2.025e-9])}
+    margins = measure.capture_margins(time, inputs, edges, 0.35)
+    assert margins["setup"] == pytest.approx(50e-12, abs=0.2e-12)
+    assert margins["setup_input"] == "s1" and margins["setup_edge"] == pytest.approx(2e-9)
+    assert margins["hold"] == pytest.approx(25e-12, abs=0.2e-12)
+    assert margins["hold_input"] == "s2"
+
+
+def test_capture_margins_pick_the_worst_in_either_order():
+    time = np.arange(0, 3e-9, 0.1e-12)
+    edges = np.array([1.0e-9, 2.0e-9])
+    early = ramp_steps(time, [0.97e-9, 1.06e-9])
+    late = ramp_steps(time, [0.94e-9, 1.02e-9])
+    for inputs in ({"a": early, "b": late}, {"b": late, "a": early}):
+        margins = measure.capture_margins(time, inputs, edges, 0.35)
+        assert margins["setup"] == pytest.approx(30e-12, abs=0.2e-12)
+        assert margins["setup_input"] == "a"
+        assert margins["hold"] == pytest.approx(20e-12, abs=0.2e-12)
+        assert margins["hold_input"] == "b"
+
+
+def test_capture_margins_reject_missing_and_still_inputs():
+    time = np.arange(0, 3e-9, 0.1e-12)
+    edges = np.array([1.0e-9, 2.0e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.capture_margins(time, {}, edges, 0.35)
+    with pytest.raises(measure.MeasureError):
+        measure.capture_margins(time, {"s1": np.zeros_like(time)}, edges, 0.35)
+    with pytest.raises(measure.MeasureError):
+        measure.capture_margins(time, {"s1": ramp_steps(time, [0.9e-9])}, [], 0.35)
+    with pytest.raises(measure.MeasureError):
+        measure.capture_margins(time[:-1], {"s1": ramp_steps(time, [0.9e-9])}, edges, 0.35)
+
+
+def test_drawn_energy_counts_inflow_only():
+    time = np.linspace(0, 10e-9, 100001)
+    # 2 mA in for a quarter of each 1 ns period and out for another quarter
+    phase = (time / 1e-9) % 1.0
+    current = np.where(phase < 0.25, 2e-3, np.where((phase >= 0.5) & (phase < 0.75), -2e-3, 0.0))
+    energy = measure.drawn_energy_per_bit(time, [current], 0.7, 1e-9, 9e-9, 16e9)
+    assert energy == pytest.approx(0.7 * 0.5e-3 / 16e9, rel=2e-3)
+    # two pins add, and an outflow is not drawn from the supply
+    both = measure.drawn_energy_per_bit(time, [current, -current], 0.7, 1e-9, 9e-9, 16e9)
+    assert both == pytest.approx(2 * energy, rel=1e-6)
+
+
+def test_drawn_energy_rejects_bad_input():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.drawn_energy_per_bit(time, [], 0.7, 1e-9, 9e-9, 16e9)
+    with pytest.raises(measure.MeasureError):
+        measure.drawn_energy_per_bit(time, [np.ones_like(time)], 0.7, 1e-9, 20e-9, 16e9)
+    with pytest.raises(measure.MeasureError):
+        measure.drawn_energy_per_bit(time, [np.ones(10)], 0.7, 1e-9, 9e-9, 16e9)

@@ -1,4 +1,4 @@
-"""Measurements of the lane: bit comparison, eye, edge bias, latency and energy."""
+"""Measurements of the lane: bit comparison, eye, edge bias, timing margins, latency and energy."""
 
 import numpy as np
 
@@ -173,6 +173,52 @@ def edge_bias(time, value, unit_interval, start, eye_centre_ui, first_time, last
     return float(abs(bias)), float(np.median(phase) % 1.0)
 
 
+def sampling_offset(fire_times, start, unit_interval, eye_centre_ui):
+    """Median phase in UI of sampler firings against the eye centre, in -0.5 to 0.5.
+
+    Phases are taken against the bit grid start + n*UI, so a positive offset fires late.
+    """
+    fire_times = np.asarray(fire_times, dtype=float)
+    if fire_times.ndim != 1 or fire_times.size == 0 or not np.all(np.isfinite(fire_times)):
+        raise MeasureError("no sampler firings to place against the eye")
+    phase = ((fire_times - start) / unit_interval - eye_centre_ui + 0.5) % 1.0 - 0.5
+    return float(np.median(phase))
+
+
+# CAPTURE MARGINS
+
+def capture_margins(time, inputs, clock_edges, threshold):
+    """Worst setup and hold of a register's D inputs around its clock edges.
+
+    Setup runs from the last crossing of an input before an edge to the edge, hold from the
+    edge to the next crossing. inputs maps a name to its waveform on the shared time axis.
+    Returns the worst setup and hold with the input and edge that set each.
+    """
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    if clock_edges.ndim != 1 or clock_edges.size == 0 or not np.all(np.isfinite(clock_edges)):
+        raise MeasureError("no clock edges for the capture margins")
+    if not inputs:
+        raise MeasureError("no D inputs for the capture margins")
+    setup = (np.inf, None, None)
+    hold = (np.inf, None, None)
+    for name, value in inputs.items():
+        moments, _ = crossings(time, value, threshold)
+        inside = moments[(moments > clock_edges[0] - 1e-9) & (moments < clock_edges[-1] + 1e-9)]
+        if inside.size == 0:
+            raise MeasureError(f"D input {name} never crossed {threshold} V around the edges")
+        for edge in clock_edges:
+            before = moments[moments <= edge]
+            after = moments[moments > edge]
+            if before.size and edge - before[-1] < setup[0]:
+                setup = (float(edge - before[-1]), name, float(edge))
+            if after.size and after[0] - edge < hold[0]:
+                hold = (float(after[0] - edge), name, float(edge))
+    if setup[1] is None or hold[1] is None:
+        raise MeasureError("no D input moved before and after the clock edges")
+    return {"setup": setup[0], "setup_input": setup[1], "setup_edge": setup[2],
+            "hold": hold[0], "hold_input": hold[1], "hold_edge": hold[2]}
+
+
 # LATENCY AND ENERGY
 
 def word_capture_times(clock_time, clock_value, threshold):
@@ -209,3 +255,24 @@ def energy_per_bit(time, current, supply, first_time, last_time, bit_rate):
     charge = np.trapezoid(current[inside], time[inside])
     power = supply * abs(charge) / (time[inside][-1] - time[inside][0])
     return power / bit_rate
+
+
+def drawn_energy_per_bit(time, currents, supply, first_time, last_time, bit_rate):
+    """Charge drawn into pins from a supply at supply volts, per bit, in joules.
+
+    Only current flowing into a pin counts, because a driver takes that from its supply and
+    returns the outflow to ground. currents is a list of pin currents on the shared time axis.
+    """
+    if len(currents) == 0:
+        raise MeasureError("no pin currents for the drawn energy")
+    total = 0.0
+    for current in currents:
+        time_checked, current = _check_wave(time, current, "pin current")
+        if not time_checked[0] <= first_time < last_time <= time_checked[-1]:
+            raise MeasureError("energy window outside the waveform")
+        inside = (time_checked >= first_time) & (time_checked <= last_time)
+        if np.count_nonzero(inside) < 4:
+            raise MeasureError("energy window holds too few samples")
+        span = time_checked[inside][-1] - time_checked[inside][0]
+        total += np.trapezoid(np.maximum(current[inside], 0.0), time_checked[inside]) / span
+    return supply * total / bit_rate
