@@ -29,7 +29,7 @@ TABLE_SETTLE = 0.15e-9        # after the CK2G edge that loads a code
 LANE_BITS_MIN = 254
 FIRST_WORD_UI = 16
 RTL_CYCLES_NS = 0.5 + 1.0     # 1:2 stage on CK2G, output register on CK1G
-STEP = 1e-12                  # largest time step of both transients
+STEP = 2e-12                  # largest time step of both transients
 BENCH_MODELS = ["driver.sp", "channel.sp", "pads.sp", "clocks.sp", "sources.sp"]
 CLOCK_PINS = ["ck0", "ck90", "ck180", "ck270"]
 # output-register D inputs of the four deserialisers, captured on the CK2G rising edge
