@@ -111,3 +111,17 @@ no waveform of S0 and S1 to show it. The planned fix is to make the register tra
 while RSTB is low, so the code bus reaches the slices before the divider starts. Until it
 is built and rerun, the lane rows at ss_cold stand in ``signoff/pending``.
 
+
+Clock disturbance at a code step of the phase table at ss_hot
+-------------------------------------------------------------
+
+The lane at ss_hot stopped after its phase-table transient, because CK2G ran one period of
+529 ps followed by one of 483 ps, outside the 5% that the lane script allows after start-up
+(``bench/lane.py``, ss_hot, on the merge of the comparator trim, the static code register
+and the new clock path). The disturbance follows the table's step from code 80 to code 96,
+applied at 11.4 ns. CKE ran periods of 154, 117, 131 and 105 ps between 11.55 and 12.1 ns
+and CKD periods of 160, 110, 137 and 106 ps, and the first of these came before the CK2G
+edge at 11.88 ns that should load the code. Every other step of 16 codes moved CK2G by 13 to
+19 ps, as expected, and the table stayed monotonic. The run at 1 ps and the run at 2 ps
+show the same periods within 0.5 ps, so the step size is not the cause. The cause is not
+found yet, and the lane rows at ss_hot have no figures until it is.
