@@ -26,11 +26,12 @@ PERIOD = 2 * UI
 SPAN = 0.035                  # pad differential reached by the sweep, each way
 RAMP = 25e-9                  # 2.8 mV/ns at the pads
 TRAN_STEP = 20e-12           # 60 ps loses the latching edge
-DC_STEP = 0.25e-3
+DC_STEP = 0.5e-3
 IDLE_UI = 2000
-IDLE_START = 3.0e-9           # bias settles and the samplers run before the count
+IDLE_START = 0.5e-9           # the comparator leaves its balanced operating point first
 IDLE_NOISE = 1e-3             # differential rms at the pads
-IDLE_NOISE_STEP = 20e-12
+IDLE_NOISE_STEP = 31.25e-12     # two noise samples a UI
+IDLE_STEP = "5p"              # against 2p: decisions unchanged, sampler inputs within 6 mV of 270
 IDLE_SEED = 2026
 
 
@@ -99,9 +100,9 @@ def sweep(prefix, tags, linear=False):
     A front end without hysteresis has one solution at every input, so a DC sweep gives its
     trip point. With hysteresis the sweep is a slow transient, which keeps the latched state.
     """
-    vectors = " ".join(f"pad{tag} comp{tag}" for tag in tags)
+    vectors = " ".join(f"pad{tag} out{tag}" for tag in tags)
     lets = "\n".join(f"let pad{tag} = v(padp{tag}) - v(padn{tag})\n"
-                     f"let comp{tag} = v(compp{tag}) - v(compn{tag})" for tag in tags)
+                     f"let out{tag} = v(sampp{tag}) - v(sampn{tag})" for tag in tags)
     if linear:
         low = 0.45 - SPAN
         high = 0.45 + SPAN
@@ -188,21 +189,22 @@ echo "output_noise_uv_rms = $&out_uv"
 
 # IDLE LINE WITH CLOCKED SAMPLERS
 
-def noise_pwl(count, step, rms, seed):
-    """Seeded Gaussian samples, linearly joined, one differential half each side."""
+def noise_pwl(count, rms, seed):
+    """Seeded Gaussian samples whose straight-line joins have the given rms.
+
+    A line between independent samples has two thirds of their mean square, so the samples
+    are drawn 1.5 times larger in variance.
+    """
     rng = np.random.default_rng(seed)
-    values = rng.normal(0.0, rms, count)
-    return values
+    return rng.normal(0.0, rms * np.sqrt(1.5), count)
 
 
 def idle_deck(vdd, stop):
     count = int(stop / IDLE_NOISE_STEP) + 2
-    noise = noise_pwl(count, IDLE_NOISE_STEP, IDLE_NOISE, IDLE_SEED)
+    noise = noise_pwl(count, IDLE_NOISE, IDLE_SEED)
     # The bench sources see 50 ohm into 50 ohm, so each carries the pad's full differential.
     plus = " ".join(f"{k * IDLE_NOISE_STEP * 1e12:.6g}p {0.45 + value:.6f}"
                     for k, value in enumerate(noise))
-    minus = " ".join(f"{k * IDLE_NOISE_STEP * 1e12:.6g}p {0.45 - value:.6f}"
-                     for k, value in enumerate(noise))
     level0, level1 = hyst_levels(DEFAULT_CODE, vdd)
     text = f"""NIKSO front end on an idle line with clocked samplers
 vdd vdd 0 {vdd}
@@ -215,44 +217,38 @@ rh1 hyst1_src hyst1 1k
 """
     for bit in range(8):
         text += f"vtc{bit} trimc{bit}_src 0 0\nrtc{bit} trimc{bit}_src trimc{bit} 1k\n"
-    text += f"vsp sp 0 pwl({plus})\nvsn sn 0 pwl({minus})\n"
+    text += f"vsp sp 0 pwl({plus})\nbsn sn 0 v = 0.9 - v(sp)\n"
     text += front_end("n", "nikso_comp", "nikso_gain", "nikso_bias", samplers=False)
     text += f"""
 * SAMPLER CLOCKS
-* Bench phases at 8 GHz through 50 ohm, each buffered by an inverter as the clock buffer's last
-* stage, so CKD rises at 0 degrees.
+* One bench phase at 8 GHz through 50 ohm drives CKDB through an inverter and CKD through a
+* second one, so the data samplers fire half a period apart. Every source corner is a time
+* step, so one clock source and one noise source keep the 2000 UI affordable.
 vck0 ck0s 0 pulse(0 {vdd} 0 15p 15p 47.5p 125p)
-vck90 ck90s 0 pulse(0 {vdd} 31.25p 15p 15p 47.5p 125p)
-vck180 ck180s 0 pulse({vdd} 0 0 15p 15p 47.5p 125p)
-vck270 ck270s 0 pulse({vdd} 0 31.25p 15p 15p 47.5p 125p)
 rck0 ck0s ck0 50
-rck90 ck90s ck90 50
-rck180 ck180s ck180 50
-rck270 ck270s ck270 50
-npd ckd ck180 vdd vdd pmos_lvt l=21n nfin=4
-nnd ckd ck180 0 0 nmos_lvt l=21n nfin=3
 npdb ckdb ck0 vdd vdd pmos_lvt l=21n nfin=4
 nndb ckdb ck0 0 0 nmos_lvt l=21n nfin=3
-npe cke ck270 vdd vdd pmos_lvt l=21n nfin=4
-nne cke ck270 0 0 nmos_lvt l=21n nfin=3
-npeb ckeb ck90 vdd vdd pmos_lvt l=21n nfin=4
-nneb ckeb ck90 0 0 nmos_lvt l=21n nfin=3
+npd ckd ckdb vdd vdd pmos_lvt l=21n nfin=4
+nnd ckd ckdb 0 0 nmos_lvt l=21n nfin=3
+cwckdb ckdb 0 {{0.15f*wire_scale}}
+cwckd ckd 0 {{0.15f*wire_scale}}
+vckhold ckhold_src 0 {vdd}
+rckhold ckhold_src ckhold 1k
 
 * SAMPLERS AND THEIR FLOP LOAD
 xsde samppn sampnn ckdb qde qbde 0 0 0 0 0 0 vdd 0 nikso_sampler
-xsee samppn sampnn ckeb qee qbee 0 0 0 0 0 0 vdd 0 nikso_sampler
+xsee samppn sampnn ckhold qee qbee 0 0 0 0 0 0 vdd 0 nikso_sampler
 xsdo samppn sampnn ckd qdo qbdo 0 0 0 0 0 0 vdd 0 nikso_sampler
-xseo samppn sampnn cke qeo qbeo 0 0 0 0 0 0 vdd 0 nikso_sampler
+xseo samppn sampnn ckhold qeo qbeo 0 0 0 0 0 0 vdd 0 nikso_sampler
 """
     for name in ("de", "ee", "do", "eo"):
         text += f"cq{name} q{name} 0 1f\ncqb{name} qb{name} 0 1f\n"
     return text + f"""
-.options method=gear
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 2p {stop:.4e} 0 2p
+tran {IDLE_STEP} {stop:.4e} 0 {IDLE_STEP}
 linearize v(qde) v(qdo) v(ckd) v(ckdb) v(samppn) v(sampnn)
 wrdata idle.txt v(qde) v(qdo) v(ckd) v(ckdb) v(samppn) v(sampnn)
 .endc
@@ -294,8 +290,8 @@ def trips(folder, prefix, tag):
         up = table(folder / f"{prefix}_up.txt")
         down = table(folder / f"{prefix}_down.txt")
     try:
-        return window.trip_points(up[f"pad{tag}"], up[f"comp{tag}"],
-                                  down[f"pad{tag}"], down[f"comp{tag}"])
+        return window.trip_points(up[f"pad{tag}"], up[f"out{tag}"],
+                                  down[f"pad{tag}"], down[f"out{tag}"])
     except (KeyError, window.WindowError) as exc:
         raise BenchError(f"front end {tag}, {prefix}: {exc}") from exc
 
@@ -323,6 +319,7 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False)
                         for seed in seeds)
     result = run("window", window_deck(vdd, seed_text, seeds), folder, header_text, netlist_text)
     cpu += result["_cpu_seconds"]
+    figures["cpu_window_seconds"] = result["_cpu_seconds"]
     spread = {code: [] for code in CODES}
     for code in CODES:
         rise, fall = trips(folder, f"window_code{code}", "n")
@@ -353,6 +350,7 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False)
     # trim at code 0 and at the default code
     result = run("trim", trim_deck(vdd), folder, header_text, netlist_text)
     cpu += result["_cpu_seconds"]
+    figures["cpu_trim_seconds"] = result["_cpu_seconds"]
     centre = {}
     for code in TRIM_CODES:
         rise, fall = trips(folder, f"trim_h0_{'m' if code < 0 else 'p'}{abs(code)}", "n")
@@ -383,10 +381,13 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False)
         stop = IDLE_START + IDLE_UI * UI + PERIOD
         result = run("idle", idle_deck(vdd, stop), folder, header_text, netlist_text)
         cpu += result["_cpu_seconds"]
+        figures["cpu_idle_seconds"] = result["_cpu_seconds"]
         data = table(folder / "idle.txt")
         time = data["time"]
         counts = 0
         total = 0
+        held = np.inf
+        difference = data["v(samppn)"] - data["v(sampnn)"]
         for q, clock in (("v(qde)", "v(ckdb)"), ("v(qdo)", "v(ckd)")):
             samples = decisions(time, data[q], data[clock], vdd, IDLE_START)
             samples = samples[:IDLE_UI // 2]
@@ -394,8 +395,13 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False)
                 raise BenchError(f"only {samples.size} decisions of {q}")
             counts += window.toggles(samples)
             total += samples.size
+            high = data[clock] > vdd / 2
+            edges = np.flatnonzero(high[:-1] & ~high[1:])
+            edges = edges[time[edges] > IDLE_START]
+            held = min(held, float(np.min(np.abs(difference[edges]))))
         figures["idle_toggles"] = counts
         figures["idle_decisions"] = total
+        figures["idle_sampler_input_min_mv"] = 1e3 * held
     figures["cpu_seconds"] = cpu
     return figures
 

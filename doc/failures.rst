@@ -111,3 +111,33 @@ no waveform of S0 and S1 to show it. The planned fix is to make the register tra
 while RSTB is low, so the code bus reaches the slices before the divider starts. Until it
 is built and rerun, the lane rows at ss_cold stand in ``signoff/pending``.
 
+
+Front-end offset beyond the sampler trim
+----------------------------------------
+
+With 20 seeds of mismatch on the comparator, gain stage and bias cell, the front end's
+trip point at code 0 spread by 1.34 mV sigma at the pad, worst −2.93 mV
+(``bench/hysteresis.py --study --seeds 20``, tt). The comparator and gain stage have a
+gain of 19 there, so the sampler inputs see 25 mV sigma and up to −56 mV, against the
+sampler trim's ±58 to ±72 mV. The comparator had no trim of its own. It now carries a
+sign and magnitude current trim at the pad, TRIMC0 to TRIMC7, with a step of 0.19 mV and a
+range of ±24 mV at tt, which the calibration sets ahead of the sampler trims.
+
+Hysteresis window spread by a 2-fin bleed reference
+---------------------------------------------------
+
+Over the same 20 seeds the code-2 window ran from 6.1 to 32.3 mV with a sigma of 7.0 mV,
+while its centre spread by only 1.15 mV (``bench/hysteresis.py --study --seeds 20``, tt).
+The window follows the current left to the diodes and cross-coupled devices once the
+bleeds have taken theirs, and the bleed current came from a 2-fin NMOS and a 2-fin PMOS
+diode mirrored 22 times, each with 11 mV sigma of threshold. A bleed reference of the
+loads' own fin count (44-fin PMOS diode fed by a 43-fin NMOS from NBIAS) cut the width
+sigma to 2.1 mV at tt.
+
+Hysteresis codes 1 and 3
+------------------------
+
+Code 1 gave a window of 0.24 mV and code 3 only 4.2 mV more than code 2 at tt
+(``bench/hysteresis.py``, tt). The 24-fin cross-coupled pair of code 1 was smaller than the
+34-fin diodes, so it raised the gain without ever latching, and adding it to the 124-fin
+pair of code 2 moved the fin ratio little.
