@@ -20,18 +20,20 @@ CODES = range(4)
 DEFAULT_CODE = 2
 TRIM_BITS = 7
 TRIM_CODES = [0, 1, -1, 63, 64, -63, -64, 127, -127]
-TRIM_CODES_WINDOW = [64, -64]
+TRIM_CODES_WINDOW = [64]
 UI = 62.5e-12
 PERIOD = 2 * UI
 SPAN = 0.035                  # pad differential reached by the sweep, each way
-RAMP = 25e-9                  # 2.8 mV/ns at the pads
+RAMP = 20e-9                  # 3.5 mV/ns at the pads
 TRAN_STEP = 20e-12           # 60 ps loses the latching edge
 DC_STEP = 0.5e-3
 IDLE_UI = 2000
-IDLE_START = 0.5e-9           # the comparator leaves its balanced operating point first
+IDLE_START = 2.6e-9           # NBIAS settles within 2.5 ns of power-up
+IDLE_PRESET = 20e-3           # pad differential that sets the comparator's state at the start
+IDLE_PRESET_END = 2.4e-9
 IDLE_NOISE = 1e-3             # differential rms at the pads
 IDLE_NOISE_STEP = 31.25e-12     # two noise samples a UI
-IDLE_STEP = "5p"              # against 2p: decisions unchanged, sampler inputs within 6 mV of 270
+IDLE_STEP = "3p"              # 5p stops at ff_cold; against 2p the decisions do not change
 IDLE_SEED = 2026
 
 
@@ -203,11 +205,16 @@ def idle_deck(vdd, stop):
     count = int(stop / IDLE_NOISE_STEP) + 2
     noise = noise_pwl(count, IDLE_NOISE, IDLE_SEED)
     # The bench sources see 50 ohm into 50 ohm, so each carries the pad's full differential.
-    plus = " ".join(f"{k * IDLE_NOISE_STEP * 1e12:.6g}p {0.45 + value:.6f}"
-                    for k, value in enumerate(noise))
+    # The pads sit 20 mV apart while the supply and bias come up and return to common mode
+    # before the count, so the comparator starts latched. From its balanced operating point a
+    # clocked sampler starts metastable and the transient stops.
+    times = np.arange(count) * IDLE_NOISE_STEP
+    preset = IDLE_PRESET * np.clip((IDLE_PRESET_END - times) / 100e-12, 0.0, 1.0)
+    plus = " ".join(f"{moment * 1e12:.6g}p {0.45 + value:.6f}"
+                    for moment, value in zip(times, noise + preset))
     level0, level1 = hyst_levels(DEFAULT_CODE, vdd)
     text = f"""NIKSO front end on an idle line with clocked samplers
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 0 100p {vdd})
 ven en_src 0 {vdd}
 ren en_src en 1k
 vh0 hyst0_src 0 {level0}
@@ -248,7 +255,7 @@ xseo samppn sampnn ckhold qeo qbeo 0 0 0 0 0 0 vdd 0 nikso_sampler
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran {IDLE_STEP} {stop:.4e} 0 {IDLE_STEP}
+tran {IDLE_STEP} {stop:.4e} 0 {IDLE_STEP} uic
 linearize v(qde) v(qdo) v(ckd) v(ckdb) v(samppn) v(sampnn)
 wrdata idle.txt v(qde) v(qdo) v(ckd) v(ckdb) v(samppn) v(sampnn)
 .endc
@@ -294,14 +301,6 @@ def trips(folder, prefix, tag):
                                   down[f"pad{tag}"], down[f"out{tag}"])
     except (KeyError, window.WindowError) as exc:
         raise BenchError(f"front end {tag}, {prefix}: {exc}") from exc
-
-
-def decisions(time, q, clock, vdd, start):
-    """Sampler outputs read just before each falling edge of its clock after start."""
-    high = clock > vdd / 2
-    falling = np.flatnonzero(high[:-1] & ~high[1:])
-    falling = falling[time[falling] > start]
-    return (q[np.maximum(falling - 10, 0)] > vdd / 2).astype(int)
 
 
 def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False):
@@ -364,7 +363,9 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False)
         rise, fall = trips(folder, f"trim_h{DEFAULT_CODE}_{'m' if code < 0 else 'p'}{abs(code)}", "n")
         centre[code] = 0.5 * (rise + fall)
         figures[f"width_trim{code:+d}_mv"] = 1e3 * (rise - fall)
-    figures["trim_step_code2_mv"] = 1e3 * (centre[64] - centre[-64]) / 128
+    rise = figures[f"trip_up_code{DEFAULT_CODE}_mv"]
+    fall = figures[f"trip_down_code{DEFAULT_CODE}_mv"]
+    figures["trim_step_code2_mv"] = (1e3 * centre[64] - 0.5 * (rise + fall)) / 64
 
     # noise at code 0
     result = run("noise", noise_deck(vdd), folder, header_text, netlist_text)
@@ -389,16 +390,18 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False)
         held = np.inf
         difference = data["v(samppn)"] - data["v(sampnn)"]
         for q, clock in (("v(qde)", "v(ckdb)"), ("v(qdo)", "v(ckd)")):
-            samples = decisions(time, data[q], data[clock], vdd, IDLE_START)
+            try:
+                samples = window.decisions(time, data[q], data[clock], vdd / 2, IDLE_START)
+                edges = window.falling_edges(time, data[clock], vdd / 2)
+            except window.WindowError as exc:
+                raise BenchError(f"idle line, {q}: {exc}") from exc
             samples = samples[:IDLE_UI // 2]
             if samples.size < IDLE_UI // 2:
                 raise BenchError(f"only {samples.size} decisions of {q}")
             counts += window.toggles(samples)
             total += samples.size
-            high = data[clock] > vdd / 2
-            edges = np.flatnonzero(high[:-1] & ~high[1:])
-            edges = edges[time[edges] > IDLE_START]
-            held = min(held, float(np.min(np.abs(difference[edges]))))
+            edges = edges[edges > IDLE_START]
+            held = min(held, float(np.min(np.abs(np.interp(edges, time, difference)))))
         figures["idle_toggles"] = counts
         figures["idle_decisions"] = total
         figures["idle_sampler_input_min_mv"] = 1e3 * held

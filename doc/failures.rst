@@ -131,8 +131,13 @@ while its centre spread by only 1.15 mV (``bench/hysteresis.py --study --seeds 2
 The window follows the current left to the diodes and cross-coupled devices once the
 bleeds have taken theirs, and the bleed current came from a 2-fin NMOS and a 2-fin PMOS
 diode mirrored 22 times, each with 11 mV sigma of threshold. A bleed reference of the
-loads' own fin count (44-fin PMOS diode fed by a 43-fin NMOS from NBIAS) cut the width
-sigma to 2.1 mV at tt.
+bleeds' own fin count, fed by a 43-fin NMOS from NBIAS, cut the width sigma to 2.1 mV at tt.
+Shifting one device at a time by one sigma then showed the diodes, the reference NMOS and
+the reference diode as the largest terms. The bleeds now take 40% of the tail rather than
+61%, which halves the window's sensitivity to the bleed share, and every PMOS load is 1.5
+times wider at the same current. Over the same seeds the code-2 window is 14.6 to 20.5 mV
+with a width sigma of 1.51 mV at tt, 12.1 to 17.1 mV (1.23 mV) at ss_hot and 14.0 to
+19.7 mV (1.46 mV) at ss_cold, and the centre sigma is 1.07 to 1.12 mV.
 
 Hysteresis codes 1 and 3
 ------------------------
@@ -140,4 +145,16 @@ Hysteresis codes 1 and 3
 Code 1 gave a window of 0.24 mV and code 3 only 4.2 mV more than code 2 at tt
 (``bench/hysteresis.py``, tt). The 24-fin cross-coupled pair of code 1 was smaller than the
 34-fin diodes, so it raised the gain without ever latching, and adding it to the 124-fin
-pair of code 2 moved the fin ratio little.
+pair of code 2 moved the fin ratio little. Both pairs now have about twice the diode's fins
+(150 and 176 fins on 78), so each code latches, and their switches are wide enough that
+ss_hot keeps its window. The windows are 11.3, 18.0 and 39.4 mV at tt for codes 1, 2 and 3.
+
+Comparator trim widens the window
+---------------------------------
+
+The trim sinks its current from one output only, so it adds to the load current on that
+side. At code 2 a trim of ±64 (12 mV at the pad) widens the window from 18.0 to 23.2 mV at
+tt and from 14.8 to 19.2 mV at ss_hot (``bench/hysteresis.py``). A centring trim of one
+sigma of the window centre (about 6 codes) adds about 0.5 mV. We have kept the one-sided
+trim. A trim that steers a constant current between the outputs would hold the window,
+but it needs an offset-binary code rather than sign and magnitude.

@@ -33,13 +33,46 @@ calibration can trim them like the data samplers. The sampler trim T5..T0 is a t
 zero offset and a search can work on it as on an offset-binary word with T5 inverted.
 Zero on every trim pin is the untrimmed sampler.
 
-The comparator trim is sign and magnitude. TRIMC6..TRIMC0 give the magnitude m and TRIMC7
-the sign, so the signed code is c = m with TRIMC7 low and c = −m with TRIMC7 high, and all
-zero is the untrimmed comparator. Each magnitude bit switches a binary-weighted stack of
-NMOS units from NBIAS, and the sign steers their sum to OUTP (c > 0) or OUTN (c < 0). A code
-c moves both trip points, referred to the differential pad voltage, by about c × 0.19 mV at
-tt, up for a positive code. A comparator whose trip point sits at +V (positive offset) is
-therefore cancelled by a negative code near −V / 0.19 mV. Code −0 equals code 0.
+Comparator
+----------
+
+The comparator is an NMOS pair on PMOS diode loads, with PMOS bleeds that take 40% of the
+tail current and two switched cross-coupled PMOS pairs. The bleeds mirror a reference
+diode of their own fin count, so the share of the tail that they take is the fin ratio of
+NM11 to NM0 and the window follows fin ratios. HYST0 switches the 150-fin pair and HYST1
+the 176-fin pair, each about twice the 78-fin diode, so every code but 0 latches.
+
+====  ===========  ======================================================
+Code  HYST1 HYST0  Differential window at the pad, tt (ss_hot to ff_cold)
+====  ===========  ======================================================
+0     0 0          0 (linear stage for calibration)
+1     0 1          11.3 mV (8.0 to 11.2 mV)
+2     1 0          18.0 mV (14.8 to 17.4 mV), the default
+3     1 1          39.4 mV (35.9 to 39.6 mV)
+====  ===========  ======================================================
+
+The offset trim is sign and magnitude. TRIMC6..TRIMC0 give the magnitude m and TRIMC7 the
+sign, so the signed code is c = m with TRIMC7 low and c = −m with TRIMC7 high, and all zero
+is the untrimmed comparator. Each magnitude bit switches a binary-weighted stack of NMOS
+units from NBIAS, and the sign steers their sum to OUTP (c > 0) or OUTN (c < 0). A code c
+moves both trip points, referred to the differential pad voltage, by about c times the step,
+up for a positive code. A front end whose trip point sits at +V (a positive offset) is
+therefore cancelled by the negative code nearest −V divided by the step. Code −0 equals
+code 0. The trim works alike at code 2, where it centres the window, but its one-sided
+current widens the window by about 0.08 mV a code.
+
+=========  =========  ===========  =================================
+Corner     Step (mV)  Range (mV)   Worst untrimmed offset, 20 seeds
+=========  =========  ===========  =================================
+tt         0.19       ±24.0        3.1 mV (sigma 1.45 mV)
+ss_hot     0.25       ±31.3        3.1 mV (sigma 1.42 mV)
+ss_cold    0.17       ±21.0        3.1 mV (sigma 1.44 mV)
+ff_cold    0.15       ±18.8        3.2 mV (sigma 1.49 mV)
+=========  =========  ===========  =================================
+
+The figures come from ``bench/hysteresis.py --seeds 20`` at each corner. The offset is the
+pad voltage at which the sampler inputs cross zero at code 0, with mismatch on the
+comparator, gain stage and bias cell.
 
 Bias lines
 ----------

@@ -70,3 +70,35 @@ def test_toggles_count_changes_only():
         window.toggles([0, 2, 1])
     with pytest.raises(window.WindowError):
         window.toggles([1])
+
+
+def clocked(pattern, period=125e-12, step=1e-12):
+    """A clock falling at the middle of each period and a latch output that changes just after."""
+    time = np.arange(0, (len(pattern) + 1) * period, step)
+    phase = (time % period) / period
+    clock = np.where(phase < 0.5, 0.7, 0.0)
+    index = np.clip(((time - 0.5 * period - 10e-12) // period).astype(int), -1, len(pattern) - 1)
+    output = np.where(index >= 0, 0.7 * np.asarray(pattern)[np.maximum(index, 0)], 0.0)
+    return time, output, clock
+
+
+def test_falling_edges_at_known_times():
+    time, _, clock = clocked([0, 1, 0])
+    edges = window.falling_edges(time, clock, 0.35)
+    assert edges[:3] == pytest.approx([62.5e-12, 187.5e-12, 312.5e-12], abs=1.1e-12)
+
+
+def test_decisions_read_the_previous_result():
+    pattern = [1, 0, 0, 1, 1, 1, 0, 1]
+    time, output, clock = clocked(pattern)
+    result = window.decisions(time, output, clock, 0.35, start=100e-12)
+    assert list(result[:len(pattern) - 1]) == pattern[:-1]
+    assert window.toggles(result[:len(pattern) - 1]) == 3
+
+
+def test_decisions_fail_without_edges():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(window.WindowError):
+        window.decisions(time, np.zeros_like(time), np.full_like(time, 0.7), 0.35, start=0)
+    with pytest.raises(window.WindowError):
+        window.falling_edges(time[::-1], np.zeros_like(time), 0.35)

@@ -56,3 +56,31 @@ def toggles(samples):
     if not np.all((samples == 0) | (samples == 1)):
         raise WindowError("decisions must be 0 or 1")
     return int(np.count_nonzero(np.diff(samples)))
+
+
+def falling_edges(time, clock, threshold):
+    """Times where the clock falls through the threshold."""
+    time = np.asarray(time, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    if time.ndim != 1 or time.size < 4 or clock.shape != time.shape:
+        raise WindowError("time and clock must be equal 1-D arrays of at least 4 points")
+    if np.any(np.diff(time) <= 0):
+        raise WindowError("time must increase")
+    above = clock > threshold
+    index = np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (clock[index] - threshold) / (clock[index] - clock[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def decisions(time, output, clock, threshold, start, lead=5e-12):
+    """A sampler's held decision read `lead` before each falling clock edge after `start`.
+
+    The SR latch holds the previous decision until the falling edge, so each read gives the
+    decision of the edge before.
+    """
+    edges = falling_edges(time, clock, threshold)
+    edges = edges[edges - lead > start]
+    if edges.size == 0:
+        raise WindowError("no clock edge after the start")
+    values = np.interp(edges - lead, time, np.asarray(output, dtype=float))
+    return (values > threshold).astype(int)
