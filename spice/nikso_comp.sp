@@ -6,30 +6,30 @@ NM1 OUTN INP TAIL VSS nmos_lvt l=21n nfin=400        $ 400 fins: 0.8 mV sigma Vt
 NM2 OUTP INN TAIL VSS nmos_lvt l=21n nfin=400        $ matches NM1
 
 * LOADS
-* The bleeds take 40% of the tail current, so the diodes need fewer fins for the same Vsg and
-* the code-0 gain stays near 3. The window scales with the current left to the diodes.
-NP1 OUTN OUTN VDD VDD pmos_lvt l=21n nfin=78         $ 78 fins: 4.5 uA/fin, outputs near 0.35 V at tt
-NP2 OUTP OUTP VDD VDD pmos_lvt l=21n nfin=78         $ matches NP1
-NP12 OUTN PB VDD VDD pmos_lvt l=21n nfin=66          $ 66 fins: bleed of about 155 uA at tt
-NP13 OUTP PB VDD VDD pmos_lvt l=21n nfin=66          $ matches NP12
+* The bleeds carry most of the pair current, so the small diodes keep the outputs near 0.33 V
+* at ss_hot, where the input pair would otherwise leave saturation and lose its code-0 gain.
+NP1 OUTN OUTN VDD VDD pmos_lvt l=21n nfin=34         $ 34 fins: code-0 gain above 3 with little output load
+NP2 OUTP OUTP VDD VDD pmos_lvt l=21n nfin=34         $ matches NP1
+NP12 OUTN PB VDD VDD pmos_lvt l=21n nfin=44          $ 44 fins: bleed of about 240 uA at tt
+NP13 OUTP PB VDD VDD pmos_lvt l=21n nfin=44          $ matches NP12
 
 * BLEED REFERENCE
-* The reference has the bleeds' own fin count, so the bleed is NM11's current and its share of
-* the tail is the fin ratio NM11/NM0. A smaller reference mirrored up spread the window by 7 mV.
-NM11 PB NBIAS VSS VSS nmos_lvt l=21n nfin=28         $ 28 fins: a fifth of NM0, 40% of the tail in both bleeds
-NP11 PB PB VDD VDD pmos_lvt l=21n nfin=66            $ matches NP12
+* The reference diode has the bleeds' own fin count, so each bleed carries NM11's current and
+* the bleeds' share of the tail is the fin ratio NM11/NM0. A 2-fin reference mirrored 22 times
+* spread the code-2 window by 7 mV sigma.
+NM11 PB NBIAS VSS VSS nmos_lvt l=21n nfin=43         $ 43 fins: each bleed takes 43/140 of the tail
+NP11 PB PB VDD VDD pmos_lvt l=21n nfin=44            $ matches NP12
 
 * SWITCHED POSITIVE FEEDBACK
-* Each pair has more fins than a diode, so each code latches. Code 3 switches both pairs.
-NP3 OUTN OUTP S1 VDD pmos_lvt l=21n nfin=150         $ 150 fins: code-1 window near 9 mV at tt
-NP4 OUTP OUTN S1 VDD pmos_lvt l=21n nfin=150         $ matches NP3
-NP5 OUTN OUTP S2 VDD pmos_lvt l=21n nfin=176         $ 176 fins: default window near 18 mV at tt
-NP6 OUTP OUTN S2 VDD pmos_lvt l=21n nfin=176         $ matches NP5
+* One cross-coupled pair serves every code, so the outputs carry no second pair. HYST1 gives
+* it a wide source switch and HYST0 a narrow one that degenerates it to about half the window.
+NP5 OUTN OUTP S2 VDD pmos_lvt l=21n nfin=124         $ 124 fins: sets the default window near 17 mV at tt
+NP6 OUTP OUTN S2 VDD pmos_lvt l=21n nfin=124         $ matches NP5
 
 * The switches sit in the sources at full gate drive. An NMOS switch in the drain sees only
 * VDD minus the output level as its Vgs and collapses the window at the slow corners.
-NP7 S1 H0B VDD VDD pmos_lvt l=21n nfin=240           $ 240 fins: small drop, so ss_hot keeps its window
-NP8 S2 H1B VDD VDD pmos_lvt l=21n nfin=360           $ 360 fins: small drop, so ss_hot keeps its window
+NP7 S2 H0B VDD VDD pmos_lvt l=21n nfin=40            $ 40 fins: code-1 window near 9 mV at tt
+NP8 S2 H1B VDD VDD pmos_lvt l=21n nfin=160           $ 160 fins: a few mV of drop at code 2
 NP9 H0B HYST0 VDD VDD pmos_lvt l=21n nfin=1          $ static bit, minimum size
 NM9 H0B HYST0 VSS VSS nmos_lvt l=21n nfin=1          $ static bit, minimum size
 NP10 H1B HYST1 VDD VDD pmos_lvt l=21n nfin=1         $ static bit, minimum size
@@ -37,9 +37,9 @@ NM10 H1B HYST1 VSS VSS nmos_lvt l=21n nfin=1         $ static bit, minimum size
 
 * OFFSET TRIM
 * Each magnitude bit switches a stack of three NBIAS devices into TRIM, which the sign bit
-* steers to OUTP (positive code, trip point up) or OUTN (trip point down). The stacks run at a
-* third of the tail's density, so a 1-fin unit sinks about 1.8 uA, a fifth of a millivolt at the pad.
-NT0A U0A NBIAS VSS VSS nmos_lvt l=21n nfin=1         $ 1 fin: unit of about 1.8 uA
+* steers to OUTP (positive code, trip point up) or OUTN (trip point down). A stack carries
+* about a third of a single device's current, so the 1-fin unit is 0.19 mV at the pad at tt.
+NT0A U0A NBIAS VSS VSS nmos_lvt l=21n nfin=1         $ 1 fin: unit step
 NT0B U0B NBIAS U0A VSS nmos_lvt l=21n nfin=1
 NT0C U0C NBIAS U0B VSS nmos_lvt l=21n nfin=1
 NT0S TRIM TRIMC0 U0C VSS nmos_lvt l=21n nfin=1
@@ -75,7 +75,6 @@ NM14 SIGNB TRIMC7 VSS VSS nmos_lvt l=21n nfin=1      $ static bit, minimum size
 * WIRE LOAD
 CW_TAIL TAIL VSS {0.15f*wire_scale}
 CW_PB PB VSS {0.15f*wire_scale}
-CW_S1 S1 VSS {0.15f*wire_scale}
 CW_S2 S2 VSS {0.15f*wire_scale}
 CW_H0B H0B VSS {0.15f*wire_scale}
 CW_H1B H1B VSS {0.15f*wire_scale}
