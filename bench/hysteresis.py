@@ -24,16 +24,16 @@ TRIM_CODES_WINDOW = [64]
 UI = 62.5e-12
 PERIOD = 2 * UI
 SPAN = 0.035                  # pad differential reached by the sweep, each way
-RAMP = 20e-9                  # 3.5 mV/ns at the pads
-TRAN_STEP = 20e-12           # 60 ps loses the latching edge
+RAMP = 100e-9                 # 0.7 mV/ns; 2.8 mV/ns read 1.5 mV wider at ss_hot
+TRAN_STEP = 20e-12            # 60 ps stops at the latching edge
 DC_STEP = 0.5e-3
 IDLE_UI = 2000
 IDLE_START = 2.6e-9           # NBIAS settles within 2.5 ns of power-up
 IDLE_PRESET = 20e-3           # pad differential that sets the comparator's state at the start
 IDLE_PRESET_END = 2.4e-9
 IDLE_NOISE = 1e-3             # differential rms at the pads
-IDLE_NOISE_STEP = 31.25e-12     # two noise samples a UI
-IDLE_STEP = "3p"              # 5p stops at ff_cold; against 2p the decisions do not change
+IDLE_NOISE_STEP = 31.25e-12   # two noise samples a UI
+IDLE_STEP = "3p"              # 5p stops at ff_cold, and moved no decision against 2p at tt
 IDLE_SEED = 2026
 
 

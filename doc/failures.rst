@@ -128,33 +128,49 @@ Hysteresis window spread by a 2-fin bleed reference
 
 Over the same 20 seeds the code-2 window ran from 6.1 to 32.3 mV with a sigma of 7.0 mV,
 while its centre spread by only 1.15 mV (``bench/hysteresis.py --study --seeds 20``, tt).
-The window follows the current left to the diodes and cross-coupled devices once the
+The window follows the current left to the diodes and the cross-coupled pair once the
 bleeds have taken theirs, and the bleed current came from a 2-fin NMOS and a 2-fin PMOS
-diode mirrored 22 times, each with 11 mV sigma of threshold. A bleed reference of the
-bleeds' own fin count, fed by a 43-fin NMOS from NBIAS, cut the width sigma to 2.1 mV at tt.
-Shifting one device at a time by one sigma then showed the diodes, the reference NMOS and
-the reference diode as the largest terms. The bleeds now take 40% of the tail rather than
-61%, which halves the window's sensitivity to the bleed share, and every PMOS load is 1.5
-times wider at the same current. Over the same seeds the code-2 window is 14.6 to 20.5 mV
-with a width sigma of 1.51 mV at tt, 12.1 to 17.1 mV (1.23 mV) at ss_hot and 14.0 to
-19.7 mV (1.46 mV) at ss_cold, and the centre sigma is 1.07 to 1.12 mV.
+diode mirrored 22 times, each with 11 mV sigma of threshold. The bleeds now mirror a
+44-fin reference diode, their own fin count, fed by a 43-fin NMOS from NBIAS, so their share
+of the tail is the fin ratio 43/140. Over the same seeds the code-2 window is now
+13.2 to 20.8 mV with a width sigma of 1.86 mV at tt, 10.8 to 17.1 mV (1.48 mV) at ss_hot,
+12.7 to 19.8 mV (1.75 mV) at ss_cold and 10.9 to 18.5 mV (1.94 mV) at ff_cold, and the
+centre sigma is 1.22 to 1.35 mV (``bench/hysteresis.py --seeds 20``).
+
+Shifting one device at a time by one sigma showed the diodes, the bleed reference and the
+cross-coupled pair as the largest remaining terms. A comparator with 1.5 times wider PMOS
+loads and bleeds taking 40% of the tail reached a width sigma of 1.51 mV at tt, but see the
+next section.
+
+Wider comparator loads closed the eye
+-------------------------------------
+
+The wider loads and a second cross-coupled pair of 150 fins for code 1 put so much
+capacitance on the comparator outputs that the eye at the data-sampler inputs fell from
+522 mV and 0.56 UI to 119 mV and 0.25 UI at ss_hot (``bench/frontend_eye.py``, ss_hot).
+Loads 1.0 times as wide with a 100-fin code-1 pair gave 0.41 UI, and the original loads with
+only a 60-fin code-1 pair still 0.48 UI. The comparator therefore keeps its original loads
+and a single cross-coupled pair, and the eye is 571 mV and 0.58 UI at ss_hot and 615 mV and
+0.67 UI at ss_cold. The width sigma of 1.4 mV aimed at is not reached, see the previous
+section.
 
 Hysteresis codes 1 and 3
 ------------------------
 
 Code 1 gave a window of 0.24 mV and code 3 only 4.2 mV more than code 2 at tt
 (``bench/hysteresis.py``, tt). The 24-fin cross-coupled pair of code 1 was smaller than the
-34-fin diodes, so it raised the gain without ever latching, and adding it to the 124-fin
-pair of code 2 moved the fin ratio little. Both pairs now have about twice the diode's fins
-(150 and 176 fins on 78), so each code latches, and their switches are wide enough that
-ss_hot keeps its window. The windows are 11.3, 18.0 and 39.4 mV at tt for codes 1, 2 and 3.
+34-fin diodes, so it raised the gain without ever latching. Code 1 now switches the code-2
+pair through a narrow 40-fin source switch, which degenerates it to a window of 8.9 mV at
+tt, without adding capacitance on the outputs. Code 3 switches both source switches and
+gives only 0.6 mV more than code 2, because the wide switch alone already leaves the pair
+nearly undegenerated. A code 3 clearly above code 2 needs a second pair on the outputs, which
+the eye cannot afford, so this part stays open.
 
 Comparator trim widens the window
 ---------------------------------
 
 The trim sinks its current from one output only, so it adds to the load current on that
-side. At code 2 a trim of ±64 (12 mV at the pad) widens the window from 18.0 to 23.2 mV at
-tt and from 14.8 to 19.2 mV at ss_hot (``bench/hysteresis.py``). A centring trim of one
-sigma of the window centre (about 6 codes) adds about 0.5 mV. We have kept the one-sided
-trim. A trim that steers a constant current between the outputs would hold the window,
-but it needs an offset-binary code rather than sign and magnitude.
+side. At code 2 a trim of +64 (about 12 mV at the pad) widens the window from 16.8 to
+24.7 mV at tt (``bench/hysteresis.py``). We have kept the one-sided trim. A trim that
+steers a constant current between the outputs would hold the window, but it needs an
+offset-binary code rather than sign and magnitude.

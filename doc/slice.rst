@@ -36,19 +36,20 @@ Zero on every trim pin is the untrimmed sampler.
 Comparator
 ----------
 
-The comparator is an NMOS pair on PMOS diode loads, with PMOS bleeds that take 40% of the
-tail current and two switched cross-coupled PMOS pairs. The bleeds mirror a reference
-diode of their own fin count, so the share of the tail that they take is the fin ratio of
-NM11 to NM0 and the window follows fin ratios. HYST0 switches the 150-fin pair and HYST1
-the 176-fin pair, each about twice the 78-fin diode, so every code but 0 latches.
+The comparator is an NMOS pair on PMOS diode loads, with PMOS bleeds that take most of the
+pair current and one cross-coupled PMOS pair. The bleeds mirror a reference diode of their
+own fin count, so the share of the tail that they take is the fin ratio of NM11 to NM0. The
+cross-coupled pair has two source switches, a 160-fin one on HYST1 and a 40-fin one on HYST0,
+which degenerates the pair to about half the window. A second pair for code 1 would load
+the outputs and close the eye, so codes 2 and 3 differ little.
 
 ====  ===========  ======================================================
-Code  HYST1 HYST0  Differential window at the pad, tt (ss_hot to ff_cold)
+Code  HYST1 HYST0  Differential window at the pad, tt (range over corners)
 ====  ===========  ======================================================
 0     0 0          0 (linear stage for calibration)
-1     0 1          11.3 mV (8.0 to 11.2 mV)
-2     1 0          18.0 mV (14.8 to 17.4 mV), the default
-3     1 1          39.4 mV (35.9 to 39.6 mV)
+1     0 1          8.9 mV (4.9 to 8.9 mV)
+2     1 0          16.8 mV (13.7 to 16.8 mV), the default
+3     1 1          17.4 mV (14.5 to 17.4 mV)
 ====  ===========  ======================================================
 
 The offset trim is sign and magnitude. TRIMC6..TRIMC0 give the magnitude m and TRIMC7 the
@@ -59,15 +60,15 @@ moves both trip points, referred to the differential pad voltage, by about c tim
 up for a positive code. A front end whose trip point sits at +V (a positive offset) is
 therefore cancelled by the negative code nearest −V divided by the step. Code −0 equals
 code 0. The trim works alike at code 2, where it centres the window, but its one-sided
-current widens the window by about 0.08 mV a code.
+current widens the window by about 0.12 mV a code at tt.
 
 =========  =========  ===========  =================================
 Corner     Step (mV)  Range (mV)   Worst untrimmed offset, 20 seeds
 =========  =========  ===========  =================================
-tt         0.19       ±24.0        3.1 mV (sigma 1.45 mV)
-ss_hot     0.25       ±31.3        3.1 mV (sigma 1.42 mV)
-ss_cold    0.17       ±21.0        3.1 mV (sigma 1.44 mV)
-ff_cold    0.15       ±18.8        3.2 mV (sigma 1.49 mV)
+tt         0.19       ±24.3        2.7 mV (sigma 1.36 mV)
+ss_hot     0.26       ±33.5        2.7 mV (sigma 1.32 mV)
+ss_cold    {SCSTEP}       {SCRANGE}        {SCOFF}
+ff_cold    {FCSTEP}       {FCRANGE}        {FCOFF}
 =========  =========  ===========  =================================
 
 The figures come from ``bench/hysteresis.py --seeds 20`` at each corner. The offset is the
