@@ -38,13 +38,47 @@ calibration can trim them like the data samplers. The sampler trim T5..T0 is a t
 zero offset and a search can work on it as on an offset-binary word with T5 inverted.
 Zero on every trim pin is the untrimmed sampler.
 
-The comparator trim is sign and magnitude. TRIMC6..TRIMC0 give the magnitude m and TRIMC7
-the sign, so the signed code is c = m with TRIMC7 low and c = −m with TRIMC7 high, and all
-zero is the untrimmed comparator. Each magnitude bit switches a binary-weighted stack of
-NMOS units from NBIAS, and the sign steers their sum to OUTP (c > 0) or OUTN (c < 0). A code
-c moves both trip points, referred to the differential pad voltage, by about c × 0.19 mV at
-tt, up for a positive code. A comparator whose trip point sits at +V (positive offset) is
-therefore cancelled by a negative code near −V / 0.19 mV. Code −0 equals code 0.
+Comparator
+----------
+
+The comparator is an NMOS pair on PMOS diode loads, with PMOS bleeds that take most of the
+pair current and one cross-coupled PMOS pair. The bleeds mirror a reference diode of their
+own fin count, so the share of the tail that they take is the fin ratio of NM11 to NM0. The
+cross-coupled pair has two source switches, a 160-fin one on HYST1 and a 40-fin one on HYST0,
+which degenerates the pair to about half the window. A second pair for code 1 would load
+the outputs and close the eye, so codes 2 and 3 differ little.
+
+====  ===========  ======================================================
+Code  HYST1 HYST0  Differential window at the pad, tt (range over corners)
+====  ===========  ======================================================
+0     0 0          0 (linear stage for calibration)
+1     0 1          8.9 mV (4.9 to 8.9 mV)
+2     1 0          16.8 mV (13.7 to 16.8 mV), the default
+3     1 1          17.4 mV (14.5 to 17.4 mV)
+====  ===========  ======================================================
+
+The offset trim is sign and magnitude. TRIMC6..TRIMC0 give the magnitude m and TRIMC7 the
+sign, so the signed code is c = m with TRIMC7 low and c = −m with TRIMC7 high, and all zero
+is the untrimmed comparator. Each magnitude bit switches a binary-weighted stack of NMOS
+units from NBIAS, and the sign steers their sum to OUTP (c > 0) or OUTN (c < 0). A code c
+moves both trip points, referred to the differential pad voltage, by about c times the step,
+up for a positive code. A front end whose trip point sits at +V (a positive offset) is
+therefore cancelled by the negative code nearest −V divided by the step. Code −0 equals
+code 0. The trim works alike at code 2, where it centres the window, but its one-sided
+current widens the window by about 0.12 mV a code at tt.
+
+=========  =========  ===========  =================================
+Corner     Step (mV)  Range (mV)   Worst untrimmed offset, 20 seeds
+=========  =========  ===========  =================================
+tt         0.19       ±24.3        2.7 mV (sigma 1.36 mV)
+ss_hot     0.26       ±33.5        2.7 mV (sigma 1.32 mV)
+ss_cold    {SCSTEP}       {SCRANGE}        {SCOFF}
+ff_cold    {FCSTEP}       {FCRANGE}        {FCOFF}
+=========  =========  ===========  =================================
+
+The figures come from ``bench/hysteresis.py --seeds 20`` at each corner. The offset is the
+pad voltage at which the sampler inputs cross zero at code 0, with mismatch on the
+comparator, gain stage and bias cell.
 
 Bias lines
 ----------
