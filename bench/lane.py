@@ -215,15 +215,22 @@ def clock_start(data, net, vdd, period):
     raise LaneError(f"clock {net} never settled to a {period * 1e12:.0f} ps period")
 
 
-def check_start(data, vdd):
-    """The recovered clocks run before the divider leaves reset, and CK2G keeps its period."""
+def check_start(data, vdd, code_loads=()):
+    """The recovered clocks run before the divider leaves reset, and CK2G keeps its period.
+
+    code_loads are the times at which a new code waits on the bus. The CK2G period that follows
+    the edge loading it carries the code's phase step, so it is left out of the period check.
+    """
     started = clock_start(data, "xrx.cke", vdd, PERIOD)
     if started + 2 * PERIOD > RESET_RELEASE:
         raise LaneError(f"CKE started at {started * 1e9:.2f} ns, too late for the divider reset "
                         f"released at {RESET_RELEASE * 1e9:.2f} ns")
     words = clock_start(data, "ck2g", vdd, 4 * PERIOD)
     edges = fire_times(data, "ck2g", vdd, 1)
-    later = np.diff(edges[edges >= words])
+    steady = edges[edges >= words]
+    stepped = [steady[steady > moment][0] for moment in code_loads if np.any(steady > moment)]
+    keep = ~np.isin(steady[:-1], stepped)
+    later = np.diff(steady)[keep]
     if later.size and np.abs(later - 4 * PERIOD).max() > 0.05 * 4 * PERIOD:
         raise LaneError("CK2G lost its period after start-up")
     return started, words
@@ -351,7 +358,7 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, plot=None,
                          folder, header_text, netlist_text, table_stop, reuse)
     figures["table_cpu_seconds"] = cpu
     figures["table_simulated_ns"] = data["time"][-1] * 1e9
-    check_start(data, vdd)
+    check_start(data, vdd, [RESET_RELEASE] + [moment for moment, _ in schedule[1:]])
     table = phase_table(data, vdd)
     sampler = vector(data, "xrx.sampp") - vector(data, "xrx.sampn")
     delay = measure.find_delay(data["time"], sampler, table_bits[:48], UI, DATA_START, 1.5e-9)
@@ -371,7 +378,8 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, plot=None,
                          folder, header_text, netlist_text, stop, reuse)
     time = data["time"]
     figures["lane_cpu_seconds"] = cpu
-    clock_started, words_started = check_start(data, vdd)
+    # the register holds code 0 until the first CK2G edge after the reset
+    clock_started, words_started = check_start(data, vdd, [RESET_RELEASE])
     figures["clock_start_ns"] = clock_started * 1e9
 
     # received words

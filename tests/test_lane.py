@@ -161,6 +161,15 @@ def test_clock_start_finds_the_steady_clock_and_late_clocks_fail():
     late["v(xrx.cke)"] = np.where(time > lane.RESET_RELEASE - lane.PERIOD, clock, 0.0)
     with pytest.raises(lane.LaneError):
         lane.check_start(late, 0.7)
+    stepped = dict(data)
+    jump = 3.6e-9
+    stepped["v(ck2g)"] = np.where(time > 1.2e-9, square(np.where(time > jump, time - 30e-12, time),
+                                                         4 * lane.PERIOD, 0.05e-9), 0.0)
+    with pytest.raises(lane.LaneError):
+        lane.check_start(stepped, 0.7)
+    assert lane.check_start(stepped, 0.7, [jump - 0.2e-9])[1] == pytest.approx(words, abs=3e-12)
+    with pytest.raises(lane.LaneError):
+        lane.check_start(stepped, 0.7, [jump + 1.0e-9])
     stopped = dict(data)
     stopped["v(xrx.cke)"] = np.zeros_like(time)
     with pytest.raises(lane.LaneError):
