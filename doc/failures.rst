@@ -174,3 +174,13 @@ side. At code 2 a trim of +64 (about 12 mV at the pad) widens the window from 16
 24.7 mV at tt (``bench/hysteresis.py``). We have kept the one-sided trim. A trim that
 steers a constant current between the outputs would hold the window, but it needs an
 offset-binary code rather than sign and magnitude.
+
+Sweep rate widens the measured window
+-------------------------------------
+
+Near each trip point the comparator leaves its state slowly, so a sweep reads the window
+wider the faster it runs. At ss_hot the code-2 window read 13.7 mV at 2.8 mV/ns, 12.8 mV at
+1.4 mV/ns and 12.2 mV at 0.7 mV/ns (``bench/hysteresis.py``, nominal, ss_hot). The bench now
+sweeps at 0.7 mV/ns. The 20-seed study above ran at 2.8 mV/ns, so its lowest windows at
+ss_hot and ff_cold (10.8 and 10.9 mV) are likely 1 to 2 mV lower when swept slowly, which
+puts them at or under the 10 mV limit.

@@ -47,10 +47,12 @@ the outputs and close the eye, so codes 2 and 3 differ little.
 Code  HYST1 HYST0  Differential window at the pad, tt (range over corners)
 ====  ===========  ======================================================
 0     0 0          0 (linear stage for calibration)
-1     0 1          8.9 mV (4.9 to 8.9 mV)
-2     1 0          16.8 mV (13.7 to 16.8 mV), the default
-3     1 1          17.4 mV (14.5 to 17.4 mV)
+1     0 1          7.7 mV (3.4 to 7.7 mV)
+2     1 0          15.7 mV (12.2 to 15.7 mV), the default
+3     1 1          16.4 mV (13.0 to 16.4 mV)
 ====  ===========  ======================================================
+
+The windows come from ``bench/hysteresis.py`` at each corner, swept at 0.7 mV/ns.
 
 The offset trim is sign and magnitude. TRIMC6..TRIMC0 give the magnitude m and TRIMC7 the
 sign, so the signed code is c = m with TRIMC7 low and c = −m with TRIMC7 high, and all zero
@@ -67,13 +69,15 @@ Corner     Step (mV)  Range (mV)   Worst untrimmed offset, 20 seeds
 =========  =========  ===========  =================================
 tt         0.19       ±24.3        2.7 mV (sigma 1.36 mV)
 ss_hot     0.26       ±33.5        2.7 mV (sigma 1.32 mV)
-ss_cold    {SCSTEP}       {SCRANGE}        {SCOFF}
-ff_cold    {FCSTEP}       {FCRANGE}        {FCOFF}
+ss_cold    0.17       ±21.4        2.7 mV (sigma 1.34 mV)
+ff_cold    0.15       ±18.8        2.9 mV (sigma 1.41 mV)
 =========  =========  ===========  =================================
 
-The figures come from ``bench/hysteresis.py --seeds 20`` at each corner. The offset is the
-pad voltage at which the sampler inputs cross zero at code 0, with mismatch on the
-comparator, gain stage and bias cell.
+The figures come from ``bench/hysteresis.py --seeds 20`` at each corner, with the windows
+swept at 2.8 mV/ns. The offset is the pad voltage at which the sampler inputs cross zero at
+code 0, with mismatch on the comparator, gain stage and bias cell. Over the 20 seeds the
+code-2 window centre spreads by 1.22 to 1.35 mV sigma, so the range covers more than six
+sigma of both the code-0 offset and the window centre at every corner.
 
 Bias lines
 ----------
