@@ -1,0 +1,502 @@
+#!/usr/bin/env python3
+"""Both interpolator slices over 128 codes at the sampler clock pins, and divider slips."""
+
+import argparse
+import os
+import random
+import re
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+import clock_phase  # noqa: E402
+import deck  # noqa: E402
+import interpolator_code  # noqa: E402
+import measure  # noqa: E402
+
+ROOT = deck.ROOT
+PERIOD = 125e-12
+CLOCK_EDGE = 25e-12            # bench clock edge, CK0 crosses mid-level half of it after each start
+CODE_TIME = 250e-12
+CODE_LEAD = 4.0e-9             # bias and clock buffers start from power-up at code 0
+SETTLE = 120e-12               # edges this long after a code step count for that code
+SOURCE_OHMS = 1000
+CODE_EDGE = 10e-12
+SAMPLER_INPUTS = (0.20, 0.15)  # a static decision at the gain stage's common mode
+WORD_PERIOD = 4 * PERIOD
+RESET_RELEASE = 3.0e-9
+BUS_DELAY = 100e-12            # code logic clock-to-output after CK2G
+BUS_SKEW = 20e-12
+SLIP_STEP = 16                 # largest code step between the boundary visits
+FRONT_END = ("nikso_term", "nikso_comp", "nikso_gain")
+FIRING = {"de": ("ckdb", -1), "ee": ("ckeb", -1), "do": ("ckd", -1), "eo": ("cke", -1)}
+CLOCKS = ("ckd", "ckdb", "cke", "ckeb")
+SLICES = {"data": ("pidp", "pidn"), "edge": ("piep", "pien")}
+EXPOSED = ["SAMPP", "SAMPN", "PIDP", "PIDN", "PIEP", "PIEN", "CKD", "CKDB", "CKE", "CKEB", "NBIAS"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# NETLIST SURGERY
+
+def joined_lines(text):
+    return re.sub(r"\n\+", " ", text).splitlines()
+
+
+def subckt_body(text, name):
+    """Header words and body lines of one subcircuit in a netlist."""
+    header, body, inside = None, [], False
+    for line in joined_lines(text):
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1].lower() == name:
+            header, inside = words, True
+        elif inside and words and words[0].lower().startswith(".ends"):
+            return header, body
+        elif inside:
+            body.append(line)
+    raise BenchError(f"subcircuit {name} not found")
+
+
+def replace_subckt(netlist_text, name, new_text):
+    """The netlist with one subcircuit swapped for another definition."""
+    pattern = re.compile(rf"^\.subckt\s+{name}\s.*?^\.ends(\s+{name})?\s*$", re.I | re.S | re.M)
+    if not pattern.search(netlist_text):
+        raise BenchError(f"subcircuit {name} not found in the netlist")
+    return pattern.sub(lambda _: new_text.strip(), netlist_text, count=1)
+
+
+def nets_of(line):
+    words = line.split()
+    head = words[0].lower()
+    if head.startswith("x"):
+        return [word for word in words[1:-1] if "=" not in word]
+    if head[0] in "rcn":
+        return [word for word in words[1:3 if head[0] in "rc" else 5]]
+    return []
+
+
+def bench_slice(rx_text, keep_register, name):
+    """nikso_rx without its front end, and without its code register unless asked.
+
+    The sampler inputs, the weight lines, the interpolator outputs and the clocks become ports.
+    Wire caps of nets that no device touches any more go with the removed blocks.
+    """
+    header, body = subckt_body(rx_text, "nikso_rx")
+    dropped = set(FRONT_END) | (set() if keep_register else {"nikso_picode"})
+    kept = []
+    for line in body:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower().startswith("x") and words[-1].lower() in dropped:
+            continue
+        kept.append(line)
+    used = {net.upper() for line in kept if not line.split()[0].upper().startswith("CW_")
+            for net in nets_of(line)}
+    kept = [line for line in kept
+            if not line.split()[0].upper().startswith("CW_") or line.split()[1].upper() in used]
+    exposed = list(EXPOSED)
+    if not keep_register:
+        exposed += [f"W{i}" for i in range(32)] + ["S0", "S1"]
+    for net in exposed:
+        if net not in used:
+            raise BenchError(f"net {net} of nikso_rx is not where the bench expects it")
+    ports = [port for port in header[2:] if port.upper() in used or port.upper() in ("VDD", "VSS")]
+    ports += [net for net in exposed if net not in ports]
+    slices = [index for index, line in enumerate(kept) if line.split()[-1].lower() == "nikso_pi"]
+    if len(slices) != 2:
+        raise BenchError(f"nikso_rx holds {len(slices)} interpolator slices instead of two")
+    text = f".subckt {name} {' '.join(ports)}\n" + "\n".join(kept) + f"\n.ends {name}\n"
+    return text, ports
+
+
+def seeded_slices(netlist_text, rx_slice_text, seed):
+    """Two copies of nikso_pi with delvtrand on every device, one seed each.
+
+    Sigma is 8 mV at four fins, times sqrt(4/nfin).
+    """
+    header, body = subckt_body(netlist_text, "nikso_pi")
+    copies = []
+    for tag, offset in (("d", 0), ("e", 1000)):
+        draw = random.Random(seed + offset)
+        lines = [" ".join(header[:1] + [f"nikso_pi_{tag}"] + header[2:])]
+        for line in body:
+            words = line.split()
+            if words and words[0].upper().startswith("N"):
+                device, _, comment = line.partition("$")
+                fins = int(re.search(r"nfin=(\d+)", device).group(1))
+                shift = draw.gauss(0.0, 8e-3 * (4 / fins) ** 0.5)
+                line = f"{device.rstrip()} delvtrand={shift:.5e}" + (f" ${comment}" if comment else "")
+            lines.append(line)
+        copies.append("\n".join(lines) + f"\n.ends nikso_pi_{tag}\n")
+    slice_lines = rx_slice_text.splitlines()
+    order = iter("de")
+    for index, line in enumerate(slice_lines):
+        if line.split() and line.split()[-1].lower() == "nikso_pi":
+            slice_lines[index] = line.rsplit(None, 1)[0] + f" nikso_pi_{next(order)}"
+    return netlist_text + "\n" + "\n".join(copies), "\n".join(slice_lines) + "\n"
+
+
+def count_devices(text, top):
+    cells, current = {}, None
+    for line in joined_lines(text):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1].lower()
+            cells[current] = [0, []]
+        elif head.startswith(".ends"):
+            current = None
+        elif current and head.startswith("n"):
+            cells[current][0] += 1
+        elif current and head.startswith("x"):
+            cells[current][1].append(words[-1].lower())
+
+    def total(name):
+        if name not in cells:
+            raise BenchError(f"cell {name} not found for the device count")
+        return cells[name][0] + sum(total(child) for child in cells[name][1])
+
+    return total(top)
+
+
+# DECK TEXT
+
+def instance(ports, name):
+    nets = ["0" if port.upper() == "VSS" else port.lower() for port in ports]
+    lines, line = [], "xslice"
+    for net in nets + [name]:
+        if len(line) > 88:
+            lines.append(line)
+            line = "+"
+        line += " " + net
+    return "\n".join(lines + [line]) + "\n"
+
+
+def static_inputs(ports, vdd):
+    """Every port that is neither a code input nor an output or supply, at its level."""
+    levels = {"en": vdd, "half": 0.0, "sampp": SAMPLER_INPUTS[0], "sampn": SAMPLER_INPUTS[1],
+              "iref": None}
+    lines = []
+    for port in (port.lower() for port in ports):
+        if port.startswith("trim"):
+            lines.append(f"v{port} {port} 0 0\n")
+        elif port in levels and levels[port] is not None:
+            lines.append(f"v{port} {port} 0 pwl(0 0 100p {levels[port]})\n")
+    lines.append("iiref 0 iref pwl(0 0 100p 20u)\n")
+    return "".join(lines)
+
+
+def code_pins(schedule, vdd, prefix):
+    """Code inputs stepping through (time, code) pairs through the bench source impedance."""
+    lines = []
+    for index in range(34):
+        pin = f"{prefix}w{index}" if index < 32 else f"{prefix}s{index - 32}"
+        points = []
+        for moment, code in schedule:
+            value = vdd * interpolator_code.pins(code)[index]
+            if not points:
+                points.append((0.0, value))
+            elif points[-1][1] != value:
+                points += [(moment, points[-1][1]), (moment + CODE_EDGE, value)]
+        text = " ".join(f"{moment:.5e} {value:.4g}" for moment, value in points)
+        lines.append(f"v{pin} {pin}_src 0 pwl({text})\nr{pin} {pin}_src {pin} {SOURCE_OHMS}\n")
+    return "".join(lines)
+
+
+def outputs(ports):
+    wanted = re.compile(r"^(de|do|ee|eo)\d$|^ck2g$")
+    return "".join(f"c{port} {port} 0 1f\n" for port in (p.lower() for p in ports) if wanted.match(port))
+
+
+def sweep_schedule(codes):
+    """Code j holds from CODE_LEAD + (j-1)*CODE_TIME; a full sweep closes on code 0 again."""
+    sequence = list(range(codes)) + ([0] if codes == interpolator_code.CODES else [])
+    return [(0.0 if j == 0 else CODE_LEAD + (j - 1) * CODE_TIME, code) for j, code in enumerate(sequence)]
+
+
+def main_deck(slice_text, ports, vdd, codes, tstep):
+    schedule = sweep_schedule(codes)
+    stop = CODE_LEAD + (len(schedule) - 1) * CODE_TIME
+    saved = " ".join(f"v({net})" for net in CLOCKS + ("pidp", "pidn", "piep", "pien")) + " i(vdd)"
+    text = f"""PI BENCH: both interpolator slices over {codes} codes
+.include $ROOT/bench/models/clocks.sp
+{slice_text}
+* SUPPLY, CLOCKS AND STATIC INPUTS
+vdd vdd 0 pwl(0 0 100p {vdd})
+xclocks ck0 ck90 ck180 ck270 bench_clocks period={PERIOD * 1e12:g}p edge={CLOCK_EDGE * 1e12:g}p
+{static_inputs(ports, vdd)}vrstb rstb 0 pwl(0 0 1n 0 1.01n {vdd})
+
+* CODE
+* Each code holds {CODE_TIME * 1e12:g} ps and the sweep closes on code 0.
+{code_pins(schedule, vdd, "")}
+* SLICES, BUFFERS AND CLOCK LOADS
+{instance(ports, "pi_bench_sweep")}{outputs(ports)}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran {tstep:.3e} {stop:.5e} uic
+wrdata waves.txt {saved}
+.endc
+.end
+"""
+    return text, schedule, stop
+
+
+def slip_codes():
+    """Codes loaded word by word: up to each quadrant boundary and the wrap, across and back."""
+    codes, code = [0] * 3, 0
+    for boundary in (32, 64, 96, 128):
+        while code < boundary - 1:
+            code = min(code + SLIP_STEP, boundary - 1)
+            codes.append(code)
+        codes += [boundary % 128, code, boundary % 128]
+        code = boundary
+    return codes + [0] * 2
+
+
+def state_file(codes):
+    lines = []
+    for state, code in enumerate(codes):
+        bits = " ".join(f"{bit}s" for bit in interpolator_code.pins(code))
+        following = min(state + 1, len(codes) - 1)
+        lines.append(f"{state} {bits} 0 -> {following}")
+    return "\n".join(lines) + "\n"
+
+
+def slip_deck(slice_text, ports, vdd, codes, tstep):
+    """The code steps once a CK2G period from bench logic clocked by CK2G, with a skewed bus."""
+    bits = [f"piw{i}" for i in range(32)] + ["pis0", "pis1"]
+    skew = {bit: BUS_SKEW * index / 31 for index, bit in enumerate(bits[:32])}
+    skew.update({"pis0": BUS_SKEW, "pis1": 0.0})
+    digital = " ".join(f"d{bit}" for bit in bits)
+    lines = [f"acode [zero] ck2gd resetd [{digital}] codelogic",
+             f".model codelogic d_state(clk_delay={BUS_DELAY:.3e} reset_delay=1e-12 "
+             f"state_file=\"slip_states.txt\" reset_state=0)"]
+    for bit in bits:
+        delay = 1e-12 + skew[bit]
+        lines.append(f"a{bit}skew d{bit} e{bit} skew{bit}")
+        lines.append(f".model skew{bit} d_buffer(rise_delay={delay:.3e} fall_delay={delay:.3e})")
+        lines.append(f"a{bit}out [e{bit}] [{bit}_src] busdriver")
+        lines.append(f"r{bit} {bit}_src {bit} {SOURCE_OHMS}")
+    stop = RESET_RELEASE + (len(codes) + 3) * WORD_PERIOD
+    text = f"""PI BENCH: divider across the quadrant boundaries through the code register
+.include $ROOT/bench/models/clocks.sp
+{slice_text}
+* SUPPLY, CLOCKS AND STATIC INPUTS
+vdd vdd 0 pwl(0 0 100p {vdd})
+xclocks ck0 ck90 ck180 ck270 bench_clocks period={PERIOD * 1e12:g}p edge={CLOCK_EDGE * 1e12:g}p
+{static_inputs(ports, vdd)}vrstb rstb 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 10e-12:.4e} {vdd})
+
+* CODE LOGIC
+* Bench logic on CK2G steps the code once a word and drives the bus with {BUS_SKEW * 1e12:g} ps of
+* skew, the quadrant bits at both ends of it.
+vzero zero 0 0
+abridge [ck2g rstb zero] [ck2gd rstbd zerod] bridge
+.model bridge adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1e-12 fall_delay=1e-12)
+ainvert rstbd resetd invert
+.model invert d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+.model busdriver dac_bridge(out_low=0 out_high={vdd:.4g} t_rise={CODE_EDGE:.3e} t_fall={CODE_EDGE:.3e})
+{chr(10).join(lines).replace("[zero]", "[zerod]")}
+
+* SLICES, REGISTER, BUFFERS, DIVIDER AND CLOCK LOADS
+{instance(ports, "pi_bench_slip")}{outputs(ports)}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran {tstep:.3e} {stop:.5e} uic
+wrdata waves.txt v(ck2g) v(cke)
+.endc
+.end
+"""
+    return text, stop
+
+
+# SIMULATION
+
+def simulate(name, text, folder, header_text, netlist_text, stop, extra=None):
+    path = folder / f"{name}.sp"
+    path.write_text(deck.compose(text, header_text, netlist_text))
+    for file_name, content in (extra or {}).items():
+        (folder / file_name).write_text(content)
+    waves = folder / "waves.txt"
+    if waves.exists():
+        waves.unlink()
+    try:
+        figures, _ = deck.run(path, folder)
+    except deck.DeckError as exc:
+        raise BenchError(str(exc)) from exc
+    cpu = figures["_cpu_seconds"]
+    if not waves.exists():
+        raise BenchError(f"{name}: ngspice wrote no waveforms, see {folder}")
+    with open(waves) as handle:
+        names = handle.readline().split()
+    table = np.loadtxt(waves, skiprows=1)
+    waves.rename(folder / f"{name}.waves.txt")
+    data = {column: table[:, index] for index, column in enumerate(names)}
+    if "time" not in data or data["time"][-1] < stop - 2e-12:
+        raise BenchError(f"{name}: the transient stopped short of {stop * 1e9:.3f} ns, see {folder}")
+    return data, cpu
+
+
+def vector(data, net):
+    key = f"v({net})"
+    if key not in data:
+        raise BenchError(f"vector {key} missing from the waveforms")
+    return data[key]
+
+
+# MEASUREMENT
+
+def sweep_figures(data, schedule, vdd):
+    time = data["time"]
+    edges = {}
+    for net in CLOCKS:
+        times, sense = measure.crossings(time, vector(data, net), vdd / 2)
+        edges[net] = (times[sense > 0], times[sense < 0])
+    reference = CLOCK_EDGE / 2
+    starts = [CODE_LEAD + (j - 1) * CODE_TIME for j in range(len(schedule))]
+    windows = [(start + SETTLE, start + CODE_TIME) for start in starts]
+    phases = {stream: [] for stream in FIRING}
+    duty = {net: [] for net in CLOCKS}
+    swing = []
+    differential = {tag: vector(data, p) - vector(data, n) for tag, (p, n) in SLICES.items()}
+    for start, stop in windows:
+        for stream, (net, _) in FIRING.items():
+            edge = clock_phase.last_edge(edges[net][1], start, stop)
+            phases[stream].append(clock_phase.phase_deg(edge, reference, PERIOD))
+        for net in CLOCKS:
+            duty[net].append(clock_phase.duty_pct(*edges[net], start, stop, PERIOD))
+        swing += [clock_phase.swing_vppd(time, wave, start, stop) for wave in differential.values()]
+
+    figures, nonmonotonic, inl, dnl = {}, None, [], []
+    for stream, table in phases.items():
+        result = clock_phase.linearity(table, interpolator_code.CODES)
+        mask = result["nonmonotonic"]
+        nonmonotonic = mask if nonmonotonic is None else nonmonotonic | mask
+        inl.append(result["inl_deg"])
+        dnl.append(result["dnl_worst_lsb"])
+        figures[f"inl_{stream}_deg"] = result["inl_deg"]
+        figures[f"dnl_{stream}_lsb"] = result["dnl_worst_lsb"]
+        figures[f"step_min_{stream}_deg"] = float(result["steps"].min())
+        figures[f"step_max_{stream}_deg"] = float(result["steps"].max())
+        figures[f"turn_{stream}_deg"] = result["turn_deg"]
+    even, _ = clock_phase.lag_error(phases["de"][:-1], phases["ee"][:-1])
+    odd, _ = clock_phase.lag_error(phases["do"][:-1], phases["eo"][:-1])
+    halves, _ = clock_phase.lag_error(phases["de"][:-1], phases["do"][:-1], 180.0)
+    worst_duty = {net: clock_phase.worst_signed(np.asarray(values) - 50.0) + 50.0
+                  for net, values in duty.items()}
+    figures.update({
+        "nonmonotonic_steps": int(np.count_nonzero(nonmonotonic)),
+        "codes_measured": len({code for _, code in schedule}),
+        "inl_deg": max(inl),
+        "dnl_worst_lsb": clock_phase.worst_signed(dnl),
+        "quadrature_error_deg": max(even, odd),
+        "quadrature_even_deg": even,
+        "quadrature_odd_deg": odd,
+        "data_halves_error_deg": halves,
+        "duty_worst_pct": max(abs(value - 50.0) for value in worst_duty.values()),
+        **{f"duty_{net}_pct": value for net, value in worst_duty.items()},
+        "swing_min_vppd": min(swing),
+    })
+    return figures, phases
+
+
+def slip_figures(data, codes, vdd):
+    times, sense = measure.crossings(data["time"], vector(data, "ck2g"), vdd / 2)
+    rises = times[sense > 0]
+    if rises.size < len(codes) + 2:
+        raise BenchError(f"CK2G rose {rises.size} times, fewer than the {len(codes)} codes need")
+    # the first two words come out of reset
+    slips, counts = clock_phase.divider_slips(rises[2:], PERIOD, 4)
+    return {"divider_slips": slips, "words_counted": int(counts.size)}
+
+
+# BENCH
+
+def run_bench(folder, header_text, netlist_text, vdd, codes, tstep, parts, seed=None, pi_cell=None):
+    cpu_start = clock.process_time()
+    rx_text = (ROOT / "spice" / "nikso_rx.sp").read_text()
+    if pi_cell:
+        netlist_text = replace_subckt(netlist_text, "nikso_pi", Path(pi_cell).read_text())
+    figures, cpu = {}, 0.0
+    if "main" in parts:
+        slice_text, ports = bench_slice(rx_text, False, "pi_bench_sweep")
+        cells = netlist_text
+        if seed is not None:
+            cells, slice_text = seeded_slices(netlist_text, slice_text, seed)
+        figures["devices_sweep"] = count_devices(cells + "\n" + slice_text, "pi_bench_sweep")
+        text, schedule, stop = main_deck(slice_text, ports, vdd, codes, tstep)
+        data, used = simulate("sweep", text, folder, header_text, cells, stop)
+        cpu += used
+        swept, phases = sweep_figures(data, schedule, vdd)
+        figures.update(swept)
+        figures["sweep_cpu_seconds"] = used
+        table = ["code " + " ".join(f"{stream}_deg" for stream in FIRING)]
+        for index, (_, code) in enumerate(schedule):
+            table.append(f"{code} " + " ".join(f"{phases[s][index]:.4f}" for s in FIRING))
+        (folder / "phase_table.txt").write_text("\n".join(table) + "\n")
+    if "slip" in parts:
+        slice_text, ports = bench_slice(rx_text, True, "pi_bench_slip")
+        figures["devices_slip"] = count_devices(netlist_text + "\n" + slice_text, "pi_bench_slip")
+        codes_visited = slip_codes()
+        text, stop = slip_deck(slice_text, ports, vdd, codes_visited, tstep)
+        data, used = simulate("slip", text, folder, header_text, netlist_text, stop,
+                              {"slip_states.txt": state_file(codes_visited)})
+        cpu += used
+        figures.update(slip_figures(data, codes_visited, vdd))
+        figures["slip_cpu_seconds"] = used
+    figures["cpu_seconds"] = cpu + clock.process_time() - cpu_start
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--set", action="append", default=[], help="corner parameter NAME=VALUE")
+    parser.add_argument("--codes", type=int, default=interpolator_code.CODES,
+                        help="sweep codes 0..N-1 only, for step studies")
+    parser.add_argument("--tstep", type=float, default=2e-12, help="transient step in seconds")
+    parser.add_argument("--only", choices=["main", "slip"], default=None)
+    parser.add_argument("--seed", type=int, default=None, help="delvtrand seed for both slices")
+    parser.add_argument("--pi-cell", default=None, help="another nikso_pi netlist to sweep")
+    parser.add_argument("--out", default=None, help="run folder")
+    args = parser.parse_args()
+
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "pi" / args.corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    if os.environ.get("SIGNOFF_HEADER"):
+        if args.set:
+            print("pi: --set applies to the standalone header only", file=sys.stderr)
+            return 1
+        header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        overrides = dict(item.split("=", 1) for item in args.set)
+        header_text = deck.header(args.corner, overrides)
+        netlist_text = deck.netlist()
+        vdd = deck.corners()[args.corner]["vdd"]
+    parts = [args.only] if args.only else ["main", "slip"]
+    try:
+        figures = run_bench(folder, header_text, netlist_text, vdd, args.codes, args.tstep, parts,
+                            args.seed, args.pi_cell)
+    except (BenchError, clock_phase.PhaseError, measure.MeasureError, OSError, ValueError) as exc:
+        print(f"pi: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,175 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "bench" / "lib"))
+import interpolator_code  # noqa: E402
+import pi  # noqa: E402
+
+RX = (ROOT / "spice" / "nikso_rx.sp").read_text()
+VDD = 0.7
+
+
+# NETLIST SURGERY
+
+def test_sweep_slice_drops_front_end_and_register():
+    text, ports = pi.bench_slice(RX, False, "sweep")
+    instances = [line.split()[-1] for line in text.splitlines() if line.startswith("X")]
+    assert "nikso_picode" not in instances and "nikso_comp" not in instances
+    assert instances.count("nikso_pi") == 2 and instances.count("nikso_sampler") == 4
+    assert instances.count("nikso_deser") == 4 and "nikso_div4" in instances
+    assert "W31" in ports and "PIW0" not in ports and "PADP" not in ports
+    assert "CW_COMPP" not in text and "CW_CKEB" in text and "CW_W0" in text
+
+
+def test_slip_slice_keeps_the_register():
+    text, ports = pi.bench_slice(RX, True, "slip")
+    assert "nikso_picode" in text and "PIW0" in ports and "W0" not in ports
+
+
+def test_bench_slice_fails_when_a_clock_net_is_gone():
+    with pytest.raises(pi.BenchError):
+        pi.bench_slice(RX.replace("CKEB", "CKEX"), False, "sweep")
+
+
+def test_seeded_slices_differ_and_keep_sigma():
+    netlist = (ROOT / "spice" / "nikso_pi.sp").read_text()
+    text, _ = pi.bench_slice(RX, False, "sweep")
+    cells, slices = pi.seeded_slices(netlist, text, 3)
+    assert "nikso_pi_d" in slices and "nikso_pi_e" in slices
+    shifts = {}
+    for tag in "de":
+        _, body = pi.subckt_body(cells, f"nikso_pi_{tag}")
+        shifts[tag] = [(int(line.split("nfin=")[1].split()[0]), float(line.split("delvtrand=")[1].split()[0]))
+                       for line in body if line.startswith("N")]
+    assert [s for _, s in shifts["d"]] != [s for _, s in shifts["e"]]
+    fours = np.array([s for fins, s in shifts["d"] + shifts["e"] if fins == 4])
+    assert 5e-3 < fours.std() < 11e-3
+    again, _ = pi.seeded_slices(netlist, text, 3)
+    assert again == cells
+
+
+def test_replace_subckt_swaps_one_definition():
+    netlist = ".subckt a X\nR1 X 0 1\n.ends a\n.subckt b Y\nR2 Y 0 1\n.ends b\n"
+    swapped = pi.replace_subckt(netlist, "a", ".subckt a X\nR9 X 0 9\n.ends a\n")
+    assert "R9" in swapped and "R1" not in swapped and "R2" in swapped
+    with pytest.raises(pi.BenchError):
+        pi.replace_subckt(netlist, "c", "")
+
+
+# CODE SEQUENCES
+
+def test_sweep_visits_every_code_once_and_closes():
+    schedule = pi.sweep_schedule(128)
+    assert [code for _, code in schedule] == list(range(128)) + [0]
+    times = [moment for moment, _ in schedule]
+    assert np.allclose(np.diff(times[1:]), pi.CODE_TIME)
+
+
+def test_slip_codes_cross_every_boundary_both_ways_with_legal_steps():
+    codes = pi.slip_codes()
+    assert codes[0] == 0 and codes[-1] == 0
+    pairs = set(zip(codes, codes[1:]))
+    for boundary in (32, 64, 96, 0):
+        below = (boundary - 1) % 128
+        assert (below, boundary) in pairs and (boundary, below) in pairs
+    for first, second in zip(codes, codes[1:]):
+        step = (second - first + 64) % 128 - 64
+        assert abs(step) <= pi.SLIP_STEP
+        # a quadrant bit flips only at a zero weight of its pair
+        _, s0a, s1a = interpolator_code.code_bits(first)
+        _, s0b, s1b = interpolator_code.code_bits(second)
+        if s0a != s0b:
+            assert interpolator_code.weight(second) == 32 or interpolator_code.weight(first) == 32
+        if s1a != s1b:
+            assert interpolator_code.weight(second) == 0 or interpolator_code.weight(first) == 0
+
+
+def test_state_file_lists_every_code_in_order():
+    lines = pi.state_file([0, 31, 32]).splitlines()
+    assert len(lines) == 3
+    words = lines[2].split()
+    assert words[0] == "2" and words[-1] == "2" and words[-2] == "->"
+    bits = [int(word[0]) for word in words[1:35]]
+    assert bits == interpolator_code.pins(32)
+    assert lines[0].split()[-1] == "1"
+
+
+# SWEEP MEASUREMENT ON SYNTHETIC CLOCKS
+
+def square(time, fall, duty=0.5):
+    """A clock of the bench period that crosses VDD/2 falling at fall(time) with a given duty.
+
+    A cosine shape keeps the crossings exact to well under the sample spacing.
+    """
+    position = ((time - fall(time)) / pi.PERIOD) % 1.0
+    centre = 1.0 - duty / 2
+    return VDD / 2 + 0.3 * (np.cos(2 * np.pi * (position - centre)) - np.cos(np.pi * duty))
+
+
+def synthetic(lag=90.0, duty=0.5, stuck=None, swap=False):
+    schedule = pi.sweep_schedule(128)
+    starts = np.array([moment for moment, _ in schedule])
+    starts[0] = -1.0
+    starts[1:] += 10e-12                    # a step right at a window edge would glitch the square
+    time = np.arange(0.0, pi.CODE_LEAD + 128 * pi.CODE_TIME, 0.25e-12)
+    index = np.searchsorted(starts, time, side="right") - 1
+    code = np.array([c for _, c in schedule])[index].astype(float)
+    if stuck is not None:
+        code[code == stuck] = stuck - 1
+
+    def fall(offset):
+        return lambda t: pi.CLOCK_EDGE / 2 + (offset / 360 + code[:t.size] / 128) * pi.PERIOD
+
+    data = {"time": time,
+            "v(ckdb)": square(time, fall(40.0), duty),
+            "v(ckeb)": square(time, fall(40.0 + lag), duty),
+            "v(ckd)": square(time, fall(220.0), duty),
+            "v(cke)": square(time, fall(220.0 + lag), duty)}
+    if swap:
+        data["v(cke)"], data["v(ckeb)"] = data["v(ckeb)"], data["v(cke)"]
+    for net in ("pidp", "piep"):
+        data[f"v({net})"] = 0.6 + 0.1 * np.sin(2 * np.pi * time / pi.PERIOD)
+    for net in ("pidn", "pien"):
+        data[f"v({net})"] = 0.6 - 0.1 * np.sin(2 * np.pi * time / pi.PERIOD)
+    return data, schedule
+
+
+def test_ideal_clocks_measure_clean():
+    data, schedule = synthetic()
+    figures, _ = pi.sweep_figures(data, schedule, VDD)
+    assert figures["nonmonotonic_steps"] == 0
+    assert figures["codes_measured"] == 128
+    assert figures["inl_deg"] < 0.05
+    assert abs(figures["dnl_worst_lsb"]) < 0.05
+    assert figures["quadrature_error_deg"] < 0.1
+    assert figures["duty_worst_pct"] < 0.2
+    assert figures["swing_min_vppd"] == pytest.approx(0.4, rel=0.01)
+
+
+def test_quadrature_duty_and_a_stuck_code_show():
+    data, schedule = synthetic(lag=84.0, duty=0.53, stuck=70)
+    figures, _ = pi.sweep_figures(data, schedule, VDD)
+    assert figures["quadrature_error_deg"] == pytest.approx(6.0, abs=0.1)
+    assert figures["duty_worst_pct"] == pytest.approx(3.0, abs=0.2)
+    assert figures["duty_ckd_pct"] == pytest.approx(53.0, abs=0.2)
+    assert figures["nonmonotonic_steps"] == 1
+    assert figures["dnl_worst_lsb"] == pytest.approx(-1.0, abs=0.05) or \
+        figures["dnl_worst_lsb"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_swapped_edge_clock_fails_quadrature():
+    data, schedule = synthetic(swap=True)
+    figures, _ = pi.sweep_figures(data, schedule, VDD)
+    assert figures["quadrature_error_deg"] > 170.0
+
+
+def test_missing_clock_fails():
+    data, schedule = synthetic()
+    del data["v(cke)"]
+    with pytest.raises(pi.BenchError):
+        pi.sweep_figures(data, schedule, VDD)
