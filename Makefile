@@ -41,6 +41,3 @@ clean:
 generated:
 	$(PYTHON) spice/gen_pi.py
 	$(PYTHON) bench/decks/gen_pi_code.py
-	$(PYTHON) bench/decks/gen_pi_table.py --periods 2 --tmax 1.5p
-	$(PYTHON) bench/decks/gen_pi_table.py --periods 2 --tmax 1.5p --edge --title "PI QUADRATURE" --out bench/decks/pi_quadrature.sp
-	$(PYTHON) bench/decks/gen_pi_table.py --periods 2 --tmax 1.5p --half --title "PI PHASE TABLE AT HALF SPEED" --out bench/decks/pi_table_half.sp

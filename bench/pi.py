@@ -22,6 +22,7 @@ PERIOD = 125e-12
 CLOCK_EDGE = 25e-12            # bench clock edge, CK0 crosses mid-level half of it after each start
 CODE_TIME = 250e-12
 CODE_LEAD = 4.0e-9             # bias and clock buffers start from power-up at code 0
+TAIL = 0.75e-9                 # code 0 held after the sweep
 SETTLE = 120e-12               # edges this long after a code step count for that code
 SOURCE_OHMS = 1000
 CODE_EDGE = 10e-12
@@ -30,11 +31,13 @@ WORD_PERIOD = 4 * PERIOD
 RESET_RELEASE = 3.0e-9
 BUS_DELAY = 100e-12            # code logic clock-to-output after CK2G
 BUS_SKEW = 20e-12
-SLIP_STEP = 16                 # largest code step between the boundary visits
+SLIP_STEP = 31                 # code step up between the boundary visits; it only lengthens a period
+HALF = 0
 FRONT_END = ("nikso_term", "nikso_comp", "nikso_gain")
 FIRING = {"de": ("ckdb", -1), "ee": ("ckeb", -1), "do": ("ckd", -1), "eo": ("cke", -1)}
 CLOCKS = ("ckd", "ckdb", "cke", "ckeb")
 SLICES = {"data": ("pidp", "pidn"), "edge": ("piep", "pien")}
+QUADRANT_GATES = ("xslice.xpid.s0b", "xslice.xpid.s1b", "xslice.xpie.s0b", "xslice.xpie.s1b")
 EXPOSED = ["SAMPP", "SAMPN", "PIDP", "PIDN", "PIEP", "PIEN", "CKD", "CKDB", "CKE", "CKEB", "NBIAS"]
 
 
@@ -182,7 +185,7 @@ def instance(ports, name):
 
 def static_inputs(ports, vdd):
     """Every port that is neither a code input nor an output or supply, at its level."""
-    levels = {"en": vdd, "half": 0.0, "sampp": SAMPLER_INPUTS[0], "sampn": SAMPLER_INPUTS[1],
+    levels = {"en": vdd, "half": HALF * vdd, "sampp": SAMPLER_INPUTS[0], "sampn": SAMPLER_INPUTS[1],
               "iref": None}
     lines = []
     for port in (port.lower() for port in ports):
@@ -224,8 +227,9 @@ def sweep_schedule(codes):
 
 def main_deck(slice_text, ports, vdd, codes, tstep):
     schedule = sweep_schedule(codes)
-    stop = CODE_LEAD + (len(schedule) - 1) * CODE_TIME
-    saved = " ".join(f"v({net})" for net in CLOCKS + ("pidp", "pidn", "piep", "pien")) + " i(vdd)"
+    stop = CODE_LEAD + (len(schedule) - 1) * CODE_TIME + TAIL
+    saved = " ".join(f"v({net})" for net in CLOCKS + ("pidp", "pidn", "piep", "pien") + QUADRANT_GATES)
+    saved += " v(s0) v(s1) i(vdd)"
     text = f"""PI BENCH: both interpolator slices over {codes} codes
 .include $ROOT/bench/models/clocks.sp
 {slice_text}
@@ -407,8 +411,34 @@ def sweep_figures(data, schedule, vdd):
         "duty_worst_pct": max(abs(value - 50.0) for value in worst_duty.values()),
         **{f"duty_{net}_pct": value for net, value in worst_duty.items()},
         "swing_min_vppd": min(swing),
+        "quadrant_settle_ps": quadrant_settle(data, schedule, vdd) * 1e12,
     })
     return figures, phases
+
+
+def quadrant_settle(data, schedule, vdd):
+    """Worst time from a quadrant pin's flip to its inverted switch gate within 10% of a rail.
+
+    The run holds code 0 for TAIL after its last window, so the wrap's flip has time to settle.
+    """
+    time = data["time"]
+    worst = 0.0
+    for bit in (0, 1):
+        flips, sense = measure.crossings(time, vector(data, f"s{bit}"), vdd / 2)
+        if flips.size == 0:
+            raise BenchError(f"quadrant bit S{bit} never flips")
+        ends = np.append(flips[1:], time[-1])
+        for gate in QUADRANT_GATES[bit::2]:
+            wave = vector(data, gate)
+            for flip, direction, end in zip(flips, sense, ends):
+                inside = (time > flip) & (time <= end)
+                target = 0.0 if direction > 0 else vdd
+                try:
+                    settled = clock_phase.settle_time(time[inside], wave[inside], target, 0.1 * vdd)
+                except clock_phase.PhaseError:
+                    settled = end    # not settled by the next flip or the end: at least this long
+                worst = max(worst, settled - flip)
+    return worst
 
 
 def slip_figures(data, codes, vdd):
@@ -422,6 +452,12 @@ def slip_figures(data, codes, vdd):
 
 
 # BENCH
+
+def half_speed():
+    """4 GHz bench clocks with HALF high, each code held twice as long."""
+    global PERIOD, CODE_TIME, SETTLE, HALF
+    PERIOD, CODE_TIME, SETTLE, HALF = 2 * PERIOD, 2 * CODE_TIME, 2 * SETTLE, 1
+
 
 def run_bench(folder, header_text, netlist_text, vdd, codes, tstep, parts, seed=None, pi_cell=None):
     cpu_start = clock.process_time()
@@ -467,6 +503,7 @@ def main():
                         help="sweep codes 0..N-1 only, for step studies")
     parser.add_argument("--tstep", type=float, default=2e-12, help="transient step in seconds")
     parser.add_argument("--only", choices=["main", "slip"], default=None)
+    parser.add_argument("--half", action="store_true", help="the sweep on 4 GHz clocks with HALF high")
     parser.add_argument("--seed", type=int, default=None, help="delvtrand seed for both slices")
     parser.add_argument("--pi-cell", default=None, help="another nikso_pi netlist to sweep")
     parser.add_argument("--out", default=None, help="run folder")
@@ -487,6 +524,9 @@ def main():
         netlist_text = deck.netlist()
         vdd = deck.corners()[args.corner]["vdd"]
     parts = [args.only] if args.only else ["main", "slip"]
+    if args.half:
+        half_speed()
+        parts = ["main"]
     try:
         figures = run_bench(folder, header_text, netlist_text, vdd, args.codes, args.tstep, parts,
                             args.seed, args.pi_cell)

@@ -182,3 +182,21 @@ def test_missing_extra_and_swallowed_edges_count():
 def test_divider_needs_edges():
     with pytest.raises(clock_phase.PhaseError):
         clock_phase.divider_slips([1e-9, 1.5e-9], PERIOD, 4)
+
+
+# SETTLING
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 1e-9, 10001)
+    wave = 0.7 * (1 - np.exp(-time / 100e-12))
+    settled = clock_phase.settle_time(time, wave, 0.7, 0.07)
+    assert settled == pytest.approx(100e-12 * np.log(10), rel=1e-3)
+
+
+def test_settle_time_takes_the_last_excursion_and_fails_if_never_settled():
+    time = np.linspace(0, 1e-9, 1001)
+    wave = np.full_like(time, 0.7)
+    wave[500] = 0.0
+    assert clock_phase.settle_time(time, wave, 0.7, 0.07) == pytest.approx(time[501])
+    with pytest.raises(clock_phase.PhaseError):
+        clock_phase.settle_time(time, np.zeros_like(time), 0.7, 0.07)

@@ -12,11 +12,6 @@ ROOT = Path(__file__).resolve().parent.parent
 GENERATED = [
     ("spice/gen_pi.py {{}} {out}", "spice/nikso_pi.sp"),
     ("bench/decks/gen_pi_code.py {out}", "bench/decks/pi_code.sp"),
-    ("bench/decks/gen_pi_table.py --periods 2 --tmax 1.5p --out {out}", "bench/decks/pi_table.sp"),
-    ("bench/decks/gen_pi_table.py --periods 2 --tmax 1.5p --edge --title 'PI QUADRATURE' --out {out}",
-     "bench/decks/pi_quadrature.sp"),
-    ("bench/decks/gen_pi_table.py --periods 2 --tmax 1.5p --half --title 'PI PHASE TABLE AT HALF SPEED' "
-     "--out {out}", "bench/decks/pi_table_half.sp"),
 ]
 
 

@@ -111,12 +111,12 @@ def square(time, fall, duty=0.5):
     return VDD / 2 + 0.3 * (np.cos(2 * np.pi * (position - centre)) - np.cos(np.pi * duty))
 
 
-def synthetic(lag=90.0, duty=0.5, stuck=None, swap=False):
+def synthetic(lag=90.0, duty=0.5, stuck=None, swap=False, gate_tau=1e-12):
     schedule = pi.sweep_schedule(128)
     starts = np.array([moment for moment, _ in schedule])
     starts[0] = -1.0
     starts[1:] += 10e-12                    # a step right at a window edge would glitch the square
-    time = np.arange(0.0, pi.CODE_LEAD + 128 * pi.CODE_TIME, 0.25e-12)
+    time = np.arange(0.0, pi.CODE_LEAD + 128 * pi.CODE_TIME + pi.TAIL, 0.25e-12)
     index = np.searchsorted(starts, time, side="right") - 1
     code = np.array([c for _, c in schedule])[index].astype(float)
     if stuck is not None:
@@ -132,6 +132,17 @@ def synthetic(lag=90.0, duty=0.5, stuck=None, swap=False):
             "v(cke)": square(time, fall(220.0 + lag), duty)}
     if swap:
         data["v(cke)"], data["v(ckeb)"] = data["v(ckeb)"], data["v(cke)"]
+    bits = np.array([interpolator_code.pins(int(c))[32:] for c in code]) * VDD
+    for bit in (0, 1):
+        pin = bits[:, bit]
+        data[f"v(s{bit})"] = pin
+        gate = np.empty_like(pin)
+        gate[0] = VDD - pin[0]
+        step = time[1] - time[0]
+        for k in range(1, pin.size):
+            gate[k] = gate[k - 1] + (VDD - pin[k] - gate[k - 1]) * (1 - np.exp(-step / gate_tau))
+        for net in pi.QUADRANT_GATES[bit::2]:
+            data[f"v({net})"] = gate
     for net in ("pidp", "piep"):
         data[f"v({net})"] = 0.6 + 0.1 * np.sin(2 * np.pi * time / pi.PERIOD)
     for net in ("pidn", "pien"):
@@ -149,6 +160,7 @@ def test_ideal_clocks_measure_clean():
     assert figures["quadrature_error_deg"] < 0.1
     assert figures["duty_worst_pct"] < 0.2
     assert figures["swing_min_vppd"] == pytest.approx(0.4, rel=0.01)
+    assert figures["quadrant_settle_ps"] < 5.0
 
 
 def test_quadrature_duty_and_a_stuck_code_show():
@@ -160,6 +172,12 @@ def test_quadrature_duty_and_a_stuck_code_show():
     assert figures["nonmonotonic_steps"] == 1
     assert figures["dnl_worst_lsb"] == pytest.approx(-1.0, abs=0.05) or \
         figures["dnl_worst_lsb"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_slow_quadrant_gate_shows_its_settling():
+    data, schedule = synthetic(gate_tau=300e-12)
+    figures, _ = pi.sweep_figures(data, schedule, VDD)
+    assert figures["quadrant_settle_ps"] == pytest.approx(300 * np.log(10), rel=0.02)
 
 
 def test_swapped_edge_clock_fails_quadrature():

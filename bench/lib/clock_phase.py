@@ -129,6 +129,22 @@ def swing_vppd(time, differential, start, stop):
     return float(inside.max() - inside.min())
 
 
+# SETTLING
+
+def settle_time(time, value, target, band):
+    """First time from which value stays within band of target."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.shape != value.shape:
+        raise PhaseError("a settling wave needs matching time and value")
+    outside = np.nonzero(np.abs(value - target) > band)[0]
+    if outside.size == 0:
+        return float(time[0])
+    if outside[-1] == time.size - 1:
+        raise PhaseError("the wave never settles")
+    return float(time[outside[-1] + 1])
+
+
 # DIVIDER
 
 def divider_slips(edges, clock_period, ratio):
