@@ -29,6 +29,7 @@ def test_sweep_slice_drops_front_end_and_register():
 def test_slip_slice_keeps_the_register():
     text, ports = pi.bench_slice(RX, True, "slip")
     assert "nikso_picode" in text and "PIW0" in ports and "W0" not in ports
+    assert "nikso_div4" in text and "nikso_deser" not in text and "DE0" not in ports
 
 
 def test_bench_slice_fails_when_a_clock_net_is_gone():
