@@ -111,3 +111,48 @@ no waveform of S0 and S1 to show it. The planned fix is to make the register tra
 while RSTB is low, so the code bus reaches the slices before the divider starts. Until it
 is built and rerun, the lane rows at ss_cold stand in ``signoff/pending``.
 
+
+Resistor inverters in the interpolator
+--------------------------------------
+
+Each interpolator slice made the inverted gate of its two quadrant switches and of its 32
+unit-cell A switches with a 100 kΩ pull-up against a 1-fin NMOS, 34 resistors a slice. A
+pull-up conducts whenever its input is high, so the pair drew current at every code and
+had a slow rising edge. CMOS inverters now make those gates. In the pi bench at ss_cold
+(``bench/pi.py``, main run only) the supply current of both slices with their buffers and
+clock loads, averaged over the sweep, fell from 1.193 mA to 1.011 mA with that change alone.
+
+Interpolator steps that stall at the end of each quadrant
+---------------------------------------------------------
+
+With the landed slice the pi bench at ss_cold (``bench/pi.py --pi-cell`` with the landed
+netlist) found 18 code steps that did not advance at the sampler clock pins, a worst DNL of
+−1.20 LSB on CKD and +1.50 LSB on CKE, and 15.4° of INL. In every quadrant the steps
+shrank from about 3.5° to between −1.1° and +0.7° over its last eight codes. The slice output
+itself, taken as the zero crossing of PIDP − PIDN in the same run, was monotonic, with steps
+of 1.87° to 5.12° and 7.3° of INL. The stall comes from the clock buffer, whose delay moved
+between 49.1 and 51.7 ps within each quadrant as the shape of its 0.20 Vppd input changed.
+That delay rises over the first half of a quadrant and falls over the second, where it
+cancels the interpolator's own step. The 2-fin unit mirrors add spread on top of this. Their
+current has a sigma of 14.5% at ss_cold in a 150-sample operating point of the bias cell with
+2-fin mirrors at 0.3 V.
+
+We made two changes in the slice. Each unit mirror is now two 4-fin devices in series, which
+carry the same 10 µA as one 2-fin device with a current sigma of 9.1% (same check). The loads
+are 1.1 kΩ with 18 fF instead of 700 Ω with 45 fF, which raises the smallest running swing at
+ss_cold from 0.21 to 0.43 Vppd at the same current, so the buffer's delay varies less with the
+code. In a 41-code sweep at ss_cold over the first quadrant boundary, the worst DNL at the clock
+pins went from −1.26 LSB (CMOS drive and stacked mirrors alone) to −0.49 LSB. The part of the
+nonlinearity that remains is the buffer's, which owns the rest of the fix.
+
+Slow quadrant gates in the interpolator
+---------------------------------------
+
+The landed slice pulled its inverted quadrant gates S0B and S1B up through 100 kΩ onto
+64 fins of switch gate. In the quadrant flip deck at ss_cold (``bench/decks/pi_flip.sp``,
+both bits flipped together and back) S0B and S1B took 481 ps and 303 ps to rise to 90% of
+VDD, and the last tenth of the rise takes as long again. The switch that takes over a pair
+was still short of its gate drive when the next codes arrived, one CK2G period later. CMOS
+inverters of 4 PMOS and 2 NMOS fins now drive these gates, and the same deck gives 13 to
+29 ps for all four edges. The pi bench reports the slowest of the four gates in its sweep
+as ``quadrant_settle_ps``.
