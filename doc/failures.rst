@@ -141,9 +141,11 @@ We made two changes in the slice. Each unit mirror is now two 4-fin devices in s
 carry the same 10 µA as one 2-fin device with a current sigma of 9.1% (same check). The loads
 are 1.1 kΩ with 18 fF instead of 700 Ω with 45 fF, which raises the smallest running swing at
 ss_cold from 0.21 to 0.43 Vppd at the same current, so the buffer's delay varies less with the
-code. In a 41-code sweep at ss_cold over the first quadrant boundary, the worst DNL at the clock
-pins went from −1.26 LSB (CMOS drive and stacked mirrors alone) to −0.49 LSB. The part of the
-nonlinearity that remains is the buffer's, which owns the rest of the fix.
+code. In a 41-code sweep at ss_cold over the first quadrant boundary, still with the landed clock
+buffer, the worst DNL at the clock pins went from −1.26 LSB (CMOS drive and stacked mirrors
+alone) to −0.49 LSB. With the repaired clock path, whose buffer has linear gain stages ahead of
+its limiter, the full bench at ss_cold gives no stalled step, a worst DNL of +0.50 LSB and 5.0°
+of INL (``bench/pi.py``, ss_cold).
 
 Slow quadrant gates in the interpolator
 ---------------------------------------
