@@ -399,9 +399,11 @@ def sweep_figures(data, schedule, vdd):
         figures[f"step_min_{stream}_deg"] = float(result["steps"].min())
         figures[f"step_max_{stream}_deg"] = float(result["steps"].max())
         figures[f"turn_{stream}_deg"] = result["turn_deg"]
-    even, _ = clock_phase.lag_error(phases["de"][:-1], phases["ee"][:-1])
-    odd, _ = clock_phase.lag_error(phases["do"][:-1], phases["eo"][:-1])
-    halves, _ = clock_phase.lag_error(phases["de"][:-1], phases["do"][:-1], 180.0)
+    # a full sweep ends on code 0 again, which the first entry already holds
+    last = -1 if len(schedule) > interpolator_code.CODES else None
+    even, _ = clock_phase.lag_error(phases["de"][:last], phases["ee"][:last])
+    odd, _ = clock_phase.lag_error(phases["do"][:last], phases["eo"][:last])
+    halves, _ = clock_phase.lag_error(phases["de"][:last], phases["do"][:last], 180.0)
     worst_duty = {net: clock_phase.worst_signed(np.asarray(values) - 50.0) + 50.0
                   for net, values in duty.items()}
     figures.update({
