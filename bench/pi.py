@@ -508,6 +508,8 @@ def main():
     parser.add_argument("--set", action="append", default=[], help="corner parameter NAME=VALUE")
     parser.add_argument("--codes", type=int, default=interpolator_code.CODES,
                         help="sweep codes 0..N-1 only, for step studies")
+    # Against 0.5 ps, 2 ps moved the phases of codes 0 to 32 at ss_cold by at most 0.44 deg
+    # and their steps by at most 0.16 deg, at a third of the CPU time a nanosecond.
     parser.add_argument("--tstep", type=float, default=2e-12, help="transient step in seconds")
     parser.add_argument("--only", choices=["main", "slip"], default=None)
     parser.add_argument("--half", action="store_true", help="the sweep on 4 GHz clocks with HALF high")
