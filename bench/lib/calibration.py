@@ -1,0 +1,115 @@
+"""Trim codes and the three calibration steps, as the logic runs them, on a decision callback."""
+
+import math
+
+
+class CalibrationError(ValueError):
+    pass
+
+
+# CODE MAPPINGS
+
+COMPARATOR_BITS = 8          # TRIMC7 sign, TRIMC6..0 magnitude
+COMPARATOR_LIMIT = 127
+SAMPLER_BITS = 6             # T5..T0, two's complement
+SAMPLER_LOW = -32
+SAMPLER_HIGH = 31
+
+
+def comparator_bits(value):
+    """TRIMC0..TRIMC7 for a signed comparator trim, sign and magnitude."""
+    if not isinstance(value, int) or abs(value) > COMPARATOR_LIMIT:
+        raise CalibrationError(f"comparator trim {value!r} is outside +-{COMPARATOR_LIMIT}")
+    magnitude = abs(value)
+    return [(magnitude >> bit) & 1 for bit in range(7)] + [1 if value < 0 else 0]
+
+
+def sampler_bits(value):
+    """T0..T5 for a signed sampler trim, two's complement."""
+    if not isinstance(value, int) or not SAMPLER_LOW <= value <= SAMPLER_HIGH:
+        raise CalibrationError(f"sampler trim {value!r} is outside {SAMPLER_LOW}..{SAMPLER_HIGH}")
+    word = value & 0x3F
+    return [(word >> bit) & 1 for bit in range(SAMPLER_BITS)]
+
+
+# SEARCHES
+# decide(value) applies a signed trim and returns True when the density is above 50%. The
+# density rises with the trim value for both trims.
+
+def comparator_search(decide):
+    """Sign first at zero, then seven magnitude bits from the top, one decision each.
+
+    decide(value) is True when the density at that signed trim is above 50%, and the density
+    rises with the trim value. The result is the value nearest the 50% point from below in
+    magnitude, as a sign and magnitude search leaves it.
+    """
+    negative = decide(0)
+    magnitude = 0
+    for bit in range(6, -1, -1):
+        trial = magnitude | (1 << bit)
+        value = -trial if negative else trial
+        above = decide(value)
+        # keep the bit while the trim has not yet carried the density across 50%
+        if above == negative:
+            magnitude = trial
+    return -magnitude if negative else magnitude
+
+
+def sampler_search(decide):
+    """Six bits of an offset-binary word with T5 inverted, one decision each.
+
+    decide(value) is True when the density at that signed trim is above 50%. A higher sampler
+    code moves the trip point down, so the density rises with the trim value: a decision
+    above 50% clears the bit under trial.
+    """
+    word = 0
+    for bit in range(SAMPLER_BITS - 1, -1, -1):
+        trial = word | (1 << bit)
+        if not decide(trial - 32):
+            word = trial
+    return word - 32
+
+
+def at_limit(value, low, high):
+    return value <= low or value >= high
+
+
+def check_steps(noise_rms, step, sigmas=2.5):
+    """Trim steps that move the input by at least sigmas times the noise."""
+    if not (noise_rms > 0 and step > 0) or not math.isfinite(noise_rms / step):
+        raise CalibrationError(f"check needs a positive noise ({noise_rms}) and step ({step})")
+    return max(1, math.ceil(sigmas * noise_rms / step - 1e-9))
+
+
+def density_rises(below, above):
+    """The check of a search: under 25% m steps below the result and over 75% m steps above."""
+    for density in (below, above):
+        if not 0.0 <= density <= 1.0:
+            raise CalibrationError(f"density {density!r} is outside 0..1")
+    return below < 0.25 and above > 0.75
+
+
+def centre_window(start, decide, low=-COMPARATOR_LIMIT, high=COMPARATOR_LIMIT):
+    """Walk the comparator trim until the samplers flip, then back until they flip back.
+
+    decide(value) applies the trim and returns the samplers' state. The walk first moves in
+    the direction that brings the state over, one step a decision. It returns the midpoint of
+    the two trims where a flip was first seen, the two trims, and whether a walk hit a limit.
+    """
+    state = decide(start)
+    direction = -1 if state else 1
+    value, first = start, None
+    while first is None:
+        if not low <= value + direction <= high:
+            return None, None, None, True
+        value += direction
+        if decide(value) != state:
+            first = value
+    while True:
+        if not low <= value - direction <= high:
+            return None, first, None, True
+        value -= direction
+        if decide(value) == state:
+            second = value
+            break
+    return (first + second) // 2, first, second, False

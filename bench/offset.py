@@ -1,0 +1,593 @@
+#!/usr/bin/env python3
+"""Offset calibration of the front end and the four samplers over fixed mismatch seeds."""
+
+import argparse
+import math
+import os
+import re
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+import calibration  # noqa: E402
+import deck  # noqa: E402
+import session  # noqa: E402
+import trip  # noqa: E402
+
+ROOT = deck.ROOT
+PERIOD = 125e-12
+EDGE = 15e-12                 # 10-90% near 12 ps, as the clock buffers give
+CLOCK_START = 100e-12
+TSTEP = 2e-12
+SEEDS = 20
+SIGMA_4FIN = 8e-3
+CM = 0.45
+SAMPLERS = ("de", "ee", "do", "eo")     # in firing order: 0, 90, 180, 270 degrees
+CLOCK_PIN = {"de": "ckdb", "ee": "ckeb", "do": "ckd", "eo": "cke"}
+FLOP_CLOCK = {"de": "ckd", "ee": "ckd", "do": "ckdb", "eo": "ckdb"}
+DATA = ("de", "do")
+EDGES = ("ee", "eo")
+MISMATCHED = {"xcomp": "nikso_comp", "xgain": "nikso_gain", "xbias": "nikso_bias",
+              "xsde": "nikso_sampler", "xsee": "nikso_sampler", "xsdo": "nikso_sampler",
+              "xseo": "nikso_sampler"}
+
+# timing of one decision, from the trim change to the read of the last sampler
+SETTLE_STEP = 0.75 * PERIOD   # trim change to the first of four decisions
+SETTLE_WALK = 0.5 * PERIOD    # trim change to the one decision of a centring step
+READ_DELAY = 0.4 * PERIOD     # a sampler's Q is read this long after it fires
+START_WAIT = 8 * PERIOD       # bias and samplers settle after the operating point
+HYSTERESIS_WAIT = 6 * PERIOD  # code 2 regenerates before the walk starts
+RAMP_PERIODS = 24
+RAMP_SPAN = 24e-3             # either side of the idle level at the sampler inputs
+RAMP_LEAD = 2 * PERIOD
+DC_SPAN = 25e-3               # pad sweep for the code-0 crossing
+DC_STEP = 0.1e-3
+WINDOW_SPAN = 40e-3           # pad sweep for the code-2 trip points
+WINDOW_STEP = 0.05e-3
+
+
+class OffsetError(RuntimeError):
+    pass
+
+
+# NETLIST
+
+def joined(text):
+    return re.sub(r"\n\+", " ", text)
+
+
+def subckt_ports(netlist_text, name):
+    for line in joined(netlist_text).splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            return [word.upper() for word in words[2:] if "=" not in word]
+    raise OffsetError(f"cell {name} not found in the netlist")
+
+
+def subckt_devices(netlist_text, name):
+    """(device, fins) of every transistor in a cell, in netlist order."""
+    devices, inside = [], False
+    for line in joined(netlist_text).splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1].lower() == name
+        elif head.startswith(".ends"):
+            inside = False
+        elif inside and head.startswith("n"):
+            fins = [word.split("=", 1)[1] for word in words if word.lower().startswith("nfin=")]
+            if not fins:
+                raise OffsetError(f"{name}: device {words[0]} has no nfin")
+            devices.append((head, int(float(fins[0]))))
+    if not devices:
+        raise OffsetError(f"cell {name} has no transistors")
+    return devices
+
+
+def mismatch_devices(netlist_text):
+    return [(f"n.{instance}.{device}", fins)
+            for instance, cell in MISMATCHED.items()
+            for device, fins in subckt_devices(netlist_text, cell)]
+
+
+def mismatch(devices, seed):
+    """Threshold offsets of one seed, 8 mV sigma at four fins."""
+    rng = np.random.default_rng(seed)
+    draws = rng.standard_normal(len(devices))
+    return [SIGMA_4FIN * math.sqrt(4 / fins) * draw for (_, fins), draw in zip(devices, draws)]
+
+
+def comparator_trim_pins(netlist_text):
+    ports = subckt_ports(netlist_text, "nikso_comp")
+    pins = [port for port in ports if port.startswith("TRIMC")]
+    if pins and pins != [f"TRIMC{bit}" for bit in range(8)]:
+        raise OffsetError(f"nikso_comp has trim pins {pins}, expected TRIMC0..TRIMC7")
+    return bool(pins)
+
+
+# DECK
+
+def control(name, node, value=0.0):
+    """A static control input through the bench's 1 kohm source impedance."""
+    return f"V{name} {name}_src 0 DC {value}\nR{name} {name}_src {node} 1k\n"
+
+
+def bench_text(trimmed, vdd):
+    trim = " ".join(f"trimc{bit}" for bit in range(8)) + " " if trimmed else ""
+    lines = [f"NIKSO offset: front end and four samplers on an idle line",
+             ".include $ROOT/bench/models/clocks.sp",
+             ".include $ROOT/bench/models/pads.sp",
+             "",
+             "* FIRST FLOP OF EACH DESERIALISER",
+             ".subckt bench_flop_input D CK VDD VSS",
+             "NP11 A1 D VDD VDD pmos_lvt l=21n nfin=1",
+             "NP12 X1 CK A1 VDD pmos_lvt l=21n nfin=1",
+             "NN13 X1 D VSS VSS nmos_lvt l=21n nfin=1",
+             "NP14 Y1 CK VDD VDD pmos_lvt l=21n nfin=1",
+             "NN15 Y1 X1 B1 VSS nmos_lvt l=21n nfin=2",
+             "NN16 B1 CK VSS VSS nmos_lvt l=21n nfin=2",
+             "CW_A1 A1 VSS {0.15f*wire_scale}",
+             "CW_X1 X1 VSS {0.15f*wire_scale}",
+             "CW_Y1 Y1 VSS {0.15f*wire_scale}",
+             "CW_B1 B1 VSS {0.15f*wire_scale}",
+             ".ends bench_flop_input",
+             "",
+             "* SUPPLY, REFERENCE AND CONTROLS",
+             "VDD vdd 0 {vdd}",
+             "IIREF 0 iref DC 20u",
+             "RIREF iref 0 10meg",
+             "CIREF iref 0 20f",
+             control("en", "en", vdd).rstrip(),
+             control("hyst0", "hyst0").rstrip(),
+             control("hyst1", "hyst1").rstrip()]
+    if trimmed:
+        lines += [control(f"trimc{bit}", f"trimc{bit}").rstrip() for bit in range(8)]
+    for name in SAMPLERS:
+        lines += [control(f"trim{name}{bit}", f"trim{name}{bit}").rstrip() for bit in range(6)]
+    lines += ["",
+              "* IDLE LINE",
+              "* The far end drives no current, so its 100 ohm source termination holds the pads",
+              "* at common mode. VU sets a differential level for the sweeps and the ramp.",
+              f"VCM cm 0 {CM}",
+              "VU up cm DC 0 AC 1 PWL(0 0)",
+              "EUN un cm up cm -1",
+              "RFP up padp 50",
+              "RFN un padn 50",
+              "xpads padp padn bench_pad",
+              "",
+              "* FRONT END",
+              "XTERM padp padn ct 0 nikso_term",
+              f"XCOMP padp padn compp compn hyst0 hyst1 {trim}nbias vdd 0 nikso_comp",
+              "XGAIN compp compn sampp sampn pbias vdd 0 nikso_gain",
+              "XBIAS iref en nbias pbias vdd 0 nikso_bias",
+              "",
+              "* SAMPLERS AND THEIR LOADS",
+              f"xclocks ckd cke ckdb ckeb bench_clocks low=0 edge={EDGE:.3e} start={CLOCK_START:.3e}"]
+    for name in SAMPLERS:
+        trims = " ".join(f"trim{name}{bit}" for bit in range(6))
+        lines.append(f"XS{name.upper()} sampp sampn {CLOCK_PIN[name]} q{name} qb{name} {trims} vdd 0 "
+                     "nikso_sampler")
+        lines.append(f"XL{name.upper()} q{name} {FLOP_CLOCK[name]} vdd 0 bench_flop_input")
+    lines += ["", "* WIRE LOAD"]
+    for net in ["ct", "compp", "compn", "sampp", "sampn", "nbias", "pbias", "ckd", "ckdb", "cke",
+                "ckeb"] + [f"q{name}" for name in SAMPLERS] + [f"qb{name}" for name in SAMPLERS]:
+        lines.append(f"CW_{net.upper()} {net} 0 {{0.15f*wire_scale}}")
+    lines += ["", ".options method=gear", ".end", ""]
+    return "\n".join(lines)
+
+
+def next_period(moment, settle):
+    """First period whose DE firing comes at least settle after moment."""
+    return math.ceil((moment + settle - CLOCK_START - EDGE / 2) / PERIOD - 1e-9)
+
+
+def after_steps(moment, steps, settle, names=SAMPLERS):
+    """Time of the last read after a number of decision steps that start at moment."""
+    for _ in range(steps):
+        period = next_period(moment, settle)
+        moment = max(fire_time(name, period) for name in names) + READ_DELAY + 1e-12
+    return moment
+
+
+def fire_time(name, period_index):
+    """Middle of the clock edge on which a sampler decides."""
+    return CLOCK_START + EDGE / 2 + (period_index + SAMPLERS.index(name) / 4) * PERIOD
+
+
+# SESSION
+
+class Bench:
+    """The offset deck in one ngspice process, with the trims, the line level and the decisions."""
+
+    def __init__(self, folder, deck_path, vdd, trimmed, devices):
+        self.folder = Path(folder)
+        self.vdd = vdd
+        self.trimmed = trimmed
+        self.devices = devices
+        self.spice = session.Session(deck_path, folder)
+        self.spice.command("set wr_singlescale", "set wr_vecnames", "option numdgt=9")
+        self.now = 0.0
+
+    def close(self):
+        self.spice.close()
+
+    # controls
+    def level(self, name, bit):
+        return f"alter v{name} dc={self.vdd if bit else 0}"
+
+    def comparator(self, value):
+        if not self.trimmed:
+            raise OffsetError("nikso_comp has no trim pins")
+        self.spice.command(*[self.level(f"trimc{bit}", level)
+                             for bit, level in enumerate(calibration.comparator_bits(value))])
+
+    def samplers(self, values):
+        lines = []
+        for name, value in values.items():
+            lines += [self.level(f"trim{name}{bit}", level)
+                      for bit, level in enumerate(calibration.sampler_bits(value))]
+        self.spice.command(*lines)
+
+    def hysteresis(self, code):
+        self.spice.command(self.level("hyst0", code & 1), self.level("hyst1", code & 2))
+
+    def apply_mismatch(self, shifts):
+        lines = [f"alter @{device}[delvtrand]={shift:.6e}"
+                 for (device, _), shift in zip(self.devices, shifts)]
+        for start in range(0, len(lines), 50):
+            self.spice.command(*lines[start:start + 50])
+
+    # analyses
+    def sweep(self, start, stop, step, name):
+        """DC sweep of the line level, returning pad, comparator and sampler-input differentials."""
+        path = self.folder / f"{name}.txt"
+        if path.exists():
+            path.unlink()
+        self.spice.command(f"dc vu {start:.6e} {stop:.6e} {step:.6e}",
+                           f"wrdata {path.name} v(padp,padn) v(compp,compn) v(sampp,sampn)",
+                           "destroy all")
+        table = trip.read_columns(path, 4)
+        return table[:, 1], table[:, 2], table[:, 3]
+
+    def noise(self):
+        """Front-end noise at the sampler inputs, integrated from 1 MHz to 100 GHz."""
+        values = self.spice.values("noise v(sampp,sampn) vu dec 20 1meg 100g",
+                                   "setplot noise2", "print onoise_total", "destroy all")
+        if "onoise_total" not in values:
+            raise OffsetError("the noise analysis printed no total")
+        return values["onoise_total"]
+
+    def ramp(self, points):
+        pairs = " ".join(f"{moment:.6e} {value:.6e}" for moment, value in points)
+        self.spice.command(f"alter @vu[pwl] = [ {pairs} ]")
+
+    def start(self, stop, until):
+        self.spice.command("delete all", f"stop when time > {until:.6e}",
+                           f"tran {TSTEP:.3e} {stop:.6e}")
+        self.now = until
+
+    def advance(self, until):
+        if until <= self.now:
+            raise OffsetError("the transient cannot go back in time")
+        self.spice.command("delete all", f"stop when time > {until:.6e}", "resume")
+        self.now = until
+
+    def read(self, points):
+        return self.spice.measure(points)
+
+    def decisions(self, period_index, names=SAMPLERS):
+        """Q of each named sampler for its firing in the given period, read after it settles."""
+        moments = {name: fire_time(name, period_index) + READ_DELAY for name in names}
+        self.advance(max(moments.values()) + 1e-12)
+        values = self.read({f"q{name}": (f"v(q{name})", moments[name]) for name in names})
+        return {name: trip.logic_level(values[f"q{name}"], self.vdd) for name in names}
+
+
+# CALIBRATION OF ONE SEED
+
+def density(decided):
+    return sum(decided.values()) / len(decided)
+
+
+class Seed:
+    """One mismatch seed: DC figures, the three calibration steps and the measured residuals."""
+
+    def __init__(self, bench, index, check_steps=None):
+        self.bench = bench
+        self.index = index
+        self.m = check_steps
+        self.row = {"seed": index}
+        self.failures = []
+        self.period = 0
+
+    def fail(self, what):
+        self.failures.append(what)
+
+    # DC FIGURES AT CODE 0
+    def code0_dc(self):
+        bench = self.bench
+        bench.hysteresis(0)
+        bench.samplers({name: 0 for name in SAMPLERS})
+        if bench.trimmed:
+            bench.comparator(0)
+        pad, _, samp = bench.sweep(-DC_SPAN, DC_SPAN, DC_STEP, f"dc_seed{self.index:02d}")
+        offset, gain = trip.zero_crossing(pad, samp)
+        self.row["offset_pad_mv"] = -offset * 1e3
+        self.row["gain"] = gain
+        self.polarity = None
+        if bench.trimmed:
+            shifts = {}
+            for value in (calibration.COMPARATOR_LIMIT, -calibration.COMPARATOR_LIMIT):
+                bench.comparator(value)
+                pad, _, samp = bench.sweep(-DC_SPAN, DC_SPAN, DC_STEP, f"dc_seed{self.index:02d}")
+                crossing, _ = trip.zero_crossing(pad, samp)
+                shifts[value] = offset - crossing
+            bench.comparator(0)
+            upper, lower = shifts[calibration.COMPARATOR_LIMIT], shifts[-calibration.COMPARATOR_LIMIT]
+            if upper * lower >= 0:
+                raise OffsetError(f"seed {self.index}: the comparator trim does not move both ways "
+                                  f"({upper * 1e3:.2f} and {lower * 1e3:.2f} mV)")
+            # trim value as the search sees it, so that the density rises with it
+            self.polarity = 1 if upper > 0 else -1
+            self.row["comparator_range_mv"] = min(abs(upper), abs(lower)) * 1e3
+            self.row["comparator_step_mv"] = (abs(upper) + abs(lower)) / 2 / 127 * 1e3
+        return gain
+
+    # TRANSIENT STEPS
+    def comparator(self, value):
+        self.bench.comparator(self.polarity * value)
+
+    def window4(self, apply):
+        """Apply a setting, then one decision of each sampler in the first period that has settled."""
+        apply()
+        return self.bench.decisions(next_period(self.bench.now, SETTLE_STEP))
+
+    def walk_step(self, apply):
+        apply()
+        return self.bench.decisions(next_period(self.bench.now, SETTLE_WALK), ("de",))["de"]
+
+    def steps_in_step1(self):
+        steps = calibration.SAMPLER_BITS
+        if self.bench.trimmed:
+            steps += calibration.COMPARATOR_BITS + 2 + 2
+        return steps
+
+    def calibrate(self, gain):
+        bench = self.bench
+        row = self.row
+
+        # timeline fixed ahead of the run, so the ramp can be written into the line source
+        first = fire_time("de", START_WAIT / PERIOD) - SETTLE_STEP - 1e-12
+        step1_end = after_steps(first, self.steps_in_step1(), SETTLE_STEP)
+        idle_at = step1_end + 3 * PERIOD
+        ramp_first = next_period(idle_at, RAMP_LEAD)
+        ramp_start = fire_time("de", ramp_first) - PERIOD / 2
+        ramp_end = ramp_start + RAMP_PERIODS * PERIOD
+        span = RAMP_SPAN / gain
+        bench.ramp([(0, 0), (idle_at + 2e-12, 0), (idle_at + 7e-12, -span), (ramp_start, -span),
+                    (ramp_end, span), (ramp_end + 5e-12, 0)])
+        walk_limit = 2 * (2 * calibration.COMPARATOR_LIMIT + 2) * PERIOD
+        stop = ramp_end + HYSTERESIS_WAIT + walk_limit + 10 * PERIOD
+        bench.start(stop, first)
+
+        # STEP 1: comparator, then samplers, at code 0
+        comparator = 0
+        if bench.trimmed:
+            def summed(value):
+                decided = self.window4(lambda: self.comparator(value))
+                return density(decided) > 0.5
+            comparator = calibration.comparator_search(summed)
+            row["comparator_trim"] = comparator
+            if abs(comparator) >= calibration.COMPARATOR_LIMIT:
+                self.fail("comparator trim at the end of its range")
+            low = self.window4(lambda: self.comparator(max(comparator - self.m, -127)))
+            high = self.window4(lambda: self.comparator(min(comparator + self.m, 127)))
+            row["comparator_check"] = f"{density(low):.2f}/{density(high):.2f}"
+            if not calibration.density_rises(density(low), density(high)):
+                self.fail("comparator check")
+            self.comparator(comparator)
+
+        trims = {name: 0 for name in SAMPLERS}
+        words = {name: 0 for name in SAMPLERS}
+        for bit in range(calibration.SAMPLER_BITS - 1, -1, -1):
+            trial = {name: (words[name] | (1 << bit)) - 32 for name in SAMPLERS}
+            decided = self.window4(lambda: bench.samplers(trial))
+            for name in SAMPLERS:
+                if not decided[name]:
+                    words[name] |= 1 << bit
+        trims = {name: words[name] - 32 for name in SAMPLERS}
+        bench.samplers(trims)
+        for name in SAMPLERS:
+            row[f"trim_{name}"] = trims[name]
+            if calibration.at_limit(trims[name], calibration.SAMPLER_LOW, calibration.SAMPLER_HIGH):
+                self.fail(f"sampler {name.upper()} trim at the end of its range")
+        if bench.trimmed:
+            low = self.window4(lambda: self.comparator(max(comparator - self.m, -127)))
+            high = self.window4(lambda: self.comparator(min(comparator + self.m, 127)))
+            for name in SAMPLERS:
+                row[f"check_{name}"] = f"{low[name]}/{high[name]}"
+                if not calibration.density_rises(low[name], high[name]):
+                    self.fail(f"sampler {name.upper()} check")
+            self.comparator(comparator)
+        else:
+            self.fail("comparator search and sampler checks not run: nikso_comp has no trim")
+        if abs(bench.now - step1_end) > 1e-13:
+            raise OffsetError(f"step 1 ended at {bench.now * 1e9:.4f} ns, planned {step1_end * 1e9:.4f} ns")
+
+        # RESIDUALS ON A RAMP AT CODE 0
+        bench.advance(ramp_end + PERIOD)
+        bench.spice.command("let sampdiff = v(sampp) - v(sampn)")
+        idle = bench.read({"idle": ("sampdiff", idle_at)})["idle"]
+        points = {}
+        for period in range(ramp_first, ramp_first + RAMP_PERIODS):
+            for name in SAMPLERS:
+                moment = fire_time(name, period)
+                points[f"q{name}{period}"] = (f"v(q{name})", moment + READ_DELAY)
+                points[f"v{name}{period}"] = ("sampdiff", moment)
+        values = bench.read(points)
+        row["idle_mv"] = idle * 1e3
+        for name in SAMPLERS:
+            periods = range(ramp_first, ramp_first + RAMP_PERIODS)
+            inputs = [values[f"v{name}{period}"] for period in periods]
+            decisions = [trip.logic_level(values[f"q{name}{period}"], bench.vdd) for period in periods]
+            try:
+                level, gap, wrong = trip.ramp_trip(inputs, decisions)
+            except trip.TripError:
+                # trip outside the ramp: report the ramp's edge, which fails the row
+                level, gap, wrong = (max(inputs) if decisions[-1] == 0 else min(inputs)), 0.0, 0
+                self.fail(f"sampler {name.upper()} trip outside the residual ramp")
+            row[f"residual_{name}_mv"] = (level - idle) * 1e3
+            row[f"ramp_gap_{name}_mv"] = gap * 1e3
+            if wrong:
+                row[f"ramp_disagree_{name}"] = wrong
+
+        # STEP 2: centre the window at code 2
+        if not bench.trimmed:
+            return None
+        bench.hysteresis(2)
+        bench.advance(bench.now + HYSTERESIS_WAIT)
+        middle, first_flip, second_flip, limited = calibration.centre_window(
+            comparator, lambda value: self.walk_step(lambda: self.comparator(value)))
+        row["walk_flips"] = f"{first_flip}/{second_flip}"
+        if limited:
+            self.fail("centring walk reached the end of the trim range")
+            return comparator
+        row["operating_trim"] = middle
+        return middle
+
+    # WINDOW AT CODE 2
+    def window(self, operating):
+        bench = self.bench
+        bench.spice.command("delete all", "destroy all")
+        bench.hysteresis(2)
+        if bench.trimmed:
+            self.comparator(operating)
+        rising = bench.sweep(-WINDOW_SPAN, WINDOW_SPAN, WINDOW_STEP, f"up_seed{self.index:02d}")
+        falling = bench.sweep(WINDOW_SPAN, -WINDOW_SPAN, -WINDOW_STEP, f"down_seed{self.index:02d}")
+        upper, lower = trip.window(rising[0], rising[1], falling[0], falling[1])
+        self.row["upper_mv"] = upper * 1e3
+        self.row["lower_mv"] = lower * 1e3
+        self.row["window_mv"] = (upper - lower) * 1e3
+        self.row["centre_mv"] = (upper + lower) / 2 * 1e3
+        self.row["idle_margin_mv"] = trip.idle_margin(upper, lower) * 1e3
+
+
+# BENCH
+
+def environment(corner, overrides):
+    if os.environ.get("SIGNOFF_HEADER"):
+        header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        header_text = deck.header(corner, overrides)
+        netlist_text = deck.netlist()
+        vdd = deck.corners()[corner]["vdd"]
+    return header_text, netlist_text, vdd
+
+
+def run(folder, header_text, netlist_text, vdd, seeds):
+    cpu_start = clock.process_time()
+    trimmed = comparator_trim_pins(netlist_text)
+    devices = mismatch_devices(netlist_text)
+    path = folder / "offset.sp"
+    path.write_text(deck.compose(bench_text(trimmed, vdd), header_text, netlist_text))
+    bench = Bench(folder, path, vdd, trimmed, devices)
+    rows, failures, figures = [], 0, {}
+    try:
+        check_steps = None
+        for index in range(seeds):
+            shifts = mismatch(devices, index + 1)
+            (folder / f"mismatch_seed{index:02d}.txt").write_text(
+                "".join(f"{device} {fins} {shift:.6e}\n" for (device, fins), shift in zip(devices, shifts)))
+            bench.apply_mismatch(shifts)
+            seed = Seed(bench, index)
+            gain = seed.code0_dc()
+            if index == 0:
+                noise = bench.noise()
+                figures["noise_sampler_mv_rms"] = noise * 1e3
+                figures["noise_pad_uv_rms"] = noise / gain * 1e6
+                if trimmed:
+                    check_steps = calibration.check_steps(noise / gain, seed.row["comparator_step_mv"] * 1e-3)
+                    figures["check_steps"] = check_steps
+            seed.m = check_steps
+            operating = seed.calibrate(gain)
+            seed.window(operating)
+            seed.row["failures"] = "; ".join(seed.failures)
+            failures += len(seed.failures)
+            rows.append(seed.row)
+            print(f"offset: seed {index:02d} " + " ".join(f"{key}={value:.4g}" if isinstance(value, float)
+                                                      else f"{key}={value}" for key, value in seed.row.items()),
+                  file=sys.stderr, flush=True)
+    finally:
+        bench.close()
+    figures.update(summary(rows, trimmed))
+    figures["calibration_failures"] = failures
+    figures["seeds"] = len(rows)
+    figures["mismatch_sigma_mv_4fin"] = SIGMA_4FIN * 1e3
+    figures["cpu_seconds"] = bench.spice.cpu_seconds() + clock.process_time() - cpu_start
+    write_table(folder / "seeds.txt", rows)
+    return figures
+
+
+def summary(rows, trimmed):
+    figures = {}
+    residuals = {f"seed{row['seed']:02d}_{name}": row[f"residual_{name}_mv"] for row in rows for name in DATA}
+    edges = {f"seed{row['seed']:02d}_{name}": row[f"residual_{name}_mv"] for row in rows for name in EDGES}
+    figures["residual_mv"] = abs(trip.worst(residuals)[1])
+    figures["edge_residual_mv"] = abs(trip.worst(edges)[1])
+    figures["comparator_offset_worst_mv"] = abs(trip.worst(
+        {row["seed"]: row["offset_pad_mv"] for row in rows})[1])
+    figures["comparator_trim_range_mv"] = (min(row["comparator_range_mv"] for row in rows)
+                                           if trimmed else 0.0)
+    figures["gain_min"] = min(row["gain"] for row in rows)
+    figures["gain_max"] = max(row["gain"] for row in rows)
+    figures["idle_margin_mv"] = min(row["idle_margin_mv"] for row in rows)
+    figures["window_min_mv"] = min(row["window_mv"] for row in rows)
+    figures["window_max_mv"] = max(row["window_mv"] for row in rows)
+    figures["window_centre_worst_mv"] = abs(trip.worst({row["seed"]: row["centre_mv"] for row in rows})[1])
+    for row in rows:
+        figures[f"window_mv_seed{row['seed']:02d}"] = row["window_mv"]
+    return figures
+
+
+def write_table(path, rows):
+    keys = []
+    for row in rows:
+        keys += [key for key in row if key not in keys]
+    lines = ["\t".join(keys)]
+    for row in rows:
+        lines.append("\t".join(f"{row[key]:.4f}" if isinstance(row.get(key), float) else str(row.get(key, ""))
+                               for key in keys))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--seeds", type=int, default=SEEDS)
+    parser.add_argument("--set", action="append", default=[], help="parameter override NAME=VALUE")
+    args = parser.parse_args()
+
+    overrides = dict(item.split("=", 1) for item in args.set)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "offset" / args.corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    header_text, netlist_text, vdd = environment(args.corner, overrides)
+    try:
+        figures = run(folder, header_text, netlist_text, vdd, args.seeds)
+    except (OffsetError, session.SessionError, trip.TripError, calibration.CalibrationError,
+            deck.DeckError) as exc:
+        print(f"offset: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
