@@ -35,18 +35,19 @@ MISMATCHED = {"xcomp": "nikso_comp", "xgain": "nikso_gain", "xbias": "nikso_bias
               "xseo": "nikso_sampler"}
 
 # timing of one decision, from the trim change to the read of the last sampler
-SETTLE_STEP = 0.75 * PERIOD   # trim change to the first of four decisions
-SETTLE_WALK = 0.5 * PERIOD    # trim change to the one decision of a centring step
-READ_DELAY = 0.4 * PERIOD     # a sampler's Q is read this long after it fires
-START_WAIT = 8 * PERIOD       # bias and samplers settle after the operating point
+SETTLE_STEP = 0.5 * PERIOD    # trim change to the first of four decisions
+CONTROL_EDGE = PERIOD / 4 - EDGE   # a control change fills the gap between two clock edges
+READ_DELAY = 0.3 * PERIOD     # a sampler's Q is read this long after it fires, 26 ps at ss_cold
+WALK_CHUNK = 16               # centring steps simulated between two reads
+START_WAIT = 4 * PERIOD       # samplers settle after the operating point
 HYSTERESIS_WAIT = 6 * PERIOD  # code 2 regenerates before the walk starts
-RAMP_PERIODS = 24
-RAMP_SPAN = 24e-3             # either side of the idle level at the sampler inputs
-RAMP_LEAD = 2 * PERIOD
-DC_SPAN = 25e-3               # pad sweep for the code-0 crossing
-DC_STEP = 0.1e-3
-WINDOW_SPAN = 40e-3           # pad sweep for the code-2 trip points
-WINDOW_STEP = 0.05e-3
+RAMP_PERIODS = 14
+RAMP_SPAN = 14e-3             # either side of the idle level at the sampler inputs
+RAMP_LEAD = PERIOD
+DC_SPAN = 40e-3               # pad sweep for the code-0 crossing, past the full trim
+DC_STEP = 1e-3
+WINDOW_SPAN = 20e-3           # pad sweep for the code-2 trip points
+WINDOW_STEP = 0.2e-3
 
 
 class OffsetError(RuntimeError):
@@ -114,7 +115,7 @@ def comparator_trim_pins(netlist_text):
 
 def control(name, node, value=0.0):
     """A static control input through the bench's 1 kohm source impedance."""
-    return f"V{name} {name}_src 0 DC {value}\nR{name} {name}_src {node} 1k\n"
+    return f"V{name} {name}_src 0 DC {value} PWL(0 {value})\nR{name} {name}_src {node} 1k\n"
 
 
 def bench_text(trimmed, vdd):
@@ -128,13 +129,8 @@ def bench_text(trimmed, vdd):
              "NP11 A1 D VDD VDD pmos_lvt l=21n nfin=1",
              "NP12 X1 CK A1 VDD pmos_lvt l=21n nfin=1",
              "NN13 X1 D VSS VSS nmos_lvt l=21n nfin=1",
-             "NP14 Y1 CK VDD VDD pmos_lvt l=21n nfin=1",
-             "NN15 Y1 X1 B1 VSS nmos_lvt l=21n nfin=2",
-             "NN16 B1 CK VSS VSS nmos_lvt l=21n nfin=2",
              "CW_A1 A1 VSS {0.15f*wire_scale}",
              "CW_X1 X1 VSS {0.15f*wire_scale}",
-             "CW_Y1 Y1 VSS {0.15f*wire_scale}",
-             "CW_B1 B1 VSS {0.15f*wire_scale}",
              ".ends bench_flop_input",
              "",
              "* SUPPLY, REFERENCE AND CONTROLS",
@@ -181,22 +177,38 @@ def bench_text(trimmed, vdd):
     return "\n".join(lines)
 
 
-def next_period(moment, settle):
-    """First period whose DE firing comes at least settle after moment."""
-    return math.ceil((moment + settle - CLOCK_START - EDGE / 2) / PERIOD - 1e-9)
+def firing(index):
+    """Sampler and time of the index-th firing; the four samplers fire in turn a quarter period apart."""
+    return SAMPLERS[index % 4], CLOCK_START + EDGE / 2 + index * PERIOD / 4
 
 
-def after_steps(moment, steps, settle, names=SAMPLERS):
-    """Time of the last read after a number of decision steps that start at moment."""
+def quiet(moment):
+    """First time at or after moment when no clock edge is running.
+
+    Control changes start there and end as the next clock edge starts, so that they add no
+    breakpoints of their own to the transient.
+    """
+    origin = CLOCK_START + EDGE
+    return origin + max(0, math.ceil((moment - origin) / (PERIOD / 4) - 1e-9)) * PERIOD / 4
+
+
+def first_firing(moment):
+    """Index of the first firing at or after moment."""
+    return max(0, math.ceil((moment - CLOCK_START - EDGE / 2) / (PERIOD / 4) - 1e-9))
+
+
+def step_firings(moment, settle, count):
+    """The firings of one decision step that starts at moment, and the time its last read ends."""
+    first = first_firing(quiet(moment) + CONTROL_EDGE + settle)
+    firings = [firing(index) for index in range(first, first + count)]
+    return firings, firings[-1][1] + READ_DELAY + 1e-12
+
+
+def after_steps(moment, steps, settle):
+    """Time of the last read after a number of four-sampler decision steps from moment."""
     for _ in range(steps):
-        period = next_period(moment, settle)
-        moment = max(fire_time(name, period) for name in names) + READ_DELAY + 1e-12
+        _, moment = step_firings(moment, settle, 4)
     return moment
-
-
-def fire_time(name, period_index):
-    """Middle of the clock edge on which a sampler decides."""
-    return CLOCK_START + EDGE / 2 + (period_index + SAMPLERS.index(name) / 4) * PERIOD
 
 
 # SESSION
@@ -212,29 +224,66 @@ class Bench:
         self.spice = session.Session(deck_path, folder)
         self.spice.command("set wr_singlescale", "set wr_vecnames", "option numdgt=9")
         self.now = 0.0
+        self.running = False
+        self.levels = {}
 
     def close(self):
         self.spice.close()
 
     # controls
-    def level(self, name, bit):
-        return f"alter v{name} dc={self.vdd if bit else 0}"
+    # Every control source has a DC value for the sweeps and a PWL for the transient. While a
+    # transient runs a change is written into the PWL from the present time on, so the solver
+    # meets it as a breakpoint with an edge rather than as a jump.
+    def set_levels(self, levels, at=None):
+        """Set control sources to 0 or 1, now or from given times [(time, {source: bit})]."""
+        schedule = [(None, levels)] if at is None else at
+        changed = {}
+        for moment, step in schedule:
+            for source, bit in step.items():
+                value = self.vdd if bit else 0.0
+                if not self.running:
+                    changed.setdefault(source, [])
+                    self.levels[source] = value
+                    continue
+                moment = quiet(self.now) if moment is None else moment
+                points = changed.setdefault(source, [(0.0, self.levels.get(source, 0.0)),
+                                                     (self.now, self.levels.get(source, 0.0))])
+                if value != points[-1][1]:
+                    points += [(moment, points[-1][1]), (moment + CONTROL_EDGE, value)]
+                self.levels[source] = value
+        lines = []
+        for source, points in changed.items():
+            if not self.running:
+                value = self.levels[source]
+                lines += [f"alter v{source} dc={value}", f"alter @v{source}[pwl] = [ 0 {value} ]"]
+            elif len(points) > 2:
+                pairs = " ".join(f"{moment:.6e} {value:.6e}" for moment, value in points)
+                lines.append(f"alter @v{source}[pwl] = [ {pairs} ]")
+        if lines:
+            self.spice.command(*lines)
 
-    def comparator(self, value):
+    @staticmethod
+    def comparator_levels(value):
+        return {f"trimc{bit}": level for bit, level in enumerate(calibration.comparator_bits(value))}
+
+    def comparator(self, value, at=None):
+        """Signed comparator trim now, or a schedule [(time, trim)] when value is None."""
         if not self.trimmed:
             raise OffsetError("nikso_comp has no trim pins")
-        self.spice.command(*[self.level(f"trimc{bit}", level)
-                             for bit, level in enumerate(calibration.comparator_bits(value))])
+        if at is None:
+            self.set_levels(self.comparator_levels(value))
+        else:
+            self.set_levels(None, [(moment, self.comparator_levels(trim)) for moment, trim in at])
 
     def samplers(self, values):
-        lines = []
+        levels = {}
         for name, value in values.items():
-            lines += [self.level(f"trim{name}{bit}", level)
-                      for bit, level in enumerate(calibration.sampler_bits(value))]
-        self.spice.command(*lines)
+            levels.update({f"trim{name}{bit}": level
+                           for bit, level in enumerate(calibration.sampler_bits(value))})
+        self.set_levels(levels)
 
     def hysteresis(self, code):
-        self.spice.command(self.level("hyst0", code & 1), self.level("hyst1", code & 2))
+        self.set_levels({"hyst0": code & 1, "hyst1": (code >> 1) & 1})
 
     def apply_mismatch(self, shifts):
         lines = [f"alter @{device}[delvtrand]={shift:.6e}"
@@ -270,6 +319,15 @@ class Bench:
         self.spice.command("delete all", f"stop when time > {until:.6e}",
                            f"tran {TSTEP:.3e} {stop:.6e}")
         self.now = until
+        self.running = True
+
+    def finish(self):
+        """Leave the transient, so that DC analyses and a new run can follow."""
+        self.spice.command("delete all", "destroy all")
+        self.running = False
+        self.now = 0.0
+        for source, value in self.levels.items():
+            self.spice.command(f"alter v{source} dc={value}", f"alter @v{source}[pwl] = [ 0 {value} ]")
 
     def advance(self, until):
         if until <= self.now:
@@ -280,12 +338,14 @@ class Bench:
     def read(self, points):
         return self.spice.measure(points)
 
-    def decisions(self, period_index, names=SAMPLERS):
-        """Q of each named sampler for its firing in the given period, read after it settles."""
-        moments = {name: fire_time(name, period_index) + READ_DELAY for name in names}
+    def decisions(self, firings, read_delay=READ_DELAY):
+        """Q of each sampler for the given firings, read once it has settled."""
+        moments = {name: moment + read_delay for name, moment in firings}
+        if len(moments) != len(firings):
+            raise OffsetError("a decision step takes each sampler once")
         self.advance(max(moments.values()) + 1e-12)
-        values = self.read({f"q{name}": (f"v(q{name})", moments[name]) for name in names})
-        return {name: trip.logic_level(values[f"q{name}"], self.vdd) for name in names}
+        values = self.read({f"q{name}": (f"v(q{name})", moment) for name, moment in moments.items()})
+        return {name: trip.logic_level(values[f"q{name}"], self.vdd) for name in moments}
 
 
 # CALIBRATION OF ONE SEED
@@ -345,11 +405,32 @@ class Seed:
     def window4(self, apply):
         """Apply a setting, then one decision of each sampler in the first period that has settled."""
         apply()
-        return self.bench.decisions(next_period(self.bench.now, SETTLE_STEP))
+        firings, _ = step_firings(self.bench.now, SETTLE_STEP, 4)
+        return self.bench.decisions(firings)
 
-    def walk_step(self, apply):
-        apply()
-        return self.bench.decisions(next_period(self.bench.now, SETTLE_WALK), ("de",))["de"]
+    def walk(self, values):
+        """Decisions of consecutive centring steps, one firing each, the next sampler in turn.
+
+        Each trim is applied just after the previous firing, so every step takes a quarter
+        period, and the run stops once at the end to read every decision.
+        """
+        bench = self.bench
+        schedule, firings = [], []
+        moment = quiet(bench.now)
+        for value in values:
+            index = first_firing(moment + CONTROL_EDGE)
+            schedule.append((moment, value))
+            firings.append(firing(index))
+            moment = quiet(firings[-1][1])
+        self.comparator_at(schedule)
+        bench.advance(firings[-1][1] + READ_DELAY + 1e-12)
+        values_read = bench.read({f"w{index}": (f"v(q{name})", moment + READ_DELAY)
+                                  for index, (name, moment) in enumerate(firings)})
+        return [trip.logic_level(values_read[f"w{index}"], bench.vdd) for index in range(len(firings))]
+
+    def comparator_at(self, schedule):
+        self.bench.comparator(None, [(moment, self.polarity * value) for moment, value in schedule])
+
 
     def steps_in_step1(self):
         steps = calibration.SAMPLER_BITS
@@ -362,14 +443,14 @@ class Seed:
         row = self.row
 
         # timeline fixed ahead of the run, so the ramp can be written into the line source
-        first = fire_time("de", START_WAIT / PERIOD) - SETTLE_STEP - 1e-12
+        first = START_WAIT
         step1_end = after_steps(first, self.steps_in_step1(), SETTLE_STEP)
-        idle_at = step1_end + 3 * PERIOD
-        ramp_first = next_period(idle_at, RAMP_LEAD)
-        ramp_start = fire_time("de", ramp_first) - PERIOD / 2
+        idle_at = quiet(step1_end + 2.5 * PERIOD)
+        ramp_first = first_firing(idle_at + RAMP_LEAD)
+        ramp_start = firing(ramp_first)[1] - PERIOD / 8
         ramp_end = ramp_start + RAMP_PERIODS * PERIOD
         span = RAMP_SPAN / gain
-        bench.ramp([(0, 0), (idle_at + 2e-12, 0), (idle_at + 7e-12, -span), (ramp_start, -span),
+        bench.ramp([(0, 0), (idle_at + 1e-12, 0), (idle_at + CONTROL_EDGE, -span), (ramp_start, -span),
                     (ramp_end, span), (ramp_end + 5e-12, 0)])
         walk_limit = 2 * (2 * calibration.COMPARATOR_LIMIT + 2) * PERIOD
         stop = ramp_end + HYSTERESIS_WAIT + walk_limit + 10 * PERIOD
@@ -422,26 +503,30 @@ class Seed:
         # RESIDUALS ON A RAMP AT CODE 0
         bench.advance(ramp_end + PERIOD)
         bench.spice.command("let sampdiff = v(sampp) - v(sampn)")
-        idle = bench.read({"idle": ("sampdiff", idle_at)})["idle"]
+        # each sampler's idle input is taken at its own firing, since the others' kickback
+        # ripples the sampler inputs by about a millivolt
+        last = first_firing(idle_at)
+        idle_firings = [firing(index) for index in range(last - 4, last)]
+        idle = bench.read({f"i{name}": ("sampdiff", moment) for name, moment in idle_firings})
+        idle = {name: idle[f"i{name}"] for name in SAMPLERS}
         points = {}
-        for period in range(ramp_first, ramp_first + RAMP_PERIODS):
-            for name in SAMPLERS:
-                moment = fire_time(name, period)
-                points[f"q{name}{period}"] = (f"v(q{name})", moment + READ_DELAY)
-                points[f"v{name}{period}"] = ("sampdiff", moment)
+        ramp_firings = [firing(index) for index in range(ramp_first, ramp_first + 4 * RAMP_PERIODS)]
+        for index, (name, moment) in enumerate(ramp_firings):
+            points[f"q{index}"] = (f"v(q{name})", moment + READ_DELAY)
+            points[f"v{index}"] = ("sampdiff", moment)
         values = bench.read(points)
-        row["idle_mv"] = idle * 1e3
+        row["idle_mv"] = sum(idle.values()) / 4 * 1e3
         for name in SAMPLERS:
-            periods = range(ramp_first, ramp_first + RAMP_PERIODS)
-            inputs = [values[f"v{name}{period}"] for period in periods]
-            decisions = [trip.logic_level(values[f"q{name}{period}"], bench.vdd) for period in periods]
+            mine = [index for index, (who, _) in enumerate(ramp_firings) if who == name]
+            inputs = [values[f"v{index}"] for index in mine]
+            decisions = [trip.logic_level(values[f"q{index}"], bench.vdd) for index in mine]
             try:
                 level, gap, wrong = trip.ramp_trip(inputs, decisions)
             except trip.TripError:
                 # trip outside the ramp: report the ramp's edge, which fails the row
                 level, gap, wrong = (max(inputs) if decisions[-1] == 0 else min(inputs)), 0.0, 0
                 self.fail(f"sampler {name.upper()} trip outside the residual ramp")
-            row[f"residual_{name}_mv"] = (level - idle) * 1e3
+            row[f"residual_{name}_mv"] = (level - idle[name]) * 1e3
             row[f"ramp_gap_{name}_mv"] = gap * 1e3
             if wrong:
                 row[f"ramp_disagree_{name}"] = wrong
@@ -451,9 +536,10 @@ class Seed:
             return None
         bench.hysteresis(2)
         bench.advance(bench.now + HYSTERESIS_WAIT)
-        middle, first_flip, second_flip, limited = calibration.centre_window(
-            comparator, lambda value: self.walk_step(lambda: self.comparator(value)))
+        walk = Walk(self, WALK_CHUNK)
+        middle, first_flip, second_flip, limited = calibration.centre_window(comparator, walk)
         row["walk_flips"] = f"{first_flip}/{second_flip}"
+        row["walk_steps"] = walk.decisions
         if limited:
             self.fail("centring walk reached the end of the trim range")
             return comparator
@@ -463,7 +549,7 @@ class Seed:
     # WINDOW AT CODE 2
     def window(self, operating):
         bench = self.bench
-        bench.spice.command("delete all", "destroy all")
+        bench.finish()
         bench.hysteresis(2)
         if bench.trimmed:
             self.comparator(operating)
@@ -475,6 +561,33 @@ class Seed:
         self.row["window_mv"] = (upper - lower) * 1e3
         self.row["centre_mv"] = (upper + lower) / 2 * 1e3
         self.row["idle_margin_mv"] = trip.idle_margin(upper, lower) * 1e3
+
+
+class Walk:
+    """The centring walk's decisions, simulated ahead in chunks along the walk's direction.
+
+    A chunk goes on past a flip, which only drives the comparator deeper into its new state,
+    so the decisions up to the flip are those of a walk that stops there. A request off the
+    chunk's path drops the rest of the chunk and starts a new one from the present time.
+    """
+
+    def __init__(self, seed, chunk):
+        self.seed = seed
+        self.chunk = chunk
+        self.ahead = []
+        self.last = None
+        self.decisions = 0
+
+    def __call__(self, value):
+        self.decisions += 1
+        if not (self.ahead and self.ahead[0][0] == value):
+            step = 0 if self.last is None else value - self.last
+            values = [value]
+            while step and len(values) < self.chunk and abs(values[-1] + step) <= calibration.COMPARATOR_LIMIT:
+                values.append(values[-1] + step)
+            self.ahead = list(zip(values, self.seed.walk(values)))
+        self.last = value
+        return bool(self.ahead.pop(0)[1])
 
 
 # BENCH
@@ -568,11 +681,14 @@ def write_table(path, rows):
 
 
 def main():
+    global TSTEP
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--seeds", type=int, default=SEEDS)
     parser.add_argument("--set", action="append", default=[], help="parameter override NAME=VALUE")
+    parser.add_argument("--tstep", type=float, default=TSTEP, help="largest transient step (s)")
     args = parser.parse_args()
+    TSTEP = args.tstep
 
     overrides = dict(item.split("=", 1) for item in args.set)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "offset" / args.corner)

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import deck
@@ -21,6 +22,7 @@ class Session:
         deck.spiceinit(self.folder)
         self.log = open(self.folder / log_name, "w")
         self.start = os.times()
+        self.opened = time.monotonic()
         self.process = subprocess.Popen(["ngspice", "-p", str(Path(deck_path).resolve())],
                                         cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
@@ -32,7 +34,7 @@ class Session:
         if self.process.poll() is not None:
             raise SessionError(f"ngspice has exited with {self.process.returncode}")
         text = "\n".join(lines) + f"\necho {MARK}\n"
-        self.log.write(text)
+        self.log.write(f"* {time.monotonic() - self.opened:.3f} s\n" + text)
         try:
             self.process.stdin.write(text)
             self.process.stdin.flush()

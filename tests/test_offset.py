@@ -1,0 +1,105 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "bench" / "lib"))
+import offset  # noqa: E402
+
+CELL = """.subckt nikso_comp INP INN OUTP OUTN HYST0 HYST1 TRIMC0 TRIMC1 TRIMC2 TRIMC3 TRIMC4
++ TRIMC5 TRIMC6 TRIMC7 NBIAS VDD VSS
+NM1 OUTN INP TAIL VSS nmos_lvt l=21n nfin=400 $ pair
+NP1 OUTN OUTN VDD VDD pmos_lvt l=21n nfin=1
+CW_TAIL TAIL VSS {0.15f*wire_scale}
+.ends nikso_comp
+.subckt other A B
+NX1 A B 0 0 nmos_lvt l=21n nfin=4
+.ends other
+"""
+
+
+def test_ports_and_devices():
+    assert offset.comparator_trim_pins(CELL)
+    assert offset.subckt_devices(CELL, "nikso_comp") == [("nm1", 400), ("np1", 1)]
+    untrimmed = CELL.replace("TRIMC0 TRIMC1 TRIMC2 TRIMC3 TRIMC4\n+ TRIMC5 TRIMC6 TRIMC7 ", "")
+    assert not offset.comparator_trim_pins(untrimmed)
+
+
+def test_partial_trim_port_list_fails():
+    with pytest.raises(offset.OffsetError):
+        offset.comparator_trim_pins(CELL.replace("TRIMC7 ", ""))
+    with pytest.raises(offset.OffsetError):
+        offset.subckt_devices(CELL, "nikso_gain")
+
+
+def test_mismatch_sigma_scales_with_fins():
+    devices = [("n.a", 4), ("n.b", 1), ("n.c", 400)]
+    shifts = offset.mismatch(devices, 7)
+    draws = np.random.default_rng(7).standard_normal(3)
+    assert shifts[0] == pytest.approx(8e-3 * draws[0])
+    assert shifts[1] == pytest.approx(16e-3 * draws[1])
+    assert shifts[2] == pytest.approx(0.8e-3 * draws[2])
+    assert offset.mismatch(devices, 7) == shifts
+    assert offset.mismatch(devices, 8) != shifts
+
+
+def test_firing_order_and_clock_pins():
+    start = offset.CLOCK_START + offset.EDGE / 2
+    assert offset.firing(0) == ("de", pytest.approx(start))
+    assert offset.firing(1) == ("ee", pytest.approx(start + offset.PERIOD / 4))
+    assert offset.firing(2) == ("do", pytest.approx(start + offset.PERIOD / 2))
+    assert offset.firing(7) == ("eo", pytest.approx(start + 1.75 * offset.PERIOD))
+    assert offset.CLOCK_PIN == {"de": "ckdb", "ee": "ckeb", "do": "ckd", "eo": "cke"}
+    assert offset.first_firing(start + 1e-15) == 1
+    assert offset.first_firing(start) == 0
+
+
+def test_step_firings_take_each_sampler_once_after_settling():
+    moment = 1e-9
+    firings, end = offset.step_firings(moment, offset.SETTLE_STEP, 4)
+    assert sorted(name for name, _ in firings) == sorted(offset.SAMPLERS)
+    assert firings[0][1] >= moment + offset.SETTLE_STEP
+    assert end == pytest.approx(firings[-1][1] + offset.READ_DELAY + 1e-12)
+    assert offset.after_steps(moment, 2, offset.SETTLE_STEP) == offset.step_firings(end, offset.SETTLE_STEP, 4)[1]
+
+
+def rows(residuals, centres=(0.0, 0.0)):
+    table = []
+    for seed, (values, centre) in enumerate(zip(residuals, centres)):
+        row = {"seed": seed, "offset_pad_mv": 1.0 + seed, "comparator_range_mv": 20.0 - seed,
+               "gain": 15.0 + seed, "window_mv": 14.0 + seed, "centre_mv": centre,
+               "idle_margin_mv": 7.0 - seed}
+        row.update({f"residual_{name}_mv": value for name, value in zip(offset.SAMPLERS, values)})
+        table.append(row)
+    return table
+
+
+def test_summary_picks_data_and_edge_worst_in_both_orders():
+    first = (1.0, -9.0, -4.0, 2.0)        # de, ee, do, eo
+    second = (2.5, 3.0, 1.0, -6.0)
+    for order in ((first, second), (second, first)):
+        figures = offset.summary(rows(order), trimmed=True)
+        assert figures["residual_mv"] == pytest.approx(4.0)
+        assert figures["edge_residual_mv"] == pytest.approx(9.0)
+        assert figures["idle_margin_mv"] == pytest.approx(6.0)
+        assert figures["comparator_trim_range_mv"] == pytest.approx(19.0)
+        assert figures["comparator_offset_worst_mv"] == pytest.approx(2.0)
+    figures = offset.summary(rows((first, second), centres=(0.3, -0.8)), trimmed=False)
+    assert figures["window_centre_worst_mv"] == pytest.approx(0.8)
+    assert figures["comparator_trim_range_mv"] == 0.0
+    assert (figures["window_min_mv"], figures["window_max_mv"]) == (14.0, 15.0)
+
+
+def test_summary_refuses_a_missing_residual():
+    table = rows(((1.0, 2.0, 3.0, 4.0),))
+    table[0]["residual_do_mv"] = math.nan
+    with pytest.raises(Exception):
+        offset.summary(table, trimmed=True)
+
+
+def test_density():
+    assert offset.density({"de": 1, "ee": 0, "do": 1, "eo": 1}) == 0.75
