@@ -21,13 +21,12 @@ ROOT = deck.ROOT
 PERIOD = 125e-12
 EDGE = 15e-12                 # 10-90% near 12 ps, as the clock buffers give
 CLOCK_START = 100e-12
-TSTEP = 2e-12
+TSTEP = 4e-12
 SEEDS = 20
 SIGMA_4FIN = 8e-3
 CM = 0.45
 SAMPLERS = ("de", "ee", "do", "eo")     # in firing order: 0, 90, 180, 270 degrees
 CLOCK_PIN = {"de": "ckdb", "ee": "ckeb", "do": "ckd", "eo": "cke"}
-FLOP_CLOCK = {"de": "ckd", "ee": "ckd", "do": "ckdb", "eo": "ckdb"}
 DATA = ("de", "do")
 EDGES = ("ee", "eo")
 MISMATCHED = {"xcomp": "nikso_comp", "xgain": "nikso_gain", "xbias": "nikso_bias",
@@ -37,7 +36,9 @@ MISMATCHED = {"xcomp": "nikso_comp", "xgain": "nikso_gain", "xbias": "nikso_bias
 # timing of one decision, from the trim change to the read of the last sampler
 SETTLE_STEP = 0.5 * PERIOD    # trim change to the first of four decisions
 CONTROL_EDGE = PERIOD / 4 - EDGE   # a control change fills the gap between two clock edges
-READ_DELAY = 0.3 * PERIOD     # a sampler's Q is read this long after it fires, 26 ps at ss_cold
+# A decision near the trip point takes longer than the 26 ps of a clear one at ss_cold; read
+# at 0.3 periods, the ss_hot trips of a rising and a falling ramp differed by up to 3 mV.
+READ_DELAY = 0.5 * PERIOD
 WALK_CHUNK = 16               # centring steps simulated between two reads
 START_WAIT = 4 * PERIOD       # samplers settle after the operating point
 HYSTERESIS_WAIT = 6 * PERIOD  # code 2 regenerates before the walk starts
@@ -121,15 +122,14 @@ def control(name, node, value=0.0):
 def bench_text(trimmed, vdd):
     trim = " ".join(f"trimc{bit}" for bit in range(8)) + " " if trimmed else ""
     lines = [f"NIKSO offset: front end and four samplers on an idle line",
-             ".include $ROOT/bench/models/clocks.sp",
              ".include $ROOT/bench/models/pads.sp",
              "",
              "* FIRST FLOP OF EACH DESERIALISER",
-             ".subckt bench_flop_input D CK VDD VSS",
-             "NP11 A1 D VDD VDD pmos_lvt l=21n nfin=1",
-             "NP12 X1 CK A1 VDD pmos_lvt l=21n nfin=1",
+             "* The input devices of the deserialiser's first TSPC latch, without the clocked device",
+             "* between them, so that no node of the load floats in the operating point.",
+             ".subckt bench_flop_input D VDD VSS",
+             "NP11 X1 D VDD VDD pmos_lvt l=21n nfin=1",
              "NN13 X1 D VSS VSS nmos_lvt l=21n nfin=1",
-             "CW_A1 A1 VSS {0.15f*wire_scale}",
              "CW_X1 X1 VSS {0.15f*wire_scale}",
              ".ends bench_flop_input",
              "",
@@ -162,18 +162,30 @@ def bench_text(trimmed, vdd):
               "XGAIN compp compn sampp sampn pbias vdd 0 nikso_gain",
               "XBIAS iref en nbias pbias vdd 0 nikso_bias",
               "",
-              "* SAMPLERS AND THEIR LOADS",
-              f"xclocks ckd cke ckdb ckeb bench_clocks low=0 edge={EDGE:.3e} start={CLOCK_START:.3e}"]
+              "* SAMPLER CLOCKS",
+              "* Full-swing phases through 50 ohm as from the bench clock model, but every phase starts",
+              "* high and first falls at its own firing, so the operating point holds each sampler in",
+              "* reset. A sampler in evaluation leaves the DC solution bistable, and at ss_cold the",
+              "* operating point then fails."]
+    for index, name in enumerate(SAMPLERS):
+        pin = CLOCK_PIN[name]
+        lines += [f"V{pin.upper()} {pin}_src 0 PULSE({{vdd}} 0 {CLOCK_START + index * PERIOD / 4:.6e} "
+                  f"{EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
+                  f"R{pin.upper()} {pin}_src {pin} 50"]
+    lines += ["", "* SAMPLERS AND THEIR LOADS"]
     for name in SAMPLERS:
         trims = " ".join(f"trim{name}{bit}" for bit in range(6))
         lines.append(f"XS{name.upper()} sampp sampn {CLOCK_PIN[name]} q{name} qb{name} {trims} vdd 0 "
                      "nikso_sampler")
-        lines.append(f"XL{name.upper()} q{name} {FLOP_CLOCK[name]} vdd 0 bench_flop_input")
+        lines.append(f"XL{name.upper()} q{name} vdd 0 bench_flop_input")
     lines += ["", "* WIRE LOAD"]
     for net in ["ct", "compp", "compn", "sampp", "sampn", "nbias", "pbias", "ckd", "ckdb", "cke",
                 "ckeb"] + [f"q{name}" for name in SAMPLERS] + [f"qb{name}" for name in SAMPLERS]:
         lines.append(f"CW_{net.upper()} {net} 0 {{0.15f*wire_scale}}")
-    lines += ["", ".options method=gear", ".end", ""]
+    lines += ["",
+              "* A 1 Tohm shunt on every node lets the operating point converge at ss_cold, where the",
+              "* thermal and internal nodes of the trim varactors are otherwise singular.",
+              ".options method=gear rshunt=1e12", ".end", ""]
     return "\n".join(lines)
 
 
@@ -394,6 +406,7 @@ class Seed:
                                   f"({upper * 1e3:.2f} and {lower * 1e3:.2f} mV)")
             # trim value as the search sees it, so that the density rises with it
             self.polarity = 1 if upper > 0 else -1
+            self.row["comparator_direction"] = self.polarity
             self.row["comparator_range_mv"] = min(abs(upper), abs(lower)) * 1e3
             self.row["comparator_step_mv"] = (abs(upper) + abs(lower)) / 2 / 127 * 1e3
         return gain
@@ -658,6 +671,11 @@ def summary(rows, trimmed):
         {row["seed"]: row["offset_pad_mv"] for row in rows})[1])
     figures["comparator_trim_range_mv"] = (min(row["comparator_range_mv"] for row in rows)
                                            if trimmed else 0.0)
+    if trimmed:
+        directions = {row["comparator_direction"] for row in rows}
+        if len(directions) != 1:
+            raise OffsetError("the comparator trim moves the density one way on some seeds and the other way on others")
+        figures["comparator_code_raises_density"] = int(directions.pop() > 0)
     figures["gain_min"] = min(row["gain"] for row in rows)
     figures["gain_max"] = max(row["gain"] for row in rows)
     figures["idle_margin_mv"] = min(row["idle_margin_mv"] for row in rows)

@@ -70,7 +70,7 @@ def test_step_firings_take_each_sampler_once_after_settling():
 def rows(residuals, centres=(0.0, 0.0)):
     table = []
     for seed, (values, centre) in enumerate(zip(residuals, centres)):
-        row = {"seed": seed, "offset_pad_mv": 1.0 + seed, "comparator_range_mv": 20.0 - seed,
+        row = {"seed": seed, "offset_pad_mv": 1.0 + seed, "comparator_direction": -1, "comparator_range_mv": 20.0 - seed,
                "gain": 15.0 + seed, "window_mv": 14.0 + seed, "centre_mv": centre,
                "idle_margin_mv": 7.0 - seed}
         row.update({f"residual_{name}_mv": value for name, value in zip(offset.SAMPLERS, values)})
