@@ -44,10 +44,11 @@ START_WAIT = 4 * PERIOD       # samplers settle after the operating point
 HYSTERESIS_WAIT = 6 * PERIOD  # code 2 regenerates before the walk starts
 RAMP_PERIODS = 14
 RAMP_SPAN = 14e-3             # either side of the idle level at the sampler inputs
-RAMP_LEAD = PERIOD
+RANGE_PERIODS = 40
+RANGE_SPAN = 150e-3           # either side of zero at the sampler inputs, past the sampler trim
 DC_SPAN = 40e-3               # pad sweep for the code-0 crossing, past the full trim
 DC_STEP = 1e-3
-WINDOW_SPAN = 20e-3           # pad sweep for the code-2 trip points
+WINDOW_SPAN = 16e-3           # pad sweep for the code-2 trip points
 WINDOW_STEP = 0.2e-3
 
 
@@ -183,9 +184,9 @@ def bench_text(trimmed, vdd):
                 "ckeb"] + [f"q{name}" for name in SAMPLERS] + [f"qb{name}" for name in SAMPLERS]:
         lines.append(f"CW_{net.upper()} {net} 0 {{0.15f*wire_scale}}")
     lines += ["",
-              "* A 1 Tohm shunt on every node lets the operating point converge at ss_cold, where the",
+              "* A 100 Gohm shunt on every node lets the operating point converge at ss_cold, where the",
               "* thermal and internal nodes of the trim varactors are otherwise singular.",
-              ".options method=gear rshunt=1e12", ".end", ""]
+              ".options method=gear rshunt=1e10", ".end", ""]
     return "\n".join(lines)
 
 
@@ -366,11 +367,25 @@ def density(decided):
     return sum(decided.values()) / len(decided)
 
 
+def ramp_plan(start, span, periods):
+    """A ramp of the line level from -span to span, one firing of each sampler a step of it.
+
+    The level jumps to -span at start and holds for two periods before the ramp begins.
+    """
+    first = first_firing(start + CONTROL_EDGE + 2 * PERIOD)
+    begin = firing(first)[1] - PERIOD / 8
+    end = begin + periods * PERIOD
+    points = [(start + 1e-12, 0), (start + CONTROL_EDGE, -span), (begin, -span), (end, span),
+              (end + 5e-12, 0)]
+    return {"first": first, "periods": periods, "end": end, "points": points}
+
+
 class Seed:
     """One mismatch seed: DC figures, the three calibration steps and the measured residuals."""
 
-    def __init__(self, bench, index, check_steps=None):
+    def __init__(self, bench, index, check_steps=None, measure_range=False):
         self.bench = bench
+        self.measure_range = measure_range
         self.index = index
         self.m = check_steps
         self.row = {"seed": index}
@@ -445,6 +460,28 @@ class Seed:
         self.bench.comparator(None, [(moment, self.polarity * value) for moment, value in schedule])
 
 
+    def ramp_trips(self, plan, what):
+        """Trip of each sampler on a ramp, from its decisions and its input at each firing."""
+        bench = self.bench
+        firings = [firing(index) for index in range(plan["first"], plan["first"] + 4 * plan["periods"])]
+        points = {}
+        for index, (name, moment) in enumerate(firings):
+            points[f"q{index}"] = (f"v(q{name})", moment + READ_DELAY)
+            points[f"v{index}"] = ("sampdiff", moment)
+        values = bench.read(points)
+        trips = {}
+        for name in SAMPLERS:
+            mine = [index for index, (who, _) in enumerate(firings) if who == name]
+            inputs = [values[f"v{index}"] for index in mine]
+            decisions = [trip.logic_level(values[f"q{index}"], bench.vdd) for index in mine]
+            try:
+                trips[name] = trip.ramp_trip(inputs, decisions)
+            except trip.TripError:
+                # a trip outside the ramp is reported at the ramp's end, which fails its row
+                trips[name] = (max(inputs) if decisions[-1] == 0 else min(inputs)), 0.0, 0
+                self.fail(f"sampler {name.upper()} trip outside the {what} ramp")
+        return trips
+
     def steps_in_step1(self):
         steps = calibration.SAMPLER_BITS
         if self.bench.trimmed:
@@ -455,16 +492,20 @@ class Seed:
         bench = self.bench
         row = self.row
 
-        # timeline fixed ahead of the run, so the ramp can be written into the line source
+        # timeline fixed ahead of the run, so the ramps can be written into the line source
         first = START_WAIT
         step1_end = after_steps(first, self.steps_in_step1(), SETTLE_STEP)
         idle_at = quiet(step1_end + 2.5 * PERIOD)
-        ramp_first = first_firing(idle_at + RAMP_LEAD)
-        ramp_start = firing(ramp_first)[1] - PERIOD / 8
-        ramp_end = ramp_start + RAMP_PERIODS * PERIOD
         span = RAMP_SPAN / gain
-        bench.ramp([(0, 0), (idle_at + 1e-12, 0), (idle_at + CONTROL_EDGE, -span), (ramp_start, -span),
-                    (ramp_end, span), (ramp_end + 5e-12, 0)])
+        ramps = [ramp_plan(idle_at, span, RAMP_PERIODS)]
+        if self.measure_range:
+            for _ in ("low", "high"):
+                ramps.append(ramp_plan(quiet(ramps[-1]["end"] + PERIOD), RANGE_SPAN / gain, RANGE_PERIODS))
+        points = [(0, 0)]
+        for plan in ramps:
+            points += plan["points"]
+        bench.ramp(points)
+        ramp_end = ramps[-1]["end"]
         walk_limit = 2 * (2 * calibration.COMPARATOR_LIMIT + 2) * PERIOD
         stop = ramp_end + HYSTERESIS_WAIT + walk_limit + 10 * PERIOD
         bench.start(stop, first)
@@ -514,7 +555,7 @@ class Seed:
             raise OffsetError(f"step 1 ended at {bench.now * 1e9:.4f} ns, planned {step1_end * 1e9:.4f} ns")
 
         # RESIDUALS ON A RAMP AT CODE 0
-        bench.advance(ramp_end + PERIOD)
+        bench.advance(ramps[0]["end"] + PERIOD)
         bench.spice.command("let sampdiff = v(sampp) - v(sampn)")
         # each sampler's idle input is taken at its own firing, since the others' kickback
         # ripples the sampler inputs by about a millivolt
@@ -522,27 +563,22 @@ class Seed:
         idle_firings = [firing(index) for index in range(last - 4, last)]
         idle = bench.read({f"i{name}": ("sampdiff", moment) for name, moment in idle_firings})
         idle = {name: idle[f"i{name}"] for name in SAMPLERS}
-        points = {}
-        ramp_firings = [firing(index) for index in range(ramp_first, ramp_first + 4 * RAMP_PERIODS)]
-        for index, (name, moment) in enumerate(ramp_firings):
-            points[f"q{index}"] = (f"v(q{name})", moment + READ_DELAY)
-            points[f"v{index}"] = ("sampdiff", moment)
-        values = bench.read(points)
         row["idle_mv"] = sum(idle.values()) / 4 * 1e3
-        for name in SAMPLERS:
-            mine = [index for index, (who, _) in enumerate(ramp_firings) if who == name]
-            inputs = [values[f"v{index}"] for index in mine]
-            decisions = [trip.logic_level(values[f"q{index}"], bench.vdd) for index in mine]
-            try:
-                level, gap, wrong = trip.ramp_trip(inputs, decisions)
-            except trip.TripError:
-                # trip outside the ramp: report the ramp's edge, which fails the row
-                level, gap, wrong = (max(inputs) if decisions[-1] == 0 else min(inputs)), 0.0, 0
-                self.fail(f"sampler {name.upper()} trip outside the residual ramp")
+        for name, (level, gap, wrong) in self.ramp_trips(ramps[0], "residual").items():
             row[f"residual_{name}_mv"] = (level - idle[name]) * 1e3
             row[f"ramp_gap_{name}_mv"] = gap * 1e3
             if wrong:
                 row[f"ramp_disagree_{name}"] = wrong
+
+        # TRIM RANGE OF EACH SAMPLER, FIRST SEED ONLY
+        if self.measure_range:
+            for plan, code in zip(ramps[1:], (calibration.SAMPLER_LOW, calibration.SAMPLER_HIGH)):
+                bench.samplers({name: code for name in SAMPLERS})
+                bench.advance(plan["end"] + PERIOD)
+                bench.spice.command("let sampdiff = v(sampp) - v(sampn)")
+                for name, (level, _, _) in self.ramp_trips(plan, f"code {code}").items():
+                    row[f"trip_{name}_code{code}_mv"] = level * 1e3
+            bench.samplers(trims)
 
         # STEP 2: centre the window at code 2
         if not bench.trimmed:
@@ -632,7 +668,7 @@ def run(folder, header_text, netlist_text, vdd, seeds):
             (folder / f"mismatch_seed{index:02d}.txt").write_text(
                 "".join(f"{device} {fins} {shift:.6e}\n" for (device, fins), shift in zip(devices, shifts)))
             bench.apply_mismatch(shifts)
-            seed = Seed(bench, index)
+            seed = Seed(bench, index, measure_range=index == 0)
             gain = seed.code0_dc()
             if index == 0:
                 noise = bench.noise()
@@ -666,6 +702,7 @@ def summary(rows, trimmed):
     residuals = {f"seed{row['seed']:02d}_{name}": row[f"residual_{name}_mv"] for row in rows for name in DATA}
     edges = {f"seed{row['seed']:02d}_{name}": row[f"residual_{name}_mv"] for row in rows for name in EDGES}
     figures["residual_mv"] = abs(trip.worst(residuals)[1])
+    figures["residual_resolution_mv"] = max(row[f"ramp_gap_{name}_mv"] for row in rows for name in SAMPLERS) / 2
     figures["edge_residual_mv"] = abs(trip.worst(edges)[1])
     figures["comparator_offset_worst_mv"] = abs(trip.worst(
         {row["seed"]: row["offset_pad_mv"] for row in rows})[1])
@@ -676,6 +713,7 @@ def summary(rows, trimmed):
         if len(directions) != 1:
             raise OffsetError("the comparator trim moves the density one way on some seeds and the other way on others")
         figures["comparator_code_raises_density"] = int(directions.pop() > 0)
+    figures.update(sampler_range(rows))
     figures["gain_min"] = min(row["gain"] for row in rows)
     figures["gain_max"] = max(row["gain"] for row in rows)
     figures["idle_margin_mv"] = min(row["idle_margin_mv"] for row in rows)
@@ -685,6 +723,26 @@ def summary(rows, trimmed):
     for row in rows:
         figures[f"window_mv_seed{row['seed']:02d}"] = row["window_mv"]
     return figures
+
+
+def sampler_range(rows):
+    """Trim span of each sampler on the first seed, and every seed's untrimmed offset from it.
+
+    The untrimmed offset is the measured residual plus the code times the sampler's mean step,
+    since the trip point moves down one step for each code.
+    """
+    first = rows[0]
+    low, high = calibration.SAMPLER_LOW, calibration.SAMPLER_HIGH
+    spans = {name: first[f"trip_{name}_code{low}_mv"] - first[f"trip_{name}_code{high}_mv"]
+             for name in SAMPLERS}
+    if min(spans.values()) <= 0:
+        raise OffsetError(f"a sampler trim does not move the trip point down with the code: {spans}")
+    steps = {name: span / (high - low) for name, span in spans.items()}
+    offsets = {f"seed{row['seed']:02d}_{name}": row[f"residual_{name}_mv"] + row[f"trim_{name}"] * steps[name]
+               for row in rows for name in SAMPLERS}
+    return {"sampler_trim_range_mv": min(spans.values()) / 2,
+            "sampler_step_mv": sum(steps.values()) / len(steps),
+            "sampler_offset_worst_mv": abs(trip.worst(offsets)[1])}
 
 
 def write_table(path, rows):

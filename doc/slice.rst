@@ -106,3 +106,61 @@ steers carries no current. The data slice takes I, IB, Q, QB from CK0, CK180, CK
 The edge slice takes them from CK90, CK270, CK180, CK0, so it lags the data slice by 90°.
 The register ``nikso_picode`` loads the code on the rising edge of CK2G and drives both
 slices, so the slices never see skew on the code bus.
+
+Offset calibration
+------------------
+
+The logic's ``nikso_cal`` trims the front end and the four samplers with the hysteresis at
+code 0 and the line idle at common mode (the far end drives no current, so the pads sit at
+0.45 V through its source termination). Every decision reads a density, the fraction of
+ones that a sampler delivers over a number of words. Each sampler gives four decisions a
+word (DE[3:0] and so on), so the summed density of the four samplers counts sixteen.
+
+=============  ====================  ============================  ===============================
+Trim           Pins                  Code                          Raising the code
+=============  ====================  ============================  ===============================
+comparator     TRIMC7..TRIMC0        TRIMC7 sign, TRIMC6..0        raises the trip point at the
+                                     magnitude                     pad, so the density falls
+sampler        T5..T0 of each        two's complement, T5 sign     lowers the sampler's trip
+               sampler                                             point, so the density rises
+=============  ====================  ============================  ===============================
+
+In the steps below a trim is written as a signed value that the density rises with, so the
+comparator's signed code enters with its sign inverted.
+
+**Step 1, searches at code 0.** The comparator trim is searched first against the summed
+density. The first decision is taken at zero and sets the sign: a density above 50% means
+the trim must go negative. The seven magnitude bits follow from the top, and a trial bit is
+kept while the density stays on the same side of 50% as it was at zero. That is eight
+decisions, and the result leaves the mean offset of the four samplers at their inputs. The
+four sampler trims are then searched side by side, each against its own density, as a
+six-bit offset-binary word with T5 inverted. A trial bit is kept when the density is at or
+below 50% and cleared when it is above.
+
+**Step 2, centring at code 2.** The hysteresis goes to code 2 with the code-0 comparator
+trim in place. The comparator trim is stepped one code a decision in the direction that
+flips the samplers' state, until the data-sampler density crosses 50%, and then the other
+way until it crosses back. The midpoint of the two codes where a flip was first seen
+(rounded down) becomes the operating comparator trim. The code-0 trim is kept as the
+calibration condition. After each step the trim settles for one word before its density is
+taken, because the comparator flips slowly near a trip point.
+
+**Step 3, checks.** No search is trusted on its own decisions. After each search of step 1
+the density must rise through 50% across the result: below 25% at m comparator steps under
+the result and above 75% at m steps over it. A sampler is checked by stepping the
+comparator trim with the sampler trims at their results, because a sampler step is small
+against the noise at the sampler inputs at code 0. We set
+
+   m = ceil(2.5 σ / Δ)
+
+where σ is the front end's noise referred to the pad (the ``.noise`` of the front end at the
+sampler inputs from 1 MHz to 100 GHz, divided by the code-0 gain) and Δ is the comparator
+trim step at the pad. At m steps the expected density is beyond Φ(2.5) = 99.4% (or below
+0.6%), so a density over 8 words (32 decisions of one sampler, 128 of the summed density)
+tells it from the 75% and 25% limits with a false failure below 1e-12. The searches and the
+centring walk take their densities over the same 8 words.
+
+A result at either end of a trim range, a walk that reaches the end of the comparator range,
+or a check that fails three times puts the sequencer in its error state with the
+calibration-failure bit set. Data arriving during calibration keeps every density near 50%
+whatever the trim, so the checks fail and calibration ends there too.

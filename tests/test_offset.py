@@ -70,10 +70,15 @@ def test_step_firings_take_each_sampler_once_after_settling():
 def rows(residuals, centres=(0.0, 0.0)):
     table = []
     for seed, (values, centre) in enumerate(zip(residuals, centres)):
-        row = {"seed": seed, "offset_pad_mv": 1.0 + seed, "comparator_direction": -1, "comparator_range_mv": 20.0 - seed,
+        row = {"seed": seed, "offset_pad_mv": 1.0 + seed, "comparator_direction": -1,
+               **{f"ramp_gap_{name}_mv": 2.0 for name in offset.SAMPLERS}, "comparator_range_mv": 20.0 - seed,
                "gain": 15.0 + seed, "window_mv": 14.0 + seed, "centre_mv": centre,
                "idle_margin_mv": 7.0 - seed}
         row.update({f"residual_{name}_mv": value for name, value in zip(offset.SAMPLERS, values)})
+        row.update({f"trim_{name}": 0 for name in offset.SAMPLERS})
+        if seed == 0:
+            row.update({f"trip_{name}_code-32_mv": 96.0 for name in offset.SAMPLERS})
+            row.update({f"trip_{name}_code31_mv": -93.0 for name in offset.SAMPLERS})
         table.append(row)
     return table
 
@@ -103,3 +108,22 @@ def test_summary_refuses_a_missing_residual():
 
 def test_density():
     assert offset.density({"de": 1, "ee": 0, "do": 1, "eo": 1}) == 0.75
+
+
+def test_sampler_range_and_untrimmed_offsets():
+    table = rows(((1.0, -2.0, 0.5, 0.0), (0.0, 1.0, -1.5, 2.0)))
+    table[0]["trip_do_code-32_mv"] = 70.0                 # DO spans 163 mV, the others 189
+    table[0]["trim_ee"] = -10                             # 3 mV a code: -2 - 30 = -32 mV
+    table[1]["trim_do"] = 12                              # 163/63 a code: -1.5 + 31.05
+    figures = offset.sampler_range(table)
+    assert figures["sampler_trim_range_mv"] == pytest.approx(163.0 / 2)
+    assert figures["sampler_offset_worst_mv"] == pytest.approx(32.0)
+    table[1]["trim_do"] = 20                              # now seed 1 holds the worst
+    assert offset.sampler_range(table)["sampler_offset_worst_mv"] == pytest.approx(-1.5 + 20 * 163 / 63)
+
+
+def test_sampler_range_refuses_a_trim_that_moves_the_wrong_way():
+    table = rows(((1.0, -2.0, 0.5, 0.0),))
+    table[0]["trip_de_code31_mv"] = 120.0
+    with pytest.raises(offset.OffsetError):
+        offset.sampler_range(table)
