@@ -709,6 +709,14 @@ def summary(rows, trimmed):
     figures["comparator_trim_range_mv"] = (min(row["comparator_range_mv"] for row in rows)
                                            if trimmed else 0.0)
     if trimmed:
+        # the comparator check repeated on the sampler checks' decisions, with the sampler trims
+        # in place, which is where the summed density rises sharply
+        late = 0
+        for row in rows:
+            below = sum(int(row[f"check_{name}"].split("/")[0]) for name in SAMPLERS) / 4
+            above = sum(int(row[f"check_{name}"].split("/")[1]) for name in SAMPLERS) / 4
+            late += not calibration.density_rises(below, above)
+        figures["comparator_check_after_samplers_failures"] = late
         directions = {row["comparator_direction"] for row in rows}
         if len(directions) != 1:
             raise OffsetError("the comparator trim moves the density one way on some seeds and the other way on others")

@@ -139,8 +139,8 @@ below 50% and cleared when it is above.
 
 **Step 2, centring at code 2.** The hysteresis goes to code 2 with the code-0 comparator
 trim in place. The comparator trim is stepped one code a decision in the direction that
-flips the samplers' state, until the data-sampler density crosses 50%, and then the other
-way until it crosses back. The midpoint of the two codes where a flip was first seen
+flips the samplers' state, until the summed density of the four samplers crosses 50%, and
+then the other way until it crosses back. The midpoint of the two codes where a flip was first seen
 (rounded down) becomes the operating comparator trim. The code-0 trim is kept as the
 calibration condition. After each step the trim settles for one word before its density is
 taken, because the comparator flips slowly near a trip point.

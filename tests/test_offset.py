@@ -76,6 +76,7 @@ def rows(residuals, centres=(0.0, 0.0)):
                "idle_margin_mv": 7.0 - seed}
         row.update({f"residual_{name}_mv": value for name, value in zip(offset.SAMPLERS, values)})
         row.update({f"trim_{name}": 0 for name in offset.SAMPLERS})
+        row.update({f"check_{name}": "0/1" for name in offset.SAMPLERS})
         if seed == 0:
             row.update({f"trip_{name}_code-32_mv": 96.0 for name in offset.SAMPLERS})
             row.update({f"trip_{name}_code31_mv": -93.0 for name in offset.SAMPLERS})
@@ -127,3 +128,50 @@ def test_sampler_range_refuses_a_trim_that_moves_the_wrong_way():
     table[0]["trip_de_code31_mv"] = 120.0
     with pytest.raises(offset.OffsetError):
         offset.sampler_range(table)
+
+
+class Comparator:
+    """A window comparator state that the walk's chunks drive value by value."""
+
+    def __init__(self, upper, lower, state=False):
+        self.upper, self.lower, self.state = upper, lower, state
+        self.chunks = []
+
+    def walk(self, values):
+        self.chunks.append(list(values))
+        states = []
+        for value in values:
+            if not self.state and value > self.upper:
+                self.state = True
+            elif self.state and value < self.lower:
+                self.state = False
+            states.append(int(self.state))
+        return states
+
+
+@pytest.mark.parametrize("chunk", [1, 5, 16])
+def test_walk_in_chunks_gives_the_stepwise_result(chunk):
+    comparator = Comparator(30, -14)
+    walk = offset.Walk(comparator, chunk)
+    middle, up, down, limited = offset.calibration.centre_window(3, walk)
+    assert (middle, up, down, limited) == (8, 31, -15, False)
+    assert walk.decisions == 1 + 28 + 46
+    # every chunk runs along the walk's direction
+    for values in comparator.chunks:
+        steps = {b - a for a, b in zip(values, values[1:])}
+        assert steps <= {1} or steps <= {-1}
+
+
+def test_walk_chunks_stop_at_the_trim_range():
+    comparator = Comparator(200, -14)
+    walk = offset.Walk(comparator, 16)
+    middle, _, _, limited = offset.calibration.centre_window(120, walk)
+    assert limited and middle is None
+    assert max(max(values) for values in comparator.chunks) == offset.calibration.COMPARATOR_LIMIT
+
+
+def test_comparator_check_after_the_sampler_trims():
+    table = rows(((1.0, 2.0, 3.0, 4.0), (1.0, 2.0, 3.0, 4.0)))
+    assert offset.summary(table, trimmed=True)["comparator_check_after_samplers_failures"] == 0
+    table[1]["check_eo"] = "1/1"                          # 25% below the result is not under 25%
+    assert offset.summary(table, trimmed=True)["comparator_check_after_samplers_failures"] == 1
