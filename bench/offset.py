@@ -22,6 +22,7 @@ PERIOD = 125e-12
 EDGE = 15e-12                 # 10-90% near 12 ps, as the clock buffers give
 CLOCK_START = 100e-12
 TSTEP = 4e-12
+FINE_TSTEP = 3e-12            # for a seed whose transient stops on the step above
 SEEDS = 20
 SIGMA_4FIN = 8e-3
 CM = 0.45
@@ -239,6 +240,7 @@ class Bench:
         self.now = 0.0
         self.running = False
         self.levels = {}
+        self.step = TSTEP
 
     def close(self):
         self.spice.close()
@@ -330,7 +332,7 @@ class Bench:
 
     def start(self, stop, until):
         self.spice.command("delete all", f"stop when time > {until:.6e}",
-                           f"tran {TSTEP:.3e} {stop:.6e}")
+                           f"tran {self.step:.3e} {stop:.6e}")
         self.now = until
         self.running = True
 
@@ -660,7 +662,7 @@ def run(folder, header_text, netlist_text, vdd, seeds):
     path = folder / "offset.sp"
     path.write_text(deck.compose(bench_text(trimmed, vdd), header_text, netlist_text))
     bench = Bench(folder, path, vdd, trimmed, devices)
-    rows, failures, figures = [], 0, {}
+    rows, failures, figures, rerun = [], 0, {}, 0
     try:
         check_steps = None
         for index in range(seeds):
@@ -668,17 +670,30 @@ def run(folder, header_text, netlist_text, vdd, seeds):
             (folder / f"mismatch_seed{index:02d}.txt").write_text(
                 "".join(f"{device} {fins} {shift:.6e}\n" for (device, fins), shift in zip(devices, shifts)))
             bench.apply_mismatch(shifts)
-            seed = Seed(bench, index, measure_range=index == 0)
-            gain = seed.code0_dc()
-            if index == 0:
-                noise = bench.noise()
-                figures["noise_sampler_mv_rms"] = noise * 1e3
-                figures["noise_pad_uv_rms"] = noise / gain * 1e6
-                if trimmed:
-                    check_steps = calibration.check_steps(noise / gain, seed.row["comparator_step_mv"] * 1e-3)
-                    figures["check_steps"] = check_steps
-            seed.m = check_steps
-            operating = seed.calibrate(gain)
+            for step in (TSTEP, FINE_TSTEP):
+                bench.step = step
+                seed = Seed(bench, index, measure_range=index == 0)
+                gain = seed.code0_dc()
+                if index == 0 and "noise_pad_uv_rms" not in figures:
+                    noise = bench.noise()
+                    figures["noise_sampler_mv_rms"] = noise * 1e3
+                    figures["noise_pad_uv_rms"] = noise / gain * 1e6
+                    if trimmed:
+                        check_steps = calibration.check_steps(noise / gain,
+                                                              seed.row["comparator_step_mv"] * 1e-3)
+                        figures["check_steps"] = check_steps
+                seed.m = check_steps
+                try:
+                    operating = seed.calibrate(gain)
+                except session.SessionError as exc:
+                    if "Timestep too small" not in str(exc) or step == FINE_TSTEP:
+                        raise
+                    # the seed runs again from its start on the finer step
+                    bench.finish()
+                    rerun += 1
+                    continue
+                break
+            seed.row["tstep_ps"] = bench.step * 1e12
             seed.window(operating)
             seed.row["failures"] = "; ".join(seed.failures)
             failures += len(seed.failures)
@@ -690,6 +705,7 @@ def run(folder, header_text, netlist_text, vdd, seeds):
         bench.close()
     figures.update(summary(rows, trimmed))
     figures["calibration_failures"] = failures
+    figures["seeds_on_fine_step"] = rerun
     figures["seeds"] = len(rows)
     figures["mismatch_sigma_mv_4fin"] = SIGMA_4FIN * 1e3
     figures["cpu_seconds"] = bench.spice.cpu_seconds() + clock.process_time() - cpu_start

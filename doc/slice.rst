@@ -164,3 +164,15 @@ A result at either end of a trim range, a walk that reaches the end of the compa
 or a check that fails three times puts the sequencer in its error state with the
 calibration-failure bit set. Data arriving during calibration keeps every density near 50%
 whatever the trim, so the checks fail and calibration ends there too.
+
+The offset bench (``bench/offset.py``) runs these steps on the termination, comparator,
+gain stage, bias and all four samplers, each sampler loaded by the input devices of its
+deserialiser flop and clocked by full-swing 8 GHz phases through 50 Ω with 15 ps edges. It
+takes 20 fixed seeds of ``delvtrand`` on every device of the front end and the samplers,
+8 mV × sqrt(4/nfin), in one ngspice process. The transistors are noiseless, so one decision
+of a sampler stands for a density. Each seed is one continuous transient that the bench
+stops after each step to read the decisions and change the trims. The residuals are
+measured apart from the searches, on a ramp of the line level after step 1. Each sampler's
+trip point is the input at its firing between its last 0 and its first 1, against its own
+input on the idle line. The code-2 window after the centring comes from DC sweeps of the
+pad voltage in both directions.
