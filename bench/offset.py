@@ -670,7 +670,8 @@ def run(folder, header_text, netlist_text, vdd, seeds):
             (folder / f"mismatch_seed{index:02d}.txt").write_text(
                 "".join(f"{device} {fins} {shift:.6e}\n" for (device, fins), shift in zip(devices, shifts)))
             bench.apply_mismatch(shifts)
-            for step in (TSTEP, FINE_TSTEP):
+            # once a seed has needed the finer step, the rest of the corner runs on it
+            for step in ((TSTEP, FINE_TSTEP) if not rerun else (FINE_TSTEP,)):
                 bench.step = step
                 seed = Seed(bench, index, measure_range=index == 0)
                 gain = seed.code0_dc()
