@@ -176,3 +176,25 @@ measured apart from the searches, on a ramp of the line level after step 1. Each
 trip point is the input at its firing between its last 0 and its first 1, against its own
 input on the idle line. The code-2 window after the centring comes from DC sweeps of the
 pad voltage in both directions.
+
+The offset bench gave these figures over 20 seeds (``python3 bench/offset.py --corner C``,
+and ``--set wire_scale=2`` for the doubled wire loads). Residuals are at the sampler inputs,
+known to within 1.9 mV (half the ramp's step between two decisions), and the idle margin and
+window are at the pad. The untrimmed offsets are given against the range of their trim.
+
+==========  ========  ========  ===========  ===========  ==========  ==========  ======  ==========  =====
+Corner      Data      Edge      Idle margin  Window       Comparator  Sampler     m       Failed      CPU
+            residual  residual  (mV)         (mV)         offset /    offset /            checks      (s)
+            (mV)      (mV)                                range (mV)  range (mV)
+==========  ========  ========  ===========  ===========  ==========  ==========  ======  ==========  =====
+tt          4.8       6.4       3.5          8.8 to 22.2  3.5 / 21.3  36 / 90    4       10          1143
+ss_hot      3.2       4.1       2.7          6.2 to 15.6  3.5 / 30.9  36 / 85    4       13          885
+ss_cold     3.1       4.2       3.3          8.8 to 21.6  3.4 / 18.4  31 / 68    3       12          1202
+tt, wires   4.7       5.1       3.5          9.0 to 22.2  3.5 / 21.3  37 / 87    4       12          1115
+doubled
+==========  ========  ========  ===========  ===========  ==========  ==========  ======  ==========  =====
+
+The check steps come from a pad-referred noise of 212 µV at tt, 302 µV at ss_hot and
+174 µV at ss_cold, with comparator steps of 0.175, 0.248 and 0.153 mV. Every failed check
+is the comparator check on the summed density, and the idle margin misses its 5 mV on
+the narrowest windows (see the design failures).

@@ -64,12 +64,18 @@ def test_comparator_search(level, expected):
     assert log[0] == 0
 
 
-@pytest.mark.parametrize("level, expected", [(5.5, 5), (-7.5, -8), (-40, -32), (40, 31)])
-def test_sampler_search(level, expected):
+def test_sampler_searches_side_by_side():
+    levels = {"de": 5.5, "ee": -7.5, "do": -40, "eo": 40}
+    expected = {"de": 5, "ee": -8, "do": -32, "eo": 31}
     log = []
-    assert calibration.sampler_search(threshold(level, log)) == expected
+
+    def decide(trials):
+        log.append(dict(trials))
+        return {name: value > levels[name] for name, value in trials.items()}
+
+    assert calibration.sampler_searches(decide, list(levels)) == expected
     assert len(log) == 6
-    assert log[0] == 0
+    assert log[0] == {name: 0 for name in levels}
 
 
 def test_check_steps():

@@ -55,19 +55,21 @@ def comparator_search(decide):
     return -magnitude if negative else magnitude
 
 
-def sampler_search(decide):
-    """Six bits of an offset-binary word with T5 inverted, one decision each.
+def sampler_searches(decide, names):
+    """Six bits of an offset-binary word with T5 inverted for each named sampler, side by side.
 
-    decide(value) is True when the density at that signed trim is above 50%. A higher sampler
-    code moves the trip point down, so the density rises with the trim value: a decision
-    above 50% clears the bit under trial.
+    decide(trials) applies a signed trim to each sampler and returns, for each, whether its
+    density is above 50%. A higher sampler code moves the trip point down, so the density
+    rises with the trim value: a decision above 50% clears the bit under trial.
     """
-    word = 0
+    words = {name: 0 for name in names}
     for bit in range(SAMPLER_BITS - 1, -1, -1):
-        trial = word | (1 << bit)
-        if not decide(trial - 32):
-            word = trial
-    return word - 32
+        trials = {name: (words[name] | (1 << bit)) - 32 for name in names}
+        above = decide(trials)
+        for name in names:
+            if not above[name]:
+                words[name] |= 1 << bit
+    return {name: word - 32 for name, word in words.items()}
 
 
 def at_limit(value, low, high):
