@@ -116,12 +116,13 @@ Idle margin of the code-2 window under mismatch
 -----------------------------------------------
 
 The offset bench (``bench/offset.py``, 20 seeds) finds code-2 windows of 8.8 to 22.2 mV at
-tt, 8.8 to 21.6 mV at ss_cold and 6.2 to 15.6 mV at ss_hot, a width sigma of 3.3 to 4.5 mV
-against the 1.4 mV planned. After the centring walk the smallest idle margin is 3.5 mV at tt
-(seed 14, a 9.2 mV window), 3.3 mV at ss_cold (seed 14) and 2.7 mV at ss_hot (seed 14, a
-6.2 mV window), against 5 mV. A window under 10 mV cannot meet the row however well it is
-centred. The walk also leaves the window centre up to 1.5 mV (tt, seed 5) and 1.7 mV
-(ss_cold) from zero, because a comparator code moves the code-2 trip points by less than it
+tt, 8.8 to 21.6 mV at ss_cold, 6.2 to 15.6 mV at ss_hot and 6.8 to 21.3 mV at ff_cold, a
+width sigma of 3.3 to 5.0 mV against the 1.4 mV planned. After the centring walk the
+smallest idle margin is 3.5 mV at tt (seed 14, a 9.2 mV window), 3.3 mV at ss_cold
+(seed 14), 2.7 mV at ss_hot (seed 14, a 6.2 mV window) and 2.3 mV at ff_cold (seed 3, a
+7.2 mV window), against 5 mV. Five to nine seeds a corner fall short. A window under 10 mV cannot meet the row however well it is
+centred. The walk also leaves the window centre up to 1.5 mV (tt, seed 5), 1.7 mV
+(ss_cold) and 2.1 mV (ff_cold) from zero, because a comparator code moves the code-2 trip points by less than it
 moves the code-0 offset and by a different amount on the two signs, so the midpoint in codes
 is not the midpoint in volts. The row needs a comparator whose narrowest window over the
 seeds is about 13 mV at every corner, and a trim whose step at code 2 is the same for both
@@ -132,7 +133,7 @@ Comparator check on the summed density
 
 The check of the comparator search asks for a summed density below 25% at m steps under the
 result and above 75% at m steps over it, with m from the front end's noise. On noiseless
-transistors it failed on 10 of 20 seeds at tt, 12 at ss_cold and 13 at ss_hot
+transistors it failed on 10 of 20 seeds at tt, 12 at ss_cold, 13 at ss_hot and 17 at ff_cold
 (``bench/offset.py``). With the sampler trims still at zero, the four sampler offsets at the
 sampler inputs spread over more than the m steps move them (4 × 0.18 mV × a gain of 15 to 23,
 11 to 17 mV at tt), so one sampler still reads the wrong way at one of the two points. The

@@ -190,11 +190,13 @@ Corner      Data      Edge      Idle margin  Window       Comparator  Sampler   
 tt          4.8       6.4       3.5          8.8 to 22.2  3.5 / 21.3  36 / 90    4       10          1143
 ss_hot      3.2       4.1       2.7          6.2 to 15.6  3.5 / 30.9  36 / 85    4       13          885
 ss_cold     3.1       4.2       3.3          8.8 to 21.6  3.4 / 18.4  31 / 68    3       12          1202
+ff_cold     5.6       7.1       2.3          6.8 to 21.3  3.5 / 16.0  49 / 104   4       17          1401
 tt, wires   4.7       5.1       3.5          9.0 to 22.2  3.5 / 21.3  37 / 87    4       12          1115
 doubled
 ==========  ========  ========  ===========  ===========  ==========  ==========  ======  ==========  =====
 
-The check steps come from a pad-referred noise of 212 µV at tt, 302 µV at ss_hot and
-174 µV at ss_cold, with comparator steps of 0.175, 0.248 and 0.153 mV. Every failed check
+The check steps come from a pad-referred noise of 212 µV at tt, 302 µV at ss_hot, 174 µV at
+ss_cold and 178 µV at ff_cold, with comparator steps of 0.175, 0.248, 0.153 and 0.133 mV.
+At ff_cold the first seed's transient stopped on the 4 ps step, so that corner ran on 3 ps. Every failed check
 is the comparator check on the summed density, and the idle margin misses its 5 mV on
 the narrowest windows (see the design failures).
