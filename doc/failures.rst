@@ -125,7 +125,7 @@ centred. The walk also leaves the window centre up to 1.5 mV (tt, seed 5), 1.7 m
 (ss_cold) and 2.1 mV (ff_cold) from zero, because a comparator code moves the code-2 trip points by less than it
 moves the code-0 offset and by a different amount on the two signs, so the midpoint in codes
 is not the midpoint in volts. The row needs a comparator whose narrowest window over the
-seeds is about 13 mV at every corner, and a trim whose step at code 2 is the same for both
+seeds is about 14 mV at every corner, and a trim whose step at code 2 is the same for both
 signs.
 
 Comparator check on the summed density
