@@ -141,3 +141,49 @@ same check taken on the decisions of the sampler checks, with the sampler trims 
 passed on every seed at every corner run. The bench prints both counts
 (``calibration_failures`` and ``comparator_check_after_samplers_failures``); the procedure
 keeps the check where the plan puts it until the plan is revised.
+Front-end offset beyond the sampler trim
+----------------------------------------
+
+With 20 seeds of mismatch on the comparator, gain stage and bias cell, the front end's
+trip point at code 0 spread by 1.34 mV sigma at the pad, worst −2.93 mV
+(``bench/hysteresis.py --study --seeds 20``, tt). The comparator and gain stage have a
+gain of 19 there, so the sampler inputs see 25 mV sigma and up to −56 mV, against the
+sampler trim's ±58 to ±72 mV. The comparator had no trim of its own. It now carries a
+sign and magnitude current trim at the pad, TRIMC0 to TRIMC7, with a step of 0.19 mV and a
+range of ±24 mV at tt, which the calibration sets ahead of the sampler trims.
+
+Hysteresis window spread by a 2-fin bleed reference
+---------------------------------------------------
+
+Over the same 20 seeds the code-2 window ran from 6.1 to 32.3 mV with a sigma of 7.0 mV,
+while its centre spread by only 1.15 mV (``bench/hysteresis.py --study --seeds 20``, tt).
+The window follows the current left to the diodes and cross-coupled devices once the
+bleeds have taken theirs, and the bleed current came from a 2-fin NMOS and a 2-fin PMOS
+diode mirrored 22 times, each with 11 mV sigma of threshold. A bleed reference of the
+bleeds' own fin count, fed by a 43-fin NMOS from NBIAS, cut the width sigma to 2.1 mV at tt.
+Shifting one device at a time by one sigma then showed the diodes, the reference NMOS and
+the reference diode as the largest terms. The bleeds now take 40% of the tail rather than
+61%, which halves the window's sensitivity to the bleed share, and every PMOS load is 1.5
+times wider at the same current. Over the same seeds the code-2 window is 14.6 to 20.5 mV
+with a width sigma of 1.51 mV at tt, 12.1 to 17.1 mV (1.23 mV) at ss_hot and 14.0 to
+19.7 mV (1.46 mV) at ss_cold, and the centre sigma is 1.07 to 1.12 mV.
+
+Hysteresis codes 1 and 3
+------------------------
+
+Code 1 gave a window of 0.24 mV and code 3 only 4.2 mV more than code 2 at tt
+(``bench/hysteresis.py``, tt). The 24-fin cross-coupled pair of code 1 was smaller than the
+34-fin diodes, so it raised the gain without ever latching, and adding it to the 124-fin
+pair of code 2 moved the fin ratio little. Both pairs now have about twice the diode's fins
+(150 and 176 fins on 78), so each code latches, and their switches are wide enough that
+ss_hot keeps its window. The windows are 11.3, 18.0 and 39.4 mV at tt for codes 1, 2 and 3.
+
+Comparator trim widens the window
+---------------------------------
+
+The trim sinks its current from one output only, so it adds to the load current on that
+side. At code 2 a trim of ±64 (12 mV at the pad) widens the window from 18.0 to 23.2 mV at
+tt and from 14.8 to 19.2 mV at ss_hot (``bench/hysteresis.py``). A centring trim of one
+sigma of the window centre (about 6 codes) adds about 0.5 mV. We have kept the one-sided
+trim. A trim that steers a constant current between the outputs would hold the window,
+but it needs an offset-binary code rather than sign and magnitude.
