@@ -111,7 +111,6 @@ no waveform of S0 and S1 to show it. The planned fix is to make the register tra
 while RSTB is low, so the code bus reaches the slices before the divider starts. Until it
 is built and rerun, the lane rows at ss_cold stand in ``signoff/pending``.
 
-
 Idle margin of the code-2 window under mismatch
 -----------------------------------------------
 
@@ -141,6 +140,7 @@ same check taken on the decisions of the sampler checks, with the sampler trims 
 passed on every seed at every corner run. The bench prints both counts
 (``calibration_failures`` and ``comparator_check_after_samplers_failures``); the procedure
 keeps the check where the plan puts it until the plan is revised.
+
 Front-end offset beyond the sampler trim
 ----------------------------------------
 
