@@ -125,7 +125,9 @@ centred. The walk also leaves the window centre up to 1.5 mV (tt, seed 5), 1.7 m
 moves the code-0 offset and by a different amount on the two signs, so the midpoint in codes
 is not the midpoint in volts. The row needs a comparator whose narrowest window over the
 seeds is about 14 mV at every corner, and a trim whose step at code 2 is the same for both
-signs.
+signs. With the bleed reference of the bleeds' fin count the tt run gives windows of 13.6 to
+22.0 mV, a width sigma of 1.8 mV and an idle margin of 6.3 mV, with the centre still up to
+2.1 mV from zero.
 
 Comparator check on the summed density
 --------------------------------------
