@@ -217,19 +217,19 @@ window are at the pad. The untrimmed offsets are given against the range of thei
 first row is the comparator with the bleed reference of the bleeds' fin count; the others
 were run on the comparator before that change and are to be run again.
 
-==========  ========  ========  ===========  ===========  ==========  ==========  ======  ==========  =====
-Corner      Data      Edge      Idle margin  Window       Comparator  Sampler     m       Failed      CPU
-            residual  residual  (mV)         (mV)         offset /    offset /            checks      (s)
-            (mV)      (mV)                                range (mV)  range (mV)
-==========  ========  ========  ===========  ===========  ==========  ==========  ======  ==========  =====
-tt          5.3       6.2       6.3          13.6 to 22.0 3.6 / 22.1  37 / 84    3       15          1309
-tt          4.8       6.4       3.5          8.8 to 22.2  3.5 / 21.3  36 / 90    4       10          1143
-ss_hot      3.2       4.1       2.7          6.2 to 15.6  3.5 / 30.9  36 / 85    4       13          885
-ss_cold     3.1       4.2       3.3          8.8 to 21.6  3.4 / 18.4  31 / 68    3       12          1202
-ff_cold     5.6       7.1       2.3          6.8 to 21.3  3.5 / 16.0  49 / 104   4       17          1401
-tt, wires   4.7       5.1       3.5          9.0 to 22.2  3.5 / 21.3  37 / 87    4       12          1115
+=========  ========  ========  ===========  ============  ==========  ==========  =  ======  ====
+Corner     Data      Edge      Idle margin  Window        Comparator  Sampler     m  Failed  CPU
+           residual  residual  (mV)         (mV)          offset /    offset /       checks  (s)
+           (mV)      (mV)                                 range (mV)  range (mV)
+=========  ========  ========  ===========  ============  ==========  ==========  =  ======  ====
+tt         5.3       6.2       6.3          13.6 to 22.0  3.6 / 22.1  37 / 84     3  15      1309
+tt         4.8       6.4       3.5          8.8 to 22.2   3.5 / 21.3  36 / 90     4  10      1143
+ss_hot     3.2       4.1       2.7          6.2 to 15.6   3.5 / 30.9  36 / 85     4  13      885
+ss_cold    3.1       4.2       3.3          8.8 to 21.6   3.4 / 18.4  31 / 68     3  12      1202
+ff_cold    5.6       7.1       2.3          6.8 to 21.3   3.5 / 16.0  49 / 104    4  17      1401
+tt, wires  4.7       5.1       3.5          9.0 to 22.2   3.5 / 21.3  37 / 87     4  12      1115
 doubled
-==========  ========  ========  ===========  ===========  ==========  ==========  ======  ==========  =====
+=========  ========  ========  ===========  ============  ==========  ==========  =  ======  ====
 
 On the first row the check steps come from a pad-referred noise of 210 µV and a comparator
 step of 0.192 mV. On the others the noise is 212 µV at tt, 302 µV at ss_hot, 174 µV at
