@@ -209,3 +209,102 @@ slices, so the slices never see skew on the code bus. Each bit is a static latch
 short pulse after the CK2G edge opens, so the bus must not move during that pulse. While
 RSTB is low the register holds code 0 (every W low, S0 and S1 low) and ignores CK2G, so the
 recovered clocks start from a defined code.
+
+Offset calibration
+------------------
+
+The logic's ``nikso_cal`` trims the front end and the four samplers with the hysteresis at
+code 0 and the line idle at common mode (the far end drives no current, so the pads sit at
+0.45 V through its source termination). Every decision reads a density, the fraction of
+ones that a sampler delivers over a number of words. Each sampler gives four decisions a
+word (DE[3:0] and so on), so the summed density of the four samplers counts sixteen.
+
+=============  ====================  ============================  ===============================
+Trim           Pins                  Code                          Raising the code
+=============  ====================  ============================  ===============================
+comparator     TRIMC7..TRIMC0        TRIMC7 sign, TRIMC6..0        raises the trip point at the
+                                     magnitude                     pad, so the density falls
+sampler        T5..T0 of each        two's complement, T5 sign     lowers the sampler's trip
+               sampler                                             point, so the density rises
+=============  ====================  ============================  ===============================
+
+In the steps below a trim is written as a signed value that the density rises with, so the
+comparator's signed code enters with its sign inverted.
+
+**Step 1, searches at code 0.** The comparator trim is searched first against the summed
+density. The first decision is taken at zero and sets the sign: a density above 50% means
+the trim must go negative. The seven magnitude bits follow from the top, and a trial bit is
+kept while the density stays on the same side of 50% as it was at zero. That is eight
+decisions, and the result leaves the mean offset of the four samplers at their inputs. The
+four sampler trims are then searched side by side, each against its own density, as a
+six-bit offset-binary word with T5 inverted. A trial bit is kept when the density is at or
+below 50% and cleared when it is above.
+
+**Step 2, centring at code 2.** The hysteresis goes to code 2 with the code-0 comparator
+trim in place. The comparator trim is stepped one code a decision in the direction that
+flips the samplers' state, until the summed density of the four samplers crosses 50%, and
+then the other way until it crosses back. The midpoint of the two codes where a flip was first seen
+(rounded down) becomes the operating comparator trim. The code-0 trim is kept as the
+calibration condition. After each step the trim settles for one word before its density is
+taken, because the comparator flips slowly near a trip point.
+
+**Step 3, checks.** No search is trusted on its own decisions. After each search of step 1
+the density must rise through 50% across the result: below 25% at m comparator steps under
+the result and above 75% at m steps over it. A sampler is checked by stepping the
+comparator trim with the sampler trims at their results, because a sampler step is small
+against the noise at the sampler inputs at code 0. We set
+
+   m = ceil(2.5 σ / Δ)
+
+where σ is the front end's noise referred to the pad (the ``.noise`` of the front end at the
+sampler inputs from 1 MHz to 100 GHz, divided by the code-0 gain) and Δ is the comparator
+trim step at the pad. At m steps the expected density is beyond Φ(2.5) = 99.4% (or below
+0.6%), so a density over 8 words (32 decisions of one sampler, 128 of the summed density)
+tells it from the 75% and 25% limits with a false failure below 1e-12. The searches and the
+centring walk take their densities over the same 8 words.
+
+A result at either end of a trim range, a walk that reaches the end of the comparator range,
+or a check that fails three times puts the sequencer in its error state with the
+calibration-failure bit set. Data arriving during calibration keeps every density near 50%
+whatever the trim, so the checks fail and calibration ends there too.
+
+The offset bench (``bench/offset.py``) runs these steps on the termination, comparator,
+gain stage, bias and all four samplers, each sampler loaded by the input devices of its
+deserialiser flop and clocked by full-swing 8 GHz phases through 50 Ω with 15 ps edges. It
+takes 20 fixed seeds of ``delvtrand`` on every device of the front end and the samplers,
+8 mV × sqrt(4/nfin), in one ngspice process. The transistors are noiseless, so one decision
+of a sampler stands for a density. Each seed is one continuous transient that the bench
+stops after each step to read the decisions and change the trims. The residuals are
+measured apart from the searches, on a ramp of the line level after step 1. Each sampler's
+trip point is the input at its firing between its last 0 and its first 1, against its own
+input on the idle line. The code-2 window after the centring comes from DC sweeps of the
+pad voltage in both directions.
+
+The offset bench gave these figures over 20 seeds (``python3 bench/offset.py --corner C``,
+and ``--set wire_scale=2`` for the doubled wire loads). Residuals are at the sampler inputs,
+known to within 1.9 mV (half the ramp's step between two decisions), and the idle margin and
+window are at the pad. The untrimmed offsets are given against the range of their trim. The
+first row is the comparator with the bleed reference of the bleeds' fin count; the others
+were run on the comparator before that change and are to be run again.
+
+=========  ========  ========  ===========  ============  ==========  ==========  =  ======  ====
+Corner     Data      Edge      Idle margin  Window        Comparator  Sampler     m  Failed  CPU
+           residual  residual  (mV)         (mV)          offset /    offset /       checks  (s)
+           (mV)      (mV)                                 range (mV)  range (mV)
+=========  ========  ========  ===========  ============  ==========  ==========  =  ======  ====
+tt         5.3       6.2       6.3          13.6 to 22.0  3.6 / 22.1  37 / 84     3  15      1309
+tt         4.8       6.4       3.5          8.8 to 22.2   3.5 / 21.3  36 / 90     4  10      1143
+ss_hot     3.2       4.1       2.7          6.2 to 15.6   3.5 / 30.9  36 / 85     4  13      885
+ss_cold    3.1       4.2       3.3          8.8 to 21.6   3.4 / 18.4  31 / 68     3  12      1202
+ff_cold    5.6       7.1       2.3          6.8 to 21.3   3.5 / 16.0  49 / 104    4  17      1401
+tt, wires  4.7       5.1       3.5          9.0 to 22.2   3.5 / 21.3  37 / 87     4  12      1115
+doubled
+=========  ========  ========  ===========  ============  ==========  ==========  =  ======  ====
+
+On the first row the check steps come from a pad-referred noise of 210 µV and a comparator
+step of 0.192 mV. On the others the noise is 212 µV at tt, 302 µV at ss_hot, 174 µV at
+ss_cold and 178 µV at ff_cold, with comparator steps of 0.175, 0.248, 0.153 and 0.133 mV.
+At ff_cold the first seed's transient stopped on the 4 ps step, so that corner ran on 3 ps.
+Every failed check is the comparator check on the summed density, and on the earlier
+comparator the idle margin misses its 5 mV on the narrowest windows (see the design
+failures).
