@@ -32,6 +32,9 @@ BENCHES = {
     "div4": ["bench/lib/deck.py", "bench/decks/div4.sp"],
     "deser": ["bench/lib/deck.py", "bench/decks/deser.sp"],
     "headroom": ["bench/lib/deck.py", "bench/decks/headroom.sp"],
+    "sampler": ["bench/lib/deck.py", "bench/decks/sampler.sp"],
+    "pi_flip": ["bench/lib/deck.py", "bench/decks/pi_flip.sp"],
+    "clkbuf_pi": ["bench/lib/deck.py", "bench/decks/clkbuf_pi.sp"],
 }
 
 
