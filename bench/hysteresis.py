@@ -27,6 +27,7 @@ SPAN = 0.035                  # pad differential reached by the sweep, each way
 RAMP = 100e-9                 # 0.7 mV/ns; 2.8 mV/ns read 1.5 mV wider at ss_hot
 TRAN_STEP = 20e-12            # 60 ps stops at the latching edge
 DC_STEP = 0.5e-3
+WINDOW_RESOLUTION = 1e-6      # a thousandth of the DC step, far below any window of a code
 IDLE_UI = 2000
 IDLE_START = 2.6e-9           # NBIAS settles within 2.5 ns of power-up
 IDLE_PRESET = 20e-3           # pad differential that sets the comparator's state at the start
@@ -322,14 +323,14 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False)
     spread = {code: [] for code in CODES}
     for code in CODES:
         rise, fall = trips(folder, f"window_code{code}", "n")
-        width, centre = window.window(rise, fall)
+        width, centre = window.window(rise, fall, WINDOW_RESOLUTION)
         label = "width_mv" if code == DEFAULT_CODE else f"width_code{code}_mv"
         figures[label] = 1e3 * width
         figures[f"trip_up_code{code}_mv"] = 1e3 * rise
         figures[f"trip_down_code{code}_mv"] = 1e3 * fall
         for seed in seeds:
             rise, fall = trips(folder, f"window_code{code}", f"s{seed}")
-            spread[code].append(window.window(rise, fall))
+            spread[code].append(window.window(rise, fall, WINDOW_RESOLUTION))
     if seeds:
         for code in CODES:
             widths = 1e3 * np.array([item[0] for item in spread[code]])

@@ -102,3 +102,13 @@ def test_decisions_fail_without_edges():
         window.decisions(time, np.zeros_like(time), np.full_like(time, 0.7), 0.35, start=0)
     with pytest.raises(window.WindowError):
         window.falling_edges(time[::-1], np.zeros_like(time), 0.35)
+
+
+def test_window_below_the_resolution_is_zero_either_side():
+    assert window.window(0.2500000001, 0.25, 1e-6) == (0.0, pytest.approx(0.25))
+    assert window.window(0.25, 0.2500000001, 1e-6) == (0.0, pytest.approx(0.25))
+    width, centre = window.window(0.008, -0.009, 1e-6)
+    assert width == pytest.approx(0.017) and centre == pytest.approx(-0.0005)
+    assert window.window(-0.009, 0.008, 1e-6)[0] == pytest.approx(-0.017)
+    with pytest.raises(window.WindowError):
+        window.window(0.01, 0.0, -1e-6)

@@ -43,9 +43,18 @@ def trip_points(up_drive, up_output, down_drive, down_output):
     return sweeps[0], sweeps[1]
 
 
-def window(rise, fall):
-    """Width and centre of a window from its two trip points."""
-    return rise - fall, 0.5 * (rise + fall)
+def window(rise, fall, resolution=0.0):
+    """Width and centre of a window from its two trip points.
+
+    Trip points closer than the resolution of the sweep that found them are one point, so
+    that window is zero rather than the interpolation's rounding, which can fall either side.
+    """
+    if resolution < 0:
+        raise WindowError("the resolution must not be negative")
+    width = rise - fall
+    if abs(width) < resolution:
+        width = 0.0
+    return width, 0.5 * (rise + fall)
 
 
 def toggles(samples):
