@@ -40,8 +40,9 @@ Plan review
      - high
      - Reflected thermometer code with Gray quadrant bits, loaded on CK2G by one register
        for both slices.
-     - ``tests/test_lane.py`` checks that each step moves one unit cell and flips a
-       quadrant bit only at zero weight. The pi bench with 20 ps of bus skew is pending.
+     - ``tests/test_interpolator_code.py`` checks that each step moves one unit cell and
+       flips a quadrant bit only at zero weight. The pi bench counts CK2G edges across every
+       quadrant boundary and the wrap with 20 ps of bus skew (``pi_divider_slips``).
    * - 4
      - A calibration that cannot succeed still finishes its six decisions and passes.
      - high
@@ -51,23 +52,24 @@ Plan review
      - Edge and data pairing was undefined, and four streams updating 31 ps apart leave
        CK2G no margin.
      - high
-     - EE fires 90° after DE. DE and EE are captured on the 0° data clock, DO and EO on
-       the 180° data clock, and CK2G is divided from the 90° clock so it rises between
-       the two updates.
+     - EE fires 90° after DE. Every stream is moved onto the 0° data clock before the
+       hand-over (see 25), and CK2G rises between two 0° edges.
      - Lane bench, which checks the edge samples against their neighbouring data bits
-       (``edge_mismatches``). The phase-detector vote row is pending.
+       (``edge_mismatches``) and prints the CK2G capture margins. The phase-detector vote
+       row is pending.
    * - 6
      - A calibration at code 0 does not hold at code 2 or on an idle line under mismatch.
      - high
-     - Window-centre sizing of the comparator, idle-margin and code-2 rows in the
-       offset bench.
-     - Pending (offset bench).
+     - Window-centre sizing of the comparator, a comparator trim at the pad, and a
+       centring step at code 2 (see 12, 13 and 22).
+     - Offset bench at every corner (``offset_trimmed``, ``idle_margin``) and its doubled-wire
+       rerun at tt (``offset_trimmed_wire2x``).
    * - 7
      - The CPU budget left out runs that the rows require, so CI would overrun.
      - high
      - Compact flops, one code register for both slices, lane CPU printed per bit.
-     - Lane bench prints ``devices`` and ``cpu_seconds_per_bit``. The CPU table of the
-       budget script is pending.
+     - Every bench prints ``cpu_seconds`` and the lane also ``cpu_seconds_per_bit``. The
+       CPU table is in the README. Its copy in the budget script is pending with the model.
    * - 8
      - The timing budget did not close at the rows' limits, and a relock boost made a
        limit cycle.
@@ -95,7 +97,8 @@ Second reading
      - high
      - The slice brings out TRIMEE and TRIMEO. Calibration of the edge samplers in the
        idle-line search and their residual in the timing budget follow with the logic.
-     - Pending (offset bench with edge samplers, budget term).
+     - Offset bench trims the edge samplers (``offset_trimmed_edge``). The budget term is
+       pending with the model.
    * - 10
      - After a 10 µs idle at 300 ppm a held frequency four steps off drifts 0.61 UI, the
        loop relocks one bit away, and a self-synchronising checker hides the slip.
@@ -109,7 +112,8 @@ Second reading
      - medium
      - One code register for both slices, and the lane builds its phase table from
        eight measured codes in one short transient. The full sweep stays in the pi bench.
-     - Lane bench (``table_cpu_seconds``). The pi bench is pending.
+     - Lane bench (``table_cpu_seconds``) and the pi bench, which sweeps 128 codes on the
+       code inputs and leaves the register and divider to a short run.
 
 Block runs of the first lane
 ----------------------------
