@@ -4,45 +4,64 @@ NIKSO is a 16 Gb/s NRZ half-rate receive slice for a switch die that talks to a 
 die on the same organic package. It takes the DC-coupled line from the package trace and
 delivers a 16-bit word at 1 GHz. It has no equaliser, because latency is what it sells.
 The slice is hand-written SPICE on the ASAP7 predictive low-threshold FinFETs at 0.7 V.
-The front end is a comparator with switchable hysteresis, which holds the samplers still
-on an idle line.
+The front end is a comparator with switchable hysteresis and an offset trim at the pad,
+which holds the samplers still on an idle line and lets calibration centre its window.
 
 ```
- PADP/PADN ─► term ─► comp ─► gain ─┬─► sampler DE (0°)   ─► deser (CKD)  ─┐
- 100 Ω CT     NMOS in  PMOS in       ├─► sampler EE (90°)  ─► deser (CKD)  ─┤ DE DO EE EO
-              HYST[1:0]              ├─► sampler DO (180°) ─► deser (CKDB) ─┼─► 4 x 4 bits at 2 GHz
-                                     └─► sampler EO (270°) ─► deser (CKDB) ─┘
- CK0/90/180/270 ─► pi D ─► clkbuf D ─► CKD, CKDB          div4 (on CKE) ─► CK2G
- (bench, 8 GHz)  └► pi E ─► clkbuf E ─► CKE, CKEB          picode ◄── PIW[31:0], PIS[1:0]
+ PADP/PADN ─► term ─► comp ─► gain ─┬─► sampler DE (0°)   ──────────────► deser ─┐
+ 100 Ω CT     NMOS in  PMOS in       ├─► sampler EE (90°)  ──────────────► deser ─┤ DE DO EE EO
+              HYST[1:0] TRIMC[7:0]   ├─► sampler DO (180°) ──────────────► deser ─┼─► 4 x 4 bits at 2 GHz
+                                     └─► sampler EO (270°) ─► retime (CKDB) ► deser ─┘  all shift on CKD
+ CK0/90/180/270 ─► pi D ─► clkbuf D ─► CKD, CKDB          div4 (own buffer, on CKE) ─► CK2G
+ (bench, 8 GHz)  └► pi E ─► clkbuf E ─► CKE, CKEB          picode (static, code 0 in reset) ◄── PIW[31:0], PIS[1:0]
  IREF 20 µA ─► bias ─► NBIAS, PBIAS                        TRIMDE/DO/EE/EO[5:0] ─► samplers
 ```
 
 ## Results
 
-All figures are from the transistor lane (`bench/lane.py`, schematic netlists with wire
-loads), in the CI run of `signoff run signoff/nikso.toml` on commit 50142ef, on this
-machine. PRBS7 at 16 Gb/s, hysteresis code 2, trims at zero.
+Every figure is from the schematic netlists with wire loads, in one run of `.ci/run`
+(`signoff run signoff/nikso.toml`) on a clean clone of commit 24dca01 on this machine.
+PRBS7 at 16 Gb/s, hysteresis code 2. The lane and the interpolator bench have no
+mismatch; the offset bench runs 20 fixed seeds at every corner.
+
+The lane still takes its interpolator code from its own eye search (`code_from_eye_search = 1`),
+and its latency adds the RTL cycles by hand, because the logic and the model that will
+train the code are not built yet. That item stands in `signoff/pending` as `lane_trained_codes`.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Bit errors | 0 | 0 | no figure | 0 | 0 |
-| Bits compared | 288 | 288 | no figure | 288 | at least 254 |
-| Eye height at the data-sampler inputs (mV) | 580 | 542 | no figure | 545 | at least 120 (slow corners) |
-| Eye width at the data-sampler inputs (UI) | 0.66 | 0.58 | no figure | 0.70 | at least 0.5 (slow corners) |
-| Edge bias (UI) | 0.008 | 0.015 | no figure | 0.005 | at most 0.05 |
-| DE decision against the eye centre (UI) | 0.009 | -0.009 | no figure | 0.006 | |
-| Pad to deserialiser output (ns) | 0.70 | 0.71 | no figure | 0.69 | |
-| Latency with 1.5 ns of RTL cycles (ns) | 2.20 | 2.21 | no figure | 2.19 | at most 4 |
-| Energy of the slice supply (pJ/bit) | 0.11 | 0.10 | no figure | 0.12 | at most 0.6 at tt (stretch) |
-| Interpolator code chosen | 46 | 25 | no figure | 125 | |
-| Transistors | 887 | 887 | 887 | 887 | about 600 planned |
-| CPU seconds a bit (lane transient) | 3.2 | 3.1 | no figure | 3.4 | |
+| Lane: bit errors / bits compared | 0 / 264 | 0 / 264 | 0 / 264 | 0 / 264 | 0 / at least 254 |
+| Lane: eye at the data-sampler inputs (mV, UI) | 592, 0.67 | 547, 0.58 | 605, 0.67 | 545, 0.70 | 120, 0.5 (slow corners) |
+| Lane: eye at the pads (mV, UI) | 120, 0.75 | 126, 0.75 | 125, 0.75 | 112, 0.75 | |
+| Lane: edge bias (UI) | 0.008 | 0.022 | 0.008 | 0.002 | at most 0.05 |
+| Lane: DE / DO against the eye centre (UI) | 0.031 / 0.028 | −0.025 / −0.030 | −0.010 / −0.014 | 0.000 / −0.003 | |
+| Lane: CK2G capture setup / hold (ps) | 51.6 / 66.2 | 57.3 / 58.1 | 54.0 / 63.1 | 48.5 / 71.4 | at least 30 each |
+| Lane: latency with 1.5 ns of RTL cycles (ns) | 2.15 | 2.17 | 2.15 | 2.13 | at most 4 |
+| Lane: energy, slice supply + clock pins (pJ/bit) | 0.125 + 0.003 | 0.107 + 0.003 | 0.101 + 0.003 | 0.144 + 0.004 | 0.6 at tt (stretch) |
+| Lane: interpolator code from the eye search | 57 | 44 | 48 | 1 | |
+| Hysteresis: window at code 0 / 1 / 2 / 3 (mV) | 0 / 7.7 / 15.7 / 16.4 | 0 / 3.4 / 12.2 / 13.0 | 0 / 7.3 / 15.1 / 15.7 | 0 / 7.7 / 13.7 / 14.2 | code 2: 10 to 25, code 0: at most 2 |
+| Hysteresis: idle toggles over 2000 UI | 0 | 0 | 0 | 0 | 0 |
+| Offset: data / edge residual after trim (mV) | 5.3 / 6.2 | 3.5 / 5.1 | 4.8 / 2.7 | 5.7 / 4.5 | at most 10 |
+| Offset: idle margin at code 2 (mV) | 6.3 | **4.8** | 6.1 | 5.4 | at least 5 |
+| Offset: code-2 window over 20 seeds (mV) | 13.6 to 22.0 | 10.1 to 14.5 | 13.1 to 21.6 | 11.4 to 19.3 | |
+| Offset: worst untrimmed comparator offset / trim range (mV) | 3.6 / 22.1 | 3.6 / 31.5 | 3.6 / 19.1 | 3.6 / 16.7 | |
+| Offset: worst untrimmed sampler offset / trim range (mV) | 36.7 / 84.3 | 37.6 / 82.1 | 34.7 / 60.0 | 43.6 / 93.4 | |
+| Pi: non-monotonic steps over 128 codes | 0 | 0 | 0 | 0 | 0 |
+| Pi: INL / worst DNL (deg, LSB) | 10.4 / 1.28 | 6.6 / 0.58 | 7.1 / 0.76 | 14.9 / 3.07 | INL at most 15 (slow corners) |
+| Pi: quadrature error (deg) | 2.1 | 2.3 | 2.0 | 2.4 | at most 6 |
+| Pi: worst duty of the four clocks, distance from 50% | 0.81 | 0.53 | 0.75 | **1.20** | 1 (plan) |
+| Pi: smallest interpolator swing (Vppd) | 0.47 | 0.40 | 0.43 | 0.50 | |
+| Pi: CK2G slips across every quadrant boundary and the wrap | 0 | 0 | 0 | 0 | 0 |
+| Pi, doubled wires: non-monotonic steps, INL (deg) | 0, 9.1 | 0, 5.8 | 0, 6.1 | @FF2X@ | 0, INL at most 15 (slow corners) |
+| Offset, doubled wires: data / edge residual, idle margin (mV) | 4.5 / 3.9, 6.3 | | | | at most 10 |
+| Transistors in the slice | 1284 | 1284 | 1284 | 1284 | about 600 planned |
 
-At ss_cold the recovered clocks stall after power-up and the lane script stops with no
-figures, so those rows stand in `signoff/pending` (see `doc/failures.rst`). The CPU
-figures are from four lanes running side by side with the unit tests. CI took 37.5 minutes
-of wall time on this 8-core machine, against an aim of 30 minutes: the unit tests take one
-minute and the four lanes with their phase tables 36 minutes.
+The idle margin at ss_hot is the one row of these benches that is missed: seed 15 has a
+10.1 mV window centred 0.2 mV off zero (see `doc/failures.rst`). Code 3 is not clearly
+above code 2, the window's width sigma over the seeds is above its aim, the comparator check
+of the calibration fails on most seeds when taken before the sampler searches, and the
+sampler clocks' duty is off 50 ± 1% in the interpolator bench. Each is on `signoff/pending`
+with its figures. Block benches at crossings of the ranges are in `doc/corners.rst`.
 
 The eye at the data-sampler inputs at tt is in `doc/eye_tt.png` and the channel's loss in
 `doc/channel_loss.png`. The channel loses 7.0 dB at 8 GHz (`bench/channel_check.py`).
@@ -54,76 +73,97 @@ make lane     # installs the Python packages, runs the lane at tt, writes doc/ey
 make test     # unit tests, then signoff run on signoff/nikso.toml, then the pending list
 ```
 
-`.ci/run` calls `make test`. The project needs these tools on the machine:
+`.ci/run` calls `make test`. `make crossings` runs the block benches at the crossings of
+the ranges (outside CI), and `make generated` rewrites the generated netlists and decks.
+The project needs these tools on the machine:
 
 | Tool | Use |
 |---|---|
 | `signoff` | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on `signoff/pending`. |
-| ngspice 45 with OSDI | every deck, one thread a run |
+| ngspice 45 with OSDI and XSPICE | every deck, one thread a run; the interpolator bench's code logic is an XSPICE `d_state` |
 | ASAP7 under `$PDK_ROOT` | `models/osdi/bsimcmg.osdi` and the `7nm_TT/SS/FF.pm` model cards |
-| Python 3 with numpy and pytest | the lane script, the measurements and the tests (matplotlib for the plots) |
+| Python 3 with numpy and pytest | the benches, the measurements and the tests (matplotlib for the plots) |
+
+## CPU
+
+Every bench prints its CPU seconds. The estimate takes 3.6 ms a device for each bit
+(62.5 ps) simulated, the cost of the first lane on a 1 ps step, divided by 2.7 for the 2 ps
+largest step that the lane and the interpolator bench now use. The measured figures come
+from the CI run above, in which every run shared the 8 cores with the others.
+
+| Run | Runs in CI | Devices | Simulated a run | Estimate a run (CPU s) | Measured a run (CPU s) |
+|---|---|---|---|---|---|
+| lane (phase table and lane) | 4 | 1284 | 13.5 + 23.7 ns | 1020 | 1501 to 1680 |
+| hysteresis (windows, trim, 2000 UI idle) | 4 | about 175 | 125 ns of idle line and slow window ramps | 600 | 501 to 533 |
+| hysteresis under the fault | 4 | about 175 | as above | 600 | @FAULTCPU@ |
+| offset, 20 seeds | 4 | about 190 | one transient a seed, its length set by the search | | 1046 to 1791 |
+| offset, doubled wires at tt | 1 | about 190 | as above | | 1418 |
+| pi (128-code sweep and slip run) | 4 | 970 and 919 | 36.8 ns and 14.5 ns | 1040 | 1517 to 1665 |
+| pi, doubled wires | 4 | 970 and 919 | as above | 1040 | @PI2XCPU@ |
+| unit tests (headroom, channel, generated files) | 1 | | | | 77 s of wall time |
+
+In all @TOTALCPU@ CPU seconds, against a budget of 20,000, and @WALL@ minutes of wall time
+on 8 cores against an aim of 30 and a limit of 45. The lane, the offset bench at the slow
+and cold corners and the interpolator bench each come near or past the 1,500 CPU seconds
+allowed to one run. The levers not yet taken are in `doc/failures.rst`.
 
 ## Design
 
-The slice and its timing are described in `doc/slice.rst`, which holds the port tables of
-every cell, the clock phases of the samplers and deserialisers, and the interpolator code.
-The findings of the plan review and what covers each are in `doc/design_review.rst`, and
-every design failure met so far is in `doc/failures.rst`.
+The slice and its timing are described in `doc/slice.rst`: the port tables of every cell,
+the comparator's windows and trim, the clock phases of the samplers and deserialisers, the
+hand-over to CK2G, the interpolator code and the offset calibration. The findings of the
+plan reviews and what covers each are in `doc/design_review.rst`, and every design failure
+met so far is in `doc/failures.rst`.
 
 | Cell | Devices | Function |
 |---|---|---|
 | `nikso_term` | 0 | two 50 Ω to the centre tap, 2 pF to VSS |
-| `nikso_comp` | 19 | NMOS pair, PMOS diode and bleed loads, cross-coupled PMOS in two binary steps (HYST1:0) |
+| `nikso_comp` | 49 | NMOS pair, PMOS diode and bleed loads with a bleed reference of their own fin count, one cross-coupled pair on a wide (HYST1) and a narrow (HYST0) source switch, sign-and-magnitude current trim at the pad (TRIMC7:0) |
 | `nikso_gain` | 3 | PMOS pair, 1.5 kΩ loads to VSS |
 | `nikso_bias` | 10 | 20 µA reference mirrored to NBIAS and PBIAS, on while EN is high |
 | `nikso_sampler` | 26 | PMOS-input StrongARM, NOR SR latch, six-bit varactor trim |
-| `nikso_pi` | 144 | current-mode interpolator slice, 32 unit cells, Gray quadrant bits |
-| `nikso_picode` | 92 | pulsed-latch code register shared by both slices, loaded on CK2G |
-| `nikso_clkbuf` | 16 | self-biased CML-to-CMOS converter with an alignment latch |
-| `nikso_div4` | 35 | reset synchroniser and two-flop Johnson counter on CKE |
-| `nikso_deser` | 76 | four TSPC shift flops on the data clock, four output flops on CK2G |
-| `nikso_rx` (top) | 887 in all | four samplers and deserialisers, two slices and buffers, one divider |
+| `nikso_pi` | 210 | current-mode interpolator slice, 32 unit cells of stacked 4-fin mirrors, CMOS gate drive, Gray quadrant bits (generated by `spice/gen_pi.py`) |
+| `nikso_picode` | 262 | static pulsed-latch code register shared by both slices, loaded on CK2G, code 0 while RSTB is low |
+| `nikso_clkbuf` | 28 | two self-biased, AC-coupled gain stages per side with output alignment, CMOS drivers |
+| `nikso_clkload` | 6 | dummy clock pins, so all four phases carry equal loads |
+| `nikso_div4` | 43 | reset synchroniser and two-flop Johnson counter on CKE, behind a buffer of its own |
+| `nikso_deser` | 76 | four TSPC shift flops on CKD, four output flops on CK2G |
+| `nikso_retime` | 9 | TSPC flop that moves EO onto CKDB before its shift register |
+| `nikso_rx` (top) | 1284 in all | four samplers and deserialisers, two slices and buffers, one divider |
 
 Resistors and capacitors are ideal elements scaled by the corner's `rscale` and `cscale`,
-and every net carries `0.15f*wire_scale` of wire load.
+and every net carries `0.15f*wire_scale` of wire load. `tests/test_passives.py` lists the
+role of every resistor and capacitor of the cells.
 
-## The lane bench
+## Benches
 
-`bench/lane.py` is the command bench `lane` of `signoff/nikso.toml`. It composes the
-corner header, the cells, `spice/nikso_rx.sp` and the bench models of `bench/`, runs
-ngspice in the run folder and prints its figures. Every run starts from power-up with
-VDD ramped over 100 ps and the line idle. The divider reset is released at 5.0 ns, once the
-recovered clocks run, and the first bit leaves the far end at 5.5 ns.
+| Bench | Form | What it runs and prints |
+|---|---|---|
+| `lane` (`bench/lane.py`) | command, every cell | phase table and lane transient from power-up, PRBS7 through driver, channel and pads; errors, both eyes, edge bias, DE and DO placement, capture margins, latency, energy, CPU |
+| `hysteresis` (`bench/hysteresis.py`) | command | pad-referred window of every code from slow up and down sweeps, the comparator trim, the front end's input noise (`.noise`), and 2000 UI of idle line with 1 mV rms of seeded noise on two clocked data samplers |
+| `offset` (`bench/offset.py`) | command | 20 fixed seeds in one ngspice session, calibration in the three steps of `doc/slice.rst` with one decision a step, residuals by a separate ramp, window and idle margin by DC sweeps |
+| `pi` (`bench/pi.py`) | command | both slices with their buffers and real clock loads, 128 codes at 250 ps a code on the code inputs; then the code register and divider with 20 ps of bus skew, counting CK2G edges |
+| block decks (`bench/decks/`) | plain decks | headroom (unit test at four corners), sampler, clock buffer, divider, deserialiser, quadrant flip, code register |
 
-Until the logic and the model exist, the interpolator code comes from a procedure that
-the script runs at each corner:
+Bench models (driver, channel, pads, clocks, sources) are in `bench/models/`, and the
+measurement library with its tests in `bench/lib/` and `tests/`.
 
-1. A first transient steps the code through 0, 16, ... 112 (0.625 ns each) while PRBS7
-   runs, and records when the DE sampler's clock falls at each code.
-2. The eye centre at the data-sampler inputs comes from the same run (correlation with the
-   bits sent, then folding).
-3. The code whose DE decision lands on the eye centre, modulo one UI, is interpolated
-   linearly from the eight measured codes.
-
-The lane then runs at that code for at least 254 compared bits. The deserialiser words are
-read half a CK2G period after each rising edge, DE and DO are interleaved and compared bit
-by bit with the bits sent at the alignment with the fewest errors, and the edge streams
-must toggle. The lane has no mismatch, so every trim sits at the zero-offset code and the
-hysteresis at the default code 2.
-
-| Figure | How it is taken |
+| Lane figure | How it is taken |
 |---|---|
 | `bit_errors`, `bits_compared` | DE and DO words against PRBS7, at the best alignment |
 | `eye_height_mv`, `eye_width_ui` | differential sampler input folded on the bits sent, opening at zero |
+| `pad_eye_height_mv`, `pad_eye_width_ui` | the same at the pads |
 | `edge_bias_ui` | half a UI after the median zero crossing, against the centre of the open eye |
+| `sampling_offset_ui`, `sampling_offset_do_ui` | where the DE and DO samplers fire against the eye centre |
+| `capture_setup_ps`, `capture_hold_ps` | worst time from the last change of an output-register input of the four deserialisers to the CK2G rising edge, and from that edge to the next change |
 | `pad_to_deser_ns` | worst time from a bit's arrival at the pad to the deserialiser output that carries it |
 | `latency_ns` | `pad_to_deser_ns` plus one CK2G cycle (1:2 stage) and one CK1G cycle (output register) |
-| `energy_pj_per_bit` | mean current of the slice supply over the compared words, times VDD, over 16 Gb/s. The bench clocks and the far end are not counted |
-| `cpu_seconds_per_bit` | ngspice CPU time of the lane transient over the bits it simulated |
+| `energy_pj_per_bit` | the sum of `energy_supply_pj_per_bit`, the slice supply's charge over the compared words times VDD, and `energy_clock_pj_per_bit`, the charge that flows from the bench clock sources into CK0, CK90, CK180 and CK270 (inflow only, as a driver would draw it from its supply) times VDD, both over the bits in that time |
+| `cpu_seconds`, `cpu_seconds_per_bit` | ngspice CPU of both transients, and of the lane transient over the bits it simulated |
 
 ## Open items
 
 Every row, cell, bench and fault that is not built or not met yet stands in
-`signoff/pending`, which CI prints. The logic, the SystemVerilog model, the block benches
-for hysteresis, offset and the interpolator, the half-speed lane and the planted faults
-are not built yet.
+`signoff/pending`, which CI prints. The logic, the SystemVerilog model, the half-speed lane,
+three of the four planted faults and the table of margins at doubled wire loads are not
+built yet.
