@@ -407,3 +407,20 @@ at the pads is 112 to 126 mV at 0.75 UI against 545 to 605 mV and 0.58 to 0.70 U
 sampler inputs, and the charge that the bench phases deliver into the four clock pins adds
 0.003 to 0.004 pJ/bit to 0.10 to 0.14 pJ/bit of slice supply. The lane now prints both eyes
 and both parts of the energy.
+
+CI time
+-------
+
+One run of CI on a clean clone of commit 24dca01 took about 100 minutes of wall time on 8
+cores, against 45 allowed, and about 30,000 CPU seconds against a budget of 20,000 (four
+block benches of our own ran beside it for its first 40 minutes). The lane costs 1,501 to
+1,680 CPU seconds a corner even on the 2 ps step, because it now holds 1,284 devices against
+887, most of the growth in the static code register (262) and the CMOS-driven interpolator
+slices (210 each). The offset bench costs 1,046 to 1,791 CPU seconds, most at ff_cold, where
+every seed needs the 3 ps step. The interpolator bench costs 1,517 to 1,665 CPU seconds and
+runs eight times, because the doubled-wire rows run at every corner. The faults run after
+every row, on cores that the last rows leave idle. The levers not yet taken are: loading the
+interpolator bench's data clock with the clock-pin devices of the deserialisers rather than
+the whole flops (about 280 devices fewer), one start-up shared by the lane's phase table and
+lane transients (about 30% of their simulated time), a code register of fewer devices a bit,
+and the cause of the offset bench's step failures at ff_cold.
