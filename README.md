@@ -52,7 +52,7 @@ train the code are not built yet. That item stands in `signoff/pending` as `lane
 | Pi: worst duty of the four clocks, distance from 50% | 0.81 | 0.53 | 0.75 | **1.20** | 1 (plan) |
 | Pi: smallest interpolator swing (Vppd) | 0.47 | 0.40 | 0.43 | 0.50 | |
 | Pi: CK2G slips across every quadrant boundary and the wrap | 0 | 0 | 0 | 0 | 0 |
-| Pi, doubled wires: non-monotonic steps, INL (deg) | 0, 9.1 | 0, 5.8 | 0, 6.1 | @FF2X@ | 0, INL at most 15 (slow corners) |
+| Pi, doubled wires: non-monotonic steps, INL (deg) | 0, 9.1 | 0, 5.8 | 0, 6.1 | 0, 13.6 | 0, INL at most 15 (slow corners) |
 | Offset, doubled wires: data / edge residual, idle margin (mV) | 4.5 / 3.9, 6.3 | | | | at most 10 |
 | Transistors in the slice | 1284 | 1284 | 1284 | 1284 | about 600 planned |
 
@@ -95,15 +95,17 @@ from the CI run above, in which every run shared the 8 cores with the others.
 |---|---|---|---|---|---|
 | lane (phase table and lane) | 4 | 1284 | 13.5 + 23.7 ns | 1020 | 1501 to 1680 |
 | hysteresis (windows, trim, 2000 UI idle) | 4 | about 175 | 125 ns of idle line and slow window ramps | 600 | 501 to 533 |
-| hysteresis under the fault | 4 | about 175 | as above | 600 | @FAULTCPU@ |
+| hysteresis under the fault | 4 | about 175 | as above | 600 | 487 to 524 |
 | offset, 20 seeds | 4 | about 190 | one transient a seed, its length set by the search | | 1046 to 1791 |
 | offset, doubled wires at tt | 1 | about 190 | as above | | 1418 |
 | pi (128-code sweep and slip run) | 4 | 970 and 919 | 36.8 ns and 14.5 ns | 1040 | 1517 to 1665 |
-| pi, doubled wires | 4 | 970 and 919 | as above | 1040 | @PI2XCPU@ |
+| pi, doubled wires | 4 | 970 and 919 | as above | 1040 | 1561 to 1625 |
 | unit tests (headroom, channel, generated files) | 1 | | | | 77 s of wall time |
 
-In all @TOTALCPU@ CPU seconds, against a budget of 20,000, and @WALL@ minutes of wall time
-on 8 cores against an aim of 30 and a limit of 45. The lane, the offset bench at the slow
+In all 30,302 CPU seconds of benches, against a budget of 20,000, and about 100 minutes of
+wall time on 8 cores against an aim of 30 and a limit of 45, with four block benches of our
+own running beside CI for its first 40 minutes. Signoff runs the fault's reruns after every
+row, so the last ten minutes use four cores. The lane, the offset bench at the slow
 and cold corners and the interpolator bench each come near or past the 1,500 CPU seconds
 allowed to one run. The levers not yet taken are in `doc/failures.rst`.
 
