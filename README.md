@@ -56,11 +56,14 @@ train the code are not built yet. That item stands in `signoff/pending` as `lane
 | Offset, doubled wires: data / edge residual, idle margin (mV) | 4.5 / 3.9, 6.3 | | | | at most 10 |
 | Transistors in the slice | 1284 | 1284 | 1284 | 1284 | about 600 planned |
 
-The idle margin at ss_hot is the one row of these benches that is missed: seed 15 has a
-10.1 mV window centred 0.2 mV off zero (see `doc/failures.rst`). Code 3 is not clearly
-above code 2, the window's width sigma over the seeds is above its aim, the comparator check
-of the calibration fails on most seeds when taken before the sampler searches, and the
-sampler clocks' duty is off 50 ± 1% in the interpolator bench. Each is on `signoff/pending`
+That run ended SIGNOFF FAIL on one row, the idle margin at ss_hot, which was not yet on
+`signoff/pending`: seed 15 has a 10.1 mV window centred 0.2 mV off zero (see
+`doc/failures.rst`). The row now stands there with its figure. The planted fault (the
+hysteresis bits reaching the wrong comparator switches) was caught by the hysteresis bench.
+Code 3 is not clearly above code 2, the window's width sigma over the seeds is above its
+aim, the comparator check of the calibration fails on most seeds when taken before the
+sampler searches, and the sampler clocks' duty is 1.2% off 50% at ff_cold in the
+interpolator bench. Each is on `signoff/pending`
 with its figures. Block benches at crossings of the ranges are in `doc/corners.rst`.
 
 The eye at the data-sampler inputs at tt is in `doc/eye_tt.png` and the channel's loss in
