@@ -280,31 +280,27 @@ trip point is the input at its firing between its last 0 and its first 1, agains
 input on the idle line. The code-2 window after the centring comes from DC sweeps of the
 pad voltage in both directions.
 
-The offset bench gave these figures over 20 seeds (``python3 bench/offset.py --corner C``,
-and ``--set wire_scale=2`` for the doubled wire loads). Residuals are at the sampler inputs,
-known to within 1.9 mV (half the ramp's step between two decisions), and the idle margin and
-window are at the pad. The untrimmed offsets are given against the range of their trim. The
-first row is the comparator with the bleed reference of the bleeds' fin count; the others
-were run on the comparator before that change and are to be run again.
+The offset bench gave these figures over 20 seeds in the CI run of commit 24dca01
+(``signoff run``, with the doubled wire loads as signoff's rerun at tt). Residuals are at
+the sampler inputs, known to within 1.9 mV (half the ramp's step between two decisions), and
+the idle margin and window are at the pad. The untrimmed offsets are given against the range
+of their trim.
 
 =========  ========  ========  ===========  ============  ==========  ==========  =  ======  ====
 Corner     Data      Edge      Idle margin  Window        Comparator  Sampler     m  Failed  CPU
            residual  residual  (mV)         (mV)          offset /    offset /       checks  (s)
            (mV)      (mV)                                 range (mV)  range (mV)
 =========  ========  ========  ===========  ============  ==========  ==========  =  ======  ====
-tt         5.3       6.2       6.3          13.6 to 22.0  3.6 / 22.1  37 / 84     3  15      1309
-tt         4.8       6.4       3.5          8.8 to 22.2   3.5 / 21.3  36 / 90     4  10      1143
-ss_hot     3.2       4.1       2.7          6.2 to 15.6   3.5 / 30.9  36 / 85     4  13      885
-ss_cold    3.1       4.2       3.3          8.8 to 21.6   3.4 / 18.4  31 / 68     3  12      1202
-ff_cold    5.6       7.1       2.3          6.8 to 21.3   3.5 / 16.0  49 / 104    4  17      1401
-tt, wires  4.7       5.1       3.5          9.0 to 22.2   3.5 / 21.3  37 / 87     4  12      1115
+tt         5.3       6.2       6.3          13.6 to 22.0  3.6 / 22.1  37 / 84     3  15      1412
+ss_hot     3.5       5.1       4.8          10.1 to 14.5  3.6 / 31.5  38 / 82     3  16      1046
+ss_cold    4.8       2.7       6.1          13.1 to 21.6  3.6 / 19.1  35 / 60     3  15      1542
+ff_cold    5.7       4.5       5.4          11.4 to 19.3  3.6 / 16.7  44 / 93     3  17      1791
+tt, wires  4.5       3.9       6.3          13.6 to 22.0  3.6 / 22.1  39 / 78     3  16      1418
 doubled
 =========  ========  ========  ===========  ============  ==========  ==========  =  ======  ====
 
-On the first row the check steps come from a pad-referred noise of 210 µV and a comparator
-step of 0.192 mV. On the others the noise is 212 µV at tt, 302 µV at ss_hot, 174 µV at
-ss_cold and 178 µV at ff_cold, with comparator steps of 0.175, 0.248, 0.153 and 0.133 mV.
-At ff_cold the first seed's transient stopped on the 4 ps step, so that corner ran on 3 ps.
-Every failed check is the comparator check on the summed density, and on the earlier
-comparator the idle margin misses its 5 mV on the narrowest windows (see the design
+The check steps come from a pad-referred noise of 210 µV at tt, 316 µV at ss_hot and 174 µV
+at both cold corners. At ff_cold every seed's transient stopped on the 4 ps step, so that
+corner ran on 3 ps. Every failed check is the comparator check on the summed density, taken
+before the sampler searches. The idle margin misses its 5 mV at ss_hot (see the design
 failures).
