@@ -421,14 +421,7 @@ def main():
 
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "hysteresis" / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
-    if os.environ.get("SIGNOFF_HEADER"):
-        header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    else:
-        header_text = deck.header(args.corner)
-        netlist_text = deck.netlist(deck.cell_files(CELLS))
-        vdd = deck.corners()[args.corner]["vdd"]
+    header_text, netlist_text, vdd = deck.bench_inputs(args.corner, cells=CELLS)
     try:
         figures = bench(folder, header_text, netlist_text, vdd, list(range(1, args.seeds + 1)),
                         idle=not args.no_idle, study=args.study)

@@ -484,22 +484,14 @@ def main():
 
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
-    if os.environ.get("SIGNOFF_HEADER"):
-        header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    else:
-        header_text = deck.header(args.corner)
-        netlist_text = deck.netlist()
-        vdd = deck.corners()[args.corner]["vdd"]
+    header_text, netlist_text, vdd = deck.bench_inputs(args.corner)
     try:
         figures = lane(folder, header_text, netlist_text, vdd, max(args.bits, LANE_BITS_MIN),
                        args.corner, args.plot, args.reuse, args.step * 1e-12)
     except (LaneError, measure.MeasureError, ValueError) as exc:
         print(f"lane: {exc}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    deck.print_figures(figures)
     return 0
 
 

@@ -636,18 +636,6 @@ class Walk:
 
 # BENCH
 
-def environment(corner, overrides):
-    if os.environ.get("SIGNOFF_HEADER"):
-        header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    else:
-        header_text = deck.header(corner, overrides)
-        netlist_text = deck.netlist()
-        vdd = deck.corners()[corner]["vdd"]
-    return header_text, netlist_text, vdd
-
-
 def run(folder, header_text, netlist_text, vdd, seeds):
     cpu_start = clock.process_time()
     trimmed = comparator_trim_pins(netlist_text)
@@ -787,15 +775,14 @@ def main():
     overrides = dict(item.split("=", 1) for item in args.set)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "offset" / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
-    header_text, netlist_text, vdd = environment(args.corner, overrides)
+    header_text, netlist_text, vdd = deck.bench_inputs(args.corner, overrides)
     try:
         figures = run(folder, header_text, netlist_text, vdd, args.seeds)
     except (OffsetError, session.SessionError, trip.TripError, calibration.CalibrationError,
             deck.DeckError) as exc:
         print(f"offset: {exc}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    deck.print_figures(figures)
     return 0
 
 

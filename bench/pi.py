@@ -520,18 +520,11 @@ def main():
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "pi" / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
-    if os.environ.get("SIGNOFF_HEADER"):
-        if args.set:
-            print("pi: --set applies to the standalone header only", file=sys.stderr)
-            return 1
-        header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    else:
-        overrides = dict(item.split("=", 1) for item in args.set)
-        header_text = deck.header(args.corner, overrides)
-        netlist_text = deck.netlist()
-        vdd = deck.corners()[args.corner]["vdd"]
+    if os.environ.get("SIGNOFF_HEADER") and args.set:
+        print("pi: --set applies to the standalone header only", file=sys.stderr)
+        return 1
+    header_text, netlist_text, vdd = deck.bench_inputs(
+        args.corner, dict(item.split("=", 1) for item in args.set))
     parts = [args.only] if args.only else ["main", "slip"]
     if args.half:
         half_speed()
@@ -542,8 +535,7 @@ def main():
     except (BenchError, clock_phase.PhaseError, measure.MeasureError, OSError, ValueError) as exc:
         print(f"pi: {exc}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    deck.print_figures(figures)
     return 0
 
 

@@ -108,6 +108,26 @@ def run(deck_path, folder, timeout_s=3600):
     return figures, text
 
 
+def bench_inputs(corner, overrides=None, cells=None):
+    """Header, cell netlist and VDD of a command bench: signoff's when it runs the bench,
+    else composed here for the corner."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        header_text = header(corner, overrides)
+        netlist_text = netlist(cell_files(cells) if cells else None)
+        vdd = corners()[corner]["vdd"]
+    return header_text, netlist_text, vdd
+
+
+def print_figures(figures):
+    """One "name = number" line a figure, as signoff reads them."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
