@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import deck  # noqa: E402
 import interpolator_code  # noqa: E402
 import measure  # noqa: E402
+import pd_votes  # noqa: E402
 import stimulus  # noqa: E402
 
 ROOT = deck.ROOT
@@ -22,11 +23,11 @@ PERIOD = 2 * UI
 BIT_RATE = 1 / UI
 DATA_START = 5.5e-9           # line idles while bias and divider start
 RESET_RELEASE = 5.0e-9        # after the bias and the interpolators have started
-TABLE_CODES = list(range(0, 128, 16))
-TABLE_DWELL = 1.0e-9          # two CK2G periods a code
-TABLE_LEAD = 0.1e-9           # the next code is applied this long before its slot
-TABLE_SETTLE = 0.15e-9        # after the CK2G edge that loads a code
 LANE_BITS_MIN = 254
+PD_STEP = 16                  # codes late, then early, after the compared words
+PD_WORDS = 6                  # CK2G words at each stepped code
+PD_SETTLE_WORDS = 2           # words after a step that the votes leave out
+CODE_LEAD = 0.1e-9            # a stepped code is applied this long before a CK2G slot
 FIRST_WORD_UI = 16
 RTL_CYCLES_NS = 0.5 + 1.0     # 1:2 stage on CK2G, output register on CK1G
 STEP = 2e-12                  # largest time step of both transients
@@ -67,18 +68,30 @@ def stepping(name, node, steps):
     return f"V{name} {name}_src 0 PWL({points})\nR{name} {name}_src {node} 1k\n"
 
 
-def controls(code_schedule, vdd, hysteresis=2):
-    """Static controls of the slice and the interpolator code as (time, code) steps."""
+def controls(code_schedule, vdd, trims=None, hysteresis=2):
+    """Static controls of the slice and the interpolator code as (time, code) steps.
+
+    trims holds the raw trim buses as the logic drives them: trimc (8 bits, TRIMC7 the sign)
+    and trim_de, trim_do, trim_ee, trim_eo (6 bits, two's complement).
+    """
+    trims = trims or {}
     lines = [level("en", "en", vdd),
              level("rstb", "rstb", vdd, RESET_RELEASE),
              level("half", "half", 0),
              level("hyst0", "hyst0", vdd if hysteresis & 1 else 0),
              level("hyst1", "hyst1", vdd if hysteresis & 2 else 0)]
+    trimc = int(trims.get("trimc", 0))
+    if not 0 <= trimc < 256:
+        raise LaneError(f"comparator trim {trimc} is not an 8-bit bus value")
     for bit in range(8):
-        lines.append(level(f"trimc{bit}", f"trimc{bit}", 0))
+        lines.append(level(f"trimc{bit}", f"trimc{bit}", vdd if trimc >> bit & 1 else 0))
     for stream in ("de", "do", "ee", "eo"):
+        value = int(trims.get(f"trim_{stream}", 0))
+        if not 0 <= value < 64:
+            raise LaneError(f"sampler trim {stream} {value} is not a 6-bit bus value")
         for bit in range(6):
-            lines.append(level(f"trim{stream}{bit}", f"trim{stream}{bit}", 0))
+            lines.append(level(f"trim{stream}{bit}", f"trim{stream}{bit}",
+                               vdd if value >> bit & 1 else 0))
     for index in range(34):
         node = f"piw{index}" if index < 32 else f"pis{index - 32}"
         steps = []
@@ -115,7 +128,7 @@ def top_instance():
     return "\n".join(lines) + "\n"
 
 
-def bench_text(bits, code_schedule, stop, step, vdd):
+def bench_text(bits, code_schedule, stop, step, vdd, trims=None):
     includes = "".join(f".include $ROOT/bench/models/{name}\n" for name in BENCH_MODELS)
     includes += ".include $ROOT/spice/nikso_rx.sp\n"
     data = stimulus.pwl_source("vdata", "data", "0", [int(bit) for bit in bits], UI, 15e-12, 0.0, 1.0,
@@ -141,7 +154,7 @@ xchannel txp txn padp padn bench_channel
 xpads padp padn bench_pad
 
 * SLICE
-{controls(code_schedule, vdd)}
+{controls(code_schedule, vdd, trims)}
 {top_instance()}
 cck2g ck2g 0 1f
 {outputs}
@@ -236,48 +249,6 @@ def check_start(data, vdd, code_loads=()):
     return started, words
 
 
-# PHASE TABLE
-
-def phase_table(data, vdd):
-    """Firing time of the DE sampler (CKDB falling) for each code, modulo the clock period.
-
-    A code waits in its register for the next CK2G edge, so each code is measured from that
-    edge plus the settling time until the next code is applied.
-    """
-    fires = fire_times(data, "xrx.ckdb", vdd, -1)
-    loads = fire_times(data, "ck2g", vdd, 1)
-    table = []
-    for index, code in enumerate(TABLE_CODES):
-        applied = DATA_START + index * TABLE_DWELL - TABLE_LEAD
-        later = loads[loads > applied + 10e-12]
-        if later.size == 0:
-            raise LaneError(f"phase table: no CK2G edge loaded code {code}")
-        begin = later[0] + TABLE_SETTLE
-        end = applied + TABLE_DWELL
-        chosen = fires[(fires > begin) & (fires < end)]
-        if chosen.size < 2:
-            raise LaneError(f"phase table: the data clock did not run at code {code}")
-        phase = np.angle(np.mean(np.exp(2j * np.pi * chosen / PERIOD))) / (2 * np.pi) * PERIOD
-        table.append(phase % PERIOD)
-    unwrapped = np.unwrap(np.array(table) / PERIOD * 2 * np.pi) / (2 * np.pi) * PERIOD
-    if np.any(np.diff(unwrapped) <= 0):
-        raise LaneError(f"phase table not monotonic: {np.round(unwrapped * 1e12, 1)} ps")
-    return unwrapped
-
-
-def choose_code(table, target):
-    """Code whose DE firing lands on target modulo one UI, by linear interpolation."""
-    codes = np.array(TABLE_CODES + [128])
-    phases = np.append(table, table[0] + PERIOD)
-    best = None
-    for code in range(128):
-        phase = np.interp(code, codes, phases)
-        error = (phase - target + UI / 2) % UI - UI / 2
-        if best is None or abs(error) < abs(best[1]):
-            best = (code, error)
-    return best
-
-
 # LANE FIGURES
 
 def word_bits(data, vdd, edges, stream):
@@ -335,7 +306,7 @@ def count_devices(netlist_text, top="nikso_rx", rx_text=None):
 
 
 def lane_stop(delay, bits_wanted):
-    """End of the lane transient for at least bits_wanted compared bits.
+    """End of the compared part of the lane transient for at least bits_wanted bits.
 
     Words are read from 16 UI after the first bit reaches the samplers, with one spare word
     for the CK2G phase and one more CK2G period so the last word has settled when it is read.
@@ -344,49 +315,84 @@ def lane_stop(delay, bits_wanted):
     return DATA_START + delay + (FIRST_WORD_UI + 8 * words + 8) * UI
 
 
-def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, plot=None, reuse=False,
-         step=STEP):
-    figures = {}
+def code_schedule(code, compare_end, step=PD_STEP, words=PD_WORDS):
+    """The trained code, then step codes late and step codes early after the compared words."""
+    late_start = compare_end - CODE_LEAD
+    early_start = late_start + words * 4 * PERIOD
+    schedule = [(0.0, interpolator_code.check(code)),
+                (late_start, (code + step) % 128),
+                (early_start, (code - step) % 128)]
+    return schedule, early_start + words * 4 * PERIOD + CODE_LEAD
+
+
+def ck1g_words(streams):
+    """CK1G data and edge words from pairs of CK2G words, data bit 0 first in time.
+
+    Edge bit j samples the boundary just ahead of data bit j: EO_i ahead of DE_i and EE_i
+    ahead of DO_i.
+    """
+    pairs = streams["de"].shape[0] // 2
+    data_words, edge_words = [], []
+    for pair in range(pairs):
+        data_value = edge_value = 0
+        for half in range(2):
+            row = 2 * pair + half
+            for bit in range(4):
+                position = 8 * half + 2 * bit
+                data_value |= int(streams["de"][row, bit]) << position
+                data_value |= int(streams["do"][row, bit]) << (position + 1)
+                edge_value |= int(streams["eo"][row, bit]) << position
+                edge_value |= int(streams["ee"][row, bit]) << (position + 1)
+        data_words.append(data_value)
+        edge_words.append(edge_value)
+    return data_words, edge_words
+
+
+def wrong_votes(late_counts, early_counts):
+    """Votes of the wrong sign: early votes with the code late, late votes with it early.
+
+    Each argument is a list of (votes_late, votes_early) a word, the first word of each
+    left out because its first edge bit has no data bit ahead of it.
+    """
+    if len(late_counts) < 2 or len(early_counts) < 2:
+        raise LaneError("too few words at a stepped code for the phase detector")
+    late_phase = np.array(late_counts[1:])
+    early_phase = np.array(early_counts[1:])
+    return {"pd_wrong_votes": int(late_phase[:, 1].sum() + early_phase[:, 0].sum()),
+            "pd_right_votes": int(late_phase[:, 0].sum() + early_phase[:, 1].sum())}
+
+
+def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, codes, plot=None,
+         reuse=False, step=STEP, delay_bound=0.6e-9):
+    """The transistor lane at the codes that the logic trained on the model.
+
+    codes holds the interpolator code (code) and the trim buses (see controls). The compared
+    part is planned with delay_bound for the pad-to-sampler delay, which the run then measures.
+    """
+    figures = {"pi_code": int(codes["code"])}
     cpu_start = clock.process_time()
 
-    # phase table with the pattern running
-    table_stop = DATA_START + len(TABLE_CODES) * TABLE_DWELL
-    table_bits = np.array(stimulus.prbs7(int((table_stop - DATA_START) / UI) + 8))
-    schedule = [(0.0, TABLE_CODES[0])] + [(DATA_START + index * TABLE_DWELL - TABLE_LEAD, code)
-                                          for index, code in enumerate(TABLE_CODES) if index]
-    data, cpu = run_deck("table", bench_text(table_bits, schedule, table_stop, step, vdd),
-                         folder, header_text, netlist_text, table_stop, reuse)
-    figures["table_cpu_seconds"] = cpu
-    figures["table_simulated_ns"] = data["time"][-1] * 1e9
-    check_start(data, vdd, [RESET_RELEASE] + [moment for moment, _ in schedule[1:]])
-    table = phase_table(data, vdd)
-    sampler = vector(data, "xrx.sampp") - vector(data, "xrx.sampn")
-    delay = measure.find_delay(data["time"], sampler, table_bits[:48], UI, DATA_START, 1.5e-9)
-    first = 8
-    table_eye = measure.eye(data["time"], sampler, table_bits, UI, DATA_START + delay, first,
-                            int((table_stop - DATA_START - delay) / UI) - 1)
-    target = (DATA_START + delay + table_eye["eye_centre_ui"] * UI) % PERIOD
-    code, error = choose_code(table, target)
-    figures["pi_code"] = code
-    figures["code_from_eye_search"] = 1
-    figures["pi_code_error_ps"] = error * 1e12
-
-    # the lane at the chosen code
-    stop = lane_stop(delay, bits_wanted)
+    compare_end = lane_stop(delay_bound, bits_wanted)
+    schedule, stop = code_schedule(int(codes["code"]), compare_end)
     bits = np.array(stimulus.prbs7(int((stop - DATA_START) / UI) + 2))
-    data, cpu = run_deck("lane", bench_text(bits, [(0.0, code)], stop, step, vdd),
+    data, cpu = run_deck("lane", bench_text(bits, schedule, stop, step, vdd, codes),
                          folder, header_text, netlist_text, stop, reuse)
     time = data["time"]
     figures["lane_cpu_seconds"] = cpu
     # the register holds code 0 until the first CK2G edge after the reset
-    clock_started, words_started = check_start(data, vdd, [RESET_RELEASE])
+    clock_started, words_started = check_start(data, vdd, [RESET_RELEASE] +
+                                               [moment for moment, _ in schedule[1:]])
     figures["clock_start_ns"] = clock_started * 1e9
+    sampler = vector(data, "xrx.sampp") - vector(data, "xrx.sampn")
+    delay = measure.find_delay(time, sampler, bits[:64], UI, DATA_START, 1.5e-9)
+    if delay > delay_bound:
+        raise LaneError(f"pad-to-sampler delay {delay * 1e12:.0f} ps is past the planned "
+                        f"{delay_bound * 1e12:.0f} ps")
 
     # received words
     ck2g_edges = measure.word_capture_times(time, vector(data, "ck2g"), vdd / 2)
     first_word = max(DATA_START + delay + FIRST_WORD_UI * UI, words_started + 4 * PERIOD)
-    last_word = DATA_START + delay + bits.size * UI
-    edges = ck2g_edges[(ck2g_edges > first_word) & (ck2g_edges + 4 * PERIOD < min(last_word, time[-1]))]
+    edges = ck2g_edges[(ck2g_edges > first_word) & (ck2g_edges + 4 * PERIOD < compare_end)]
     if edges.size < 4:
         raise LaneError("too few word clock edges after start-up")
     streams = {name: word_bits(data, vdd, edges, name) for name in ("de", "do", "ee", "eo")}
@@ -406,10 +412,22 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, plot=None,
         if toggles == 0:
             raise LaneError(f"edge stream {name.upper()} never toggled")
 
-    # eye and edge bias at the data-sampler inputs
-    sampler = vector(data, "xrx.sampp") - vector(data, "xrx.sampn")
-    delay = measure.find_delay(time, sampler, bits[:64], UI, DATA_START, 1.5e-9)
-    last_bit = int((time[-1] - DATA_START - delay) / UI) - 1
+    # phase-detector votes with the code stepped late, then early
+    late_start, early_start = schedule[1][0], schedule[2][0]
+    settle = PD_SETTLE_WORDS * 4 * PERIOD
+    counts = []
+    for begin, end in ((late_start + settle, early_start), (early_start + settle, stop - 2 * PERIOD)):
+        stepped = ck2g_edges[(ck2g_edges > begin) & (ck2g_edges + 2 * PERIOD < end)]
+        stepped_streams = {name: word_bits(data, vdd, stepped, name) for name in ("de", "do", "ee", "eo")}
+        data_words, edge_words = ck1g_words(stepped_streams)
+        try:
+            counts.append(pd_votes.count_votes(data_words, edge_words, folder / "pd"))
+        except pd_votes.VoteError as exc:
+            raise LaneError(str(exc)) from exc
+    figures.update(wrong_votes(*counts))
+
+    # eye and edge bias at the data-sampler inputs, trained code
+    last_bit = int((compare_end - DATA_START - delay) / UI) - 1
     result_eye = measure.eye(time, sampler, bits, UI, DATA_START + delay, 16, last_bit)
     figures["eye_height_mv"] = result_eye["eye_height"] * 1e3
     figures["eye_width_ui"] = result_eye["eye_width_ui"]
@@ -427,7 +445,7 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, plot=None,
     # eye at the pads
     pad = vector(data, "padp") - vector(data, "padn")
     pad_delay = measure.find_delay(time, pad, bits[:64], UI, DATA_START, 1.0e-9)
-    last_pad_bit = int((time[-1] - DATA_START - pad_delay) / UI) - 1
+    last_pad_bit = int((compare_end - DATA_START - pad_delay) / UI) - 1
     pad_eye = measure.eye(time, pad, bits, UI, DATA_START + pad_delay, 16, last_pad_bit)
     figures["pad_eye_height_mv"] = pad_eye["eye_height"] * 1e3
     figures["pad_eye_width_ui"] = pad_eye["eye_width_ui"]
@@ -460,14 +478,39 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, plot=None,
     figures["simulated_ns"] = time[-1] * 1e9
     figures["step_ps"] = step * 1e12
     figures["cpu_seconds_per_bit"] = figures["lane_cpu_seconds"] / simulated_bits
-    figures["cpu_seconds"] = figures["table_cpu_seconds"] + figures["lane_cpu_seconds"]
     figures["script_cpu_seconds"] = clock.process_time() - cpu_start
 
     if plot:
         import plots
         plots.eye(time, sampler, bits, UI, DATA_START + delay, 16, last_bit, plot,
-                  f"Data-sampler inputs, lane bench at {corner}, code {code}")
+                  f"Data-sampler inputs, lane bench at {corner}, code {codes['code']}")
     return figures
+
+
+CODE_NAMES = ("code", "trimc", "trim_de", "trim_do", "trim_ee", "trim_eo")
+
+
+def read_codes(path):
+    """Trained codes from name = value lines; every code must be there as an integer."""
+    if not path.exists():
+        raise LaneError(f"no trained codes at {path}")
+    found = {}
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        name, sep, value = line.partition("=")
+        if not sep:
+            raise LaneError(f"unparsed line in {path}: {line!r}")
+        found[name.strip()] = value.strip()
+    codes = {}
+    for name in CODE_NAMES:
+        if name not in found:
+            raise LaneError(f"{path} holds no {name}")
+        try:
+            codes[name] = int(found[name])
+        except ValueError as exc:
+            raise LaneError(f"{name} in {path} is not an integer: {found[name]!r}") from exc
+    return codes
 
 
 def main():
@@ -480,14 +523,17 @@ def main():
     parser.add_argument("--plot", default=None, help="write the eye at the data-sampler inputs")
     parser.add_argument("--reuse", action="store_true",
                         help="measure the waveforms of an earlier run in the same folder")
+    parser.add_argument("--codes", required=True,
+                        help="trained codes as name = value lines (codes.txt of a model bench run)")
     args = parser.parse_args()
 
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
     header_text, netlist_text, vdd = deck.bench_inputs(args.corner)
     try:
+        codes = read_codes(Path(args.codes))
         figures = lane(folder, header_text, netlist_text, vdd, max(args.bits, LANE_BITS_MIN),
-                       args.corner, args.plot, args.reuse, args.step * 1e-12)
+                       args.corner, codes, args.plot, args.reuse, args.step * 1e-12)
     except (LaneError, measure.MeasureError, ValueError) as exc:
         print(f"lane: {exc}", file=sys.stderr)
         return 1

@@ -42,16 +42,6 @@ def test_code_bits_rejects_out_of_range():
         lane.code_bits(-1)
 
 
-def test_choose_code_lands_on_target_modulo_one_ui():
-    # an ideal table: code 0 fires at 10 ps, one code is 125/128 ps
-    table = 10e-12 + np.array(lane.TABLE_CODES) * lane.PERIOD / 128
-    code, error = lane.choose_code(table, 40e-12)
-    assert abs(error) < 0.5 * lane.PERIOD / 128
-    assert (10e-12 + code * lane.PERIOD / 128 - 40e-12) % lane.UI == pytest.approx(
-        0, abs=1e-12) or abs(((10e-12 + code * lane.PERIOD / 128 - 40e-12 + lane.UI / 2)
-                              % lane.UI) - lane.UI / 2) < 1e-12
-
-
 def test_device_count_follows_the_hierarchy():
     netlist = """.subckt nikso_term PADP PADN CT VSS
 R1 PADP CT 50
@@ -78,41 +68,6 @@ def square(time, period, delay, vdd=0.7):
     rise = phase > 1 - 2.5e-12 / period
     value[rise] = vdd * (phase[rise] - (1 - 2.5e-12 / period)) * period / 5e-12
     return value
-
-
-def table_waves(delays):
-    time = np.arange(0, lane.DATA_START + len(lane.TABLE_CODES) * lane.TABLE_DWELL, 0.25e-12)
-    ckdb = np.zeros_like(time)
-    for index, delay in enumerate(delays):
-        # the clock moves at the CK2G edge after the code is applied
-        begin = lane.DATA_START + index * lane.TABLE_DWELL - lane.TABLE_LEAD + 0.3e-9 if index else 0.0
-        inside = time >= begin
-        # CKDB falls at delay, so it rises half a period earlier
-        ckdb[inside] = square(time[inside], lane.PERIOD, delay - lane.PERIOD / 2)
-    # the word clock rises 0.3 ns after each code is applied
-    ck2g = square(time, 4 * lane.PERIOD, lane.DATA_START - lane.TABLE_LEAD + 0.3e-9)
-    return {"time": time, "v(xrx.ckdb)": ckdb, "v(ck2g)": ck2g}
-
-
-def test_phase_table_reads_the_falling_edge_of_each_code():
-    delays = [10e-12 + index * 15e-12 for index in range(8)]
-    table = lane.phase_table(table_waves(delays), 0.7)
-    assert np.allclose(table - table[0], np.array(delays) - delays[0], atol=0.3e-12)
-    assert table[0] % lane.PERIOD == pytest.approx(10e-12, abs=0.5e-12)
-
-
-def test_phase_table_rejects_a_backward_step():
-    delays = [10e-12 + index * 15e-12 for index in range(8)]
-    delays[4] = delays[2]
-    with pytest.raises(lane.LaneError):
-        lane.phase_table(table_waves(delays), 0.7)
-
-
-def test_phase_table_needs_the_clock():
-    waves = table_waves([10e-12] * 8)
-    waves["v(xrx.ckdb)"][:] = 0.0
-    with pytest.raises(lane.LaneError):
-        lane.phase_table(waves, 0.7)
 
 
 def test_word_bits_reads_each_output_between_edges():
@@ -202,3 +157,65 @@ def test_bench_deck_meters_the_clock_pins_and_saves_the_capture_nets():
         assert f"v({net})" in saved
     assert len(lane.CAPTURE_NETS) == 16
     assert "tran 2.000e-12 3.0000e-09 0 2.000e-12 uic" in text
+
+
+def test_code_schedule_steps_late_then_early_and_wraps():
+    schedule, stop = lane.code_schedule(120, 20e-9)
+    assert [code for _, code in schedule] == [120, (120 + 16) % 128, 104]
+    late, early = schedule[1][0], schedule[2][0]
+    assert late == pytest.approx(20e-9 - lane.CODE_LEAD)
+    assert early - late == pytest.approx(lane.PD_WORDS * 4 * lane.PERIOD)
+    assert stop - early == pytest.approx(lane.PD_WORDS * 4 * lane.PERIOD + lane.CODE_LEAD)
+    assert [code for _, code in lane.code_schedule(3, 20e-9)[0]] == [3, 19, 115]
+    with pytest.raises(Exception):
+        lane.code_schedule(128, 20e-9)
+
+
+def test_ck1g_words_interleave_streams_in_time_order():
+    streams = {name: np.zeros((2, 4), dtype=np.int8) for name in ("de", "do", "ee", "eo")}
+    streams["de"][0, 0] = 1      # first bit in time
+    streams["do"][1, 3] = 1      # last bit in time
+    streams["eo"][0, 0] = 1      # ahead of the first data bit
+    streams["ee"][0, 1] = 1      # between DE1 and DO1, so ahead of data bit 3
+    data_words, edge_words = lane.ck1g_words(streams)
+    assert data_words == [(1 << 0) | (1 << 15)]
+    assert edge_words == [(1 << 0) | (1 << 3)]
+
+
+def test_wrong_votes_count_the_opposite_sign_in_each_phase():
+    late_phase = [(9, 9), (5, 1), (6, 0)]     # first word left out
+    early_phase = [(9, 9), (2, 4), (0, 7)]
+    result = lane.wrong_votes(late_phase, early_phase)
+    assert result == {"pd_wrong_votes": 3, "pd_right_votes": 22}
+    swapped = lane.wrong_votes(early_phase, late_phase)
+    assert swapped["pd_wrong_votes"] == 22
+    with pytest.raises(lane.LaneError):
+        lane.wrong_votes([(1, 0)], early_phase)
+
+
+def test_read_codes_needs_every_code_as_an_integer(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text("code = 37\ntrimc = 131\ntrim_de = 2\ntrim_do = 63\ntrim_ee = 0\ntrim_eo = 5\n")
+    assert lane.read_codes(path) == {"code": 37, "trimc": 131, "trim_de": 2, "trim_do": 63,
+                                     "trim_ee": 0, "trim_eo": 5}
+    path.write_text("code = 37\ntrimc = 131\n")
+    with pytest.raises(lane.LaneError):
+        lane.read_codes(path)
+    path.write_text("code = 37.5\ntrimc = 131\ntrim_de = 2\ntrim_do = 63\ntrim_ee = 0\ntrim_eo = 5\n")
+    with pytest.raises(lane.LaneError):
+        lane.read_codes(path)
+    path.write_text("code 37\n")
+    with pytest.raises(lane.LaneError):
+        lane.read_codes(path)
+    with pytest.raises(lane.LaneError):
+        lane.read_codes(tmp_path / "missing.txt")
+
+
+def test_controls_drive_the_trim_buses():
+    text = lane.controls([(0.0, 0)], 0.7, {"trimc": 0x81, "trim_de": 0x3F})
+    assert "Xtrimc0 trimc0 bench_level level=0.7" in text
+    assert "Xtrimc7 trimc7 bench_level level=0.7" in text
+    assert "Xtrimc1 trimc1 bench_level level=0 " in text
+    assert all(f"Xtrimde{bit} trimde{bit} bench_level level=0.7" in text for bit in range(6))
+    with pytest.raises(lane.LaneError):
+        lane.controls([(0.0, 0)], 0.7, {"trim_do": 64})
