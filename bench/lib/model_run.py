@@ -1,0 +1,126 @@
+"""Build and run the Verilator model bench, and read the figures that it prints."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+MODEL_FILES = [
+    "model/nikso_model_pkg.sv",
+    "model/nikso_frontend.sv",
+    "model/nikso_sampler.sv",
+    "model/nikso_picode.sv",
+    "model/nikso_pi.sv",
+    "model/nikso_clkbuf.sv",
+    "model/nikso_div4.sv",
+    "model/nikso_deser.sv",
+    "model/nikso_rx_model.sv",
+]
+BENCH_FILES = ["bench/sv/model_top.sv", "bench/sv/cpu_clock.cpp"]
+BINARY = "model_top"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+FAILURE = re.compile(r"%Error|%Fatal|%Warning|Assertion failed|\$stop|Aborting", re.IGNORECASE)
+
+
+class ModelRunError(RuntimeError):
+    pass
+
+
+def logic_files():
+    """The logic from rtl/, or a stand-in named by NIKSO_LOGIC_STUB while rtl/ has no top."""
+    rtl = ROOT / "rtl"
+    if (rtl / "nikso_logic.sv").exists():
+        return sorted(str(path) for path in rtl.glob("*.sv"))
+    stub = os.environ.get("NIKSO_LOGIC_STUB")
+    if stub and Path(stub).exists():
+        return [stub]
+    raise ModelRunError("no rtl/nikso_logic.sv and no NIKSO_LOGIC_STUB file")
+
+
+def build(folder, jobs=2):
+    """Verilate the bench once into folder; a second call on a built folder does nothing."""
+    folder = Path(folder)
+    binary = folder / BINARY
+    if binary.exists():
+        return binary
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [str(ROOT / name) for name in MODEL_FILES] + logic_files() + [str(ROOT / name) for name in BENCH_FILES]
+    command = ["verilator", "--binary", "--timing", "--assert", "-O3", "-j", str(min(int(jobs), 2)),
+               "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY",
+               "--Mdir", str(folder), "-o", BINARY, "--top-module", "model_top"] + sources
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not binary.exists():
+        raise ModelRunError(f"verilator failed:\n{result.stdout[-4000:]}\n{result.stderr[-4000:]}")
+    return binary
+
+
+def plusarg_list(plusargs):
+    items = []
+    for name, value in plusargs.items():
+        if value is True:
+            items.append(f"+{name}")
+        elif value is False or value is None:
+            continue
+        else:
+            items.append(f"+{name}={value}")
+    return items
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        if FAILURE.search(line):
+            raise ModelRunError(f"model run reported: {line.strip()}")
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise ModelRunError(f"unparsed figure line: {line.strip()}") from error
+        if not math.isfinite(value):
+            raise ModelRunError(f"figure is not finite: {line.strip()}")
+        figures[match.group(1)] = value
+    if "simulated_ns" not in figures or "cpu_seconds" not in figures:
+        raise ModelRunError("model run printed no simulated_ns and cpu_seconds figures")
+    return figures
+
+
+def run(folder, plusargs, timeout=None):
+    """Run the built bench with plusargs (a dict, True for a bare flag) and return its figures."""
+    binary = Path(folder) / BINARY
+    if not binary.exists():
+        raise ModelRunError(f"no model binary in {folder}, build it first")
+    result = subprocess.run([str(binary)] + plusarg_list(plusargs), capture_output=True, text=True,
+                            timeout=timeout, cwd=str(folder))
+    output = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise ModelRunError(f"model run exited with {result.returncode}:\n{output[-3000:]}")
+    return parse_figures(output)
+
+
+def case_files(folder, rate="16g"):
+    """The three plusargs that point the model at one run folder of parameter files."""
+    folder = Path(folder).resolve()
+    return {"params": folder / "params.txt", "pulse": folder / f"pulse_{rate}.txt",
+            "pi_table": folder / "pi_table.txt"}
+
+
+if __name__ == "__main__":
+    import argparse
+    parser = argparse.ArgumentParser(description="run the model bench on one parameter folder")
+    parser.add_argument("folder", help="build folder")
+    parser.add_argument("params", help="folder holding params.txt, pulse_16g.txt and pi_table.txt")
+    parser.add_argument("plusargs", nargs="*", help="name=value or name")
+    arguments = parser.parse_args()
+    build(arguments.folder)
+    options = case_files(arguments.params)
+    for item in arguments.plusargs:
+        name, _, value = item.partition("=")
+        options[name] = value if value else True
+    for name, value in run(arguments.folder, options).items():
+        print(f"{name} = {value:g}")
+    sys.exit(0)

@@ -1,0 +1,508 @@
+// Model testbench: the logic closed around the slice model, with far end, clocks and host bus.
+`timescale 1ps/1fs
+
+module model_top;
+    import nikso_model_pkg::*;
+
+    import "DPI-C" function real nikso_cpu_seconds();
+
+    // RUN OPTIONS
+    bit    half, prbs31, fixed, eye_mode;
+    int    bits_wanted, fixed_code, seed;
+    real   ui, period, step, ppm, sj_uipp, sj_hz, rj_ui, vdd, common_mode;
+    real   data_start, idle_start, idle_end, lock_timeout, stop_time;
+    string trace_path, eye_out_path, eye_bits_path;
+
+    initial begin
+        half = $test$plusargs("half");
+        prbs31 = $test$plusargs("prbs31");
+        period = half ? 250.0 : 125.0;
+        ui = period / 2.0;
+        step = pad_step();
+        seed = plusarg_int("seed", 1);
+        bits_wanted = plusarg_int("bits", 100000);
+        ppm = plusarg_real("ppm", 0.0);
+        sj_uipp = plusarg_real("sj_uipp", 0.0);
+        sj_hz = plusarg_real("sj_hz", 4.0e6);
+        rj_ui = plusarg_real("rj_ui", 0.0);
+        vdd = plusarg_real("vdd", 0.70);
+        common_mode = plusarg_real("vcm", 0.45);
+        data_start = plusarg_real("data_start", 2000.0) * 1000.0;
+        idle_start = plusarg_real("idle_start", -1.0) * 1000.0;
+        idle_end = idle_start + plusarg_real("idle_ns", 0.0) * 1000.0;
+        lock_timeout = plusarg_real("lock_timeout", 20000.0) * 1000.0;
+        fixed = $value$plusargs("code=%d", fixed_code);
+        eye_mode = $value$plusargs("eye_out=%s", eye_out_path);
+        if (eye_mode && !$value$plusargs("eye_bits=%s", eye_bits_path))
+            $fatal(1, "bench: +eye_out needs +eye_bits");
+        if (!$value$plusargs("trace=%s", trace_path)) trace_path = "";
+        if (data_start < 0.0 || data_start / ui - $floor(data_start / ui + 0.5) > 1.0e-9
+            || data_start / ui - $floor(data_start / ui + 0.5) < -1.0e-9)
+            $fatal(1, "bench: +data_start must be a multiple of the UI in ns");
+    end
+
+    // BENCH CLOCKS
+    logic CK0 = 0, CK90 = 0, CK180 = 0, CK270 = 0, ckref = 0;
+
+    // CK0 rises at n * period, the others follow a quarter period apart.
+    initial begin
+        longint quarter_index = 0;
+        int rises = 0;
+        #0;
+        forever begin
+            case (quarter_index % 4)
+                0: begin
+                    CK0 = 1; CK180 = 0;
+                    if (rises % 4 == 0) ckref = ~ckref;
+                    rises++;
+                end
+                1: begin CK90 = 1; CK270 = 0; end
+                2: begin CK0 = 0; CK180 = 1; end
+                default: begin CK90 = 0; CK270 = 1; end
+            endcase
+            quarter_index++;
+            #(quarter_index * period / 4.0 - $realtime);
+        end
+    end
+
+    // LOGIC AND SLICE
+    logic        rst_n = 0;
+    logic        host_valid = 0, host_write = 0;
+    logic [5:0]  host_addr = '0;
+    logic [15:0] host_wdata = '0, host_rdata;
+    logic        ck2g, ck1g, word_valid;
+    logic [15:0] word;
+    logic [3:0]  data_even, data_odd, edge_even, edge_odd;
+    logic        logic_rstb, logic_en, logic_half;
+    logic [1:0]  logic_hyst;
+    logic [7:0]  logic_trimc;
+    logic [5:0]  logic_trim_de, logic_trim_do, logic_trim_ee, logic_trim_eo;
+    logic [31:0] logic_piw;
+    logic [1:0]  logic_pis;
+    logic [3:0]  state;
+    logic        cal_fail, locked;
+
+    nikso_logic logic_top (
+        .ckref, .rst_n, .host_valid, .host_write, .host_addr, .host_wdata, .host_rdata,
+        .ck2g, .data_even, .data_odd, .edge_even, .edge_odd, .ck1g, .word, .word_valid,
+        .slice_rstb(logic_rstb), .slice_en(logic_en), .slice_half(logic_half), .hyst(logic_hyst),
+        .trimc(logic_trimc), .trim_de(logic_trim_de), .trim_do(logic_trim_do),
+        .trim_ee(logic_trim_ee), .trim_eo(logic_trim_eo), .piw(logic_piw), .pis(logic_pis),
+        .state, .cal_fail, .locked
+    );
+
+    // A fixed code or trim on the command line replaces the logic's output to the slice.
+    logic [1:0]  bench_hyst;
+    logic [7:0]  bench_trimc;
+    logic [5:0]  bench_trim [4];
+    logic [31:0] bench_piw;
+    logic [1:0]  bench_pis;
+    bit          force_hyst, force_trimc, force_trim [4], force_code;
+
+    function automatic logic [7:0] sign_magnitude(int value);
+        int magnitude = value < 0 ? -value : value;
+        if (magnitude > 127) $fatal(1, "bench: comparator trim %0d out of range", value);
+        return {value < 0 ? 1'b1 : 1'b0, 7'(magnitude)};
+    endfunction
+
+    function automatic void code_pins(int code, output logic [31:0] weight_bits, output logic [1:0] quadrant_bits);
+        int quadrant = code / 32, rest = code % 32, weight;
+        weight = (quadrant % 2 == 0) ? rest : 32 - rest;
+        weight_bits = (weight == 32) ? '1 : ((32'd1 << weight) - 32'd1);
+        case (quadrant)
+            0: quadrant_bits = 2'b00;
+            1: quadrant_bits = 2'b01;
+            2: quadrant_bits = 2'b11;
+            default: quadrant_bits = 2'b10;
+        endcase
+    endfunction
+
+    initial begin
+        int value;
+        string names [4] = '{"trimde", "trimdo", "trimee", "trimeo"};
+        logic [63:0] raw;
+        force_hyst = $value$plusargs("hyst=%d", value);
+        bench_hyst = force_hyst ? 2'(value) : 2'd2;
+        force_trimc = $value$plusargs("trimc=%d", value);
+        bench_trimc = force_trimc ? sign_magnitude(value) : '0;
+        for (int i = 0; i < 4; i++) begin
+            force_trim[i] = $value$plusargs({names[i], "=%d"}, value);
+            if (force_trim[i] && (value < -32 || value > 31)) $fatal(1, "bench: sampler trim %0d out of range", value);
+            bench_trim[i] = force_trim[i] ? 6'(value) : '0;
+        end
+        force_code = fixed;
+        code_pins(0, bench_piw, bench_pis);
+        if (fixed && (fixed_code < 0 || fixed_code > 127)) $fatal(1, "bench: +code must be 0 to 127");
+        if ($value$plusargs("piw=%h", raw)) begin
+            force_code = 1;
+            fixed = 1;
+            fixed_code = -1;
+            bench_piw = raw[31:0];
+            bench_pis = $value$plusargs("pis=%d", value) ? 2'(value) : 2'b00;
+        end
+    end
+
+    // A fixed code is reached one step a CK2G cycle from code 0, as the logic would move it.
+    int bench_code = 0;
+
+    always @(negedge ck2g) begin
+        if (force_code && fixed_code >= 0 && bench_code != fixed_code) begin
+            bench_code = (bench_code + 1) % 128;
+            code_pins(bench_code, bench_piw, bench_pis);
+        end
+    end
+
+    real         PADP, PADN, IREF, VDD, VSS;
+    logic        slice_rstb, slice_en, slice_half;
+
+    assign slice_rstb = fixed ? rst_n : logic_rstb;
+    assign slice_en = fixed ? 1'b1 : logic_en;
+    assign slice_half = half;
+
+    nikso_rx_model dut (
+        .PADP, .PADN, .CK0, .CK90, .CK180, .CK270, .IREF, .RSTB(slice_rstb), .EN(slice_en),
+        .HALF(slice_half), .HYST(force_hyst ? bench_hyst : logic_hyst),
+        .TRIMC(force_trimc ? bench_trimc : logic_trimc),
+        .TRIMDE(force_trim[0] ? bench_trim[0] : logic_trim_de),
+        .TRIMDO(force_trim[1] ? bench_trim[1] : logic_trim_do),
+        .TRIMEE(force_trim[2] ? bench_trim[2] : logic_trim_ee),
+        .TRIMEO(force_trim[3] ? bench_trim[3] : logic_trim_eo),
+        .PIW(force_code ? bench_piw : logic_piw), .PIS(force_code ? bench_pis : logic_pis),
+        .DE(data_even), .DO(data_odd), .EE(edge_even), .EO(edge_odd), .CK2G(ck2g),
+        .VDD, .VSS
+    );
+
+    initial begin
+        IREF = 20.0e-6;
+        VDD = vdd;
+        VSS = 0.0;
+        PADP = common_mode;
+        PADN = common_mode;
+    end
+
+    // FAR END
+    // Bit k leaves the far end at t_k and the pad is pad_v0 plus the pulse response of every
+    // bit still ringing. With the driver off the line sits at 0 V differential, the level of
+    // a steady run of bits at idle_level = -pad_v0 / (pulse area / UI). The pad is summed
+    // against that level, so an idle line is exactly 0 V rather than carrying the ripple of
+    // a truncated pulse.
+    localparam int LAUNCHES = 512;
+
+    real    pulse [];
+    real    pulse_step, pulse_length, pad_v0, idle_level;
+    real    launch_time [LAUNCHES];
+    real    launch_level [LAUNCHES];
+    int     launch_head, launch_count;
+    longint next_bit;
+    longint unsigned prbs_state, jitter_random;
+    bit     eye_bits [$];
+    int     eye_file;
+
+    function automatic bit prbs_next();
+        bit value;
+        if (prbs31) begin
+            value = prbs_state[30] ^ prbs_state[27];
+            prbs_state = ((prbs_state << 1) | 64'(value)) & 64'h7fffffff;
+        end else begin
+            value = prbs_state[6] ^ prbs_state[5];
+            prbs_state = ((prbs_state << 1) | 64'(value)) & 64'h7f;
+        end
+        return value;
+    endfunction
+
+    function automatic real nominal_launch(longint k);
+        return data_start + k * ui * (1.0 - ppm * 1.0e-6);
+    endfunction
+
+    function automatic bit is_idle(real time_ps);
+        return time_ps < data_start || (idle_start >= 0.0 && time_ps >= idle_start && time_ps < idle_end);
+    endfunction
+
+    function automatic void launch(longint k);
+        real nominal = nominal_launch(k);
+        real level;
+        bit data_bit = 0;
+        int slot;
+        if (k >= 0) begin
+            if (eye_mode) data_bit = (k < eye_bits.size()) ? eye_bits[k] : 1'b0;
+            else data_bit = prbs_next();
+        end
+        level = (data_bit ? 1.0 : 0.0) - idle_level;
+        if (is_idle(nominal) || (eye_mode && k >= eye_bits.size())) level = 0.0;
+        slot = (launch_head + launch_count) % LAUNCHES;
+        launch_time[slot] = nominal + sj_uipp / 2.0 * ui * $sin(6.283185307179586 * sj_hz * nominal * 1.0e-12)
+                            + rj_ui * ui * gauss(jitter_random);
+        launch_level[slot] = level;
+        if (launch_count == LAUNCHES) $fatal(1, "bench: pulse longer than the launch buffer");
+        launch_count++;
+    endfunction
+
+    function automatic real pad_voltage(real now);
+        real total = 0.0, offset, position, fraction;
+        int index, slot;
+        while (nominal_launch(next_bit) - ui <= now) begin
+            launch(next_bit);
+            next_bit++;
+        end
+        while (launch_count > 0 && now - launch_time[launch_head] >= pulse_length) begin
+            launch_head = (launch_head + 1) % LAUNCHES;
+            launch_count--;
+        end
+        for (int i = 0; i < launch_count; i++) begin
+            slot = (launch_head + i) % LAUNCHES;
+            offset = now - launch_time[slot];
+            if (offset < 0.0 || launch_level[slot] == 0.0) continue;
+            position = offset / pulse_step;
+            index = int'($floor(position));
+            if (index >= pulse.size() - 1) continue;
+            fraction = position - index;
+            total += launch_level[slot] * (pulse[index] + fraction * (pulse[index + 1] - pulse[index]));
+        end
+        return total;
+    endfunction
+
+    function automatic void read_eye_bits(string path);
+        int fd, value;
+        string line;
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "bench: cannot open %s", path);
+        while (!$feof(fd)) begin
+            line = "";
+            if ($fgets(line, fd) == 0) break;
+            line = strip_comment(line);
+            if (blank(line)) continue;
+            if ($sscanf(line, "%d", value) != 1 || !(value inside {0, 1}))
+                $fatal(1, "bench: %s holds a line that is not 0 or 1", path);
+            eye_bits.push_back(value[0]);
+        end
+        $fclose(fd);
+        if (eye_bits.size() == 0) $fatal(1, "bench: %s holds no bits", path);
+    endfunction
+
+    initial begin
+        real samples [$];
+        real area;
+        longint n;
+        longint last_written;
+        real vpad;
+        #0;
+        read_column(plusarg_path("pulse"), samples);
+        pulse = new[samples.size() + 1];
+        foreach (samples[i]) pulse[i] = samples[i];
+        pulse[samples.size()] = 0.0;
+        pulse_step = param("pulse_step_s") * PS;
+        pulse_length = (samples.size() - 1) * pulse_step;
+        pad_v0 = param("pad_v0");
+        area = 0.0;
+        foreach (samples[i]) area += samples[i];
+        area *= pulse_step / ui;
+        if (area <= 0.0) $fatal(1, "bench: pulse response has no positive area");
+        idle_level = -pad_v0 / area;
+        if (eye_mode) read_eye_bits(eye_bits_path);
+        prbs_state = prbs31 ? 64'h7fffffff : 64'h7f;
+        jitter_random = seed_stream(100);
+        launch_head = 0;
+        launch_count = 0;
+        next_bit = -longint'($ceil((data_start + pulse_length) / ui)) - 2;
+        if (eye_mode) begin
+            eye_file = $fopen(eye_out_path, "w");
+            if (eye_file == 0) $fatal(1, "bench: cannot write %s", eye_out_path);
+            $fdisplay(eye_file, "# time_s sampler_input_v");
+        end
+
+        last_written = -1;
+        n = 0;
+        forever begin
+            vpad = pad_voltage($realtime);
+            PADP = common_mode + vpad / 2.0;
+            PADN = common_mode - vpad / 2.0;
+            if (eye_mode && dut.newest > last_written) begin
+                last_written = dut.newest;
+                $fdisplay(eye_file, "%.6e %.6e", (last_written * step + dut.frontend.delay) * 1.0e-12,
+                          dut.history[int'(last_written % longint'(RING))]);
+            end
+            n++;
+            #(n * step - $realtime);
+        end
+    end
+
+    // BENCH CHECKER
+    // DE and DO of each CK2G word against the far end's PRBS. The checker seeds a replica
+    // from 64 error-free received bits and then only compares, so an error counts once and a
+    // slip after an idle shows as errors rather than a new alignment.
+    longint unsigned received, replica;
+    int     good_run;
+    bit     checker_synced;
+    longint bench_errors, bench_bits, errors_after_idle, bits_after_idle, errors_relock;
+    real    check_from;
+
+    function automatic bit predicted(longint unsigned history_bits);
+        return prbs31 ? (history_bits[30] ^ history_bits[27]) : (history_bits[6] ^ history_bits[5]);
+    endfunction
+
+    function automatic bit masked(real now);
+        // path delay of the channel and slice, then 64 words after the idle ends
+        return now < check_from || (idle_start >= 0.0 && now >= idle_start && now < idle_end + 3000.0 + 64000.0);
+    endfunction
+
+    initial begin
+        received = 0;
+        replica = 0;
+        good_run = 0;
+        checker_synced = 0;
+        bench_errors = 0;
+        bench_bits = 0;
+        errors_after_idle = 0;
+        bits_after_idle = 0;
+        errors_relock = 0;
+        #0;
+        check_from = data_start + 3000.0;
+    end
+
+    always @(posedge ck2g) begin
+        bit value, expected;
+        real now;
+        now = $realtime;
+        if (!eye_mode && now >= check_from) begin
+            for (int i = 0; i < 8; i++) begin
+                value = (i % 2 == 0) ? data_even[i / 2] : data_odd[i / 2];
+                if (!checker_synced) begin
+                    good_run = (value == predicted(received)) ? good_run + 1 : 0;
+                    received = (received << 1) | 64'(value);
+                    if (good_run >= 64 && received[63:0] != 0) begin
+                        checker_synced = 1;
+                        replica = received;
+                    end
+                end else begin
+                    expected = predicted(replica);
+                    replica = (replica << 1) | 64'(expected);
+                    if (idle_start >= 0.0 && now >= idle_end + 3000.0 && now < idle_end + 3000.0 + 64000.0) begin
+                        errors_relock += (value != expected);
+                    end else if (!masked(now)) begin
+                        bench_bits++;
+                        bench_errors += (value != expected);
+                        if (idle_start >= 0.0 && now >= idle_end) begin
+                            bits_after_idle++;
+                            errors_after_idle += (value != expected);
+                        end
+                    end
+                end
+            end
+        end
+    end
+
+    // HOST BUS
+    // One transfer a CKREF cycle, driven on the falling edge; read data is taken a cycle later.
+    bit bus_busy = 0;
+
+    task automatic host_transfer(input bit write, input logic [5:0] address, input logic [15:0] data,
+                                 output logic [15:0] result);
+        wait (!bus_busy);
+        bus_busy = 1;
+        @(negedge ckref);
+        host_valid = 1;
+        host_write = write;
+        host_addr = address;
+        host_wdata = data;
+        @(negedge ckref);
+        host_valid = 0;
+        host_write = 0;
+        @(negedge ckref);
+        result = host_rdata;
+        bus_busy = 0;
+    endtask
+
+    task automatic register_write(input logic [5:0] address, input logic [15:0] data);
+        logic [15:0] unused;
+        host_transfer(1, address, data, unused);
+    endtask
+
+    task automatic register_read(input logic [5:0] address, output logic [15:0] data);
+        host_transfer(0, address, '0, data);
+    endtask
+
+    // TRACE
+    int trace_file;
+    longint ck2g_count = 0;
+
+    initial begin
+        #0;
+        trace_file = 0;
+        if (trace_path != "") begin
+            trace_file = $fopen(trace_path, "w");
+            if (trace_file == 0) $fatal(1, "bench: cannot write %s", trace_path);
+            $fdisplay(trace_file, "# time_ns state code trimc trim_de trim_do trim_ee trim_eo locked");
+        end
+    end
+
+    // every 64 words of 16 bits
+    always @(posedge ck2g) begin
+        ck2g_count++;
+        if (trace_file != 0 && ck2g_count % 128 == 0)
+            $fdisplay(trace_file, "%.3f %0d %0d %0d %0d %0d %0d %0d %0d", $realtime / 1000.0, state, dut.code,
+                      signed_trimc(dut.TRIMC), $signed(dut.TRIMDE), $signed(dut.TRIMDO), $signed(dut.TRIMEE),
+                      $signed(dut.TRIMEO), locked);
+    end
+
+    function automatic int signed_trimc(logic [7:0] pins);
+        return pins[7] ? -int'(pins[6:0]) : int'(pins[6:0]);
+    endfunction
+
+    // RUN
+    real cpu_start;
+
+    task automatic print_figures();
+        real cpu = nikso_cpu_seconds() - cpu_start;
+        $display("state = %0d", state);
+        $display("cal_fail = %0d", cal_fail);
+        $display("locked = %0d", locked);
+        $display("code = %0d", dut.code);
+        $display("trimc = %0d", signed_trimc(dut.TRIMC));
+        $display("trim_de = %0d", $signed(dut.TRIMDE));
+        $display("trim_do = %0d", $signed(dut.TRIMDO));
+        $display("trim_ee = %0d", $signed(dut.TRIMEE));
+        $display("trim_eo = %0d", $signed(dut.TRIMEO));
+        $display("hyst = %0d", dut.HYST);
+        if (!eye_mode) begin
+            $display("bench_synced = %0d", checker_synced);
+            $display("bench_bit_errors = %0d", bench_errors);
+            $display("bench_bits_checked = %0d", bench_bits);
+            if (idle_start >= 0.0) begin
+                $display("relock_bit_errors = %0d", errors_relock);
+                $display("errors_after_idle = %0d", errors_after_idle);
+                $display("bits_after_idle = %0d", bits_after_idle);
+            end
+        end
+        $display("simulated_ns = %.3f", $realtime / 1000.0);
+        $display("cpu_seconds = %.3f", cpu);
+        $display("bits_per_cpu_second = %.1f", ($realtime - data_start > 0.0 ? ($realtime - data_start) / ui : 0.0) / (cpu > 1.0e-3 ? cpu : 1.0e-3));
+    endtask
+
+    initial begin
+        real give_up;
+        cpu_start = nikso_cpu_seconds();
+        #0;
+        #(20000.0);
+        rst_n = 1;
+
+        if (eye_mode) begin
+            #(data_start + (eye_bits.size() + 64) * ui - $realtime);
+        end else if (fixed) begin
+            give_up = data_start + 3000.0 + 2.0 * bits_wanted * ui + 200000.0;
+            while (bench_bits < bits_wanted && $realtime < give_up) #1000.0;
+        end else begin
+            give_up = data_start + lock_timeout;
+            while (!locked && $realtime < give_up) #1000.0;
+            if (locked) begin
+                give_up = $realtime + 2.0 * bits_wanted * ui + 200000.0;
+                while (bench_bits < bits_wanted && $realtime < give_up) #1000.0;
+            end
+        end
+
+        print_figures();
+        if (eye_mode) $fclose(eye_file);
+        if (trace_file != 0) $fclose(trace_file);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,116 @@
+// Termination, comparator and gain stage: hysteresis, one pole, limiting, delay and input noise.
+`timescale 1ps/1fs
+
+module nikso_frontend
+    import nikso_model_pkg::*;
+(
+    input  real          PADP,
+    input  real          PADN,
+    input  real          IREF,
+    input  real          VDD,
+    input  logic         EN,
+    input  logic [1:0]   HYST,
+    input  logic [7:0]   TRIMC,
+    output real          history [RING],   // sampler input at pad step n in slot n % RING
+    output longint       newest,           // last pad step written
+    output real          out               // sampler input at the newest step
+);
+
+    real gain, tau, limit, delay, offset, noise_rms;
+    real window [4];
+    real trim_step, trim_widen;
+    real step;
+
+    // exact update of the pole over one step of a piecewise-linear input
+    real decay, weight_new, weight_old, noise_sample_rms;
+
+    real centre, half_window;
+    real state, input_old;
+    int  polarity;
+    longint unsigned random_state;
+
+    // TRIMS
+    function automatic void update_trims();
+        int code;
+        if ($isunknown(HYST)) $error("front end: HYST is unknown (%b)", HYST);
+        if ($isunknown(TRIMC)) $error("front end: TRIMC is unknown (%b)", TRIMC);
+        code = TRIMC[7] ? -int'(TRIMC[6:0]) : int'(TRIMC[6:0]);
+        centre = offset + code * trim_step;
+        half_window = window[HYST] / 2.0;
+        if (HYST != 0) half_window += (code < 0 ? -code : code) * trim_widen / 2.0;
+    endfunction
+
+    always @(HYST or TRIMC) if (newest >= 0) update_trims();
+
+    // SUPPLY, BIAS AND COMMON MODE
+    function automatic void check_operating_point(real common_mode);
+        assert (VDD >= 0.665 - 1e-9 && VDD <= 0.735 + 1e-9)
+            else $error("front end: VDD %.4f V outside 0.665 to 0.735 V", VDD);
+        assert (IREF >= 19.0e-6 && IREF <= 21.0e-6)
+            else $error("front end: IREF %.3g A away from 20 uA", IREF);
+        assert (common_mode >= 0.35 && common_mode <= 0.55)
+            else $error("front end: input common mode %.4f V outside 0.35 to 0.55 V", common_mode);
+    endfunction
+
+    initial begin
+        real variance, tail, ratio, next_time, x, u;
+        longint n;
+
+        newest = -1;
+        gain = param("fe_gain");
+        tau = param("fe_tau_s") * PS;
+        limit = param("fe_limit_v");
+        delay = param("fe_delay_s") * PS;
+        offset = param("fe_offset_v");
+        noise_rms = param("fe_noise_v");
+        window[0] = param("fe_window0_v");
+        window[1] = param("fe_window1_v");
+        window[2] = param("fe_window2_v");
+        window[3] = param("fe_window3_v");
+        trim_step = param("trimc_step_v");
+        trim_widen = param("trimc_widen_v");
+        void'(param("fe_noise_bw_hz"));
+        if (gain <= 0.0 || tau <= 0.0 || limit <= 0.0 || delay < 0.0 || noise_rms < 0.0)
+            $fatal(1, "front end: gain, pole, limit, delay or noise out of range in the parameter file");
+        step = pad_step();
+        random_state = seed_stream(1);
+
+        // Weights of the exact update for an input linear over the step.
+        decay = $exp(-step / tau);
+        ratio = tau / step * (1.0 - decay);
+        weight_new = 1.0 - ratio;
+        weight_old = ratio - decay;
+
+        // Noise is a fresh sample at each step, scaled so that the pole's output carries
+        // fe_noise_v rms, which is what the front end's .noise integrates.
+        tail = decay * weight_new + weight_old;
+        variance = weight_new * weight_new + tail * tail / (1.0 - decay * decay);
+        noise_sample_rms = noise_rms / $sqrt(variance);
+
+        for (int i = 0; i < RING; i++) history[i] = 0.0;
+        polarity = -1;
+        state = 0.0;
+        input_old = 0.0;
+        update_trims();
+
+        // The bench writes the pads at n * step, so they are read half a step later.
+        n = 0;
+        #(step / 2.0);
+        forever begin
+            check_operating_point((PADP + PADN) / 2.0);
+            x = (PADP - PADN) - centre + polarity * half_window;
+            u = x + noise_sample_rms * gauss(random_state);
+            state = decay * state + weight_new * u + weight_old * input_old;
+            input_old = u;
+            if (state > 0.0) polarity = 1;
+            else if (state < 0.0) polarity = -1;
+            out = EN ? limit * $tanh(gain * state / limit) : 0.0;
+            history[int'(n % longint'(RING))] = out;
+            newest = n;
+            n++;
+            next_time = n * step + step / 2.0;
+            #(next_time - $realtime);
+        end
+    end
+
+endmodule

@@ -1,0 +1,85 @@
+// StrongARM sampler: offset, trim, noise and aperture, deciding on the falling clock edge.
+`timescale 1ps/1fs
+
+module nikso_sampler
+    import nikso_model_pkg::*;
+#(
+    parameter string NAME = "de",
+    parameter int    STREAM = 0
+) (
+    input  logic         CLK,
+    input  logic [5:0]   T,          // two's complement, raising it lowers the trip point
+    input  real          history [RING],
+    input  longint       newest,
+    output logic         Q
+);
+
+    real offset, trim_step, noise_rms, aperture, decision, delay, step;
+    longint unsigned random_state;
+
+    initial begin
+        Q = 1'b0;
+        offset = param({"samp_offset_", NAME, "_v"});
+        trim_step = param("samp_trim_step_v");
+        noise_rms = param("samp_noise_v");
+        aperture = param("samp_aperture_s") * PS;
+        decision = param("samp_decision_s") * PS;
+        delay = param("fe_delay_s") * PS;
+        step = pad_step();
+        if (aperture < 0.0 || decision <= 0.0 || noise_rms < 0.0)
+            $fatal(1, "sampler %s: aperture, decision time or noise out of range", NAME);
+        if (delay + decision < 1.5 * step)
+            $fatal(1, "sampler %s: front-end delay plus decision time is shorter than 1.5 pad steps", NAME);
+        if ((delay + aperture) / step + 3.0 > RING)
+            $fatal(1, "sampler %s: aperture and delay reach past the front-end history", NAME);
+        random_state = seed_stream(10 + STREAM);
+    end
+
+    // Front-end output between pad steps is linear.
+    function automatic real value_at(longint index, real fraction);
+        real left = history[int'(index % longint'(RING))];
+        real right = history[int'((index + 1) % longint'(RING))];
+        return left + fraction * (right - left);
+    endfunction
+
+    // Mean of the front-end output over [first, last], both in pad steps.
+    function automatic real window_mean(real first, real last);
+        longint index, stop;
+        real area, from, to;
+        if (last - first < 1.0e-9) begin
+            index = longint'($floor(last));
+            return value_at(index, last - index);
+        end
+        index = longint'($floor(first));
+        stop = longint'($floor(last));
+        area = 0.0;
+        for (longint i = index; i <= stop; i++) begin
+            from = (first > i) ? first : real'(i);
+            to = (last < i + 1) ? last : real'(i + 1);
+            if (to > from)
+                area += (to - from) * (value_at(i, from - i) + value_at(i, to - i)) / 2.0;
+        end
+        return area / (last - first);
+    endfunction
+
+    // The decision is taken when the front end has computed the aperture window, and it
+    // appears at Q after the decision time.
+    always @(negedge CLK) begin
+        real fired, last, first, level, trip;
+        int code;
+        fired = $realtime;
+        assert (!$isunknown(T)) else $error("sampler %s: trim is unknown (%b)", NAME, T);
+        code = int'(signed'(T));
+        #(decision);
+        last = (fired - delay) / step;
+        first = last - aperture / step;
+        if (first >= 0.0) begin
+            assert (last <= newest && first >= newest - longint'(RING) + 2)
+                else $error("sampler %s: window at %.3f ps outside the front-end history", NAME, fired);
+            level = window_mean(first, last) + noise_rms * gauss(random_state);
+            trip = offset - code * trim_step;
+            Q = level > trip;
+        end
+    end
+
+endmodule
