@@ -1,0 +1,212 @@
+// Receive logic of the slice: word path, loop, calibration, sequencer and host registers.
+
+`default_nettype none
+
+module nikso_logic (
+    // CONTROL DOMAIN
+    input  wire         ckref,
+    input  wire         rst_n,
+    input  wire         host_valid,
+    input  wire         host_write,
+    input  wire  [5:0]  host_addr,
+    input  wire  [15:0] host_wdata,
+    output logic [15:0] host_rdata,
+    // DATA DOMAIN
+    input  wire         ck2g,
+    input  wire  [3:0]  data_even,
+    input  wire  [3:0]  data_odd,
+    input  wire  [3:0]  edge_even,
+    input  wire  [3:0]  edge_odd,
+    output logic        ck1g,
+    output logic [15:0] word,
+    output logic        word_valid,
+    // TO THE SLICE
+    output logic        slice_rstb,
+    output logic        slice_en,
+    output logic        slice_half,
+    output logic [1:0]  hyst,
+    output logic [7:0]  trimc,
+    output logic [5:0]  trim_de,
+    output logic [5:0]  trim_do,
+    output logic [5:0]  trim_ee,
+    output logic [5:0]  trim_eo,
+    output logic [31:0] piw,
+    output logic [1:0]  pis,
+    // STATUS
+    output logic [3:0]  state,
+    output logic        cal_fail,
+    output logic        locked
+);
+
+    // CONTROL DOMAIN SIGNALS
+    logic        rst_ref_n;
+    logic        start;
+    logic        prbs31;
+    logic        hyst_override;
+    logic [1:0]  hyst_code;
+    logic [7:0]  timeout_reset;
+    logic [7:0]  timeout_idle;
+    logic [7:0]  timeout_cal;
+    logic [7:0]  timeout_acquire;
+    logic [7:0]  timeout_lock;
+    logic [7:0]  words_per_density;
+    logic [3:0]  check_steps;
+    logic [3:0]  integral_gain;
+    logic [3:0]  fault_state;
+    logic        idle;
+    logic        cal_start;
+    logic        track;
+    logic        hold;
+    logic        check;
+    logic        freeze;
+    logic        valid;
+    logic        running_ref;
+    logic        line_idle_ref;
+    logic        cal_done_ref;
+    logic        cal_failed_ref;
+    logic        synced_ref;
+    logic [74:0] readback_ref;
+
+    // DATA DOMAIN SIGNALS
+    logic        rst_ck2g_n;
+    logic        rst_ck1g_n;
+    logic [15:0] data_word;
+    logic [15:0] edge_word;
+    logic        prbs31_1g;
+    logic        hyst_override_1g;
+    logic [1:0]  hyst_code_1g;
+    logic [7:0]  words_per_density_1g;
+    logic [3:0]  check_steps_1g;
+    logic [3:0]  integral_gain_1g;
+    logic        cal_start_1g;
+    logic        track_1g;
+    logic        hold_1g;
+    logic        check_1g;
+    logic        freeze_1g;
+    logic        valid_1g;
+    logic [6:0]  code;
+    logic signed [11:0] frequency;
+    logic        transitions;
+    logic        synced;
+    logic [15:0] errors;
+    logic [7:0]  trimc_cal;
+    logic        cal_done;
+    logic        cal_failed;
+    logic [3:0]  quiet_words;
+    logic        line_idle;
+
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [4:0]  votes_late;
+    logic [4:0]  votes_early;
+    logic [15:0] gen_word;
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    // RESETS
+    // The data domain is reset with the divider: slice_rstb comes from a CKREF flop that the
+    // chip reset clears asynchronously, and the recovered clocks stop while it is low.
+    nikso_sync reset_ref  (.clk(ckref), .rst_n(rst_n),      .d(1'b1), .q(rst_ref_n));
+    nikso_sync reset_ck2g (.clk(ck2g),  .rst_n(slice_rstb), .d(1'b1), .q(rst_ck2g_n));
+    nikso_sync reset_ck1g (.clk(ck1g),  .rst_n(rst_ck2g_n), .d(1'b1), .q(rst_ck1g_n));
+
+    // CONTROL DOMAIN
+    nikso_regs regs (
+        .ckref, .rst_n(rst_ref_n),
+        .host_valid, .host_write, .host_addr, .host_wdata, .host_rdata,
+        .start, .prbs31, .half(slice_half), .hyst_override, .hyst_code,
+        .timeout_reset, .timeout_idle, .timeout_cal, .timeout_acquire, .timeout_lock,
+        .words_per_density, .check_steps, .integral_gain,
+        .state, .fault_state, .cal_fail, .locked, .idle,
+        .trimc(readback_ref[74:67]), .trimc_cal(readback_ref[66:59]),
+        .trim_de(readback_ref[58:53]), .trim_do(readback_ref[52:47]),
+        .trim_ee(readback_ref[46:41]), .trim_eo(readback_ref[40:35]),
+        .code(readback_ref[34:28]), .frequency(readback_ref[27:16]),
+        .errors(readback_ref[15:0])
+    );
+
+    nikso_seq seq (
+        .ckref, .rst_n(rst_ref_n), .start,
+        .timeout_reset, .timeout_idle, .timeout_cal, .timeout_acquire, .timeout_lock,
+        .running(running_ref), .line_idle(line_idle_ref), .cal_done(cal_done_ref),
+        .cal_failed(cal_failed_ref), .synced(synced_ref),
+        .state, .fault_state, .slice_rstb, .cal_start, .track, .hold, .check, .freeze, .valid,
+        .cal_fail, .locked, .idle
+    );
+
+    assign slice_en = 1'b1;
+
+    // CROSSINGS
+    nikso_xfer #(
+        .WIDTH(20), .RESET_VALUE({1'b0, 1'b0, 2'd2, 8'd8, 4'd3, 4'd4})
+    ) config_to_1g (
+        .src_clk(ckref), .src_rst_n(rst_ref_n),
+        .src_data({prbs31, hyst_override, hyst_code, words_per_density, check_steps,
+                   integral_gain}),
+        .dst_clk(ck1g), .dst_rst_n(rst_ck1g_n),
+        .dst_data({prbs31_1g, hyst_override_1g, hyst_code_1g, words_per_density_1g,
+                   check_steps_1g, integral_gain_1g})
+    );
+
+    nikso_sync #(.WIDTH(6)) levels_to_1g (
+        .clk(ck1g), .rst_n(rst_ck1g_n),
+        .d({cal_start, track, hold, check, freeze, valid}),
+        .q({cal_start_1g, track_1g, hold_1g, check_1g, freeze_1g, valid_1g})
+    );
+
+    nikso_xfer #(.WIDTH(75)) readback_to_ref (
+        .src_clk(ck1g), .src_rst_n(rst_ck1g_n),
+        .src_data({trimc, trimc_cal, trim_de, trim_do, trim_ee, trim_eo, code, frequency, errors}),
+        .dst_clk(ckref), .dst_rst_n(rst_ref_n),
+        .dst_data(readback_ref)
+    );
+
+    nikso_sync #(.WIDTH(5)) levels_to_ref (
+        .clk(ckref), .rst_n(rst_ref_n),
+        .d({rst_ck1g_n, line_idle, cal_done, cal_failed, synced}),
+        .q({running_ref, line_idle_ref, cal_done_ref, cal_failed_ref, synced_ref})
+    );
+
+    // DATA DOMAIN
+    nikso_des2 des2 (
+        .ck2g, .rst_n(rst_ck2g_n), .data_even, .data_odd, .edge_even, .edge_odd,
+        .ck1g, .data_word, .edge_word
+    );
+
+    nikso_cdr cdr (
+        .ck1g, .rst_n(rst_ck1g_n), .data_word, .edge_word,
+        .track(track_1g), .hold(hold_1g), .integral_gain(integral_gain_1g),
+        .votes_late, .votes_early, .code, .frequency, .piw, .pis, .transitions
+    );
+
+    nikso_prbs prbs (
+        .ck1g, .rst_n(rst_ck1g_n), .prbs31(prbs31_1g), .data_word,
+        .check(check_1g), .freeze(freeze_1g), .synced, .errors, .gen_word
+    );
+
+    nikso_cal cal (
+        .ck1g, .rst_n(rst_ck1g_n), .start(cal_start_1g),
+        .words_per_density(words_per_density_1g), .check_steps(check_steps_1g),
+        .hyst_override(hyst_override_1g), .hyst_code(hyst_code_1g),
+        .data_word, .edge_word,
+        .hyst, .trimc, .trimc_cal, .trim_de, .trim_do, .trim_ee, .trim_eo,
+        .done(cal_done), .fail(cal_failed)
+    );
+
+    // IDLE LINE
+    always_ff @(posedge ck1g or negedge rst_ck1g_n) begin
+        if (!rst_ck1g_n) begin
+            quiet_words <= 4'd0;
+            line_idle   <= 1'b0;
+        end else begin
+            if (transitions) quiet_words <= 4'd0;
+            else if (quiet_words != 4'd8) quiet_words <= quiet_words + 4'd1;
+            line_idle <= !transitions && quiet_words >= 4'd7;
+        end
+    end
+
+    // WORD OUTPUT
+    assign word       = data_word;
+    assign word_valid = valid_1g;
+
+endmodule
+
+`default_nettype wire
