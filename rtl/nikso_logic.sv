@@ -136,7 +136,7 @@ module nikso_logic (
 
     // CROSSINGS
     nikso_xfer #(
-        .WIDTH(20), .RESET_VALUE({1'b0, 1'b0, 2'd2, 8'd8, 4'd3, 4'd4})
+        .WIDTH(20), .RESET_VALUE({1'b0, 1'b0, 2'd2, 8'd4, 4'd3, 4'd4})
     ) config_to_1g (
         .src_clk(ckref), .src_rst_n(rst_ref_n),
         .src_data({prbs31, hyst_override, hyst_code, words_per_density, check_steps,

@@ -73,7 +73,7 @@ module nikso_regs (
             timeout_cal       <= 8'd32;
             timeout_acquire   <= 8'd32;
             timeout_lock      <= 8'd32;
-            words_per_density <= 8'd8;
+            words_per_density <= 8'd4;
             check_steps       <= 4'd3;
             integral_gain     <= 4'd4;
         end else if (host_valid && host_write) begin

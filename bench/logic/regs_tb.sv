@@ -32,7 +32,7 @@ module regs_tb;
         .trim_eo(6'h1f), .code(7'h55), .frequency(12'hf9c), .errors(16'hbeef)
     );
 
-    nikso_xfer #(.WIDTH(12), .RESET_VALUE({4'd3, 8'd8})) crossing (
+    nikso_xfer #(.WIDTH(12), .RESET_VALUE({4'd3, 8'd4})) crossing (
         .src_clk(ckref), .src_rst_n(rst_n), .src_data({check_steps, words_per_density}),
         .dst_clk(ck1g), .dst_rst_n(rst_n), .dst_data(calibration_1g)
     );
@@ -78,7 +78,7 @@ module regs_tb;
     int changes = 0;
     logic [11:0] last_seen;
     always @(posedge ck1g) begin
-        if (rst_n && calibration_1g != 12'h308 && calibration_1g != 12'h6a5
+        if (rst_n && calibration_1g != 12'h304 && calibration_1g != 12'h6a5
             && calibration_1g[11:8] != ~calibration_1g[3:0])
             torn++;
         if (calibration_1g != last_seen) changes++;
@@ -104,7 +104,7 @@ module regs_tb;
         read(6'h04, value); expect_value("timeout_cal_reset", value, 16'h0020);
         read(6'h05, value); expect_value("timeout_acquire_reset", value, 16'h0020);
         read(6'h06, value); expect_value("timeout_lock_reset", value, 16'h0020);
-        read(6'h07, value); expect_value("calibration_reset", value, 16'h0308);
+        read(6'h07, value); expect_value("calibration_reset", value, 16'h0304);
         read(6'h08, value); expect_value("loop_reset", value, 16'h0004);
 
         // WRITE AND READ BACK

@@ -1,0 +1,95 @@
+Logic registers
+===============
+
+The host reaches the logic through a synchronous 16-bit bus on CKREF. A transfer lasts one
+cycle with ``host_valid`` high, a write takes ``host_wdata`` at the end of that cycle, and
+a read returns ``host_rdata`` in the next cycle. Unmapped addresses read as zero and writes
+to them or to read-only fields are ignored. Every register sits in the CKREF domain, so the
+host bus works before the slice produces a recovered clock.
+
+=======  =================  =====  =======  ======  ==========================================
+Address  Field              Bits   Reset    Access  Description
+=======  =================  =====  =======  ======  ==========================================
+0x00     start              0      0        rw      runs the bring-up while high, low returns
+                                                    the sequencer to reset and holds the divider
+0x00     prbs31             1      0        rw      checker polynomial, 0 PRBS7, 1 PRBS31
+0x00     half               2      0        rw      half-speed mode (slice HALF)
+0x00     hyst_override      3      0        rw      drive ``hyst_code`` outside calibration
+0x00     hyst_code          5:4    2        rw      hysteresis code while overridden
+0x01     state              3:0    0        r       sequencer state (table below)
+0x01     cal_fail           4      0        r       calibration ended in failure
+0x01     locked             5      0        r       sequencer in the data state
+0x01     idle               6      0        r       8 words without a data transition
+0x01     fault_state        11:8   0        r       step that ended in the error state
+0x02     timeout_reset      7:0    2        rw      time-out of the reset step
+0x03     timeout_idle       7:0    16       rw      time-out of the wait for idle
+0x04     timeout_cal        7:0    32       rw      time-out of calibration
+0x05     timeout_acquire    7:0    32       rw      time-out of acquisition
+0x06     timeout_lock       7:0    32       rw      time-out of lock
+0x07     words_per_density  7:0    4        rw      words per density
+0x07     check_steps        11:8   3        rw      comparator steps m of each check
+0x08     integral_gain      3:0    4        rw      integrator step of the loop
+0x10     trimc              7:0    0        r       comparator trim in use (operating trim once
+                                                    calibrated), TRIMC7 sign
+0x10     trimc_cal          15:8   0        r       comparator trim found at code 0
+0x11     trim_de            5:0    0        r       DE sampler trim, two's complement
+0x11     trim_do            13:8   0        r       DO sampler trim
+0x12     trim_ee            5:0    0        r       EE sampler trim
+0x12     trim_eo            13:8   0        r       EO sampler trim
+0x13     code               6:0    0        r       interpolator code
+0x14     frequency          15:0   0        r       loop integrator in 1/1024 code a word,
+                                                    sign-extended from 12 bits
+0x15     errors             15:0   0        r       PRBS bit errors since the checker started
+=======  =================  =====  =======  ======  ==========================================
+
+Time-outs count in units of 1024 CKREF cycles (1.024 µs at 1 GHz). A step that is still
+waiting when its count is reached ends in the error state, and a count of 0 ends it at once.
+A word is one CK1G word of 16 data bits, which carries eight decisions of each sampler, so
+the reset value of 4 words gives 32 decisions of one sampler and 128 of the summed density.
+
+Sequencer
+---------
+
+=====  =========  ====================================================  ===================
+Code   State      Leaves when                                           Time-out
+=====  =========  ====================================================  ===================
+0      reset      start is high and the data domain has left reset      timeout_reset
+1      wait idle  the line is idle                                      timeout_idle
+2      calibrate  calibration is done (to acquire) or fails (to error)  timeout_cal
+3      acquire    data transitions arrive                               timeout_acquire
+4      lock       the PRBS checker is synchronised                      timeout_lock
+5      data       the line goes idle                                    none
+6      idle       data transitions return (to lock)                     none
+7      error      start goes low                                        none
+=====  =========  ====================================================  ===================
+
+The divider reset (``slice_rstb``) is low in reset and high in every other state, and the
+data domain is reset with it, so a restart always begins with fresh calibration and loop
+state. The sequencer raises ``slice_rstb`` only once it has seen the data domain in reset,
+so the status of an earlier run cannot move it on. The loop tracks from acquisition on. In
+idle the integrator and the offset codes hold and the interpolator keeps turning at the held
+frequency. When transitions return, the sequencer goes through lock to data without
+recalibrating, so the checker resynchronises before errors count again. The checker runs
+in lock and data and compares against its own running sequence in data.
+
+Clock crossings
+---------------
+
+The recovered clock and CKREF are unrelated, and at 300 ppm their phases slip through each
+other every 3.3 µs. Level signals cross through two-flop synchronisers. The control fields
+used in the CK1G domain (the PRBS select, the hysteresis override, words, check steps and
+integral gain) cross as one word with a request and acknowledge, so a host write arrives in
+the CK1G domain whole and never mixed with the previous value. The trims, the code, the
+integrator and the error count cross back the same way, and the read-only registers show
+the latest complete snapshot, a few CK1G cycles old.
+
+Calibration
+-----------
+
+``nikso_cal`` runs the three steps of the offset calibration on the CK1G words. The
+densities of DE and DO come from the even and odd bits of the data word, those of EO and EE
+from the even and odd bits of the edge word. After every trim change the calibration drops
+three words before it counts, two for the latency of the slice and the 1:2 stage and one for
+the comparator to settle. It ends in failure on a comparator result at ±127, a sampler
+result at -32 or +31, a centring walk that reaches the end of the comparator range, or a
+check that fails three times in a row (each failure repeats the search before it).
