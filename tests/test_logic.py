@@ -150,3 +150,21 @@ def test_yosys_synthesis_has_no_latch(tmp_path):
     assert run.returncode == 0, run.stdout + run.stderr
     assert "ERROR" not in log
     assert "$_DFF" in log
+
+
+# BRING-UP OF THE WHOLE LOGIC
+
+def test_bringup_to_data_and_through_idle(tmp_path):
+    text = simulate(tmp_path, "bringup_tb", rtl.MODULES)
+    found = rtl.figures(text, required=[
+        "calibrated_state", "cal_fail", "locked", "word_valid", "readback_matches",
+        "integral_gain_arrived", "errors_before_idle", "idle_status", "final_state",
+        "final_cal_fail", "visited_error", "visited_idle"])
+    assert found["calibrated_state"] == 3 and found["cal_fail"] == 0, text
+    assert found["locked"] == 1 and found["word_valid"] == 1, text
+    assert found["readback_matches"] == 1
+    assert found["integral_gain_arrived"] == 1
+    assert found["errors_before_idle"] == 0, text
+    assert found["idle_status"] == 1 and found["visited_idle"] == 1
+    assert found["final_state"] == 5 and found["final_cal_fail"] == 0
+    assert found["visited_error"] == 0
