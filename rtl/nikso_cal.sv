@@ -57,6 +57,7 @@ module nikso_cal #(
 
     // MEASUREMENT STATE
     logic                   measuring;
+    logic                   counted;
     logic                   measured;
     logic [SETTLE_BITS-1:0] settle;
     logic [7:0]             word_count;
@@ -90,7 +91,9 @@ module nikso_cal #(
     logic [12:0] sum_threshold;
     logic [10:0] samp_threshold;
     logic        below;
-    logic        sum_decision;
+    logic        sum_decision_now;
+    logic [3:0]  samp_decision_now;
+    logic        sum_decision;          // registered, with measured one cycle after the count
     logic [3:0]  samp_decision;
 
     always_comb begin
@@ -118,9 +121,9 @@ module nikso_cal #(
             sum_threshold  = {1'b0, words_per_density, 4'd0};
             samp_threshold = {1'b0, words_per_density, 2'd0};
         end
-        sum_decision = below ? ones_sum < sum_threshold : ones_sum > sum_threshold;
+        sum_decision_now = below ? ones_sum < sum_threshold : ones_sum > sum_threshold;
         for (int s = 0; s < 4; s++)
-            samp_decision[s] = below ? ones[s] < samp_threshold : ones[s] > samp_threshold;
+            samp_decision_now[s] = below ? ones[s] < samp_threshold : ones[s] > samp_threshold;
     end
 
     // TRIM ARITHMETIC
@@ -403,7 +406,10 @@ module nikso_cal #(
         if (!rst_n) begin
             phase          <= REST;
             measuring      <= 1'b0;
+            counted        <= 1'b0;
             measured       <= 1'b0;
+            sum_decision   <= 1'b0;
+            samp_decision  <= 4'd0;
             settle         <= '0;
             word_count     <= 8'd0;
             for (int s = 0; s < 4; s++) begin
@@ -459,7 +465,10 @@ module nikso_cal #(
             end
 
             // DENSITY OVER WORDS
-            measured <= 1'b0;
+            counted       <= 1'b0;
+            measured      <= counted;
+            sum_decision  <= sum_decision_now;
+            samp_decision <= samp_decision_now;
             if (begin_density || !start) begin
                 measuring  <= begin_density;
                 settle     <= SETTLE_BITS'(SETTLE_WORDS);
@@ -470,7 +479,7 @@ module nikso_cal #(
                     settle <= settle - 1'b1;
                 end else if (word_count == words_per_density) begin
                     measuring <= 1'b0;
-                    measured  <= 1'b1;
+                    counted   <= 1'b1;
                 end else begin
                     word_count <= word_count + 8'd1;
                     for (int s = 0; s < 4; s++) ones[s] <= ones[s] + {7'd0, ones8(stream[s])};

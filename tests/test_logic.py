@@ -84,8 +84,9 @@ def test_calibration_fails(tmp_path, case, phase):
 def test_calibration_data_fails_on_third_check(tmp_path):
     text = simulate(tmp_path, "cal_tb", CAL_MODULES, ["+case=data"])
     found = rtl.figures(text, required=["words"])
-    # three comparator searches and checks of 10 densities, 9 words each
-    assert 260 <= found["words"] <= 280, text
+    # three comparator searches and checks of 10 densities, each 3 settling words, 4 counted
+    # and 3 cycles to decide
+    assert 295 <= found["words"] <= 310, text
 
 
 # SEQUENCER AND REGISTERS
