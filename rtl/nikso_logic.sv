@@ -66,6 +66,7 @@ module nikso_logic (
     logic        cal_failed_ref;
     logic        synced_ref;
     logic [74:0] readback_ref;
+    logic [74:0] readback;
 
     // DATA DOMAIN SIGNALS
     logic        rst_ck2g_n;
@@ -116,11 +117,11 @@ module nikso_logic (
         .timeout_reset, .timeout_idle, .timeout_cal, .timeout_acquire, .timeout_lock,
         .words_per_density, .check_steps, .integral_gain,
         .state, .fault_state, .cal_fail, .locked, .idle,
-        .trimc(readback_ref[74:67]), .trimc_cal(readback_ref[66:59]),
-        .trim_de(readback_ref[58:53]), .trim_do(readback_ref[52:47]),
-        .trim_ee(readback_ref[46:41]), .trim_eo(readback_ref[40:35]),
-        .code(readback_ref[34:28]), .frequency(readback_ref[27:16]),
-        .errors(readback_ref[15:0])
+        .trimc(readback[74:67]), .trimc_cal(readback[66:59]),
+        .trim_de(readback[58:53]), .trim_do(readback[52:47]),
+        .trim_ee(readback[46:41]), .trim_eo(readback[40:35]),
+        .code(readback[34:28]), .frequency(readback[27:16]),
+        .errors(readback[15:0])
     );
 
     nikso_seq seq (
@@ -158,6 +159,10 @@ module nikso_logic (
         .dst_clk(ckref), .dst_rst_n(rst_ref_n),
         .dst_data(readback_ref)
     );
+
+    // The snapshot stops with the recovered clock, so a data domain in reset reads as its
+    // reset values rather than as the last run.
+    assign readback = running_ref ? readback_ref : '0;
 
     nikso_sync #(.WIDTH(5)) levels_to_ref (
         .clk(ckref), .rst_n(rst_ref_n),
