@@ -81,7 +81,8 @@ used in the CK1G domain (the PRBS select, the hysteresis override, words, check 
 integral gain) cross as one word with a request and acknowledge, so a host write arrives in
 the CK1G domain whole and never mixed with the previous value. The trims, the code, the
 integrator and the error count cross back the same way, and the read-only registers show
-the latest complete snapshot, a few CK1G cycles old.
+the latest complete snapshot, a few CK1G cycles old. While the data domain is held in reset
+they read as its reset values.
 
 Calibration
 -----------
@@ -92,4 +93,12 @@ from the even and odd bits of the edge word. After every trim change the calibra
 three words before it counts, two for the latency of the slice and the 1:2 stage and one for
 the comparator to settle. It ends in failure on a comparator result at ±127, a sampler
 result at -32 or +31, a centring walk that reaches the end of the comparator range, or a
-check that fails three times in a row (each failure repeats the search before it).
+check that fails three times in a row (each failure repeats the search before it). The
+hysteresis override applies only outside calibration, which sets code 0 for step 1 and
+code 2 for step 2 itself.
+
+The comparator check reads the summed density of all four samplers, so it passes only when
+m comparator steps, times the front end's gain, carry every sampler across its own trip
+point. Samplers whose offsets spread wider than that fail the check before their own
+searches run, and the offset bench's transistor seeds failed it in this way. The
+``check_steps`` register sets m for the logic bench and the chip.
