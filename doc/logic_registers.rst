@@ -100,5 +100,5 @@ code 2 for step 2 itself.
 The comparator check reads the summed density of all four samplers, so it passes only when
 m comparator steps, times the front end's gain, carry every sampler across its own trip
 point. Samplers whose offsets spread wider than that fail the check before their own
-searches run, and the offset bench's transistor seeds failed it in this way. The
+searches run. Every failed check of the offset bench's transistor seeds was this one. The
 ``check_steps`` register sets m for the logic bench and the chip.
