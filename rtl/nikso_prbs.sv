@@ -1,0 +1,131 @@
+// PRBS7 and PRBS31 pattern generator and self-synchronising checker, sixteen bits a word.
+`default_nettype none
+
+module nikso_prbs (
+    input  wire         ck1g,
+    input  wire         rst_n,
+    input  wire         prbs31,
+    input  wire  [15:0] data_word,
+    input  wire         check,
+    input  wire         freeze,
+    output logic        synced,
+    output logic [15:0] errors,
+    output logic [15:0] gen_word
+);
+
+    // Both patterns shift through one 31-bit register whose bit 0 holds the newest bit,
+    // so x^7 + x^6 + 1 taps bits 6 and 5 and x^31 + x^28 + 1 taps bits 30 and 27.
+    localparam int SYNC_WORDS = 64;
+    localparam int LOSS_WORDS = 4;
+    localparam int LOSS_ERRORS = 4;
+
+    // next sixteen bits of the pattern, word[0] first, and the state after them
+    function automatic logic [46:0] advance(input logic [30:0] state, input logic long_pattern);
+        logic [30:0] running;
+        logic [15:0] word;
+        running = state;
+        for (int i = 0; i < 16; i++) begin
+            word[i] = long_pattern ? running[30] ^ running[27] : running[6] ^ running[5];
+            running = {running[29:0], word[i]};
+        end
+        advance = {running, word};
+    endfunction
+
+    // the state after sixteen received bits
+    function automatic logic [30:0] take(input logic [30:0] state, input logic [15:0] word);
+        logic [30:0] running;
+        running = state;
+        for (int i = 0; i < 16; i++)
+            running = {running[29:0], word[i]};
+        take = running;
+    endfunction
+
+    // GENERATOR
+    // An all-zero window would lock the register, which a switch of pattern can leave.
+    logic [30:0] gen_state;
+    logic [30:0] gen_start;
+    logic [30:0] gen_state_next;
+    logic [15:0] gen_word_next;
+
+    always_comb begin
+        gen_start = gen_state;
+        if (prbs31 ? gen_state == '0 : gen_state[6:0] == '0)
+            gen_start = '1;
+        {gen_state_next, gen_word_next} = advance(gen_start, prbs31);
+    end
+
+    always_ff @(posedge ck1g or negedge rst_n) begin
+        if (!rst_n) begin
+            gen_state <= '1;
+            gen_word  <= '0;
+        end else begin
+            gen_state <= gen_state_next;
+            gen_word  <= gen_word_next;
+        end
+    end
+
+    // CHECKER
+    // Until it is synced, and unless frozen, the reference is reloaded from the received
+    // bits every word. Once synced it runs on its own, so every received bit error counts
+    // once. Errors are counted only while the reference runs on its own.
+    logic [30:0] reference;
+    logic [30:0] reference_run;
+    logic [15:0] expected;
+    logic [15:0] mismatch;
+    logic [4:0]  mismatch_count;
+    logic [16:0] errors_sum;
+    logic        running;
+    logic [6:0]  clean_words;
+    logic [2:0]  bad_words;
+
+    always_comb begin
+        {reference_run, expected} = advance(reference, prbs31);
+        mismatch       = expected ^ data_word;
+        mismatch_count = 5'($countones(mismatch));
+        errors_sum = {1'b0, errors} + {12'b0, mismatch_count};
+        running    = synced | freeze;
+    end
+
+    always_ff @(posedge ck1g or negedge rst_n) begin
+        if (!rst_n) begin
+            reference   <= '0;
+            synced      <= 1'b0;
+            errors      <= '0;
+            clean_words <= '0;
+            bad_words   <= '0;
+        end else if (!check) begin
+            reference   <= '0;
+            synced      <= 1'b0;
+            errors      <= '0;
+            clean_words <= '0;
+            bad_words   <= '0;
+        end else if (!running) begin
+            reference <= take(reference, data_word);
+            bad_words <= '0;
+            if (mismatch != '0) begin
+                clean_words <= '0;
+            end else if (clean_words == 7'(SYNC_WORDS - 1)) begin
+                clean_words <= '0;
+                synced      <= 1'b1;
+            end else begin
+                clean_words <= clean_words + 7'd1;
+            end
+        end else begin
+            reference <= reference_run;
+            errors    <= errors_sum[16] ? 16'hffff : errors_sum[15:0];
+
+            // loss of sync after a run of badly errored words
+            if (freeze || mismatch_count < 5'(LOSS_ERRORS)) begin
+                bad_words <= '0;
+            end else if (bad_words == 3'(LOSS_WORDS - 1)) begin
+                bad_words <= '0;
+                synced    <= 1'b0;
+            end else begin
+                bad_words <= bad_words + 3'd1;
+            end
+        end
+    end
+
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,124 @@
+// Closes the loop around a behavioural sampler whose data drifts by a fixed phase each word.
+`timescale 1ps / 1ps
+`default_nettype none
+
+module cdr_loop_tb;
+
+    // Phases are in interpolator codes, 64 codes a bit. Bit k of the far end spans
+    // [k * length, (k + 1) * length) with length = 64 + drift / 16, and data bit j of word n
+    // is sampled at (16 n + j) * 64 + start + the code applied, which is the loop's code
+    // from delay words before, unwrapped. The edge sample is 32 codes earlier. The integral
+    // gain steps from acquire_gain to middle_gain to track_gain.
+
+    logic        ck1g = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        track = 1'b0;
+    logic [3:0]  integral_gain = '0;
+    logic [15:0] data_word = '0;
+    logic [15:0] edge_word = '0;
+    logic [4:0]  votes_late;
+    logic [4:0]  votes_early;
+    logic [6:0]  code;
+    logic signed [11:0] frequency;
+    logic [31:0] piw;
+    logic [1:0]  pis;
+    logic        transitions;
+
+    always #500 ck1g = ~ck1g;
+
+    nikso_cdr cdr (
+        .ck1g(ck1g), .rst_n(rst_n), .data_word(data_word), .edge_word(edge_word),
+        .track(track), .hold(1'b0), .integral_gain(integral_gain),
+        .votes_late(votes_late), .votes_early(votes_early), .code(code), .frequency(frequency),
+        .piw(piw), .pis(pis), .transitions(transitions)
+    );
+
+    real    drift;
+    real    start;
+    real    length;
+    real    position;
+    real    unwrapped;
+    real    error;
+    int     words;
+    int     delay;
+    int     acquire_gain;
+    int     acquire_words;
+    int     middle_gain;
+    int     middle_words;
+    int     track_gain;
+    int     step;
+    logic [6:0] history [$];
+    logic [6:0] applied;
+    logic [6:0] applied_last;
+    logic [126:0] pattern;
+    logic [6:0] lfsr;
+
+    function automatic logic bit_at(real where);
+        longint index;
+        index = longint'($floor(where / length));
+        return pattern[int'(((index % 127) + 127) % 127)];
+    endfunction
+
+    initial begin
+        if (!$value$plusargs("drift=%f", drift)) drift = 0.307;
+        if (!$value$plusargs("start=%f", start)) start = 20.0;
+        if (!$value$plusargs("words=%d", words)) words = 3000;
+        if (!$value$plusargs("delay=%d", delay)) delay = 3;
+        if (!$value$plusargs("acquire_gain=%d", acquire_gain)) acquire_gain = 8;
+        if (!$value$plusargs("acquire_words=%d", acquire_words)) acquire_words = 1000;
+        if (!$value$plusargs("middle_gain=%d", middle_gain)) middle_gain = 1;
+        if (!$value$plusargs("middle_words=%d", middle_words)) middle_words = 0;
+        if (!$value$plusargs("track_gain=%d", track_gain)) track_gain = 1;
+        length = 64.0 + drift / 16.0;
+
+        // PRBS7 far-end pattern
+        lfsr = 7'h7f;
+        for (int k = 0; k < 127; k++) begin
+            pattern[k] = lfsr[6] ^ lfsr[5];
+            lfsr = {lfsr[5:0], pattern[k]};
+        end
+
+        repeat (2) @(negedge ck1g);
+        rst_n = 1'b1;
+        unwrapped = 0.0;
+        applied_last = 7'd0;
+        for (int n = 0; n < words; n++) begin
+            // code from delay words before, unwrapped across the 128-code period
+            applied = history.size() >= delay ? history[history.size() - delay] : 7'd0;
+            step = int'(applied) - int'(applied_last);
+            if (step > 63)
+                step -= 128;
+            if (step < -64)
+                step += 128;
+            unwrapped += step;
+            applied_last = applied;
+
+            @(negedge ck1g);
+            track = 1'b1;
+            if (n < acquire_words)
+                integral_gain = 4'(acquire_gain);
+            else if (n < acquire_words + middle_words)
+                integral_gain = 4'(middle_gain);
+            else
+                integral_gain = 4'(track_gain);
+            for (int j = 0; j < 16; j++) begin
+                position = (16.0 * n + j) * 64.0 + start + unwrapped;
+                data_word[j] = bit_at(position);
+                edge_word[j] = bit_at(position - 32.0);
+            end
+            // edge sample of bit 0 against the nearest far-end boundary
+            position = 16.0 * n * 64.0 + start + unwrapped - 32.0;
+            error = position - length * $floor(position / length + 0.5);
+
+            @(posedge ck1g);
+            #1;
+            history.push_back(code);
+            $display("loop %0d %0d %0d %0.3f %0d %0d", n, code, frequency, error, votes_late, votes_early);
+        end
+        $display("words %0d", words);
+        $finish;
+    end
+
+endmodule
+
+`default_nettype wire
