@@ -393,6 +393,18 @@ module model_top;
 
     // HOST BUS
     // One transfer a CKREF cycle, driven on the falling edge; read data is taken a cycle later.
+    localparam logic [5:0] REG_CONTROL = 6'h00;
+    localparam logic [5:0] REG_STATUS = 6'h01;
+    localparam logic [5:0] REG_TIMEOUT_CAL = 6'h04;
+    localparam logic [5:0] REG_TIMEOUT_ACQUIRE = 6'h05;
+    localparam logic [5:0] REG_TIMEOUT_LOCK = 6'h06;
+    localparam logic [5:0] REG_CALIBRATION = 6'h07;
+    localparam logic [5:0] REG_INTEGRAL_GAIN = 6'h08;
+    localparam logic [5:0] REG_TRIMC = 6'h10;
+    localparam logic [5:0] REG_CODE = 6'h13;
+    localparam logic [5:0] REG_FREQUENCY = 6'h14;
+    localparam logic [5:0] REG_ERRORS = 6'h15;
+
     bit bus_busy = 0;
 
     task automatic host_transfer(input bit write, input logic [5:0] address, input logic [15:0] data,
@@ -426,30 +438,48 @@ module model_top;
     longint ck2g_count = 0;
 
     initial begin
-        #0;
         trace_file = 0;
+        #0;
         if (trace_path != "") begin
             trace_file = $fopen(trace_path, "w");
             if (trace_file == 0) $fatal(1, "bench: cannot write %s", trace_path);
-            $fdisplay(trace_file, "# time_ns state code trimc trim_de trim_do trim_ee trim_eo locked");
+            $fdisplay(trace_file, "# time_ns state code frequency trimc trim_de trim_do trim_ee trim_eo locked");
         end
     end
 
-    // every 64 words of 16 bits
-    always @(posedge ck2g) begin
-        ck2g_count++;
-        if (trace_file != 0 && ck2g_count % 128 == 0)
-            $fdisplay(trace_file, "%.3f %0d %0d %0d %0d %0d %0d %0d %0d", $realtime / 1000.0, state, dut.code,
-                      signed_trimc(dut.TRIMC), $signed(dut.TRIMDE), $signed(dut.TRIMDO), $signed(dut.TRIMEE),
-                      $signed(dut.TRIMEO), locked);
+    // every 64 words of 16 bits, one word a CKREF cycle
+    initial begin
+        logic [15:0] value;
+        #1;
+        if (trace_file != 0) forever begin
+            repeat (64) @(posedge ckref);
+            register_read(REG_FREQUENCY, value);
+            $fdisplay(trace_file, "%.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d", $realtime / 1000.0, state, dut.code,
+                      $signed(value), signed_trimc(dut.TRIMC), $signed(dut.TRIMDE), $signed(dut.TRIMDO),
+                      $signed(dut.TRIMEE), $signed(dut.TRIMEO), locked);
+        end
     end
 
     function automatic int signed_trimc(logic [7:0] pins);
         return pins[7] ? -int'(pins[6:0]) : int'(pins[6:0]);
     endfunction
 
+    // LOGIC CHECKER
+    // The checker counts in lock and data, and compares against its own sequence in data.
+    localparam logic [3:0] STATE_DATA = 4'd5;
+    longint logic_words = 0;
+    real    cal_done = -1.0, lock_time = -1.0;
+
+    always @(posedge ck1g) if (state == STATE_DATA) logic_words++;
+
+    always @(state) begin
+        if (state == 4'd3 && cal_done < 0.0) cal_done = $realtime;
+        if (state == STATE_DATA && lock_time < 0.0) lock_time = $realtime;
+    end
+
     // RUN
     real cpu_start;
+    logic [15:0] logic_errors, logic_frequency, logic_status;
 
     task automatic print_figures();
         real cpu = nikso_cpu_seconds() - cpu_start;
@@ -463,6 +493,14 @@ module model_top;
         $display("trim_ee = %0d", $signed(dut.TRIMEE));
         $display("trim_eo = %0d", $signed(dut.TRIMEO));
         $display("hyst = %0d", dut.HYST);
+        if (!fixed && !eye_mode) begin
+            $display("frequency = %0d", $signed(logic_frequency));
+            $display("frequency_ppm = %.3f", $signed(logic_frequency) * 125.0 / 128.0 / 1024.0 / (16.0 * ui) * 1.0e6);
+            $display("cal_done_ns = %.3f", cal_done / 1000.0);
+            $display("lock_ns = %.3f", lock_time / 1000.0);
+            $display("bit_errors = %0d", logic_errors);
+            $display("bits_checked = %0d", logic_words * 16);
+        end
         if (!eye_mode) begin
             $display("bench_synced = %0d", checker_synced);
             $display("bench_bit_errors = %0d", bench_errors);
@@ -480,10 +518,24 @@ module model_top;
 
     initial begin
         real give_up;
+        int value, steps;
         cpu_start = nikso_cpu_seconds();
         #0;
         #(20000.0);
         rst_n = 1;
+        if (!fixed && !eye_mode) begin
+            repeat (4) @(posedge ckref);
+            if ($value$plusargs("words_per_density=%d", value) || $value$plusargs("check_steps=%d", steps)) begin
+                if (!$value$plusargs("words_per_density=%d", value)) value = 4;
+                if (!$value$plusargs("check_steps=%d", steps)) steps = 3;
+                register_write(REG_CALIBRATION, 16'((steps << 8) | value));
+            end
+            if ($value$plusargs("integral_gain=%d", value)) register_write(REG_INTEGRAL_GAIN, 16'(value));
+            if ($value$plusargs("timeout_cal=%d", value)) register_write(REG_TIMEOUT_CAL, 16'(value));
+            if ($value$plusargs("timeout_acquire=%d", value)) register_write(REG_TIMEOUT_ACQUIRE, 16'(value));
+            if ($value$plusargs("timeout_lock=%d", value)) register_write(REG_TIMEOUT_LOCK, 16'(value));
+            register_write(REG_CONTROL, 16'({half, prbs31, 1'b1}));
+        end
 
         if (eye_mode) begin
             #(data_start + (eye_bits.size() + 64) * ui - $realtime);
@@ -492,11 +544,13 @@ module model_top;
             while (bench_bits < bits_wanted && $realtime < give_up) #1000.0;
         end else begin
             give_up = data_start + lock_timeout;
-            while (!locked && $realtime < give_up) #1000.0;
+            while (!locked && state != 4'd7 && $realtime < give_up) #1000.0;
             if (locked) begin
                 give_up = $realtime + 2.0 * bits_wanted * ui + 200000.0;
-                while (bench_bits < bits_wanted && $realtime < give_up) #1000.0;
+                while (logic_words * 16 < bits_wanted && $realtime < give_up) #1000.0;
             end
+            register_read(REG_ERRORS, logic_errors);
+            register_read(REG_FREQUENCY, logic_frequency);
         end
 
         print_figures();
