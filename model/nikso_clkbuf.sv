@@ -2,6 +2,7 @@
 `timescale 1ps/1fs
 
 module nikso_clkbuf (
+    input  logic         CK0,
     input  real          rise_phase,    // after the CK0 edge (ps)
     input  real          fall_phase,
     input  real          reference,
@@ -22,14 +23,14 @@ module nikso_clkbuf (
     initial begin
         real rise, fall, now;
         CK = 1'b0;
-        wait (reference >= 0.0);
+        @(posedge CK0);
         rise = nearest($realtime + period, rise_phase);
         forever begin
             now = $realtime;
             if (now - reference > 2.5 * period) begin
                 // bench clocks stopped
                 CK = 1'b0;
-                wait (reference > now);
+                @(posedge CK0);
                 rise = nearest($realtime + period, rise_phase);
                 continue;
             end

@@ -11,6 +11,8 @@ module nikso_frontend
     input  logic         EN,
     input  logic [1:0]   HYST,
     input  logic [7:0]   TRIMC,
+    input  logic         CKD,              // wake-up only
+    input  logic         CKE,
     output real          history [RING],   // sampler input at pad step n in slot n % RING
     output longint       newest,           // last pad step written
     output real          out               // sampler input at the newest step
@@ -27,6 +29,9 @@ module nikso_frontend
     real centre, half_window;
     real state, input_old;
     int  polarity;
+    real pad_last, common_last;
+    longint next_step;
+    bit ready = 0;
     longint unsigned random_state;
 
     // TRIMS
@@ -40,7 +45,7 @@ module nikso_frontend
         if (HYST != 0) half_window += (code < 0 ? -code : code) * trim_widen / 2.0;
     endfunction
 
-    always @(HYST or TRIMC) if (newest >= 0) update_trims();
+    always @(HYST or TRIMC) if (ready) update_trims();
 
     // SUPPLY, BIAS AND COMMON MODE
     function automatic void check_operating_point(real common_mode);
@@ -53,8 +58,7 @@ module nikso_frontend
     endfunction
 
     initial begin
-        real variance, tail, ratio, next_time, x, u;
-        longint n;
+        real variance, tail, ratio;
 
         newest = -1;
         gain = param("fe_gain");
@@ -91,25 +95,47 @@ module nikso_frontend
         polarity = -1;
         state = 0.0;
         input_old = 0.0;
+        next_step = 0;
+        pad_last = PADP - PADN;
+        common_last = (PADP + PADN) / 2.0;
         update_trims();
+        ready = 1;
+    end
 
-        // The bench writes the pads at n * step, so they are read half a step later.
-        n = 0;
-        #(step / 2.0);
-        forever begin
-            check_operating_point((PADP + PADN) / 2.0);
-            x = (PADP - PADN) - centre + polarity * half_window;
-            u = x + noise_sample_rms * gauss(random_state);
-            state = decay * state + weight_new * u + weight_old * input_old;
-            input_old = u;
-            if (state > 0.0) polarity = 1;
-            else if (state < 0.0) polarity = -1;
-            out = EN ? limit * $tanh(gain * state / limit) : 0.0;
-            history[int'(n % longint'(RING))] = out;
-            newest = n;
-            n++;
-            next_time = n * step + step / 2.0;
-            #(next_time - $realtime);
+    function automatic void compute_step(real differential, real common_mode);
+        real u;
+        check_operating_point(common_mode);
+        u = differential - centre + polarity * half_window + noise_sample_rms * gauss(random_state);
+        state = decay * state + weight_new * u + weight_old * input_old;
+        input_old = u;
+        if (state > 0.0) polarity = 1;
+        else if (state < 0.0) polarity = -1;
+        out = EN ? limit * $tanh(gain * state / limit) : 0.0;
+        history[int'(next_step) & (RING - 1)] = out;
+        newest = next_step;
+        next_step++;
+    endfunction
+
+    // The pads are sampled on the grid n * step. The front end wakes when a pad moves and on
+    // every sampler clock edge, and never on a timer of its own, so it adds no time steps to
+    // the simulation. Steps before the present hold the pad as last seen, and a pad that moves
+    // on a grid time gives that step its new value.
+    always @(PADP or PADN or CKD or CKE) begin
+        real position, differential, common_mode;
+        longint grid;
+        bit on_grid;
+        if (ready) begin
+            position = $realtime / step;
+            grid = longint'($floor(position + 1.0e-6));
+            on_grid = position - grid < 1.0e-6;
+            while (next_step < grid || (!on_grid && next_step == grid))
+                compute_step(pad_last, common_last);
+            differential = PADP - PADN;
+            common_mode = (PADP + PADN) / 2.0;
+            if (on_grid && next_step == grid && (differential != pad_last || common_mode != common_last))
+                compute_step(differential, common_mode);
+            pad_last = differential;
+            common_last = common_mode;
         end
     end
 

@@ -5,7 +5,7 @@ package nikso_model_pkg;
 
     // Times inside the model are in ps, parameters in the files are in SI units.
     localparam real PS = 1.0e12;
-    localparam int RING = 64;          // front-end history slots seen by the samplers
+    localparam int RING = 64;          // front-end history slots seen by the samplers, a power of two
     localparam int CODES = 128;
 
     // PARAMETER FILE

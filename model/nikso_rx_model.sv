@@ -35,13 +35,15 @@ module nikso_rx_model
     logic unused_inputs;
     assign unused_inputs = CK90 ^ CK180 ^ CK270 ^ (VSS != 0.0);
 
+    logic CKD, CKDB, CKE, CKEB;
+
     // FRONT END
     real    history [RING];
     longint newest;
     real    sampler_input;
 
     nikso_frontend frontend (
-        .PADP, .PADN, .IREF, .VDD, .EN, .HYST, .TRIMC,
+        .PADP, .PADN, .IREF, .VDD, .EN, .HYST, .TRIMC, .CKD, .CKE,
         .history, .newest, .out(sampler_input)
     );
 
@@ -49,18 +51,17 @@ module nikso_rx_model
     int   code;
     real  fire [4];
     real  reference, period;
-    logic CKD, CKDB, CKE, CKEB;
 
     nikso_picode picode (.CK2G, .RSTB, .PIW, .PIS, .code);
 
     nikso_pi pi (.CK0, .HALF, .code, .fire, .reference, .period);
 
     nikso_clkbuf clkbuf_data (
-        .rise_phase(fire[0]), .fall_phase(fire[1]), .reference, .period, .CK(CKD), .CKB(CKDB)
+        .CK0, .rise_phase(fire[0]), .fall_phase(fire[1]), .reference, .period, .CK(CKD), .CKB(CKDB)
     );
 
     nikso_clkbuf clkbuf_edge (
-        .rise_phase(fire[2]), .fall_phase(fire[3]), .reference, .period, .CK(CKE), .CKB(CKEB)
+        .CK0, .rise_phase(fire[2]), .fall_phase(fire[3]), .reference, .period, .CK(CKE), .CKB(CKEB)
     );
 
     nikso_div4 div4 (.CK(CKD), .RSTB, .CK2G);

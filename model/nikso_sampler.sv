@@ -28,8 +28,8 @@ module nikso_sampler
         step = pad_step();
         if (aperture < 0.0 || decision <= 0.0 || noise_rms < 0.0)
             $fatal(1, "sampler %s: aperture, decision time or noise out of range", NAME);
-        if (delay + decision < 1.5 * step)
-            $fatal(1, "sampler %s: front-end delay plus decision time is shorter than 1.5 pad steps", NAME);
+        // DO is taken 62.5 ps after it fires, so a slower decision would need a latency of its own.
+        if (decision >= 62.5) $fatal(1, "sampler %s: decision time %.1f ps reaches the next CKD edge", NAME, decision);
         if ((delay + aperture) / step + 3.0 > RING)
             $fatal(1, "sampler %s: aperture and delay reach past the front-end history", NAME);
         random_state = seed_stream(10 + STREAM);
@@ -37,8 +37,8 @@ module nikso_sampler
 
     // Front-end output between pad steps is linear.
     function automatic real value_at(longint index, real fraction);
-        real left = history[int'(index % longint'(RING))];
-        real right = history[int'((index + 1) % longint'(RING))];
+        real left = history[int'(index) & (RING - 1)];
+        real right = history[int'(index + 1) & (RING - 1)];
         return left + fraction * (right - left);
     endfunction
 
@@ -62,23 +62,25 @@ module nikso_sampler
         return area / (last - first);
     endfunction
 
-    // The decision is taken when the front end has computed the aperture window, and it
-    // appears at Q after the decision time.
+    // The decision waits, usually within the same time step, for the front end to reach the
+    // end of the aperture window.
     always @(negedge CLK) begin
         real fired, last, first, level, trip;
         int code;
+        longint needed;
         fired = $realtime;
         assert (!$isunknown(T)) else $error("sampler %s: trim is unknown (%b)", NAME, T);
         code = int'(signed'(T));
-        #(decision);
         last = (fired - delay) / step;
         first = last - aperture / step;
         if (first >= 0.0) begin
+            needed = longint'($ceil(last));
+            while (newest < needed) @(newest);
             assert (last <= newest && first >= newest - longint'(RING) + 2)
                 else $error("sampler %s: window at %.3f ps outside the front-end history", NAME, fired);
             level = window_mean(first, last) + noise_rms * gauss(random_state);
             trip = offset - code * trim_step;
-            Q = level > trip;
+            Q <= level > trip;
         end
     end
 

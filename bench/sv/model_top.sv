@@ -183,16 +183,17 @@ module model_top;
     // FAR END
     // Bit k leaves the far end at t_k and the pad is pad_v0 plus the pulse response of every
     // bit still ringing. With the driver off the line sits at 0 V differential, the level of
-    // a steady run of bits at idle_level = -pad_v0 / (pulse area / UI). The pad is summed
-    // against that level, so an idle line is exactly 0 V rather than carrying the ripple of
-    // a truncated pulse.
+    // a steady run of bits at idle_level = -pad_v0 / (pulse area / UI).
     localparam int LAUNCHES = 512;
+    localparam int PULSE_SAMPLES = 16384;
 
-    real    pulse [];
+    real    pulse [PULSE_SAMPLES];
+    int     pulse_samples;
     real    pulse_step, pulse_length, pad_v0, idle_level;
     real    launch_time [LAUNCHES];
-    real    launch_level [LAUNCHES];
-    int     launch_head, launch_count;
+    bit     launch_bit [LAUNCHES];
+    bit     launch_driven [LAUNCHES];
+    int     launch_head, launch_count, idle_count;
     longint next_bit;
     longint unsigned prbs_state, jitter_random;
     bit     eye_bits [$];
@@ -220,43 +221,57 @@ module model_top;
 
     function automatic void launch(longint k);
         real nominal = nominal_launch(k);
-        real level;
         bit data_bit = 0;
         int slot;
         if (k >= 0) begin
             if (eye_mode) data_bit = (k < eye_bits.size()) ? eye_bits[k] : 1'b0;
             else data_bit = prbs_next();
         end
-        level = (data_bit ? 1.0 : 0.0) - idle_level;
-        if (is_idle(nominal) || (eye_mode && k >= eye_bits.size())) level = 0.0;
-        slot = (launch_head + launch_count) % LAUNCHES;
+        if (launch_count == LAUNCHES) $fatal(1, "bench: pulse longer than the launch buffer");
+        slot = (launch_head + launch_count) & (LAUNCHES - 1);
         launch_time[slot] = nominal + sj_uipp / 2.0 * ui * $sin(6.283185307179586 * sj_hz * nominal * 1.0e-12)
                             + rj_ui * ui * gauss(jitter_random);
-        launch_level[slot] = level;
-        if (launch_count == LAUNCHES) $fatal(1, "bench: pulse longer than the launch buffer");
+        launch_bit[slot] = data_bit;
+        launch_driven[slot] = !(is_idle(nominal) || (eye_mode && k >= eye_bits.size()));
+        idle_count += !launch_driven[slot];
         launch_count++;
     endfunction
 
+    function automatic real pulse_at(real offset);
+        real position = offset / pulse_step;
+        int index = int'($floor(position));
+        if (offset < 0.0 || index >= pulse_samples) return 0.0;
+        return pulse[index] + (position - index) * (pulse[index + 1] - pulse[index]);
+    endfunction
+
+    // With every ringing bit driven only the ones are summed, and with none driven the line
+    // is at 0 V. Across a change of the driver the pad is summed against the idle level.
     function automatic real pad_voltage(real now);
-        real total = 0.0, offset, position, fraction;
-        int index, slot;
+        real total;
+        int slot;
         while (nominal_launch(next_bit) - ui <= now) begin
             launch(next_bit);
             next_bit++;
         end
         while (launch_count > 0 && now - launch_time[launch_head] >= pulse_length) begin
-            launch_head = (launch_head + 1) % LAUNCHES;
+            idle_count -= !launch_driven[launch_head];
+            launch_head = (launch_head + 1) & (LAUNCHES - 1);
             launch_count--;
         end
-        for (int i = 0; i < launch_count; i++) begin
-            slot = (launch_head + i) % LAUNCHES;
-            offset = now - launch_time[slot];
-            if (offset < 0.0 || launch_level[slot] == 0.0) continue;
-            position = offset / pulse_step;
-            index = int'($floor(position));
-            if (index >= pulse.size() - 1) continue;
-            fraction = position - index;
-            total += launch_level[slot] * (pulse[index] + fraction * (pulse[index + 1] - pulse[index]));
+        if (idle_count == launch_count) return 0.0;
+        if (idle_count == 0) begin
+            total = pad_v0;
+            for (int i = 0; i < launch_count; i++) begin
+                slot = (launch_head + i) & (LAUNCHES - 1);
+                if (launch_bit[slot]) total += pulse_at(now - launch_time[slot]);
+            end
+        end else begin
+            total = 0.0;
+            for (int i = 0; i < launch_count; i++) begin
+                slot = (launch_head + i) & (LAUNCHES - 1);
+                if (launch_driven[slot])
+                    total += ((launch_bit[slot] ? 1.0 : 0.0) - idle_level) * pulse_at(now - launch_time[slot]);
+            end
         end
         return total;
     endfunction
@@ -287,9 +302,10 @@ module model_top;
         real vpad;
         #0;
         read_column(plusarg_path("pulse"), samples);
-        pulse = new[samples.size() + 1];
+        if (samples.size() >= PULSE_SAMPLES) $fatal(1, "bench: pulse longer than %0d samples", PULSE_SAMPLES - 1);
+        pulse_samples = samples.size();
         foreach (samples[i]) pulse[i] = samples[i];
-        pulse[samples.size()] = 0.0;
+        pulse[pulse_samples] = 0.0;
         pulse_step = param("pulse_step_s") * PS;
         pulse_length = (samples.size() - 1) * pulse_step;
         pad_v0 = param("pad_v0");
@@ -303,6 +319,7 @@ module model_top;
         jitter_random = seed_stream(100);
         launch_head = 0;
         launch_count = 0;
+        idle_count = 0;
         next_bit = -longint'($ceil((data_start + pulse_length) / ui)) - 2;
         if (eye_mode) begin
             eye_file = $fopen(eye_out_path, "w");
@@ -316,10 +333,10 @@ module model_top;
             vpad = pad_voltage($realtime);
             PADP = common_mode + vpad / 2.0;
             PADN = common_mode - vpad / 2.0;
-            if (eye_mode && dut.newest > last_written) begin
-                last_written = dut.newest;
+            while (eye_mode && dut.newest > last_written) begin
+                last_written++;
                 $fdisplay(eye_file, "%.6e %.6e", (last_written * step + dut.frontend.delay) * 1.0e-12,
-                          dut.history[int'(last_written % longint'(RING))]);
+                          dut.history[int'(last_written) & (RING - 1)]);
             end
             n++;
             #(n * step - $realtime);
@@ -405,12 +422,8 @@ module model_top;
     localparam logic [5:0] REG_FREQUENCY = 6'h14;
     localparam logic [5:0] REG_ERRORS = 6'h15;
 
-    bit bus_busy = 0;
-
     task automatic host_transfer(input bit write, input logic [5:0] address, input logic [15:0] data,
                                  output logic [15:0] result);
-        wait (!bus_busy);
-        bus_busy = 1;
         @(negedge ckref);
         host_valid = 1;
         host_write = write;
@@ -421,7 +434,6 @@ module model_top;
         host_write = 0;
         @(negedge ckref);
         result = host_rdata;
-        bus_busy = 0;
     endtask
 
     task automatic register_write(input logic [5:0] address, input logic [15:0] data);
@@ -447,15 +459,14 @@ module model_top;
         end
     end
 
-    // every 64 words of 16 bits, one word a CKREF cycle
+    // every 64 words of 16 bits, one word a CKREF cycle; the integrator is read from the
+    // loop itself so that the trace never holds the host bus
     initial begin
-        logic [15:0] value;
         #1;
         if (trace_file != 0) forever begin
             repeat (64) @(posedge ckref);
-            register_read(REG_FREQUENCY, value);
             $fdisplay(trace_file, "%.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d", $realtime / 1000.0, state, dut.code,
-                      $signed(value), signed_trimc(dut.TRIMC), $signed(dut.TRIMDE), $signed(dut.TRIMDO),
+                      logic_top.cdr.frequency, signed_trimc(dut.TRIMC), $signed(dut.TRIMDE), $signed(dut.TRIMDO),
                       $signed(dut.TRIMEE), $signed(dut.TRIMEO), locked);
         end
     end
