@@ -1,5 +1,6 @@
 """Build and run the Verilator model bench, and read the figures that it prints."""
 
+import hashlib
 import math
 import os
 import re
@@ -41,19 +42,26 @@ def logic_files():
 
 
 def build(folder, jobs=2):
-    """Verilate the bench once into folder; a second call on a built folder does nothing."""
+    """Verilate the bench into folder, again only when a source or the command has changed."""
     folder = Path(folder)
     binary = folder / BINARY
-    if binary.exists():
-        return binary
-    folder.mkdir(parents=True, exist_ok=True)
     sources = [str(ROOT / name) for name in MODEL_FILES] + logic_files() + [str(ROOT / name) for name in BENCH_FILES]
     command = ["verilator", "--binary", "--timing", "--assert", "-O3", "-j", str(min(int(jobs), 2)),
                "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY",
                "--Mdir", str(folder), "-o", BINARY, "--top-module", "model_top"] + sources
+    digest = hashlib.sha256(" ".join(command).encode())
+    for name in sources:
+        digest.update(Path(name).read_bytes())
+    stamp = folder / "sources.sha256"
+    if binary.exists() and stamp.exists() and stamp.read_text() == digest.hexdigest():
+        return binary
+    folder.mkdir(parents=True, exist_ok=True)
+    if stamp.exists():
+        stamp.unlink()
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not binary.exists():
         raise ModelRunError(f"verilator failed:\n{result.stdout[-4000:]}\n{result.stderr[-4000:]}")
+    stamp.write_text(digest.hexdigest())
     return binary
 
 
@@ -107,6 +115,29 @@ def case_files(folder, rate="16g"):
     folder = Path(folder).resolve()
     return {"params": folder / "params.txt", "pulse": folder / f"pulse_{rate}.txt",
             "pi_table": folder / "pi_table.txt"}
+
+
+def read_pi_table(path):
+    """Firing times (s) of DE, DO, EE and EO for each code, from a pi_table.txt."""
+    rows = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].split()
+        if not text:
+            continue
+        if len(text) != 5:
+            raise ModelRunError(f"{path} line {number} is not 'code t_de t_do t_ee t_eo'")
+        rows[int(text[0])] = [float(value) for value in text[1:]]
+    if sorted(rows) != list(range(128)):
+        raise ModelRunError(f"{path} does not hold codes 0 to 127 once each")
+    return [rows[code] for code in range(128)]
+
+
+def code_for_phase(table, target, unit_interval, aperture=0.0):
+    """Code whose DE sample (its firing less half the aperture) lands nearest target modulo one UI."""
+    def error(code):
+        phase = table[code][0] - aperture / 2 - target
+        return abs((phase + unit_interval / 2) % unit_interval - unit_interval / 2)
+    return min(range(128), key=error)
 
 
 if __name__ == "__main__":

@@ -551,6 +551,9 @@ module model_top;
         if (eye_mode) begin
             #(data_start + (eye_bits.size() + 64) * ui - $realtime);
         end else if (fixed) begin
+            // count from a few words after the code register holds the fixed code
+            while (fixed_code >= 0 && dut.code != fixed_code) #1000.0;
+            if ($realtime + 5000.0 > check_from) check_from = $realtime + 5000.0;
             give_up = data_start + 3000.0 + 2.0 * bits_wanted * ui + 200000.0;
             while (bench_bits < bits_wanted && $realtime < give_up) #1000.0;
         end else begin
