@@ -28,7 +28,8 @@ Address  Field              Bits   Reset    Access  Description
 0x06     timeout_lock       7:0    32       rw      time-out of lock
 0x07     words_per_density  7:0    4        rw      words per density
 0x07     check_steps        11:8   3        rw      comparator steps m of each check
-0x08     integral_gain      3:0    4        rw      integrator step of the loop
+0x08     acquire_gain       3:0    8        rw      integrator step until the first lock
+0x08     track_gain         7:4    1        rw      integrator step from the first lock on
 0x10     trimc              7:0    0        r       comparator trim in use (operating trim once
                                                     calibrated), TRIMC7 sign
 0x10     trimc_cal          15:8   0        r       comparator trim found at code 0
@@ -69,7 +70,10 @@ state. The sequencer raises ``slice_rstb`` only once it has seen the data domain
 so the status of an earlier run cannot move it on. The loop tracks from acquisition on. In
 idle the integrator and the offset codes hold and the interpolator keeps turning at the held
 frequency. When transitions return, the sequencer goes through lock to data without
-recalibrating, so the checker resynchronises before errors count again. The checker runs
+recalibrating, so the checker resynchronises before errors count again. The integrator
+steps by ``acquire_gain`` (in 1/1024 code a word) until the first lock and by
+``track_gain`` from then on, also after an idle, so the held frequency keeps the finer
+resolution. The checker runs
 in lock and data and compares against its own running sequence in data.
 
 Clock crossings
@@ -90,8 +94,8 @@ Calibration
 ``nikso_cal`` runs the three steps of the offset calibration on the CK1G words. The
 densities of DE and DO come from the even and odd bits of the data word, those of EO and EE
 from the even and odd bits of the edge word. After every trim change the calibration drops
-three words before it counts, two for the latency of the slice and the 1:2 stage and one for
-the comparator to settle. It ends in failure on a comparator result at ±127, a sampler
+three words before it counts. A word taken on a CK1G edge holds bits sampled 0.5 to 1.5 ns
+before it, so the comparator has at least 1.5 ns to settle. It ends in failure on a comparator result at ±127, a sampler
 result at -32 or +31, a centring walk that reaches the end of the comparator range, or a
 check that fails three times in a row (each failure repeats the search before it). The
 hysteresis override applies only outside calibration, which sets code 0 for step 1 and

@@ -3,8 +3,8 @@
 `default_nettype none
 
 module nikso_cal #(
-    // Words dropped after every trim change: two words of slice and 1:2 stage latency and
-    // one word for the comparator to settle.
+    // Words dropped after every trim change. A word taken on a CK1G edge holds bits sampled
+    // 0.5 to 1.5 ns before it, so three words leave the comparator at least 1.5 ns to settle.
     parameter int SETTLE_WORDS = 3
 ) (
     input  wire         ck1g,

@@ -134,7 +134,10 @@ def test_reset_testbench_sees_unknown_outputs(tmp_path):
 # LINT AND SYNTHESIS
 
 def test_verilator_lint(tmp_path):
-    run = subprocess.run([rtl.tool("verilator"), "--lint-only", "-Wall", "--top-module", rtl.TOP,
+    # Without inlining, each module's names are checked in its own scope. Inlined, a function
+    # argument of nikso_prbs is reported as hiding a port of the top of the same name.
+    run = subprocess.run([rtl.tool("verilator"), "--lint-only", "-Wall", "-fno-inline",
+                          "--top-module", rtl.TOP,
                           "--Mdir", str(tmp_path)] + [str(path) for path in rtl.sources()],
                          capture_output=True, text=True, timeout=600)
     assert run.returncode == 0, run.stderr
@@ -159,12 +162,13 @@ def test_bringup_to_data_and_through_idle(tmp_path):
     text = simulate(tmp_path, "bringup_tb", rtl.MODULES)
     found = rtl.figures(text, required=[
         "calibrated_state", "cal_fail", "locked", "word_valid", "readback_matches",
-        "integral_gain_arrived", "errors_before_idle", "idle_status", "final_state",
+        "integral_gain_arrived", "tracking_gain", "errors_before_idle", "idle_status", "final_state",
         "final_cal_fail", "visited_error", "visited_idle"])
     assert found["calibrated_state"] == 3 and found["cal_fail"] == 0, text
     assert found["locked"] == 1 and found["word_valid"] == 1, text
     assert found["readback_matches"] == 1
     assert found["integral_gain_arrived"] == 1
+    assert found["tracking_gain"] == 1
     assert found["errors_before_idle"] == 0, text
     assert found["idle_status"] == 1 and found["visited_idle"] == 1
     assert found["final_state"] == 5 and found["final_cal_fail"] == 0

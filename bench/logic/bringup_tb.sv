@@ -221,9 +221,11 @@ module bringup_tb;
                  && edge_trims_read == {2'd0, trim_eo, 2'd0, trim_ee});
         $display("trimc_cal = %0d", comparator_signed(comparator_read[15:8]));
         $display("trimc = %0d", comparator_signed(trimc));
-        host(1'b1, 6'h08, 16'h0007, value);
+        $display("tracking_gain = %0d", dut.integral_gain_1g);
+        host(1'b1, 6'h08, 16'h0027, value);
         repeat (50) @(posedge ckref);
-        $display("integral_gain_arrived = %0d", dut.integral_gain_1g == 4'd7);
+        $display("integral_gain_arrived = %0d",
+                 dut.acquire_gain_1g == 4'd7 && dut.track_gain_1g == 4'd2 && dut.integral_gain_1g == 4'd2);
         host(1'b0, 6'h15, 16'd0, value);
         $display("errors_before_idle = %0d", value);
 
