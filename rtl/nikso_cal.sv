@@ -4,7 +4,7 @@
 
 module nikso_cal #(
     // Words dropped after every trim change. A word taken on a CK1G edge holds bits sampled
-    // 0.5 to 1.5 ns before it, so three words leave the comparator at least 1.5 ns to settle.
+    // about 0.7 to 1.7 ns before it, so three words leave the comparator about 2 ns to settle.
     parameter int SETTLE_WORDS = 3
 ) (
     input  wire         ck1g,
