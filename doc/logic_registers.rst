@@ -88,6 +88,13 @@ integrator and the error count cross back the same way, and the read-only regist
 the latest complete snapshot, a few CK1G cycles old. While the data domain is held in reset
 they read as its reset values.
 
+For timing, the paths into the first flop of each synchroniser (``meta`` in ``nikso_sync``)
+and from ``held`` to ``dst_data`` in ``nikso_xfer`` cross between unrelated clocks. The
+handshake holds ``held`` still for at least two destination cycles before ``dst_data`` takes
+it, so a maximum delay of one CKREF period on those paths is ample. The data domain's
+reset comes from ``slice_rstb`` and is asserted asynchronously, and each domain releases it
+through its own synchroniser.
+
 Calibration
 -----------
 
