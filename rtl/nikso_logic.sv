@@ -207,10 +207,15 @@ module nikso_logic (
     );
 
     // IDLE LINE
+    // Calibration toggles the samplers itself, so the line counts as idle while it runs and
+    // acquisition waits for a transition that comes after it.
     always_ff @(posedge ck1g or negedge rst_ck1g_n) begin
         if (!rst_ck1g_n) begin
             quiet_words <= 4'd0;
             line_idle   <= 1'b0;
+        end else if (cal_start_1g) begin
+            quiet_words <= 4'd8;
+            line_idle   <= 1'b1;
         end else begin
             if (transitions) quiet_words <= 4'd0;
             else if (quiet_words != 4'd8) quiet_words <= quiet_words + 4'd1;

@@ -161,10 +161,11 @@ def test_yosys_synthesis_has_no_latch(tmp_path):
 def test_bringup_to_data_and_through_idle(tmp_path):
     text = simulate(tmp_path, "bringup_tb", rtl.MODULES)
     found = rtl.figures(text, required=[
-        "calibrated_state", "cal_fail", "locked", "word_valid", "readback_matches",
+        "calibrated_state", "acquire_waits", "cal_fail", "locked", "word_valid", "readback_matches",
         "integral_gain_arrived", "tracking_gain", "errors_before_idle", "idle_status", "final_state",
         "final_cal_fail", "visited_error", "visited_idle"])
     assert found["calibrated_state"] == 3 and found["cal_fail"] == 0, text
+    assert found["acquire_waits"] == 1, text
     assert found["locked"] == 1 and found["word_valid"] == 1, text
     assert found["readback_matches"] == 1
     assert found["integral_gain_arrived"] == 1

@@ -205,6 +205,8 @@ module bringup_tb;
         $display("cal_fail = %0d", cal_fail);
 
         // DATA FROM THE FAR END
+        repeat (500) @(posedge ckref);
+        $display("acquire_waits = %0d", state == 4'd3);
         sending = 1'b1;
         wait_state(4'd5, 40000, waited);
         $display("locked_ns = %0d", waited);
