@@ -174,3 +174,15 @@ def test_bringup_to_data_and_through_idle(tmp_path):
     assert found["idle_status"] == 1 and found["visited_idle"] == 1
     assert found["final_state"] == 5 and found["final_cal_fail"] == 0
     assert found["visited_error"] == 0
+
+
+@pytest.mark.parametrize("case", ["offset", "data"])
+def test_bringup_calibration_failure_reaches_error(tmp_path, case):
+    text = simulate(tmp_path, "bringup_tb", rtl.MODULES, [f"+case={case}"])
+    found = rtl.figures(text, required=["final_state", "final_cal_fail", "status_cal_fail",
+                                        "status_fault_state", "locked"])
+    assert found["final_state"] == 7, text
+    assert found["final_cal_fail"] == 1 and found["status_cal_fail"] == 1
+    # the error came from the calibration step
+    assert found["status_fault_state"] == 2
+    assert found["locked"] == 0

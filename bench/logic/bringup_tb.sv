@@ -15,10 +15,11 @@ module bringup_tb;
     localparam real PAD_NOISE    = 0.02;
     localparam real SAMP_NOISE   = 0.2;
     localparam real DATA_SWING   = 100.0;
-    localparam real FRONT_OFFSET = -4.2;
     localparam real PPM          = 300.0;
 
     real samp_offset [4] = '{3.0, -5.0, 1.0, 6.0};    // DE, DO, EE, EO
+    real front_offset = -4.2;
+    string name;
 
     logic        ckref = 1'b0;
     logic        ck2g = 1'b0;
@@ -94,7 +95,7 @@ module bringup_tb;
         trims[1] = trim_do;
         trims[2] = trim_ee;
         trims[3] = trim_eo;
-        trip   = FRONT_OFFSET + comparator_signed(trimc) * COMP_STEP;
+        trip   = front_offset + comparator_signed(trimc) * COMP_STEP;
         centre = trip + CENTRE_MOVE;
         pad    = pad + PAD_NOISE * gauss();
         if (hyst == 2'd0) begin
@@ -125,7 +126,7 @@ module bringup_tb;
             edge_odd  <= 4'd0;
         end else begin
             if (hyst != 2'd0 && hyst_last == 2'd0)
-                latch_state = CENTRE_MOVE + FRONT_OFFSET + comparator_signed(trimc) * COMP_STEP < 0.0;
+                latch_state = CENTRE_MOVE + front_offset + comparator_signed(trimc) * COMP_STEP < 0.0;
             hyst_last <= hyst;
             for (int i = 0; i < 8; i++) bits[i] = sending ? prbs_bit() : 1'b0;
             for (int i = 0; i < 4; i++) begin
@@ -195,6 +196,25 @@ module bringup_tb;
         for (int i = 0; i < 16; i++) visited[i] = 0;
         #2300 rst_n = 1'b1;
         #10000;
+
+        // FAILING CALIBRATIONS
+        // an offset beyond the comparator range, or data from the far end during calibration
+        if (!$value$plusargs("case=%s", name)) name = "nominal";
+        if (name != "nominal") begin
+            if (name == "offset") front_offset = 40.0;
+            host(1'b1, 6'h00, 16'h0001, value);
+            wait_state(4'd2, 40000, waited);
+            if (name == "data") sending = 1'b1;
+            wait_state(4'd7, 40000, waited);
+            host(1'b0, 6'h01, 16'd0, value);
+            $display("case = %s", name);
+            $display("final_state = %0d", state);
+            $display("final_cal_fail = %0d", cal_fail);
+            $display("status_cal_fail = %0d", value[4]);
+            $display("status_fault_state = %0d", value[11:8]);
+            $display("locked = %0d", locked);
+            $finish;
+        end
 
         // BRING-UP ON AN IDLE LINE
         host(1'b1, 6'h00, 16'h0001, value);
