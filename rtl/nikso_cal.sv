@@ -4,8 +4,9 @@
 
 module nikso_cal #(
     // Words dropped after every trim change. A word taken on a CK1G edge holds bits sampled
-    // about 0.7 to 1.7 ns before it, so three words leave the comparator about 2 ns to settle.
-    parameter int SETTLE_WORDS = 3
+    // about 0.7 to 1.7 ns before it, its counts are registered once, and TRIMC follows its
+    // value a cycle late, so four words leave the comparator at least 1.3 ns to settle.
+    parameter int SETTLE_WORDS = 4        // at least 1
 ) (
     input  wire         ck1g,
     input  wire         rst_n,
@@ -31,6 +32,7 @@ module nikso_cal #(
         REST,
         COMP_SIGN,
         COMP_BITS,
+        COMP_CHECK,
         COMP_BELOW,
         COMP_ABOVE,
         SAMP_BITS,
@@ -60,7 +62,7 @@ module nikso_cal #(
     logic                   counted;
     logic                   measured;
     logic [SETTLE_BITS-1:0] settle;
-    logic [7:0]             word_count;
+    logic [7:0]             words_left;
     logic [3:0][10:0]       ones;
 
     // SEARCH STATE
@@ -87,7 +89,7 @@ module nikso_cal #(
     endfunction
 
     logic [3:0][7:0] stream;
-    logic [12:0] ones_sum;
+    logic [12:0] ones_sum;              // all four samplers, counted alongside
     logic [12:0] sum_threshold;
     logic [10:0] samp_threshold;
     logic        below;
@@ -105,7 +107,22 @@ module nikso_cal #(
         end
     end
 
-    assign ones_sum = {2'd0, ones[DE]} + {2'd0, ones[DO]} + {2'd0, ones[EE]} + {2'd0, ones[EO]};
+
+    // The word arrives half a CK1G cycle after the 1:2 stage moves it, so its counts are
+    // registered before they are added up.
+    logic [3:0][3:0] word_pop;
+    logic [5:0]      word_ones;
+
+    always_ff @(posedge ck1g or negedge rst_n) begin
+        if (!rst_n) begin
+            word_pop <= '0;
+        end else begin
+            for (int s = 0; s < 4; s++) word_pop[s] <= ones8(stream[s]);
+        end
+    end
+
+    assign word_ones = {2'd0, word_pop[DE]} + {2'd0, word_pop[DO]} + {2'd0, word_pop[EE]}
+                       + {2'd0, word_pop[EO]};
 
     // One comparison each, against 50%, 25% or 75% as the phase needs it. The sum counts
     // 32 decisions a word and each sampler 8.
@@ -202,7 +219,7 @@ module nikso_cal #(
             samp_at_limit = samp_at_limit | (kept_word[s] == 6'd0) | (kept_word[s] == 6'd63);
         end
         samp_checks_ok = &(samp_below_ok & samp_decision);
-        below_value    = offset_by(phase == COMP_BITS ? kept_value : comp_result, check_steps, 1'b1);
+        below_value    = offset_by(comp_result, check_steps, 1'b1);
         above_value    = offset_by(comp_result, check_steps, 1'b0);
 
         // a state above 50% walks the value down (TRIMC up) until it flips, then back
@@ -275,15 +292,20 @@ module nikso_cal #(
                         if (kept_magnitude == 7'd127) begin
                             phase_next = FAILED;
                         end else begin
-                            comp_load     = 1'b1;
-                            comp_next     = below_value;
-                            begin_density = 1'b1;
-                            phase_next    = COMP_BELOW;
+                            phase_next = COMP_CHECK;
                         end
                     end
                 end
 
                 // STEP 3, CHECK OF THE COMPARATOR RESULT
+                // One cycle here takes the check values from the stored result.
+                COMP_CHECK: begin
+                    comp_load     = 1'b1;
+                    comp_next     = below_value;
+                    begin_density = 1'b1;
+                    phase_next    = COMP_BELOW;
+                end
+
                 COMP_BELOW: if (measured) begin
                     comp_below_ok_next = sum_decision;
                     comp_load          = 1'b1;
@@ -411,11 +433,12 @@ module nikso_cal #(
             sum_decision   <= 1'b0;
             samp_decision  <= 4'd0;
             settle         <= '0;
-            word_count     <= 8'd0;
+            words_left     <= 8'd0;
             for (int s = 0; s < 4; s++) begin
                 ones[s]      <= 11'd0;
                 samp_word[s] <= 6'd0;
             end
+            ones_sum       <= 13'd0;
             comp_value     <= 8'sd0;
             comp_result    <= 8'sd0;
             first_flip     <= 8'sd0;
@@ -448,14 +471,15 @@ module nikso_cal #(
             samp_below_ok  <= samp_below_ok_next;
             centre_state   <= centre_state_next;
             hyst           <= hyst_next;
-            trimc_cal      <= comparator_code(comp_result_next);
             done           <= start && phase == FINISHED;
             fail           <= start && phase == FAILED;
 
-            if (comp_load) begin
-                comp_value <= comp_next;
-                trimc      <= comparator_code(comp_next);
-            end
+            if (comp_load) comp_value <= comp_next;
+
+            // The codes follow their values one cycle later, which keeps the sign and
+            // magnitude conversion out of the search's path.
+            trimc     <= comparator_code(comp_value);
+            trimc_cal <= comparator_code(comp_result);
 
             if (samp_load) begin
                 trim_de <= two_complement(samp_apply[DE]);
@@ -469,21 +493,31 @@ module nikso_cal #(
             measured      <= counted;
             sum_decision  <= sum_decision_now;
             samp_decision <= samp_decision_now;
-            if (begin_density || !start) begin
-                measuring  <= begin_density;
-                settle     <= SETTLE_BITS'(SETTLE_WORDS);
-                word_count <= 8'd0;
-                for (int s = 0; s < 4; s++) ones[s] <= 11'd0;
-            end else if (measuring) begin
+
+            // The counts clear while the trims settle, so a new density only sets the settle
+            // counter and the search logic stays off the count flops. The search begins a
+            // density only while none is being taken.
+            if (measuring) begin
                 if (settle != '0) begin
-                    settle <= settle - 1'b1;
-                end else if (word_count == words_per_density) begin
+                    settle     <= settle - 1'b1;
+                    words_left <= words_per_density;
+                    for (int s = 0; s < 4; s++) ones[s] <= 11'd0;
+                    ones_sum   <= 13'd0;
+                end else if (words_left == 8'd0) begin
                     measuring <= 1'b0;
                     counted   <= 1'b1;
                 end else begin
-                    word_count <= word_count + 8'd1;
-                    for (int s = 0; s < 4; s++) ones[s] <= ones[s] + {7'd0, ones8(stream[s])};
+                    words_left <= words_left - 8'd1;
+                    for (int s = 0; s < 4; s++) ones[s] <= ones[s] + {7'd0, word_pop[s]};
+                    ones_sum   <= ones_sum + {7'd0, word_ones};
                 end
+            end
+
+            if (!start) begin
+                measuring <= 1'b0;
+            end else if (begin_density) begin
+                measuring <= 1'b1;
+                settle    <= SETTLE_BITS'(SETTLE_WORDS);
             end
         end
     end

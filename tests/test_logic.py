@@ -10,9 +10,9 @@ import rtl  # noqa: E402
 
 # nikso_cal phases, as numbered in its enumeration
 COMP_BITS = 2
-COMP_ABOVE = 4
-SAMP_BITS = 5
-CENTRE_OUT = 9
+COMP_ABOVE = 5
+SAMP_BITS = 6
+CENTRE_OUT = 10
 
 
 def simulate(tmp_path, testbench, modules, plusargs=()):
@@ -84,9 +84,9 @@ def test_calibration_fails(tmp_path, case, phase):
 def test_calibration_data_fails_on_third_check(tmp_path):
     text = simulate(tmp_path, "cal_tb", CAL_MODULES, ["+case=data"])
     found = rtl.figures(text, required=["words"])
-    # three comparator searches and checks of 10 densities, each 3 settling words, 4 counted
-    # and 3 cycles to decide
-    assert 295 <= found["words"] <= 310, text
+    # three comparator searches and checks of 10 densities, each of 4 settling words, 4
+    # counted words and 3 cycles to decide, and a cycle to start each check
+    assert 330 <= found["words"] <= 340, text
 
 
 # SEQUENCER AND REGISTERS
