@@ -1,0 +1,262 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench" / "lib"))
+import model_params as mp  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "model_params"
+TT_SET = ROOT / "tests" / "cases" / "model_params_tt"
+
+
+# FRONT END
+
+def test_transfer_gives_offset_gain_and_limit():
+    table = mp.read_table(CASES / "transfer.txt", ["pad", "out"])
+    offset, slope, limit = mp.transfer(table["pad"], table["out"])
+    assert offset == pytest.approx(1.5e-3, abs=2e-6)
+    assert slope == pytest.approx(20, rel=0.01)
+    assert limit == pytest.approx(0.3, rel=1e-3)
+
+
+def test_transfer_with_negative_offset():
+    pad = np.linspace(-0.15, 0.15, 601)
+    offset, _, _ = mp.transfer(pad, 0.3 * np.tanh(20 * (pad + 2e-3) / 0.3))
+    assert offset == pytest.approx(-2e-3, abs=2e-6)
+
+
+def test_transfer_that_does_not_limit_fails():
+    pad = np.linspace(-0.15, 0.15, 601)
+    with pytest.raises(mp.ParamsError, match="limit"):
+        mp.transfer(pad, 20 * pad)
+
+
+def test_transfer_that_falls_fails():
+    pad = np.linspace(-0.15, 0.15, 601)
+    with pytest.raises(mp.ParamsError):
+        mp.transfer(pad, -0.3 * np.tanh(20 * pad / 0.3))
+
+
+def step_case(tau, delay, gain=19.0):
+    dt = 0.25e-12
+    time = np.arange(0, 500e-12, dt)
+    pad = np.clip((time - 100e-12) / 15e-12, 0, 1) * 2e-3 - 1e-3
+    shifted = np.interp(time - delay, time, pad, left=pad[0])
+    return time, pad, gain * mp.single_pole(shifted, tau, dt)
+
+
+@pytest.mark.parametrize("tau, delay", [(20e-12, 5e-12), (8e-12, 15e-12)])
+def test_step_fit_finds_pole_and_delay(tau, delay):
+    time, pad, out = step_case(tau, delay)
+    found_tau, found_delay, residual = mp.step_fit(time, pad, out)
+    assert found_tau == pytest.approx(tau, abs=0.3e-12)
+    assert found_delay == pytest.approx(delay, abs=0.3e-12)
+    assert residual < 1e-3
+
+
+def test_step_fit_of_a_flat_output_fails():
+    time, pad, _ = step_case(20e-12, 5e-12)
+    with pytest.raises(mp.ParamsError):
+        mp.step_fit(time, pad, np.zeros_like(pad))
+
+
+def hysteresis_sweep(rate, half_width, delay, span=0.014):
+    """A comparator with trip points at +-half_width that flips delay after crossing them."""
+    period = 2 * span / rate
+    time = np.arange(0, 2 * period, 20e-12)
+    pad = np.where(time < period, -span + rate * time, span - rate * (time - period))
+    out = np.empty_like(pad)
+    state, pending = -1.0, None
+    for index, (moment, level) in enumerate(zip(time, pad)):
+        wanted = 1.0 if level > half_width else -1.0 if level < -half_width else state
+        if wanted != state and pending is None:
+            pending = moment + delay
+        if pending is not None and moment >= pending:
+            state, pending = wanted, None
+        out[index] = 0.3 * state
+    return time, pad, out
+
+
+def test_window_at_rest_takes_out_the_rate():
+    slow = mp.triangle_trips(*hysteresis_sweep(2.5e6, 8e-3, 200e-12))
+    fast = mp.triangle_trips(*hysteresis_sweep(5e6, 8e-3, 200e-12))
+    assert slow[0] - slow[1] == pytest.approx(16e-3 + 2 * 2.5e6 * 200e-12, abs=0.1e-3)
+    assert mp.window_at_rest(slow, fast) == pytest.approx(16e-3, abs=0.2e-3)
+
+
+def test_window_at_rest_with_the_rates_swapped_is_wider():
+    slow = mp.triangle_trips(*hysteresis_sweep(2.5e6, 8e-3, 200e-12))
+    fast = mp.triangle_trips(*hysteresis_sweep(5e6, 8e-3, 200e-12))
+    assert mp.window_at_rest(fast, slow) == pytest.approx(19e-3, abs=0.5e-3)
+
+
+def test_window_at_rest_that_is_negative_fails():
+    with pytest.raises(mp.ParamsError, match="negative"):
+        mp.window_at_rest((0.1e-3, 0.3e-3), (0.2e-3, 0.2e-3))
+
+
+def test_comparator_trim_step_sign():
+    assert mp.comparator_trim_step(12e-3, -12e-3, 64) == pytest.approx(0.1875e-3)
+    assert mp.comparator_trim_step(-12e-3, 12e-3, 64) == pytest.approx(-0.1875e-3)
+
+
+# SAMPLERS
+
+def test_sampler_trim_step_is_positive_when_the_code_lowers_the_trip():
+    assert mp.sampler_trim_step(-44e-3, 30e-3, 16) == pytest.approx(2.3125e-3)
+    assert mp.sampler_trim_step(30e-3, -44e-3, 16) == pytest.approx(-2.3125e-3)
+
+
+def test_aperture_of_a_box():
+    # a 12 ps box centred 4 ps after the edge: trips at the centre and a quarter box earlier
+    width, centre = mp.aperture(-4e-12, -4e-12 + 3e-12)
+    assert width == pytest.approx(12e-12)
+    assert centre == pytest.approx(4e-12)
+
+
+def test_aperture_with_the_trips_swapped_fails():
+    with pytest.raises(mp.ParamsError):
+        mp.aperture(-1e-12, -4e-12)
+
+
+def test_sampler_noise_estimate():
+    thermal = 1.380649e-23 * 298.15
+    gm = 0.5 * 200e-6 / (1.4 * thermal / 1.602176634e-19)
+    expected = math.sqrt(4 * thermal / (gm * 10e-12))
+    assert mp.sampler_noise(200e-6, 10e-12, 25.0) == pytest.approx(expected, rel=1e-9)
+    assert mp.sampler_noise(800e-6, 10e-12, 25.0) == pytest.approx(expected / 2, rel=1e-9)
+    assert expected == pytest.approx(0.770e-3, rel=0.01)
+    with pytest.raises(mp.ParamsError):
+        mp.sampler_noise(0.0, 10e-12, 25.0)
+
+
+# INTERPOLATOR
+
+def clock(time, falls, period, level=0.7):
+    """A square clock that falls at the given time within each period and rises half a period later."""
+    phase = (time - falls) % period
+    return np.where(phase < period / 2, 0.0, level)
+
+
+def test_firing_times_modulo_the_period():
+    period = 125e-12
+    time = np.arange(0, 1e-9, 0.5e-12)
+    wave = clock(time, 30.25e-12, period)
+    found = mp.firing_times(time, wave, 0.35, [500e-12, 750e-12], period)
+    assert found == pytest.approx([30.25e-12, 30.25e-12], abs=0.3e-12)
+
+
+def test_firing_times_without_an_edge_fail():
+    time = np.arange(0, 1e-9, 0.5e-12)
+    with pytest.raises(mp.ParamsError):
+        mp.firing_times(time, np.zeros_like(time), 0.35, [500e-12], 125e-12)
+
+
+def true_phase(codes, period=125e-12, start=50e-12):
+    codes = np.asarray(codes, dtype=float)
+    return start + codes * period / 128 + 1.5e-12 * np.sin(2 * np.pi * codes / 32) \
+        + 0.4e-12 * np.cos(2 * np.pi * codes / 128)
+
+
+def test_interpolation_reproduces_every_code():
+    period = 125e-12
+    codes = np.arange(0, 128, 8)
+    measured = true_phase(codes) % period
+    fine = mp.interpolate_turn(codes, measured, period)
+    assert fine == pytest.approx(true_phase(np.arange(128)), abs=1e-15)
+    assert np.all(np.diff(fine) > 0)
+
+
+def test_interpolation_needs_evenly_spaced_codes():
+    codes = np.array([0, 8, 16, 40])
+    with pytest.raises(mp.ParamsError):
+        mp.interpolate_turn(codes, true_phase(codes), 125e-12)
+
+
+def test_ck2g_delay_after_ckd():
+    period = 125e-12
+    time = np.arange(0, 3e-9, 0.5e-12)
+    ckd = 0.7 - clock(time, 20e-12, period)          # rises at 20 ps in every period
+    ck2g = 0.7 - clock(time, 86e-12, 4 * period)     # rises 66 ps after every fourth CKD rise
+    delay, spread = mp.ck2g_delay(time, ckd, ck2g, 0.35, 0.5e-9)
+    assert delay == pytest.approx(66e-12, abs=0.5e-12)
+    assert spread < 0.5e-12
+
+
+# CHANNEL
+
+def test_pulse_from_launch_less_the_level():
+    time = np.arange(0, 3e-9, 0.25e-12)
+    wave = -0.2 + 0.25 * np.exp(-((time - 400e-12) / 40e-12) ** 2)
+    samples = mp.pulse(time, wave, -0.2)
+    assert samples.size == 2500
+    assert np.argmax(samples) == 200
+    assert samples.max() == pytest.approx(0.25, rel=1e-3)
+
+
+def test_pulse_that_has_not_settled_fails():
+    time = np.arange(0, 3e-9, 0.25e-12)
+    with pytest.raises(mp.ParamsError, match="settled"):
+        mp.pulse(time, 0.1 * np.ones_like(time), 0.0)
+
+
+def test_agreement_of_pulses():
+    predicted = np.sin(np.linspace(0, np.pi, 100))
+    assert mp.agreement(predicted, predicted) == pytest.approx((0.0, 0.0))
+    peak, rms = mp.agreement(2 * predicted, predicted)
+    assert peak == pytest.approx(100.0)
+    assert rms == pytest.approx(100.0)
+
+
+# FILES AND DECKS
+
+def test_missing_and_garbled_tables_fail(tmp_path):
+    with pytest.raises(mp.ParamsError, match="wrote no"):
+        mp.read_table(tmp_path / "absent.txt", ["pad"])
+    with pytest.raises(mp.ParamsError):
+        mp.read_table(CASES / "garbled.txt", ["pad", "out"])
+    with pytest.raises(mp.ParamsError, match="lacks"):
+        mp.read_table(CASES / "transfer.txt", ["pad", "current"])
+
+
+def test_params_file_round_trip(tmp_path):
+    values = {name: float(index) + 0.5 for index, name in enumerate(mp.PARAM_NAMES)}
+    mp.write_params_file(tmp_path, values, ["made by the test"])
+    assert mp.read_params(tmp_path / "params.txt") == values
+
+
+def test_params_file_with_a_missing_figure_fails(tmp_path):
+    values = {name: 1.0 for name in mp.PARAM_NAMES if name != "fe_tau_s"}
+    with pytest.raises(mp.ParamsError, match="fe_tau_s"):
+        mp.write_params_file(tmp_path, values)
+
+
+def test_garbled_params_file_fails(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("fe_gain 19.0\nfe_tau_s twenty\n")
+    with pytest.raises(mp.ParamsError):
+        mp.read_params(path)
+
+
+def test_set_params_rewrites_one_value():
+    text = "title\n.param cm=0.25 offset=0 vd=5m\nvcp cp 0 {cm}\n"
+    out = mp.set_params(text, {"cm": 0.1687, "offset": -1e-4})
+    assert ".param cm=0.1687 offset=-0.0001 vd=5m" in out
+    with pytest.raises(mp.ParamsError):
+        mp.set_params(text, {"gain": 1.0})
+
+
+def test_committed_tt_set_is_complete():
+    values = mp.read_params(TT_SET / "params.txt")
+    assert set(mp.PARAM_NAMES) <= set(values)
+    assert values["fe_window2_v"] > values["fe_window1_v"] > values["fe_window0_v"] >= 0
+    assert values["samp_trim_step_v"] > 0 and values["trimc_step_v"] > 0
+    pulse = np.loadtxt(TT_SET / "pulse_16g.txt")
+    assert pulse.size == round(mp.PULSE_LENGTH / values["pulse_step_s"])
+    table = np.loadtxt(TT_SET / "pi_table.txt")
+    assert table.shape == (128, 5)
+    assert np.all((table[:, 1:] >= 0) & (table[:, 1:] < mp.PERIOD))
