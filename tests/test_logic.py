@@ -10,9 +10,9 @@ import rtl  # noqa: E402
 
 # nikso_cal phases, as numbered in its enumeration
 COMP_BITS = 2
-COMP_ABOVE = 4
-SAMP_BITS = 5
-CENTRE_OUT = 9
+COMP_ABOVE = 5
+SAMP_BITS = 6
+CENTRE_OUT = 10
 
 
 def simulate(tmp_path, testbench, modules, plusargs=()):
@@ -84,9 +84,9 @@ def test_calibration_fails(tmp_path, case, phase):
 def test_calibration_data_fails_on_third_check(tmp_path):
     text = simulate(tmp_path, "cal_tb", CAL_MODULES, ["+case=data"])
     found = rtl.figures(text, required=["words"])
-    # three comparator searches and checks of 10 densities, each 3 settling words, 4 counted
-    # and 3 cycles to decide
-    assert 295 <= found["words"] <= 310, text
+    # three comparator searches and checks of 10 densities, each of 4 settling words, 4
+    # counted words and 3 cycles to decide, and a cycle to start each check
+    assert 330 <= found["words"] <= 340, text
 
 
 # SEQUENCER AND REGISTERS
@@ -134,7 +134,10 @@ def test_reset_testbench_sees_unknown_outputs(tmp_path):
 # LINT AND SYNTHESIS
 
 def test_verilator_lint(tmp_path):
-    run = subprocess.run([rtl.tool("verilator"), "--lint-only", "-Wall", "--top-module", rtl.TOP,
+    # Without inlining, each module's names are checked in its own scope. Inlined, a function
+    # argument of nikso_prbs is reported as hiding a port of the top of the same name.
+    run = subprocess.run([rtl.tool("verilator"), "--lint-only", "-Wall", "-fno-inline",
+                          "--top-module", rtl.TOP,
                           "--Mdir", str(tmp_path)] + [str(path) for path in rtl.sources()],
                          capture_output=True, text=True, timeout=600)
     assert run.returncode == 0, run.stderr
@@ -158,14 +161,28 @@ def test_yosys_synthesis_has_no_latch(tmp_path):
 def test_bringup_to_data_and_through_idle(tmp_path):
     text = simulate(tmp_path, "bringup_tb", rtl.MODULES)
     found = rtl.figures(text, required=[
-        "calibrated_state", "cal_fail", "locked", "word_valid", "readback_matches",
-        "integral_gain_arrived", "errors_before_idle", "idle_status", "final_state",
+        "calibrated_state", "acquire_waits", "cal_fail", "locked", "word_valid", "readback_matches",
+        "integral_gain_arrived", "tracking_gain", "errors_before_idle", "idle_status", "final_state",
         "final_cal_fail", "visited_error", "visited_idle"])
     assert found["calibrated_state"] == 3 and found["cal_fail"] == 0, text
+    assert found["acquire_waits"] == 1, text
     assert found["locked"] == 1 and found["word_valid"] == 1, text
     assert found["readback_matches"] == 1
     assert found["integral_gain_arrived"] == 1
+    assert found["tracking_gain"] == 1
     assert found["errors_before_idle"] == 0, text
     assert found["idle_status"] == 1 and found["visited_idle"] == 1
     assert found["final_state"] == 5 and found["final_cal_fail"] == 0
     assert found["visited_error"] == 0
+
+
+@pytest.mark.parametrize("case", ["offset", "data"])
+def test_bringup_calibration_failure_reaches_error(tmp_path, case):
+    text = simulate(tmp_path, "bringup_tb", rtl.MODULES, [f"+case={case}"])
+    found = rtl.figures(text, required=["final_state", "final_cal_fail", "status_cal_fail",
+                                        "status_fault_state", "locked"])
+    assert found["final_state"] == 7, text
+    assert found["final_cal_fail"] == 1 and found["status_cal_fail"] == 1
+    # the error came from the calibration step
+    assert found["status_fault_state"] == 2
+    assert found["locked"] == 0
