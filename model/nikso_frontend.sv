@@ -125,9 +125,10 @@ module nikso_frontend
         longint grid;
         bit on_grid;
         if (ready) begin
+            // the bench's grid times are rounded to 1 fs
             position = $realtime / step;
-            grid = longint'($floor(position + 1.0e-6));
-            on_grid = position - grid < 1.0e-6;
+            grid = longint'($floor(position + 1.0e-3));
+            on_grid = position - grid < 1.0e-3;
             while (next_step < grid || (!on_grid && next_step == grid))
                 compute_step(pad_last, common_last);
             differential = PADP - PADN;

@@ -48,6 +48,7 @@ def build(folder, jobs=2):
     sources = [str(ROOT / name) for name in MODEL_FILES] + logic_files() + [str(ROOT / name) for name in BENCH_FILES]
     command = ["verilator", "--binary", "--timing", "--assert", "-O3", "-j", str(min(int(jobs), 2)),
                "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY",
+               "-MAKEFLAGS", "OPT_FAST=-O2 OPT_GLOBAL=-O2",
                "--Mdir", str(folder), "-o", BINARY, "--top-module", "model_top"] + sources
     digest = hashlib.sha256(" ".join(command).encode())
     for name in sources:

@@ -189,7 +189,7 @@ module model_top;
 
     real    pulse [PULSE_SAMPLES];
     int     pulse_samples;
-    real    pulse_step, pulse_length, pad_v0, idle_level;
+    real    pulse_step, pulse_rate, pulse_length, pad_v0, idle_level;
     real    launch_time [LAUNCHES];
     bit     launch_bit [LAUNCHES];
     bit     launch_driven [LAUNCHES];
@@ -237,10 +237,16 @@ module model_top;
         launch_count++;
     endfunction
 
+    // The index is rounded from half a sample below, which floors a non-negative position
+    // without a call into the maths library.
     function automatic real pulse_at(real offset);
-        real position = offset / pulse_step;
-        int index = int'($floor(position));
-        if (offset < 0.0 || index >= pulse_samples) return 0.0;
+        real position;
+        int index;
+        if (offset < 0.0) return 0.0;
+        position = offset * pulse_rate;
+        index = int'(position - 0.5);
+        if (index < 0) index = 0;
+        if (index >= pulse_samples) return 0.0;
         return pulse[index] + (position - index) * (pulse[index + 1] - pulse[index]);
     endfunction
 
@@ -307,6 +313,8 @@ module model_top;
         foreach (samples[i]) pulse[i] = samples[i];
         pulse[pulse_samples] = 0.0;
         pulse_step = param("pulse_step_s") * PS;
+        if (pulse_step <= 0.0) $fatal(1, "bench: pulse_step_s must be positive");
+        pulse_rate = 1.0 / pulse_step;
         pulse_length = (samples.size() - 1) * pulse_step;
         pad_v0 = param("pad_v0");
         area = 0.0;
@@ -416,7 +424,7 @@ module model_top;
     localparam logic [5:0] REG_TIMEOUT_ACQUIRE = 6'h05;
     localparam logic [5:0] REG_TIMEOUT_LOCK = 6'h06;
     localparam logic [5:0] REG_CALIBRATION = 6'h07;
-    localparam logic [5:0] REG_INTEGRAL_GAIN = 6'h08;
+    localparam logic [5:0] REG_LOOP_GAIN = 6'h08;
     localparam logic [5:0] REG_TRIMC = 6'h10;
     localparam logic [5:0] REG_CODE = 6'h13;
     localparam logic [5:0] REG_FREQUENCY = 6'h14;
@@ -541,7 +549,11 @@ module model_top;
                 if (!$value$plusargs("check_steps=%d", steps)) steps = 3;
                 register_write(REG_CALIBRATION, 16'((steps << 8) | value));
             end
-            if ($value$plusargs("integral_gain=%d", value)) register_write(REG_INTEGRAL_GAIN, 16'(value));
+            if ($value$plusargs("acquire_gain=%d", value) || $value$plusargs("track_gain=%d", steps)) begin
+                if (!$value$plusargs("acquire_gain=%d", value)) value = 8;
+                if (!$value$plusargs("track_gain=%d", steps)) steps = 1;
+                register_write(REG_LOOP_GAIN, 16'((steps << 4) | value));
+            end
             if ($value$plusargs("timeout_cal=%d", value)) register_write(REG_TIMEOUT_CAL, 16'(value));
             if ($value$plusargs("timeout_acquire=%d", value)) register_write(REG_TIMEOUT_ACQUIRE, 16'(value));
             if ($value$plusargs("timeout_lock=%d", value)) register_write(REG_TIMEOUT_LOCK, 16'(value));
