@@ -22,8 +22,11 @@ package nikso_model_pkg;
     endfunction
 
     function automatic bit blank(string line);
-        for (int i = 0; i < line.len(); i++)
-            if (!(line.getc(i) inside {" ", "\t", "\n", "\r"})) return 0;
+        byte character;
+        for (int i = 0; i < line.len(); i++) begin
+            character = line.getc(i);
+            if (character != " " && character != "\t" && character != "\n" && character != "\r") return 0;
+        end
         return 1;
     endfunction
 
