@@ -166,7 +166,8 @@ Plusarg               Meaning
 +bits=N               bits to check after lock (default 100000)
 +ppm, +sj_uipp,       frequency offset, sinusoidal jitter (UI peak to peak, Hz) and
 +sj_hz, +rj_ui        random jitter (UI rms) of the far end
-+data_start=NS        end of the idle line before data (default 2000 ns)
++data_start=NS        end of the idle line before data (default 2000 ns; a training
+                      run without it starts data 20 ns after calibration ends)
 +idle_start=NS,       an idle window for the relock run
 +idle_ns=NS
 +pad_step_ps          pad grid (default 7.8125)

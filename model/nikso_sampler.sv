@@ -62,26 +62,51 @@ module nikso_sampler
         return area / (last - first);
     endfunction
 
-    // The decision waits, usually within the same time step, for the front end to reach the
-    // end of the aperture window.
+    // A decision waits, usually within the same time step, for the front end to reach the
+    // end of its aperture window.
+    real    pending_last, pending_first, pending_fired;
+    int     pending_code;
+    longint needed;
+    bit     pending = 0;
+
+    function automatic void decide();
+        real level, trip;
+        assert (pending_last <= newest && pending_first >= newest - longint'(RING) + 2)
+            else $error("sampler %s: window at %.3f ps outside the front-end history", NAME, pending_fired);
+        level = window_mean(pending_first, pending_last) + noise_rms * gauss(random_state);
+        trip = offset - pending_code * trim_step;
+        Q <= level > trip;
+        pending = 0;
+    endfunction
+
     always @(negedge CLK) begin
-        real fired, last, first, level, trip;
-        int code;
-        longint needed;
-        fired = $realtime;
         assert (!$isunknown(T)) else $error("sampler %s: trim is unknown (%b)", NAME, T);
-        code = int'(signed'(T));
-        last = (fired - delay) / step;
-        first = last - aperture / step;
-        if (first >= 0.0) begin
-            needed = longint'($ceil(last));
-            while (newest < needed) @(newest);
-            assert (last <= newest && first >= newest - longint'(RING) + 2)
-                else $error("sampler %s: window at %.3f ps outside the front-end history", NAME, fired);
-            level = window_mean(first, last) + noise_rms * gauss(random_state);
-            trip = offset - code * trim_step;
-            Q <= level > trip;
+        pending_fired = $realtime;
+        pending_code = int'(signed'(T));
+        pending_last = (pending_fired - delay) / step;
+        pending_first = pending_last - aperture / step;
+        if (pending_first >= 0.0) begin
+            needed = longint'($ceil(pending_last));
+            pending = 1;
+            if (newest >= needed) decide();
+            else -> late;
         end
+    end
+
+    // A late front end is polled by a process of its own, because a process sensitive to
+    // newest would add an evaluation to every pad step. The wait may last as long as the
+    // sampler takes to decide.
+    event late;
+
+    initial forever begin
+        @(late);
+        while (newest < needed) begin
+            assert ($realtime - pending_fired < decision)
+                else $error("sampler %s: front end not ready %.1f ps after the edge, use a finer pad step", NAME,
+                            $realtime - pending_fired);
+            #(step / 4.0);
+        end
+        decide();
     end
 
 endmodule

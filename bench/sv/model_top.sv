@@ -7,7 +7,7 @@ module model_top;
     import "DPI-C" function real nikso_cpu_seconds();
 
     // RUN OPTIONS
-    bit    half, prbs31, fixed, eye_mode;
+    bit    half, prbs31, fixed, eye_mode, data_after_cal;
     int    bits_wanted, fixed_code, seed;
     real   ui, period, step, ppm, sj_uipp, sj_hz, rj_ui, vdd, common_mode;
     real   data_start, idle_start, idle_end, lock_timeout, stop_time;
@@ -28,6 +28,7 @@ module model_top;
         vdd = plusarg_real("vdd", 0.70);
         common_mode = plusarg_real("vcm", 0.45);
         data_start = plusarg_real("data_start", 2000.0) * 1000.0;
+        data_after_cal = 0;
         idle_start = plusarg_real("idle_start", -1.0) * 1000.0;
         idle_end = idle_start + plusarg_real("idle_ns", 0.0) * 1000.0;
         lock_timeout = plusarg_real("lock_timeout", 20000.0) * 1000.0;
@@ -36,6 +37,12 @@ module model_top;
         if (eye_mode && !$value$plusargs("eye_bits=%s", eye_bits_path))
             $fatal(1, "bench: +eye_out needs +eye_bits");
         if (!$value$plusargs("trace=%s", trace_path)) trace_path = "";
+
+        // A training run without +data_start keeps the line idle until calibration is done.
+        if (!fixed && !eye_mode && !$test$plusargs("data_start=")) begin
+            data_after_cal = 1;
+            data_start = 1.0e12;
+        end
         if (data_start < 0.0 || data_start / ui - $floor(data_start / ui + 0.5) > 1.0e-9
             || data_start / ui - $floor(data_start / ui + 0.5) < -1.0e-9)
             $fatal(1, "bench: +data_start must be a multiple of the UI in ns");
@@ -121,12 +128,15 @@ module model_top;
         int value;
         string names [4] = '{"trimde", "trimdo", "trimee", "trimeo"};
         logic [63:0] raw;
-        force_hyst = $value$plusargs("hyst=%d", value);
-        bench_hyst = force_hyst ? 2'(value) : 2'd2;
-        force_trimc = $value$plusargs("trimc=%d", value);
-        bench_trimc = force_trimc ? sign_magnitude(value) : '0;
+        #0;
+        // A fixed-code or eye run never starts the logic, so the bench sets every code.
+        force_hyst = $value$plusargs("hyst=%d", value) || fixed || eye_mode;
+        bench_hyst = $value$plusargs("hyst=%d", value) ? 2'(value) : 2'd2;
+        force_trimc = $value$plusargs("trimc=%d", value) || fixed || eye_mode;
+        bench_trimc = $value$plusargs("trimc=%d", value) ? sign_magnitude(value) : '0;
         for (int i = 0; i < 4; i++) begin
-            force_trim[i] = $value$plusargs({names[i], "=%d"}, value);
+            force_trim[i] = $value$plusargs({names[i], "=%d"}, value) || fixed || eye_mode;
+            if (!$value$plusargs({names[i], "=%d"}, value)) value = 0;
             if (force_trim[i] && (value < -32 || value > 31)) $fatal(1, "bench: sampler trim %0d out of range", value);
             bench_trim[i] = force_trim[i] ? 6'(value) : '0;
         end
@@ -351,6 +361,14 @@ module model_top;
         end
     end
 
+    // Data starts on a UI boundary 20 ns after the call. Launches before it are idle and add
+    // nothing to the pad, so the far end only has to be pointed at the new start.
+    task automatic start_data();
+        data_start = ui * $ceil(($realtime + 20000.0) / ui);
+        next_bit = -longint'($ceil((data_start - $realtime) / ui)) - 2;
+        check_from = data_start + 3000.0;
+    endtask
+
     // BENCH CHECKER
     // DE and DO of each CK2G word against the far end's PRBS. The checker seeds a replica
     // from 64 error-free received bits and then only compares, so an error counts once and a
@@ -532,7 +550,8 @@ module model_top;
         end
         $display("simulated_ns = %.3f", $realtime / 1000.0);
         $display("cpu_seconds = %.3f", cpu);
-        $display("bits_per_cpu_second = %.1f", ($realtime - data_start > 0.0 ? ($realtime - data_start) / ui : 0.0) / (cpu > 1.0e-3 ? cpu : 1.0e-3));
+        $display("data_start_ns = %.3f", data_start / 1000.0);
+        $display("bits_per_cpu_second = %.1f", $realtime / ui / (cpu > 1.0e-3 ? cpu : 1.0e-3));
     endtask
 
     initial begin
@@ -569,6 +588,10 @@ module model_top;
             give_up = data_start + 3000.0 + 2.0 * bits_wanted * ui + 200000.0;
             while (bench_bits < bits_wanted && $realtime < give_up) #1000.0;
         end else begin
+            if (data_after_cal) begin
+                while (state < 4'd3 && $realtime < lock_timeout) #1000.0;
+                start_data();
+            end
             give_up = data_start + lock_timeout;
             while (!locked && state != 4'd7 && $realtime < give_up) #1000.0;
             if (locked) begin
