@@ -424,3 +424,17 @@ interpolator bench's data clock with the clock-pin devices of the deserialisers 
 the whole flops (about 280 devices fewer), one start-up shared by the lane's phase table and
 lane transients (about 30% of their simulated time), a code register of fewer devices a bit,
 and the cause of the offset bench's step failures at ff_cold.
+
+Interpolator code steps of two codes across a quadrant
+------------------------------------------------------
+
+The model bench (``bench/sv/model_top.sv`` on the hand-written typical parameters of
+``tests/cases/model_params``, PRBS7 at 300 ppm with 0.2 UIpp of sinusoidal jitter at 4 MHz,
+seed 1) stopped on the model's code-register assertion about 0.8 µs after lock: S1 flipped
+while pair B carried one unit before and after the load (code 63 to 65 or back). A
+single-code step never does this. The loop's next code is the phase plus the integrator plus
+or minus one code, so a word can move the code by two while the integrator is large, and the
+encoder sends that step to the slice in one load. The same run without frequency offset
+locked and checked 200,000 bits without an error. The fix belongs in the loop: limit the
+code sent to the slice to one step a load (for example one step on each of the two CK2G
+cycles of a word), so that a quadrant bit never flips under current.
