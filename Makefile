@@ -3,7 +3,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG = signoff/nikso.toml
 
-.PHONY: setup lane lane-all crossings test unit signoff pending plots generated clean
+.PHONY: setup lane lane-all crossings test unit signoff pending plots generated clean model-params budget
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy pytest matplotlib
@@ -18,6 +18,13 @@ lane-all:
 # block benches at the crossings of the ranges, outside CI (doc/corners.rst)
 crossings: setup
 	$(PYTHON) bench/crossings.py
+
+# MODEL PARAMETERS AND BUDGET
+model-params: setup
+	$(PYTHON) bench/lib/model_params.py --corner $(CORNER) --out build/model_params/$(CORNER)
+
+budget: setup
+	$(PYTHON) model/budget.py build/model_params/tt/figures.txt tests/cases/budget/ci_24dca01_tt.txt
 
 # TESTS
 unit:
@@ -46,3 +53,4 @@ clean:
 generated:
 	$(PYTHON) spice/gen_pi.py
 	$(PYTHON) bench/decks/gen_pi_code.py
+	$(PYTHON) bench/decks/gen_model_pi.py

@@ -12,6 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 GENERATED = [
     ("spice/gen_pi.py {{}} {out}", "spice/nikso_pi.sp"),
     ("bench/decks/gen_pi_code.py {out}", "bench/decks/pi_code.sp"),
+    ("bench/decks/gen_model_pi.py {out}", "bench/decks/model_pi.sp"),
+    ("bench/decks/gen_model_pi.py {out}", "bench/decks/model_pi_half.sp"),
 ]
 
 

@@ -260,3 +260,33 @@ def test_committed_tt_set_is_complete():
     table = np.loadtxt(TT_SET / "pi_table.txt")
     assert table.shape == (128, 5)
     assert np.all((table[:, 1:] >= 0) & (table[:, 1:] < mp.PERIOD))
+
+
+def test_duty_picks_the_worst_cycle():
+    period = 125e-12
+    time = np.arange(0, 1e-9, 0.25e-12)
+    wave = np.where((time % period) < 0.52 * period, 0.7, 0.0)
+    wave[time > 500e-12] = np.where((time[time > 500e-12] % period) < 0.47 * period, 0.7, 0.0)
+    assert mp.duty(time, wave, 0.35, [400e-12, 900e-12], period) == pytest.approx(0.47, abs=0.005)
+    assert mp.duty(time, wave, 0.35, [400e-12], period) == pytest.approx(0.52, abs=0.005)
+
+
+def test_lag_error_both_ways():
+    period = 125e-12
+    assert mp.lag_error([10e-12], [42.25e-12], period / 4, period) == pytest.approx(1e-12)
+    assert mp.lag_error([120e-12], [26.25e-12], period / 4, period) == pytest.approx(0.5e-12)
+
+
+def test_mean_power_of_a_delivering_source():
+    time = np.linspace(0, 2e-9, 2001)
+    current = -np.where(time > 1e-9, 100e-6, 50e-6)
+    assert mp.mean_power(time, current, 0.7, 1e-9) == pytest.approx(70e-6, rel=1e-3)
+
+
+def test_alignment_finds_the_delay():
+    step = 1e-12
+    index = np.arange(500) * step
+    predicted = np.exp(-((index - 150e-12) / 30e-12) ** 2)
+    measured = np.exp(-((index - 167e-12) / 30e-12) ** 2)
+    assert mp.alignment(measured, predicted, step) == pytest.approx(17e-12, abs=0.3e-12)
+    assert mp.alignment(predicted, measured, step) == pytest.approx(-17e-12, abs=0.3e-12)

@@ -240,6 +240,8 @@ def front_end(folder, figures):
             params["trimc_widen_v"] = (width - params["fe_window2_v"]) / WIDEN_TRIM_CODE
     extra.update(fe_step_fit_rms=residual, fe_bandwidth_hz=figure(figures, "fe_bandwidth"),
                  fe_sampler_cm_v=figure(figures, "fe_sampler_cm"))
+    for name in ("power_comp_w", "power_gain_w", "power_bias_w"):
+        extra[name] = figure(figures, name)
     return params, extra
 
 
@@ -295,7 +297,8 @@ def samplers(figures, decision, temperature_c):
     extra = {"samp_aperture_centre_s": centre,
              "samp_offset_spread_v": abs(figure(figures, "samp_trip_a_code0")
                                          - figure(figures, "samp_trip_b_code0")),
-             "samp_tail_current_a": figure(decision, "samp_tail_current")}
+             "samp_tail_current_a": figure(decision, "samp_tail_current"),
+             "power_sampler_w": figure(decision, "power_sampler_w")}
     return params, extra
 
 
@@ -368,6 +371,36 @@ def pi_table(time, waves, level, codes, lead, dwell, period):
     return table, measured
 
 
+def duty(time, wave, level, ends, period):
+    """High time over the period of the last full cycle before each end, worst off 50%."""
+    falls = falling_edges(time, wave, level)
+    rises = rising_edges(time, wave, level)
+    worst = 0.5
+    for end in ends:
+        fall = falls[falls <= end]
+        if fall.size == 0:
+            raise ParamsError(f"no falling edge before {end * 1e9:.4f} ns")
+        rise = rises[(rises < fall[-1]) & (rises > fall[-1] - period)]
+        if rise.size != 1:
+            raise ParamsError(f"no single rising edge in the period before {fall[-1] * 1e9:.4f} ns")
+        value = (fall[-1] - rise[0]) / period
+        if abs(value - 0.5) > abs(worst - 0.5):
+            worst = value
+    return worst
+
+
+def lag_error(lead, lag, target, period):
+    """Worst difference of (lag - lead) modulo the period from the target."""
+    difference = (np.asarray(lag) - np.asarray(lead)) % period - target
+    return float(np.max(np.abs(difference)))
+
+
+def mean_power(time, current, supply, start):
+    """Power drawn from a source whose branch current is negative when it delivers."""
+    inside = time >= start
+    return float(-np.trapezoid(current[inside], time[inside]) / (time[-1] - start) * supply)
+
+
 def ck2g_delay(time, ckd, ck2g, level, start):
     """Median delay from each CK2G rise to the CKD rise before it, and the spread."""
     words = rising_edges(time, ck2g, level)
@@ -388,7 +421,8 @@ def ck2g_delay(time, ckd, ck2g, level, start):
 def interpolator(folder, name, vdd):
     variant = gen_model_pi.VARIANTS[name]
     columns = read_table(folder / (Path(name).stem + ".txt"),
-                         ["time", "v(ckdb)", "v(ckd)", "v(ckeb)", "v(cke)", "v(ck2g)"])
+                         ["time", "v(ckdb)", "v(ckd)", "v(ckeb)", "v(cke)", "v(ck2g)", "i(vddpi)",
+                          "i(vddck)", "i(vddiv)"])
     waves = {net: columns[f"v({net})"] for net in ("ckdb", "ckd", "ckeb", "cke")}
     period = variant["period"]
     table, measured = pi_table(columns["time"], waves, vdd / 2, list(variant["codes"]),
@@ -397,6 +431,16 @@ def interpolator(folder, name, vdd):
     extra = {"pi_step_min_s": float(steps.min()), "pi_step_max_s": float(steps.max())}
     for stream, values in measured.items():
         extra[f"pi_{stream}_code0_s"] = float(values[0])
+    extra["pi_quadrature_error_s"] = max(lag_error(measured["de"], measured["ee"], period / 4, period),
+                                         lag_error(measured["do"], measured["eo"], period / 4, period))
+    extra["pi_halves_error_s"] = lag_error(measured["de"], measured["do"], period / 2, period)
+    ends = gen_model_pi.LEAD + (np.arange(len(variant["codes"])) + 0.5) * variant["dwell"]
+    for net in ("ckd", "ckdb", "cke", "ckeb"):
+        extra[f"pi_duty_{net}_pct"] = 100 * duty(columns["time"], columns[f"v({net})"], vdd / 2, ends,
+                                                 period)
+    for block, source in (("pi", "vddpi"), ("clkbuf", "vddck"), ("div4", "vddiv")):
+        extra[f"power_{block}_w"] = mean_power(columns["time"], columns[f"i({source})"], vdd,
+                                               gen_model_pi.LEAD)
     delay, spread = ck2g_delay(columns["time"], columns["v(ckd)"], columns["v(ck2g)"], vdd / 2,
                                gen_model_pi.LEAD)
     wrapped = {stream: values % period for stream, values in table.items()}
@@ -448,6 +492,20 @@ def agreement(measured, predicted):
             100 * math.sqrt(np.mean((measured - predicted) ** 2) / np.mean(predicted ** 2)))
 
 
+def alignment(measured, predicted, step, search=50e-12, resolution=0.25e-12):
+    """Delay of the measured pulse against the predicted one, by least squares."""
+    index = np.arange(len(predicted)) * step
+    best = (np.inf, 0.0)
+    for delay in np.arange(-search, search + resolution / 2, resolution):
+        shifted = np.interp(index - delay, index, predicted, left=0.0)
+        error = float(np.sum((measured - shifted) ** 2))
+        if error < best[0]:
+            best = (error, float(delay))
+    if abs(best[1]) >= search - resolution / 2:
+        raise ParamsError("the driver's pulse is not within 50 ps of its prediction")
+    return best[1]
+
+
 def channel(folder, figures):
     levels = {rate: figure(figures, f"pad_v0_{rate}") for rate in UI}
     if abs(levels["16g"] - levels["8g"]) > 1e-6:
@@ -463,8 +521,11 @@ def channel(folder, figures):
     extra = {}
     extra["pulse_fft_peak_error_pct"], extra["pulse_fft_rms_error_pct"] = agreement(linear, predicted)
     scaled = predicted * DRIVER_AMPLITUDE / LINEAR_AMPLITUDE
+    delay = alignment(pulses["16g"], scaled, PULSE_STEP)
+    aligned = np.interp(times - delay, times, scaled, left=0.0)
+    extra["pulse_driver_delay_s"] = delay
     extra["pulse_driver_fft_peak_error_pct"], extra["pulse_driver_fft_rms_error_pct"] = \
-        agreement(pulses["16g"], scaled)
+        agreement(pulses["16g"], aligned)
     for rate, samples in pulses.items():
         extra[f"pulse_{rate}_peak_v"] = float(samples.max())
         extra[f"pulse_{rate}_peak_s"] = float(np.argmax(samples) * PULSE_STEP)
@@ -577,6 +638,11 @@ def write_all(folder, corner, header_text, netlist_text, vdd, half=False):
         half_table, _, _, more = interpolator(folder, "model_pi_half.sp", vdd)
         extra.update({f"half_{name}": value for name, value in more.items()})
 
+    figures = run_deck("model_deser.sp", folder, header_text, netlist_text)
+    cpu["deser"] = figures["_cpu_seconds"]
+    extra["power_deser_w"] = figure(figures, "power_deser_w")
+    extra["power_retime_w"] = figure(figures, "power_retime_w")
+
     figures = run_deck("model_channel.sp", folder, header_text, netlist_text)
     cpu["channel"] = figures["_cpu_seconds"]
     figure(figures, "channel_done")
@@ -605,6 +671,8 @@ def write_all(folder, corner, header_text, netlist_text, vdd, half=False):
     result.update(extra)
     result.update({f"cpu_{name}_seconds": value for name, value in cpu.items()})
     result["cpu_seconds"] = sum(cpu.values())
+    lines = [f"# {source}"] + [f"{name} = {value:.6g}" for name, value in result.items()]
+    (folder / "figures.txt").write_text("\n".join(lines) + "\n")
     return result
 
 
