@@ -106,9 +106,17 @@ def bang_bang_error_ui(ppm=PPM, sj_uipp=SJ_UIPP, sj_hz=SJ_HZ, delay_words=LOOP_D
     return (delay_words + 1) * (kp_codes + drift + jitter) * CODE / UI
 
 
-def quadrature_duty_ui(quadrature_s, duty_data, duty_edge):
-    """Worst data sampler off the eye centre: q + d_D T + d_E T / 2 (duties as fractions)."""
-    return (quadrature_s + abs(duty_data) * PERIOD + abs(duty_edge) * PERIOD / 2) / UI
+def quadrature_duty_ui(quadrature_s, data_halves_s, edge_halves_s):
+    """Bound on the worst data sampler off the eye centre: q + d_D T + d_E T / 2.
+
+    d T of a clock is how far its two sampler edges sit from half a period apart.
+    """
+    return (quadrature_s + abs(data_halves_s) + abs(edge_halves_s) / 2) / UI
+
+
+def data_centre_ui(centre_error_s):
+    """The worst data sampler off the eye centre, measured code by code."""
+    return abs(centre_error_s) / UI
 
 
 def aperture_ui(aperture_s, jitter_s=BENCH_JITTER_S):
@@ -127,13 +135,12 @@ def edge_residual_ui(residual_v, slope):
 
 
 def timing(figures):
-    aperture_s, quadrature_s, duty_ckd, duty_cke, limit, tau, residual_mv, bias = need(
-        figures, "samp_aperture_s", "pi_quadrature_error_s", "pi_duty_ckd_pct", "pi_duty_cke_pct",
-        "fe_limit_v", "fe_tau_s", "edge_residual_mv", "edge_bias_ui")
+    aperture_s, centre, limit, tau, residual_mv, bias = need(
+        figures, "samp_aperture_s", "pi_data_centre_error_s", "fe_limit_v", "fe_tau_s",
+        "edge_residual_mv", "edge_bias_ui")
     rows = [
         ("bang-bang peak error, 300 ppm and 0.2 UIpp at 4 MHz, 3 words", bang_bang_error_ui()),
-        ("quadrature and duty, worst data sampler",
-         quadrature_duty_ui(quadrature_s, (duty_ckd - 50) / 100, (duty_cke - 50) / 100)),
+        ("quadrature and duty, worst data sampler at any code", data_centre_ui(centre)),
         ("edge bias", abs(bias)),
         ("aperture and bench clock jitter", aperture_ui(aperture_s)),
         ("edge-sampler residual on the limited edge",

@@ -20,9 +20,10 @@ def test_bang_bang_error():
 
 
 def test_quadrature_and_duty():
-    assert budget.quadrature_duty_ui(1e-12, 0.01, 0.01) == pytest.approx(0.046)
-    assert budget.quadrature_duty_ui(1e-12, -0.01, 0.02) == pytest.approx(0.056)
-    assert budget.quadrature_duty_ui(1e-12, 0.02, -0.01) == pytest.approx(0.066)
+    # 1% duty on both clocks is 1.25 ps on the data edges and 1.25 ps, halved, on the edge ones
+    assert budget.quadrature_duty_ui(1e-12, 1.25e-12, 1.25e-12) == pytest.approx(0.046)
+    assert budget.quadrature_duty_ui(1e-12, -1.25e-12, 2.5e-12) == pytest.approx(0.056)
+    assert budget.quadrature_duty_ui(1e-12, 2.5e-12, -1.25e-12) == pytest.approx(0.066)
 
 
 def test_aperture_and_edge_residual():
@@ -34,7 +35,7 @@ def test_aperture_and_edge_residual():
 def test_report_totals():
     out = io.StringIO()
     results = budget.report(budget.read_figures([CASES / "figures_known.txt"]), out, CORNERS)
-    timing = 0.09176 + (1e-12 + 0.01 * 125e-12 + 0.01 * 62.5e-12) / 62.5e-12 + 0.02 + 0.04 \
+    timing = 0.09176 + 2.5e-12 / 62.5e-12 + 0.02 + 0.04 \
         + 0.01 / budget.edge_slope(0.4, 20e-12) / 62.5e-12
     assert results["timing_total_ui"] == pytest.approx(timing, abs=3e-5)
     assert results["latency_total_ns"] == pytest.approx(0.9375 + 0.055 + 0.375 + 0.065 + 1.5)

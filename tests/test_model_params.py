@@ -290,3 +290,25 @@ def test_alignment_finds_the_delay():
     measured = np.exp(-((index - 167e-12) / 30e-12) ** 2)
     assert mp.alignment(measured, predicted, step) == pytest.approx(17e-12, abs=0.3e-12)
     assert mp.alignment(predicted, measured, step) == pytest.approx(-17e-12, abs=0.3e-12)
+
+
+def test_data_centre_error_matches_the_bound():
+    period = 125e-12
+    q, data, edge = 1e-12, 1.25e-12, 0.5e-12
+    de = np.array([10e-12])
+    ee = de + period / 4 + q
+    eo = ee + period / 2 + edge
+    do = de + period / 2 + data
+    # DE sits q + d_E T / 2 early, DO q + d_E T / 2 - d_D T early
+    assert mp.data_centre_error(de, do, ee, eo, period) == pytest.approx(q + edge / 2, abs=1e-16)
+    assert mp.data_centre_error(de, de + period / 2 - data, ee, eo, period) == pytest.approx(
+        q + edge / 2 + data, abs=1e-16)
+
+
+def test_data_centre_error_across_the_wrap():
+    period = 125e-12
+    de = np.array([120e-12])
+    ee = (de + period / 4) % period
+    eo = (ee + period / 2) % period
+    do = (de + period / 2 + 2e-12) % period
+    assert mp.data_centre_error(de, do, ee, eo, period) == pytest.approx(2e-12, abs=1e-16)

@@ -395,6 +395,20 @@ def lag_error(lead, lag, target, period):
     return float(np.max(np.abs(difference)))
 
 
+def data_centre_error(de, do, ee, eo, period):
+    """Worst distance of a data sampler from its bit's centre, per code.
+
+    The loop puts the two boundaries that EE and EO sample, half a period apart, where they
+    best fit both edge samplers: x = (EE + EO - T/2) / 2. The DE bit is centred at x - T/4
+    and the DO bit at x + T/4.
+    """
+    de, do, ee, eo = (np.asarray(value, dtype=float) for value in (de, do, ee, eo))
+    wrap = lambda value: (value + period / 2) % period - period / 2  # noqa: E731
+    boundary = ee + wrap(eo - period / 2 - ee) / 2
+    errors = np.concatenate([wrap(de - boundary + period / 4), wrap(do - boundary - period / 4)])
+    return float(np.max(np.abs(errors)))
+
+
 def mean_power(time, current, supply, start):
     """Power drawn from a source whose branch current is negative when it delivers."""
     inside = time >= start
@@ -433,7 +447,13 @@ def interpolator(folder, name, vdd):
         extra[f"pi_{stream}_code0_s"] = float(values[0])
     extra["pi_quadrature_error_s"] = max(lag_error(measured["de"], measured["ee"], period / 4, period),
                                          lag_error(measured["do"], measured["eo"], period / 4, period))
-    extra["pi_halves_error_s"] = lag_error(measured["de"], measured["do"], period / 2, period)
+    # The data samplers fire on the falling edges of CKDB and CKD, so the spacing of those edges
+    # against half a period carries the duty error of the data clock (d_D T), and likewise for
+    # the edge clock.
+    extra["pi_data_halves_error_s"] = lag_error(measured["de"], measured["do"], period / 2, period)
+    extra["pi_edge_halves_error_s"] = lag_error(measured["ee"], measured["eo"], period / 2, period)
+    extra["pi_data_centre_error_s"] = data_centre_error(measured["de"], measured["do"], measured["ee"],
+                                                        measured["eo"], period)
     ends = gen_model_pi.LEAD + (np.arange(len(variant["codes"])) + 0.5) * variant["dwell"]
     for net in ("ckd", "ckdb", "cke", "ckeb"):
         extra[f"pi_duty_{net}_pct"] = 100 * duty(columns["time"], columns[f"v({net})"], vdd / 2, ends,
@@ -602,7 +622,7 @@ def temperature(header_text):
     return float(match.group(1))
 
 
-def write_all(folder, corner, header_text, netlist_text, vdd, half=False):
+def write_all(folder, corner, header_text, netlist_text, vdd, half=False, command=None):
     """Run every deck, write the parameter files and return the figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -650,7 +670,7 @@ def write_all(folder, corner, header_text, netlist_text, vdd, half=False):
     params.update(pad_v0=level, pulse_step_s=PULSE_STEP)
     extra.update(more)
 
-    source = f"bench/lib/model_params.py at corner {corner}"
+    source = command or f"bench/lib/model_params.py at corner {corner}"
     write_params_file(folder, params, [source,
                                   f"samp_window_centre_s {extra['samp_aperture_centre_s']:.6e} "
                                   "(aperture centre after the clock edge)"])
@@ -676,11 +696,11 @@ def write_all(folder, corner, header_text, netlist_text, vdd, half=False):
     return result
 
 
-def write_params(folder, corner, half=False):
+def write_params(folder, corner, half=False, command=None):
     """The parameter files of a corner in the folder, from signoff's inputs when it runs the
     bench, else composed for the corner; returns every figure."""
     header_text, netlist_text, vdd = deck.bench_inputs(corner)
-    return write_all(folder, corner, header_text, netlist_text, vdd, half)
+    return write_all(folder, corner, header_text, netlist_text, vdd, half, command)
 
 
 def main():
@@ -691,7 +711,9 @@ def main():
     args = parser.parse_args()
     folder = Path(args.out or ROOT / "build" / "model_params" / args.corner)
     try:
-        figures = write_params(folder, args.corner, args.half)
+        command = (f"python3 bench/lib/model_params.py --corner {args.corner}"
+                   + (" --half" if args.half else "") + (f" --out {args.out}" if args.out else ""))
+        figures = write_params(folder, args.corner, args.half, command)
     except ParamsError as exc:
         print(f"model_params: {exc}", file=sys.stderr)
         return 1
