@@ -45,7 +45,7 @@ module nikso_seq (
     logic [7:0] elapsed;
     logic [7:0] limit;
     logic       timed;
-    logic       timed_out;
+    logic       timed_out;                // a cycle after the count is reached
     logic [3:0] next_state;
     logic       released;                 // copy of slice_rstb, which also resets the data domain
 
@@ -58,7 +58,6 @@ module nikso_seq (
             LOCK:      begin limit = timeout_lock;    timed = 1'b1;  end
             default:   begin limit = 8'd0;            timed = 1'b0;  end
         endcase
-        timed_out = timed && elapsed == limit;
     end
 
     // NEXT STEP
@@ -89,9 +88,11 @@ module nikso_seq (
             fault_state <= RESET;
             prescale    <= 10'd0;
             elapsed     <= 8'd0;
+            timed_out   <= 1'b0;
             cal_fail    <= 1'b0;
         end else begin
-            state <= next_state;
+            state     <= next_state;
+            timed_out <= timed && next_state == state && elapsed == limit;
 
             if (next_state != state || !timed) begin
                 prescale <= 10'd0;

@@ -96,8 +96,8 @@ def test_sequencer_steps_and_timeouts(tmp_path):
     found = rtl.figures(text, required=["seq_failures", "idle_timeout_cycles",
                                         "reset_timeout_cycles"])
     assert found["seq_failures"] == 0, text
-    assert 3 * 1024 <= found["idle_timeout_cycles"] <= 3 * 1024 + 2
-    assert 2 * 1024 <= found["reset_timeout_cycles"] <= 2 * 1024 + 2
+    assert 3 * 1024 <= found["idle_timeout_cycles"] <= 3 * 1024 + 4
+    assert 2 * 1024 <= found["reset_timeout_cycles"] <= 2 * 1024 + 4
     assert len(rtl.checks(text)) >= 25
 
 

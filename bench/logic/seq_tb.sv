@@ -98,7 +98,7 @@ module seq_tb;
         $display("idle_timeout_cycles = %0d", cycles);
         expect_value("idle_timeout_state", state, ERROR);
         expect_value("idle_timeout_fault", fault_state, WAIT_IDLE);
-        expect_value("idle_timeout_length", cycles >= 3 * 1024 && cycles <= 3 * 1024 + 2, 1);
+        expect_value("idle_timeout_length", cycles >= 3 * 1024 && cycles <= 3 * 1024 + 4, 1);
         expect_value("idle_timeout_cal_fail", cal_fail, 0);
 
         // CALIBRATION FAILURE
@@ -158,7 +158,7 @@ module seq_tb;
         wait_state(ERROR, 5000, cycles);
         $display("reset_timeout_cycles = %0d", cycles);
         expect_value("reset_timeout_fault", fault_state, RESET);
-        expect_value("reset_timeout_length", cycles >= 2 * 1024 && cycles <= 2 * 1024 + 2, 1);
+        expect_value("reset_timeout_length", cycles >= 2 * 1024 && cycles <= 2 * 1024 + 4, 1);
 
         $display("seq_failures = %0d", failures);
         $finish;
