@@ -101,9 +101,10 @@ Calibration
 ``nikso_cal`` runs the three steps of the offset calibration on the CK1G words. The
 densities of DE and DO come from the even and odd bits of the data word, those of EO and EE
 from the even and odd bits of the edge word. After every trim change the calibration drops
-four words before it counts. A word taken on a CK1G edge holds bits sampled about 0.7 to
-1.7 ns before it, its counts are registered once before they are added, and TRIMC follows
-its search value one cycle late, so the comparator has at least 1.3 ns to settle. Calibration ends in failure on
+five words before it counts. A word taken on a CK1G edge holds bits sampled about 0.7 to
+1.7 ns before it and passes two registers before it is counted (the word itself, because
+the 1:2 stage moves it half a CK1G cycle early, then its counts), and TRIMC follows its
+search value one cycle late, so the comparator has at least 1.3 ns to settle. Calibration ends in failure on
 a comparator result at ±127, a sampler result at -32 or +31, a centring walk that reaches the
 end of the comparator range, or a check that fails three times in a row (each failure
 repeats the search before it). The hysteresis override applies only outside calibration,

@@ -4,9 +4,10 @@
 
 module nikso_cal #(
     // Words dropped after every trim change. A word taken on a CK1G edge holds bits sampled
-    // about 0.7 to 1.7 ns before it, its counts are registered once, and TRIMC follows its
-    // value a cycle late, so four words leave the comparator at least 1.3 ns to settle.
-    parameter int SETTLE_WORDS = 4        // at least 1
+    // about 0.7 to 1.7 ns before it and passes two registers before it is counted, and TRIMC
+    // follows its value a cycle late, so five words leave the comparator at least 1.3 ns to
+    // settle.
+    parameter int SETTLE_WORDS = 5        // at least 1
 ) (
     input  wire         ck1g,
     input  wire         rst_n,
@@ -108,16 +109,19 @@ module nikso_cal #(
     end
 
 
-    // The word arrives half a CK1G cycle after the 1:2 stage moves it, so its counts are
-    // registered before they are added up.
+    // The 1:2 stage moves the words half a CK1G cycle before this edge, so they are taken
+    // into a register of their own, and their counts into another before they add up.
+    logic [3:0][7:0] stream_held;
     logic [3:0][3:0] word_pop;
     logic [5:0]      word_ones;
 
     always_ff @(posedge ck1g or negedge rst_n) begin
         if (!rst_n) begin
-            word_pop <= '0;
+            stream_held <= '0;
+            word_pop    <= '0;
         end else begin
-            for (int s = 0; s < 4; s++) word_pop[s] <= ones8(stream[s]);
+            stream_held <= stream;
+            for (int s = 0; s < 4; s++) word_pop[s] <= ones8(stream_held[s]);
         end
     end
 

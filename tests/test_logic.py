@@ -84,9 +84,9 @@ def test_calibration_fails(tmp_path, case, phase):
 def test_calibration_data_fails_on_third_check(tmp_path):
     text = simulate(tmp_path, "cal_tb", CAL_MODULES, ["+case=data"])
     found = rtl.figures(text, required=["words"])
-    # three comparator searches and checks of 10 densities, each of 4 settling words, 4
+    # three comparator searches and checks of 10 densities, each of 5 settling words, 4
     # counted words and 3 cycles to decide, and a cycle to start each check
-    assert 330 <= found["words"] <= 340, text
+    assert 360 <= found["words"] <= 370, text
 
 
 # SEQUENCER AND REGISTERS
