@@ -79,6 +79,10 @@ in lock and data and compares against its own running sequence in data.
 Clock crossings
 ---------------
 
+The word output comes straight from the 1:2 stage, which moves it on the CK2G edge where
+CK1G falls. The word and ``word_valid`` are therefore taken together on the rising edge of
+CK1G. ``word_valid`` is high in the data state.
+
 The recovered clock and CKREF are unrelated, and at 300 ppm their phases slip through each
 other every 3.3 µs. Level signals cross through two-flop synchronisers. The control fields
 used in the CK1G domain (the PRBS select, the hysteresis override, words, check steps and
