@@ -70,11 +70,10 @@ state. The sequencer raises ``slice_rstb`` only once it has seen the data domain
 so the status of an earlier run cannot move it on. The loop tracks from acquisition on. In
 idle the integrator and the offset codes hold and the interpolator keeps turning at the held
 frequency. When transitions return, the sequencer goes through lock to data without
-recalibrating, so the checker resynchronises before errors count again. The integrator
-steps by ``acquire_gain`` (in 1/1024 code a word) until the first lock and by
-``track_gain`` from then on, also after an idle, so the held frequency keeps the finer
-resolution. The checker runs
-in lock and data and compares against its own running sequence in data.
+recalibrating, so the checker resynchronises before errors count again. The integrator steps
+by ``acquire_gain`` (in 1/1024 code a word) until the first lock and by ``track_gain`` from
+then on, also after an idle, so the held frequency keeps the finer resolution. The checker
+runs in lock and data and compares against its own running sequence in data.
 
 Clock crossings
 ---------------
@@ -86,11 +85,11 @@ CK1G. ``word_valid`` is high in the data state.
 The recovered clock and CKREF are unrelated, and at 300 ppm their phases slip through each
 other every 3.3 µs. Level signals cross through two-flop synchronisers. The control fields
 used in the CK1G domain (the PRBS select, the hysteresis override, words, check steps and
-integral gain) cross as one word with a request and acknowledge, so a host write arrives in
-the CK1G domain whole and never mixed with the previous value. The trims, the code, the
-integrator and the error count cross back the same way, and the read-only registers show
-the latest complete snapshot, a few CK1G cycles old. While the data domain is held in reset
-they read as its reset values.
+both integral gains) cross as one word with a request and acknowledge, so a host write
+arrives in the CK1G domain whole and never mixed with the previous value. The trims, the
+code, the integrator and the error count cross back the same way, and the read-only
+registers show the latest complete snapshot, a few CK1G cycles old. While the data domain is
+held in reset they read as its reset values.
 
 For timing, the paths into the first flop of each synchroniser (``meta`` in ``nikso_sync``)
 and from ``held`` to ``dst_data`` in ``nikso_xfer`` cross between unrelated clocks. The
@@ -105,12 +104,12 @@ Calibration
 ``nikso_cal`` runs the three steps of the offset calibration on the CK1G words. The
 densities of DE and DO come from the even and odd bits of the data word, those of EO and EE
 from the even and odd bits of the edge word. After every trim change the calibration drops
-five words before it counts. A word taken on a CK1G edge holds bits sampled about 0.7 to
-1.7 ns before it and passes two registers before it is counted (the word itself, because
-the 1:2 stage moves it half a CK1G cycle early, then its counts), and TRIMC follows its
-search value one cycle late, so the comparator has at least 1.3 ns to settle. Calibration ends in failure on
-a comparator result at ±127, a sampler result at -32 or +31, a centring walk that reaches the
-end of the comparator range, or a check that fails three times in a row (each failure
+five words before it counts. A word taken on a CK1G edge holds bits sampled about 0.7 to 1.7
+ns before it and passes two registers before it is counted (the word itself, because the 1:2
+stage moves it half a CK1G cycle early, then its counts), and TRIMC follows its search value
+one cycle late, so the comparator has at least 1.3 ns to settle. Calibration ends in failure
+on a comparator result at ±127, a sampler result at -32 or +31, a centring walk that reaches
+the end of the comparator range, or a check that fails three times in a row (each failure
 repeats the search before it). The hysteresis override applies only outside calibration,
 which sets code 0 for step 1 and code 2 for step 2 itself.
 
