@@ -63,7 +63,8 @@ def test_calibration_converges(tmp_path, case):
                                              "sampler3", "centre", "hysteresis"}
     assert all(passed for _, passed in results), text
     assert found["checks_failed"] == 0
-    assert found["words"] < 2000
+    # the centring walk crosses the 90-code window twice at 14 words a step
+    assert found["words"] < 2200
 
 
 @pytest.mark.parametrize("case, phase", [
