@@ -63,7 +63,8 @@ def test_calibration_converges(tmp_path, case):
                                              "sampler3", "centre", "hysteresis"}
     assert all(passed for _, passed in results), text
     assert found["checks_failed"] == 0
-    # the centring walk crosses the 90-code window twice at 14 words a step
+    # the centring walk goes half across the 90-code window and back across all of it, at 14
+    # words a step
     assert found["words"] < 2200
 
 
