@@ -22,13 +22,19 @@ module nikso_cdr (
     // word and 64 codes a UI, 1000 ppm is 1048.6 units, so the integrator stops at 1049.
     //
     // integral_gain is the integrator step in 1/1024 code a word. Near lock the mean vote
-    // sign is the frequency error over Kp, so the integrator settles with a time constant
-    // of 1024 / integral_gain words. We acquire with 8 (128 words, 300 ppm within 1% after
-    // about 600 words) and track with 1 (0.95 ppm steps). The overshoot that the integrator
-    // builds during a loop delay of D words is about integral_gain * D * D / 2 units
-    // against 1024 for one proportional step, so a delay of three words leaves the loop
-    // well damped even at gain 15.
+    // sign is the frequency error over Kp, so the integrator settles with a time constant of
+    // 1024 / integral_gain words, and its limit cycle with three words of delay swings it by
+    // about three steps either way. We acquire with gain 8 for 512 words, then use 2 for
+    // 512 words and 1 from then on: 300 ppm is then within 10% after about 500 words and
+    // within 6 units (6 ppm) after 2048. Kp of one code is large against the integrator's
+    // overshoot over the delay, so gains up to 15 stay stable with a delay of 1 to 5 words.
+    //
+    // The limit cycle leaves the integrator up to 3.4 ppm off at any one word, and a held
+    // frequency off by more than 2 ppm drifts by more than 0.3 UI over a 10 us idle. So the
+    // integrator is averaged over about 16 words of data, and hold loads the average.
     localparam int FRACTION = 10;
+    localparam int AVERAGE_FRACTION = 8;
+    localparam int AVERAGE_SHIFT = 4;
     localparam logic signed [12:0] FREQUENCY_LIMIT = 13'sd1049;
 
     logic        previous_bit;
@@ -44,6 +50,10 @@ module nikso_cdr (
     logic [FRACTION+6:0] phase_next;
     logic signed [12:0]  frequency_sum;
     logic signed [11:0]  frequency_next;
+    logic signed [19:0]  average;
+    logic signed [19:0]  average_error;
+    logic signed [19:0]  average_next;
+    logic signed [11:0]  frequency_held;
     logic [6:0]          code_next;
 
     // PHASE DETECTOR
@@ -74,6 +84,14 @@ module nikso_cdr (
             frequency_next = -FREQUENCY_LIMIT[11:0];
         else
             frequency_next = frequency_sum[11:0];
+    end
+
+    // INTEGRATOR AVERAGE
+    // First-order average in 1/256 units, frozen on words without transitions and during hold.
+    always_comb begin
+        average_error  = (20'(frequency) <<< AVERAGE_FRACTION) - average;
+        average_next   = average + (average_error >>> AVERAGE_SHIFT);
+        frequency_held = 12'((average + 20'sd128) >>> AVERAGE_FRACTION);
     end
 
     // PHASE ACCUMULATOR AND PROPORTIONAL PATH
@@ -110,6 +128,7 @@ module nikso_cdr (
             previous_valid <= 1'b0;
             phase          <= '0;
             frequency      <= '0;
+            average        <= '0;
             piw            <= '0;
             pis            <= '0;
         end else begin
@@ -117,8 +136,12 @@ module nikso_cdr (
             previous_valid <= 1'b1;
             if (track) begin
                 phase <= phase_next;
-                if (!hold)
+                if (hold)
+                    frequency <= frequency_held;
+                else
                     frequency <= frequency_next;
+                if (!hold && transitions)
+                    average <= average_next;
             end
             {pis, piw} <= encode(code_next);
         end

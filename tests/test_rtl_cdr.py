@@ -37,7 +37,7 @@ def pattern_words(count, clock, offset=0):
 
 def reference(script):
     """Word-by-word registers of the loop: votes, transition flag, code and integrator."""
-    phase = frequency = previous = valid = 0
+    phase = frequency = average = previous = valid = 0
     out = []
     for track, hold, gain, data, edge in script:
         preceding = ((data << 1) | previous) & 0xFFFF
@@ -47,7 +47,12 @@ def reference(script):
         sign = (early > late) - (late > early)
         if track:
             phase = (phase + frequency + (0 if hold else 1024 * sign)) % PERIOD
-            if not hold:
+            # average of the integrator in 1/256 units over about 16 words with transitions
+            if hold:
+                frequency = (average + 128) >> 8
+            else:
+                if moved:
+                    average += (frequency * 256 - average) >> 4
                 frequency = max(-LIMIT, min(LIMIT, frequency + gain * sign))
         previous, valid = data >> 15, 1
         out.append((late, early, int(moved != 0), phase >> 10, frequency))
@@ -98,15 +103,31 @@ def test_integrator_steps_by_its_gain_and_stops_at_1000_ppm(words_image):
     assert result == reference(script)
 
 
-def test_hold_freezes_the_integrator_and_keeps_turning(words_image):
-    early = pattern_words(104, "early")
-    script = [(1, 0, 15, d, e) for d, e in early[:4]] + [(1, 1, 15, d, e) for d, e in early[4:]]
+EARLY_WORD = (0xAAAA, 0x5555)   # sixteen early votes, last bit high
+TIE_WORD = (0xFFF9, 0xFFF5)     # bit 1 votes late and bit 3 early
+
+
+def test_hold_keeps_turning_at_the_held_frequency(words_image):
+    script = ([(1, 0, 15, *EARLY_WORD)] * 4 + [(1, 0, 15, *TIE_WORD)] * 100
+              + [(1, 1, 15, *EARLY_WORD)] * 100)
     result = simulate(words_image, script)
+    assert [r[4] for r in result[:4]] == [15, 30, 45, 60]
     assert all(r[4] == 60 for r in result[3:])
-    # four proportional steps, then only the integrator: 0 + 15 + 30 + 45 before it reached 60
-    phase = 4 * 1024 + 90 + 60 * 100
-    assert result[-1][3] == phase >> 10
-    assert result[-1][1] > 0
+    assert all(r[:2] == (1, 1) for r in result[4:104])
+    # four proportional steps while the integrator rose, then only the integrator
+    assert result[103][3] == (4 * 1024 + 15 + 30 + 45 + 60 * 100) >> 10
+    assert result[-1][3] == (4 * 1024 + 15 + 30 + 45 + 60 * 200) >> 10
+    assert all(r[1] == 16 for r in result[104:])
+    assert result == reference(script)
+
+
+def test_hold_loads_the_average_of_a_swinging_integrator(words_image):
+    late_word = (0xAAAA, 0xAAAA)
+    script = [(1, 0, 8, *EARLY_WORD), (1, 0, 8, *late_word)] * 100 + [(1, 1, 8, *TIE_WORD)] * 20
+    result = simulate(words_image, script)
+    assert {r[4] for r in result[100:200]} == {0, 8}
+    assert all(r[4] == 4 for r in result[200:])
+    assert result == reference(script)
 
 
 def test_track_low_moves_nothing(words_image):
@@ -119,7 +140,7 @@ def test_track_low_moves_nothing(words_image):
 
 def test_equal_votes_hold_the_code(words_image):
     # transitions at bits 1 and 3: bit 1 votes late, bit 3 early
-    script = [(1, 0, 15, 0x0006, 0x000E)] * 5
+    script = [(1, 0, 15, *TIE_WORD)] * 5
     result = simulate(words_image, script)
     assert all(r[:5] == (1, 1, 1, 0, 0) for r in result)
 
@@ -176,3 +197,21 @@ def test_loop_without_integrator_lags(loop_image):
     # the proportional path alone follows 0.307 codes a word with a dither of a few codes
     error = np.array([float(f[3]) for f in fields])
     assert (np.abs(error[100:]) <= 5).all()
+
+
+@pytest.mark.parametrize("drift, start", [(DRIFT, 61.0), (-DRIFT, 7.0)])
+def test_idle_holds_the_average_frequency_and_relocks_on_the_same_bit(loop_image, drift, start):
+    idle_from, idle_words, words = 4096, 10000, 4096 + 10000 + 200
+    text = run(loop_image, f"+drift={drift}", f"+start={start}", f"+words={words}",
+               "+acquire_gain=8", "+acquire_words=512", "+middle_gain=2", "+middle_words=512",
+               "+track_gain=1", f"+idle_from={idle_from}", f"+idle_words={idle_words}")
+    fields = rows(text, "loop", words)
+    frequency = np.array([int(f[2]) for f in fields])
+    error = np.array([float(f[3]) for f in fields])
+    target = drift * 1024
+    held = frequency[idle_from + 8:idle_from + idle_words]
+    assert (held == held[0]).all()
+    # 2 ppm is 2.1 units; 10 us at 16 Gb/s is 10000 words
+    assert abs(held[0] - target) <= 2e-6 * 16 * 64 * 1024
+    assert abs(error[idle_from + idle_words - 1]) <= 0.32 * 64
+    assert (np.abs(error[idle_from + idle_words + 32:]) <= 4.5).all()

@@ -8,11 +8,13 @@ module cdr_loop_tb;
     // [k * length, (k + 1) * length) with length = 64 + drift / 16, and data bit j of word n
     // is sampled at (16 n + j) * 64 + start + the code applied, which is the loop's code
     // from delay words before, unwrapped. The edge sample is 32 codes earlier. The integral
-    // gain steps from acquire_gain to middle_gain to track_gain.
+    // gain steps from acquire_gain to middle_gain to track_gain. From word idle_from the line
+    // is idle for idle_words words, and hold rises after the first 8 of them.
 
     logic        ck1g = 1'b0;
     logic        rst_n = 1'b0;
     logic        track = 1'b0;
+    logic        hold = 1'b0;
     logic [3:0]  integral_gain = '0;
     logic [15:0] data_word = '0;
     logic [15:0] edge_word = '0;
@@ -28,7 +30,7 @@ module cdr_loop_tb;
 
     nikso_cdr cdr (
         .ck1g(ck1g), .rst_n(rst_n), .data_word(data_word), .edge_word(edge_word),
-        .track(track), .hold(1'b0), .integral_gain(integral_gain),
+        .track(track), .hold(hold), .integral_gain(integral_gain),
         .votes_late(votes_late), .votes_early(votes_early), .code(code), .frequency(frequency),
         .piw(piw), .pis(pis), .transitions(transitions)
     );
@@ -46,6 +48,9 @@ module cdr_loop_tb;
     int     middle_gain;
     int     middle_words;
     int     track_gain;
+    int     idle_from;
+    int     idle_words;
+    logic   idle;
     int     step;
     logic [6:0] history [$];
     logic [6:0] applied;
@@ -69,6 +74,8 @@ module cdr_loop_tb;
         if (!$value$plusargs("middle_gain=%d", middle_gain)) middle_gain = 1;
         if (!$value$plusargs("middle_words=%d", middle_words)) middle_words = 0;
         if (!$value$plusargs("track_gain=%d", track_gain)) track_gain = 1;
+        if (!$value$plusargs("idle_from=%d", idle_from)) idle_from = 0;
+        if (!$value$plusargs("idle_words=%d", idle_words)) idle_words = 0;
         length = 64.0 + drift / 16.0;
 
         // PRBS7 far-end pattern
@@ -101,10 +108,12 @@ module cdr_loop_tb;
                 integral_gain = 4'(middle_gain);
             else
                 integral_gain = 4'(track_gain);
+            idle = n >= idle_from && n < idle_from + idle_words;
+            hold = n >= idle_from + 8 && n < idle_from + idle_words;
             for (int j = 0; j < 16; j++) begin
                 position = (16.0 * n + j) * 64.0 + start + unwrapped;
-                data_word[j] = bit_at(position);
-                edge_word[j] = bit_at(position - 32.0);
+                data_word[j] = idle ? 1'b0 : bit_at(position);
+                edge_word[j] = idle ? 1'b0 : bit_at(position - 32.0);
             end
             // edge sample of bit 0 against the nearest far-end boundary
             position = 16.0 * n * 64.0 + start + unwrapped - 32.0;
