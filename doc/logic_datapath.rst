@@ -115,7 +115,9 @@ against ``bench/lib/stimulus.py``. The same run lints the three modules with
 ``verilator --lint-only -Wall`` and synthesises each with Yosys (``read_slang``,
 ``synth``) with no latch.
 
-``bench/lib/pd_votes.py`` counts the votes of words recorded from the transistor lane. It
-feeds them through ``nikso_des2`` and the detector of ``nikso_cdr`` in
-``bench/logic/pd_votes_tb.sv`` with ``track`` low and returns each word's late and early
-counts.
+``bench/lib/pd_votes.py`` counts the votes of words recorded from the transistor lane.
+``words_from_streams`` pairs the lane's CK2G cycles of DE, DO, EE and EO into CK1G words,
+and ``count_votes`` feeds the words through ``nikso_des2`` and the detector of ``nikso_cdr``
+in ``bench/logic/pd_votes_tb.sv`` with ``track`` low and returns each word's late and early
+counts. The testbench also reads a file of DE DO EE EO fields directly (``+words=FILE``,
+``+binary`` for binary fields).

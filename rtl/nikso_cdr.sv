@@ -21,13 +21,11 @@ module nikso_cdr (
     // Phase in codes with 10 fractional bits, frequency in 1/1024 code a word. At 16 UI a
     // word and 64 codes a UI, 1000 ppm is 1048.6 units, so the integrator stops at 1049.
     //
-    // integral_gain is the integrator step in 1/1024 code a word. Near lock the mean vote
-    // sign is the frequency error over Kp, so the integrator settles with a time constant of
-    // 1024 / integral_gain words, and its limit cycle with three words of delay swings it by
-    // about three steps either way. We acquire with gain 8 for 512 words, then use 2 for
-    // 512 words and 1 from then on: 300 ppm is then within 10% after about 500 words and
-    // within 6 units (6 ppm) after 2048. Kp of one code is large against the integrator's
-    // overshoot over the delay, so gains up to 15 stay stable with a delay of 1 to 5 words.
+    // integral_gain is the integrator step in 1/1024 code a word, and near lock the
+    // integrator settles with a time constant of 1024 / integral_gain words. We acquire with
+    // 8 for 512 words, then use 2 for 512 words and 1 from then on, which brings 300 ppm
+    // within 10% by word 500 and within 7 steps by word 2048. One code of Kp is large against
+    // what the integrator adds over a three-word delay, so every gain up to 15 is stable.
     //
     // The limit cycle leaves the integrator up to 3.4 ppm off at any one word, and a held
     // frequency off by more than 2 ppm drifts by more than 0.3 UI over a 10 us idle. So the

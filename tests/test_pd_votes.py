@@ -65,6 +65,27 @@ def test_slice_stream_fields_read_through_the_1_to_2_stage(tmp_path, name, flag)
     assert pd_votes.parse_votes(result.stdout, len(KNOWN)) == [k[2] for k in KNOWN]
 
 
+def test_words_from_streams_pair_ck2g_cycles():
+    streams = {name: [] for name in ("de", "do", "ee", "eo")}
+    for line in (CASES / "pd_votes_fields.txt").read_text().splitlines()[1:]:
+        fields = [int(field, 16) for field in line.split()]
+        for half in range(2):
+            for name, value in zip(("de", "do", "ee", "eo"), fields):
+                streams[name].append([(value >> (4 * half + i)) & 1 for i in range(4)])
+    data, edges = pd_votes.words_from_streams(streams["de"], streams["do"], streams["ee"], streams["eo"])
+    assert (data, edges) == ([k[0] for k in KNOWN], [k[1] for k in KNOWN])
+    # an odd last cycle is left out
+    odd = {name: rows + [[1, 0, 1, 0]] for name, rows in streams.items()}
+    assert pd_votes.words_from_streams(odd["de"], odd["do"], odd["ee"], odd["eo"])[0] == data
+
+
+@pytest.mark.parametrize("rows", [[[0, 1, 0]] * 2, [[0, 1, 0, 2]] * 2, [[0, 1, 0, 1]]])
+def test_words_from_streams_rejects_bad_rows(rows):
+    good = [[0, 1, 0, 1]] * len(rows)
+    with pytest.raises(pd_votes.VotesError):
+        pd_votes.words_from_streams(rows, good, good, good)
+
+
 def test_bad_line_stops_the_testbench(tmp_path):
     image = pd_votes.build(tmp_path)
     words = tmp_path / "bad.txt"

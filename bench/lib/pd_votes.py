@@ -55,6 +55,37 @@ def check_words(words, name):
     return [int(word) for word in words]
 
 
+def words_from_streams(data_even, data_odd, edge_even, edge_odd):
+    """CK1G data and edge words from the four slice streams.
+
+    Each stream holds one row of 4 bits (bit i is DE_i, DO_i, EE_i or EO_i) a CK2G cycle.
+    Cycles pair up as the 1:2 stage pairs them, the earlier one in bits 0 to 7, and an odd
+    last cycle is left out.
+    """
+    streams = []
+    for name, stream in (("DE", data_even), ("DO", data_odd), ("EE", edge_even), ("EO", edge_odd)):
+        rows = [list(row) for row in stream]
+        for row in rows:
+            if len(row) != 4 or any(isinstance(b, bool) or not isinstance(b, numbers.Integral)
+                                    or b not in (0, 1) for b in row):
+                raise VotesError(f"{name} rows must be four bits of 0 or 1, got {row!r}")
+        streams.append(rows)
+    if len({len(rows) for rows in streams}) != 1 or len(streams[0]) < 2:
+        raise VotesError("the four streams must hold the same number of CK2G cycles, at least two")
+    data_words, edge_words = [], []
+    for cycle in range(0, len(streams[0]) - 1, 2):
+        data = edge = 0
+        for half in range(2):
+            de, do, ee, eo = (rows[cycle + half] for rows in streams)
+            for i in range(4):
+                shift = 8 * half + 2 * i
+                data |= int(de[i]) << shift | int(do[i]) << (shift + 1)
+                edge |= int(eo[i]) << shift | int(ee[i]) << (shift + 1)
+        data_words.append(data)
+        edge_words.append(edge)
+    return data_words, edge_words
+
+
 def write_words(path, data_words, edge_words):
     lines = [f"{data:04x} {edge:04x}\n" for data, edge in zip(data_words, edge_words)]
     Path(path).write_text("".join(lines))
