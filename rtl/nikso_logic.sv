@@ -92,6 +92,8 @@ module nikso_logic (
     logic        valid_1g;
     logic [6:0]  code;
     logic signed [11:0] frequency;
+    logic [31:0] piw_1g;
+    logic [1:0]  pis_1g;
     logic        transitions;
     logic        synced;
     logic [15:0] errors;
@@ -189,7 +191,7 @@ module nikso_logic (
     nikso_cdr cdr (
         .ck1g, .rst_n(rst_ck1g_n), .data_word, .edge_word,
         .track(track_1g), .hold(hold_1g), .integral_gain(integral_gain_1g),
-        .votes_late, .votes_early, .code, .frequency, .piw, .pis, .transitions
+        .votes_late, .votes_early, .code, .frequency, .piw(piw_1g), .pis(pis_1g), .transitions
     );
 
     nikso_prbs prbs (
@@ -205,6 +207,22 @@ module nikso_logic (
         .hyst, .trimc, .trimc_cal, .trim_de, .trim_do, .trim_ee, .trim_eo,
         .done(cal_done), .fail(cal_failed)
     );
+
+    // INTERPOLATOR CODE BUS
+    // nikso_picode opens its latches for a short pulse after each CK2G rising edge, and CK1G
+    // rises with one of those edges. The code is therefore moved a second time on the CK2G
+    // falling edge that follows, a quarter of a CK1G period after the loop register and a
+    // quarter before the CK2G edge that loads it. The other slice controls are levels that
+    // the slice never samples on CK2G.
+    always_ff @(negedge ck2g or negedge rst_ck2g_n) begin
+        if (!rst_ck2g_n) begin
+            piw <= '0;
+            pis <= '0;
+        end else begin
+            piw <= piw_1g;
+            pis <= pis_1g;
+        end
+    end
 
     // IDLE LINE
     // Calibration toggles the samplers itself, so the line counts as idle while it runs and

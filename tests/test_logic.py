@@ -165,7 +165,7 @@ def test_bringup_to_data_and_through_idle(tmp_path):
     found = rtl.figures(text, required=[
         "calibrated_state", "acquire_waits", "cal_fail", "locked", "word_valid", "readback_matches",
         "integral_gain_arrived", "tracking_gain", "errors_before_idle", "idle_status", "final_state",
-        "final_cal_fail", "visited_error", "visited_idle"])
+        "final_cal_fail", "visited_error", "visited_idle", "code_moves", "code_moves_after_rise"])
     assert found["calibrated_state"] == 3 and found["cal_fail"] == 0, text
     assert found["acquire_waits"] == 1, text
     assert found["locked"] == 1 and found["word_valid"] == 1, text
@@ -176,6 +176,9 @@ def test_bringup_to_data_and_through_idle(tmp_path):
     assert found["idle_status"] == 1 and found["visited_idle"] == 1
     assert found["final_state"] == 5 and found["final_cal_fail"] == 0
     assert found["visited_error"] == 0
+    # the code bus moves only away from the CK2G rising edge that the slice latches on
+    assert found["code_moves"] > 1000
+    assert found["code_moves_after_rise"] == 0
 
 
 @pytest.mark.parametrize("case", ["offset", "data"])

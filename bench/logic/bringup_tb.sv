@@ -151,6 +151,21 @@ module bringup_tb;
         end
     end
 
+    // CODE BUS TIMING
+    // The slice's code register latches for a short pulse after each CK2G rising edge.
+    realtime last_rise = 0;
+    int      code_moves = 0;
+    int      code_moves_after_rise = 0;
+
+    always @(posedge ck2g) last_rise = $realtime;
+
+    always @({pis, piw}) begin
+        if (slice_rstb) begin
+            code_moves++;
+            if ($realtime - last_rise < 100.0) code_moves_after_rise++;
+        end
+    end
+
     // HOST
     task automatic host(input logic write, input logic [5:0] address, input logic [15:0] value,
                         output logic [15:0] result);
@@ -266,6 +281,8 @@ module bringup_tb;
         $display("final_cal_fail = %0d", cal_fail);
         $display("visited_error = %0d", visited[7]);
         $display("visited_idle = %0d", visited[6] > 0);
+        $display("code_moves = %0d", code_moves);
+        $display("code_moves_after_rise = %0d", code_moves_after_rise);
         $finish;
     end
 
