@@ -127,7 +127,7 @@ module nikso_frontend
         if (ready) begin
             // the bench's grid times are rounded to 1 fs
             position = $realtime / step;
-            grid = longint'($floor(position + 1.0e-3));
+            grid = floor_near(position + 1.0e-3, next_step);
             on_grid = position - grid < 1.0e-3;
             while (next_step < grid || (!on_grid && next_step == grid))
                 compute_step(pad_last, common_last);

@@ -137,6 +137,12 @@ package nikso_model_pkg;
         return step;
     endfunction
 
+    // Floor of x for x above reference - 64, by truncation rather than a rounding call,
+    // which is a measurable share of the run time at one call a pad step.
+    function automatic longint floor_near(real x, longint reference);
+        return reference - 64 + longint'($rtoi(x - real'(reference) + 64.0));
+    endfunction
+
     // RANDOM NUMBERS
     // splitmix64, one stream for each block so that a change in one leaves the others alone
     function automatic longint unsigned next_random(ref longint unsigned state);

@@ -47,11 +47,11 @@ module nikso_sampler
         longint index, stop;
         real area, from, to;
         if (last - first < 1.0e-9) begin
-            index = longint'($floor(last));
+            index = floor_near(last, newest);
             return value_at(index, last - index);
         end
-        index = longint'($floor(first));
-        stop = longint'($floor(last));
+        index = floor_near(first, newest);
+        stop = floor_near(last, newest);
         area = 0.0;
         for (longint i = index; i <= stop; i++) begin
             from = (first > i) ? first : real'(i);
@@ -86,7 +86,7 @@ module nikso_sampler
         pending_last = (pending_fired - delay) / step;
         pending_first = pending_last - aperture / step;
         if (pending_first >= 0.0) begin
-            needed = longint'($ceil(pending_last));
+            needed = floor_near(pending_last, newest) + 1;
             pending = 1;
             if (newest >= needed) decide();
             else -> late;

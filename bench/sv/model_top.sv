@@ -8,8 +8,8 @@ module model_top;
 
     // RUN OPTIONS
     bit    half, prbs31, fixed, eye_mode, data_after_cal;
-    int    bits_wanted, fixed_code, seed;
-    real   ui, period, step, ppm, sj_uipp, sj_hz, rj_ui, vdd, common_mode;
+    int    bits_wanted, fixed_code, seed, steps_per_quarter;
+    real   ui, period, step, quarter_steps, ppm, sj_uipp, sj_hz, rj_ui, vdd, common_mode;
     real   data_start, idle_start, idle_end, lock_timeout, stop_time;
     string trace_path, eye_out_path, eye_bits_path;
 
@@ -19,6 +19,10 @@ module model_top;
         period = half ? 250.0 : 125.0;
         ui = period / 2.0;
         step = pad_step();
+        quarter_steps = period / 4.0 / step;
+        steps_per_quarter = (quarter_steps - $floor(quarter_steps + 0.5) < 1.0e-9
+                             && quarter_steps - $floor(quarter_steps + 0.5) > -1.0e-9)
+                            ? int'($floor(quarter_steps + 0.5)) : 0;
         seed = plusarg_int("seed", 1);
         bits_wanted = plusarg_int("bits", 100000);
         ppm = plusarg_real("ppm", 0.0);
@@ -51,23 +55,28 @@ module model_top;
     // BENCH CLOCKS
     logic CK0 = 0, CK90 = 0, CK180 = 0, CK270 = 0, ckref = 0;
 
-    // CK0 rises at n * period, the others follow a quarter period apart.
+    // CK0 rises at n * period, the others follow a quarter period apart. When the pad grid
+    // holds the quarter points the far end's process moves the clocks too, which saves a
+    // process wake-up at each of them.
+    longint quarter_index = 0;
+
+    function automatic void clock_quarter();
+        case (quarter_index % 4)
+            0: begin
+                CK0 = 1; CK180 = 0;
+                if (quarter_index % 16 == 0) ckref = ~ckref;
+            end
+            1: begin CK90 = 1; CK270 = 0; end
+            2: begin CK0 = 0; CK180 = 1; end
+            default: begin CK90 = 0; CK270 = 1; end
+        endcase
+        quarter_index++;
+    endfunction
+
     initial begin
-        longint quarter_index = 0;
-        int rises = 0;
         #0;
-        forever begin
-            case (quarter_index % 4)
-                0: begin
-                    CK0 = 1; CK180 = 0;
-                    if (rises % 4 == 0) ckref = ~ckref;
-                    rises++;
-                end
-                1: begin CK90 = 1; CK270 = 0; end
-                2: begin CK0 = 0; CK180 = 1; end
-                default: begin CK90 = 0; CK270 = 1; end
-            endcase
-            quarter_index++;
+        if (steps_per_quarter == 0) forever begin
+            clock_quarter();
             #(quarter_index * period / 4.0 - $realtime);
         end
     end
@@ -247,15 +256,13 @@ module model_top;
         launch_count++;
     endfunction
 
-    // The index is rounded from half a sample below, which floors a non-negative position
-    // without a call into the maths library.
+    // Truncation floors the non-negative position without a rounding call.
     function automatic real pulse_at(real offset);
         real position;
         int index;
         if (offset < 0.0) return 0.0;
         position = offset * pulse_rate;
-        index = int'(position - 0.5);
-        if (index < 0) index = 0;
+        index = $rtoi(position);
         if (index >= pulse_samples) return 0.0;
         return pulse[index] + (position - index) * (pulse[index + 1] - pulse[index]);
     endfunction
@@ -348,6 +355,7 @@ module model_top;
         last_written = -1;
         n = 0;
         forever begin
+            if (steps_per_quarter > 0 && n % steps_per_quarter == 0) clock_quarter();
             vpad = pad_voltage($realtime);
             PADP = common_mode + vpad / 2.0;
             PADN = common_mode - vpad / 2.0;
