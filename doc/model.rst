@@ -77,8 +77,10 @@ v_out over the aperture, from t_f − samp_aperture_s to t_f, and it decides 1 w
    \bar v_{out} + \sigma_d\,g > V_{os} - T \cdot \Delta_T
 
 where V_os is samp_offset_de_v (do, ee, eo), T the two's complement trim, Δ_T =
-samp_trim_step_v and σ_d = samp_noise_v. Q changes at the edge. samp_decision_s is only
-checked: it must stay below 62.5 ps, the time after which DO is shifted.
+samp_trim_step_v and σ_d = samp_noise_v. Q changes at the edge. When the front-end delay is
+shorter than about two pad steps, the front end may not have reached the end of the window
+at the edge, and the decision then waits for it, for at most samp_decision_s.
+samp_decision_s must stay below 62.5 ps, the time after which DO is shifted.
 
 Interpolator, clock buffers and divider
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -144,7 +146,8 @@ Immediate assertions end the run with ``$error`` (Verilator stops on the first):
 - the CK0 period is more than 2% away from 125 ps (250 ps with HALF high);
 - the pad common mode leaves 0.35 to 0.55 V, IREF leaves 19 to 21 µA, or VDD leaves 0.665
   to 0.735 V, checked at every pad step;
-- a sampler's aperture window has left the front end's history.
+- a sampler's aperture window has left the front end's history, or the front end has not
+  reached it within samp_decision_s of the edge.
 
 Testbench
 ---------
@@ -208,6 +211,24 @@ UI/8       0.599       0.70        0.04 mean, 0.58 rms, 0.93 worst
 UI/4       0.597       0.73        −0.48 mean, 1.77 rms, 3.41 worst
 =========  ==========  ==========  ===================================
 
-We keep UI/8 as the default. The simulation's cost is in its time steps rather than in the
-arithmetic, so the front end and the samplers add none of their own. At UI/8 a period of
-the 8 GHz clock has 16 pad steps and four clock-buffer edges.
+The simulation's cost is in its time steps rather than in the arithmetic, so the front end
+and the samplers add none of their own: the front end computes on pad moves and clock-buffer
+edges, and a sampler decides inside the time step of its clock edge. At UI/8 a period of
+the 8 GHz clock has 16 pad steps, which also carry the bench clocks, and four clock-buffer
+edges. The Verilator build uses ``-O2``, which ran about 40% faster than its default ``-Os``.
+
+A run of 10^7 bits at 300 ppm with 0.2 UIpp of sinusoidal jitter at 4 MHz, at a fixed code
+on the hand-written typical set, took these CPU seconds from the bench's own process clock
+(625 µs simulated, on the shared 8-core machine at a load of 7 to 8):
+
+=========  ===========  ==================
+Pad step   CPU (s)      Bits a CPU second
+=========  ===========  ==================
+UI/8       150.1        66,600
+UI/4       91.1         109,800
+=========  ===========  ==================
+
+We keep UI/8 as the default, because its crossings stay within 1 ps of UI/16 while UI/4
+moves them by up to 3.4 ps. UI/8 misses the aim of 10^7 bits in 120 CPU seconds on the
+loaded machine. UI/4 meets it, and ``+pad_step_ps=15.625`` selects it for the long jitter
+runs if a 1.8 ps rms crossing error is accepted there.

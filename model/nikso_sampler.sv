@@ -67,7 +67,6 @@ module nikso_sampler
     real    pending_last, pending_first, pending_fired;
     int     pending_code;
     longint needed;
-    bit     pending = 0;
 
     function automatic void decide();
         real level, trip;
@@ -76,7 +75,6 @@ module nikso_sampler
         level = window_mean(pending_first, pending_last) + noise_rms * gauss(random_state);
         trip = offset - pending_code * trim_step;
         Q <= level > trip;
-        pending = 0;
     endfunction
 
     always @(negedge CLK) begin
@@ -87,7 +85,6 @@ module nikso_sampler
         pending_first = pending_last - aperture / step;
         if (pending_first >= 0.0) begin
             needed = floor_near(pending_last, newest) + 1;
-            pending = 1;
             if (newest >= needed) decide();
             else -> late;
         end
