@@ -65,3 +65,10 @@ def test_garbled_and_absent_figure_files_fail(tmp_path):
         budget.read_figures([path])
     with pytest.raises(budget.BudgetError):
         budget.read_figures([tmp_path / "absent.txt"])
+
+
+def test_block_decks_take_the_worst_corner_in_any_order():
+    rows, _, _ = budget.cpu({"tt": 240.0, "ss_hot": 280.0})
+    assert rows[-1][2] == 280.0
+    rows, _, _ = budget.cpu({"ss_hot": 280.0, "tt": 240.0})
+    assert rows[-1][2] == 280.0

@@ -312,3 +312,41 @@ def test_data_centre_error_across_the_wrap():
     eo = (ee + period / 2) % period
     do = (de + period / 2 + 2e-12) % period
     assert mp.data_centre_error(de, do, ee, eo, period) == pytest.approx(2e-12, abs=1e-16)
+
+
+def test_worst_picks_do_not_depend_on_order():
+    period = 125e-12
+    time = np.arange(0, 1e-9, 0.25e-12)
+    early = (time % period) < 0.47 * period
+    late = (time % period) < 0.52 * period
+    first = np.where(time > 500e-12, late, early) * 0.7
+    second = np.where(time > 500e-12, early, late) * 0.7
+    for wave in (first, second):
+        assert mp.duty(time, wave, 0.35, [400e-12, 900e-12], period) == pytest.approx(0.47, abs=0.005)
+    lead, lag = [0.0, 0.0], [31.25e-12 + 2e-12, 31.25e-12 - 1e-12]
+    assert mp.lag_error(lead, lag, period / 4, period) == pytest.approx(2e-12)
+    assert mp.lag_error(lead[::-1], lag[::-1], period / 4, period) == pytest.approx(2e-12)
+    de = np.array([10e-12, 10e-12])
+    ee = de + period / 4
+    eo = ee + period / 2
+    do = de + period / 2 + np.array([0.5e-12, -3e-12])
+    assert mp.data_centre_error(de, do, ee, eo, period) == pytest.approx(3e-12, abs=1e-16)
+    assert mp.data_centre_error(de, do[::-1], ee, eo, period) == pytest.approx(3e-12, abs=1e-16)
+
+
+def test_pi_table_orders_the_codes():
+    period, dwell, lead = 125e-12, 250e-12, 1e-9
+    codes = list(range(8, 128, 8)) + [0]
+    time = np.arange(0, lead + len(codes) * dwell, 0.25e-12)
+    wave = np.zeros_like(time)
+    # a code reaches the clock 30 ps after it changes, as through the slices and buffers
+    for j, code in enumerate(codes):
+        start = lead + (j - 0.5) * dwell + 30e-12
+        inside = (time >= start) & (time < start + dwell)
+        wave[inside] = clock(time[inside], true_phase(code) % period, period)
+    first = (time < lead - 0.5 * dwell + 30e-12)
+    wave[first] = clock(time[first], true_phase(0) % period, period)
+    waves = {net: wave for net in ("ckdb", "ckd", "ckeb", "cke")}
+    table, measured = mp.pi_table(time, waves, 0.35, codes, lead, dwell, period)
+    assert measured["de"] == pytest.approx(true_phase(np.arange(0, 128, 8)) % period, abs=0.3e-12)
+    assert table["do"] == pytest.approx(true_phase(np.arange(128)), abs=0.3e-12)

@@ -362,12 +362,15 @@ def interpolate_turn(codes, times, period, codes_per_turn=CODES):
 
 
 def pi_table(time, waves, level, codes, lead, dwell, period):
-    """Continuous firing times of DE, DO, EE and EO at every code, and the measured ones."""
+    """Continuous firing times of DE, DO, EE and EO at every code, and the measured ones in
+    the order of their codes; code j of the run holds until lead + (j + 1/2) dwell."""
     ends = lead + (np.arange(len(codes)) + 0.5) * dwell
+    order = np.argsort(codes)
+    ordered = np.asarray(codes)[order]
     measured, table = {}, {}
     for stream, net in (("de", "ckdb"), ("do", "ckd"), ("ee", "ckeb"), ("eo", "cke")):
-        measured[stream] = firing_times(time, waves[net], level, ends, period)
-        table[stream] = interpolate_turn(codes, measured[stream], period)
+        measured[stream] = firing_times(time, waves[net], level, ends, period)[order]
+        table[stream] = interpolate_turn(ordered, measured[stream], period)
     return table, measured
 
 
