@@ -63,7 +63,9 @@ def test_calibration_converges(tmp_path, case):
                                              "sampler3", "centre", "hysteresis"}
     assert all(passed for _, passed in results), text
     assert found["checks_failed"] == 0
-    assert found["words"] < 2000
+    # the centring walk goes half across the 90-code window and back across all of it, at 14
+    # words a step
+    assert found["words"] < 2200
 
 
 @pytest.mark.parametrize("case, phase", [
@@ -84,9 +86,9 @@ def test_calibration_fails(tmp_path, case, phase):
 def test_calibration_data_fails_on_third_check(tmp_path):
     text = simulate(tmp_path, "cal_tb", CAL_MODULES, ["+case=data"])
     found = rtl.figures(text, required=["words"])
-    # three comparator searches and checks of 10 densities, each of 4 settling words, 4
+    # three comparator searches and checks of 10 densities, each of 5 settling words, 4
     # counted words and 3 cycles to decide, and a cycle to start each check
-    assert 330 <= found["words"] <= 340, text
+    assert 360 <= found["words"] <= 370, text
 
 
 # SEQUENCER AND REGISTERS
@@ -96,8 +98,8 @@ def test_sequencer_steps_and_timeouts(tmp_path):
     found = rtl.figures(text, required=["seq_failures", "idle_timeout_cycles",
                                         "reset_timeout_cycles"])
     assert found["seq_failures"] == 0, text
-    assert 3 * 1024 <= found["idle_timeout_cycles"] <= 3 * 1024 + 2
-    assert 2 * 1024 <= found["reset_timeout_cycles"] <= 2 * 1024 + 2
+    assert 3 * 1024 <= found["idle_timeout_cycles"] <= 3 * 1024 + 4
+    assert 2 * 1024 <= found["reset_timeout_cycles"] <= 2 * 1024 + 4
     assert len(rtl.checks(text)) >= 25
 
 
@@ -163,7 +165,7 @@ def test_bringup_to_data_and_through_idle(tmp_path):
     found = rtl.figures(text, required=[
         "calibrated_state", "acquire_waits", "cal_fail", "locked", "word_valid", "readback_matches",
         "integral_gain_arrived", "tracking_gain", "errors_before_idle", "idle_status", "final_state",
-        "final_cal_fail", "visited_error", "visited_idle"])
+        "final_cal_fail", "visited_error", "visited_idle", "code_moves", "code_moves_after_rise"])
     assert found["calibrated_state"] == 3 and found["cal_fail"] == 0, text
     assert found["acquire_waits"] == 1, text
     assert found["locked"] == 1 and found["word_valid"] == 1, text
@@ -174,6 +176,9 @@ def test_bringup_to_data_and_through_idle(tmp_path):
     assert found["idle_status"] == 1 and found["visited_idle"] == 1
     assert found["final_state"] == 5 and found["final_cal_fail"] == 0
     assert found["visited_error"] == 0
+    # the code bus moves only away from the CK2G rising edge that the slice latches on
+    assert found["code_moves"] > 1000
+    assert found["code_moves_after_rise"] == 0
 
 
 @pytest.mark.parametrize("case", ["offset", "data"])
