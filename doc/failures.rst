@@ -430,8 +430,8 @@ Interpolator code steps of two codes across a quadrant
 
 The model bench (``bench/sv/model_top.sv`` on the hand-written typical parameters of
 ``tests/cases/model_params``, PRBS7 at 300 ppm with 0.2 UIpp of sinusoidal jitter at 4 MHz,
-seed 1) stopped on the model's code-register assertion about 0.8 µs after lock: S1 flipped
-while pair B carried one unit before and after the load (code 63 to 65 or back). A
+seed 1) stopped on the model's code-register assertion within 1 µs of lock: S1 or S0 flipped
+while its pair carried current before and after the load (codes 63 and 65, or 31 and 33). A
 single-code step never does this. The loop's next code is the phase plus the integrator plus
 or minus one code, so a word can move the code by two while the integrator is large, and the
 encoder sends that step to the slice in one load. The same run without frequency offset
