@@ -133,3 +133,51 @@ def test_read_pi_table_rejects_a_short_table(tmp_path):
     path.write_text("0 1e-12 2e-12 3e-12 4e-12\n")
     with pytest.raises(model_run.ModelRunError):
         model_run.read_pi_table(path)
+
+
+def eye_at_step(folder, step_ps, name):
+    bits = stimulus.prbs7(EYE_BITS)
+    (folder / "eye_bits.txt").write_text("".join(f"{bit}\n" for bit in bits))
+    model_run.run(folder, case(eye_out=name, eye_bits="eye_bits.txt", data_start=DATA_START_NS, hyst=2,
+                               pad_step_ps=step_ps))
+    data = np.loadtxt(folder / name)
+    start = DATA_START_NS * 1e-9
+    delay = measure.find_delay(data[:, 0], data[:, 1], np.array(bits[:64]), UI, start, 1.5e-9)
+    return measure.eye(data[:, 0], data[:, 1], np.array(bits), UI, start + delay, 32, EYE_BITS - 10), data
+
+
+def zero_crossings(data):
+    time, value = data[:, 0], data[:, 1]
+    index = np.nonzero(np.sign(value[1:]) != np.sign(value[:-1]))[0]
+    return time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+
+
+def test_default_pad_step_agrees_with_a_step_half_as_long(folder):
+    coarse, coarse_wave = eye_at_step(folder, 7.8125, "eye_ui8.txt")
+    fine, fine_wave = eye_at_step(folder, 3.90625, "eye_ui16.txt")
+    assert abs(coarse["eye_height"] - fine["eye_height"]) < 0.01 * fine["eye_height"]
+    assert abs(coarse["eye_width_ui"] - fine["eye_width_ui"]) <= 2 / 64
+    reference = zero_crossings(fine_wave)
+    moved = np.array([np.min(np.abs(zero_crossings(coarse_wave) - time)) for time in reference])
+    assert reference.size > 100
+    assert np.sqrt(np.mean(moved ** 2)) < 1.0e-12
+
+
+def test_training_through_the_logic_locks_without_errors(folder):
+    figures = model_run.run(folder, case(bits=20000, trace="trace.txt"))
+    assert figures["state"] == 5 and figures["locked"] == 1 and figures["cal_fail"] == 0
+    assert figures["bits_checked"] >= 20000 and figures["bit_errors"] == 0
+    assert figures["bench_bits_checked"] >= 20000 and figures["bench_bit_errors"] == 0
+    assert figures["data_start_ns"] > figures["cal_done_ns"]
+    trace = np.loadtxt(folder / "trace.txt")
+    assert trace.shape[1] == 10
+    assert set(trace[:, 1].astype(int)) >= {2, 5}            # calibrate, data
+
+
+def test_relock_after_idle_at_zero_offset(folder):
+    figures = model_run.run(folder, case(bits=60000, data_start=3000, idle_start=4000, idle_ns=2000))
+    assert figures["state"] == 5
+    assert figures["bits_after_idle"] > 20000
+    # errors are allowed in the first 64 words after the idle, none after them
+    assert figures["errors_after_idle"] == 0
+    assert figures["bench_bit_errors"] == 0
