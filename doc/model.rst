@@ -192,9 +192,13 @@ then only compares, so a slip after an idle shows as errors. In the relock run i
 (``errors_after_idle``). The bench prints every figure as a ``name = number`` line, with
 its own CPU seconds from the process clock.
 
-``bench/lib/model_run.py`` builds the bench (``build(folder)``) and runs it
-(``run(folder, plusargs)``), failing on a missing binary, a non-zero exit, an assertion or
-a figure it cannot read.
+``bench/lib/model_run.py`` builds the bench (``build(folder)``, Verilator with two jobs at
+most, again only when a source changes) and runs it (``run(folder, plusargs)``), failing on
+a missing binary, a non-zero exit, an assertion or a figure it cannot read. ``eye(folder,
+params_folder, bits, data_start_ns, ...)`` runs the eye mode on a bit list and folds the
+sampler input with ``measure.eye``, so the model's eye is taken on the same bits and by the
+same code as the transistor lane's. A fixed code or trim (``hyst``, ``trimc``, ``trimde``
+and so on) is passed as a plusarg, for example the trained codes of a training run.
 
 Pad step and speed
 ------------------

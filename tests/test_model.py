@@ -31,14 +31,8 @@ def case(**extra):
 
 @pytest.fixture(scope="module")
 def eye(folder):
-    bits = stimulus.prbs7(EYE_BITS)
-    (folder / "eye_bits.txt").write_text("".join(f"{bit}\n" for bit in bits))
-    model_run.run(folder, case(eye_out="eye.txt", eye_bits="eye_bits.txt", data_start=DATA_START_NS, hyst=2))
-    data = np.loadtxt(folder / "eye.txt")
-    start = DATA_START_NS * 1e-9
-    delay = measure.find_delay(data[:, 0], data[:, 1], np.array(bits[:64]), UI, start, 1.5e-9)
-    result = measure.eye(data[:, 0], data[:, 1], np.array(bits), UI, start + delay, 32, EYE_BITS - 10)
-    return start + delay + result["eye_centre_ui"] * UI, result
+    result = model_run.eye(folder, CASE, stimulus.prbs7(EYE_BITS), DATA_START_NS, hyst=2)
+    return DATA_START_NS * 1e-9 + result["delay"] + result["eye_centre_ui"] * UI, result
 
 
 def centre_code(eye):
@@ -102,6 +96,11 @@ def test_missing_parameter_fails(folder, tmp_path):
     options["params"] = tmp_path / "params.txt"
     with pytest.raises(model_run.ModelRunError, match="fe_tau_s missing"):
         model_run.run(folder, options)
+
+
+def test_eye_needs_enough_bits(folder):
+    with pytest.raises(model_run.ModelRunError):
+        model_run.eye(folder, CASE, [0, 1] * 20, DATA_START_NS)
 
 
 def test_run_without_binary_fails(tmp_path):

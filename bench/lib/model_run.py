@@ -141,6 +141,34 @@ def code_for_phase(table, target, unit_interval, aperture=0.0):
     return min(range(128), key=error)
 
 
+def eye(folder, params_folder, bits, data_start_ns, unit_interval=62.5e-12, first_bit=32, rate="16g",
+        **plusargs):
+    """The model's eye at the sampler inputs for a bit list launched at data_start_ns.
+
+    Runs the bench in eye mode with the given codes (hyst, trimc, ...) and folds the
+    written sampler input with measure.eye over bits first_bit to the last but ten.
+    Returns the eye dictionary with the delay from launch to the sampler inputs added.
+    """
+    import numpy as np
+    import measure
+    folder = Path(folder)
+    bits = [int(bit) for bit in bits]
+    if len(bits) < first_bit + 64:
+        raise ModelRunError("eye needs at least first_bit + 64 bits")
+    (folder / "eye_bits.txt").write_text("".join(f"{bit}\n" for bit in bits))
+    options = case_files(params_folder, rate)
+    options.update(plusargs)
+    options.update({"eye_out": "eye.txt", "eye_bits": "eye_bits.txt", "data_start": data_start_ns})
+    run(folder, options)
+    data = np.loadtxt(folder / "eye.txt")
+    start = data_start_ns * 1e-9
+    delay = measure.find_delay(data[:, 0], data[:, 1], np.array(bits[:64]), unit_interval, start, 1.5e-9)
+    result = measure.eye(data[:, 0], data[:, 1], np.array(bits), unit_interval, start + delay, first_bit,
+                         len(bits) - 10)
+    result["delay"] = delay
+    return result
+
+
 if __name__ == "__main__":
     import argparse
     parser = argparse.ArgumentParser(description="run the model bench on one parameter folder")
