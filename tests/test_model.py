@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -180,3 +181,47 @@ def test_relock_after_idle_at_zero_offset(folder):
     # errors are allowed in the first 64 words after the idle, none after them
     assert figures["errors_after_idle"] == 0
     assert figures["bench_bit_errors"] == 0
+
+
+@pytest.fixture(scope="module")
+def frontend_bench():
+    folder = ROOT / "build" / "frontend_test"
+    binary = folder / "frontend_tb"
+    sources = [ROOT / "model" / "nikso_model_pkg.sv", ROOT / "model" / "nikso_frontend.sv",
+               ROOT / "tests" / "cases" / "frontend_tb.sv"]
+    if not binary.exists() or binary.stat().st_mtime < max(path.stat().st_mtime for path in sources):
+        result = subprocess.run(["verilator", "--binary", "--timing", "--assert", "-j", "2", "-Wno-fatal",
+                                 "-Wno-lint", "-Wno-style", "-Wno-ZERODLY", "--Mdir", str(folder), "-o",
+                                 "frontend_tb", "--top-module", "frontend_tb"] + [str(path) for path in sources],
+                                capture_output=True, text=True)
+        assert result.returncode == 0, result.stderr[-2000:]
+    return binary
+
+
+def frontend_figures(binary, tmp_path, *plusargs):
+    quiet = (CASE / "params.txt").read_text().replace("fe_noise_v 210e-6", "fe_noise_v 0")
+    (tmp_path / "params.txt").write_text(quiet)
+    result = subprocess.run([str(binary), f"+params={tmp_path / 'params.txt'}"] + list(plusargs),
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return model_run.parse_figures(result.stdout + "simulated_ns = 0\ncpu_seconds = 0\n")
+
+
+@pytest.mark.parametrize("hyst, trim, up, down", [
+    (2, 0, 0.4 + 7.85, 0.4 - 7.85),
+    (2, 10, 0.4 + 1.9 + 7.85 + 0.6, 0.4 + 1.9 - 7.85 - 0.6),
+    (3, -20, 0.4 - 3.8 + 8.2 + 1.2, 0.4 - 3.8 - 8.2 - 1.2),
+    (0, 0, 0.4, 0.4),
+])
+def test_frontend_trip_points_sit_at_centre_plus_minus_half_window(frontend_bench, tmp_path, hyst, trim, up, down):
+    # offset 0.4 mV, trim step 0.19 mV, windows 15.7 and 16.4 mV, widening 0.12 mV a code
+    figures = frontend_figures(frontend_bench, tmp_path, f"+hyst={hyst}", f"+trimc={trim}")
+    assert figures["trip_up_mv"] == pytest.approx(up, abs=0.01)
+    assert figures["trip_down_mv"] == pytest.approx(down, abs=0.01)
+
+
+def test_frontend_static_gain_and_limit(frontend_bench, tmp_path):
+    figures = frontend_figures(frontend_bench, tmp_path, "+hyst=0")
+    assert figures["out_at_2mv"] == pytest.approx(0.30 * np.tanh(20 * 1.6e-3 / 0.30), rel=1e-3)
+    figures = frontend_figures(frontend_bench, tmp_path, "+hyst=2")
+    assert figures["out_at_2mv"] == pytest.approx(0.30 * np.tanh(20 * (2.0 - 0.4 - 7.85) * 1e-3 / 0.30), rel=1e-3)
