@@ -435,6 +435,8 @@ while its pair carried current before and after the load (codes 63 and 65, or 31
 single-code step never does this. The loop's next code is the phase plus the integrator plus
 or minus one code, so a word can move the code by two while the integrator is large, and the
 encoder sends that step to the slice in one load. The same run without frequency offset
-locked and checked 200,000 bits without an error. The fix belongs in the loop: limit the
+locked and checked 200,000 bits without an error, with the loop near code 5, but a PRBS31
+run without offset, whose loop settled near code 64, stopped on the same assertion after
+about 3.5 µs of data. The fix belongs in the loop: limit the
 code sent to the slice to one step a load (for example one step on each of the two CK2G
 cycles of a word), so that a quadrant bit never flips under current.
