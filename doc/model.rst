@@ -236,3 +236,16 @@ We keep UI/8 as the default, because its crossings stay within 1 ps of UI/16 whi
 moves them by up to 3.4 ps. UI/8 misses the aim of 10^7 bits in 120 CPU seconds on the
 loaded machine. UI/4 meets it, and ``+pad_step_ps=15.625`` selects it for the long jitter
 runs if a 1.8 ps rms crossing error is accepted there.
+
+Running it
+----------
+
+A training run on one parameter folder, with the figures printed as ``name = value``::
+
+   python3 bench/lib/model_run.py build/model tests/cases/model_params bits=100000 trace=trace.txt
+
+The jitter run adds ``ppm=300 sj_uipp=0.2 sj_hz=4e6 bits=10000000``, the relock run
+``ppm=300 idle_start=NS idle_ns=10000``, and ``half`` runs at 8 Gb/s on the folder's
+``pulse_8g.txt``.
+``tests/test_model.py`` runs the model on the hand-written typical set of
+``tests/cases/model_params``.

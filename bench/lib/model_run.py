@@ -43,7 +43,7 @@ def logic_files():
 
 def build(folder, jobs=2):
     """Verilate the bench into folder, again only when a source or the command has changed."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     binary = folder / BINARY
     sources = [str(ROOT / name) for name in MODEL_FILES] + logic_files() + [str(ROOT / name) for name in BENCH_FILES]
     command = ["verilator", "--binary", "--timing", "--assert", "-O3", "-j", str(min(int(jobs), 2)),
@@ -100,7 +100,7 @@ def parse_figures(text):
 
 def run(folder, plusargs, timeout=None):
     """Run the built bench with plusargs (a dict, True for a bare flag) and return its figures."""
-    binary = Path(folder) / BINARY
+    binary = Path(folder).resolve() / BINARY
     if not binary.exists():
         raise ModelRunError(f"no model binary in {folder}, build it first")
     result = subprocess.run([str(binary)] + plusarg_list(plusargs), capture_output=True, text=True,
@@ -177,10 +177,12 @@ if __name__ == "__main__":
     parser.add_argument("plusargs", nargs="*", help="name=value or name")
     arguments = parser.parse_args()
     build(arguments.folder)
-    options = case_files(arguments.params)
+    extra = {}
     for item in arguments.plusargs:
         name, _, value = item.partition("=")
-        options[name] = value if value else True
+        extra[name] = value if value else True
+    options = case_files(arguments.params, "8g" if extra.get("half") else "16g")
+    options.update(extra)
     for name, value in run(arguments.folder, options).items():
         print(f"{name} = {value:g}")
     sys.exit(0)
