@@ -13,7 +13,7 @@ module nikso_frontend
     input  logic [7:0]   TRIMC,
     input  logic         CKD,              // wake-up only
     input  logic         CKE,
-    output real          history [RING],   // sampler input at pad step n in slot n % RING
+    output real          history [RING],   // sampler input at pad step n plus the delay, slot n % RING
     output longint       newest,           // last pad step written
     output real          out               // sampler input at the newest step
 );
@@ -37,8 +37,8 @@ module nikso_frontend
     // TRIMS
     function automatic void update_trims();
         int code;
-        if ($isunknown(HYST)) $error("front end: HYST is unknown (%b)", HYST);
-        if ($isunknown(TRIMC)) $error("front end: TRIMC is unknown (%b)", TRIMC);
+        assert (!$isunknown(HYST)) else $error("front end: HYST is unknown (%b)", HYST);
+        assert (!$isunknown(TRIMC)) else $error("front end: TRIMC is unknown (%b)", TRIMC);
         code = TRIMC[7] ? -int'(TRIMC[6:0]) : int'(TRIMC[6:0]);
         centre = offset + code * trim_step;
         half_window = window[HYST] / 2.0;
