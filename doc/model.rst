@@ -178,6 +178,8 @@ Plusarg               Meaning
 +hyst, +trimc,        fixed hysteresis code and trims in place of the logic's
 +trimde..+trimeo
 +piw=HEX, +pis=N      raw code pins, for the assertion tests
++clock_error=X,       bench clock period error (fraction), IREF in µA, pad common
++iref_ua, +vcm, +vdd  mode and supply in V, for the assertion tests
 +trace=FILE           every 64 words: state, code, integrator, trims, locked
 +eye_out=FILE,        eye mode: the bits of the list leave from t0 and the sampler
 +eye_bits=FILE        input is written at every pad step

@@ -78,9 +78,19 @@ def test_quadrant_flip_at_nonzero_weight_fires_an_assertion(folder):
         model_run.run(folder, case(piw="ff", pis=1, data_start=DATA_START_NS, bits=100))
 
 
-def test_supply_out_of_range_fires_an_assertion(folder):
-    with pytest.raises(model_run.ModelRunError, match="VDD"):
-        model_run.run(folder, case(vdd=0.60, code=0, data_start=DATA_START_NS, bits=100))
+@pytest.mark.parametrize("option, value, message", [
+    ("vdd", 0.60, "VDD"), ("vdd", 0.74, "VDD"), ("iref_ua", 25, "IREF"), ("vcm", 0.30, "common mode"),
+    ("vcm", 0.60, "common mode"), ("clock_error", 0.03, "CK0 period"), ("clock_error", -0.03, "CK0 period"),
+])
+def test_operating_point_out_of_range_fires_an_assertion(folder, option, value, message):
+    with pytest.raises(model_run.ModelRunError, match=message):
+        model_run.run(folder, case(code=0, data_start=DATA_START_NS, bits=100, **{option: value}))
+
+
+@pytest.mark.parametrize("option, value", [("vdd", 0.665), ("vdd", 0.735), ("clock_error", 0.015)])
+def test_operating_point_at_the_edge_of_its_range_runs(folder, option, value):
+    figures = model_run.run(folder, case(code=0, data_start=DATA_START_NS, bits=100, **{option: value}))
+    assert figures["simulated_ns"] > DATA_START_NS
 
 
 def test_missing_parameter_file_fails(folder, tmp_path):

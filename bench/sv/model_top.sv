@@ -9,7 +9,7 @@ module model_top;
     // RUN OPTIONS
     bit    half, prbs31, fixed, eye_mode, data_after_cal;
     int    bits_wanted, fixed_code, seed, steps_per_quarter;
-    real   ui, period, step, quarter_steps, ppm, sj_uipp, sj_hz, rj_ui, vdd, common_mode;
+    real   ui, period, clock_period, step, quarter_steps, ppm, sj_uipp, sj_hz, rj_ui, vdd, common_mode;
     real   data_start, idle_start, idle_end, lock_timeout, stop_time;
     string trace_path, eye_out_path, eye_bits_path;
 
@@ -18,8 +18,9 @@ module model_top;
         prbs31 = $test$plusargs("prbs31");
         period = half ? 250.0 : 125.0;
         ui = period / 2.0;
+        clock_period = period * (1.0 + plusarg_real("clock_error", 0.0));
         step = pad_step();
-        quarter_steps = period / 4.0 / step;
+        quarter_steps = clock_period / 4.0 / step;
         steps_per_quarter = (quarter_steps - $floor(quarter_steps + 0.5) < 1.0e-9
                              && quarter_steps - $floor(quarter_steps + 0.5) > -1.0e-9)
                             ? int'($floor(quarter_steps + 0.5)) : 0;
@@ -77,7 +78,7 @@ module model_top;
         #0;
         if (steps_per_quarter == 0) forever begin
             clock_quarter();
-            #(quarter_index * period / 4.0 - $realtime);
+            #(quarter_index * clock_period / 4.0 - $realtime);
         end
     end
 
@@ -192,7 +193,7 @@ module model_top;
     );
 
     initial begin
-        IREF = 20.0e-6;
+        IREF = plusarg_real("iref_ua", 20.0) * 1.0e-6;
         VDD = vdd;
         VSS = 0.0;
         PADP = common_mode;
