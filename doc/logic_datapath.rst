@@ -7,8 +7,13 @@ The 1:2 stage takes the four 4-bit streams on two CK2G edges and presents one 16
 word and one 16-bit edge word. Data bit 2i is DE_i and bit 2i+1 is DO_i of the earlier CK2G
 cycle, and bits 8 to 15 come from the later cycle in the same order, so bit 0 is first in
 time. Edge bit j samples the boundary just ahead of data bit j, which makes edge bit 2i EO_i
-and edge bit 2i+1 EE_i. The word register moves on the CK2G edge at which CK1G falls, so
-each word is steady for a whole CK2G cycle on either side of the CK1G edge that takes it.
+and edge bit 2i+1 EE_i.
+
+The slice moves its streams on the CK2G rising edge, and the 1:2 stage takes each CK2G
+cycle on the falling edge a quarter period later. The word register runs on CK1G and takes
+the two halves from those falling-edge registers, so every CK1G user gets a whole CK1G cycle
+from the word, and no CK1G flop takes a value that moves on the CK2G edge that makes CK1G.
+A word holds bits sampled about 0.6 to 1.6 ns before the CK1G edge that registers it.
 
 Phase detector
 --------------
@@ -17,9 +22,11 @@ Phase detector
 pair formed by bit 0 and the last bit of the previous word. If the edge sample equals the
 later bit, the clock samples after the crossing and the vote is late. If it equals the
 earlier bit, the vote is early. The counts ``votes_late`` and ``votes_early`` are
-combinational from the word register to the code register, so a word's votes reach the
-code on the next CK1G edge. Right after reset bit 0 of the first word does not vote,
-because its predecessor is unknown.
+combinational from the word register. The step decision adds the votes as one balanced tree
+of signed sums, and the accumulator, integrator and code bus values for a step up, a step
+down and no step are computed from registers alone, so the votes only pick one of them
+before the code register. Right after reset bit 0 of the first word does not vote, because
+its predecessor is unknown.
 
 Loop filter
 -----------
@@ -29,7 +36,11 @@ The loop is a second-order bang-bang loop. On each word the sign of
 integrator by ``integral_gain`` steps. The phase accumulator adds the integrator every word
 and wraps over the 128 codes of one clock period. Its integer part is the code, which goes
 out as the reflected thermometer weight ``piw`` and the Gray quadrant bits ``pis`` of
-"Interpolator code", registered on the same edge as the code. A word with equal votes or no
+"Interpolator code", registered on the same edge as the code. The logic top moves the bus
+once more on the CK2G falling edge that follows, because the slice's code register latches
+for a short pulse after each CK2G rising edge. The code register in the slice therefore
+takes a word's code 1.5 ns after the CK1G edge that registered the word, which is 2.1 ns
+after the word's last bit and 3.1 ns after its first. A word with equal votes or no
 transition moves only the accumulator.
 
 =======================================  ==========================================  ===============
@@ -41,7 +52,7 @@ Integrator resolution                    1/1024 code a word                     
 Integrator step                          ``integral_gain`` × 1/1024 code a word      0 to 14.3 ppm
 Integrator range                         ±1049/1024 code a word                      ±1000.4 ppm
 Phase accumulator                        7 integer and 10 fractional bits            
-Loop delay, votes to sampling phase      3 words (design value)                      3 ns
+Loop delay, first bit to code register  3.1 words                                   3.1 ns
 Phase dither with 3 words of delay       ±3.8 codes                                  ±0.06 UI
 =======================================  ==========================================  ===============
 
@@ -55,6 +66,8 @@ The figures below come from the behavioural loop of ``tests/cases/cdr_loop_tb.sv
 (PRBS7, no noise, three words from a word's votes to its sampling phase), run with
 ``+drift=±0.3072 +acquire_gain=8 +acquire_words=512 +middle_gain=2 +middle_words=512
 +track_gain=1 +words=4096`` at start phases of −10, 0, 7, 20, 33, 50 and 61 codes.
+The testbench applies each code from the third word after the one that voted for it, and
+the slice does the same except for about the first bit of that word.
 
 =====================================================  ======================
 Figure, ±300 ppm, 14 runs                              Worst
@@ -96,6 +109,7 @@ match the bench's own pattern from bit 0. The checker runs while ``check`` is hi
 it has seen 64 error-free words it reloads its reference from the received bits every word,
 so it locks to any alignment of either pattern. Once ``synced`` is high the reference runs
 on its own and every received bit error counts once into the saturating 16-bit ``errors``.
+A word's errors are registered before they add up, so they show in the count one word later.
 Errors are counted only while the reference runs on its own. Four words in a row with
 four or more errors each drop ``synced`` and start a new search. With ``freeze`` high the
 reference never reloads, so a stream that has slipped stays in error, which is what the

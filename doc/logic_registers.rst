@@ -78,9 +78,10 @@ runs in lock and data and compares against its own running sequence in data.
 Clock crossings
 ---------------
 
-The word output comes straight from the 1:2 stage, which moves it on the CK2G edge where
-CK1G falls. The word and ``word_valid`` are therefore taken together on the rising edge of
-CK1G. ``word_valid`` is high in the data state.
+The word output comes straight from the word register of the 1:2 stage, which moves on the
+rising edge of CK1G and holds for a whole CK1G period. The word and ``word_valid`` move
+together and are taken on the next rising edge of CK1G. ``word_valid`` is high in the data
+state.
 
 The recovered clock and CKREF are unrelated, and at 300 ppm their phases slip through each
 other every 3.3 µs. Level signals cross through two-flop synchronisers. The control fields
@@ -104,10 +105,10 @@ Calibration
 ``nikso_cal`` runs the three steps of the offset calibration on the CK1G words. The
 densities of DE and DO come from the even and odd bits of the data word, those of EO and EE
 from the even and odd bits of the edge word. After every trim change the calibration drops
-five words before it counts. A word taken on a CK1G edge holds bits sampled about 0.7 to 1.7
-ns before it and passes two registers before it is counted (the word itself, because the 1:2
-stage moves it half a CK1G cycle early, then its counts), and TRIMC follows its search value
-one cycle late, so the comparator has at least 1.3 ns to settle. Calibration ends in failure
+five words before it counts. A word taken on a CK1G edge holds bits sampled about 0.6 to 1.6
+ns before it and passes two registers before it is counted (a copy of the word, then its
+counts), and TRIMC follows its search value one cycle late, so the comparator has at least
+1.3 ns to settle. Calibration ends in failure
 on a comparator result at ±127, a sampler result at -32 or +31, a centring walk that reaches
 the end of the comparator range, or a check that fails three times in a row (each failure
 repeats the search before it). The hysteresis override applies only outside calibration,

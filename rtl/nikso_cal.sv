@@ -4,7 +4,7 @@
 
 module nikso_cal #(
     // Words dropped after every trim change. A word taken on a CK1G edge holds bits sampled
-    // about 0.7 to 1.7 ns before it and passes two registers before it is counted, and TRIMC
+    // about 0.6 to 1.6 ns before it and passes two registers before it is counted, and TRIMC
     // follows its value a cycle late, so five words leave the comparator at least 1.3 ns to
     // settle.
     parameter int SETTLE_WORDS = 5        // at least 1
@@ -109,8 +109,8 @@ module nikso_cal #(
     end
 
 
-    // The 1:2 stage moves the words half a CK1G cycle before this edge, so they are taken
-    // into a register of their own, and their counts into another before they add up.
+    // The words pass a register of their own, and their counts another, before they add
+    // up. The settling time after a trim change counts on both.
     logic [3:0][7:0] stream_held;
     logic [3:0][3:0] word_pop;
     logic [5:0]      word_ones;

@@ -30,6 +30,11 @@ module nikso_cdr (
     // The limit cycle leaves the integrator up to 3.4 ppm off at any one word, and a held
     // frequency off by more than 2 ppm drifts by more than 0.3 UI over a 10 us idle. So the
     // integrator is averaged over about 16 words of data, and hold loads the average.
+    //
+    // A word's last bit is sampled about 0.6 ns before the CK1G edge that registers the
+    // word. The next CK1G edge registers the code, and the logic top moves the code bus a
+    // quarter of a CK1G period later, so the slice's code register takes it 2.1 ns after the
+    // word's last bit and 3.1 ns after its first.
     localparam int FRACTION = 10;
     localparam int AVERAGE_FRACTION = 8;
     localparam int AVERAGE_SHIFT = 4;
@@ -41,18 +46,41 @@ module nikso_cdr (
     logic [15:0] moved;
     logic [15:0] late;
     logic [15:0] early;
+    logic signed [5:0] balance;
     logic        step_up;
     logic        step_down;
 
     logic [FRACTION+6:0] phase;
     logic [FRACTION+6:0] phase_next;
-    logic signed [12:0]  frequency_sum;
+    logic [FRACTION+6:0] phase_turn;
+    logic [FRACTION+6:0] phase_up;
+    logic [FRACTION+6:0] phase_down;
+    logic signed [11:0]  frequency_up;
+    logic signed [11:0]  frequency_down;
     logic signed [11:0]  frequency_next;
     logic signed [19:0]  average;
     logic signed [19:0]  average_error;
     logic signed [19:0]  average_next;
     logic signed [11:0]  frequency_held;
-    logic [6:0]          code_next;
+    logic [33:0]         bus_turn;
+    logic [33:0]         bus_up;
+    logic [33:0]         bus_down;
+    logic [33:0]         bus_next;
+
+    // VOTE BALANCE
+    // Early minus late votes as a balanced tree of signed sums, one tree instead of two
+    // counts and a comparison, since it sits on the path to the step select.
+    function automatic logic signed [5:0] vote_balance(input logic [15:0] up, input logic [15:0] down);
+        logic signed [1:0] single [16];
+        logic signed [2:0] pair [8];
+        logic signed [3:0] quad [4];
+        logic signed [4:0] octet [2];
+        for (int j = 0; j < 16; j++) single[j] = {down[j], up[j] | down[j]};
+        for (int j = 0; j < 8; j++) pair[j] = 3'(single[2*j]) + 3'(single[2*j+1]);
+        for (int j = 0; j < 4; j++) quad[j] = 4'(pair[2*j]) + 4'(pair[2*j+1]);
+        for (int j = 0; j < 2; j++) octet[j] = 5'(quad[2*j]) + 5'(quad[2*j+1]);
+        return 6'(octet[0]) + 6'(octet[1]);
+    endfunction
 
     // PHASE DETECTOR
     // Bit 0 pairs with the last bit of the previous word, which is unknown right after reset.
@@ -64,24 +92,37 @@ module nikso_cdr (
         votes_late  = 5'($countones(late));
         votes_early = 5'($countones(early));
         transitions = |moved;
-        step_up     = votes_early > votes_late;
-        step_down   = votes_late > votes_early;
+        balance     = vote_balance(early, late);
+        step_up     = !balance[5] && balance != '0;
+        step_down   = balance[5];
+    end
+
+    // STEP CANDIDATES
+    // The integrator and accumulator values for a step up, a step down and no step come
+    // from registers alone, so the votes of the word only pick one of them at the end of
+    // the cycle.
+    function automatic logic signed [11:0] limited(input logic signed [12:0] sum);
+        if (sum > FREQUENCY_LIMIT) return FREQUENCY_LIMIT[11:0];
+        if (sum < -FREQUENCY_LIMIT) return -FREQUENCY_LIMIT[11:0];
+        return sum[11:0];
+    endfunction
+
+    always_comb begin
+        frequency_up   = limited({frequency[11], frequency} + $signed({9'b0, integral_gain}));
+        frequency_down = limited({frequency[11], frequency} - $signed({9'b0, integral_gain}));
+        phase_turn     = phase + {{(FRACTION - 5){frequency[11]}}, frequency};
+        phase_up       = phase_turn + (1 << FRACTION);
+        phase_down     = phase_turn - (1 << FRACTION);
     end
 
     // INTEGRATOR
     always_comb begin
-        frequency_sum = {frequency[11], frequency};
         if (step_up)
-            frequency_sum = frequency_sum + $signed({9'b0, integral_gain});
+            frequency_next = frequency_up;
         else if (step_down)
-            frequency_sum = frequency_sum - $signed({9'b0, integral_gain});
-
-        if (frequency_sum > FREQUENCY_LIMIT)
-            frequency_next = FREQUENCY_LIMIT[11:0];
-        else if (frequency_sum < -FREQUENCY_LIMIT)
-            frequency_next = -FREQUENCY_LIMIT[11:0];
+            frequency_next = frequency_down;
         else
-            frequency_next = frequency_sum[11:0];
+            frequency_next = frequency;
     end
 
     // INTEGRATOR AVERAGE
@@ -95,14 +136,12 @@ module nikso_cdr (
     // PHASE ACCUMULATOR AND PROPORTIONAL PATH
     // The accumulator wraps over the 128 codes of one clock period.
     always_comb begin
-        phase_next = phase + {{(FRACTION - 5){frequency[11]}}, frequency};
-        if (!hold) begin
-            if (step_up)
-                phase_next = phase_next + (1 << FRACTION);
-            else if (step_down)
-                phase_next = phase_next - (1 << FRACTION);
-        end
-        code_next = track ? phase_next[FRACTION+6:FRACTION] : phase[FRACTION+6:FRACTION];
+        if (!hold && step_up)
+            phase_next = phase_up;
+        else if (!hold && step_down)
+            phase_next = phase_down;
+        else
+            phase_next = phase_turn;
     end
 
     assign code = phase[FRACTION+6:FRACTION];
@@ -118,6 +157,20 @@ module nikso_cdr (
         encode[32] = value[6] ^ value[5];
         encode[33] = value[6];
     endfunction
+
+    always_comb begin
+        bus_turn = encode(phase_turn[FRACTION+6:FRACTION]);
+        bus_up   = encode(phase_up[FRACTION+6:FRACTION]);
+        bus_down = encode(phase_down[FRACTION+6:FRACTION]);
+        if (!track)
+            bus_next = encode(code);
+        else if (!hold && step_up)
+            bus_next = bus_up;
+        else if (!hold && step_down)
+            bus_next = bus_down;
+        else
+            bus_next = bus_turn;
+    end
 
     // LOOP REGISTERS
     always_ff @(posedge ck1g or negedge rst_n) begin
@@ -141,7 +194,7 @@ module nikso_cdr (
                 if (!hold && transitions)
                     average <= average_next;
             end
-            {pis, piw} <= encode(code_next);
+            {pis, piw} <= bus_next;
         end
     end
 

@@ -67,12 +67,14 @@ module nikso_prbs (
     // CHECKER
     // Until it is synced, and unless frozen, the reference is reloaded from the received
     // bits every word. Once synced it runs on its own, so every received bit error counts
-    // once. Errors are counted only while the reference runs on its own.
+    // once. Errors are counted only while the reference runs on its own. A word's errors
+    // are registered before they add up, so the count shows them one word later.
     logic [30:0] reference;
     logic [30:0] reference_run;
     logic [15:0] expected;
     logic [15:0] mismatch;
     logic [4:0]  mismatch_count;
+    logic [4:0]  counted_errors;
     logic [16:0] errors_sum;
     logic        running;
     logic [6:0]  clean_words;
@@ -82,26 +84,30 @@ module nikso_prbs (
         {reference_run, expected} = advance(reference, prbs31);
         mismatch       = expected ^ data_word;
         mismatch_count = 5'($countones(mismatch));
-        errors_sum = {1'b0, errors} + {12'b0, mismatch_count};
+        errors_sum = {1'b0, errors} + {12'b0, counted_errors};
         running    = synced | freeze;
     end
 
     always_ff @(posedge ck1g or negedge rst_n) begin
         if (!rst_n) begin
-            reference   <= '0;
-            synced      <= 1'b0;
-            errors      <= '0;
-            clean_words <= '0;
-            bad_words   <= '0;
+            reference      <= '0;
+            synced         <= 1'b0;
+            errors         <= '0;
+            counted_errors <= '0;
+            clean_words    <= '0;
+            bad_words      <= '0;
         end else if (!check) begin
-            reference   <= '0;
-            synced      <= 1'b0;
-            errors      <= '0;
-            clean_words <= '0;
-            bad_words   <= '0;
+            reference      <= '0;
+            synced         <= 1'b0;
+            errors         <= '0;
+            counted_errors <= '0;
+            clean_words    <= '0;
+            bad_words      <= '0;
         end else if (!running) begin
-            reference <= take(reference, data_word);
-            bad_words <= '0;
+            reference      <= take(reference, data_word);
+            errors         <= errors_sum[16] ? 16'hffff : errors_sum[15:0];
+            counted_errors <= '0;
+            bad_words      <= '0;
             if (mismatch != '0) begin
                 clean_words <= '0;
             end else if (clean_words == 7'(SYNC_WORDS - 1)) begin
@@ -111,17 +117,18 @@ module nikso_prbs (
                 clean_words <= clean_words + 7'd1;
             end
         end else begin
-            reference <= reference_run;
-            errors    <= errors_sum[16] ? 16'hffff : errors_sum[15:0];
+            reference      <= reference_run;
+            errors         <= errors_sum[16] ? 16'hffff : errors_sum[15:0];
+            counted_errors <= mismatch_count;
 
             // loss of sync after a run of badly errored words
             if (freeze || mismatch_count < 5'(LOSS_ERRORS)) begin
-                bad_words <= '0;
+                bad_words   <= '0;
             end else if (bad_words == 3'(LOSS_WORDS - 1)) begin
-                bad_words <= '0;
-                synced    <= 1'b0;
+                bad_words   <= '0;
+                synced      <= 1'b0;
             end else begin
-                bad_words <= bad_words + 3'd1;
+                bad_words   <= bad_words + 3'd1;
             end
         end
     end

@@ -31,12 +31,12 @@ def expected_words(first, second):
 
 def test_word_holds_the_earlier_cycle_in_its_low_bits(cycles):
     checked = 0
-    for n in range(1, len(cycles) - 1):
+    for n in range(2, len(cycles) - 1):
         if cycles[n][0] == 1:
             assert cycles[n - 1][0] == 0
-            assert tuple(cycles[n + 1][5:7]) == expected_words(cycles[n - 1][1:5], cycles[n][1:5])
-            # the word holds through the cycle in which CK1G rises
-            if n + 2 < len(cycles):
-                assert cycles[n + 2][5:7] == cycles[n + 1][5:7]
+            # the word moves with CK1G and holds the two cycles taken before that edge
+            assert tuple(cycles[n][5:7]) == expected_words(cycles[n - 2][1:5], cycles[n - 1][1:5])
+            # and holds for the whole CK1G period
+            assert cycles[n + 1][5:7] == cycles[n][5:7]
             checked += 1
     assert checked >= 30

@@ -47,7 +47,8 @@ def test_checker_syncs_and_counts_each_injected_error_once(image, long_pattern, 
     synced_at = next(k for k, (s, _, _) in enumerate(result) if s)
     assert 64 <= synced_at <= 66
     assert all(s for s, _, _ in result[synced_at:])
-    assert result[149][1] == 0 and result[150][1] == 1 and result[151][1] == 2 and result[200][1] == 4
+    # each word's errors show in the count one word later
+    assert result[150][1] == 0 and result[151][1] == 1 and result[152][1] == 2 and result[201][1] == 4
     assert result[-1][1] == 5
 
 
@@ -88,7 +89,8 @@ def test_without_freeze_a_slip_reseeds_the_checker(image, long_pattern):
     assert lost <= 204
     found = next(k for k in range(lost, 400) if result[k][0])
     assert found <= lost + 70
-    assert result[-1][1] == result[lost][1] <= 4 * 16
+    # the errors of the word that dropped sync arrive one word later, and none after that
+    assert result[-1][1] == result[lost + 1][1] <= 4 * 16
 
 
 def test_error_count_saturates(image):
@@ -97,5 +99,5 @@ def test_error_count_saturates(image):
     script = [(1, 0, 0, d) for d in data[:100]] + [(1, 1, 0, d ^ 0xFFFF) for d in data[100:]]
     result = simulate(image, script)
     assert result[99][:2] == (1, 0)
-    assert result[100 + 4094][1] == 16 * 4095
-    assert result[100 + 4095][1] == 0xFFFF and result[-1][1] == 0xFFFF
+    assert result[100 + 4095][1] == 16 * 4095
+    assert result[100 + 4096][1] == 0xFFFF and result[-1][1] == 0xFFFF

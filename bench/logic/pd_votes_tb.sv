@@ -10,7 +10,7 @@ module pd_votes_tb;
     // and blank lines are skipped.
 
     logic        ck2g = 1'b0;
-    logic        des2_rst_n = 1'b0;
+    logic        des2_rst_n = 1'b1;
     logic        cdr_rst_n = 1'b0;
     logic [3:0]  data_even = '0;
     logic [3:0]  data_odd = '0;
@@ -69,6 +69,7 @@ module pd_votes_tb;
         if (file == 0)
             $fatal(1, "cannot open %s", path);
 
+        #1 des2_rst_n = 1'b0;
         repeat (3) @(negedge ck2g);
         des2_rst_n = 1'b1;
         words = 0;
@@ -103,10 +104,13 @@ module pd_votes_tb;
                 $fatal(1, "line %0d: expected 2 or 4 fields", line_number);
             end
 
-            // The earlier half goes in on the CK2G cycle that ends with CK1G rising.
-            @(negedge ck2g);
-            while (ck1g !== 1'b0)
-                @(negedge ck2g);
+            // The stand-in slice moves its outputs just after the CK2G rising edge, the earlier
+            // half on the edge where CK1G rises and the later one on the next. The word comes
+            // out on the CK1G edge after that, and its votes hold until the one after.
+            do begin
+                @(posedge ck2g);
+                #1;
+            end while (ck1g !== 1'b1);
             if (pending) begin
                 report_votes();
                 cdr_rst_n = 1'b1;
@@ -118,7 +122,8 @@ module pd_votes_tb;
                 edge_even[i] = edge_in[2 * i + 1];
             end
 
-            @(negedge ck2g);
+            @(posedge ck2g);
+            #1;
             for (int i = 0; i < 4; i++) begin
                 data_even[i] = data_in[8 + 2 * i];
                 data_odd[i]  = data_in[9 + 2 * i];
@@ -129,9 +134,10 @@ module pd_votes_tb;
             words++;
         end
 
-        @(negedge ck2g);
-        while (ck1g !== 1'b0)
-            @(negedge ck2g);
+        do begin
+            @(posedge ck2g);
+            #1;
+        end while (ck1g !== 1'b1);
         if (pending)
             report_votes();
         $display("words %0d", words);

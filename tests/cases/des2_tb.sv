@@ -5,7 +5,7 @@
 module des2_tb;
 
     logic        ck2g = 1'b0;
-    logic        rst_n = 1'b0;
+    logic        rst_n = 1'b1;
     logic [3:0]  data_even = '0;
     logic [3:0]  data_odd = '0;
     logic [3:0]  edge_even = '0;
@@ -23,14 +23,17 @@ module des2_tb;
         .ck1g(ck1g), .data_word(data_word), .edge_word(edge_word)
     );
 
-    // line per cycle: ck1g before the next CK2G edge, the inputs that edge takes, and the words
+    // The stand-in slice moves its outputs on the CK2G rising edge. A line a cycle, printed on
+    // the falling edge that takes them: CK1G, those outputs and the words.
     initial begin
+        #1 rst_n = 1'b0;
         repeat (2) @(negedge ck2g);
         $display("reset %0d %h %h", ck1g, data_word, edge_word);
         rst_n = 1'b1;
         for (int n = 0; n < 64; n++) begin
+            @(posedge ck2g);
+            {data_even, data_odd, edge_even, edge_odd} <= 16'($random(seed));
             @(negedge ck2g);
-            {data_even, data_odd, edge_even, edge_odd} = 16'($random(seed));
             $display("cycle %0d %h %h %h %h %h %h", ck1g, data_even, data_odd, edge_even, edge_odd,
                      data_word, edge_word);
         end
