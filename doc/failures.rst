@@ -274,8 +274,9 @@ sampler inputs spread over more than the m steps move them (4 × 0.18 mV × a ga
 11 to 17 mV at tt), so one sampler still reads the wrong way at one of the two points. The
 same check taken on the decisions of the sampler checks, with the sampler trims in place,
 passed on every seed at every corner run. The bench prints both counts
-(``calibration_failures`` and ``comparator_check_after_samplers_failures``); the procedure
-keeps the check where the plan puts it until the plan is revised.
+(``calibration_failures`` and ``comparator_check_after_samplers_failures``). The logic
+now runs the comparator check after the sampler searches, with the sampler trims in place
+(``nikso_cal``, "Calibration" in the logic register notes).
 
 Front-end offset beyond the sampler trim
 ----------------------------------------

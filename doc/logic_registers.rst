@@ -114,8 +114,17 @@ the end of the comparator range, or a check that fails three times in a row (eac
 repeats the search before it). The hysteresis override applies only outside calibration,
 which sets code 0 for step 1 and code 2 for step 2 itself.
 
-The comparator check reads the summed density of all four samplers, so it passes only when
-m comparator steps, times the front end's gain, carry every sampler across its own trip
-point. Samplers whose offsets spread wider than that fail the check before their own
-searches run. Every failed check of the offset bench's transistor seeds was this one. The
+The searches of step 1 run first, the comparator's and then the four samplers' with the
+comparator at its result. The checks follow in the same order, and both step the comparator
+trim to m steps under and over its result with the sampler trims at their results. The
+comparator check reads the summed density of all four samplers. Run before the sampler
+searches, it would pass only when m comparator steps, times the front end's gain, carry
+every untrimmed sampler across its own trip point. The offset bench's transistor seeds
+failed it there on 15 to 17 of 20 seeds a corner (CI run of commit 24dca01, in the slice
+notes), and taken after the sampler searches it passed on every seed at every corner run
+(``comparator_check_after_samplers_failures``, in the failure notes). The logic bench's
+``spread`` case, with sampler offsets 67 mV apart against 12 mV for m steps, calibrates in
+this order and fails in the former one. A
+failed comparator check repeats the comparator search on untrimmed samplers and then the
+sampler searches. A failed sampler check repeats only the sampler searches. The
 ``check_steps`` register sets m for the logic bench and the chip.

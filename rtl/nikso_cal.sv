@@ -78,6 +78,7 @@ module nikso_cal #(
     logic [3:0][5:0]   samp_word;
     logic [1:0]        attempts;
     logic              comp_below_ok;
+    logic              comp_checked;
     logic [3:0]        samp_below_ok;
     logic              centre_state;
 
@@ -191,6 +192,7 @@ module nikso_cal #(
     logic [2:0]        bit_index_next;
     logic [1:0]        attempts_next;
     logic              comp_below_ok_next;
+    logic              comp_checked_next;
     logic [3:0]        samp_below_ok_next;
     logic              centre_state_next;
     logic signed [7:0] first_flip_next;
@@ -249,6 +251,7 @@ module nikso_cal #(
         bit_index_next      = bit_index;
         attempts_next       = attempts;
         comp_below_ok_next  = comp_below_ok;
+        comp_checked_next   = comp_checked;
         samp_below_ok_next  = samp_below_ok;
         centre_state_next   = centre_state;
         first_flip_next     = first_flip;
@@ -261,8 +264,9 @@ module nikso_cal #(
             case (phase)
                 // STEP 1, COMPARATOR SEARCH AT CODE 0
                 REST: begin
-                    hyst_next      = 2'd0;
-                    attempts_next  = 2'd0;
+                    hyst_next         = 2'd0;
+                    attempts_next     = 2'd0;
+                    comp_checked_next = 1'b0;
                     comp_load      = 1'b1;
                     comp_next      = 8'sd0;
                     samp_load      = 1'b1;
@@ -296,13 +300,44 @@ module nikso_cal #(
                         if (kept_magnitude == 7'd127) begin
                             phase_next = FAILED;
                         end else begin
+                            comp_load      = 1'b1;
+                            comp_next      = kept_value;
+                            bit_index_next = 3'd5;
+                            samp_load      = 1'b1;
+                            for (int s = 0; s < 4; s++) samp_apply[s] = 6'd32;
+                            begin_density  = 1'b1;
+                            phase_next     = SAMP_BITS;
+                        end
+                    end
+                end
+
+                // STEP 1, SAMPLER SEARCHES SIDE BY SIDE
+                SAMP_BITS: if (measured) begin
+                    samp_word_next = kept_word;
+                    samp_load      = 1'b1;
+                    if (bit_index != 3'd0) begin
+                        bit_index_next = bit_index - 3'd1;
+                        for (int s = 0; s < 4; s++) samp_apply[s] = kept_word[s] | next_bit[5:0];
+                        begin_density  = 1'b1;
+                    end else begin
+                        samp_apply = kept_word;
+                        if (samp_at_limit) begin
+                            phase_next = FAILED;
+                        end else if (!comp_checked) begin
                             phase_next = COMP_CHECK;
+                        end else begin
+                            comp_load     = 1'b1;
+                            comp_next     = below_value;
+                            begin_density = 1'b1;
+                            phase_next    = SAMP_BELOW;
                         end
                     end
                 end
 
                 // STEP 3, CHECK OF THE COMPARATOR RESULT
-                // One cycle here takes the check values from the stored result.
+                // It runs with the sampler trims at their results, since untrimmed samplers
+                // can spread wider than the check's m steps. One cycle here takes the check
+                // values from the stored result.
                 COMP_CHECK: begin
                     comp_load     = 1'b1;
                     comp_next     = below_value;
@@ -321,40 +356,24 @@ module nikso_cal #(
                 COMP_ABOVE: if (measured) begin
                     comp_load = 1'b1;
                     if (comp_below_ok && sum_decision) begin
-                        attempts_next  = 2'd0;
-                        bit_index_next = 3'd5;
-                        samp_load      = 1'b1;
-                        for (int s = 0; s < 4; s++) samp_apply[s] = 6'd32;
-                        begin_density  = 1'b1;
-                        phase_next     = SAMP_BITS;
+                        attempts_next     = 2'd0;
+                        comp_checked_next = 1'b1;
+                        comp_next         = below_value;
+                        begin_density     = 1'b1;
+                        phase_next        = SAMP_BELOW;
                     end else if (attempts == 2'd2) begin
                         phase_next = FAILED;
                     end else begin
+                        // the comparator search runs again on untrimmed samplers
                         attempts_next = attempts + 2'd1;
                         comp_next     = 8'sd0;
+                        samp_load     = 1'b1;
+                        for (int s = 0; s < 4; s++) begin
+                            samp_apply[s]     = 6'd32;
+                            samp_word_next[s] = 6'd0;
+                        end
                         begin_density = 1'b1;
                         phase_next    = COMP_SIGN;
-                    end
-                end
-
-                // STEP 1, SAMPLER SEARCHES SIDE BY SIDE
-                SAMP_BITS: if (measured) begin
-                    samp_word_next = kept_word;
-                    samp_load      = 1'b1;
-                    if (bit_index != 3'd0) begin
-                        bit_index_next = bit_index - 3'd1;
-                        for (int s = 0; s < 4; s++) samp_apply[s] = kept_word[s] | next_bit[5:0];
-                        begin_density  = 1'b1;
-                    end else begin
-                        samp_apply = kept_word;
-                        if (samp_at_limit) begin
-                            phase_next = FAILED;
-                        end else begin
-                            comp_load     = 1'b1;
-                            comp_next     = below_value;
-                            begin_density = 1'b1;
-                            phase_next    = SAMP_BELOW;
-                        end
                     end
                 end
 
@@ -451,6 +470,7 @@ module nikso_cal #(
             bit_index      <= 3'd0;
             attempts       <= 2'd0;
             comp_below_ok  <= 1'b0;
+            comp_checked   <= 1'b0;
             samp_below_ok  <= 4'd0;
             centre_state   <= 1'b0;
             hyst           <= 2'd2;
@@ -472,6 +492,7 @@ module nikso_cal #(
             bit_index      <= bit_index_next;
             attempts       <= attempts_next;
             comp_below_ok  <= comp_below_ok_next;
+            comp_checked   <= comp_checked_next;
             samp_below_ok  <= samp_below_ok_next;
             centre_state   <= centre_state_next;
             hyst           <= hyst_next;

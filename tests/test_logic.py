@@ -53,7 +53,9 @@ def test_missing_tool_and_source_fail(tmp_path):
 CAL_MODULES = ["nikso_cal"]
 
 
-@pytest.mark.parametrize("case", ["nominal", "negative"])
+# "spread" has untrimmed samplers far wider apart than the check's m steps, which passes
+# only because the comparator is checked after the sampler searches
+@pytest.mark.parametrize("case", ["nominal", "negative", "spread"])
 def test_calibration_converges(tmp_path, case):
     text = simulate(tmp_path, "cal_tb", CAL_MODULES, [f"+case={case}"])
     found = rtl.figures(text, required=["done", "fail", "checks_failed", "words"])
@@ -72,7 +74,9 @@ def test_calibration_converges(tmp_path, case):
     ("comparator_range", COMP_BITS),
     ("sampler_range", SAMP_BITS),
     ("walk_range", CENTRE_OUT),
-    ("data", COMP_ABOVE),
+    ("weak_gain", COMP_ABOVE),
+    # data keeps every density near 50%, so a sampler search wanders to a range end
+    ("data", SAMP_BITS),
 ])
 def test_calibration_fails(tmp_path, case, phase):
     text = simulate(tmp_path, "cal_tb", CAL_MODULES, [f"+case={case}"])
@@ -83,12 +87,13 @@ def test_calibration_fails(tmp_path, case, phase):
     assert found["after_start_low"] == 0
 
 
-def test_calibration_data_fails_on_third_check(tmp_path):
-    text = simulate(tmp_path, "cal_tb", CAL_MODULES, ["+case=data"])
+def test_calibration_fails_on_third_check(tmp_path):
+    text = simulate(tmp_path, "cal_tb", CAL_MODULES, ["+case=weak_gain"])
     found = rtl.figures(text, required=["words"])
-    # three comparator searches and checks of 10 densities, each of 5 settling words, 4
-    # counted words and 3 cycles to decide, and a cycle to start each check
-    assert 360 <= found["words"] <= 370, text
+    # three rounds of comparator search, sampler searches and comparator check, 16 densities
+    # of 5 settling words, 4 counted words and 3 cycles to decide, and two cycles to start
+    # the sampler searches and the check
+    assert 575 <= found["words"] <= 590, text
 
 
 # SEQUENCER AND REGISTERS

@@ -183,6 +183,15 @@ module cal_tb;
             samp_offset[0] = 80.0;
         end else if (name == "walk_range") begin
             centre_move = 40.0;
+        end else if (name == "spread") begin
+            // untrimmed samplers spread far wider than the check's m steps
+            samp_offset[0] = -31.0;
+            samp_offset[1] = -12.0;
+            samp_offset[2] = 14.0;
+            samp_offset[3] = 36.0;
+        end else if (name == "weak_gain") begin
+            // m steps move the sampler inputs by less than a sampler trim step
+            gain = 1.0;
         end else if (name == "data") begin
             data_mode = 1'b1;
         end else if (name != "nominal") begin
