@@ -78,9 +78,10 @@ runs in lock and data and compares against its own running sequence in data.
 Clock crossings
 ---------------
 
-The word output comes straight from the 1:2 stage, which moves it on the CK2G edge where
-CK1G falls. The word and ``word_valid`` are therefore taken together on the rising edge of
-CK1G. ``word_valid`` is high in the data state.
+The word output comes straight from the word register of the 1:2 stage, which moves on the
+rising edge of CK1G and holds for a whole CK1G period. The word and ``word_valid`` move
+together and are taken on the next rising edge of CK1G. ``word_valid`` is high in the data
+state.
 
 The recovered clock and CKREF are unrelated, and at 300 ppm their phases slip through each
 other every 3.3 µs. Level signals cross through two-flop synchronisers. The control fields
@@ -104,17 +105,26 @@ Calibration
 ``nikso_cal`` runs the three steps of the offset calibration on the CK1G words. The
 densities of DE and DO come from the even and odd bits of the data word, those of EO and EE
 from the even and odd bits of the edge word. After every trim change the calibration drops
-five words before it counts. A word taken on a CK1G edge holds bits sampled about 0.7 to 1.7
-ns before it and passes two registers before it is counted (the word itself, because the 1:2
-stage moves it half a CK1G cycle early, then its counts), and TRIMC follows its search value
-one cycle late, so the comparator has at least 1.3 ns to settle. Calibration ends in failure
+five words before it counts. A word taken on a CK1G edge holds bits sampled about 0.6 to 1.6
+ns before it and passes two registers before it is counted (a copy of the word, then its
+counts), and TRIMC follows its search value one cycle late, so the comparator has at least
+1.3 ns to settle. Calibration ends in failure
 on a comparator result at ±127, a sampler result at -32 or +31, a centring walk that reaches
 the end of the comparator range, or a check that fails three times in a row (each failure
 repeats the search before it). The hysteresis override applies only outside calibration,
 which sets code 0 for step 1 and code 2 for step 2 itself.
 
-The comparator check reads the summed density of all four samplers, so it passes only when
-m comparator steps, times the front end's gain, carry every sampler across its own trip
-point. Samplers whose offsets spread wider than that fail the check before their own
-searches run. Every failed check of the offset bench's transistor seeds was this one. The
+The searches of step 1 run first, the comparator's and then the four samplers' with the
+comparator at its result. The checks follow in the same order, and both step the comparator
+trim to m steps under and over its result with the sampler trims at their results. The
+comparator check reads the summed density of all four samplers. Run before the sampler
+searches, it would pass only when m comparator steps, times the front end's gain, carry
+every untrimmed sampler across its own trip point. The offset bench's transistor seeds
+failed it there on 15 to 17 of 20 seeds a corner (CI run of commit 24dca01, in the slice
+notes), and taken after the sampler searches it passed on every seed at every corner run
+(``comparator_check_after_samplers_failures``, in the failure notes). The logic bench's
+``spread`` case, with sampler offsets 67 mV apart against 12 mV for m steps, calibrates in
+this order and fails in the former one. A
+failed comparator check repeats the comparator search on untrimmed samplers and then the
+sampler searches. A failed sampler check repeats only the sampler searches. The
 ``check_steps`` register sets m for the logic bench and the chip.
