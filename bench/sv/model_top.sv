@@ -10,7 +10,7 @@ module model_top;
     bit    half, prbs31, fixed, eye_mode, data_after_cal;
     int    bits_wanted, fixed_code, seed, steps_per_quarter;
     real   ui, period, clock_period, step, quarter_steps, ppm, sj_uipp, sj_hz, rj_ui, vdd, common_mode;
-    real   data_start, idle_start, idle_end, lock_timeout, stop_time;
+    real   data_start, idle_start, idle_end, lock_timeout;
     string trace_path, eye_out_path, eye_bits_path;
 
     initial begin
@@ -446,14 +446,11 @@ module model_top;
     // HOST BUS
     // One transfer a CKREF cycle, driven on the falling edge; read data is taken a cycle later.
     localparam logic [5:0] REG_CONTROL = 6'h00;
-    localparam logic [5:0] REG_STATUS = 6'h01;
     localparam logic [5:0] REG_TIMEOUT_CAL = 6'h04;
     localparam logic [5:0] REG_TIMEOUT_ACQUIRE = 6'h05;
     localparam logic [5:0] REG_TIMEOUT_LOCK = 6'h06;
     localparam logic [5:0] REG_CALIBRATION = 6'h07;
     localparam logic [5:0] REG_LOOP_GAIN = 6'h08;
-    localparam logic [5:0] REG_TRIMC = 6'h10;
-    localparam logic [5:0] REG_CODE = 6'h13;
     localparam logic [5:0] REG_FREQUENCY = 6'h14;
     localparam logic [5:0] REG_ERRORS = 6'h15;
 
@@ -525,7 +522,7 @@ module model_top;
 
     // RUN
     real cpu_start;
-    logic [15:0] logic_errors, logic_frequency, logic_status;
+    logic [15:0] logic_errors, logic_frequency;
 
     task automatic print_figures();
         real cpu = nikso_cpu_seconds() - cpu_start;
@@ -566,6 +563,7 @@ module model_top;
     initial begin
         real give_up;
         int value, steps;
+        logic [15:0] readback;
         cpu_start = nikso_cpu_seconds();
         #0;
         #(20000.0);
@@ -584,7 +582,12 @@ module model_top;
             end
             if ($value$plusargs("timeout_cal=%d", value)) register_write(REG_TIMEOUT_CAL, 16'(value));
             if ($value$plusargs("timeout_acquire=%d", value)) register_write(REG_TIMEOUT_ACQUIRE, 16'(value));
-            if ($value$plusargs("timeout_lock=%d", value)) register_write(REG_TIMEOUT_LOCK, 16'(value));
+            // The lock time-out is written even at its reset value and read back, which checks
+            // the bus timing of the reads that give the figures.
+            if (!$value$plusargs("timeout_lock=%d", value)) value = 32;
+            register_write(REG_TIMEOUT_LOCK, 16'(value));
+            register_read(REG_TIMEOUT_LOCK, readback);
+            if (readback != 16'(value)) $fatal(1, "bench: lock time-out reads back %0d, written %0d", readback, value);
             register_write(REG_CONTROL, 16'({half, prbs31, 1'b1}));
         end
 
