@@ -41,8 +41,8 @@ step n the pad-referred input is
    x_n = (v_{PADP} - v_{PADN})_n - c + s_{n-1}\,\frac{W}{2} + \sigma_s\,g_n
 
 where c = fe_offset_v + k · trimc_step_v is the window centre for the signed comparator
-code k (TRIMC7 sign, TRIMC6..0 magnitude), W = fe_windowH_v + |k| · trimc_widen_v for
-hysteresis code H > 0 and W = 0 at code 0, s is the sign of the pole's state (the positive
+code k (TRIMC7 sign, TRIMC6..0 magnitude), W = fe_windowH_v for hysteresis code H, plus the
+magnitude of k times trimc_widen_v for H > 0, s is the sign of the pole's state (the positive
 feedback of the cross-coupled pair) and g_n a seeded unit Gaussian. The feedback term places
 the trip points at the pad at exactly c ± W/2.
 
@@ -59,7 +59,7 @@ sampler input is
 
 .. math::
 
-   v_{out}(t) = L \tanh\!\left(\frac{G\,y(t - D)}{L}\right)
+   v_{out}(t) = L \tanh\left(\frac{G\,y(t - D)}{L}\right)
 
 with G = fe_gain, L = fe_limit_v and D = fe_delay_s, and 0 V while EN is low. The front end
 keeps the last 64 outputs for the samplers. It computes its steps when a pad moves and on
@@ -110,28 +110,28 @@ notes: DE0, DO0, DE1, DO1 up to DE3, DO3.
 Parameters
 ----------
 
-================  =====  ===========================================================
-Name              Unit   Used by
-================  =====  ===========================================================
-fe_gain           V/V    front end, G
-fe_tau_s          s      front end, pole τ
-fe_limit_v        V      front end, limit L
-fe_delay_s        s      front end, delay D
-fe_offset_v       V      front end, trip point at code 0
-fe_window0_v..3_v V      front end, window W of each hysteresis code
-fe_noise_v        V      front end, rms noise at the pad
-fe_noise_bw_hz    Hz     read and checked present, the band of fe_noise_v
-trimc_step_v      V      comparator trim step at the pad
-trimc_widen_v     V      extra window per code of comparator trim at codes 1 to 3
-samp_offset_*_v   V      offset of each sampler at its input
-samp_trim_step_v  V      sampler trim step
-samp_noise_v      V      rms noise of one decision
-samp_aperture_s   s      aperture
-samp_decision_s   s      checked below 62.5 ps
-ck2g_delay_s      s      divider, between 0 and 120 ps
-pad_v0            V      far end, pad with every bit low
-pulse_step_s      s      far end, spacing of the pulse samples
-================  =====  ===========================================================
+==================  =====  ===========================================================
+Name                Unit   Used by
+==================  =====  ===========================================================
+fe_gain             V/V    front end, G
+fe_tau_s            s      front end, pole τ
+fe_limit_v          V      front end, limit L
+fe_delay_s          s      front end, delay D
+fe_offset_v         V      front end, trip point at code 0
+fe_window0_v..3_v   V      front end, window W of each hysteresis code
+fe_noise_v          V      front end, rms noise at the pad
+fe_noise_bw_hz      Hz     read and checked present, the band of fe_noise_v
+trimc_step_v        V      comparator trim step at the pad
+trimc_widen_v       V      extra window per code of comparator trim at codes 1 to 3
+samp_offset_*_v     V      offset of each sampler at its input
+samp_trim_step_v    V      sampler trim step
+samp_noise_v        V      rms noise of one decision
+samp_aperture_s     s      aperture
+samp_decision_s     s      checked below 62.5 ps
+ck2g_delay_s        s      divider, between 0 and 120 ps
+pad_v0              V      far end, pad with every bit low
+pulse_step_s        s      far end, spacing of the pulse samples
+==================  =====  ===========================================================
 
 Assertions
 ----------
