@@ -20,23 +20,23 @@ module nikso_prbs (
     localparam int LOSS_ERRORS = 4;
 
     // next sixteen bits of the pattern, word[0] first, and the state after them
-    function automatic logic [46:0] advance(input logic [30:0] state, input logic long_pattern);
+    function automatic logic [46:0] advance(input logic [30:0] start, input logic long_pattern);
         logic [30:0] running;
-        logic [15:0] word;
-        running = state;
+        logic [15:0] bits;
+        running = start;
         for (int i = 0; i < 16; i++) begin
-            word[i] = long_pattern ? running[30] ^ running[27] : running[6] ^ running[5];
-            running = {running[29:0], word[i]};
+            bits[i] = long_pattern ? running[30] ^ running[27] : running[6] ^ running[5];
+            running = {running[29:0], bits[i]};
         end
-        advance = {running, word};
+        advance = {running, bits};
     endfunction
 
     // the state after sixteen received bits
-    function automatic logic [30:0] take(input logic [30:0] state, input logic [15:0] word);
+    function automatic logic [30:0] take(input logic [30:0] start, input logic [15:0] received);
         logic [30:0] running;
-        running = state;
+        running = start;
         for (int i = 0; i < 16; i++)
-            running = {running[29:0], word[i]};
+            running = {running[29:0], received[i]};
         take = running;
     endfunction
 

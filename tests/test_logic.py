@@ -141,9 +141,7 @@ def test_reset_testbench_sees_unknown_outputs(tmp_path):
 # LINT AND SYNTHESIS
 
 def test_verilator_lint(tmp_path):
-    # Without inlining, each module's names are checked in its own scope. Inlined, a function
-    # argument of nikso_prbs is reported as hiding a port of the top of the same name.
-    run = subprocess.run([rtl.tool("verilator"), "--lint-only", "-Wall", "-fno-inline",
+    run = subprocess.run([rtl.tool("verilator"), "--lint-only", "-Wall",
                           "--top-module", rtl.TOP,
                           "--Mdir", str(tmp_path)] + [str(path) for path in rtl.sources()],
                          capture_output=True, text=True, timeout=600)
