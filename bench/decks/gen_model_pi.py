@@ -16,11 +16,14 @@ SAMPLER_INPUTS = (0.20, 0.15)
 
 # full speed: 8 GHz bench clocks, every 8th code; half speed: 4 GHz with HALF high, every 16th.
 # Code 0 holds through the start and is measured last, after the wrap from the top code.
+# The clock buffers' self-bias settles slowly after a step of 8 codes: at tt the firing times
+# moved by up to 1.9 ps between the last edge of a 250 ps dwell and of a 500 ps one, and by up
+# to 0.6 ps between 375 ps and 500 ps, so each code holds 500 ps.
 VARIANTS = {
-    "model_pi.sp": {"period": 125e-12, "dwell": 250e-12, "codes": list(range(8, 128, 8)) + [0],
+    "model_pi.sp": {"period": 125e-12, "dwell": 500e-12, "codes": list(range(8, 128, 8)) + [0],
                     "half": 0},
-    "model_pi_half.sp": {"period": 250e-12, "dwell": 500e-12, "codes": list(range(16, 128, 16)) + [0],
-                         "half": 1},
+    "model_pi_half.sp": {"period": 250e-12, "dwell": 1000e-12,
+                         "codes": list(range(16, 128, 16)) + [0], "half": 1},
 }
 
 

@@ -36,11 +36,12 @@ cqb qb 0 0.3f
 
 .control
 set noaskquit
+* 0.5 ps steps moved the decision time and aperture by under 0.05 ps against 0.25 ps at tt.
 
 * DECISION TIME AT 5 MV, TAIL CURRENT AND POWER
 * The peak supply current just after the clock falls is the tail's. The power is taken
 * while the output toggles at every decision.
-tran 0.25p 1000p
+tran 0.5p 1000p
 let half = 0.5 * v(vdds)[0]
 let wrong = 0
 foreach k 1 2 3 4 5 6
@@ -69,7 +70,7 @@ destroy all
 * APERTURE
 * The input steps from -a to +5 mV at a time that is bisected against the second clock
 * fall, for a = 5 mV and a = 15 mV. Ten steps over 80 ps resolve 0.08 ps.
-tran 0.25p 225p
+tran 0.5p 225p
 meas tran edge when v(clk)=$supply/2 fall=2
 set edge = "$&edge"
 echo "samp_clock_edge = $edge"
@@ -95,7 +96,7 @@ foreach low 0.005 0.015
     let mafter = -after
     let mpreset = -preset
     alter @vsn[pwl] = [ 0 $&mpreset $&t1 $&mpreset $&t2 $&mbefore $&t3 $&mbefore $&t4 $&mafter ]
-    tran 0.25p 225p
+    tran 0.5p 225p
     let split = v(xs.ob) - v(xs.oa)
     meas tran decided find split at=224p
     set decided = "$&decided"

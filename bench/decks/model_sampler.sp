@@ -54,7 +54,8 @@ xb spb snb ck0 vddc vdd 0 0 0 0 tb4 tb5 stream
 
 .control
 set noaskquit
-tran 0.25p 225p
+* 0.5 ps steps gave the trips of 0.25 ps steps at tt.
+tran 0.5p 225p
 let supply = v(vdd)[0]
 let common = v(cpa)[0]
 set supply = "$&supply"
@@ -87,7 +88,7 @@ foreach pass 0 16
     alter vcna dc = $&vna
     alter vcpb dc = $&vpb
     alter vcnb dc = $&vnb
-    tran 0.25p 225p
+    tran 0.5p 225p
     let split_a = v(xa.xs.ob) - v(xa.xs.oa)
     let split_b = v(xb.xs.ob) - v(xb.xs.oa)
     meas tran decided_a find split_a at=224p
