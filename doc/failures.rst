@@ -274,8 +274,9 @@ sampler inputs spread over more than the m steps move them (4 × 0.18 mV × a ga
 11 to 17 mV at tt), so one sampler still reads the wrong way at one of the two points. The
 same check taken on the decisions of the sampler checks, with the sampler trims in place,
 passed on every seed at every corner run. The bench prints both counts
-(``calibration_failures`` and ``comparator_check_after_samplers_failures``); the procedure
-keeps the check where the plan puts it until the plan is revised.
+(``calibration_failures`` and ``comparator_check_after_samplers_failures``). The logic
+now runs the comparator check after the sampler searches, with the sampler trims in place
+(``nikso_cal``, "Calibration" in the logic register notes).
 
 Front-end offset beyond the sampler trim
 ----------------------------------------
@@ -430,11 +431,13 @@ Interpolator code steps of two codes across a quadrant
 
 The model bench (``bench/sv/model_top.sv`` on the hand-written typical parameters of
 ``tests/cases/model_params``, PRBS7 at 300 ppm with 0.2 UIpp of sinusoidal jitter at 4 MHz,
-seed 1) stopped on the model's code-register assertion about 0.8 µs after lock: S1 flipped
-while pair B carried one unit before and after the load (code 63 to 65 or back). A
+seed 1) stopped on the model's code-register assertion within 1 µs of lock: S1 or S0 flipped
+while its pair carried current before and after the load (codes 63 and 65, or 31 and 33). A
 single-code step never does this. The loop's next code is the phase plus the integrator plus
 or minus one code, so a word can move the code by two while the integrator is large, and the
 encoder sends that step to the slice in one load. The same run without frequency offset
-locked and checked 200,000 bits without an error. The fix belongs in the loop: limit the
+locked and checked 200,000 bits without an error, with the loop near code 5, but a PRBS31
+run without offset, whose loop settled near code 64, stopped on the same assertion after
+about 3.5 µs of data. The fix belongs in the loop: limit the
 code sent to the slice to one step a load (for example one step on each of the two CK2G
 cycles of a word), so that a quadrant bit never flips under current.

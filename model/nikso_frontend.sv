@@ -13,7 +13,7 @@ module nikso_frontend
     input  logic [7:0]   TRIMC,
     input  logic         CKD,              // wake-up only
     input  logic         CKE,
-    output real          history [RING],   // sampler input at pad step n in slot n % RING
+    output real          history [RING],   // sampler input at pad step n plus the delay, slot n % RING
     output longint       newest,           // last pad step written
     output real          out               // sampler input at the newest step
 );
@@ -37,8 +37,8 @@ module nikso_frontend
     // TRIMS
     function automatic void update_trims();
         int code;
-        if ($isunknown(HYST)) $error("front end: HYST is unknown (%b)", HYST);
-        if ($isunknown(TRIMC)) $error("front end: TRIMC is unknown (%b)", TRIMC);
+        assert (!$isunknown(HYST)) else $error("front end: HYST is unknown (%b)", HYST);
+        assert (!$isunknown(TRIMC)) else $error("front end: TRIMC is unknown (%b)", TRIMC);
         code = TRIMC[7] ? -int'(TRIMC[6:0]) : int'(TRIMC[6:0]);
         centre = offset + code * trim_step;
         half_window = window[HYST] / 2.0;
@@ -127,7 +127,7 @@ module nikso_frontend
         if (ready) begin
             // the bench's grid times are rounded to 1 fs
             position = $realtime / step;
-            grid = longint'($floor(position + 1.0e-3));
+            grid = floor_near(position + 1.0e-3, next_step);
             on_grid = position - grid < 1.0e-3;
             while (next_step < grid || (!on_grid && next_step == grid))
                 compute_step(pad_last, common_last);

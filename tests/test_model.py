@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -31,14 +32,8 @@ def case(**extra):
 
 @pytest.fixture(scope="module")
 def eye(folder):
-    bits = stimulus.prbs7(EYE_BITS)
-    (folder / "eye_bits.txt").write_text("".join(f"{bit}\n" for bit in bits))
-    model_run.run(folder, case(eye_out="eye.txt", eye_bits="eye_bits.txt", data_start=DATA_START_NS, hyst=2))
-    data = np.loadtxt(folder / "eye.txt")
-    start = DATA_START_NS * 1e-9
-    delay = measure.find_delay(data[:, 0], data[:, 1], np.array(bits[:64]), UI, start, 1.5e-9)
-    result = measure.eye(data[:, 0], data[:, 1], np.array(bits), UI, start + delay, 32, EYE_BITS - 10)
-    return start + delay + result["eye_centre_ui"] * UI, result
+    result = model_run.eye(folder, CASE, stimulus.prbs7(EYE_BITS), DATA_START_NS, hyst=2)
+    return DATA_START_NS * 1e-9 + result["delay"] + result["eye_centre_ui"] * UI, result
 
 
 def centre_code(eye):
@@ -83,9 +78,19 @@ def test_quadrant_flip_at_nonzero_weight_fires_an_assertion(folder):
         model_run.run(folder, case(piw="ff", pis=1, data_start=DATA_START_NS, bits=100))
 
 
-def test_supply_out_of_range_fires_an_assertion(folder):
-    with pytest.raises(model_run.ModelRunError, match="VDD"):
-        model_run.run(folder, case(vdd=0.60, code=0, data_start=DATA_START_NS, bits=100))
+@pytest.mark.parametrize("option, value, message", [
+    ("vdd", 0.60, "VDD"), ("vdd", 0.74, "VDD"), ("iref_ua", 25, "IREF"), ("vcm", 0.30, "common mode"),
+    ("vcm", 0.60, "common mode"), ("clock_error", 0.03, "CK0 period"), ("clock_error", -0.03, "CK0 period"),
+])
+def test_operating_point_out_of_range_fires_an_assertion(folder, option, value, message):
+    with pytest.raises(model_run.ModelRunError, match=message):
+        model_run.run(folder, case(code=0, data_start=DATA_START_NS, bits=100, **{option: value}))
+
+
+@pytest.mark.parametrize("option, value", [("vdd", 0.665), ("vdd", 0.735), ("clock_error", 0.015)])
+def test_operating_point_at_the_edge_of_its_range_runs(folder, option, value):
+    figures = model_run.run(folder, case(code=0, data_start=DATA_START_NS, bits=100, **{option: value}))
+    assert figures["simulated_ns"] > DATA_START_NS
 
 
 def test_missing_parameter_file_fails(folder, tmp_path):
@@ -102,6 +107,11 @@ def test_missing_parameter_fails(folder, tmp_path):
     options["params"] = tmp_path / "params.txt"
     with pytest.raises(model_run.ModelRunError, match="fe_tau_s missing"):
         model_run.run(folder, options)
+
+
+def test_eye_needs_enough_bits(folder):
+    with pytest.raises(model_run.ModelRunError):
+        model_run.eye(folder, CASE, [0, 1] * 20, DATA_START_NS)
 
 
 def test_run_without_binary_fails(tmp_path):
@@ -133,3 +143,95 @@ def test_read_pi_table_rejects_a_short_table(tmp_path):
     path.write_text("0 1e-12 2e-12 3e-12 4e-12\n")
     with pytest.raises(model_run.ModelRunError):
         model_run.read_pi_table(path)
+
+
+def eye_at_step(folder, step_ps, name):
+    bits = stimulus.prbs7(EYE_BITS)
+    (folder / "eye_bits.txt").write_text("".join(f"{bit}\n" for bit in bits))
+    model_run.run(folder, case(eye_out=name, eye_bits="eye_bits.txt", data_start=DATA_START_NS, hyst=2,
+                               pad_step_ps=step_ps))
+    data = np.loadtxt(folder / name)
+    start = DATA_START_NS * 1e-9
+    delay = measure.find_delay(data[:, 0], data[:, 1], np.array(bits[:64]), UI, start, 1.5e-9)
+    return measure.eye(data[:, 0], data[:, 1], np.array(bits), UI, start + delay, 32, EYE_BITS - 10), data
+
+
+def zero_crossings(data):
+    time, value = data[:, 0], data[:, 1]
+    index = np.nonzero(np.sign(value[1:]) != np.sign(value[:-1]))[0]
+    return time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+
+
+def test_default_pad_step_agrees_with_a_step_half_as_long(folder):
+    coarse, coarse_wave = eye_at_step(folder, 7.8125, "eye_ui8.txt")
+    fine, fine_wave = eye_at_step(folder, 3.90625, "eye_ui16.txt")
+    assert abs(coarse["eye_height"] - fine["eye_height"]) < 0.01 * fine["eye_height"]
+    assert abs(coarse["eye_width_ui"] - fine["eye_width_ui"]) <= 2 / 64
+    reference = zero_crossings(fine_wave)
+    moved = np.array([np.min(np.abs(zero_crossings(coarse_wave) - time)) for time in reference])
+    assert reference.size > 100
+    assert np.sqrt(np.mean(moved ** 2)) < 1.0e-12
+
+
+def test_training_through_the_logic_locks_without_errors(folder):
+    figures = model_run.run(folder, case(bits=20000, trace="trace.txt"))
+    assert figures["state"] == 5 and figures["locked"] == 1 and figures["cal_fail"] == 0
+    assert figures["bits_checked"] >= 20000 and figures["bit_errors"] == 0
+    assert figures["bench_bits_checked"] >= 20000 and figures["bench_bit_errors"] == 0
+    assert figures["data_start_ns"] > figures["cal_done_ns"]
+    trace = np.loadtxt(folder / "trace.txt")
+    assert trace.shape[1] == 10
+    assert set(trace[:, 1].astype(int)) >= {2, 5}            # calibrate, data
+
+
+def test_relock_after_idle_at_zero_offset(folder):
+    figures = model_run.run(folder, case(bits=60000, data_start=3000, idle_start=4000, idle_ns=2000))
+    assert figures["state"] == 5
+    assert figures["bits_after_idle"] > 20000
+    # errors are allowed in the first 64 words after the idle, none after them
+    assert figures["errors_after_idle"] == 0
+    assert figures["bench_bit_errors"] == 0
+
+
+@pytest.fixture(scope="module")
+def frontend_bench():
+    folder = ROOT / "build" / "frontend_test"
+    binary = folder / "frontend_tb"
+    sources = [ROOT / "model" / "nikso_model_pkg.sv", ROOT / "model" / "nikso_frontend.sv",
+               ROOT / "tests" / "cases" / "frontend_tb.sv"]
+    if not binary.exists() or binary.stat().st_mtime < max(path.stat().st_mtime for path in sources):
+        result = subprocess.run(["verilator", "--binary", "--timing", "--assert", "-j", "2", "-Wno-fatal",
+                                 "-Wno-lint", "-Wno-style", "-Wno-ZERODLY", "--Mdir", str(folder), "-o",
+                                 "frontend_tb", "--top-module", "frontend_tb"] + [str(path) for path in sources],
+                                capture_output=True, text=True)
+        assert result.returncode == 0, result.stderr[-2000:]
+    return binary
+
+
+def frontend_figures(binary, tmp_path, *plusargs):
+    quiet = (CASE / "params.txt").read_text().replace("fe_noise_v 210e-6", "fe_noise_v 0")
+    (tmp_path / "params.txt").write_text(quiet)
+    result = subprocess.run([str(binary), f"+params={tmp_path / 'params.txt'}"] + list(plusargs),
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return model_run.parse_figures(result.stdout + "simulated_ns = 0\ncpu_seconds = 0\n")
+
+
+@pytest.mark.parametrize("hyst, trim, up, down", [
+    (2, 0, 0.4 + 7.85, 0.4 - 7.85),
+    (2, 10, 0.4 + 1.9 + 7.85 + 0.6, 0.4 + 1.9 - 7.85 - 0.6),
+    (3, -20, 0.4 - 3.8 + 8.2 + 1.2, 0.4 - 3.8 - 8.2 - 1.2),
+    (0, 0, 0.4, 0.4),
+])
+def test_frontend_trip_points_sit_at_centre_plus_minus_half_window(frontend_bench, tmp_path, hyst, trim, up, down):
+    # offset 0.4 mV, trim step 0.19 mV, windows 15.7 and 16.4 mV, widening 0.12 mV a code
+    figures = frontend_figures(frontend_bench, tmp_path, f"+hyst={hyst}", f"+trimc={trim}")
+    assert figures["trip_up_mv"] == pytest.approx(up, abs=0.01)
+    assert figures["trip_down_mv"] == pytest.approx(down, abs=0.01)
+
+
+def test_frontend_static_gain_and_limit(frontend_bench, tmp_path):
+    figures = frontend_figures(frontend_bench, tmp_path, "+hyst=0")
+    assert figures["out_at_2mv"] == pytest.approx(0.30 * np.tanh(20 * 1.6e-3 / 0.30), rel=1e-3)
+    figures = frontend_figures(frontend_bench, tmp_path, "+hyst=2")
+    assert figures["out_at_2mv"] == pytest.approx(0.30 * np.tanh(20 * (2.0 - 0.4 - 7.85) * 1e-3 / 0.30), rel=1e-3)

@@ -43,7 +43,7 @@ def logic_files():
 
 def build(folder, jobs=2):
     """Verilate the bench into folder, again only when a source or the command has changed."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     binary = folder / BINARY
     sources = [str(ROOT / name) for name in MODEL_FILES] + logic_files() + [str(ROOT / name) for name in BENCH_FILES]
     command = ["verilator", "--binary", "--timing", "--assert", "-O3", "-j", str(min(int(jobs), 2)),
@@ -100,7 +100,7 @@ def parse_figures(text):
 
 def run(folder, plusargs, timeout=None):
     """Run the built bench with plusargs (a dict, True for a bare flag) and return its figures."""
-    binary = Path(folder) / BINARY
+    binary = Path(folder).resolve() / BINARY
     if not binary.exists():
         raise ModelRunError(f"no model binary in {folder}, build it first")
     result = subprocess.run([str(binary)] + plusarg_list(plusargs), capture_output=True, text=True,
@@ -141,6 +141,34 @@ def code_for_phase(table, target, unit_interval, aperture=0.0):
     return min(range(128), key=error)
 
 
+def eye(folder, params_folder, bits, data_start_ns, unit_interval=62.5e-12, first_bit=32, rate="16g",
+        **plusargs):
+    """The model's eye at the sampler inputs for a bit list launched at data_start_ns.
+
+    Runs the bench in eye mode with the given codes (hyst, trimc, ...) and folds the
+    written sampler input with measure.eye over bits first_bit to the last but ten.
+    Returns the eye dictionary with the delay from launch to the sampler inputs added.
+    """
+    import numpy as np
+    import measure
+    folder = Path(folder)
+    bits = [int(bit) for bit in bits]
+    if len(bits) < first_bit + 64:
+        raise ModelRunError("eye needs at least first_bit + 64 bits")
+    (folder / "eye_bits.txt").write_text("".join(f"{bit}\n" for bit in bits))
+    options = case_files(params_folder, rate)
+    options.update(plusargs)
+    options.update({"eye_out": "eye.txt", "eye_bits": "eye_bits.txt", "data_start": data_start_ns})
+    run(folder, options)
+    data = np.loadtxt(folder / "eye.txt")
+    start = data_start_ns * 1e-9
+    delay = measure.find_delay(data[:, 0], data[:, 1], np.array(bits[:64]), unit_interval, start, 1.5e-9)
+    result = measure.eye(data[:, 0], data[:, 1], np.array(bits), unit_interval, start + delay, first_bit,
+                         len(bits) - 10)
+    result["delay"] = delay
+    return result
+
+
 if __name__ == "__main__":
     import argparse
     parser = argparse.ArgumentParser(description="run the model bench on one parameter folder")
@@ -149,10 +177,12 @@ if __name__ == "__main__":
     parser.add_argument("plusargs", nargs="*", help="name=value or name")
     arguments = parser.parse_args()
     build(arguments.folder)
-    options = case_files(arguments.params)
+    extra = {}
     for item in arguments.plusargs:
         name, _, value = item.partition("=")
-        options[name] = value if value else True
+        extra[name] = value if value else True
+    options = case_files(arguments.params, "8g" if extra.get("half") else "16g")
+    options.update(extra)
     for name, value in run(arguments.folder, options).items():
         print(f"{name} = {value:g}")
     sys.exit(0)
