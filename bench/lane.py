@@ -71,8 +71,9 @@ def stepping(name, node, steps):
 def controls(code_schedule, vdd, trims=None, hysteresis=2):
     """Static controls of the slice and the interpolator code as (time, code) steps.
 
-    trims holds the raw trim buses as the logic drives them: trimc (8 bits, TRIMC7 the sign)
-    and trim_de, trim_do, trim_ee, trim_eo (6 bits, two's complement).
+    trims holds signed trims as the logic prints them: trimc (-127 to 127, driven as sign and
+    magnitude with TRIMC7 the sign) and trim_de, trim_do, trim_ee, trim_eo (-32 to 31, driven
+    as two's complement).
     """
     trims = trims or {}
     lines = [level("en", "en", vdd),
@@ -80,15 +81,17 @@ def controls(code_schedule, vdd, trims=None, hysteresis=2):
              level("half", "half", 0),
              level("hyst0", "hyst0", vdd if hysteresis & 1 else 0),
              level("hyst1", "hyst1", vdd if hysteresis & 2 else 0)]
-    trimc = int(trims.get("trimc", 0))
-    if not 0 <= trimc < 256:
-        raise LaneError(f"comparator trim {trimc} is not an 8-bit bus value")
+    signed = int(trims.get("trimc", 0))
+    if not -127 <= signed <= 127:
+        raise LaneError(f"comparator trim {signed} out of range")
+    trimc = abs(signed) | (0x80 if signed < 0 else 0)
     for bit in range(8):
         lines.append(level(f"trimc{bit}", f"trimc{bit}", vdd if trimc >> bit & 1 else 0))
     for stream in ("de", "do", "ee", "eo"):
         value = int(trims.get(f"trim_{stream}", 0))
-        if not 0 <= value < 64:
-            raise LaneError(f"sampler trim {stream} {value} is not a 6-bit bus value")
+        if not -32 <= value <= 31:
+            raise LaneError(f"sampler trim {stream} {value} out of range")
+        value &= 0x3F
         for bit in range(6):
             lines.append(level(f"trim{stream}{bit}", f"trim{stream}{bit}",
                                vdd if value >> bit & 1 else 0))
@@ -422,7 +425,7 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, codes, plo
         data_words, edge_words = ck1g_words(stepped_streams)
         try:
             counts.append(pd_votes.count_votes(data_words, edge_words, folder / "pd"))
-        except pd_votes.VoteError as exc:
+        except pd_votes.VotesError as exc:
             raise LaneError(str(exc)) from exc
     figures.update(wrong_votes(*counts))
 
@@ -431,6 +434,8 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, codes, plo
     result_eye = measure.eye(time, sampler, bits, UI, DATA_START + delay, 16, last_bit)
     figures["eye_height_mv"] = result_eye["eye_height"] * 1e3
     figures["eye_width_ui"] = result_eye["eye_width_ui"]
+    figures["eye_last_bit"] = last_bit
+    figures["pad_to_sampler_ns"] = delay * 1e9
     bias, _ = measure.edge_bias(time, sampler, UI, DATA_START + delay, result_eye["eye_centre_ui"],
                                 DATA_START + delay + 16 * UI, DATA_START + delay + last_bit * UI)
     figures["edge_bias_ui"] = bias

@@ -27,6 +27,8 @@ JTOL_SJ_UIPP = 0.2
 JTOL_SJ_HZ = 4e6
 # assumed for the estimate: bench clock and far-end random jitter, rms
 JTOL_RJ_UI = 0.01
+TRAIN_BITS = 20_000
+STATE_DATA = 5
 
 
 class ModelBenchError(RuntimeError):
@@ -42,10 +44,15 @@ def checked(figures, name):
 # BLOCKS AND TRAINING
 
 def characterise(folder, corner):
-    """Block decks at the corner into the model's parameter files."""
+    """Block decks at the corner into the model's parameter files, with their figures."""
     figures = model_params.write_params(folder, corner)
-    return {f"deck_{name}" if not name.startswith("deck_") else name: value
-            for name, value in figures.items()}
+    return {f"deck_{name}": value for name, value in figures.items()}
+
+
+def options(folder, **extra):
+    merged = {name: str(path) for name, path in model_run.case_files(folder).items()}
+    merged.update(extra)
+    return merged
 
 
 def train(folder):
@@ -54,8 +61,11 @@ def train(folder):
     The far end launches its bits on the lane's UI grid, so the trained interpolator code
     places the transistor samplers as it places the model's.
     """
-    figures = model_run.run(folder, {"mode": "train", "seed": SEED, "ppm": 0,
-                                     "trace": folder / "training_trace.txt"})
+    figures = model_run.run(folder, options(folder, seed=SEED, bits=TRAIN_BITS,
+                                            trace="training_trace.txt"))
+    if checked(figures, "state") != STATE_DATA or checked(figures, "cal_fail"):
+        raise ModelBenchError(f"training ended in state {figures['state']:.0f} with cal_fail "
+                              f"{figures['cal_fail']:.0f}, so there are no trained codes")
     codes = {name: int(checked(figures, name)) for name in transistor_lane.CODE_NAMES}
     return codes, figures
 
@@ -65,34 +75,36 @@ def write_codes(path, codes):
 
 
 def jitter_tolerance(folder):
-    figures = model_run.run(folder, {"mode": "jtol", "seed": SEED + 1, "ppm": JTOL_PPM,
-                                     "sj_uipp": JTOL_SJ_UIPP, "sj_hz": JTOL_SJ_HZ,
-                                     "rj_ui": JTOL_RJ_UI, "bits": JTOL_BITS})
+    """Training from power-up, then 10^7 bits at 300 ppm with sinusoidal and random jitter."""
+    figures = model_run.run(folder, options(folder, seed=SEED + 1, bits=JTOL_BITS, ppm=JTOL_PPM,
+                                            sj_uipp=JTOL_SJ_UIPP, sj_hz=JTOL_SJ_HZ,
+                                            rj_ui=JTOL_RJ_UI))
     return {"jtol_bit_errors": int(checked(figures, "bit_errors")),
             "jtol_bits": int(checked(figures, "bits_checked")),
-            "jtol_rj_ui": JTOL_RJ_UI,
+            "jtol_state": checked(figures, "state"),
             "jtol_cpu_seconds": checked(figures, "cpu_seconds")}
 
 
 # MODEL AGAINST TRANSISTORS
 
-def model_eye(folder, codes, bits_count, compare_end):
-    """Eye of the model at the data-sampler inputs for the lane's own bits."""
-    bits = np.array(stimulus.prbs7(bits_count))
-    bits_file = folder / "eye_bits.txt"
-    bits_file.write_text("".join(f"{bit}\n" for bit in bits))
-    wave_file = folder / "model_eye.txt"
-    model_run.run(folder, {"mode": "eye", "eye_bits": bits_file, "eye_out": wave_file,
-                           "data_start_ps": transistor_lane.DATA_START * 1e12,
-                           **{name: value for name, value in codes.items()}})
-    table = np.loadtxt(wave_file, ndmin=2)
+def model_eye(folder, codes, bits, last_bit):
+    """Eye of the model at the data-sampler inputs for the lane's own bits and bit range."""
+    (folder / "eye_bits.txt").write_text("".join(f"{int(bit)}\n" for bit in bits))
+    trims = {"code": codes["code"], "hyst": 2, "trimc": codes["trimc"],
+             "trimde": codes["trim_de"], "trimdo": codes["trim_do"],
+             "trimee": codes["trim_ee"], "trimeo": codes["trim_eo"]}
+    figures = model_run.run(folder, options(folder, eye_out="model_eye.txt", eye_bits="eye_bits.txt",
+                                            data_start=f"{transistor_lane.DATA_START * 1e9:.4f}",
+                                            **trims))
+    table = np.loadtxt(folder / "model_eye.txt", ndmin=2)
     if table.shape[0] < 100 or table.shape[1] < 2:
-        raise ModelBenchError(f"{wave_file} holds too few samples")
+        raise ModelBenchError("model_eye.txt holds too few samples")
     time, value = table[:, 0], table[:, 1]
     start = transistor_lane.DATA_START
     delay = measure.find_delay(time, value, bits[:64], UI, start, 1.5e-9)
-    last_bit = int((compare_end - start - delay) / UI) - 1
-    return measure.eye(time, value, bits, UI, start + delay, 16, last_bit)
+    result = measure.eye(time, value, bits, UI, start + delay, 16, last_bit)
+    result["cpu_seconds"] = checked(figures, "cpu_seconds")
+    return result
 
 
 def agreement(model, transistors):
@@ -104,39 +116,47 @@ def agreement(model, transistors):
 
 # BENCHES
 
-def model_bench(folder, corner):
+def trained(folder, corner):
     figures = characterise(folder, corner)
     model_run.build(folder)
-    codes, trained = train(folder)
-    figures.update({f"trained_{name}": value for name, value in codes.items()})
-    figures["train_state"] = checked(trained, "state")
-    figures["train_cal_fail"] = checked(trained, "cal_fail")
-    figures["train_cpu_seconds"] = checked(trained, "cpu_seconds")
+    codes, result = train(folder)
     write_codes(folder / "codes.txt", codes)
+    figures.update({f"trained_{name}": value for name, value in codes.items()})
+    for name in ("cal_done_ns", "lock_ns", "bit_errors", "bits_checked", "frequency_ppm"):
+        if name in result:
+            figures[f"train_{name}"] = result[name]
+    figures["train_cpu_seconds"] = checked(result, "cpu_seconds")
+    return figures
+
+
+def model_bench(folder, corner):
+    figures = trained(folder, corner)
     figures.update(jitter_tolerance(folder))
+    figures["fe_noise_mv"] = figures["deck_fe_noise_v"] * 1e3
+    figures["samp_noise_mv"] = figures["deck_samp_noise_v"] * 1e3
+    figures["cpu_seconds"] = (figures["deck_cpu_seconds"] + figures["train_cpu_seconds"]
+                              + figures["jtol_cpu_seconds"])
     return figures
 
 
 def lane_bench(folder, corner, bits_wanted):
-    figures = characterise(folder, corner)
-    model_run.build(folder)
-    codes, trained = train(folder)
-    write_codes(folder / "codes.txt", codes)
-    figures.update({f"trained_{name}": value for name, value in codes.items()})
-    figures["train_cpu_seconds"] = checked(trained, "cpu_seconds")
-
+    figures = trained(folder, corner)
+    codes = transistor_lane.read_codes(folder / "codes.txt")
     header_text, netlist_text, vdd = deck.bench_inputs(corner)
     result = transistor_lane.lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, codes)
     figures.update(result)
 
-    compare_end = transistor_lane.lane_stop(0.6e-9, bits_wanted)
-    eye = model_eye(folder, codes, int((compare_end - transistor_lane.DATA_START) / UI) + 2,
-                    compare_end)
+    # the model's eye on the transistor lane's bits and bit range
+    compare_end = transistor_lane.lane_stop(result["pad_to_sampler_ns"] * 1e-9, bits_wanted)
+    bits = np.array(stimulus.prbs7(int((compare_end - transistor_lane.DATA_START) / UI) + 16))
+    eye = model_eye(folder, codes, bits, result["eye_last_bit"])
     figures["model_eye_height_mv"] = eye["eye_height"] * 1e3
     figures["model_eye_width_ui"] = eye["eye_width_ui"]
     figures["model_eye_error_pct"] = agreement(figures["model_eye_height_mv"], result["eye_height_mv"])
     figures["model_eye_width_error_pct"] = agreement(figures["model_eye_width_ui"],
                                                      result["eye_width_ui"])
+    figures["cpu_seconds"] = (figures["deck_cpu_seconds"] + figures["train_cpu_seconds"]
+                              + eye["cpu_seconds"] + result["lane_cpu_seconds"])
     return figures
 
 
@@ -159,7 +179,7 @@ def main():
         else:
             figures = model_bench(folder, args.corner)
     except (ModelBenchError, transistor_lane.LaneError, model_params.ParamsError,
-            model_run.ModelError, measure.MeasureError, deck.DeckError, ValueError) as exc:
+            model_run.ModelRunError, measure.MeasureError, deck.DeckError, ValueError) as exc:
         print(f"{name}: {exc}", file=sys.stderr)
         return 1
     figures["script_cpu_seconds"] = clock.process_time() - cpu_start
