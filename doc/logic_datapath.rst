@@ -57,7 +57,8 @@ Phase dither with 3 words of delay       ±3.8 codes                            
 =======================================  ==========================================  ===============
 
 We acquire with ``integral_gain`` 8 for 512 words, then use 2 for 512 words and 1 from then
-on. Near lock the integrator settles with a time constant of 1024 / ``integral_gain`` words,
+on. The logic top counts words with a data transition from the start of acquisition and
+takes the three gains from registers (``acquire_gain``, ``middle_gain``, ``track_gain``). Near lock the integrator settles with a time constant of 1024 / ``integral_gain`` words,
 so this schedule pulls in quickly and then leaves a fine step. One code of proportional
 gain is large against the integrator's overshoot over three words of delay, and the loop
 stays stable for every gain up to 15 with a delay of one to five words.

@@ -28,8 +28,10 @@ Address  Field              Bits   Reset    Access  Description
 0x06     timeout_lock       7:0    32       rw      time-out of lock
 0x07     words_per_density  7:0    4        rw      words per density
 0x07     check_steps        11:8   3        rw      comparator steps m of each check
-0x08     acquire_gain       3:0    8        rw      integrator step until the first lock
-0x08     track_gain         7:4    1        rw      integrator step from the first lock on
+0x08     acquire_gain       3:0    8        rw      integrator step for the first 512 voting
+                                                    words
+0x08     track_gain         7:4    1        rw      integrator step from voting word 1024 on
+0x08     middle_gain        11:8   2        rw      integrator step in between
 0x10     trimc              7:0    0        r       comparator trim in use (operating trim once
                                                     calibrated), TRIMC7 sign
 0x10     trimc_cal          15:8   0        r       comparator trim found at code 0
@@ -71,8 +73,11 @@ so the status of an earlier run cannot move it on. The loop tracks from acquisit
 idle the integrator and the offset codes hold and the interpolator keeps turning at the held
 frequency. When transitions return, the sequencer goes through lock to data without
 recalibrating, so the checker resynchronises before errors count again. The integrator steps
-by ``acquire_gain`` (in 1/1024 code a word) until the first lock and by ``track_gain`` from
-then on, also after an idle, so the held frequency keeps the finer resolution. The checker
+(in 1/1024 code a word) by ``acquire_gain`` for the first 512 words with a data transition
+after acquisition starts, by ``middle_gain`` for the next 512 and by ``track_gain`` from
+then on. The data domain counts these words itself, so a far end that starts late still
+meets the acquisition gain, and an idle keeps the finer gain and the held frequency its
+resolution. Only a restart, which resets the data domain, begins the schedule again. The checker
 runs in lock and data and compares against its own running sequence in data.
 
 Clock crossings
@@ -86,7 +91,7 @@ state.
 The recovered clock and CKREF are unrelated, and at 300 ppm their phases slip through each
 other every 3.3 µs. Level signals cross through two-flop synchronisers. The control fields
 used in the CK1G domain (the PRBS select, the hysteresis override, words, check steps and
-both integral gains) cross as one word with a request and acknowledge, so a host write
+the three integral gains) cross as one word with a request and acknowledge, so a host write
 arrives in the CK1G domain whole and never mixed with the previous value. The trims, the
 code, the integrator and the error count cross back the same way, and the read-only
 registers show the latest complete snapshot, a few CK1G cycles old. While the data domain is

@@ -52,8 +52,8 @@ module nikso_logic (
     logic [7:0]  words_per_density;
     logic [3:0]  check_steps;
     logic [3:0]  acquire_gain;
+    logic [3:0]  middle_gain;
     logic [3:0]  track_gain;
-    logic        settled;
     logic [3:0]  fault_state;
     logic        idle;
     logic        cal_start;
@@ -81,9 +81,10 @@ module nikso_logic (
     logic [7:0]  words_per_density_1g;
     logic [3:0]  check_steps_1g;
     logic [3:0]  acquire_gain_1g;
+    logic [3:0]  middle_gain_1g;
     logic [3:0]  track_gain_1g;
     logic [3:0]  integral_gain_1g;
-    logic        settled_1g;
+    logic [10:0] voted_words;
     logic        cal_start_1g;
     logic        track_1g;
     logic        hold_1g;
@@ -122,7 +123,7 @@ module nikso_logic (
         .host_valid, .host_write, .host_addr, .host_wdata, .host_rdata,
         .start, .prbs31, .half(slice_half), .hyst_override, .hyst_code,
         .timeout_reset, .timeout_idle, .timeout_cal, .timeout_acquire, .timeout_lock,
-        .words_per_density, .check_steps, .acquire_gain, .track_gain,
+        .words_per_density, .check_steps, .acquire_gain, .middle_gain, .track_gain,
         .state, .fault_state, .cal_fail, .locked, .idle,
         .trimc(readback[74:67]), .trimc_cal(readback[66:59]),
         .trim_de(readback[58:53]), .trim_do(readback[52:47]),
@@ -137,7 +138,6 @@ module nikso_logic (
         .running(running_ref), .line_idle(line_idle_ref), .cal_done(cal_done_ref),
         .cal_failed(cal_failed_ref), .synced(synced_ref),
         .state, .fault_state, .slice_rstb, .cal_start, .track, .hold, .check, .freeze, .valid,
-        .settled,
         .cal_fail, .locked, .idle
     );
 
@@ -145,25 +145,21 @@ module nikso_logic (
 
     // CROSSINGS
     nikso_xfer #(
-        .WIDTH(24), .RESET_VALUE({1'b0, 1'b0, 2'd2, 8'd4, 4'd3, 4'd8, 4'd1})
+        .WIDTH(28), .RESET_VALUE({1'b0, 1'b0, 2'd2, 8'd4, 4'd3, 4'd8, 4'd2, 4'd1})
     ) config_to_1g (
         .src_clk(ckref), .src_rst_n(rst_ref_n),
         .src_data({prbs31, hyst_override, hyst_code, words_per_density, check_steps,
-                   acquire_gain, track_gain}),
+                   acquire_gain, middle_gain, track_gain}),
         .dst_clk(ck1g), .dst_rst_n(rst_ck1g_n),
         .dst_data({prbs31_1g, hyst_override_1g, hyst_code_1g, words_per_density_1g,
-                   check_steps_1g, acquire_gain_1g, track_gain_1g})
+                   check_steps_1g, acquire_gain_1g, middle_gain_1g, track_gain_1g})
     );
 
-    nikso_sync #(.WIDTH(7)) levels_to_1g (
+    nikso_sync #(.WIDTH(6)) levels_to_1g (
         .clk(ck1g), .rst_n(rst_ck1g_n),
-        .d({cal_start, track, hold, check, freeze, valid, settled}),
-        .q({cal_start_1g, track_1g, hold_1g, check_1g, freeze_1g, valid_1g, settled_1g})
+        .d({cal_start, track, hold, check, freeze, valid}),
+        .q({cal_start_1g, track_1g, hold_1g, check_1g, freeze_1g, valid_1g})
     );
-
-    // The loop acquires with the larger integral gain and keeps the finer one from the first
-    // lock on, also after an idle.
-    assign integral_gain_1g = settled_1g ? track_gain_1g : acquire_gain_1g;
 
     nikso_xfer #(.WIDTH(75)) readback_to_ref (
         .src_clk(ck1g), .src_rst_n(rst_ck1g_n),
@@ -222,6 +218,27 @@ module nikso_logic (
             piw <= piw_1g;
             pis <= pis_1g;
         end
+    end
+
+    // INTEGRAL GAIN SCHEDULE
+    // The loop takes acquire_gain for its first 512 words with transitions, middle_gain for
+    // the next 512 and track_gain from then on. Only words that vote count, so a far end
+    // that starts late still meets the acquisition gain, and an idle keeps the finer gain.
+    // A restart resets the data domain and with it the schedule.
+    always_ff @(posedge ck1g or negedge rst_ck1g_n) begin
+        if (!rst_ck1g_n)
+            voted_words <= '0;
+        else if (track_1g && !hold_1g && transitions && !voted_words[10])
+            voted_words <= voted_words + 11'd1;
+    end
+
+    always_comb begin
+        if (voted_words[10])
+            integral_gain_1g = track_gain_1g;
+        else if (voted_words[9])
+            integral_gain_1g = middle_gain_1g;
+        else
+            integral_gain_1g = acquire_gain_1g;
     end
 
     // IDLE LINE

@@ -26,6 +26,7 @@ module nikso_regs (
     output logic [7:0]  words_per_density,
     output logic [3:0]  check_steps,
     output logic [3:0]  acquire_gain,
+    output logic [3:0]  middle_gain,
     output logic [3:0]  track_gain,
     // STATUS
     input  wire  [3:0]  state,
@@ -77,6 +78,7 @@ module nikso_regs (
             words_per_density <= 8'd4;
             check_steps       <= 4'd3;
             acquire_gain      <= 4'd8;
+            middle_gain       <= 4'd2;
             track_gain        <= 4'd1;
         end else if (host_valid && host_write) begin
             case (host_addr)
@@ -99,6 +101,7 @@ module nikso_regs (
                 LOOP: begin
                     acquire_gain <= host_wdata[3:0];
                     track_gain   <= host_wdata[7:4];
+                    middle_gain  <= host_wdata[11:8];
                 end
                 default: ;
             endcase
@@ -118,7 +121,7 @@ module nikso_regs (
             TIMEOUT_ACQUIRE: read_value = {8'd0, timeout_acquire};
             TIMEOUT_LOCK:    read_value = {8'd0, timeout_lock};
             CALIBRATION:     read_value = {4'd0, check_steps, words_per_density};
-            LOOP:            read_value = {8'd0, track_gain, acquire_gain};
+            LOOP:            read_value = {4'd0, middle_gain, track_gain, acquire_gain};
             TRIM_COMP:       read_value = {trimc_cal, trimc};
             TRIM_DATA:       read_value = {2'd0, trim_do, 2'd0, trim_de};
             TRIM_EDGE:       read_value = {2'd0, trim_eo, 2'd0, trim_ee};

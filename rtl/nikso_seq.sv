@@ -25,7 +25,6 @@ module nikso_seq (
     output logic        check,
     output logic        freeze,
     output logic        valid,
-    output logic        settled,          // data state reached since the start
     output logic        cal_fail,
     output logic        locked,
     output logic        idle
@@ -123,7 +122,6 @@ module nikso_seq (
             check      <= 1'b0;
             freeze     <= 1'b0;
             valid      <= 1'b0;
-            settled    <= 1'b0;
             locked     <= 1'b0;
             idle       <= 1'b0;
         end else begin
@@ -138,7 +136,6 @@ module nikso_seq (
             check      <= next_state == LOCK || next_state == DATA;
             freeze     <= next_state == DATA;
             valid      <= next_state == DATA;
-            settled    <= next_state != RESET && (settled || next_state == DATA);
             locked     <= next_state == DATA;
             idle       <= line_idle;
         end

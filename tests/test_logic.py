@@ -168,13 +168,17 @@ def test_bringup_to_data_and_through_idle(tmp_path):
     found = rtl.figures(text, required=[
         "calibrated_state", "acquire_waits", "cal_fail", "locked", "word_valid", "readback_matches",
         "integral_gain_arrived", "tracking_gain", "errors_before_idle", "idle_status", "final_state",
-        "final_cal_fail", "visited_error", "visited_idle", "code_moves", "code_moves_after_rise"])
+        "final_cal_fail", "visited_error", "visited_idle", "code_moves", "code_moves_after_rise",
+        "gain_schedule", "middle_from_words", "track_from_words"])
     assert found["calibrated_state"] == 3 and found["cal_fail"] == 0, text
     assert found["acquire_waits"] == 1, text
     assert found["locked"] == 1 and found["word_valid"] == 1, text
     assert found["readback_matches"] == 1
     assert found["integral_gain_arrived"] == 1
     assert found["tracking_gain"] == 1
+    # acquisition 8, then 2, then 1, counted in words that vote
+    assert found["gain_schedule"] == 821
+    assert found["middle_from_words"] == 512 and found["track_from_words"] == 1024
     assert found["errors_before_idle"] == 0, text
     assert found["idle_status"] == 1 and found["visited_idle"] == 1
     assert found["final_state"] == 5 and found["final_cal_fail"] == 0

@@ -166,6 +166,23 @@ module bringup_tb;
         end
     end
 
+    // GAIN SCHEDULE
+    // gains taken by the loop in order, as decimal digits, and the voted words at each change
+    int gain_schedule = 0;
+    int gain_changes = 0;
+    int gain_change_words [2];
+    logic [3:0] gain_last = 4'd0;
+
+    always @(posedge ck1g) begin
+        if (dut.track_1g && dut.integral_gain_1g != gain_last) begin
+            gain_schedule = 10 * gain_schedule + int'(dut.integral_gain_1g);
+            if (gain_changes > 0 && gain_changes <= 2)
+                gain_change_words[gain_changes - 1] = int'(dut.voted_words);
+            gain_changes++;
+            gain_last = dut.integral_gain_1g;
+        end
+    end
+
     // HOST
     task automatic host(input logic write, input logic [5:0] address, input logic [15:0] value,
                         output logic [15:0] result);
@@ -259,6 +276,9 @@ module bringup_tb;
         $display("trimc_cal = %0d", comparator_signed(comparator_read[15:8]));
         $display("trimc = %0d", comparator_signed(trimc));
         $display("tracking_gain = %0d", dut.integral_gain_1g);
+        $display("gain_schedule = %0d", gain_schedule);
+        $display("middle_from_words = %0d", gain_change_words[0]);
+        $display("track_from_words = %0d", gain_change_words[1]);
         host(1'b1, 6'h08, 16'h0027, value);
         repeat (50) @(posedge ckref);
         $display("integral_gain_arrived = %0d",

@@ -20,6 +20,7 @@ module regs_tb;
     logic [7:0]  words_per_density;
     logic [3:0]  check_steps;
     logic [3:0]  acquire_gain;
+    logic [3:0]  middle_gain;
     logic [3:0]  track_gain;
     logic [11:0] calibration_1g;
 
@@ -27,7 +28,7 @@ module regs_tb;
         .ckref, .rst_n, .host_valid, .host_write, .host_addr, .host_wdata, .host_rdata,
         .start, .prbs31, .half, .hyst_override, .hyst_code,
         .timeout_reset, .timeout_idle, .timeout_cal, .timeout_acquire, .timeout_lock,
-        .words_per_density, .check_steps, .acquire_gain, .track_gain,
+        .words_per_density, .check_steps, .acquire_gain, .middle_gain, .track_gain,
         .state(4'd5), .fault_state(4'd2), .cal_fail(1'b1), .locked(1'b0), .idle(1'b1),
         .trimc(8'h93), .trimc_cal(8'h12), .trim_de(6'h3f), .trim_do(6'h01), .trim_ee(6'h20),
         .trim_eo(6'h1f), .code(7'h55), .frequency(12'hf9c), .errors(16'hbeef)
@@ -106,7 +107,7 @@ module regs_tb;
         read(6'h05, value); expect_value("timeout_acquire_reset", value, 16'h0020);
         read(6'h06, value); expect_value("timeout_lock_reset", value, 16'h0020);
         read(6'h07, value); expect_value("calibration_reset", value, 16'h0304);
-        read(6'h08, value); expect_value("loop_reset", value, 16'h0018);
+        read(6'h08, value); expect_value("loop_reset", value, 16'h0218);
 
         // WRITE AND READ BACK
         write(6'h00, 16'hffff);
@@ -123,8 +124,8 @@ module regs_tb;
         read(6'h07, value); expect_value("calibration", value, 16'h06a5);
         expect_value("calibration_fields", {check_steps, words_per_density}, 12'h6a5);
         write(6'h08, 16'h37f9);
-        read(6'h08, value); expect_value("loop", value, 16'h00f9);
-        expect_value("loop_gains", {track_gain, acquire_gain}, 8'hf9);
+        read(6'h08, value); expect_value("loop", value, 16'h07f9);
+        expect_value("loop_gains", {middle_gain, track_gain, acquire_gain}, 12'h7f9);
 
         // READ-ONLY FIELDS
         read(6'h01, value); expect_value("status", value, 16'h0255);
