@@ -22,8 +22,9 @@ Phase detector
 pair formed by bit 0 and the last bit of the previous word. If the edge sample equals the
 later bit, the clock samples after the crossing and the vote is late. If it equals the
 earlier bit, the vote is early. The counts ``votes_late`` and ``votes_early`` are
-combinational from the word register. The step decision adds the votes as one balanced tree
-of signed sums, and the accumulator, integrator and code bus values for a step up, a step
+combinational from the word register. The step decision compares the count of transitions
+with twice the late votes, each count a single sum that synthesis builds as a carry-save
+tree, and the accumulator, integrator and code bus values for a step up, a step
 down and no step are computed from registers alone, so the votes only pick one of them
 before the code register. Right after reset bit 0 of the first word does not vote, because
 its predecessor is unknown.

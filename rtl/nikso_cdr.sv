@@ -46,7 +46,8 @@ module nikso_cdr (
     logic [15:0] moved;
     logic [15:0] late;
     logic [15:0] early;
-    logic signed [5:0] balance;
+    logic [4:0]  moved_count;
+    logic [4:0]  late_count;
     logic        step_up;
     logic        step_down;
 
@@ -65,21 +66,16 @@ module nikso_cdr (
     logic [33:0]         bus_turn;
     logic [33:0]         bus_up;
     logic [33:0]         bus_down;
+    logic [33:0]         bus_rest;
     logic [33:0]         bus_next;
 
     // VOTE BALANCE
-    // Early minus late votes as a balanced tree of signed sums, one tree instead of two
-    // counts and a comparison, since it sits on the path to the step select.
-    function automatic logic signed [5:0] vote_balance(input logic [15:0] up, input logic [15:0] down);
-        logic signed [1:0] single [16];
-        logic signed [2:0] pair [8];
-        logic signed [3:0] quad [4];
-        logic signed [4:0] octet [2];
-        for (int j = 0; j < 16; j++) single[j] = {down[j], up[j] | down[j]};
-        for (int j = 0; j < 8; j++) pair[j] = 3'(single[2*j]) + 3'(single[2*j+1]);
-        for (int j = 0; j < 4; j++) quad[j] = 4'(pair[2*j]) + 4'(pair[2*j+1]);
-        for (int j = 0; j < 2; j++) octet[j] = 5'(quad[2*j]) + 5'(quad[2*j+1]);
-        return 6'(octet[0]) + 6'(octet[1]);
+    // The step compares the transitions with twice the late votes, each count written as
+    // one sum of sixteen bits so that synthesis builds a carry-save tree for it.
+    function automatic logic [4:0] count16(input logic [15:0] bits);
+        return 5'(bits[0]) + 5'(bits[1]) + 5'(bits[2]) + 5'(bits[3]) + 5'(bits[4]) + 5'(bits[5])
+               + 5'(bits[6]) + 5'(bits[7]) + 5'(bits[8]) + 5'(bits[9]) + 5'(bits[10])
+               + 5'(bits[11]) + 5'(bits[12]) + 5'(bits[13]) + 5'(bits[14]) + 5'(bits[15]);
     endfunction
 
     // PHASE DETECTOR
@@ -92,9 +88,10 @@ module nikso_cdr (
         votes_late  = 5'($countones(late));
         votes_early = 5'($countones(early));
         transitions = |moved;
-        balance     = vote_balance(early, late);
-        step_up     = !balance[5] && balance != '0;
-        step_down   = balance[5];
+        moved_count = count16(moved);
+        late_count  = count16(late);
+        step_up     = moved_count > {late_count[3:0], 1'b0} && !late_count[4];
+        step_down   = moved_count < {late_count[3:0], 1'b0} || late_count[4];
     end
 
     // STEP CANDIDATES
@@ -162,14 +159,13 @@ module nikso_cdr (
         bus_turn = encode(phase_turn[FRACTION+6:FRACTION]);
         bus_up   = encode(phase_up[FRACTION+6:FRACTION]);
         bus_down = encode(phase_down[FRACTION+6:FRACTION]);
-        if (!track)
-            bus_next = encode(code);
-        else if (!hold && step_up)
+        bus_rest = track ? bus_turn : encode(code);
+        if (track && !hold && step_up)
             bus_next = bus_up;
-        else if (!hold && step_down)
+        else if (track && !hold && step_down)
             bus_next = bus_down;
         else
-            bus_next = bus_turn;
+            bus_next = bus_rest;
     end
 
     // LOOP REGISTERS
