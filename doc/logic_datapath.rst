@@ -111,7 +111,8 @@ match the bench's own pattern from bit 0. The checker runs while ``check`` is hi
 it has seen 64 error-free words it reloads its reference from the received bits every word,
 so it locks to any alignment of either pattern. Once ``synced`` is high the reference runs
 on its own and every received bit error counts once into the saturating 16-bit ``errors``.
-A word's errors are registered before they add up, so they show in the count one word later.
+A word's errors are registered before they add up, so they show in the count one word later,
+and the loss of sync below is judged on the same registered counts.
 Errors are counted only while the reference runs on its own. Four words in a row with
 four or more errors each drop ``synced`` and start a new search. With ``freeze`` high the
 reference never reloads, so a stream that has slipped stays in error, which is what the

@@ -40,6 +40,13 @@ module nikso_prbs (
         take = running;
     endfunction
 
+    // one sum of sixteen bits, so that synthesis builds a carry-save tree for it
+    function automatic logic [4:0] count16(input logic [15:0] bits);
+        return 5'(bits[0]) + 5'(bits[1]) + 5'(bits[2]) + 5'(bits[3]) + 5'(bits[4]) + 5'(bits[5])
+               + 5'(bits[6]) + 5'(bits[7]) + 5'(bits[8]) + 5'(bits[9]) + 5'(bits[10])
+               + 5'(bits[11]) + 5'(bits[12]) + 5'(bits[13]) + 5'(bits[14]) + 5'(bits[15]);
+    endfunction
+
     // GENERATOR
     // An all-zero window would lock the register, which a switch of pattern can leave.
     logic [30:0] gen_state;
@@ -83,7 +90,7 @@ module nikso_prbs (
     always_comb begin
         {reference_run, expected} = advance(reference, prbs31);
         mismatch       = expected ^ data_word;
-        mismatch_count = 5'($countones(mismatch));
+        mismatch_count = count16(mismatch);
         errors_sum = {1'b0, errors} + {12'b0, counted_errors};
         running    = synced | freeze;
     end
@@ -121,8 +128,9 @@ module nikso_prbs (
             errors         <= errors_sum[16] ? 16'hffff : errors_sum[15:0];
             counted_errors <= mismatch_count;
 
-            // loss of sync after a run of badly errored words
-            if (freeze || mismatch_count < 5'(LOSS_ERRORS)) begin
+            // loss of sync after a run of badly errored words, judged on the registered
+            // counts a word late
+            if (freeze || counted_errors < 5'(LOSS_ERRORS)) begin
                 bad_words   <= '0;
             end else if (bad_words == 3'(LOSS_WORDS - 1)) begin
                 bad_words   <= '0;
