@@ -69,7 +69,7 @@ module nikso_cdr (
     logic [33:0]         bus_rest;
     logic [33:0]         bus_next;
 
-    // VOTE BALANCE
+    // VOTE COUNTS
     // The step compares the transitions with twice the late votes, each count written as
     // one sum of sixteen bits so that synthesis builds a carry-save tree for it.
     function automatic logic [4:0] count16(input logic [15:0] bits);
