@@ -1,0 +1,247 @@
+#!/usr/bin/env python3
+"""Self-checking logic bench: nikso_logic around the slice model, and the Icarus reset test."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PARAMS_DIRS = (ROOT / "tests" / "cases" / "model_params_tt", ROOT / "tests" / "cases" / "model_params")
+PARAM_FILES = ("params.txt", "pulse_16g.txt", "pulse_8g.txt", "pi_table.txt")
+TESTBENCH = ROOT / "bench" / "sv" / "logic_tb.sv"
+RESET_TEST = ROOT / "bench" / "logic" / "reset_test.py"
+TOP = "logic_tb"
+BUILD_JOBS = 2
+CASE_TIMEOUT_S = 1800
+RESET_TIMEOUT_S = 600
+
+COMPARATOR_CODES = 127
+SAMPLER_CODES = 31
+
+# CASES
+# Each case is one run of the binary with a fixed seed. Offsets are given as fractions of the
+# trim's range (COMPARATOR_CODES or SAMPLER_CODES steps of the model's trim step).
+CASES = [
+    {"name": "bringup_prbs7", "seed": 11, "check_words": 16384},
+    {"name": "bringup_prbs31", "seed": 12, "check_words": 16384},
+    {"name": "cal_offsets", "seed": 13, "check_words": 2048,
+     "comparator": 0.5, "samplers": (0.25, -0.15, 0.10, -0.30)},
+    {"name": "cal_beyond_range", "seed": 14, "comparator": 1.5},
+    {"name": "cal_data", "seed": 15},
+    {"name": "timeout_idle", "seed": 16},
+    {"name": "timeout_lock", "seed": 17},
+    {"name": "idle_return", "seed": 18, "check_words": 4096},
+    {"name": "track_300ppm", "seed": 19, "check_words": 8192},
+    {"name": "halfspeed", "seed": 20, "check_words": 4096},
+    {"name": "host_300ppm", "seed": 21},
+    {"name": "reset_in_lock", "seed": 22, "check_words": 2048},
+]
+SAMPLERS = ("samp_offset_de_v", "samp_offset_do_v", "samp_offset_ee_v", "samp_offset_eo_v")
+
+SUMMARY = re.compile(r"^(case_checks|case_failures|case_bits_checked)\s*=\s*(\S+)\s*$")
+STARTED = re.compile(r"^case (\S+) seed")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# MODEL PARAMETERS
+
+def params_dir():
+    for folder in PARAMS_DIRS:
+        if (folder / "params.txt").exists():
+            return folder
+    raise BenchError("no model parameter set in " + " or ".join(str(p) for p in PARAMS_DIRS))
+
+
+def read_params(text):
+    """name -> value of a params.txt text; '#' starts a comment."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise BenchError(f"params line {number} is not 'name value': {line!r}")
+        try:
+            values[words[0]] = float(words[1])
+        except ValueError as exc:
+            raise BenchError(f"params line {number} has no number: {line!r}") from exc
+    return values
+
+
+def with_offsets(text, comparator=None, samplers=None):
+    """The params text with the front end's and the samplers' offsets set as fractions of
+    their trim ranges."""
+    values = read_params(text)
+    changes = {}
+    if comparator is not None:
+        changes["fe_offset_v"] = comparator * COMPARATOR_CODES * need(values, "trimc_step_v")
+    if samplers is not None:
+        step = need(values, "samp_trim_step_v")
+        for name, fraction in zip(SAMPLERS, samplers):
+            changes[name] = fraction * SAMPLER_CODES * step
+    lines = []
+    for line in text.splitlines():
+        words = line.split("#", 1)[0].split()
+        if words and words[0] in changes:
+            line = f"{words[0]} {changes.pop(words[0]):.6e}"
+        lines.append(line)
+    if changes:
+        raise BenchError("params without " + ", ".join(sorted(changes)))
+    return "\n".join(lines) + "\n"
+
+
+def need(values, name):
+    if name not in values:
+        raise BenchError(f"params without {name}")
+    return values[name]
+
+
+# BUILD AND RUN
+
+def sources():
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    model = sorted((ROOT / "model").glob("*.sv"))
+    if not rtl or not model:
+        raise BenchError("no RTL in rtl/ or no slice model in model/")
+    return rtl + model + [TESTBENCH]
+
+
+def build(folder):
+    obj = folder / "obj"
+    if obj.exists():
+        shutil.rmtree(obj)
+    command = ["verilator", "--binary", "--timing", "-j", str(BUILD_JOBS), "-O3", "-CFLAGS", "-O2",
+               "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY",
+               "--top-module", TOP, "-Mdir", str(obj), "-o", TOP] + [str(p) for p in sources()]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (folder / "build.log").write_text(result.stdout + result.stderr)
+    binary = obj / TOP
+    if result.returncode != 0 or not binary.exists():
+        raise BenchError(f"verilator build failed, see {folder / 'build.log'}")
+    return binary
+
+
+def parse_case(text, name):
+    """Checks, failed checks and bits checked of one case from its output.
+
+    A case that started and stopped without its summary (an assertion or a $fatal in the
+    design) counts as one more failed check; a case that never started raises.
+    """
+    started = [m.group(1) for m in map(STARTED.match, text.splitlines()) if m]
+    if name not in started:
+        raise BenchError(f"case {name} did not start")
+    summary = {}
+    for line in text.splitlines():
+        match = SUMMARY.match(line)
+        if match:
+            try:
+                summary[match.group(1)] = int(match.group(2))
+            except ValueError as exc:
+                raise BenchError(f"case {name}: unreadable summary line {line!r}") from exc
+    listed = sum(1 for line in text.splitlines() if line.startswith("check "))
+    failed_lines = sum(1 for line in text.splitlines() if line.startswith("check FAIL"))
+    if set(summary) != {"case_checks", "case_failures", "case_bits_checked"}:
+        return {"checks": listed + 1, "failures": failed_lines + 1, "bits": 0, "complete": False}
+    if summary["case_checks"] != listed or summary["case_failures"] != failed_lines:
+        raise BenchError(f"case {name}: summary disagrees with its check lines")
+    return {"checks": summary["case_checks"], "failures": summary["case_failures"],
+            "bits": summary["case_bits_checked"], "complete": True}
+
+
+def run_case(binary, folder, params, case):
+    run_folder = folder / case["name"]
+    run_folder.mkdir(parents=True, exist_ok=True)
+    text = (params / "params.txt").read_text()
+    if "comparator" in case or "samplers" in case:
+        text = with_offsets(text, case.get("comparator"), case.get("samplers"))
+    (run_folder / "params.txt").write_text(text)
+    arguments = [str(binary), f"+case={case['name']}", f"+seed={case['seed']}",
+                 f"+params={run_folder / 'params.txt'}", f"+pulse={params / 'pulse_16g.txt'}",
+                 f"+pulse_8g={params / 'pulse_8g.txt'}", f"+pi_table={params / 'pi_table.txt'}"]
+    if "check_words" in case:
+        arguments.append(f"+check_words={case['check_words']}")
+    try:
+        result = subprocess.run(arguments, cwd=run_folder, capture_output=True, text=True,
+                                timeout=CASE_TIMEOUT_S)
+    except subprocess.TimeoutExpired as exc:
+        raise BenchError(f"case {case['name']} ran past {CASE_TIMEOUT_S} s") from exc
+    output = result.stdout + result.stderr
+    (run_folder / "run.log").write_text(output)
+    outcome = parse_case(output, case["name"])
+    if result.returncode != 0 and outcome["complete"]:
+        raise BenchError(f"case {case['name']} exited {result.returncode} after its summary")
+    if not outcome["complete"]:
+        print(f"case {case['name']} stopped before its summary (exit {result.returncode}), "
+              f"see {run_folder / 'run.log'}", file=sys.stderr)
+    return outcome
+
+
+def reset_test():
+    """Unknown outputs after reset from the Icarus reset test."""
+    if not RESET_TEST.exists():
+        raise BenchError(f"missing {RESET_TEST.relative_to(ROOT)}")
+    try:
+        result = subprocess.run([sys.executable, str(RESET_TEST)], cwd=ROOT, capture_output=True,
+                                text=True, timeout=RESET_TIMEOUT_S)
+    except subprocess.TimeoutExpired as exc:
+        raise BenchError(f"reset test ran past {RESET_TIMEOUT_S} s") from exc
+    values = [float(m.group(2)) for m in map(FIGURE.match, result.stdout.splitlines())
+              if m and m.group(1) == "reset_unknown_outputs"]
+    if result.returncode != 0 or len(values) != 1:
+        raise BenchError(f"reset test failed (exit {result.returncode}): {result.stderr.strip()[-400:]}")
+    return int(values[0])
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--case", action="append", help="run only this case (repeatable)")
+    parser.add_argument("--out", default=None, help="run folder (default $SIGNOFF_DIR or build/logic)")
+    args = parser.parse_args()
+
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    cases = [case for case in CASES if not args.case or case["name"] in args.case]
+    if args.case and len(cases) != len(args.case):
+        print("logic: unknown case in " + ", ".join(args.case), file=sys.stderr)
+        return 2
+    try:
+        params = params_dir()
+        for name in PARAM_FILES:
+            if not (params / name).exists():
+                raise BenchError(f"missing {params / name}")
+        binary = build(folder)
+        failures = checks = bits = 0
+        for case in cases:
+            outcome = run_case(binary, folder, params, case)
+            failures += outcome["failures"]
+            checks += outcome["checks"]
+            bits += outcome["bits"]
+            print(f"case_{case['name']}_failed = {outcome['failures']}", flush=True)
+        unknown = reset_test()
+    except BenchError as exc:
+        print(f"logic: {exc}", file=sys.stderr)
+        return 1
+    print(f"failures = {failures}")
+    print(f"cases = {len(cases)}")
+    print(f"checks = {checks}")
+    print(f"bits_checked = {bits}")
+    print(f"reset_unknown_outputs = {unknown}")
+    print(f"cpu_seconds = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,791 @@
+`timescale 1ps/1fs
+`default_nettype none
+
+// Self-checking testbench that closes nikso_logic around the slice model from power-up.
+module logic_tb;
+
+  // SEQUENCER STATES AND REGISTERS
+  localparam logic [3:0] STATE_RESET     = 4'd0;
+  localparam logic [3:0] STATE_WAIT_IDLE = 4'd1;
+  localparam logic [3:0] STATE_CAL       = 4'd2;
+  localparam logic [3:0] STATE_ACQUIRE   = 4'd3;
+  localparam logic [3:0] STATE_LOCK      = 4'd4;
+  localparam logic [3:0] STATE_DATA      = 4'd5;
+  localparam logic [3:0] STATE_IDLE      = 4'd6;
+  localparam logic [3:0] STATE_ERROR     = 4'd7;
+
+  localparam logic [5:0] REG_CONTROL   = 6'h00;
+  localparam logic [5:0] REG_STATUS    = 6'h01;
+  localparam logic [5:0] REG_ERRORS    = 6'h02;
+  localparam logic [5:0] REG_FREQUENCY = 6'h03;
+  localparam logic [5:0] REG_SCRATCH   = 6'h3f;
+
+  localparam int CONTROL_PRBS31 = 0;
+  localparam int CONTROL_HALF   = 1;
+  localparam int STATUS_CAL_FAIL = 4;
+  localparam int STATUS_LOCKED   = 5;
+  localparam int STATUS_TIMEOUT  = 6;
+
+  // CASE SETTINGS
+  localparam real CM_V = 0.45;
+  localparam real DATA_START_PS = 5500.0;
+  localparam int PULSE_MAX = 32768;
+  localparam int RING = 256;
+
+  string case_name = "bringup_prbs7";
+  string params_file, pulse_file, pulse8_file;
+  int check_words = 4096;
+  int limit_us = 200;
+  int seed = 1;
+  real pad_step_ps = 4.0;
+
+  int checks_run = 0;
+  int checks_failed = 0;
+
+  // BENCH CLOCKS
+  real ck_period_ps = 125.0;
+  real next_period_ps = 125.0;
+  logic ck0 = 1'b0, ck90 = 1'b0, ck180 = 1'b0, ck270 = 1'b0;
+  logic ckref = 1'b0;
+
+  initial begin : quadrature
+    forever begin
+      ck_period_ps = next_period_ps;
+      ck0 = 1'b1; ck180 = 1'b0;
+      #(ck_period_ps / 4.0);
+      ck90 = 1'b1; ck270 = 1'b0;
+      #(ck_period_ps / 4.0);
+      ck0 = 1'b0; ck180 = 1'b1;
+      #(ck_period_ps / 4.0);
+      ck90 = 1'b0; ck270 = 1'b1;
+      #(ck_period_ps / 4.0);
+    end
+  end
+
+  initial begin : host_clock
+    forever begin
+      ckref = 1'b1;
+      #500.0;
+      ckref = 1'b0;
+      #500.0;
+    end
+  end
+
+  // DEVICES UNDER TEST
+  real padp = CM_V, padn = CM_V;
+  real iref = 20.0e-6, vdd = 0.7, vss = 0.0;
+
+  logic rst_n = 1'b0;
+  logic host_valid = 1'b0, host_write = 1'b0;
+  logic [5:0] host_addr = '0;
+  logic [15:0] host_wdata = '0;
+  wire [15:0] host_rdata;
+
+  wire ck2g, ck1g, word_valid, slice_rstb, slice_en, slice_half, cal_fail, locked;
+  wire [3:0] data_even, data_odd, edge_even, edge_odd, state;
+  wire [15:0] word;
+  wire [1:0] hyst, pis;
+  wire [7:0] trimc;
+  wire [5:0] trim_de, trim_do, trim_ee, trim_eo;
+  wire [31:0] piw;
+
+  nikso_rx_model slice (
+    .PADP(padp), .PADN(padn),
+    .CK0(ck0), .CK90(ck90), .CK180(ck180), .CK270(ck270),
+    .IREF(iref), .RSTB(slice_rstb), .EN(slice_en), .HALF(slice_half),
+    .HYST(hyst), .TRIMC(trimc),
+    .TRIMDE(trim_de), .TRIMDO(trim_do), .TRIMEE(trim_ee), .TRIMEO(trim_eo),
+    .PIW(piw), .PIS(pis),
+    .DE(data_even), .DO(data_odd), .EE(edge_even), .EO(edge_odd),
+    .CK2G(ck2g), .VDD(vdd), .VSS(vss)
+  );
+
+  nikso_logic dut (
+    .ckref(ckref), .rst_n(rst_n),
+    .host_valid(host_valid), .host_write(host_write), .host_addr(host_addr),
+    .host_wdata(host_wdata), .host_rdata(host_rdata),
+    .ck2g(ck2g), .data_even(data_even), .data_odd(data_odd),
+    .edge_even(edge_even), .edge_odd(edge_odd),
+    .ck1g(ck1g), .word(word), .word_valid(word_valid),
+    .slice_rstb(slice_rstb), .slice_en(slice_en), .slice_half(slice_half),
+    .hyst(hyst), .trimc(trimc),
+    .trim_de(trim_de), .trim_do(trim_do), .trim_ee(trim_ee), .trim_eo(trim_eo),
+    .piw(piw), .pis(pis),
+    .state(state), .cal_fail(cal_fail), .locked(locked)
+  );
+
+  // MODEL PARAMETERS
+  real fe_gain, fe_limit_v, fe_offset_v, trimc_step_v, samp_trim_step_v, pad_v0, pulse_step_s;
+  real samp_offset [4];
+  real pulse16 [PULSE_MAX];
+  real pulse8 [PULSE_MAX];
+  int pulse16_length = 0, pulse8_length = 0;
+  bit loaded = 1'b0;
+
+  function automatic real param_value(input string name);
+    int handle;
+    string line, key;
+    real value;
+    int found;
+    handle = $fopen(params_file, "r");
+    if (handle == 0) $fatal(1, "cannot open parameter file %s", params_file);
+    found = 0;
+    param_value = 0.0;
+    while (!$feof(handle) && found == 0) begin
+      line = "";
+      void'($fgets(line, handle));
+      if (line.len() > 0 && line.getc(0) != "#") begin
+        key = "";
+        value = 0.0;
+        if ($sscanf(line, "%s %f", key, value) == 2 && key == name) begin
+          param_value = value;
+          found = 1;
+        end
+      end
+    end
+    $fclose(handle);
+    if (found == 0) $fatal(1, "parameter %s missing from %s", name, params_file);
+  endfunction
+
+  task automatic load_pulse(input string path, output int length, ref real samples [PULSE_MAX]);
+    int handle;
+    string line;
+    real value;
+    handle = $fopen(path, "r");
+    if (handle == 0) $fatal(1, "cannot open pulse file %s", path);
+    length = 0;
+    while (!$feof(handle)) begin
+      line = "";
+      void'($fgets(line, handle));
+      if (line.len() > 0 && line.getc(0) != "#" && $sscanf(line, "%f", value) == 1) begin
+        if (length >= PULSE_MAX) $fatal(1, "pulse file %s longer than %0d samples", path, PULSE_MAX);
+        samples[length] = value;
+        length++;
+      end
+    end
+    $fclose(handle);
+    if (length < 2) $fatal(1, "pulse file %s holds no samples", path);
+  endtask
+
+  initial begin : load
+    void'($value$plusargs("case=%s", case_name));
+    void'($value$plusargs("check_words=%d", check_words));
+    void'($value$plusargs("limit_us=%d", limit_us));
+    void'($value$plusargs("seed=%d", seed));
+    void'($value$plusargs("pad_step_ps=%f", pad_step_ps));
+    if (!$value$plusargs("params=%s", params_file)) $fatal(1, "+params= missing");
+    if (!$value$plusargs("pulse=%s", pulse_file)) $fatal(1, "+pulse= missing");
+    if (!$value$plusargs("pulse_8g=%s", pulse8_file)) $fatal(1, "+pulse_8g= missing");
+    fe_gain = param_value("fe_gain");
+    fe_limit_v = param_value("fe_limit_v");
+    fe_offset_v = param_value("fe_offset_v");
+    trimc_step_v = param_value("trimc_step_v");
+    samp_trim_step_v = param_value("samp_trim_step_v");
+    samp_offset[0] = param_value("samp_offset_de_v");
+    samp_offset[1] = param_value("samp_offset_do_v");
+    samp_offset[2] = param_value("samp_offset_ee_v");
+    samp_offset[3] = param_value("samp_offset_eo_v");
+    pad_v0 = param_value("pad_v0");
+    pulse_step_s = param_value("pulse_step_s");
+    load_pulse(pulse_file, pulse16_length, pulse16);
+    load_pulse(pulse8_file, pulse8_length, pulse8);
+    loaded = 1'b1;
+  end
+
+  // FAR END
+  // The driver steers its current one way or the other for each bit and stops it on an idle
+  // line, so a bit adds plus or minus half the pulse and an idle bit nothing. With all bits low
+  // this gives pad_v0 when the pulse file agrees with it, which the bench checks.
+  localparam int FAR_FOLLOW = 0;       // idle until calibration is over, then data
+  localparam int FAR_IDLE = 1;
+  localparam int FAR_DATA = 2;
+  int far_mode = FAR_FOLLOW;
+  bit far_prbs31 = 1'b0;
+  bit far_half = 1'b0;
+  real ppm = 0.0;
+  logic [30:0] far_lfsr = '1;
+  real ring_time [RING];
+  real ring_amplitude [RING];
+  int ring_next = 0;
+  real next_bit_ps = DATA_START_PS;
+  real pad_diff = 0.0;
+  bit pad_active = 1'b0;
+  longint bits_sent = 0;
+
+  function automatic bit far_sends_data();
+    case (far_mode)
+      FAR_IDLE: return 1'b0;
+      FAR_DATA: return 1'b1;
+      default: return rst_n && !(state inside {STATE_RESET, STATE_WAIT_IDLE, STATE_CAL, STATE_ERROR});
+    endcase
+  endfunction
+
+  function automatic bit next_prbs_bit();
+    bit value;
+    value = far_prbs31 ? (far_lfsr[27] ^ far_lfsr[30]) : (far_lfsr[5] ^ far_lfsr[6]);
+    far_lfsr = {far_lfsr[29:0], value};
+    return value;
+  endfunction
+
+  function automatic real pad_sum(input real now_ps);
+    real sum, position, horizon, age, scale;
+    int slot, index, length;
+    sum = 0.0;
+    pad_active = 1'b0;
+    scale = 1.0 / (pulse_step_s * 1.0e12);
+    length = far_half ? pulse8_length : pulse16_length;
+    horizon = (length - 1) / scale;
+    slot = ring_next;
+    for (int k = 1; k < RING; k++) begin
+      slot = (slot == 0) ? RING - 1 : slot - 1;
+      age = now_ps - ring_time[slot];
+      if (age >= horizon) break;
+      if (ring_amplitude[slot] != 0.0 && age >= 0.0) begin
+        pad_active = 1'b1;
+        position = age * scale;
+        index = int'($floor(position));
+        if (far_half)
+          sum += ring_amplitude[slot] * (pulse8[index] + (position - index) * (pulse8[index + 1] - pulse8[index]));
+        else
+          sum += ring_amplitude[slot] * (pulse16[index] + (position - index) * (pulse16[index + 1] - pulse16[index]));
+      end
+    end
+    return sum;
+  endfunction
+
+  initial begin : far_end
+    real ui_ps;
+    for (int k = 0; k < RING; k++) begin
+      ring_time[k] = -1.0e12;
+      ring_amplitude[k] = 0.0;
+    end
+    wait (loaded);
+    forever begin
+      ui_ps = far_half ? 125.0 : 62.5;
+      while (next_bit_ps <= $realtime) begin
+        ring_time[ring_next] = next_bit_ps;
+        ring_amplitude[ring_next] = far_sends_data() ? (next_prbs_bit() ? 0.5 : -0.5) : 0.0;
+        if (ring_amplitude[ring_next] != 0.0) bits_sent++;
+        ring_next = (ring_next + 1) % RING;
+        next_bit_ps += ui_ps * (1.0 - ppm * 1.0e-6);
+      end
+      pad_diff = pad_sum($realtime);
+      padp = CM_V + pad_diff / 2.0;
+      padn = CM_V - pad_diff / 2.0;
+      // An idle line holds the common mode, so the far end waits for its next bit.
+      if (pad_active || next_bit_ps - $realtime < pad_step_ps) #(pad_step_ps);
+      else #(next_bit_ps - $realtime);
+    end
+  end
+
+  // HALF-SPEED CLOCKS AND LINE
+  // The bench follows the slice's HALF pin: 4 GHz clocks and an 8 Gb/s line from the next
+  // clock period on.
+  always @(slice_half) begin
+    next_period_ps = slice_half ? 250.0 : 125.0;
+    far_half = slice_half;
+  end
+
+  // HOST BUS
+  task automatic reg_write(input logic [5:0] address, input logic [15:0] data);
+    @(negedge ckref);
+    host_valid = 1'b1;
+    host_write = 1'b1;
+    host_addr = address;
+    host_wdata = data;
+    @(negedge ckref);
+    host_valid = 1'b0;
+    host_write = 1'b0;
+  endtask
+
+  task automatic reg_read(input logic [5:0] address, output logic [15:0] data);
+    @(negedge ckref);
+    host_valid = 1'b1;
+    host_write = 1'b0;
+    host_addr = address;
+    @(negedge ckref);
+    host_valid = 1'b0;
+    @(negedge ckref);
+    data = host_rdata;
+  endtask
+
+  // MONITORS
+  int state_changes = 0;
+  int cal_entries = 0;
+  int idle_entries = 0;
+  int error_entries = 0;
+  logic [3:0] last_state = STATE_RESET;
+
+  always @(posedge ckref) begin
+    if (state != last_state) begin
+      $display("t = %0.1f ns state %0d -> %0d", $realtime / 1000.0, last_state, state);
+      state_changes++;
+      if (state == STATE_CAL) cal_entries++;
+      if (state == STATE_IDLE) idle_entries++;
+      if (state == STATE_ERROR) error_entries++;
+      last_state = state;
+    end
+  end
+
+  int trim_changes = 0;
+  always @(trimc or trim_de or trim_do or trim_ee or trim_eo) trim_changes++;
+
+  // Interpolator code as the slice decodes it, unwrapped over the run.
+  longint words_seen = 0;
+  int code_now = 0;
+  longint code_unwrapped = 0;
+  int bad_codes = 0;
+
+  function automatic int decoded_code(input logic [31:0] weight_bits, input logic [1:0] quadrant_bits);
+    int weight, quadrant;
+    weight = $countones(weight_bits);
+    case (quadrant_bits)   // PIS[1:0] = S1 S0
+      2'b00: quadrant = 0;
+      2'b01: quadrant = 1;
+      2'b11: quadrant = 2;
+      default: quadrant = 3;
+    endcase
+    return quadrant * 32 + ((quadrant % 2 == 0) ? weight : 32 - weight);
+  endfunction
+
+  always @(posedge ck1g) begin
+    int code, step;
+    words_seen++;
+    if (({1'b0, piw} & ({1'b0, piw} + 33'd1)) != 33'd0) bad_codes++;
+    code = decoded_code(piw, pis);
+    if (code > 127 || (pis[0] == pis[1] && piw == '1)) bad_codes++;
+    step = code - code_now;
+    if (step > 63) step -= 128;
+    if (step < -64) step += 128;
+    code_unwrapped += step;
+    code_now = code;
+  end
+
+  // Received words against the PRBS recurrence, so no alignment to the far end is needed.
+  bit check_on = 1'b0;
+  bit check_prbs31 = 1'b0;
+  logic [30:0] received = '0;
+  int received_fill = 0;
+  longint bits_checked = 0;
+  longint bit_errors = 0;
+
+  always @(posedge ck1g) begin
+    bit predicted;
+    if (check_on && word_valid) begin
+      for (int j = 0; j < 16; j++) begin
+        predicted = check_prbs31 ? (received[27] ^ received[30]) : (received[5] ^ received[6]);
+        if (received_fill >= 31) begin
+          bits_checked++;
+          if (word[j] != predicted) bit_errors++;
+        end
+        received = {received[29:0], word[j]};
+        received_fill++;
+      end
+    end
+  end
+
+  task automatic start_check(input bit prbs31);
+    @(posedge ck1g);
+    check_prbs31 = prbs31;
+    received_fill = 0;
+    bits_checked = 0;
+    bit_errors = 0;
+    check_on = 1'b1;
+  endtask
+
+  task automatic stop_check();
+    @(posedge ck1g);
+    check_on = 1'b0;
+  endtask
+
+  // CHECKS
+  task automatic check(input bit ok, input string what);
+    checks_run++;
+    if (!ok) checks_failed++;
+    $display("check %s: %s", ok ? "pass" : "FAIL", what);
+  endtask
+
+  task automatic finish_case();
+    $display("case_checks = %0d", checks_run);
+    $display("case_failures = %0d", checks_failed);
+    $display("case_bits_checked = %0d", bits_checked);
+    $display("case_sim_us = %0.3f", $realtime / 1.0e6);
+    $finish;
+  endtask
+
+  initial begin : watchdog
+    #1;
+    #(limit_us * 1.0e6);
+    check(1'b0, $sformatf("case finished within %0d us of simulated time", limit_us));
+    finish_case();
+  end
+
+  // WAITS
+  task automatic wait_words(input int count);
+    repeat (count) @(posedge ck1g);
+  endtask
+
+  task automatic wait_state(input logic [3:0] target, input real limit_ns, output bit reached);
+    real deadline;
+    deadline = $realtime + limit_ns * 1000.0;
+    reached = (state == target);
+    while (!reached && $realtime < deadline) begin
+      @(posedge ckref);
+      reached = (state == target);
+    end
+  endtask
+
+  task automatic wait_locked(input real limit_ns, output bit reached);
+    real deadline;
+    deadline = $realtime + limit_ns * 1000.0;
+    reached = locked;
+    while (!reached && $realtime < deadline) begin
+      @(posedge ckref);
+      reached = locked;
+    end
+  endtask
+
+  task automatic power_up();
+    rst_n = 1'b0;
+    #20000.0;
+    @(negedge ckref);
+    rst_n = 1'b1;
+  endtask
+
+  // Bring-up to data: calibration passes, the loop locks, and no bit is in error.
+  task automatic bring_up(input bit prbs31, input string label);
+    bit reached;
+    logic [15:0] status;
+    wait_state(STATE_CAL, 20000.0, reached);
+    check(reached, {label, ": calibration starts on an idle line"});
+    wait_state(STATE_DATA, 100000.0, reached);
+    check(reached, {label, ": sequencer reaches data"});
+    check(!cal_fail, {label, ": calibration-failure bit low"});
+    check(locked, {label, ": locked in data"});
+    check(hyst == 2'd2, {label, ": hysteresis back at code 2"});
+  endtask
+
+  task automatic count_errors(input bit prbs31, input int words, input string label);
+    logic [15:0] errors_before, errors_after;
+    reg_read(REG_ERRORS, errors_before);
+    start_check(prbs31);
+    wait_words(words);
+    stop_check();
+    reg_read(REG_ERRORS, errors_after);
+    $display("bits_checked = %0d errors = %0d", bits_checked, bit_errors);
+    check(bits_checked >= longint'(words - 2) * 16, $sformatf("%s: %0d bits checked", label, bits_checked));
+    check(bit_errors == 0, $sformatf("%s: %0d bench errors in %0d bits", label, bit_errors, bits_checked));
+    check(errors_after == errors_before,
+          $sformatf("%s: checker count %0d before, %0d after", label, errors_before, errors_after));
+    check(state == STATE_DATA && locked, {label, ": still locked in data"});
+  endtask
+
+  // CASES
+  task automatic case_bringup(input bit prbs31);
+    far_prbs31 = prbs31;
+    power_up();
+    reg_write(REG_CONTROL, 16'(prbs31) << CONTROL_PRBS31);
+    bring_up(prbs31, prbs31 ? "PRBS31" : "PRBS7");
+    wait_words(64);
+    count_errors(prbs31, check_words, prbs31 ? "PRBS31" : "PRBS7");
+    check(bad_codes == 0, $sformatf("every interpolator code a valid thermometer code (%0d not)", bad_codes));
+  endtask
+
+  // The ideal trims from the model's offsets: the operating comparator trim centres the window
+  // at the pad, and each sampler trim cancels what the sampler sees at the code-0 comparator
+  // trim that was in place during its search.
+  task automatic case_cal_offsets();
+    int c0, c2, code, sampler_trim [4];
+    real ideal, input_v;
+    logic [7:0] trimc_during_search;
+    bit searching;
+    far_prbs31 = 1'b0;
+    power_up();
+    fork
+      begin : watch_search
+        forever begin
+          @(trim_de or trim_do or trim_ee or trim_eo);
+          if (hyst == 2'd0) trimc_during_search = trimc;
+        end
+      end
+    join_none
+    bring_up(1'b0, "offsets");
+    disable fork;
+    c0 = trimc_during_search[7] ? -int'(trimc_during_search[6:0]) : int'(trimc_during_search[6:0]);
+    c2 = trimc[7] ? -int'(trimc[6:0]) : int'(trimc[6:0]);
+    ideal = -fe_offset_v / trimc_step_v;
+    check(c2 >= ideal - 1.0 && c2 <= ideal + 1.0,
+          $sformatf("comparator trim %0d within one step of %0.2f", c2, ideal));
+    sampler_trim[0] = $signed(trim_de);
+    sampler_trim[1] = $signed(trim_do);
+    sampler_trim[2] = $signed(trim_ee);
+    sampler_trim[3] = $signed(trim_eo);
+    input_v = -fe_limit_v * $tanh(fe_gain * (fe_offset_v + c0 * trimc_step_v) / fe_limit_v);
+    for (int i = 0; i < 4; i++) begin
+      ideal = (samp_offset[i] - input_v) / samp_trim_step_v;
+      check(sampler_trim[i] >= ideal - 1.0 && sampler_trim[i] <= ideal + 1.0,
+            $sformatf("sampler %0d trim %0d within one step of %0.2f (comparator at %0d)",
+                      i, sampler_trim[i], ideal, c0));
+    end
+    wait_words(64);
+    count_errors(1'b0, check_words, "offsets");
+  endtask
+
+  task automatic expect_cal_failure(input string label);
+    bit reached;
+    logic [15:0] status;
+    wait_state(STATE_ERROR, 200000.0, reached);
+    check(reached, {label, ": sequencer ends in its error state"});
+    check(cal_fail, {label, ": calibration-failure bit set"});
+    check(!locked, {label, ": not locked"});
+    wait_words(2000);
+    check(state == STATE_ERROR && cal_fail, {label, ": error state held"});
+    reg_read(REG_STATUS, status);
+    check(status[STATUS_CAL_FAIL], {label, ": calibration failure in the status register"});
+  endtask
+
+  task automatic case_cal_beyond_range();
+    power_up();
+    expect_cal_failure("offset beyond range");
+  endtask
+
+  task automatic case_cal_data();
+    bit reached;
+    power_up();
+    wait_state(STATE_CAL, 20000.0, reached);
+    check(reached, "data in calibration: calibration starts on an idle line");
+    far_mode = FAR_DATA;
+    expect_cal_failure("data in calibration");
+  endtask
+
+  task automatic case_timeout_idle();
+    bit reached;
+    logic [15:0] status;
+    far_mode = FAR_DATA;
+    power_up();
+    wait_state(STATE_ERROR, 200000.0, reached);
+    check(reached, "busy line: sequencer ends in its error state");
+    check(cal_entries == 0, "busy line: calibration never starts");
+    check(!cal_fail, "busy line: no calibration failure");
+    check(!locked, "busy line: not locked");
+    reg_read(REG_STATUS, status);
+    check(status[STATUS_TIMEOUT], "busy line: time-out in the status register");
+  endtask
+
+  task automatic case_timeout_lock();
+    bit reached;
+    logic [15:0] status;
+    ppm = 5000.0;
+    power_up();
+    wait_state(STATE_CAL, 20000.0, reached);
+    check(reached, "no lock: calibration starts");
+    wait_state(STATE_ERROR, 200000.0, reached);
+    check(reached, "no lock: sequencer ends in its error state");
+    check(!cal_fail, "no lock: no calibration failure");
+    check(!locked, "no lock: not locked");
+    reg_read(REG_STATUS, status);
+    check(status[STATUS_TIMEOUT], "no lock: time-out in the status register");
+  endtask
+
+  task automatic read_frequency(input int words, output real average);
+    longint sum;
+    logic [15:0] value;
+    sum = 0;
+    for (int i = 0; i < words; i++) begin
+      reg_read(REG_FREQUENCY, value);
+      sum += longint'($signed(value[11:0]));
+    end
+    average = real'(sum) / words;
+  endtask
+
+  // Codes a word that the far end's frequency offset asks of the loop: 128 codes a clock
+  // period of two bits.
+  function automatic real expected_codes_a_word();
+    return -ppm * 1.0e-6 * 16.0 * 64.0;
+  endfunction
+
+  task automatic case_track();
+    real frequency, expected, drift;
+    longint code_start, words_start;
+    ppm = 300.0;
+    power_up();
+    bring_up(1'b0, "300 ppm");
+    wait_words(4096);
+    expected = expected_codes_a_word() * 1024.0;
+    read_frequency(32, frequency);
+    check(frequency > expected - 0.1 * (expected < 0 ? -expected : expected) &&
+          frequency < expected + 0.1 * (expected < 0 ? -expected : expected),
+          $sformatf("integrator %0.1f /1024 code a word against %0.1f", frequency, expected));
+    code_start = code_unwrapped;
+    words_start = words_seen;
+    count_errors(1'b0, check_words, "300 ppm");
+    drift = real'(code_unwrapped - code_start) / real'(words_seen - words_start);
+    check(drift > expected / 1024.0 * 1.1 && drift < expected / 1024.0 * 0.9,
+          $sformatf("code moves %0.4f a word against %0.4f", drift, expected / 1024.0));
+  endtask
+
+  task automatic case_idle();
+    real frequency, held, expected_turn;
+    longint code_start, words_start;
+    logic [7:0] trimc_before;
+    logic [5:0] trims_before [4];
+    int trim_changes_before, cal_entries_before, idle_words;
+    bit reached;
+    ppm = 300.0;
+    power_up();
+    bring_up(1'b0, "idle");
+    wait_words(4096);
+    read_frequency(32, frequency);
+    trimc_before = trimc;
+    trims_before = '{trim_de, trim_do, trim_ee, trim_eo};
+    trim_changes_before = trim_changes;
+    cal_entries_before = cal_entries;
+
+    far_mode = FAR_IDLE;
+    wait_state(STATE_IDLE, 200.0, reached);
+    check(reached, "idle: sequencer enters its idle state");
+    code_start = code_unwrapped;
+    words_start = words_seen;
+    idle_words = 2048;
+    wait_words(idle_words);
+    read_frequency(1, held);
+    expected_turn = frequency / 1024.0 * real'(words_seen - words_start);
+    check(state == STATE_IDLE, "idle: held in idle");
+    check(held == frequency || (held - frequency) * (held - frequency) <= 4.0,
+          $sformatf("idle: integrator held at %0.1f (%0.1f before)", held, frequency));
+    check(real'(code_unwrapped - code_start) > expected_turn - 4.0 &&
+          real'(code_unwrapped - code_start) < expected_turn + 4.0,
+          $sformatf("idle: interpolator turned %0d codes against %0.1f",
+                    code_unwrapped - code_start, expected_turn));
+    check(trimc == trimc_before && trim_changes == trim_changes_before && hyst == 2'd2,
+          "idle: offset codes and hysteresis held");
+
+    far_mode = FAR_FOLLOW;
+    wait_state(STATE_DATA, 2000.0, reached);
+    check(reached, "idle: back to data when transitions return");
+    check(cal_entries == cal_entries_before, "idle: no recalibration on return");
+    check(trimc == trimc_before && trim_changes == trim_changes_before, "idle: offset codes kept on return");
+    wait_words(64);
+    count_errors(1'b0, check_words, "after idle");
+  endtask
+
+  task automatic case_halfspeed();
+    bit reached;
+    logic [15:0] control;
+    real edge_before, period;
+    power_up();
+    bring_up(1'b0, "full speed");
+    reg_read(REG_CONTROL, control);
+    control[CONTROL_HALF] = 1'b1;
+    reg_write(REG_CONTROL, control);
+    wait_state(STATE_DATA, 1000.0, reached);
+    fork
+      begin
+        @(posedge slice_half);
+      end
+      begin
+        #200000.0;
+      end
+    join_any
+    disable fork;
+    check(slice_half, "half speed: HALF pin set from the register");
+    wait_words(16);
+    reached = 1'b0;
+    while (!reached) begin
+      wait_state(STATE_DATA, 200000.0, reached);
+      if (!reached) break;
+      wait_words(256);
+      reached = (state == STATE_DATA) && locked;
+    end
+    check(reached && locked, "half speed: retrained to data");
+    @(posedge ck2g);
+    edge_before = $realtime;
+    @(posedge ck2g);
+    period = $realtime - edge_before;
+    check(period > 990.0 && period < 1010.0, $sformatf("half speed: CK2G period %0.1f ps", period));
+    wait_words(64);
+    count_errors(1'b0, check_words, "half speed");
+  endtask
+
+  task automatic case_host();
+    logic [15:0] value, status;
+    real frequency, expected;
+    ppm = 300.0;
+    power_up();
+    bring_up(1'b0, "host at 300 ppm");
+    wait_words(2048);
+    for (int i = 0; i < 4; i++) begin
+      logic [15:0] pattern;
+      pattern = (i == 0) ? 16'ha5c3 : (i == 1) ? 16'h5a3c : (i == 2) ? 16'hffff : 16'h0001;
+      reg_write(REG_SCRATCH, pattern);
+      reg_read(REG_SCRATCH, value);
+      check(value == pattern, $sformatf("host: wrote %h, read %h", pattern, value));
+    end
+    reg_read(REG_STATUS, status);
+    check(status[3:0] == STATE_DATA && status[STATUS_LOCKED] && !status[STATUS_CAL_FAIL],
+          $sformatf("host: status %h reads data and locked", status));
+    expected = expected_codes_a_word() * 1024.0;
+    read_frequency(16, frequency);
+    check(frequency > expected * 1.1 && frequency < expected * 0.9,
+          $sformatf("host: integrator reads %0.1f against %0.1f", frequency, expected));
+    count_errors(1'b0, 1024, "host");
+  endtask
+
+  task automatic case_reset();
+    bit reached;
+    ppm = 300.0;
+    power_up();
+    bring_up(1'b0, "before reset");
+    wait_words(517);
+    #137.0;
+    rst_n = 1'b0;
+    #3000.0;
+    check(!locked && !cal_fail && !word_valid, "reset: status and word valid low");
+    check(!slice_rstb && slice_en, "reset: divider held, bias on");
+    check(hyst == 2'd2 && trimc == 8'd0 && trim_de == 6'd0 && trim_do == 6'd0 &&
+          trim_ee == 6'd0 && trim_eo == 6'd0, "reset: hysteresis 2 and trims 0");
+    check(piw == 32'd0 && pis == 2'd0, "reset: interpolator code 0");
+    check(state == STATE_RESET, "reset: sequencer in reset");
+    @(negedge ckref);
+    rst_n = 1'b1;
+    bring_up(1'b0, "after reset");
+    wait_words(64);
+    count_errors(1'b0, check_words, "after reset");
+  endtask
+
+  initial begin : run
+    wait (loaded);
+    $display("case %s seed %0d pad_v0 %0.4f", case_name, seed, pad_v0);
+    check_pulse();
+    case (case_name)
+      "bringup_prbs7":      case_bringup(1'b0);
+      "bringup_prbs31":     case_bringup(1'b1);
+      "cal_offsets":        case_cal_offsets();
+      "cal_beyond_range":   case_cal_beyond_range();
+      "cal_data":           case_cal_data();
+      "timeout_idle":       case_timeout_idle();
+      "timeout_lock":       case_timeout_lock();
+      "idle_return":        case_idle();
+      "track_300ppm":       case_track();
+      "halfspeed":          case_halfspeed();
+      "host_300ppm":        case_host();
+      "reset_in_lock":      case_reset();
+      default: $fatal(1, "unknown case %s", case_name);
+    endcase
+    finish_case();
+  end
+
+  // The all-low level of the pulse files must match pad_v0, or the far end sits off centre.
+  task automatic check_pulse();
+    real sum;
+    sum = 0.0;
+    for (int i = 0; i < pulse16_length; i++) sum += pulse16[i];
+    sum = sum * pulse_step_s / 62.5e-12;
+    check(pad_v0 + sum / 2.0 < 0.05 * (pad_v0 < 0 ? -pad_v0 : pad_v0) &&
+          pad_v0 + sum / 2.0 > -0.05 * (pad_v0 < 0 ? -pad_v0 : pad_v0),
+          $sformatf("pulse sum %0.4f V agrees with pad_v0 %0.4f V", sum, pad_v0));
+  endtask
+
+endmodule
+
+`default_nettype wire

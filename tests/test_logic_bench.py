@@ -1,0 +1,83 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import logic  # noqa: E402
+
+PARAMS = """# front end
+fe_gain 18.0
+fe_offset_v 0.0   # untrimmed
+trimc_step_v 2.0e-4
+samp_offset_de_v 1e-3
+samp_offset_do_v 0
+samp_offset_ee_v 0
+samp_offset_eo_v 0
+samp_trim_step_v 3e-3
+"""
+
+
+def test_params_known_values():
+    values = logic.read_params(PARAMS)
+    assert values["fe_gain"] == 18.0
+    assert values["trimc_step_v"] == 2.0e-4
+    assert values["samp_offset_de_v"] == 1e-3
+
+
+@pytest.mark.parametrize("line", ["fe_gain", "fe_gain 1 2", "fe_gain eighteen"])
+def test_params_garbled_line_fails(line):
+    with pytest.raises(logic.BenchError):
+        logic.read_params(PARAMS + line + "\n")
+
+
+def test_offsets_scale_with_their_trim_steps():
+    values = logic.read_params(logic.with_offsets(PARAMS, 0.5, (0.25, -0.5, 0.0, 1.0)))
+    assert values["fe_offset_v"] == pytest.approx(0.5 * 127 * 2.0e-4)
+    assert values["samp_offset_de_v"] == pytest.approx(0.25 * 31 * 3e-3)
+    assert values["samp_offset_do_v"] == pytest.approx(-0.5 * 31 * 3e-3)
+    assert values["samp_offset_eo_v"] == pytest.approx(31 * 3e-3)
+    assert values["fe_gain"] == 18.0
+
+
+def test_offsets_without_their_lines_fail():
+    text = "\n".join(line for line in PARAMS.splitlines() if not line.startswith("fe_offset_v"))
+    with pytest.raises(logic.BenchError):
+        logic.with_offsets(text, comparator=0.5)
+    with pytest.raises(logic.BenchError):
+        logic.with_offsets(PARAMS.replace("samp_trim_step_v 3e-3", ""), samplers=(0, 0, 0, 0))
+
+
+def output(checks, summary=True, failed=()):
+    lines = ["case bringup_prbs7 seed 11 pad_v0 -0.2"]
+    for index in range(checks):
+        lines.append(f"check {'FAIL' if index in failed else 'pass'}: item {index}")
+    if summary:
+        lines += [f"case_checks = {checks}", f"case_failures = {len(failed)}",
+                  "case_bits_checked = 262112"]
+    return "\n".join(lines) + "\n"
+
+
+def test_case_summary_known_answer():
+    outcome = logic.parse_case(output(7, failed=(2, 5)), "bringup_prbs7")
+    assert outcome == {"checks": 7, "failures": 2, "bits": 262112, "complete": True}
+
+
+def test_case_stopped_early_counts_one_more_failure():
+    outcome = logic.parse_case(output(4, summary=False, failed=(1,)), "bringup_prbs7")
+    assert outcome["failures"] == 2
+    assert not outcome["complete"]
+
+
+def test_case_that_never_started_fails():
+    with pytest.raises(logic.BenchError):
+        logic.parse_case("", "bringup_prbs7")
+    with pytest.raises(logic.BenchError):
+        logic.parse_case(output(3), "halfspeed")
+
+
+def test_case_summary_garbled_or_inconsistent_fails():
+    with pytest.raises(logic.BenchError):
+        logic.parse_case(output(3).replace("case_failures = 0", "case_failures = x"), "bringup_prbs7")
+    with pytest.raises(logic.BenchError):
+        logic.parse_case(output(3).replace("case_failures = 0", "case_failures = 1"), "bringup_prbs7")
