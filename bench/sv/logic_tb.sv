@@ -14,17 +14,23 @@ module logic_tb;
   localparam logic [3:0] STATE_IDLE      = 4'd6;
   localparam logic [3:0] STATE_ERROR     = 4'd7;
 
-  localparam logic [5:0] REG_CONTROL   = 6'h00;
-  localparam logic [5:0] REG_STATUS    = 6'h01;
-  localparam logic [5:0] REG_ERRORS    = 6'h02;
-  localparam logic [5:0] REG_FREQUENCY = 6'h03;
-  localparam logic [5:0] REG_SCRATCH   = 6'h3f;
+  localparam logic [5:0] REG_CONTROL     = 6'h00;
+  localparam logic [5:0] REG_STATUS      = 6'h01;
+  localparam logic [5:0] REG_TIMEOUT_CAL = 6'h04;
+  localparam logic [5:0] REG_LOOP        = 6'h08;
+  localparam logic [5:0] REG_TRIM_COMP   = 6'h10;
+  localparam logic [5:0] REG_TRIM_DATA   = 6'h11;
+  localparam logic [5:0] REG_TRIM_EDGE   = 6'h12;
+  localparam logic [5:0] REG_PI_CODE     = 6'h13;
+  localparam logic [5:0] REG_FREQUENCY   = 6'h14;
+  localparam logic [5:0] REG_ERRORS      = 6'h15;
 
-  localparam int CONTROL_PRBS31 = 0;
-  localparam int CONTROL_HALF   = 1;
+  localparam int CONTROL_START  = 0;
+  localparam int CONTROL_PRBS31 = 1;
+  localparam int CONTROL_HALF   = 2;
   localparam int STATUS_CAL_FAIL = 4;
   localparam int STATUS_LOCKED   = 5;
-  localparam int STATUS_TIMEOUT  = 6;
+  localparam int STATUS_IDLE     = 6;
 
   // CASE SETTINGS
   localparam real CM_V = 0.45;
@@ -435,30 +441,31 @@ module logic_tb;
     end
   endtask
 
-  task automatic wait_locked(input real limit_ns, output bit reached);
-    real deadline;
-    deadline = $realtime + limit_ns * 1000.0;
-    reached = locked;
-    while (!reached && $realtime < deadline) begin
-      @(posedge ckref);
-      reached = locked;
-    end
-  endtask
+  function automatic logic [15:0] control_word(input bit start, input bit prbs31, input bit half);
+    logic [15:0] value;
+    value = '0;
+    value[CONTROL_START] = start;
+    value[CONTROL_PRBS31] = prbs31;
+    value[CONTROL_HALF] = half;
+    return value;
+  endfunction
 
-  task automatic power_up();
+  // Chip reset at power-up, then the host starts the bring-up.
+  task automatic power_up(input bit prbs31);
     rst_n = 1'b0;
     #20000.0;
     @(negedge ckref);
     rst_n = 1'b1;
+    repeat (4) @(negedge ckref);
+    reg_write(REG_CONTROL, control_word(1'b1, prbs31, 1'b0));
   endtask
 
-  // Bring-up to data: calibration passes, the loop locks, and no bit is in error.
-  task automatic bring_up(input bit prbs31, input string label);
+  // Bring-up to data: calibration passes, the loop locks and the checker is in sync.
+  task automatic bring_up(input string label);
     bit reached;
-    logic [15:0] status;
-    wait_state(STATE_CAL, 20000.0, reached);
+    wait_state(STATE_CAL, 40000.0, reached);
     check(reached, {label, ": calibration starts on an idle line"});
-    wait_state(STATE_DATA, 100000.0, reached);
+    wait_state(STATE_DATA, 120000.0, reached);
     check(reached, {label, ": sequencer reaches data"});
     check(!cal_fail, {label, ": calibration-failure bit low"});
     check(locked, {label, ": locked in data"});
@@ -471,8 +478,8 @@ module logic_tb;
     start_check(prbs31);
     wait_words(words);
     stop_check();
+    repeat (64) @(posedge ckref);
     reg_read(REG_ERRORS, errors_after);
-    $display("bits_checked = %0d errors = %0d", bits_checked, bit_errors);
     check(bits_checked >= longint'(words - 2) * 16, $sformatf("%s: %0d bits checked", label, bits_checked));
     check(bit_errors == 0, $sformatf("%s: %0d bench errors in %0d bits", label, bit_errors, bits_checked));
     check(errors_after == errors_before,
@@ -480,123 +487,25 @@ module logic_tb;
     check(state == STATE_DATA && locked, {label, ": still locked in data"});
   endtask
 
-  // CASES
-  task automatic case_bringup(input bit prbs31);
-    far_prbs31 = prbs31;
-    power_up();
-    reg_write(REG_CONTROL, 16'(prbs31) << CONTROL_PRBS31);
-    bring_up(prbs31, prbs31 ? "PRBS31" : "PRBS7");
-    wait_words(64);
-    count_errors(prbs31, check_words, prbs31 ? "PRBS31" : "PRBS7");
-    check(bad_codes == 0, $sformatf("every interpolator code a valid thermometer code (%0d not)", bad_codes));
-  endtask
-
-  // The ideal trims from the model's offsets: the operating comparator trim centres the window
-  // at the pad, and each sampler trim cancels what the sampler sees at the code-0 comparator
-  // trim that was in place during its search.
-  task automatic case_cal_offsets();
-    int c0, c2, code, sampler_trim [4];
-    real ideal, input_v;
-    logic [7:0] trimc_during_search;
-    bit searching;
-    far_prbs31 = 1'b0;
-    power_up();
-    fork
-      begin : watch_search
-        forever begin
-          @(trim_de or trim_do or trim_ee or trim_eo);
-          if (hyst == 2'd0) trimc_during_search = trimc;
-        end
-      end
-    join_none
-    bring_up(1'b0, "offsets");
-    disable fork;
-    c0 = trimc_during_search[7] ? -int'(trimc_during_search[6:0]) : int'(trimc_during_search[6:0]);
-    c2 = trimc[7] ? -int'(trimc[6:0]) : int'(trimc[6:0]);
-    ideal = -fe_offset_v / trimc_step_v;
-    check(c2 >= ideal - 1.0 && c2 <= ideal + 1.0,
-          $sformatf("comparator trim %0d within one step of %0.2f", c2, ideal));
-    sampler_trim[0] = $signed(trim_de);
-    sampler_trim[1] = $signed(trim_do);
-    sampler_trim[2] = $signed(trim_ee);
-    sampler_trim[3] = $signed(trim_eo);
-    input_v = -fe_limit_v * $tanh(fe_gain * (fe_offset_v + c0 * trimc_step_v) / fe_limit_v);
-    for (int i = 0; i < 4; i++) begin
-      ideal = (samp_offset[i] - input_v) / samp_trim_step_v;
-      check(sampler_trim[i] >= ideal - 1.0 && sampler_trim[i] <= ideal + 1.0,
-            $sformatf("sampler %0d trim %0d within one step of %0.2f (comparator at %0d)",
-                      i, sampler_trim[i], ideal, c0));
-    end
-    wait_words(64);
-    count_errors(1'b0, check_words, "offsets");
-  endtask
-
-  task automatic expect_cal_failure(input string label);
+  task automatic expect_error(input string label, input logic [3:0] step, input bit calibration_failure);
     bit reached;
     logic [15:0] status;
     wait_state(STATE_ERROR, 200000.0, reached);
     check(reached, {label, ": sequencer ends in its error state"});
-    check(cal_fail, {label, ": calibration-failure bit set"});
+    check(cal_fail == calibration_failure,
+          $sformatf("%s: calibration-failure bit %0d", label, calibration_failure));
     check(!locked, {label, ": not locked"});
     wait_words(2000);
-    check(state == STATE_ERROR && cal_fail, {label, ": error state held"});
+    check(state == STATE_ERROR && cal_fail == calibration_failure, {label, ": error state held"});
     reg_read(REG_STATUS, status);
-    check(status[STATUS_CAL_FAIL], {label, ": calibration failure in the status register"});
+    check(status[3:0] == STATE_ERROR && status[STATUS_CAL_FAIL] == calibration_failure
+          && status[11:8] == step,
+          $sformatf("%s: status %h names step %0d", label, status, step));
   endtask
 
-  task automatic case_cal_beyond_range();
-    power_up();
-    expect_cal_failure("offset beyond range");
-  endtask
-
-  task automatic case_cal_data();
-    bit reached;
-    power_up();
-    wait_state(STATE_CAL, 20000.0, reached);
-    check(reached, "data in calibration: calibration starts on an idle line");
-    far_mode = FAR_DATA;
-    expect_cal_failure("data in calibration");
-  endtask
-
-  task automatic case_timeout_idle();
-    bit reached;
-    logic [15:0] status;
-    far_mode = FAR_DATA;
-    power_up();
-    wait_state(STATE_ERROR, 200000.0, reached);
-    check(reached, "busy line: sequencer ends in its error state");
-    check(cal_entries == 0, "busy line: calibration never starts");
-    check(!cal_fail, "busy line: no calibration failure");
-    check(!locked, "busy line: not locked");
-    reg_read(REG_STATUS, status);
-    check(status[STATUS_TIMEOUT], "busy line: time-out in the status register");
-  endtask
-
-  task automatic case_timeout_lock();
-    bit reached;
-    logic [15:0] status;
-    ppm = 5000.0;
-    power_up();
-    wait_state(STATE_CAL, 20000.0, reached);
-    check(reached, "no lock: calibration starts");
-    wait_state(STATE_ERROR, 200000.0, reached);
-    check(reached, "no lock: sequencer ends in its error state");
-    check(!cal_fail, "no lock: no calibration failure");
-    check(!locked, "no lock: not locked");
-    reg_read(REG_STATUS, status);
-    check(status[STATUS_TIMEOUT], "no lock: time-out in the status register");
-  endtask
-
-  task automatic read_frequency(input int words, output real average);
-    longint sum;
-    logic [15:0] value;
-    sum = 0;
-    for (int i = 0; i < words; i++) begin
-      reg_read(REG_FREQUENCY, value);
-      sum += longint'($signed(value[11:0]));
-    end
-    average = real'(sum) / words;
-  endtask
+  function automatic int comparator_value(input logic [7:0] code);
+    return code[7] ? -int'(code[6:0]) : int'(code[6:0]);
+  endfunction
 
   // Codes a word that the far end's frequency offset asks of the loop: 128 codes a clock
   // period of two bits.
@@ -604,40 +513,134 @@ module logic_tb;
     return -ppm * 1.0e-6 * 16.0 * 64.0;
   endfunction
 
+  task automatic read_frequency(input int reads, output real average);
+    longint sum;
+    logic [15:0] value;
+    sum = 0;
+    for (int i = 0; i < reads; i++) begin
+      reg_read(REG_FREQUENCY, value);
+      sum += longint'($signed(value));
+      repeat (13) @(negedge ckref);
+    end
+    average = real'(sum) / reads;
+  endtask
+
+  function automatic bit near(input real value, input real target, input real tolerance);
+    return value >= target - tolerance && value <= target + tolerance;
+  endfunction
+
+  // CASES
+  task automatic case_bringup(input bit prbs31);
+    string label;
+    label = prbs31 ? "PRBS31" : "PRBS7";
+    far_prbs31 = prbs31;
+    power_up(prbs31);
+    bring_up(label);
+    wait_words(64);
+    count_errors(prbs31, check_words, label);
+    check(bad_codes == 0, $sformatf("%s: every interpolator code a thermometer code (%0d not)", label, bad_codes));
+  endtask
+
+  // The ideal trims follow from the model's offsets: the operating comparator trim centres
+  // the window at the pad, and each sampler trim cancels what its sampler sees at the code-0
+  // comparator trim, which the logic keeps and reports.
+  task automatic case_cal_offsets();
+    int c0, c2, sampler_trim [4];
+    real ideal, input_v;
+    logic [15:0] trims;
+    power_up(1'b0);
+    bring_up("offsets");
+    reg_read(REG_TRIM_COMP, trims);
+    c0 = comparator_value(trims[15:8]);
+    c2 = comparator_value(trimc);
+    check(trims[7:0] == trimc, "offsets: operating comparator trim read back");
+    ideal = -fe_offset_v / trimc_step_v;
+    check(near(c2, ideal, 1.0), $sformatf("offsets: comparator trim %0d within one step of %0.2f", c2, ideal));
+    sampler_trim[0] = $signed(trim_de);
+    sampler_trim[1] = $signed(trim_do);
+    sampler_trim[2] = $signed(trim_ee);
+    sampler_trim[3] = $signed(trim_eo);
+    input_v = -fe_limit_v * $tanh(fe_gain * (fe_offset_v + c0 * trimc_step_v) / fe_limit_v);
+    for (int i = 0; i < 4; i++) begin
+      ideal = (samp_offset[i] - input_v) / samp_trim_step_v;
+      check(near(sampler_trim[i], ideal, 1.0),
+            $sformatf("offsets: sampler %0d trim %0d within one step of %0.2f (code-0 comparator trim %0d)",
+                      i, sampler_trim[i], ideal, c0));
+    end
+    wait_words(64);
+    count_errors(1'b0, check_words, "offsets");
+  endtask
+
+  task automatic case_cal_beyond_range();
+    power_up(1'b0);
+    expect_error("offset beyond range", STATE_CAL, 1'b1);
+  endtask
+
+  task automatic case_cal_data();
+    bit reached;
+    power_up(1'b0);
+    wait_state(STATE_CAL, 40000.0, reached);
+    check(reached, "data in calibration: calibration starts on an idle line");
+    far_mode = FAR_DATA;
+    expect_error("data in calibration", STATE_CAL, 1'b1);
+  endtask
+
+  task automatic case_timeout_idle();
+    far_mode = FAR_DATA;
+    power_up(1'b0);
+    expect_error("busy line", STATE_WAIT_IDLE, 1'b0);
+    check(cal_entries == 0, "busy line: calibration never starts");
+  endtask
+
+  task automatic case_timeout_cal();
+    power_up(1'b0);
+    reg_write(REG_TIMEOUT_CAL, 16'd1);
+    expect_error("short calibration time-out", STATE_CAL, 1'b0);
+  endtask
+
+  task automatic case_timeout_acquire();
+    far_mode = FAR_IDLE;
+    power_up(1'b0);
+    expect_error("silent far end", STATE_ACQUIRE, 1'b0);
+  endtask
+
+  task automatic case_timeout_lock();
+    ppm = 5000.0;
+    power_up(1'b0);
+    expect_error("5000 ppm", STATE_LOCK, 1'b0);
+  endtask
+
   task automatic case_track();
     real frequency, expected, drift;
     longint code_start, words_start;
     ppm = 300.0;
-    power_up();
-    bring_up(1'b0, "300 ppm");
+    power_up(1'b0);
+    bring_up("300 ppm");
     wait_words(4096);
     expected = expected_codes_a_word() * 1024.0;
     read_frequency(32, frequency);
-    check(frequency > expected - 0.1 * (expected < 0 ? -expected : expected) &&
-          frequency < expected + 0.1 * (expected < 0 ? -expected : expected),
-          $sformatf("integrator %0.1f /1024 code a word against %0.1f", frequency, expected));
+    check(near(frequency, expected, 0.1 * (expected < 0.0 ? -expected : expected)),
+          $sformatf("300 ppm: integrator %0.1f /1024 code a word against %0.1f", frequency, expected));
     code_start = code_unwrapped;
     words_start = words_seen;
     count_errors(1'b0, check_words, "300 ppm");
     drift = real'(code_unwrapped - code_start) / real'(words_seen - words_start);
-    check(drift > expected / 1024.0 * 1.1 && drift < expected / 1024.0 * 0.9,
-          $sformatf("code moves %0.4f a word against %0.4f", drift, expected / 1024.0));
+    check(near(drift, expected / 1024.0, 0.1 * (expected < 0.0 ? -expected : expected) / 1024.0),
+          $sformatf("300 ppm: code moves %0.4f a word against %0.4f", drift, expected / 1024.0));
   endtask
 
   task automatic case_idle();
     real frequency, held, expected_turn;
     longint code_start, words_start;
     logic [7:0] trimc_before;
-    logic [5:0] trims_before [4];
-    int trim_changes_before, cal_entries_before, idle_words;
+    int trim_changes_before, cal_entries_before;
     bit reached;
     ppm = 300.0;
-    power_up();
-    bring_up(1'b0, "idle");
+    power_up(1'b0);
+    bring_up("idle");
     wait_words(4096);
-    read_frequency(32, frequency);
+    read_frequency(8, frequency);
     trimc_before = trimc;
-    trims_before = '{trim_de, trim_do, trim_ee, trim_eo};
     trim_changes_before = trim_changes;
     cal_entries_before = cal_entries;
 
@@ -646,22 +649,19 @@ module logic_tb;
     check(reached, "idle: sequencer enters its idle state");
     code_start = code_unwrapped;
     words_start = words_seen;
-    idle_words = 2048;
-    wait_words(idle_words);
+    wait_words(check_words);
     read_frequency(1, held);
     expected_turn = frequency / 1024.0 * real'(words_seen - words_start);
     check(state == STATE_IDLE, "idle: held in idle");
-    check(held == frequency || (held - frequency) * (held - frequency) <= 4.0,
-          $sformatf("idle: integrator held at %0.1f (%0.1f before)", held, frequency));
-    check(real'(code_unwrapped - code_start) > expected_turn - 4.0 &&
-          real'(code_unwrapped - code_start) < expected_turn + 4.0,
+    check(near(held, frequency, 2.0), $sformatf("idle: integrator held at %0.1f (%0.1f before)", held, frequency));
+    check(near(real'(code_unwrapped - code_start), expected_turn, 4.0),
           $sformatf("idle: interpolator turned %0d codes against %0.1f",
                     code_unwrapped - code_start, expected_turn));
     check(trimc == trimc_before && trim_changes == trim_changes_before && hyst == 2'd2,
           "idle: offset codes and hysteresis held");
 
     far_mode = FAR_FOLLOW;
-    wait_state(STATE_DATA, 2000.0, reached);
+    wait_state(STATE_DATA, 20000.0, reached);
     check(reached, "idle: back to data when transitions return");
     check(cal_entries == cal_entries_before, "idle: no recalibration on return");
     check(trimc == trimc_before && trim_changes == trim_changes_before, "idle: offset codes kept on return");
@@ -669,73 +669,79 @@ module logic_tb;
     count_errors(1'b0, check_words, "after idle");
   endtask
 
+  // Half speed is a restart: the host stops the sequencer, sets the bit and starts again,
+  // and the bench follows the HALF pin with its clocks and line rate.
   task automatic case_halfspeed();
-    bit reached;
-    logic [15:0] control;
     real edge_before, period;
-    power_up();
-    bring_up(1'b0, "full speed");
-    reg_read(REG_CONTROL, control);
-    control[CONTROL_HALF] = 1'b1;
-    reg_write(REG_CONTROL, control);
-    wait_state(STATE_DATA, 1000.0, reached);
-    fork
-      begin
-        @(posedge slice_half);
-      end
-      begin
-        #200000.0;
-      end
-    join_any
-    disable fork;
-    check(slice_half, "half speed: HALF pin set from the register");
-    wait_words(16);
-    reached = 1'b0;
-    while (!reached) begin
-      wait_state(STATE_DATA, 200000.0, reached);
-      if (!reached) break;
-      wait_words(256);
-      reached = (state == STATE_DATA) && locked;
-    end
-    check(reached && locked, "half speed: retrained to data");
+    power_up(1'b0);
+    bring_up("full speed");
+    reg_write(REG_CONTROL, control_word(1'b0, 1'b0, 1'b1));
+    repeat (16) @(negedge ckref);
+    check(slice_half && state == STATE_RESET && !slice_rstb, "half speed: HALF pin set, sequencer in reset");
+    repeat (16) @(negedge ckref);
+    reg_write(REG_CONTROL, control_word(1'b1, 1'b0, 1'b1));
+    bring_up("half speed");
     @(posedge ck2g);
     edge_before = $realtime;
     @(posedge ck2g);
     period = $realtime - edge_before;
-    check(period > 990.0 && period < 1010.0, $sformatf("half speed: CK2G period %0.1f ps", period));
+    check(near(period, 1000.0, 10.0), $sformatf("half speed: CK2G period %0.1f ps", period));
     wait_words(64);
     count_errors(1'b0, check_words, "half speed");
   endtask
 
   task automatic case_host();
-    logic [15:0] value, status;
+    logic [15:0] value, status, trims;
     real frequency, expected;
+    int code;
     ppm = 300.0;
-    power_up();
-    bring_up(1'b0, "host at 300 ppm");
+    power_up(1'b0);
+    bring_up("host at 300 ppm");
     wait_words(2048);
-    for (int i = 0; i < 4; i++) begin
+
+    for (int i = 0; i < 3; i++) begin
       logic [15:0] pattern;
-      pattern = (i == 0) ? 16'ha5c3 : (i == 1) ? 16'h5a3c : (i == 2) ? 16'hffff : 16'h0001;
-      reg_write(REG_SCRATCH, pattern);
-      reg_read(REG_SCRATCH, value);
+      pattern = (i == 0) ? 16'h00a5 : (i == 1) ? 16'h005a : 16'h0020;
+      reg_write(REG_TIMEOUT_CAL, pattern);
+      reg_read(REG_TIMEOUT_CAL, value);
       check(value == pattern, $sformatf("host: wrote %h, read %h", pattern, value));
     end
+
+    reg_write(REG_LOOP, 16'd5);
+    reg_read(REG_LOOP, value);
+    wait_words(16);
+    check(value == 16'd5 && dut.integral_gain_1g == 4'd5,
+          $sformatf("host: loop gain 5 written, read %0d, in the word domain %0d", value, dut.integral_gain_1g));
+    reg_write(REG_LOOP, 16'd4);
+    wait_words(16);
+    check(dut.integral_gain_1g == 4'd4, "host: loop gain 4 restored in the word domain");
+
     reg_read(REG_STATUS, status);
     check(status[3:0] == STATE_DATA && status[STATUS_LOCKED] && !status[STATUS_CAL_FAIL],
           $sformatf("host: status %h reads data and locked", status));
+    reg_read(REG_TRIM_COMP, trims);
+    check(trims[7:0] == trimc, $sformatf("host: comparator trim %h reads %h", trimc, trims[7:0]));
+    reg_read(REG_TRIM_DATA, value);
+    check(value == {2'b0, trim_do, 2'b0, trim_de}, $sformatf("host: data trims read %h", value));
+    reg_read(REG_TRIM_EDGE, value);
+    check(value == {2'b0, trim_eo, 2'b0, trim_ee}, $sformatf("host: edge trims read %h", value));
+    reg_read(REG_PI_CODE, value);
+    code = int'(value[6:0]) - code_now;
+    if (code > 63) code -= 128;
+    if (code < -64) code += 128;
+    check(code >= -4 && code <= 4, $sformatf("host: code reads %0d, slice at %0d", value[6:0], code_now));
     expected = expected_codes_a_word() * 1024.0;
     read_frequency(16, frequency);
-    check(frequency > expected * 1.1 && frequency < expected * 0.9,
+    check(near(frequency, expected, 0.1 * (expected < 0.0 ? -expected : expected)),
           $sformatf("host: integrator reads %0.1f against %0.1f", frequency, expected));
+    wait_words(64);
     count_errors(1'b0, 1024, "host");
   endtask
 
   task automatic case_reset();
-    bit reached;
     ppm = 300.0;
-    power_up();
-    bring_up(1'b0, "before reset");
+    power_up(1'b0);
+    bring_up("before reset");
     wait_words(517);
     #137.0;
     rst_n = 1'b0;
@@ -748,43 +754,46 @@ module logic_tb;
     check(state == STATE_RESET, "reset: sequencer in reset");
     @(negedge ckref);
     rst_n = 1'b1;
-    bring_up(1'b0, "after reset");
+    repeat (4) @(negedge ckref);
+    reg_write(REG_CONTROL, control_word(1'b1, 1'b0, 1'b0));
+    bring_up("after reset");
     wait_words(64);
     count_errors(1'b0, check_words, "after reset");
   endtask
 
-  initial begin : run
-    wait (loaded);
-    $display("case %s seed %0d pad_v0 %0.4f", case_name, seed, pad_v0);
-    check_pulse();
-    case (case_name)
-      "bringup_prbs7":      case_bringup(1'b0);
-      "bringup_prbs31":     case_bringup(1'b1);
-      "cal_offsets":        case_cal_offsets();
-      "cal_beyond_range":   case_cal_beyond_range();
-      "cal_data":           case_cal_data();
-      "timeout_idle":       case_timeout_idle();
-      "timeout_lock":       case_timeout_lock();
-      "idle_return":        case_idle();
-      "track_300ppm":       case_track();
-      "halfspeed":          case_halfspeed();
-      "host_300ppm":        case_host();
-      "reset_in_lock":      case_reset();
-      default: $fatal(1, "unknown case %s", case_name);
-    endcase
-    finish_case();
-  end
-
-  // The all-low level of the pulse files must match pad_v0, or the far end sits off centre.
+  // The all-low level of the pulse file must match pad_v0, or the far end sits off centre.
   task automatic check_pulse();
     real sum;
     sum = 0.0;
     for (int i = 0; i < pulse16_length; i++) sum += pulse16[i];
     sum = sum * pulse_step_s / 62.5e-12;
-    check(pad_v0 + sum / 2.0 < 0.05 * (pad_v0 < 0 ? -pad_v0 : pad_v0) &&
-          pad_v0 + sum / 2.0 > -0.05 * (pad_v0 < 0 ? -pad_v0 : pad_v0),
+    check(near(pad_v0 + sum / 2.0, 0.0, 0.05 * (pad_v0 < 0.0 ? -pad_v0 : pad_v0)),
           $sformatf("pulse sum %0.4f V agrees with pad_v0 %0.4f V", sum, pad_v0));
   endtask
+
+  initial begin : run
+    wait (loaded);
+    $display("case %s seed %0d", case_name, seed);
+    check_pulse();
+    case (case_name)
+      "bringup_prbs7":    case_bringup(1'b0);
+      "bringup_prbs31":   case_bringup(1'b1);
+      "cal_offsets":      case_cal_offsets();
+      "cal_beyond_range": case_cal_beyond_range();
+      "cal_data":         case_cal_data();
+      "timeout_idle":     case_timeout_idle();
+      "timeout_cal":      case_timeout_cal();
+      "timeout_acquire":  case_timeout_acquire();
+      "timeout_lock":     case_timeout_lock();
+      "idle_return":      case_idle();
+      "track_300ppm":     case_track();
+      "halfspeed":        case_halfspeed();
+      "host_300ppm":      case_host();
+      "reset_in_lock":    case_reset();
+      default: $fatal(1, "unknown case %s", case_name);
+    endcase
+    finish_case();
+  end
 
 endmodule
 
