@@ -9,6 +9,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+import rtl  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 PARAMS_DIRS = (ROOT / "tests" / "cases" / "model_params_tt", ROOT / "tests" / "cases" / "model_params")
 PARAM_FILES = ("params.txt", "pulse_16g.txt", "pulse_8g.txt", "pi_table.txt")
@@ -109,11 +112,14 @@ def need(values, name):
 # BUILD AND RUN
 
 def sources():
-    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    try:
+        logic_files = rtl.sources()
+    except rtl.RtlError as exc:
+        raise BenchError(str(exc)) from exc
     model = sorted((ROOT / "model").glob("*.sv"))
-    if not rtl or not model:
-        raise BenchError("no RTL in rtl/ or no slice model in model/")
-    return rtl + model + [TESTBENCH]
+    if not (ROOT / "model" / "nikso_rx_model.sv").exists():
+        raise BenchError("missing model/nikso_rx_model.sv")
+    return logic_files + model + [TESTBENCH]
 
 
 def build(folder):
