@@ -630,7 +630,7 @@ module logic_tb;
   endtask
 
   task automatic case_idle();
-    real frequency, held, expected_turn;
+    real frequency, held, held_start, expected_turn;
     longint code_start, words_start;
     logic [7:0] trimc_before;
     int trim_changes_before, cal_entries_before;
@@ -647,13 +647,16 @@ module logic_tb;
     far_mode = FAR_IDLE;
     wait_state(STATE_IDLE, 200.0, reached);
     check(reached, "idle: sequencer enters its idle state");
+    wait_words(32);
+    read_frequency(1, held_start);
     code_start = code_unwrapped;
     words_start = words_seen;
     wait_words(check_words);
     read_frequency(1, held);
-    expected_turn = frequency / 1024.0 * real'(words_seen - words_start);
+    expected_turn = held_start / 1024.0 * real'(words_seen - words_start);
     check(state == STATE_IDLE, "idle: held in idle");
-    check(near(held, frequency, 2.0), $sformatf("idle: integrator held at %0.1f (%0.1f before)", held, frequency));
+    check(held == held_start && near(held, frequency, 64.0),
+          $sformatf("idle: integrator held at %0.1f from %0.1f (%0.1f while tracking)", held, held_start, frequency));
     check(near(real'(code_unwrapped - code_start), expected_turn, 4.0),
           $sformatf("idle: interpolator turned %0d codes against %0.1f",
                     code_unwrapped - code_start, expected_turn));
