@@ -3,8 +3,8 @@
 `default_nettype none
 
 module nikso_cal #(
-    // Words dropped after every trim change: two words of slice and 1:2 stage latency and
-    // one word for the comparator to settle.
+    // Words dropped after every trim change. A word taken on a CK1G edge holds bits sampled
+    // about 0.7 to 1.7 ns before it, so three words leave the comparator about 2 ns to settle.
     parameter int SETTLE_WORDS = 3
 ) (
     input  wire         ck1g,
