@@ -217,6 +217,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--case", action="append", help="run only this case (repeatable)")
     parser.add_argument("--out", default=None, help="run folder (default $SIGNOFF_DIR or build/logic)")
+    parser.add_argument("--params", default=None, help="model parameter folder (default the tt set)")
     args = parser.parse_args()
 
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
@@ -226,7 +227,7 @@ def main():
         print("logic: unknown case in " + ", ".join(args.case), file=sys.stderr)
         return 2
     try:
-        params = params_dir()
+        params = Path(args.params).resolve() if args.params else params_dir()
         for name in PARAM_FILES:
             if not (params / name).exists():
                 raise BenchError(f"missing {params / name}")

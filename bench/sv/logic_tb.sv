@@ -3,6 +3,7 @@
 
 // Self-checking testbench that closes nikso_logic around the slice model from power-up.
 module logic_tb;
+  import nikso_model_pkg::pad_step;
 
   // SEQUENCER STATES AND REGISTERS
   localparam logic [3:0] STATE_RESET     = 4'd0;
@@ -43,7 +44,7 @@ module logic_tb;
   int check_words = 4096;
   int limit_us = 200;
   int seed = 1;
-  real pad_step_ps = 4.0;
+  real pad_step_ps;
 
   int checks_run = 0;
   int checks_failed = 0;
@@ -178,7 +179,7 @@ module logic_tb;
     void'($value$plusargs("check_words=%d", check_words));
     void'($value$plusargs("limit_us=%d", limit_us));
     void'($value$plusargs("seed=%d", seed));
-    void'($value$plusargs("pad_step_ps=%f", pad_step_ps));
+    pad_step_ps = pad_step();
     if (!$value$plusargs("params=%s", params_file)) $fatal(1, "+params= missing");
     if (!$value$plusargs("pulse=%s", pulse_file)) $fatal(1, "+pulse= missing");
     if (!$value$plusargs("pulse_8g=%s", pulse8_file)) $fatal(1, "+pulse_8g= missing");
@@ -200,8 +201,10 @@ module logic_tb;
 
   // FAR END
   // The driver steers its current one way or the other for each bit and stops it on an idle
-  // line, so a bit adds plus or minus half the pulse and an idle bit nothing. With all bits low
-  // this gives pad_v0 when the pulse file agrees with it, which the bench checks.
+  // line. A bit adds the pulse times its level against the idle level, -pad_v0 over the
+  // pulse area in UI, so a busy line carries pad_v0 plus the pulses of its ones and an idle
+  // line sits at exactly 0 V. The model reads the pads on its own grid of pad steps, half a
+  // step after the bench writes them.
   localparam int FAR_FOLLOW = 0;       // idle until calibration is over, then data
   localparam int FAR_IDLE = 1;
   localparam int FAR_DATA = 2;
@@ -215,6 +218,7 @@ module logic_tb;
   int ring_next = 0;
   real next_bit_ps = DATA_START_PS;
   real pad_diff = 0.0;
+  real idle_level [2];
   bit pad_active = 1'b0;
   longint bits_sent = 0;
 
@@ -231,6 +235,13 @@ module logic_tb;
     value = far_prbs31 ? (far_lfsr[27] ^ far_lfsr[30]) : (far_lfsr[5] ^ far_lfsr[6]);
     far_lfsr = {far_lfsr[29:0], value};
     return value;
+  endfunction
+
+  function automatic real pulse_area(ref real samples [PULSE_MAX], input int length, input real ui_ps);
+    real sum;
+    sum = 0.0;
+    for (int i = 0; i < length; i++) sum += samples[i];
+    return sum * pulse_step_s * 1.0e12 / ui_ps;
   endfunction
 
   function automatic real pad_sum(input real now_ps);
@@ -261,16 +272,21 @@ module logic_tb;
 
   initial begin : far_end
     real ui_ps;
+    longint n;
     for (int k = 0; k < RING; k++) begin
       ring_time[k] = -1.0e12;
       ring_amplitude[k] = 0.0;
     end
     wait (loaded);
+    idle_level[0] = -pad_v0 / pulse_area(pulse16, pulse16_length, 62.5);
+    idle_level[1] = -pad_v0 / pulse_area(pulse8, pulse8_length, 125.0);
+    n = longint'($ceil($realtime / pad_step_ps));
     forever begin
+      #(n * pad_step_ps - $realtime);
       ui_ps = far_half ? 125.0 : 62.5;
       while (next_bit_ps <= $realtime) begin
         ring_time[ring_next] = next_bit_ps;
-        ring_amplitude[ring_next] = far_sends_data() ? (next_prbs_bit() ? 0.5 : -0.5) : 0.0;
+        ring_amplitude[ring_next] = far_sends_data() ? real'(next_prbs_bit()) - idle_level[far_half] : 0.0;
         if (ring_amplitude[ring_next] != 0.0) bits_sent++;
         ring_next = (ring_next + 1) % RING;
         next_bit_ps += ui_ps * (1.0 - ppm * 1.0e-6);
@@ -278,9 +294,10 @@ module logic_tb;
       pad_diff = pad_sum($realtime);
       padp = CM_V + pad_diff / 2.0;
       padn = CM_V - pad_diff / 2.0;
-      // An idle line holds the common mode, so the far end waits for its next bit.
-      if (pad_active || next_bit_ps - $realtime < pad_step_ps) #(pad_step_ps);
-      else #(next_bit_ps - $realtime);
+      // An idle line holds 0 V, so the far end skips to the pad step of its next bit.
+      n++;
+      if (!pad_active && n * pad_step_ps < next_bit_ps)
+        n = longint'($floor(next_bit_ps / pad_step_ps));
     end
   end
 
@@ -764,18 +781,17 @@ module logic_tb;
     count_errors(1'b0, check_words, "after reset");
   endtask
 
-  // The all-low level of the pulse file must match pad_v0, or the far end sits off centre.
+  // The all-low level that the pulse files give must match pad_v0 within 5%, or the far
+  // end's idle level is off its half-swing point.
   task automatic check_pulse();
-    real sum;
-    sum = 0.0;
-    for (int i = 0; i < pulse16_length; i++) sum += pulse16[i];
-    sum = sum * pulse_step_s / 62.5e-12;
-    check(near(pad_v0 + sum / 2.0, 0.0, 0.05 * (pad_v0 < 0.0 ? -pad_v0 : pad_v0)),
-          $sformatf("pulse sum %0.4f V agrees with pad_v0 %0.4f V", sum, pad_v0));
+    check(near(idle_level[0], 0.5, 0.025) && near(idle_level[1], 0.5, 0.025),
+          $sformatf("idle level %0.3f (16 Gb/s) and %0.3f (8 Gb/s) of a bit from pad_v0 %0.4f V",
+                    idle_level[0], idle_level[1], pad_v0));
   endtask
 
   initial begin : run
     wait (loaded);
+    #1;
     $display("case %s seed %0d", case_name, seed);
     check_pulse();
     case (case_name)
