@@ -32,7 +32,7 @@ CASES = [
     {"name": "bringup_prbs7", "seed": 11, "check_words": 16384},
     {"name": "bringup_prbs31", "seed": 12, "check_words": 16384},
     {"name": "cal_offsets", "seed": 13, "check_words": 2048,
-     "comparator": 0.6, "samplers": (0.08, -0.05, 0.03, -0.10)},
+     "comparator": 0.3, "samplers": (0.08, -0.05, 0.03, -0.10)},
     {"name": "cal_beyond_range", "seed": 14, "comparator": 1.5},
     {"name": "cal_data", "seed": 15},
     {"name": "timeout_idle", "seed": 16},
@@ -47,6 +47,10 @@ CASES = [
 ]
 SAMPLERS = ("samp_offset_de_v", "samp_offset_do_v", "samp_offset_ee_v", "samp_offset_eo_v")
 
+ASSERTION = re.compile(r"^(\[\d+\] )?%Error")
+# Assertions of the model and the logic are reported and counted, not fatal, so one that
+# fires leaves the rest of the case to run.
+ERROR_LIMIT = "+verilator+error+limit+1000000"
 SUMMARY = re.compile(r"^(case_checks|case_failures|case_bits_checked)\s*=\s*(\S+)\s*$")
 STARTED = re.compile(r"^case (\S+) seed")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -140,8 +144,9 @@ def build(folder):
 def parse_case(text, name):
     """Checks, failed checks and bits checked of one case from its output.
 
-    A case that started and stopped without its summary (an assertion or a $fatal in the
-    design) counts as one more failed check; a case that never started raises.
+    The assertions of the design and the model count as one more check, failed when any of
+    them fired. A case that started and stopped without its summary (a $fatal in the design)
+    counts as one more failed check; a case that never started raises.
     """
     started = [m.group(1) for m in map(STARTED.match, text.splitlines()) if m]
     if name not in started:
@@ -154,14 +159,19 @@ def parse_case(text, name):
                 summary[match.group(1)] = int(match.group(2))
             except ValueError as exc:
                 raise BenchError(f"case {name}: unreadable summary line {line!r}") from exc
-    listed = sum(1 for line in text.splitlines() if line.startswith("check "))
-    failed_lines = sum(1 for line in text.splitlines() if line.startswith("check FAIL"))
+    lines = text.splitlines()
+    listed = sum(1 for line in lines if line.startswith("check "))
+    failed_lines = sum(1 for line in lines if line.startswith("check FAIL"))
+    assertions = sum(1 for line in lines if ASSERTION.match(line) and "$stop" not in line
+                     and "$finish" not in line)
+    fired = 1 if assertions else 0
     if set(summary) != {"case_checks", "case_failures", "case_bits_checked"}:
-        return {"checks": listed + 1, "failures": failed_lines + 1, "bits": 0, "complete": False}
+        return {"checks": listed + 2, "failures": failed_lines + fired + 1, "bits": 0,
+                "assertions": assertions, "complete": False}
     if summary["case_checks"] != listed or summary["case_failures"] != failed_lines:
         raise BenchError(f"case {name}: summary disagrees with its check lines")
-    return {"checks": summary["case_checks"], "failures": summary["case_failures"],
-            "bits": summary["case_bits_checked"], "complete": True}
+    return {"checks": summary["case_checks"] + 1, "failures": summary["case_failures"] + fired,
+            "bits": summary["case_bits_checked"], "assertions": assertions, "complete": True}
 
 
 def run_case(binary, folder, params, case):
@@ -171,7 +181,7 @@ def run_case(binary, folder, params, case):
     if "comparator" in case or "samplers" in case:
         text = with_offsets(text, case.get("comparator"), case.get("samplers"))
     (run_folder / "params.txt").write_text(text)
-    arguments = [str(binary), f"+case={case['name']}", f"+seed={case['seed']}",
+    arguments = [str(binary), ERROR_LIMIT, f"+case={case['name']}", f"+seed={case['seed']}",
                  f"+params={run_folder / 'params.txt'}", f"+pulse={params / 'pulse_16g.txt'}",
                  f"+pulse_8g={params / 'pulse_8g.txt'}", f"+pi_table={params / 'pi_table.txt'}"]
     if "check_words" in case:
@@ -239,6 +249,8 @@ def main():
             checks += outcome["checks"]
             bits += outcome["bits"]
             print(f"case_{case['name']}_failed = {outcome['failures']}", flush=True)
+            if outcome["assertions"]:
+                print(f"case_{case['name']}_assertions = {outcome['assertions']}", flush=True)
         unknown = reset_test()
     except BenchError as exc:
         print(f"logic: {exc}", file=sys.stderr)

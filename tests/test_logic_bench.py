@@ -60,7 +60,15 @@ def output(checks, summary=True, failed=()):
 
 def test_case_summary_known_answer():
     outcome = logic.parse_case(output(7, failed=(2, 5)), "bringup_prbs7")
-    assert outcome == {"checks": 7, "failures": 2, "bits": 262112, "complete": True}
+    assert outcome == {"checks": 8, "failures": 2, "bits": 262112, "assertions": 0, "complete": True}
+
+
+def test_fired_assertions_count_as_one_failed_check():
+    text = output(3).replace("check pass: item 1", "check pass: item 1\n"
+                             "[2287732000] %Error: nikso_picode.sv:50: Assertion failed in top.slice\n"
+                             "%Error: nikso_picode.sv:53: Assertion failed in top.slice")
+    outcome = logic.parse_case(text, "bringup_prbs7")
+    assert (outcome["checks"], outcome["failures"], outcome["assertions"]) == (4, 1, 2)
 
 
 def test_case_stopped_early_counts_one_more_failure():

@@ -351,7 +351,14 @@ module logic_tb;
   end
 
   int trim_changes = 0;
-  always @(trimc or trim_de or trim_do or trim_ee or trim_eo) trim_changes++;
+  bit trace = 1'b0;
+  initial trace = $test$plusargs("trace");
+  always @(trimc or trim_de or trim_do or trim_ee or trim_eo or hyst) begin
+    trim_changes++;
+    if (trace)
+      $display("t = %0.1f ns hyst %0d trimc %0d trims %0d %0d %0d %0d", $realtime / 1000.0, hyst,
+               comparator_value(trimc), $signed(trim_de), $signed(trim_do), $signed(trim_ee), $signed(trim_eo));
+  end
 
   // Interpolator code as the slice decodes it, unwrapped over the run.
   longint words_seen = 0;
