@@ -14,7 +14,8 @@ import rtl  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 PARAMS_DIRS = (ROOT / "tests" / "cases" / "model_params_tt", ROOT / "tests" / "cases" / "model_params")
-PARAM_FILES = ("params.txt", "pulse_16g.txt", "pulse_8g.txt", "pi_table.txt")
+PARAM_FILES = ("params.txt", "pulse_16g.txt", "pi_table.txt")
+UI_16G = 62.5e-12
 TESTBENCH = ROOT / "bench" / "sv" / "logic_tb.sv"
 RESET_TEST = ROOT / "bench" / "logic" / "reset_test.py"
 TOP = "logic_tb"
@@ -113,6 +114,34 @@ def need(values, name):
     return values[name]
 
 
+def read_column(text):
+    values = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        try:
+            values.append(float(words[0]))
+        except ValueError as exc:
+            raise BenchError(f"pulse line {number} is not a number: {line!r}") from exc
+        if len(words) != 1:
+            raise BenchError(f"pulse line {number} holds more than one number: {line!r}")
+    if len(values) < 2:
+        raise BenchError("pulse file holds fewer than two samples")
+    return values
+
+
+def pulse_8g(pulse_16g, step_s):
+    """The 8 Gb/s pulse as two 16 Gb/s bits one after the other, which the linear channel
+    and driver make exact; the 16 Gb/s UI must be a whole number of samples."""
+    shift = UI_16G / step_s
+    if abs(shift - round(shift)) > 1e-6 or round(shift) < 1:
+        raise BenchError(f"pulse step {step_s} s does not divide the 16 Gb/s UI")
+    shift = round(shift)
+    padded = pulse_16g + [0.0] * shift
+    return [padded[i] + (padded[i - shift] if i >= shift else 0.0) for i in range(len(padded))]
+
+
 # BUILD AND RUN
 
 def sources():
@@ -174,7 +203,19 @@ def parse_case(text, name):
             "bits": summary["case_bits_checked"], "assertions": assertions, "complete": True}
 
 
-def run_case(binary, folder, params, case):
+def line_pulses(params, folder):
+    """The 16 and 8 Gb/s pulse files; the 8 Gb/s one is derived when the set has none."""
+    given = params / "pulse_8g.txt"
+    if given.exists():
+        return params / "pulse_16g.txt", given, False
+    step = need(read_params((params / "params.txt").read_text()), "pulse_step_s")
+    derived = folder / "pulse_8g.txt"
+    samples = pulse_8g(read_column((params / "pulse_16g.txt").read_text()), step)
+    derived.write_text("".join(f"{value:.9e}\n" for value in samples))
+    return params / "pulse_16g.txt", derived, True
+
+
+def run_case(binary, folder, params, pulses, case):
     run_folder = folder / case["name"]
     run_folder.mkdir(parents=True, exist_ok=True)
     text = (params / "params.txt").read_text()
@@ -182,8 +223,8 @@ def run_case(binary, folder, params, case):
         text = with_offsets(text, case.get("comparator"), case.get("samplers"))
     (run_folder / "params.txt").write_text(text)
     arguments = [str(binary), ERROR_LIMIT, f"+case={case['name']}", f"+seed={case['seed']}",
-                 f"+params={run_folder / 'params.txt'}", f"+pulse={params / 'pulse_16g.txt'}",
-                 f"+pulse_8g={params / 'pulse_8g.txt'}", f"+pi_table={params / 'pi_table.txt'}"]
+                 f"+params={run_folder / 'params.txt'}", f"+pulse={pulses[0]}",
+                 f"+pulse_8g={pulses[1]}", f"+pi_table={params / 'pi_table.txt'}"]
     if "check_words" in case:
         arguments.append(f"+check_words={case['check_words']}")
     try:
@@ -241,10 +282,14 @@ def main():
         for name in PARAM_FILES:
             if not (params / name).exists():
                 raise BenchError(f"missing {params / name}")
+        pulse16, pulse8, derived = line_pulses(params, folder)
+        if derived:
+            print(f"logic: {params.name} has no pulse_8g.txt, so the 8 Gb/s pulse is two 16 Gb/s "
+                  "bits in a row", file=sys.stderr)
         binary = build(folder)
         failures = checks = bits = 0
         for case in cases:
-            outcome = run_case(binary, folder, params, case)
+            outcome = run_case(binary, folder, params, (pulse16, pulse8), case)
             failures += outcome["failures"]
             checks += outcome["checks"]
             bits += outcome["bits"]
@@ -260,6 +305,7 @@ def main():
     print(f"checks = {checks}")
     print(f"bits_checked = {bits}")
     print(f"reset_unknown_outputs = {unknown}")
+    print(f"pulse_8g_derived = {int(derived)}")
     print(f"cpu_seconds = {cpu_seconds():.1f}")
     return 0
 

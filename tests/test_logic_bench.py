@@ -89,3 +89,21 @@ def test_case_summary_garbled_or_inconsistent_fails():
         logic.parse_case(output(3).replace("case_failures = 0", "case_failures = x"), "bringup_prbs7")
     with pytest.raises(logic.BenchError):
         logic.parse_case(output(3).replace("case_failures = 0", "case_failures = 1"), "bringup_prbs7")
+
+
+def test_pulse_8g_is_two_bits_in_a_row():
+    pulse = [0.0, 1.0, 3.0, 2.0, 0.5]
+    assert logic.pulse_8g(pulse, 31.25e-12) == [0.0, 1.0, 3.0, 3.0, 3.5, 2.0, 0.5]
+    assert logic.pulse_8g(pulse, 62.5e-12) == [0.0, 1.0, 4.0, 5.0, 2.5, 0.5]
+
+
+def test_pulse_8g_needs_a_step_that_divides_the_ui():
+    with pytest.raises(logic.BenchError):
+        logic.pulse_8g([0.0, 1.0, 0.0], 25e-12)
+
+
+def test_pulse_column_garbled_fails():
+    assert logic.read_column("# pulse\n0.1\n0.2\n") == [0.1, 0.2]
+    for text in ("0.1\nx\n", "0.1 0.2\n0.3\n", "0.1\n"):
+        with pytest.raises(logic.BenchError):
+            logic.read_column(text)
