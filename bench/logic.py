@@ -133,13 +133,23 @@ def read_column(text):
 
 def pulse_8g(pulse_16g, step_s):
     """The 8 Gb/s pulse as two 16 Gb/s bits one after the other, which the linear channel
-    and driver make exact; the 16 Gb/s UI must be a whole number of samples."""
+    and driver make exact; the second bit is read between samples by linear interpolation."""
+    if step_s <= 0.0:
+        raise BenchError(f"pulse step {step_s} s is not positive")
     shift = UI_16G / step_s
-    if abs(shift - round(shift)) > 1e-6 or round(shift) < 1:
-        raise BenchError(f"pulse step {step_s} s does not divide the 16 Gb/s UI")
-    shift = round(shift)
-    padded = pulse_16g + [0.0] * shift
-    return [padded[i] + (padded[i - shift] if i >= shift else 0.0) for i in range(len(padded))]
+    whole = int(shift)
+    length = len(pulse_16g) + whole + 1
+    padded = pulse_16g + [0.0] * (whole + 2)
+
+    def delayed(index):
+        position = index - shift
+        if position < 0.0:
+            return 0.0
+        low = int(position)
+        fraction = position - low
+        return padded[low] + fraction * (padded[low + 1] - padded[low])
+
+    return [padded[i] + delayed(i) for i in range(length)]
 
 
 # BUILD AND RUN

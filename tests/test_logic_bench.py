@@ -93,13 +93,19 @@ def test_case_summary_garbled_or_inconsistent_fails():
 
 def test_pulse_8g_is_two_bits_in_a_row():
     pulse = [0.0, 1.0, 3.0, 2.0, 0.5]
-    assert logic.pulse_8g(pulse, 31.25e-12) == [0.0, 1.0, 3.0, 3.0, 3.5, 2.0, 0.5]
-    assert logic.pulse_8g(pulse, 62.5e-12) == [0.0, 1.0, 4.0, 5.0, 2.5, 0.5]
+    assert logic.pulse_8g(pulse, 31.25e-12)[:7] == [0.0, 1.0, 3.0, 3.0, 3.5, 2.0, 0.5]
+    assert logic.pulse_8g(pulse, 62.5e-12)[:6] == [0.0, 1.0, 4.0, 5.0, 2.5, 0.5]
 
 
-def test_pulse_8g_needs_a_step_that_divides_the_ui():
+def test_pulse_8g_between_samples():
+    pulse = [0.0, 2.0, 4.0, 0.0]
+    # a shift of 2.5 samples reads the second bit half way between two samples
+    assert logic.pulse_8g(pulse, 25e-12)[:6] == pytest.approx([0.0, 2.0, 4.0, 1.0, 3.0, 2.0])
+
+
+def test_pulse_8g_without_a_step_fails():
     with pytest.raises(logic.BenchError):
-        logic.pulse_8g([0.0, 1.0, 0.0], 25e-12)
+        logic.pulse_8g([0.0, 1.0, 0.0], 0.0)
 
 
 def test_pulse_column_garbled_fails():
