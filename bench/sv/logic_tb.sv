@@ -365,6 +365,7 @@ module logic_tb;
   int code_now = 0;
   longint code_unwrapped = 0;
   int bad_codes = 0;
+  int recent_codes [64];
 
   function automatic int decoded_code(input logic [31:0] weight_bits, input logic [1:0] quadrant_bits);
     int weight, quadrant;
@@ -389,6 +390,7 @@ module logic_tb;
     if (step < -64) step += 128;
     code_unwrapped += step;
     code_now = code;
+    recent_codes[int'(words_seen % 64)] = code;
   end
 
   // Received words against the PRBS recurrence, so no alignment to the far end is needed.
@@ -702,6 +704,8 @@ module logic_tb;
     real edge_before, period;
     power_up(1'b0);
     bring_up("full speed");
+    reg_write(REG_CONTROL, control_word(1'b0, 1'b0, 1'b0));
+    repeat (16) @(negedge ckref);
     reg_write(REG_CONTROL, control_word(1'b0, 1'b0, 1'b1));
     repeat (16) @(negedge ckref);
     check(slice_half && state == STATE_RESET && !slice_rstb, "half speed: HALF pin set, sequencer in reset");
@@ -718,7 +722,7 @@ module logic_tb;
   endtask
 
   task automatic case_host();
-    logic [15:0] value, status, trims;
+    logic [15:0] value, status, trims, loop_before, loop_after;
     real frequency, expected;
     int code;
     ppm = 300.0;
@@ -734,14 +738,20 @@ module logic_tb;
       check(value == pattern, $sformatf("host: wrote %h, read %h", pattern, value));
     end
 
-    reg_write(REG_LOOP, 16'd5);
-    reg_read(REG_LOOP, value);
+    // The loop register reaches the word domain through the request and acknowledge
+    // crossing. Its acquisition gain no longer acts once locked, so a new value there leaves
+    // the loop alone while the tracking gain is written back unchanged.
+    reg_read(REG_LOOP, loop_before);
+    value = {loop_before[15:4], 4'd11};
+    reg_write(REG_LOOP, value);
+    reg_read(REG_LOOP, loop_after);
     wait_words(16);
-    check(value == 16'd5 && dut.integral_gain_1g == 4'd5,
-          $sformatf("host: loop gain 5 written, read %0d, in the word domain %0d", value, dut.integral_gain_1g));
-    reg_write(REG_LOOP, 16'd4);
+    check(loop_after == value && dut.acquire_gain_1g == 4'd11 && dut.track_gain_1g == loop_before[7:4],
+          $sformatf("host: loop register %h written, read %h, word domain gains %0d and %0d",
+                    value, loop_after, dut.acquire_gain_1g, dut.track_gain_1g));
+    reg_write(REG_LOOP, loop_before);
     wait_words(16);
-    check(dut.integral_gain_1g == 4'd4, "host: loop gain 4 restored in the word domain");
+    check(dut.acquire_gain_1g == loop_before[3:0], "host: acquisition gain restored in the word domain");
 
     reg_read(REG_STATUS, status);
     check(status[3:0] == STATE_DATA && status[STATUS_LOCKED] && !status[STATUS_CAL_FAIL],
@@ -752,11 +762,13 @@ module logic_tb;
     check(value == {2'b0, trim_do, 2'b0, trim_de}, $sformatf("host: data trims read %h", value));
     reg_read(REG_TRIM_EDGE, value);
     check(value == {2'b0, trim_eo, 2'b0, trim_ee}, $sformatf("host: edge trims read %h", value));
+    // The code register shows a snapshot a few words old, so it must be one of the codes
+    // that the slice received over the last 64 words.
     reg_read(REG_PI_CODE, value);
-    code = int'(value[6:0]) - code_now;
-    if (code > 63) code -= 128;
-    if (code < -64) code += 128;
-    check(code >= -4 && code <= 4, $sformatf("host: code reads %0d, slice at %0d", value[6:0], code_now));
+    code = 0;
+    foreach (recent_codes[i]) if (recent_codes[i] == int'(value[6:0])) code = 1;
+    check(code == 1, $sformatf("host: code reads %0d, one of the last 64 words' codes (now %0d)",
+                               value[6:0], code_now));
     expected = expected_codes_a_word() * 1024.0;
     read_frequency(16, frequency);
     check(near(frequency, expected, 0.1 * (expected < 0.0 ? -expected : expected)),
