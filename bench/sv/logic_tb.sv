@@ -365,7 +365,13 @@ module logic_tb;
   int code_now = 0;
   longint code_unwrapped = 0;
   int bad_codes = 0;
+  int quadrant_faults = 0;
+  logic [1:0] pis_before = '0;
+  int weight_before = 0;
+  bit code_reset = 1'b1;
   int recent_codes [64];
+
+  always @(negedge slice_rstb) code_reset = 1'b1;
 
   function automatic int decoded_code(input logic [31:0] weight_bits, input logic [1:0] quadrant_bits);
     int weight, quadrant;
@@ -380,7 +386,7 @@ module logic_tb;
   endfunction
 
   always @(posedge ck1g) begin
-    int code, step;
+    int code, step, weight;
     words_seen++;
     if (({1'b0, piw} & ({1'b0, piw} + 33'd1)) != 33'd0) bad_codes++;
     code = decoded_code(piw, pis);
@@ -389,6 +395,14 @@ module logic_tb;
     if (step > 63) step -= 128;
     if (step < -64) step += 128;
     code_unwrapped += step;
+    // S0 steers the 32 - w units of pair A and S1 the w units of pair B, so a quadrant bit
+    // may flip only where its pair is empty on one side of the step.
+    weight = $countones(piw);
+    if (!code_reset && ((pis[0] != pis_before[0] && weight_before != 32 && weight != 32) ||
+                        (pis[1] != pis_before[1] && weight_before != 0 && weight != 0))) quadrant_faults++;
+    pis_before = pis;
+    weight_before = weight;
+    code_reset = !slice_rstb;
     code_now = code;
     recent_codes[int'(words_seen % 64)] = code;
   end
@@ -511,6 +525,8 @@ module logic_tb;
     check(errors_after == errors_before,
           $sformatf("%s: checker count %0d before, %0d after", label, errors_before, errors_after));
     check(state == STATE_DATA && locked, {label, ": still locked in data"});
+    check(quadrant_faults == 0, $sformatf("%s: quadrant bits flip only with their pair empty (%0d did not so far)",
+                                          label, quadrant_faults));
   endtask
 
   task automatic expect_error(input string label, input logic [3:0] step, input bit calibration_failure);

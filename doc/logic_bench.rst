@@ -1,0 +1,98 @@
+Logic bench
+===========
+
+The logic bench closes the real logic (``rtl/``) around the slice model
+(``nikso_rx_model``) from power-up and checks itself. It has no corners, because the model
+runs on one fixed parameter set and the logic does not depend on a transistor corner. One
+Verilator build of ``bench/sv/logic_tb.sv`` serves every case, and each case is one run of
+that binary with ``+case=NAME`` and a fixed seed. The same command then runs the Icarus reset
+test of the logic (``bench/logic/reset_test.py``).
+
+::
+
+   python3 bench/logic.py                      # every case, then the reset test
+   python3 bench/logic.py --case halfspeed     # one case while debugging
+   signoff sim signoff/nikso.toml logic --corner tt
+
+Testbench
+---------
+
+The testbench drives the four bench clocks (CK0 rising at n × 125 ps, the others a quarter
+period apart) and CKREF at 1 GHz from the same time base, so CKREF is locked to the bench
+phases as on the chip. It follows the slice's HALF pin with 4 GHz clocks and an 8 Gb/s line.
+The host bus is driven on the falling edge of CKREF, one transfer a cycle.
+
+The far end launches bit k at 5.5 ns + k × UI × (1 − ppm × 1e-6) and writes the pads on the
+model's own grid of pad steps. A bit adds the pulse response times its level against the idle
+level, which is −pad_v0 over the pulse area in UI, so a busy line carries pad_v0 plus the
+pulses of its ones and an idle line sits at exactly 0 V with the pads at the 0.45 V common
+mode. The bench checks once a run that this idle level is within 5% of half a bit. By default
+the far end follows the link: it is idle while the sequencer is in reset, waits for idle,
+calibrates or has failed, and sends PRBS7 or PRBS31 otherwise. Some cases force it idle or
+busy instead.
+
+Received words are checked against the PRBS recurrence itself (x^7 + x^6 + 1, or
+x^31 + x^28 + 1), bit by bit in time order with ``word[0]`` first, so the bench needs no
+alignment to the far end and an inverted or reordered word fails. The testbench also decodes
+PIW and PIS on every CK1G edge as the slice does, counts codes that are not a reflected
+thermometer code, and keeps the unwrapped code to measure how fast the interpolator turns.
+The assertions of the model and of the logic do not stop a run. Each case counts as one
+more check that fails when any of them fired.
+
+When the parameter set has no ``pulse_8g.txt``, the bench builds the 8 Gb/s pulse from the
+16 Gb/s one as two bits in a row, which the linear channel and driver make exact apart from
+the interpolation between samples, and prints ``pulse_8g_derived = 1``.
+
+Cases
+-----
+
+==================  ====  ===============================================================
+Case                Seed  What it checks
+==================  ====  ===============================================================
+bringup_prbs7       11    power-up to data on PRBS7: calibration on the idle line, lock,
+                          hysteresis back at code 2, 0 errors in 262,129 bits after lock
+                          from the bench and from the logic's own checker, every code a
+                          thermometer code
+bringup_prbs31      12    the same on PRBS31, with the checker set through the register
+cal_offsets         13    front-end offset at 30% of the comparator trim range and the four
+                          sampler offsets at +8, −5, +3 and −10% of the sampler range: the
+                          operating comparator trim within one step of −offset/step, each
+                          sampler trim within one step of the value that cancels what its
+                          sampler sees at the code-0 comparator trim, then 0 errors
+cal_beyond_range    14    front-end offset at 1.5 times the comparator range: error state,
+                          calibration-failure bit, status naming the calibration step, held
+cal_data            15    the far end starts PRBS7 once calibration has begun: error state
+                          with the calibration-failure bit
+timeout_idle        16    a line that is never idle: the wait for idle times out, no
+                          calibration, no calibration-failure bit
+timeout_cal         17    calibration time-out written to 1 (1.024 µs): calibration times
+                          out without the calibration-failure bit
+timeout_acquire     18    a far end that stays silent after calibration: acquisition times
+                          out
+timeout_lock        19    a far end 5000 ppm fast, beyond the loop's range: lock times out
+idle_return         20    tracking at 300 ppm, then 2048 words of idle line: idle state, the
+                          integrator unchanged through the idle, the interpolator turning
+                          at the held frequency within 4 codes, codes and hysteresis held;
+                          back to data without recalibration and 0 errors after word 64
+track_300ppm        21    300 ppm: integrator within 10% of −314.6/1024 code a word, the
+                          code moving −0.307 codes a word within 10%, 0 errors
+halfspeed           22    after lock the host stops the sequencer, sets the half-speed bit
+                          and starts again: retraining on 4 GHz clocks and an 8 Gb/s line,
+                          CK2G at 1000 ps, 0 errors
+host_300ppm         23    at 300 ppm, register writes read back, a loop-gain write arriving
+                          whole in the CK1G domain, status, trims, code and integrator read
+                          through the crossing, 0 errors while the host works
+reset_in_lock       24    chip reset during lock: status low, divider held with bias on,
+                          hysteresis 2, trims and code 0, then a new bring-up to 0 errors
+==================  ====  ===============================================================
+
+The integrator's sign follows the code: the far end is faster at positive ppm, so the
+sampling clock must come earlier and the code falls by 300e-6 × 16 bits × 64 codes a UI,
+0.307 codes a word.
+
+Figures
+-------
+
+The bench prints ``case_NAME_failed`` for each case and ``case_NAME_assertions`` where an
+assertion fired, then ``failures`` (failed checks over all cases), ``cases``, ``checks``,
+``bits_checked``, ``reset_unknown_outputs`` and ``cpu_seconds``.
