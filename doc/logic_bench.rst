@@ -142,8 +142,9 @@ assertions as one check a case. Three faults account for every failure.
 - At code 2 the centring walk keeps the midpoint of the two codes where the samplers flip.
   The comparator trim widens the window by ``trimc_widen_v`` a code of magnitude, so with
   the front-end offset at 7.2 mV the walk meets the two trip points at different rates and
-  stops 18 codes (3.4 mV at the pad) below the code that centres the window. At 14.5 mV
-  (60% of the trim range) a trial run reached the end of the range and failed calibration.
+  stops 18 codes (3.4 mV at the pad) below the code that centres the window. A run of the
+  same binary with the offset at 14.5 mV (60% of the trim range, seed 13) walked to the end
+  of the range and ended in calibration failure.
 - When HALF changes the model's interpolator compares the CK0 period in progress with the
   new nominal period and asserts once, although the bench switches its clocks at the next
   period.
