@@ -105,10 +105,9 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/nikso.toml logic --corner tt`` on commit
-16f5474, with the hand-written model parameters of ``tests/cases/model_params`` (no
-``model_params_tt`` set existed yet, and the 8 Gb/s pulse was derived). The run took
-141.6 CPU seconds, the Verilator build included, and the Icarus reset test found 0 unknown
-outputs.
+e05dd0d, with the hand-written model parameters of ``tests/cases/model_params`` and its
+hand-written 8 Gb/s pulse (no ``model_params_tt`` set existed yet). The run took 134.5 CPU
+seconds, the Verilator build included, and the Icarus reset test found 0 unknown outputs.
 
 ================  ======  ======  ==========  ===========  =========  ==============================
 Case              Checks  Failed  Assertions  Bits after   Simulated  Failed checks
@@ -126,19 +125,19 @@ timeout_acquire   7       0       0           0            37.0
 timeout_lock      7       1       558         0            37.1       assertions
 idle_return       20      2       18          32,753       11.0       quadrant rule
 track_300ppm      14      2       42          131,057      15.2       quadrant rule
-halfspeed         19      1       1           65,521       15.4       assertion (CK0 period)
+halfspeed         19      2       2           65,521       15.4       quadrant rule, CK0 period
 host_300ppm       23      2       13          16,369       5.9        quadrant rule
 reset_in_lock     22      2       4           32,753       7.4        quadrant rule
 ================  ======  ======  ==========  ===========  =========  ==============================
 
-In all, 13 of 186 checks failed (``failures = 13``, ``cases = 14``), over 835,464 bits
+In all, 14 of 186 checks failed (``failures = 14``, ``cases = 14``), over 835,464 bits
 compared after lock with no bit in error. The checks column counts the model and logic
 assertions as one check a case. Three faults account for every failure.
 
 - The loop moves the code by its proportional step and the integrator's carry in the same
   word, so near a quadrant boundary it steps two codes and flips a quadrant bit while that
   bit's pair carries one unit. The model's code-register assertion fires at the same steps.
-  It shows at 0 ppm after a restart and on every 300 ppm case.
+  It shows on PRBS31 at 0 ppm, at half speed and on every 300 ppm case.
 - At code 2 the centring walk keeps the midpoint of the two codes where the samplers flip.
   The comparator trim widens the window by ``trimc_widen_v`` a code of magnitude, so with
   the front-end offset at 7.2 mV the walk meets the two trip points at different rates and
@@ -150,5 +149,5 @@ assertions as one check a case. Three faults account for every failure.
   period.
 
 The tracking figures were met: the integrator read −311.0/1024 code a word against −314.6
-at 300 ppm, the code moved −0.3075 codes a word against −0.3072, and across 2048 idle words
+at 300 ppm, the code moved −0.3078 codes a word against −0.3072, and across 2048 idle words
 the integrator stayed at −310.0 while the interpolator turned 625 codes against 624.5.
