@@ -4,6 +4,9 @@
 // Self-checking testbench that closes nikso_logic around the slice model from power-up.
 module logic_tb;
   import nikso_model_pkg::pad_step;
+  import nikso_model_pkg::param;
+  import nikso_model_pkg::read_column;
+  import nikso_model_pkg::plusarg_path;
 
   // SEQUENCER STATES AND REGISTERS
   localparam logic [3:0] STATE_RESET     = 4'd0;
@@ -31,7 +34,6 @@ module logic_tb;
   localparam int CONTROL_HALF   = 2;
   localparam int STATUS_CAL_FAIL = 4;
   localparam int STATUS_LOCKED   = 5;
-  localparam int STATUS_IDLE     = 6;
 
   // CASE SETTINGS
   localparam real CM_V = 0.45;
@@ -40,7 +42,6 @@ module logic_tb;
   localparam int RING = 256;
 
   string case_name = "bringup_prbs7";
-  string params_file, pulse_file, pulse8_file;
   int check_words = 4096;
   int limit_us = 200;
   int seed = 1;
@@ -129,49 +130,12 @@ module logic_tb;
   int pulse16_length = 0, pulse8_length = 0;
   bit loaded = 1'b0;
 
-  function automatic real param_value(input string name);
-    int handle;
-    string line, key;
-    real value;
-    int found;
-    handle = $fopen(params_file, "r");
-    if (handle == 0) $fatal(1, "cannot open parameter file %s", params_file);
-    found = 0;
-    param_value = 0.0;
-    while (!$feof(handle) && found == 0) begin
-      line = "";
-      void'($fgets(line, handle));
-      if (line.len() > 0 && line.getc(0) != "#") begin
-        key = "";
-        value = 0.0;
-        if ($sscanf(line, "%s %f", key, value) == 2 && key == name) begin
-          param_value = value;
-          found = 1;
-        end
-      end
-    end
-    $fclose(handle);
-    if (found == 0) $fatal(1, "parameter %s missing from %s", name, params_file);
-  endfunction
-
-  task automatic load_pulse(input string path, output int length, ref real samples [PULSE_MAX]);
-    int handle;
-    string line;
-    real value;
-    handle = $fopen(path, "r");
-    if (handle == 0) $fatal(1, "cannot open pulse file %s", path);
-    length = 0;
-    while (!$feof(handle)) begin
-      line = "";
-      void'($fgets(line, handle));
-      if (line.len() > 0 && line.getc(0) != "#" && $sscanf(line, "%f", value) == 1) begin
-        if (length >= PULSE_MAX) $fatal(1, "pulse file %s longer than %0d samples", path, PULSE_MAX);
-        samples[length] = value;
-        length++;
-      end
-    end
-    $fclose(handle);
-    if (length < 2) $fatal(1, "pulse file %s holds no samples", path);
+  task automatic load_pulse(input string name, output int length, ref real samples [PULSE_MAX]);
+    real column [$];
+    read_column(plusarg_path(name), column);
+    if (column.size() > PULSE_MAX) $fatal(1, "bench: +%s= longer than %0d samples", name, PULSE_MAX);
+    length = column.size();
+    foreach (column[i]) samples[i] = column[i];
   endtask
 
   initial begin : load
@@ -180,22 +144,19 @@ module logic_tb;
     void'($value$plusargs("limit_us=%d", limit_us));
     void'($value$plusargs("seed=%d", seed));
     pad_step_ps = pad_step();
-    if (!$value$plusargs("params=%s", params_file)) $fatal(1, "+params= missing");
-    if (!$value$plusargs("pulse=%s", pulse_file)) $fatal(1, "+pulse= missing");
-    if (!$value$plusargs("pulse_8g=%s", pulse8_file)) $fatal(1, "+pulse_8g= missing");
-    fe_gain = param_value("fe_gain");
-    fe_limit_v = param_value("fe_limit_v");
-    fe_offset_v = param_value("fe_offset_v");
-    trimc_step_v = param_value("trimc_step_v");
-    samp_trim_step_v = param_value("samp_trim_step_v");
-    samp_offset[0] = param_value("samp_offset_de_v");
-    samp_offset[1] = param_value("samp_offset_do_v");
-    samp_offset[2] = param_value("samp_offset_ee_v");
-    samp_offset[3] = param_value("samp_offset_eo_v");
-    pad_v0 = param_value("pad_v0");
-    pulse_step_s = param_value("pulse_step_s");
-    load_pulse(pulse_file, pulse16_length, pulse16);
-    load_pulse(pulse8_file, pulse8_length, pulse8);
+    fe_gain = param("fe_gain");
+    fe_limit_v = param("fe_limit_v");
+    fe_offset_v = param("fe_offset_v");
+    trimc_step_v = param("trimc_step_v");
+    samp_trim_step_v = param("samp_trim_step_v");
+    samp_offset[0] = param("samp_offset_de_v");
+    samp_offset[1] = param("samp_offset_do_v");
+    samp_offset[2] = param("samp_offset_ee_v");
+    samp_offset[3] = param("samp_offset_eo_v");
+    pad_v0 = param("pad_v0");
+    pulse_step_s = param("pulse_step_s");
+    load_pulse("pulse", pulse16_length, pulse16);
+    load_pulse("pulse_8g", pulse8_length, pulse8);
     loaded = 1'b1;
   end
 
@@ -220,7 +181,6 @@ module logic_tb;
   real pad_diff = 0.0;
   real idle_level [2];
   bit pad_active = 1'b0;
-  longint bits_sent = 0;
 
   function automatic bit far_sends_data();
     case (far_mode)
@@ -287,7 +247,6 @@ module logic_tb;
       while (next_bit_ps <= $realtime) begin
         ring_time[ring_next] = next_bit_ps;
         ring_amplitude[ring_next] = far_sends_data() ? real'(next_prbs_bit()) - idle_level[far_half] : 0.0;
-        if (ring_amplitude[ring_next] != 0.0) bits_sent++;
         ring_next = (ring_next + 1) % RING;
         next_bit_ps += ui_ps * (1.0 - ppm * 1.0e-6);
       end
@@ -333,19 +292,13 @@ module logic_tb;
   endtask
 
   // MONITORS
-  int state_changes = 0;
   int cal_entries = 0;
-  int idle_entries = 0;
-  int error_entries = 0;
   logic [3:0] last_state = STATE_RESET;
 
   always @(posedge ckref) begin
     if (state != last_state) begin
       $display("t = %0.1f ns state %0d -> %0d", $realtime / 1000.0, last_state, state);
-      state_changes++;
       if (state == STATE_CAL) cal_entries++;
-      if (state == STATE_IDLE) idle_entries++;
-      if (state == STATE_ERROR) error_entries++;
       last_state = state;
     end
   end
