@@ -151,3 +151,13 @@ assertions as one check a case. Three faults account for every failure.
 The tracking figures were met: the integrator read −311.0/1024 code a word against −314.6
 at 300 ppm, the code moved −0.3078 codes a word against −0.3072, and across 2048 idle words
 the integrator stayed at −310.0 while the interpolator turned 625 codes against 624.5.
+
+Planted fault
+-------------
+
+The fault ``phase_detector_sign_swapped`` swaps the two vote masks of the phase detector in
+``nikso_cdr``, so every vote steps the code the wrong way. Applied by hand to a copy of
+commit 546fe78, the bench (``python3 bench/logic.py``) ran every case to its summary and
+counted 46 failed checks of 169. No case that needs lock reached data, and no bit was
+compared after lock. The calibration and time-out cases before acquisition passed, as they
+should. Signoff can only show the catch once ``logic_failures`` is met on the clean tree.
