@@ -47,11 +47,11 @@ module nikso_sampler
         longint index, stop;
         real area, from, to;
         if (last - first < 1.0e-9) begin
-            index = longint'($floor(last));
+            index = floor_near(last, newest);
             return value_at(index, last - index);
         end
-        index = longint'($floor(first));
-        stop = longint'($floor(last));
+        index = floor_near(first, newest);
+        stop = floor_near(last, newest);
         area = 0.0;
         for (longint i = index; i <= stop; i++) begin
             from = (first > i) ? first : real'(i);
@@ -67,7 +67,6 @@ module nikso_sampler
     real    pending_last, pending_first, pending_fired;
     int     pending_code;
     longint needed;
-    bit     pending = 0;
 
     function automatic void decide();
         real level, trip;
@@ -76,7 +75,6 @@ module nikso_sampler
         level = window_mean(pending_first, pending_last) + noise_rms * gauss(random_state);
         trip = offset - pending_code * trim_step;
         Q <= level > trip;
-        pending = 0;
     endfunction
 
     always @(negedge CLK) begin
@@ -86,8 +84,7 @@ module nikso_sampler
         pending_last = (pending_fired - delay) / step;
         pending_first = pending_last - aperture / step;
         if (pending_first >= 0.0) begin
-            needed = longint'($ceil(pending_last));
-            pending = 1;
+            needed = floor_near(pending_last, newest) + 1;
             if (newest >= needed) decide();
             else -> late;
         end
