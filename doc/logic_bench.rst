@@ -39,6 +39,9 @@ thermometer code, and keeps the unwrapped code to measure how fast the interpola
 The assertions of the model and of the logic do not stop a run. Each case counts as one
 more check that fails when any of them fired.
 
+The calibration cases set their offsets in a copy of ``params.txt`` in the case's run folder,
+because the model takes every offset from that file.
+
 When the parameter set has no ``pulse_8g.txt``, the bench builds the 8 Gb/s pulse from the
 16 Gb/s one as two bits in a row, which the linear channel and driver make exact apart from
 the interpolation between samples, and prints ``pulse_8g_derived = 1``.
