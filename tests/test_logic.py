@@ -53,7 +53,9 @@ def test_missing_tool_and_source_fail(tmp_path):
 CAL_MODULES = ["nikso_cal"]
 
 
-@pytest.mark.parametrize("case", ["nominal", "negative"])
+# "spread" has untrimmed samplers far wider apart than the check's m steps, which passes
+# only because the comparator is checked after the sampler searches
+@pytest.mark.parametrize("case", ["nominal", "negative", "spread"])
 def test_calibration_converges(tmp_path, case):
     text = simulate(tmp_path, "cal_tb", CAL_MODULES, [f"+case={case}"])
     found = rtl.figures(text, required=["done", "fail", "checks_failed", "words"])
@@ -72,7 +74,9 @@ def test_calibration_converges(tmp_path, case):
     ("comparator_range", COMP_BITS),
     ("sampler_range", SAMP_BITS),
     ("walk_range", CENTRE_OUT),
-    ("data", COMP_ABOVE),
+    ("weak_gain", COMP_ABOVE),
+    # data keeps every density near 50%, so a sampler search wanders to a range end
+    ("data", SAMP_BITS),
 ])
 def test_calibration_fails(tmp_path, case, phase):
     text = simulate(tmp_path, "cal_tb", CAL_MODULES, [f"+case={case}"])
@@ -83,12 +87,13 @@ def test_calibration_fails(tmp_path, case, phase):
     assert found["after_start_low"] == 0
 
 
-def test_calibration_data_fails_on_third_check(tmp_path):
-    text = simulate(tmp_path, "cal_tb", CAL_MODULES, ["+case=data"])
+def test_calibration_fails_on_third_check(tmp_path):
+    text = simulate(tmp_path, "cal_tb", CAL_MODULES, ["+case=weak_gain"])
     found = rtl.figures(text, required=["words"])
-    # three comparator searches and checks of 10 densities, each of 5 settling words, 4
-    # counted words and 3 cycles to decide, and a cycle to start each check
-    assert 360 <= found["words"] <= 370, text
+    # three rounds of comparator search, sampler searches and comparator check, 16 densities
+    # of 5 settling words, 4 counted words and 3 cycles to decide, and two cycles to start
+    # the sampler searches and the check
+    assert 575 <= found["words"] <= 590, text
 
 
 # SEQUENCER AND REGISTERS
@@ -136,9 +141,7 @@ def test_reset_testbench_sees_unknown_outputs(tmp_path):
 # LINT AND SYNTHESIS
 
 def test_verilator_lint(tmp_path):
-    # Without inlining, each module's names are checked in its own scope. Inlined, a function
-    # argument of nikso_prbs is reported as hiding a port of the top of the same name.
-    run = subprocess.run([rtl.tool("verilator"), "--lint-only", "-Wall", "-fno-inline",
+    run = subprocess.run([rtl.tool("verilator"), "--lint-only", "-Wall",
                           "--top-module", rtl.TOP,
                           "--Mdir", str(tmp_path)] + [str(path) for path in rtl.sources()],
                          capture_output=True, text=True, timeout=600)
@@ -165,13 +168,17 @@ def test_bringup_to_data_and_through_idle(tmp_path):
     found = rtl.figures(text, required=[
         "calibrated_state", "acquire_waits", "cal_fail", "locked", "word_valid", "readback_matches",
         "integral_gain_arrived", "tracking_gain", "errors_before_idle", "idle_status", "final_state",
-        "final_cal_fail", "visited_error", "visited_idle", "code_moves", "code_moves_after_rise"])
+        "final_cal_fail", "visited_error", "visited_idle", "code_moves", "code_moves_after_rise",
+        "gain_schedule", "middle_from_words", "track_from_words"])
     assert found["calibrated_state"] == 3 and found["cal_fail"] == 0, text
     assert found["acquire_waits"] == 1, text
     assert found["locked"] == 1 and found["word_valid"] == 1, text
     assert found["readback_matches"] == 1
     assert found["integral_gain_arrived"] == 1
     assert found["tracking_gain"] == 1
+    # acquisition 8, then 2, then 1, counted in words that vote
+    assert found["gain_schedule"] == 821
+    assert found["middle_from_words"] == 512 and found["track_from_words"] == 1024
     assert found["errors_before_idle"] == 0, text
     assert found["idle_status"] == 1 and found["visited_idle"] == 1
     assert found["final_state"] == 5 and found["final_cal_fail"] == 0
