@@ -22,8 +22,9 @@ Phase detector
 pair formed by bit 0 and the last bit of the previous word. If the edge sample equals the
 later bit, the clock samples after the crossing and the vote is late. If it equals the
 earlier bit, the vote is early. The counts ``votes_late`` and ``votes_early`` are
-combinational from the word register. The step decision adds the votes as one balanced tree
-of signed sums, and the accumulator, integrator and code bus values for a step up, a step
+combinational from the word register. The step decision compares the count of transitions
+with twice the late votes, each count a single sum that synthesis builds as a carry-save
+tree, and the accumulator, integrator and code bus values for a step up, a step
 down and no step are computed from registers alone, so the votes only pick one of them
 before the code register. Right after reset bit 0 of the first word does not vote, because
 its predecessor is unknown.
@@ -57,7 +58,8 @@ Phase dither with 3 words of delay       ±3.8 codes                            
 =======================================  ==========================================  ===============
 
 We acquire with ``integral_gain`` 8 for 512 words, then use 2 for 512 words and 1 from then
-on. Near lock the integrator settles with a time constant of 1024 / ``integral_gain`` words,
+on. The logic top counts words with a data transition from the start of acquisition and
+takes the three gains from registers (``acquire_gain``, ``middle_gain``, ``track_gain``). Near lock the integrator settles with a time constant of 1024 / ``integral_gain`` words,
 so this schedule pulls in quickly and then leaves a fine step. One code of proportional
 gain is large against the integrator's overshoot over three words of delay, and the loop
 stays stable for every gain up to 15 with a delay of one to five words.
@@ -109,7 +111,8 @@ match the bench's own pattern from bit 0. The checker runs while ``check`` is hi
 it has seen 64 error-free words it reloads its reference from the received bits every word,
 so it locks to any alignment of either pattern. Once ``synced`` is high the reference runs
 on its own and every received bit error counts once into the saturating 16-bit ``errors``.
-A word's errors are registered before they add up, so they show in the count one word later.
+A word's errors are registered before they add up, so they show in the count one word later,
+and the loss of sync below is judged on the same registered counts.
 Errors are counted only while the reference runs on its own. Four words in a row with
 four or more errors each drop ``synced`` and start a new search. With ``freeze`` high the
 reference never reloads, so a stream that has slipped stays in error, which is what the
