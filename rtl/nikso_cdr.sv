@@ -34,7 +34,8 @@ module nikso_cdr (
     // A word's last bit is sampled about 0.6 ns before the CK1G edge that registers the
     // word. The next CK1G edge registers the code, and the logic top moves the code bus a
     // quarter of a CK1G period later, so the slice's code register takes it 2.1 ns after the
-    // word's last bit and 3.1 ns after its first.
+    // word's last bit and 3.1 ns after its first. The bus moves one code a CK2G cycle, so a
+    // second code in the same word reaches the slice half a CK1G period later.
     localparam int FRACTION = 10;
     localparam int AVERAGE_FRACTION = 8;
     localparam int AVERAGE_SHIFT = 4;
@@ -66,6 +67,7 @@ module nikso_cdr (
     logic [33:0]         bus_turn;
     logic [33:0]         bus_up;
     logic [33:0]         bus_down;
+    logic [33:0]         bus_code;
     logic [33:0]         bus_rest;
     logic [33:0]         bus_next;
 
@@ -144,22 +146,21 @@ module nikso_cdr (
     assign code = phase[FRACTION+6:FRACTION];
 
     // CODE ENCODER
-    // Reflected thermometer weight and Gray quadrant bits: each step moves one unit cell,
-    // and a quadrant bit flips only while the pair that it steers carries no unit.
-    function automatic logic [33:0] encode(input logic [6:0] value);
-        logic [5:0] weight;
-        weight = value[5] ? 6'd32 - {1'b0, value[4:0]} : {1'b0, value[4:0]};
-        for (int i = 0; i < 32; i++)
-            encode[i] = 6'(i) < weight;
-        encode[32] = value[6] ^ value[5];
-        encode[33] = value[6];
-    endfunction
+    nikso_encoder encode_turn (
+        .code(phase_turn[FRACTION+6:FRACTION]), .piw(bus_turn[31:0]), .pis(bus_turn[33:32])
+    );
+    nikso_encoder encode_up (
+        .code(phase_up[FRACTION+6:FRACTION]), .piw(bus_up[31:0]), .pis(bus_up[33:32])
+    );
+    nikso_encoder encode_down (
+        .code(phase_down[FRACTION+6:FRACTION]), .piw(bus_down[31:0]), .pis(bus_down[33:32])
+    );
+    nikso_encoder encode_code (
+        .code(code), .piw(bus_code[31:0]), .pis(bus_code[33:32])
+    );
 
     always_comb begin
-        bus_turn = encode(phase_turn[FRACTION+6:FRACTION]);
-        bus_up   = encode(phase_up[FRACTION+6:FRACTION]);
-        bus_down = encode(phase_down[FRACTION+6:FRACTION]);
-        bus_rest = track ? bus_turn : encode(code);
+        bus_rest = track ? bus_turn : bus_code;
         if (track && !hold && step_up)
             bus_next = bus_up;
         else if (track && !hold && step_down)

@@ -93,8 +93,6 @@ module nikso_logic (
     logic        valid_1g;
     logic [6:0]  code;
     logic signed [11:0] frequency;
-    logic [31:0] piw_1g;
-    logic [1:0]  pis_1g;
     logic        transitions;
     logic        synced;
     logic [15:0] errors;
@@ -108,6 +106,9 @@ module nikso_logic (
     logic [4:0]  votes_late;
     logic [4:0]  votes_early;
     logic [15:0] gen_word;
+    logic [6:0]  code_bus;
+    logic [31:0] piw_loop;
+    logic [1:0]  pis_loop;
     /* verilator lint_on UNUSEDSIGNAL */
 
     // RESETS
@@ -187,7 +188,8 @@ module nikso_logic (
     nikso_cdr cdr (
         .ck1g, .rst_n(rst_ck1g_n), .data_word, .edge_word,
         .track(track_1g), .hold(hold_1g), .integral_gain(integral_gain_1g),
-        .votes_late, .votes_early, .code, .frequency, .piw(piw_1g), .pis(pis_1g), .transitions
+        .votes_late, .votes_early, .code, .frequency, .piw(piw_loop), .pis(pis_loop),
+        .transitions
     );
 
     nikso_prbs prbs (
@@ -206,19 +208,13 @@ module nikso_logic (
 
     // INTERPOLATOR CODE BUS
     // nikso_picode opens its latches for a short pulse after each CK2G rising edge, and CK1G
-    // rises with one of those edges. The code is therefore moved a second time on the CK2G
-    // falling edge that follows, a quarter of a CK1G period after the loop register and a
-    // quarter before the CK2G edge that loads it. The other slice controls are levels that
-    // the slice never samples on CK2G.
-    always_ff @(negedge ck2g or negedge rst_ck2g_n) begin
-        if (!rst_ck2g_n) begin
-            piw <= '0;
-            pis <= '0;
-        end else begin
-            piw <= piw_1g;
-            pis <= pis_1g;
-        end
-    end
+    // rises with one of those edges. The bus therefore moves on the CK2G falling edge, a
+    // quarter of a CK1G period after the loop register and a quarter before the CK2G edge
+    // that loads it, one code a cycle towards the loop's code. The other slice controls are
+    // levels that the slice never samples on CK2G.
+    nikso_slew slew (
+        .ck2g, .rst_n(rst_ck2g_n), .target(code), .code(code_bus), .piw, .pis
+    );
 
     // INTEGRAL GAIN SCHEDULE
     // The loop takes acquire_gain for its first 512 words with transitions, middle_gain for

@@ -169,7 +169,8 @@ def test_bringup_to_data_and_through_idle(tmp_path):
         "calibrated_state", "acquire_waits", "cal_fail", "locked", "word_valid", "readback_matches",
         "integral_gain_arrived", "tracking_gain", "errors_before_idle", "idle_status", "final_state",
         "final_cal_fail", "visited_error", "visited_idle", "code_moves", "code_moves_after_rise",
-        "gain_schedule", "middle_from_words", "track_from_words"])
+        "gain_schedule", "middle_from_words", "track_from_words", "bus_loads", "bus_load_moves",
+        "bus_load_max_cells", "bus_load_bad_flips", "bus_load_bad_weights", "bus_quadrant_flips"])
     assert found["calibrated_state"] == 3 and found["cal_fail"] == 0, text
     assert found["acquire_waits"] == 1, text
     assert found["locked"] == 1 and found["word_valid"] == 1, text
@@ -186,6 +187,10 @@ def test_bringup_to_data_and_through_idle(tmp_path):
     # the code bus moves only away from the CK2G rising edge that the slice latches on
     assert found["code_moves"] > 1000
     assert found["code_moves_after_rise"] == 0
+    # every CK2G load of the slice moves one unit cell at most, quadrant bits only at zero current
+    assert found["bus_load_moves"] > 1000 and found["bus_quadrant_flips"] > 10
+    assert found["bus_load_max_cells"] == 1
+    assert found["bus_load_bad_flips"] == 0 and found["bus_load_bad_weights"] == 0
 
 
 @pytest.mark.parametrize("case", ["offset", "data"])

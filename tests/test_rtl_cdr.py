@@ -62,7 +62,7 @@ def reference(script):
 @pytest.fixture(scope="module")
 def words_image(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cdr_words")
-    return folder, build(folder, RTL / "nikso_cdr.sv", CASES / "cdr_words_tb.sv")
+    return folder, build(folder, RTL / "nikso_encoder.sv", RTL / "nikso_cdr.sv", CASES / "cdr_words_tb.sv")
 
 
 def simulate(words_image, script):
@@ -165,7 +165,7 @@ DRIFT = 300e-6 * 16 * 64
 @pytest.fixture(scope="module")
 def loop_image(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cdr_loop")
-    return build(folder, RTL / "nikso_cdr.sv", CASES / "cdr_loop_tb.sv")
+    return build(folder, RTL / "nikso_encoder.sv", RTL / "nikso_cdr.sv", RTL / "nikso_slew.sv", CASES / "cdr_loop_tb.sv")
 
 
 @pytest.mark.parametrize("drift, start", [(DRIFT, 20.0), (-DRIFT, -10.0)])

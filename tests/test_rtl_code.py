@@ -17,7 +17,7 @@ DOWN_WORDS = 280
 @pytest.fixture(scope="module")
 def sweep(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rtl_code")
-    image = build(folder, RTL / "nikso_cdr.sv", CASES / "cdr_words_tb.sv")
+    image = build(folder, RTL / "nikso_encoder.sv", RTL / "nikso_cdr.sv", CASES / "cdr_words_tb.sv")
     script = folder / "script.txt"
     script.write_text(EARLY * UP_WORDS + LATE * DOWN_WORDS)
     text = run(image, f"+script={script}")

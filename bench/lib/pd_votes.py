@@ -7,8 +7,8 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-SOURCES = (ROOT / "rtl" / "nikso_des2.sv", ROOT / "rtl" / "nikso_cdr.sv",
-           ROOT / "bench" / "logic" / "pd_votes_tb.sv")
+SOURCES = (ROOT / "rtl" / "nikso_des2.sv", ROOT / "rtl" / "nikso_encoder.sv",
+           ROOT / "rtl" / "nikso_cdr.sv", ROOT / "bench" / "logic" / "pd_votes_tb.sv")
 IMAGE = "pd_votes.vvp"
 WORDS_FILE = "pd_votes_words.txt"
 VOTE_LINE = re.compile(r"votes (\d+) (\d+) (\d+)")

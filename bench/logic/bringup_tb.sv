@@ -159,6 +159,36 @@ module bringup_tb;
 
     always @(posedge ck2g) last_rise = $realtime;
 
+    // CODE BUS LOADS
+    // Each CK2G load of the slice moves at most one unit cell, holds a thermometer weight,
+    // and flips S0 only at weight 32 and S1 only at weight 0, where their pairs carry nothing.
+    int          bus_loads = 0;
+    int          bus_load_moves = 0;
+    int          bus_load_max_cells = 0;
+    int          bus_load_bad_flips = 0;
+    int          bus_load_bad_weights = 0;
+    int          bus_quadrant_flips = 0;
+    logic [31:0] loaded_piw = '0;
+    logic [1:0]  loaded_pis = '0;
+
+    always @(posedge ck2g) begin
+        if (slice_rstb) begin
+            int cells, weight, weight_last;
+            cells       = $countones(piw ^ loaded_piw);
+            weight      = $countones(piw);
+            weight_last = $countones(loaded_piw);
+            bus_loads++;
+            if (cells > 0) bus_load_moves++;
+            if (cells > bus_load_max_cells) bus_load_max_cells = cells;
+            if (piw != 32'((64'd1 << weight) - 64'd1)) bus_load_bad_weights++;
+            if (pis != loaded_pis) bus_quadrant_flips++;
+            if ((pis[0] ^ loaded_pis[0]) && weight != 32 && weight_last != 32) bus_load_bad_flips++;
+            if ((pis[1] ^ loaded_pis[1]) && weight != 0 && weight_last != 0) bus_load_bad_flips++;
+            loaded_piw = piw;
+            loaded_pis = pis;
+        end
+    end
+
     always @({pis, piw}) begin
         if (slice_rstb) begin
             code_moves++;
@@ -303,6 +333,12 @@ module bringup_tb;
         $display("visited_idle = %0d", visited[6] > 0);
         $display("code_moves = %0d", code_moves);
         $display("code_moves_after_rise = %0d", code_moves_after_rise);
+        $display("bus_loads = %0d", bus_loads);
+        $display("bus_load_moves = %0d", bus_load_moves);
+        $display("bus_load_max_cells = %0d", bus_load_max_cells);
+        $display("bus_load_bad_flips = %0d", bus_load_bad_flips);
+        $display("bus_load_bad_weights = %0d", bus_load_bad_weights);
+        $display("bus_quadrant_flips = %0d", bus_quadrant_flips);
         $finish;
     end
 
