@@ -441,3 +441,10 @@ run without offset, whose loop settled near code 64, stopped on the same asserti
 about 3.5 µs of data. The fix belongs in the loop: limit the
 code sent to the slice to one step a load (for example one step on each of the two CK2G
 cycles of a word), so that a quadrant bit never flips under current.
+
+We fixed it in the logic top. ``nikso_slew`` moves the bus one code on each CK2G falling
+edge towards the loop's code, and the loop's own code is unchanged. The same bench run
+(``python3 bench/lib/model_run.py build/step_tt tests/cases/model_params ppm=300
+sj_uipp=0.2 sj_hz=4e6 bits=1000000``) now locks and checks 1,000,080 bits without an
+error. With the bus loaded straight from the loop's code, the same run stops on the
+assertion at 2.63 µs (S0 at weight 31 to 31).

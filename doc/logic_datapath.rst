@@ -35,14 +35,22 @@ Loop filter
 The loop is a second-order bang-bang loop. On each word the sign of
 ``votes_early - votes_late`` moves the phase by one code (the proportional path) and the
 integrator by ``integral_gain`` steps. The phase accumulator adds the integrator every word
-and wraps over the 128 codes of one clock period. Its integer part is the code, which goes
-out as the reflected thermometer weight ``piw`` and the Gray quadrant bits ``pis`` of
-"Interpolator code", registered on the same edge as the code. The logic top moves the bus
-once more on the CK2G falling edge that follows, because the slice's code register latches
-for a short pulse after each CK2G rising edge. The code register in the slice therefore
-takes a word's code 1.5 ns after the CK1G edge that registered the word, which is 2.1 ns
-after the word's last bit and 3.1 ns after its first. A word with equal votes or no
-transition moves only the accumulator.
+and wraps over the 128 codes of one clock period. Its integer part is the code. A word with
+equal votes or no transition moves only the accumulator.
+
+The code reaches the slice through ``nikso_slew`` in the logic top. It moves the bus on the
+CK2G falling edge, because the slice's code register latches for a short pulse after each
+CK2G rising edge, and it moves it by one code a CK2G cycle, the shorter way round the 128
+codes towards the loop's code. The bus is the reflected thermometer weight ``piw`` and the
+Gray quadrant bits ``pis`` of "Interpolator code" from ``nikso_encoder``, the one encoder of
+the logic. A word can move the loop's code by two (one code of proportional step plus the
+integrator), and a load of two codes at once would move two unit cells or flip a quadrant
+bit while its pair carries current. Two CK2G cycles a word give two codes a word, against
+about 1.0 + 0.31 + 0.16 codes a word for the proportional step, 300 ppm and 0.2 UIpp at
+4 MHz. The slice takes the first code of a word 1.5 ns after the CK1G edge that registered
+the word (2.1 ns after its last bit, 3.1 ns after its first) and a second code 0.5 ns
+later. ``nikso_cdr`` still has its own registered ``piw`` and ``pis``, which the top leaves
+unused.
 
 =======================================  ==========================================  ===============
 Quantity                                 Value                                       At 16 Gb/s
@@ -127,8 +135,12 @@ tests/test_rtl_des2.py tests/test_pd_votes.py tests/test_rtl_lint.py`` builds ev
 testbench with Icarus in a temporary folder. It compares the encoder with
 ``bench/lib/interpolator_code.py`` for all 128 codes in both directions across the wrap,
 checks the loop's votes, code and integrator word by word against a reference model, runs
-the closed loop at ±300 ppm and through a 10 µs idle, and checks the generator bit for bit
-against ``bench/lib/stimulus.py``. The same run lints the three modules with
+the closed loop at ±300 ppm and through a 10 µs idle with the code bus of ``nikso_slew``
+in the loop, and checks the generator bit for bit against ``bench/lib/stimulus.py``.
+``tests/test_rtl_slew.py`` follows steps of ±5 codes across each quadrant boundary and the
+wrap one code a load, and checks every CK2G load of a ±300 ppm loop run for more than one
+unit cell of change or a quadrant bit flipped under current. The bring-up testbench makes
+the same check on every load of the whole logic. The same run lints the four modules with
 ``verilator --lint-only -Wall`` and synthesises each with Yosys (``read_slang``,
 ``synth``) with no latch.
 
