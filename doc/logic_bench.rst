@@ -108,8 +108,8 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/nikso.toml logic --corner tt`` on commit
-e05dd0d, with the hand-written model parameters of ``tests/cases/model_params`` and its
-hand-written 8 Gb/s pulse (no ``model_params_tt`` set existed yet). The run took 134.5 CPU
+f6ff23c, with the hand-written model parameters of ``tests/cases/model_params`` and its
+hand-written 8 Gb/s pulse (no ``model_params_tt`` set existed yet). The run took 128.1 CPU
 seconds, the Verilator build included, and the Icarus reset test found 0 unknown outputs.
 
 ================  ======  ======  ==========  ===========  =========  ==============================
@@ -117,43 +117,49 @@ Case              Checks  Failed  Assertions  Bits after   Simulated  Failed che
                                               lock         (µs)
 ================  ======  ======  ==========  ===========  =========  ==============================
 bringup_prbs7     13      0       0           262,129      18.9
-bringup_prbs31    13      2       4           262,129      18.9       quadrant rule
+bringup_prbs31    13      2       5           262,129      18.9       quadrant rule
 cal_offsets       18      1       0           32,753       4.4        comparator trim −56 against
                                                                       −38.1
 cal_beyond_range  7       0       0           0            2.1
-cal_data          8       0       0           0            2.4
+cal_data          8       0       0           0            2.6
 timeout_idle      8       0       0           0            18.4
 timeout_cal       7       0       0           0            3.1
 timeout_acquire   7       0       0           0            37.0
-timeout_lock      7       1       558         0            37.1       assertions
-idle_return       20      2       18          32,753       11.0       quadrant rule
-track_300ppm      14      2       42          131,057      15.2       quadrant rule
-halfspeed         19      2       2           65,521       15.4       quadrant rule, CK0 period
-host_300ppm       23      2       13          16,369       5.9        quadrant rule
-reset_in_lock     22      2       4           32,753       7.4        quadrant rule
+timeout_lock      7       1       402         0            37.1       assertions
+idle_return       20      2       24          32,753       11.0       quadrant rule
+track_300ppm      14      2       55          131,057      15.2       quadrant rule
+halfspeed         19      1       1           65,521       15.4       assertion (CK0 period)
+host_300ppm       23      2       15          16,369       5.9        quadrant rule
+reset_in_lock     22      2       9           32,753       7.4        quadrant rule
 ================  ======  ======  ==========  ===========  =========  ==============================
 
-In all, 14 of 186 checks failed (``failures = 14``, ``cases = 14``), over 835,464 bits
+In all, 13 of 186 checks failed (``failures = 13``, ``cases = 14``), over 835,464 bits
 compared after lock with no bit in error. The checks column counts the model and logic
 assertions as one check a case. Three faults account for every failure.
 
 - The loop moves the code by its proportional step and the integrator's carry in the same
   word, so near a quadrant boundary it steps two codes and flips a quadrant bit while that
   bit's pair carries one unit. The model's code-register assertion fires at the same steps.
-  It shows on PRBS31 at 0 ppm, at half speed and on every 300 ppm case.
+  It shows on PRBS31 at 0 ppm, after a reset and on every 300 ppm case.
 - At code 2 the centring walk keeps the midpoint of the two codes where the samplers flip.
   The comparator trim widens the window by ``trimc_widen_v`` a code of magnitude, so with
   the front-end offset at 7.2 mV the walk meets the two trip points at different rates and
   stops 18 codes (3.4 mV at the pad) below the code that centres the window. A run of the
-  same binary with the offset at 14.5 mV (60% of the trim range, seed 13) walked to the end
-  of the range and ended in calibration failure.
+  same bench on an earlier commit (e05dd0d) with the offset at 14.5 mV (60% of the trim
+  range, seed 13) walked to the end of the range and ended in calibration failure.
 - When HALF changes the model's interpolator compares the CK0 period in progress with the
   new nominal period and asserts once, although the bench switches its clocks at the next
   period.
 
-The tracking figures were met: the integrator read −311.0/1024 code a word against −314.6
+The sampler trims landed within one step in this run, but they are close to the noise. At
+the model's 4.3 mV of noise at a sampler input, a density over 32 decisions places a trip
+point to about 1 mV, a third of a step, so a result 1.2 to 1.3 steps from the ideal is
+expected now and then. The same bench on an intermediate merge (03a120c) left the EO trim
+1.29 steps away and failed that check.
+
+The tracking figures were met: the integrator read −314.2/1024 code a word against −314.6
 at 300 ppm, the code moved −0.3078 codes a word against −0.3072, and across 2048 idle words
-the integrator stayed at −310.0 while the interpolator turned 625 codes against 624.5.
+the integrator stayed at −312.0 while the interpolator turned 628 codes against 628.6.
 
 Planted fault
 -------------
