@@ -166,7 +166,7 @@ Planted fault
 
 The fault ``phase_detector_sign_swapped`` swaps the two vote masks of the phase detector in
 ``nikso_cdr``, so every vote steps the code the wrong way. Applied by hand to a copy of
-commit 546fe78, the bench (``python3 bench/logic.py``) ran every case to its summary and
-counted 46 failed checks of 169. No case that needs lock reached data, and no bit was
+commit f6ff23c, the bench (``python3 bench/logic.py``) ran every case to its summary and
+counted 48 failed checks of 169, against 13 of 186 without it. No case that needs lock reached data, and no bit was
 compared after lock. The calibration and time-out cases before acquisition passed, as they
 should. Signoff can only show the catch once ``logic_failures`` is met on the clean tree.
