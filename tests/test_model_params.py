@@ -350,3 +350,15 @@ def test_pi_table_orders_the_codes():
     table, measured = mp.pi_table(time, waves, 0.35, codes, lead, dwell, period)
     assert measured["de"] == pytest.approx(true_phase(np.arange(0, 128, 8)) % period, abs=0.3e-12)
     assert table["do"] == pytest.approx(true_phase(np.arange(128)), abs=0.3e-12)
+
+
+def test_firing_time_at_the_end_of_a_window_is_kept():
+    period = 125e-12
+    time = np.arange(0, 1e-9, 0.25e-12)
+    # a clock still slowing down by 0.2 ps a period, with an edge just after the window's end
+    falls = 0.15e-12 + np.arange(8) * (period + 0.2e-12) - 6 * 0.2e-12
+    wave = np.full_like(time, 0.7)
+    for edge in falls:
+        wave[(time >= edge) & (time < edge + period / 2)] = 0.0
+    found = mp.firing_times(time, wave, 0.35, [750e-12], period)
+    assert found[0] == pytest.approx(falls[6] % period, abs=0.3e-12)

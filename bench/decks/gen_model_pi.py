@@ -12,6 +12,7 @@ CODE_EDGE = 10e-12
 SOURCE_OHMS = 1000
 LEAD = 2.5e-9               # bias and clock buffers start from power-up at code 0
 RESET_RELEASE = 0.5e-9
+TAIL = 25e-12
 SAMPLER_INPUTS = (0.20, 0.15)
 
 # full speed: 8 GHz bench clocks, every 8th code; half speed: 4 GHz with HALF high, every 16th.
@@ -46,7 +47,8 @@ def code_sources(codes, dwell):
 def deck(name, period, dwell, codes, half):
     codes = list(codes)
     weights = " ".join(f"w{index}" for index in range(32))
-    stop = LEAD + len(codes) * dwell - dwell / 2
+    # the run goes on past the last window, so that an edge just before its end is complete
+    stop = LEAD + len(codes) * dwell - dwell / 2 + TAIL
     schedule = " ".join(str(code) for code in codes)
     wires = ["ckd", "ckdb", "cke", "ckeb", "pidp", "pidn", "piep", "pien", "nbias", "sampp", "sampn",
              "s0", "s1", "ck2g"] + [f"w{index}" for index in range(32)]

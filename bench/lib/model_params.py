@@ -34,6 +34,9 @@ NOISE_BAND = (1e6, 100e9)      # the deck's .noise sweep
 WIDEN_TRIM_CODE = 16
 STEP_TRIM_CODE = 64
 
+# interpolator
+GUARD = 20e-12                 # less than the delay from a code change to the sampler clocks
+
 # samplers
 SAMPLER_TRIM_CODE = 16
 SLOPE_FACTOR = 1.4             # n of the input pair's gm/Id, weak to moderate inversion
@@ -317,12 +320,16 @@ def rising_edges(time, wave, level):
     return falling_edges(time, -np.asarray(wave, dtype=float), -level)
 
 
-def firing_times(time, wave, level, ends, period):
-    """The last falling edge in the period before each end, modulo the period."""
+def firing_times(time, wave, level, ends, period, guard=GUARD):
+    """The last falling edge in the period before each end, modulo the period.
+
+    The period reaches guard past the end, so that an edge at the end is not lost while the
+    clock still settles. A code that changes at the end reaches the clocks well after guard.
+    """
     edges = falling_edges(time, wave, level)
     times = []
     for end in ends:
-        inside = edges[(edges > end - period) & (edges <= end)]
+        inside = edges[(edges > end + guard - period) & (edges <= end + guard)]
         if inside.size != 1:
             raise ParamsError(f"{inside.size} falling edges in the period before {end * 1e9:.4f} ns")
         times.append(inside[0] % period)
@@ -380,7 +387,7 @@ def duty(time, wave, level, ends, period):
     rises = rising_edges(time, wave, level)
     worst = 0.5
     for end in ends:
-        fall = falls[falls <= end]
+        fall = falls[falls <= end + GUARD]
         if fall.size == 0:
             raise ParamsError(f"no falling edge before {end * 1e9:.4f} ns")
         rise = rises[(rises < fall[-1]) & (rises > fall[-1] - period)]
