@@ -50,8 +50,8 @@ SAMPLERS = ("samp_offset_de_v", "samp_offset_do_v", "samp_offset_ee_v", "samp_of
 
 ASSERTION = re.compile(r"^(\[\d+\] )?%Error")
 # Assertions of the model and the logic are reported and counted, not fatal, so one that
-# fires leaves the rest of the case to run.
-ERROR_LIMIT = "+verilator+error+limit+1000000"
+# fires leaves the rest of the case to run; a flood of them still stops the case.
+ERROR_LIMIT = "+verilator+error+limit+10000"
 SUMMARY = re.compile(r"^(case_checks|case_failures|case_bits_checked)\s*=\s*(\S+)\s*$")
 STARTED = re.compile(r"^case (\S+) seed")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")

@@ -323,6 +323,7 @@ module logic_tb;
   int weight_before = 0;
   bit code_reset = 1'b1;
   int recent_codes [64];
+  int recent_next = 0;
 
   always @(negedge slice_rstb) code_reset = 1'b1;
 
@@ -338,9 +339,11 @@ module logic_tb;
     return quadrant * 32 + ((quadrant % 2 == 0) ? weight : 32 - weight);
   endfunction
 
-  always @(posedge ck1g) begin
+  always @(posedge ck1g) words_seen++;
+
+  // The slice's code register loads on the CK2G rising edge, so the code is followed there.
+  always @(posedge ck2g) begin
     int code, step, weight;
-    words_seen++;
     if (({1'b0, piw} & ({1'b0, piw} + 33'd1)) != 33'd0) bad_codes++;
     code = decoded_code(piw, pis);
     if (code > 127 || (pis[0] == pis[1] && piw == '1)) bad_codes++;
@@ -357,7 +360,8 @@ module logic_tb;
     weight_before = weight;
     code_reset = !slice_rstb;
     code_now = code;
-    recent_codes[int'(words_seen % 64)] = code;
+    recent_codes[recent_next] = code;
+    recent_next = (recent_next + 1) % 64;
   end
 
   // Received words against the PRBS recurrence, so no alignment to the far end is needed.
@@ -732,11 +736,11 @@ module logic_tb;
     reg_read(REG_TRIM_EDGE, value);
     check(value == {2'b0, trim_eo, 2'b0, trim_ee}, $sformatf("host: edge trims read %h", value));
     // The code register shows a snapshot a few words old, so it must be one of the codes
-    // that the slice received over the last 64 words.
+    // that the slice loaded over the last 32 words.
     reg_read(REG_PI_CODE, value);
     code = 0;
     foreach (recent_codes[i]) if (recent_codes[i] == int'(value[6:0])) code = 1;
-    check(code == 1, $sformatf("host: code reads %0d, one of the last 64 words' codes (now %0d)",
+    check(code == 1, $sformatf("host: code reads %0d, one of the last 32 words' codes (now %0d)",
                                value[6:0], code_now));
     expected = expected_codes_a_word() * 1024.0;
     read_frequency(16, frequency);
