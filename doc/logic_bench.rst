@@ -108,65 +108,78 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/nikso.toml logic --corner tt`` on commit
-f6ff23c, with the hand-written model parameters of ``tests/cases/model_params`` and its
-hand-written 8 Gb/s pulse (no ``model_params_tt`` set existed yet). The run took 128.1 CPU
-seconds, the Verilator build included, and the Icarus reset test found 0 unknown outputs.
+853a89c, with the tt parameter set of ``tests/cases/model_params_tt`` (written by
+``bench/lib/model_params.py`` from the block decks) and its 8 Gb/s pulse. The run took
+148.8 CPU seconds, the Verilator build included, and the Icarus reset test found 0 unknown
+outputs.
 
 ================  ======  ======  ==========  ===========  =========  ==============================
 Case              Checks  Failed  Assertions  Bits after   Simulated  Failed checks
                                               lock         (µs)
 ================  ======  ======  ==========  ===========  =========  ==============================
 bringup_prbs7     13      0       0           262,129      18.9
-bringup_prbs31    13      2       5           262,129      18.9       quadrant rule
-cal_offsets       18      1       0           32,753       4.4        comparator trim −56 against
+bringup_prbs31    13      0       0           262,129      18.9
+cal_offsets       18      1       0           32,753       4.4        comparator trim −55 against
                                                                       −38.1
 cal_beyond_range  7       0       0           0            2.1
 cal_data          8       0       0           0            2.6
 timeout_idle      8       0       0           0            18.4
 timeout_cal       7       0       0           0            3.1
-timeout_acquire   7       0       0           0            37.0
-timeout_lock      7       1       402         0            37.1       assertions
-idle_return       20      2       24          32,753       11.0       quadrant rule
-track_300ppm      14      2       55          131,057      15.2       quadrant rule
-halfspeed         19      1       1           65,521       15.4       assertion (CK0 period)
-host_300ppm       23      2       15          16,369       5.9        quadrant rule
-reset_in_lock     22      2       9           32,753       7.4        quadrant rule
+timeout_acquire   7       0       0           0            37.1
+timeout_lock      6       2       10,000      stopped      stopped    sampler assertions, stopped
+idle_return       9       2       10,000      stopped      stopped    sampler assertions, stopped
+track_300ppm      14      0       0           131,057      15.2
+halfspeed         9       2       10,000      stopped      stopped    CK0 period and sampler
+                                                                      assertions, stopped
+host_300ppm       23      0       0           16,369       5.9
+reset_in_lock     22      0       0           32,753       7.5
 ================  ======  ======  ==========  ===========  =========  ==============================
 
-In all, 13 of 186 checks failed (``failures = 13``, ``cases = 14``), over 835,464 bits
+In all, 7 of 164 checks failed (``failures = 7``, ``cases = 14``), over 737,190 bits
 compared after lock with no bit in error. The checks column counts the model and logic
-assertions as one check a case. Three faults account for every failure.
+assertions as one check a case, and a case that stopped before its summary as one more
+failed check. A case stops at 10,000 assertions.
 
-- The loop moves the code by its proportional step and the integrator's carry in the same
-  word, so near a quadrant boundary it steps two codes and flips a quadrant bit while that
-  bit's pair carries one unit. The model's code-register assertion fires at the same steps.
-  It shows on PRBS31 at 0 ppm, after a reset and on every 300 ppm case.
 - At code 2 the centring walk keeps the midpoint of the two codes where the samplers flip.
   The comparator trim widens the window by ``trimc_widen_v`` a code of magnitude, so with
   the front-end offset at 7.2 mV the walk meets the two trip points at different rates and
-  stops 18 codes (3.4 mV at the pad) below the code that centres the window. A run of the
+  stops 17 codes (3.2 mV at the pad) below the code that centres the window. A run of the
   same bench on an earlier commit (e05dd0d) with the offset at 14.5 mV (60% of the trim
   range, seed 13) walked to the end of the range and ended in calibration failure.
+- On an idle line the pads do not move, and the model's front end computes its steps only
+  when a pad or a sampler clock moves. A sampler that needs a step after its own edge then
+  waits for the next clock edge, past its decision time, and asserts at every firing. This
+  stopped ``idle_return`` during its idle, ``halfspeed`` right after the switch to 4 GHz
+  with the line idle for the restart, and ``timeout_lock`` once its far end went idle in the
+  error state. Calibration and acquisition at 8 GHz with the code at 0 do not show it.
 - When HALF changes the model's interpolator compares the CK0 period in progress with the
   new nominal period and asserts once, although the bench switches its clocks at the next
   period.
 
+Runs before the code bus moved one code a CK2G cycle (the last on commit f6ff23c, with the
+hand-written parameters of ``tests/cases/model_params``) found the loop stepping the slice's
+code by two across a quadrant boundary in six cases, and the model's code-register assertion
+fired at the same steps. That fault is cleared on 853a89c. In the f6ff23c run
+``idle_return`` held the integrator at −312.0 through 2048 idle words while the
+interpolator turned 628 codes against 628.6.
+
 The sampler trims landed within one step in this run, but they are close to the noise. At
-the model's 4.3 mV of noise at a sampler input, a density over 32 decisions places a trip
-point to about 1 mV, a third of a step, so a result 1.2 to 1.3 steps from the ideal is
+the model's 4.1 mV of noise at a sampler input, a density over 32 decisions places a trip
+point to about 0.9 mV, a third of a step, so a result 1.2 to 1.3 steps from the ideal is
 expected now and then. The same bench on an intermediate merge (03a120c) left the EO trim
 1.29 steps away and failed that check.
 
-The tracking figures were met: the integrator read −314.2/1024 code a word against −314.6
-at 300 ppm, the code moved −0.3078 codes a word against −0.3072, and across 2048 idle words
-the integrator stayed at −312.0 while the interpolator turned 628 codes against 628.6.
+The tracking figures were met: the integrator read −314.5/1024 code a word against −314.6
+at 300 ppm, and the code moved −0.3074 codes a word against −0.3072.
 
 Planted fault
 -------------
 
 The fault ``phase_detector_sign_swapped`` swaps the two vote masks of the phase detector in
 ``nikso_cdr``, so every vote steps the code the wrong way. Applied by hand to a copy of
-commit f6ff23c, the bench (``python3 bench/logic.py``) ran every case to its summary and
-counted 48 failed checks of 169, against 13 of 186 without it. No case that needs lock reached data, and no bit was
-compared after lock. The calibration and time-out cases before acquisition passed, as they
-should. Signoff can only show the catch once ``logic_failures`` is met on the clean tree.
+commit 70ef4f3 (853a89c with notes merged), the bench (``python3 bench/logic.py``) counted
+23 failed checks of 109, against 7 of 164 without it. No case that needs lock reached data,
+so ``bringup_prbs7`` and ``bringup_prbs31``, which pass on the clean tree, failed four
+checks each, and no bit was compared after lock. The calibration and time-out cases before
+acquisition passed, as they should. Signoff can only show the catch on its row once
+``logic_failures`` is met on the clean tree.
