@@ -108,9 +108,9 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/nikso.toml logic --corner tt`` on commit
-853a89c, with the tt parameter set of ``tests/cases/model_params_tt`` (written by
+a18cde5, with the tt parameter set of ``tests/cases/model_params_tt`` (written by
 ``bench/lib/model_params.py`` from the block decks) and its 8 Gb/s pulse. The run took
-148.8 CPU seconds, the Verilator build included, and the Icarus reset test found 0 unknown
+135.8 CPU seconds, the Verilator build included, and the Icarus reset test found 0 unknown
 outputs.
 
 ================  ======  ======  ==========  ===========  =========  ==============================
@@ -126,7 +126,7 @@ cal_data          8       0       0           0            2.6
 timeout_idle      8       0       0           0            18.4
 timeout_cal       7       0       0           0            3.1
 timeout_acquire   7       0       0           0            37.1
-timeout_lock      6       2       10,000      stopped      stopped    sampler assertions, stopped
+timeout_lock      7       0       0           0            37.1
 idle_return       9       2       10,000      stopped      stopped    sampler assertions, stopped
 track_300ppm      14      0       0           131,057      15.2
 halfspeed         9       2       10,000      stopped      stopped    CK0 period and sampler
@@ -135,7 +135,7 @@ host_300ppm       23      0       0           16,369       5.9
 reset_in_lock     22      0       0           32,753       7.5
 ================  ======  ======  ==========  ===========  =========  ==============================
 
-In all, 7 of 164 checks failed (``failures = 7``, ``cases = 14``), over 737,190 bits
+In all, 5 of 165 checks failed (``failures = 5``, ``cases = 14``), over 737,190 bits
 compared after lock with no bit in error. The checks column counts the model and logic
 assertions as one check a case, and a case that stopped before its summary as one more
 failed check. A case stops at 10,000 assertions.
@@ -149,9 +149,12 @@ failed check. A case stops at 10,000 assertions.
 - On an idle line the pads do not move, and the model's front end computes its steps only
   when a pad or a sampler clock moves. A sampler that needs a step after its own edge then
   waits for the next clock edge, past its decision time, and asserts at every firing. This
-  stopped ``idle_return`` during its idle, ``halfspeed`` right after the switch to 4 GHz
-  with the line idle for the restart, and ``timeout_lock`` once its far end went idle in the
-  error state. Calibration and acquisition at 8 GHz with the code at 0 do not show it.
+  stopped ``idle_return`` during its idle and ``halfspeed`` right after the switch to
+  4 GHz with the line idle for the restart. Whether it shows depends on where the
+  interpolator code puts the sampler edges against the pad grid: with the interpolator
+  table before commit a18cde5 it also stopped ``timeout_lock`` once its far end went idle
+  in the error state, and calibration and acquisition at 8 GHz with the code at 0 have not
+  shown it.
 - When HALF changes the model's interpolator compares the CK0 period in progress with the
   new nominal period and asserts once, although the bench switches its clocks at the next
   period.
@@ -159,7 +162,7 @@ failed check. A case stops at 10,000 assertions.
 Runs before the code bus moved one code a CK2G cycle (the last on commit f6ff23c, with the
 hand-written parameters of ``tests/cases/model_params``) found the loop stepping the slice's
 code by two across a quadrant boundary in six cases, and the model's code-register assertion
-fired at the same steps. That fault is cleared on 853a89c. In the f6ff23c run
+fired at the same steps. That fault is cleared from commit 853a89c on. In the f6ff23c run
 ``idle_return`` held the integrator at −312.0 through 2048 idle words while the
 interpolator turned 628 codes against 628.6.
 
@@ -169,8 +172,8 @@ point to about 0.9 mV, a third of a step, so a result 1.2 to 1.3 steps from the 
 expected now and then. The same bench on an intermediate merge (03a120c) left the EO trim
 1.29 steps away and failed that check.
 
-The tracking figures were met: the integrator read −314.5/1024 code a word against −314.6
-at 300 ppm, and the code moved −0.3074 codes a word against −0.3072.
+The tracking figures were met: the integrator read −314.6/1024 code a word against −314.6
+at 300 ppm, and the code moved −0.3076 codes a word against −0.3072.
 
 Planted fault
 -------------
