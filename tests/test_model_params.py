@@ -362,3 +362,15 @@ def test_firing_time_at_the_end_of_a_window_is_kept():
         wave[(time >= edge) & (time < edge + period / 2)] = 0.0
     found = mp.firing_times(time, wave, 0.35, [750e-12], period)
     assert found[0] == pytest.approx(falls[6] % period, abs=0.3e-12)
+
+
+def test_firing_time_takes_the_later_of_two_edges():
+    period = 125e-12
+    time = np.arange(0, 1e-9, 0.25e-12)
+    falls = 20e-12 + np.arange(8) * (period - 0.3e-12)
+    wave = np.full_like(time, 0.7)
+    for edge in falls:
+        wave[(time >= edge) & (time < edge + period / 2)] = 0.0
+    end = falls[6] - 20e-12
+    found = mp.firing_times(time, wave, 0.35, [end], period)
+    assert found[0] == pytest.approx(falls[6] % period, abs=0.3e-12)

@@ -324,15 +324,16 @@ def firing_times(time, wave, level, ends, period, guard=GUARD):
     """The last falling edge in the period before each end, modulo the period.
 
     The period reaches guard past the end, so that an edge at the end is not lost while the
-    clock still settles. A code that changes at the end reaches the clocks well after guard.
+    clock still settles, and a period a little short of the bench's can hold two edges. A
+    code that changes at the end reaches the clocks well after guard.
     """
     edges = falling_edges(time, wave, level)
     times = []
     for end in ends:
         inside = edges[(edges > end + guard - period) & (edges <= end + guard)]
-        if inside.size != 1:
-            raise ParamsError(f"{inside.size} falling edges in the period before {end * 1e9:.4f} ns")
-        times.append(inside[0] % period)
+        if inside.size == 0:
+            raise ParamsError(f"no falling edge in the period before {end * 1e9:.4f} ns")
+        times.append(inside[-1] % period)
     return np.array(times)
 
 
