@@ -52,8 +52,9 @@ CPU_TABLE = [
     ("pi (sweep and slip run)", 4, 1665),
     ("pi, doubled wires", 4, 1625),
 ]
-# CPU seconds of all block decks of bench/lib/model_params.py at each corner, on this machine
-BLOCK_DECKS_CPU = {"tt": None, "ss_hot": None, "ss_cold": None, "ff_cold": None}
+# CPU seconds of all block decks of bench/lib/model_params.py at each corner, from
+# "python3 bench/lib/model_params.py --corner CORNER" on this machine, two runs at a time
+BLOCK_DECKS_CPU = {"tt": 298, "ss_hot": 291, "ss_cold": 302, "ff_cold": 323}
 BLOCK_DECK_RUNS = [("model: block decks", 4), ("lane: block decks", 4)]
 
 
