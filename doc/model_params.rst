@@ -89,14 +89,15 @@ Channel check
 
 The linear source's pulse agrees with the FFT of the chain's S21 within 0.012% rms at every
 corner. The driver's pulse arrives 18.75 ps later than a 15 ps trapezoid at the driver's
-source would, and after that delay it agrees with the S21 prediction within 1.8% of the peak
-and 3.1% rms.
+source would, and after that delay it agrees with the S21 prediction within 2.1% of the peak
+and 3.3% rms at every corner.
 
 Results
 -------
 
 The figures below come from ``python3 bench/lib/model_params.py --corner CORNER`` on commit
-09a6ba5 (tt with ``--half``, whose half-speed deck took 183 CPU seconds more). CPU seconds
+54b9296 (tt with ``--half``, whose half-speed deck took 183 CPU seconds more), and on 09a6ba5
+at ss_cold, whose run first stopped where a settling period held two edges. CPU seconds
 were taken with two runs at a time on this machine. ff_cold needs 323 seconds, about 8% over
 the 300 that we aim at for one corner, mostly in the front end's window sweeps.
 
