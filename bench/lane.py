@@ -29,7 +29,9 @@ PD_WORDS = 6                  # CK2G words at each stepped code
 PD_SETTLE_WORDS = 2           # words after a step that the votes leave out
 CODE_LEAD = 0.1e-9            # a stepped code is applied this long before a CK2G slot
 FIRST_WORD_UI = 16
-RTL_CYCLES_NS = 0.5 + 1.0     # 1:2 stage on CK2G, output register on CK1G
+# The first half of a word leaves the slice on one CK2G edge, and nikso_des2 moves the word
+# out on the CK1G edge two CK2G edges later (tests/test_rtl_des2.py holds that order).
+RTL_CYCLES_NS = 2 * 0.5
 STEP = 2e-12                  # largest time step of both transients
 BENCH_MODELS = ["driver.sp", "channel.sp", "pads.sp", "clocks.sp", "sources.sp"]
 CLOCK_PINS = ["ck0", "ck90", "ck180", "ck270"]

@@ -4,7 +4,6 @@
 import argparse
 import os
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -134,8 +133,6 @@ def model_bench(folder, corner):
     figures.update(jitter_tolerance(folder))
     figures["fe_noise_mv"] = figures["deck_fe_noise_v"] * 1e3
     figures["samp_noise_mv"] = figures["deck_samp_noise_v"] * 1e3
-    figures["cpu_seconds"] = (figures["deck_cpu_seconds"] + figures["train_cpu_seconds"]
-                              + figures["jtol_cpu_seconds"])
     return figures
 
 
@@ -155,8 +152,7 @@ def lane_bench(folder, corner, bits_wanted):
     figures["model_eye_error_pct"] = agreement(figures["model_eye_height_mv"], result["eye_height_mv"])
     figures["model_eye_width_error_pct"] = agreement(figures["model_eye_width_ui"],
                                                      result["eye_width_ui"])
-    figures["cpu_seconds"] = (figures["deck_cpu_seconds"] + figures["train_cpu_seconds"]
-                              + eye["cpu_seconds"] + result["lane_cpu_seconds"])
+    figures["model_eye_cpu_seconds"] = eye["cpu_seconds"]
     return figures
 
 
@@ -172,7 +168,7 @@ def main():
     name = "lane" if args.lane else "model"
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / name / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
-    cpu_start = clock.process_time()
+    cpu_start = os.times()
     try:
         if args.lane:
             figures = lane_bench(folder, args.corner, max(args.bits, transistor_lane.LANE_BITS_MIN))
@@ -182,7 +178,10 @@ def main():
             model_run.ModelRunError, measure.MeasureError, deck.DeckError, ValueError) as exc:
         print(f"{name}: {exc}", file=sys.stderr)
         return 1
-    figures["script_cpu_seconds"] = clock.process_time() - cpu_start
+    # the decks, the Verilator build, the model runs, ngspice and this script
+    cpu_end = os.times()
+    figures["cpu_seconds"] = sum(getattr(cpu_end, name) - getattr(cpu_start, name)
+                                 for name in ("user", "system", "children_user", "children_system"))
     deck.print_figures(figures)
     return 0
 
