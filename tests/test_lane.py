@@ -195,8 +195,8 @@ def test_wrong_votes_count_the_opposite_sign_in_each_phase():
 
 def test_read_codes_needs_every_code_as_an_integer(tmp_path):
     path = tmp_path / "codes.txt"
-    path.write_text("code = 37\ntrimc = 131\ntrim_de = 2\ntrim_do = 63\ntrim_ee = 0\ntrim_eo = 5\n")
-    assert lane.read_codes(path) == {"code": 37, "trimc": 131, "trim_de": 2, "trim_do": 63,
+    path.write_text("code = 37\ntrimc = -3\ntrim_de = 2\ntrim_do = -1\ntrim_ee = 0\ntrim_eo = 5\n")
+    assert lane.read_codes(path) == {"code": 37, "trimc": -3, "trim_de": 2, "trim_do": -1,
                                      "trim_ee": 0, "trim_eo": 5}
     path.write_text("code = 37\ntrimc = 131\n")
     with pytest.raises(lane.LaneError):
@@ -212,10 +212,17 @@ def test_read_codes_needs_every_code_as_an_integer(tmp_path):
 
 
 def test_controls_drive_the_trim_buses():
-    text = lane.controls([(0.0, 0)], 0.7, {"trimc": 0x81, "trim_de": 0x3F})
+    text = lane.controls([(0.0, 0)], 0.7, {"trimc": -1, "trim_de": -1, "trim_do": 1})
     assert "Xtrimc0 trimc0 bench_level level=0.7" in text
     assert "Xtrimc7 trimc7 bench_level level=0.7" in text
     assert "Xtrimc1 trimc1 bench_level level=0 " in text
     assert all(f"Xtrimde{bit} trimde{bit} bench_level level=0.7" in text for bit in range(6))
+    assert "Xtrimdo0 trimdo0 bench_level level=0.7" in text
+    assert "Xtrimdo5 trimdo5 bench_level level=0 " in text
+    positive = lane.controls([(0.0, 0)], 0.7, {"trimc": 3})
+    assert "Xtrimc7 trimc7 bench_level level=0 " in positive
+    assert "Xtrimc1 trimc1 bench_level level=0.7" in positive
     with pytest.raises(lane.LaneError):
-        lane.controls([(0.0, 0)], 0.7, {"trim_do": 64})
+        lane.controls([(0.0, 0)], 0.7, {"trim_do": 32})
+    with pytest.raises(lane.LaneError):
+        lane.controls([(0.0, 0)], 0.7, {"trimc": -128})
