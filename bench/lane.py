@@ -25,7 +25,7 @@ DATA_START = 5.5e-9           # line idles while bias and divider start
 RESET_RELEASE = 5.0e-9        # after the bias and the interpolators have started
 LANE_BITS_MIN = 254
 PD_STEP = 16                  # codes late, then early, after the compared words
-PD_WORDS = 6                  # CK2G words at each stepped code
+PD_WORDS = 8                  # CK2G words at each stepped code
 PD_SETTLE_WORDS = 2           # words after a step that the votes leave out
 CODE_LEAD = 0.1e-9            # a stepped code is applied this long before a CK2G slot
 FIRST_WORD_UI = 16
@@ -356,13 +356,13 @@ def ck1g_words(streams):
 def wrong_votes(late_counts, early_counts):
     """Votes of the wrong sign: early votes with the code late, late votes with it early.
 
-    Each argument is a list of (votes_late, votes_early) a word, the first word of each
-    left out because its first edge bit has no data bit ahead of it.
+    Each argument is a list of (votes_late, votes_early) a word. The vote tool leaves out the
+    first bit of each run, which has no data bit ahead of it.
     """
     if len(late_counts) < 2 or len(early_counts) < 2:
         raise LaneError("too few words at a stepped code for the phase detector")
-    late_phase = np.array(late_counts[1:])
-    early_phase = np.array(early_counts[1:])
+    late_phase = np.array(late_counts)
+    early_phase = np.array(early_counts)
     return {"pd_wrong_votes": int(late_phase[:, 1].sum() + early_phase[:, 0].sum()),
             "pd_right_votes": int(late_phase[:, 0].sum() + early_phase[:, 1].sum())}
 

@@ -183,8 +183,8 @@ def test_ck1g_words_interleave_streams_in_time_order():
 
 
 def test_wrong_votes_count_the_opposite_sign_in_each_phase():
-    late_phase = [(9, 9), (5, 1), (6, 0)]     # first word left out
-    early_phase = [(9, 9), (2, 4), (0, 7)]
+    late_phase = [(5, 1), (6, 0)]
+    early_phase = [(2, 4), (0, 7)]
     result = lane.wrong_votes(late_phase, early_phase)
     assert result == {"pd_wrong_votes": 3, "pd_right_votes": 22}
     swapped = lane.wrong_votes(early_phase, late_phase)
