@@ -116,10 +116,9 @@ module nikso_frontend
         next_step++;
     endfunction
 
-    // The pads are sampled on the grid n * step. The front end wakes when a pad moves and on
-    // every sampler clock edge, and never on a timer of its own, so it adds no time steps to
-    // the simulation. Steps before the present hold the pad as last seen, and a pad that moves
-    // on a grid time gives that step its new value.
+    // The pads are sampled on the grid n * step. The front end wakes when a pad moves, on
+    // every sampler clock edge and at every grid time. Steps before the present hold the pad
+    // as last seen, and a pad that moves on a grid time gives that step its new value.
     always @(PADP or PADN or CKD or CKE) begin
         real position, differential, common_mode;
         longint grid;
@@ -137,6 +136,21 @@ module nikso_frontend
                 compute_step(differential, common_mode);
             pad_last = differential;
             common_last = common_mode;
+        end
+    end
+
+    // TIME BASE
+    // On a static line nothing else wakes the front end between sampler edges. At grid time n
+    // the timer computes the steps before n only, since the bench may still write the pads for
+    // step n in the same time slot, so a step is ready one grid time after its own at the latest.
+    initial begin
+        longint grid;
+        wait (ready);
+        grid = longint'($ceil($realtime / step));
+        forever begin
+            #(grid * step - $realtime);
+            while (next_step < grid) compute_step(pad_last, common_last);
+            grid++;
         end
     end
 
