@@ -15,6 +15,7 @@ module nikso_pi
     real table_times [CODES][4];
     bit  loaded = 0;
     real previous;
+    bit  period_half;
 
     // In half-speed mode the 8 GHz table is read as phase and scaled to the 250 ps period.
     function automatic void update_fire();
@@ -33,9 +34,11 @@ module nikso_pi
 
     always @(code or HALF) if (loaded) update_fire();
 
+    // A period is checked against the mode that HALF held at the edge where it began, so a
+    // change of HALF within a period takes effect from the next one.
     always @(posedge CK0) begin
         real nominal;
-        nominal = HALF ? 250.0 : 125.0;
+        nominal = period_half ? 250.0 : 125.0;
         if (previous >= 0.0) begin
             period = $realtime - previous;
             assert (period >= 0.98 * nominal && period <= 1.02 * nominal)
@@ -43,6 +46,7 @@ module nikso_pi
         end
         previous = $realtime;
         reference = $realtime;
+        period_half = HALF;
     end
 
 endmodule
