@@ -123,7 +123,8 @@ module logic_tb;
   );
 
   // MODEL PARAMETERS
-  real fe_gain, fe_limit_v, fe_offset_v, trimc_step_v, samp_trim_step_v, pad_v0, pulse_step_s;
+  real fe_gain, fe_limit_v, fe_offset_v, fe_window2_v, trimc_step_v, trimc_widen_v;
+  real samp_trim_step_v, pad_v0, pulse_step_s;
   real samp_offset [4];
   real pulse16 [PULSE_MAX];
   real pulse8 [PULSE_MAX];
@@ -147,7 +148,9 @@ module logic_tb;
     fe_gain = param("fe_gain");
     fe_limit_v = param("fe_limit_v");
     fe_offset_v = param("fe_offset_v");
+    fe_window2_v = param("fe_window2_v");
     trimc_step_v = param("trimc_step_v");
+    trimc_widen_v = param("trimc_widen_v");
     samp_trim_step_v = param("samp_trim_step_v");
     samp_offset[0] = param("samp_offset_de_v");
     samp_offset[1] = param("samp_offset_do_v");
@@ -293,6 +296,10 @@ module logic_tb;
 
   // MONITORS
   int cal_entries = 0;
+  bit walk_at_end = 1'b0;
+
+  always @(posedge ckref)
+    if (state == STATE_CAL && hyst == 2'd2 && trimc[6:0] == 7'd127) walk_at_end = 1'b1;
   logic [3:0] last_state = STATE_RESET;
 
   always @(posedge ckref) begin
@@ -540,12 +547,37 @@ module logic_tb;
     check(bad_codes == 0, $sformatf("%s: every interpolator code a thermometer code (%0d not)", label, bad_codes));
   endtask
 
-  // The ideal trims follow from the model's offsets: the operating comparator trim centres
-  // the window at the pad, and each sampler trim cancels what its sampler sees at the code-0
-  // comparator trim, which the logic keeps and reports.
+  // Trip points of the model's code-2 window at the pad for a comparator trim
+  function automatic real trip_point(input int code, input bit upper);
+    real centre, half_width;
+    centre = fe_offset_v + code * trimc_step_v;
+    half_width = fe_window2_v / 2.0 + (code < 0 ? -code : code) * trimc_widen_v / 2.0;
+    return upper ? centre + half_width : centre - half_width;
+  endfunction
+
+  // Operating trim that the centring walk must find on the model's window: the midpoint, in
+  // the signed value that the density rises with and rounded down, of the code where the
+  // lower trip point passes above 0 V and the code where the upper one passes below it.
+  function automatic int walk_midpoint();
+    int low_flip, high_flip, value;
+    low_flip = 127;
+    high_flip = -127;
+    for (int code = 127; code >= -127; code--)
+      if (trip_point(code, 1'b0) > 0.0) low_flip = code;
+    for (int code = -127; code <= 127; code++)
+      if (trip_point(code, 1'b1) < 0.0) high_flip = code;
+    value = -low_flip - high_flip;
+    value = (value >= 0) ? value / 2 : -((1 - value) / 2);
+    return -value;
+  endfunction
+
+  // The operating comparator trim must give the idle margin that the chip needs, both trip
+  // points of the code-2 window at least 5 mV from 0 V at the pad, and must be the walk's
+  // midpoint on the model's window. Each sampler trim cancels what its sampler sees at the
+  // code-0 comparator trim, which the logic keeps and reports.
   task automatic case_cal_offsets();
-    int c0, c2, sampler_trim [4];
-    real ideal, input_v;
+    int c0, c2, midpoint, sampler_trim [4];
+    real ideal, input_v, upper, lower;
     logic [15:0] trims;
     power_up(1'b0);
     bring_up("offsets");
@@ -553,8 +585,16 @@ module logic_tb;
     c0 = comparator_value(trims[15:8]);
     c2 = comparator_value(trimc);
     check(trims[7:0] == trimc, "offsets: operating comparator trim read back");
-    ideal = -fe_offset_v / trimc_step_v;
-    check(near(c2, ideal, 1.0), $sformatf("offsets: comparator trim %0d within one step of %0.2f", c2, ideal));
+    upper = trip_point(c2, 1'b1);
+    lower = trip_point(c2, 1'b0);
+    check(upper >= 5.0e-3 && lower <= -5.0e-3,
+          $sformatf("offsets: comparator trim %0d puts the trip points at %0.2f and %0.2f mV, 5 mV or more from 0",
+                    c2, upper * 1.0e3, lower * 1.0e3));
+    midpoint = walk_midpoint();
+    check(near(c2, midpoint, 1.0),
+          $sformatf("offsets: comparator trim %0d within one step of the walk's midpoint %0d", c2, midpoint));
+    $display("offsets: code-0 comparator trim %0d against %0.2f, window centre %0.2f mV off 0 at the operating trim",
+             c0, -fe_offset_v / trimc_step_v, (fe_offset_v + c2 * trimc_step_v) * 1.0e3);
     sampler_trim[0] = $signed(trim_de);
     sampler_trim[1] = $signed(trim_do);
     sampler_trim[2] = $signed(trim_ee);
@@ -573,6 +613,13 @@ module logic_tb;
   task automatic case_cal_beyond_range();
     power_up(1'b0);
     expect_error("offset beyond range", STATE_CAL, 1'b1);
+  endtask
+
+  // The code-0 search stays in range, but the centring walk reaches the end of the comparator range.
+  task automatic case_cal_walk_end();
+    power_up(1'b0);
+    expect_error("walk beyond range", STATE_CAL, 1'b1);
+    check(walk_at_end, "walk beyond range: comparator trim at the end of its range with the hysteresis at code 2");
   endtask
 
   task automatic case_cal_data();
@@ -791,6 +838,7 @@ module logic_tb;
       "bringup_prbs31":   case_bringup(1'b1);
       "cal_offsets":      case_cal_offsets();
       "cal_beyond_range": case_cal_beyond_range();
+      "cal_walk_end":     case_cal_walk_end();
       "cal_data":         case_cal_data();
       "timeout_idle":     case_timeout_idle();
       "timeout_cal":      case_timeout_cal();
