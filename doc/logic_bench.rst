@@ -57,13 +57,19 @@ bringup_prbs7       11    power-up to data on PRBS7: calibration on the idle lin
                           from the bench and from the logic's own checker, every code a
                           thermometer code
 bringup_prbs31      12    the same on PRBS31, with the checker set through the register
-cal_offsets         13    front-end offset at 30% of the comparator trim range and the four
-                          sampler offsets at +8, −5, +3 and −10% of the sampler range: the
-                          operating comparator trim within one step of −offset/step, each
-                          sampler trim within one step of the value that cancels what its
-                          sampler sees at the code-0 comparator trim, then 0 errors
+cal_offsets         13    front-end offset at 23% of the comparator trim range (5.5 mV, four
+                          sigma) and the four sampler offsets at +8, −5, +3 and −10% of the
+                          sampler range: both trip points of the code-2 window at least
+                          5 mV from 0 V at the pad, the operating comparator trim within one
+                          step of the walk's midpoint on the model's window, each sampler
+                          trim within one step of the value that cancels what its sampler
+                          sees at the code-0 comparator trim, then 0 errors
 cal_beyond_range    14    front-end offset at 1.5 times the comparator range: error state,
                           calibration-failure bit, status naming the calibration step, held
+cal_walk_end        25    front-end offset at 60% of the comparator range (14.4 mV), which
+                          the code-0 search trims but the centring walk cannot: the
+                          comparator trim reaches the end of its range at code 2, then the
+                          same error state as cal_beyond_range
 cal_data            15    the far end starts PRBS7 once calibration has begun: error state
                           with the calibration-failure bit
 timeout_idle        16    a line that is never idle: the wait for idle times out, no
@@ -89,6 +95,47 @@ reset_in_lock       24    chip reset during lock: status low, divider held with 
                           hysteresis 2, trims and code 0, then a new bring-up to 0 errors
 ==================  ====  ===============================================================
 
+Calibration offsets
+-------------------
+
+The front-end offset at the pad spreads by 1.32 to 1.36 mV sigma over the 20 mismatch seeds
+at every corner (slice notes, "Comparator"). An earlier cal_offsets put 7.2 mV there (30% of
+the range, 5.3 sigma), and a run on commit e05dd0d put 14.5 mV (10.7 sigma). The case now
+uses 5.5 mV, four sigma of the widest corner, and the end of the range is a failure case of
+its own.
+
+At code 2 the trim widens the window by ``trimc_widen_v`` a code of magnitude, so the two
+trip points at the pad for a signed comparator code c are
+
+   offset + c Δ ± (W2 / 2 + |c| widen / 2)
+
+with Δ = 0.188 mV, widen = 0.118 mV and W2 = 15.7 mV at tt. The walk stops where each trip
+point crosses 0 V, and the two crossings move at Δ − widen/2 and Δ + widen/2 a code, so
+their midpoint lies off the code that centres the window (−offset/Δ). This is the algorithm
+of the slice notes ("Offset calibration"), which the RTL and the offset bench's Python both
+follow, and we left it as it is. Solving the walk on these trip points gives:
+
+=============  ==========  ==========  =============  ===================  ==========
+Offset (mV)    Code-0      Operating   Centre off     Trip points (mV)     Idle
+               trim        trim        0 V (mV)                            margin (mV)
+=============  ==========  ==========  =============  ===================  ==========
+0              0           0           0              +7.86 / −7.86        7.86
+2.8            −15         −21         −1.16          +7.94 / −10.26       7.94
+5.5            −29         −42         −2.41          +7.93 / −12.75       7.93
+7.2            −38         −55         −3.18          +7.92 / −14.29       7.92
+8.6 and over   in range    none        the walk reaches the end of the range
+=============  ==========  ==========  =============  ===================  ==========
+
+The centring error grows with the offset, yet the near trip point stays at about W2/2 from
+0 V, because the trim widens the window on the far side. The chip needs the idle margin, both
+trip points at least 5 mV from 0 V at the pad (the specification's idle margin row), and the
+walk gives 7.9 mV wherever it ends in range. So cal_offsets checks the idle margin on the
+model's trip points at the operating trim, and checks the walk itself by the midpoint that it
+must reach on the model's window, within one step for the noise. A check of "centred within
+one step" would fail a design that meets what the chip needs. The walk fits the range up to
+about 8.6 mV (6.3 sigma), and cal_walk_end, at 14.4 mV, must end in the error state with the
+calibration-failure bit, with the comparator trim seen at the end of its range at code 2.
+
 The integrator's sign follows the code: the far end is faster at positive ppm, so the
 sampling clock must come earlier and the code falls by 300e-6 × 16 bits × 64 codes a UI,
 0.307 codes a word.
@@ -107,73 +154,66 @@ step. Every case that reaches data checks it on the codes that the slice receive
 Results
 -------
 
-The figures below come from ``signoff sim signoff/nikso.toml logic --corner tt`` on commit
-a18cde5, with the tt parameter set of ``tests/cases/model_params_tt`` (written by
-``bench/lib/model_params.py`` from the block decks) and its 8 Gb/s pulse. The run took
-135.8 CPU seconds, the Verilator build included, and the Icarus reset test found 0 unknown
-outputs.
+The figures below come from ``python3 bench/logic.py`` on commit a3f7c40, with the tt
+parameter set of ``tests/cases/model_params_tt`` (written by ``bench/lib/model_params.py``
+from the block decks) and its 8 Gb/s pulse. The run took 147.8 CPU seconds, the Verilator
+build included, and the Icarus reset test found 0 unknown outputs.
 
-================  ======  ======  ==========  ===========  =========  ==============================
-Case              Checks  Failed  Assertions  Bits after   Simulated  Failed checks
+================  ======  ======  ==========  ===========  =========
+Case              Checks  Failed  Assertions  Bits after   Simulated
                                               lock         (µs)
-================  ======  ======  ==========  ===========  =========  ==============================
+================  ======  ======  ==========  ===========  =========
 bringup_prbs7     13      0       0           262,129      18.9
 bringup_prbs31    13      0       0           262,129      18.9
-cal_offsets       18      1       0           32,753       4.4        comparator trim −55 against
-                                                                      −38.1
+cal_offsets       19      0       0           32,753       4.4
 cal_beyond_range  7       0       0           0            2.1
+cal_walk_end      8       0       0           0            4.0
 cal_data          8       0       0           0            2.6
 timeout_idle      8       0       0           0            18.4
 timeout_cal       7       0       0           0            3.1
 timeout_acquire   7       0       0           0            37.1
 timeout_lock      7       0       0           0            37.1
-idle_return       9       2       10,000      stopped      stopped    sampler assertions, stopped
+idle_return       20      0       0           32,753       11.0
 track_300ppm      14      0       0           131,057      15.2
-halfspeed         9       2       10,000      stopped      stopped    CK0 period and sampler
-                                                                      assertions, stopped
+halfspeed         19      0       0           65,521       15.5
 host_300ppm       23      0       0           16,369       5.9
 reset_in_lock     22      0       0           32,753       7.5
-================  ======  ======  ==========  ===========  =========  ==============================
+================  ======  ======  ==========  ===========  =========
 
-In all, 5 of 165 checks failed (``failures = 5``, ``cases = 14``), over 737,190 bits
+In all, 0 of 195 checks failed (``failures = 0``, ``cases = 15``), over 835,464 bits
 compared after lock with no bit in error. The checks column counts the model and logic
-assertions as one check a case, and a case that stopped before its summary as one more
-failed check. A case stops at 10,000 assertions.
+assertions as one check a case. In cal_offsets the code-0 search found −29 against −29.21
+and the walk ended at −42, its midpoint on the model's window, with the trip points at
++7.93 and −12.75 mV. In idle_return the integrator held at −313.0 through 2048 idle words
+while the interpolator turned 630 codes against 630.6. At 300 ppm the integrator read
+−314.6/1024 code a word against −314.6.
 
-- At code 2 the centring walk keeps the midpoint of the two codes where the samplers flip.
-  The comparator trim widens the window by ``trimc_widen_v`` a code of magnitude, so with
-  the front-end offset at 7.2 mV the walk meets the two trip points at different rates and
-  stops 17 codes (3.2 mV at the pad) below the code that centres the window. A run of the
-  same bench on an earlier commit (e05dd0d) with the offset at 14.5 mV (60% of the trim
-  range, seed 13) walked to the end of the range and ended in calibration failure.
-- On an idle line the pads do not move, and the model's front end computes its steps only
-  when a pad or a sampler clock moves. A sampler that needs a step after its own edge then
-  waits for the next clock edge, past its decision time, and asserts at every firing. This
-  stopped ``idle_return`` during its idle and ``halfspeed`` right after the switch to
-  4 GHz with the line idle for the restart. Whether it shows depends on where the
-  interpolator code puts the sampler edges against the pad grid: with the interpolator
-  table before commit a18cde5 it also stopped ``timeout_lock`` once its far end went idle
-  in the error state, and calibration and acquisition at 8 GHz with the code at 0 have not
-  shown it.
-- When HALF changes the model's interpolator compares the CK0 period in progress with the
-  new nominal period and asserts once, although the bench switches its clocks at the next
-  period.
+Faults found and cleared
+------------------------
 
-Runs before the code bus moved one code a CK2G cycle (the last on commit f6ff23c, with the
-hand-written parameters of ``tests/cases/model_params``) found the loop stepping the slice's
-code by two across a quadrant boundary in six cases, and the model's code-register assertion
-fired at the same steps. That fault is cleared from commit 853a89c on. In the f6ff23c run
-``idle_return`` held the integrator at −312.0 through 2048 idle words while the
-interpolator turned 628 codes against 628.6.
+The run on commit e2412ac failed 5 of 165 checks. We cleared them as follows.
 
-The sampler trims landed within one step in this run, but they are close to the noise. At
-the model's 4.1 mV of noise at a sampler input, a density over 32 decisions places a trip
-point to about 0.9 mV, a third of a step, so a result 1.2 to 1.3 steps from the ideal is
-expected now and then. The same bench on an intermediate merge (03a120c) left the EO trim
-1.29 steps away and failed that check.
+- The model's front end computed its steps only when a pad or a sampler clock moved. On an
+  idle line a sampler that needed a step after its own edge waited for the next clock edge,
+  past its decision time, and asserted at every firing, which stopped ``idle_return`` and
+  ``halfspeed``. The front end now also wakes at every grid time of the pad steps and
+  computes the steps before it, so a step is ready at the latest one pad step after its own
+  time (10.9 ps after the sampler's edge at the worst, against a 28.8 ps decision time at
+  tt). A pad written on the grid still gives its own step the new value. The timer costs
+  run time, most on a long idle line (timeout_acquire from 2.8 to 11.4 s, timeout_lock from
+  11.4 to 16.3 s), and the whole bench rose from 132.6 to 147.8 CPU seconds with one case
+  more.
+- The model's interpolator compared the CK0 period in progress with the nominal period of
+  the new HALF value, and asserted once at every change. It now checks each period against
+  the HALF value at the edge where the period began. The model tests with the clock 3% off
+  still see it fire.
+- cal_offsets put the front-end offset at 5.3 sigma and judged the walk against the
+  window's centre (see "Calibration offsets"). It was a fault of the case, not of the logic.
 
-The tracking figures were met: the integrator read −314.6/1024 code a word against −314.6
-at 300 ppm, and the code moved −0.3076 codes a word against −0.3072.
+The sampler trims are close to the noise. At the model's 4.1 mV of noise at a sampler
+input, a density over 32 decisions places a trip point to about 0.9 mV, a third of a step,
+so a result 1.2 to 1.3 steps from the ideal is expected now and then. The same bench on an
+intermediate merge (03a120c) left the EO trim 1.29 steps away and failed that check.
 
 Planted fault
 -------------
