@@ -224,5 +224,10 @@ commit 70ef4f3 (853a89c with notes merged), the bench (``python3 bench/logic.py`
 23 failed checks of 109, against 7 of 164 without it. No case that needs lock reached data,
 so ``bringup_prbs7`` and ``bringup_prbs31``, which pass on the clean tree, failed four
 checks each, and no bit was compared after lock. The calibration and time-out cases before
-acquisition passed, as they should. Signoff can only show the catch on its row once
-``logic_failures`` is met on the clean tree.
+acquisition passed, as they should.
+
+Applied to a copy of commit a3f7c40, where the clean tree passes every check, the same
+command counted 36 failed checks of 178 in 15 cases (438.6 CPU seconds), with no bit
+compared after lock. Every case that needs lock failed (bring-up 4 each, cal_offsets 4,
+idle_return 8, track_300ppm 5, halfspeed 3, host_300ppm 5, reset_in_lock 3), and the
+calibration and time-out cases passed.
