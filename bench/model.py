@@ -62,9 +62,6 @@ def train(folder):
     """
     figures = model_run.run(folder, options(folder, seed=SEED, bits=TRAIN_BITS,
                                             trace="training_trace.txt"))
-    if checked(figures, "state") != STATE_DATA or checked(figures, "cal_fail"):
-        raise ModelBenchError(f"training ended in state {figures['state']:.0f} with cal_fail "
-                              f"{figures['cal_fail']:.0f}, so there are no trained codes")
     codes = {name: int(checked(figures, name)) for name in transistor_lane.CODE_NAMES}
     return codes, figures
 
@@ -119,6 +116,8 @@ def trained(folder, corner):
     figures = characterise(folder, corner)
     model_run.build(folder)
     codes, result = train(folder)
+    figures["train_state"] = checked(result, "state")
+    figures["train_cal_fail"] = checked(result, "cal_fail")
     write_codes(folder / "codes.txt", codes)
     figures.update({f"trained_{name}": value for name, value in codes.items()})
     for name in ("cal_done_ns", "lock_ns", "bit_errors", "bits_checked", "frequency_ppm"):
@@ -129,6 +128,7 @@ def trained(folder, corner):
 
 
 def model_bench(folder, corner):
+    # the jitter run trains from power-up on its own, so a failed training shows in its figures
     figures = trained(folder, corner)
     figures.update(jitter_tolerance(folder))
     figures["fe_noise_mv"] = figures["deck_fe_noise_v"] * 1e3
@@ -138,6 +138,9 @@ def model_bench(folder, corner):
 
 def lane_bench(folder, corner, bits_wanted):
     figures = trained(folder, corner)
+    if figures["train_state"] != STATE_DATA or figures["train_cal_fail"]:
+        raise ModelBenchError(f"training ended in state {figures['train_state']:.0f} with cal_fail "
+                              f"{figures['train_cal_fail']:.0f}, so there are no trained codes")
     codes = transistor_lane.read_codes(folder / "codes.txt")
     header_text, netlist_text, vdd = deck.bench_inputs(corner)
     result = transistor_lane.lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, codes)
