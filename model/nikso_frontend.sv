@@ -1,4 +1,5 @@
-// Termination, comparator and gain stage: hysteresis, one pole, limiting, delay and input noise.
+// Termination, comparator and gain stage: two limiting stages with a pole each, hysteresis on the
+// comparator, delay and input noise.
 `timescale 1ps/1fs
 
 module nikso_frontend
@@ -18,16 +19,16 @@ module nikso_frontend
     output real          out               // sampler input at the newest step
 );
 
-    real gain, tau, limit, delay, offset, noise_rms;
+    real comp_gain, comp_limit, comp_tau, amp_gain, amp_limit, amp_tau, delay, offset, noise_rms;
     real window [4];
     real trim_step, trim_widen;
     real step;
 
-    // exact update of the pole over one step of a piecewise-linear input
-    real decay, weight_new, weight_old, noise_sample_rms;
+    // exact update of each pole over one step of a piecewise-linear drive
+    real comp_decay, comp_new, comp_old, amp_decay, amp_new, amp_old, noise_sample_rms;
 
     real centre, half_window;
-    real state, input_old;
+    real comp_state, comp_drive_old, amp_state, amp_drive_old;
     int  polarity;
     real pad_last, common_last;
     longint next_step;
@@ -57,13 +58,25 @@ module nikso_frontend
             else $error("front end: input common mode %.4f V outside 0.35 to 0.55 V", common_mode);
     endfunction
 
+    function automatic void pole_weights(real tau, output real decay, output real new_weight,
+                                         output real old_weight);
+        real ratio;
+        decay = $exp(-step / tau);
+        ratio = tau / step * (1.0 - decay);
+        new_weight = 1.0 - ratio;
+        old_weight = ratio - decay;
+    endfunction
+
     initial begin
-        real variance, tail, ratio;
+        real variance, tail;
 
         newest = -1;
-        gain = param("fe_gain");
-        tau = param("fe_tau_s") * PS;
-        limit = param("fe_limit_v");
+        comp_gain = param("fe_comp_gain");
+        comp_limit = param("fe_comp_limit_v");
+        comp_tau = param("fe_comp_tau_s") * PS;
+        amp_gain = param("fe_gain") / comp_gain;
+        amp_limit = param("fe_limit_v");
+        amp_tau = param("fe_amp_tau_s") * PS;
         delay = param("fe_delay_s") * PS;
         offset = param("fe_offset_v");
         noise_rms = param("fe_noise_v");
@@ -74,27 +87,26 @@ module nikso_frontend
         trim_step = param("trimc_step_v");
         trim_widen = param("trimc_widen_v");
         void'(param("fe_noise_bw_hz"));
-        if (gain <= 0.0 || tau <= 0.0 || limit <= 0.0 || delay < 0.0 || noise_rms < 0.0)
+        if (comp_gain <= 0.0 || comp_limit <= 0.0 || comp_tau <= 0.0 || amp_gain <= 0.0
+                || amp_limit <= 0.0 || amp_tau <= 0.0 || delay < 0.0 || noise_rms < 0.0)
             $fatal(1, "front end: gain, pole, limit, delay or noise out of range in the parameter file");
         step = pad_step();
         random_state = seed_stream(1);
+        pole_weights(comp_tau, comp_decay, comp_new, comp_old);
+        pole_weights(amp_tau, amp_decay, amp_new, amp_old);
 
-        // Weights of the exact update for an input linear over the step.
-        decay = $exp(-step / tau);
-        ratio = tau / step * (1.0 - decay);
-        weight_new = 1.0 - ratio;
-        weight_old = ratio - decay;
-
-        // Noise is a fresh sample at each step, scaled so that the pole's output carries
-        // fe_noise_v rms, which is what the front end's .noise integrates.
-        tail = decay * weight_new + weight_old;
-        variance = weight_new * weight_new + tail * tail / (1.0 - decay * decay);
+        // Noise is a fresh sample at each step, scaled so that the comparator's pole carries
+        // fe_noise_v rms referred to the pad, which is what the front end's .noise integrates.
+        tail = comp_decay * comp_new + comp_old;
+        variance = comp_new * comp_new + tail * tail / (1.0 - comp_decay * comp_decay);
         noise_sample_rms = noise_rms / $sqrt(variance);
 
         for (int i = 0; i < RING; i++) history[i] = 0.0;
         polarity = -1;
-        state = 0.0;
-        input_old = 0.0;
+        comp_state = 0.0;
+        comp_drive_old = 0.0;
+        amp_state = 0.0;
+        amp_drive_old = 0.0;
         next_step = 0;
         pad_last = PADP - PADN;
         common_last = (PADP + PADN) / 2.0;
@@ -103,14 +115,22 @@ module nikso_frontend
     end
 
     function automatic void compute_step(real differential, real common_mode);
-        real u;
+        real u, drive;
         check_operating_point(common_mode);
+
+        // comparator
         u = differential - centre + polarity * half_window + noise_sample_rms * gauss(random_state);
-        state = decay * state + weight_new * u + weight_old * input_old;
-        input_old = u;
-        if (state > 0.0) polarity = 1;
-        else if (state < 0.0) polarity = -1;
-        out = EN ? limit * $tanh(gain * state / limit) : 0.0;
+        drive = comp_limit * $tanh(comp_gain * u / comp_limit);
+        comp_state = comp_decay * comp_state + comp_new * drive + comp_old * comp_drive_old;
+        comp_drive_old = drive;
+        if (comp_state > 0.0) polarity = 1;
+        else if (comp_state < 0.0) polarity = -1;
+
+        // gain stage
+        drive = amp_limit * $tanh(amp_gain * comp_state / amp_limit);
+        amp_state = amp_decay * amp_state + amp_new * drive + amp_old * amp_drive_old;
+        amp_drive_old = drive;
+        out = EN ? amp_state : 0.0;
         history[int'(next_step) & (RING - 1)] = out;
         newest = next_step;
         next_step++;

@@ -101,11 +101,11 @@ def test_missing_parameter_file_fails(folder, tmp_path):
 
 
 def test_missing_parameter_fails(folder, tmp_path):
-    text = (CASE / "params.txt").read_text().replace("fe_tau_s", "# fe_tau_s")
+    text = (CASE / "params.txt").read_text().replace("fe_comp_tau_s", "# fe_comp_tau_s")
     (tmp_path / "params.txt").write_text(text)
     options = case(code=0, bits=100)
     options["params"] = tmp_path / "params.txt"
-    with pytest.raises(model_run.ModelRunError, match="fe_tau_s missing"):
+    with pytest.raises(model_run.ModelRunError, match="fe_comp_tau_s missing"):
         model_run.run(folder, options)
 
 
@@ -230,8 +230,21 @@ def test_frontend_trip_points_sit_at_centre_plus_minus_half_window(frontend_benc
     assert figures["trip_down_mv"] == pytest.approx(down, abs=0.01)
 
 
+def static_output(pad):
+    # comparator 4.5 V/V limited at 0.46 V, gain stage 20 / 4.5 V/V limited at 0.30 V
+    comparator = 0.46 * np.tanh(4.5 * pad / 0.46)
+    return 0.30 * np.tanh(20 / 4.5 * comparator / 0.30)
+
+
 def test_frontend_static_gain_and_limit(frontend_bench, tmp_path):
     figures = frontend_figures(frontend_bench, tmp_path, "+hyst=0")
-    assert figures["out_at_2mv"] == pytest.approx(0.30 * np.tanh(20 * 1.6e-3 / 0.30), rel=1e-3)
+    assert figures["out_at_2mv"] == pytest.approx(static_output(1.6e-3), rel=1e-3)
     figures = frontend_figures(frontend_bench, tmp_path, "+hyst=2")
-    assert figures["out_at_2mv"] == pytest.approx(0.30 * np.tanh(20 * (2.0 - 0.4 - 7.85) * 1e-3 / 0.30), rel=1e-3)
+    assert figures["out_at_2mv"] == pytest.approx(static_output((2.0 - 0.4 - 7.85) * 1e-3), rel=1e-3)
+    assert static_output(-6.25e-3) < 20 * -6.25e-3 * 0.8
+
+
+def test_frontend_output_limits_at_the_gain_stage(frontend_bench, tmp_path):
+    figures = frontend_figures(frontend_bench, tmp_path, "+hyst=0")
+    assert figures["out_at_30mv"] == pytest.approx(static_output(30e-3 - 0.4e-3), rel=1e-3)
+    assert 0.9 * 0.30 < figures["out_at_30mv"] < 0.30

@@ -58,6 +58,65 @@ def test_step_fit_finds_pole_and_delay(tau, delay):
     assert residual < 1e-3
 
 
+def test_stage_limit_is_half_the_spread_of_the_ends():
+    pad = np.linspace(-0.25, 0.25, 501)
+    assert mp.stage_limit(pad, 0.46 * np.tanh(4.5 * pad / 0.46), 4.5) == pytest.approx(
+        0.46 * np.tanh(4.5 * 0.25 / 0.46), rel=1e-6)
+    assert mp.stage_limit(pad, 0.23 * np.tanh(9.0 * pad / 0.23), 9.0) == pytest.approx(0.23, rel=1e-3)
+
+
+def test_stage_limit_of_a_linear_or_garbled_transfer_fails():
+    pad = np.linspace(-0.25, 0.25, 501)
+    with pytest.raises(mp.ParamsError, match="does not limit"):
+        mp.stage_limit(pad, 4.5 * pad, 4.5)
+    with pytest.raises(mp.ParamsError):
+        mp.stage_limit(pad, np.tanh(pad)[:-1], 4.5)
+    garbled = np.tanh(pad)
+    garbled[7] = np.nan
+    with pytest.raises(mp.ParamsError):
+        mp.stage_limit(pad, garbled, 4.5)
+
+
+def edges_case(comp_tau, amp_tau, delay, dt=0.25e-12):
+    time = np.arange(0, 900e-12, dt)
+    corners = [0, 100, 140, 340, 380, 442.5, 482.5, 545, 585, 900]
+    levels = [-0.1, -0.1, 0.1, 0.1, -0.1, -0.1, 0.1, 0.1, -0.1, -0.1]
+    pad = np.interp(time, np.array(corners) * 1e-12, levels)
+    comp = mp.limiting_stage(pad, 4.5, 0.46, comp_tau, dt, 8e-3)
+    out = mp.limiting_stage(comp, 4.2, 0.40, amp_tau, dt)
+    out = np.interp(time - delay, time, out, left=out[0])
+    return time, pad, comp, out
+
+
+def test_limiting_stage_holds_its_limit_and_its_side():
+    time, pad, comp, _ = edges_case(15e-12, 10e-12, 0.0)
+    assert comp[-1] == pytest.approx(-0.46 * np.tanh(4.5 * 0.108 / 0.46), rel=1e-3)
+    assert comp[time.searchsorted(330e-12)] == pytest.approx(0.46 * np.tanh(4.5 * 0.108 / 0.46), rel=1e-3)
+    # the window moves the input by half its width towards the side the stage sits on
+    held = mp.limiting_stage(np.full(400, 5e-3), 4.5, 0.46, 15e-12, 0.25e-12, 8e-3)
+    assert held[-1] > 0
+
+
+@pytest.mark.parametrize("comp_tau, amp_tau, delay", [(15e-12, 10e-12, 6e-12), (8e-12, 18e-12, 2e-12)])
+def test_stage_fit_finds_poles_and_delay(comp_tau, amp_tau, delay):
+    time, pad, comp, out = edges_case(comp_tau, amp_tau, delay)
+    tau, found_delay, misfit = mp.stage_fit(time, pad, comp, 4.5, 0.46, 8e-3, delays=np.zeros(1))
+    assert tau == pytest.approx(comp_tau, abs=0.3e-12)
+    assert found_delay == 0 and misfit < 1e-3
+    tau, found_delay, misfit = mp.stage_fit(time, comp, out, 4.2, 0.40)
+    assert tau == pytest.approx(amp_tau, abs=0.3e-12)
+    assert found_delay == pytest.approx(delay, abs=0.3e-12)
+    assert misfit < 1e-2
+
+
+def test_stage_fit_of_a_flat_or_reversed_output_fails():
+    time, pad, comp, out = edges_case(15e-12, 10e-12, 6e-12)
+    with pytest.raises(mp.ParamsError):
+        mp.stage_fit(time, comp, np.zeros_like(out), 4.2, 0.40)
+    with pytest.raises(mp.ParamsError):
+        mp.stage_fit(time[::-1], comp, out, 4.2, 0.40)
+
+
 def test_step_fit_of_a_flat_output_fails():
     time, pad, _ = step_case(20e-12, 5e-12)
     with pytest.raises(mp.ParamsError):

@@ -80,6 +80,9 @@ let gain_dc = gain[0]
 let gain_rel = gain / gain_dc
 meas ac bandwidth when gain_rel = 0.7071 fall=1
 echo "fe_gain_ac = $&gain_dc"
+let comp_gain = mag((v(compp) - v(compn)) / (v(padp) - v(padn)))
+let comp_gain_dc = comp_gain[0]
+echo "fe_comp_gain_ac = $&comp_gain_dc"
 echo "fe_bandwidth = $&bandwidth"
 let source_gain = mag((v(sampp) - v(sampn)) / v(sp))
 let source_dc = source_gain[0]
@@ -91,10 +94,11 @@ echo "fe_output_noise = $&onoise_total"
 destroy all
 
 * TRANSFER, UNTRIMMED AND AT TRIM CODES +64 AND -64
-dc vsp 0.3 0.6 0.5m
+dc vsp 0.2 0.7 0.5m
 let pad = v(padp) - v(padn)
+let comp = v(compp) - v(compn)
 let out = v(sampp) - v(sampn)
-wrdata fe_transfer.txt pad out
+wrdata fe_transfer.txt pad comp out
 destroy all
 alter vtc6 dc = $supply
 dc vsp 0.42 0.48 0.1m
@@ -128,9 +132,24 @@ destroy all
 alter @vsp[pwl] = [ 0 0.449 100p 0.449 115p 0.451 ]
 tran 0.25p 500p
 let pad = v(padp) - v(padn)
+let comp = v(compp) - v(compn)
 let out = v(sampp) - v(sampn)
-wrdata fe_step.txt pad out
+wrdata fe_step.txt pad comp out
 destroy all
+
+* DATA EDGES AT CODE 2
+* Pad edges of the data's size and slope, with single bits between long runs, set the large-signal
+* poles and delays of the comparator and the gain stage with the default hysteresis.
+alter vh0 dc = 0
+alter vh1 dc = $supply
+alter @vsp[pwl] = [ 0 0.35 100p 0.35 140p 0.55 340p 0.55 380p 0.35 442.5p 0.35 482.5p 0.55 545p 0.55 585p 0.35 785p 0.35 825p 0.55 887.5p 0.55 927.5p 0.35 ]
+tran 0.25p 1100p
+let pad = v(padp) - v(padn)
+let comp = v(compp) - v(compn)
+let out = v(sampp) - v(sampn)
+wrdata fe_edges.txt pad comp out
+destroy all
+alter vh1 dc = 0
 
 * WINDOWS AT CODES 1 TO 3, AND AT CODE 2 WITH TRIM +16
 * Each code is swept from -14 mV to +14 mV and back at 2.5 and at 5 mV/ns, so the bench can

@@ -33,6 +33,7 @@ LIMIT_FLATNESS = 0.05          # end slope of the transfer against its gain, at 
 NOISE_BAND = (1e6, 100e9)      # the deck's .noise sweep
 WIDEN_TRIM_CODE = 16
 STEP_TRIM_CODE = 64
+STAGE_FLATNESS = 0.25          # end slope of a stage's transfer against its gain, at most
 
 # samplers
 SAMPLER_TRIM_CODE = 16
@@ -51,6 +52,7 @@ UI = {"16g": 62.5e-12, "8g": 125e-12}
 
 PARAM_NAMES = [
     "fe_gain", "fe_tau_s", "fe_limit_v", "fe_delay_s", "fe_offset_v",
+    "fe_comp_gain", "fe_comp_limit_v", "fe_comp_tau_s", "fe_amp_tau_s",
     "fe_window0_v", "fe_window1_v", "fe_window2_v", "fe_window3_v",
     "fe_noise_v", "fe_noise_bw_hz", "trimc_step_v", "trimc_widen_v",
     "samp_offset_de_v", "samp_offset_do_v", "samp_offset_ee_v", "samp_offset_eo_v",
@@ -163,6 +165,77 @@ def step_fit(time, pad, out, taus=None, delays=None):
     return best[1], best[2], rms
 
 
+def stage_limit(x, y, gain):
+    """Limit of a stage from its DC transfer: half the spread of its ends, which must have
+    flattened to a quarter of the small-signal gain."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 10 or not np.all(np.isfinite(x) & np.isfinite(y)):
+        raise ParamsError("a transfer needs two equal columns of finite numbers")
+    if gain <= 0:
+        raise ParamsError(f"a limiting stage needs a positive gain, not {gain:.4g}")
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    ends = [np.polyfit(x[index], y[index], 1)[0] for index in (slice(0, 5), slice(-5, None))]
+    if max(abs(value) for value in ends) > STAGE_FLATNESS * gain:
+        raise ParamsError("the stage's transfer does not limit within the sweep")
+    return 0.5 * (y[-1] - y[0])
+
+
+def limiting_stage(x, gain, limit, tau, dt, half_window=0.0):
+    """A limiting stage driving its pole, as the model computes it: the input moved by half the
+    window towards the side the pole's output sits on, L tanh(G x / L), then the pole."""
+    decay = math.exp(-dt / tau)
+    ratio = tau / dt * (1 - decay)
+    new_weight, old_weight = 1 - ratio, ratio - decay
+    y = np.empty_like(x)
+    polarity = -1.0 if x[0] < 0 else 1.0
+    drive_old = state = limit * math.tanh(gain * (x[0] + polarity * half_window) / limit)
+    for n, value in enumerate(x):
+        drive = limit * math.tanh(gain * (value + polarity * half_window) / limit)
+        state = decay * state + new_weight * drive + old_weight * drive_old
+        drive_old = drive
+        if state != 0.0:
+            polarity = 1.0 if state > 0 else -1.0
+        y[n] = state
+    return y
+
+
+def stage_fit(time, x, y, gain, limit, half_window=0.0, taus=None, delays=None):
+    """Pole and pure delay of a limiting stage that best map its measured input x onto its
+    measured output y over large-signal edges.
+
+    Returns tau, delay and the rms misfit against the limit.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 10 or np.any(np.diff(time) <= 0):
+        raise ParamsError("the edges need increasing times")
+    grid = np.arange(time[0], time[-1], STEP_FIT_GRID)
+    x = np.interp(grid, time, x)
+    y = np.interp(grid, time, y)
+    if np.ptp(y) < limit:
+        raise ParamsError("the stage's output does not swing across its limit")
+    start = int(np.argmax(np.abs(x - x[0]) > 0.1 * np.ptp(x)))
+    taus = np.arange(1e-12, 40e-12, 0.25e-12) if taus is None else taus
+    delays = np.arange(0, 20e-12, STEP_FIT_GRID) if delays is None else delays
+    target = y[start:]
+    best = (np.inf, None, None)
+    for tau in taus:
+        z = limiting_stage(x, gain, limit, tau, STEP_FIT_GRID, half_window)
+        for delay in delays:
+            shift = int(round(delay / STEP_FIT_GRID))
+            if start - shift < 0:
+                continue
+            error = float(np.mean((z[start - shift:z.size - shift] - target) ** 2))
+            if error < best[0]:
+                best = (error, tau, shift * STEP_FIT_GRID)
+    if best[1] is None:
+        raise ParamsError("no pole and delay fit the edges")
+    if best[1] in (taus[0], taus[-1]) or (delays.size > 1 and best[2] == delays[-1]):
+        raise ParamsError(f"the edge fit ends at its grid edge (tau {best[1]}, delay {best[2]})")
+    return best[1], best[2], math.sqrt(best[0]) / limit
+
+
 def triangle_trips(time, pad, out):
     """Upward and downward trip points of one sweep up and back down."""
     time = np.asarray(time, dtype=float)
@@ -238,6 +311,30 @@ def front_end(folder, figures):
             params[f"fe_window{code}_v"] = width
         else:
             params["trimc_widen_v"] = (width - params["fe_window2_v"]) / WIDEN_TRIM_CODE
+
+    comp_gain = figure(figures, "fe_comp_gain_ac")
+    columns = read_table(folder / "fe_transfer.txt", ["pad", "comp", "out"])
+    comp_limit = stage_limit(columns["pad"], columns["comp"], comp_gain)
+
+    # The comparator's lag comes from its pole alone. A pure delay fitted beside it takes up
+    # the lag of the regeneration at full overdrive and puts the crossings of weak bits early.
+    columns = read_table(folder / "fe_edges.txt", ["time", "pad", "comp", "out"])
+    comp_tau, _, comp_misfit = stage_fit(
+        columns["time"], columns["pad"] - offset, columns["comp"], comp_gain, comp_limit,
+        params["fe_window2_v"] / 2, delays=np.zeros(1))
+
+    # The gain stage is fitted on the comparator's model output, so that its delay carries what
+    # the comparator's pole leaves out.
+    grid = np.arange(columns["time"][0], columns["time"][-1], STEP_FIT_GRID)
+    pad = np.interp(grid, columns["time"], columns["pad"]) - offset
+    comp_model = limiting_stage(pad, comp_gain, comp_limit, comp_tau, STEP_FIT_GRID,
+                                params["fe_window2_v"] / 2)
+    amp_tau, amp_delay, amp_misfit = stage_fit(
+        grid, comp_model, np.interp(grid, columns["time"], columns["out"]), gain / comp_gain, limit)
+    params.update(fe_comp_gain=comp_gain, fe_comp_limit_v=comp_limit, fe_comp_tau_s=comp_tau,
+                  fe_amp_tau_s=amp_tau, fe_delay_s=amp_delay)
+    extra.update(fe_comp_edge_misfit=comp_misfit, fe_amp_edge_misfit=amp_misfit,
+                 fe_step_delay_s=delay)
     extra.update(fe_step_fit_rms=residual, fe_bandwidth_hz=figure(figures, "fe_bandwidth"),
                  fe_sampler_cm_v=figure(figures, "fe_sampler_cm"))
     for name in ("power_comp_w", "power_gain_w", "power_bias_w"):

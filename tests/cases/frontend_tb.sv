@@ -52,6 +52,9 @@ module frontend_tb;
         ramp(-0.03, 0.002, 10000.0);
         #100000;
         $display("out_at_2mv = %.6f", out);
+        ramp(0.002, 0.03, 10000.0);
+        #100000;
+        $display("out_at_30mv = %.6f", out);
         $finish;
     end
 
