@@ -32,9 +32,11 @@ nikso_deser         1:4 shift register on CKD and output register on CK2G
 Front end
 ~~~~~~~~~
 
-The pads are read on a grid of ``+pad_step_ps`` (7.8125 ps, UI/8, by default), the grid on
-which the testbench writes them. Between grid points the pad is taken as linear. At grid
-step n the pad-referred input is
+The front end is the comparator followed by the gain stage, each a limiting differential pair
+into its load pole, with the hysteresis on the comparator. The pads are read on a grid of
+``+pad_step_ps`` (7.8125 ps, UI/8, by default), the grid on which the testbench writes them.
+Between grid points the pad is taken as linear. At grid step n the comparator's pad-referred
+input is
 
 .. math::
 
@@ -42,29 +44,54 @@ step n the pad-referred input is
 
 where c = fe_offset_v + k · trimc_step_v is the window centre for the signed comparator
 code k (TRIMC7 sign, TRIMC6..0 magnitude), W = fe_windowH_v for hysteresis code H, plus the
-magnitude of k times trimc_widen_v for H > 0, s is the sign of the pole's state (the positive
-feedback of the cross-coupled pair) and g_n a seeded unit Gaussian. The feedback term places
-the trip points at the pad at exactly c ± W/2.
+magnitude of k times trimc_widen_v for H > 0, s is the sign of the comparator's output (the
+positive feedback of the cross-coupled pair) and g_n a seeded unit Gaussian. The feedback
+term places the trip points at the pad at exactly c ± W/2.
 
-The single pole is updated exactly for an input that is linear over the step h:
-
-.. math::
-
-   y_n = e^{-h/\tau} y_{n-1} + (1 - a)\,x_n + (a - e^{-h/\tau})\,x_{n-1},
-   \qquad a = \frac{\tau}{h}\left(1 - e^{-h/\tau}\right)
-
-with τ = fe_tau_s. The noise sample rms σ_s is chosen so that the pole's output carries
-fe_noise_v rms, the integral of the front end's ``.noise`` over fe_noise_bw_hz. The
-sampler input is
+Each stage limits its drive and then filters it through its pole:
 
 .. math::
 
-   v_{out}(t) = L \tanh\left(\frac{G\,y(t - D)}{L}\right)
+   d_{1,n} = L_1 \tanh\left(\frac{G_1\,x_n}{L_1}\right), \qquad
+   d_{2,n} = L_2 \tanh\left(\frac{G_2\,y_{1,n}}{L_2}\right)
 
-with G = fe_gain, L = fe_limit_v and D = fe_delay_s, and 0 V while EN is low. The front end
-keeps the last 64 outputs for the samplers. It computes its steps when a pad moves and on
-every sampler clock edge, never on a timer of its own, so it adds no time steps to the
-simulation. A step at which the pad has not moved takes the value last seen.
+.. math::
+
+   y_{i,n} = e^{-h/\tau_i} y_{i,n-1} + (1 - a_i)\,d_{i,n} + (a_i - e^{-h/\tau_i})\,d_{i,n-1},
+   \qquad a_i = \frac{\tau_i}{h}\left(1 - e^{-h/\tau_i}\right)
+
+with G_1 = fe_comp_gain, L_1 = fe_comp_limit_v, τ_1 = fe_comp_tau_s for the comparator and
+G_2 = fe_gain / fe_comp_gain, L_2 = fe_limit_v, τ_2 = fe_amp_tau_s for the gain stage. The
+update is exact for a drive that is linear over the step h. Because each stage limits between
+the poles, h is a quarter of the pad step, with the pad input linear across the four
+substeps and the hysteresis side updated at each. Limiting ahead of the pole, as
+the pair's tail current does, keeps the pad's crossing times and lets the pole add only the
+inter-symbol interference of a limited swing. A single pole ahead of one limit spread the
+crossings of the full pad swing and closed the eye's width to 0.50 UI where the transistors
+give 0.67 UI. The noise sample rms σ_s is chosen so that the comparator's pole carries
+fe_noise_v rms at the pad, the integral of the front end's ``.noise`` over fe_noise_bw_hz.
+The sampler input is
+
+.. math::
+
+   v_{out}(t) = y_2(t - D)
+
+with D = fe_delay_s, and 0 V while EN is low. The front end keeps the last 64 outputs for
+the samplers. It computes its steps when a pad moves and on every sampler clock edge, never
+on a timer of its own, so it adds no time steps to the simulation. A step at which the pad
+has not moved takes the value last seen.
+
+The front-end deck gives the stages' figures. The gains are the small-signal gains of the
+``.ac`` at code 0, from the pads to the comparator outputs (compp − compn) and to the sampler
+inputs. Each limit is half the spread of the stage's DC transfer over ±250 mV at the pads.
+The poles and the delay come from a transient at hysteresis code 2 with pad edges of the
+data's size and slope, single bits between long runs. The comparator's pole is the one for
+which the model's comparator, driven by the measured pad, best follows the measured
+comparator output, with no delay of its own. A delay fitted beside it took up the lag of the
+regeneration at full overdrive and put the crossings of weak bits early, which opened the
+width to 0.73 UI. The gain stage's pole and D are then fitted from the model's comparator
+output to the measured sampler input. fe_tau_s stays the single pole of the small step at
+code 0, which the budget uses for the edge slope.
 
 Sampler
 ~~~~~~~
@@ -113,10 +140,14 @@ Parameters
 ==================  =====  ===========================================================
 Name                Unit   Used by
 ==================  =====  ===========================================================
-fe_gain             V/V    front end, G
-fe_tau_s            s      front end, pole τ
-fe_limit_v          V      front end, limit L
+fe_gain             V/V    front end, small-signal gain G_1 G_2 at code 0
+fe_comp_gain        V/V    comparator, gain G_1 at code 0
+fe_comp_limit_v     V      comparator, limit L_1
+fe_comp_tau_s       s      comparator, pole τ_1
+fe_amp_tau_s        s      gain stage, pole τ_2
+fe_limit_v          V      gain stage, limit L_2
 fe_delay_s          s      front end, delay D
+fe_tau_s            s      budget only, single pole of the small step
 fe_offset_v         V      front end, trip point at code 0
 fe_window0_v..3_v   V      front end, window W of each hysteresis code
 fe_noise_v          V      front end, rms noise at the pad

@@ -24,11 +24,12 @@ module nikso_frontend
     real trim_step, trim_widen;
     real step;
 
-    // exact update of each pole over one step of a piecewise-linear drive
+    // exact update of each pole over one substep of a piecewise-linear drive
+    localparam int SUBSTEPS = 4;
     real comp_decay, comp_new, comp_old, amp_decay, amp_new, amp_old, noise_sample_rms;
 
     real centre, half_window;
-    real comp_state, comp_drive_old, amp_state, amp_drive_old;
+    real comp_state, comp_drive_old, amp_state, amp_drive_old, input_old;
     int  polarity;
     real pad_last, common_last;
     longint next_step;
@@ -58,17 +59,17 @@ module nikso_frontend
             else $error("front end: input common mode %.4f V outside 0.35 to 0.55 V", common_mode);
     endfunction
 
-    function automatic void pole_weights(real tau, output real decay, output real new_weight,
+    function automatic void pole_weights(real tau, real span, output real decay, output real new_weight,
                                          output real old_weight);
         real ratio;
-        decay = $exp(-step / tau);
-        ratio = tau / step * (1.0 - decay);
+        decay = $exp(-span / tau);
+        ratio = tau / span * (1.0 - decay);
         new_weight = 1.0 - ratio;
         old_weight = ratio - decay;
     endfunction
 
     initial begin
-        real variance, tail;
+        real variance, tail, decay, new_weight, old_weight;
 
         newest = -1;
         comp_gain = param("fe_comp_gain");
@@ -92,13 +93,15 @@ module nikso_frontend
             $fatal(1, "front end: gain, pole, limit, delay or noise out of range in the parameter file");
         step = pad_step();
         random_state = seed_stream(1);
-        pole_weights(comp_tau, comp_decay, comp_new, comp_old);
-        pole_weights(amp_tau, amp_decay, amp_new, amp_old);
+        pole_weights(comp_tau, step / SUBSTEPS, comp_decay, comp_new, comp_old);
+        pole_weights(amp_tau, step / SUBSTEPS, amp_decay, amp_new, amp_old);
 
-        // Noise is a fresh sample at each step, scaled so that the comparator's pole carries
-        // fe_noise_v rms referred to the pad, which is what the front end's .noise integrates.
-        tail = comp_decay * comp_new + comp_old;
-        variance = comp_new * comp_new + tail * tail / (1.0 - comp_decay * comp_decay);
+        // Noise is a fresh sample at each pad step, linear between steps, scaled so that the
+        // comparator's pole carries fe_noise_v rms referred to the pad, which is what the front
+        // end's .noise integrates.
+        pole_weights(comp_tau, step, decay, new_weight, old_weight);
+        tail = decay * new_weight + old_weight;
+        variance = new_weight * new_weight + tail * tail / (1.0 - decay * decay);
         noise_sample_rms = noise_rms / $sqrt(variance);
 
         for (int i = 0; i < RING; i++) history[i] = 0.0;
@@ -107,6 +110,7 @@ module nikso_frontend
         comp_drive_old = 0.0;
         amp_state = 0.0;
         amp_drive_old = 0.0;
+        input_old = 0.0;
         next_step = 0;
         pad_last = PADP - PADN;
         common_last = (PADP + PADN) / 2.0;
@@ -114,22 +118,28 @@ module nikso_frontend
         ready = 1;
     end
 
+    // The stages limit between their poles, so a drive linear over a pad step is not linear
+    // at their outputs. Substeps keep the sampler input within a fraction of a mV of a
+    // pad step half as long, at no cost in simulator time steps.
     function automatic void compute_step(real differential, real common_mode);
-        real u, drive;
+        real input_new, u, drive;
         check_operating_point(common_mode);
+        input_new = differential - centre + noise_sample_rms * gauss(random_state);
+        for (int k = 1; k <= SUBSTEPS; k++) begin
+            // comparator
+            u = input_old + (input_new - input_old) * k / SUBSTEPS + polarity * half_window;
+            drive = comp_limit * $tanh(comp_gain * u / comp_limit);
+            comp_state = comp_decay * comp_state + comp_new * drive + comp_old * comp_drive_old;
+            comp_drive_old = drive;
+            if (comp_state > 0.0) polarity = 1;
+            else if (comp_state < 0.0) polarity = -1;
 
-        // comparator
-        u = differential - centre + polarity * half_window + noise_sample_rms * gauss(random_state);
-        drive = comp_limit * $tanh(comp_gain * u / comp_limit);
-        comp_state = comp_decay * comp_state + comp_new * drive + comp_old * comp_drive_old;
-        comp_drive_old = drive;
-        if (comp_state > 0.0) polarity = 1;
-        else if (comp_state < 0.0) polarity = -1;
-
-        // gain stage
-        drive = amp_limit * $tanh(amp_gain * comp_state / amp_limit);
-        amp_state = amp_decay * amp_state + amp_new * drive + amp_old * amp_drive_old;
-        amp_drive_old = drive;
+            // gain stage
+            drive = amp_limit * $tanh(amp_gain * comp_state / amp_limit);
+            amp_state = amp_decay * amp_state + amp_new * drive + amp_old * amp_drive_old;
+            amp_drive_old = drive;
+        end
+        input_old = input_new;
         out = EN ? amp_state : 0.0;
         history[int'(next_step) & (RING - 1)] = out;
         newest = next_step;
