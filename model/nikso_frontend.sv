@@ -146,11 +146,22 @@ module nikso_frontend
         next_step++;
     endfunction
 
+    // A delay shorter than a pad step can leave a sampler waiting for the step after its
+    // edge while the pads rest, and the next clock edge comes too late for its decision.
+    // Only then does the front end wake again one pad step after each clock edge.
+    event catch_up;
+
+    always @(CKD or CKE)
+        if (ready && delay < step) begin
+            #(step);
+            -> catch_up;
+        end
+
     // The pads are sampled on the grid n * step. The front end wakes when a pad moves and on
-    // every sampler clock edge, and never on a timer of its own, so it adds no time steps to
-    // the simulation. Steps before the present hold the pad as last seen, and a pad that moves
-    // on a grid time gives that step its new value.
-    always @(PADP or PADN or CKD or CKE) begin
+    // every sampler clock edge, and otherwise only for the catch-up above, so it adds few time
+    // steps to the simulation. Steps before the present hold the pad as last seen, and a pad
+    // that moves on a grid time gives that step its new value.
+    always @(PADP or PADN or CKD or CKE or catch_up) begin
         real position, differential, common_mode;
         longint grid;
         bit on_grid;

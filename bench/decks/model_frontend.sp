@@ -138,12 +138,13 @@ wrdata fe_step.txt pad comp out
 destroy all
 
 * DATA EDGES AT CODE 2
-* Pad edges of the data's size and slope, with single bits between long runs, set the large-signal
-* poles and delays of the comparator and the gain stage with the default hysteresis.
+* Pad edges of the data's size and slope set the large-signal poles and delay of the
+* comparator and the gain stage at the default hysteresis. After each long run comes a weak
+* single bit, which turns at 60 mV beyond the trip point as the channel's do, then a strong one.
 alter vh0 dc = 0
 alter vh1 dc = $supply
-alter @vsp[pwl] = [ 0 0.35 100p 0.35 140p 0.55 340p 0.55 380p 0.35 442.5p 0.35 482.5p 0.55 545p 0.55 585p 0.35 785p 0.35 825p 0.55 887.5p 0.55 927.5p 0.35 ]
-tran 0.25p 1100p
+alter @vsp[pwl] = [ 0 0.35 100p 0.35 140p 0.55 340p 0.55 385p 0.39 445p 0.55 545p 0.55 585p 0.35 647.5p 0.35 687.5p 0.55 750p 0.55 790p 0.35 990p 0.35 1035p 0.51 1095p 0.35 1195p 0.35 1235p 0.55 1297.5p 0.55 1337.5p 0.35 ]
+tran 0.25p 1450p
 let pad = v(padp) - v(padn)
 let comp = v(compp) - v(compn)
 let out = v(sampp) - v(sampn)
