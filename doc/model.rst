@@ -77,15 +77,20 @@ The sampler input is
    v_{out}(t) = y_2(t - D)
 
 with D = fe_delay_s, and 0 V while EN is low. The front end keeps the last 64 outputs for
-the samplers. It computes its steps when a pad moves and on every sampler clock edge, never
-on a timer of its own, so it adds no time steps to the simulation. A step at which the pad
-has not moved takes the value last seen.
+the samplers. It computes its steps when a pad moves and on every sampler clock edge. A step
+at which the pad has not moved takes the value last seen. When D is shorter than a pad step,
+a sampler may need the step after its own clock edge while the pads rest, and the next clock
+edge comes later than its decision time. Only then does the front end also wake one pad step
+after each clock edge, four extra time steps in each 8 GHz period.
 
 The front-end deck gives the stages' figures. The gains are the small-signal gains of the
 ``.ac`` at code 0, from the pads to the comparator outputs (compp − compn) and to the sampler
 inputs. Each limit is half the spread of the stage's DC transfer over ±250 mV at the pads.
 The poles and the delay come from a transient at hysteresis code 2 with pad edges of the
-data's size and slope, single bits between long runs. The comparator's pole is the one for
+data's size and slope: long runs at ±100 mV, each followed by a weak single bit that turns
+60 mV past the trip point, as the channel's single bits do, and by a strong one. Without the
+weak bits the gain stage's pole came out at 10 ps, and the eye at tt was 13% higher than the
+transistors'. The comparator's pole is the one for
 which the model's comparator, driven by the measured pad, best follows the measured
 comparator output, with no delay of its own. A delay fitted beside it took up the lag of the
 regeneration at full overdrive and put the crossings of weak bits early, which opened the
@@ -249,8 +254,9 @@ UI/4       0.597       0.73        −0.48 mean, 1.77 rms, 3.41 worst
 =========  ==========  ==========  ===================================
 
 The simulation's cost is in its time steps rather than in the arithmetic, so the front end
-and the samplers add none of their own: the front end computes on pad moves and clock-buffer
-edges, and a sampler decides inside the time step of its clock edge. At UI/8 a period of
+and the samplers add almost none of their own: the front end computes on pad moves and
+clock-buffer edges (and one pad step after each edge when D is shorter than a pad step), and
+a sampler decides inside the time step of its clock edge. At UI/8 a period of
 the 8 GHz clock has 16 pad steps, which also carry the bench clocks, and four clock-buffer
 edges. The Verilator build uses ``-O2``, which ran about 40% faster than its default ``-Os``.
 

@@ -144,7 +144,7 @@ destroy all
 alter vh0 dc = 0
 alter vh1 dc = $supply
 alter @vsp[pwl] = [ 0 0.35 100p 0.35 140p 0.55 340p 0.55 385p 0.39 445p 0.55 545p 0.55 585p 0.35 647.5p 0.35 687.5p 0.55 750p 0.55 790p 0.35 990p 0.35 1035p 0.51 1095p 0.35 1195p 0.35 1235p 0.55 1297.5p 0.55 1337.5p 0.35 ]
-tran 0.25p 1450p
+tran 0.5p 1450p
 let pad = v(padp) - v(padn)
 let comp = v(compp) - v(compn)
 let out = v(sampp) - v(sampn)
