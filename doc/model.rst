@@ -87,12 +87,11 @@ The front-end deck gives the stages' figures. The gains are the small-signal gai
 ``.ac`` at code 0, from the pads to the comparator outputs (compp − compn) and to the sampler
 inputs. Each limit is half the spread of the stage's DC transfer over ±250 mV at the pads.
 The poles and the delay come from a transient at hysteresis code 2 with pad edges of the
-data's size and slope: long runs at ±100 mV, each followed by a weak single bit that turns
-60 mV past the trip point, as the channel's single bits do, and by a strong one. Without the
-weak bits the gain stage's pole came out at 10 ps, and the eye at tt was 13% higher than the
-transistors'. The comparator's pole is the one for
-which the model's comparator, driven by the measured pad, best follows the measured
-comparator output, with no delay of its own. A delay fitted beside it took up the lag of the
+data's size and slope: a long run at ±100 mV, a weak single bit that turns 60 mV past the
+trip point, as the channel's single bits do, and a full-swing single bit. With full-swing
+single bits alone the gain stage's pole came out at 10 ps and the eye at tt was 13% higher
+than the transistors'. With weak ones alone it came out at 17 ps and the eye was 14% lower. The comparator's pole is the one for which the model's comparator, driven
+by the measured pad, best follows the measured comparator output, with no delay of its own. A delay fitted beside it took up the lag of the
 regeneration at full overdrive and put the crossings of weak bits early, which opened the
 width to 0.73 UI. The gain stage's pole and D are then fitted from the model's comparator
 output to the measured sampler input. fe_tau_s stays the single pole of the small step at

@@ -139,12 +139,12 @@ destroy all
 
 * DATA EDGES AT CODE 2
 * Pad edges of the data's size and slope set the large-signal poles and delay of the
-* comparator and the gain stage at the default hysteresis. After each long run comes a weak
-* single bit, which turns at 60 mV beyond the trip point as the channel's do, then a strong one.
+* comparator and the gain stage at the default hysteresis: a long run, a weak single bit that
+* turns 60 mV past the trip point as the channel's single bits do, and a full-swing one.
 alter vh0 dc = 0
 alter vh1 dc = $supply
-alter @vsp[pwl] = [ 0 0.35 100p 0.35 140p 0.55 340p 0.55 385p 0.39 445p 0.55 545p 0.55 585p 0.35 647.5p 0.35 687.5p 0.55 750p 0.55 790p 0.35 990p 0.35 1035p 0.51 1095p 0.35 1195p 0.35 1235p 0.55 1297.5p 0.55 1337.5p 0.35 ]
-tran 0.5p 1450p
+alter @vsp[pwl] = [ 0 0.35 100p 0.35 140p 0.55 340p 0.55 385p 0.39 445p 0.55 545p 0.55 585p 0.35 647.5p 0.35 687.5p 0.55 750p 0.55 790p 0.35 ]
+tran 0.5p 950p
 let pad = v(padp) - v(padn)
 let comp = v(compp) - v(compn)
 let out = v(sampp) - v(sampn)
