@@ -97,6 +97,29 @@ width to 0.73 UI. The gain stage's pole and D are then fitted from the model's c
 output to the measured sampler input. fe_tau_s stays the single pole of the small step at
 code 0, which the budget uses for the edge slope.
 
+We compared the model's eye at the sampler inputs with the transistor front end's at each
+corner. The model ran ``model_run.eye()`` on 400 PRBS7 bits from 5.5 ns at hysteresis code 2,
+interpolator code and trims 0, with the front-end figures of ``bench/decks/model_frontend.sp``
+and the channel pulse of ``bench/decks/model_channel.sp`` at the corner. The transistors
+ran ``python3 bench/frontend_eye.py --corner C`` (driver, channel, pads, front end and four
+clocked samplers, 155 bits folded). The pad eyes agree within 4 mV and 0.016 UI.
+
+=======  ==============  ====================  ============
+Corner   Model (mV, UI)  Transistors (mV, UI)  Error (%, %)
+=======  ==============  ====================  ============
+tt       617, 0.656      599, 0.672            +3.1, −2.3
+ss_hot   520, 0.625      571, 0.578            −8.9, +8.1
+ss_cold  656, 0.656      615, 0.672            +6.8, −2.3
+ff_cold  624, 0.688      553, 0.703            +12.9, −2.2
+=======  ==============  ====================  ============
+
+The one-stage model gave 598 mV and 0.50 UI at tt. The height error that remains has two
+parts of opposite sign. The comparator's regeneration at code 2 is not a pole, and the
+model's comparator eye is 0.27 to 0.38 V where the transistors' is 0.41 to 0.72 V. The model's
+gain stage, driven by the measured comparator output, opens the eye by 6 to 19% more than the
+transistors' gain stage, whose outputs' common mode falls by about 110 mV in each transition.
+The two cancel at tt and leave ff_cold 13% high.
+
 Sampler
 ~~~~~~~
 
