@@ -114,10 +114,11 @@ ff_cold  624, 0.688      553, 0.703            +12.9, −2.2
 =======  ==============  ====================  ============
 
 The one-stage model gave 598 mV and 0.50 UI at tt. The height error that remains has two
-parts of opposite sign. The comparator's regeneration at code 2 is not a pole, and the
-model's comparator eye is 0.27 to 0.38 V where the transistors' is 0.41 to 0.72 V. The model's
-gain stage, driven by the measured comparator output, opens the eye by 6 to 19% more than the
-transistors' gain stage, whose outputs' common mode falls by about 110 mV in each transition.
+parts of opposite sign, which we found with the model's two stages computed in Python at
+1 ps on the waveforms of the transistor runs. The comparator's regeneration at code 2 is not
+a pole, and the model's comparator eye, driven by the measured pad, is 0.27 to 0.38 V where
+the transistors' is 0.41 to 0.72 V. The model's gain stage, driven by the measured
+comparator output, opens the eye by 6 to 19% more than the transistors' gain stage, whose outputs' common mode falls by about 110 mV in each transition.
 The two cancel at tt and leave ff_cold 13% high.
 
 Sampler
