@@ -32,9 +32,11 @@ nikso_deser         1:4 shift register on CKD and output register on CK2G
 Front end
 ~~~~~~~~~
 
-The pads are read on a grid of ``+pad_step_ps`` (7.8125 ps, UI/8, by default), the grid on
-which the testbench writes them. Between grid points the pad is taken as linear. At grid
-step n the pad-referred input is
+The front end is the comparator followed by the gain stage, each a limiting differential pair
+into its load pole, with the hysteresis on the comparator. The pads are read on a grid of
+``+pad_step_ps`` (7.8125 ps, UI/8, by default), the grid on which the testbench writes them.
+Between grid points the pad is taken as linear. At grid step n the comparator's pad-referred
+input is
 
 .. math::
 
@@ -42,29 +44,82 @@ step n the pad-referred input is
 
 where c = fe_offset_v + k · trimc_step_v is the window centre for the signed comparator
 code k (TRIMC7 sign, TRIMC6..0 magnitude), W = fe_windowH_v for hysteresis code H, plus the
-magnitude of k times trimc_widen_v for H > 0, s is the sign of the pole's state (the positive
-feedback of the cross-coupled pair) and g_n a seeded unit Gaussian. The feedback term places
-the trip points at the pad at exactly c ± W/2.
+magnitude of k times trimc_widen_v for H > 0, s is the sign of the comparator's output (the
+positive feedback of the cross-coupled pair) and g_n a seeded unit Gaussian. The feedback
+term places the trip points at the pad at exactly c ± W/2.
 
-The single pole is updated exactly for an input that is linear over the step h:
-
-.. math::
-
-   y_n = e^{-h/\tau} y_{n-1} + (1 - a)\,x_n + (a - e^{-h/\tau})\,x_{n-1},
-   \qquad a = \frac{\tau}{h}\left(1 - e^{-h/\tau}\right)
-
-with τ = fe_tau_s. The noise sample rms σ_s is chosen so that the pole's output carries
-fe_noise_v rms, the integral of the front end's ``.noise`` over fe_noise_bw_hz. The
-sampler input is
+Each stage limits its drive and then filters it through its pole:
 
 .. math::
 
-   v_{out}(t) = L \tanh\left(\frac{G\,y(t - D)}{L}\right)
+   d_{1,n} = L_1 \tanh\left(\frac{G_1\,x_n}{L_1}\right), \qquad
+   d_{2,n} = L_2 \tanh\left(\frac{G_2\,y_{1,n}}{L_2}\right)
 
-with G = fe_gain, L = fe_limit_v and D = fe_delay_s, and 0 V while EN is low. The front end
-keeps the last 64 outputs for the samplers. It computes its steps when a pad moves and on
-every sampler clock edge, never on a timer of its own, so it adds no time steps to the
-simulation. A step at which the pad has not moved takes the value last seen.
+.. math::
+
+   y_{i,n} = e^{-h/\tau_i} y_{i,n-1} + (1 - a_i)\,d_{i,n} + (a_i - e^{-h/\tau_i})\,d_{i,n-1},
+   \qquad a_i = \frac{\tau_i}{h}\left(1 - e^{-h/\tau_i}\right)
+
+with G_1 = fe_comp_gain, L_1 = fe_comp_limit_v, τ_1 = fe_comp_tau_s for the comparator and
+G_2 = fe_gain / fe_comp_gain, L_2 = fe_limit_v, τ_2 = fe_amp_tau_s for the gain stage. The
+update is exact for a drive that is linear over the step h. Because each stage limits between
+the poles, h is a quarter of the pad step, with the pad input linear across the four
+substeps and the hysteresis side updated at each. Limiting ahead of the pole, as
+the pair's tail current does, keeps the pad's crossing times and lets the pole add only the
+inter-symbol interference of a limited swing. A single pole ahead of one limit spread the
+crossings of the full pad swing and closed the eye's width to 0.50 UI where the transistors
+give 0.67 UI. The noise sample rms σ_s is chosen so that the comparator's pole carries
+fe_noise_v rms at the pad, the integral of the front end's ``.noise`` over fe_noise_bw_hz.
+The sampler input is
+
+.. math::
+
+   v_{out}(t) = y_2(t - D)
+
+with D = fe_delay_s, and 0 V while EN is low. The front end keeps the last 64 outputs for
+the samplers. It computes its steps when a pad moves and on every sampler clock edge. A step
+at which the pad has not moved takes the value last seen. When D is shorter than a pad step,
+a sampler may need the step after its own clock edge while the pads rest, and the next clock
+edge comes later than its decision time. Only then does the front end also wake one pad step
+after each clock edge, four extra time steps in each 8 GHz period.
+
+The front-end deck gives the stages' figures. The gains are the small-signal gains of the
+``.ac`` at code 0, from the pads to the comparator outputs (compp − compn) and to the sampler
+inputs. Each limit is half the spread of the stage's DC transfer over ±250 mV at the pads.
+The poles and the delay come from a transient at hysteresis code 2 with pad edges of the
+data's size and slope: a long run at ±100 mV, a weak single bit that turns 60 mV past the
+trip point, as the channel's single bits do, and a full-swing single bit. With full-swing
+single bits alone the gain stage's pole came out at 10 ps and the eye at tt was 13% higher
+than the transistors'. With weak ones alone it came out at 17 ps and the eye was 14% lower. The comparator's pole is the one for which the model's comparator, driven
+by the measured pad, best follows the measured comparator output, with no delay of its own. A delay fitted beside it took up the lag of the
+regeneration at full overdrive and put the crossings of weak bits early, which opened the
+width to 0.73 UI. The gain stage's pole and D are then fitted from the model's comparator
+output to the measured sampler input. fe_tau_s stays the single pole of the small step at
+code 0, which the budget uses for the edge slope.
+
+We compared the model's eye at the sampler inputs with the transistor front end's at each
+corner. The model ran ``model_run.eye()`` on 400 PRBS7 bits from 5.5 ns at hysteresis code 2,
+interpolator code and trims 0, with the front-end figures of ``bench/decks/model_frontend.sp``
+and the channel pulse of ``bench/decks/model_channel.sp`` at the corner. The transistors
+ran ``python3 bench/frontend_eye.py --corner C`` (driver, channel, pads, front end and four
+clocked samplers, 155 bits folded). The pad eyes agree within 4 mV and 0.016 UI.
+
+=======  ==============  ====================  ============
+Corner   Model (mV, UI)  Transistors (mV, UI)  Error (%, %)
+=======  ==============  ====================  ============
+tt       617, 0.656      599, 0.672            +3.1, −2.3
+ss_hot   520, 0.625      571, 0.578            −8.9, +8.1
+ss_cold  656, 0.656      615, 0.672            +6.8, −2.3
+ff_cold  624, 0.688      553, 0.703            +12.9, −2.2
+=======  ==============  ====================  ============
+
+The one-stage model gave 598 mV and 0.50 UI at tt. The height error that remains has two
+parts of opposite sign, which we found with the model's two stages computed in Python at
+1 ps on the waveforms of the transistor runs. The comparator's regeneration at code 2 is not
+a pole, and the model's comparator eye, driven by the measured pad, is 0.27 to 0.38 V where
+the transistors' is 0.41 to 0.72 V. The model's gain stage, driven by the measured
+comparator output, opens the eye by 6 to 19% more than the transistors' gain stage, whose outputs' common mode falls by about 110 mV in each transition.
+The two cancel at tt and leave ff_cold 13% high.
 
 Sampler
 ~~~~~~~
@@ -113,10 +168,14 @@ Parameters
 ==================  =====  ===========================================================
 Name                Unit   Used by
 ==================  =====  ===========================================================
-fe_gain             V/V    front end, G
-fe_tau_s            s      front end, pole τ
-fe_limit_v          V      front end, limit L
+fe_gain             V/V    front end, small-signal gain G_1 G_2 at code 0
+fe_comp_gain        V/V    comparator, gain G_1 at code 0
+fe_comp_limit_v     V      comparator, limit L_1
+fe_comp_tau_s       s      comparator, pole τ_1
+fe_amp_tau_s        s      gain stage, pole τ_2
+fe_limit_v          V      gain stage, limit L_2
 fe_delay_s          s      front end, delay D
+fe_tau_s            s      budget only, single pole of the small step
 fe_offset_v         V      front end, trip point at code 0
 fe_window0_v..3_v   V      front end, window W of each hysteresis code
 fe_noise_v          V      front end, rms noise at the pad
@@ -218,8 +277,9 @@ UI/4       0.597       0.73        −0.48 mean, 1.77 rms, 3.41 worst
 =========  ==========  ==========  ===================================
 
 The simulation's cost is in its time steps rather than in the arithmetic, so the front end
-and the samplers add none of their own: the front end computes on pad moves and clock-buffer
-edges, and a sampler decides inside the time step of its clock edge. At UI/8 a period of
+and the samplers add almost none of their own: the front end computes on pad moves and
+clock-buffer edges (and one pad step after each edge when D is shorter than a pad step), and
+a sampler decides inside the time step of its clock edge. At UI/8 a period of
 the 8 GHz clock has 16 pad steps, which also carry the bench clocks, and four clock-buffer
 edges. The Verilator build uses ``-O2``, which ran about 40% faster than its default ``-Os``.
 
