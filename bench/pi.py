@@ -37,6 +37,13 @@ FRONT_END = ("nikso_term", "nikso_comp", "nikso_gain")
 # The slip run counts CK2G edges only. Its shift registers all move on CKD, away from the
 # divider's clock, so it leaves them out and saves a third of its devices.
 SLIP_DROPPED = FRONT_END + ("nikso_deser", "nikso_retime")
+# CK2G follows CKE alone, so the slip run also leaves out the data clock buffer and the
+# samplers and dummies on its outputs. The data slice stays for its load on the clocks,
+# the weight lines and NBIAS.
+DATA_CLOCKS = {"CKD", "CKDB"}
+# In the sweep every deserialiser shifts the same static decision on the same clocks, so one
+# copy with four times the fins and wire load stands for all four, 228 devices fewer.
+DESER = "nikso_deser"
 FIRING = {"de": ("ckdb", -1), "ee": ("ckeb", -1), "do": ("ckd", -1), "eo": ("cke", -1)}
 CLOCKS = ("ckd", "ckdb", "cke", "ckeb")
 SLICES = {"data": ("pidp", "pidn"), "edge": ("piep", "pien")}
@@ -76,6 +83,47 @@ def replace_subckt(netlist_text, name, new_text):
     return pattern.sub(lambda _: new_text.strip(), netlist_text, count=1)
 
 
+def scaled_cell(netlist_text, name, factor):
+    """A copy of a cell with every transistor's fins and every capacitor times factor.
+
+    A BSIM-CMG device of k times the fins behaves as k devices in parallel, so the copy loads
+    its nets as factor instances of the cell on the same nets would.
+    """
+    header, body = subckt_body(netlist_text, name)
+    lines = [" ".join(header[:1] + [f"{name}_x{factor}"] + header[2:])]
+    for line in body:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0][0].upper()
+        if head == "N":
+            device = line.partition("$")[0].rstrip()
+            fins = re.search(r"nfin=(\d+)", device)
+            if not fins:
+                raise BenchError(f"{name}: device {words[0]} has no nfin")
+            line = device[:fins.start()] + f"nfin={int(fins.group(1)) * factor}" + device[fins.end():]
+        elif head == "C" and len(words) == 4:
+            value = words[3][1:-1] if words[3].startswith("{") else words[3]
+            line = " ".join(words[:3] + [f"{{{factor}*({value})}}"])
+        else:
+            raise BenchError(f"{name}: cannot scale the line {line.strip()!r}")
+        lines.append(line)
+    return "\n".join(lines) + f"\n.ends {name}_x{factor}\n"
+
+
+def merged_deserialisers(lines):
+    """The deserialiser instances as one scaled instance on the first one's nets, and their count."""
+    lines = [line for line in lines if line.split() and not line.startswith("*")]
+    found = [line.split() for line in lines if line.split()[-1].lower() == DESER]
+    if not found:
+        raise BenchError("nikso_rx holds no deserialiser")
+    if len({tuple(words[2:4]) for words in found}) != 1:
+        raise BenchError("the deserialisers do not share their clocks")
+    merged = ["XDESER"] + found[0][1:-1] + [f"{DESER}_x{len(found)}"]
+    rest = [line for line in lines if line.split()[-1].lower() != DESER]
+    return rest + [" ".join(merged)], len(found)
+
+
 def nets_of(line):
     words = line.split()
     head = words[0].lower()
@@ -89,7 +137,9 @@ def nets_of(line):
 def bench_slice(rx_text, keep_register, name):
     """nikso_rx without its front end, and without its code register unless asked.
 
-    With the register (the slip run) the deserialisers and the retiming flop go as well.
+    With the register (the slip run) the deserialisers, the retiming flop and every block on
+    the data clocks go as well.
+    Without it (the sweep) the deserialisers become one scaled copy on the first one's nets.
 
     The sampler inputs, the weight lines, the interpolator outputs and the clocks become ports.
     Wire caps of nets that no device touches any more go with the removed blocks.
@@ -103,12 +153,17 @@ def bench_slice(rx_text, keep_register, name):
             continue
         if words[0].lower().startswith("x") and words[-1].lower() in dropped:
             continue
+        if keep_register and words[0].lower().startswith("x") and DATA_CLOCKS & {
+                net.upper() for net in nets_of(line)}:
+            continue
         kept.append(line)
+    if not keep_register:
+        kept, _ = merged_deserialisers(kept)
     used = {net.upper() for line in kept if not line.split()[0].upper().startswith("CW_")
             for net in nets_of(line)}
     kept = [line for line in kept
             if not line.split()[0].upper().startswith("CW_") or line.split()[1].upper() in used]
-    exposed = list(EXPOSED)
+    exposed = [net for net in EXPOSED if not (keep_register and net in DATA_CLOCKS)]
     if not keep_register:
         exposed += [f"W{i}" for i in range(32)] + ["S0", "S1"]
     for net in exposed:
@@ -219,9 +274,15 @@ def code_pins(schedule, vdd, prefix):
     return "".join(lines)
 
 
-def outputs(ports):
-    wanted = re.compile(r"^(de|do|ee|eo)\d$|^ck2g$")
-    return "".join(f"c{port} {port} 0 1f\n" for port in (p.lower() for p in ports) if wanted.match(port))
+def outputs(ports, copies=1):
+    """1 fF on CK2G and on each word output, times the deserialisers that one output stands for."""
+    lines = []
+    for port in (port.lower() for port in ports):
+        if port == "ck2g":
+            lines.append(f"c{port} {port} 0 1f\n")
+        elif re.match(r"^(de|do|ee|eo)\d$", port):
+            lines.append(f"c{port} {port} 0 {copies}f\n")
+    return "".join(lines)
 
 
 def sweep_schedule(codes):
@@ -230,7 +291,7 @@ def sweep_schedule(codes):
     return [(0.0 if j == 0 else CODE_LEAD + (j - 1) * CODE_TIME, code) for j, code in enumerate(sequence)]
 
 
-def main_deck(slice_text, ports, vdd, codes, tstep):
+def main_deck(slice_text, ports, vdd, codes, tstep, copies):
     schedule = sweep_schedule(codes)
     stop = CODE_LEAD + (len(schedule) - 1) * CODE_TIME + TAIL
     saved = " ".join(f"v({net})" for net in CLOCKS + ("pidp", "pidn", "piep", "pien") + QUADRANT_GATES)
@@ -247,7 +308,7 @@ xclocks ck0 ck90 ck180 ck270 bench_clocks period={PERIOD * 1e12:g}p edge={CLOCK_
 * Each code holds {CODE_TIME * 1e12:g} ps and the sweep closes on code 0.
 {code_pins(schedule, vdd, "")}
 * SLICES, BUFFERS AND CLOCK LOADS
-{instance(ports, "pi_bench_sweep")}{outputs(ports)}
+{instance(ports, "pi_bench_sweep")}{outputs(ports, copies)}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -474,11 +535,12 @@ def run_bench(folder, header_text, netlist_text, vdd, codes, tstep, parts, seed=
     figures, cpu = {}, 0.0
     if "main" in parts:
         slice_text, ports = bench_slice(rx_text, False, "pi_bench_sweep")
-        cells = netlist_text
+        _, copies = merged_deserialisers(subckt_body(rx_text, "nikso_rx")[1])
+        cells = netlist_text + "\n" + scaled_cell(netlist_text, DESER, copies)
         if seed is not None:
-            cells, slice_text = seeded_slices(netlist_text, slice_text, seed)
+            cells, slice_text = seeded_slices(cells, slice_text, seed)
         figures["devices_sweep"] = count_devices(cells + "\n" + slice_text, "pi_bench_sweep")
-        text, schedule, stop = main_deck(slice_text, ports, vdd, codes, tstep)
+        text, schedule, stop = main_deck(slice_text, ports, vdd, codes, tstep, copies)
         data, used = simulate("sweep", text, folder, header_text, cells, stop)
         cpu += used
         swept, phases = sweep_figures(data, schedule, vdd)

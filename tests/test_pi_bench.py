@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -21,15 +22,67 @@ def test_sweep_slice_drops_front_end_and_register():
     instances = [line.split()[-1] for line in text.splitlines() if line.startswith("X")]
     assert "nikso_picode" not in instances and "nikso_comp" not in instances
     assert instances.count("nikso_pi") == 2 and instances.count("nikso_sampler") == 4
-    assert instances.count("nikso_deser") == 4 and "nikso_div4" in instances
+    assert instances.count("nikso_deser_x4") == 1 and "nikso_deser" not in instances
+    assert "nikso_div4" in instances and "nikso_retime" in instances
     assert "W31" in ports and "PIW0" not in ports and "PADP" not in ports
     assert "CW_COMPP" not in text and "CW_CKEB" in text and "CW_W0" in text
+
+
+def test_sweep_slice_merges_the_deserialisers_on_the_first_ones_nets():
+    text, ports = pi.bench_slice(RX, False, "sweep")
+    merged = [line.split() for line in text.splitlines() if line.endswith("nikso_deser_x4")]
+    assert merged == [["XDESER", "QDE", "CKD", "CK2G", "DE0", "DE1", "DE2", "DE3", "VDD", "VSS",
+                       "nikso_deser_x4"]]
+    assert "DO0" not in ports and "EE0" not in ports and "DE3" in ports
+    assert "cde0 de0 0 4f" in pi.outputs(ports, 4) and "cck2g ck2g 0 1f" in pi.outputs(ports, 4)
+
+
+def test_merged_deserialisers_need_shared_clocks():
+    lines = ["XA DA CKD CK2G A0 A1 A2 A3 VDD VSS nikso_deser",
+             "XB DB CKDB CK2G B0 B1 B2 B3 VDD VSS nikso_deser"]
+    with pytest.raises(pi.BenchError):
+        pi.merged_deserialisers(lines)
+    merged, copies = pi.merged_deserialisers(lines[:1] + [lines[0].replace("XA DA", "XB DB")])
+    assert copies == 2 and merged[-1].split()[-1] == "nikso_deser_x2"
+
+
+def test_scaled_cell_multiplies_fins_and_capacitors():
+    netlist = (".subckt c A B VDD VSS\nN1 A B VSS VSS nmos_lvt l=21n nfin=3 $ three\n"
+               "CW_A A VSS {0.15f*wire_scale}\nC2 B VSS 2f\n.ends c\n")
+    scaled = pi.scaled_cell(netlist, "c", 4).splitlines()
+    assert scaled[0] == ".subckt c_x4 A B VDD VSS"
+    assert scaled[1] == "N1 A B VSS VSS nmos_lvt l=21n nfin=12"
+    assert scaled[2] == "CW_A A VSS {4*(0.15f*wire_scale)}" and scaled[3] == "C2 B VSS {4*(2f)}"
+    with pytest.raises(pi.BenchError):
+        pi.scaled_cell(netlist.replace("C2 B VSS 2f", "R2 B VSS 1k"), "c", 4)
+    with pytest.raises(pi.BenchError):
+        pi.scaled_cell(netlist.replace(" nfin=3", ""), "c", 4)
+
+
+def test_scaled_deserialiser_has_four_times_the_clock_fins():
+    netlist = (ROOT / "spice" / "nikso_deser.sp").read_text()
+
+    def clock_fins(text, cell):
+        _, body = pi.subckt_body(text, cell)
+        return sum(int(re.search(r"nfin=(\d+)", line).group(1)) for line in body
+                   if line.startswith("N") and line.split()[2] == "CK")
+
+    assert clock_fins(pi.scaled_cell(netlist, "nikso_deser", 4), "nikso_deser_x4") == \
+        4 * clock_fins(netlist, "nikso_deser") == 80
 
 
 def test_slip_slice_keeps_the_register():
     text, ports = pi.bench_slice(RX, True, "slip")
     assert "nikso_picode" in text and "PIW0" in ports and "W0" not in ports
     assert "nikso_div4" in text and "nikso_deser" not in text and "DE0" not in ports
+
+
+def test_slip_slice_leaves_out_the_data_clocks():
+    text, ports = pi.bench_slice(RX, True, "slip")
+    instances = [line.split()[0] for line in text.splitlines() if line.startswith("X")]
+    assert "XCKE" in instances and "XPID" in instances and "XSEO" in instances
+    assert not {"XCKD", "XSDE", "XSDO", "XLDD", "XLDB"} & set(instances)
+    assert "CKD" not in ports and "CKDB" not in ports and "CW_CKD " not in text
 
 
 def test_bench_slice_fails_when_a_clock_net_is_gone():
