@@ -16,6 +16,7 @@ import clock_phase  # noqa: E402
 import deck  # noqa: E402
 import interpolator_code  # noqa: E402
 import measure  # noqa: E402
+import parallel_cells  # noqa: E402
 
 ROOT = deck.ROOT
 PERIOD = 125e-12
@@ -81,34 +82,6 @@ def replace_subckt(netlist_text, name, new_text):
     if not pattern.search(netlist_text):
         raise BenchError(f"subcircuit {name} not found in the netlist")
     return pattern.sub(lambda _: new_text.strip(), netlist_text, count=1)
-
-
-def scaled_cell(netlist_text, name, factor):
-    """A copy of a cell with every transistor's fins and every capacitor times factor.
-
-    A BSIM-CMG device of k times the fins behaves as k devices in parallel, so the copy loads
-    its nets as factor instances of the cell on the same nets would.
-    """
-    header, body = subckt_body(netlist_text, name)
-    lines = [" ".join(header[:1] + [f"{name}_x{factor}"] + header[2:])]
-    for line in body:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0][0].upper()
-        if head == "N":
-            device = line.partition("$")[0].rstrip()
-            fins = re.search(r"nfin=(\d+)", device)
-            if not fins:
-                raise BenchError(f"{name}: device {words[0]} has no nfin")
-            line = device[:fins.start()] + f"nfin={int(fins.group(1)) * factor}" + device[fins.end():]
-        elif head == "C" and len(words) == 4:
-            value = words[3][1:-1] if words[3].startswith("{") else words[3]
-            line = " ".join(words[:3] + [f"{{{factor}*({value})}}"])
-        else:
-            raise BenchError(f"{name}: cannot scale the line {line.strip()!r}")
-        lines.append(line)
-    return "\n".join(lines) + f"\n.ends {name}_x{factor}\n"
 
 
 def merged_deserialisers(lines):
@@ -536,7 +509,7 @@ def run_bench(folder, header_text, netlist_text, vdd, codes, tstep, parts, seed=
     if "main" in parts:
         slice_text, ports = bench_slice(rx_text, False, "pi_bench_sweep")
         _, copies = merged_deserialisers(subckt_body(rx_text, "nikso_rx")[1])
-        cells = netlist_text + "\n" + scaled_cell(netlist_text, DESER, copies)
+        cells = netlist_text + "\n" + parallel_cells.scaled_cell(netlist_text, DESER, copies)
         if seed is not None:
             cells, slice_text = seeded_slices(cells, slice_text, seed)
         figures["devices_sweep"] = count_devices(cells + "\n" + slice_text, "pi_bench_sweep")

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "bench" / "lib"))
 import interpolator_code  # noqa: E402
+import parallel_cells  # noqa: E402
 import pi  # noqa: E402
 
 RX = (ROOT / "spice" / "nikso_rx.sp").read_text()
@@ -46,19 +47,6 @@ def test_merged_deserialisers_need_shared_clocks():
     assert copies == 2 and merged[-1].split()[-1] == "nikso_deser_x2"
 
 
-def test_scaled_cell_multiplies_fins_and_capacitors():
-    netlist = (".subckt c A B VDD VSS\nN1 A B VSS VSS nmos_lvt l=21n nfin=3 $ three\n"
-               "CW_A A VSS {0.15f*wire_scale}\nC2 B VSS 2f\n.ends c\n")
-    scaled = pi.scaled_cell(netlist, "c", 4).splitlines()
-    assert scaled[0] == ".subckt c_x4 A B VDD VSS"
-    assert scaled[1] == "N1 A B VSS VSS nmos_lvt l=21n nfin=12"
-    assert scaled[2] == "CW_A A VSS {4*(0.15f*wire_scale)}" and scaled[3] == "C2 B VSS {4*(2f)}"
-    with pytest.raises(pi.BenchError):
-        pi.scaled_cell(netlist.replace("C2 B VSS 2f", "R2 B VSS 1k"), "c", 4)
-    with pytest.raises(pi.BenchError):
-        pi.scaled_cell(netlist.replace(" nfin=3", ""), "c", 4)
-
-
 def test_scaled_deserialiser_has_four_times_the_clock_fins():
     netlist = (ROOT / "spice" / "nikso_deser.sp").read_text()
 
@@ -67,7 +55,7 @@ def test_scaled_deserialiser_has_four_times_the_clock_fins():
         return sum(int(re.search(r"nfin=(\d+)", line).group(1)) for line in body
                    if line.startswith("N") and line.split()[2] == "CK")
 
-    assert clock_fins(pi.scaled_cell(netlist, "nikso_deser", 4), "nikso_deser_x4") == \
+    assert clock_fins(parallel_cells.scaled_cell(netlist, "nikso_deser", 4), "nikso_deser_x4") == \
         4 * clock_fins(netlist, "nikso_deser") == 80
 
 
