@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import deck  # noqa: E402
 import mismatch_cells  # noqa: E402
+import parallel_cells  # noqa: E402
 import window  # noqa: E402
 
 ROOT = deck.ROOT
@@ -36,6 +37,10 @@ IDLE_NOISE = 1e-3             # differential rms at the pads
 IDLE_NOISE_STEP = 31.25e-12   # two noise samples a UI
 IDLE_STEP = "3p"              # 5p stops at ff_cold, and moved no decision against 2p at tt
 IDLE_SEED = 2026
+# Samplers held in reset on CKHOLD are identical static loads on the same nets, so each group
+# is one sampler of that many times the fins.
+HELD_WINDOW = 4
+HELD_IDLE = 2
 
 
 class BenchError(RuntimeError):
@@ -73,9 +78,8 @@ xgain{tag} compp{tag} compn{tag} sampp{tag} sampn{tag} pbias{tag} vdd 0 {gain}
     for net in ("ct", "compp", "compn", "sampp", "sampn", "nbias", "pbias"):
         text += f"cw{net}{tag} {net}{tag} 0 {{0.15f*wire_scale}}\n"
     if samplers:
-        for name in ("de", "ee", "do", "eo"):
-            text += (f"xs{name}{tag} sampp{tag} sampn{tag} ckhold q{name}{tag} qb{name}{tag} "
-                     f"0 0 0 0 0 0 vdd 0 nikso_sampler\n")
+        text += (f"xsheld{tag} sampp{tag} sampn{tag} ckhold qheld{tag} qbheld{tag} "
+                 f"0 0 0 0 0 0 vdd 0 nikso_sampler_x{HELD_WINDOW}\n")
     return text
 
 
@@ -245,12 +249,12 @@ rckhold ckhold_src ckhold 1k
 
 * SAMPLERS AND THEIR FLOP LOAD
 xsde samppn sampnn ckdb qde qbde 0 0 0 0 0 0 vdd 0 nikso_sampler
-xsee samppn sampnn ckhold qee qbee 0 0 0 0 0 0 vdd 0 nikso_sampler
 xsdo samppn sampnn ckd qdo qbdo 0 0 0 0 0 0 vdd 0 nikso_sampler
-xseo samppn sampnn ckhold qeo qbeo 0 0 0 0 0 0 vdd 0 nikso_sampler
+* both edge samplers held in reset
+xsheld samppn sampnn ckhold qheld qbheld 0 0 0 0 0 0 vdd 0 nikso_sampler_x{HELD_IDLE}
 """
-    for name in ("de", "ee", "do", "eo"):
-        text += f"cq{name} q{name} 0 1f\ncqb{name} qb{name} 0 1f\n"
+    for name, copies in (("de", 1), ("do", 1), ("held", HELD_IDLE)):
+        text += f"cq{name} q{name} 0 {copies}f\ncqb{name} qb{name} 0 {copies}f\n"
     return text + f"""
 .control
 set wr_singlescale
@@ -315,6 +319,8 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False)
     missing = [cell for cell in CELLS if cell not in found]
     if missing:
         raise BenchError("netlist lacks " + ", ".join(missing))
+    netlist_text += "".join(parallel_cells.scaled_cell(netlist_text, "nikso_sampler", copies)
+                            for copies in (HELD_WINDOW, HELD_IDLE))
     seed_text = "".join(mismatch_cells.seeded_cells(netlist_text, SEEDED, seed, f"_s{seed}")
                         for seed in seeds)
     result = run("window", window_deck(vdd, seed_text, seeds), folder, header_text, netlist_text)
@@ -425,7 +431,7 @@ def main():
     try:
         figures = bench(folder, header_text, netlist_text, vdd, list(range(1, args.seeds + 1)),
                         idle=not args.no_idle, study=args.study)
-    except (BenchError, mismatch_cells.MismatchError) as exc:
+    except (BenchError, mismatch_cells.MismatchError, parallel_cells.ParallelError) as exc:
         print(f"hysteresis: {exc}", file=sys.stderr)
         return 1
     for name, value in figures.items():

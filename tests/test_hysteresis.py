@@ -38,3 +38,14 @@ def test_noise_between_samples_has_the_asked_rms():
 def test_missing_cell_fails(tmp_path):
     with pytest.raises(hysteresis.BenchError):
         hysteresis.bench(tmp_path, "* tt\n", ".subckt nikso_term A B C D\n.ends nikso_term\n", 0.7, [])
+
+
+def test_held_samplers_are_one_scaled_copy():
+    text = hysteresis.front_end("n", "nikso_comp", "nikso_gain", "nikso_bias")
+    samplers = [line.split()[-1] for line in text.splitlines() if line.startswith("xs")]
+    assert samplers == ["nikso_sampler_x4"]
+    assert "ckhold" in text and "nikso_sampler\n" not in text
+    idle = hysteresis.idle_deck(0.7, 1e-9)
+    clocked = [line.split()[3] for line in idle.splitlines() if line.startswith("xs")]
+    assert clocked == ["ckdb", "ckd", "ckhold"]
+    assert "nikso_sampler_x2" in idle and "cqheld qheld 0 2f" in idle and "cqde qde 0 1f" in idle
