@@ -419,8 +419,63 @@ block benches of our own ran beside it for its first 40 minutes). The lane costs
 slices (210 each). The offset bench costs 1,046 to 1,791 CPU seconds, most at ff_cold, where
 every seed needs the 3 ps step. The interpolator bench costs 1,517 to 1,665 CPU seconds and
 runs eight times, because the doubled-wire rows run at every corner. The faults run after
-every row, on cores that the last rows leave idle. The levers not yet taken are: loading the
-interpolator bench's data clock with the clock-pin devices of the deserialisers rather than
-the whole flops (about 280 devices fewer), one start-up shared by the lane's phase table and
-lane transients (about 30% of their simulated time), a code register of fewer devices a bit,
-and the cause of the offset bench's step failures at ff_cold.
+every row, on cores that the last rows leave idle. The levers not yet taken are one start-up
+shared by the lane's phase table and lane transients (about 30% of their simulated time) and
+a code register of fewer devices a bit.
+
+We then cut the interpolator and hysteresis benches by simulating identical instances once.
+In the interpolator sweep the samplers' inputs are static, so all four deserialisers shift
+the same decision on CKD and CK2G. One copy with four times the fins and wire load stands for
+them, since a BSIM-CMG device of four times the fins behaves as four in parallel (an inverter
+deck gave the same delays to all seven digits). The slip run counts CK2G edges, which follow
+CKE alone, so it now leaves out the data clock buffer and the samplers and dummies on CKD and
+CKDB. The hysteresis decks hold two or four samplers in reset on CKHOLD as static loads, and
+each group is now one sampler of that many times the fins, which takes the window and trim
+decks from 166 to 88 devices and the idle deck from 170 to 144.
+
+==========================  ==========  ==============  =============  =====================================
+Run                         Devices     Before (CPU s)  After (CPU s)  Figures against the run before
+==========================  ==========  ==============  =============  =====================================
+pi sweep, tt                970 to 742  1,127           885            every code's phase within 0.0004 deg
+pi slip run, tt             919 to 827  431             402            CK2G edges within 0.004 ps
+pi, tt                                  1,559           1,288          within 0.0004 deg and 0.0003% of duty
+pi, tt, doubled wires                   1,625 (CI)      1,272          every phase within 0.002 deg
+pi, ff_cold                             1,665 (CI)      1,223          every phase within 0.0007 deg
+pi, ff_cold, doubled wires              1,567 (CI)      1,239          every phase within 0.0003 deg
+hysteresis, tt              88 and 144  540             399            every figure the same
+hysteresis, ff_cold                     533 (CI)        423            every figure the same
+hysteresis fault, tt                    507 (CI)        384            every figure the same
+==========================  ==========  ==============  =============  =====================================
+
+The runs after the cuts are ``signoff sim signoff/nikso.toml pi --corner tt`` (and
+``--corner ff_cold``) and ``signoff sim signoff/nikso.toml hysteresis --corner tt`` (and
+``--corner ff_cold``) on this branch. The runs before marked CI come from the CI run of
+commit 24dca01, whose phase tables our run of commit 8ef69c7 at tt reproduced exactly. The
+other runs before are ``bench/pi.py`` and ``bench/hysteresis.py`` of commit 8ef69c7 on this
+machine, beside the runs after. With the fault's patch applied the hysteresis bench still
+gives a 7.65 mV window at the default code, which fails its row, as in the CI run.
+
+These levers moved a figure or saved nothing, and we left them out:
+
+- Clock-pin dummies of the same fins (``nikso_clkload``) in place of the sixteen shift flops
+  on CKD and the retiming flop on CKDB saved a third of the sweep's devices but moved every
+  DO phase by 1.0 deg and every DE phase by 0.34 deg (17 codes at tt). A gate tied to a rail
+  loads the clock more than the same fins inside a TSPC flop, whose stacked clock devices
+  only partly form a channel. CKE and CKEB carry such dummy banks in the slice, so their load
+  is likely heavier than CKD's by about that much, which the owner of the clock loads should
+  check against the quadrature error.
+- The divider on CKE as its buffer's fins in a dummy saved 7% of a 17-code sweep and moved
+  EO by 0.013 deg, but it leaves CK2G of the deserialisers' output register undriven. We
+  kept the divider.
+- A shorter start-up. In the CI run's slip runs CKE settles only about 2.9 ns after power-up
+  at ss_cold, and at tt the sweep's CKD phase still moves 0.08 deg between 3.4 and 3.9 ns.
+  Both start-ups stay as they were.
+- The offset bench at ff_cold. Gear stops at the first clock edges on a 4 ps or 5 ps step
+  (``Timestep too small`` after singular-matrix warnings at the trim varactors' internal
+  nodes), and 5 ps stops at tt as well. Trapezoidal integration runs on 4 ps but moved
+  seed 0's residuals by up to 1.7 mV and one sampler trim code against gear on 3 ps.
+  ``chgtol=1e-15`` lets gear run on 4 ps but costs as much as 3 ps (1,455 against 1,529
+  time points in the first 3 ns). Most of the offset bench's time points are set by its
+  largest step, and a sixth of its CPU (292 of 1,712 s at ff_cold) goes to DC sweeps whose
+  steps set the figures' resolution. The offset bench is unchanged, at 1,712 CPU seconds
+  at ff_cold (``bench/offset.py`` of commit 8ef69c7 on this machine).

@@ -112,6 +112,29 @@ row, so the last ten minutes use four cores. The lane, the offset bench at the s
 and cold corners and the interpolator bench each come near or past the 1,500 CPU seconds
 allowed to one run. The levers not yet taken are in `doc/failures.rst`.
 
+Since that run the interpolator sweep simulates its four deserialisers as one copy of four
+times the fins, the slip run leaves out the blocks on the data clocks, and the hysteresis
+decks simulate their samplers held in reset as one scaled sampler (see "CI time" in
+`doc/failures.rst`). No figure moved. These runs of the benches on this machine give the
+CPU seconds before and after, the runs after from `signoff sim signoff/nikso.toml BENCH
+--corner CORNER`.
+
+| Run | Devices after | Before (CPU s) | After (CPU s) |
+|---|---|---|---|
+| pi at tt | 742 and 827 | 1,559 (commit 8ef69c7) | 1,288 |
+| pi at tt, doubled wires | 742 and 827 | 1,625 (CI) | 1,272 |
+| pi at ff_cold | 742 and 827 | PIFFBEFORE | 1,223 |
+| pi at ff_cold, doubled wires | 742 and 827 | 1,567 (CI) | 1,239 |
+| hysteresis at tt | 88 and 144 | 540 (commit 8ef69c7) | 399 |
+| hysteresis at ff_cold | 88 and 144 | HYFFBEFORE | 423 |
+| hysteresis under the fault at tt | 88 and 144 | 507 (CI) | 384 |
+| offset at ff_cold, unchanged | about 190 | 1,712 (commit 8ef69c7) | |
+
+Against the CI run the interpolator bench saves 317 to 442 CPU seconds a run and the
+hysteresis bench 105 to 123. If the slow corners, which we did not rerun, save as much, that
+is about 2,900 and 900 CPU seconds over the eight runs of each, and the CI run would come to
+about 26,500 CPU seconds. The offset bench and the lane are as they were.
+
 ## Design
 
 The slice and its timing are described in `doc/slice.rst`: the port tables of every cell,
