@@ -443,7 +443,7 @@ pi, tt, doubled wires                   1,625 (CI)      1,272          every pha
 pi, ff_cold                             1,665 (CI)      1,223          every phase within 0.0007 deg
 pi, ff_cold, doubled wires              1,567 (CI)      1,239          every phase within 0.0003 deg
 hysteresis, tt              88 and 144  540             399            every figure the same
-hysteresis, ff_cold                     533 (CI)        423            every figure the same
+hysteresis, ff_cold                     597             423            every figure the same
 hysteresis fault, tt                    507 (CI)        384            every figure the same
 ==========================  ==========  ==============  =============  =====================================
 

@@ -123,10 +123,10 @@ CPU seconds before and after, the runs after from `signoff sim signoff/nikso.tom
 |---|---|---|---|
 | pi at tt | 742 and 827 | 1,559 (commit 8ef69c7) | 1,288 |
 | pi at tt, doubled wires | 742 and 827 | 1,625 (CI) | 1,272 |
-| pi at ff_cold | 742 and 827 | PIFFBEFORE | 1,223 |
+| pi at ff_cold | 742 and 827 | 1,665 (CI) | 1,223 |
 | pi at ff_cold, doubled wires | 742 and 827 | 1,567 (CI) | 1,239 |
 | hysteresis at tt | 88 and 144 | 540 (commit 8ef69c7) | 399 |
-| hysteresis at ff_cold | 88 and 144 | HYFFBEFORE | 423 |
+| hysteresis at ff_cold | 88 and 144 | 597 (commit 8ef69c7), 533 (CI) | 423 |
 | hysteresis under the fault at tt | 88 and 144 | 507 (CI) | 384 |
 | offset at ff_cold, unchanged | about 190 | 1,712 (commit 8ef69c7) | |
 
