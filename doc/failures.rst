@@ -440,18 +440,20 @@ pi sweep, tt                970 to 742  1,127           885            every cod
 pi slip run, tt             919 to 827  431             402            CK2G edges within 0.004 ps
 pi, tt                                  1,559           1,288          within 0.0004 deg and 0.0003% of duty
 pi, tt, doubled wires                   1,625 (CI)      1,272          every phase within 0.002 deg
-pi, ff_cold                             1,665 (CI)      1,223          every phase within 0.0007 deg
+pi, ff_cold                             1,622           1,223          every phase within 0.0007 deg
 pi, ff_cold, doubled wires              1,567 (CI)      1,239          every phase within 0.0003 deg
+pi, ss_cold                             1,557 (CI)      1,155          every phase within 0.0005 deg
+pi, ss_cold, doubled wires              1,575 (CI)      1,143          every phase within 0.0002 deg
 hysteresis, tt              88 and 144  540             399            every figure the same
 hysteresis, ff_cold                     597             423            every figure the same
 hysteresis fault, tt                    507 (CI)        384            every figure the same
 ==========================  ==========  ==============  =============  =====================================
 
 The runs after the cuts are ``signoff sim signoff/nikso.toml pi --corner tt`` (and
-``--corner ff_cold``) and ``signoff sim signoff/nikso.toml hysteresis --corner tt`` (and
-``--corner ff_cold``) on this branch. The runs before marked CI come from the CI run of
-commit 24dca01, whose phase tables our run of commit 8ef69c7 at tt reproduced exactly. The
-other runs before are ``bench/pi.py`` and ``bench/hysteresis.py`` of commit 8ef69c7 on this
+``--corner ss_cold`` and ``--corner ff_cold``) and ``signoff sim signoff/nikso.toml
+hysteresis --corner tt`` (and ``--corner ff_cold``). The runs before marked CI come from the
+CI run of commit 24dca01, whose figures and phase tables our runs of commit 8ef69c7 at tt and
+ff_cold reproduced exactly. The other runs before are ``bench/pi.py`` and ``bench/hysteresis.py`` of commit 8ef69c7 on this
 machine, beside the runs after. With the fault's patch applied the hysteresis bench still
 gives a 7.65 mV window at the default code, which fails its row, as in the CI run.
 

@@ -123,17 +123,19 @@ CPU seconds before and after, the runs after from `signoff sim signoff/nikso.tom
 |---|---|---|---|
 | pi at tt | 742 and 827 | 1,559 (commit 8ef69c7) | 1,288 |
 | pi at tt, doubled wires | 742 and 827 | 1,625 (CI) | 1,272 |
-| pi at ff_cold | 742 and 827 | 1,665 (CI) | 1,223 |
+| pi at ff_cold | 742 and 827 | 1,622 (commit 8ef69c7), 1,665 (CI) | 1,223 |
 | pi at ff_cold, doubled wires | 742 and 827 | 1,567 (CI) | 1,239 |
+| pi at ss_cold | 742 and 827 | 1,557 (CI) | 1,155 |
+| pi at ss_cold, doubled wires | 742 and 827 | 1,575 (CI) | 1,143 |
 | hysteresis at tt | 88 and 144 | 540 (commit 8ef69c7) | 399 |
 | hysteresis at ff_cold | 88 and 144 | 597 (commit 8ef69c7), 533 (CI) | 423 |
 | hysteresis under the fault at tt | 88 and 144 | 507 (CI) | 384 |
 | offset at ff_cold, unchanged | about 190 | 1,712 (commit 8ef69c7) | |
 
 Against the CI run the interpolator bench saves 317 to 442 CPU seconds a run and the
-hysteresis bench 105 to 123. If the slow corners, which we did not rerun, save as much, that
-is about 2,900 and 900 CPU seconds over the eight runs of each, and the CI run would come to
-about 26,500 CPU seconds. The offset bench and the lane are as they were.
+hysteresis bench 105 to 123. If ss_hot, which we did not rerun, saves as much, that is about
+3,100 and 900 CPU seconds over the eight runs of each, and the CI run would come to about
+26,300 CPU seconds. The offset bench and the lane are as they were.
 
 ## Design
 
