@@ -134,8 +134,8 @@ CPU seconds before and after, the runs after from `signoff sim signoff/nikso.tom
 
 Against the CI run the interpolator bench saves 317 to 442 CPU seconds a run and the
 hysteresis bench 105 to 123. If ss_hot, which we did not rerun, saves as much, that is about
-3,100 and 900 CPU seconds over the eight runs of each, and the CI run would come to about
-26,300 CPU seconds. The offset bench and the lane are as they were.
+3,000 and 900 CPU seconds over the eight runs of each, and the CI run would come to about
+26,400 CPU seconds. The offset bench and the lane are as they were.
 
 ## Design
 
