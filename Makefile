@@ -3,14 +3,18 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG = signoff/nikso.toml
 
-.PHONY: setup lane lane-all crossings test unit signoff pending plots generated clean model-params budget
+.PHONY: setup lane model lane-all crossings test unit signoff pending plots generated clean model-params budget
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy pytest matplotlib
 
 # LANE
+# block decks, the logic trained on the model, then the transistor lane on the trained codes
 lane: setup
-	$(PYTHON) bench/lane.py --corner $(CORNER) --plot doc/eye_$(CORNER).png
+	$(PYTHON) bench/model.py --lane --corner $(CORNER) --plot doc/eye_$(CORNER).png
+
+model: setup
+	$(PYTHON) bench/model.py --corner $(CORNER) --trace-plot doc/training_$(CORNER).png
 
 lane-all:
 	$(SIGNOFF) sim $(CONFIG) lane

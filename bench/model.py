@@ -136,14 +136,15 @@ def model_bench(folder, corner):
     return figures
 
 
-def lane_bench(folder, corner, bits_wanted):
+def lane_bench(folder, corner, bits_wanted, plot=None):
     figures = trained(folder, corner)
     if figures["train_state"] != STATE_DATA or figures["train_cal_fail"]:
         raise ModelBenchError(f"training ended in state {figures['train_state']:.0f} with cal_fail "
                               f"{figures['train_cal_fail']:.0f}, so there are no trained codes")
     codes = transistor_lane.read_codes(folder / "codes.txt")
     header_text, netlist_text, vdd = deck.bench_inputs(corner)
-    result = transistor_lane.lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, codes)
+    result = transistor_lane.lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, codes,
+                                  plot)
     figures.update(result)
 
     # the model's eye on the transistor lane's bits and bit range
@@ -166,6 +167,8 @@ def main():
                         help="go on to the transistor lane on the trained codes")
     parser.add_argument("--bits", type=int, default=transistor_lane.LANE_BITS_MIN)
     parser.add_argument("--out", default=None, help="run folder (default build/model/CORNER)")
+    parser.add_argument("--plot", default=None, help="write the lane's eye at the data-sampler inputs")
+    parser.add_argument("--trace-plot", default=None, help="write the training trace")
     args = parser.parse_args()
 
     name = "lane" if args.lane else "model"
@@ -174,7 +177,8 @@ def main():
     cpu_start = os.times()
     try:
         if args.lane:
-            figures = lane_bench(folder, args.corner, max(args.bits, transistor_lane.LANE_BITS_MIN))
+            figures = lane_bench(folder, args.corner, max(args.bits, transistor_lane.LANE_BITS_MIN),
+                                 args.plot)
         else:
             figures = model_bench(folder, args.corner)
     except (ModelBenchError, transistor_lane.LaneError, model_params.ParamsError,
@@ -185,6 +189,10 @@ def main():
     cpu_end = os.times()
     figures["cpu_seconds"] = sum(getattr(cpu_end, name) - getattr(cpu_start, name)
                                  for name in ("user", "system", "children_user", "children_system"))
+    if args.trace_plot:
+        import plots
+        plots.training(np.loadtxt(folder / "training_trace.txt", ndmin=2), args.trace_plot,
+                       f"Training on the model at {args.corner}, {name} bench")
     deck.print_figures(figures)
     return 0
 

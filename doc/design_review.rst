@@ -31,9 +31,11 @@ Plan review
      - high
      - Bias on and divider in reset from the chip reset, registers and sequencer on the
        host clock CKREF.
-     - ``nikso_bias`` is on while EN is high. The lane raises EN at power-up and
-       releases the divider reset only once the recovered clocks run. The logic bench
-       and the Icarus reset test are pending.
+     - ``nikso_bias`` is on while EN is high. ``nikso_logic`` holds EN high and the
+       divider reset low while the chip reset is low, and its registers and sequencer
+       run on CKREF. The Icarus reset test (``bench/logic/reset_test.py``, run by the
+       logic bench) stops the recovered clock and finds no unknown output bit after
+       reset; the logic bench brings the slice model up from power-up in every case.
    * - 3
      - Binary interpolator codes toggle up to seven bits at once, so bus skew glitches the
        sampler clocks and the divider.
@@ -47,7 +49,9 @@ Plan review
      - A calibration that cannot succeed still finishes its six decisions and passes.
      - high
      - Density check around the result, rail check, three retries, error state.
-     - Pending (logic bench).
+     - Logic bench cases ``cal_beyond_range``, ``cal_walk_end`` and ``cal_data``, which
+       must end in the error state with the calibration-failure bit; the planted fault
+       ``phase_detector_sign_swapped`` is caught by the same bench.
    * - 5
      - Edge and data pairing was undefined, and four streams updating 31 ps apart leave
        CK2G no margin.
@@ -76,7 +80,10 @@ Plan review
      - medium
      - Combinational phase detector into the code register, no relock boost, 6°
        quadrature limit.
-     - Pending (model jitter tolerance and relock runs).
+     - Model bench at every corner: jitter tolerance at 300 ppm with 0.2 UIpp at 4 MHz
+       over 10^7 bits (rows jtol_errors and jtol_bits), on the codes and gains of
+       ``nikso_cdr``; ``model/budget.py`` sums the timing budget from measured figures.
+       The relock run is pending.
 
 Second reading
 --------------
@@ -105,7 +112,9 @@ Second reading
      - high
      - The held frequency must be within 2 ppm, and the relock bench must compare words
        with those sent at the alignment found before the idle.
-     - Pending (model relock run).
+     - ``nikso_cdr`` holds a 16-word average of the integrator in idle, and the logic
+       bench's ``idle_return`` case returns without recalibration. The model relock run
+       with its three rows is pending.
    * - 11
      - Retiming the code in each slice costs 612 devices, and repeating the 128-code sweep
        in four benches at four corners costs 34 minutes of CI.
@@ -200,8 +209,9 @@ were read. The revised plan was then worked through by hand once more, which gav
      - high
      - The density must rise through 50% across the result, below 25% at m steps under
        and above 75% at m steps over, with m set from the front end's noise.
-     - Offset bench (its checks count into ``calibration_failures``). The logic bench's
-       calibration cases are pending.
+     - Offset bench (its checks count into ``calibration_failures``). ``nikso_cal`` takes
+       m and the words per density from registers, and the logic bench's ``cal_offsets``
+       case passes every check on the model with its noise on.
    * - 22
      - No window meets the idle margin over 80 samples without centring, because the
        code-0 trim does not centre the code-2 window.

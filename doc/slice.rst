@@ -248,11 +248,15 @@ then the other way until it crosses back. The midpoint of the two codes where a 
 calibration condition. After each step the trim settles for one word before its density is
 taken, because the comparator flips slowly near a trip point.
 
-**Step 3, checks.** No search is trusted on its own decisions. After each search of step 1
-the density must rise through 50% across the result: below 25% at m comparator steps under
-the result and above 75% at m steps over it. A sampler is checked by stepping the
-comparator trim with the sampler trims at their results, because a sampler step is small
-against the noise at the sampler inputs at code 0. We set
+**Step 3, checks.** No search is trusted on its own decisions. After the searches of step 1
+the density must rise through 50% across each result: below 25% at m comparator steps under
+the result and above 75% at m steps over it. The logic (``nikso_cal``) checks the comparator
+after the sampler searches, with the sampler trims in place, because before them the
+untrimmed sampler offsets spread the summed density wider than m steps on most mismatch
+seeds. A failed comparator check reruns the comparator search on untrimmed samplers and
+then the sampler searches. A sampler is checked by stepping the comparator trim with the
+sampler trims at their results, because a sampler step is small against the noise at the
+sampler inputs at code 0. We set
 
    m = ceil(2.5 σ / Δ)
 
@@ -301,6 +305,610 @@ doubled
 
 The check steps come from a pad-referred noise of 210 µV at tt, 316 µV at ss_hot and 174 µV
 at both cold corners. At ff_cold every seed's transient stopped on the 4 ps step, so that
-corner ran on 3 ps. Every failed check is the comparator check on the summed density, taken
-before the sampler searches. The idle margin misses its 5 mV at ss_hot (see the design
+corner ran on 3 ps. Every failed check is the comparator check on the summed density, which
+the offset bench still takes before the sampler searches, in the order the logic had before.
+Taken after them (``comparator_check_after_samplers_failures``) it passes on every seed. The idle margin misses its 5 mV at ss_hot (see the design
 failures).
+
+Data path and CDR
+-----------------
+
+The data domain of the logic follows the recovered clock. ``nikso_des2`` runs on CK2G from
+the slice and divides it by two into CK1G, and every other data-domain block runs on CK1G.
+The 1:2 stage takes the four 4-bit streams on two CK2G edges and presents one 16-bit data
+word and one 16-bit edge word. Data bit 2i is DE_i and bit 2i+1 is DO_i of the earlier CK2G
+cycle, and bits 8 to 15 come from the later cycle in the same order, so bit 0 is first in
+time. Edge bit j samples the boundary just ahead of data bit j, which makes edge bit 2i EO_i
+and edge bit 2i+1 EE_i.
+
+The slice moves its streams on the CK2G rising edge, and the 1:2 stage takes each CK2G
+cycle on the falling edge a quarter period later. The word register runs on CK1G and takes
+the two halves from those falling-edge registers, so every CK1G user gets a whole CK1G cycle
+from the word, and no CK1G flop takes a value that moves on the CK2G edge that makes CK1G.
+A word holds bits sampled about 0.6 to 1.6 ns before the CK1G edge that registers it.
+
+Phase detector
+~~~~~~~~~~~~~~
+
+``nikso_cdr`` votes on every pair of neighbouring data bits that differ, including the
+pair formed by bit 0 and the last bit of the previous word. If the edge sample equals the
+later bit, the clock samples after the crossing and the vote is late. If it equals the
+earlier bit, the vote is early. The counts ``votes_late`` and ``votes_early`` are
+combinational from the word register. The step decision compares the count of transitions
+with twice the late votes, each count a single sum that synthesis builds as a carry-save
+tree, and the accumulator, integrator and code bus values for a step up, a step
+down and no step are computed from registers alone, so the votes only pick one of them
+before the code register. Right after reset bit 0 of the first word does not vote, because
+its predecessor is unknown.
+
+Loop filter
+~~~~~~~~~~~
+
+The loop is a second-order bang-bang loop. On each word the sign of
+``votes_early - votes_late`` moves the phase by one code (the proportional path) and the
+integrator by ``integral_gain`` steps. The phase accumulator adds the integrator every word
+and wraps over the 128 codes of one clock period. Its integer part is the code. A word with
+equal votes or no transition moves only the accumulator.
+
+The code reaches the slice through ``nikso_slew`` in the logic top. It moves the bus on the
+CK2G falling edge, because the slice's code register latches for a short pulse after each
+CK2G rising edge, and it moves it by one code a CK2G cycle, the shorter way round the 128
+codes towards the loop's code. The bus is the reflected thermometer weight ``piw`` and the
+Gray quadrant bits ``pis`` of "Interpolator code" from ``nikso_encoder``, the one encoder of
+the logic. A word can move the loop's code by two (one code of proportional step plus the
+integrator), and a load of two codes at once would move two unit cells or flip a quadrant
+bit while its pair carries current. Two CK2G cycles a word give two codes a word, against
+about 1.0 + 0.31 + 0.16 codes a word for the proportional step, 300 ppm and 0.2 UIpp at
+4 MHz. The slice takes the first code of a word 1.5 ns after the CK1G edge that registered
+the word (2.1 ns after its last bit, 3.1 ns after its first) and a second code 0.5 ns
+later. ``nikso_cdr`` still has its own registered ``piw`` and ``pis``, which the top leaves
+unused.
+
+=======================================  ==========================================  ===============
+Quantity                                 Value                                       At 16 Gb/s
+=======================================  ==========================================  ===============
+Code step                                1/128 of the clock period, 1/64 UI           0.98 ps
+Proportional gain Kp                     1 code a word                               0.98 ps a word
+Integrator resolution                    1/1024 code a word                          0.954 ppm
+Integrator step                          ``integral_gain`` × 1/1024 code a word      0 to 14.3 ppm
+Integrator range                         ±1049/1024 code a word                      ±1000.4 ppm
+Phase accumulator                        7 integer and 10 fractional bits            
+Loop delay, first bit to code register  3.1 words                                   3.1 ns
+Phase dither with 3 words of delay       ±3.8 codes                                  ±0.06 UI
+=======================================  ==========================================  ===============
+
+We acquire with ``integral_gain`` 8 for 512 words, then use 2 for 512 words and 1 from then
+on. The logic top counts words with a data transition from the start of acquisition and
+takes the three gains from registers (``acquire_gain``, ``middle_gain``, ``track_gain``). Near lock the integrator settles with a time constant of 1024 / ``integral_gain`` words,
+so this schedule pulls in quickly and then leaves a fine step. One code of proportional
+gain is large against the integrator's overshoot over three words of delay, and the loop
+stays stable for every gain up to 15 with a delay of one to five words.
+
+The figures below come from the behavioural loop of ``tests/cases/cdr_loop_tb.sv``
+(PRBS7, no noise, three words from a word's votes to its sampling phase), run with
+``+drift=±0.3072 +acquire_gain=8 +acquire_words=512 +middle_gain=2 +middle_words=512
++track_gain=1 +words=4096`` at start phases of −10, 0, 7, 20, 33, 50 and 61 codes.
+The testbench applies each code from the third word after the one that voted for it, and
+the slice does the same except for about the first bit of that word.
+
+=====================================================  ======================
+Figure, ±300 ppm, 14 runs                              Worst
+=====================================================  ======================
+Edge samples within 4.5 codes of the crossing from     word 33
+Integrator within 10% of 300 ppm from                  word 501
+Integrator from word 2048, distance from 300 ppm       6.6 steps (6.3 ppm)
+Integrator from word 2048, mean distance               1.5 steps (1.4 ppm)
+=====================================================  ======================
+
+At ±1000 ppm (``+drift=±1.024``) the same schedule holds the integrator within 7.6 steps
+and the edge samples within 4.4 codes from word 2048.
+
+Idle
+~~~~
+
+With ``hold`` high the proportional path is off, the integrator is frozen and the
+accumulator keeps adding it, so the interpolator turns at the held frequency. With
+``track`` low nothing moves. The limit cycle leaves the integrator up to 3.4 ppm off at any
+one word, and a held frequency more than 2 ppm off drifts by more than 0.32 UI over a 10 µs
+idle. The loop therefore keeps a first-order average of the integrator over about 16
+words (20 bits, 8 of them fractional), updated only on words with a transition and
+not during hold, and ``hold`` loads the rounded average into the integrator. Tracking
+resumes from that value when ``hold`` falls.
+
+In the loop testbench with a 10,000-word idle after 4096 words of tracking
+(``+idle_from=4096 +idle_words=10000``, the same 14 runs), the held frequency is at most
+0.55 ppm off, the phase has moved by at most 0.11 UI at the end of the idle, and the edge
+samples are back within 4.5 codes of the crossing within 5 words. After only 2500 words of
+tracking the held frequency is up to 2.45 ppm off, because the integrator at gain 1 is
+still settling, and the phase moves by up to 0.40 UI.
+
+PRBS generator and checker
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``nikso_prbs`` generates PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1) sixteen bits a
+word, bit 0 first in time. After reset it starts from the all-ones state, so its bits
+match the bench's own pattern from bit 0. The checker runs while ``check`` is high. Until
+it has seen 64 error-free words it reloads its reference from the received bits every word,
+so it locks to any alignment of either pattern. Once ``synced`` is high the reference runs
+on its own and every received bit error counts once into the saturating 16-bit ``errors``.
+A word's errors are registered before they add up, so they show in the count one word later,
+and the loss of sync below is judged on the same registered counts.
+Errors are counted only while the reference runs on its own. Four words in a row with
+four or more errors each drop ``synced`` and start a new search. With ``freeze`` high the
+reference never reloads, so a stream that has slipped stays in error, which is what the
+relock run needs to compare words at the alignment from before the idle. ``check`` low
+clears the count and the search.
+
+Verification
+~~~~~~~~~~~~
+
+``python3 -m pytest tests/test_rtl_code.py tests/test_rtl_cdr.py tests/test_rtl_prbs.py
+tests/test_rtl_des2.py tests/test_pd_votes.py tests/test_rtl_lint.py`` builds every
+testbench with Icarus in a temporary folder. It compares the encoder with
+``bench/lib/interpolator_code.py`` for all 128 codes in both directions across the wrap,
+checks the loop's votes, code and integrator word by word against a reference model, runs
+the closed loop at ±300 ppm and through a 10 µs idle with the code bus of ``nikso_slew``
+in the loop, and checks the generator bit for bit against ``bench/lib/stimulus.py``.
+``tests/test_rtl_slew.py`` follows steps of ±5 codes across each quadrant boundary and the
+wrap one code a load, and checks every CK2G load of a ±300 ppm loop run for more than one
+unit cell of change or a quadrant bit flipped under current. The bring-up testbench makes
+the same check on every load of the whole logic. The same run lints the four modules with
+``verilator --lint-only -Wall`` and synthesises each with Yosys (``read_slang``,
+``synth``) with no latch.
+
+``bench/lib/pd_votes.py`` counts the votes of words recorded from the transistor lane.
+``words_from_streams`` pairs the lane's CK2G cycles of DE, DO, EE and EO into CK1G words,
+and ``count_votes`` feeds the words through ``nikso_des2`` and the detector of ``nikso_cdr``
+in ``bench/logic/pd_votes_tb.sv`` with ``track`` low and returns each word's late and early
+counts. The testbench also reads a file of DE DO EE EO fields directly (``+words=FILE``,
+``+binary`` for binary fields).
+
+Logic registers
+---------------
+
+The host reaches the logic through a synchronous 16-bit bus on CKREF. A transfer lasts one
+cycle with ``host_valid`` high, a write takes ``host_wdata`` at the end of that cycle, and
+a read returns ``host_rdata`` in the next cycle. Unmapped addresses read as zero and writes
+to them or to read-only fields are ignored. Every register sits in the CKREF domain, so the
+host bus works before the slice produces a recovered clock.
+
+=======  =================  =====  =======  ======  ==========================================
+Address  Field              Bits   Reset    Access  Description
+=======  =================  =====  =======  ======  ==========================================
+0x00     start              0      0        rw      runs the bring-up while high, low returns
+                                                    the sequencer to reset and holds the divider
+0x00     prbs31             1      0        rw      checker polynomial, 0 PRBS7, 1 PRBS31
+0x00     half               2      0        rw      half-speed mode (slice HALF)
+0x00     hyst_override      3      0        rw      drive ``hyst_code`` outside calibration
+0x00     hyst_code          5:4    2        rw      hysteresis code while overridden
+0x01     state              3:0    0        r       sequencer state (table below)
+0x01     cal_fail           4      0        r       calibration ended in failure
+0x01     locked             5      0        r       sequencer in the data state
+0x01     idle               6      0        r       8 words without a data transition
+0x01     fault_state        11:8   0        r       step that ended in the error state
+0x02     timeout_reset      7:0    2        rw      time-out of the reset step
+0x03     timeout_idle       7:0    16       rw      time-out of the wait for idle
+0x04     timeout_cal        7:0    32       rw      time-out of calibration
+0x05     timeout_acquire    7:0    32       rw      time-out of acquisition
+0x06     timeout_lock       7:0    32       rw      time-out of lock
+0x07     words_per_density  7:0    4        rw      words per density
+0x07     check_steps        11:8   3        rw      comparator steps m of each check
+0x08     acquire_gain       3:0    8        rw      integrator step for the first 512 voting
+                                                    words
+0x08     track_gain         7:4    1        rw      integrator step from voting word 1024 on
+0x08     middle_gain        11:8   2        rw      integrator step in between
+0x10     trimc              7:0    0        r       comparator trim in use (operating trim once
+                                                    calibrated), TRIMC7 sign
+0x10     trimc_cal          15:8   0        r       comparator trim found at code 0
+0x11     trim_de            5:0    0        r       DE sampler trim, two's complement
+0x11     trim_do            13:8   0        r       DO sampler trim
+0x12     trim_ee            5:0    0        r       EE sampler trim
+0x12     trim_eo            13:8   0        r       EO sampler trim
+0x13     code               6:0    0        r       interpolator code
+0x14     frequency          15:0   0        r       loop integrator in 1/1024 code a word,
+                                                    sign-extended from 12 bits
+0x15     errors             15:0   0        r       PRBS bit errors since the checker started
+=======  =================  =====  =======  ======  ==========================================
+
+Time-outs count in units of 1024 CKREF cycles (1.024 µs at 1 GHz). A step that is still
+waiting when its count is reached ends in the error state, and a count of 0 ends it at once.
+A word is one CK1G word of 16 data bits, which carries eight decisions of each sampler, so
+the reset value of 4 words gives 32 decisions of one sampler and 128 of the summed density.
+
+Sequencer
+~~~~~~~~~
+
+=====  =========  ====================================================  ===================
+Code   State      Leaves when                                           Time-out
+=====  =========  ====================================================  ===================
+0      reset      start is high and the data domain has left reset      timeout_reset
+1      wait idle  the line is idle                                      timeout_idle
+2      calibrate  calibration is done (to acquire) or fails (to error)  timeout_cal
+3      acquire    data transitions arrive                               timeout_acquire
+4      lock       the PRBS checker is synchronised                      timeout_lock
+5      data       the line goes idle                                    none
+6      idle       data transitions return (to lock)                     none
+7      error      start goes low                                        none
+=====  =========  ====================================================  ===================
+
+The divider reset (``slice_rstb``) is low in reset and high in every other state, and the
+data domain is reset with it, so a restart always begins with fresh calibration and loop
+state. The sequencer raises ``slice_rstb`` only once it has seen the data domain in reset,
+so the status of an earlier run cannot move it on. The loop tracks from acquisition on. In
+idle the integrator and the offset codes hold and the interpolator keeps turning at the held
+frequency. When transitions return, the sequencer goes through lock to data without
+recalibrating, so the checker resynchronises before errors count again. The integrator steps
+(in 1/1024 code a word) by ``acquire_gain`` for the first 512 words with a data transition
+after acquisition starts, by ``middle_gain`` for the next 512 and by ``track_gain`` from
+then on. The data domain counts these words itself, so a far end that starts late still
+meets the acquisition gain, and an idle keeps the finer gain and the held frequency its
+resolution. Only a restart, which resets the data domain, begins the schedule again. The checker
+runs in lock and data and compares against its own running sequence in data.
+
+Clock crossings
+~~~~~~~~~~~~~~~
+
+The word output comes straight from the word register of the 1:2 stage, which moves on the
+rising edge of CK1G and holds for a whole CK1G period. The word and ``word_valid`` move
+together and are taken on the next rising edge of CK1G. ``word_valid`` is high in the data
+state.
+
+The recovered clock and CKREF are unrelated, and at 300 ppm their phases slip through each
+other every 3.3 µs. Level signals cross through two-flop synchronisers. The control fields
+used in the CK1G domain (the PRBS select, the hysteresis override, words, check steps and
+the three integral gains) cross as one word with a request and acknowledge, so a host write
+arrives in the CK1G domain whole and never mixed with the previous value. The trims, the
+code, the integrator and the error count cross back the same way, and the read-only
+registers show the latest complete snapshot, a few CK1G cycles old. While the data domain is
+held in reset they read as its reset values.
+
+For timing, the paths into the first flop of each synchroniser (``meta`` in ``nikso_sync``)
+and from ``held`` to ``dst_data`` in ``nikso_xfer`` cross between unrelated clocks. The
+handshake holds ``held`` still for at least two destination cycles before ``dst_data`` takes
+it, so a maximum delay of one CKREF period on those paths is ample. The data domain's
+reset comes from ``slice_rstb`` and is asserted asynchronously, and each domain releases it
+through its own synchroniser.
+
+Calibration
+~~~~~~~~~~~
+
+``nikso_cal`` runs the three steps of the offset calibration on the CK1G words. The
+densities of DE and DO come from the even and odd bits of the data word, those of EO and EE
+from the even and odd bits of the edge word. After every trim change the calibration drops
+five words before it counts. A word taken on a CK1G edge holds bits sampled about 0.6 to 1.6
+ns before it and passes two registers before it is counted (a copy of the word, then its
+counts), and TRIMC follows its search value one cycle late, so the comparator has at least
+1.3 ns to settle. Calibration ends in failure
+on a comparator result at ±127, a sampler result at -32 or +31, a centring walk that reaches
+the end of the comparator range, or a check that fails three times in a row (each failure
+repeats the search before it). The hysteresis override applies only outside calibration,
+which sets code 0 for step 1 and code 2 for step 2 itself.
+
+The searches of step 1 run first, the comparator's and then the four samplers' with the
+comparator at its result. The checks follow in the same order, and both step the comparator
+trim to m steps under and over its result with the sampler trims at their results. The
+comparator check reads the summed density of all four samplers. Run before the sampler
+searches, it would pass only when m comparator steps, times the front end's gain, carry
+every untrimmed sampler across its own trip point. The offset bench's transistor seeds
+failed it there on 15 to 17 of 20 seeds a corner (CI run of commit 24dca01, in the slice
+notes), and taken after the sampler searches it passed on every seed at every corner run
+(``comparator_check_after_samplers_failures``, in the failure notes). The logic bench's
+``spread`` case, with sampler offsets 67 mV apart against 12 mV for m steps, calibrates in
+this order and fails in the former one. A
+failed comparator check repeats the comparator search on untrimmed samplers and then the
+sampler searches. A failed sampler check repeats only the sampler searches. The
+``check_steps`` register sets m for the logic bench and the chip.
+
+Slice model
+-----------
+
+The slice model (``model/nikso_rx_model.sv``) has the ports of the transistor slice
+``nikso_rx`` and one SystemVerilog module for each analog block. It runs in Verilator 5
+(``--binary --timing``) at ``timescale 1ps/1fs``. Every number comes from three files of one
+run folder, named by plusargs and read at time 0, so one build serves every corner:
+
+- ``+params=`` ``params.txt``, one ``name value`` a line;
+- ``+pulse=`` ``pulse_16g.txt`` or ``pulse_8g.txt``, the pad's response to one bit, read by
+  the testbench's far end;
+- ``+pi_table=`` ``pi_table.txt``, the four sampler firing times of each code.
+
+A missing file, a missing name or a line that does not parse ends the run with ``$fatal``.
+Names beyond those below are accepted, so a deck can add figures before the model uses them.
+
+Blocks
+~~~~~~
+
+==================  ==================================================================
+Module              Model
+==================  ==================================================================
+nikso_frontend      termination, comparator and gain stage as one block
+nikso_sampler       one StrongARM sampler, four instances
+nikso_picode        code register on CK2G, code 0 while RSTB is low
+nikso_pi            both interpolator slices as the measured phase table
+nikso_clkbuf        CKD/CKDB or CKE/CKEB from two firing times of the table
+nikso_div4          CK2G from CKD
+nikso_deser         1:4 shift register on CKD and output register on CK2G
+==================  ==================================================================
+
+Front end
+^^^^^^^^^
+
+The front end is the comparator followed by the gain stage, each a limiting differential pair
+into its load pole, with the hysteresis on the comparator. The pads are read on a grid of
+``+pad_step_ps`` (7.8125 ps, UI/8, by default), the grid on which the testbench writes them.
+Between grid points the pad is taken as linear. At grid step n the comparator's pad-referred
+input is
+
+.. math::
+
+   x_n = (v_{PADP} - v_{PADN})_n - c + s_{n-1}\,\frac{W}{2} + \sigma_s\,g_n
+
+where c = fe_offset_v + k · trimc_step_v is the window centre for the signed comparator
+code k (TRIMC7 sign, TRIMC6..0 magnitude), W = fe_windowH_v for hysteresis code H, plus the
+magnitude of k times trimc_widen_v for H > 0, s is the sign of the comparator's output (the
+positive feedback of the cross-coupled pair) and g_n a seeded unit Gaussian. The feedback
+term places the trip points at the pad at exactly c ± W/2.
+
+Each stage limits its drive and then filters it through its pole:
+
+.. math::
+
+   d_{1,n} = L_1 \tanh\left(\frac{G_1\,x_n}{L_1}\right), \qquad
+   d_{2,n} = L_2 \tanh\left(\frac{G_2\,y_{1,n}}{L_2}\right)
+
+.. math::
+
+   y_{i,n} = e^{-h/\tau_i} y_{i,n-1} + (1 - a_i)\,d_{i,n} + (a_i - e^{-h/\tau_i})\,d_{i,n-1},
+   \qquad a_i = \frac{\tau_i}{h}\left(1 - e^{-h/\tau_i}\right)
+
+with G_1 = fe_comp_gain, L_1 = fe_comp_limit_v, τ_1 = fe_comp_tau_s for the comparator and
+G_2 = fe_gain / fe_comp_gain, L_2 = fe_limit_v, τ_2 = fe_amp_tau_s for the gain stage. The
+update is exact for a drive that is linear over the step h. Because each stage limits between
+the poles, h is a quarter of the pad step, with the pad input linear across the four
+substeps and the hysteresis side updated at each. Limiting ahead of the pole, as
+the pair's tail current does, keeps the pad's crossing times and lets the pole add only the
+inter-symbol interference of a limited swing. A single pole ahead of one limit spread the
+crossings of the full pad swing and closed the eye's width to 0.50 UI where the transistors
+give 0.67 UI. The noise sample rms σ_s is chosen so that the comparator's pole carries
+fe_noise_v rms at the pad, the integral of the front end's ``.noise`` over fe_noise_bw_hz.
+The sampler input is
+
+.. math::
+
+   v_{out}(t) = y_2(t - D)
+
+with D = fe_delay_s, and 0 V while EN is low. The front end keeps the last 64 outputs for
+the samplers. It computes its steps when a pad moves and on every sampler clock edge. A step
+at which the pad has not moved takes the value last seen. When D is shorter than a pad step,
+a sampler may need the step after its own clock edge while the pads rest, and the next clock
+edge comes later than its decision time. Only then does the front end also wake one pad step
+after each clock edge, four extra time steps in each 8 GHz period.
+
+The front-end deck gives the stages' figures. The gains are the small-signal gains of the
+``.ac`` at code 0, from the pads to the comparator outputs (compp − compn) and to the sampler
+inputs. Each limit is half the spread of the stage's DC transfer over ±250 mV at the pads.
+The poles and the delay come from a transient at hysteresis code 2 with pad edges of the
+data's size and slope: a long run at ±100 mV, a weak single bit that turns 60 mV past the
+trip point, as the channel's single bits do, and a full-swing single bit. With full-swing
+single bits alone the gain stage's pole came out at 10 ps and the eye at tt was 13% higher
+than the transistors'. With weak ones alone it came out at 17 ps and the eye was 14% lower. The comparator's pole is the one for which the model's comparator, driven
+by the measured pad, best follows the measured comparator output, with no delay of its own. A delay fitted beside it took up the lag of the
+regeneration at full overdrive and put the crossings of weak bits early, which opened the
+width to 0.73 UI. The gain stage's pole and D are then fitted from the model's comparator
+output to the measured sampler input. fe_tau_s stays the single pole of the small step at
+code 0, which the budget uses for the edge slope.
+
+We compared the model's eye at the sampler inputs with the transistor front end's at each
+corner. The model ran ``model_run.eye()`` on 400 PRBS7 bits from 5.5 ns at hysteresis code 2,
+interpolator code and trims 0, with the front-end figures of ``bench/decks/model_frontend.sp``
+and the channel pulse of ``bench/decks/model_channel.sp`` at the corner. The transistors
+ran ``python3 bench/frontend_eye.py --corner C`` (driver, channel, pads, front end and four
+clocked samplers, 155 bits folded). The pad eyes agree within 4 mV and 0.016 UI.
+
+=======  ==============  ====================  ============
+Corner   Model (mV, UI)  Transistors (mV, UI)  Error (%, %)
+=======  ==============  ====================  ============
+tt       617, 0.656      599, 0.672            +3.1, −2.3
+ss_hot   520, 0.625      571, 0.578            −8.9, +8.1
+ss_cold  656, 0.656      615, 0.672            +6.8, −2.3
+ff_cold  624, 0.688      553, 0.703            +12.9, −2.2
+=======  ==============  ====================  ============
+
+The one-stage model gave 598 mV and 0.50 UI at tt. The height error that remains has two
+parts of opposite sign, which we found with the model's two stages computed in Python at
+1 ps on the waveforms of the transistor runs. The comparator's regeneration at code 2 is not
+a pole, and the model's comparator eye, driven by the measured pad, is 0.27 to 0.38 V where
+the transistors' is 0.41 to 0.72 V. The model's gain stage, driven by the measured
+comparator output, opens the eye by 6 to 19% more than the transistors' gain stage, whose outputs' common mode falls by about 110 mV in each transition.
+The two cancel at tt and leave ff_cold 13% high.
+
+Sampler
+^^^^^^^
+
+A sampler decides on the falling edge of its clock at time t_f. Its input is the mean of
+v_out over the aperture, from t_f − samp_aperture_s to t_f, and it decides 1 when
+
+.. math::
+
+   \bar v_{out} + \sigma_d\,g > V_{os} - T \cdot \Delta_T
+
+where V_os is samp_offset_de_v (do, ee, eo), T the two's complement trim, Δ_T =
+samp_trim_step_v and σ_d = samp_noise_v. Q changes at the edge. When the front-end delay is
+shorter than about two pad steps, the front end may not have reached the end of the window
+at the edge, and the decision then waits for it, for at most samp_decision_s.
+samp_decision_s must stay below 62.5 ps, the time after which DO is shifted.
+
+Interpolator, clock buffers and divider
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The code register loads PIW and PIS on the rising edge of CK2G and decodes them to the code
+p = 32q + r of the interpolator code table of the slice notes. The table gives, for each code,
+the firing times of DE (CKDB falls), DO (CKD falls), EE (CKEB falls) and EO (CKE falls)
+after the CK0 rising edge, modulo 125 ps. CKD therefore rises at t_DE and falls at t_DO, and
+CKE rises at t_EE and falls at t_EO, so the duty of each clock is the table's own. CKDB and
+CKEB are their complements. Each edge is placed at the time nearest to the previous edge plus
+one CK0 period, so a code step across the wrap between codes 127 and 0 moves the clock by one
+code and never drops or adds a pulse. With HALF high the table is read as phase and scaled to
+the 250 ps period.
+
+The divider counts CKD rising edges once RSTB has passed a two-flop synchroniser on CKD, and
+CK2G rises ck2g_delay_s after every fourth of them. CK2G is low while RSTB is low.
+
+Deserialisers
+^^^^^^^^^^^^^
+
+Each stream shifts on the rising edge of CKD, and its output register takes the last four
+bits on the rising edge of CK2G with Q0 the oldest. EO first passes a flop on CKDB, as in
+the slice, so at one CKD edge the four shift registers take DE and DO of the period before,
+EE between them, and EO from the boundary ahead of DE. The word order is that of the slice
+notes: DE0, DO0, DE1, DO1 up to DE3, DO3.
+
+Parameters
+~~~~~~~~~~
+
+==================  =====  ===========================================================
+Name                Unit   Used by
+==================  =====  ===========================================================
+fe_gain             V/V    front end, small-signal gain G_1 G_2 at code 0
+fe_comp_gain        V/V    comparator, gain G_1 at code 0
+fe_comp_limit_v     V      comparator, limit L_1
+fe_comp_tau_s       s      comparator, pole τ_1
+fe_amp_tau_s        s      gain stage, pole τ_2
+fe_limit_v          V      gain stage, limit L_2
+fe_delay_s          s      front end, delay D
+fe_tau_s            s      budget only, single pole of the small step
+fe_offset_v         V      front end, trip point at code 0
+fe_window0_v..3_v   V      front end, window W of each hysteresis code
+fe_noise_v          V      front end, rms noise at the pad
+fe_noise_bw_hz      Hz     read and checked present, the band of fe_noise_v
+trimc_step_v        V      comparator trim step at the pad
+trimc_widen_v       V      extra window per code of comparator trim at codes 1 to 3
+samp_offset_*_v     V      offset of each sampler at its input
+samp_trim_step_v    V      sampler trim step
+samp_noise_v        V      rms noise of one decision
+samp_aperture_s     s      aperture
+samp_decision_s     s      checked below 62.5 ps
+ck2g_delay_s        s      divider, between 0 and 120 ps
+pad_v0              V      far end, pad with every bit low
+pulse_step_s        s      far end, spacing of the pulse samples
+==================  =====  ===========================================================
+
+Assertions
+~~~~~~~~~~
+
+Immediate assertions end the run with ``$error`` (Verilator stops on the first):
+
+- the weight PIW is not a thermometer code, or PIW or PIS is unknown, at a CK2G load;
+- S1 flips while pair B carries current before and after the load (weight non-zero on both
+  sides), S0 flips while pair A does (weight below 32 on both sides), or both flip at once;
+- TRIMC, HYST or a sampler trim is unknown. A known code cannot leave its range, because
+  the ports are exactly as wide as the codes;
+- the CK0 period is more than 2% away from 125 ps (250 ps with HALF high);
+- the pad common mode leaves 0.35 to 0.55 V, IREF leaves 19 to 21 µA, or VDD leaves 0.665
+  to 0.735 V, checked at every pad step;
+- a sampler's aperture window has left the front end's history, or the front end has not
+  reached it within samp_decision_s of the edge.
+
+Testbench
+~~~~~~~~~
+
+``bench/sv/model_top.sv`` closes the logic (``rtl/nikso_logic.sv``) around the model. It
+drives CK0 to CK270 at 8 GHz (4 GHz with ``+half``), CKREF as CK0 divided by eight, and
+holds ``rst_n`` low for 20 ns. Bit k of the far end leaves at
+t_k = t0 + k · UI · (1 − ppm · 1e-6) + A/2 · UI · sin(2π f t) + RJ, and the pad is
+pad_v0 plus the pulse response of every bit still ringing, summed at every pad step. With
+the driver off the line is at 0 V, the level of a steady run of bits at
+−pad_v0 / (pulse area / UI), and across a change of the driver the pad is summed against
+that level.
+
+====================  ==============================================================
+Plusarg               Meaning
+====================  ==============================================================
++seed=N               seed of every noise source (default 1)
++prbs31               PRBS31 instead of PRBS7, as ``bench/lib/stimulus.py``
++bits=N               bits to check after lock (default 100000)
++ppm, +sj_uipp,       frequency offset, sinusoidal jitter (UI peak to peak, Hz) and
++sj_hz, +rj_ui        random jitter (UI rms) of the far end
++data_start=NS        end of the idle line before data (default 2000 ns; a training
+                      run without it starts data 20 ns after calibration ends)
++idle_start=NS,       an idle window for the relock run
++idle_ns=NS
++pad_step_ps          pad grid (default 7.8125)
++code=N               fixed interpolator code, reached one code a CK2G cycle
++hyst, +trimc,        fixed hysteresis code and trims in place of the logic's
++trimde..+trimeo
++piw=HEX, +pis=N      raw code pins, for the assertion tests
++clock_error=X,       bench clock period error (fraction), IREF in µA, pad common
++iref_ua, +vcm, +vdd  mode and supply in V, for the assertion tests
++trace=FILE           every 64 words: state, code, integrator, trims, locked
++eye_out=FILE,        eye mode: the bits of the list leave from t0 and the sampler
++eye_bits=FILE        input is written at every pad step
+====================  ==============================================================
+
+Without ``+code`` the bench writes the start bit and runs the bring-up: calibration on the
+idle line, data from ``+data_start``, acquisition and lock. It then counts ``+bits`` bits
+in the data state and reads the logic's error register. A bench checker on DE and DO
+counts errors too (``bench_bit_errors``). It seeds a replica from 64 error-free bits and
+then only compares, so a slip after an idle shows as errors. In the relock run it counts the
+64 words after the idle apart (``relock_bit_errors``) from the words after them
+(``errors_after_idle``). The bench prints every figure as a ``name = number`` line, with
+its own CPU seconds from the process clock.
+
+``bench/lib/model_run.py`` builds the bench (``build(folder)``, Verilator with two jobs at
+most, again only when a source changes) and runs it (``run(folder, plusargs)``), failing on
+a missing binary, a non-zero exit, an assertion or a figure it cannot read. ``eye(folder,
+params_folder, bits, data_start_ns, ...)`` runs the eye mode on a bit list and folds the
+sampler input with ``measure.eye``, so the model's eye is taken on the same bits and by the
+same code as the transistor lane's. A fixed code or trim (``hyst``, ``trimc``, ``trimde``
+and so on) is passed as a plusarg, for example the trained codes of a training run.
+
+Pad step and speed
+~~~~~~~~~~~~~~~~~~
+
+The eye at the sampler inputs on the hand-written typical set of ``tests/cases/model_params``
+(PRBS7, 600 bits, hysteresis code 2) moves little with the pad step. Crossing times are
+compared with a UI/16 run of the same bits:
+
+=========  ==========  ==========  ===================================
+Pad step   Height (V)  Width (UI)  Zero crossings against UI/16 (ps)
+=========  ==========  ==========  ===================================
+UI/16      0.599       0.72
+UI/8       0.599       0.70        0.04 mean, 0.58 rms, 0.93 worst
+UI/4       0.597       0.73        −0.48 mean, 1.77 rms, 3.41 worst
+=========  ==========  ==========  ===================================
+
+The simulation's cost is in its time steps rather than in the arithmetic, so the front end
+and the samplers add almost none of their own: the front end computes on pad moves and
+clock-buffer edges (and one pad step after each edge when D is shorter than a pad step), and
+a sampler decides inside the time step of its clock edge. At UI/8 a period of
+the 8 GHz clock has 16 pad steps, which also carry the bench clocks, and four clock-buffer
+edges. The Verilator build uses ``-O2``, which ran about 40% faster than its default ``-Os``.
+
+A run of 10^7 bits at 300 ppm with 0.2 UIpp of sinusoidal jitter at 4 MHz, at a fixed code
+on the hand-written typical set, took these CPU seconds from the bench's own process clock
+(625 µs simulated, on the shared 8-core machine at a load of 7 to 8):
+
+=========  ===========  ==================
+Pad step   CPU (s)      Bits a CPU second
+=========  ===========  ==================
+UI/8       150.1        66,600
+UI/4       91.1         109,800
+=========  ===========  ==================
+
+We keep UI/8 as the default, because its crossings stay within 1 ps of UI/16 while UI/4
+moves them by up to 3.4 ps. UI/8 misses the aim of 10^7 bits in 120 CPU seconds on the
+loaded machine. UI/4 meets it, and ``+pad_step_ps=15.625`` selects it for the long jitter
+runs if a 1.8 ps rms crossing error is accepted there.
+
+Running it
+~~~~~~~~~~
+
+A training run on one parameter folder, with the figures printed as ``name = value``::
+
+   python3 bench/lib/model_run.py build/model tests/cases/model_params bits=100000 trace=trace.txt
+
+The jitter run adds ``ppm=300 sj_uipp=0.2 sj_hz=4e6 bits=10000000``, the relock run
+``ppm=300 idle_start=NS idle_ns=10000``, and ``half`` runs at 8 Gb/s on the folder's
+``pulse_8g.txt``.
+``tests/test_model.py`` runs the model on the hand-written typical set of
+``tests/cases/model_params``.

@@ -22,3 +22,27 @@ def eye(time, value, bits, unit_interval, start, first_bit, last_bit, path, titl
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+
+def training(trace, path, title):
+    """Sequencer state, interpolator code, loop integrator and comparator trim over a training run.
+
+    trace is the array of a training_trace.txt: time_ns state code frequency trimc trim_de
+    trim_do trim_ee trim_eo locked.
+    """
+    time = trace[:, 0] / 1e3
+    figure, axes = plt.subplots(3, 1, figsize=(5.2, 4.6), dpi=90, sharex=True)
+    axes[0].step(time, trace[:, 1], where="post", color="tab:grey")
+    axes[0].set_ylabel("state")
+    axes[1].plot(time, trace[:, 2], ".", ms=2, color="tab:blue", label="code")
+    axes[1].set_ylabel("interpolator code")
+    axes[2].plot(time, trace[:, 4], color="tab:orange", label="comparator")
+    for column, name in zip(range(5, 9), ("DE", "DO", "EE", "EO")):
+        axes[2].plot(time, trace[:, column], lw=0.8, label=name)
+    axes[2].set_ylabel("trim code")
+    axes[2].legend(fontsize=6, ncol=5)
+    axes[2].set_xlabel("time (us)")
+    axes[0].set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
