@@ -511,3 +511,31 @@ These levers moved a figure or saved nothing, and we left them out:
   largest step, and a sixth of its CPU (292 of 1,712 s at ff_cold) goes to DC sweeps whose
   steps set the figures' resolution. The offset bench is unchanged, at 1,712 CPU seconds
   at ff_cold (``bench/offset.py`` of commit 8ef69c7 on this machine).
+
+Model eye width
+---------------
+
+The first front-end model put one 22 ps pole, fitted to a small step, ahead of its limiter.
+On the tt parameters of the block decks it gave the sampler-input eye 598 mV but only
+0.50 UI, against 0.67 UI on the transistors (``bench/frontend_eye.py`` and the lane), 25%
+off where the row allows 20%. The pole spread the crossing times of the whole pad swing.
+In the circuit each differential pair limits its drive first and then charges its load, so
+the pole only adds the interference of an already limited swing. The model is now two
+stages, comparator and gain stage, each limiting ahead of its own pole, fitted from the
+comparator outputs and the sampler inputs of the front-end deck. It agrees with
+``bench/frontend_eye.py`` within 9% of height and 8% of width at tt, ss_hot and ss_cold, and
+within 13% and 2% at ff_cold (slice notes, "Slice model").
+
+Lock point of the model and the phase detector's votes
+------------------------------------------------------
+
+The lane runs on the interpolator code that the logic trains on the model. At ss_hot the
+trained code (114) leaves the data sampler 0.10 UI after the transistor eye centre, and at
+tt about 0.03 UI after it (``bench/lane.py`` of commit cbe04c5 with the model bench's codes).
+With the code then stepped 16 codes early, the edge samplers sit only 0.15 UI ahead of the
+median crossing, inside the 0.42 UI crossing spread of the ss_hot eye, and the phase
+detector gave 2 late votes of 20 where every vote should be early. The model's sampler
+averages the front end over its aperture before the clock edge, but the sampler deck puts
+the centre of that window 4 to 7 ps after the edge, so the model locks its clock earlier
+against the data than the transistors need. Giving the model the measured window centre is
+the next step. The row pd_direction and the model's window stand in ``signoff/pending``.

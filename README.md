@@ -24,9 +24,10 @@ Every figure is from the schematic netlists with wire loads, in one run of `.ci/
 PRBS7 at 16 Gb/s, hysteresis code 2. The lane and the interpolator bench have no
 mismatch; the offset bench runs 20 fixed seeds at every corner.
 
-The lane still takes its interpolator code from its own eye search (`code_from_eye_search = 1`),
-and its latency adds the RTL cycles by hand, because the logic and the model that will
-train the code are not built yet. That item stands in `signoff/pending` as `lane_trained_codes`.
+The lane in that run still took its interpolator code from its own eye search. It now runs on
+the codes that the logic trains on the SystemVerilog model at the same corner (see "Logic
+and model" below), and its latency counts the two CK2G cycles of `nikso_des2` after the
+deserialiser output. The table below is the CI run's, with its eye-search codes.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -69,14 +70,66 @@ with its figures. Block benches at crossings of the ranges are in `doc/corners.r
 The eye at the data-sampler inputs at tt is in `doc/eye_tt.png` and the channel's loss in
 `doc/channel_loss.png`. The channel loses 7.0 dB at 8 GHz (`bench/channel_check.py`).
 
+## Logic and model
+
+The logic (`rtl/`, synthesisable SystemVerilog) trains on a SystemVerilog model of the slice
+(`model/`) whose parameters the block decks measure at the same corner. The model bench
+(`bench/model.py`) runs the decks, builds the model and the logic in Verilator, trains from
+power-up (calibration on an idle line, acquisition, lock at 0 ppm) and then checks 10^7
+bits at 300 ppm with 0.2 UIpp of sinusoidal jitter at 4 MHz. The jitter figure is an
+estimate on the model, with the front end's noise from its `.noise`, a sampler noise from
+its measured tail current, and 0.01 UI rms of random jitter assumed on the far end. These
+figures come from `python3 bench/model.py --corner CORNER` on commit 051dbe5.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| Trained interpolator code | 122 | 114 | 117 | 5 | |
+| Trained comparator / sampler trims (codes) | −1 / 0 0 0 0 | 0 / 0 0 0 0 | 1 / 0 0 0 0 | 0 / 0 0 0 0 | |
+| Jitter tolerance: errors / bits (model) | 0 / 10,000,080 | 0 / 10,000,080 | 0 / 10,000,080 | 0 / 10,000,080 | 0 / at least 10^7 |
+| Front-end noise at the pad / sampler noise (mV rms) | 0.21 / 0.70 | 0.31 / 1.01 | 0.17 / 0.58 | 0.18 / 0.51 | |
+| Model bench CPU (s) | 525 | 508 | 518 | 538 | |
+
+The samplers are nominal in the lane, so their trained trims are zero; calibration under
+offsets is shown by the logic bench.
+
+The transistor lane on these codes (`bench/lane.py --codes` of commit cbe04c5, the same
+transient as the lane bench) gave:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| Code run | 122 | 114 | 114 (trained 117) | 5 | |
+| Bit errors / bits compared | 0 / 272 | 0 / 272 | 0 / 272 | 0 / 272 | 0 / at least 254 |
+| Eye at the data-sampler inputs (mV, UI) | 597, 0.67 | 576, 0.58 | 614, 0.67 | 549, 0.70 | 120, 0.5 (slow corners) |
+| DE against the eye centre (UI) | 0.045 | 0.104 | 0.029 | 0.026 | |
+| Phase detector: wrong / right votes, code 16 late then 16 early | 0 / 36 | **2** / 18 | 1 / 25 | **1** / 25 | 0 wrong |
+| Latency (ns) | 1.65 | 1.67 | 1.66 | 1.63 | at most 4 |
+| Energy, slice supply + clock pins (pJ/bit) | 0.125 + 0.003 | 0.107 + 0.003 | 0.101 + 0.003 | 0.144 + 0.004 | 0.6 at tt (stretch) |
+
+Every wrong vote came in the early step. The model locks its clocks up to 0.10 UI late
+against the transistor eye, because its samplers average the front end before the clock
+edge where the transistor sampler's window sits 4 to 7 ps after it, and then a step of
+0.25 UI early leaves the edge samplers inside the crossing spread of the eye. Both stand in
+`signoff/pending` (`pd_direction` and `model_sampler_window`).
+
+The logic bench (`bench/logic.py`, no corners) closes the logic around the model on the
+committed tt parameter set (`tests/cases/model_params_tt/`, written by
+`bench/lib/model_params.py`) and runs 15 cases from power-up: bring-up on PRBS7 and PRBS31,
+calibration inside the ranges, an offset beyond the range, a walk to the end of the range,
+data during calibration, four step time-outs, idle entry and return, 300 ppm tracking,
+half-speed retraining, host access at 300 ppm and a reset during lock. On commit 105b52b
+it gave 0 failed checks of 195 over 15 cases, 835,464 bits compared after lock with no
+error, and no unknown output bit in the Icarus reset test (`doc/logic_bench.rst`). The
+planted fault that swaps the phase detector's vote masks fails 36 checks.
+
 ## Running it
 
 ```
-make lane     # installs the Python packages, runs the lane at tt, writes doc/eye_tt.png
+make lane     # installs the Python packages, trains on the model and runs the lane at tt
 make test     # unit tests, then signoff run on signoff/nikso.toml, then the pending list
 ```
 
-`.ci/run` calls `make test`. `make crossings` runs the block benches at the crossings of
+`.ci/run` calls `make test`. `make model` runs the model bench at tt and writes the training
+trace (`doc/training_tt.png`). `make crossings` runs the block benches at the crossings of
 the ranges (outside CI), and `make generated` rewrites the generated netlists and decks.
 The project needs these tools on the machine:
 
@@ -86,6 +139,9 @@ The project needs these tools on the machine:
 | ngspice 45 with OSDI and XSPICE | every deck, one thread a run; the interpolator bench's code logic is an XSPICE `d_state` |
 | ASAP7 under `$PDK_ROOT` | `models/osdi/bsimcmg.osdi` and the `7nm_TT/SS/FF.pm` model cards |
 | Python 3 with numpy and pytest | the benches, the measurements and the tests (matplotlib for the plots) |
+| Verilator 5 with `--timing`, and g++ | the model bench, the lane's training and the logic bench |
+| Icarus Verilog 12 or later | the reset test, the phase-detector vote count of the lane, RTL unit tests |
+| Yosys with `read_slang` | the logic's lint and synthesis test |
 
 ## CPU
 
@@ -134,8 +190,22 @@ CPU seconds before and after, the runs after from `signoff sim signoff/nikso.tom
 
 Against the CI run the interpolator bench saves 317 to 442 CPU seconds a run and the
 hysteresis bench 105 to 123. If ss_hot, which we did not rerun, saves as much, that is about
-3,000 and 900 CPU seconds over the eight runs of each, and the CI run would come to about
-26,400 CPU seconds. The offset bench and the lane are as they were.
+3,000 and 900 CPU seconds over the eight runs of each. The offset bench is as it was.
+
+The lane has lost its phase-table transient but gained the block decks, the Verilator
+build, the training, and 8 ns of stepped codes for the phase detector. The model bench and
+the logic bench are new, and the interpolator fault reruns the model bench at every corner.
+These runs on this machine give their CPU seconds:
+
+| Run | Runs in CI | Measured a run (CPU s) | Source |
+|---|---|---|---|
+| model (decks about 290 to 320, Verilator build about 60, jitter run about 200) | 4 | 508 to 538 | `bench/model.py` on commit 051dbe5 |
+| model under the interpolator fault | 4 | about 500 | as above, the jitter run with the patch at tt |
+| lane transient (32.1 ns, 1284 devices) | 4 | 1,236 to 1,251 ngspice | `bench/lane.py` of commit cbe04c5 at ss_hot and ss_cold |
+| lane with its decks, build and training | 4 | about 1,650 | the two lines above added |
+| logic (15 cases and the reset test) | 1, and 1 under its fault | 148; 439 under the fault | `bench/logic.py` on commit 105b52b |
+
+That puts a CI run near 33,000 CPU seconds against the 20,000 of the budget.
 
 ## Design
 
@@ -169,7 +239,9 @@ role of every resistor and capacitor of the cells.
 
 | Bench | Form | What it runs and prints |
 |---|---|---|
-| `lane` (`bench/lane.py`) | command, every cell | phase table and lane transient from power-up, PRBS7 through driver, channel and pads; errors, both eyes, edge bias, DE and DO placement, capture margins, latency, energy, CPU |
+| `model` (`bench/model.py`) | command, every cell | block decks of the front end, samplers, interpolator, deserialiser and channel into the model's parameters; training of the logic on the model; jitter tolerance over 10^7 bits |
+| `lane` (`bench/model.py --lane`) | command, every cell | the same decks and training, then the transistor lane (`bench/lane.py`) from power-up on the trained codes, PRBS7 through driver, channel and pads; errors, both eyes, edge bias, DE and DO placement, capture margins, latency, energy; the code stepped 16 late and 16 early with the words through the RTL phase detector; the model's eye on the same bits |
+| `logic` (`bench/logic.py`) | command, no corners | 15 cases of the logic around the model on the tt parameter set, and the Icarus reset test |
 | `hysteresis` (`bench/hysteresis.py`) | command | pad-referred window of every code from slow up and down sweeps, the comparator trim, the front end's input noise (`.noise`), and 2000 UI of idle line with 1 mV rms of seeded noise on two clocked data samplers |
 | `offset` (`bench/offset.py`) | command | 20 fixed seeds in one ngspice session, calibration in the three steps of `doc/slice.rst` with one decision a step, residuals by a separate ramp, window and idle margin by DC sweeps |
 | `pi` (`bench/pi.py`) | command | both slices with their buffers and real clock loads, 128 codes at 250 ps a code on the code inputs; then the code register and divider with 20 ps of bus skew, counting CK2G edges |
@@ -187,13 +259,15 @@ measurement library with its tests in `bench/lib/` and `tests/`.
 | `sampling_offset_ui`, `sampling_offset_do_ui` | where the DE and DO samplers fire against the eye centre |
 | `capture_setup_ps`, `capture_hold_ps` | worst time from the last change of an output-register input of the four deserialisers to the CK2G rising edge, and from that edge to the next change |
 | `pad_to_deser_ns` | worst time from a bit's arrival at the pad to the deserialiser output that carries it |
-| `latency_ns` | `pad_to_deser_ns` plus one CK2G cycle (1:2 stage) and one CK1G cycle (output register) |
+| `latency_ns` | `pad_to_deser_ns` plus two CK2G cycles, from the first half-word leaving the slice to the word leaving `nikso_des2` |
+| `pd_wrong_votes` | votes of `nikso_cdr` (in Icarus) on the transistor words with the code 16 late that say early, and with it 16 early that say late |
+| `model_eye_error_pct`, `model_eye_width_error_pct` | the model's sampler-input eye on the lane's bits and bit range against the transistors', in percent of the transistor figure |
 | `energy_pj_per_bit` | the sum of `energy_supply_pj_per_bit`, the slice supply's charge over the compared words times VDD, and `energy_clock_pj_per_bit`, the charge that flows from the bench clock sources into CK0, CK90, CK180 and CK270 (inflow only, as a driver would draw it from its supply) times VDD, both over the bits in that time |
-| `cpu_seconds`, `cpu_seconds_per_bit` | ngspice CPU of both transients, and of the lane transient over the bits it simulated |
+| `cpu_seconds`, `cpu_seconds_per_bit` | CPU of the whole bench (decks, Verilator build, model runs, ngspice), and of the lane transient over the bits it simulated |
 
 ## Open items
 
 Every row, cell, bench and fault that is not built or not met yet stands in
-`signoff/pending`, which CI prints. The logic, the SystemVerilog model, the half-speed lane,
-three of the four planted faults and the table of margins at doubled wire loads are not
-built yet.
+`signoff/pending`, which CI prints. The logic's OpenROAD flow and its layout fault, the idle
+relock and half-speed runs on the model, the half-speed lane and the table of margins at
+doubled wire loads are not built yet.
