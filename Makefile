@@ -3,7 +3,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG = signoff/nikso.toml
 
-.PHONY: setup lane model lane-all crossings test unit signoff pending plots generated clean model-params budget
+.PHONY: setup lane model bathtub lane-all crossings test unit signoff pending plots generated clean model-params budget
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy pytest matplotlib
@@ -15,6 +15,10 @@ lane: setup
 
 model: setup
 	$(PYTHON) bench/model.py --corner $(CORNER) --trace-plot doc/training_$(CORNER).png
+
+# bit errors of the model against the sampling phase, 100,000 bits a point
+bathtub: setup
+	$(PYTHON) bench/bathtub.py --corner $(CORNER) --plot doc/bathtub_$(CORNER).png
 
 lane-all:
 	$(SIGNOFF) sim $(CONFIG) lane

@@ -46,3 +46,25 @@ def training(trace, path, title):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+
+def bathtub(offsets_ui, rates, floor, path, title, lost_ui=()):
+    """Bit error rate against the sampling phase; points with no error sit on the floor, and
+    phases at which the checker never synchronised are drawn at one half."""
+    figure, axes = plt.subplots(figsize=(4.6, 3.1), dpi=90)
+    errored = rates > 0
+    axes.semilogy(offsets_ui[errored], rates[errored], "o-", color="tab:blue", ms=4,
+                  label="measured")
+    axes.semilogy(offsets_ui[~errored], np.full((~errored).sum(), floor), "o", color="tab:blue",
+                  mfc="none", ms=4, label="no error in the bits run")
+    if len(lost_ui):
+        axes.semilogy(lost_ui, np.full(len(lost_ui), 0.5), "x", color="tab:red", ms=5,
+                      label="checker never synchronised")
+    axes.axhline(floor, color="grey", lw=0.5)
+    axes.set_xlabel("sampling phase from the trained code (UI)")
+    axes.set_ylabel("bit error rate")
+    axes.set_title(title, fontsize=8)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)

@@ -89,6 +89,11 @@ figures come from `python3 bench/model.py --corner CORNER` on commit 051dbe5.
 | Front-end noise at the pad / sampler noise (mV rms) | 0.21 / 0.70 | 0.31 / 1.01 | 0.17 / 0.58 | 0.18 / 0.51 | |
 | Model bench CPU (s) | 525 | 508 | 518 | 538 | |
 
+The training trace at tt is in `doc/training_tt.png`, and the model's bathtub at tt in
+`doc/bathtub_tt.png` (`bench/bathtub.py` on the tt run above, 100,000 bits a point with the
+model's noise): no error from 12 codes early to 20 codes late of the trained code, an open
+span of 0.5 UI at that count of bits.
+
 The samplers are nominal in the lane, so their trained trims are zero; calibration under
 offsets is shown by the logic bench.
 
