@@ -539,3 +539,12 @@ averages the front end over its aperture before the clock edge, but the sampler 
 the centre of that window 4 to 7 ps after the edge, so the model locks its clock earlier
 against the data than the transistors need. Giving the model the measured window centre is
 the next step. The row pd_direction and the model's window stand in ``signoff/pending``.
+
+The margin is small even on a perfect lock. In the ss_hot run the edge samplers fired from
+0.5 ps before to 31 ps after the zero crossings of the sampler inputs with the code 16
+late, and from 26 ps before to 1 ps after them with the code 16 early, so the crossings
+spread over about 28 ps (0.45 UI). The widest misses are the trailing edges of single bits
+after a run, which the limiting front end narrows to about 40 ps. A step of 16 codes is
+15.6 ps, so a lock on the median crossing leaves about 1.5 ps either side, and any error of
+the trained code turns into wrong votes. Each wrong vote of the ss_hot run falls on such a
+trailing edge, in the second CK1G word after the step, not in the settling of the code.
