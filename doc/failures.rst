@@ -546,5 +546,6 @@ late, and from 26 ps before to 1 ps after them with the code 16 early, so the cr
 spread over about 28 ps (0.45 UI). The widest misses are the trailing edges of single bits
 after a run, which the limiting front end narrows to about 40 ps. A step of 16 codes is
 15.6 ps, so a lock on the median crossing leaves about 1.5 ps either side, and any error of
-the trained code turns into wrong votes. Each wrong vote of the ss_hot run falls on such a
-trailing edge, in the second CK1G word after the step, not in the settling of the code.
+the trained code turns into wrong votes. With the code early, the three edge samples that
+came within 3 ps of a crossing were all on such trailing edges, more than 1.5 ns after the
+step, so the code had settled.
