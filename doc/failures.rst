@@ -549,3 +549,14 @@ after a run, which the limiting front end narrows to about 40 ps. A step of 16 c
 the trained code turns into wrong votes. With the code early, the three edge samples that
 came within 3 ps of a crossing were all on such trailing edges, more than 1.5 ns after the
 step, so the code had settled.
+
+We tried the measured window centre in a scratch build of commit 24338fb, with the model's
+front-end delay shortened by the centre plus half the aperture and the parameter sets of
+the model bench runs above. The logic then trained codes 114 (tt), 106 (ss_hot), 108
+(ss_cold) and 122 (ff_cold), 8 to 11 codes earlier than before. The transistor eye centres
+that the lane runs give (the code less its ``sampling_offset_ui`` times 64) are 119, 107, 112
+and 3. The change lands ss_hot within one code but leaves tt, ss_cold and ff_cold 4 to 9
+codes early, so the window is not the model's only timing error, and we did not commit it.
+The next candidates are the reference of the interpolator table (the CK0 source edge
+against the clocks that the slice receives through 50 Ω) and the front end's delay, which
+the step fit sets to 3 to 5 ps.
