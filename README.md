@@ -97,24 +97,30 @@ span of 0.5 UI at that count of bits.
 The samplers are nominal in the lane, so their trained trims are zero; calibration under
 offsets is shown by the logic bench.
 
-The transistor lane on these codes (`bench/lane.py --codes` of commit cbe04c5, the same
-transient as the lane bench) gave:
+The lane bench on these codes, in the CI run of commit 97d2d70 (`signoff run` on a clean
+clone, 8 cores), gave:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Code run | 122 | 114 | 114 (trained 117) | 5 | |
+| Trained code (from the lane bench's own training) | 122 | 114 | 117 | 5 | |
 | Bit errors / bits compared | 0 / 272 | 0 / 272 | 0 / 272 | 0 / 272 | 0 / at least 254 |
-| Eye at the data-sampler inputs (mV, UI) | 597, 0.67 | 576, 0.58 | 614, 0.67 | 549, 0.70 | 120, 0.5 (slow corners) |
-| DE against the eye centre (UI) | 0.045 | 0.104 | 0.029 | 0.026 | |
-| Phase detector: wrong / right votes, code 16 late then 16 early | 0 / 36 | **2** / 18 | 1 / 25 | **1** / 25 | 0 wrong |
+| Eye at the data-sampler inputs (mV, UI) | 597, 0.67 | 576, 0.58 | 616, 0.67 | 549, 0.70 | 120, 0.5 (slow corners) |
+| Eye at the pads (mV, UI) | 120, 0.75 | 126, 0.75 | 125, 0.75 | 112, 0.77 | |
+| Model's eye on the same bits (mV, UI) | 618, 0.66 | 521, 0.63 | 657, 0.66 | 625, 0.69 | |
+| Model against transistors: height / width (%) | 3.5 / 2.3 | 9.6 / 8.1 | 6.6 / 2.3 | 13.8 / 2.2 | at most 20 each |
+| DE / DO against the eye centre (UI) | 0.045 / 0.042 | 0.104 / 0.099 | 0.077 / 0.074 | 0.026 / 0.023 | |
+| Edge bias (UI) | 0.013 | 0.023 | 0.010 | 0.002 | at most 0.05 |
+| Phase detector: wrong / right votes, code 16 late then 16 early | 0 / 36 | **2** / 18 | **2** / 22 | **1** / 25 | 0 wrong |
+| CK2G capture setup / hold (ps) | 51.8 / 66.1 | 57.2 / 58.2 | 53.9 / 63.1 | 48.2 / 71.5 | at least 30 each |
 | Latency (ns) | 1.65 | 1.67 | 1.66 | 1.63 | at most 4 |
 | Energy, slice supply + clock pins (pJ/bit) | 0.125 + 0.003 | 0.107 + 0.003 | 0.101 + 0.003 | 0.144 + 0.004 | 0.6 at tt (stretch) |
+| CPU: decks / lane transient / whole bench (s) | 272 / 1219 / 1547 | 258 / 1234 / 1550 | 255 / 1281 / 1595 | 291 / 1313 / 1662 | |
 
-Every wrong vote came in the early step. The model locks its clocks up to 0.10 UI late
-against the transistor eye, because its samplers average the front end before the clock
-edge where the transistor sampler's window sits 4 to 7 ps after it, and then a step of
-0.25 UI early leaves the edge samplers inside the crossing spread of the eye. Both stand in
-`signoff/pending` (`pd_direction` and `model_sampler_window`).
+Every wrong vote came in the early step. The model locks its clocks 0.03 to 0.10 UI late
+against the transistor eye, and the crossings of the sampler inputs spread over about
+0.45 UI, so a step of 0.25 UI early leaves the edge samplers inside that spread (see
+`doc/failures.rst`). Both stand in `signoff/pending` (`pd_direction` and
+`model_sampler_window`).
 
 The logic bench (`bench/logic.py`, no corners) closes the logic around the model on the
 committed tt parameter set (`tests/cases/model_params_tt/`, written by
