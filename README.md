@@ -70,6 +70,10 @@ with its figures. Block benches at crossings of the ranges are in `doc/corners.r
 The eye at the data-sampler inputs at tt is in `doc/eye_tt.png` and the channel's loss in
 `doc/channel_loss.png`. The channel loses 7.0 dB at 8 GHz (`bench/channel_check.py`).
 
+The CI run of commit 97d2d70 ended SIGNOFF OPEN: 427 unit tests passed, every row above
+that was met in the run of 24dca01 was met again, every failing row stands in
+`signoff/pending`, and all three planted faults were caught.
+
 ## Logic and model
 
 The logic (`rtl/`, synthesisable SystemVerilog) trains on a SystemVerilog model of the slice
@@ -216,7 +220,13 @@ These runs on this machine give their CPU seconds:
 | lane with its decks, build and training | 4 | about 1,650 | the two lines above added |
 | logic (15 cases and the reset test) | 1, and 1 under its fault | 148; 439 under the fault | `bench/logic.py` on commit 105b52b |
 
-That puts a CI run near 33,000 CPU seconds against the 20,000 of the budget.
+In the CI run of commit 97d2d70 (`.ci/run` on a clean clone, empty HOME, 8 cores of this
+machine with nothing else running) the benches took these CPU seconds a run: lane 1,547 to
+1,662, model 555 to 579, logic 136, interpolator 1,026 to 1,120 (eight runs), offset 916 to
+1,493 (five runs) and hysteresis 329 to 358. The rows took 24,500 CPU seconds and 58
+minutes, the three faults' reruns 20 minutes more, and the whole of CI 81 minutes of wall
+time against the aim of 30 and the limit of 45. It stands in `signoff/pending` as
+`cpu_budget`.
 
 ## Design
 
