@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import lane as transistor_lane  # noqa: E402
+import model  # noqa: E402
 import model_params  # noqa: E402
 import model_run  # noqa: E402
 
@@ -30,12 +31,10 @@ def error_rate(errors, bits):
 
 def sweep(folder, codes, offsets, bits=BITS):
     """Errors and bits at each code offset from the trained code, with the trained trims."""
-    trims = {"trimc": codes["trimc"], "trimde": codes["trim_de"], "trimdo": codes["trim_do"],
-             "trimee": codes["trim_ee"], "trimeo": codes["trim_eo"]}
     rows = []
     for offset in offsets:
-        plusargs = {name: str(path) for name, path in model_run.case_files(folder).items()}
-        plusargs.update(trims, code=(codes["code"] + offset) % 128, bits=bits, seed=SEED)
+        plusargs = model.options(folder, **model.code_plusargs(codes))
+        plusargs.update(code=(codes["code"] + offset) % 128, bits=bits, seed=SEED)
         figures = model_run.run(folder, plusargs)
         if "bench_bit_errors" not in figures or "bench_bits_checked" not in figures:
             raise BathtubError(f"the model run at offset {offset} printed no bench check")
@@ -69,7 +68,6 @@ def main():
     folder = Path(args.folder or Path("build") / "bathtub" / args.corner)
     try:
         if not args.folder:
-            import model
             model.trained(folder, args.corner)
         model_run.build(folder)
         codes = transistor_lane.read_codes(folder / "codes.txt")

@@ -54,6 +54,13 @@ def options(folder, **extra):
     return merged
 
 
+def code_plusargs(codes):
+    """The model bench's plusargs that set the slice's codes in place of the logic."""
+    return {"code": codes["code"], "hyst": 2, "trimc": codes["trimc"],
+            "trimde": codes["trim_de"], "trimdo": codes["trim_do"],
+            "trimee": codes["trim_ee"], "trimeo": codes["trim_eo"]}
+
+
 def train(folder):
     """Power-up, calibration, acquisition and lock of the real logic on the model, at 0 ppm.
 
@@ -85,22 +92,8 @@ def jitter_tolerance(folder):
 
 def model_eye(folder, codes, bits, last_bit):
     """Eye of the model at the data-sampler inputs for the lane's own bits and bit range."""
-    (folder / "eye_bits.txt").write_text("".join(f"{int(bit)}\n" for bit in bits))
-    trims = {"code": codes["code"], "hyst": 2, "trimc": codes["trimc"],
-             "trimde": codes["trim_de"], "trimdo": codes["trim_do"],
-             "trimee": codes["trim_ee"], "trimeo": codes["trim_eo"]}
-    figures = model_run.run(folder, options(folder, eye_out="model_eye.txt", eye_bits="eye_bits.txt",
-                                            data_start=f"{transistor_lane.DATA_START * 1e9:.4f}",
-                                            **trims))
-    table = np.loadtxt(folder / "model_eye.txt", ndmin=2)
-    if table.shape[0] < 100 or table.shape[1] < 2:
-        raise ModelBenchError("model_eye.txt holds too few samples")
-    time, value = table[:, 0], table[:, 1]
-    start = transistor_lane.DATA_START
-    delay = measure.find_delay(time, value, bits[:64], UI, start, 1.5e-9)
-    result = measure.eye(time, value, bits, UI, start + delay, 16, last_bit)
-    result["cpu_seconds"] = checked(figures, "cpu_seconds")
-    return result
+    return model_run.eye(folder, folder, bits, transistor_lane.DATA_START * 1e9, UI, first_bit=16,
+                         last_bit=last_bit, **code_plusargs(codes))
 
 
 def agreement(model, transistors):
@@ -187,8 +180,8 @@ def main():
         return 1
     # the decks, the Verilator build, the model runs, ngspice and this script
     cpu_end = os.times()
-    figures["cpu_seconds"] = sum(getattr(cpu_end, name) - getattr(cpu_start, name)
-                                 for name in ("user", "system", "children_user", "children_system"))
+    figures["cpu_seconds"] = sum(getattr(cpu_end, field) - getattr(cpu_start, field)
+                                 for field in ("user", "system", "children_user", "children_system"))
     if args.trace_plot:
         import plots
         plots.training(np.loadtxt(folder / "training_trace.txt", ndmin=2), args.trace_plot,

@@ -142,12 +142,13 @@ def code_for_phase(table, target, unit_interval, aperture=0.0):
 
 
 def eye(folder, params_folder, bits, data_start_ns, unit_interval=62.5e-12, first_bit=32, rate="16g",
-        **plusargs):
+        last_bit=None, **plusargs):
     """The model's eye at the sampler inputs for a bit list launched at data_start_ns.
 
     Runs the bench in eye mode with the given codes (hyst, trimc, ...) and folds the
-    written sampler input with measure.eye over bits first_bit to the last but ten.
-    Returns the eye dictionary with the delay from launch to the sampler inputs added.
+    written sampler input with measure.eye over bits first_bit to last_bit (default the
+    last but ten). Returns the eye dictionary with the delay from launch to the sampler
+    inputs and the model run's CPU seconds added.
     """
     import numpy as np
     import measure
@@ -159,13 +160,16 @@ def eye(folder, params_folder, bits, data_start_ns, unit_interval=62.5e-12, firs
     options = case_files(params_folder, rate)
     options.update(plusargs)
     options.update({"eye_out": "eye.txt", "eye_bits": "eye_bits.txt", "data_start": data_start_ns})
-    run(folder, options)
-    data = np.loadtxt(folder / "eye.txt")
+    figures = run(folder, options)
+    data = np.loadtxt(folder / "eye.txt", ndmin=2)
+    if data.shape[0] < 100 or data.shape[1] < 2:
+        raise ModelRunError(f"{folder / 'eye.txt'} holds too few samples")
     start = data_start_ns * 1e-9
     delay = measure.find_delay(data[:, 0], data[:, 1], np.array(bits[:64]), unit_interval, start, 1.5e-9)
     result = measure.eye(data[:, 0], data[:, 1], np.array(bits), unit_interval, start + delay, first_bit,
-                         len(bits) - 10)
+                         len(bits) - 10 if last_bit is None else last_bit)
     result["delay"] = delay
+    result["cpu_seconds"] = figures["cpu_seconds"]
     return result
 
 
