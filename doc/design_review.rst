@@ -73,7 +73,8 @@ Plan review
      - high
      - Compact flops, one code register for both slices, lane CPU printed per bit.
      - Every bench prints ``cpu_seconds`` and the lane also ``cpu_seconds_per_bit``. The
-       CPU table is in the README. Its copy in the budget script is pending with the model.
+       CPU table is in the README, and ``model/budget.py`` sums the CPU of every run
+       against the budget (``cpu_budget`` stands open in ``signoff/pending``).
    * - 8
      - The timing budget did not close at the rows' limits, and a relock boost made a
        limit cycle.
@@ -104,8 +105,8 @@ Second reading
      - high
      - The slice brings out TRIMEE and TRIMEO. Calibration of the edge samplers in the
        idle-line search and their residual in the timing budget follow with the logic.
-     - Offset bench trims the edge samplers (``offset_trimmed_edge``). The budget term is
-       pending with the model.
+     - Offset bench trims the edge samplers (``offset_trimmed_edge``), and
+       ``model/budget.py`` carries the edge samplers' residual as a timing term.
    * - 10
      - After a 10 µs idle at 300 ppm a held frequency four steps off drifts 0.61 UI, the
        loop relocks one bit away, and a self-synchronising checker hides the slip.
@@ -201,8 +202,8 @@ were read. The revised plan was then worked through by hand once more, which gav
      - medium
      - The lane prints the pad eye beside the sampler eye, and energy with its clock
        part. The model's eye width is compared with the transistors.
-     - Lane bench (``pad_eye_height_mv``, ``energy_clock_pj_per_bit``). Width agreement
-       is pending with the model.
+     - Lane bench (``pad_eye_height_mv``, ``energy_clock_pj_per_bit``, and
+       ``model_eye_width_error_pct``, 2.2 to 8.1% in the CI run of commit 97d2d70).
    * - 21
      - A 90%/10% density check two steps out fails on ordinary seeds, with or without
        noise.
