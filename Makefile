@@ -3,7 +3,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG = signoff/nikso.toml
 
-.PHONY: setup lane model bathtub lane-all crossings test unit signoff pending plots generated clean model-params budget
+.PHONY: setup lane model bathtub jtol pi-plot lane-all crossings test unit signoff pending plots generated clean model-params budget
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy pytest matplotlib
@@ -19,6 +19,15 @@ model: setup
 # bit errors of the model against the sampling phase, 100,000 bits a point
 bathtub: setup
 	$(PYTHON) bench/bathtub.py --corner $(CORNER) --plot doc/bathtub_$(CORNER).png
+
+# largest sinusoidal jitter without error on the model at 300 ppm, 200,000 bits a point
+jtol: setup
+	$(PYTHON) bench/jtol.py --corner $(CORNER) --plot doc/jtol_$(CORNER).png
+
+# the interpolator's phase table from a pi bench run folder
+PI_RUN ?= build/signoff/nikso/spec/pi/$(CORNER)
+pi-plot: setup
+	$(PYTHON) bench/plot_pi.py $(PI_RUN)/phase_table.txt --plot doc/pi_phase_$(CORNER).png
 
 lane-all:
 	$(SIGNOFF) sim $(CONFIG) lane

@@ -68,3 +68,25 @@ def bathtub(offsets_ui, rates, floor, path, title, lost_ui=()):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+
+def jitter_tolerance(frequencies_hz, amplitudes_uipp, capped, mask_hz, mask_uipp, path, title):
+    """Largest passing sinusoidal jitter against frequency; capped points passed the largest
+    amplitude tried, and a point with no passing amplitude sits at zero."""
+    figure, axes = plt.subplots(figsize=(4.6, 3.1), dpi=90)
+    frequencies = np.array(frequencies_hz) / 1e6
+    amplitudes = np.array([a if a is not None else 0.0 for a in amplitudes_uipp])
+    axes.loglog(frequencies, np.maximum(amplitudes, 1e-2), "o-", color="tab:blue", ms=4,
+                label="no error in the bits run")
+    capped = np.array(capped, dtype=bool)
+    if capped.any():
+        axes.loglog(frequencies[capped], amplitudes[capped], "^", color="tab:green", ms=6,
+                    label="largest amplitude tried")
+    axes.loglog([mask_hz / 1e6], [mask_uipp], "s", color="tab:red", ms=6, label="row's point")
+    axes.set_xlabel("sinusoidal jitter frequency (MHz)")
+    axes.set_ylabel("amplitude (UIpp)")
+    axes.set_title(title, fontsize=8)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
