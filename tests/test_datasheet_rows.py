@@ -73,3 +73,20 @@ def test_missing_report_fails(tmp_path):
 def test_row_missing_from_report_fails():
     with pytest.raises(rows.RowsError):
         rows.table_lines([{"name": "x", "figure": "lane.x", "max": 1}], {}, {})
+
+
+def test_readme_block_is_replaced_between_its_markers(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("# IP\n\nbefore\n<!-- results begin -->\nold\n<!-- results end -->\nafter\n")
+    assert rows.main([str(run_folder(tmp_path)), "--run", "the test run", "--out", str(tmp_path / "o.rst"),
+                      "--limits", str(CASES / "limits.toml"), "--readme", str(readme)]) == 0
+    text = readme.read_text()
+    assert "\nold\n" not in text and text.startswith("# IP\n\nbefore\n") and text.endswith("after\n")
+    assert "| eye_height | ≥ 120 mV | 605 | 547 |  |  | schematic | met |" in text
+
+
+def test_readme_without_markers_fails(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("# IP\n")
+    assert rows.main([str(run_folder(tmp_path)), "--run", "r", "--out", str(tmp_path / "o.rst"),
+                      "--limits", str(CASES / "limits.toml"), "--readme", str(readme)]) == 1
