@@ -29,6 +29,7 @@ the codes that the logic trains on the SystemVerilog model at the same corner (s
 and model" below), and its latency counts the two CK2G cycles of `nikso_des2` after the
 deserialiser output. The table below is the CI run's, with its eye-search codes.
 
+<!-- results begin -->
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | Lane: bit errors / bits compared | 0 / 264 | 0 / 264 | 0 / 264 | 0 / 264 | 0 / at least 254 |
@@ -56,6 +57,8 @@ deserialiser output. The table below is the CI run's, with its eye-search codes.
 | Pi, doubled wires: non-monotonic steps, INL (deg) | 0, 9.1 | 0, 5.8 | 0, 6.1 | 0, 13.6 | 0, INL at most 15 (slow corners) |
 | Offset, doubled wires: data / edge residual, idle margin (mV) | 4.5 / 3.9, 6.3 | | | | at most 10 |
 | Transistors in the slice | 1284 | 1284 | 1284 | 1284 | about 600 planned |
+
+<!-- results end -->
 
 That run ended SIGNOFF FAIL on one row, the idle margin at ss_hot, which was not yet on
 `signoff/pending`: seed 15 has a 10.1 mV window centred 0.2 mV off zero (see
