@@ -26,6 +26,12 @@ UI = 62.5e-12
 PERIOD = 2 * UI
 SPAN = 0.035                  # pad differential reached by the sweep, each way
 RAMP = 100e-9                 # 0.7 mV/ns; 2.8 mV/ns read 1.5 mV wider at ss_hot
+# Only the trips need the slow rate. A sweep runs FAST_RATE times faster outside SLOW_SPAN
+# either side of the window's expected centre, and a trip nearer than SLOW_MARGIN to a fast
+# stretch sends its deck back to one slow ramp over the whole span.
+SLOW_SPAN = 17e-3
+SLOW_MARGIN = 3e-3
+FAST_RATE = 10
 TRAN_STEP = 20e-12            # 60 ps stops at the latching edge
 DC_STEP = 0.5e-3
 WINDOW_RESOLUTION = 1e-6      # a thousandth of the DC step, far below any window of a code
@@ -93,15 +99,45 @@ def controls(vdd, trim_code=0, hyst_code=0):
     return "\n".join(lines) + "\n"
 
 
-def sweep_sources():
+def slow_region(centre):
+    """Pad levels between which a sweep about this centre runs slowly; all of it without one."""
+    if centre is None:
+        return -SPAN, SPAN
+    return max(-SPAN, centre - SLOW_SPAN), min(SPAN, centre + SLOW_SPAN)
+
+
+def ramp(centre=None):
+    """(time, pad level) corners of one sweep up and back down, and the time it turns."""
+    low, high = slow_region(centre)
+    rate = 2 * SPAN / RAMP
+    levels = list(dict.fromkeys((-SPAN, low, high, SPAN)))
+    levels += levels[-2::-1]
+    points = [(0.0, levels[0])]
+    for level in levels[1:]:
+        before = points[-1][1]
+        slow = low <= min(before, level) and max(before, level) <= high
+        points.append((points[-1][0] + abs(level - before) / (rate if slow else FAST_RATE * rate), level))
+    return points, points[len(points) // 2][0]
+
+
+def sweep_sources(centre=None):
     """The pads held apart by the source vsp about a 0.45 V common mode, swept up and down."""
-    low = 0.45 - SPAN
-    high = 0.45 + SPAN
-    return (f"vsp sp 0 pwl(0 {low} {RAMP:.4e} {high} {2 * RAMP:.4e} {low})\n"
+    points, _ = ramp(centre)
+    corners = " ".join(f"{0 if moment == 0 else f'{moment:.4e}'} {0.45 + level:.6g}" for moment, level in points)
+    return (f"vsp sp 0 pwl({corners})\n"
             "bsn sn 0 v = 0.9 - v(sp)\n")
 
 
-def sweep(prefix, tags, linear=False):
+def inside_slow(trip_points, centre):
+    """Whether every trip lies in the slow stretch of the sweep about centre, with margin."""
+    if centre is None:
+        return True
+    low, high = slow_region(centre)
+    return all((low == -SPAN or point >= low + SLOW_MARGIN) and (high == SPAN or point <= high - SLOW_MARGIN)
+               for point in trip_points)
+
+
+def sweep(prefix, tags, linear=False, centre=None):
     """Control lines for one sweep up and down, written per front end.
 
     A front end without hysteresis has one solution at every input, so a DC sweep gives its
@@ -115,23 +151,24 @@ def sweep(prefix, tags, linear=False):
         high = 0.45 + SPAN
         return (f"dc vsp {low} {high} {DC_STEP}\n{lets}\nwrdata {prefix}_up.txt {vectors}\n"
                 f"dc vsp {high} {low} {-DC_STEP}\n{lets}\nwrdata {prefix}_down.txt {vectors}\n")
-    return (f"tran {TRAN_STEP:.3e} {2 * RAMP:.4e}\n{lets}\n"
+    points, _ = ramp(centre)
+    return (f"tran {TRAN_STEP:.3e} {points[-1][0]:.4e}\n{lets}\n"
             f"wrdata {prefix}_sweep.txt {vectors}\n")
 
 
-def hyst_loop(vdd, tags, prefix):
+def hyst_loop(vdd, tags, prefix, centre=None):
     """Control lines that sweep at every code."""
     text = ""
     for code in CODES:
         level0, level1 = hyst_levels(code, vdd)
         text += (f"alter vh0 dc = {level0}\nalter vh1 dc = {level1}\n"
-                 + sweep(f"{prefix}{code}", tags, linear=code == 0))
+                 + sweep(f"{prefix}{code}", tags, linear=code == 0, centre=centre))
     return text
 
 
-def window_deck(vdd, seed_text, seeds):
+def window_deck(vdd, seed_text, seeds, centre=None):
     tags = ["n"] + [f"s{seed}" for seed in seeds]
-    body = sweep_sources() + controls(vdd)
+    body = sweep_sources(centre) + controls(vdd)
     body += front_end("n", "nikso_comp", "nikso_gain", "nikso_bias")
     for seed in seeds:
         body += front_end(f"s{seed}", f"nikso_comp_s{seed}", f"nikso_gain_s{seed}",
@@ -143,30 +180,45 @@ def window_deck(vdd, seed_text, seeds):
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-{hyst_loop(vdd, tags, "window_code")}
+{hyst_loop(vdd, tags, "window_code", centre)}
 .endc
 .end
 """
 
 
+def trim_name(hyst_code, code):
+    return f"trim_h{hyst_code}_{'m' if code < 0 else 'p'}{abs(code)}"
+
+
 def trim_deck(vdd):
-    """Trip points of the nominal front end at several trim codes, and its noise at code 0."""
-    control = ""
-    for hyst_code, codes in ((0, TRIM_CODES), (DEFAULT_CODE, TRIM_CODES_WINDOW)):
-        level0, level1 = hyst_levels(hyst_code, vdd)
-        control += f"alter vh0 dc = {level0}\nalter vh1 dc = {level1}\n"
-        for code in codes:
-            for bit, level in enumerate(trim_levels(code, vdd)):
-                control += f"alter vtc{bit} dc = {level}\n"
-            name = f"trim_h{hyst_code}_{'m' if code < 0 else 'p'}{abs(code)}"
-            control += sweep(name, ["n"], linear=hyst_code == 0)
-    return f"""NIKSO front-end trim and noise
+    """Trip points of the nominal front end at several trim codes, at code 0."""
+    level0, level1 = hyst_levels(0, vdd)
+    control = f"alter vh0 dc = {level0}\nalter vh1 dc = {level1}\n"
+    for code in TRIM_CODES:
+        for bit, level in enumerate(trim_levels(code, vdd)):
+            control += f"alter vtc{bit} dc = {level}\n"
+        control += sweep(trim_name(0, code), ["n"], linear=True)
+    return f"""NIKSO front-end trim at code 0
 {sweep_sources()}{controls(vdd)}{front_end("n", "nikso_comp", "nikso_gain", "nikso_bias")}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 {control}
+.endc
+.end
+"""
+
+
+def trim_window_deck(vdd, code, centre=None):
+    """Window of the nominal front end at the default code and one trim code."""
+    return f"""NIKSO front-end window at trim code {code}
+{sweep_sources(centre)}{controls(vdd, code, DEFAULT_CODE)}{front_end("n", "nikso_comp", "nikso_gain", "nikso_bias")}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+{sweep(trim_name(DEFAULT_CODE, code), ["n"], centre=centre)}
 .endc
 .end
 """
@@ -291,11 +343,12 @@ def table(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def trips(folder, prefix, tag):
+def trips(folder, prefix, tag, centre=None):
     if (folder / f"{prefix}_sweep.txt").exists():
         data = table(folder / f"{prefix}_sweep.txt")
-        rising = data["time"] <= RAMP
-        falling = data["time"] >= RAMP
+        _, turn = ramp(centre)
+        rising = data["time"] <= turn
+        falling = data["time"] >= turn
         up = {key: value[rising] for key, value in data.items()}
         down = {key: value[falling] for key, value in data.items()}
     else:
@@ -323,19 +376,26 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False)
                             for copies in (HELD_WINDOW, HELD_IDLE))
     seed_text = "".join(mismatch_cells.seeded_cells(netlist_text, SEEDED, seed, f"_s{seed}")
                         for seed in seeds)
-    result = run("window", window_deck(vdd, seed_text, seeds), folder, header_text, netlist_text)
-    cpu += result["_cpu_seconds"]
-    figures["cpu_window_seconds"] = result["_cpu_seconds"]
+    # A study's seeds spread their windows, so they sweep slowly over the whole span.
+    centre = None if seeds else 0.0
+    while True:
+        result = run("window", window_deck(vdd, seed_text, seeds, centre), folder, header_text, netlist_text)
+        cpu += result["_cpu_seconds"]
+        found = {code: trips(folder, f"window_code{code}", "n", centre) for code in CODES}
+        if inside_slow([point for code in CODES[1:] for point in found[code]], centre):
+            break
+        centre = None
+    figures["cpu_window_seconds"] = cpu
     spread = {code: [] for code in CODES}
     for code in CODES:
-        rise, fall = trips(folder, f"window_code{code}", "n")
-        width, centre = window.window(rise, fall, WINDOW_RESOLUTION)
+        rise, fall = found[code]
+        width, _ = window.window(rise, fall, WINDOW_RESOLUTION)
         label = "width_mv" if code == DEFAULT_CODE else f"width_code{code}_mv"
         figures[label] = 1e3 * width
         figures[f"trip_up_code{code}_mv"] = 1e3 * rise
         figures[f"trip_down_code{code}_mv"] = 1e3 * fall
         for seed in seeds:
-            rise, fall = trips(folder, f"window_code{code}", f"s{seed}")
+            rise, fall = trips(folder, f"window_code{code}", f"s{seed}", centre)
             spread[code].append(window.window(rise, fall, WINDOW_RESOLUTION))
     if seeds:
         for code in CODES:
@@ -353,25 +413,37 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False)
         figures["cpu_seconds"] = cpu
         return figures
 
-    # trim at code 0 and at the default code
+    # trim at code 0
     result = run("trim", trim_deck(vdd), folder, header_text, netlist_text)
     cpu += result["_cpu_seconds"]
-    figures["cpu_trim_seconds"] = result["_cpu_seconds"]
+    trim_cpu = result["_cpu_seconds"]
     centre = {}
     for code in TRIM_CODES:
-        rise, fall = trips(folder, f"trim_h0_{'m' if code < 0 else 'p'}{abs(code)}", "n")
+        rise, fall = trips(folder, trim_name(0, code), "n")
         centre[code] = 0.5 * (rise + fall)
     figures["trim_step_mv"] = 1e3 * (centre[127] - centre[-127]) / 254
     figures["trim_lsb_mv"] = 1e3 * (centre[1] - centre[-1]) / 2
     figures["trim_carry_mv"] = 1e3 * min(centre[64] - centre[63], centre[-63] - centre[-64])
     figures["trim_range_low_mv"] = 1e3 * (centre[-127] - centre[0])
     figures["trim_range_high_mv"] = 1e3 * (centre[127] - centre[0])
-    for code in TRIM_CODES_WINDOW:
-        rise, fall = trips(folder, f"trim_h{DEFAULT_CODE}_{'m' if code < 0 else 'p'}{abs(code)}", "n")
-        centre[code] = 0.5 * (rise + fall)
-        figures[f"width_trim{code:+d}_mv"] = 1e3 * (rise - fall)
+
+    # window at the default code with the trim, about where the code-0 trim moves it
     rise = figures[f"trip_up_code{DEFAULT_CODE}_mv"]
     fall = figures[f"trip_down_code{DEFAULT_CODE}_mv"]
+    for code in TRIM_CODES_WINDOW:
+        expected = 0.5e-3 * (rise + fall) + centre[code] - centre[0]
+        while True:
+            result = run(f"window_{trim_name(DEFAULT_CODE, code)}", trim_window_deck(vdd, code, expected),
+                         folder, header_text, netlist_text)
+            cpu += result["_cpu_seconds"]
+            trim_cpu += result["_cpu_seconds"]
+            trip_up, trip_down = trips(folder, trim_name(DEFAULT_CODE, code), "n", expected)
+            if inside_slow([trip_up, trip_down], expected):
+                break
+            expected = None
+        centre[code] = 0.5 * (trip_up + trip_down)
+        figures[f"width_trim{code:+d}_mv"] = 1e3 * (trip_up - trip_down)
+    figures["cpu_trim_seconds"] = trim_cpu
     figures["trim_step_code2_mv"] = (1e3 * centre[64] - 0.5 * (rise + fall)) / 64
 
     # noise at code 0

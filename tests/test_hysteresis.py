@@ -49,3 +49,44 @@ def test_held_samplers_are_one_scaled_copy():
     clocked = [line.split()[3] for line in idle.splitlines() if line.startswith("xs")]
     assert clocked == ["ckdb", "ckd", "ckhold"]
     assert "nikso_sampler_x2" in idle and "cqheld qheld 0 2f" in idle and "cqde qde 0 1f" in idle
+
+
+def test_uniform_ramp_sweeps_the_span_at_the_slow_rate():
+    points, turn = hysteresis.ramp()
+    assert points == [(0.0, -hysteresis.SPAN), (hysteresis.RAMP, hysteresis.SPAN),
+                      (2 * hysteresis.RAMP, -hysteresis.SPAN)]
+    assert turn == hysteresis.RAMP
+
+
+def test_ramp_is_slow_only_about_the_centre():
+    points, turn = hysteresis.ramp(5e-3)
+    levels = [level for _, level in points]
+    assert levels == pytest.approx([-35e-3, -12e-3, 22e-3, 35e-3, 22e-3, -12e-3, -35e-3])
+    rates = [abs(b[1] - a[1]) / (b[0] - a[0]) for a, b in zip(points, points[1:])]
+    slow = 2 * hysteresis.SPAN / hysteresis.RAMP
+    assert rates == pytest.approx([10 * slow, slow, 10 * slow, 10 * slow, slow, 10 * slow])
+    assert turn == points[3][0]
+    assert points[-1][0] == pytest.approx(2 * (34e-3 / slow + 36e-3 / (10 * slow)))
+
+
+def test_slow_stretch_is_clipped_to_the_span():
+    points, _ = hysteresis.ramp(30e-3)
+    assert [level for _, level in points] == pytest.approx([-35e-3, 13e-3, 35e-3, 13e-3, -35e-3])
+
+
+def test_trips_near_a_fast_stretch_are_refused():
+    assert hysteresis.inside_slow([-8e-3, 8e-3], 0.0)
+    assert not hysteresis.inside_slow([-8e-3, 15e-3], 0.0)
+    assert not hysteresis.inside_slow([15e-3, -8e-3], 0.0)
+    assert not hysteresis.inside_slow([-14.5e-3, 0.0], 0.0)
+    assert hysteresis.inside_slow([-13.5e-3, 13.5e-3], 0.0)
+    assert hysteresis.inside_slow([30e-3, -40e-3], None)
+    assert hysteresis.inside_slow([34e-3], 30e-3)
+
+
+def test_sweep_source_follows_the_ramp():
+    line = hysteresis.sweep_sources(0.0).splitlines()[0]
+    values = [float(word) for word in line[line.index("(") + 1:line.index(")")].split()]
+    assert values[1::2] == pytest.approx([0.415, 0.433, 0.467, 0.485, 0.467, 0.433, 0.415])
+    assert values[0::2][:2] == pytest.approx([0.0, 18e-3 / 7e6])
+    assert hysteresis.sweep("x", ["n"], centre=0.0).startswith(f"tran 2.000e-11 {values[-2]:.4e}")
