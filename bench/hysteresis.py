@@ -361,7 +361,7 @@ def trips(folder, prefix, tag, centre=None):
         raise BenchError(f"front end {tag}, {prefix}: {exc}") from exc
 
 
-def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False):
+def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False, corner=None):
     figures = {}
     cpu = 0.0
     for stale in folder.glob("*.txt"):
@@ -410,6 +410,15 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False)
         figures["seeds"] = len(seeds)
 
     if study:
+        figures["cpu_seconds"] = cpu
+        return figures
+
+    # A window that already fails its row ends the run, since the trim and idle runs that
+    # follow cannot mend it. A planted fault of the hysteresis bits is caught here.
+    failed = deck.failed_rows("hysteresis", figures, corner) if corner else []
+    if failed:
+        print(f"hysteresis: the window fails {', '.join(failed)}, so the trim, noise and idle runs "
+              "are left out", file=sys.stderr)
         figures["cpu_seconds"] = cpu
         return figures
 
@@ -502,7 +511,7 @@ def main():
     header_text, netlist_text, vdd = deck.bench_inputs(args.corner, cells=CELLS)
     try:
         figures = bench(folder, header_text, netlist_text, vdd, list(range(1, args.seeds + 1)),
-                        idle=not args.no_idle, study=args.study)
+                        idle=not args.no_idle, study=args.study, corner=args.corner)
     except (BenchError, mismatch_cells.MismatchError, parallel_cells.ParallelError) as exc:
         print(f"hysteresis: {exc}", file=sys.stderr)
         return 1
