@@ -561,6 +561,13 @@ def main():
     header_text, netlist_text, vdd = deck.bench_inputs(
         args.corner, dict(item.split("=", 1) for item in args.set))
     parts = [args.only] if args.only else ["main", "slip"]
+    # No row judges the divider with the wire loads doubled, so signoff's runs leave the slip
+    # run out wherever its figure is not judged. --only slip still runs it.
+    if not args.only and os.environ.get("SIGNOFF_DIR") and "divider_slips" not in deck.judged_figures(
+            "pi", args.corner, deck.run_conditions(args.corner)):
+        print("pi: no row judges the divider at these conditions, so the slip run is left out",
+              file=sys.stderr)
+        parts = ["main"]
     if args.half:
         half_speed()
         parts = ["main"]

@@ -68,3 +68,24 @@ def test_pending_list_names_its_specification_rows():
     with pytest.raises(FileNotFoundError):
         deck.pending_rows(CASES / "missing")
 
+
+def test_figures_judged_follow_the_conditions_of_each_row():
+    tt = deck.run_conditions("tt")
+    assert tt == {"rscale": 1.0, "cscale": 1.0, "wire_scale": 1.0}
+    doubled = tt | {"wire_scale": 2.0}
+    assert {"nonmonotonic_steps", "divider_slips", "quadrature_error_deg"} <= deck.judged_figures("pi", "tt", tt)
+    assert "inl_deg" not in deck.judged_figures("pi", "tt", tt)
+    assert deck.judged_figures("pi", "tt", doubled) == {"nonmonotonic_steps"}
+    hot = deck.run_conditions("ss_hot")
+    assert deck.judged_figures("pi", "ss_hot", hot | {"wire_scale": 2.0}) == {"nonmonotonic_steps", "inl_deg"}
+    assert deck.judged_figures("pi", "ss_hot", doubled) == set()
+    assert "divider_slips" in deck.judged_figures("pi", "ss_hot", hot)
+    assert deck.judged_figures("offset", "tt", doubled) == {"residual_mv"}
+    assert deck.judged_figures("offset", "ss_cold", deck.run_conditions("ss_cold") | {"wire_scale": 2.0}) == set()
+
+
+def test_run_conditions_are_signoff_s_when_it_sets_them(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_WIRE_SCALE", "2")
+    assert deck.run_conditions("ss_cold") == {"rscale": 1.15, "cscale": 1.15, "wire_scale": 2.0}
+    with pytest.raises(KeyError):
+        deck.run_conditions("nokit_corner")

@@ -160,6 +160,32 @@ def failed_rows(bench, figures, corner, files=(LIMITS, CONFIG), pending=PENDING)
     return failed
 
 
+def run_conditions(corner):
+    """The corner's parameters as signoff set them for this run, else the corner's own."""
+    own = {name: float(value) for name, value in corners()[corner].get("params", {}).items()}
+    return {name: float(os.environ.get(f"SIGNOFF_{name.upper()}", value)) for name, value in own.items()}
+
+
+def judged_figures(bench, corner, conditions, files=(LIMITS, CONFIG)):
+    """Figures of a bench that a binding row judges at this corner and these conditions.
+
+    A row without at = ... judges the corner as it stands, one with it only those conditions.
+    """
+    own = {name: float(value) for name, value in corners()[corner].get("params", {}).items()}
+    judged = set()
+    for path in files:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+        for row in rows:
+            source, _, name = row.get("figure", "").partition(".")
+            if source != bench or row.get("stretch") or corner not in row.get("corners", [corner]):
+                continue
+            wanted = own | {key: float(value) for key, value in row.get("at", {}).items()}
+            if all(conditions.get(key) == value for key, value in wanted.items()):
+                judged.add(name)
+    return judged
+
+
 def print_figures(figures):
     """One "name = number" line a figure, as signoff reads them."""
     for name, value in figures.items():
