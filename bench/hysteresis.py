@@ -129,7 +129,10 @@ def sweep_sources(centre=None):
 
 
 def inside_slow(trip_points, centre):
-    """Whether every trip lies in the slow stretch of the sweep about centre, with margin."""
+    """Whether every trip lies in the slow stretch of the sweep about centre, with margin.
+
+    Trips and centre are in volts of the sweep source, which the pads see scaled by rscale.
+    """
     if centre is None:
         return True
     low, high = slow_region(centre)
@@ -343,6 +346,13 @@ def table(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def pad_gain(folder, prefix, tag):
+    """Pad differential for each volt of the sweep source, from the ends of one sweep."""
+    name = f"{prefix}_sweep.txt" if (folder / f"{prefix}_sweep.txt").exists() else f"{prefix}_up.txt"
+    pad = table(folder / name)[f"pad{tag}"]
+    return float(np.max(np.abs(pad))) / SPAN
+
+
 def trips(folder, prefix, tag, centre=None):
     if (folder / f"{prefix}_sweep.txt").exists():
         data = table(folder / f"{prefix}_sweep.txt")
@@ -382,7 +392,8 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False,
         result = run("window", window_deck(vdd, seed_text, seeds, centre), folder, header_text, netlist_text)
         cpu += result["_cpu_seconds"]
         found = {code: trips(folder, f"window_code{code}", "n", centre) for code in CODES}
-        if inside_slow([point for code in CODES[1:] for point in found[code]], centre):
+        gain = pad_gain(folder, f"window_code{DEFAULT_CODE}", "n")
+        if inside_slow([point / gain for code in CODES[1:] for point in found[code]], centre):
             break
         centre = None
     figures["cpu_window_seconds"] = cpu
@@ -439,15 +450,16 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False,
     # window at the default code with the trim, about where the code-0 trim moves it
     rise = figures[f"trip_up_code{DEFAULT_CODE}_mv"]
     fall = figures[f"trip_down_code{DEFAULT_CODE}_mv"]
+    gain = pad_gain(folder, trim_name(0, 0), "n")
     for code in TRIM_CODES_WINDOW:
-        expected = 0.5e-3 * (rise + fall) + centre[code] - centre[0]
+        expected = (0.5e-3 * (rise + fall) + centre[code] - centre[0]) / gain
         while True:
             result = run(f"window_{trim_name(DEFAULT_CODE, code)}", trim_window_deck(vdd, code, expected),
                          folder, header_text, netlist_text)
             cpu += result["_cpu_seconds"]
             trim_cpu += result["_cpu_seconds"]
             trip_up, trip_down = trips(folder, trim_name(DEFAULT_CODE, code), "n", expected)
-            if inside_slow([trip_up, trip_down], expected):
+            if inside_slow([trip_up / gain, trip_down / gain], expected):
                 break
             expected = None
         centre[code] = 0.5 * (trip_up + trip_down)

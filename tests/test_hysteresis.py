@@ -90,3 +90,12 @@ def test_sweep_source_follows_the_ramp():
     assert values[1::2] == pytest.approx([0.415, 0.433, 0.467, 0.485, 0.467, 0.433, 0.415])
     assert values[0::2][:2] == pytest.approx([0.0, 18e-3 / 7e6])
     assert hysteresis.sweep("x", ["n"], centre=0.0).startswith(f"tran 2.000e-11 {values[-2]:.4e}")
+
+
+def test_pad_gain_reads_the_top_of_a_sweep(tmp_path):
+    (tmp_path / "w_sweep.txt").write_text("time padn outn\n0 -0.0322 -0.1\n1e-9 0.03217 0.1\n2e-9 -0.0322 -0.1\n")
+    assert hysteresis.pad_gain(tmp_path, "w", "n") == pytest.approx(0.0322 / 0.035)
+    (tmp_path / "d_up.txt").write_text("v-sweep padn outn\n0.415 -0.0366 -0.1\n0.45 0 0\n0.485 0.0366 0.1\n")
+    assert hysteresis.pad_gain(tmp_path, "d", "n") == pytest.approx(0.0366 / 0.035)
+    with pytest.raises(hysteresis.BenchError):
+        hysteresis.pad_gain(tmp_path, "missing", "n")
