@@ -560,3 +560,110 @@ codes early, so the window is not the model's only timing error, and we did not 
 The next candidates are the reference of the interpolator table (the CK0 source edge
 against the clocks that the slice receives through 50 Ω) and the front end's delay, which
 the step fit sets to 3 to 5 ps.
+
+CI cost
+-------
+
+The CI run of commit 97d2d70 took 81 minutes of wall time against 45 allowed, and about
+33,000 CPU seconds against 20,000. We measured where three of the benches spend their time
+and cut what no row needs. Every run below is ``signoff sim signoff/nikso.toml BENCH --corner
+CORNER`` on this machine beside other designers' runs, the runs before on commit 6d1c0c9.
+The idle deck of the hysteresis bench, which did not change, took 308 to 335 CPU seconds at
+tt in these runs, so a run's CPU seconds differ by up to 8% with the load alone.
+
+Where the time goes, at tt:
+
+- The hysteresis bench spends 335 of 415 CPU seconds on its 2000 UI idle run, 49 on the
+  window sweeps and 30 on the trim. Each window sweep is a 200 ns transient held at its
+  20 ps largest step, 10,000 time points, most of them far from any trip point.
+- The interpolator bench with doubled wires spends 822 CPU seconds on the 128-code sweep and
+  384 on the divider's slip run, whose figure no row judges at doubled wires.
+- The offset bench's session log (its first seeds at tt, under load) shows most of each
+  seed's time in the calibration transient, about 90 of 100 seconds, and about 10 in the DC
+  sweeps. The centring walk alone takes 195 to 212 decisions, about 6 ns of the 15.6 ns that
+  seed 1 simulates, and the operating point of each seed's transient takes 1 to 3 seconds.
+- In the fault phase the hysteresis fault reruns the whole hysteresis bench at four
+  corners, although only its window runs can show the fault.
+
+What we changed:
+
+- The hysteresis sweeps run ten times faster outside 17 mV either side of the window's
+  expected centre, so a sweep holds about 5,400 time points where it held 10,000. The
+  window at the trim code is swept about the centre that the code-0 trim sweeps predict.
+  A trip closer than 3 mV to a fast stretch reruns that deck on the old slow ramp, and a
+  study over seeds keeps the slow ramp throughout.
+- The hysteresis bench stops after its window runs when a window already fails a row that
+  is not pending. It prints every figure measured so far and exits 0, so signoff judges the
+  failing row and reports the rows after it as not measured.
+- The interpolator bench leaves its slip run out of a signoff run where no row judges
+  ``divider_slips``, which is every run with doubled wires. ``--only slip`` still runs it.
+
+==============================  ==============  ===============  =========================================
+Run                             Before (CPU s)  After (CPU s)    Figures against the run before
+==============================  ==============  ===============  =========================================
+hysteresis, tt                  415             364              trip points within 0.0013 mV, the rest the same
+  window / trim / idle          49 / 30 / 335   32 / 23 / 308
+hysteresis, ff_cold             413             367              code-2 width 13.74 and 13.73 mV, trips
+                                                                 within 0.016 mV, width at trim +64
+                                                                 20.65 and 20.71 mV, the rest the same
+  window / trim / idle          56 / 32 / 323   31 / 23 / 313
+hysteresis under its fault, tt  396             33               width at code 2 7.651 and 7.65 mV, row failed
+pi, tt, doubled wires           1,208           842              sweep figures and phase table the same
+  sweep / slip                  822 / 384       842 / left out
+==============================  ==============  ===============  =========================================
+
+The moves at ff_cold are those of the sweep's own time grid. The old slow ramp on a 19.5 ps
+largest step in place of 20 ps (``bench/hysteresis.py --corner ff_cold --no-idle`` of commit
+6d1c0c9) read the code-2 width 13.72 mV, its upper trip 0.013 mV lower and the width at
+trim +64 20.70 mV. We hold the change to 0.02 mV on every width and trip that a row judges.
+The ff_cold run after in the table is ``signoff sim`` on commit 94b159b. Commit 9a6ac81 then
+reads the slow stretch in volts of the sweep source, which the pads see 8% smaller at
+ff_cold, and its run (``bench/hysteresis.py --corner ff_cold --no-idle``) gave the same
+window figures and 20.70 mV at trim +64.
+
+The hysteresis fault, planted in a copy of the tree, with ``signoff run signoff/nikso.toml
+--only =spec --items=hysteresis -j 1``, failed the row at every corner (3.35 to 7.66 mV) in
+130 CPU seconds and 137 seconds of wall time for all four corners. Under the fault the
+hysteresis bench at tt took 396 CPU seconds before.
+
+How signoff spends the cores:
+
+- The spec check runs each pair of bench and conditions once, in the order of the rows
+  (the locked rows first), on as many threads as cores. Each run takes one core, and the
+  corners run side by side. A bench can declare no thread count and no priority, and its
+  ``minutes`` is only its time-out. The lane's rows come first, so the longest runs start
+  first.
+- The faults check runs after every other check. Each fault runs ``signoff run --only
+  =spec --items=ROW`` in a patched copy, with the cores divided among the faults (two each
+  of eight). It runs the named row at every corner of the row, each corner's whole bench,
+  and does not stop at the first failing corner. A fault is caught only by an item that
+  goes from pass to fail, so a bench that stops early must exit 0 and print the failing
+  figure.
+- The fault phase therefore lasts as long as the model bench's rerun at four corners on two
+  cores, about 19 minutes in the CI run, while the cores of the finished faults stay idle.
+
+From the CI run of commit 97d2d70 we expect these savings, scaled from our runs: about
+1,400 CPU seconds of rows from the four doubled-wire interpolator runs, about 80 from the
+hysteresis sweeps and about 1,200 in the fault phase. That is about 30,400 CPU seconds and
+about 54 minutes of rows, with the fault phase still near 20 minutes, so about 77 minutes
+of CI. The cost stands in ``signoff/pending`` as ``cpu_budget``.
+
+These levers we measured or estimated and left out:
+
+- A 4 ps largest step in the hysteresis idle run gave no toggle at ff_cold but saved only 3%
+  (305 CPU seconds against 313 to 323 on 3 ps), since the clock edges and the noise corners
+  set most of its steps. The idle run keeps 3 ps and stays the bulk of the bench.
+- The block decks, the Verilator build and the training run in both the model bench and
+  the lane bench at each corner, about 330 CPU seconds of the lane's 1,550 to 1,660. Sharing
+  them would save about 1,300 CPU seconds, but benches share no results, so it needs the
+  lead's decision.
+- The model bench's rerun under its fault sets the fault phase. Halving that rerun would
+  save about 10 minutes of wall time, more than any cut of CPU seconds in the rows.
+- The offset bench's calibration and centring walk follow the logic step by step, and a
+  larger step moved its residuals before (see "CI time"). Cutting its window sweeps short
+  after the trip point, on the same grid, would save about 30 CPU seconds a run, and a
+  coarse code-0 sweep with a fine bracket about 80, at the cost of how finely a second
+  crossing is caught.
+- An earlier data start in the lane would save about 3% of its transient for each nanosecond,
+  but the start-up at ss_cold needed the present times (see "Start-up stall of the clock
+  path at ss_cold").
