@@ -537,6 +537,18 @@ def run_bench(folder, header_text, netlist_text, vdd, codes, tstep, parts, seed=
     return figures
 
 
+def slip_judged(corner):
+    """Whether a row judges the slip run of this signoff run.
+
+    No row judges the divider with the wire loads doubled, so signoff's runs there leave the
+    slip run out. Runs outside signoff, and at corners that are not the specification's (the
+    crossings of the ranges), keep it.
+    """
+    if not os.environ.get("SIGNOFF_DIR") or corner not in deck.corners():
+        return True
+    return "divider_slips" in deck.judged_figures("pi", corner, deck.run_conditions(corner))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -561,10 +573,7 @@ def main():
     header_text, netlist_text, vdd = deck.bench_inputs(
         args.corner, dict(item.split("=", 1) for item in args.set))
     parts = [args.only] if args.only else ["main", "slip"]
-    # No row judges the divider with the wire loads doubled, so signoff's runs leave the slip
-    # run out wherever its figure is not judged. --only slip still runs it.
-    if not args.only and os.environ.get("SIGNOFF_DIR") and "divider_slips" not in deck.judged_figures(
-            "pi", args.corner, deck.run_conditions(args.corner)):
+    if not args.only and not slip_judged(args.corner):
         print("pi: no row judges the divider at these conditions, so the slip run is left out",
               file=sys.stderr)
         parts = ["main"]

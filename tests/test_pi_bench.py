@@ -233,3 +233,16 @@ def test_missing_clock_fails():
     del data["v(cke)"]
     with pytest.raises(pi.BenchError):
         pi.sweep_figures(data, schedule, VDD)
+
+
+def test_slip_run_left_out_only_where_no_row_judges_it(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_WIRE_SCALE", raising=False)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setenv("SIGNOFF_WIRE_SCALE", "2")
+    assert pi.slip_judged("tt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert not pi.slip_judged("tt")
+    assert not pi.slip_judged("ss_hot")
+    assert pi.slip_judged("ff_hot_low_rc_high")
+    monkeypatch.setenv("SIGNOFF_WIRE_SCALE", "1")
+    assert pi.slip_judged("tt")
