@@ -622,9 +622,10 @@ ff_cold, and its run (``bench/hysteresis.py --corner ff_cold --no-idle``) gave t
 window figures and 20.70 mV at trim +64.
 
 The hysteresis fault, planted in a copy of the tree, with ``signoff run signoff/nikso.toml
---only =spec --items=hysteresis -j 1``, failed the row at every corner (3.35 to 7.66 mV) in
-130 CPU seconds and 137 seconds of wall time for all four corners. Under the fault the
-hysteresis bench at tt took 396 CPU seconds before.
+--only =spec --items=hysteresis -j 2`` (the two cores that a fault gets in CI), failed the
+row at every corner (3.35 to 7.66 mV) in 32 to 36 CPU seconds a corner and 81 seconds of
+wall time for all four, on commit 8657454. Under the fault the hysteresis bench at tt took
+396 CPU seconds before.
 
 How signoff spends the cores:
 
