@@ -100,14 +100,17 @@ def controls(vdd, trim_code=0, hyst_code=0):
 
 
 def slow_region(centre):
-    """Pad levels between which a sweep about this centre runs slowly; all of it without one."""
+    """Source levels between which a sweep about this centre runs slowly; all of it without one."""
     if centre is None:
         return -SPAN, SPAN
     return max(-SPAN, centre - SLOW_SPAN), min(SPAN, centre + SLOW_SPAN)
 
 
 def ramp(centre=None):
-    """(time, pad level) corners of one sweep up and back down, and the time it turns."""
+    """(time, source level) corners of one sweep up and back down, and the time it turns.
+
+    Levels are the sweep source's offset from common mode, which the pads see scaled by rscale.
+    """
     low, high = slow_region(centre)
     rate = 2 * SPAN / RAMP
     levels = list(dict.fromkeys((-SPAN, low, high, SPAN)))
