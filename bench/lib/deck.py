@@ -2,6 +2,7 @@
 """Compose and run an ngspice deck of the slice at one corner."""
 
 import argparse
+import fnmatch
 import os
 import re
 import subprocess
@@ -12,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "nikso.limits.toml"
 CONFIG = ROOT / "signoff" / "nikso.toml"
+PENDING = ROOT / "signoff" / "pending"
 MODELS = "$PDK_ROOT/asap7/models/ngspice/7nm_{process}.pm"
 OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
 
@@ -120,6 +122,68 @@ def bench_inputs(corner, overrides=None, cells=None):
         netlist_text = netlist(cell_files(cells) if cells else None)
         vdd = corners()[corner]["vdd"]
     return header_text, netlist_text, vdd
+
+
+def pending_rows(path=PENDING):
+    """Names of the specification rows that the pending list holds open."""
+    names = []
+    for line in Path(path).read_text().splitlines():
+        key = line.split(None, 1)[0] if line.strip() else ""
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec":
+            names.append(parts[2].split("/", 1)[0])
+    return names
+
+
+def failed_rows(bench, figures, corner, files=(LIMITS, CONFIG), pending=PENDING):
+    """Binding rows of this bench at this corner that the figures printed so far already fail.
+
+    Rows held open in the pending list, stretch rows and rows with conditions of their own
+    (at = ...) never count, so a bench that stops on this list loses no figure that CI needs.
+    """
+    held = pending_rows(pending)
+    failed = []
+    for path in files:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+        for row in rows:
+            source, _, name = row.get("figure", "").partition(".")
+            if source != bench or name not in figures or row.get("stretch") or row.get("at"):
+                continue
+            if corner not in row.get("corners", [corner]):
+                continue
+            if any(fnmatch.fnmatchcase(row["name"], pattern) for pattern in held):
+                continue
+            value = figures[name]
+            if ("min" in row and value < row["min"]) or ("max" in row and value > row["max"]):
+                failed.append(row["name"])
+    return failed
+
+
+def run_conditions(corner):
+    """The corner's parameters as signoff set them for this run, else the corner's own."""
+    own = {name: float(value) for name, value in corners()[corner].get("params", {}).items()}
+    return {name: float(os.environ.get(f"SIGNOFF_{name.upper()}", value)) for name, value in own.items()}
+
+
+def judged_figures(bench, corner, conditions, files=(LIMITS, CONFIG)):
+    """Figures of a bench that a binding row judges at this corner and these conditions.
+
+    A row without at = ... judges the corner as it stands, one with it only those conditions.
+    """
+    own = {name: float(value) for name, value in corners()[corner].get("params", {}).items()}
+    judged = set()
+    for path in files:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+        for row in rows:
+            source, _, name = row.get("figure", "").partition(".")
+            if source != bench or row.get("stretch") or corner not in row.get("corners", [corner]):
+                continue
+            wanted = own | {key: float(value) for key, value in row.get("at", {}).items()}
+            if all(conditions.get(key) == value for key, value in wanted.items()):
+                judged.add(name)
+    return judged
 
 
 def print_figures(figures):
