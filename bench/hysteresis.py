@@ -374,13 +374,6 @@ def trips(folder, prefix, tag, centre=None):
         raise BenchError(f"front end {tag}, {prefix}: {exc}") from exc
 
 
-def failed_rows(figures, corner):
-    """Rows of the specification that the figures so far fail at one of its corners."""
-    if corner not in deck.corners():
-        return []
-    return deck.failed_rows("hysteresis", figures, corner)
-
-
 def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False, corner=None):
     figures = {}
     cpu = 0.0
@@ -431,16 +424,6 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False,
         figures["seeds"] = len(seeds)
 
     if study:
-        figures["cpu_seconds"] = cpu
-        return figures
-
-    # A window that already fails its row ends the run, since the trim and idle runs that
-    # follow cannot mend it. A planted fault of the hysteresis bits is caught here. The
-    # crossings of the ranges, which are no corners of the specification, run on.
-    failed = failed_rows(figures, corner)
-    if failed:
-        print(f"hysteresis: the window fails {', '.join(failed)}, so the trim, noise and idle runs "
-              "are left out", file=sys.stderr)
         figures["cpu_seconds"] = cpu
         return figures
 

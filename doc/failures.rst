@@ -449,10 +449,6 @@ sj_uipp=0.2 sj_hz=4e6 bits=1000000``) now locks and checks 1,000,080 bits withou
 error. With the bus loaded straight from the loop's code, the same run stops on the
 assertion at 2.63 µs (S0 at weight 31 to 31).
 
-every row, on cores that the last rows leave idle. The levers not yet taken are one start-up
-shared by the lane's phase table and lane transients (about 30% of their simulated time) and
-a code register of fewer devices a bit.
-
 We then cut the interpolator and hysteresis benches by simulating identical instances once.
 In the interpolator sweep the samplers' inputs are static, so all four deserialisers shift
 the same decision on CKD and CK2G. One copy with four times the fins and wire load stands for
@@ -592,9 +588,10 @@ What we changed:
   window at the trim code is swept about the centre that the code-0 trim sweeps predict.
   A trip closer than 3 mV to a fast stretch reruns that deck on the old slow ramp, and a
   study over seeds keeps the slow ramp throughout.
-- The hysteresis bench stops after its window runs when a window already fails a row that
-  is not pending. It prints every figure measured so far and exits 0, so signoff judges the
-  failing row and reports the rows after it as not measured.
+- For a while the hysteresis bench stopped after its window runs once a window failed a row
+  that was not pending. We took that out again. The bench then compared its figures with
+  the rows itself, which is signoff's check, and it saved no wall time, because the model
+  bench's fault rerun sets the length of the fault phase.
 - The interpolator bench leaves its slip run out of a signoff run where no row judges
   ``divider_slips``, which is every run with doubled wires. ``--only slip`` still runs it.
 
@@ -607,7 +604,8 @@ hysteresis, ff_cold             413             367              code-2 width 13
                                                                  within 0.016 mV, width at trim +64
                                                                  20.65 and 20.71 mV, the rest the same
   window / trim / idle          56 / 32 / 323   31 / 23 / 313
-hysteresis under its fault, tt  396             33               width at code 2 7.651 and 7.65 mV, row failed
+hysteresis under its fault, tt  396             33 (stop taken   width at code 2 7.651 and 7.65 mV, row failed
+                                                out again)
 pi, tt, doubled wires           1,208           842              sweep figures and phase table the same
   sweep / slip                  822 / 384       842 / left out
 ==============================  ==============  ===============  =========================================
@@ -624,8 +622,8 @@ window figures and 20.70 mV at trim +64.
 The hysteresis fault, planted in a copy of the tree, with ``signoff run signoff/nikso.toml
 --only =spec --items=hysteresis -j 2`` (the two cores that a fault gets in CI), failed the
 row at every corner (3.35 to 7.66 mV) in 32 to 36 CPU seconds a corner and 81 seconds of
-wall time for all four, on commit 8657454. Under the fault the hysteresis bench at tt took
-396 CPU seconds before.
+wall time for all four, on commit 8657454, with the early stop. Without it the bench under
+the fault at tt took 396 CPU seconds.
 
 How signoff spends the cores:
 
@@ -645,7 +643,8 @@ How signoff spends the cores:
 
 From the CI run of commit 97d2d70 we expect these savings, scaled from our runs: about
 1,400 CPU seconds of rows from the four doubled-wire interpolator runs, about 80 from the
-hysteresis sweeps and about 1,200 in the fault phase. That is about 30,400 CPU seconds and
+hysteresis sweeps, and none in the fault phase once the early stop was taken out. That is
+about 31,600 CPU seconds and
 about 54 minutes of rows, with the fault phase still near 20 minutes, so about 77 minutes
 of CI. The cost stands in ``signoff/pending`` as ``cpu_budget``.
 

@@ -35,40 +35,6 @@ def test_figures_print_as_signoff_reads_them(capsys):
     assert capsys.readouterr().out.splitlines() == ["width_mv = 15.7189", "seeds = 20", "tiny = 2.5e-08"]
 
 
-CASES = Path(__file__).resolve().parent / "cases" / "failed_rows"
-
-
-def failed(figures, corner="tt", pending="pending"):
-    return deck.failed_rows("hysteresis", figures, corner, files=[CASES / "limits.toml"],
-                            pending=CASES / pending)
-
-
-def test_rows_failed_so_far():
-    passing = {"width_mv": 15.7, "width_code0_mv": 0.0, "trip_up_code2_mv": 7.9,
-               "trip_down_code2_mv": -7.8, "width_code3_mv": 16.4}
-    assert failed(passing) == []
-    assert failed(passing | {"width_mv": 7.65}) == ["hysteresis"]
-    assert failed(passing | {"width_mv": 25.5}) == ["hysteresis"]
-    assert failed(passing | {"width_mv": 10.0}) == []
-    assert failed(passing, corner="ss_hot") == ["slow_only"]
-    assert failed(passing | {"width_mv": 7.65}, corner="ss_hot") == ["hysteresis", "slow_only"]
-
-
-def test_pending_conditioned_stretch_and_unprinted_rows_never_stop_a_bench(tmp_path):
-    assert failed({"width_code0_mv": 3.0, "trip_down_code2_mv": -1.0, "width_code3_mv": 9.0}) == []
-    (tmp_path / "pending").write_text("")
-    assert deck.failed_rows("hysteresis", {"width_code0_mv": 3.0}, "tt", files=[CASES / "limits.toml"],
-                            pending=tmp_path / "pending") == ["hysteresis_off"]
-    assert failed({"idle_toggles": 0}) == []
-    assert failed({"idle_toggles": 2}) == ["idle_hold"]
-
-
-def test_pending_list_names_its_specification_rows():
-    assert deck.pending_rows(CASES / "pending") == ["hysteresis_off"]
-    with pytest.raises(FileNotFoundError):
-        deck.pending_rows(CASES / "missing")
-
-
 def test_figures_judged_follow_the_conditions_of_each_row():
     tt = deck.run_conditions("tt")
     assert tt == {"rscale": 1.0, "cscale": 1.0, "wire_scale": 1.0}

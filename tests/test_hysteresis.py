@@ -99,11 +99,3 @@ def test_pad_gain_reads_the_top_of_a_sweep(tmp_path):
     assert hysteresis.pad_gain(tmp_path, "d", "n") == pytest.approx(0.0366 / 0.035)
     with pytest.raises(hysteresis.BenchError):
         hysteresis.pad_gain(tmp_path, "missing", "n")
-
-
-def test_only_the_specification_s_corners_stop_on_a_failed_window():
-    narrow = {"width_mv": 7.65, "width_code0_mv": 0.0}
-    assert hysteresis.failed_rows(narrow, "tt") == ["hysteresis"]
-    assert hysteresis.failed_rows(narrow | {"width_mv": 15.7}, "ss_hot") == []
-    assert hysteresis.failed_rows(narrow, "tt_cold_low") == []
-    assert hysteresis.failed_rows(narrow, None) == []

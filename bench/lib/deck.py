@@ -2,7 +2,6 @@
 """Compose and run an ngspice deck of the slice at one corner."""
 
 import argparse
-import fnmatch
 import os
 import re
 import subprocess
@@ -13,7 +12,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "nikso.limits.toml"
 CONFIG = ROOT / "signoff" / "nikso.toml"
-PENDING = ROOT / "signoff" / "pending"
 MODELS = "$PDK_ROOT/asap7/models/ngspice/7nm_{process}.pm"
 OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
 
@@ -122,42 +120,6 @@ def bench_inputs(corner, overrides=None, cells=None):
         netlist_text = netlist(cell_files(cells) if cells else None)
         vdd = corners()[corner]["vdd"]
     return header_text, netlist_text, vdd
-
-
-def pending_rows(path=PENDING):
-    """Names of the specification rows that the pending list holds open."""
-    names = []
-    for line in Path(path).read_text().splitlines():
-        key = line.split(None, 1)[0] if line.strip() else ""
-        parts = key.split(":")
-        if len(parts) == 3 and parts[1] == "spec":
-            names.append(parts[2].split("/", 1)[0])
-    return names
-
-
-def failed_rows(bench, figures, corner, files=(LIMITS, CONFIG), pending=PENDING):
-    """Binding rows of this bench at this corner that the figures printed so far already fail.
-
-    Rows held open in the pending list, stretch rows and rows with conditions of their own
-    (at = ...) never count, so a bench that stops on this list loses no figure that CI needs.
-    """
-    held = pending_rows(pending)
-    failed = []
-    for path in files:
-        with open(path, "rb") as handle:
-            rows = tomllib.load(handle).get("spec", [])
-        for row in rows:
-            source, _, name = row.get("figure", "").partition(".")
-            if source != bench or name not in figures or row.get("stretch") or row.get("at"):
-                continue
-            if corner not in row.get("corners", [corner]):
-                continue
-            if any(fnmatch.fnmatchcase(row["name"], pattern) for pattern in held):
-                continue
-            value = figures[name]
-            if ("min" in row and value < row["min"]) or ("max" in row and value > row["max"]):
-                failed.append(row["name"])
-    return failed
 
 
 def run_conditions(corner):
