@@ -14,7 +14,8 @@ lane: setup
 	$(PYTHON) bench/model.py --lane --corner $(CORNER) --plot doc/eye_$(CORNER).png
 
 model: setup
-	$(PYTHON) bench/model.py --corner $(CORNER) --trace-plot doc/training_$(CORNER).png
+	$(PYTHON) bench/model.py --corner $(CORNER) --trace-plot doc/training_$(CORNER).png \
+		--relock-plot doc/relock_$(CORNER).png
 
 # bit errors of the model against the sampling phase, 100,000 bits a point
 bathtub: setup

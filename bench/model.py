@@ -28,6 +28,14 @@ JTOL_SJ_HZ = 4e6
 JTOL_RJ_UI = 0.01
 TRAIN_BITS = 20_000
 STATE_DATA = 5
+RELOCK_PPM = 300
+RELOCK_TRACK_WORDS = 4096
+IDLE_NS = 10_000
+RELOCK_WORDS_AFTER = 1200
+HALF_BITS = 1_000_000
+HALF_PPM = 300
+# UI/8 at 8 Gb/s, as the default pad step is at 16 Gb/s
+HALF_PAD_STEP_PS = 15.625
 
 
 class ModelBenchError(RuntimeError):
@@ -42,14 +50,14 @@ def checked(figures, name):
 
 # BLOCKS AND TRAINING
 
-def characterise(folder, corner):
+def characterise(folder, corner, half=False):
     """Block decks at the corner into the model's parameter files, with their figures."""
-    figures = model_params.write_params(folder, corner)
+    figures = model_params.write_params(folder, corner, half)
     return {f"deck_{name}": value for name, value in figures.items()}
 
 
-def options(folder, **extra):
-    merged = {name: str(path) for name, path in model_run.case_files(folder).items()}
+def options(folder, half_files=False, **extra):
+    merged = {name: str(path) for name, path in model_run.case_files(folder, half=half_files).items()}
     merged.update(extra)
     return merged
 
@@ -88,6 +96,66 @@ def jitter_tolerance(folder):
             "jtol_cpu_seconds": checked(figures, "cpu_seconds")}
 
 
+def relock(folder):
+    """Lock at 300 ppm, 4096 words of data, a 10 us idle at common mode and the return.
+
+    The words from word 64 after the data returns are compared with those sent at the
+    alignment of the words before the idle, and the codes and the interpolator's turn over
+    the hold come from the same word trace.
+    """
+    figures = model_run.run(folder, options(folder, seed=SEED + 2, ppm=RELOCK_PPM, rj_ui=JTOL_RJ_UI,
+                                            idle_after_words=RELOCK_TRACK_WORDS, idle_ns=IDLE_NS,
+                                            words_after_idle=RELOCK_WORDS_AFTER,
+                                            word_trace="relock_words.txt"))
+    result = {"relock_state": checked(figures, "state"),
+              "relock_rj_ui": JTOL_RJ_UI,
+              "relock_cpu_seconds": checked(figures, "cpu_seconds")}
+    if "idle_start_ns" not in figures:
+        # no lock, so no idle: nothing was compared
+        print("model: the relock run never locked, so the line never idled", file=sys.stderr)
+        result["relock_words_checked"] = 0
+        return result
+    trace = model_run.read_word_trace(folder / "relock_words.txt")
+    table = model_run.read_pi_table(folder / "pi_table.txt")
+    first, last = model_run.hold_span(trace)
+    errors, words = model_run.relock_errors(trace)
+    held = model_run.held_frequency_ppm(trace, table)
+    result.update({"relock_bit_errors": errors, "relock_words_checked": words,
+                   "relock_stream_bit_errors": int(checked(figures, "errors_after_idle")),
+                   "idle_ns": checked(figures, "idle_end_ns") - checked(figures, "idle_start_ns"),
+                   "idle_hold_words": last - first + 1,
+                   "idle_hysteresis_code": int(trace["hyst"][first]),
+                   "held_code_changes": model_run.held_code_changes(trace),
+                   "held_integrator": int(trace["frequency"][last]),
+                   "held_frequency_ppm": held,
+                   "held_frequency_error_ppm": abs(held - RELOCK_PPM)})
+    return result
+
+
+def half_speed(folder):
+    """Lock at full speed, then the half-speed bit through the host bus, retraining on 4 GHz
+    clocks at 8 Gb/s, and 10^6 bits at 300 ppm."""
+    figures = model_run.run(folder, options(folder, half_files=True, half=True, seed=SEED + 3, ppm=HALF_PPM,
+                                            rj_ui=JTOL_RJ_UI, bits=HALF_BITS,
+                                            pad_step_ps=HALF_PAD_STEP_PS))
+    result = {"halfspeed_state": checked(figures, "state"),
+              "halfspeed_mode": checked(figures, "half"),
+              "halfspeed_ppm": HALF_PPM,
+              "halfspeed_rj_ui": JTOL_RJ_UI,
+              "halfspeed_cpu_seconds": checked(figures, "cpu_seconds")}
+    if figures["half"] != 1:
+        print("model: the half-speed run never reached half speed", file=sys.stderr)
+        result["halfspeed_bits"] = 0
+        return result
+    result.update({"halfspeed_bit_errors": int(checked(figures, "bit_errors")),
+                   "halfspeed_bits": int(checked(figures, "bits_checked")),
+                   "halfspeed_bench_bit_errors": int(checked(figures, "bench_bit_errors")),
+                   "halfspeed_bench_bits": int(checked(figures, "bench_bits_checked")),
+                   "halfspeed_lock_us": (checked(figures, "lock_ns") - checked(figures, "half_restart_ns")) / 1e3,
+                   "halfspeed_frequency_ppm": -checked(figures, "frequency_ppm")})
+    return result
+
+
 # MODEL AGAINST TRANSISTORS
 
 def model_eye(folder, codes, bits, last_bit):
@@ -105,9 +173,16 @@ def agreement(model, transistors):
 
 # BENCHES
 
-def trained(folder, corner):
-    figures = characterise(folder, corner)
+def cpu_now():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def trained(folder, corner, half=False):
+    figures = characterise(folder, corner, half)
+    start = cpu_now()
     model_run.build(folder)
+    figures["build_cpu_seconds"] = cpu_now() - start
     codes, result = train(folder)
     figures["train_state"] = checked(result, "state")
     figures["train_cal_fail"] = checked(result, "cal_fail")
@@ -121,9 +196,12 @@ def trained(folder, corner):
 
 
 def model_bench(folder, corner):
-    # the jitter run trains from power-up on its own, so a failed training shows in its figures
-    figures = trained(folder, corner)
+    # the jitter, relock and half-speed runs each train from power-up on their own, so a
+    # failed training shows in their figures
+    figures = trained(folder, corner, half=True)
     figures.update(jitter_tolerance(folder))
+    figures.update(relock(folder))
+    figures.update(half_speed(folder))
     figures["fe_noise_mv"] = figures["deck_fe_noise_v"] * 1e3
     figures["samp_noise_mv"] = figures["deck_samp_noise_v"] * 1e3
     return figures
@@ -153,6 +231,42 @@ def lane_bench(folder, corner, bits_wanted, plot=None):
     return figures
 
 
+def relock_plot(folder, path, title):
+    """Sequencer state, the interpolator's turn against the line's and the codes through the idle.
+
+    The phase is drawn from the code count at 1/128 of a period a code, which leaves out the
+    table's own non-linearity of a few ps within each turn.
+    """
+    import plots
+    trace = model_run.read_word_trace(folder / "relock_words.txt")
+    first, last = model_run.hold_span(trace)
+    codes = trace["code"].astype(int)
+    turned = codes[0] + np.concatenate([[0], np.cumsum((np.diff(codes) + 64) % 128 - 64)])
+    # the line's phase at 300 ppm, through the phase at the start of the hold
+    elapsed = (trace["time_ns"] - trace["time_ns"][first]) * 1e-9
+    phase_ui = (turned - turned[first]) / 64 + RELOCK_PPM * 1e-6 * elapsed / UI
+    time = trace["time_ns"] * 1e-3
+    figure, axes = plots.plt.subplots(3, 1, figsize=(5.2, 4.8), dpi=90, sharex=True)
+    axes[0].step(time, trace["state"], where="post", color="tab:grey", label="state")
+    axes[0].step(time, trace["hold"] * 6, where="post", color="tab:red", lw=0.8, label="hold (x6)")
+    axes[0].set_ylabel("state")
+    axes[0].legend(fontsize=6, loc="lower center")
+    axes[1].plot(time, phase_ui, color="tab:blue", lw=0.6)
+    axes[1].axvspan(time[first], time[last], color="tab:grey", alpha=0.15)
+    axes[1].set_ylabel("phase less the line's (UI)")
+    axes[2].plot(time, trace["frequency"] - trace["frequency"][last], color="tab:purple", lw=0.8,
+                 label=f"integrator less {int(trace['frequency'][last])}")
+    for name in model_run.HELD_CODES:
+        axes[2].plot(time, trace[name], lw=0.8, label=name)
+    axes[2].set_ylabel("code")
+    axes[2].set_xlabel("time (us)")
+    axes[2].legend(fontsize=5, ncol=4)
+    axes[0].set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    plots.plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -162,6 +276,7 @@ def main():
     parser.add_argument("--out", default=None, help="run folder (default build/model/CORNER)")
     parser.add_argument("--plot", default=None, help="write the lane's eye at the data-sampler inputs")
     parser.add_argument("--trace-plot", default=None, help="write the training trace")
+    parser.add_argument("--relock-plot", default=None, help="write the phase and codes through the idle")
     args = parser.parse_args()
 
     name = "lane" if args.lane else "model"
@@ -186,6 +301,8 @@ def main():
         import plots
         plots.training(np.loadtxt(folder / "training_trace.txt", ndmin=2), args.trace_plot,
                        f"Training on the model at {args.corner}, {name} bench")
+    if args.relock_plot and not args.lane:
+        relock_plot(folder, args.relock_plot, f"10 us idle at {RELOCK_PPM} ppm on the model at {args.corner}")
     deck.print_figures(figures)
     return 0
 

@@ -13,18 +13,27 @@ module nikso_pi
 );
 
     real table_times [CODES][4];
+    real half_times [CODES][4];
+    bit  half_table = 0;
     bit  loaded = 0;
     real previous;
     bit  period_half;
 
-    // In half-speed mode the 8 GHz table is read as phase and scaled to the 250 ps period.
+    // In half-speed mode the table measured with HALF high is used when +pi_table_half names
+    // one. Without it the 8 GHz table is read as phase and scaled to the 250 ps period.
     function automatic void update_fire();
         real scale = HALF ? 2.0 : 1.0;
-        for (int i = 0; i < 4; i++) fire[i] = table_times[code][i] * scale;
+        for (int i = 0; i < 4; i++)
+            fire[i] = (HALF && half_table) ? half_times[code][i] : table_times[code][i] * scale;
     endfunction
 
     initial begin
+        string path;
         read_pi_table(plusarg_path("pi_table"), table_times);
+        if ($value$plusargs("pi_table_half=%s", path)) begin
+            read_pi_table(path, half_times);
+            half_table = 1;
+        end
         loaded = 1;
         reference = -1.0;
         previous = -1.0;

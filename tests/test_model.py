@@ -193,6 +193,46 @@ def test_relock_after_idle_at_zero_offset(folder):
     assert figures["bench_bit_errors"] == 0
 
 
+def test_training_below_the_bench_rate_fills_no_launch_buffer(folder):
+    # a far end slower than the bench clocks once ran its first launches from far before time 0
+    figures = model_run.run(folder, case(bits=4000, ppm=-300))
+    assert figures["state"] == 5 and figures["bit_errors"] == 0
+
+
+TT = ROOT / "tests" / "cases" / "model_params_tt"
+
+
+def test_idle_after_tracking_keeps_codes_and_alignment(folder):
+    options = model_run.case_files(TT)
+    options.update(ppm=300, idle_after_words=512, idle_ns=1000, words_after_idle=300,
+                   word_trace="relock_words.txt")
+    figures = model_run.run(folder, options)
+    assert figures["idle_end_ns"] - figures["idle_start_ns"] == pytest.approx(1000.0)
+    trace = model_run.read_word_trace(folder / "relock_words.txt")
+    first, last = model_run.hold_span(trace)
+    assert set(trace["state"][first + 4:last - 4]) == {6}
+    assert 950 < last - first < 1000
+    assert model_run.relock_errors(trace) == (0, pytest.approx(300, abs=40))
+    assert model_run.held_code_changes(trace) == 0
+    held = model_run.held_frequency_ppm(trace, model_run.read_pi_table(TT / "pi_table.txt"))
+    assert held == pytest.approx(300.0, abs=5.0)
+
+
+def test_half_speed_bit_retrains_on_4ghz_clocks(folder):
+    figures = model_run.run(folder, model_run.case_files(TT, half=True) | {"half": True, "bits": 20000})
+    assert figures["half"] == 1 and figures["state"] == 5
+    assert figures["half_restart_ns"] > figures["full_speed_lock_ns"] > 0
+    assert figures["cal_done_ns"] > figures["half_restart_ns"]
+    assert figures["bits_checked"] >= 20000 and figures["bit_errors"] == 0
+    assert figures["bench_bits_checked"] >= 20000 and figures["bench_bit_errors"] == 0
+
+
+def test_half_speed_run_without_its_pulse_fails(folder):
+    options = model_run.case_files(TT) | {"half": True, "bits": 100}
+    with pytest.raises(model_run.ModelRunError, match="pulse_8g"):
+        model_run.run(folder, options)
+
+
 @pytest.fixture(scope="module")
 def frontend_bench():
     folder = ROOT / "build" / "frontend_test"

@@ -111,11 +111,15 @@ def run(folder, plusargs, timeout=None):
     return parse_figures(output)
 
 
-def case_files(folder, rate="16g"):
-    """The three plusargs that point the model at one run folder of parameter files."""
+def case_files(folder, rate="16g", half=False):
+    """The plusargs that point the model at one run folder of parameter files, with the 8 Gb/s
+    pulse and the half-speed table for a run that switches to half speed."""
     folder = Path(folder).resolve()
-    return {"params": folder / "params.txt", "pulse": folder / f"pulse_{rate}.txt",
-            "pi_table": folder / "pi_table.txt"}
+    files = {"params": folder / "params.txt", "pulse": folder / f"pulse_{rate}.txt",
+             "pi_table": folder / "pi_table.txt"}
+    if half:
+        files.update(pulse_8g=folder / "pulse_8g.txt", pi_table_half=folder / "pi_table_half.txt")
+    return files
 
 
 def read_pi_table(path):
@@ -173,6 +177,159 @@ def eye(folder, params_folder, bits, data_start_ns, unit_interval=62.5e-12, firs
     return result
 
 
+# RELOCK AFTER AN IDLE
+# The word trace holds one line a CK1G word (model_top +word_trace): the word number, time in
+# ns, sequencer state, the loop's hold, interpolator code, integrator, the six offset and
+# hysteresis codes, and the 16 data bits with bit 0 first in time.
+
+WORD_TRACE_COLUMNS = ("word", "time_ns", "state", "hold", "code", "frequency", "trimc", "trim_de",
+                      "trim_do", "trim_ee", "trim_eo", "hyst", "data")
+HELD_CODES = ("trimc", "trim_de", "trim_do", "trim_ee", "trim_eo", "hyst")
+PRBS7_PERIOD = 127
+ALIGNMENT_WORDS = 128
+WORDS_BEFORE_HOLD = 32
+RETURN_WORDS = 64
+
+
+def read_word_trace(path):
+    """The word trace as a dictionary of columns, each a numpy array."""
+    import numpy as np
+    path = Path(path)
+    if not path.exists():
+        raise ModelRunError(f"no word trace {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].split()
+        if not text:
+            continue
+        if len(text) != len(WORD_TRACE_COLUMNS):
+            raise ModelRunError(f"{path} line {number} holds {len(text)} fields, not {len(WORD_TRACE_COLUMNS)}")
+        try:
+            rows.append([float(value) for value in text])
+        except ValueError as error:
+            raise ModelRunError(f"{path} line {number} is not numeric") from error
+    if len(rows) < 2:
+        raise ModelRunError(f"{path} holds fewer than two words")
+    data = np.array(rows)
+    trace = {name: data[:, i] for i, name in enumerate(WORD_TRACE_COLUMNS)}
+    if np.any(np.diff(trace["word"]) != 1):
+        raise ModelRunError(f"{path} misses words: the word numbers are not consecutive")
+    if np.any((trace["data"] < 0) | (trace["data"] > 0xFFFF) | (trace["data"] != np.round(trace["data"]))):
+        raise ModelRunError(f"{path} holds a word outside 16 bits")
+    if np.any((trace["code"] < 0) | (trace["code"] > 127)) or not set(trace["hold"]) <= {0.0, 1.0}:
+        raise ModelRunError(f"{path} holds a code outside 0 to 127 or a hold that is not 0 or 1")
+    return trace
+
+
+def hold_span(trace):
+    """First and last row index of the one run of words with the loop on hold."""
+    import numpy as np
+    rows = np.flatnonzero(trace["hold"] == 1)
+    if rows.size == 0:
+        raise ModelRunError("the word trace holds no word with the loop on hold")
+    if rows[-1] - rows[0] + 1 != rows.size:
+        raise ModelRunError("the loop went on hold more than once in the word trace")
+    if rows[0] == 0 or rows[-1] == len(trace["hold"]) - 1:
+        raise ModelRunError("the word trace does not hold words before and after the hold")
+    return int(rows[0]), int(rows[-1])
+
+
+def word_bits(words):
+    """16 bits of each word, bit 0 (first in time) first, as an array of words by bits."""
+    import numpy as np
+    words = np.asarray(words, dtype=np.int64)
+    return (words[:, None] >> np.arange(16)[None, :]) & 1
+
+
+def expected_bits(offset, word_numbers):
+    """PRBS7 bits that the far end sent for each word, with bit offset + 16 word of the
+    pattern in bit 0 of the first."""
+    import numpy as np
+    import stimulus
+    pattern = np.array(stimulus.prbs7(PRBS7_PERIOD))
+    index = (offset + 16 * np.asarray(word_numbers, dtype=np.int64)[:, None] + np.arange(16)[None, :])
+    return pattern[index % PRBS7_PERIOD]
+
+
+def word_alignment(trace, rows):
+    """Offset of the PRBS7 pattern in the given rows, which must match it without an error."""
+    import numpy as np
+    received = word_bits(trace["data"][rows])
+    numbers = trace["word"][rows]
+    errors = [int(np.sum(received != expected_bits(offset, numbers))) for offset in range(PRBS7_PERIOD)]
+    best = int(np.argmin(errors))
+    if errors[best] != 0:
+        raise ModelRunError(f"no PRBS7 alignment without error before the idle (best {errors[best]} errors "
+                            f"in {len(numbers)} words)")
+    return best
+
+
+def returning_row(trace, first_held):
+    """First row after the start of the hold whose word holds a data transition, within the
+    word or against the last bit of the word before."""
+    import numpy as np
+    bits = word_bits(trace["data"])
+    for row in range(first_held + 1, len(bits)):
+        if np.any(bits[row] != bits[row, 0]) or bits[row, 0] != bits[row - 1, 15]:
+            return row
+    raise ModelRunError("no data returned after the idle in the word trace")
+
+
+def relock_errors(trace, return_words=RETURN_WORDS):
+    """Bit errors and words compared from word return_words after the data returns, at the
+    PRBS7 alignment of the first ALIGNMENT_WORDS words of the trace, which must end at least
+    WORDS_BEFORE_HOLD words ahead of the hold."""
+    import numpy as np
+    first, _ = hold_span(trace)
+    if first < ALIGNMENT_WORDS + WORDS_BEFORE_HOLD:
+        raise ModelRunError(f"the word trace starts {first} words before the hold, fewer than "
+                            f"{ALIGNMENT_WORDS + WORDS_BEFORE_HOLD}")
+    offset = word_alignment(trace, np.arange(ALIGNMENT_WORDS))
+    start = returning_row(trace, first) + return_words
+    rows = np.arange(start, len(trace["data"]))
+    if rows.size == 0:
+        return 0, 0
+    errors = np.sum(word_bits(trace["data"][rows]) != expected_bits(offset, trace["word"][rows]))
+    return int(errors), int(rows.size)
+
+
+def held_code_changes(trace):
+    """Changes of the offset and hysteresis codes from the word before the hold to its last
+    word, and of the integrator over the hold after the load of its first word."""
+    import numpy as np
+    first, last = hold_span(trace)
+    changes = 0
+    for name in HELD_CODES:
+        changes += int(np.count_nonzero(np.diff(trace[name][first - 1:last + 1])))
+    changes += int(np.count_nonzero(np.diff(trace["frequency"][first + 1:last + 1])))
+    return changes
+
+
+def continuous_phase(table, stream=0):
+    """Firing time (s) of one stream at each code, made continuous over the turn."""
+    import numpy as np
+    period = 125e-12
+    times = np.array([row[stream] for row in table])
+    return np.unwrap(times, period=period), period
+
+
+def held_frequency_ppm(trace, table):
+    """Frequency offset (ppm) that the interpolator turns at over the hold, from the DE firing
+    time of each word's code. A line faster than the bench clocks (positive ppm) needs the
+    clocks to fire earlier each period, so the phase falls."""
+    import numpy as np
+    first, last = hold_span(trace)
+    if last - first < 16:
+        raise ModelRunError("the hold lasts fewer than 16 words")
+    codes = trace["code"][first:last + 1].astype(int)
+    steps = (np.diff(codes) + 64) % 128 - 64
+    turned = np.concatenate([[codes[0]], codes[0] + np.cumsum(steps)])
+    phase, period = continuous_phase(table)
+    seconds = phase[turned % 128] + period * (turned // 128)
+    slope = np.polyfit(trace["time_ns"][first:last + 1] * 1e-9, seconds, 1)[0]
+    return float(-slope * 1e6)
+
+
 if __name__ == "__main__":
     import argparse
     parser = argparse.ArgumentParser(description="run the model bench on one parameter folder")
@@ -185,7 +342,8 @@ if __name__ == "__main__":
     for item in arguments.plusargs:
         name, _, value = item.partition("=")
         extra[name] = value if value else True
-    options = case_files(arguments.params, "8g" if extra.get("half") else "16g")
+    half = bool(extra.get("half"))
+    options = case_files(arguments.params, "8g" if half and "code" in extra else "16g", half)
     options.update(extra)
     for name, value in run(arguments.folder, options).items():
         print(f"{name} = {value:g}")

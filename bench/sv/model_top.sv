@@ -7,20 +7,24 @@ module model_top;
     import "DPI-C" function real nikso_cpu_seconds();
 
     // RUN OPTIONS
-    bit    half, prbs31, fixed, eye_mode, data_after_cal;
-    int    bits_wanted, fixed_code, seed, steps_per_quarter;
-    real   ui, period, clock_period, step, quarter_steps, ppm, sj_uipp, sj_hz, rj_ui, vdd, common_mode;
-    real   data_start, idle_start, idle_end, lock_timeout;
-    string trace_path, eye_out_path, eye_bits_path;
+    bit    half, prbs31, fixed, eye_mode, data_after_cal, half_restart;
+    int    bits_wanted, fixed_code, seed, steps_per_quarter, idle_after_words, words_after_idle;
+    real   ui, period, clock_error, step, quarter_steps, ppm, sj_uipp, sj_hz, rj_ui, vdd, common_mode;
+    real   data_start, data_stop, idle_start, idle_end, idle_length, lock_timeout;
+    string trace_path, eye_out_path, eye_bits_path, word_trace_path;
 
     initial begin
         half = $test$plusargs("half");
         prbs31 = $test$plusargs("prbs31");
-        period = half ? 250.0 : 125.0;
+        fixed = $value$plusargs("code=%d", fixed_code);
+        eye_mode = $value$plusargs("eye_out=%s", eye_out_path);
+        // A run of the logic starts at full speed and sets the half-speed bit later.
+        half_restart = half && !fixed && !eye_mode && !$test$plusargs("piw=");
+        period = (half && !half_restart) ? 250.0 : 125.0;
         ui = period / 2.0;
-        clock_period = period * (1.0 + plusarg_real("clock_error", 0.0));
+        clock_error = plusarg_real("clock_error", 0.0);
         step = pad_step();
-        quarter_steps = clock_period / 4.0 / step;
+        quarter_steps = 125.0 * (1.0 + clock_error) / 4.0 / step;
         steps_per_quarter = (quarter_steps - $floor(quarter_steps + 0.5) < 1.0e-9
                              && quarter_steps - $floor(quarter_steps + 0.5) > -1.0e-9)
                             ? int'($floor(quarter_steps + 0.5)) : 0;
@@ -34,11 +38,17 @@ module model_top;
         common_mode = plusarg_real("vcm", 0.45);
         data_start = plusarg_real("data_start", 2000.0) * 1000.0;
         data_after_cal = 0;
+        data_stop = 1.0e15;
+        clock_half = half && !half_restart;
+        idle_length = plusarg_real("idle_ns", 0.0) * 1000.0;
         idle_start = plusarg_real("idle_start", -1.0) * 1000.0;
-        idle_end = idle_start + plusarg_real("idle_ns", 0.0) * 1000.0;
+        idle_end = idle_start + idle_length;
+        idle_after_words = plusarg_int("idle_after_words", -1);
+        words_after_idle = plusarg_int("words_after_idle", 1200);
         lock_timeout = plusarg_real("lock_timeout", 20000.0) * 1000.0;
-        fixed = $value$plusargs("code=%d", fixed_code);
-        eye_mode = $value$plusargs("eye_out=%s", eye_out_path);
+        if (!$value$plusargs("word_trace=%s", word_trace_path)) word_trace_path = "";
+        if (idle_after_words >= 0 && (idle_start >= 0.0 || idle_length <= 0.0 || fixed || eye_mode || half))
+            $fatal(1, "bench: +idle_after_words needs +idle_ns, a run of the logic at full speed and no +idle_start");
         if (eye_mode && !$value$plusargs("eye_bits=%s", eye_bits_path))
             $fatal(1, "bench: +eye_out needs +eye_bits");
         if (!$value$plusargs("trace=%s", trace_path)) trace_path = "";
@@ -55,30 +65,45 @@ module model_top;
 
     // BENCH CLOCKS
     logic CK0 = 0, CK90 = 0, CK180 = 0, CK270 = 0, ckref = 0;
+    logic slice_half;
 
-    // CK0 rises at n * period, the others follow a quarter period apart. When the pad grid
+    // CK0 rises once a period, the others follow a quarter period apart. When the pad grid
     // holds the quarter points the far end's process moves the clocks too, which saves a
-    // process wake-up at each of them.
-    longint quarter_index = 0;
+    // process wake-up at each of them. CKREF stays at 1 GHz in both modes.
+    longint quarter_index = 0, next_quarter_step = 0;
+    real    next_quarter_time = 0.0;
+    int     ckref_quarters = 0;
+    bit     clock_half = 0;
 
+    function automatic real quarter_length();
+        return (clock_half ? 250.0 : 125.0) * (1.0 + clock_error) / 4.0;
+    endfunction
+
+    // The clocks follow the HALF pin from the next CK0 rising edge, and the far end with them.
     function automatic void clock_quarter();
+        if (quarter_index % 4 == 0 && (slice_half === 1'b1) != clock_half) begin
+            clock_half = slice_half === 1'b1;
+            far_end_rate(clock_half);
+        end
         case (quarter_index % 4)
-            0: begin
-                CK0 = 1; CK180 = 0;
-                if (quarter_index % 16 == 0) ckref = ~ckref;
-            end
+            0: begin CK0 = 1; CK180 = 0; end
             1: begin CK90 = 1; CK270 = 0; end
             2: begin CK0 = 0; CK180 = 1; end
             default: begin CK90 = 0; CK270 = 1; end
         endcase
+        if (ckref_quarters == 0) ckref = ~ckref;
+        ckref_quarters++;
+        if (ckref_quarters >= (clock_half ? 8 : 16)) ckref_quarters = 0;
         quarter_index++;
+        next_quarter_step += steps_per_quarter * (clock_half ? 2 : 1);
+        next_quarter_time += quarter_length();
     endfunction
 
     initial begin
         #0;
         if (steps_per_quarter == 0) forever begin
             clock_quarter();
-            #(quarter_index * clock_period / 4.0 - $realtime);
+            #(next_quarter_time - $realtime);
         end
     end
 
@@ -173,11 +198,11 @@ module model_top;
     end
 
     real         PADP, PADN, IREF, VDD, VSS;
-    logic        slice_rstb, slice_en, slice_half;
+    logic        slice_rstb, slice_en;
 
     assign slice_rstb = fixed ? rst_n : logic_rstb;
     assign slice_en = fixed ? 1'b1 : logic_en;
-    assign slice_half = half;
+    assign slice_half = (fixed || eye_mode) ? half : logic_half;
 
     nikso_rx_model dut (
         .PADP, .PADN, .CK0, .CK90, .CK180, .CK270, .IREF, .RSTB(slice_rstb), .EN(slice_en),
@@ -208,7 +233,8 @@ module model_top;
     localparam int PULSE_SAMPLES = 16384;
 
     real    pulse [PULSE_SAMPLES];
-    int     pulse_samples;
+    real    pulse_half [PULSE_SAMPLES];
+    int     pulse_samples, pulse_half_samples;
     real    pulse_step, pulse_rate, pulse_length, pad_v0, idle_level;
     real    launch_time [LAUNCHES];
     bit     launch_bit [LAUNCHES];
@@ -231,12 +257,22 @@ module model_top;
         return value;
     endfunction
 
+    function automatic real far_ui();
+        return ui * (1.0 - ppm * 1.0e-6);
+    endfunction
+
     function automatic real nominal_launch(longint k);
-        return data_start + k * ui * (1.0 - ppm * 1.0e-6);
+        return data_start + k * far_ui();
+    endfunction
+
+    // The first bit to launch is the one whose pulse still rings at the time given.
+    function automatic longint first_launch(real now);
+        return -longint'($ceil((data_start - now + pulse_length) / far_ui())) - 2;
     endfunction
 
     function automatic bit is_idle(real time_ps);
-        return time_ps < data_start || (idle_start >= 0.0 && time_ps >= idle_start && time_ps < idle_end);
+        return time_ps < data_start || time_ps >= data_stop
+               || (idle_start >= 0.0 && time_ps >= idle_start && time_ps < idle_end);
     endfunction
 
     function automatic void launch(longint k);
@@ -318,35 +354,63 @@ module model_top;
         if (eye_bits.size() == 0) $fatal(1, "bench: %s holds no bits", path);
     endfunction
 
+    function automatic void set_pulse_figures();
+        real area = 0.0;
+        pulse_length = (pulse_samples - 1) * pulse_step;
+        for (int i = 0; i < pulse_samples; i++) area += pulse[i];
+        area *= pulse_step / ui;
+        if (area <= 0.0) $fatal(1, "bench: pulse response has no positive area");
+        idle_level = -pad_v0 / area;
+    endfunction
+
+    // The half-speed bit changes the line rate only while the far end is off, and the far end
+    // then waits for start_data.
+    function automatic void far_end_rate(bit half_rate);
+        if (idle_count != launch_count) $fatal(1, "bench: HALF changed while the line carries data");
+        if (!half_rate || !half_restart) $fatal(1, "bench: HALF changed in a run that does not restart at half speed");
+        ui = 125.0;
+        pulse_samples = pulse_half_samples;
+        for (int i = 0; i < pulse_samples; i++) pulse[i] = pulse_half[i];
+        pulse[pulse_samples] = 0.0;
+        set_pulse_figures();
+        launch_head = 0;
+        launch_count = 0;
+        idle_count = 0;
+        data_start = 1.0e12;
+        data_stop = 1.0e15;
+        next_bit = first_launch($realtime);
+    endfunction
+
     initial begin
         real samples [$];
-        real area;
         longint n;
         longint last_written;
         real vpad;
         #0;
+        pulse_step = param("pulse_step_s") * PS;
+        if (pulse_step <= 0.0) $fatal(1, "bench: pulse_step_s must be positive");
+        pulse_rate = 1.0 / pulse_step;
+        pad_v0 = param("pad_v0");
         read_column(plusarg_path("pulse"), samples);
         if (samples.size() >= PULSE_SAMPLES) $fatal(1, "bench: pulse longer than %0d samples", PULSE_SAMPLES - 1);
         pulse_samples = samples.size();
         foreach (samples[i]) pulse[i] = samples[i];
         pulse[pulse_samples] = 0.0;
-        pulse_step = param("pulse_step_s") * PS;
-        if (pulse_step <= 0.0) $fatal(1, "bench: pulse_step_s must be positive");
-        pulse_rate = 1.0 / pulse_step;
-        pulse_length = (samples.size() - 1) * pulse_step;
-        pad_v0 = param("pad_v0");
-        area = 0.0;
-        foreach (samples[i]) area += samples[i];
-        area *= pulse_step / ui;
-        if (area <= 0.0) $fatal(1, "bench: pulse response has no positive area");
-        idle_level = -pad_v0 / area;
+        set_pulse_figures();
+        if (half_restart) begin
+            read_column(plusarg_path("pulse_8g"), samples);
+            if (samples.size() >= PULSE_SAMPLES)
+                $fatal(1, "bench: 8 Gb/s pulse longer than %0d samples", PULSE_SAMPLES - 1);
+            pulse_half_samples = samples.size();
+            foreach (samples[i]) pulse_half[i] = samples[i];
+        end
         if (eye_mode) read_eye_bits(eye_bits_path);
         prbs_state = prbs31 ? 64'h7fffffff : 64'h7f;
         jitter_random = seed_stream(100);
         launch_head = 0;
         launch_count = 0;
         idle_count = 0;
-        next_bit = -longint'($ceil((data_start + pulse_length) / ui)) - 2;
+        next_bit = first_launch(0.0);
         if (eye_mode) begin
             eye_file = $fopen(eye_out_path, "w");
             if (eye_file == 0) $fatal(1, "bench: cannot write %s", eye_out_path);
@@ -356,7 +420,7 @@ module model_top;
         last_written = -1;
         n = 0;
         forever begin
-            if (steps_per_quarter > 0 && n % steps_per_quarter == 0) clock_quarter();
+            if (steps_per_quarter > 0 && n == next_quarter_step) clock_quarter();
             vpad = pad_voltage($realtime);
             PADP = common_mode + vpad / 2.0;
             PADN = common_mode - vpad / 2.0;
@@ -374,7 +438,8 @@ module model_top;
     // nothing to the pad, so the far end only has to be pointed at the new start.
     task automatic start_data();
         data_start = ui * $ceil(($realtime + 20000.0) / ui);
-        next_bit = -longint'($ceil((data_start - $realtime) / ui)) - 2;
+        data_stop = 1.0e15;
+        next_bit = first_launch($realtime);
         check_from = data_start + 3000.0;
     endtask
 
@@ -385,7 +450,7 @@ module model_top;
     longint unsigned received, replica;
     int     good_run;
     bit     checker_synced;
-    longint bench_errors, bench_bits, errors_after_idle, bits_after_idle, errors_relock;
+    longint bench_errors, bench_bits, errors_after_idle, bits_after_idle, errors_returning;
     real    check_from;
 
     function automatic bit predicted(longint unsigned history_bits);
@@ -394,7 +459,18 @@ module model_top;
 
     function automatic bit masked(real now);
         // path delay of the channel and slice, then 64 words after the idle ends
-        return now < check_from || (idle_start >= 0.0 && now >= idle_start && now < idle_end + 3000.0 + 64000.0);
+        return now < check_from || (idle_start >= 0.0 && now >= idle_start && now < returned());
+    endfunction
+
+    function automatic real returned();
+        return idle_end + 3000.0 + 64.0 * 16.0 * ui;
+    endfunction
+
+    function automatic void checker_restart();
+        good_run = 0;
+        checker_synced = 0;
+        bench_errors = 0;
+        bench_bits = 0;
     endfunction
 
     initial begin
@@ -406,7 +482,7 @@ module model_top;
         bench_bits = 0;
         errors_after_idle = 0;
         bits_after_idle = 0;
-        errors_relock = 0;
+        errors_returning = 0;
         #0;
         check_from = data_start + 3000.0;
     end
@@ -428,8 +504,8 @@ module model_top;
                 end else begin
                     expected = predicted(replica);
                     replica = (replica << 1) | 64'(expected);
-                    if (idle_start >= 0.0 && now >= idle_end + 3000.0 && now < idle_end + 3000.0 + 64000.0) begin
-                        errors_relock += (value != expected);
+                    if (idle_start >= 0.0 && now >= idle_end + 3000.0 && now < returned()) begin
+                        errors_returning += (value != expected);
                     end else if (!masked(now)) begin
                         bench_bits++;
                         bench_errors += (value != expected);
@@ -507,6 +583,32 @@ module model_top;
         return pins[7] ? -int'(pins[6:0]) : int'(pins[6:0]);
     endfunction
 
+    // WORD TRACE
+    // One line a CK1G word from word_trace_from on, taken on the falling edge where the word,
+    // the loop and the codes are all still.
+    int     word_file;
+    longint ck1g_count = 0;
+    real    word_trace_from = 1.0e15;
+
+    initial begin
+        word_file = 0;
+        #0;
+        if (word_trace_path != "") begin
+            word_file = $fopen(word_trace_path, "w");
+            if (word_file == 0) $fatal(1, "bench: cannot write %s", word_trace_path);
+            $fdisplay(word_file, "# word time_ns state hold code frequency trimc trim_de trim_do trim_ee trim_eo hyst data");
+        end
+    end
+
+    always @(negedge ck1g) begin
+        ck1g_count++;
+        if (word_file != 0 && $realtime >= word_trace_from)
+            $fdisplay(word_file, "%0d %.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", ck1g_count, $realtime / 1000.0,
+                      state, logic_top.hold_1g, dut.code, logic_top.cdr.frequency, signed_trimc(dut.TRIMC),
+                      $signed(dut.TRIMDE), $signed(dut.TRIMDO), $signed(dut.TRIMEE), $signed(dut.TRIMEO), dut.HYST,
+                      word);
+    end
+
     // LOGIC CHECKER
     // The checker counts in lock and data, and compares against its own sequence in data.
     localparam logic [3:0] STATE_DATA = 4'd5;
@@ -521,8 +623,49 @@ module model_top;
     end
 
     // RUN
-    real cpu_start;
+    real cpu_start, full_speed_lock = -1.0, restart_time = -1.0;
     logic [15:0] logic_errors, logic_frequency;
+
+    // Calibration on the idle line, then data and lock.
+    task automatic bring_up();
+        real give_up = $realtime + lock_timeout;
+        if (data_after_cal) begin
+            while (state < 4'd3 && $realtime < give_up) #1000.0;
+            start_data();
+        end
+        give_up = data_start + lock_timeout;
+        while (!locked && state != 4'd7 && $realtime < give_up) #1000.0;
+    endtask
+
+    // The host stops the sequencer with the far end off, sets the half-speed bit, and starts
+    // it again. The clocks and the line follow the HALF pin.
+    task automatic restart_at_half_speed();
+        full_speed_lock = lock_time;
+        data_stop = $realtime;
+        register_write(REG_CONTROL, 16'({1'b0, prbs31, 1'b0}));
+        repeat (16) @(negedge ckref);
+        register_write(REG_CONTROL, 16'({1'b1, prbs31, 1'b0}));
+        repeat (16) @(negedge ckref);
+        if (!clock_half) $fatal(1, "bench: the clocks did not follow the half-speed bit");
+        restart_time = $realtime;
+        cal_done = -1.0;
+        lock_time = -1.0;
+        logic_words = 0;
+        data_start = 1.0e12;
+        data_after_cal = 1;
+        checker_restart();
+        register_write(REG_CONTROL, 16'({1'b1, prbs31, 1'b1}));
+    endtask
+
+    // The line idles after idle_after_words words of data, on a UI boundary 256 words later,
+    // and the word trace starts now, so that it holds the alignment from before the idle.
+    task automatic idle_and_return();
+        while (logic_words < idle_after_words) @(posedge ck1g);
+        word_trace_from = $realtime;
+        idle_start = ui * $ceil(($realtime + 256.0 * 16.0 * ui) / ui);
+        idle_end = idle_start + idle_length;
+        #(returned() + (words_after_idle + 32) * 16.0 * ui - $realtime);
+    endtask
 
     task automatic print_figures();
         real cpu = nikso_cpu_seconds() - cpu_start;
@@ -538,7 +681,8 @@ module model_top;
         $display("hyst = %0d", dut.HYST);
         if (!fixed && !eye_mode) begin
             $display("frequency = %0d", $signed(logic_frequency));
-            $display("frequency_ppm = %.3f", $signed(logic_frequency) * 125.0 / 128.0 / 1024.0 / (16.0 * ui) * 1.0e6);
+            // 1/1024 code a word is 1/128 of a period in eight periods, at either rate
+            $display("frequency_ppm = %.3f", $signed(logic_frequency) / 1024.0 / 128.0 / 8.0 * 1.0e6);
             $display("cal_done_ns = %.3f", cal_done / 1000.0);
             $display("lock_ns = %.3f", lock_time / 1000.0);
             $display("bit_errors = %0d", logic_errors);
@@ -549,11 +693,18 @@ module model_top;
             $display("bench_bit_errors = %0d", bench_errors);
             $display("bench_bits_checked = %0d", bench_bits);
             if (idle_start >= 0.0) begin
-                $display("relock_bit_errors = %0d", errors_relock);
+                $display("idle_start_ns = %.3f", idle_start / 1000.0);
+                $display("idle_end_ns = %.3f", idle_end / 1000.0);
+                $display("returning_bit_errors = %0d", errors_returning);
                 $display("errors_after_idle = %0d", errors_after_idle);
                 $display("bits_after_idle = %0d", bits_after_idle);
             end
         end
+        if (half_restart) begin
+            $display("full_speed_lock_ns = %.3f", full_speed_lock / 1000.0);
+            $display("half_restart_ns = %.3f", restart_time / 1000.0);
+        end
+        $display("half = %0d", clock_half);
         $display("simulated_ns = %.3f", $realtime / 1000.0);
         $display("cpu_seconds = %.3f", cpu);
         $display("data_start_ns = %.3f", data_start / 1000.0);
@@ -588,7 +739,7 @@ module model_top;
             register_write(REG_TIMEOUT_LOCK, 16'(value));
             register_read(REG_TIMEOUT_LOCK, readback);
             if (readback != 16'(value)) $fatal(1, "bench: lock time-out reads back %0d, written %0d", readback, value);
-            register_write(REG_CONTROL, 16'({half, prbs31, 1'b1}));
+            register_write(REG_CONTROL, 16'({1'b0, prbs31, 1'b1}));
         end
 
         if (eye_mode) begin
@@ -600,13 +751,14 @@ module model_top;
             give_up = data_start + 3000.0 + 2.0 * bits_wanted * ui + 200000.0;
             while (bench_bits < bits_wanted && $realtime < give_up) #1000.0;
         end else begin
-            if (data_after_cal) begin
-                while (state < 4'd3 && $realtime < lock_timeout) #1000.0;
-                start_data();
+            bring_up();
+            if (half_restart && locked) begin
+                restart_at_half_speed();
+                bring_up();
             end
-            give_up = data_start + lock_timeout;
-            while (!locked && state != 4'd7 && $realtime < give_up) #1000.0;
-            if (locked) begin
+            if (locked && idle_after_words >= 0) begin
+                idle_and_return();
+            end else if (locked) begin
                 give_up = $realtime + 2.0 * bits_wanted * ui + 200000.0;
                 while (logic_words * 16 < bits_wanted && $realtime < give_up) #1000.0;
             end
@@ -617,6 +769,7 @@ module model_top;
         print_figures();
         if (eye_mode) $fclose(eye_file);
         if (trace_file != 0) $fclose(trace_file);
+        if (word_file != 0) $fclose(word_file);
         $finish;
     end
 
