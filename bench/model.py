@@ -117,10 +117,16 @@ def relock(folder):
         return result
     trace = model_run.read_word_trace(folder / "relock_words.txt")
     table = model_run.read_pi_table(folder / "pi_table.txt")
-    first, last = model_run.hold_span(trace)
-    errors, words = model_run.relock_errors(trace)
-    held = model_run.held_frequency_ppm(trace, table)
+    try:
+        first, last = model_run.hold_span(trace)
+        errors, words, before = model_run.relock_errors(trace)
+        held = model_run.held_frequency_ppm(trace, table)
+    except model_run.RelockError as exc:
+        print(f"model: relock run: {exc}", file=sys.stderr)
+        result["relock_words_checked"] = 0
+        return result
     result.update({"relock_bit_errors": errors, "relock_words_checked": words,
+                   "relock_alignment_errors": before,
                    "relock_stream_bit_errors": int(checked(figures, "errors_after_idle")),
                    "idle_ns": checked(figures, "idle_end_ns") - checked(figures, "idle_start_ns"),
                    "idle_hold_words": last - first + 1,
@@ -277,10 +283,19 @@ def main():
     parser.add_argument("--plot", default=None, help="write the lane's eye at the data-sampler inputs")
     parser.add_argument("--trace-plot", default=None, help="write the training trace")
     parser.add_argument("--relock-plot", default=None, help="write the phase and codes through the idle")
+    parser.add_argument("--plots-only", action="store_true",
+                        help="only draw the plots asked for from the finished model bench run in --out")
     args = parser.parse_args()
 
     name = "lane" if args.lane else "model"
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / name / args.corner)
+    if args.plots_only:
+        try:
+            plot(folder, args, name)
+        except (model_run.ModelRunError, OSError, ValueError) as exc:
+            print(f"{name}: {exc}", file=sys.stderr)
+            return 1
+        return 0
     folder.mkdir(parents=True, exist_ok=True)
     cpu_start = os.times()
     try:
@@ -297,14 +312,18 @@ def main():
     cpu_end = os.times()
     figures["cpu_seconds"] = sum(getattr(cpu_end, field) - getattr(cpu_start, field)
                                  for field in ("user", "system", "children_user", "children_system"))
+    plot(folder, args, name)
+    deck.print_figures(figures)
+    return 0
+
+
+def plot(folder, args, name):
     if args.trace_plot:
         import plots
         plots.training(np.loadtxt(folder / "training_trace.txt", ndmin=2), args.trace_plot,
                        f"Training on the model at {args.corner}, {name} bench")
     if args.relock_plot and not args.lane:
         relock_plot(folder, args.relock_plot, f"10 us idle at {RELOCK_PPM} ppm on the model at {args.corner}")
-    deck.print_figures(figures)
-    return 0
 
 
 if __name__ == "__main__":

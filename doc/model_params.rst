@@ -14,7 +14,9 @@ corner header and netlist from signoff when signoff runs the bench, and composes
    python3 bench/lib/model_params.py --corner tt --half    # adds pi_table_half.txt
    python3 model/budget.py build/model_params/tt/figures.txt tests/cases/budget/ci_24dca01_tt.txt
 
-The benches call ``write_params(folder, corner)``, which returns the figures. The parameter
+The benches call ``write_params(folder, corner)``, which returns the figures. The model bench
+calls it with ``half=True``, since its half-speed run needs ``pi_table_half.txt``, and the
+lane bench without. The parameter
 set of ``tests/cases/model_params_tt/`` is the logic bench's fixed set, and the first line of
 each of its files names the command that made it.
 

@@ -748,8 +748,10 @@ after the CK0 rising edge, modulo 125 ps. CKD therefore rises at t_DE and falls 
 CKE rises at t_EE and falls at t_EO, so the duty of each clock is the table's own. CKDB and
 CKEB are their complements. Each edge is placed at the time nearest to the previous edge plus
 one CK0 period, so a code step across the wrap between codes 127 and 0 moves the clock by one
-code and never drops or adds a pulse. With HALF high the table is read as phase and scaled to
-the 250 ps period.
+code and never drops or adds a pulse. With HALF high the model uses the table that the
+interpolator deck measures on 4 GHz clocks with HALF high (``+pi_table_half``), whose times
+run over the 250 ps period. Without that table it reads the 8 GHz table as phase and scales
+it to 250 ps, as the logic bench does.
 
 The divider counts CKD rising edges once RSTB has passed a two-flop synchroniser on CKD, and
 CK2G rises ck2g_delay_s after every fourth of them. CK2G is low while RSTB is low.
@@ -813,8 +815,11 @@ Testbench
 ~~~~~~~~~
 
 ``bench/sv/model_top.sv`` closes the logic (``rtl/nikso_logic.sv``) around the model. It
-drives CK0 to CK270 at 8 GHz (4 GHz with ``+half``), CKREF as CK0 divided by eight, and
-holds ``rst_n`` low for 20 ns. Bit k of the far end leaves at
+drives CK0 to CK270 at 8 GHz, CKREF at 1 GHz, and holds ``rst_n`` low for 20 ns. The
+clocks follow the slice's HALF pin from the next CK0 rising edge, at 4 GHz while it is high,
+and the far end follows them to 8 Gb/s and the 8 Gb/s pulse. The far end must be off when
+HALF changes, or the run stops. A fixed-code or eye run with ``+half`` sets HALF itself and
+runs at 4 GHz from the start. Bit k of the far end leaves at
 t_k = t0 + k · UI · (1 − ppm · 1e-6) + A/2 · UI · sin(2π f t) + RJ, and the pad is
 pad_v0 plus the pulse response of every bit still ringing, summed at every pad step. With
 the driver off the line is at 0 V, the level of a steady run of bits at
@@ -833,6 +838,15 @@ Plusarg               Meaning
                       run without it starts data 20 ns after calibration ends)
 +idle_start=NS,       an idle window for the relock run
 +idle_ns=NS
++idle_after_words=N,  the relock run: the idle starts 256 words after N words of data,
++words_after_idle=M   and the run ends M words after the 64 that follow the idle
++word_trace=FILE      from 256 words before the idle, one line a CK1G word: word number,
+                      time, state, the loop's hold, code, integrator, the five offset
+                      codes, the hysteresis code and the 16 data bits
++half                 in a run of the logic: lock at full speed, then stop, set the
+                      half-speed bit, start again and count ``+bits`` at 8 Gb/s
++pulse_8g=FILE,       the 8 Gb/s pulse and the half-speed interpolator table of that run
++pi_table_half=FILE
 +pad_step_ps          pad grid (default 7.8125)
 +code=N               fixed interpolator code, reached one code a CK2G cycle
 +hyst, +trimc,        fixed hysteresis code and trims in place of the logic's
@@ -850,8 +864,9 @@ idle line, data from ``+data_start``, acquisition and lock. It then counts ``+bi
 in the data state and reads the logic's error register. A bench checker on DE and DO
 counts errors too (``bench_bit_errors``). It seeds a replica from 64 error-free bits and
 then only compares, so a slip after an idle shows as errors. In the relock run it counts the
-64 words after the idle apart (``relock_bit_errors``) from the words after them
-(``errors_after_idle``). The bench prints every figure as a ``name = number`` line, with
+64 words after the idle apart (``returning_bit_errors``) from the words after them
+(``errors_after_idle``). It starts its search again when the half-speed bit restarts the
+sequencer. The bench prints every figure as a ``name = number`` line, with
 its own CPU seconds from the process clock.
 
 ``bench/lib/model_run.py`` builds the bench (``build(folder)``, Verilator with two jobs at
@@ -908,7 +923,54 @@ A training run on one parameter folder, with the figures printed as ``name = val
    python3 bench/lib/model_run.py build/model tests/cases/model_params bits=100000 trace=trace.txt
 
 The jitter run adds ``ppm=300 sj_uipp=0.2 sj_hz=4e6 bits=10000000``, the relock run
-``ppm=300 idle_start=NS idle_ns=10000``, and ``half`` runs at 8 Gb/s on the folder's
-``pulse_8g.txt``.
+``ppm=300 idle_after_words=4096 idle_ns=10000 word_trace=words.txt``, and ``half`` restarts
+at 8 Gb/s on the folder's ``pulse_8g.txt`` and ``pi_table_half.txt``.
 ``tests/test_model.py`` runs the model on the hand-written typical set of
 ``tests/cases/model_params``.
+
+Idle and half speed
+~~~~~~~~~~~~~~~~~~~
+
+The model bench (``bench/model.py``) follows its jitter run with a relock run and a
+half-speed run. All three train from power-up on the same Verilator build and on the
+parameter files of the same run folder, which the bench writes with the half-speed
+interpolator deck included (about 183 CPU seconds a corner).
+
+**Relock.** The far end runs at 300 ppm with 0.01 UI rms of random jitter, as in the jitter
+run but without the sinusoidal jitter, whose 4 MHz swing moves the line's frequency by up to
+157 ppm and would leave any average integrator off. The logic locks and tracks 4096 words
+of data. The far end then stops for 10 µs, 256 words later, so the pads rest at common mode
+and the hysteresis at code 2 holds the samplers. Its PRBS7 runs on while it is off, so a
+receiver that turns at the line's frequency through the idle finds the words at the same
+alignment when the data returns. The bench writes one line a word from 256 words before the
+idle to 1296 words after it (``+word_trace``), and ``bench/lib/model_run.py`` measures from
+that trace:
+
+- The PRBS7 alignment is the one of the first 128 words of the trace, which end at least 32
+  words before the hold (``relock_alignment_errors`` counts its errors there).
+- Word 0 of the return is the first word after the start of the hold with a data
+  transition. From word 64 on, every bit is compared with the bit sent at that alignment
+  (``relock_bit_errors`` over ``relock_words_checked``). A slip in the idle therefore shows
+  as errors, where the logic's own checker would find the new alignment.
+- ``held_code_changes`` counts the changes of the comparator trim, the four sampler trims and
+  the hysteresis code from the word before the hold to its last word, and of the integrator
+  over the hold after its first word, on which the hold loads the average.
+- ``held_frequency_ppm`` is the slope of the DE firing time against time over the hold, with
+  each word's code unwrapped over turns and read through the run's ``pi_table.txt``, and with
+  the sign that makes a line faster than the bench clocks positive.
+  ``held_frequency_error_ppm`` is its distance from 300 ppm.
+
+The bench checker's count on DE and DO after the idle is printed beside them
+(``relock_stream_bit_errors``). ``tests/test_model_relock.py`` checks the measurements on
+written traces: known answers, a slip of one bit either way, a code that moves in the idle,
+the sign and scale of the frequency, and garbled traces, which fail.
+
+**Half speed.** The logic locks at 16 Gb/s and 300 ppm. The host then writes the control
+register with ``start`` low, sets ``half`` with ``start`` still low, and starts again. The
+clocks follow HALF to 4 GHz and the far end to 8 Gb/s with the 8 Gb/s pulse, and the
+interpolator uses its half-speed table. The sequencer waits for the idle line, calibrates,
+acquires and locks, and the run counts 10^6 bits in the data state at 300 ppm with 0.01 UI
+rms of random jitter and the model's front-end and sampler noise. The figure is the logic's
+error register, and the bench checker's count is printed beside it. The pad step is 15.625
+ps, a UI/8 at 8 Gb/s as the default is at 16 Gb/s. On the logic bench's tt set this took 30
+CPU seconds against 47 at 7.8125 ps, with no error either way.

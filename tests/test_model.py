@@ -212,7 +212,7 @@ def test_idle_after_tracking_keeps_codes_and_alignment(folder):
     first, last = model_run.hold_span(trace)
     assert set(trace["state"][first + 4:last - 4]) == {6}
     assert 950 < last - first < 1000
-    assert model_run.relock_errors(trace) == (0, pytest.approx(300, abs=40))
+    assert model_run.relock_errors(trace) == (0, pytest.approx(300, abs=40), 0)
     assert model_run.held_code_changes(trace) == 0
     held = model_run.held_frequency_ppm(trace, model_run.read_pi_table(TT / "pi_table.txt"))
     assert held == pytest.approx(300.0, abs=5.0)

@@ -71,14 +71,14 @@ RETURN = TRACKING + LINE_IDLE + HOLD
 
 
 def test_clean_return_has_no_error_and_counts_from_word_64(tmp_path):
-    errors, words = model_run.relock_errors(trace(tmp_path))
-    assert errors == 0
+    errors, words, before = model_run.relock_errors(trace(tmp_path))
+    assert errors == 0 and before == 0
     assert words == AFTER - 64
 
 
 def test_errors_after_word_64_count_once_each(tmp_path):
     flips = [(RETURN + 64, 0), (RETURN + 100, 5), (RETURN + 100, 6)]
-    assert model_run.relock_errors(trace(tmp_path, flips=flips)) == (3, AFTER - 64)
+    assert model_run.relock_errors(trace(tmp_path, flips=flips)) == (3, AFTER - 64, 0)
 
 
 def test_errors_in_the_first_64_words_are_not_counted(tmp_path):
@@ -88,14 +88,14 @@ def test_errors_in_the_first_64_words_are_not_counted(tmp_path):
 
 @pytest.mark.parametrize("slip", [1, -1, 16])
 def test_a_slip_during_the_idle_counts_as_errors(tmp_path, slip):
-    errors, words = model_run.relock_errors(trace(tmp_path, slip=slip))
+    errors, words, _ = model_run.relock_errors(trace(tmp_path, slip=slip))
     # a shifted PRBS7 differs in about half its bits
     assert 0.4 * 16 * words < errors < 0.6 * 16 * words
 
 
-def test_alignment_before_the_idle_must_be_error_free(tmp_path):
-    with pytest.raises(model_run.ModelRunError, match="alignment"):
-        model_run.relock_errors(trace(tmp_path, flips=[(10, 2)]))
+def test_errors_before_the_idle_show_beside_the_alignment(tmp_path):
+    # the alignment stays the one with the fewest errors, so the words after the idle match it
+    assert model_run.relock_errors(trace(tmp_path, flips=[(10, 2), (90, 7)])) == (0, AFTER - 64, 2)
 
 
 def test_trace_that_starts_too_close_to_the_hold_fails(tmp_path):
@@ -149,13 +149,13 @@ def test_trace_without_a_hold_fails(tmp_path):
     rows = trace_rows(changes=[(row, "hold", 0) for row in range(len(trace_rows()))])
     path = write_trace(tmp_path / "w.txt", rows)
     for measure in (model_run.relock_errors, model_run.held_code_changes):
-        with pytest.raises(model_run.ModelRunError, match="hold"):
+        with pytest.raises(model_run.RelockError, match="hold"):
             measure(model_run.read_word_trace(path))
 
 
 def test_data_that_never_returns_fails(tmp_path):
     rows = trace_rows(changes=[(row, "data", 0xFFFF) for row in range(RETURN, len(trace_rows()))])
-    with pytest.raises(model_run.ModelRunError, match="returned"):
+    with pytest.raises(model_run.RelockError, match="returned"):
         model_run.relock_errors(model_run.read_word_trace(write_trace(tmp_path / "w.txt", rows)))
 
 

@@ -30,6 +30,10 @@ class ModelRunError(RuntimeError):
     pass
 
 
+class RelockError(ModelRunError):
+    """The lane did not idle and return as the relock run needs, so nothing can be compared."""
+
+
 def logic_files():
     """The logic from rtl/, or a stand-in named by NIKSO_LOGIC_STUB while rtl/ has no top."""
     rtl = ROOT / "rtl"
@@ -226,11 +230,11 @@ def hold_span(trace):
     import numpy as np
     rows = np.flatnonzero(trace["hold"] == 1)
     if rows.size == 0:
-        raise ModelRunError("the word trace holds no word with the loop on hold")
+        raise RelockError("the word trace holds no word with the loop on hold")
     if rows[-1] - rows[0] + 1 != rows.size:
-        raise ModelRunError("the loop went on hold more than once in the word trace")
+        raise RelockError("the loop went on hold more than once in the word trace")
     if rows[0] == 0 or rows[-1] == len(trace["hold"]) - 1:
-        raise ModelRunError("the word trace does not hold words before and after the hold")
+        raise RelockError("the word trace does not hold words before and after the hold")
     return int(rows[0]), int(rows[-1])
 
 
@@ -252,16 +256,13 @@ def expected_bits(offset, word_numbers):
 
 
 def word_alignment(trace, rows):
-    """Offset of the PRBS7 pattern in the given rows, which must match it without an error."""
+    """Offset of the PRBS7 pattern with the fewest errors in the given rows, and its errors."""
     import numpy as np
     received = word_bits(trace["data"][rows])
     numbers = trace["word"][rows]
     errors = [int(np.sum(received != expected_bits(offset, numbers))) for offset in range(PRBS7_PERIOD)]
     best = int(np.argmin(errors))
-    if errors[best] != 0:
-        raise ModelRunError(f"no PRBS7 alignment without error before the idle (best {errors[best]} errors "
-                            f"in {len(numbers)} words)")
-    return best
+    return best, errors[best]
 
 
 def returning_row(trace, first_held):
@@ -272,25 +273,25 @@ def returning_row(trace, first_held):
     for row in range(first_held + 1, len(bits)):
         if np.any(bits[row] != bits[row, 0]) or bits[row, 0] != bits[row - 1, 15]:
             return row
-    raise ModelRunError("no data returned after the idle in the word trace")
+    raise RelockError("no data returned after the idle in the word trace")
 
 
 def relock_errors(trace, return_words=RETURN_WORDS):
     """Bit errors and words compared from word return_words after the data returns, at the
     PRBS7 alignment of the first ALIGNMENT_WORDS words of the trace, which must end at least
-    WORDS_BEFORE_HOLD words ahead of the hold."""
+    WORDS_BEFORE_HOLD words ahead of the hold; and the errors of that alignment in those words."""
     import numpy as np
     first, _ = hold_span(trace)
     if first < ALIGNMENT_WORDS + WORDS_BEFORE_HOLD:
         raise ModelRunError(f"the word trace starts {first} words before the hold, fewer than "
                             f"{ALIGNMENT_WORDS + WORDS_BEFORE_HOLD}")
-    offset = word_alignment(trace, np.arange(ALIGNMENT_WORDS))
+    offset, before = word_alignment(trace, np.arange(ALIGNMENT_WORDS))
     start = returning_row(trace, first) + return_words
     rows = np.arange(start, len(trace["data"]))
     if rows.size == 0:
-        return 0, 0
+        return 0, 0, before
     errors = np.sum(word_bits(trace["data"][rows]) != expected_bits(offset, trace["word"][rows]))
-    return int(errors), int(rows.size)
+    return int(errors), int(rows.size), before
 
 
 def held_code_changes(trace):
@@ -320,7 +321,7 @@ def held_frequency_ppm(trace, table):
     import numpy as np
     first, last = hold_span(trace)
     if last - first < 16:
-        raise ModelRunError("the hold lasts fewer than 16 words")
+        raise RelockError("the hold lasts fewer than 16 words")
     codes = trace["code"][first:last + 1].astype(int)
     steps = (np.diff(codes) + 64) % 128 - 64
     turned = np.concatenate([[codes[0]], codes[0] + np.cumsum(steps)])
