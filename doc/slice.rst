@@ -974,3 +974,37 @@ rms of random jitter and the model's front-end and sampler noise. The figure is 
 error register, and the bench checker's count is printed beside it. The pad step is 15.625
 ps, a UI/8 at 8 Gb/s as the default is at 16 Gb/s. On the logic bench's tt set this took 30
 CPU seconds against 47 at 7.8125 ps, with no error either way.
+
+The figures below come from ``signoff sim signoff/nikso.toml model --corner CORNER``, on
+commit 938b9ea at tt and on 24b201b at the other corners (the later commit only adds
+``relock_alignment_errors`` and the plot option, so the runs are the same). CPU seconds were
+taken on the shared machine with other designers' runs going.
+
+=========================================  =============  =============  =============  =============  ============
+Figure                                     tt             ss_hot         ss_cold        ff_cold        Limit
+=========================================  =============  =============  =============  =============  ============
+Relock: errors / words from word 64        0 / 1239       0 / 1240       0 / 1239       0 / 1239       0 / 1000
+Words on hold                              9996           9995           9996           9996
+Offset, hysteresis, integrator changes     0              0              0              0              0
+Held integrator (1/1024 code a word)       −315           −314           −314           −316
+Held frequency (ppm)                       300.50         299.54         299.55         301.45
+Held frequency error (ppm)                 0.50           0.46           0.46           1.45           2
+Half speed: errors / bits                  0 / 1,000,032  0 / 1,000,032  0 / 1,000,032  0 / 1,000,032  0 / 10^6
+Half speed: lock after the restart (µs)    4.64           2.46           5.19           5.48
+CPU: half-speed deck (s)                   177            152            187            178
+CPU: relock / half-speed run (s)           7 / 28         6 / 26         7 / 30         6 / 30
+CPU of the model bench (s)                 868            807            901            881
+=========================================  =============  =============  =============  =============  ============
+
+The integrator's step is 0.95 ppm, and 300 ppm lies between steps (314.6 of them), so the
+nearest held value, −315, is 0.41 ppm off. At ff_cold the rounded average came out at −316,
+one step further, which leaves 0.55 ppm of the 2 ppm limit. The bench
+checker counted no error on DE and DO either, after the idle or at half speed, at any
+corner.
+
+The relock run at tt is drawn in ``doc/relock_tt.png`` (``python3 bench/model.py --corner tt
+--plots-only --out RUN_FOLDER --relock-plot doc/relock_tt.png`` on the tt run above; ``make
+model`` runs the bench and draws it). The phase there is the code count less the line's 300
+ppm, so it leaves out the table's non-linearity of a few ps within a turn. It drifts by
+0.09 UI over the hold, as 0.5 ppm does in 10 µs, and the loop takes most of it back within
+the 64 words that the comparison skips.
