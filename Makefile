@@ -3,7 +3,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG = signoff/nikso.toml
 
-.PHONY: setup lane model bathtub lane-all crossings test unit signoff pending plots generated clean model-params budget
+.PHONY: setup lane lane-wire2x lane-half wire-loads model bathtub lane-all crossings test unit signoff pending plots generated clean model-params budget
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy pytest matplotlib
@@ -22,6 +22,19 @@ bathtub: setup
 
 lane-all:
 	$(SIGNOFF) sim $(CONFIG) lane
+
+# the lane at tt with every wire load doubled, in the model's parameter decks as in the lane
+lane-wire2x: setup
+	$(SIGNOFF) sim $(CONFIG) lane --corner tt --at wire_scale=2 --out build/lane_wire2x
+
+# 8 Gb/s on 4 GHz clocks with HALF high, on the code of the half-speed phase table centred on
+# the pulse (outside CI)
+lane-half: setup
+	$(PYTHON) bench/halfspeed.py --corner tt
+
+# doc/wire_loads.rst from the runs under build/wires
+wire-loads:
+	$(PYTHON) bench/wire_loads.py --runs build/wires --out doc/wire_loads.rst
 
 # block benches at the crossings of the ranges, outside CI (doc/corners.rst)
 crossings: setup

@@ -33,6 +33,7 @@ FIRST_WORD_UI = 16
 # out on the CK1G edge two CK2G edges later (tests/test_rtl_des2.py holds that order).
 RTL_CYCLES_NS = 2 * 0.5
 STEP = 2e-12                  # largest time step of both transients
+HALF = 0                      # level of the slice's HALF pin, 1 in the half-speed lane
 BENCH_MODELS = ["driver.sp", "channel.sp", "pads.sp", "clocks.sp", "sources.sp"]
 CLOCK_PINS = ["ck0", "ck90", "ck180", "ck270"]
 # output-register D inputs of the four deserialisers, captured on the CK2G rising edge
@@ -45,6 +46,13 @@ SAVED = ["padp", "padn", "xrx.sampp", "xrx.sampn", "xrx.ckd", "xrx.ckdb", "xrx.c
 
 class LaneError(RuntimeError):
     pass
+
+
+def half_speed():
+    """8 Gb/s on 4 GHz bench clocks with HALF high."""
+    global UI, PERIOD, BIT_RATE, HALF
+    UI, PERIOD, HALF = 2 * UI, 2 * PERIOD, 1
+    BIT_RATE = 1 / UI
 
 
 # CODE MAPPING
@@ -80,7 +88,7 @@ def controls(code_schedule, vdd, trims=None, hysteresis=2):
     trims = trims or {}
     lines = [level("en", "en", vdd),
              level("rstb", "rstb", vdd, RESET_RELEASE),
-             level("half", "half", 0),
+             level("half", "half", vdd if HALF else 0),
              level("hyst0", "hyst0", vdd if hysteresis & 1 else 0),
              level("hyst1", "hyst1", vdd if hysteresis & 2 else 0)]
     signed = int(trims.get("trimc", 0))
@@ -143,13 +151,15 @@ def bench_text(bits, code_schedule, stop, step, vdd, trims=None):
     saved = " ".join(f"v({name})" for name in SAVED)
     currents = " ".join(f"i(vi{pin})" for pin in CLOCK_PINS) + " i(vdd)"
     ammeters = "".join(f"vi{pin} {pin}_src {pin} 0\n" for pin in CLOCK_PINS)
-    return f"""NIKSO lane: PRBS7 at 16 Gb/s through the package channel
+    clock_period = f" period={PERIOD * 1e12:g}p" if HALF else ""
+    rate = "8 Gb/s with HALF high" if HALF else "16 Gb/s"
+    return f"""NIKSO lane: PRBS7 at {rate} through the package channel
 {includes}
 * SUPPLY AND REFERENCES
 * The run starts from power-up with every node at 0 V, because the dynamic flops leave
 * the operating point of the whole slice without a unique solution.
 vdd vdd 0 PWL(0 0 100p {{vdd}})
-xclocks ck0_src ck90_src ck180_src ck270_src bench_clocks
+xclocks ck0_src ck90_src ck180_src ck270_src bench_clocks{clock_period}
 {ammeters}xiref iref bench_iref
 
 * FAR END, CHANNEL AND PADS
@@ -367,6 +377,22 @@ def wrong_votes(late_counts, early_counts):
             "pd_right_votes": int(late_phase[:, 0].sum() + early_phase[:, 1].sum())}
 
 
+def phase_detector(data, vdd, ck2g_edges, schedule, stop, folder):
+    """Votes on the words with the code stepped late, then early."""
+    late_start, early_start = schedule[1][0], schedule[2][0]
+    settle = PD_SETTLE_WORDS * 4 * PERIOD
+    counts = []
+    for begin, end in ((late_start + settle, early_start), (early_start + settle, stop - 2 * PERIOD)):
+        stepped = ck2g_edges[(ck2g_edges > begin) & (ck2g_edges + 2 * PERIOD < end)]
+        stepped_streams = {name: word_bits(data, vdd, stepped, name) for name in ("de", "do", "ee", "eo")}
+        data_words, edge_words = ck1g_words(stepped_streams)
+        try:
+            counts.append(pd_votes.count_votes(data_words, edge_words, folder / "pd"))
+        except pd_votes.VotesError as exc:
+            raise LaneError(str(exc)) from exc
+    return wrong_votes(*counts)
+
+
 def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, codes, plot=None,
          reuse=False, step=STEP, delay_bound=0.6e-9):
     """The transistor lane at the codes that the logic trained on the model.
@@ -378,7 +404,11 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, codes, plo
     cpu_start = clock.process_time()
 
     compare_end = lane_stop(delay_bound, bits_wanted)
-    schedule, stop = code_schedule(int(codes["code"]), compare_end)
+    if HALF:
+        # the phase detector's steps are taken at full speed only
+        schedule, stop = [(0.0, interpolator_code.check(int(codes["code"])))], compare_end
+    else:
+        schedule, stop = code_schedule(int(codes["code"]), compare_end)
     bits = np.array(stimulus.prbs7(int((stop - DATA_START) / UI) + 2))
     data, cpu = run_deck("lane", bench_text(bits, schedule, stop, step, vdd, codes),
                          folder, header_text, netlist_text, stop, reuse)
@@ -417,19 +447,8 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, codes, plo
         if toggles == 0:
             raise LaneError(f"edge stream {name.upper()} never toggled")
 
-    # phase-detector votes with the code stepped late, then early
-    late_start, early_start = schedule[1][0], schedule[2][0]
-    settle = PD_SETTLE_WORDS * 4 * PERIOD
-    counts = []
-    for begin, end in ((late_start + settle, early_start), (early_start + settle, stop - 2 * PERIOD)):
-        stepped = ck2g_edges[(ck2g_edges > begin) & (ck2g_edges + 2 * PERIOD < end)]
-        stepped_streams = {name: word_bits(data, vdd, stepped, name) for name in ("de", "do", "ee", "eo")}
-        data_words, edge_words = ck1g_words(stepped_streams)
-        try:
-            counts.append(pd_votes.count_votes(data_words, edge_words, folder / "pd"))
-        except pd_votes.VotesError as exc:
-            raise LaneError(str(exc)) from exc
-    figures.update(wrong_votes(*counts))
+    if not HALF:
+        figures.update(phase_detector(data, vdd, ck2g_edges, schedule, stop, folder))
 
     # eye and edge bias at the data-sampler inputs, trained code
     last_bit = int((compare_end - DATA_START - delay) / UI) - 1
