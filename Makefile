@@ -24,8 +24,10 @@ lane-all:
 	$(SIGNOFF) sim $(CONFIG) lane
 
 # the lane at tt with every wire load doubled, in the model's parameter decks as in the lane
+# (signoff passes wire_scale to the bench's decks through its header; the figures are in its log)
 lane-wire2x: setup
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt --at wire_scale=2 --out build/lane_wire2x
+	@cat build/lane_wire2x/spec/lane/tt_wire_scale_2.0/command.log
 
 # 8 Gb/s on 4 GHz clocks with HALF high, on the code of the half-speed phase table centred on
 # the pulse (outside CI)

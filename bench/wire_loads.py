@@ -12,7 +12,7 @@ SCALES = (1, 2)
 BEGIN = ".. BEGIN GENERATED TABLES"
 END = ".. END GENERATED TABLES"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
-HEADER = re.compile(r"^#\s*(command|corner|commit|exit):\s*(.*?)\s*$")
+HEADER = re.compile(r"^#\s*(command|corner|commit|exit|log):\s*(.*?)\s*$")
 RUN_NAME = re.compile(r"^(?P<bench>pi|offset|slew|lane|halfspeed|deck_[a-z0-9]+)_(?P<corner>tt|ss_hot|ss_cold|ff_cold)"
                       r"(?:_w(?P<scale>[12]))?$")
 DECISION_CMS = (150, 250, 300, 350)
@@ -26,17 +26,31 @@ class TableError(RuntimeError):
 
 # RUNS
 
+def read_figures(text, figures):
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+
+
 def read_run(path):
-    """Header and figures of one run's printed output; a run without an exit line failed."""
+    """Header and figures of one run's printed output; a run without an exit line failed.
+
+    Under signoff sim the bench's own lines are in its command log, which a "log:" header line
+    names, relative to the project.
+    """
     run = {"figures": {}, "path": Path(path)}
-    for line in Path(path).read_text().splitlines():
+    text = Path(path).read_text()
+    for line in text.splitlines():
         header = HEADER.match(line)
         if header:
             run[header.group(1)] = header.group(2)
-            continue
-        match = FIGURE.match(line)
-        if match:
-            run["figures"][match.group(1)] = float(match.group(2))
+    read_figures(text, run["figures"])
+    if "log" in run:
+        log = ROOT / run["log"]
+        if not log.exists():
+            raise TableError(f"{path} names figures in {log}, which is missing")
+        read_figures(log.read_text(), run["figures"])
     for key in ("command", "corner", "commit"):
         if key not in run:
             raise TableError(f"{path} names no {key}")

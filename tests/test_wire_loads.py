@@ -70,3 +70,12 @@ def test_fill_replaces_only_between_the_markers():
     assert filled.startswith("Title\n=====\n\nText before.") and filled.endswith("Text after.\n")
     with pytest.raises(wire_loads.TableError):
         wire_loads.fill("no markers", "NEW")
+
+
+def test_figures_of_a_signoff_run_come_from_its_log(tmp_path):
+    runs = wire_loads.read_runs(CASES / "wire_loads_log")
+    assert runs[("lane", "tt", 2)]["figures"] == {"trained_code": 119, "bit_errors": 0, "bits_compared": 272}
+    text = (CASES / "wire_loads_log" / "lane_tt_w2.txt").read_text().replace("command.log", "none.log")
+    (tmp_path / "lane_tt_w2.txt").write_text(text)
+    with pytest.raises(wire_loads.TableError):
+        wire_loads.read_runs(tmp_path)
