@@ -50,9 +50,10 @@ class LaneError(RuntimeError):
 
 def half_speed():
     """8 Gb/s on 4 GHz bench clocks with HALF high."""
-    global UI, PERIOD, BIT_RATE, HALF
+    global UI, PERIOD, BIT_RATE, HALF, RTL_CYCLES_NS
     UI, PERIOD, HALF = 2 * UI, 2 * PERIOD, 1
     BIT_RATE = 1 / UI
+    RTL_CYCLES_NS = 2 * 4 * PERIOD * 1e9
 
 
 # CODE MAPPING

@@ -18,6 +18,7 @@ RUN_NAME = re.compile(r"^(?P<bench>pi|offset|slew|lane|halfspeed|deck_[a-z0-9]+)
 DECISION_CMS = (150, 250, 300, 350)
 NOT_RUN = "not run"
 FAILED = "failed"
+UNFINISHED = "not finished"
 
 
 class TableError(RuntimeError):
@@ -55,6 +56,7 @@ def read_run(path):
         if key not in run:
             raise TableError(f"{path} names no {key}")
     run["ok"] = run.get("exit") == "0"
+    run["status"] = "" if run["ok"] else (FAILED if "exit" in run else UNFINISHED)
     return run
 
 
@@ -116,10 +118,10 @@ MARGINS = [
     ("Pi: smallest / largest step (deg)", "pi", step_range, "{:.2f} / {:.2f}", "2.81 nominal"),
     ("Pi: quadrature error (deg)", "pi", figure("quadrature_error_deg"), "{:.1f}", "at most 6"),
     ("Pi: smallest interpolator swing (Vppd)", "pi", figure("swing_min_vppd"), "{:.3f}", ""),
-    ("Clock buffer: smallest running swing at its inputs (Vppd)", "deck_clkbuf",
-     figure("running_swing_min_vppd"), "{:.3f}", ""),
-    ("Clock buffer: largest stopped swing (Vppd)", "deck_clkbuf", figure("stopped_swing_max_vppd"),
-     "{:.3f}", ""),
+    ("Clock buffer: smallest input swing that runs it / largest that stops it (mVppd)", "deck_clkbuf",
+     lambda f: (f["running_swing_min_vppd"] * 1e3, f["stopped_swing_max_vppd"] * 1e3), "{:.1f} / {:.1f}", ""),
+    ("Clock buffer: worst duty, distance from 50% (%)", "deck_clkbuf", figure("duty_error_max_pct"),
+     "{:.2f}", ""),
     ("Deserialiser: hand-over setup / hold slack (ps)", "deck_deser",
      lambda f: (f["handover_setup_ps"], f["handover_hold_ps"]), "{:.1f} / {:.1f}", ""),
     ("Deserialiser: word errors / words checked", "deck_deser",
@@ -161,6 +163,7 @@ HALFSPEED = [
      lambda f: (f["sampling_offset_ui"], f["sampling_offset_do_ui"]), "{:.3f} / {:.3f}"),
     ("CK2G capture setup / hold (ps)", lambda f: (f["capture_setup_ps"], f["capture_hold_ps"]),
      "{:.1f} / {:.1f}"),
+    ("Pad to deserialiser output (ns)", figure("pad_to_deser_ns"), "{:.2f}"),
     ("Energy, slice supply + clock pins (pJ/bit)",
      lambda f: (f["energy_supply_pj_per_bit"], f["energy_clock_pj_per_bit"]), "{:.3f} + {:.3f}"),
     ("CPU: whole bench (s)", figure("cpu_seconds"), "{:.0f}"),
@@ -172,7 +175,7 @@ def cell(run, value, fmt):
     if run is None:
         return NOT_RUN
     if not run["ok"]:
-        return FAILED
+        return run["status"]
     try:
         result = value(run["figures"])
     except KeyError as exc:
@@ -220,7 +223,7 @@ def runs_table(runs):
             item[0][0], CORNERS.index(item[0][1]), item[0][2])):
         name = BENCH_NAMES.get(bench, bench.replace("deck_", "") + " deck")
         cpu = run["figures"].get("cpu_seconds")
-        status = f"{cpu:.0f}" if run["ok"] and cpu is not None else ("" if run["ok"] else FAILED)
+        status = f"{cpu:.0f}" if run["ok"] and cpu is not None else run["status"]
         rows.append([name, corner, f"{scale}x", f"``{run['command']}``", run["commit"], status])
     return grid(rows)
 

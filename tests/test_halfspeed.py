@@ -102,11 +102,13 @@ def test_missing_or_garbled_figures_fail(tmp_path):
 
 
 def test_half_speed_lane_deck(monkeypatch):
-    for name in ("UI", "PERIOD", "BIT_RATE", "HALF"):
+    for name in ("UI", "PERIOD", "BIT_RATE", "HALF", "RTL_CYCLES_NS"):
         monkeypatch.setattr(lane, name, getattr(lane, name))
     full = lane.bench_text([0, 1, 1, 0], [(0.0, 5)], 1e-9, 2e-12, 0.7)
     lane.half_speed()
     half = lane.bench_text([0, 1, 1, 0], [(0.0, 5)], 1e-9, 2e-12, 0.7)
+    # two CK2G cycles of nikso_des2, CK2G at 1 GHz
+    assert lane.RTL_CYCLES_NS == pytest.approx(2.0)
     assert "bench_clocks period=250p" in half and "period=" not in full.split("bench_clocks")[1].split("\n")[0]
     assert "Xhalf half bench_level level=0.7" in half and "Xhalf half bench_level level=0 " in full
     # the first data edge sits one UI after the data start: 5.5 ns + 125 ps

@@ -46,6 +46,13 @@ def test_runs_table_names_command_and_commit():
     assert row(text, "interpolator bench | tt     | 1x")[5] == wire_loads.FAILED
 
 
+def test_a_run_without_an_exit_line_is_not_finished(tmp_path):
+    text = (CASES / "wire_loads" / "pi_tt_w2.txt").read_text().replace("# exit: 0\n", "")
+    (tmp_path / "pi_tt_w2.txt").write_text(text)
+    runs = wire_loads.read_runs(tmp_path)
+    assert row(wire_loads.margins_table(runs, "tt"), "Pi: INL")[2] == wire_loads.UNFINISHED
+
+
 def test_a_figure_missing_from_a_finished_run_fails(tmp_path):
     text = (CASES / "wire_loads" / "pi_tt_w2.txt").read_text().replace("inl_deg = 9.1\n", "")
     (tmp_path / "pi_tt_w2.txt").write_text(text)
