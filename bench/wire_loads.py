@@ -13,7 +13,7 @@ BEGIN = ".. BEGIN GENERATED TABLES"
 END = ".. END GENERATED TABLES"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 HEADER = re.compile(r"^#\s*(command|corner|commit|exit|log):\s*(.*?)\s*$")
-RUN_NAME = re.compile(r"^(?P<bench>pi|offset|slew|lane|halfspeed|deck_[a-z0-9]+)_(?P<corner>tt|ss_hot|ss_cold|ff_cold)"
+RUN_NAME = re.compile(r"^(?P<bench>pi|offset|slew|lane|halfspeed|params_half|deck_[a-z0-9]+)_(?P<corner>tt|ss_hot|ss_cold|ff_cold)"
                       r"(?:_w(?P<scale>[12]))?$")
 DECISION_CMS = (150, 250, 300, 350)
 NOT_RUN = "not run"
@@ -214,7 +214,8 @@ def column_table(runs, keys, items, heading):
 
 
 BENCH_NAMES = {"pi": "interpolator bench", "offset": "offset bench", "slew": "clock edges of the pi sweep",
-               "lane": "lane bench", "halfspeed": "half-speed lane"}
+               "lane": "lane bench", "halfspeed": "half-speed lane",
+               "params_half": "model parameter decks with the half-speed table"}
 
 
 def runs_table(runs):
