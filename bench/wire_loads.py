@@ -15,7 +15,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s
 HEADER = re.compile(r"^#\s*(command|corner|commit|exit|log):\s*(.*?)\s*$")
 RUN_NAME = re.compile(r"^(?P<bench>pi|offset|slew|lane|halfspeed|params_half|deck_[a-z0-9]+)_(?P<corner>tt|ss_hot|ss_cold|ff_cold)"
                       r"(?:_w(?P<scale>[12]))?$")
-DECISION_CMS = (150, 250, 300, 350)
+DECISION_CMS = (150, 250, 300)
+HIGH_CM = 350
 NOT_RUN = "not run"
 FAILED = "failed"
 UNFINISHED = "not finished"
@@ -84,9 +85,11 @@ def worst_of(names, pick=max):
     return lambda figures: pick(figures[name] for name in names)
 
 
-def decision_time(figures):
-    """Slowest decision at 5 mV over the common modes and both directions, in ps."""
-    return max(figures[f"tdec_{edge}_5mv_cm{cm}"] for edge in ("rise", "fall") for cm in DECISION_CMS) * 1e12
+def decision_time(cms):
+    """Slowest decision at 5 mV over the common modes and both directions, in ps; the deck
+    prints 999 ps for a case with a wrong decision."""
+    return lambda figures: max(figures[f"tdec_{edge}_5mv_cm{cm}"] for edge in ("rise", "fall")
+                               for cm in cms) * 1e12
 
 
 def step_range(figures):
@@ -109,7 +112,10 @@ MARGINS = [
     ("Offset: sampler trim range / worst untrimmed offset (mV)", "offset",
      lambda f: (f["sampler_trim_range_mv"], f["sampler_offset_worst_mv"]), "{:.1f} / {:.1f}", ""),
     ("Offset: idle margin at code 2 (mV)", "offset", figure("idle_margin_mv"), "{:.1f}", "at least 5"),
-    ("Sampler: slowest decision at 5 mV (ps)", "deck_sampler", decision_time, "{:.1f}", ""),
+    ("Sampler: slowest decision at 5 mV, common mode 150 to 300 mV (ps)", "deck_sampler",
+     decision_time(DECISION_CMS), "{:.1f}", ""),
+    ("Sampler: decision at 5 mV / wrong decisions of 6, common mode 350 mV (ps)", "deck_sampler",
+     lambda f: (decision_time((HIGH_CM,))(f), f[f"wrong_5mv_cm{HIGH_CM}"]), "{:.1f} / {:.0f}", ""),
     ("Sampler clocks: slowest 20-80% edge (ps)", "slew", figure("slew_worst_ps"), "{:.1f}", ""),
     ("Sampler clocks: worst duty, distance from 50% (%)", "pi", figure("duty_worst_pct"), "{:.2f}", "1 (plan)"),
     ("Pi: non-monotonic steps over 128 codes", "pi", figure("nonmonotonic_steps"), "{:.0f}", "0"),

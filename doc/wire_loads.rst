@@ -16,7 +16,7 @@ processes at once:
 - the offset bench, ``python3 bench/offset.py --corner CORNER --set wire_scale=N``, 20 fixed
   seeds, for the residuals, the trim ranges and the idle margin;
 - the block decks ``sampler.sp`` (decision time at 5 mV over four common modes),
-  ``clkbuf.sp`` (running and stopped swing), ``deser.sp`` (hand-over to CK2G) and
+  ``clkbuf.sp`` (running and stopped input swing, duty), ``deser.sp`` (hand-over to CK2G) and
   ``div4.sp`` (slips after reset), through ``python3 bench/lib/deck.py DECK --corner CORNER
   --set wire_scale=N``;
 - the lane at tt with every wire load doubled, ``make lane-wire2x``, which runs
@@ -32,20 +32,39 @@ where the run ended in an error.
 Findings
 --------
 
-No margin collapses at twice the wire load in the runs we made. What moves most:
+No margin collapses at twice the wire load in the runs we made, and no figure crosses a
+limit that it met at the nominal load. What moves most:
 
-- The sampler trim range at tt shrinks from 84.3 to 77.6 mV, since the wire load sits beside
-  the trim varactors on the sampler's internal nodes, and the worst untrimmed sampler offset
-  that the bench derives from the trims rises from 36.7 to 39.1 mV. Range less offset drops
-  from 47.6 to 38.5 mV, still four times the 10 mV residual limit. The residuals themselves
-  stay at 3.9 to 6.2 mV.
-- The sampler's decision at 5 mV slows by about 4 ps at tt (47.4 to 51.5 ps) and 5 ps at
-  ss_hot (57.0 to 62.4 ps).
-- The deserialiser's hand-over slack loses 1 to 2 ps a side in the block deck at tt, and the
-  lane's CK2G capture margins at tt are 50.4 / 64.1 ps with doubled wires, against
-  51.8 / 66.1 ps in the CI run of commit 97d2d70 at the nominal load.
+- The sampler trim range at tt shrinks from 84.3 to 77.6 mV, and the worst untrimmed
+  sampler offset that the offset bench derives from the trims rises from 36.7 to 39.1 mV.
+  Range less offset drops from 47.6 to 38.5 mV. The residuals stay at 3.9 to 6.2 mV against
+  the 10 mV limit, and the idle margin stays at 6.3 mV.
+- The sampler's decision at 5 mV slows by 2 to 5 ps at every corner, the most at ss_cold
+  (58.2 to 63.2 ps at common modes of 150 to 300 mV).
+- The deserialiser's hand-over slack loses 1 to 3 ps a side in the block deck, the least
+  being 47.6 ps of setup at ff_cold. The lane's CK2G capture margins at tt are 50.4 / 64.1 ps
+  with doubled wires, against 51.8 / 66.1 ps in the CI run of commit 97d2d70 at the nominal
+  load.
+- The interpolator gets more even with heavier wires at every corner we ran: INL 10.4 to 9.1
+  deg at tt and 14.9 to 13.6 deg at ff_cold, and the worst duty at ff_cold improves from
+  1.20% to 1.04% off 50%, still over the plan's 1% (``clock_duty`` in ``signoff/pending``).
 - The lane at tt with doubled wires trains to code 119 (122 at the nominal load in that CI
   run) and runs error-free, with the phase detector's 28 votes all right.
+
+At ss_cold the sampler deck's case at a 350 mV input common mode makes 3 wrong decisions of
+6 at 5 mV at both wire loads, so it is not a wire effect. The front end puts the sampler
+inputs near 170 mV at tt (``fe_sampler_cm_v`` of the model's parameter decks), well inside
+the 150 to 300 mV cases that decide correctly at every corner.
+
+Not run, for lack of CPU time: the offset bench at ss_hot, ss_cold and ff_cold at either
+load, the interpolator bench (and so the clock edges, duty and slips) at ss_cold, and the
+lane at tt at the nominal load, whose figures we take from the CI run named above. The CI
+run of commit 24dca01 in the README has the interpolator at ss_cold at both loads (INL 7.1
+and 6.1 deg, no non-monotonic step) and the offset bench at the three other corners at the
+nominal load.
+
+Runs marked "with uncommitted bench changes" were started while ``bench/lane.py``,
+``bench/wire_loads.py`` or ``signoff/pending`` held edits that those runs do not read.
 
 Half-speed lane
 ---------------
@@ -81,7 +100,9 @@ Margins at tt
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
 | Offset: idle margin at code 2 (mV)                                              | 6.3          | 6.3          | at least 5                |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
-| Sampler: slowest decision at 5 mV (ps)                                          | 47.4         | 51.5         |                           |
+| Sampler: slowest decision at 5 mV, common mode 150 to 300 mV (ps)               | 37.6         | 40.7         |                           |
++---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
+| Sampler: decision at 5 mV / wrong decisions of 6, common mode 350 mV (ps)       | 47.4 / 0     | 51.5 / 0     |                           |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
 | Sampler clocks: slowest 20-80% edge (ps)                                        | 10.6         | 10.5         |                           |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
@@ -128,7 +149,9 @@ Margins at ss_hot
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
 | Offset: idle margin at code 2 (mV)                                              | not run      | not run      | at least 5                |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
-| Sampler: slowest decision at 5 mV (ps)                                          | 57.0         | 62.4         |                           |
+| Sampler: slowest decision at 5 mV, common mode 150 to 300 mV (ps)               | 47.7         | 52.3         |                           |
++---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
+| Sampler: decision at 5 mV / wrong decisions of 6, common mode 350 mV (ps)       | 57.0 / 0     | 62.4 / 0     |                           |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
 | Sampler clocks: slowest 20-80% edge (ps)                                        | 13.1         | 13.1         |                           |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
@@ -175,7 +198,9 @@ Margins at ss_cold
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
 | Offset: idle margin at code 2 (mV)                                              | not run      | not run      | at least 5                |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
-| Sampler: slowest decision at 5 mV (ps)                                          | not run      | not run      |                           |
+| Sampler: slowest decision at 5 mV, common mode 150 to 300 mV (ps)               | 58.2         | 63.2         |                           |
++---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
+| Sampler: decision at 5 mV / wrong decisions of 6, common mode 350 mV (ps)       | 999.0 / 3    | 999.0 / 3    |                           |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
 | Sampler clocks: slowest 20-80% edge (ps)                                        | not run      | not run      |                           |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
@@ -193,17 +218,17 @@ Margins at ss_cold
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
 | Pi: smallest interpolator swing (Vppd)                                          | not run      | not run      |                           |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
-| Clock buffer: smallest input swing that runs it / largest that stops it (mVppd) | not run      | not run      |                           |
+| Clock buffer: smallest input swing that runs it / largest that stops it (mVppd) | 11.8 / 8.4   | 11.8 / 8.4   |                           |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
-| Clock buffer: worst duty, distance from 50% (%)                                 | not run      | not run      |                           |
+| Clock buffer: worst duty, distance from 50% (%)                                 | 0.16         | 0.21         |                           |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
-| Deserialiser: hand-over setup / hold slack (ps)                                 | not run      | not run      |                           |
+| Deserialiser: hand-over setup / hold slack (ps)                                 | 54.3 / 62.9  | 53.3 / 59.9  |                           |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
-| Deserialiser: word errors / words checked                                       | not run      | not run      | 0                         |
+| Deserialiser: word errors / words checked                                       | 0 / 16       | 0 / 16       | 0                         |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
 | Divider: CK2G slips, every quadrant boundary and the wrap (pi bench)            | not run      | not run      | 0                         |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
-| Divider: CK2G slips after reset (divider deck)                                  | not run      | not run      | 0                         |
+| Divider: CK2G slips after reset (divider deck)                                  | 0            | 0            | 0                         |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
 
 Margins at ff_cold
@@ -222,35 +247,37 @@ Margins at ff_cold
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
 | Offset: idle margin at code 2 (mV)                                              | not run      | not run      | at least 5                |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
-| Sampler: slowest decision at 5 mV (ps)                                          | 35.5         | not run      |                           |
+| Sampler: slowest decision at 5 mV, common mode 150 to 300 mV (ps)               | 28.0         | 30.0         |                           |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
-| Sampler clocks: slowest 20-80% edge (ps)                                        | not run      | not run      |                           |
+| Sampler: decision at 5 mV / wrong decisions of 6, common mode 350 mV (ps)       | 35.5 / 0     | 38.2 / 0     |                           |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
-| Sampler clocks: worst duty, distance from 50% (%)                               | not finished | not finished | 1 (plan)                  |
+| Sampler clocks: slowest 20-80% edge (ps)                                        | 9.9          | 9.4          |                           |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
-| Pi: non-monotonic steps over 128 codes                                          | not finished | not finished | 0                         |
+| Sampler clocks: worst duty, distance from 50% (%)                               | 1.20         | 1.04         | 1 (plan)                  |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
-| Pi: INL (deg)                                                                   | not finished | not finished | at most 15 (slow corners) |
+| Pi: non-monotonic steps over 128 codes                                          | 0            | 0            | 0                         |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
-| Pi: worst DNL (LSB)                                                             | not finished | not finished |                           |
+| Pi: INL (deg)                                                                   | 14.9         | 13.6         | at most 15 (slow corners) |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
-| Pi: smallest / largest step (deg)                                               | not finished | not finished | 2.81 nominal              |
+| Pi: worst DNL (LSB)                                                             | 3.07         | 2.36         |                           |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
-| Pi: quadrature error (deg)                                                      | not finished | not finished | at most 6                 |
+| Pi: smallest / largest step (deg)                                               | 0.55 / 11.44 | 0.48 / 9.44  | 2.81 nominal              |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
-| Pi: smallest interpolator swing (Vppd)                                          | not finished | not finished |                           |
+| Pi: quadrature error (deg)                                                      | 2.4          | 2.6          | at most 6                 |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
-| Clock buffer: smallest input swing that runs it / largest that stops it (mVppd) | 3.3 / 2.3    | not run      |                           |
+| Pi: smallest interpolator swing (Vppd)                                          | 0.505        | 0.508        |                           |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
-| Clock buffer: worst duty, distance from 50% (%)                                 | 0.04         | not run      |                           |
+| Clock buffer: smallest input swing that runs it / largest that stops it (mVppd) | 3.3 / 2.3    | 3.3 / 2.3    |                           |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
-| Deserialiser: hand-over setup / hold slack (ps)                                 | not finished | not run      |                           |
+| Clock buffer: worst duty, distance from 50% (%)                                 | 0.04         | 0.04         |                           |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
-| Deserialiser: word errors / words checked                                       | not finished | not run      | 0                         |
+| Deserialiser: hand-over setup / hold slack (ps)                                 | 48.6 / 71.6  | 47.6 / 70.1  |                           |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
-| Divider: CK2G slips, every quadrant boundary and the wrap (pi bench)            | not finished | not finished | 0                         |
+| Deserialiser: word errors / words checked                                       | 0 / 16       | 0 / 16       | 0                         |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
-| Divider: CK2G slips after reset (divider deck)                                  | not run      | not run      | 0                         |
+| Divider: CK2G slips, every quadrant boundary and the wrap (pi bench)            | 0            | 0            | 0                         |
++---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
+| Divider: CK2G slips after reset (divider deck)                                  | 0            | 0            | 0                         |
 +---------------------------------------------------------------------------------+--------------+--------------+---------------------------+
 
 Lane at the typical corner
@@ -314,76 +341,106 @@ Half-speed lane
 Runs
 ~~~~
 
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| Run                                             | Corner  | Wire load | Command                                                                                                                             | Commit                                   | CPU (s)      |
-+=================================================+=========+===========+=====================================================================================================================================+==========================================+==============+
-| clkbuf deck                                     | tt      | 1x        | ``python3 bench/lib/deck.py bench/decks/clkbuf.sp --corner tt --set wire_scale=1 --out build/wires/decks/clkbuf_tt_w1``             | 4d76e6d                                  | 100          |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| clkbuf deck                                     | tt      | 2x        | ``python3 bench/lib/deck.py bench/decks/clkbuf.sp --corner tt --set wire_scale=2 --out build/wires/decks/clkbuf_tt_w2``             | bfc9f90                                  | 101          |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| clkbuf deck                                     | ss_hot  | 1x        | ``python3 bench/lib/deck.py bench/decks/clkbuf.sp --corner ss_hot --set wire_scale=1 --out build/wires/decks/clkbuf_ss_hot_w1``     | bfc9f90 (with uncommitted bench changes) | 100          |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| clkbuf deck                                     | ss_hot  | 2x        | ``python3 bench/lib/deck.py bench/decks/clkbuf.sp --corner ss_hot --set wire_scale=2 --out build/wires/decks/clkbuf_ss_hot_w2``     | bfc9f90 (with uncommitted bench changes) | 92           |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| clkbuf deck                                     | ff_cold | 1x        | ``python3 bench/lib/deck.py bench/decks/clkbuf.sp --corner ff_cold --set wire_scale=1 --out build/wires/decks/clkbuf_ff_cold_w1``   | 4510e08                                  | 104          |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| deser deck                                      | tt      | 1x        | ``python3 bench/lib/deck.py bench/decks/deser.sp --corner tt --set wire_scale=1 --out build/wires/decks/deser_tt_w1``               | bfc9f90                                  | 155          |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| deser deck                                      | tt      | 2x        | ``python3 bench/lib/deck.py bench/decks/deser.sp --corner tt --set wire_scale=2 --out build/wires/decks/deser_tt_w2``               | bfc9f90                                  | 160          |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| deser deck                                      | ss_hot  | 1x        | ``python3 bench/lib/deck.py bench/decks/deser.sp --corner ss_hot --set wire_scale=1 --out build/wires/decks/deser_ss_hot_w1``       | bfc9f90 (with uncommitted bench changes) | 179          |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| deser deck                                      | ss_hot  | 2x        | ``python3 bench/lib/deck.py bench/decks/deser.sp --corner ss_hot --set wire_scale=2 --out build/wires/decks/deser_ss_hot_w2``       | bfc9f90 (with uncommitted bench changes) | 157          |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| deser deck                                      | ff_cold | 1x        | ``python3 bench/lib/deck.py bench/decks/deser.sp --corner ff_cold --set wire_scale=1 --out build/wires/decks/deser_ff_cold_w1``     | 4510e08                                  | not finished |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| div4 deck                                       | tt      | 1x        | ``python3 bench/lib/deck.py bench/decks/div4.sp --corner tt --set wire_scale=1 --out build/wires/decks/div4_tt_w1``                 | bfc9f90                                  | 110          |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| div4 deck                                       | tt      | 2x        | ``python3 bench/lib/deck.py bench/decks/div4.sp --corner tt --set wire_scale=2 --out build/wires/decks/div4_tt_w2``                 | bfc9f90 (with uncommitted bench changes) | 116          |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| div4 deck                                       | ss_hot  | 1x        | ``python3 bench/lib/deck.py bench/decks/div4.sp --corner ss_hot --set wire_scale=1 --out build/wires/decks/div4_ss_hot_w1``         | bfc9f90 (with uncommitted bench changes) | 126          |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| div4 deck                                       | ss_hot  | 2x        | ``python3 bench/lib/deck.py bench/decks/div4.sp --corner ss_hot --set wire_scale=2 --out build/wires/decks/div4_ss_hot_w2``         | bfc9f90 (with uncommitted bench changes) | 112          |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| sampler deck                                    | tt      | 1x        | ``python3 bench/lib/deck.py bench/decks/sampler.sp --corner tt --set wire_scale=1 --out build/wires/decks/sampler_tt_w1``           | 4d76e6d                                  | 30           |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| sampler deck                                    | tt      | 2x        | ``python3 bench/lib/deck.py bench/decks/sampler.sp --corner tt --set wire_scale=2 --out build/wires/decks/sampler_tt_w2``           | bfc9f90                                  | 26           |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| sampler deck                                    | ss_hot  | 1x        | ``python3 bench/lib/deck.py bench/decks/sampler.sp --corner ss_hot --set wire_scale=1 --out build/wires/decks/sampler_ss_hot_w1``   | bfc9f90 (with uncommitted bench changes) | 33           |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| sampler deck                                    | ss_hot  | 2x        | ``python3 bench/lib/deck.py bench/decks/sampler.sp --corner ss_hot --set wire_scale=2 --out build/wires/decks/sampler_ss_hot_w2``   | bfc9f90 (with uncommitted bench changes) | 31           |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| sampler deck                                    | ff_cold | 1x        | ``python3 bench/lib/deck.py bench/decks/sampler.sp --corner ff_cold --set wire_scale=1 --out build/wires/decks/sampler_ff_cold_w1`` | 4510e08                                  | 31           |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| half-speed lane                                 | tt      | 1x        | ``python3 bench/halfspeed.py --corner tt --params build/wires/params_half_tt --out build/wires/halfspeed_tt``                       | 4d76e6d                                  | 1689         |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| lane bench                                      | tt      | 2x        | ``signoff sim signoff/nikso.toml lane --corner tt --at wire_scale=2 --out build/wires/lane_tt_w2``                                  | 6d1c0c9                                  | 1800         |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| offset bench                                    | tt      | 1x        | ``env SIGNOFF_DIR=build/wires/offset_tt_w1 python3 bench/offset.py --corner tt --set wire_scale=1``                                 | 4d76e6d                                  | 1486         |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| offset bench                                    | tt      | 2x        | ``python3 bench/offset.py --corner tt --set wire_scale=2``                                                                          | 6d1c0c9                                  | 1429         |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| model parameter decks with the half-speed table | tt      | 1x        | ``python3 bench/lib/model_params.py --corner tt --half --out build/wires/params_half_tt``                                           | 4d76e6d                                  | 476          |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| interpolator bench                              | tt      | 1x        | ``python3 bench/pi.py --corner tt --set wire_scale=1 --out build/wires/pi_tt_w1``                                                   | bfc9f90 (with uncommitted bench changes) | 1254         |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| interpolator bench                              | tt      | 2x        | ``python3 bench/pi.py --corner tt --set wire_scale=2 --out build/wires/pi_tt_w2``                                                   | 6d1c0c9                                  | 1210         |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| interpolator bench                              | ss_hot  | 1x        | ``python3 bench/pi.py --corner ss_hot --set wire_scale=1 --out build/wires/pi_ss_hot_w1``                                           | bfc9f90 (with uncommitted bench changes) | 1224         |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| interpolator bench                              | ss_hot  | 2x        | ``python3 bench/pi.py --corner ss_hot --set wire_scale=2 --out build/wires/pi_ss_hot_w2``                                           | bfc9f90 (with uncommitted bench changes) | 1155         |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| interpolator bench                              | ff_cold | 1x        | ``python3 bench/pi.py --corner ff_cold --set wire_scale=1 --out build/wires/pi_ff_cold_w1``                                         | 0986905                                  | not finished |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| interpolator bench                              | ff_cold | 2x        | ``python3 bench/pi.py --corner ff_cold --set wire_scale=2 --out build/wires/pi_ff_cold_w2``                                         | 4510e08                                  | not finished |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| clock edges of the pi sweep                     | tt      | 1x        | ``python3 bench/lib/clock_slew.py build/wires/pi_tt_w1/sweep.waves.txt --corner tt``                                                | 0986905                                  |              |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| clock edges of the pi sweep                     | tt      | 2x        | ``python3 bench/lib/clock_slew.py build/wires/pi_tt_w2/sweep.waves.txt --corner tt``                                                | 4d76e6d                                  |              |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| clock edges of the pi sweep                     | ss_hot  | 1x        | ``python3 bench/lib/clock_slew.py build/wires/pi_ss_hot_w1/sweep.waves.txt --corner ss_hot``                                        | 4510e08                                  |              |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
-| clock edges of the pi sweep                     | ss_hot  | 2x        | ``python3 bench/lib/clock_slew.py build/wires/pi_ss_hot_w2/sweep.waves.txt --corner ss_hot``                                        | 4510e08                                  |              |
-+-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+--------------+
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| Run                                             | Corner  | Wire load | Command                                                                                                                             | Commit                                   | CPU (s) |
++=================================================+=========+===========+=====================================================================================================================================+==========================================+=========+
+| clkbuf deck                                     | tt      | 1x        | ``python3 bench/lib/deck.py bench/decks/clkbuf.sp --corner tt --set wire_scale=1 --out build/wires/decks/clkbuf_tt_w1``             | 4d76e6d                                  | 100     |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| clkbuf deck                                     | tt      | 2x        | ``python3 bench/lib/deck.py bench/decks/clkbuf.sp --corner tt --set wire_scale=2 --out build/wires/decks/clkbuf_tt_w2``             | bfc9f90                                  | 101     |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| clkbuf deck                                     | ss_hot  | 1x        | ``python3 bench/lib/deck.py bench/decks/clkbuf.sp --corner ss_hot --set wire_scale=1 --out build/wires/decks/clkbuf_ss_hot_w1``     | bfc9f90 (with uncommitted bench changes) | 100     |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| clkbuf deck                                     | ss_hot  | 2x        | ``python3 bench/lib/deck.py bench/decks/clkbuf.sp --corner ss_hot --set wire_scale=2 --out build/wires/decks/clkbuf_ss_hot_w2``     | bfc9f90 (with uncommitted bench changes) | 92      |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| clkbuf deck                                     | ss_cold | 1x        | ``python3 bench/lib/deck.py bench/decks/clkbuf.sp --corner ss_cold --set wire_scale=1 --out build/wires/decks/clkbuf_ss_cold_w1``   | 746532a                                  | 86      |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| clkbuf deck                                     | ss_cold | 2x        | ``python3 bench/lib/deck.py bench/decks/clkbuf.sp --corner ss_cold --set wire_scale=2 --out build/wires/decks/clkbuf_ss_cold_w2``   | 746532a                                  | 82      |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| clkbuf deck                                     | ff_cold | 1x        | ``python3 bench/lib/deck.py bench/decks/clkbuf.sp --corner ff_cold --set wire_scale=1 --out build/wires/decks/clkbuf_ff_cold_w1``   | 4510e08                                  | 104     |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| clkbuf deck                                     | ff_cold | 2x        | ``python3 bench/lib/deck.py bench/decks/clkbuf.sp --corner ff_cold --set wire_scale=2 --out build/wires/decks/clkbuf_ff_cold_w2``   | 746532a                                  | 91      |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| deser deck                                      | tt      | 1x        | ``python3 bench/lib/deck.py bench/decks/deser.sp --corner tt --set wire_scale=1 --out build/wires/decks/deser_tt_w1``               | bfc9f90                                  | 155     |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| deser deck                                      | tt      | 2x        | ``python3 bench/lib/deck.py bench/decks/deser.sp --corner tt --set wire_scale=2 --out build/wires/decks/deser_tt_w2``               | bfc9f90                                  | 160     |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| deser deck                                      | ss_hot  | 1x        | ``python3 bench/lib/deck.py bench/decks/deser.sp --corner ss_hot --set wire_scale=1 --out build/wires/decks/deser_ss_hot_w1``       | bfc9f90 (with uncommitted bench changes) | 179     |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| deser deck                                      | ss_hot  | 2x        | ``python3 bench/lib/deck.py bench/decks/deser.sp --corner ss_hot --set wire_scale=2 --out build/wires/decks/deser_ss_hot_w2``       | bfc9f90 (with uncommitted bench changes) | 157     |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| deser deck                                      | ss_cold | 1x        | ``python3 bench/lib/deck.py bench/decks/deser.sp --corner ss_cold --set wire_scale=1 --out build/wires/decks/deser_ss_cold_w1``     | 746532a                                  | 138     |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| deser deck                                      | ss_cold | 2x        | ``python3 bench/lib/deck.py bench/decks/deser.sp --corner ss_cold --set wire_scale=2 --out build/wires/decks/deser_ss_cold_w2``     | 746532a                                  | 129     |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| deser deck                                      | ff_cold | 1x        | ``python3 bench/lib/deck.py bench/decks/deser.sp --corner ff_cold --set wire_scale=1 --out build/wires/decks/deser_ff_cold_w1``     | 4510e08                                  | 182     |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| deser deck                                      | ff_cold | 2x        | ``python3 bench/lib/deck.py bench/decks/deser.sp --corner ff_cold --set wire_scale=2 --out build/wires/decks/deser_ff_cold_w2``     | 746532a                                  | 152     |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| div4 deck                                       | tt      | 1x        | ``python3 bench/lib/deck.py bench/decks/div4.sp --corner tt --set wire_scale=1 --out build/wires/decks/div4_tt_w1``                 | bfc9f90                                  | 110     |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| div4 deck                                       | tt      | 2x        | ``python3 bench/lib/deck.py bench/decks/div4.sp --corner tt --set wire_scale=2 --out build/wires/decks/div4_tt_w2``                 | bfc9f90 (with uncommitted bench changes) | 116     |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| div4 deck                                       | ss_hot  | 1x        | ``python3 bench/lib/deck.py bench/decks/div4.sp --corner ss_hot --set wire_scale=1 --out build/wires/decks/div4_ss_hot_w1``         | bfc9f90 (with uncommitted bench changes) | 126     |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| div4 deck                                       | ss_hot  | 2x        | ``python3 bench/lib/deck.py bench/decks/div4.sp --corner ss_hot --set wire_scale=2 --out build/wires/decks/div4_ss_hot_w2``         | bfc9f90 (with uncommitted bench changes) | 112     |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| div4 deck                                       | ss_cold | 1x        | ``python3 bench/lib/deck.py bench/decks/div4.sp --corner ss_cold --set wire_scale=1 --out build/wires/decks/div4_ss_cold_w1``       | 746532a                                  | 106     |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| div4 deck                                       | ss_cold | 2x        | ``python3 bench/lib/deck.py bench/decks/div4.sp --corner ss_cold --set wire_scale=2 --out build/wires/decks/div4_ss_cold_w2``       | 746532a                                  | 102     |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| div4 deck                                       | ff_cold | 1x        | ``python3 bench/lib/deck.py bench/decks/div4.sp --corner ff_cold --set wire_scale=1 --out build/wires/decks/div4_ff_cold_w1``       | 746532a                                  | 115     |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| div4 deck                                       | ff_cold | 2x        | ``python3 bench/lib/deck.py bench/decks/div4.sp --corner ff_cold --set wire_scale=2 --out build/wires/decks/div4_ff_cold_w2``       | 746532a                                  | 116     |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| sampler deck                                    | tt      | 1x        | ``python3 bench/lib/deck.py bench/decks/sampler.sp --corner tt --set wire_scale=1 --out build/wires/decks/sampler_tt_w1``           | 4d76e6d                                  | 30      |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| sampler deck                                    | tt      | 2x        | ``python3 bench/lib/deck.py bench/decks/sampler.sp --corner tt --set wire_scale=2 --out build/wires/decks/sampler_tt_w2``           | bfc9f90                                  | 26      |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| sampler deck                                    | ss_hot  | 1x        | ``python3 bench/lib/deck.py bench/decks/sampler.sp --corner ss_hot --set wire_scale=1 --out build/wires/decks/sampler_ss_hot_w1``   | bfc9f90 (with uncommitted bench changes) | 33      |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| sampler deck                                    | ss_hot  | 2x        | ``python3 bench/lib/deck.py bench/decks/sampler.sp --corner ss_hot --set wire_scale=2 --out build/wires/decks/sampler_ss_hot_w2``   | bfc9f90 (with uncommitted bench changes) | 31      |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| sampler deck                                    | ss_cold | 1x        | ``python3 bench/lib/deck.py bench/decks/sampler.sp --corner ss_cold --set wire_scale=1 --out build/wires/decks/sampler_ss_cold_w1`` | 746532a                                  | 29      |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| sampler deck                                    | ss_cold | 2x        | ``python3 bench/lib/deck.py bench/decks/sampler.sp --corner ss_cold --set wire_scale=2 --out build/wires/decks/sampler_ss_cold_w2`` | 746532a                                  | 33      |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| sampler deck                                    | ff_cold | 1x        | ``python3 bench/lib/deck.py bench/decks/sampler.sp --corner ff_cold --set wire_scale=1 --out build/wires/decks/sampler_ff_cold_w1`` | 4510e08                                  | 31      |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| sampler deck                                    | ff_cold | 2x        | ``python3 bench/lib/deck.py bench/decks/sampler.sp --corner ff_cold --set wire_scale=2 --out build/wires/decks/sampler_ff_cold_w2`` | 746532a                                  | 25      |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| half-speed lane                                 | tt      | 1x        | ``python3 bench/halfspeed.py --corner tt --params build/wires/params_half_tt --out build/wires/halfspeed_tt``                       | 4d76e6d                                  | 1689    |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| lane bench                                      | tt      | 2x        | ``signoff sim signoff/nikso.toml lane --corner tt --at wire_scale=2 --out build/wires/lane_tt_w2``                                  | 6d1c0c9                                  | 1800    |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| offset bench                                    | tt      | 1x        | ``env SIGNOFF_DIR=build/wires/offset_tt_w1 python3 bench/offset.py --corner tt --set wire_scale=1``                                 | 4d76e6d                                  | 1486    |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| offset bench                                    | tt      | 2x        | ``python3 bench/offset.py --corner tt --set wire_scale=2``                                                                          | 6d1c0c9                                  | 1429    |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| model parameter decks with the half-speed table | tt      | 1x        | ``python3 bench/lib/model_params.py --corner tt --half --out build/wires/params_half_tt``                                           | 4d76e6d                                  | 476     |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| interpolator bench                              | tt      | 1x        | ``python3 bench/pi.py --corner tt --set wire_scale=1 --out build/wires/pi_tt_w1``                                                   | bfc9f90 (with uncommitted bench changes) | 1254    |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| interpolator bench                              | tt      | 2x        | ``python3 bench/pi.py --corner tt --set wire_scale=2 --out build/wires/pi_tt_w2``                                                   | 6d1c0c9                                  | 1210    |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| interpolator bench                              | ss_hot  | 1x        | ``python3 bench/pi.py --corner ss_hot --set wire_scale=1 --out build/wires/pi_ss_hot_w1``                                           | bfc9f90 (with uncommitted bench changes) | 1224    |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| interpolator bench                              | ss_hot  | 2x        | ``python3 bench/pi.py --corner ss_hot --set wire_scale=2 --out build/wires/pi_ss_hot_w2``                                           | bfc9f90 (with uncommitted bench changes) | 1155    |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| interpolator bench                              | ff_cold | 1x        | ``python3 bench/pi.py --corner ff_cold --set wire_scale=1 --out build/wires/pi_ff_cold_w1``                                         | 0986905                                  | 1262    |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| interpolator bench                              | ff_cold | 2x        | ``python3 bench/pi.py --corner ff_cold --set wire_scale=2 --out build/wires/pi_ff_cold_w2``                                         | 4510e08                                  | 1186    |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| clock edges of the pi sweep                     | tt      | 1x        | ``python3 bench/lib/clock_slew.py build/wires/pi_tt_w1/sweep.waves.txt --corner tt``                                                | 0986905                                  |         |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| clock edges of the pi sweep                     | tt      | 2x        | ``python3 bench/lib/clock_slew.py build/wires/pi_tt_w2/sweep.waves.txt --corner tt``                                                | 4d76e6d                                  |         |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| clock edges of the pi sweep                     | ss_hot  | 1x        | ``python3 bench/lib/clock_slew.py build/wires/pi_ss_hot_w1/sweep.waves.txt --corner ss_hot``                                        | 4510e08                                  |         |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| clock edges of the pi sweep                     | ss_hot  | 2x        | ``python3 bench/lib/clock_slew.py build/wires/pi_ss_hot_w2/sweep.waves.txt --corner ss_hot``                                        | 4510e08                                  |         |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| clock edges of the pi sweep                     | ff_cold | 1x        | ``python3 bench/lib/clock_slew.py build/wires/pi_ff_cold_w1/sweep.waves.txt --corner ff_cold``                                      | 746532a                                  |         |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
+| clock edges of the pi sweep                     | ff_cold | 2x        | ``python3 bench/lib/clock_slew.py build/wires/pi_ff_cold_w2/sweep.waves.txt --corner ff_cold``                                      | 746532a                                  |         |
++-------------------------------------------------+---------+-----------+-------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------+---------+
 
 .. END GENERATED TABLES

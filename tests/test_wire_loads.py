@@ -36,6 +36,8 @@ def test_margins_known_answers():
     # the slowest decision at 5 mV: 45 ps rising at 300 mV, the 50 mV case left out
     decision = row(wire_loads.margins_table(runs, "ss_hot"), "Sampler: slowest decision at 5 mV")
     assert decision[1:3] == ["45.0", wire_loads.NOT_RUN]
+    high = row(wire_loads.margins_table(runs, "ss_hot"), "Sampler: decision at 5 mV / wrong")
+    assert high[1] == "32.0 / 2"
 
 
 def test_runs_table_names_command_and_commit():
