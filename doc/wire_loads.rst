@@ -45,9 +45,11 @@ limit that it met at the nominal load. What moves most:
   being 47.6 ps of setup at ff_cold. The lane's CK2G capture margins at tt are 50.4 / 64.1 ps
   with doubled wires, against 51.8 / 66.1 ps in the CI run of commit 97d2d70 at the nominal
   load.
-- The interpolator gets more even with heavier wires at every corner we ran: INL 10.4 to 9.1
-  deg at tt and 14.9 to 13.6 deg at ff_cold, and the worst duty at ff_cold improves from
-  1.20% to 1.04% off 50%, still over the plan's 1% (``clock_duty`` in ``signoff/pending``).
+- The interpolator's INL and DNL improve with heavier wires at every corner we ran: INL 10.4
+  to 9.1 deg at tt and 14.9 to 13.6 deg at ff_cold. The worst duty at ff_cold improves from
+  1.20% to 1.04% off 50%, still over the plan's 1% (``clock_duty`` in ``signoff/pending``),
+  while at ss_hot it moves from 0.53% to 0.60% and the quadrature error at ff_cold from 2.4
+  to 2.6 deg.
 - The lane at tt with doubled wires trains to code 119 (122 at the nominal load in that CI
   run) and runs error-free, with the phase detector's 28 votes all right.
 
