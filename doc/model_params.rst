@@ -32,6 +32,9 @@ Deck                   What it measures
                        and −16 (ten decisions each)
 ``model_decision``     one sampler: decision time at ±5 mV, tail current, power, and the step
                        time that the decision follows for steps from −5 and −15 mV to +5 mV
+``model_instant``      the front end at hysteresis code 2 with four samplers clocked at their
+                       phases through drivers of the clock buffer's size and the slice's clock
+                       pin loads: the pad edge of a long run bisected against one EE decision
 ``model_pi``           both interpolator slices, clock buffers, the four samplers' clock pins
                        with the slice's dummy loads and the divider, from power-up, codes
                        8, 16 … 120 and then 0 driven straight onto the slices, 500 ps each
@@ -48,8 +51,13 @@ How each parameter is found
 
 - ``fe_gain`` is the ac gain at 1 MHz. The DC transfer's slope at its zero crossing must
   agree within 25%.
-- ``fe_tau_s`` and ``fe_delay_s`` are the single pole and pure delay that fit the output of
-  the 2 mV step best, gain free, on a 0.25 ps grid. At tt the fit leaves 0.09% rms.
+- ``fe_tau_s`` is the single pole that, with a pure delay, fits the output of the 2 mV step
+  best, gain free, on a 0.25 ps grid. At tt the fit leaves 0.09% rms.
+- The model's two stages are fitted on the data edges at code 2: the comparator's pole alone,
+  then the gain stage's pole and a delay on the comparator's model output. ``fe_delay_s`` is
+  that delay moved by the median lead of the model's zero crossings over the deck's on
+  these edges (``fe_crossing_lead_s`` in ``figures.txt``), since the samplers act on the
+  crossings and the shape fit alone leaves them about a picosecond early.
 - ``fe_limit_v`` is half the spread of the DC transfer between ±150 mV at the pads. Both
   ends must be flat (slope under 5% of the gain).
 - The windows come from sweeps at 2.5 and 5 mV/ns, and each trip point is extrapolated to
@@ -66,8 +74,14 @@ How each parameter is found
 - ``samp_decision_s`` is the mean of the Q rise and fall delays after CLK falls at 5 mV.
 - ``samp_aperture_s`` treats the sampler as a box that averages its input. A step from −a to
   +a trips when the box is half full, and a step from −3a to +a when it is three quarters
-  full, so the box is four times the difference of the two trip times. The box's centre
-  lies after the clock edge (``samp_window_centre_s``, a comment line in ``params.txt``).
+  full, so the box is four times the difference of the two trip times.
+- ``samp_instant_s`` is where the model centres that box, after the clock edge at VDD/2. The
+  instant deck finds the pad edge that the EE sampler just decides as high, with all four
+  samplers clocked, and takes the time at which the same edge crosses zero at the sampler
+  inputs with every sampler held in reset. That is the front end under the load that the
+  front-end deck fits, so the figure carries the sampler's own delay and the extra lag that
+  clocked samplers put on their inputs. The figure of the decision deck's small steps,
+  ``samp_aperture_centre_s`` in ``figures.txt``, comes out 1 to 2 ps earlier.
 - ``samp_noise_v`` is an estimate, because ngspice's devices are silent in transient. We
   take the input pair's white noise averaged over the aperture, 4kTγ/(gm·A) with γ = 1, and
   gm of each input device as half the measured tail current over n·kT/q with n = 1.4.

@@ -1,4 +1,4 @@
-// StrongARM sampler: offset, trim, noise and aperture, deciding on the falling clock edge.
+// StrongARM sampler: offset, trim, noise and aperture, deciding after the falling clock edge.
 `timescale 1ps/1fs
 
 module nikso_sampler
@@ -14,7 +14,7 @@ module nikso_sampler
     output logic         Q
 );
 
-    real offset, trim_step, noise_rms, aperture, decision, delay, step;
+    real offset, trim_step, noise_rms, aperture, instant, decision, delay, step;
     longint unsigned random_state;
 
     initial begin
@@ -23,6 +23,7 @@ module nikso_sampler
         trim_step = param("samp_trim_step_v");
         noise_rms = param("samp_noise_v");
         aperture = param("samp_aperture_s") * PS;
+        instant = param("samp_instant_s") * PS;
         decision = param("samp_decision_s") * PS;
         delay = param("fe_delay_s") * PS;
         step = pad_step();
@@ -32,6 +33,10 @@ module nikso_sampler
         if (decision >= 62.5) $fatal(1, "sampler %s: decision time %.1f ps reaches the next CKD edge", NAME, decision);
         if ((delay + aperture) / step + 3.0 > RING)
             $fatal(1, "sampler %s: aperture and delay reach past the front-end history", NAME);
+        // The front end has the window's end at most two and a quarter pad steps later.
+        if (instant + aperture / 2.0 - delay + 2.25 * step >= decision)
+            $fatal(1, "sampler %s: window at %.1f ps after the edge ends too late for the decision", NAME,
+                   instant);
         random_state = seed_stream(10 + STREAM);
     end
 
@@ -62,8 +67,9 @@ module nikso_sampler
         return area / (last - first);
     endfunction
 
-    // A decision waits, usually within the same time step, for the front end to reach the
-    // end of its aperture window.
+    // The aperture window is centred on the decision instant, which the instant deck places a
+    // few ps after the clock edge, so a decision waits for the front end to reach the window's
+    // end. It then stands well within the decision time.
     real    pending_last, pending_first, pending_fired;
     int     pending_code;
     longint needed;
@@ -81,7 +87,7 @@ module nikso_sampler
         assert (!$isunknown(T)) else $error("sampler %s: trim is unknown (%b)", NAME, T);
         pending_fired = $realtime;
         pending_code = int'(signed'(T));
-        pending_last = (pending_fired - delay) / step;
+        pending_last = (pending_fired + instant + aperture / 2.0 - delay) / step;
         pending_first = pending_last - aperture / step;
         if (pending_first >= 0.0) begin
             needed = floor_near(pending_last, newest) + 1;

@@ -117,6 +117,34 @@ def test_stage_fit_of_a_flat_or_reversed_output_fails():
         mp.stage_fit(time[::-1], comp, out, 4.2, 0.40)
 
 
+@pytest.mark.parametrize("shift", [1.5e-12, -2.25e-12])
+def test_crossing_lead_of_a_shifted_copy(shift):
+    time, _, _, out = edges_case(15e-12, 10e-12, 4e-12)
+    # the model is the same wave shifted earlier by shift, so it leads by shift
+    assert mp.crossing_lead(time - shift, out, time, out) == pytest.approx(shift, abs=0.01e-12)
+    assert mp.crossing_lead(time, out, time - shift, out) == pytest.approx(-shift, abs=0.01e-12)
+
+
+def test_crossing_lead_takes_the_median():
+    time = np.arange(0, 400e-12, 0.25e-12)
+    flips = np.array([100e-12, 200e-12, 300e-12])
+    measured = (-1.0) ** np.searchsorted(flips, time, side="right")
+    # the model's crossings lead by 1, 2 and 9 ps
+    model = (-1.0) ** np.searchsorted(flips - [1e-12, 2e-12, 9e-12], time, side="right")
+    assert mp.crossing_lead(time, model, time, measured) == pytest.approx(2e-12, abs=0.3e-12)
+    assert mp.crossing_lead(time, measured, time, model) == pytest.approx(-2e-12, abs=0.3e-12)
+
+
+def test_crossing_lead_without_a_partner_fails():
+    time, _, _, out = edges_case(15e-12, 10e-12, 4e-12)
+    with pytest.raises(mp.ParamsError, match="no model crossing"):
+        mp.crossing_lead(time - 30e-12, out, time, out)
+    with pytest.raises(mp.ParamsError, match="no model crossing"):
+        mp.crossing_lead(time, -out, time, out)
+    with pytest.raises(mp.ParamsError):
+        mp.crossing_lead(time, np.ones_like(out), time, out)
+
+
 def test_step_fit_of_a_flat_output_fails():
     time, pad, _ = step_case(20e-12, 5e-12)
     with pytest.raises(mp.ParamsError):

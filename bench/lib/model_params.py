@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "decks"))
 import deck  # noqa: E402
 import gen_model_pi  # noqa: E402
+import measure  # noqa: E402
 import trip  # noqa: E402
 import window  # noqa: E402
 
@@ -59,7 +60,7 @@ PARAM_NAMES = [
     "fe_window0_v", "fe_window1_v", "fe_window2_v", "fe_window3_v",
     "fe_noise_v", "fe_noise_bw_hz", "trimc_step_v", "trimc_widen_v",
     "samp_offset_de_v", "samp_offset_do_v", "samp_offset_ee_v", "samp_offset_eo_v",
-    "samp_trim_step_v", "samp_noise_v", "samp_aperture_s", "samp_decision_s",
+    "samp_trim_step_v", "samp_noise_v", "samp_aperture_s", "samp_instant_s", "samp_decision_s",
     "ck2g_delay_s", "pad_v0", "pulse_step_s",
 ]
 
@@ -239,6 +240,29 @@ def stage_fit(time, x, y, gain, limit, half_window=0.0, taus=None, delays=None):
     return best[1], best[2], math.sqrt(best[0]) / limit
 
 
+def crossing_lead(model_time, model, time, measured, match=10e-12):
+    """Median time by which the model's zero crossings lead the measured ones.
+
+    Each measured crossing pairs with the model's nearest crossing in the same direction,
+    which must lie within match.
+    """
+    try:
+        ours, our_sense = measure.crossings(model_time, model)
+        theirs, their_sense = measure.crossings(time, measured)
+    except measure.MeasureError as exc:
+        raise ParamsError(f"crossings: {exc}") from exc
+    if theirs.size == 0 or ours.size == 0:
+        raise ParamsError("the edges have no zero crossing to align")
+    leads = []
+    for moment, sense in zip(theirs, their_sense):
+        same = ours[our_sense == sense]
+        if same.size == 0 or np.min(np.abs(same - moment)) > match:
+            raise ParamsError(f"no model crossing within {match * 1e12:.0f} ps of the one at "
+                              f"{moment * 1e12:.1f} ps")
+        leads.append(moment - same[np.argmin(np.abs(same - moment))])
+    return float(np.median(leads))
+
+
 def triangle_trips(time, pad, out):
     """Upward and downward trip points of one sweep up and back down."""
     time = np.asarray(time, dtype=float)
@@ -332,12 +356,17 @@ def front_end(folder, figures):
     pad = np.interp(grid, columns["time"], columns["pad"]) - offset
     comp_model = limiting_stage(pad, comp_gain, comp_limit, comp_tau, STEP_FIT_GRID,
                                 params["fe_window2_v"] / 2)
-    amp_tau, amp_delay, amp_misfit = stage_fit(
-        grid, comp_model, np.interp(grid, columns["time"], columns["out"]), gain / comp_gain, limit)
+    measured = np.interp(grid, columns["time"], columns["out"])
+    amp_tau, amp_delay, amp_misfit = stage_fit(grid, comp_model, measured, gain / comp_gain, limit)
+
+    # The samplers act on the zero crossings, so the delay moves the model's crossings of these
+    # edges onto the deck's, which the shape fit alone leaves about a picosecond early.
+    amp_model = limiting_stage(comp_model, gain / comp_gain, limit, amp_tau, STEP_FIT_GRID)
+    lead = crossing_lead(grid + amp_delay, amp_model, grid, measured)
     params.update(fe_comp_gain=comp_gain, fe_comp_limit_v=comp_limit, fe_comp_tau_s=comp_tau,
-                  fe_amp_tau_s=amp_tau, fe_delay_s=amp_delay)
+                  fe_amp_tau_s=amp_tau, fe_delay_s=amp_delay + lead)
     extra.update(fe_comp_edge_misfit=comp_misfit, fe_amp_edge_misfit=amp_misfit,
-                 fe_step_delay_s=delay)
+                 fe_step_delay_s=delay, fe_shape_delay_s=amp_delay, fe_crossing_lead_s=lead)
     extra.update(fe_step_fit_rms=residual, fe_bandwidth_hz=figure(figures, "fe_bandwidth"),
                  fe_sampler_cm_v=figure(figures, "fe_sampler_cm"))
     for name in ("power_comp_w", "power_gain_w", "power_bias_w"):
@@ -379,7 +408,7 @@ def sampler_noise(tail_current, width, temperature_c):
     return math.sqrt(4 * thermal * NOISE_GAMMA / (gm * width))
 
 
-def samplers(figures, decision, temperature_c):
+def samplers(figures, decision, instant, temperature_c):
     offset = 0.5 * (figure(figures, "samp_trip_a_code0") + figure(figures, "samp_trip_b_code0"))
     step = sampler_trim_step(figure(figures, "samp_trip_a_code16"),
                              figure(figures, "samp_trip_b_code16"), SAMPLER_TRIM_CODE)
@@ -393,8 +422,12 @@ def samplers(figures, decision, temperature_c):
         samp_decision_s=0.5 * (figure(decision, "samp_decision_rise")
                                + figure(decision, "samp_decision_fall")),
         samp_aperture_s=width,
+        samp_instant_s=figure(instant, "samp_instant"),
         samp_noise_v=sampler_noise(figure(decision, "samp_tail_current"), width, temperature_c))
     extra = {"samp_aperture_centre_s": centre,
+             "samp_loaded_instant_s": figure(instant, "samp_loaded_instant"),
+             "samp_reference_lag_s": figure(instant, "samp_reference_lag"),
+             "samp_clock_fall_s": figure(instant, "samp_clock_fall"),
              "samp_offset_spread_v": abs(figure(figures, "samp_trip_a_code0")
                                          - figure(figures, "samp_trip_b_code0")),
              "samp_tail_current_a": figure(decision, "samp_tail_current"),
@@ -750,7 +783,10 @@ def write_all(folder, corner, header_text, netlist_text, vdd, half=False, comman
     decision = run_deck("model_decision.sp", folder, header_text, netlist_text,
                         {"cm": extra["fe_sampler_cm_v"], "offset": offset})
     cpu["decision"] = decision["_cpu_seconds"]
-    found, more = samplers(figures, decision, temperature(header_text))
+    instant = run_deck("model_instant.sp", folder, header_text, netlist_text)
+    cpu["instant"] = instant["_cpu_seconds"]
+    figure(instant, "samp_instant_done")
+    found, more = samplers(figures, decision, instant, temperature(header_text))
     params.update(found)
     extra.update(more)
 
@@ -779,9 +815,7 @@ def write_all(folder, corner, header_text, netlist_text, vdd, half=False, comman
     extra.update(more)
 
     source = command or f"bench/lib/model_params.py at corner {corner}"
-    write_params_file(folder, params, [source,
-                                  f"samp_window_centre_s {extra['samp_aperture_centre_s']:.6e} "
-                                  "(aperture centre after the clock edge)"])
+    write_params_file(folder, params, [source])
     write_column(folder / "pulse_16g.txt", pulses["16g"],
                  f"{source}: pad pulse of one bit at 16 Gb/s from its launch, every {PULSE_STEP:g} s")
     write_column(folder / "pulse_8g.txt", pulses["8g"],
