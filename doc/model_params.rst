@@ -80,8 +80,10 @@ How each parameter is found
   samplers clocked, and takes the time at which the same edge crosses zero at the sampler
   inputs with every sampler held in reset. That is the front end under the load that the
   front-end deck fits, so the figure carries the sampler's own delay and the extra lag that
-  clocked samplers put on their inputs. The figure of the decision deck's small steps,
-  ``samp_aperture_centre_s`` in ``figures.txt``, comes out 1 to 2 ps earlier.
+  clocked samplers put on their inputs. The decision deck's small steps place the box's
+  centre 4.1 to 7.0 ps after the edge (``samp_aperture_centre_s`` in ``figures.txt``), but
+  that is the trip of a step at a source behind 1.5 kΩ into one sampler, not the decision on
+  a data edge through the front end, and the model no longer uses it.
 - ``samp_noise_v`` is an estimate, because ngspice's devices are silent in transient. We
   take the input pair's white noise averaged over the aperture, 4kTγ/(gm·A) with γ = 1, and
   gm of each input device as half the measured tail current over n·kT/q with n = 1.4.
