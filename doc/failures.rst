@@ -560,3 +560,115 @@ codes early, so the window is not the model's only timing error, and we did not 
 The next candidates are the reference of the interpolator table (the CK0 source edge
 against the clocks that the slice receives through 50 Ω) and the front end's delay, which
 the step fit sets to 3 to 5 ps.
+
+Decision instant of the samplers and the model's lock point
+------------------------------------------------------------
+
+The third attempt at the model's lock point looked at where the transistor samplers decide
+rather than where their clocks fire. The lane waveforms of commit cbe04c5 on the trained
+codes (``bench/lane.py``, codes 122, 114, 114 and 5 at tt, ss_hot, ss_cold and ff_cold) hold
+every edge sample, the sampler-input crossing of every transition and every clock edge. For
+each of the 135 transitions we paired the crossing with the EE or EO clock fall nearest to
+it and with the edge bit that the deserialiser delivered for it.
+
+- The interpolator table is not at fault. The four sampler clocks of the lane fire within
+  0.61 ps of the model's table at the same code, at every corner.
+- At the trained code the edge samplers already saw the new bit on 124 of 135 transitions at
+  tt, 133 at ss_hot, 128 at ss_cold and 106 at ff_cold. A locked transistor loop would split
+  them evenly, so the transistors lock well before the model.
+- One threshold separates every transition at tt, ss_hot and ss_cold, and all but two at
+  ff_cold. A transistor sampler decides as its input stands 5.7 to 6.9 ps after its clock
+  edge at VDD/2 at tt, 5.7 to 7.1 ps at ss_hot, 7.4 to 8.0 ps at ss_cold and about 3.6 ps at
+  ff_cold. The model's sampler averaged its input over the aperture before the edge, a
+  centre 3.6 to 7.2 ps before it, so its decision came 7 to 15 ps early against the
+  transistors' and the loop moved the clocks that much late.
+- The model's crossings of the same bits came 1.7 to 2.5 ps earlier than the transistors'
+  (the model's eye run on the lane's bits), which took back part of that. The model's pad
+  waveform leads the lane's by only 0.3 to 0.4 ps.
+
+We split the 2.5 ps at tt by running the transistor front end alone on the lane's pad
+waveforms (scratch deck, tt). With its four samplers on the lane's own clock waveforms it
+crosses within 0.07 ps of the lane. With the samplers held in reset, the load under which
+the front-end deck fits the model, it crosses 1.27 ps earlier, and the model's front end on
+the same pads crosses 1.32 ps earlier again. The front-end fit alone leaves the model's
+crossings of the deck's own data edges 0.6 to 1.1 ps early.
+
+The decision deck's aperture centre (4.1 to 7.0 ps after the edge) is the trip time of a
+small step at the source behind the 1.5 kΩ, through a CMOS chain with 13 ps clock edges and
+a single sampler on a 1 fF node, and it is not the instant at which a data edge through the
+front end is decided. That is why the window centre of the second attempt moved the codes
+by the right sign but by the wrong amounts.
+
+The fix, all from block decks at the bench's corner:
+
+- A new deck, ``bench/decks/model_instant.sp``, runs the front end at code 2 with its four
+  samplers on the slice's four clock phases, each through a driver of the clock buffer's
+  size into one phase's pin load. It bisects the long-run pad edge of the front-end deck
+  against one EE decision and takes the time at which the same edge crosses zero at the
+  sampler inputs with every sampler in reset. That is ``samp_instant_s``, and the model's
+  sampler now centres its aperture on it. The same edge as the clocked samplers load it
+  crosses 1.2 ps later, which is the lag that the clocked samplers add.
+- ``fe_delay_s`` now moves the model's crossings of the front-end deck's data edges onto the
+  deck's (median), which added 0.86 ps at tt and 0.56 ps at ss_hot.
+
+========================================  =========  =========  =========  =========
+Figure                                    tt         ss_hot     ss_cold    ff_cold
+========================================  =========  =========  =========  =========
+Lane decision instant, ps after the edge  5.7–6.9    5.7–7.1    7.4–8.0    3.6–4.2
+Instant deck, on the loaded inputs (ps)   5.80       7.30       8.04       4.16
+Instant deck, ``samp_instant_s`` (ps)     4.63       6.07       6.74       2.95
+Instant deck, clock fall 20–80% (ps)      7.47       9.62       7.52       6.29
+Lane clock fall 20–80% (ps)               8.0        10.2       8.2        6.8
+Old model window centre (ps)              −5.2       −7.2       −6.7       −3.6
+Transistor lock code from the lane        114.7      105.5      107.7      120.9
+Trained code before                       122        114        117        5
+Trained code now                          115        105        107        122
+========================================  =========  =========  =========  =========
+
+The transistor lock code is the code whose EE and EO clocks, plus the decision instant,
+fall on the median crossing of the lane run, read from the model's interpolator table. The
+trained codes now are from ``signoff sim signoff/nikso.toml model --corner CORNER`` on this
+change.
+
+The lane bench on this change (``signoff sim signoff/nikso.toml lane --corner CORNER``) ran
+at ss_hot and ss_cold:
+
+==========================================  ===============  ===============
+Figure                                      ss_hot           ss_cold
+==========================================  ===============  ===============
+Trained code (before)                       105 (114)        107 (117)
+Edge samples late / early at that code      65 / 70 (2 / 133)  66 / 69
+Phase detector: wrong / right votes         1 / 26 (2 / 18)  0 / 29 (2 / 22)
+Bit errors / bits compared                  0 / 272          0 / 272
+DE / DO clock edge against the eye centre   −0.094 / −0.098  −0.143 / −0.147
+Eye at the data-sampler inputs (mV, UI)     549, 0.58        605, 0.66
+Model against transistors: height / width   5.0 / 5.4 %      8.6 / 0 %
+Edge bias (UI)                              0.022            0.001
+Lane transient / whole bench (CPU s)        1,475 / 1,896    1,498 / 1,931
+==========================================  ===============  ===============
+
+The figures in brackets are those of the lane runs of commit cbe04c5 above (ss_hot) and of
+the CI run of commit 97d2d70 (ss_cold, whose lane ran on code 117). The edge samples now
+split evenly, so the model locks where the transistors do. The data samplers' clock edges
+now fall 0.09 to 0.15 UI before the eye centre, since the samplers decide 6 to 8 ps after
+their edges. The lane's sampling offset places the clock edge rather than the decision
+against the eye centre, so it no longer tells how well the lock is placed.
+
+At ss_hot one wrong vote is left, in the early step. One transition of that step crossed
+2.5 ps before the edge samplers' decision (the same analysis on the new waveforms, with the
+instant of 7.1 to 8.2 ps that the lane now shows). The cause is the interpolator's step
+near the lock code rather than the lock. Sixteen codes early of code 105 move the edge
+clocks by 13.1 ps at ss_hot and sixteen late by 18.2 ps, against 15.6 ps for an even step,
+while the crossings spread over 27 ps. At ss_cold the spans are 13.9 and 17.1 ps, and the
+stepped words of the lane run left 9.2 ps to spare on the late side and 2.4 ps on the early
+side. At ff_cold the table gives 24.1 ps early and only 7.5 ps late of the lock code.
+FF_COLD_LANE
+A row that holds at every corner needs either a phase-detector test whose step moves the
+clocks by a fixed time rather than a fixed number of codes, or an interpolator whose
+16-code spans each cover the crossings on their side of the lock, about 15 ps.
+
+The model bench on this change gave 0 errors in 10,000,080 bits of jitter tolerance at
+every corner, with the same trims as before and no calibration failure. It took 748, 755,
+801 and 769 CPU seconds at tt, ss_hot, ss_cold and ff_cold on a loaded machine.
+The instant deck costs about 59 CPU seconds a corner. 0.25 ps steps gave the same instant
+to 0.01 ps as 0.5 ps at tt.
