@@ -661,8 +661,9 @@ near the lock code rather than the lock. Sixteen codes early of code 105 move th
 clocks by 13.1 ps at ss_hot and sixteen late by 18.2 ps, against 15.6 ps for an even step,
 while the crossings spread over 27 ps. At ss_cold the spans are 13.9 and 17.1 ps, and the
 stepped words of the lane run left 9.2 ps to spare on the late side and 2.4 ps on the early
-side. At ff_cold the table gives 24.1 ps early and only 7.5 ps late of the lock code.
-FF_COLD_LANE
+side. At ff_cold the table gives 24.1 ps early and only 7.5 ps late of the lock code, so
+the late step there leaves about a tenth of the transitions on the wrong side of the edge
+samplers (prediction from the waveforms of commit cbe04c5).
 A row that holds at every corner needs either a phase-detector test whose step moves the
 clocks by a fixed time rather than a fixed number of codes, or an interpolator whose
 16-code spans each cover the crossings on their side of the lock, about 15 ps.
