@@ -661,9 +661,13 @@ near the lock code rather than the lock. Sixteen codes early of code 105 move th
 clocks by 13.1 ps at ss_hot and sixteen late by 18.2 ps, against 15.6 ps for an even step,
 while the crossings spread over 27 ps. At ss_cold the spans are 13.9 and 17.1 ps, and the
 stepped words of the lane run left 9.2 ps to spare on the late side and 2.4 ps on the early
-side. At ff_cold the table gives 24.1 ps early and only 7.5 ps late of the lock code, so
-the late step there leaves about a tenth of the transitions on the wrong side of the edge
-samplers (prediction from the waveforms of commit cbe04c5).
+side. At ff_cold the table gives 24.1 ps early and only 7.5 ps late of the lock code, and
+the lane at ff_cold on code 122 (``signoff sim signoff/nikso.toml lane --corner ff_cold``)
+split its edge samples 70 / 65 at that code but gave 4 wrong votes of 34, against 1 of 26
+on code 5 in the CI run of commit 97d2d70. Its late step's crossings came within 0.4 ps of
+the edge samplers' decision at the instant of about 4 ps, so the late step is the likely
+seat of them. The lane had no bit error in 272 bits, an eye of 551 mV and 0.70 UI, and
+took 1,562 CPU seconds of transient and 2,022 in all.
 A row that holds at every corner needs either a phase-detector test whose step moves the
 clocks by a fixed time rather than a fixed number of codes, or an interpolator whose
 16-code spans each cover the crossings on their side of the lock, about 15 ps.
