@@ -740,19 +740,19 @@ change.
 The lane bench on this change (``signoff sim signoff/nikso.toml lane --corner CORNER``) ran
 at ss_hot and ss_cold:
 
-==========================================  ===============  ===============
-Figure                                      ss_hot           ss_cold
-==========================================  ===============  ===============
-Trained code (before)                       105 (114)        107 (117)
-Edge samples late / early at that code      65 / 70 (2 / 133)  66 / 69
-Phase detector: wrong / right votes         1 / 26 (2 / 18)  0 / 29 (2 / 22)
-Bit errors / bits compared                  0 / 272          0 / 272
-DE / DO clock edge against the eye centre   −0.094 / −0.098  −0.143 / −0.147
-Eye at the data-sampler inputs (mV, UI)     549, 0.58        605, 0.66
-Model against transistors: height / width   5.0 / 5.4 %      8.6 / 0 %
-Edge bias (UI)                              0.022            0.001
-Lane transient / whole bench (CPU s)        1,475 / 1,896    1,498 / 1,931
-==========================================  ===============  ===============
+============================================  ===================  =================
+Figure                                        ss_hot               ss_cold
+============================================  ===================  =================
+Trained code (before)                         105 (114)            107 (117)
+Edge samples late / early at that code        65 / 70 (2 / 133)    66 / 69
+Phase detector: wrong / right votes           1 / 26 (2 / 18)      0 / 29 (2 / 22)
+Bit errors / bits compared                    0 / 272              0 / 272
+DE / DO clock edge against the eye centre     −0.094 / −0.098      −0.143 / −0.147
+Eye at the data-sampler inputs (mV, UI)       549, 0.58            605, 0.66
+Model against transistors: height / width     5.0 / 5.4 %          8.6 / 0 %
+Edge bias (UI)                                0.022                0.001
+Lane transient / whole bench (CPU s)          1,475 / 1,896        1,498 / 1,931
+============================================  ===================  =================
 
 The figures in brackets are those of the lane runs of commit cbe04c5 above (ss_hot) and of
 the CI run of commit 97d2d70 (ss_cold, whose lane ran on code 117). The edge samples now

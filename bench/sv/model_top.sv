@@ -625,6 +625,7 @@ module model_top;
     // RUN
     real cpu_start, full_speed_lock = -1.0, restart_time = -1.0;
     logic [15:0] logic_errors, logic_frequency;
+    localparam real ERRORS_POLL_NS = 100.0;
 
     // Calibration on the idle line, then data and lock.
     task automatic bring_up();
@@ -759,8 +760,14 @@ module model_top;
             if (locked && idle_after_words >= 0) begin
                 idle_and_return();
             end else if (locked) begin
+                // Stop once the logic's error counter has saturated, since no later bit can
+                // change what it reads.
                 give_up = $realtime + 2.0 * bits_wanted * ui + 200000.0;
-                while (logic_words * 16 < bits_wanted && $realtime < give_up) #1000.0;
+                while (logic_words * 16 < bits_wanted && $realtime < give_up) begin
+                    #(ERRORS_POLL_NS * 1000.0);
+                    register_read(REG_ERRORS, logic_errors);
+                    if (logic_errors == 16'hffff) break;
+                end
             end
             register_read(REG_ERRORS, logic_errors);
             register_read(REG_FREQUENCY, logic_frequency);
