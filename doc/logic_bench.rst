@@ -107,7 +107,7 @@ its own.
 At code 2 the trim widens the window by ``trimc_widen_v`` a code of magnitude, so the two
 trip points at the pad for a signed comparator code c are
 
-   offset + c Δ ± (W2 / 2 + |c| widen / 2)
+   offset + c Δ ± (W2 / 2 + abs(c) widen / 2)
 
 with Δ = 0.188 mV, widen = 0.118 mV and W2 = 15.7 mV at tt. The walk stops where each trip
 point crosses 0 V, and the two crossings move at Δ − widen/2 and Δ + widen/2 a code, so
@@ -123,7 +123,7 @@ Offset (mV)    Code-0      Operating   Centre off     Trip points (mV)     Idle
 2.8            −15         −21         −1.16          +7.94 / −10.26       7.94
 5.5            −29         −42         −2.41          +7.93 / −12.75       7.93
 7.2            −38         −55         −3.18          +7.92 / −14.29       7.92
-8.6 and over   in range    none        the walk reaches the end of the range
+8.6 and over   in range    none        not reached
 =============  ==========  ==========  =============  ===================  ==========
 
 The centring error grows with the offset, yet the near trip point stays at about W2/2 from

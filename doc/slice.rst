@@ -364,18 +364,18 @@ the word (2.1 ns after its last bit, 3.1 ns after its first) and a second code 0
 later. ``nikso_cdr`` still has its own registered ``piw`` and ``pis``, which the top leaves
 unused.
 
-=======================================  ==========================================  ===============
-Quantity                                 Value                                       At 16 Gb/s
-=======================================  ==========================================  ===============
-Code step                                1/128 of the clock period, 1/64 UI           0.98 ps
-Proportional gain Kp                     1 code a word                               0.98 ps a word
-Integrator resolution                    1/1024 code a word                          0.954 ppm
-Integrator step                          ``integral_gain`` × 1/1024 code a word      0 to 14.3 ppm
-Integrator range                         ±1049/1024 code a word                      ±1000.4 ppm
-Phase accumulator                        7 integer and 10 fractional bits            
-Loop delay, first bit to code register  3.1 words                                   3.1 ns
-Phase dither with 3 words of delay       ±3.8 codes                                  ±0.06 UI
-=======================================  ==========================================  ===============
+=========================================  ============================================  ===============
+Quantity                                   Value                                         At 16 Gb/s
+=========================================  ============================================  ===============
+Code step                                  1/128 of the clock period, 1/64 UI            0.98 ps
+Proportional gain Kp                       1 code a word                                 0.98 ps a word
+Integrator resolution                      1/1024 code a word                            0.954 ppm
+Integrator step                            ``integral_gain`` × 1/1024 code a word        0 to 14.3 ppm
+Integrator range                           ±1049/1024 code a word                        ±1000.4 ppm
+Phase accumulator                          7 integer and 10 fractional bits
+Loop delay, first bit to code register     3.1 words                                     3.1 ns
+Phase dither with 3 words of delay         ±3.8 codes                                    ±0.06 UI
+=========================================  ============================================  ===============
 
 We acquire with ``integral_gain`` 8 for 512 words, then use 2 for 512 words and 1 from then
 on. The logic top counts words with a data transition from the start of acquisition and
