@@ -38,7 +38,9 @@ def plot(table, path, title):
         result = clock_phase.linearity(table[:, column], interpolator_code.CODES)
         closed = len(result["error_deg"])
         axes[0].plot(codes[:closed], result["error_deg"], lw=0.9, label=stream.upper())
-        axes[1].plot(codes[1:], result["steps"], lw=0.7, label=stream.upper())
+        # step k leads from code k - 1 to code k, the last one round the wrap to code 0
+        axes[1].plot(np.arange(1, len(result["steps"]) + 1), result["steps"], lw=0.7,
+                     label=stream.upper())
     axes[0].set_ylabel("phase from best line (deg)")
     axes[0].legend(fontsize=7, ncol=4)
     axes[1].axhline(360.0 / interpolator_code.CODES, color="grey", lw=0.5)
