@@ -3,7 +3,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG = signoff/nikso.toml
 
-.PHONY: setup lane model bathtub lane-all crossings test unit signoff pending plots generated clean model-params budget
+.PHONY: setup lane model bathtub lane-all crossings test unit signoff pending plots generated clean model-params budget flow
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy pytest matplotlib
@@ -26,6 +26,11 @@ lane-all:
 # block benches at the crossings of the ranges, outside CI (doc/corners.rst)
 crossings: setup
 	$(PYTHON) bench/crossings.py
+
+# LOGIC FLOW
+# the logic through the stock OpenROAD flow on ASAP7, with a picture of the routed layout
+flow:
+	$(PYTHON) bench/flow.py --image doc/logic_layout.png
 
 # MODEL PARAMETERS AND BUDGET
 model-params: setup
