@@ -28,7 +28,7 @@ GENERATED_PERIODS_PS = {"CK1G": 1000.0}
 CORNER_LIBS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 
 WORST = re.compile(r"^worst slack (max|min) (\S+)\s*$")
-GROUP = re.compile(r"^(max|min)_delay/(setup|hold) group (\S+)\s*$")
+GROUP = re.compile(r"^(max|min)_delay/(setup|hold) group (\S.*?)\s*$")
 ENDPOINT = re.compile(r"^(\S+) \((\S+)\)\s+(\S+)\s+(\S+)\s+(\S+) \((MET|VIOLATED)\)\s*$")
 PERIOD = re.compile(r"^clock_period (\S+) sdc (\S+) timed (\S+)\s*$")
 
@@ -220,11 +220,15 @@ def time_corner(folder, results, corner, libs):
 # LAYOUT IMAGE
 def write_image(home, results, image):
     python = os.environ.get("PYTHON_EXE", "python3")
+    # Only the routing layers are shown: the cells' own layers and the fill hide the wiring.
     code = (
-        "import sys, klayout.lay as lay\n"
+        "import re, sys, klayout.lay as lay\n"
         "view = lay.LayoutView()\n"
         "view.load_layout(sys.argv[1], True)\n"
         "view.load_layer_props(sys.argv[2])\n"
+        "for layer in view.each_layer():\n"
+        "    layer.visible = bool(re.search(r'\\bM[2-7] drawing$', layer.name))\n"
+        "view.set_config('text-visible', 'false')\n"
         "view.max_hier()\n"
         "view.zoom_fit()\n"
         "view.save_image(sys.argv[3], 800, 800)\n")

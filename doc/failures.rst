@@ -560,3 +560,36 @@ codes early, so the window is not the model's only timing error, and we did not 
 The next candidates are the reference of the interpolator table (the CK0 source edge
 against the clocks that the slice receives through 50 Ω) and the front end's delay, which
 the step fit sets to 3 to 5 ps.
+
+Code-bus stepper against the divided clock
+------------------------------------------
+
+The routed logic misses setup by 632.8 ps at the slow corner and 229.4 ps at the fast one
+(``bench/flow.py`` on commit 5e10647). Both bind on the path from the loop's code register
+in ``nikso_cdr`` through the distance and step choice of ``nikso_slew`` into its bus
+register on the CK2G falling edge, a quarter of a CK1G period after the loop register. The
+RTL takes that quarter period for the logic, but CK1G leaves the divider register of
+``nikso_des2`` and crosses its own tree of some 550 registers. After the tree the divider's
+clock-to-output took 99 ps, its inverter 81 ps and the CK1G tree 122 ps at the slow corner,
+against 72 ps for the CK2G tree to the stepper, so the quarter period is gone before the
+distance starts.
+
+We tried three changes in scratch builds. Sizing the divider's inverter up (INVx4, now in
+the flow's pre-tree hook) gained 45 ps. Taking the loop's code on the CK2G rising edge in the
+middle of the word, so that the stepper reacts half a word later, failed the CDR loop tests
+of ``tests/test_rtl_cdr.py``: at 300 ppm with three words of delay the edge error passed 4.5
+codes, and the loop without integrator lagged. Running the step on the rising edge with a
+falling-edge copy for the bus, a whole word later, failed the 300 ppm test as well. The
+loop has no half word of delay to spare.
+
+A fix that keeps the loop delay moves the divider to the CK2G falling edge, so that CK1G,
+after its tree, lands near the CK2G rising edge. The word register would then take the
+newest half-word straight from the slice, and the CDR would register the direction of the
+word's first bus step with its code, computed for each of its step candidates in parallel
+with the votes. It changes ``nikso_des2``, ``nikso_cdr`` and ``nikso_slew`` and is not built.
+
+The same run leaves the loop in ``nikso_cdr`` 60.4 ps short at the slow corner, within one
+CK1G period, and the recovery of the CK2G reset into the half-word registers of
+``nikso_des2`` 247.9 ps short: hold repair put a chain of buffers on the shared reset net
+for the removal check of the CK1G reset synchroniser, which sees CK1G edges that the held
+divider does not make.

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import flow  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
-SLOW = (CASES / "sta_slow.log").read_text()
+SLOW = (CASES / "sta_slow.txt").read_text()
 
 
 # SLACKS
@@ -20,7 +20,8 @@ def test_corner_known_answer():
 
 
 def test_group_slacks_by_side():
-    assert flow.group_slacks(SLOW, "setup") == {"CK1G": 24.56, "CK2G": 12.15, "CKREF": 377.11}
+    assert flow.group_slacks(SLOW, "setup") == {"path delay": 746.99, "CK1G": 24.56, "CK2G": 12.15,
+                                                "CKREF": 377.11}
     assert flow.group_slacks(SLOW, "hold") == {"CK1G": 42.55, "CKREF": 9.47}
 
 
@@ -36,8 +37,9 @@ def test_worst_of_either_order(slacks, expected):
 
 def test_worst_group_either_order_in_report():
     head, *sections = re.split(r"(?=^m.._delay/)", SLOW, flags=re.M)
-    swapped = head + "".join(sections[2::-1] + sections[3:])
-    assert swapped.index("group CKREF") < swapped.index("group CK2G") < swapped.index("group CK1G")
+    swapped = head + "".join(sections[3::-1] + sections[4:])
+    assert swapped.index("group CKREF") < swapped.index("group CK2G") < swapped.index("group CK1G") \
+        < swapped.index("group path delay")
     assert flow.group_slacks(swapped, "setup") == flow.group_slacks(SLOW, "setup")
     assert flow.corner_slacks(swapped)["setup"] == ("CK2G", pytest.approx(12.15))
 
