@@ -8,7 +8,8 @@ create_clock -name CKREF -period 1000 [get_ports ckref]
 
 # CK1G is CK2G divided by two in nikso_des2, so it is generated from CK2G and every path
 # between the two is timed on their common edges. It sits on the inverter behind the divider
-# register, because the tree builder crashes on a generated clock at a register's output.
+# register, because a generated clock on a divider's own output is known to crash the tree
+# builder of this flow.
 set divider [get_cells -filter "ref_name =~ DFF*" {des2.ck1g$*}]
 set divider_output [get_pins -of_objects $divider -filter "direction == output"]
 set divider_gate {}
@@ -88,3 +89,12 @@ set_false_path -hold -from [get_clocks CK1G] -to $into_reference
 set slice_reset_release [get_pins {reset_ck2g.meta*/RESETN reset_ck2g.q*/RESETN}]
 set_max_delay 1000 -ignore_clock_latency -from [get_clocks CKREF] -to $slice_reset_release
 set_false_path -hold -from [get_clocks CKREF] -to $slice_reset_release
+
+# The CK2G reset also holds the CK1G divider, so CK1G makes no edge at its release and its
+# first edge comes a CK2G cycle later. The CK1G registers that the CK2G reset clears (the word
+# registers and the CK1G reset synchroniser) are bounded to that cycle, and have no removal
+# check against an edge that the held divider does not make.
+set divided_reset_release [get_pins {reset_ck1g.meta*/RESETN reset_ck1g.q*/RESETN
+                                     des2.data_word*/RESETN des2.edge_word*/RESETN}]
+set_max_delay 500 -ignore_clock_latency -from [get_clocks CK2G] -to $divided_reset_release
+set_false_path -hold -from [get_clocks CK2G] -to $divided_reset_release
