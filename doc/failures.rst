@@ -590,7 +590,7 @@ with the votes. It changes ``nikso_des2``, ``nikso_cdr`` and ``nikso_slew`` and 
 
 The same run leaves the loop in ``nikso_cdr`` 60.4 ps short at the slow corner, within one
 CK1G period, and the recovery of the CK2G reset into the half-word registers of
-``nikso_des2`` 247.9 ps short. Hold repair had put a chain of 20 buffers on the shared reset
+``nikso_des2`` 247.9 ps short. Hold repair had put a chain of 18 buffers on the shared reset
 net for the removal checks of the CK1G registers that it clears, against CK1G edges that the
 held divider does not make. Commit 9d924a6 bounds that release to the CK2G cycle before the
 first CK1G edge with no removal check, and its flow run had 2 hold buffers after the tree

@@ -74,7 +74,7 @@ The CK2G reset also clears the CK1G divider, so CK1G makes no edge when the rese
 released and its first edge comes a CK2G cycle later. Its release into the CK1G registers
 (the word registers of ``nikso_des2`` and the CK1G reset synchroniser) is bounded to 500 ps
 and has no removal check. Timed as a plain CK2G to CK1G path, that removal check made hold
-repair put a chain of 20 buffers on the reset net, which then missed recovery into the
+repair put a chain of 18 buffers on the reset net, which then missed recovery into the
 half-word registers.
 
 Timing
