@@ -3,7 +3,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG = signoff/nikso.toml
 
-.PHONY: setup lane lane-wire2x lane-half wire-loads model bathtub jtol pi-plot lane-all crossings test unit signoff pending plots generated clean model-params budget
+.PHONY: setup lane lane-wire2x lane-half wire-loads model bathtub jtol pi-plot flow lane-all crossings test unit signoff pending plots generated clean model-params budget
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy pytest matplotlib
@@ -51,6 +51,11 @@ wire-loads:
 # block benches at the crossings of the ranges, outside CI (doc/corners.rst)
 crossings: setup
 	$(PYTHON) bench/crossings.py
+
+# LOGIC FLOW
+# the logic through the stock OpenROAD flow on ASAP7, with a picture of the routed layout
+flow:
+	$(PYTHON) bench/flow.py --image doc/logic_layout.png
 
 # MODEL PARAMETERS AND BUDGET
 model-params: setup
