@@ -204,7 +204,8 @@ TT = ROOT / "tests" / "cases" / "model_params_tt"
 
 def test_idle_after_tracking_keeps_codes_and_alignment(folder):
     options = model_run.case_files(TT)
-    options.update(ppm=300, idle_after_words=512, idle_ns=1000, words_after_idle=300,
+    # tracking runs past word 1024, where the loop's gain schedule takes its last step
+    options.update(ppm=300, idle_after_words=2048, idle_ns=1000, words_after_idle=300,
                    word_trace="relock_words.txt")
     figures = model_run.run(folder, options)
     assert figures["idle_end_ns"] - figures["idle_start_ns"] == pytest.approx(1000.0)
