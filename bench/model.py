@@ -34,8 +34,6 @@ IDLE_NS = 10_000
 RELOCK_WORDS_AFTER = 1200
 HALF_BITS = 1_000_000
 HALF_PPM = 300
-# UI/8 at 8 Gb/s, as the default pad step is at 16 Gb/s
-HALF_PAD_STEP_PS = 15.625
 
 
 class ModelBenchError(RuntimeError):
@@ -142,8 +140,7 @@ def half_speed(folder):
     """Lock at full speed, then the half-speed bit through the host bus, retraining on 4 GHz
     clocks at 8 Gb/s, and 10^6 bits at 300 ppm."""
     figures = model_run.run(folder, options(folder, half_files=True, half=True, seed=SEED + 3, ppm=HALF_PPM,
-                                            rj_ui=JTOL_RJ_UI, bits=HALF_BITS,
-                                            pad_step_ps=HALF_PAD_STEP_PS))
+                                            rj_ui=JTOL_RJ_UI, bits=HALF_BITS))
     result = {"halfspeed_state": checked(figures, "state"),
               "halfspeed_mode": checked(figures, "half"),
               "halfspeed_ppm": HALF_PPM,

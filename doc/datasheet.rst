@@ -149,11 +149,41 @@ total                                        1.65
 ``model/budget.py`` holds the worst case for the first bit of a word, which waits for the
 fifteen that follow it: 2.93 ns of the 4 ns allowed.
 
+Idle, relock and half speed
+---------------------------
+
+The model bench runs both at every corner (``doc/slice.rst``, "Idle and half speed"). In
+the relock run the lane locks at 300 ppm and tracks 4096 words, the line idles for 10 µs at
+common mode with hysteresis code 2, and from word 64 of the return the words are compared
+with those sent at the alignment found before the idle. In the half-speed run the host sets
+the half bit, the sequencer retrains on 4 GHz clocks at 8 Gb/s, and 10^6 bits are checked
+at 300 ppm. Their rows are in the table above. ``doc/relock_tt.png`` shows the phase and the
+codes through the idle at tt.
+
+The half-speed lane on transistors runs outside CI (``make lane-half``). At tt it compared
+264 bits at 8 Gb/s without error, with an eye of 798 mV and 0.91 UI at the sampler inputs
+(``bench/halfspeed.py`` on commit 4d76e6d, ``doc/wire_loads.rst``).
+
 Doubled wire loads
 ------------------
 
 The samplers and the interpolator are rerun with every local net at twice its wire load.
-The margins at one and two times the load are in ``doc/wire_loads.rst``.
+No margin collapsed. The largest moves at tt were the sampler trim range, 84.3 to 77.6 mV
+against a worst untrimmed offset of 36.7 to 39.1 mV, and the sampler decision at 5 mV,
+37.6 to 40.7 ps. The lane at tt with doubled wires (``make lane-wire2x``) compared 272 bits
+without error, with capture margins of 50.4 and 64.1 ps and no wrong phase-detector vote.
+The tables by corner, with the run of each figure and the cells not yet run, are in
+``doc/wire_loads.rst``.
+
+The logic's layout
+------------------
+
+The logic goes through the kit's stock OpenROAD flow on ASAP7 LVT cells by
+``bench/flow.py`` (``doc/logic_flow.rst``). In the run of commit 5e10647 it routed with no
+violation and met hold at both corners (+19.4 ps slow, +8.9 ps fast), but missed setup by
+632.8 ps at slow and 229.4 ps at fast on the code-bus stepper's quarter-cycle path from the
+CK1G loop register. The flow is not yet in CI. ``doc/logic_layout.png`` is the routed
+layout.
 
 Plots
 -----
@@ -166,6 +196,9 @@ eye at the data-sampler inputs     ``doc/eye_tt.png``
 bathtub on the model               ``doc/bathtub_tt.png``
 jitter tolerance on the model      ``doc/jtol_tt.png``
 training trace                     ``doc/training_tt.png``
+relock through a 10 µs idle        ``doc/relock_tt.png``
+interpolator phase                 ``doc/pi_phase_tt.png``
+logic's routed layout              ``doc/logic_layout.png``
 =================================  ===========================================================
 
 The model's jitter tolerance at tt comes from ``make jtol`` on commit 79b4dae: training from

@@ -59,8 +59,9 @@ Plan review
      - EE fires 90° after DE. Every stream is moved onto the 0° data clock before the
        hand-over (see 25), and CK2G rises between two 0° edges.
      - Lane bench, which checks the edge samples against their neighbouring data bits
-       (``edge_mismatches``) and prints the CK2G capture margins. The phase-detector vote
-       row is pending.
+       (``edge_mismatches``) and prints the CK2G capture margins and the phase detector's
+       wrong votes with the code stepped 16 codes each way (``pd_direction``, which stands
+       open in ``signoff/pending``).
    * - 6
      - A calibration at code 0 does not hold at code 2 or on an idle line under mismatch.
      - high
@@ -83,8 +84,8 @@ Plan review
        quadrature limit.
      - Model bench at every corner: jitter tolerance at 300 ppm with 0.2 UIpp at 4 MHz
        over 10^7 bits (rows jtol_errors and jtol_bits), on the codes and gains of
-       ``nikso_cdr``; ``model/budget.py`` sums the timing budget from measured figures.
-       The relock run is pending.
+       ``nikso_cdr``; ``model/budget.py`` sums the timing budget from measured figures, and
+       the model bench's relock run holds a 10 µs idle at 300 ppm (``idle_relock_errors``).
 
 Second reading
 --------------
@@ -114,8 +115,10 @@ Second reading
      - The held frequency must be within 2 ppm, and the relock bench must compare words
        with those sent at the alignment found before the idle.
      - ``nikso_cdr`` holds a 16-word average of the integrator in idle, and the logic
-       bench's ``idle_return`` case returns without recalibration. The model relock run
-       with its three rows is pending.
+       bench's ``idle_return`` case returns without recalibration. The model bench's relock
+       run at every corner compares the words from word 64 with those sent at the alignment
+       found before the idle (``idle_relock_errors``, ``idle_relock_words``,
+       ``idle_codes_kept``, ``idle_held_frequency``).
    * - 11
      - Retiming the code in each slice costs 612 devices, and repeating the 128-code sweep
        in four benches at four corners costs 34 minutes of CI.
@@ -226,7 +229,11 @@ were read. The revised plan was then worked through by hand once more, which gav
      - CPU table of every run before the benches, sweep on the code inputs at 250 ps a
        code, register and divider in a short run, faults on the cheapest bench, a
        measured transient step.
-     - CPU table in the README, with each bench's ``cpu_seconds`` from the CI run.
+     - CPU table in the README, with each bench's ``cpu_seconds`` from the CI run. The
+       doubled-wire interpolator runs leave out the slip run and the model bench's runs stop
+       once the logic's error counter saturates, which shortens its fault rerun. CI still
+       overruns its 45 minutes (``cpu_budget`` in ``signoff/pending``), and the logic's
+       flow waits outside CI for that reason.
    * - 24
      - Duty error was left out of the timing budget. 52% and 48% duty with 84°
        quadrature put DO 0.093 UI off the eye centre.

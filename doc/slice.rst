@@ -971,9 +971,11 @@ clocks follow HALF to 4 GHz and the far end to 8 Gb/s with the 8 Gb/s pulse, and
 interpolator uses its half-speed table. The sequencer waits for the idle line, calibrates,
 acquires and locks, and the run counts 10^6 bits in the data state at 300 ppm with 0.01 UI
 rms of random jitter and the model's front-end and sampler noise. The figure is the logic's
-error register, and the bench checker's count is printed beside it. The pad step is 15.625
-ps, a UI/8 at 8 Gb/s as the default is at 16 Gb/s. On the logic bench's tt set this took 30
-CPU seconds against 47 at 7.8125 ps, with no error either way.
+error register, and the bench checker's count is printed beside it. The pad step stays at
+its default of 7.8125 ps. A step of 15.625 ps, UI/8 at 8 Gb/s, took 30 CPU seconds against
+47 on the logic bench's tt set, but with the samplers' decision instant from
+``bench/decks/model_instant.sp`` the window's end then comes too near the decision time for
+the sampler model's own check.
 
 The figures below come from ``signoff sim signoff/nikso.toml model --corner CORNER``, on
 commit 938b9ea at tt and on 24b201b at the other corners (the later commit only adds
