@@ -17,7 +17,7 @@ Features
   check of each result.
 - Bang-bang clock and data recovery on a 128-code phase interpolator, with a second-order
   loop that tracks ±1000 ppm and keeps turning through an idle line.
-- Pad to 16-bit word in about 1.65 ns of measured latency.
+- Pad to 16-bit word in 1.63 to 1.66 ns of measured latency over the corners.
 - About 0.13 pJ/bit at 16 Gb/s, the clock pins included.
 - A synchronous 16-bit host bus on the 1 GHz reference clock.
 
@@ -133,17 +133,17 @@ total                          0.125               0.419 of 0.6
 =============================  ==================  ===================
 
 The lane bench adds the charge drawn from the four bench clocks, 0.003 to 0.004 pJ/bit,
-to the slice supply's (CI run of commit 97d2d70).
+to the slice supply's (CI run of commit ee4dbd8).
 
 The lane bench measures the latency from a bit's arrival at the pad to the word leaving
-``nikso_des2``. In the CI run of commit 97d2d70 it was 1.63 to 1.67 ns over the corners:
+``nikso_des2``. In the CI run of commit ee4dbd8 it was 1.63 to 1.66 ns over the corners:
 
 ===========================================  ============
 Stage                                        tt (ns)
 ===========================================  ============
-pad to the deserialiser output (measured)    0.65
+pad to the deserialiser output (measured)    0.64
 two CK2G cycles of ``nikso_des2``            1.00
-total                                        1.65
+total                                        1.64
 ===========================================  ============
 
 ``model/budget.py`` holds the worst case for the first bit of a word, which waits for the

@@ -19,15 +19,14 @@ which holds the samplers still on an idle line and lets calibration centre its w
 
 ## Results
 
-Every figure is from the schematic netlists with wire loads, in one run of `.ci/run`
-(`signoff run signoff/nikso.toml`) on a clean clone of commit 24dca01 on this machine.
-PRBS7 at 16 Gb/s, hysteresis code 2. The lane and the interpolator bench have no
-mismatch; the offset bench runs 20 fixed seeds at every corner.
-
-The lane in that run still took its interpolator code from its own eye search. It now runs on
-the codes that the logic trains on the SystemVerilog model at the same corner (see "Logic
-and model" below), and its latency counts the two CK2G cycles of `nikso_des2` after the
-deserialiser output. The table below is the CI run's, with its eye-search codes.
+The table holds every row of the specification with its figure at each corner, from one run
+of `.ci/run` (`signoff run signoff/nikso.toml`, 8 cores, empty HOME) on a clean clone of
+commit ee4dbd8. `doc/gen_datasheet_rows.py` writes it from that run's figures. PRBS7 at
+16 Gb/s, hysteresis code 2. The lane runs on the interpolator code and trims that the logic
+trained on the SystemVerilog model at the same corner, and the offset bench runs 20 fixed
+mismatch seeds. The status is signoff's. Every row that is not met stands in
+`signoff/pending` with its figure and reason, and so do the flow rows, whose bench runs
+outside CI for now (`make flow`, see "Open items").
 
 <!-- results begin -->
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
@@ -60,22 +59,12 @@ deserialiser output. The table below is the CI run's, with its eye-search codes.
 
 <!-- results end -->
 
-That run ended SIGNOFF FAIL on one row, the idle margin at ss_hot, which was not yet on
-`signoff/pending`: seed 15 has a 10.1 mV window centred 0.2 mV off zero (see
-`doc/failures.rst`). The row now stands there with its figure. The planted fault (the
-hysteresis bits reaching the wrong comparator switches) was caught by the hysteresis bench.
-Code 3 is not clearly above code 2, the window's width sigma over the seeds is above its
-aim, the comparator check of the calibration fails on most seeds when taken before the
-sampler searches, and the sampler clocks' duty is 1.2% off 50% at ff_cold in the
-interpolator bench. Each is on `signoff/pending`
-with its figures. Block benches at crossings of the ranges are in `doc/corners.rst`.
-
-The eye at the data-sampler inputs at tt is in `doc/eye_tt.png` and the channel's loss in
-`doc/channel_loss.png`. The channel loses 7.0 dB at 8 GHz (`bench/channel_check.py`).
-
-The CI run of commit 97d2d70 ended SIGNOFF OPEN: 427 unit tests passed, every row above
-that was met in the run of 24dca01 was met again, every failing row stands in
-`signoff/pending`, and all three planted faults were caught.
+The run ended VERDICT. The datasheet (`doc/datasheet.rst`) holds the pins, the register map,
+the energy and latency, the margins at doubled wire loads and the plots: the channel's loss
+(`doc/channel_loss.png`, 7.0 dB at 8 GHz), the eye at the data-sampler inputs at tt
+(`doc/eye_tt.png`), the model's bathtub and jitter tolerance, the training trace, the relock
+through an idle, the interpolator's phase and the logic's routed layout. Block benches at
+the crossings of the ranges are in `doc/corners.rst`.
 
 ## Logic and model
 
@@ -85,58 +74,75 @@ The logic (`rtl/`, synthesisable SystemVerilog) trains on a SystemVerilog model 
 power-up (calibration on an idle line, acquisition, lock at 0 ppm) and then checks 10^7
 bits at 300 ppm with 0.2 UIpp of sinusoidal jitter at 4 MHz. The jitter figure is an
 estimate on the model, with the front end's noise from its `.noise`, a sampler noise from
-its measured tail current, and 0.01 UI rms of random jitter assumed on the far end. These
-figures come from `python3 bench/model.py --corner CORNER` on commit 051dbe5.
+its measured tail current, and 0.01 UI rms of random jitter assumed on the far end. The
+same bench then runs a 10 µs idle at 300 ppm with the relock, where the words from word 64
+after the idle are compared with those sent at the word alignment found before it, and a
+half-speed retrain through the register with 10^6 bits at 8 Gb/s and 300 ppm. These figures
+come from the CI run of commit ee4dbd8.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Trained interpolator code | 122 | 114 | 117 | 5 | |
-| Trained comparator / sampler trims (codes) | −1 / 0 0 0 0 | 0 / 0 0 0 0 | 1 / 0 0 0 0 | 0 / 0 0 0 0 | |
-| Jitter tolerance: errors / bits (model) | 0 / 10,000,080 | 0 / 10,000,080 | 0 / 10,000,080 | 0 / 10,000,080 | 0 / at least 10^7 |
+| Trained interpolator code | 115 | 106 | 107 | 121 | |
+| Trained comparator / sampler trims DE DO EE EO (codes) | −1 / 0 0 0 0 | 0 / 0 0 0 0 | 1 / 0 0 0 −1 | 0 / 0 0 0 0 | |
+| Jitter tolerance: errors / bits (model) | 0 / 10,000,736 | 0 / 10,000,736 | 0 / 10,000,736 | 0 / 10,000,736 | 0 / at least 10^7 |
+| Relock after 10 µs idle: errors / words checked | 0 / 1239 | 0 / 1240 | 0 / 1239 | 0 / 1239 | 0 / at least 1000 |
+| Codes and integrator changed in the idle | 0 | 0 | 0 | 0 | 0 |
+| Held frequency: ppm / error against 300 ppm | 298.59 / 1.41 | 300.50 / 0.50 | 299.55 / 0.45 | 300.49 / 0.49 | error at most 2 |
+| Half speed: errors / bits (model) | 0 / 1,000,768 | 0 / 1,000,768 | 0 / 1,000,768 | 0 / 1,000,768 | 0 / at least 10^6 |
+| Half speed: lock after the restart (µs) | 4.69 | 2.46 | 5.22 | 5.41 | |
 | Front-end noise at the pad / sampler noise (mV rms) | 0.21 / 0.70 | 0.31 / 1.01 | 0.17 / 0.58 | 0.18 / 0.51 | |
-| Model bench CPU (s) | 525 | 508 | 518 | 538 | |
+| Model bench CPU: decks / jitter run / whole (s) | 614 / 356 / 1104 | 592 / 369 / 1093 | 629 / 384 / 1153 | 663 / 326 / 1123 | |
+
+The held integrator moves in steps of 0.95 ppm, so the held frequency can sit up to half a
+step from 300 ppm even with a perfect average. The phase and codes through the idle at tt
+are in `doc/relock_tt.png`, and the model's jitter tolerance against frequency at tt in
+`doc/jtol_tt.png` (`make jtol` on commit 79b4dae, 200,000 bits a point).
 
 The training trace at tt is in `doc/training_tt.png`, and the model's bathtub at tt in
-`doc/bathtub_tt.png` (`bench/bathtub.py` on the tt run above, 100,000 bits a point with the
+`doc/bathtub_tt.png` (`bench/bathtub.py` on the model bench's tt run of commit 051dbe5, 100,000 bits a point with the
 model's noise): no error from 12 codes early to 20 codes late of the trained code, an open
 span of 0.5 UI at that count of bits.
 
 The samplers are nominal in the lane, so their trained trims are zero; calibration under
 offsets is shown by the logic bench.
 
-The lane bench on these codes, in the CI run of commit 97d2d70 (`signoff run` on a clean
+The lane bench on these codes, in the CI run of commit ee4dbd8 (`.ci/run` on a clean
 clone, 8 cores), gave:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Trained code (from the lane bench's own training) | 122 | 114 | 117 | 5 | |
+| Trained code (from the lane bench's own training) | 115 | 106 | 107 | 121 | |
 | Bit errors / bits compared | 0 / 272 | 0 / 272 | 0 / 272 | 0 / 272 | 0 / at least 254 |
-| Eye at the data-sampler inputs (mV, UI) | 597, 0.67 | 576, 0.58 | 616, 0.67 | 549, 0.70 | 120, 0.5 (slow corners) |
+| Eye at the data-sampler inputs (mV, UI) | 586, 0.66 | 546, 0.58 | 605, 0.66 | 553, 0.70 | 120, 0.5 (slow corners) |
 | Eye at the pads (mV, UI) | 120, 0.75 | 126, 0.75 | 125, 0.75 | 112, 0.77 | |
-| Model's eye on the same bits (mV, UI) | 618, 0.66 | 521, 0.63 | 657, 0.66 | 625, 0.69 | |
-| Model against transistors: height / width (%) | 3.5 / 2.3 | 9.6 / 8.1 | 6.6 / 2.3 | 13.8 / 2.2 | at most 20 each |
-| DE / DO against the eye centre (UI) | 0.045 / 0.042 | 0.104 / 0.099 | 0.077 / 0.074 | 0.026 / 0.023 | |
-| Edge bias (UI) | 0.013 | 0.023 | 0.010 | 0.002 | at most 0.05 |
-| Phase detector: wrong / right votes, code 16 late then 16 early | 0 / 36 | **2** / 18 | **2** / 22 | **1** / 25 | 0 wrong |
-| CK2G capture setup / hold (ps) | 51.8 / 66.1 | 57.2 / 58.2 | 53.9 / 63.1 | 48.2 / 71.5 | at least 30 each |
-| Latency (ns) | 1.65 | 1.67 | 1.66 | 1.63 | at most 4 |
+| Model's eye on the same bits (mV, UI) | 617, 0.66 | 521, 0.61 | 657, 0.66 | 627, 0.69 | |
+| Model against transistors: height / width (%) | 5.3 / 0 | 4.6 / 5.4 | 8.6 / 0 | 13.4 / 2.2 | at most 20 each |
+| DE / DO clock edge against the eye centre (UI) | −0.069 / −0.073 | −0.073 / −0.078 | −0.143 / −0.147 | −0.073 / −0.076 | |
+| Edge bias (UI) | 0.005 | 0.022 | 0.001 | 0.002 | at most 0.05 |
+| Phase detector: wrong / right votes, code 16 late then 16 early | 0 / 36 | **1** / 25 | 0 / 29 | **4** / 30 | 0 wrong |
+| CK2G capture setup / hold (ps) | 52.0 / 66.1 | 57.4 / 58.1 | 53.6 / 63.1 | 48.1 / 71.6 | at least 30 each |
+| Latency (ns) | 1.64 | 1.66 | 1.65 | 1.63 | at most 4 |
 | Energy, slice supply + clock pins (pJ/bit) | 0.125 + 0.003 | 0.107 + 0.003 | 0.101 + 0.003 | 0.144 + 0.004 | 0.6 at tt (stretch) |
-| CPU: decks / lane transient / whole bench (s) | 272 / 1219 / 1547 | 258 / 1234 / 1550 | 255 / 1281 / 1595 | 291 / 1313 / 1662 | |
+| CPU: decks / lane transient / whole bench (s) | 401 / 1575 / 2048 | 384 / 1496 / 1951 | 415 / 1581 / 2070 | 445 / 1649 / 2168 | |
 
-Every wrong vote came in the early step. The model locks its clocks 0.03 to 0.10 UI late
-against the transistor eye, and the crossings of the sampler inputs spread over about
-0.45 UI, so a step of 0.25 UI early leaves the edge samplers inside that spread (see
-`doc/failures.rst`). Both stand in `signoff/pending` (`pd_direction` and
-`model_sampler_window`).
+The model's samplers now decide at the instant that `bench/decks/model_instant.sp` measures
+behind the front end, 3 to 7 ps after their clock edges, and the trained codes split the
+transistor edge samples evenly (65 / 70 at ss_hot, 66 / 69 at ss_cold and 70 / 65 at
+ff_cold in the lane runs on that change). The data samplers' clock edges therefore fall
+0.07 to 0.15 UI before the eye centre, where the samplers' decision lands on it. The wrong
+votes that remain come from the interpolator's uneven steps: 16 codes early of the ss_hot
+lock move the edge clocks by only 13.1 ps, and 16 codes late of the ff_cold lock by only
+7.5 ps, against a spread of about 27 ps in the crossings (three attempts in
+`doc/failures.rst`). The row stands in `signoff/pending` (`pd_direction`).
 
 The logic bench (`bench/logic.py`, no corners) closes the logic around the model on the
 committed tt parameter set (`tests/cases/model_params_tt/`, written by
 `bench/lib/model_params.py`) and runs 15 cases from power-up: bring-up on PRBS7 and PRBS31,
 calibration inside the ranges, an offset beyond the range, a walk to the end of the range,
 data during calibration, four step time-outs, idle entry and return, 300 ppm tracking,
-half-speed retraining, host access at 300 ppm and a reset during lock. On commit 105b52b
-it gave 0 failed checks of 195 over 15 cases, 835,464 bits compared after lock with no
-error, and no unknown output bit in the Icarus reset test (`doc/logic_bench.rst`). The
+half-speed retraining, host access at 300 ppm and a reset during lock. In the CI run of
+commit ee4dbd8 it gave 0 failed checks of 195 over 15 cases and no unknown output bit in
+the Icarus reset test, in 236 CPU seconds (`doc/logic_bench.rst`). The
 planted fault that swaps the phase detector's vote masks fails 36 checks.
 
 ## Running it
@@ -147,8 +153,12 @@ make test     # unit tests, then signoff run on signoff/nikso.toml, then the pen
 ```
 
 `.ci/run` calls `make test`. `make model` runs the model bench at tt and writes the training
-trace (`doc/training_tt.png`). `make crossings` runs the block benches at the crossings of
-the ranges (outside CI), and `make generated` rewrites the generated netlists and decks.
+trace and the relock plot (`doc/training_tt.png`, `doc/relock_tt.png`). Outside CI,
+`make flow` takes the logic through the OpenROAD flow and draws `doc/logic_layout.png`,
+`make lane-wire2x` and `make lane-half` run the lane at tt with doubled wire loads and at
+half speed, `make wire-loads` writes the tables of `doc/wire_loads.rst` from their runs,
+`make jtol` and `make bathtub` sweep the model, and `make crossings` runs the block benches
+at the crossings of the ranges. `make generated` rewrites the generated netlists and decks.
 The project needs these tools on the machine:
 
 | Tool | Use |
@@ -159,9 +169,35 @@ The project needs these tools on the machine:
 | Python 3 with numpy and pytest | the benches, the measurements and the tests (matplotlib for the plots) |
 | Verilator 5 with `--timing`, and g++ | the model bench, the lane's training and the logic bench |
 | Icarus Verilog 12 or later | the reset test, the phase-detector vote count of the lane, RTL unit tests |
-| Yosys with `read_slang` | the logic's lint and synthesis test |
+| Yosys with `read_slang` | the logic's lint and synthesis test, and the flow's synthesis |
+| OpenROAD-flow-scripts in `$FLOW_HOME` (asap7 platform) and KLayout | the logic's flow (`bench/flow.py`, outside CI for now) and its picture |
 
 ## CPU
+
+In the CI run of commit ee4dbd8 (`.ci/run` on a clean clone, 8 cores of this machine, empty
+HOME, nothing else running) the benches took these CPU seconds a run:
+
+| Run | Runs in CI | CPU s a run |
+|---|---|---|
+| lane (decks, build, training, transistor lane, model eye) | 4 | 1,951 to 2,168 |
+| model (decks, build, jitter, relock and half-speed runs) | 4 | 1,093 to 1,153 |
+| pi | 4 | 1,283 to 1,353 |
+| pi, doubled wires (no slip run) | 4 | 897 to 972 |
+| offset | 4 | 1,218 to 1,874 |
+| offset, doubled wires at tt | 1 | 1,516 |
+| hysteresis | 4 | 385 to 408 |
+| logic | 1 | 236 |
+
+That is about 31,300 CPU seconds of rows against the budget of 20,000. The spec check took
+4,509 seconds of wall time, the unit tests 213, and the fault reruns run after it. Signoff
+queues the runs in the order of the rows, one core a run, so the model bench's four runs
+come last and set the end of the rows, and each fault then reruns its bench at every corner
+of its row on two cores. The cost stands in `signoff/pending` as `cpu_budget`. The
+hysteresis bench now sweeps slowly only near its trip points, and the doubled-wire
+interpolator runs leave out the slip run, whose figure no row judges there (see "CI cost" in
+`doc/failures.rst`).
+
+The tables below are the history of the CPU work before that run.
 
 Every bench prints its CPU seconds. The estimate takes 3.6 ms a device for each bit
 (62.5 ps) simulated, the cost of the first lane on a 1 ps step, divided by 2.7 for the 2 ps
@@ -263,12 +299,14 @@ role of every resistor and capacitor of the cells.
 
 | Bench | Form | What it runs and prints |
 |---|---|---|
-| `model` (`bench/model.py`) | command, every cell | block decks of the front end, samplers, interpolator, deserialiser and channel into the model's parameters; training of the logic on the model; jitter tolerance over 10^7 bits |
+| `model` (`bench/model.py`) | command, every cell | block decks of the front end, samplers (with their decision instant), interpolator at full and half speed, deserialiser and channel into the model's parameters; training of the logic on the model; jitter tolerance over 10^7 bits; a 10 µs idle at 300 ppm and the relock; half-speed retraining and 10^6 bits at 8 Gb/s |
 | `lane` (`bench/model.py --lane`) | command, every cell | the same decks and training, then the transistor lane (`bench/lane.py`) from power-up on the trained codes, PRBS7 through driver, channel and pads; errors, both eyes, edge bias, DE and DO placement, capture margins, latency, energy; the code stepped 16 late and 16 early with the words through the RTL phase detector; the model's eye on the same bits |
 | `logic` (`bench/logic.py`) | command, no corners | 15 cases of the logic around the model on the tt parameter set, and the Icarus reset test |
 | `hysteresis` (`bench/hysteresis.py`) | command | pad-referred window of every code from slow up and down sweeps, the comparator trim, the front end's input noise (`.noise`), and 2000 UI of idle line with 1 mV rms of seeded noise on two clocked data samplers |
 | `offset` (`bench/offset.py`) | command | 20 fixed seeds in one ngspice session, calibration in the three steps of `doc/slice.rst` with one decision a step, residuals by a separate ramp, window and idle margin by DC sweeps |
 | `pi` (`bench/pi.py`) | command | both slices with their buffers and real clock loads, 128 codes at 250 ps a code on the code inputs; then the code register and divider with 20 ps of bus skew, counting CK2G edges |
+| `flow` (`bench/flow.py`) | command, no corners, outside CI for now | the logic through the stock OpenROAD flow on ASAP7 LVT cells; routing violations and routed setup and hold slack at the slow and fast Liberty corners with 5% derate |
+| `halfspeed` (`bench/halfspeed.py`) | command, outside CI | the lane at 8 Gb/s on 4 GHz clocks with HALF high, at tt |
 | block decks (`bench/decks/`) | plain decks | headroom (unit test at four corners), sampler, clock buffer, divider, deserialiser, quadrant flip, code register |
 
 Bench models (driver, channel, pads, clocks, sources) are in `bench/models/`, and the
@@ -292,6 +330,20 @@ measurement library with its tests in `bench/lib/` and `tests/`.
 ## Open items
 
 Every row, cell, bench and fault that is not built or not met yet stands in
-`signoff/pending`, which CI prints. The logic's OpenROAD flow and its layout fault, the idle
-relock and half-speed runs on the model, the half-speed lane and the table of margins at
-doubled wire loads are not built yet.
+`signoff/pending`, which CI prints. In short:
+
+- `pd_direction`: 1 wrong vote at ss_hot and 4 at ff_cold, from the interpolator's uneven
+  16-code spans. Three attempts are recorded in `doc/failures.rst`.
+- `idle_margin`: 4.8 mV at ss_hot against 5 mV.
+- The five flow rows: the flow bench runs outside CI (`make flow`), since one run took 40
+  minutes of wall time. Its last run routed cleanly and met hold, but missed setup by 633 ps
+  at slow and 229 ps at fast on the code-bus stepper's path from the CK1G loop register.
+  The layout fault is written but not yet in CI, because it stops the flow instead of
+  leaving a failing figure.
+- The half-speed lane on transistors runs outside CI (`make lane-half`) and met its two
+  stretch rows at tt.
+- CI takes about 100 minutes of wall time against 45, and about 31,300 CPU seconds of rows
+  against 20,000 (`cpu_budget`).
+- `signoff run --release` has not been run yet (`release_run`).
+- The wire-load tables lack the offset bench at three corners and the interpolator bench at
+  ss_cold (`wire2x_reruns`).
