@@ -64,7 +64,13 @@ def read_status(path):
         items = report["checks"]["spec"]["items"]
     except (KeyError, TypeError):
         raise RowsError(f"{path}: no spec check")
-    return {item["name"]: item["status"] for item in items}
+    status = {item["name"]: item["status"] for item in items}
+    # stretch rows are judged in notes, "stretch row NAME, met on ...: ..."
+    for note in report["checks"]["spec"].get("notes", []):
+        if note.startswith("stretch row "):
+            name, _, rest = note[len("stretch row "):].partition(", ")
+            status.setdefault(name, "met" if rest.startswith("met") else rest.split(":")[0])
+    return status
 
 
 # TABLE
@@ -105,7 +111,7 @@ def table_lines(rows, values, status):
             raise RowsError(f"row {row['name']} has no status in the report")
         verdict = {"pass": "met", "fail": "not met"}.get(state, state)
         if row.get("stretch"):
-            verdict += " (stretch)"
+            verdict = f"{verdict} (stretch)"
         unit = row.get("unit", "")
         lines.append([row["name"], limit_text(row) + " " + unit] + cells
                      + [source_text(row, wire2x), verdict])
