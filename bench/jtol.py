@@ -2,7 +2,6 @@
 """Jitter tolerance of the model: the largest sinusoidal jitter without error at each frequency."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -80,7 +79,7 @@ def main():
     args = parser.parse_args()
 
     folder = Path(args.folder or Path("build") / "jtol" / args.corner)
-    start = os.times()
+    start = model.cpu_now()
     try:
         if not args.folder:
             model.characterise(folder, args.corner)
@@ -94,10 +93,7 @@ def main():
         name = f"sj_{frequency / 1e6:g}mhz".replace(".", "p")
         print(f"{name}_tolerance_uipp = {amplitude if amplitude is not None else 0:g}")
         print(f"{name}_capped = {int(capped)}")
-    end = os.times()
-    cpu = sum(getattr(end, f) - getattr(start, f)
-              for f in ("user", "system", "children_user", "children_system"))
-    print(f"cpu_seconds = {cpu:.1f}")
+    print(f"cpu_seconds = {model.cpu_now() - start:.1f}")
     if args.plot:
         plot(curve, args.plot, f"Model jitter tolerance at {args.corner}, 300 ppm, "
                                f"{args.bits} bits a point")

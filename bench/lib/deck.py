@@ -122,9 +122,13 @@ def bench_inputs(corner, overrides=None, cells=None):
     return header_text, netlist_text, vdd
 
 
+def corner_params(corner):
+    return {name: float(value) for name, value in corners()[corner].get("params", {}).items()}
+
+
 def run_conditions(corner):
     """The corner's parameters as signoff set them for this run, else the corner's own."""
-    own = {name: float(value) for name, value in corners()[corner].get("params", {}).items()}
+    own = corner_params(corner)
     return {name: float(os.environ.get(f"SIGNOFF_{name.upper()}", value)) for name, value in own.items()}
 
 
@@ -133,7 +137,7 @@ def judged_figures(bench, corner, conditions, files=(LIMITS, CONFIG)):
 
     A row without at = ... judges the corner as it stands, one with it only those conditions.
     """
-    own = {name: float(value) for name, value in corners()[corner].get("params", {}).items()}
+    own = corner_params(corner)
     judged = set()
     for path in files:
         with open(path, "rb") as handle:
