@@ -3,10 +3,20 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG = signoff/nikso.toml
 
-.PHONY: setup lane lane-wire2x lane-half wire-loads model bathtub jtol pi-plot flow lane-all crossings test unit signoff pending plots generated clean model-params budget
+.PHONY: venv setup lane lane-wire2x lane-half wire-loads model bathtub jtol pi-plot flow lane-all crossings test unit signoff pending plots generated clean model-params budget
 
-setup:
-	$(PYTHON) -m pip install --quiet numpy pytest matplotlib
+# a fresh environment from requirements.txt, which .ci/run uses too, ahead of the machine's
+# Python for every recipe and for the benches that signoff starts
+VENV = build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+venv:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+
+setup: $(VENV)/bin/activate
+$(VENV)/bin/activate: requirements.txt
+	$(MAKE) --no-print-directory venv
 
 # LANE
 # block decks, the logic trained on the model, then the transistor lane on the trained codes
@@ -65,8 +75,9 @@ budget: setup
 	$(PYTHON) model/budget.py build/model_params/tt/figures.txt tests/cases/budget/ci_24dca01_tt.txt
 
 # TESTS
+# every test runs, on as many workers as the machine has cores
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(shell nproc) tests
 
 # the pending list is printed whatever the verdict
 test: unit

@@ -134,7 +134,7 @@ Block runs of the first lane
 After the first lane closed at tt, its netlists were run in short block decks (the front end
 with 20 seeds of ``delvtrand`` at four corners, the hysteresis windows, the clock path from
 power-up at ss_cold, one interpolator slice over 128 codes) and the waveforms of a CI run
-were read. The revised plan was then worked through by hand once more, which gave 21 to 25.
+were read. The revised plan was then checked against these runs once more, which gave 21 to 25.
 
 .. list-table::
    :header-rows: 1
@@ -187,11 +187,14 @@ were read. The revised plan was then worked through by hand once more, which gav
        50 kΩ keepers hold the code, and 1 MΩ presets start the clock buffer.
      - medium
      - Transistors for every logic, keeper and preset function.
-     - ``tests/test_resistors.py`` lists every resistor of the cells against its role.
+     - ``tests/test_passives.py`` lists every resistor and capacitor of the cells against
+       its role.
    * - 18
      - Hysteresis code 1 gives under 1 mV and code 3 only 3 to 5 mV more than code 2.
      - medium
-     - Weights that give four distinct windows.
+     - Weights that give four distinct windows. Codes 0, 1 and 2 are distinct, code 3
+       adds only 0.4 to 0.8 mV to code 2, and that stands open (``hysteresis_code3`` in
+       ``signoff/pending``).
      - Hysteresis bench prints the window of every code.
    * - 19
      - At ss_cold two interpolator steps advance by 0.04° and 0.15°, and a quadrant flip
@@ -238,7 +241,9 @@ were read. The revised plan was then worked through by hand once more, which gav
      - Duty error was left out of the timing budget. 52% and 48% duty with 84°
        quadrature put DO 0.093 UI off the eye centre.
      - medium
-     - Both clocks within 50 ± 1% duty at the 6° quadrature row.
+     - The budget charges duty error, and both clocks should stay within 50 ± 1% duty at
+       the 6° quadrature row. ff_cold is 1.20% off and stands open (``clock_duty`` in
+       ``signoff/pending``).
      - Pi bench (duty of each clock) and the lane's DE and DO placement.
    * - 25
      - EE ended on the 180° clock, so one CK2G edge saw data changing every 62.5 ps.

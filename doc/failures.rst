@@ -563,7 +563,7 @@ CI cost
 The CI run of commit 97d2d70 took 81 minutes of wall time against 45 allowed, and about
 33,000 CPU seconds against 20,000. We measured where three of the benches spend their time
 and cut what no row needs. Every run below is ``signoff sim signoff/nikso.toml BENCH --corner
-CORNER`` on this machine beside other designers' runs, the runs before on commit 6d1c0c9.
+CORNER`` on this machine beside other runs, the runs before on commit 6d1c0c9.
 The idle deck of the hysteresis bench, which did not change, took 308 to 335 CPU seconds at
 tt in these runs, so a run's CPU seconds differ by up to 8% with the load alone.
 
@@ -655,8 +655,8 @@ These levers we measured or estimated and left out:
   set most of its steps. The idle run keeps 3 ps and stays the bulk of the bench.
 - The block decks, the Verilator build and the training run in both the model bench and
   the lane bench at each corner, about 330 CPU seconds of the lane's 1,550 to 1,660. Sharing
-  them would save about 1,300 CPU seconds, but benches share no results, so it needs the
-  lead's decision.
+  them would save about 1,300 CPU seconds, but benches share no results, so each bench
+  keeps its own decks.
 - The model bench's rerun under its fault sets the fault phase. Halving that rerun would
   save about 10 minutes of wall time, more than any cut of CPU seconds in the rows.
 - The offset bench's calibration and centring walk follow the logic step by step, and a
@@ -819,3 +819,182 @@ net for the removal checks of the CK1G registers that it clears, against CK1G ed
 held divider does not make. Commit 9d924a6 bounds that release to the CK2G cycle before the
 first CK1G edge with no removal check, and its flow run had 2 hold buffers after the tree
 instead of 38 and a recovery slack of +68.4 ps at the slow corner after global routing.
+
+CI cost history
+---------------
+
+These are the CPU runs made before the CI run of commit ee4dbd8, in the order in which they
+were made.
+
+Every bench prints its CPU seconds. The estimate takes 3.6 ms a device for each bit
+(62.5 ps) simulated, the cost of the first lane on a 1 ps step, divided by 2.7 for the 2 ps
+largest step that the lane and the interpolator bench now use. The measured figures come
+from the CI run above, in which every run shared the 8 cores with the others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Runs in CI
+     - Devices
+     - Simulated a run
+     - Estimate a run (CPU s)
+     - Measured a run (CPU s)
+   * - lane (phase table and lane)
+     - 4
+     - 1284
+     - 13.5 + 23.7 ns
+     - 1020
+     - 1501 to 1680
+   * - hysteresis (windows, trim, 2000 UI idle)
+     - 4
+     - about 175
+     - 125 ns of idle line and slow window ramps
+     - 600
+     - 501 to 533
+   * - hysteresis under the fault
+     - 4
+     - about 175
+     - as above
+     - 600
+     - 487 to 524
+   * - offset, 20 seeds
+     - 4
+     - about 190
+     - one transient a seed, its length set by the search
+     -
+     - 1046 to 1791
+   * - offset, doubled wires at tt
+     - 1
+     - about 190
+     - as above
+     -
+     - 1418
+   * - pi (128-code sweep and slip run)
+     - 4
+     - 970 and 919
+     - 36.8 ns and 14.5 ns
+     - 1040
+     - 1517 to 1665
+   * - pi, doubled wires
+     - 4
+     - 970 and 919
+     - as above
+     - 1040
+     - 1561 to 1625
+   * - unit tests (headroom, channel, generated files)
+     - 1
+     -
+     -
+     -
+     - 77 s of wall time
+
+
+In all 30,302 CPU seconds of benches, against a budget of 20,000, and about 100 minutes of
+wall time on 8 cores against an aim of 30 and a limit of 45, with four block benches of our
+own running beside CI for its first 40 minutes. Signoff runs the fault's reruns after every
+row, so the last ten minutes use four cores. The lane, the offset bench at the slow
+and cold corners and the interpolator bench each come near or past the 1,500 CPU seconds
+allowed to one run. The levers not yet taken are in ``doc/failures.rst``.
+
+Since that run the interpolator sweep simulates its four deserialisers as one copy of four
+times the fins, the slip run leaves out the blocks on the data clocks, and the hysteresis
+decks simulate their samplers held in reset as one scaled sampler (see "CI time" in
+``doc/failures.rst``). No figure moved. These runs of the benches on this machine give the
+CPU seconds before and after, the runs after from ``signoff sim signoff/nikso.toml BENCH
+--corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Devices after
+     - Before (CPU s)
+     - After (CPU s)
+   * - pi at tt
+     - 742 and 827
+     - 1,559 (commit 8ef69c7)
+     - 1,288
+   * - pi at tt, doubled wires
+     - 742 and 827
+     - 1,625 (CI)
+     - 1,272
+   * - pi at ff_cold
+     - 742 and 827
+     - 1,622 (commit 8ef69c7), 1,665 (CI)
+     - 1,223
+   * - pi at ff_cold, doubled wires
+     - 742 and 827
+     - 1,567 (CI)
+     - 1,239
+   * - pi at ss_cold
+     - 742 and 827
+     - 1,557 (CI)
+     - 1,155
+   * - pi at ss_cold, doubled wires
+     - 742 and 827
+     - 1,575 (CI)
+     - 1,143
+   * - hysteresis at tt
+     - 88 and 144
+     - 540 (commit 8ef69c7)
+     - 399
+   * - hysteresis at ff_cold
+     - 88 and 144
+     - 597 (commit 8ef69c7), 533 (CI)
+     - 423
+   * - hysteresis under the fault at tt
+     - 88 and 144
+     - 507 (CI)
+     - 384
+   * - offset at ff_cold, unchanged
+     - about 190
+     - 1,712 (commit 8ef69c7)
+     -
+
+
+Against the CI run the interpolator bench saves 317 to 442 CPU seconds a run and the
+hysteresis bench 105 to 123. If ss_hot, which we did not rerun, saves as much, that is about
+3,000 and 900 CPU seconds over the eight runs of each. The offset bench is as it was.
+
+The lane has lost its phase-table transient but gained the block decks, the Verilator
+build, the training, and 8 ns of stepped codes for the phase detector. The model bench and
+the logic bench are new, and the interpolator fault reruns the model bench at every corner.
+These runs on this machine give their CPU seconds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Runs in CI
+     - Measured a run (CPU s)
+     - Source
+   * - model (decks about 290 to 320, Verilator build about 60, jitter run about 200)
+     - 4
+     - 508 to 538
+     - ``bench/model.py`` on commit 051dbe5
+   * - model under the interpolator fault
+     - 4
+     - about 500
+     - as above, the jitter run with the patch at tt
+   * - lane transient (32.1 ns, 1284 devices)
+     - 4
+     - 1,236 to 1,251 ngspice
+     - ``bench/lane.py`` of commit cbe04c5 at ss_hot and ss_cold
+   * - lane with its decks, build and training
+     - 4
+     - about 1,650
+     - the two lines above added
+   * - logic (15 cases and the reset test)
+     - 1, and 1 under its fault
+     - 148; 439 under the fault
+     - ``bench/logic.py`` on commit 105b52b
+
+
+In the CI run of commit 97d2d70 (``.ci/run`` on a clean clone, empty HOME, 8 cores of this
+machine with nothing else running) the benches took these CPU seconds a run: lane 1,547 to
+1,662, model 555 to 579, logic 136, interpolator 1,026 to 1,120 (eight runs), offset 916 to
+1,493 (five runs) and hysteresis 329 to 358. The rows took 24,500 CPU seconds and 58
+minutes, the three faults' reruns 20 minutes more, and the whole of CI 81 minutes of wall
+time against the aim of 30 and the limit of 45. It stands in ``signoff/pending`` as
+``cpu_budget``.

@@ -219,7 +219,7 @@ Planted fault
 -------------
 
 The fault ``phase_detector_sign_swapped`` swaps the two vote masks of the phase detector in
-``nikso_cdr``, so every vote steps the code the wrong way. Applied by hand to a copy of
+``nikso_cdr``, so every vote steps the code the wrong way. Applied with ``patch -p1`` to a copy of
 commit 70ef4f3 (853a89c with notes merged), the bench (``python3 bench/logic.py``) counted
 23 failed checks of 109, against 7 of 164 without it. No case that needs lock reached data,
 so ``bringup_prbs7`` and ``bringup_prbs31``, which pass on the clean tree, failed four

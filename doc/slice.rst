@@ -1,7 +1,7 @@
 Slice interfaces and clocking
 =============================
 
-Every leaf block is one subcircuit in ``spice/``, written by hand on ``nmos_lvt`` and
+Every leaf block is one subcircuit in ``spice/``, a SPICE netlist on ``nmos_lvt`` and
 ``pmos_lvt`` at ``l=21n``. Resistors and capacitors are ideal elements written as
 ``{R*rscale}`` and ``{C*cscale}``, and each internal net carries a ``{0.15f*wire_scale}``
 capacitor to VSS. Nets between blocks get their wire load in ``spice/nikso_rx.sp``. No cell
@@ -980,7 +980,7 @@ the sampler model's own check.
 The figures below come from ``signoff sim signoff/nikso.toml model --corner CORNER``, on
 commit 938b9ea at tt and on 24b201b at the other corners (the later commit only adds
 ``relock_alignment_errors`` and the plot option, so the runs are the same). CPU seconds were
-taken on the shared machine with other designers' runs going.
+taken on the shared machine with other runs going.
 
 =========================================  =============  =============  =============  =============  ============
 Figure                                     tt             ss_hot         ss_cold        ff_cold        Limit

@@ -186,6 +186,12 @@ def test_energy_of_a_known_current():
         measure.energy_per_bit(time, current, 0.7, 1e-9, 20e-9, 16e9)
 
 
+def test_energy_refuses_a_supply_that_takes_in_charge():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.energy_per_bit(time, 1e-3 * np.ones_like(time), 0.7, 1e-9, 9e-9, 16e9)
+
+
 def test_word_clock_edges_are_rising_only():
     time = np.linspace(0, 2e-9, 2001)
     clock = 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * 2e9 * time + 0.1))

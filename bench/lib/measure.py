@@ -245,15 +245,22 @@ def latency(pad_start, unit_interval, bit_index, output_times):
 
 
 def energy_per_bit(time, current, supply, first_time, last_time, bit_rate):
-    """Mean supply power over a window divided by the bit rate, in joules."""
+    """Mean supply power over a window divided by the bit rate, in joules.
+
+    current is the supply source's branch current as ngspice gives it, into its positive
+    terminal, so it is negative while the supply delivers. A supply that takes in charge over
+    the window is an error, not an energy.
+    """
     time, current = _check_wave(time, current, "supply current")
     if not time[0] <= first_time < last_time <= time[-1]:
         raise MeasureError("energy window outside the waveform")
     inside = (time >= first_time) & (time <= last_time)
     if np.count_nonzero(inside) < 4:
         raise MeasureError("energy window holds too few samples")
-    charge = np.trapezoid(current[inside], time[inside])
-    power = supply * abs(charge) / (time[inside][-1] - time[inside][0])
+    delivered = -np.trapezoid(current[inside], time[inside])
+    if delivered <= 0:
+        raise MeasureError("the supply takes in charge over the energy window, so its current has the wrong sign")
+    power = supply * delivered / (time[inside][-1] - time[inside][0])
     return power / bit_rate
 
 

@@ -2,7 +2,6 @@
 
 import hashlib
 import math
-import os
 import re
 import subprocess
 import sys
@@ -35,14 +34,10 @@ class RelockError(ModelRunError):
 
 
 def logic_files():
-    """The logic from rtl/, or a stand-in named by NIKSO_LOGIC_STUB while rtl/ has no top."""
     rtl = ROOT / "rtl"
-    if (rtl / "nikso_logic.sv").exists():
-        return sorted(str(path) for path in rtl.glob("*.sv"))
-    stub = os.environ.get("NIKSO_LOGIC_STUB")
-    if stub and Path(stub).exists():
-        return [stub]
-    raise ModelRunError("no rtl/nikso_logic.sv and no NIKSO_LOGIC_STUB file")
+    if not (rtl / "nikso_logic.sv").exists():
+        raise ModelRunError("no rtl/nikso_logic.sv")
+    return sorted(str(path) for path in rtl.glob("*.sv"))
 
 
 def build(folder, jobs=2):
