@@ -2,6 +2,7 @@
 """Hysteresis window, trim and idle hold of the front end at one corner."""
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -10,8 +11,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import deck  # noqa: E402
+import held_cells  # noqa: E402
 import mismatch_cells  # noqa: E402
-import parallel_cells  # noqa: E402
 import window  # noqa: E402
 
 ROOT = deck.ROOT
@@ -41,12 +42,22 @@ IDLE_PRESET = 20e-3           # pad differential that sets the comparator's stat
 IDLE_PRESET_END = 2.4e-9
 IDLE_NOISE = 1e-3             # differential rms at the pads
 IDLE_NOISE_STEP = 31.25e-12   # two noise samples a UI
-IDLE_STEP = "3p"              # 5p stops at ff_cold, and moved no decision against 2p at tt
+IDLE_STEP = "6p"              # 10p stops at ff_cold; 6p moved no decision against 3p
+IDLE_PRINT = "3p"             # grid on which the decisions are read
+IDLE_START_STEP = 3e-12       # 6 ps stopped in the supply ramp at ff_cold
 IDLE_SEED = 2026
 # Samplers held in reset on CKHOLD are identical static loads on the same nets, so each group
-# is one sampler of that many times the fins.
+# is one sampler of that many times the fins. Of a held sampler the data nets see only the
+# input pair, its tail and the reset devices that hold its drains at VSS; the latch, the trim
+# varactors and the SR latch behind them sit at fixed levels.
 HELD_WINDOW = 4
 HELD_IDLE = 2
+HELD_DEVICES = ["NTAIL", "NINP", "NINN", "NRXA", "NRXB"]
+# At trim code 0 every magnitude stack of the comparator trim is switched off, and the stacks
+# are copies of the unit in binary fins on NBIAS and TRIM. Runs at code 0 merge them into one
+# stack of all the fins on TRIMC0.
+TRIM_BRANCHES = [[f"NT{bit}{part}" for part in "ABCS"] for bit in range(TRIM_BITS)]
+TRIM_ZERO = "nikso_comp_trim0"
 
 
 class BenchError(RuntimeError):
@@ -68,6 +79,19 @@ def hyst_levels(code, vdd):
     return vdd * (code & 1), vdd * ((code >> 1) & 1)
 
 
+def held_sampler(copies):
+    return f"nikso_sampler_held_x{copies}"
+
+
+def reduced_cells(netlist_text):
+    """The held samplers of both decks and the comparator at trim code 0, as extra cells."""
+    text = "".join(held_cells.input_load(netlist_text, "nikso_sampler", copies, HELD_DEVICES,
+                                         held_sampler(copies))
+                   for copies in (HELD_WINDOW, HELD_IDLE))
+    gates = [tuple(f"TRIMC{bit}" for bit in range(TRIM_BITS))]
+    return text + held_cells.merged_branches(netlist_text, "nikso_comp", TRIM_BRANCHES, gates, TRIM_ZERO)
+
+
 def front_end(tag, comp, gain, bias, samplers=True):
     """One front end on its own nets, driven from the shared sources sp and sn."""
     trims = " ".join(f"trimc{bit}" for bit in range(8))
@@ -85,7 +109,7 @@ xgain{tag} compp{tag} compn{tag} sampp{tag} sampn{tag} pbias{tag} vdd 0 {gain}
         text += f"cw{net}{tag} {net}{tag} 0 {{0.15f*wire_scale}}\n"
     if samplers:
         text += (f"xsheld{tag} sampp{tag} sampn{tag} ckhold qheld{tag} qbheld{tag} "
-                 f"0 0 0 0 0 0 vdd 0 nikso_sampler_x{HELD_WINDOW}\n")
+                 f"0 0 0 0 0 0 vdd 0 {held_sampler(HELD_WINDOW)}\n")
     return text
 
 
@@ -288,8 +312,16 @@ rh1 hyst1_src hyst1 1k
     for bit in range(8):
         text += f"vtc{bit} trimc{bit}_src 0 0\nrtc{bit} trimc{bit}_src trimc{bit} 1k\n"
     text += f"vsp sp 0 pwl({plus})\nbsn sn 0 v = 0.9 - v(sp)\n"
-    text += front_end("n", "nikso_comp", "nikso_gain", "nikso_bias", samplers=False)
+    text += front_end("n", TRIM_ZERO, "nikso_gain", "nikso_bias", samplers=False)
+    guide = " ".join(f"{index * IDLE_START_STEP * 1e12:.6g}p 0"
+                     for index in range(math.ceil(IDLE_START / IDLE_START_STEP) + 1))
     text += f"""
+* START-UP STEP
+* The supply ramp and the bias start need finer steps than the count. Every corner of this
+* source is a breakpoint, so it holds the step to IDLE_START_STEP until the count starts.
+vguide guide 0 pwl({guide})
+rguide guide 0 1k
+
 * SAMPLER CLOCKS
 * One bench phase at 8 GHz through 50 ohm drives CKDB through an inverter and CKD through a
 * second one, so the data samplers fire half a period apart. Every source corner is a time
@@ -309,16 +341,16 @@ rckhold ckhold_src ckhold 1k
 xsde samppn sampnn ckdb qde qbde 0 0 0 0 0 0 vdd 0 nikso_sampler
 xsdo samppn sampnn ckd qdo qbdo 0 0 0 0 0 0 vdd 0 nikso_sampler
 * both edge samplers held in reset
-xsheld samppn sampnn ckhold qheld qbheld 0 0 0 0 0 0 vdd 0 nikso_sampler_x{HELD_IDLE}
+xsheld samppn sampnn ckhold qheld qbheld 0 0 0 0 0 0 vdd 0 {held_sampler(HELD_IDLE)}
 """
-    for name, copies in (("de", 1), ("do", 1), ("held", HELD_IDLE)):
-        text += f"cq{name} q{name} 0 {copies}f\ncqb{name} qb{name} 0 {copies}f\n"
+    for name in ("de", "do"):
+        text += f"cq{name} q{name} 0 1f\ncqb{name} qb{name} 0 1f\n"
     return text + f"""
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran {IDLE_STEP} {stop:.4e} 0 {IDLE_STEP} uic
+tran {IDLE_PRINT} {stop:.4e} 0 {IDLE_STEP} uic
 linearize v(qde) v(qdo) v(ckd) v(ckdb) v(samppn) v(sampnn)
 wrdata idle.txt v(qde) v(qdo) v(ckd) v(ckdb) v(samppn) v(sampnn)
 .endc
@@ -385,8 +417,7 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False,
     missing = [cell for cell in CELLS if cell not in found]
     if missing:
         raise BenchError("netlist lacks " + ", ".join(missing))
-    netlist_text += "".join(parallel_cells.scaled_cell(netlist_text, "nikso_sampler", copies)
-                            for copies in (HELD_WINDOW, HELD_IDLE))
+    netlist_text += reduced_cells(netlist_text)
     seed_text = "".join(mismatch_cells.seeded_cells(netlist_text, SEEDED, seed, f"_s{seed}")
                         for seed in seeds)
     # A study's seeds spread their windows, so they sweep slowly over the whole span.
@@ -518,7 +549,7 @@ def main():
     try:
         figures = bench(folder, header_text, netlist_text, vdd, list(range(1, args.seeds + 1)),
                         idle=not args.no_idle, study=args.study, corner=args.corner)
-    except (BenchError, mismatch_cells.MismatchError, parallel_cells.ParallelError) as exc:
+    except (BenchError, mismatch_cells.MismatchError, held_cells.HeldError) as exc:
         print(f"hysteresis: {exc}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -6,6 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import hysteresis  # noqa: E402
+import deck  # noqa: E402
+import mismatch_cells  # noqa: E402
 
 
 def test_trim_levels_are_sign_and_magnitude():
@@ -43,12 +45,40 @@ def test_missing_cell_fails(tmp_path):
 def test_held_samplers_are_one_scaled_copy():
     text = hysteresis.front_end("n", "nikso_comp", "nikso_gain", "nikso_bias")
     samplers = [line.split()[-1] for line in text.splitlines() if line.startswith("xs")]
-    assert samplers == ["nikso_sampler_x4"]
+    assert samplers == ["nikso_sampler_held_x4"]
     assert "ckhold" in text and "nikso_sampler\n" not in text
     idle = hysteresis.idle_deck(0.7, 1e-9)
     clocked = [line.split()[3] for line in idle.splitlines() if line.startswith("xs")]
     assert clocked == ["ckdb", "ckd", "ckhold"]
-    assert "nikso_sampler_x2" in idle and "cqheld qheld 0 2f" in idle and "cqde qde 0 1f" in idle
+    assert "nikso_sampler_held_x2" in idle and "cqde qde 0 1f" in idle and "cqheld" not in idle
+
+
+def test_reduced_cells_of_the_kit_netlist():
+    netlist = deck.netlist(deck.cell_files(["nikso_sampler", "nikso_comp"]))
+    text = hysteresis.reduced_cells(netlist)
+    cells = mismatch_cells.subcircuits(text)
+    assert sorted(cells) == ["nikso_comp_trim0", "nikso_sampler_held_x2", "nikso_sampler_held_x4"]
+    held = [line.split()[0] for line in cells["nikso_sampler_held_x4"].splitlines()[1:-1]]
+    assert held == ["NTAIL", "NINP", "NINN", "NRXA", "NRXB", "CW_TAIL", "CW_XA", "CW_XB"]
+    assert "NINP XA INP TAIL VDD pmos_lvt l=21n nfin=48" in cells["nikso_sampler_held_x4"]
+    comparator = cells["nikso_comp_trim0"]
+    stacks = [line for line in comparator.splitlines() if line.startswith("NT")]
+    assert stacks[:4] == ["NT0A U0A NBIAS VSS VSS nmos_lvt l=21n nfin=127",
+                          "NT0B U0B NBIAS U0A VSS nmos_lvt l=21n nfin=127",
+                          "NT0C U0C NBIAS U0B VSS nmos_lvt l=21n nfin=127",
+                          "NT0S TRIM TRIMC0 U0C VSS nmos_lvt l=21n nfin=127"]
+    assert [line.split()[0] for line in stacks[4:]] == ["NT7P", "NT7N"]
+    assert "CW_U0A U0A VSS {7*(0.15f*wire_scale)}" in comparator
+
+
+def test_idle_count_runs_at_its_step_after_a_finer_start():
+    idle = hysteresis.idle_deck(0.7, 3e-9)
+    assert f"tran {hysteresis.IDLE_PRINT} 3.0000e-09 0 {hysteresis.IDLE_STEP} uic" in idle
+    guide = next(line for line in idle.splitlines() if line.startswith("vguide"))
+    corners = guide[guide.index("(") + 1:-1].split()[::2]
+    assert corners[:3] == ["0p", "3p", "6p"]
+    assert 0 <= float(corners[-1][:-1]) * 1e-12 - hysteresis.IDLE_START < hysteresis.IDLE_START_STEP
+    assert "nikso_comp_trim0" in idle
 
 
 def test_uniform_ramp_sweeps_the_span_at_the_slow_rate():
