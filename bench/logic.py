@@ -19,7 +19,7 @@ UI_16G = 62.5e-12
 TESTBENCH = ROOT / "bench" / "sv" / "logic_tb.sv"
 RESET_TEST = ROOT / "bench" / "logic" / "reset_test.py"
 TOP = "logic_tb"
-BUILD_JOBS = 2
+BUILD_JOBS = 1
 CASE_TIMEOUT_S = 1800
 RESET_TIMEOUT_S = 600
 

@@ -435,11 +435,13 @@ module logic_tb;
     repeat (count) @(posedge ck1g);
   endtask
 
+  // The error state holds until the host clears START or resets the logic, so a wait for
+  // any other step ends there rather than at the bench's limit.
   task automatic wait_state(input logic [3:0] target, input real limit_ns, output bit reached);
     real deadline;
     deadline = $realtime + limit_ns * 1000.0;
     reached = (state == target);
-    while (!reached && $realtime < deadline) begin
+    while (!reached && $realtime < deadline && !(state == STATE_ERROR && target != STATE_ERROR)) begin
       @(posedge ckref);
       reached = (state == target);
     end
@@ -474,6 +476,8 @@ module logic_tb;
     check(!cal_fail, {label, ": calibration-failure bit low"});
     check(locked, {label, ": locked in data"});
     check(hyst == 2'd2, {label, ": hysteresis back at code 2"});
+    // Every later step of a case runs in data, so a bring-up that missed it ends the case.
+    if (!reached) finish_case();
   endtask
 
   task automatic count_errors(input bit prbs31, input int words, input string label);
