@@ -199,7 +199,7 @@ def hyst_loop(vdd, tags, prefix, centre=None):
 def window_deck(vdd, seed_text, seeds, centre=None):
     tags = ["n"] + [f"s{seed}" for seed in seeds]
     body = sweep_sources(centre) + controls(vdd)
-    body += front_end("n", "nikso_comp", "nikso_gain", "nikso_bias")
+    body += front_end("n", TRIM_ZERO, "nikso_gain", "nikso_bias")
     for seed in seeds:
         body += front_end(f"s{seed}", f"nikso_comp_s{seed}", f"nikso_gain_s{seed}",
                           f"nikso_bias_s{seed}", samplers=False)
@@ -259,7 +259,7 @@ def noise_deck(vdd):
     sources = ("vsp sp 0 dc 0.45 ac 0.5\n"
                "vsn sn 0 dc 0.45 ac -0.5\n")
     return f"""NIKSO front-end noise at code 0
-{sources}{controls(vdd)}{front_end("n", "nikso_comp", "nikso_gain", "nikso_bias")}
+{sources}{controls(vdd)}{front_end("n", TRIM_ZERO, "nikso_gain", "nikso_bias")}
 .options sparse
 .control
 op

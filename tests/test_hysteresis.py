@@ -129,3 +129,16 @@ def test_pad_gain_reads_the_top_of_a_sweep(tmp_path):
     assert hysteresis.pad_gain(tmp_path, "d", "n") == pytest.approx(0.0366 / 0.035)
     with pytest.raises(hysteresis.BenchError):
         hysteresis.pad_gain(tmp_path, "missing", "n")
+
+
+def test_decks_at_trim_code_zero_use_the_merged_comparator():
+    comparators = {}
+    for name, text in (("window", hysteresis.window_deck(0.7, "", [])),
+                       ("noise", hysteresis.noise_deck(0.7)),
+                       ("trim", hysteresis.trim_deck(0.7)),
+                       ("trim_window", hysteresis.trim_window_deck(0.7, 64))):
+        comparators[name] = [line.split()[-1] for line in text.splitlines() if line.startswith("xcomp")]
+    assert comparators == {"window": ["nikso_comp_trim0"], "noise": ["nikso_comp_trim0"],
+                           "trim": ["nikso_comp"], "trim_window": ["nikso_comp"]}
+    seeded = hysteresis.window_deck(0.7, "", [3])
+    assert "xcomps3 " in seeded and " nikso_comp_s3\n" in seeded
