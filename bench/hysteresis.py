@@ -58,6 +58,9 @@ HELD_DEVICES = ["NTAIL", "NINP", "NINN", "NRXA", "NRXB"]
 # stack of all the fins on TRIMC0.
 TRIM_BRANCHES = [[f"NT{bit}{part}" for part in "ABCS"] for bit in range(TRIM_BITS)]
 TRIM_ZERO = "nikso_comp_trim0"
+# The idle line's clocked samplers have every trim bit on VSS, where their trim varactors on XA
+# share all four nets and are one device of their summed fins.
+SAMPLER_ZERO = "nikso_sampler_trim0"
 
 
 class BenchError(RuntimeError):
@@ -84,12 +87,14 @@ def held_sampler(copies):
 
 
 def reduced_cells(netlist_text):
-    """The held samplers of both decks and the comparator at trim code 0, as extra cells."""
+    """The held samplers of both decks and the comparator and samplers at trim code 0, as extra cells."""
     text = "".join(held_cells.input_load(netlist_text, "nikso_sampler", copies, HELD_DEVICES,
                                          held_sampler(copies))
                    for copies in (HELD_WINDOW, HELD_IDLE))
     gates = [tuple(f"TRIMC{bit}" for bit in range(TRIM_BITS))]
-    return text + held_cells.merged_branches(netlist_text, "nikso_comp", TRIM_BRANCHES, gates, TRIM_ZERO)
+    text += held_cells.merged_branches(netlist_text, "nikso_comp", TRIM_BRANCHES, gates, TRIM_ZERO)
+    return text + held_cells.tied_cell(netlist_text, "nikso_sampler", {f"T{bit}": "VSS" for bit in range(6)},
+                                       SAMPLER_ZERO)
 
 
 def front_end(tag, comp, gain, bias, samplers=True):
@@ -338,8 +343,8 @@ vckhold ckhold_src 0 {vdd}
 rckhold ckhold_src ckhold 1k
 
 * SAMPLERS AND THEIR FLOP LOAD
-xsde samppn sampnn ckdb qde qbde 0 0 0 0 0 0 vdd 0 nikso_sampler
-xsdo samppn sampnn ckd qdo qbdo 0 0 0 0 0 0 vdd 0 nikso_sampler
+xsde samppn sampnn ckdb qde qbde 0 0 0 0 0 0 vdd 0 {SAMPLER_ZERO}
+xsdo samppn sampnn ckd qdo qbdo 0 0 0 0 0 0 vdd 0 {SAMPLER_ZERO}
 * both edge samplers held in reset
 xsheld samppn sampnn ckhold qheld qbheld 0 0 0 0 0 0 vdd 0 {held_sampler(HELD_IDLE)}
 """

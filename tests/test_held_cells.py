@@ -107,3 +107,39 @@ def test_gates_must_be_tied_to_merge():
         held_cells.merged_branches(STACKS, "trim", [["NA0", "NS0"], ["NA1"]], GATES, "trim_zero")
     with pytest.raises(held_cells.HeldError):
         held_cells.merged_branches(STACKS, "trim", [["NA0", "NS0"], ["NA1", "NS9"]], GATES, "trim_zero")
+
+
+VARACTORS = """.subckt bank X T0 T1 VDD VSS
+NV0 T0 X T0 VDD pmos_lvt l=21n nfin=2
+NV1 T1 X T1 VDD pmos_lvt l=21n nfin=4
+ND VSS X VSS VDD pmos_lvt l=21n nfin=2
+NN X X VSS VSS nmos_lvt l=21n nfin=3
+CW_X X T1 {0.15f}
+.ends bank
+"""
+
+
+def test_tied_ports_merge_the_devices_that_then_share_their_nets():
+    lines = held_cells.tied_cell(VARACTORS, "bank", {"T0": "VSS", "T1": "VSS"}, "bank_zero").splitlines()
+    assert lines == [".subckt bank_zero X T0 T1 VDD VSS",
+                     "NV0 VSS X VSS VDD pmos_lvt l=21n nfin=8",
+                     "NN X X VSS VSS nmos_lvt l=21n nfin=3",
+                     "CW_X X VSS {0.15f}",
+                     ".ends bank_zero"]
+
+
+def test_a_device_on_another_net_or_model_stays_apart():
+    lines = held_cells.tied_cell(VARACTORS, "bank", {"T0": "VSS"}, "bank_zero").splitlines()
+    assert "NV0 VSS X VSS VDD pmos_lvt l=21n nfin=4" in lines
+    assert "NV1 T1 X T1 VDD pmos_lvt l=21n nfin=4" in lines
+    other = VARACTORS.replace("NV1 T1 X T1 VDD pmos_lvt", "NV1 T1 X T1 VDD pmos_hvt")
+    lines = held_cells.tied_cell(other, "bank", {"T0": "VSS", "T1": "VSS"}, "bank_zero").splitlines()
+    assert "NV0 VSS X VSS VDD pmos_lvt l=21n nfin=4" in lines
+    assert "NV1 VSS X VSS VDD pmos_hvt l=21n nfin=4" in lines
+
+
+def test_tying_an_unknown_port_fails():
+    with pytest.raises(held_cells.HeldError):
+        held_cells.tied_cell(VARACTORS, "bank", {"T7": "VSS"}, "bank_zero")
+    with pytest.raises(held_cells.HeldError):
+        held_cells.tied_cell(VARACTORS, "vault", {"T0": "VSS"}, "bank_zero")

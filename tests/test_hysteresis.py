@@ -57,7 +57,10 @@ def test_reduced_cells_of_the_kit_netlist():
     netlist = deck.netlist(deck.cell_files(["nikso_sampler", "nikso_comp"]))
     text = hysteresis.reduced_cells(netlist)
     cells = mismatch_cells.subcircuits(text)
-    assert sorted(cells) == ["nikso_comp_trim0", "nikso_sampler_held_x2", "nikso_sampler_held_x4"]
+    assert sorted(cells) == ["nikso_comp_trim0", "nikso_sampler_held_x2", "nikso_sampler_held_x4",
+                             "nikso_sampler_trim0"]
+    varactors = [line for line in cells["nikso_sampler_trim0"].splitlines() if line.startswith("NV")]
+    assert varactors == ["NVA0 VSS XA VSS VDD pmos_lvt l=21n nfin=64", "NVB5 VSS XB VSS VDD pmos_lvt l=21n nfin=64"]
     held = [line.split()[0] for line in cells["nikso_sampler_held_x4"].splitlines()[1:-1]]
     assert held == ["NTAIL", "NINP", "NINN", "NRXA", "NRXB", "CW_TAIL", "CW_XA", "CW_XB"]
     assert "NINP XA INP TAIL VDD pmos_lvt l=21n nfin=48" in cells["nikso_sampler_held_x4"]
@@ -79,6 +82,10 @@ def test_idle_count_runs_at_its_step_after_a_finer_start():
     assert corners[:3] == ["0p", "3p", "6p"]
     assert 0 <= float(corners[-1][:-1]) * 1e-12 - hysteresis.IDLE_START < hysteresis.IDLE_START_STEP
     assert "nikso_comp_trim0" in idle
+    clocked = [line.split() for line in idle.splitlines() if line.startswith(("xsde", "xsdo"))]
+    assert [words[-1] for words in clocked] == ["nikso_sampler_trim0"] * 2
+    # the merged varactors hold only where the trim bits and VSS are the same node
+    assert all(words[6:12] == ["0"] * 6 and words[13] == "0" for words in clocked)
 
 
 def test_uniform_ramp_sweeps_the_span_at_the_slow_rate():

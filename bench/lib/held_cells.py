@@ -141,3 +141,31 @@ def merged_branches(netlist_text, name, branches, tied, new_name):
         raise HeldError(f"{name}: branch capacitors without a counterpart on " + ", ".join(
             " ".join(key) for key in merged_caps))
     return "\n".join(lines) + f"\n.ends {new_name}\n"
+
+
+def tied_cell(netlist_text, name, tied, new_name):
+    """The cell as new_name with each port in tied joined inside to its net, and the devices
+    that then share all four nets and the model merged into the first, of their summed fins.
+
+    A BSIM-CMG device of the summed fins behaves as the devices in parallel. The copy keeps
+    every port, so it stands for the cell only where its instance ties those ports alike.
+    """
+    ports, devices, capacitors = cell(netlist_text, name)
+    unknown = [port for port in tied if port not in ports]
+    if unknown:
+        raise HeldError(f"{name} has no port " + ", ".join(unknown))
+    merged = {}
+    order = []
+    for device, nets, model, fins in devices:
+        nets = [tied.get(net, net) for net in nets]
+        key = (tuple(nets), model)
+        if key in merged:
+            merged[key][3] += fins
+        else:
+            merged[key] = [device, nets, model, fins]
+            order.append(key)
+    lines = [f".subckt {new_name} " + " ".join(ports)]
+    lines += [device_line(*merged[key]) for key in order]
+    lines += [capacitor_line(capacitor, [tied.get(net, net) for net in nets], value)
+              for capacitor, nets, value in capacitors]
+    return "\n".join(lines) + f"\n.ends {new_name}\n"
