@@ -231,3 +231,29 @@ command counted 36 failed checks of 178 in 15 cases (438.6 CPU seconds), with no
 compared after lock. Every case that needs lock failed (bring-up 4 each, cal_offsets 4,
 idle_return 8, track_300ppm 5, halfspeed 3, host_300ppm 5, reset_in_lock 3), and the
 calibration and time-out cases passed.
+
+Those failing cases spent most of the fault's run waiting. The sequencer reaches its error
+state at the design's lock time-out, about 35 µs into the case, and holds it until the host
+clears START or resets the logic. The bench still waited for data up to its own 120 µs,
+counted 16,384 words in a state that could not leave error, and ran two cases into the
+200 µs watchdog, so the eight cases that need lock simulated 122 to 200 µs each. A wait for
+a sequencer step now ends when the sequencer sits in its error state, and a case whose
+bring-up did not reach data ends after the bring-up's checks, since every later step of a
+case runs in data. The clean run reaches data in every case and runs every check as before.
+
+Run side by side on this machine with ``signoff sim signoff/nikso.toml logic --corner tt``
+(commit 17af015 before, commit 0776dfc after, the fault's patch applied to a copy of
+each):
+
+==========================  ==============  =============  ==================================
+Run                         Before (CPU s)  After (CPU s)  Figures
+==========================  ==============  =============  ==================================
+clean                       92.2            87.8           0 of 195 failed, 835,464 bits,
+                                                           both runs
+with the fault              291.9           128.8          36 of 178 failed before, 16 of
+                                                           108 after
+==========================  ==============  =============  ==================================
+
+With the fault every case that needs lock now fails two checks (data not reached, not
+locked) and ends at the lock time-out, 34.9 to 35.1 µs, and the calibration and time-out
+cases pass as before.
