@@ -53,9 +53,9 @@ IDLE_SEED = 2026
 HELD_WINDOW = 4
 HELD_IDLE = 2
 HELD_DEVICES = ["NTAIL", "NINP", "NINN", "NRXA", "NRXB"]
-# At trim code 0 every magnitude stack of the comparator trim is switched off, and the stacks
-# are copies of the unit in binary fins on NBIAS and TRIM. Runs at code 0 merge them into one
-# stack of all the fins on TRIMC0.
+# The magnitude stacks of the comparator trim are copies of the unit in binary fins on NBIAS
+# and TRIM. A run at one trim code merges the stacks that the code switches off into one stack
+# of their fins on the gate of the lowest of them (all seven at code 0).
 TRIM_BRANCHES = [[f"NT{bit}{part}" for part in "ABCS"] for bit in range(TRIM_BITS)]
 TRIM_ZERO = "nikso_comp_trim0"
 # The idle line's clocked samplers have every trim bit on VSS, where their trim varactors on XA
@@ -86,13 +86,30 @@ def held_sampler(copies):
     return f"nikso_sampler_held_x{copies}"
 
 
+def off_bits(code):
+    return [bit for bit in range(TRIM_BITS) if not (abs(code) >> bit) & 1]
+
+
+def trim_comparator(code):
+    """The comparator cell of a run at one trim code; the netlist's own if nothing merges."""
+    if len(off_bits(code)) < 2:
+        return "nikso_comp"
+    return TRIM_ZERO if code == 0 else f"nikso_comp_trim{'m' if code < 0 else 'p'}{abs(code)}"
+
+
 def reduced_cells(netlist_text):
-    """The held samplers of both decks and the comparator and samplers at trim code 0, as extra cells."""
+    """The held samplers of both decks, the comparator at the trim codes of the window runs and
+    the samplers at trim code 0, as extra cells."""
     text = "".join(held_cells.input_load(netlist_text, "nikso_sampler", copies, HELD_DEVICES,
                                          held_sampler(copies))
                    for copies in (HELD_WINDOW, HELD_IDLE))
-    gates = [tuple(f"TRIMC{bit}" for bit in range(TRIM_BITS))]
-    text += held_cells.merged_branches(netlist_text, "nikso_comp", TRIM_BRANCHES, gates, TRIM_ZERO)
+    for code in [0] + TRIM_CODES_WINDOW:
+        bits = off_bits(code)
+        if trim_comparator(code) == "nikso_comp":
+            continue
+        gates = [tuple(f"TRIMC{bit}" for bit in bits)]
+        text += held_cells.merged_branches(netlist_text, "nikso_comp", [TRIM_BRANCHES[bit] for bit in bits],
+                                           gates, trim_comparator(code))
     return text + held_cells.tied_cell(netlist_text, "nikso_sampler", {f"T{bit}": "VSS" for bit in range(6)},
                                        SAMPLER_ZERO)
 
@@ -248,7 +265,7 @@ option numdgt=7
 def trim_window_deck(vdd, code, centre=None):
     """Window of the nominal front end at the default code and one trim code."""
     return f"""NIKSO front-end window at trim code {code}
-{sweep_sources(centre)}{controls(vdd, code, DEFAULT_CODE)}{front_end("n", "nikso_comp", "nikso_gain", "nikso_bias")}
+{sweep_sources(centre)}{controls(vdd, code, DEFAULT_CODE)}{front_end("n", trim_comparator(code), "nikso_gain", "nikso_bias")}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -57,8 +57,15 @@ def test_reduced_cells_of_the_kit_netlist():
     netlist = deck.netlist(deck.cell_files(["nikso_sampler", "nikso_comp"]))
     text = hysteresis.reduced_cells(netlist)
     cells = mismatch_cells.subcircuits(text)
-    assert sorted(cells) == ["nikso_comp_trim0", "nikso_sampler_held_x2", "nikso_sampler_held_x4",
-                             "nikso_sampler_trim0"]
+    assert sorted(cells) == ["nikso_comp_trim0", "nikso_comp_trimp64", "nikso_sampler_held_x2",
+                             "nikso_sampler_held_x4", "nikso_sampler_trim0"]
+    code64 = [line for line in cells["nikso_comp_trimp64"].splitlines() if line.startswith("NT")]
+    assert code64[:4] == ["NT0A U0A NBIAS VSS VSS nmos_lvt l=21n nfin=63",
+                          "NT0B U0B NBIAS U0A VSS nmos_lvt l=21n nfin=63",
+                          "NT0C U0C NBIAS U0B VSS nmos_lvt l=21n nfin=63",
+                          "NT0S TRIM TRIMC0 U0C VSS nmos_lvt l=21n nfin=63"]
+    assert code64[7] == "NT6S TRIM TRIMC6 U6C VSS nmos_lvt l=21n nfin=64"
+    assert [line.split()[0] for line in code64[8:]] == ["NT7P", "NT7N"]
     varactors = [line for line in cells["nikso_sampler_trim0"].splitlines() if line.startswith("NV")]
     assert varactors == ["NVA0 VSS XA VSS VDD pmos_lvt l=21n nfin=64", "NVB5 VSS XB VSS VDD pmos_lvt l=21n nfin=64"]
     held = [line.split()[0] for line in cells["nikso_sampler_held_x4"].splitlines()[1:-1]]
@@ -138,7 +145,7 @@ def test_pad_gain_reads_the_top_of_a_sweep(tmp_path):
         hysteresis.pad_gain(tmp_path, "missing", "n")
 
 
-def test_decks_at_trim_code_zero_use_the_merged_comparator():
+def test_decks_at_one_trim_code_use_a_merged_comparator():
     comparators = {}
     for name, text in (("window", hysteresis.window_deck(0.7, "", [])),
                        ("noise", hysteresis.noise_deck(0.7)),
@@ -146,6 +153,15 @@ def test_decks_at_trim_code_zero_use_the_merged_comparator():
                        ("trim_window", hysteresis.trim_window_deck(0.7, 64))):
         comparators[name] = [line.split()[-1] for line in text.splitlines() if line.startswith("xcomp")]
     assert comparators == {"window": ["nikso_comp_trim0"], "noise": ["nikso_comp_trim0"],
-                           "trim": ["nikso_comp"], "trim_window": ["nikso_comp"]}
+                           "trim": ["nikso_comp"], "trim_window": ["nikso_comp_trimp64"]}
     seeded = hysteresis.window_deck(0.7, "", [3])
     assert "xcomps3 " in seeded and " nikso_comp_s3\n" in seeded
+
+
+def test_the_stacks_that_a_trim_code_switches_off():
+    assert hysteresis.off_bits(0) == list(range(7))
+    assert hysteresis.off_bits(64) == [0, 1, 2, 3, 4, 5]
+    assert hysteresis.off_bits(-5) == [1, 3, 4, 5, 6]
+    assert hysteresis.trim_comparator(-5) == "nikso_comp_trimm5"
+    assert hysteresis.trim_comparator(126) == "nikso_comp"
+    assert hysteresis.trim_comparator(127) == "nikso_comp"
