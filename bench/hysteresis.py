@@ -104,14 +104,14 @@ def reduced_cells(netlist_text):
                                          held_sampler(copies))
                    for copies in (HELD_WINDOW, HELD_IDLE))
     for code in [0] + TRIM_CODES_WINDOW:
-        bits = off_bits(code)
         if trim_comparator(code) == "nikso_comp":
             continue
+        bits = off_bits(code)
+        branches = [TRIM_BRANCHES[bit] for bit in bits]
         gates = [tuple(f"TRIMC{bit}" for bit in bits)]
-        text += held_cells.merged_branches(netlist_text, "nikso_comp", [TRIM_BRANCHES[bit] for bit in bits],
-                                           gates, trim_comparator(code))
-    return text + held_cells.tied_cell(netlist_text, "nikso_sampler", {f"T{bit}": "VSS" for bit in range(6)},
-                                       SAMPLER_ZERO)
+        text += held_cells.merged_branches(netlist_text, "nikso_comp", branches, gates, trim_comparator(code))
+    trims = {f"T{bit}": "VSS" for bit in range(6)}
+    return text + held_cells.tied_cell(netlist_text, "nikso_sampler", trims, SAMPLER_ZERO)
 
 
 def front_end(tag, comp, gain, bias, samplers=True):
