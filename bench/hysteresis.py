@@ -340,7 +340,7 @@ rh1 hyst1_src hyst1 1k
     text += f"""
 * START-UP STEP
 * The supply ramp and the bias start need finer steps than the count. Every corner of this
-* source is a breakpoint, so it holds the step to IDLE_START_STEP until the count starts.
+* source is a breakpoint, so it holds the step to {IDLE_START_STEP * 1e12:g} ps until the count starts.
 vguide guide 0 pwl({guide})
 rguide guide 0 1k
 
