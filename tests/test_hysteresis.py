@@ -6,6 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import hysteresis  # noqa: E402
+import deck  # noqa: E402
+import mismatch_cells  # noqa: E402
 
 
 def test_trim_levels_are_sign_and_magnitude():
@@ -43,12 +45,54 @@ def test_missing_cell_fails(tmp_path):
 def test_held_samplers_are_one_scaled_copy():
     text = hysteresis.front_end("n", "nikso_comp", "nikso_gain", "nikso_bias")
     samplers = [line.split()[-1] for line in text.splitlines() if line.startswith("xs")]
-    assert samplers == ["nikso_sampler_x4"]
+    assert samplers == ["nikso_sampler_held_x4"]
     assert "ckhold" in text and "nikso_sampler\n" not in text
     idle = hysteresis.idle_deck(0.7, 1e-9)
     clocked = [line.split()[3] for line in idle.splitlines() if line.startswith("xs")]
     assert clocked == ["ckdb", "ckd", "ckhold"]
-    assert "nikso_sampler_x2" in idle and "cqheld qheld 0 2f" in idle and "cqde qde 0 1f" in idle
+    assert "nikso_sampler_held_x2" in idle and "cqde qde 0 1f" in idle and "cqheld" not in idle
+
+
+def test_reduced_cells_of_the_kit_netlist():
+    netlist = deck.netlist(deck.cell_files(["nikso_sampler", "nikso_comp"]))
+    text = hysteresis.reduced_cells(netlist)
+    cells = mismatch_cells.subcircuits(text)
+    assert sorted(cells) == ["nikso_comp_trim0", "nikso_comp_trimp64", "nikso_sampler_held_x2",
+                             "nikso_sampler_held_x4", "nikso_sampler_trim0"]
+    code64 = [line for line in cells["nikso_comp_trimp64"].splitlines() if line.startswith("NT")]
+    assert code64[:4] == ["NT0A U0A NBIAS VSS VSS nmos_lvt l=21n nfin=63",
+                          "NT0B U0B NBIAS U0A VSS nmos_lvt l=21n nfin=63",
+                          "NT0C U0C NBIAS U0B VSS nmos_lvt l=21n nfin=63",
+                          "NT0S TRIM TRIMC0 U0C VSS nmos_lvt l=21n nfin=63"]
+    assert code64[7] == "NT6S TRIM TRIMC6 U6C VSS nmos_lvt l=21n nfin=64"
+    assert [line.split()[0] for line in code64[8:]] == ["NT7P", "NT7N"]
+    varactors = [line for line in cells["nikso_sampler_trim0"].splitlines() if line.startswith("NV")]
+    assert varactors == ["NVA0 VSS XA VSS VDD pmos_lvt l=21n nfin=64", "NVB5 VSS XB VSS VDD pmos_lvt l=21n nfin=64"]
+    held = [line.split()[0] for line in cells["nikso_sampler_held_x4"].splitlines()[1:-1]]
+    assert held == ["NTAIL", "NINP", "NINN", "NRXA", "NRXB", "CW_TAIL", "CW_XA", "CW_XB"]
+    assert "NINP XA INP TAIL VDD pmos_lvt l=21n nfin=48" in cells["nikso_sampler_held_x4"]
+    comparator = cells["nikso_comp_trim0"]
+    stacks = [line for line in comparator.splitlines() if line.startswith("NT")]
+    assert stacks[:4] == ["NT0A U0A NBIAS VSS VSS nmos_lvt l=21n nfin=127",
+                          "NT0B U0B NBIAS U0A VSS nmos_lvt l=21n nfin=127",
+                          "NT0C U0C NBIAS U0B VSS nmos_lvt l=21n nfin=127",
+                          "NT0S TRIM TRIMC0 U0C VSS nmos_lvt l=21n nfin=127"]
+    assert [line.split()[0] for line in stacks[4:]] == ["NT7P", "NT7N"]
+    assert "CW_U0A U0A VSS {7*(0.15f*wire_scale)}" in comparator
+
+
+def test_idle_count_runs_at_its_step_after_a_finer_start():
+    idle = hysteresis.idle_deck(0.7, 3e-9)
+    assert f"tran {hysteresis.IDLE_PRINT} 3.0000e-09 0 {hysteresis.IDLE_STEP} uic" in idle
+    guide = next(line for line in idle.splitlines() if line.startswith("vguide"))
+    corners = guide[guide.index("(") + 1:-1].split()[::2]
+    assert corners[:3] == ["0p", "3p", "6p"]
+    assert 0 <= float(corners[-1][:-1]) * 1e-12 - hysteresis.IDLE_START < hysteresis.IDLE_START_STEP
+    assert "nikso_comp_trim0" in idle
+    clocked = [line.split() for line in idle.splitlines() if line.startswith(("xsde", "xsdo"))]
+    assert [words[-1] for words in clocked] == ["nikso_sampler_trim0"] * 2
+    # the merged varactors hold only where the trim bits and VSS are the same node
+    assert all(words[6:12] == ["0"] * 6 and words[13] == "0" for words in clocked)
 
 
 def test_uniform_ramp_sweeps_the_span_at_the_slow_rate():
@@ -99,3 +143,25 @@ def test_pad_gain_reads_the_top_of_a_sweep(tmp_path):
     assert hysteresis.pad_gain(tmp_path, "d", "n") == pytest.approx(0.0366 / 0.035)
     with pytest.raises(hysteresis.BenchError):
         hysteresis.pad_gain(tmp_path, "missing", "n")
+
+
+def test_decks_at_one_trim_code_use_a_merged_comparator():
+    comparators = {}
+    for name, text in (("window", hysteresis.window_deck(0.7, "", [])),
+                       ("noise", hysteresis.noise_deck(0.7)),
+                       ("trim", hysteresis.trim_deck(0.7)),
+                       ("trim_window", hysteresis.trim_window_deck(0.7, 64))):
+        comparators[name] = [line.split()[-1] for line in text.splitlines() if line.startswith("xcomp")]
+    assert comparators == {"window": ["nikso_comp_trim0"], "noise": ["nikso_comp_trim0"],
+                           "trim": ["nikso_comp"], "trim_window": ["nikso_comp_trimp64"]}
+    seeded = hysteresis.window_deck(0.7, "", [3])
+    assert "xcomps3 " in seeded and " nikso_comp_s3\n" in seeded
+
+
+def test_the_stacks_that_a_trim_code_switches_off():
+    assert hysteresis.off_bits(0) == list(range(7))
+    assert hysteresis.off_bits(64) == [0, 1, 2, 3, 4, 5]
+    assert hysteresis.off_bits(-5) == [1, 3, 4, 5, 6]
+    assert hysteresis.trim_comparator(-5) == "nikso_comp_trimm5"
+    assert hysteresis.trim_comparator(126) == "nikso_comp"
+    assert hysteresis.trim_comparator(127) == "nikso_comp"
