@@ -40,10 +40,8 @@ xcomp padp padn compp compn hyst0 hyst1 trimc0 trimc1 trimc2 trimc3 trimc4 trimc
 xgain compp compn sampp sampn pbias vddg 0 nikso_gain
 
 * SAMPLERS IN RESET AS ITS LOAD
-xsde sampp sampn ckhold qde qbde 0 0 0 0 0 0 vdd 0 nikso_sampler
-xsee sampp sampn ckhold qee qbee 0 0 0 0 0 0 vdd 0 nikso_sampler
-xsdo sampp sampn ckhold qdo qbdo 0 0 0 0 0 0 vdd 0 nikso_sampler
-xseo sampp sampn ckhold qeo qbeo 0 0 0 0 0 0 vdd 0 nikso_sampler
+* The four samplers sit on the same nets, so one copy of four times the fins stands for them.
+xsamp sampp sampn ckhold q qb 0 0 0 0 0 0 vdd 0 nikso_sampler_x4
 
 * WIRE LOAD
 cwct ct 0 {0.15f*wire_scale}

@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "decks"))
 import deck  # noqa: E402
 import gen_model_pi  # noqa: E402
 import measure  # noqa: E402
+import parallel_cells  # noqa: E402
 import trip  # noqa: E402
 import window  # noqa: E402
 
@@ -35,6 +36,9 @@ NOISE_BAND = (1e6, 100e9)      # the deck's .noise sweep
 WIDEN_TRIM_CODE = 16
 STEP_TRIM_CODE = 64
 STAGE_FLATNESS = 0.25          # end slope of a stage's transfer against its gain, at most
+
+# samplers in reset on the front end's output
+HELD_SAMPLERS = 4
 
 # interpolator
 GUARD = 20e-12                 # less than the delay from a code change to the sampler clocks
@@ -756,6 +760,24 @@ def run_deck(name, folder, header_text, netlist_text, values=None):
     return figures
 
 
+def held_sampler_netlist(netlist_text):
+    """The cells with one sampler of the fins of all four held in reset on the same nets."""
+    try:
+        return netlist_text + "\n" + parallel_cells.scaled_cell(netlist_text, "nikso_sampler",
+                                                                HELD_SAMPLERS)
+    except parallel_cells.ParallelError as exc:
+        raise ParamsError(f"model_frontend.sp: {exc}") from exc
+
+
+def interpolator_netlist(netlist_text, name):
+    """The cells with the run's merged interpolator added."""
+    try:
+        return netlist_text + "\n" + gen_model_pi.merged_cell(netlist_text,
+                                                              gen_model_pi.VARIANTS[name]["codes"])
+    except gen_model_pi.MergeError as exc:
+        raise ParamsError(f"{name}: {exc}") from exc
+
+
 def temperature(header_text):
     match = re.search(r"^\s*\.temp\s+([-+0-9.eE]+)", header_text, re.M | re.I)
     if not match:
@@ -771,7 +793,7 @@ def write_all(folder, corner, header_text, netlist_text, vdd, half=False, comman
         stale.unlink()
     cpu = {}
 
-    figures = run_deck("model_frontend.sp", folder, header_text, netlist_text)
+    figures = run_deck("model_frontend.sp", folder, header_text, held_sampler_netlist(netlist_text))
     cpu["frontend"] = figures["_cpu_seconds"]
     figure(figures, "fe_done")
     params, extra = front_end(folder, figures)
@@ -790,14 +812,16 @@ def write_all(folder, corner, header_text, netlist_text, vdd, half=False, comman
     params.update(found)
     extra.update(more)
 
-    figures = run_deck("model_pi.sp", folder, header_text, netlist_text)
+    figures = run_deck("model_pi.sp", folder, header_text,
+                       interpolator_netlist(netlist_text, "model_pi.sp"))
     cpu["pi"] = figures["_cpu_seconds"]
     table, delay, spread, more = interpolator(folder, "model_pi.sp", vdd)
     params["ck2g_delay_s"] = delay
     extra.update(more)
     extra["ck2g_delay_spread_s"] = spread
     if half:
-        run = run_deck("model_pi_half.sp", folder, header_text, netlist_text)
+        run = run_deck("model_pi_half.sp", folder, header_text,
+                       interpolator_netlist(netlist_text, "model_pi_half.sp"))
         cpu["pi_half"] = run["_cpu_seconds"]
         half_table, _, _, more = interpolator(folder, "model_pi_half.sp", vdd)
         extra.update({f"half_{name}": value for name, value in more.items()})
