@@ -119,3 +119,11 @@ def test_front_end_holds_one_sampler_of_four_times_the_fins():
     assert fins(cell["NTAIL"]) == 96 and fins(cell["NROA"]) == 4
     with pytest.raises(model_params.ParamsError, match="model_frontend.sp"):
         model_params.held_sampler_netlist(netlist.replace("nfin=24", ""))
+
+
+def test_quadrant_switches_carry_over_as_the_cell_has_them():
+    crossed = NETLIST.replace("NSB1 BP S1B TB", "NSB1 BP S1 TB").replace("NSB2 BM S1 TB", "NSB2 BM S1B TB")
+    found = elements(gen_model_pi.merged_cell(crossed, FULL))
+    assert found["NSB1"].split()[1:4] == ["BP", "S1", "TB"]
+    assert found["NSB2"].split()[1:4] == ["BM", "S1B", "TB"]
+    assert elements(gen_model_pi.merged_cell(NETLIST, FULL))["NSB1"].split()[1:4] == ["BP", "S1B", "TB"]

@@ -17,6 +17,7 @@ import deck  # noqa: E402
 import gen_model_pi  # noqa: E402
 import measure  # noqa: E402
 import parallel_cells  # noqa: E402
+import tied_cells  # noqa: E402
 import trip  # noqa: E402
 import window  # noqa: E402
 
@@ -751,6 +752,13 @@ def set_params(text, values):
 
 def run_deck(name, folder, header_text, netlist_text, values=None):
     text = set_params((DECKS / name).read_text(), values or {})
+    # Samplers and clock loads with pins tied to ground or to each other run as copies with
+    # the devices that the ties put in parallel merged, which the deck's nodes do not see.
+    try:
+        text, copies = tied_cells.tie_instances(text, netlist_text)
+    except tied_cells.TieError as exc:
+        raise ParamsError(f"{name}: {exc}") from exc
+    netlist_text += "\n" + copies
     path = Path(folder) / name
     path.write_text(deck.compose(text, header_text, netlist_text))
     try:
