@@ -127,3 +127,12 @@ def test_quadrant_switches_carry_over_as_the_cell_has_them():
     assert found["NSB1"].split()[1:4] == ["BP", "S1", "TB"]
     assert found["NSB2"].split()[1:4] == ["BM", "S1B", "TB"]
     assert elements(gen_model_pi.merged_cell(NETLIST, FULL))["NSB1"].split()[1:4] == ["BP", "S1B", "TB"]
+
+
+def test_a_unit_on_a_quadrant_pin_is_not_taken_for_one_on_its_neighbour():
+    # unit 1 wired to S1 and unit 0 to S0 look alike by number, but are not the same unit
+    odd = NETLIST.replace("NB0 TB W0 X0 VSS", "NB0 TB W0 X0 S0").replace("NB1 TB W1 X1 VSS", "NB1 TB W1 X1 S1")
+    found = elements(gen_model_pi.merged_cell(odd, FULL))
+    assert found["NB0"].split()[1:5] == ["TB", "W0", "X0", "S0"] and fins(found["NB0"]) == 4
+    assert found["NB1"].split()[1:5] == ["TB", "W0", "X1", "S1"] and fins(found["NB1"]) == 4
+    assert fins(found["NB2"]) == 24

@@ -106,12 +106,14 @@ def unit_of(line, pins):
     return units.pop() if units else None
 
 
-def renumbered(line, unit, target):
-    """An element of one unit written as the same element of another unit."""
+def renumbered(line, unit, target, pins):
+    """An element of one unit written as the same element of another unit; pins other than the
+    weight pin keep their names."""
     words = line.split()
     nodes = element_nodes(line)
     name = re.sub(rf"{unit}$", str(target), words[0])
-    moved = [re.sub(rf"^([A-Za-z_]+?){unit}$", rf"\g<1>{target}", node) for node in nodes]
+    moved = [node if node.upper() in pins and node.upper() != f"W{unit}"
+             else re.sub(rf"^([A-Za-z_]+?){unit}$", rf"\g<1>{target}", node) for node in nodes]
     return " ".join([name] + moved + words[1 + len(nodes):])
 
 
@@ -160,7 +162,7 @@ def merged_cell(netlist_text, codes):
         pin = group[0]
         kinds = {}
         for unit in group:
-            form = tuple(sorted(renumbered(line, unit, pin) for line in units[unit]))
+            form = tuple(sorted(renumbered(line, unit, pin, upper) for line in units[unit]))
             if not form:
                 raise MergeError(f"unit {unit} of {CELL} has no elements")
             kinds.setdefault(form, []).append(unit)
@@ -168,7 +170,7 @@ def merged_cell(netlist_text, codes):
             first = members[0]
             for line in sorted(units[first]):
                 # a kind after the group's first keeps its own names, on the group's pin
-                line = renumbered(line, first, pin) if number == 0 else retied(line, first, pin)
+                line = renumbered(line, first, pin, upper) if number == 0 else retied(line, first, pin)
                 body.append(scaled(line, len(members)))
     kept = pins[:4] + [f"W{group[0]}" for group in unit_groups(codes)] + pins[4 + UNITS:]
     return "\n".join([f".subckt {MERGED} " + " ".join(kept)] + body + [f".ends {MERGED}"]) + "\n"
