@@ -210,8 +210,9 @@ vrstb rstb 0 pwl(0 0 {RESET_RELEASE * 1e12:g}p 0 {RESET_RELEASE * 1e12 + 10:g}p 
 {code_sources(codes, dwell)}
 
 * BOTH SLICES AND BUFFERS AS IN THE SLICE
-* {MERGED} is {CELL} with units {", ".join(f"{group[0]} to {group[-1]}" for group in groups)} each
-* on one weight pin, written by gen_model_pi.merged_cell when the deck runs.
+* {MERGED} is {CELL} with units {", ".join(f"{group[0]} to {group[-1]}" for group in groups[:-1])} and {groups[-1][0]} to {groups[-1][-1]}
+* each on one weight pin, written by gen_model_pi.merged_cell when the deck runs. A pin's
+* source resistance and wire load stand for those of all its units.
 xpid ck0 ck180 ck90 ck270 {weights} s0 s1 half pidp pidn nbias vddpi 0 {MERGED}
 xpie ck90 ck270 ck180 ck0 {weights} s0 s1 half piep pien nbias vddpi 0 {MERGED}
 xckd pidp pidn ckd ckdb vddck 0 nikso_clkbuf
