@@ -652,7 +652,8 @@ These levers we measured or estimated and left out:
 
 - A 4 ps largest step in the hysteresis idle run gave no toggle at ff_cold but saved only 3%
   (305 CPU seconds against 313 to 323 on 3 ps), since the clock edges and the noise corners
-  set most of its steps. The idle run keeps 3 ps and stays the bulk of the bench.
+  set most of its steps. The idle run kept 3 ps then. It now counts on 6 ps after a 3 ps
+  start with fewer devices (see "Hysteresis idle run and the logic bench under its fault").
 - The block decks, the Verilator build and the training run in both the model bench and
   the lane bench at each corner, about 330 CPU seconds of the lane's 1,550 to 1,660. Sharing
   them would save about 1,300 CPU seconds, but benches share no results, so each bench
@@ -819,6 +820,129 @@ net for the removal checks of the CK1G registers that it clears, against CK1G ed
 held divider does not make. Commit 9d924a6 bounds that release to the CK2G cycle before the
 first CK1G edge with no removal check, and its flow run had 2 hold buffers after the tree
 instead of 38 and a recovery slack of +68.4 ps at the slow corner after global routing.
+
+Block decks of the model and lane benches
+-----------------------------------------
+
+The model bench and the lane bench both start with the block decks of
+``bench/lib/model_params.py``, which took 592 to 663 CPU seconds a corner in the CI run of
+commit ee4dbd8, and 190 to 316 on this machine beside other runs. The two interpolator
+decks were about 70% of it: each simulates both interpolator slices, their clock
+buffers, the divider and four sampler loads for 10.5 ns on a 2 ps step, about 660 devices.
+
+What we changed:
+
+- The interpolator decks step the code by 8 (16 at half speed), so the unit cells move in
+  blocks of 8 (16) whose weight bits are the same at every code of the run. Each block is
+  driven through one weight pin, with its source resistance and wire load divided and
+  multiplied by the block's size, and its identical units run as one unit of as many fins
+  (``gen_model_pi.merged_cell``). The merged cell is built from the cell netlist when the
+  deck runs, so a patched cell runs as patched, and a unit that differs from its block keeps
+  its own devices on the block's pin. Each slice goes from 210 devices to 42.
+- The front-end deck's four samplers, held in reset on the same nets, run as one sampler of
+  four times the fins.
+- Every sampler and clock-load instance of the block decks whose pins the deck ties to
+  ground or together runs as a copy of its cell with those pins joined and the devices that
+  the ties put in parallel merged (``bench/lib/tied_cells.py``): the six grounded trim
+  devices of a sampler become one, and a clock load on one net becomes one device pair.
+  Node names inside the cells stay, so the decks read the same nodes.
+
+==============================  ==============  ===============  =========================================
+Run                             Before (CPU s)  After (CPU s)    Figures against the run before
+==============================  ==============  ===============  =========================================
+decks with the half-speed       203             98               pi_table.txt and pi_table_half.txt within
+table, tt                                                        0.0001 ps, params.txt the same but
+                                                                 fe_offset_v (0.01 uV) and two figures
+                                                                 in the seventh digit
+decks, ss_hot                   190             91               as at tt
+decks, ss_cold                  222             100              as at tt
+model bench, ss_cold            393             294              trained codes and training trace the
+  decks / jitter run            196 / 144       96 / 143         same, every row figure the same
+model bench under the           242             147              jtol_bit_errors 65,535 over 135,520
+quadrant fault, tt                                               bits before and after
+  decks                         202             106
+model bench, ff_cold            447             269              as at ss_cold, but one of the 32 samples
+  decks / jitter run            279 / 119       99 / 118         of pi_table_half.txt moved 0.025 ps
+==============================  ==============  ===============  =========================================
+
+The runs before are of commit 17af015 and the runs after of commit 937c67f (ff_cold of
+3d0319f, whose decks are the same), on this machine beside other runs. The pairs at tt,
+ss_hot and ss_cold and under the fault ran side by side, since the load alone moved the
+unchanged decks between 192 and 316 CPU seconds over the evening. The decks are
+``bench/lib/model_params.py --corner CORNER --half``, the benches ``signoff sim
+signoff/nikso.toml model --corner CORNER``. At tt and ss_hot the whole model bench, run
+apart, also kept its trained codes, training trace and every row figure. The half-speed
+table at ff_cold moved where ngspice's step grid met a clock-source breakpoint 0.25 ps
+later than before. The unchanged deck with 1e-21 F added on one interpolator output moved
+the same sample by 0.033 ps, so that is the table's own resolution on the 2 ps step.
+
+Under the quadrant fault every model run stops early (the jitter run once the logic's
+error counter saturates, the relock and half-speed runs at the lock time-out), so the
+rerun's time goes to the decks (106 of 147 CPU seconds) and the Verilator build (25).
+
+We measured and left out:
+
+- A shorter power-up lead in the interpolator decks: 2.0 ns in place of 2.5 ns moved the
+  table by 0.61 ps, 1.5 ns by 15 ps.
+- Every 16th code in place of every 8th: the table interpolated from every 16th of the
+  measured codes is up to 2.96 ps from the one from every 8th.
+- Fast ramps in the front end's window sweeps: the trips lie 4 to 10 mV either side of the
+  offset in a sweep of 14 mV either side, so there is little to ramp fast.
+
+Hysteresis idle run and the logic bench under its fault
+-------------------------------------------------------
+
+ngspice's own count on the old idle deck at tt gave 60,837 time points and 213,375
+iterations for 2000 UI, with 92% of the time in the loads of 145 BSIM-CMG devices and no
+rejected point. Each noise and clock corner is a breakpoint, after which the step restarts at
+a tenth of the gap and doubles back to the 3 ps cap, so the cap sets most of the points. The
+idle run now counts on a 6 ps largest step, 40,622 points. The start keeps 3 ps through a
+source whose corners are breakpoints every 3 ps up to the count, since 6 ps stopped in the
+supply ramp at ff_cold and 10 ps stopped at ff_cold just after the start even with it. The
+decisions are read on the same 3 ps grid as before.
+
+The decks also leave out what sits still. A sampler held in reset on CKHOLD loads the data
+nets through its input pair, whose drains its reset devices hold at VSS, so the held samplers
+keep only the pair, the tail and those two reset devices. At one trim code the comparator's
+switched-off magnitude stacks are copies of the unit stack in binary fins and merge into one
+stack of their fins, and in the idle run the clocked samplers' trim varactors, all on VSS,
+are one device of their fins. The idle deck went from 145 to 90 devices.
+
+Every figure that a row judges is the same. The window trips moved by 0.41 µV or less against
+about 14 µV that a sweep moves in one step, which shows in the fourth digit of some trips
+(3.824 to 3.823 and −8.184 to −8.183 mV at tt, 6.871 to 6.870 mV at ff_cold). The output noise moved by 1 or 2 µV of 4,004 and
+3,921, and the smallest sampler input on the idle line by 0.9 mV of 273 with the 6 ps step.
+Every idle decision is the same at every corner.
+
+The logic bench under its planted fault waited for data up to its own 120 µs after the
+sequencer had reached its error state at the design's 35 µs lock time-out, then counted
+16,384 words, and two cases ran into the 200 µs watchdog. A wait now ends in the error state,
+which holds until the host restarts, and a case whose bring-up misses data ends after the
+bring-up's checks. The clean run keeps all 195 checks.
+
+====================================  ==============  =============  ==================================
+Run (side by side on this machine)    Before (CPU s)  After (CPU s)  Figures
+====================================  ==============  =============  ==================================
+hysteresis, tt                        142.3           71.3           rows the same, see above
+  window / trim / idle                14.5 / 8.5 /    6.6 / 6.0 /
+                                      118.9           58.5
+hysteresis, ss_hot                    139.7           63.3           rows the same, see above
+  window / trim / idle                12.2 / 7.5 /    6.1 / 5.1 /
+                                      119.8           52.0
+hysteresis, ff_cold                   140.4           68.5           rows the same, see above
+  window / trim / idle                12.7 / 8.6 /    6.5 / 6.9 /
+                                      118.6           54.3
+logic, clean                          92.2            87.8           0 of 195 failed, 835,464 bits
+logic, phase-detector fault           291.9           128.8          36 of 178 failed before, 16 of
+                                                                     108 after
+====================================  ==============  =============  ==================================
+
+The runs before are commit 17af015 and the runs after commit 6edc2cc (the logic 0776dfc), with
+``signoff sim signoff/nikso.toml BENCH --corner C``, two at a time on a machine loaded to
+about 12 on 8 cores. Left out: the noise as a B source without breakpoints took another 20%
+of the idle run's points but cuts the noise corners inside a step, which lowers the noise.
+Cheaper Verilator builds of the logic bench (-Os, -O1, or -O2 on the fast code only) saved 7
+to 14 CPU seconds of the 37-second build and lost as much or more in the cases.
 
 CI cost history
 ---------------

@@ -170,7 +170,8 @@ data during calibration, four step time-outs, idle entry and return, 300 ppm tra
 half-speed retraining, host access at 300 ppm and a reset during lock. In the CI run of
 commit ee4dbd8 it gave 0 failed checks of 195 over 15 cases and no unknown output bit in
 the Icarus reset test, in 236 CPU seconds (`doc/logic_bench.rst`). The
-planted fault that swaps the phase detector's vote masks fails 36 checks.
+planted fault that swaps the phase detector's vote masks fails 16
+checks, and each case that needs lock ends at the design's lock time-out.
 
 ## Running it
 
