@@ -40,7 +40,6 @@ CONTROL_EDGE = PERIOD / 4 - EDGE   # a control change fills the gap between two 
 # A decision near the trip point takes longer than the 26 ps of a clear one at ss_cold; read
 # at 0.3 periods, the ss_hot trips of a rising and a falling ramp differed by up to 3 mV.
 READ_DELAY = 0.5 * PERIOD
-WALK_CHUNK = 16               # centring steps simulated between two reads
 START_WAIT = 4 * PERIOD       # samplers settle after the operating point
 HYSTERESIS_WAIT = 6 * PERIOD  # code 2 regenerates before the walk starts
 RAMP_PERIODS = 14
@@ -51,6 +50,10 @@ DC_SPAN = 40e-3               # pad sweep for the code-0 crossing, past the full
 DC_STEP = 1e-3
 WINDOW_SPAN = 16e-3           # pad sweep for the code-2 trip points
 WINDOW_STEP = 0.2e-3
+WINDOW_COARSE = 10            # grid steps in one step of a sweep's first, coarse pass
+FOLD_SPAN = 64e-3             # past the widest window at any trim, so each fold sweep starts in one state
+FOLD_TAIL = 8e-3              # beyond the idle level, where a fold sweep ends
+FOLD_NEAR = 4e-3              # either side of the idle level, for a probe near a fold
 
 
 class OffsetError(RuntimeError):
@@ -150,9 +153,11 @@ def bench_text(trimmed, vdd):
     lines += ["",
               "* IDLE LINE",
               "* The far end drives no current, so its 100 ohm source termination holds the pads",
-              "* at common mode. VU sets a differential level for the sweeps and the ramp.",
+              "* at common mode. VU sets a differential level for the sweeps and the ramp. VHOLD is zero",
+              "* but while a DC sweep's fine pass starts, when it holds the line at the sweep's start.",
               f"VCM cm 0 {CM}",
-              "VU up cm DC 0 AC 1 PWL(0 0)",
+              "VU upu cm DC 0 AC 1 PWL(0 0)",
+              "VHOLD up upu DC 0",
               "EUN un cm up cm -1",
               "RFP up padp 50",
               "RFN un padn 50",
@@ -189,6 +194,11 @@ def bench_text(trimmed, vdd):
               "* thermal and internal nodes of the trim varactors are otherwise singular.",
               ".options method=gear rshunt=1e10", ".end", ""]
     return "\n".join(lines)
+
+
+def same_solution(value, reference):
+    """Whether two DC solutions of one output agree within the solver's tolerances."""
+    return (value > 0) == (reference > 0) and abs(value - reference) <= 1e-4 + 0.02 * abs(reference)
 
 
 def firing(index):
@@ -307,16 +317,71 @@ class Bench:
             self.spice.command(*lines[start:start + 50])
 
     # analyses
-    def sweep(self, start, stop, step, name):
-        """DC sweep of the line level, returning pad, comparator and sampler-input differentials."""
+    def sweep(self, start, stop, step, name, hold=0.0):
+        """DC sweep of the line level, returning pad, comparator and sampler-input differentials.
+
+        With hold, the sweep runs first with the line moved by hold and then again at the
+        level given, and only the second pass is returned. The second pass begins from the
+        first pass's last solution rather than from a new operating point, so a window keeps
+        the state that the line had at the moved level.
+        """
         path = self.folder / f"{name}.txt"
         if path.exists():
             path.unlink()
-        self.spice.command(f"dc vu {start:.6e} {stop:.6e} {step:.6e}",
+        nested = f" vhold {hold:.6e} 0 {-hold:.6e}" if hold else ""
+        self.spice.command(f"dc vu {start:.6e} {stop:.6e} {step:.6e}{nested}",
                            f"wrdata {path.name} v(padp,padn) v(compp,compn) v(sampp,sampn)",
                            "destroy all")
         table = trip.read_columns(path, 4)
+        if hold:
+            if table.shape[0] % 2:
+                raise OffsetError(f"{name}: a held sweep gave {table.shape[0]} points, not two passes")
+            table = table[table.shape[0] // 2:]
         return table[:, 1], table[:, 2], table[:, 3]
+
+    def grid_sweep(self, start, stop, step, coarse, name, column, near=None):
+        """A DC sweep on the grid start + n step, run coarse first and then fine where the output turns.
+
+        Returns the pad differential and the watched output (1 comparator, 2 sampler inputs) at
+        the coarse points, with the fine points in place of the coarse interval where the output
+        first changes sign. With near given, that interval is refined only if it lies within a
+        coarse step of the level near. The fine pass is held at the sweep's start first, so it
+        enters the interval in the state the coarse pass had there. It is kept only if it
+        begins on the coarse pass's solution and turns within the interval; otherwise the whole
+        sweep runs on the fine grid.
+        """
+        count = round((stop - start) / step)
+        if count <= 0 or count % coarse or abs(start + count * step - stop) > abs(step) * 1e-6:
+            raise OffsetError(f"sweep {start}..{stop} is not a whole number of coarse steps of {step}")
+        # A jump between the window's states can stop the solver on a coarse step, where the
+        # fine grid passes; the whole sweep then runs on the fine grid.
+        try:
+            columns = self.sweep(start, stop, step * coarse, name)
+        except session.SessionError:
+            columns = self.sweep(start, stop, step, f"{name}_full")
+            return columns[0], columns[column]
+        pad, output = columns[0], columns[column]
+        if pad.size != count // coarse + 1:
+            raise OffsetError(f"{name}: coarse sweep gave {pad.size} points, expected {count // coarse + 1}")
+        turns = np.flatnonzero((output[1:] > 0) != (output[:-1] > 0))
+        if turns.size == 0:
+            return pad, output
+        index = int(turns[0])
+        if near is not None and min(abs(pad[index] - near), abs(pad[index + 1] - near)) > abs(pad[1] - pad[0]):
+            return pad, output
+        begin = start + index * coarse * step
+        try:
+            fine = self.sweep(begin, begin + coarse * step, step, f"{name}_fine", hold=start - begin)
+        except session.SessionError:
+            fine = None
+        if fine is not None:
+            fine_pad, fine_output = fine[0], fine[column]
+            if (fine_pad.size == coarse + 1 and same_solution(fine_output[0], output[index])
+                    and np.any((fine_output > 0) != (fine_output[0] > 0))):
+                return (np.concatenate((pad[:index], fine_pad, pad[index + 2:])),
+                        np.concatenate((output[:index], fine_output, output[index + 2:])))
+        columns = self.sweep(start, stop, step, f"{name}_full")
+        return columns[0], columns[column]
 
     def noise(self):
         """Front-end noise at the sampler inputs, integrated from 1 MHz to 100 GHz."""
@@ -508,8 +573,7 @@ class Seed:
             points += plan["points"]
         bench.ramp(points)
         ramp_end = ramps[-1]["end"]
-        walk_limit = 2 * (2 * calibration.COMPARATOR_LIMIT + 2) * PERIOD
-        stop = ramp_end + HYSTERESIS_WAIT + walk_limit + 10 * PERIOD
+        stop = ramp_end + HYSTERESIS_WAIT + 10 * PERIOD
         bench.start(stop, first)
 
         # STEP 1: comparator, then samplers, at code 0
@@ -575,18 +639,82 @@ class Seed:
                     row[f"trip_{name}_code{code}_mv"] = level * 1e3
             bench.samplers(trims)
 
-        # STEP 2: centre the window at code 2
+        # STEP 2: the state at code 2 sets the walk's direction
         if not bench.trimmed:
             return None
         bench.hysteresis(2)
         bench.advance(bench.now + HYSTERESIS_WAIT)
-        walk = Walk(self, WALK_CHUNK)
-        middle, first_flip, second_flip, limited = calibration.centre_window(comparator, walk)
-        row["walk_flips"] = f"{first_flip}/{second_flip}"
-        row["walk_steps"] = walk.decisions
+        state = bool(self.walk([comparator])[0])
+        row["centre_start_state"] = int(state)
+        return comparator, state
+
+    # STEP 2: CENTRING AT CODE 2
+    # The logic steps the trim one code a decision and waits five words after each step, so
+    # near a fold of the window the comparator has several nanoseconds to flip. Here a flip at
+    # the first code past a fold took 1.0 to 4.9 ns (tt seed 1, ss_hot seed 15), and the time
+    # grows without bound as the fold nears a code, so no short transient settle finds the
+    # logic's code. Each probe is therefore a DC sweep of the line from outside the window to
+    # the idle level at one trim: the comparator comes from the side the walk comes from, and
+    # settles fully.
+    def centre(self, start, state):
+        bench = self.bench
+        row = self.row
+        bench.finish()
+        sweeps = []
+        levels = {True: [], False: []}
+
+        def probe(value, falling):
+            self.comparator(value)
+            name = f"fold_{'down' if falling else 'up'}_seed{self.index:02d}"
+            sign = 1 if falling else -1
+            if levels[falling]:
+                # near the fold only the line around the idle level is swept, held first
+                # outside the window, and a start in the other state means the trip lies beyond
+                pad, _, out = bench.sweep(sign * FOLD_NEAR, -sign * FOLD_NEAR, -sign * WINDOW_STEP, name,
+                                          hold=sign * (FOLD_SPAN - FOLD_NEAR))
+            else:
+                pad, out = bench.grid_sweep(sign * FOLD_SPAN, -sign * FOLD_TAIL, -sign * WINDOW_STEP,
+                                            WINDOW_COARSE, name, 1, near=0.0)
+                if (out[0] > 0) != falling:
+                    raise OffsetError(f"seed {self.index}: the fold sweep at trim {value} starts in the wrong state")
+            sweeps.append(value)
+            idle = int(np.argmin(np.abs(pad)))
+            if abs(pad[idle]) > WINDOW_STEP / 100:
+                raise OffsetError(f"seed {self.index}: the fold sweep has no point at the idle level")
+            holds = (out[idle] > 0) != falling
+            turns = np.flatnonzero((out[1:] > 0) != (out[:-1] > 0))
+            if (out[0] > 0) != falling:
+                return holds, value + pad[0] / slope(falling)
+            if not turns.size:
+                return holds, value + pad[-1] / slope(falling)
+            level = (pad[turns[0]] + pad[turns[0] + 1]) / 2
+            levels[falling].append((value, level))
+            return holds, value + level / slope(falling)
+
+        def slope(falling):
+            """Trip shift at the pad a code, between the two probes of this fold farthest apart,
+            or else of the other fold, else the code-0 step.
+
+            At code 2 the trim also widens the window, so a trip moves by less than the code-0
+            step, and the measured slope is kept within half and twice that step.
+            """
+            step = row["comparator_step_mv"] * 1e-3
+            for seen in (levels[falling], levels[not falling]):
+                if len(seen) >= 2:
+                    low, high = min(seen), max(seen)
+                    if high[0] - low[0] >= 4:
+                        measured = (low[1] - high[1]) / (high[0] - low[0])
+                        return min(max(measured, step / 2), step * 2)
+            return step
+
+        middle, first, second, limited = calibration.centre_from_folds(
+            start, state, lambda value: probe(value, True), lambda value: probe(value, False))
+        row["walk_flips"] = f"{first}/{second}"
+        row["fold_sweeps"] = len(sweeps)
         if limited:
             self.fail("centring walk reached the end of the trim range")
-            return comparator
+            return start
+        row["walk_steps"] = calibration.walk_decisions(start, first, second)
         row["operating_trim"] = middle
         return middle
 
@@ -605,33 +733,6 @@ class Seed:
         self.row["window_mv"] = (upper - lower) * 1e3
         self.row["centre_mv"] = (upper + lower) / 2 * 1e3
         self.row["idle_margin_mv"] = trip.idle_margin(upper, lower) * 1e3
-
-
-class Walk:
-    """The centring walk's decisions, simulated ahead in chunks along the walk's direction.
-
-    A chunk goes on past a flip, which only drives the comparator deeper into its new state,
-    so the decisions up to the flip are those of a walk that stops there. A request off the
-    chunk's path drops the rest of the chunk and starts a new one from the present time.
-    """
-
-    def __init__(self, seed, chunk):
-        self.seed = seed
-        self.chunk = chunk
-        self.ahead = []
-        self.last = None
-        self.decisions = 0
-
-    def __call__(self, value):
-        self.decisions += 1
-        if not (self.ahead and self.ahead[0][0] == value):
-            step = 0 if self.last is None else value - self.last
-            values = [value]
-            while step and len(values) < self.chunk and abs(values[-1] + step) <= calibration.COMPARATOR_LIMIT:
-                values.append(values[-1] + step)
-            self.ahead = list(zip(values, self.seed.walk(values)))
-        self.last = value
-        return bool(self.ahead.pop(0)[1])
 
 
 # BENCH
@@ -666,7 +767,7 @@ def run(folder, header_text, netlist_text, vdd, seeds):
                         figures["check_steps"] = check_steps
                 seed.m = check_steps
                 try:
-                    operating = seed.calibrate(gain)
+                    centring = seed.calibrate(gain)
                 except session.SessionError as exc:
                     if "Timestep too small" not in str(exc) or step == FINE_TSTEP:
                         raise
@@ -676,6 +777,7 @@ def run(folder, header_text, netlist_text, vdd, seeds):
                     continue
                 break
             seed.row["tstep_ps"] = bench.step * 1e12
+            operating = seed.centre(*centring) if centring else None
             seed.window(operating)
             seed.row["failures"] = "; ".join(seed.failures)
             failures += len(seed.failures)

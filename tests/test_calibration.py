@@ -117,3 +117,73 @@ def test_centre_window_limit_is_reported():
     walk = Hysteresis(200, -14, False)
     middle, up, down, limited = calibration.centre_window(0, walk)
     assert limited and middle is None
+
+
+# SEARCHES FOR THE FOLDS
+
+def folds(upper, lower, error=0.0, log=None):
+    """Probes of the two folds of Hysteresis(upper, lower), with estimates off by error codes."""
+    def falls(value):
+        if log is not None:
+            log.append(value)
+        return value < lower, lower - 0.5 + error
+
+    def rises(value):
+        if log is not None:
+            log.append(value)
+        return value > upper, upper + 0.5 - error
+    return falls, rises
+
+
+@pytest.mark.parametrize("error", [0.0, 0.4, -7.0, 30.0])
+@pytest.mark.parametrize("state", [False, True])
+@pytest.mark.parametrize("upper, lower, start", [(10, -14, 0), (30, 6, 20), (54, -63, -3), (-2, -40, 5),
+                                                 (3, -1, 2), (126, -126, 0)])
+def test_centre_from_folds_ends_where_the_walk_ends(upper, lower, start, state, error):
+    walk = calibration.centre_window(start, Hysteresis(upper, lower, state))
+    seen = Hysteresis(upper, lower, state)(start)        # the state the walk starts from
+    falls, rises = folds(upper, lower, error)
+    assert calibration.centre_from_folds(start, seen, falls, rises) == walk
+
+
+@pytest.mark.parametrize("upper, lower, start, state", [(200, -14, 0, False), (10, -200, 0, True),
+                                                        (10, -200, 0, False), (130, -14, 120, False),
+                                                        (10, -130, -127, True)])
+def test_centre_from_folds_reports_the_limit_as_the_walk_does(upper, lower, start, state):
+    walk = calibration.centre_window(start, Hysteresis(upper, lower, state))
+    assert walk[3]
+    falls, rises = folds(upper, lower)
+    seen = Hysteresis(upper, lower, state)(start)
+    assert calibration.centre_from_folds(start, seen, falls, rises) == walk
+
+
+def test_folds_take_few_probes_on_a_good_estimate():
+    log = []
+    falls, rises = folds(54, -63, 0.4, log)
+    middle, first, second, limited = calibration.centre_from_folds(-3, False, falls, rises)
+    assert (middle, first, second, limited) == (-5, 55, -64, False)
+    assert len(log) <= 6
+    assert calibration.walk_decisions(-3, first, second) == 1 + 58 + 119
+
+
+def test_last_holding_bisects_on_a_wrong_estimate():
+    probed = []
+
+    def probe(value):
+        probed.append(value)
+        return value <= 17, -100.0
+    value, values = calibration.last_holding(probe, -127, 127, 0)
+    assert value == 17 and values == probed
+    assert len(probed) <= 6 + 9
+
+
+def test_last_holding_none_and_all():
+    assert calibration.last_holding(lambda value: (False, value - 3.0), -5, 5, 0)[0] == -6
+    assert calibration.last_holding(lambda value: (True, value + 3.0), -5, 5, 0)[0] == 5
+
+
+def test_last_holding_refuses():
+    with pytest.raises(calibration.CalibrationError):
+        calibration.last_holding(lambda value: (True, 0.0), 5, 4, 5)
+    with pytest.raises(calibration.CalibrationError):
+        calibration.last_holding(lambda value: (True, float("nan")), -5, 5, 0)

@@ -130,44 +130,101 @@ def test_sampler_range_refuses_a_trim_that_moves_the_wrong_way():
         offset.sampler_range(table)
 
 
-class Comparator:
-    """A window comparator state that the walk's chunks drive value by value."""
+class Window:
+    """DC sweeps of a comparator with a window from lower to upper, continued point to point.
 
-    def __init__(self, upper, lower, state=False):
-        self.upper, self.lower, self.state = upper, lower, state
-        self.chunks = []
+    A sweep starts from its operating point, which inside the window takes the state given,
+    and then holds its state until the input leaves the window. A held sweep runs first with
+    the line moved by hold and continues from there.
+    """
 
-    def walk(self, values):
-        self.chunks.append(list(values))
-        states = []
-        for value in values:
-            if not self.state and value > self.upper:
-                self.state = True
-            elif self.state and value < self.lower:
-                self.state = False
-            states.append(int(self.state))
-        return states
+    def __init__(self, lower, upper, start_state=False, gain=1.0):
+        self.lower, self.upper, self.start_state, self.gain = lower, upper, start_state, gain
+        self.sweeps = []
+
+    def sweep(self, start, stop, step, name, hold=0.0):
+        count = round((stop - start) / step)
+        pad = np.array([start + index * step for index in range(count + 1)])
+        self.sweeps.append((start, stop, step, hold))
+        if self.lower == self.upper:
+            output = self.gain * (pad - self.lower)
+            return pad, output, output
+        state = None
+        for moved in ([pad + hold, pad] if hold else [pad]):
+            output = []
+            for level in moved:
+                if state is None:
+                    state = level > self.upper or (level >= self.lower and self.start_state)
+                elif level > self.upper:
+                    state = True
+                elif level < self.lower:
+                    state = False
+                output.append(0.3 if state else -0.3)
+        output = np.array(output)
+        return pad, output, output
 
 
-@pytest.mark.parametrize("chunk", [1, 5, 16])
-def test_walk_in_chunks_gives_the_stepwise_result(chunk):
-    comparator = Comparator(30, -14)
-    walk = offset.Walk(comparator, chunk)
-    middle, up, down, limited = offset.calibration.centre_window(3, walk)
-    assert (middle, up, down, limited) == (8, 31, -15, False)
-    assert walk.decisions == 1 + 28 + 46
-    # every chunk runs along the walk's direction
-    for values in comparator.chunks:
-        steps = {b - a for a, b in zip(values, values[1:])}
-        assert steps <= {1} or steps <= {-1}
+def test_grid_sweep_linear_matches_the_full_sweep():
+    window = Window(3.3e-3, 3.3e-3, gain=20.0)
+    pad, output = offset.Bench.grid_sweep(window, -40e-3, 40e-3, 1e-3, 8, "dc", 2)
+    assert offset.trip.zero_crossing(pad, output)[0] == pytest.approx(3.3e-3)
+    assert [sweep[2] for sweep in window.sweeps] == [pytest.approx(8e-3), pytest.approx(1e-3)]
+    assert window.sweeps[1][:2] == (pytest.approx(0.0), pytest.approx(8e-3))
+    assert window.sweeps[1][3] == pytest.approx(-40e-3)
+    full = window.sweep(-40e-3, 40e-3, 1e-3, "full")
+    assert offset.trip.zero_crossing(full[0], full[2]) == offset.trip.zero_crossing(pad, output)
 
 
-def test_walk_chunks_stop_at_the_trim_range():
-    comparator = Comparator(200, -14)
-    walk = offset.Walk(comparator, 16)
-    middle, _, _, limited = offset.calibration.centre_window(120, walk)
-    assert limited and middle is None
-    assert max(max(values) for values in comparator.chunks) == offset.calibration.COMPARATOR_LIMIT
+@pytest.mark.parametrize("start_state", [False, True])
+def test_grid_sweep_window_on_the_fine_grid(start_state):
+    window = Window(-5.1e-3, 7.3e-3, start_state)
+    rising = offset.Bench.grid_sweep(window, -16e-3, 16e-3, 0.2e-3, 10, "up", 1)
+    falling = offset.Bench.grid_sweep(window, 16e-3, -16e-3, -0.2e-3, 10, "down", 1)
+    upper, lower = offset.trip.window(rising[0], rising[1], falling[0], falling[1])
+    assert upper == pytest.approx(7.3e-3)
+    assert lower == pytest.approx(-5.1e-3)
+    # each fine pass is held at its sweep's start, whatever state the window would take inside
+    assert [value for sweep in window.sweeps for value in sweep[2:]] == pytest.approx(
+        [2e-3, 0.0, 0.2e-3, -22e-3, -2e-3, 0.0, -0.2e-3, 20e-3])
+    assert rising[0].size == 17 + 9 and np.all(np.diff(rising[0]) > 0)
+
+
+def test_grid_sweep_falls_back_to_the_whole_fine_sweep():
+    window = Window(-5.1e-3, 7.3e-3)
+    original = window.sweep
+
+    def unheld(start, stop, step, name, hold=0.0):
+        return original(start, stop, step, name)
+    window.sweep = unheld
+    falling = offset.Bench.grid_sweep(window, 16e-3, -16e-3, -0.2e-3, 10, "down", 1)
+    assert offset.trip.jump(*falling)[0] == pytest.approx(-5.1e-3)
+    assert falling[0].size == 161
+
+
+def test_grid_sweep_refines_only_near_a_level():
+    window = Window(-5.1e-3, 7.3e-3)
+    pad, output = offset.Bench.grid_sweep(window, 64e-3, -8e-3, -0.2e-3, 10, "fold", 1, near=0.0)
+    assert len(window.sweeps) == 1 and pad.size == 37
+    window = Window(-0.3e-3, 12e-3)
+    pad, output = offset.Bench.grid_sweep(window, 64e-3, -8e-3, -0.2e-3, 10, "fold", 1, near=0.0)
+    assert len(window.sweeps) == 2 and output[np.argmin(np.abs(pad))] > 0
+
+
+def test_grid_sweep_refuses_a_span_off_the_coarse_grid():
+    with pytest.raises(offset.OffsetError):
+        offset.Bench.grid_sweep(Window(0, 1e-3), -16e-3, 15e-3, 0.2e-3, 10, "up", 1)
+
+
+def test_grid_sweep_without_a_turn_keeps_the_coarse_pass():
+    window = Window(-40e-3, 40e-3)
+    pad, output = offset.Bench.grid_sweep(window, -16e-3, 16e-3, 0.2e-3, 10, "up", 1)
+    assert len(window.sweeps) == 1 and pad.size == 17 and not np.any(output > 0)
+
+
+def test_same_solution():
+    assert offset.same_solution(0.3001, 0.3)
+    assert not offset.same_solution(-0.3, 0.3)
+    assert not offset.same_solution(0.02, 0.3)
 
 
 def test_comparator_check_after_the_sampler_trims():

@@ -115,3 +115,72 @@ def centre_window(start, decide, low=-COMPARATOR_LIMIT, high=COMPARATOR_LIMIT):
             second = value
             break
     return (first + second) // 2, first, second, False
+
+
+def last_holding(probe, low, high, guess):
+    """Largest value in low..high at which probe holds, for a probe that holds up to a point.
+
+    probe(value) returns whether it holds and an estimate of the boundary in trim units. Each
+    probe goes to the value just past the estimate on the side still open, so a good estimate
+    ends the search in two probes, and a poor one still narrows the bracket by one a probe.
+    After six probes the search bisects. Returns the value, or low - 1 when none holds, and
+    the values probed.
+    """
+    if low > high:
+        raise CalibrationError(f"empty range {low}..{high}")
+    below, above = low - 1, high + 1
+    candidate, probed = guess, []
+    while above - below > 1:
+        if len(probed) >= 6:
+            candidate = (below + above) // 2
+        value = min(max(candidate, below + 1), above - 1)
+        holds, estimate = probe(value)
+        probed.append(value)
+        if holds:
+            below = value
+        else:
+            above = value
+        if not math.isfinite(estimate):
+            raise CalibrationError(f"probe at {value} gave the estimate {estimate!r}")
+        candidate = math.floor(estimate) + (1 if holds else 0)
+    return below, probed
+
+
+def centre_from_folds(start, state, falls, rises, low=-COMPARATOR_LIMIT, high=COMPARATOR_LIMIT):
+    """The centring walk's result from the two folds of the window, found by searches.
+
+    falls(value) and rises(value) are probes for last_holding: falls holds where a state of 1
+    falls to 0, which is at and below a fold, and rises holds where a state of 0 rises to 1,
+    which is at and above the other fold (so rises takes the value negated). The result is
+    the walk's: the midpoint of the two trims where a flip is first seen, the two trims,
+    whether the walk reaches a limit, and the decisions the walk takes one step each.
+    """
+    # each search begins at the trim nearest the start, inside the window, so that its first
+    # estimate spans half the window rather than all of it
+    def fall_fold(top):
+        value, _ = last_holding(falls, low, top, min(start, top))
+        return value if value >= low else None
+
+    def rise_fold(bottom):
+        value, _ = last_holding(lambda negated: negate(rises(-negated)), -high, -bottom, -max(start, bottom))
+        return -value if -value <= high else None
+
+    if state:
+        first = fall_fold(start - 1) if start - 1 >= low else None
+        second = rise_fold(first + 1) if first is not None and first + 1 <= high else None
+    else:
+        first = rise_fold(start + 1) if start + 1 <= high else None
+        second = fall_fold(first - 1) if first is not None and first - 1 >= low else None
+    if first is None or second is None:
+        return None, first, None, True
+    return (first + second) // 2, first, second, False
+
+
+def walk_decisions(start, first, second):
+    """Decisions of the logic's walk: the start, each step out and each step back."""
+    return 1 + abs(first - start) + abs(second - first)
+
+
+def negate(result):
+    holds, estimate = result
+    return holds, -estimate
