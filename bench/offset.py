@@ -51,7 +51,7 @@ DC_STEP = 1e-3
 WINDOW_SPAN = 16e-3           # pad sweep for the code-2 trip points
 WINDOW_STEP = 0.2e-3
 WINDOW_COARSE = 10            # grid steps in one step of a sweep's first, coarse pass
-FOLD_SPAN = 64e-3             # past the widest window at any trim, so each fold sweep starts in one state
+FOLD_SPANS = (64e-3, 56e-3, 48e-3)   # past the widest window at any trim, so a fold sweep starts in one state
 FOLD_TAIL = 8e-3              # beyond the idle level, where a fold sweep ends
 FOLD_NEAR = 4e-3              # either side of the idle level, for a probe near a fold
 
@@ -667,16 +667,25 @@ class Seed:
             self.comparator(value)
             name = f"fold_{'down' if falling else 'up'}_seed{self.index:02d}"
             sign = 1 if falling else -1
-            if levels[falling]:
-                # near the fold only the line around the idle level is swept, held first
-                # outside the window, and a start in the other state means the trip lies beyond
-                pad, _, out = bench.sweep(sign * FOLD_NEAR, -sign * FOLD_NEAR, -sign * WINDOW_STEP, name,
-                                          hold=sign * (FOLD_SPAN - FOLD_NEAR))
-            else:
-                pad, out = bench.grid_sweep(sign * FOLD_SPAN, -sign * FOLD_TAIL, -sign * WINDOW_STEP,
-                                            WINDOW_COARSE, name, 1, near=0.0)
-                if (out[0] > 0) != falling:
-                    raise OffsetError(f"seed {self.index}: the fold sweep at trim {value} starts in the wrong state")
+            # The operating point at the start of a sweep now and then fails at ff_cold ("trouble
+            # with node iref"); the next start level, still outside the window, converges.
+            for number, span in enumerate(FOLD_SPANS):
+                try:
+                    if levels[falling]:
+                        # near the fold only the line around the idle level is swept, held first
+                        # outside the window; a start in the other state means the trip lies beyond
+                        pad, _, out = bench.sweep(sign * FOLD_NEAR, -sign * FOLD_NEAR, -sign * WINDOW_STEP, name,
+                                                  hold=sign * (span - FOLD_NEAR))
+                    else:
+                        pad, out = bench.grid_sweep(sign * span, -sign * FOLD_TAIL, -sign * WINDOW_STEP,
+                                                    WINDOW_COARSE, name, 1, near=0.0)
+                        if (out[0] > 0) != falling:
+                            raise OffsetError(f"seed {self.index}: the fold sweep at trim {value} "
+                                              "starts in the wrong state")
+                    break
+                except session.SessionError:
+                    if number == len(FOLD_SPANS) - 1:
+                        raise
             sweeps.append(value)
             idle = int(np.argmin(np.abs(pad)))
             if abs(pad[idle]) > WINDOW_STEP / 100:

@@ -284,6 +284,17 @@ trip point is the input at its firing between its last 0 and its first 1, agains
 input on the idle line. The code-2 window after the centring comes from DC sweeps of the
 pad voltage in both directions.
 
+For step 2 the transient gives only the samplers' state at code 2 with the code-0 trim,
+which sets the walk's direction. The two codes where the walk would first see a flip are
+then found by a search of a few probes, each a DC sweep of the line at one trim that comes
+from outside the window to the idle level, as the walk comes to that trim from the side it
+started on. A DC sweep lets the comparator settle fully. Near a fold of the window it flips
+slowly: one code past a fold it took 1.0 to 4.9 ns in a transient (tt seed 1, ss_hot seed
+15), and the time grows without bound as the fold nears a code. The logic waits five words
+after each step, so it sees such a flip, while a walk of one code every quarter period, as
+the bench ran before, ended six to seven codes past each fold. Held at each code for 5 ns,
+the transient found the same codes as the DC probes on both seeds (54 and −63, −30 and 23).
+
 The offset bench gave these figures over 20 seeds in the CI run of commit 24dca01
 (``signoff run``, with the doubled wire loads as signoff's rerun at tt). Residuals are at
 the sampler inputs, known to within 1.9 mV (half the ramp's step between two decisions), and
