@@ -321,23 +321,31 @@ class Bench:
         """DC sweep of the line level, returning pad, comparator and sampler-input differentials.
 
         With hold, the sweep runs first with the line moved by hold and then again at the
-        level given, and only the second pass is returned. The second pass begins from the
-        first pass's last solution rather than from a new operating point, so a window keeps
-        the state that the line had at the moved level.
+        levels given, and the comparator output at the first point of the first pass comes
+        back as well. The second pass begins from the first pass's last solution rather than
+        from a new operating point, so a window keeps the state that the line had at the
+        moved level.
         """
         path = self.folder / f"{name}.txt"
         if path.exists():
             path.unlink()
         nested = f" vhold {hold:.6e} 0 {-hold:.6e}" if hold else ""
-        self.spice.command(f"dc vu {start:.6e} {stop:.6e} {step:.6e}{nested}",
-                           f"wrdata {path.name} v(padp,padn) v(compp,compn) v(sampp,sampn)",
-                           "destroy all")
+        try:
+            self.spice.command(f"dc vu {start:.6e} {stop:.6e} {step:.6e}{nested}",
+                               f"wrdata {path.name} v(padp,padn) v(compp,compn) v(sampp,sampn)",
+                               "destroy all")
+        except session.SessionError:
+            # a sweep that stops leaves its sources at the last level tried
+            self.spice.command("destroy all", "alter vu dc=0", "alter vhold dc=0")
+            raise
         table = trip.read_columns(path, 4)
-        if hold:
-            if table.shape[0] % 2:
-                raise OffsetError(f"{name}: a held sweep gave {table.shape[0]} points, not two passes")
-            table = table[table.shape[0] // 2:]
-        return table[:, 1], table[:, 2], table[:, 3]
+        if not hold:
+            return table[:, 1], table[:, 2], table[:, 3]
+        if table.shape[0] % 2:
+            raise OffsetError(f"{name}: a held sweep gave {table.shape[0]} points, not two passes")
+        held = table[0, 2]
+        table = table[table.shape[0] // 2:]
+        return table[:, 1], table[:, 2], table[:, 3], held
 
     def grid_sweep(self, start, stop, step, coarse, name, column, near=None):
         """A DC sweep on the grid start + n step, run coarse first and then fine where the output turns.
@@ -376,7 +384,8 @@ class Bench:
             fine = None
         if fine is not None:
             fine_pad, fine_output = fine[0], fine[column]
-            if (fine_pad.size == coarse + 1 and same_solution(fine_output[0], output[index])
+            if (fine_pad.size == coarse + 1 and (fine[3] > 0) == (output[0] > 0)
+                    and same_solution(fine_output[0], output[index])
                     and np.any((fine_output > 0) != (fine_output[0] > 0))):
                 return (np.concatenate((pad[:index], fine_pad, pad[index + 2:])),
                         np.concatenate((output[:index], fine_output, output[index + 2:])))
@@ -667,25 +676,26 @@ class Seed:
             self.comparator(value)
             name = f"fold_{'down' if falling else 'up'}_seed{self.index:02d}"
             sign = 1 if falling else -1
-            # The operating point at the start of a sweep now and then fails at ff_cold ("trouble
-            # with node iref"); the next start level, still outside the window, converges.
-            for number, span in enumerate(FOLD_SPANS):
+            # At ff_cold the operating point at the start of a sweep now and then fails ("trouble
+            # with node iref") or lands in the other state although the line is far outside the
+            # window; the sweep then starts again from the next level out there.
+            for span in FOLD_SPANS:
                 try:
                     if levels[falling]:
                         # near the fold only the line around the idle level is swept, held first
                         # outside the window; a start in the other state means the trip lies beyond
-                        pad, _, out = bench.sweep(sign * FOLD_NEAR, -sign * FOLD_NEAR, -sign * WINDOW_STEP, name,
-                                                  hold=sign * (span - FOLD_NEAR))
+                        pad, _, out, held = bench.sweep(sign * FOLD_NEAR, -sign * FOLD_NEAR, -sign * WINDOW_STEP,
+                                                        name, hold=sign * (span - FOLD_NEAR))
                     else:
                         pad, out = bench.grid_sweep(sign * span, -sign * FOLD_TAIL, -sign * WINDOW_STEP,
                                                     WINDOW_COARSE, name, 1, near=0.0)
-                        if (out[0] > 0) != falling:
-                            raise OffsetError(f"seed {self.index}: the fold sweep at trim {value} "
-                                              "starts in the wrong state")
-                    break
+                        held = out[0]
                 except session.SessionError:
-                    if number == len(FOLD_SPANS) - 1:
-                        raise
+                    continue
+                if (held > 0) == falling:
+                    break
+            else:
+                raise OffsetError(f"seed {self.index}: no fold sweep at trim {value} started outside the window")
             sweeps.append(value)
             idle = int(np.argmin(np.abs(pad)))
             if abs(pad[idle]) > WINDOW_STEP / 100:

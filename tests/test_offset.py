@@ -148,8 +148,10 @@ class Window:
         self.sweeps.append((start, stop, step, hold))
         if self.lower == self.upper:
             output = self.gain * (pad - self.lower)
+            if hold:
+                return pad, output, output, self.gain * (pad[0] + hold - self.lower)
             return pad, output, output
-        state = None
+        state, passes = None, []
         for moved in ([pad + hold, pad] if hold else [pad]):
             output = []
             for level in moved:
@@ -160,8 +162,10 @@ class Window:
                 elif level < self.lower:
                     state = False
                 output.append(0.3 if state else -0.3)
-        output = np.array(output)
-        return pad, output, output
+            passes.append(np.array(output))
+        if hold:
+            return pad, passes[1], passes[1], passes[0][0]
+        return pad, passes[0], passes[0]
 
 
 def test_grid_sweep_linear_matches_the_full_sweep():
@@ -194,7 +198,8 @@ def test_grid_sweep_falls_back_to_the_whole_fine_sweep():
     original = window.sweep
 
     def unheld(start, stop, step, name, hold=0.0):
-        return original(start, stop, step, name)
+        pad, output, _ = original(start, stop, step, name)
+        return (pad, output, output, 0.3) if hold else (pad, output, output)
     window.sweep = unheld
     falling = offset.Bench.grid_sweep(window, 16e-3, -16e-3, -0.2e-3, 10, "down", 1)
     assert offset.trip.jump(*falling)[0] == pytest.approx(-5.1e-3)
