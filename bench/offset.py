@@ -53,7 +53,8 @@ WINDOW_STEP = 0.2e-3
 WINDOW_COARSE = 10            # grid steps in one step of a sweep's first, coarse pass
 FOLD_SPANS = (64e-3, 56e-3, 48e-3)   # past the widest window at any trim, so a fold sweep starts in one state
 FOLD_TAIL = 8e-3              # beyond the idle level, where a fold sweep ends
-FOLD_NEAR = 4e-3              # either side of the idle level, for a probe near a fold
+FOLD_NEAR = 4e-3              # either side of the idle level, at most, for a probe near a fold
+FOLD_MARGIN = 1e-3            # beyond the trip level a probe near a fold expects
 
 
 class OffsetError(RuntimeError):
@@ -676,6 +677,10 @@ class Seed:
             self.comparator(value)
             name = f"fold_{'down' if falling else 'up'}_seed{self.index:02d}"
             sign = 1 if falling else -1
+            if levels[falling]:
+                last_value, last_level = levels[falling][-1]
+                expected = abs(last_level - slope(falling) * (value - last_value))
+                near = min(FOLD_NEAR, WINDOW_STEP * math.ceil((expected + FOLD_MARGIN) / WINDOW_STEP - 1e-6))
             # At ff_cold the operating point at the start of a sweep now and then fails ("trouble
             # with node iref") or lands in the other state although the line is far outside the
             # window; the sweep then starts again from the next level out there.
@@ -684,8 +689,8 @@ class Seed:
                     if levels[falling]:
                         # near the fold only the line around the idle level is swept, held first
                         # outside the window; a start in the other state means the trip lies beyond
-                        pad, _, out, held = bench.sweep(sign * FOLD_NEAR, -sign * FOLD_NEAR, -sign * WINDOW_STEP,
-                                                        name, hold=sign * (span - FOLD_NEAR))
+                        pad, _, out, held = bench.sweep(sign * near, -sign * near, -sign * WINDOW_STEP,
+                                                        name, hold=sign * (span - near))
                     else:
                         pad, out = bench.grid_sweep(sign * span, -sign * FOLD_TAIL, -sign * WINDOW_STEP,
                                                     WINDOW_COARSE, name, 1, near=0.0)
