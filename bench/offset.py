@@ -53,8 +53,7 @@ WINDOW_STEP = 0.2e-3
 WINDOW_COARSE = 10            # grid steps in one step of a sweep's first, coarse pass
 FOLD_SPANS = (64e-3, 56e-3, 48e-3)   # past the widest window at any trim, so a fold sweep starts in one state
 FOLD_TAIL = 8e-3              # beyond the idle level, where a fold sweep ends
-FOLD_NEAR = 4e-3              # either side of the idle level, at most, for a probe near a fold
-FOLD_MARGIN = 1e-3            # beyond the trip level a probe near a fold expects
+FOLD_NEAR = 4e-3              # either side of the idle level, for a probe near a fold
 
 
 class OffsetError(RuntimeError):
@@ -154,8 +153,8 @@ def bench_text(trimmed, vdd):
     lines += ["",
               "* IDLE LINE",
               "* The far end drives no current, so its 100 ohm source termination holds the pads",
-              "* at common mode. VU sets a differential level for the sweeps and the ramp. VHOLD is zero",
-              "* but while a DC sweep's fine pass starts, when it holds the line at the sweep's start.",
+              "* at common mode. VU sets a differential level for the sweeps and the ramp. VHOLD stays at",
+              "* zero except in a held DC sweep, whose first pass it moves outside the window.",
               f"VCM cm 0 {CM}",
               "VU upu cm DC 0 AC 1 PWL(0 0)",
               "VHOLD up upu DC 0",
@@ -677,10 +676,6 @@ class Seed:
             self.comparator(value)
             name = f"fold_{'down' if falling else 'up'}_seed{self.index:02d}"
             sign = 1 if falling else -1
-            if levels[falling]:
-                last_value, last_level = levels[falling][-1]
-                expected = abs(last_level - slope(falling) * (value - last_value))
-                near = min(FOLD_NEAR, WINDOW_STEP * math.ceil((expected + FOLD_MARGIN) / WINDOW_STEP - 1e-6))
             # At ff_cold the operating point at the start of a sweep now and then fails ("trouble
             # with node iref") or lands in the other state although the line is far outside the
             # window; the sweep then starts again from the next level out there.
@@ -689,8 +684,8 @@ class Seed:
                     if levels[falling]:
                         # near the fold only the line around the idle level is swept, held first
                         # outside the window; a start in the other state means the trip lies beyond
-                        pad, _, out, held = bench.sweep(sign * near, -sign * near, -sign * WINDOW_STEP,
-                                                        name, hold=sign * (span - near))
+                        pad, _, out, held = bench.sweep(sign * FOLD_NEAR, -sign * FOLD_NEAR, -sign * WINDOW_STEP,
+                                                        name, hold=sign * (span - FOLD_NEAR))
                     else:
                         pad, out = bench.grid_sweep(sign * span, -sign * FOLD_TAIL, -sign * WINDOW_STEP,
                                                     WINDOW_COARSE, name, 1, near=0.0)

@@ -292,8 +292,9 @@ started on. A DC sweep lets the comparator settle fully. Near a fold of the wind
 slowly: one code past a fold it took 1.0 to 4.9 ns in a transient (tt seed 1, ss_hot seed
 15), and the time grows without bound as the fold nears a code. The logic waits five words
 after each step, so it sees such a flip, while a walk of one code every quarter period, as
-the bench ran before, ended six to seven codes past each fold. Held at each code for 5 ns,
-the transient found the same codes as the DC probes on both seeds (54 and −63, −30 and 23).
+the bench ran before, ended five to ten codes past each fold. Held at each code for 5 ns
+(tt seed 1, ss_hot seed 15) or 10 ns (ff_cold seeds 11 and 15), the transient found the
+same codes as the DC probes, and DC probes on a grid of half the step found them too.
 
 The offset bench gave these figures over 20 seeds in the CI run of commit 24dca01
 (``signoff run``, with the doubled wire loads as signoff's rerun at tt). Residuals are at
