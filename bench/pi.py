@@ -23,7 +23,7 @@ PERIOD = 125e-12
 CLOCK_EDGE = 25e-12            # bench clock edge, CK0 crosses mid-level half of it after each start
 CODE_TIME = 250e-12
 CODE_LEAD = 4.0e-9             # bias and clock buffers start from power-up at code 0
-TAIL = 0.75e-9                 # code 0 held after the sweep
+TAIL = 20e-12                  # keeps the last window clear of the final time point
 SETTLE = 120e-12               # edges this long after a code step count for that code
 SOURCE_OHMS = 1000
 CODE_EDGE = 10e-12
@@ -286,6 +286,8 @@ xclocks ck0 ck90 ck180 ck270 bench_clocks period={PERIOD * 1e12:g}p edge={CLOCK_
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* KLU gives Sparse's waveforms here in less time
+option klu
 tran {tstep:.3e} {stop:.5e} uic
 wrdata waves.txt {saved}
 .endc
@@ -356,6 +358,8 @@ ainvert rstbd resetd invert
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* KLU gives Sparse's waveforms here in less time
+option klu
 tran {tstep:.3e} {stop:.5e} uic
 wrdata waves.txt v(ck2g) v(cke)
 .endc
@@ -460,7 +464,7 @@ def sweep_figures(data, schedule, vdd):
 def quadrant_settle(data, schedule, vdd):
     """Worst time from a quadrant pin's flip to its inverted switch gate within 10% of a rail.
 
-    The run holds code 0 for TAIL after its last window, so the wrap's flip has time to settle.
+    The run ends just after the last code's window, so the wrap's flip is timed inside it.
     """
     time = data["time"]
     worst = 0.0
