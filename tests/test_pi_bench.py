@@ -112,6 +112,19 @@ def test_sweep_visits_every_code_once_and_closes():
     assert np.allclose(np.diff(times[1:]), pi.CODE_TIME)
 
 
+def test_sweep_deck_ends_just_after_the_last_window_on_klu():
+    text, ports = pi.bench_slice(RX, False, "sweep")
+    deck_text, schedule, stop = pi.main_deck(text, ports, VDD, 128, 2e-12, 4)
+    last_window_end = schedule[-1][0] + pi.CODE_TIME
+    assert last_window_end == pytest.approx(36.0e-9)
+    assert stop == pytest.approx(36.02e-9)
+    assert "tran 2.000e-12 3.60200e-08 uic" in deck_text
+    assert deck_text.index("option klu") < deck_text.index("tran ")
+    slip_text, slip_ports = pi.bench_slice(RX, True, "slip")
+    slip, _ = pi.slip_deck(slip_text, slip_ports, VDD, pi.slip_codes(), 2e-12)
+    assert slip.index("option klu") < slip.index("tran ")
+
+
 def test_slip_codes_cross_every_boundary_both_ways_with_legal_steps():
     codes = pi.slip_codes()
     assert codes[0] == 0 and codes[-1] == 0
