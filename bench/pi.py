@@ -45,6 +45,17 @@ DATA_CLOCKS = {"CKD", "CKDB"}
 # In the sweep every deserialiser shifts the same static decision on the same clocks, so one
 # copy with four times the fins and wire load stands for all four, 228 devices fewer.
 DESER = "nikso_deser"
+# With that static decision every flop holds one level, and each flop inverts, so the third
+# and fourth shift stages and their output flops repeat the first and second. The sweep joins
+# their nets, which leaves 40 of the copy's 76 devices, and each output left carries two loads.
+HELD_PARTNERS = {f"{node}{late}": f"{node}{early}"
+                 for late, early in ((3, 1), (4, 2), (7, 5), (8, 6)) for node in "AXYBC"}
+HELD_PARTNERS.update({"S3": "S1", "S4": "S2", "Q1": "Q3", "R0": "R2", "Q0": "Q2"})
+OUTPUTS_JOINED = 2
+# Both runs hold every trim bit at VSS, so each sampler's trim varactors and the dummy unit
+# on XA join into one device.
+SAMPLER = "nikso_sampler"
+TRIM_PARTNERS = {f"T{bit}": "VSS" for bit in range(6)}
 FIRING = {"de": ("ckdb", -1), "ee": ("ckeb", -1), "do": ("ckd", -1), "eo": ("cke", -1)}
 CLOCKS = ("ckd", "ckdb", "cke", "ckeb")
 SLICES = {"data": ("pidp", "pidn"), "edge": ("piep", "pien")}
@@ -97,6 +108,25 @@ def merged_deserialisers(lines):
     return rest + [" ".join(merged)], len(found)
 
 
+def held_instances(lines, cell, cell_ports, partners):
+    """Instances of a cell moved to its held copy, without the nets of the ports joined away."""
+    held, found = [], 0
+    for line in lines:
+        words = line.split()
+        if words[-1].lower() != cell.lower():
+            held.append(line)
+            continue
+        nets = words[1:-1]
+        if len(nets) != len(cell_ports):
+            raise BenchError(f"{cell} has {len(cell_ports)} ports and {words[0]} {len(nets)} nets")
+        kept = [net for net, port in zip(nets, cell_ports) if port not in partners]
+        held.append(" ".join([words[0]] + kept + [f"{words[-1]}_held"]))
+        found += 1
+    if not found:
+        raise BenchError(f"no instance of {cell} to hold")
+    return held
+
+
 def nets_of(line):
     words = line.split()
     head = words[0].lower()
@@ -107,12 +137,14 @@ def nets_of(line):
     return []
 
 
-def bench_slice(rx_text, keep_register, name):
+def bench_slice(rx_text, keep_register, name, cell_ports=None):
     """nikso_rx without its front end, and without its code register unless asked.
 
     With the register (the slip run) the deserialisers, the retiming flop and every block on
     the data clocks go as well.
     Without it (the sweep) the deserialisers become one scaled copy on the first one's nets.
+    Given the ports of the cells, the samplers and that copy move to their held copies, which
+    drop the trim bits and the outputs that their joined nets fold away.
 
     The sampler inputs, the weight lines, the interpolator outputs and the clocks become ports.
     Wire caps of nets that no device touches any more go with the removed blocks.
@@ -131,7 +163,11 @@ def bench_slice(rx_text, keep_register, name):
             continue
         kept.append(line)
     if not keep_register:
-        kept, _ = merged_deserialisers(kept)
+        kept, copies = merged_deserialisers(kept)
+        if cell_ports:
+            kept = held_instances(kept, f"{DESER}_x{copies}", cell_ports[DESER], HELD_PARTNERS)
+    if cell_ports:
+        kept = held_instances(kept, SAMPLER, cell_ports[SAMPLER], TRIM_PARTNERS)
     used = {net.upper() for line in kept if not line.split()[0].upper().startswith("CW_")
             for net in nets_of(line)}
     kept = [line for line in kept
@@ -504,20 +540,30 @@ def half_speed():
     PERIOD, CODE_TIME, SETTLE, HALF = 2 * PERIOD, 2 * CODE_TIME, 2 * SETTLE, 1
 
 
+def held_cell(netlist_text, cell, cell_ports, partners):
+    kept = [port for port in cell_ports if port not in partners]
+    return parallel_cells.joined_nets(netlist_text, cell, f"{cell}_held", partners, kept)
+
+
 def run_bench(folder, header_text, netlist_text, vdd, codes, tstep, parts, seed=None, pi_cell=None):
     cpu_start = clock.process_time()
     rx_text = (ROOT / "spice" / "nikso_rx.sp").read_text()
     if pi_cell:
         netlist_text = replace_subckt(netlist_text, "nikso_pi", Path(pi_cell).read_text())
     figures, cpu = {}, 0.0
+    cell_ports = {cell: subckt_body(netlist_text, cell)[0][2:] for cell in (DESER, SAMPLER)}
+    samplers = held_cell(netlist_text, SAMPLER, cell_ports[SAMPLER], TRIM_PARTNERS)
     if "main" in parts:
-        slice_text, ports = bench_slice(rx_text, False, "pi_bench_sweep")
+        slice_text, ports = bench_slice(rx_text, False, "pi_bench_sweep", cell_ports)
         _, copies = merged_deserialisers(subckt_body(rx_text, "nikso_rx")[1])
-        cells = netlist_text + "\n" + parallel_cells.scaled_cell(netlist_text, DESER, copies)
+        scaled = parallel_cells.scaled_cell(netlist_text, DESER, copies)
+        cells = "\n".join([netlist_text, held_cell(scaled, f"{DESER}_x{copies}", cell_ports[DESER],
+                                                   HELD_PARTNERS), samplers])
         if seed is not None:
             cells, slice_text = seeded_slices(cells, slice_text, seed)
         figures["devices_sweep"] = count_devices(cells + "\n" + slice_text, "pi_bench_sweep")
-        text, schedule, stop = main_deck(slice_text, ports, vdd, codes, tstep, copies)
+        loads = copies * OUTPUTS_JOINED
+        text, schedule, stop = main_deck(slice_text, ports, vdd, codes, tstep, loads)
         data, used = simulate("sweep", text, folder, header_text, cells, stop)
         cpu += used
         swept, phases = sweep_figures(data, schedule, vdd)
@@ -528,11 +574,12 @@ def run_bench(folder, header_text, netlist_text, vdd, codes, tstep, parts, seed=
             table.append(f"{code} " + " ".join(f"{phases[s][index]:.4f}" for s in FIRING))
         (folder / "phase_table.txt").write_text("\n".join(table) + "\n")
     if "slip" in parts:
-        slice_text, ports = bench_slice(rx_text, True, "pi_bench_slip")
-        figures["devices_slip"] = count_devices(netlist_text + "\n" + slice_text, "pi_bench_slip")
+        slice_text, ports = bench_slice(rx_text, True, "pi_bench_slip", cell_ports)
+        cells = netlist_text + "\n" + samplers
+        figures["devices_slip"] = count_devices(cells + "\n" + slice_text, "pi_bench_slip")
         codes_visited = slip_codes()
         text, stop = slip_deck(slice_text, ports, vdd, codes_visited, tstep)
-        data, used = simulate("slip", text, folder, header_text, netlist_text, stop,
+        data, used = simulate("slip", text, folder, header_text, cells, stop,
                               {"slip_states.txt": state_file(codes_visited)})
         cpu += used
         figures.update(slip_figures(data, codes_visited, vdd))

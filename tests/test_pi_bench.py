@@ -59,6 +59,49 @@ def test_scaled_deserialiser_has_four_times_the_clock_fins():
         4 * clock_fins(netlist, "nikso_deser") == 80
 
 
+NETLIST = "\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in (pi.DESER, pi.SAMPLER))
+CELL_PORTS = {cell: pi.subckt_body(NETLIST, cell)[0][2:] for cell in (pi.DESER, pi.SAMPLER)}
+
+
+def fins_on(text, cell, net, terminal=2):
+    _, body = pi.subckt_body(text, cell)
+    return sum(int(re.search(r"nfin=(\d+)", line).group(1)) for line in body
+               if line.startswith("N") and line.split()[terminal] == net)
+
+
+def test_held_deserialiser_keeps_every_clock_fin_with_40_devices():
+    text, slice_ports = pi.bench_slice(RX, False, "sweep", CELL_PORTS)
+    assert [line for line in text.splitlines() if line.startswith("XDESER")] == [
+        "XDESER QDE CKD CK2G DE2 DE3 VDD VSS nikso_deser_x4_held"]
+    assert "DE2" in slice_ports and "DE0" not in slice_ports and "DE1" not in slice_ports
+    scaled = parallel_cells.scaled_cell(NETLIST, pi.DESER, 4)
+    held = pi.held_cell(scaled, "nikso_deser_x4", CELL_PORTS[pi.DESER], pi.HELD_PARTNERS)
+    for clock in ("CK", "CK2G"):
+        assert fins_on(held, "nikso_deser_x4_held", clock) == fins_on(scaled, "nikso_deser_x4", clock)
+    assert fins_on(held, "nikso_deser_x4_held", "CK") == 80
+    assert sum(line.startswith("N") for line in held.splitlines()) == 40
+    assert "cde3 de3 0 8f" in pi.outputs(slice_ports, 4 * pi.OUTPUTS_JOINED)
+
+
+def test_held_samplers_keep_the_trim_load_in_one_device():
+    held = pi.held_cell(NETLIST, pi.SAMPLER, CELL_PORTS[pi.SAMPLER], pi.TRIM_PARTNERS)
+    assert held.splitlines()[0] == ".subckt nikso_sampler_held INP INN CLK Q QB VDD VSS"
+    assert fins_on(held, "nikso_sampler_held", "XA") == fins_on(NETLIST, pi.SAMPLER, "XA") == 64
+    assert "NVA0 VSS XA VSS VDD pmos_lvt l=21n nfin=64" in held
+    assert sum(line.startswith("N") for line in held.splitlines()) == 21
+    for keep_register, count in ((False, 4), (True, 2)):
+        text, ports = pi.bench_slice(RX, keep_register, "run", CELL_PORTS)
+        assert sum(line.endswith("nikso_sampler_held") for line in text.splitlines()) == count
+        assert not [port for port in ports if port.startswith("TRIM")]
+
+
+def test_held_copies_need_the_cells_ports():
+    with pytest.raises(pi.BenchError):
+        pi.bench_slice(RX, False, "sweep", {**CELL_PORTS, pi.DESER: CELL_PORTS[pi.DESER][:-1]})
+    with pytest.raises(pi.BenchError):
+        pi.bench_slice(RX, True, "slip", {**CELL_PORTS, pi.SAMPLER: CELL_PORTS[pi.SAMPLER][1:]})
+
+
 def test_slip_slice_keeps_the_register():
     text, ports = pi.bench_slice(RX, True, "slip")
     assert "nikso_picode" in text and "PIW0" in ports and "W0" not in ports
