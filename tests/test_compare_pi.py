@@ -21,7 +21,8 @@ def table(shifts=None):
 
 
 def write(path, rows):
-    path.write_text(HEADER + "\n".join(" ".join(f"{value:.4f}" for value in row) for row in rows) + "\n")
+    lines = [" ".join(f"{value:.4f}" for value in row) for row in rows]
+    path.write_text(HEADER + "\n".join(lines) + "\n")
     return path
 
 
