@@ -944,6 +944,39 @@ of the idle run's points but cuts the noise corners inside a step, which lowers 
 Cheaper Verilator builds of the logic bench (-Os, -O1, or -O2 on the fast code only) saved 7
 to 14 CPU seconds of the 37-second build and lost as much or more in the cases.
 
+Interpolator bench dwell and solver
+-----------------------------------
+
+Both interpolator decks now solve with KLU, the sweep stops 20 ps after its last window
+instead of 0.75 ns, and the sweep's scaled deserialiser and every sampler are held copies.
+With a static decision the third and fourth stages of each shift register repeat the first
+and second, and with every trim bit at VSS the trim varactors of a sampler act as one, so
+their nets are joined (742 to 686 devices in the sweep, 827 to 817 in the slip run). KLU and
+the shorter tail move no figure. The held copies move the phase table by at most 0.003 ps and
+no judged figure beyond its fifth digit (quadrature at ff_cold 2.43432 to 2.43505 deg, INL at
+ss_cold 7.1205 to 7.12043 deg).
+
+==================================  ==============  =============
+Run, side by side on this machine   Before (CPU s)  After (CPU s)
+==================================  ==============  =============
+tt, sweep and slip run              437             395
+ss_cold, sweep and slip run         489             431
+ff_cold, doubled wires, sweep       348             298
+==================================  ==============  =============
+
+The runs before are commit 17af015 and the runs after commit 42bb154, compared code by code
+with ``bench/compare_pi.py``.
+
+The sweep cannot take a shorter dwell. At ff_cold the edge 100 to 125 ps after a one-code
+step differs from the one a period later by 0.04 to 0.4 ps on every code, the settling tail
+of the clock buffer's coupling and self-bias. With 187.5 ps a code the phase table moved by
+up to 0.71 ps (median 0.09 ps), the INL from 14.87 to 15.03 deg and the quadrature error from
+2.43 to 3.44 deg. With 125 ps it moved by up to 3.9 ps, and an edge on the code step left a
+window empty (``bench/pi.py`` at ff_cold with ``CODE_TIME`` changed). A 3 ps step moves the
+table by 0.34 ps, clock sources without breakpoints save a quarter of the time points but
+move the edges by 0.11 to 0.18 ps, and a 4 ps step stops the slip run with "Timestep too
+small". The sweep keeps 250 ps a code and a 2 ps step.
+
 CI cost history
 ---------------
 
