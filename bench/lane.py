@@ -21,8 +21,8 @@ ROOT = deck.ROOT
 UI = 62.5e-12
 PERIOD = 2 * UI
 BIT_RATE = 1 / UI
-DATA_START = 5.5e-9           # line idles while bias and divider start
-RESET_RELEASE = 5.0e-9        # after the bias and the interpolators have started
+DATA_START = 2.5e-9           # line idles while the clocks start and the divider leaves reset
+RESET_RELEASE = 2.0e-9        # after two nanoseconds of recovered clocks
 LANE_BITS_MIN = 254
 PD_STEP = 16                  # codes late, then early, after the compared words
 PD_WORDS = 8                  # CK2G words at each stepped code
@@ -36,11 +36,14 @@ STEP = 2e-12                  # largest time step of both transients
 HALF = 0                      # level of the slice's HALF pin, 1 in the half-speed lane
 BENCH_MODELS = ["driver.sp", "channel.sp", "pads.sp", "clocks.sp", "sources.sp"]
 CLOCK_PINS = ["ck0", "ck90", "ck180", "ck270"]
+# bias cell nodes in its own operating-point deck and in the lane
+BIAS_NODES = {"iref": "iref", "nbias": "xrx.nbias", "pbias": "xrx.pbias", "xbias.src": "xrx.xbias.src"}
+BIAS_LINE = re.compile(r"^\s*v\(([\w.]+)\)\s*=\s*([-+0-9.eE]+)\s*$")
 # output-register D inputs of the four deserialisers, captured on the CK2G rising edge
 CAPTURE_NETS = [f"xrx.{instance}.s{stage}" for instance in ("xdde", "xdee", "xddo", "xdeo")
                 for stage in range(1, 5)]
 SAVED = ["padp", "padn", "xrx.sampp", "xrx.sampn", "xrx.ckd", "xrx.ckdb", "xrx.cke",
-         "xrx.ckeb", "ck2g"] + [f"{stream}{bit}" for stream in ("de", "do", "ee", "eo")
+         "xrx.ckeb", "ck2g", "xrx.nbias", "xrx.pbias"] + [f"{stream}{bit}" for stream in ("de", "do", "ee", "eo")
                                 for bit in range(4)] + CAPTURE_NETS
 
 
@@ -69,7 +72,10 @@ def code_bits(code):
 # DECK TEXT
 
 def level(name, node, value, delay=0.0):
-    """A control input through the bench's source impedance."""
+    """A control input through the bench's source impedance, at its level from t = 0 unless
+    it steps there after delay."""
+    if delay == 0:
+        return f"V{name} {name}_src 0 {value}\nR{name} {name}_src {node} 1k\n"
     return f"X{name} {node} bench_level level={value} delay={delay:.4e}\n"
 
 
@@ -123,6 +129,20 @@ def controls(code_schedule, vdd, trims=None, hysteresis=2):
     return "".join(lines)
 
 
+def initial_conditions(vdd, bias):
+    """VDD, EN and the bias cell's nodes at their operating point for a run from t = 0.
+
+    Each is set with the others, so that a capacitor between two of them (the PBIAS
+    decoupling to VDD) starts at its operating voltage.
+    """
+    values = {"vdd": vdd, "en": vdd}
+    for node, lane_node in BIAS_NODES.items():
+        if node not in bias:
+            raise LaneError(f"no operating point for the bias node {node}")
+        values[lane_node] = bias[node]
+    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())
+
+
 def top_instance():
     ports = ["padp", "padn", "ck0", "ck90", "ck180", "ck270", "iref", "rstb", "en", "half",
              "hyst0", "hyst1"] + [f"trimc{bit}" for bit in range(8)]
@@ -142,7 +162,7 @@ def top_instance():
     return "\n".join(lines) + "\n"
 
 
-def bench_text(bits, code_schedule, stop, step, vdd, trims=None):
+def bench_text(bits, code_schedule, stop, step, vdd, bias, trims=None):
     includes = "".join(f".include $ROOT/bench/models/{name}\n" for name in BENCH_MODELS)
     includes += ".include $ROOT/spice/nikso_rx.sp\n"
     data = stimulus.pwl_source("vdata", "data", "0", [int(bit) for bit in bits], UI, 15e-12, 0.0, 1.0,
@@ -157,11 +177,13 @@ def bench_text(bits, code_schedule, stop, step, vdd, trims=None):
     return f"""NIKSO lane: PRBS7 at {rate} through the package channel
 {includes}
 * SUPPLY AND REFERENCES
-* The run starts from power-up with every node at 0 V, because the dynamic flops leave
-* the operating point of the whole slice without a unique solution.
-vdd vdd 0 PWL(0 0 100p {{vdd}})
+* VDD and the bias lines start at their operating point, every other node at 0 V. The
+* dynamic flops leave the whole slice without a unique operating point, so the clocks,
+* the code register and the divider start from 0 V with RSTB low.
+vdd vdd 0 {vdd}
 xclocks ck0_src ck90_src ck180_src ck270_src bench_clocks{clock_period}
-{ammeters}xiref iref bench_iref
+{ammeters}xiref iref bench_iref initial=20u
+{initial_conditions(vdd, bias)}
 
 * FAR END, CHANNEL AND PADS
 {data}vidle idle 0 PWL(0 1 {DATA_START - 20e-12:.4e} 1 {DATA_START - 10e-12:.4e} 0)
@@ -174,7 +196,7 @@ xpads padp padn bench_pad
 {top_instance()}
 cck2g ck2g 0 1f
 {outputs}
-.options method=gear
+.options method=gear klu
 .save {saved} {currents}
 .control
 set wr_singlescale
@@ -188,6 +210,48 @@ wrdata waves.txt {saved} {currents}
 
 
 # SIMULATION
+
+def bias_text(vdd):
+    return f"""NIKSO bias cell at its operating point
+.include $ROOT/bench/models/sources.sp
+xbias iref en nbias pbias vdd 0 nikso_bias
+xiref iref bench_iref initial=20u
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+.control
+op
+print {" ".join(f"v({node})" for node in BIAS_NODES)}
+.endc
+.end
+"""
+
+
+def read_bias(text):
+    """Bias node voltages from the operating point's print lines; every node must be there."""
+    found = {}
+    for line in text.splitlines():
+        match = BIAS_LINE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [node for node in BIAS_NODES if node not in found]
+    if missing:
+        raise LaneError(f"the bias operating point printed no {', '.join(missing)}")
+    return {node: found[node] for node in BIAS_NODES}
+
+
+def bias_point(folder, header_text, netlist_text, vdd):
+    """Operating point of the bias cell alone, at the lane's reference current and EN high.
+
+    Its loads are gates, so the lines settle at the same voltages in the whole slice.
+    """
+    path = folder / "bias.sp"
+    path.write_text(deck.compose(bias_text(vdd), header_text, netlist_text))
+    try:
+        _, text = deck.run(path, folder)
+    except deck.DeckError as exc:
+        raise LaneError(str(exc)) from exc
+    return read_bias(text)
+
 
 def run_deck(name, text, folder, header_text, netlist_text, stop, reuse=False):
     path = folder / f"{name}.sp"
@@ -411,7 +475,8 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, codes, plo
     else:
         schedule, stop = code_schedule(int(codes["code"]), compare_end)
     bits = np.array(stimulus.prbs7(int((stop - DATA_START) / UI) + 2))
-    data, cpu = run_deck("lane", bench_text(bits, schedule, stop, step, vdd, codes),
+    bias = bias_point(folder, header_text, netlist_text, vdd)
+    data, cpu = run_deck("lane", bench_text(bits, schedule, stop, step, vdd, bias, codes),
                          folder, header_text, netlist_text, stop, reuse)
     time = data["time"]
     figures["lane_cpu_seconds"] = cpu
@@ -497,6 +562,12 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, codes, plo
     figures["energy_pj_per_bit"] = (supply + clocks) * 1e12
     figures["energy_supply_pj_per_bit"] = supply * 1e12
     figures["energy_clock_pj_per_bit"] = clocks * 1e12
+
+    # bias lines against their operating point over the compared words
+    compared = (time >= edges[0]) & (time <= edges[-1])
+    for node in ("nbias", "pbias"):
+        error = np.abs(vector(data, BIAS_NODES[node])[compared] - bias[node]).max()
+        figures[f"{node}_error_mv"] = error * 1e3
 
     # cost
     figures["devices"] = count_devices(netlist_text)

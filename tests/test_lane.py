@@ -8,6 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench" / "lib"))
 import lane  # noqa: E402
 
+BIAS = {"iref": 0.398, "nbias": 0.3526, "pbias": 0.317, "xbias.src": 0.0417}
+
 
 def test_code_bits_known_answers():
     weight, s0, s1 = lane.code_bits(0)
@@ -148,7 +150,7 @@ def test_lane_stop_gives_enough_words_at_any_word_phase():
 
 
 def test_bench_deck_meters_the_clock_pins_and_saves_the_capture_nets():
-    text = lane.bench_text(np.array([0, 1] * 8), [(0.0, 0)], 3e-9, 2e-12, 0.7)
+    text = lane.bench_text(np.array([0, 1] * 8), [(0.0, 0)], 3e-9, 2e-12, 0.7, BIAS)
     for pin in lane.CLOCK_PINS:
         assert f"vi{pin} {pin}_src {pin} 0" in text
         assert f"i(vi{pin})" in text
@@ -157,6 +159,9 @@ def test_bench_deck_meters_the_clock_pins_and_saves_the_capture_nets():
         assert f"v({net})" in saved
     assert len(lane.CAPTURE_NETS) == 16
     assert "tran 2.000e-12 3.0000e-09 0 2.000e-12 uic" in text
+    assert "\nvdd vdd 0 0.7\n" in text
+    assert "\n.ic v(vdd)=0.7 v(en)=0.7 v(iref)=0.398 v(xrx.nbias)=0.3526" in text
+    assert ".options method=gear klu\n" in text
 
 
 def test_code_schedule_steps_late_then_early_and_wraps():
@@ -213,16 +218,55 @@ def test_read_codes_needs_every_code_as_an_integer(tmp_path):
 
 def test_controls_drive_the_trim_buses():
     text = lane.controls([(0.0, 0)], 0.7, {"trimc": -1, "trim_de": -1, "trim_do": 1})
-    assert "Xtrimc0 trimc0 bench_level level=0.7" in text
-    assert "Xtrimc7 trimc7 bench_level level=0.7" in text
-    assert "Xtrimc1 trimc1 bench_level level=0 " in text
-    assert all(f"Xtrimde{bit} trimde{bit} bench_level level=0.7" in text for bit in range(6))
-    assert "Xtrimdo0 trimdo0 bench_level level=0.7" in text
-    assert "Xtrimdo5 trimdo5 bench_level level=0 " in text
+    assert "Vtrimc0 trimc0_src 0 0.7\n" in text
+    assert "Vtrimc7 trimc7_src 0 0.7\n" in text
+    assert "Vtrimc1 trimc1_src 0 0\n" in text
+    assert all(f"Vtrimde{bit} trimde{bit}_src 0 0.7\n" in text for bit in range(6))
+    assert "Vtrimdo0 trimdo0_src 0 0.7\n" in text
+    assert "Vtrimdo5 trimdo5_src 0 0\n" in text
+    assert "Rtrimdo5 trimdo5_src trimdo5 1k\n" in text
     positive = lane.controls([(0.0, 0)], 0.7, {"trimc": 3})
-    assert "Xtrimc7 trimc7 bench_level level=0 " in positive
-    assert "Xtrimc1 trimc1 bench_level level=0.7" in positive
+    assert "Vtrimc7 trimc7_src 0 0\n" in positive
+    assert "Vtrimc1 trimc1_src 0 0.7\n" in positive
     with pytest.raises(lane.LaneError):
         lane.controls([(0.0, 0)], 0.7, {"trim_do": 32})
     with pytest.raises(lane.LaneError):
         lane.controls([(0.0, 0)], 0.7, {"trimc": -128})
+
+
+def test_controls_hold_their_level_from_the_start_and_rstb_steps_late():
+    text = lane.controls([(0.0, 0)], 0.7)
+    assert "Ven en_src 0 0.7\nRen en_src en 1k\n" in text
+    assert f"Xrstb rstb bench_level level=0.7 delay={lane.RESET_RELEASE:.4e}\n" in text
+    assert "Vhalf half_src 0 0\n" in text
+
+
+def test_initial_conditions_set_vdd_with_the_bias_lines():
+    line = lane.initial_conditions(0.665, BIAS)
+    assert line.startswith(".ic ")
+    assert "v(vdd)=0.665" in line and "v(en)=0.665" in line
+    assert "v(xrx.nbias)=0.3526" in line and "v(xrx.pbias)=0.317" in line
+    assert "v(iref)=0.398" in line and "v(xrx.xbias.src)=0.0417" in line
+    with pytest.raises(lane.LaneError):
+        lane.initial_conditions(0.7, {name: value for name, value in BIAS.items() if name != "pbias"})
+
+
+def test_read_bias_takes_every_node_from_the_print_lines():
+    text = ("Doing analysis at TEMP = 25.000000\nv(iref) = 3.983383e-01\n"
+            "v(nbias) = 3.525746e-01\nv(pbias) = 3.170480e-01\nv(xbias.src) = 4.173766e-02\n")
+    assert lane.read_bias(text) == pytest.approx({"iref": 0.3983383, "nbias": 0.3525746,
+                                                  "pbias": 0.3170480, "xbias.src": 0.04173766})
+    with pytest.raises(lane.LaneError):
+        lane.read_bias(text.replace("v(pbias) = 3.170480e-01\n", ""))
+    with pytest.raises(lane.LaneError):
+        lane.read_bias(text.replace("v(nbias) = 3.525746e-01", "v(nbias) = nan"))
+    with pytest.raises(lane.LaneError):
+        lane.read_bias("")
+
+
+def test_bias_deck_prints_every_node_at_the_corner_supply():
+    text = lane.bias_text(0.735)
+    assert "vdd vdd 0 0.735\n" in text and "ven en 0 0.735\n" in text
+    assert "bench_iref initial=20u" in text
+    printed = next(line for line in text.splitlines() if line.startswith("print"))
+    assert all(f"v({node})" in printed for node in lane.BIAS_NODES)

@@ -1,7 +1,7 @@
 * BIAS REFERENCE AND CONTROL LEVELS
 
-.subckt bench_iref IREF
-IREF 0 IREF pwl(0 0 100p 20u)
+.subckt bench_iref IREF initial=0
+IREF 0 IREF pwl(0 {initial} 100p 20u)
 RSH IREF 0 10meg
 CSH IREF 0 20f
 .ends bench_iref
