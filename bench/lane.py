@@ -396,13 +396,16 @@ def lane_stop(delay, bits_wanted):
 
 
 def code_schedule(code, compare_end, step=PD_STEP, words=PD_WORDS):
-    """The trained code, then step codes late and step codes early after the compared words."""
+    """The trained code, then step codes late and step codes early after the compared words.
+
+    The run stops once the last early word has been read, half a word after its CK2G edge.
+    """
     late_start = compare_end - CODE_LEAD
     early_start = late_start + words * 4 * PERIOD
     schedule = [(0.0, interpolator_code.check(code)),
                 (late_start, (code + step) % 128),
                 (early_start, (code - step) % 128)]
-    return schedule, early_start + words * 4 * PERIOD + CODE_LEAD
+    return schedule, early_start + words * 4 * PERIOD + CODE_LEAD - 2 * PERIOD
 
 
 def ck1g_words(streams):
@@ -447,7 +450,7 @@ def phase_detector(data, vdd, ck2g_edges, schedule, stop, folder):
     late_start, early_start = schedule[1][0], schedule[2][0]
     settle = PD_SETTLE_WORDS * 4 * PERIOD
     counts = []
-    for begin, end in ((late_start + settle, early_start), (early_start + settle, stop - 2 * PERIOD)):
+    for begin, end in ((late_start + settle, early_start), (early_start + settle, stop)):
         stepped = ck2g_edges[(ck2g_edges > begin) & (ck2g_edges + 2 * PERIOD < end)]
         stepped_streams = {name: word_bits(data, vdd, stepped, name) for name in ("de", "do", "ee", "eo")}
         data_words, edge_words = ck1g_words(stepped_streams)
@@ -475,8 +478,8 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, codes, plo
     else:
         schedule, stop = code_schedule(int(codes["code"]), compare_end)
     bits = np.array(stimulus.prbs7(int((stop - DATA_START) / UI) + 2))
-    bias = bias_point(folder, header_text, netlist_text, vdd)
-    data, cpu = run_deck("lane", bench_text(bits, schedule, stop, step, vdd, bias, codes),
+    operating = bias_point(folder, header_text, netlist_text, vdd)
+    data, cpu = run_deck("lane", bench_text(bits, schedule, stop, step, vdd, operating, codes),
                          folder, header_text, netlist_text, stop, reuse)
     time = data["time"]
     figures["lane_cpu_seconds"] = cpu
@@ -484,6 +487,11 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, codes, plo
     clock_started, words_started = check_start(data, vdd, [RESET_RELEASE] +
                                                [moment for moment, _ in schedule[1:]])
     figures["clock_start_ns"] = clock_started * 1e9
+    ck2g_rises = fire_times(data, "ck2g", vdd, 1)
+    released = ck2g_rises[ck2g_rises > RESET_RELEASE]
+    if released.size == 0:
+        raise LaneError("CK2G never rose after the divider reset was released")
+    figures["ck2g_after_reset_ns"] = (released[0] - RESET_RELEASE) * 1e9
     sampler = vector(data, "xrx.sampp") - vector(data, "xrx.sampn")
     delay = measure.find_delay(time, sampler, bits[:64], UI, DATA_START, 1.5e-9)
     if delay > delay_bound:
@@ -566,7 +574,7 @@ def lane(folder, header_text, netlist_text, vdd, bits_wanted, corner, codes, plo
     # bias lines against their operating point over the compared words
     compared = (time >= edges[0]) & (time <= edges[-1])
     for node in ("nbias", "pbias"):
-        error = np.abs(vector(data, BIAS_NODES[node])[compared] - bias[node]).max()
+        error = np.abs(vector(data, BIAS_NODES[node])[compared] - operating[node]).max()
         figures[f"{node}_error_mv"] = error * 1e3
 
     # cost

@@ -34,6 +34,10 @@ IDLE_NS = 10_000
 RELOCK_WORDS_AFTER = 1200
 HALF_BITS = 1_000_000
 HALF_PPM = 300
+# The model's front-end noise is drawn from t = 0, so the launch time of the eye's bits picks
+# which samples land on them. The launch stays fixed, on the bench clocks' word grid, whatever
+# the transistor lane's own start.
+MODEL_EYE_START = 5.5e-9
 
 
 class ModelBenchError(RuntimeError):
@@ -163,7 +167,7 @@ def half_speed(folder):
 
 def model_eye(folder, codes, bits, last_bit):
     """Eye of the model at the data-sampler inputs for the lane's own bits and bit range."""
-    return model_run.eye(folder, folder, bits, transistor_lane.DATA_START * 1e9, UI, first_bit=16,
+    return model_run.eye(folder, folder, bits, MODEL_EYE_START * 1e9, UI, first_bit=16,
                          last_bit=last_bit, **code_plusargs(codes))
 
 

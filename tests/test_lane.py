@@ -170,7 +170,7 @@ def test_code_schedule_steps_late_then_early_and_wraps():
     late, early = schedule[1][0], schedule[2][0]
     assert late == pytest.approx(20e-9 - lane.CODE_LEAD)
     assert early - late == pytest.approx(lane.PD_WORDS * 4 * lane.PERIOD)
-    assert stop - early == pytest.approx(lane.PD_WORDS * 4 * lane.PERIOD + lane.CODE_LEAD)
+    assert stop - early == pytest.approx(lane.PD_WORDS * 4 * lane.PERIOD + lane.CODE_LEAD - 2 * lane.PERIOD)
     assert [code for _, code in lane.code_schedule(3, 20e-9)[0]] == [3, 19, 115]
     with pytest.raises(Exception):
         lane.code_schedule(128, 20e-9)
