@@ -104,12 +104,13 @@ def test_missing_or_garbled_figures_fail(tmp_path):
 def test_half_speed_lane_deck(monkeypatch):
     for name in ("UI", "PERIOD", "BIT_RATE", "HALF", "RTL_CYCLES_NS"):
         monkeypatch.setattr(lane, name, getattr(lane, name))
-    full = lane.bench_text([0, 1, 1, 0], [(0.0, 5)], 1e-9, 2e-12, 0.7)
+    bias = {"iref": 0.398, "nbias": 0.3526, "pbias": 0.317, "xbias.src": 0.0417}
+    full = lane.bench_text([0, 1, 1, 0], [(0.0, 5)], 1e-9, 2e-12, 0.7, bias)
     lane.half_speed()
-    half = lane.bench_text([0, 1, 1, 0], [(0.0, 5)], 1e-9, 2e-12, 0.7)
+    half = lane.bench_text([0, 1, 1, 0], [(0.0, 5)], 1e-9, 2e-12, 0.7, bias)
     # two CK2G cycles of nikso_des2, CK2G at 1 GHz
     assert lane.RTL_CYCLES_NS == pytest.approx(2.0)
     assert "bench_clocks period=250p" in half and "period=" not in full.split("bench_clocks")[1].split("\n")[0]
-    assert "Xhalf half bench_level level=0.7" in half and "Xhalf half bench_level level=0 " in full
-    # the first data edge sits one UI after the data start: 5.5 ns + 125 ps
-    assert "5617.5p 0 5632.5p 1" in half and "5555p 0 5570p 1" in full
+    assert "Vhalf half_src 0 0.7\n" in half and "Vhalf half_src 0 0\n" in full
+    # the first data edge sits one UI after the data start: 1.5 ns + 125 ps
+    assert "1617.5p 0 1632.5p 1" in half and "1555p 0 1570p 1" in full

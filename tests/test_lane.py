@@ -108,19 +108,19 @@ def test_output_delay_is_measured_from_the_preceding_edge():
 
 def test_clock_start_finds_the_steady_clock_and_late_clocks_fail():
     time = np.arange(0, 8e-9, 0.5e-12)
-    clock = np.where(time > 1.0e-9, square(time, lane.PERIOD, 0.0), 0.0)
-    ck2g = np.where(time > 1.2e-9, square(time, 4 * lane.PERIOD, 0.05e-9), 0.0)
+    clock = np.where(time > 0.25e-9, square(time, lane.PERIOD, 0.0), 0.0)
+    ck2g = np.where(time > 0.4e-9, square(time, 4 * lane.PERIOD, 0.05e-9), 0.0)
     data = {"time": time, "v(xrx.cke)": clock, "v(ck2g)": ck2g}
-    assert lane.clock_start(data, "xrx.cke", 0.7, lane.PERIOD) == pytest.approx(1.0e-9, abs=3e-12)
+    assert lane.clock_start(data, "xrx.cke", 0.7, lane.PERIOD) == pytest.approx(0.25e-9, abs=3e-12)
     started, words = lane.check_start(data, 0.7)
-    assert words == pytest.approx(1.55e-9, abs=3e-12)
+    assert words == pytest.approx(0.55e-9, abs=3e-12)
     late = dict(data)
     late["v(xrx.cke)"] = np.where(time > lane.RESET_RELEASE - lane.PERIOD, clock, 0.0)
     with pytest.raises(lane.LaneError):
         lane.check_start(late, 0.7)
     stepped = dict(data)
     jump = 3.6e-9
-    stepped["v(ck2g)"] = np.where(time > 1.2e-9, square(np.where(time > jump, time - 30e-12, time),
+    stepped["v(ck2g)"] = np.where(time > 0.4e-9, square(np.where(time > jump, time - 30e-12, time),
                                                          4 * lane.PERIOD, 0.05e-9), 0.0)
     with pytest.raises(lane.LaneError):
         lane.check_start(stepped, 0.7)
