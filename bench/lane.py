@@ -43,8 +43,8 @@ BIAS_LINE = re.compile(r"^\s*v\(([\w.]+)\)\s*=\s*([-+0-9.eE]+)\s*$")
 CAPTURE_NETS = [f"xrx.{instance}.s{stage}" for instance in ("xdde", "xdee", "xddo", "xdeo")
                 for stage in range(1, 5)]
 SAVED = ["padp", "padn", "xrx.sampp", "xrx.sampn", "xrx.ckd", "xrx.ckdb", "xrx.cke",
-         "xrx.ckeb", "ck2g", "xrx.nbias", "xrx.pbias"] + [f"{stream}{bit}" for stream in ("de", "do", "ee", "eo")
-                                for bit in range(4)] + CAPTURE_NETS
+         "xrx.ckeb", "ck2g", "xrx.nbias", "xrx.pbias"] + [
+             f"{stream}{bit}" for stream in ("de", "do", "ee", "eo") for bit in range(4)] + CAPTURE_NETS
 
 
 class LaneError(RuntimeError):
