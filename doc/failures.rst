@@ -186,6 +186,29 @@ sampler inputs, no edge sample against still data, settled firing edges within 1
 quadrature and every clock duty between 50.1 and 50.2% (``bench/lane.py``, ss_cold, 3.27
 CPU seconds a bit with 1122 devices).
 
+Lane start from the bias operating point
+----------------------------------------
+
+The lane spent the first 5.5 ns of its 32.1 ns on power-up, and its time points are pinned
+at the 2 ps largest step, so that was a sixth of its cost. No operating point of the whole
+slice can be found: gmin stepping, source stepping and ngspice's transient op all fail
+(``bench/lane.py``, tt). The bias cell alone has one, so the lane now starts with VDD up, EN
+high and IREF, NBIAS, PBIAS and the cell's source node at that point, and every other node
+at 0 V with RSTB low, which holds the code register at code 0 and the divider in reset as
+before. VDD must be set with the bias lines, or the PBIAS decoupling capacitor starts 0.7 V
+off. RSTB now rises at 1.0 ns and the first bit is sent at 1.5 ns, and the deck solves with
+KLU. At tt and ss_cold every lane figure kept its printed digits except the latency (0.2 and
+0.5 ps) and the ss_cold edge bias (1e-5 UI). The first CK2G edge after reset lands where it
+did, 0.2405 ns (tt) and 0.2521 ns (ss_cold) after RSTB rises. The transient took 17% less
+CPU side by side with the old deck at tt (620 against 515 CPU seconds, commits 17af015 and
+b47b2eb), with 12% fewer time points. The bias start from 0 V under the full gate load,
+which set the old 5.5 ns, is still run at every corner by the interpolator bench's slip run,
+from the supply ramp through the code register's reset to the counted CK2G edges.
+
+Bench clocks written as B sources of time, without the pulse sources' breakpoints, took about
+12% less CPU again, but moved the clock edges by 0.2 ps on average and the edge bias at tt
+from 0.0047 to 0.0120 UI, so the pulse sources stay.
+
 Clock duty after a 16-code step
 -------------------------------
 

@@ -260,7 +260,7 @@ role of every resistor and capacitor of the cells.
 | Bench | Form | What it runs and prints |
 |---|---|---|
 | `model` (`bench/model.py`) | command, every cell | block decks of the front end, samplers (with their decision instant), interpolator at full and half speed, deserialiser and channel into the model's parameters; training of the logic on the model; jitter tolerance over 10^7 bits; a 10 µs idle at 300 ppm and the relock; half-speed retraining and 10^6 bits at 8 Gb/s |
-| `lane` (`bench/model.py --lane`) | command, every cell | the same decks and training, then the transistor lane (`bench/lane.py`) from power-up on the trained codes, PRBS7 through driver, channel and pads; errors, both eyes, edge bias, DE and DO placement, capture margins, latency, energy; the code stepped 16 late and 16 early with the words through the RTL phase detector; the model's eye on the same bits |
+| `lane` (`bench/model.py --lane`) | command, every cell | the same decks and training, then the transistor lane (`bench/lane.py`) from the bias cell's operating point on the trained codes, PRBS7 through driver, channel and pads; errors, both eyes, edge bias, DE and DO placement, capture margins, latency, energy; the code stepped 16 late and 16 early with the words through the RTL phase detector; the model's eye on the same bits |
 | `logic` (`bench/logic.py`) | command, no corners | 15 cases of the logic around the model on the tt parameter set, and the Icarus reset test |
 | `hysteresis` (`bench/hysteresis.py`) | command | pad-referred window of every code from slow up and down sweeps, the comparator trim, the front end's input noise (`.noise`), and 2000 UI of idle line with 1 mV rms of seeded noise on two clocked data samplers |
 | `offset` (`bench/offset.py`) | command | 20 fixed seeds in one ngspice session, calibration in the three steps of `doc/slice.rst` with one decision a step, residuals by a separate ramp, window and idle margin by DC sweeps |
@@ -284,6 +284,7 @@ measurement library with its tests in `bench/lib/` and `tests/`.
 | `latency_ns` | `pad_to_deser_ns` plus two CK2G cycles, from the first half-word leaving the slice to the word leaving `nikso_des2` |
 | `pd_wrong_votes` | votes of `nikso_cdr` (in Icarus) on the transistor words with the code 16 late that say early, and with it 16 early that say late |
 | `model_eye_error_pct`, `model_eye_width_error_pct` | the model's sampler-input eye on the lane's bits and bit range against the transistors', in percent of the transistor figure |
+| `nbias_error_mv`, `pbias_error_mv` | the largest difference of NBIAS and PBIAS from the bias cell's own operating point over the compared words |
 | `energy_pj_per_bit` | the sum of `energy_supply_pj_per_bit`, the slice supply's charge over the compared words times VDD, and `energy_clock_pj_per_bit`, the charge that flows from the bench clock sources into CK0, CK90, CK180 and CK270 (inflow only, as a driver would draw it from its supply) times VDD, both over the bits in that time |
 | `cpu_seconds`, `cpu_seconds_per_bit` | CPU of the whole bench (decks, Verilator build, model runs, ngspice), and of the lane transient over the bits it simulated |
 
