@@ -263,7 +263,7 @@ role of every resistor and capacitor of the cells.
 | `lane` (`bench/model.py --lane`) | command, every cell | the same decks and training, then the transistor lane (`bench/lane.py`) from the bias cell's operating point on the trained codes, PRBS7 through driver, channel and pads; errors, both eyes, edge bias, DE and DO placement, capture margins, latency, energy; the code stepped 16 late and 16 early with the words through the RTL phase detector; the model's eye on the same bits |
 | `logic` (`bench/logic.py`) | command, no corners | 15 cases of the logic around the model on the tt parameter set, and the Icarus reset test |
 | `hysteresis` (`bench/hysteresis.py`) | command | pad-referred window of every code from slow up and down sweeps, the comparator trim, the front end's input noise (`.noise`), and 2000 UI of idle line with 1 mV rms of seeded noise on two clocked data samplers |
-| `offset` (`bench/offset.py`) | command | 20 fixed seeds in one ngspice session, calibration in the three steps of `doc/slice.rst` with one decision a step, residuals by a separate ramp, window and idle margin by DC sweeps |
+| `offset` (`bench/offset.py`) | command | 20 fixed seeds, calibration in the three steps of `doc/slice.rst`, the first with one decision a step in a transient, the centring folds at code 2 from DC probes that reach each trim from outside the window, residuals by a separate ramp, window and idle margin by DC sweeps |
 | `pi` (`bench/pi.py`) | command | both slices with their buffers and real clock loads, 128 codes at 250 ps a code on the code inputs; then the code register and divider with 20 ps of bus skew, counting CK2G edges |
 | `flow` (`bench/flow.py`) | command, no corners, outside CI for now | the logic through the stock OpenROAD flow on ASAP7 LVT cells; routing violations and routed setup and hold slack at the slow and fast Liberty corners with 5% derate |
 | `halfspeed` (`bench/halfspeed.py`) | command, outside CI | the lane at 8 Gb/s on 4 GHz clocks with HALF high, at tt |
