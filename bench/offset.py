@@ -124,7 +124,7 @@ def control(name, node, value=0.0):
     return f"V{name} {name}_src 0 DC {value} PWL(0 {value})\nR{name} {name}_src {node} 1k\n"
 
 
-def bench_text(trimmed, vdd):
+def bench_text(trimmed, vdd, solver="klu"):
     trim = " ".join(f"trimc{bit}" for bit in range(8)) + " " if trimmed else ""
     lines = [f"NIKSO offset: front end and four samplers on an idle line",
              ".include $ROOT/bench/models/pads.sp",
@@ -192,7 +192,15 @@ def bench_text(trimmed, vdd):
     lines += ["",
               "* A 100 Gohm shunt on every node lets the operating point converge at ss_cold, where the",
               "* thermal and internal nodes of the trim varactors are otherwise singular.",
-              ".options method=gear rshunt=1e10", ".end", ""]
+              ".options method=gear rshunt=1e10"]
+    # Under Sparse 1.3 a DC sweep point past a fold of the code-2 window fails its gmin steps on
+    # those varactor nodes and falls back to source stepping from zero. KLU gets through with
+    # gmin steps alone, but has no noise analysis, so the noise deck stays on Sparse.
+    if solver == "klu":
+        lines.append(".options klu")
+    elif solver != "sparse":
+        raise OffsetError(f"unknown linear solver {solver}")
+    lines += [".end", ""]
     return "\n".join(lines)
 
 
@@ -392,10 +400,23 @@ class Bench:
         columns = self.sweep(start, stop, step, f"{name}_full")
         return columns[0], columns[column]
 
-    def noise(self):
-        """Front-end noise at the sampler inputs, integrated from 1 MHz to 100 GHz."""
-        values = self.spice.values("noise v(sampp,sampn) vu dec 20 1meg 100g",
-                                   "setplot noise2", "print onoise_total", "destroy all")
+    def noise(self, deck_path, shifts):
+        """Front-end noise at the sampler inputs, integrated from 1 MHz to 100 GHz.
+
+        It runs in its own ngspice process on the Sparse deck, with this seed's mismatch and the
+        present control levels.
+        """
+        spice = session.Session(deck_path, self.folder, "noise.log")
+        try:
+            lines = [f"alter @{device}[delvtrand]={shift:.6e}"
+                     for (device, _), shift in zip(self.devices, shifts)]
+            lines += [f"alter v{source} dc={value}" for source, value in self.levels.items()]
+            for start in range(0, len(lines), 50):
+                spice.command(*lines[start:start + 50])
+            values = spice.values("noise v(sampp,sampn) vu dec 20 1meg 100g",
+                                  "setplot noise2", "print onoise_total", "destroy all")
+        finally:
+            spice.close()
         if "onoise_total" not in values:
             raise OffsetError("the noise analysis printed no total")
         return values["onoise_total"]
@@ -762,6 +783,8 @@ def run(folder, header_text, netlist_text, vdd, seeds):
     devices = mismatch_devices(netlist_text)
     path = folder / "offset.sp"
     path.write_text(deck.compose(bench_text(trimmed, vdd), header_text, netlist_text))
+    noise_path = folder / "offset_noise.sp"
+    noise_path.write_text(deck.compose(bench_text(trimmed, vdd, "sparse"), header_text, netlist_text))
     bench = Bench(folder, path, vdd, trimmed, devices)
     rows, failures, figures, rerun = [], 0, {}, 0
     try:
@@ -777,7 +800,7 @@ def run(folder, header_text, netlist_text, vdd, seeds):
                 seed = Seed(bench, index, measure_range=index == 0)
                 gain = seed.code0_dc()
                 if index == 0 and "noise_pad_uv_rms" not in figures:
-                    noise = bench.noise()
+                    noise = bench.noise(noise_path, shifts)
                     figures["noise_sampler_mv_rms"] = noise * 1e3
                     figures["noise_pad_uv_rms"] = noise / gain * 1e6
                     if trimmed:

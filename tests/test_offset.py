@@ -237,3 +237,66 @@ def test_comparator_check_after_the_sampler_trims():
     assert offset.summary(table, trimmed=True)["comparator_check_after_samplers_failures"] == 0
     table[1]["check_eo"] = "1/1"                          # 25% below the result is not under 25%
     assert offset.summary(table, trimmed=True)["comparator_check_after_samplers_failures"] == 1
+
+
+# LINEAR SOLVER AND THE NOISE DECK
+
+def test_bench_deck_takes_klu_and_the_noise_deck_sparse():
+    sweeps = offset.bench_text(True, 0.7)
+    noise = offset.bench_text(True, 0.7, "sparse")
+    assert ".options klu" in sweeps.splitlines()
+    assert "klu" not in noise.lower()
+    assert sweeps.replace(".options klu\n", "") == noise
+    assert sweeps.rstrip().endswith(".end") and noise.rstrip().endswith(".end")
+    with pytest.raises(offset.OffsetError):
+        offset.bench_text(True, 0.7, "umfpack")
+
+
+class NoiseSession:
+    def __init__(self, total):
+        self.total = total
+        self.sent = []
+        self.closed = False
+
+    def __call__(self, deck_path, folder, log_name):
+        self.deck_path, self.log_name = deck_path, log_name
+        return self
+
+    def command(self, *lines):
+        self.sent += lines
+
+    def values(self, *lines):
+        self.sent += lines
+        return {} if self.total is None else {"onoise_total": self.total}
+
+    def close(self):
+        self.closed = True
+
+
+def noise_bench(tmp_path):
+    bench = offset.Bench.__new__(offset.Bench)
+    bench.folder = tmp_path
+    bench.devices = [("n.xcomp.nm1", 400), ("n.xsde.ninp", 12)]
+    bench.levels = {"trimc7": 0.7, "hyst1": 0.0}
+    return bench
+
+
+def test_noise_runs_on_its_own_deck_with_the_seed_and_the_levels(tmp_path, monkeypatch):
+    fake = NoiseSession(4.0e-3)
+    monkeypatch.setattr(offset.session, "Session", fake)
+    value = noise_bench(tmp_path).noise(tmp_path / "offset_noise.sp", [1.5e-3, -2.5e-3])
+    assert value == 4.0e-3
+    assert fake.deck_path == tmp_path / "offset_noise.sp" and fake.log_name == "noise.log"
+    assert "alter @n.xcomp.nm1[delvtrand]=1.500000e-03" in fake.sent
+    assert "alter @n.xsde.ninp[delvtrand]=-2.500000e-03" in fake.sent
+    assert "alter vtrimc7 dc=0.7" in fake.sent and "alter vhyst1 dc=0.0" in fake.sent
+    assert fake.sent.index("alter vtrimc7 dc=0.7") < [line.startswith("noise") for line in fake.sent].index(True)
+    assert fake.closed
+
+
+def test_noise_without_a_total_fails_and_closes_its_session(tmp_path, monkeypatch):
+    fake = NoiseSession(None)
+    monkeypatch.setattr(offset.session, "Session", fake)
+    with pytest.raises(offset.OffsetError):
+        noise_bench(tmp_path).noise(tmp_path / "offset_noise.sp", [0.0, 0.0])
+    assert fake.closed
