@@ -252,51 +252,65 @@ def test_bench_deck_takes_klu_and_the_noise_deck_sparse():
         offset.bench_text(True, 0.7, "umfpack")
 
 
-class NoiseSession:
-    def __init__(self, total):
-        self.total = total
+class Recorder:
+    def __init__(self):
         self.sent = []
         self.closed = False
 
-    def __call__(self, deck_path, folder, log_name):
-        self.deck_path, self.log_name = deck_path, log_name
-        return self
-
     def command(self, *lines):
-        self.sent += lines
-
-    def values(self, *lines):
-        self.sent += lines
-        return {} if self.total is None else {"onoise_total": self.total}
+        self.sent.append(list(lines))
+        return []
 
     def close(self):
         self.closed = True
 
 
-def noise_bench(tmp_path):
+def two_process_bench(monkeypatch):
     bench = offset.Bench.__new__(offset.Bench)
-    bench.folder = tmp_path
-    bench.devices = [("n.xcomp.nm1", 400), ("n.xsde.ninp", 12)]
-    bench.levels = {"trimc7": 0.7, "hyst1": 0.0}
+    bench.folder = Path("/nonexistent")
+    bench.vdd, bench.trimmed, bench.running, bench.now = 0.7, True, False, 0.0
+    bench.devices = [("n.xcomp.nm1", 400)]
+    bench.levels, bench.dc_levels = {}, {}
+    bench.spice, bench.dc = Recorder(), Recorder()
+    table = np.array([[0, -1e-3, -0.2, -0.1], [1, 1e-3, 0.2, 0.1]])
+    monkeypatch.setattr(offset.trip, "read_columns", lambda path, count: table)
     return bench
 
 
-def test_noise_runs_on_its_own_deck_with_the_seed_and_the_levels(tmp_path, monkeypatch):
-    fake = NoiseSession(4.0e-3)
-    monkeypatch.setattr(offset.session, "Session", fake)
-    value = noise_bench(tmp_path).noise(tmp_path / "offset_noise.sp", [1.5e-3, -2.5e-3])
-    assert value == 4.0e-3
-    assert fake.deck_path == tmp_path / "offset_noise.sp" and fake.log_name == "noise.log"
-    assert "alter @n.xcomp.nm1[delvtrand]=1.500000e-03" in fake.sent
-    assert "alter @n.xsde.ninp[delvtrand]=-2.500000e-03" in fake.sent
-    assert "alter vtrimc7 dc=0.7" in fake.sent and "alter vhyst1 dc=0.0" in fake.sent
-    assert fake.sent.index("alter vtrimc7 dc=0.7") < [line.startswith("noise") for line in fake.sent].index(True)
-    assert fake.closed
+def test_sweeps_go_to_the_sweep_process_with_the_present_levels(monkeypatch):
+    bench = two_process_bench(monkeypatch)
+    bench.apply_mismatch([2e-3])
+    assert bench.spice.sent == bench.dc.sent == [["alter @n.xcomp.nm1[delvtrand]=2.000000e-03"]]
+    bench.hysteresis(2)
+    assert ["alter vhyst1 dc=0.7", "alter @vhyst1[pwl] = [ 0 0.7 ]"] == [
+        line for line in bench.spice.sent[-1] if "hyst1" in line]
+    pad, comp, samp = bench.sweep(-1e-3, 1e-3, 2e-3, "s")
+    assert list(pad) == [-1e-3, 1e-3] and list(comp) == [-0.2, 0.2] and list(samp) == [-0.1, 0.1]
+    assert sorted(bench.dc.sent[1]) == ["alter vhyst0 dc=0.0", "alter vhyst1 dc=0.7"]
+    assert bench.dc.sent[2][0].startswith("dc vu -1.000000e-03 1.000000e-03")
+    assert not any(line.startswith("dc ") for lines in bench.spice.sent for line in lines)
+
+    # only what changed since the last sweep
+    bench.hysteresis(0)
+    bench.sweep(-1e-3, 1e-3, 2e-3, "s")
+    assert bench.dc.sent[3] == ["alter vhyst1 dc=0.0"]
+    bench.sweep(-1e-3, 1e-3, 2e-3, "s")
+    assert bench.dc.sent[4][0].startswith("dc vu")
+    bench.close()
+    assert bench.spice.closed and bench.dc.closed
 
 
-def test_noise_without_a_total_fails_and_closes_its_session(tmp_path, monkeypatch):
-    fake = NoiseSession(None)
-    monkeypatch.setattr(offset.session, "Session", fake)
-    with pytest.raises(offset.OffsetError):
-        noise_bench(tmp_path).noise(tmp_path / "offset_noise.sp", [0.0, 0.0])
-    assert fake.closed
+def test_a_failed_sweep_resets_the_line_in_the_sweep_process(monkeypatch):
+    bench = two_process_bench(monkeypatch)
+
+    def fail(*lines):
+        bench.dc.sent.append(list(lines))
+        if lines[0].startswith("dc "):
+            raise offset.session.SessionError("Timestep too small")
+        return []
+
+    bench.dc.command = fail
+    with pytest.raises(offset.session.SessionError):
+        bench.sweep(-1e-3, 1e-3, 2e-3, "s", hold=60e-3)
+    assert bench.dc.sent[-1] == ["destroy all", "alter vu dc=0", "alter vhold dc=0"]
+    assert bench.spice.sent == []
