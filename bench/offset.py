@@ -360,14 +360,15 @@ class Bench:
             if changed:
                 self.dc.command(*changed)
             self.dc_levels.update(self.levels)
+        analysis = f"dc vu {start:.6e} {stop:.6e} {step:.6e}{nested}"
         try:
-            self.dc.command(f"dc vu {start:.6e} {stop:.6e} {step:.6e}{nested}",
-                            f"wrdata {path.name} v(padp,padn) v(compp,compn) v(sampp,sampn)",
-                            "destroy all")
+            self.run_sweep(self.dc, analysis, path)
         except session.SessionError:
-            # a sweep that stops leaves its sources at the last level tried
-            self.dc.command("destroy all", "alter vu dc=0", "alter vhold dc=0")
-            raise
+            if self.dc is self.spice or self.running:
+                raise
+            # Past a fold every homotopy can fail under KLU where Sparse gets through (tt seed 3,
+            # the falling window sweep), so the sweep runs again in the Sparse process.
+            self.run_sweep(self.spice, analysis, path)
         table = trip.read_columns(path, 4)
         if not hold:
             return table[:, 1], table[:, 2], table[:, 3]
@@ -376,6 +377,18 @@ class Bench:
         held = table[0, 2]
         table = table[table.shape[0] // 2:]
         return table[:, 1], table[:, 2], table[:, 3], held
+
+    @staticmethod
+    def run_sweep(spice, analysis, path):
+        if path.exists():
+            path.unlink()
+        try:
+            spice.command(analysis, f"wrdata {path.name} v(padp,padn) v(compp,compn) v(sampp,sampn)",
+                          "destroy all")
+        except session.SessionError:
+            # a sweep that stops leaves its sources at the last level tried
+            spice.command("destroy all", "alter vu dc=0", "alter vhold dc=0")
+            raise
 
     def grid_sweep(self, start, stop, step, coarse, name, column, near=None):
         """A DC sweep on the grid start + n step, run coarse first and then fine where the output turns.

@@ -300,17 +300,29 @@ def test_sweeps_go_to_the_sweep_process_with_the_present_levels(monkeypatch):
     assert bench.spice.closed and bench.dc.closed
 
 
-def test_a_failed_sweep_resets_the_line_in_the_sweep_process(monkeypatch):
-    bench = two_process_bench(monkeypatch)
-
-    def fail(*lines):
-        bench.dc.sent.append(list(lines))
+def failing(recorder):
+    def command(*lines):
+        recorder.sent.append(list(lines))
         if lines[0].startswith("dc "):
             raise offset.session.SessionError("Timestep too small")
         return []
+    return command
 
-    bench.dc.command = fail
-    with pytest.raises(offset.session.SessionError):
-        bench.sweep(-1e-3, 1e-3, 2e-3, "s", hold=60e-3)
+
+def test_a_sweep_that_fails_on_klu_runs_again_on_sparse(monkeypatch):
+    bench = two_process_bench(monkeypatch)
+    bench.dc.command = failing(bench.dc)
+    pad, comp, samp, held = bench.sweep(-1e-3, 1e-3, 2e-3, "s", hold=60e-3)
+    assert list(pad) == [1e-3] and held == -0.2
     assert bench.dc.sent[-1] == ["destroy all", "alter vu dc=0", "alter vhold dc=0"]
-    assert bench.spice.sent == []
+    assert bench.spice.sent[-1][0] == bench.dc.sent[-2][0]
+    assert bench.spice.sent[-1][0].endswith("vhold 6.000000e-02 0 -6.000000e-02")
+
+
+def test_a_sweep_that_fails_on_both_solvers_fails(monkeypatch):
+    bench = two_process_bench(monkeypatch)
+    bench.dc.command = failing(bench.dc)
+    bench.spice.command = failing(bench.spice)
+    with pytest.raises(offset.session.SessionError):
+        bench.sweep(-1e-3, 1e-3, 2e-3, "s")
+    assert bench.dc.sent[-1] == bench.spice.sent[-1] == ["destroy all", "alter vu dc=0", "alter vhold dc=0"]
