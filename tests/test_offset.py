@@ -237,3 +237,92 @@ def test_comparator_check_after_the_sampler_trims():
     assert offset.summary(table, trimmed=True)["comparator_check_after_samplers_failures"] == 0
     table[1]["check_eo"] = "1/1"                          # 25% below the result is not under 25%
     assert offset.summary(table, trimmed=True)["comparator_check_after_samplers_failures"] == 1
+
+
+# LINEAR SOLVER AND THE NOISE DECK
+
+def test_bench_deck_takes_klu_and_the_noise_deck_sparse():
+    sweeps = offset.bench_text(True, 0.7)
+    noise = offset.bench_text(True, 0.7, "sparse")
+    assert ".options klu" in sweeps.splitlines()
+    assert "klu" not in noise.lower()
+    assert sweeps.replace(".options klu\n", "") == noise
+    assert sweeps.rstrip().endswith(".end") and noise.rstrip().endswith(".end")
+    with pytest.raises(offset.OffsetError):
+        offset.bench_text(True, 0.7, "umfpack")
+
+
+class Recorder:
+    def __init__(self):
+        self.sent = []
+        self.closed = False
+
+    def command(self, *lines):
+        self.sent.append(list(lines))
+        return []
+
+    def close(self):
+        self.closed = True
+
+
+def two_process_bench(monkeypatch):
+    bench = offset.Bench.__new__(offset.Bench)
+    bench.folder = Path("/nonexistent")
+    bench.vdd, bench.trimmed, bench.running, bench.now = 0.7, True, False, 0.0
+    bench.devices = [("n.xcomp.nm1", 400)]
+    bench.levels, bench.dc_levels = {}, {}
+    bench.spice, bench.dc = Recorder(), Recorder()
+    table = np.array([[0, -1e-3, -0.2, -0.1], [1, 1e-3, 0.2, 0.1]])
+    monkeypatch.setattr(offset.trip, "read_columns", lambda path, count: table)
+    return bench
+
+
+def test_sweeps_go_to_the_sweep_process_with_the_present_levels(monkeypatch):
+    bench = two_process_bench(monkeypatch)
+    bench.apply_mismatch([2e-3])
+    assert bench.spice.sent == bench.dc.sent == [["alter @n.xcomp.nm1[delvtrand]=2.000000e-03"]]
+    bench.hysteresis(2)
+    assert ["alter vhyst1 dc=0.7", "alter @vhyst1[pwl] = [ 0 0.7 ]"] == [
+        line for line in bench.spice.sent[-1] if "hyst1" in line]
+    pad, comp, samp = bench.sweep(-1e-3, 1e-3, 2e-3, "s")
+    assert list(pad) == [-1e-3, 1e-3] and list(comp) == [-0.2, 0.2] and list(samp) == [-0.1, 0.1]
+    assert sorted(bench.dc.sent[1]) == ["alter vhyst0 dc=0.0", "alter vhyst1 dc=0.7"]
+    assert bench.dc.sent[2][0].startswith("dc vu -1.000000e-03 1.000000e-03")
+    assert not any(line.startswith("dc ") for lines in bench.spice.sent for line in lines)
+
+    # only what changed since the last sweep
+    bench.hysteresis(0)
+    bench.sweep(-1e-3, 1e-3, 2e-3, "s")
+    assert bench.dc.sent[3] == ["alter vhyst1 dc=0.0"]
+    bench.sweep(-1e-3, 1e-3, 2e-3, "s")
+    assert bench.dc.sent[4][0].startswith("dc vu")
+    bench.close()
+    assert bench.spice.closed and bench.dc.closed
+
+
+def failing(recorder):
+    def command(*lines):
+        recorder.sent.append(list(lines))
+        if lines[0].startswith("dc "):
+            raise offset.session.SessionError("Timestep too small")
+        return []
+    return command
+
+
+def test_a_sweep_that_fails_on_klu_runs_again_on_sparse(monkeypatch):
+    bench = two_process_bench(monkeypatch)
+    bench.dc.command = failing(bench.dc)
+    pad, comp, samp, held = bench.sweep(-1e-3, 1e-3, 2e-3, "s", hold=60e-3)
+    assert list(pad) == [1e-3] and held == -0.2
+    assert bench.dc.sent[-1] == ["destroy all", "alter vu dc=0", "alter vhold dc=0"]
+    assert bench.spice.sent[-1][0] == bench.dc.sent[-2][0]
+    assert bench.spice.sent[-1][0].endswith("vhold 6.000000e-02 0 -6.000000e-02")
+
+
+def test_a_sweep_that_fails_on_both_solvers_fails(monkeypatch):
+    bench = two_process_bench(monkeypatch)
+    bench.dc.command = failing(bench.dc)
+    bench.spice.command = failing(bench.spice)
+    with pytest.raises(offset.session.SessionError):
+        bench.sweep(-1e-3, 1e-3, 2e-3, "s")
+    assert bench.dc.sent[-1] == bench.spice.sent[-1] == ["destroy all", "alter vu dc=0", "alter vhold dc=0"]
