@@ -1000,6 +1000,47 @@ table by 0.34 ps, clock sources without breakpoints save a quarter of the time p
 move the edges by 0.11 to 0.18 ps, and a 4 ps step stops the slip run with "Timestep too
 small". The sweep keeps 250 ps a code and a 2 ps step.
 
+Centring step of the offset bench
+---------------------------------
+
+The offset bench's centring step walked the comparator trim one code every 31 ps. That ended
+five to ten codes past each fold of the code-2 window, while the logic waits five words after
+each trim change and counts eight, so it sees a flip that comes within about 8 ns. The bench
+now finds both folds with DC probes, each a DC sweep of the line at one trim from outside the
+window to the idle level, so the comparator comes from the side the walk comes from and
+settles fully. A transient that holds one trim for 5 to 10 ns after a reset to the walk's
+side flips on the same codes (tt seed 1, ss_hot seed 15, ff_cold seeds 11 and 15). A settle
+of about 1 ns would not do: past a fold the flip time falls roughly as 0.8 ns over the square
+root of the codes past it, and ss_hot seed 15 took 4.93 ns at its fold.
+
+The operating trim moved by one code on 6 to 11 of 20 seeds a corner. The idle margin is
+4.60 mV at ss_hot (seed 15), not 4.81 mV, and 5.24 mV at ff_cold, not 5.42 mV. These are
+corrections of the old walk's overshoot. The residuals, the step-1 codes and the seed count
+are unchanged at tt, tt with doubled wires, ss_hot and ff_cold.
+
+The probes alone saved no CPU, because a DC analysis of this deck always starts with gmin
+stepping, and where the comparator jumps across a fold ngspice restarts that point with gmin
+and then source stepping. The DC sweeps therefore run in a second ngspice process on KLU,
+which solves them in about half the time, and a sweep that fails on KLU runs again on Sparse.
+The transient and the noise analysis stay on Sparse, because a transient start at ff_cold
+failed under KLU and KLU has no noise analysis. Every per-seed code and every judged figure is
+the same on KLU at tt and ff_cold.
+
+=================================  ==============  =============
+Run, side by side on this machine  Before (CPU s)  After (CPU s)
+=================================  ==============  =============
+tt, walk against DC probes         540             499
+ff_cold, walk against DC probes    679             736
+tt, probes on Sparse against KLU   488             398
+ff_cold, Sparse against KLU        734             569
+=================================  ==============  =============
+
+The runs are commits 17af015 (walk), 9ee5b3f (probes on Sparse) and 44eec2b (DC sweeps on
+KLU). Measured and left out: a ``.nodeset`` of the bias nodes, which raised a sweep's cost 10
+to 30 times, and coarse-then-fine code-0 and window sweeps, whose cost is their operating
+points, not their points. The first seed at ff_cold still stops on the 4 ps transient step at
+node iref, so that corner runs on 3 ps.
+
 CI cost history
 ---------------
 
