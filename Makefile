@@ -75,9 +75,10 @@ budget: setup
 	$(PYTHON) model/budget.py build/model_params/tt/figures.txt tests/cases/budget/ci_24dca01_tt.txt
 
 # TESTS
-# every test runs, on as many workers as the machine has cores
+# every test runs, on as many workers as the machine has cores; the tests of one file stay on
+# one worker, because some share a Verilator build folder
 unit:
-	$(PYTHON) -m pytest -q -n $(shell nproc) tests
+	$(PYTHON) -m pytest -q -n $(shell nproc) --dist loadfile tests
 
 # the pending list is printed whatever the verdict
 test: unit
