@@ -77,7 +77,7 @@ budget: setup
 # TESTS
 # every test runs, on as many workers as the machine has cores; the tests of one file stay on
 # one worker, because some share a Verilator build folder
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q -n $(shell nproc) --dist loadfile tests
 
 # the pending list is printed whatever the verdict

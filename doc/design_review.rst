@@ -75,7 +75,8 @@ Plan review
      - Compact flops, one code register for both slices, lane CPU printed per bit.
      - Every bench prints ``cpu_seconds`` and the lane also ``cpu_seconds_per_bit``. The
        CPU table is in the README, and ``model/budget.py`` sums the CPU of every run
-       against the budget (``cpu_budget`` stands open in ``signoff/pending``).
+       against the budget. The CI run of commit 0119f46 took 9,673 CPU seconds of rows
+       and faults (see 27).
    * - 8
      - The timing budget did not close at the rows' limits, and a relock boost made a
        limit cycle.
@@ -234,9 +235,9 @@ were read. The revised plan was then checked against these runs once more, which
        measured transient step.
      - CPU table in the README, with each bench's ``cpu_seconds`` from the CI run. The
        doubled-wire interpolator runs leave out the slip run and the model bench's runs stop
-       once the logic's error counter saturates, which shortens its fault rerun. CI still
-       overruns its 45 minutes (``cpu_budget`` in ``signoff/pending``), and the logic's
-       flow waits outside CI for that reason.
+       once the logic's error counter saturates, which shortens its fault rerun. The CI
+       run of commit 0119f46 took 24 minutes (see 27 and 43). The logic's flow runs
+       outside CI (``bench_flow`` in ``signoff/pending``).
    * - 24
      - Duty error was left out of the timing budget. 52% and 48% duty with 84°
        quadrature put DO 0.093 UI off the eye centre.
@@ -251,3 +252,52 @@ were read. The revised plan was then checked against these runs once more, which
      - EE and DO retimed on the next CKD, EO on the next CKDB and then CKD, so every
        stream changes on CKD and each edge sample resolves for at least 90 ps.
      - Lane capture margins at every corner.
+
+Review of the built slice
+-------------------------
+
+A second review read the landed netlists, benches, logic, flow, model and documents, ran
+small decks, a synthesis and model runs, and made a clean-clone CI run with an empty HOME.
+The findings on CI are below. The other findings of that review (28 to 42, 44 to 46) stand
+open in ``signoff/pending`` and the failure notes until their parts are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - ``.ci/run`` installed numpy and pytest alone, and a unit test imports matplotlib
+       through the plot library. On a clean clone with an empty HOME one test failed and
+       ``signoff run`` never started.
+     - high
+     - ``.ci/run`` builds a fresh virtual environment under ``build/venv`` from
+       ``requirements.txt``, which ``make setup`` uses too, and puts it first on PATH for
+       the benches that signoff starts. The unit tests run on every core with the tests of
+       one file on one worker.
+     - CI on a clean clone with an empty HOME (the CI run of commit 0119f46).
+   * - 27
+     - CI took 105 of its 120 minutes on 8 cores: 31,300 CPU seconds of rows and 5,100 of
+       fault reruns, each fault rerunning its bench at four corners.
+     - high
+     - Each fault on a row of our own at tt with the locked row's figure and limit
+       (``hysteresis_tt``, ``jtol_errors_tt``, and ``logic_failures``, which has one
+       corner). Block decks with the unit cells that the code steps together merged, the
+       hysteresis idle run on fewer devices and a 6 ps step after a 3 ps start, the lane
+       from the bias cell's operating point, KLU in the interpolator and lane decks, the
+       offset bench's centring folds from DC probes on KLU. Every row, corner, seed and
+       bit count stays, and each lever's comparison run is in ``doc/failures.rst``.
+     - CPU table in the README, planned against measured, from the CI run of commit 0119f46.
+   * - 43
+     - Fault reruns start only after every row, so CI lasts at least the unit tests, the
+       end of the rows and the longest fault run, and a circuit fault must move a model row
+       whose bench cost 1,093 to 1,153 CPU seconds a corner.
+     - high
+     - Unit tests on every core, the longest runs queued first by the lock's order, each
+       fault run on one corner, and the model bench under the interpolator fault stops its
+       runs early, so its rerun costs little more than the block decks and the build.
+     - CPU table in the README (the three fault runs of the CI run of commit 0119f46).

@@ -1041,6 +1041,17 @@ to 30 times, and coarse-then-fine code-0 and window sweeps, whose cost is their 
 points, not their points. The first seed at ff_cold still stops on the 4 ps transient step at
 node iref, so that corner runs on 3 ps.
 
+Unit tests on several workers
+-----------------------------
+
+The first clean-clone run of ``.ci/run`` with the unit tests on eight workers (commit
+8476f1e) stopped before ``signoff run`` with 28 errors of 671 tests. The tests of
+``tests/test_model.py`` share one Verilator build folder through a fixture of the module, and
+pytest-xdist handed them to several workers, which built into that folder at once and broke
+each other's precompiled headers. On a tree that already held the build the same command
+passed. The unit tests now run with ``--dist loadfile``, which keeps the tests of one file on
+one worker.
+
 CI cost history
 ---------------
 

@@ -14,8 +14,8 @@ corner at a time and prints the figures.
    python3 bench/flow.py --timing-only                  # time the routed design again
 
 The bench is not yet in ``signoff/nikso.toml``, so CI does not run it. One flow took 40
-minutes of wall time on two threads, 24 of them in detailed routing, and CI has no room for
-it beside the fault phase. The flow rows stand in ``signoff/pending`` with the figures below.
+minutes of wall time on two threads, 24 of them in detailed routing, longer than the whole
+CI run of commit 0119f46 (24 minutes), and its setup slack is negative at both corners. The flow rows stand in ``signoff/pending`` with the figures below.
 The layout fault (``tests/faults/logic_core_too_small.patch``) stops global placement, so
 the bench exits without a figure, which signoff takes for an error rather than a catch. It
 waits for a slip that leaves a failing figure.
@@ -27,20 +27,20 @@ The flow's configuration is ``flow/config.mk`` with the constraints in
 ``flow/constraint.sdc`` and two hooks around clock tree synthesis. Nothing of the flow is
 copied into the repository.
 
-=======================  ===========================  ===============================================
-Setting                  Value                        Why
-=======================  ===========================  ===============================================
-Synthesis front end      ``SYNTH_HDL_FRONTEND=slang``  Yosys reads the SystemVerilog with ``read_slang``
-Cells                    ASAP7 LVT                    the RVT cells leave CK1G 229 ps short at slow
-Synthesis corner         ``CORNER=WC``                the flow's default corner is the fast one
-Repair corners           ``CORNERS=slow fast``        slow and fast NLDM lists of the LVT cells
-Derate                   5% early and late            in the SDC, on cells and nets
-Hold margin              10 ps                        ``HOLD_SLACK_MARGIN``
-Timing repair            after the tree               ``SKIP_CTS_REPAIR_TIMING=1``, ``POST_CTS_TCL``
-Floorplan                30% utilisation, density 0.5  routes in few iterations on two threads
-Port buffers             inputs only                  an output buffer on ``ck1g`` stops the tree
-Threads                  2                            ``NUM_CORES=2``
-=======================  ===========================  ===============================================
+===================  ============================  =================================================
+Setting              Value                         Why
+===================  ============================  =================================================
+Synthesis front end  ``SYNTH_HDL_FRONTEND=slang``  Yosys reads the SystemVerilog with ``read_slang``
+Cells                ASAP7 LVT                     the RVT cells leave CK1G 229 ps short at slow
+Synthesis corner     ``CORNER=WC``                 the flow's default corner is the fast one
+Repair corners       ``CORNERS=slow fast``         slow and fast NLDM lists of the LVT cells
+Derate               5% early and late             in the SDC, on cells and nets
+Hold margin          10 ps                         ``HOLD_SLACK_MARGIN``
+Timing repair        after the tree                ``SKIP_CTS_REPAIR_TIMING=1``, ``POST_CTS_TCL``
+Floorplan            30% utilisation, density 0.5  routes in few iterations on two threads
+Port buffers         inputs only                   an output buffer on ``ck1g`` stops the tree
+Threads              2                             ``NUM_CORES=2``
+===================  ============================  =================================================
 
 The port budgets count from the mean clock arrival at the registers (``at_mean_arrival``
 of the sign-off tool's SDC helper), so the flow reads the SDC again once the tree is built
