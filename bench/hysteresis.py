@@ -350,10 +350,10 @@ rguide guide 0 1k
 * step, so one clock source and one noise source keep the 2000 UI affordable.
 vck0 ck0s 0 pulse(0 {vdd} 0 15p 15p 47.5p 125p)
 rck0 ck0s ck0 50
-npdb ckdb ck0 vdd vdd pmos_lvt l=21n nfin=4
-nndb ckdb ck0 0 0 nmos_lvt l=21n nfin=3
-npd ckd ckdb vdd vdd pmos_lvt l=21n nfin=4
-nnd ckd ckdb 0 0 nmos_lvt l=21n nfin=3
+npdb ckdb ck0 vdd vdd pmos_lvt l=21n nfin=4 asej={{4*fin_area}} adej={{4*fin_area}} psej={{4*fin_perim}} pdej={{4*fin_perim}}
+nndb ckdb ck0 0 0 nmos_lvt l=21n nfin=3 asej={{3*fin_area}} adej={{3*fin_area}} psej={{3*fin_perim}} pdej={{3*fin_perim}}
+npd ckd ckdb vdd vdd pmos_lvt l=21n nfin=4 asej={{4*fin_area}} adej={{4*fin_area}} psej={{4*fin_perim}} pdej={{4*fin_perim}}
+nnd ckd ckdb 0 0 nmos_lvt l=21n nfin=3 asej={{3*fin_area}} adej={{3*fin_area}} psej={{3*fin_perim}} pdej={{3*fin_perim}}
 cwckdb ckdb 0 {{0.15f*wire_scale}}
 cwckd ckd 0 {{0.15f*wire_scale}}
 vckhold ckhold_src 0 {vdd}

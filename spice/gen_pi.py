@@ -4,6 +4,9 @@ import json
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench" / "lib"))
+import junction  # noqa: E402
+
 SIZES = dict(rl=1100, cf=18, ch=22, unit=4, wsw=4, ssw=64, pair=48, hsw=16,
              zp=1, zn=1, sp=4, sn=2)
 SIZES.update(json.loads(sys.argv[1]) if len(sys.argv) > 1 else {})
@@ -86,4 +89,5 @@ nets = (["HP", "HN", "AP", "AM", "BP", "BM", "TA", "TB", "S0B", "S1B"]
 for net in nets:
     add(f"CW_{net} {net} VSS {{0.15f*wire_scale}}")
 add(".ends nikso_pi")
+lines = [junction.refit(line) if junction.DEVICE.match(line) else line for line in lines]
 TARGET.write_text("\n".join(lines) + "\n")

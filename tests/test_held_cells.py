@@ -6,6 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench" / "lib"))
 import held_cells  # noqa: E402
+import junction  # noqa: E402
 
 SAMPLER = """.subckt samp INP INN CLK Q VDD VSS
 NTAIL TAIL CLK VDD VDD pmos_lvt l=21n nfin=6 $ tail
@@ -42,10 +43,10 @@ GATES = [("G0", "G1", "G2")]
 def test_input_load_keeps_the_listed_devices_and_their_capacitors():
     lines = held_cells.input_load(SAMPLER, "samp", 2, ["NTAIL", "NINP", "NINN", "NRXA"], "samp_held_x2").splitlines()
     assert lines == [".subckt samp_held_x2 INP INN CLK Q VDD VSS",
-                     "NTAIL TAIL CLK VDD VDD pmos_lvt l=21n nfin=12",
-                     "NINP XA INP TAIL VDD pmos_lvt l=21n nfin=6",
-                     "NINN XB INN TAIL VDD pmos_lvt l=21n nfin=6",
-                     "NRXA XA CLK VSS VSS nmos_lvt l=21n nfin=2",
+                     junction.refit("NTAIL TAIL CLK VDD VDD pmos_lvt l=21n nfin=12"),
+                     junction.refit("NINP XA INP TAIL VDD pmos_lvt l=21n nfin=6"),
+                     junction.refit("NINN XB INN TAIL VDD pmos_lvt l=21n nfin=6"),
+                     junction.refit("NRXA XA CLK VSS VSS nmos_lvt l=21n nfin=2"),
                      "CW_TAIL TAIL VSS {2*(0.15f*wire_scale)}",
                      "CW_XA XA VSS {2*(0.2f)}",
                      "CW_Q Q XB {2*(0.3f)}",
@@ -73,9 +74,9 @@ def test_input_load_refuses_a_line_it_cannot_copy():
 def test_branches_merge_into_the_first_with_all_their_fins():
     lines = held_cells.merged_branches(STACKS, "trim", BRANCHES, GATES, "trim_zero").splitlines()
     assert lines == [".subckt trim_zero OUT BIAS G0 G1 G2 VSS",
-                     "NA0 U0 BIAS VSS VSS nmos_lvt l=21n nfin=7",
-                     "NS0 OUT G0 U0 VSS nmos_lvt l=21n nfin=7",
-                     "NLOAD OUT OUT VSS VSS nmos_lvt l=21n nfin=5",
+                     junction.refit("NA0 U0 BIAS VSS VSS nmos_lvt l=21n nfin=7"),
+                     junction.refit("NS0 OUT G0 U0 VSS nmos_lvt l=21n nfin=7"),
+                     junction.refit("NLOAD OUT OUT VSS VSS nmos_lvt l=21n nfin=5"),
                      "CW_U0 U0 VSS {3*(0.15f)}",
                      "CW_OUT OUT VSS {1f}",
                      ".ends trim_zero"]
@@ -84,8 +85,8 @@ def test_branches_merge_into_the_first_with_all_their_fins():
 def test_branch_order_does_not_matter_for_the_fins():
     reordered = [BRANCHES[2], BRANCHES[0], BRANCHES[1]]
     lines = held_cells.merged_branches(STACKS, "trim", reordered, GATES, "trim_zero").splitlines()
-    assert "NA2 U2 BIAS VSS VSS nmos_lvt l=21n nfin=7" in lines
-    assert "NS2 OUT G2 U2 VSS nmos_lvt l=21n nfin=7" in lines
+    assert junction.refit("NA2 U2 BIAS VSS VSS nmos_lvt l=21n nfin=7") in lines
+    assert junction.refit("NS2 OUT G2 U2 VSS nmos_lvt l=21n nfin=7") in lines
     assert not any(line.startswith(("NA0", "NS1")) for line in lines)
 
 
@@ -122,20 +123,20 @@ CW_X X T1 {0.15f}
 def test_tied_ports_merge_the_devices_that_then_share_their_nets():
     lines = held_cells.tied_cell(VARACTORS, "bank", {"T0": "VSS", "T1": "VSS"}, "bank_zero").splitlines()
     assert lines == [".subckt bank_zero X T0 T1 VDD VSS",
-                     "NV0 VSS X VSS VDD pmos_lvt l=21n nfin=8",
-                     "NN X X VSS VSS nmos_lvt l=21n nfin=3",
+                     junction.refit("NV0 VSS X VSS VDD pmos_lvt l=21n nfin=8"),
+                     junction.refit("NN X X VSS VSS nmos_lvt l=21n nfin=3"),
                      "CW_X X VSS {0.15f}",
                      ".ends bank_zero"]
 
 
 def test_a_device_on_another_net_or_model_stays_apart():
     lines = held_cells.tied_cell(VARACTORS, "bank", {"T0": "VSS"}, "bank_zero").splitlines()
-    assert "NV0 VSS X VSS VDD pmos_lvt l=21n nfin=4" in lines
-    assert "NV1 T1 X T1 VDD pmos_lvt l=21n nfin=4" in lines
+    assert junction.refit("NV0 VSS X VSS VDD pmos_lvt l=21n nfin=4") in lines
+    assert junction.refit("NV1 T1 X T1 VDD pmos_lvt l=21n nfin=4") in lines
     other = VARACTORS.replace("NV1 T1 X T1 VDD pmos_lvt", "NV1 T1 X T1 VDD pmos_hvt")
     lines = held_cells.tied_cell(other, "bank", {"T0": "VSS", "T1": "VSS"}, "bank_zero").splitlines()
-    assert "NV0 VSS X VSS VDD pmos_lvt l=21n nfin=4" in lines
-    assert "NV1 VSS X VSS VDD pmos_hvt l=21n nfin=4" in lines
+    assert junction.refit("NV0 VSS X VSS VDD pmos_lvt l=21n nfin=4") in lines
+    assert junction.refit("NV1 VSS X VSS VDD pmos_hvt l=21n nfin=4") in lines
 
 
 def test_tying_an_unknown_port_fails():

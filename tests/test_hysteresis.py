@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import hysteresis  # noqa: E402
+import junction  # noqa: E402
 import deck  # noqa: E402
 import mismatch_cells  # noqa: E402
 
@@ -60,23 +61,23 @@ def test_reduced_cells_of_the_kit_netlist():
     assert sorted(cells) == ["nikso_comp_trim0", "nikso_comp_trimp64", "nikso_sampler_held_x2",
                              "nikso_sampler_held_x4", "nikso_sampler_trim0"]
     code64 = [line for line in cells["nikso_comp_trimp64"].splitlines() if line.startswith("NT")]
-    assert code64[:4] == ["NT0A U0A NBIAS VSS VSS nmos_lvt l=21n nfin=63",
-                          "NT0B U0B NBIAS U0A VSS nmos_lvt l=21n nfin=63",
-                          "NT0C U0C NBIAS U0B VSS nmos_lvt l=21n nfin=63",
-                          "NT0S TRIM TRIMC0 U0C VSS nmos_lvt l=21n nfin=63"]
-    assert code64[7] == "NT6S TRIM TRIMC6 U6C VSS nmos_lvt l=21n nfin=64"
+    assert code64[:4] == [junction.refit("NT0A U0A NBIAS VSS VSS nmos_lvt l=21n nfin=63"),
+                          junction.refit("NT0B U0B NBIAS U0A VSS nmos_lvt l=21n nfin=63"),
+                          junction.refit("NT0C U0C NBIAS U0B VSS nmos_lvt l=21n nfin=63"),
+                          junction.refit("NT0S TRIM TRIMC0 U0C VSS nmos_lvt l=21n nfin=63")]
+    assert code64[7] == junction.refit("NT6S TRIM TRIMC6 U6C VSS nmos_lvt l=21n nfin=64")
     assert [line.split()[0] for line in code64[8:]] == ["NT7P", "NT7N"]
     varactors = [line for line in cells["nikso_sampler_trim0"].splitlines() if line.startswith("NV")]
-    assert varactors == ["NVA0 VSS XA VSS VDD pmos_lvt l=21n nfin=64", "NVB5 VSS XB VSS VDD pmos_lvt l=21n nfin=64"]
+    assert varactors == [junction.refit("NVA0 VSS XA VSS VDD pmos_lvt l=21n nfin=64"), junction.refit("NVB5 VSS XB VSS VDD pmos_lvt l=21n nfin=64")]
     held = [line.split()[0] for line in cells["nikso_sampler_held_x4"].splitlines()[1:-1]]
     assert held == ["NTAIL", "NINP", "NINN", "NRXA", "NRXB", "CW_TAIL", "CW_XA", "CW_XB"]
-    assert "NINP XA INP TAIL VDD pmos_lvt l=21n nfin=48" in cells["nikso_sampler_held_x4"]
+    assert junction.refit("NINP XA INP TAIL VDD pmos_lvt l=21n nfin=48") in cells["nikso_sampler_held_x4"]
     comparator = cells["nikso_comp_trim0"]
     stacks = [line for line in comparator.splitlines() if line.startswith("NT")]
-    assert stacks[:4] == ["NT0A U0A NBIAS VSS VSS nmos_lvt l=21n nfin=127",
-                          "NT0B U0B NBIAS U0A VSS nmos_lvt l=21n nfin=127",
-                          "NT0C U0C NBIAS U0B VSS nmos_lvt l=21n nfin=127",
-                          "NT0S TRIM TRIMC0 U0C VSS nmos_lvt l=21n nfin=127"]
+    assert stacks[:4] == [junction.refit("NT0A U0A NBIAS VSS VSS nmos_lvt l=21n nfin=127"),
+                          junction.refit("NT0B U0B NBIAS U0A VSS nmos_lvt l=21n nfin=127"),
+                          junction.refit("NT0C U0C NBIAS U0B VSS nmos_lvt l=21n nfin=127"),
+                          junction.refit("NT0S TRIM TRIMC0 U0C VSS nmos_lvt l=21n nfin=127")]
     assert [line.split()[0] for line in stacks[4:]] == ["NT7P", "NT7N"]
     assert "CW_U0A U0A VSS {7*(0.15f*wire_scale)}" in comparator
 

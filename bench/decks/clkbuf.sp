@@ -34,8 +34,8 @@ XEDGE IEP IEN CKE CKEB VDDB 0 nikso_clkbuf
 * Every phase carries one sampler clock pin (24 PMOS and 10 NMOS fins) and the clock pins
 * of 16 TSPC flops or their dummy (32 and 48 fins).
 .subckt phase_load CK VDD
-NLP LD CK VDD VDD pmos_lvt l=21n nfin=56
-NLN LD CK 0 0 nmos_lvt l=21n nfin=58
+NLP LD CK VDD VDD pmos_lvt l=21n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_perim} pdej={56*fin_perim}
+NLN LD CK 0 0 nmos_lvt l=21n nfin=58 asej={58*fin_area} adej={58*fin_area} psej={58*fin_perim} pdej={58*fin_perim}
 CLD LD 0 1f
 CW CK 0 1f
 .ends phase_load

@@ -7,23 +7,23 @@ nikso_clkbuf driven by both interpolator slices: swing, start-up, duty and quadr
 .options rshunt=1e9 method=gear
 * CLOCK PIN LOADS
 .subckt sampler_pin CK VDD GND
-NLP VDD CK VDD VDD pmos_lvt l=21n nfin=24
-NLN GND CK GND GND nmos_lvt l=21n nfin=10
+NLP VDD CK VDD VDD pmos_lvt l=21n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perim} pdej={24*fin_perim}
+NLN GND CK GND GND nmos_lvt l=21n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim} pdej={10*fin_perim}
 .ends sampler_pin
 .subckt bank CK VDD GND
-NLP VDD CK VDD VDD pmos_lvt l=21n nfin=32
-NLN GND CK GND GND nmos_lvt l=21n nfin=48
+NLP VDD CK VDD VDD pmos_lvt l=21n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim} pdej={32*fin_perim}
+NLN GND CK GND GND nmos_lvt l=21n nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim} pdej={48*fin_perim}
 .ends bank
 .subckt pin2 CK VDD GND
-NLP VDD CK VDD VDD pmos_lvt l=21n nfin=2
-NLN GND CK GND GND nmos_lvt l=21n nfin=3
+NLP VDD CK VDD VDD pmos_lvt l=21n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim} pdej={2*fin_perim}
+NLN GND CK GND GND nmos_lvt l=21n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim} pdej={3*fin_perim}
 .ends pin2
 
 * SUPPLY, BIAS AND BENCH PHASES
 VDD VDD 0 pwl(0 0 100p {vdd})
 VDDL VDDL 0 {vdd}
 IREF VDD NBIAS 20u
-NDIODE NBIAS NBIAS 0 0 nmos_lvt l=21n nfin=2
+NDIODE NBIAS NBIAS 0 0 nmos_lvt l=21n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim} pdej={2*fin_perim}
 XCLK CK0 CK90 CK180 CK270 bench_clocks
 
 * CODE

@@ -7,12 +7,12 @@ nikso_deser: hand-over of the four streams to CK2G from power-up, every word che
 
 * CLOCK PIN LOADS
 .subckt sampler_pin CK VDD GND
-NLP VDD CK VDD VDD pmos_lvt l=21n nfin=24
-NLN GND CK GND GND nmos_lvt l=21n nfin=10
+NLP VDD CK VDD VDD pmos_lvt l=21n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perim} pdej={24*fin_perim}
+NLN GND CK GND GND nmos_lvt l=21n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim} pdej={10*fin_perim}
 .ends sampler_pin
 .subckt pins CK VDD pfins=1 nfins=1
-NLP VDD CK VDD VDD pmos_lvt l=21n nfin={pfins}
-NLN 0 CK 0 0 nmos_lvt l=21n nfin={nfins}
+NLP VDD CK VDD VDD pmos_lvt l=21n nfin={pfins} asej={pfins*fin_area} adej={pfins*fin_area} psej={pfins*fin_perim} pdej={pfins*fin_perim}
+NLN 0 CK 0 0 nmos_lvt l=21n nfin={nfins} asej={nfins*fin_area} adej={nfins*fin_area} psej={nfins*fin_perim} pdej={nfins*fin_perim}
 .ends pins
 
 * SUPPLIES

@@ -37,14 +37,14 @@ vck0 ck0s 0 pulse(0 {vdd} 0 15p 15p 47.5p 125p)
 vck90 ck90s 0 pulse(0 {vdd} 31.25p 15p 15p 47.5p 125p)
 vck180 ck180s 0 pulse({vdd} 0 0 15p 15p 47.5p 125p)
 vck270 ck270s 0 pulse({vdd} 0 31.25p 15p 15p 47.5p 125p)
-npd ckd ck180s vdd vdd pmos_lvt l=21n nfin=4
-nnd ckd ck180s 0 0 nmos_lvt l=21n nfin=3
-npdb ckdb ck0s vdd vdd pmos_lvt l=21n nfin=4
-nndb ckdb ck0s 0 0 nmos_lvt l=21n nfin=3
-npe cke ck270s vdd vdd pmos_lvt l=21n nfin=4
-nne cke ck270s 0 0 nmos_lvt l=21n nfin=3
-npeb ckeb ck90s vdd vdd pmos_lvt l=21n nfin=4
-nneb ckeb ck90s 0 0 nmos_lvt l=21n nfin=3
+npd ckd ck180s vdd vdd pmos_lvt l=21n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim} pdej={4*fin_perim}
+nnd ckd ck180s 0 0 nmos_lvt l=21n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim} pdej={3*fin_perim}
+npdb ckdb ck0s vdd vdd pmos_lvt l=21n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim} pdej={4*fin_perim}
+nndb ckdb ck0s 0 0 nmos_lvt l=21n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim} pdej={3*fin_perim}
+npe cke ck270s vdd vdd pmos_lvt l=21n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim} pdej={4*fin_perim}
+nne cke ck270s 0 0 nmos_lvt l=21n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim} pdej={3*fin_perim}
+npeb ckeb ck90s vdd vdd pmos_lvt l=21n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim} pdej={4*fin_perim}
+nneb ckeb ck90s 0 0 nmos_lvt l=21n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim} pdej={3*fin_perim}
 
 * SAMPLERS, TRIMS AT ZERO
 xsde sampp sampn ckdb qde qbde 0 0 0 0 0 0 vdd 0 nikso_sampler

@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
 import interpolator_code  # noqa: E402
+import junction  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 CODE_EDGE = 10e-12
@@ -135,7 +136,7 @@ def scaled(line, count):
         fins = re.search(r"\bnfin=(\d+)\b", line, re.I)
         if not fins:
             raise MergeError(f"{words[0]} has no nfin")
-        return line[:fins.start()] + f"nfin={int(fins.group(1)) * count}" + line[fins.end():]
+        return junction.refit(line[:fins.start()] + f"nfin={int(fins.group(1)) * count}" + line[fins.end():])
     if head == "C" and len(words) == 4:
         value = words[3][1:-1] if words[3].startswith("{") else words[3]
         return " ".join(words[:3] + [f"{{{count}*({value})}}"])
@@ -222,8 +223,8 @@ xcke piep pien cke ckeb vddck 0 nikso_clkbuf
 * CK2G drives the output registers of the four deserialisers, which one dummy bank stands
 * for, the code register's pulse generator (5 PMOS and 13 NMOS fins) and the logic (2 fF).
 .subckt pins CK VDD pfins=1 nfins=1
-NLP VDD CK VDD VDD pmos_lvt l=21n nfin={{pfins}}
-NLN 0 CK 0 0 nmos_lvt l=21n nfin={{nfins}}
+NLP VDD CK VDD VDD pmos_lvt l=21n nfin={{pfins}} asej={{pfins*fin_area}} adej={{pfins*fin_area}} psej={{pfins*fin_perim}} pdej={{pfins*fin_perim}}
+NLN 0 CK 0 0 nmos_lvt l=21n nfin={{nfins}} asej={{nfins*fin_area}} adej={{nfins*fin_area}} psej={{nfins*fin_perim}} pdej={{nfins*fin_perim}}
 .ends pins
 xdiv cke rstb ck2g vddiv 0 nikso_div4
 xlw ck2g 0 0 vdd 0 nikso_clkload

@@ -11,10 +11,10 @@ vddr vddr 0 {vdd}
 * CLOCKS FROM CMOS CHAINS
 * CKD and CKDB at 8 GHz, CK2G at 2 GHz rising in the middle of a CKD period.
 .subckt ckchain A Y VDD VSS
-NP1 M A VDD VDD pmos_lvt l=21n nfin=2
-NN1 M A VSS VSS nmos_lvt l=21n nfin=2
-NP2 Y M VDD VDD pmos_lvt l=21n nfin=6
-NN2 Y M VSS VSS nmos_lvt l=21n nfin=4
+NP1 M A VDD VDD pmos_lvt l=21n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim} pdej={2*fin_perim}
+NN1 M A VSS VSS nmos_lvt l=21n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim} pdej={2*fin_perim}
+NP2 Y M VDD VDD pmos_lvt l=21n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim} pdej={6*fin_perim}
+NN2 Y M VSS VSS nmos_lvt l=21n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim} pdej={4*fin_perim}
 CM M VSS 0.3f
 .ends ckchain
 vckd ckds 0 pulse(0 {vdd} 0 15p 15p 47.5p 125p)

@@ -41,14 +41,14 @@ xgain compp compn sampp sampn pbias vddg 0 nikso_gain
 * its sampler, the dummy bank, flop and buffer pins, and the gates of the buffer's output pair.
 * EE falls second at about 190 ps, DE 31.25 ps before it, DO and EO 31.25 and 62.5 ps after.
 .subckt phase A CK VDD VSS
-NP1 M1 A VDD VDD pmos_lvt l=21n nfin=2
-NN1 M1 A VSS VSS nmos_lvt l=21n nfin=2
-NP2 M2 M1 VDD VDD pmos_lvt l=21n nfin=6
-NN2 M2 M1 VSS VSS nmos_lvt l=21n nfin=6
-NP3 CK M2 VDD VDD pmos_lvt l=21n nfin=16
-NN3 CK M2 VSS VSS nmos_lvt l=21n nfin=14
-NLP VDD CK VDD VDD pmos_lvt l=21n nfin=12
-NLN VSS CK VSS VSS nmos_lvt l=21n nfin=10
+NP1 M1 A VDD VDD pmos_lvt l=21n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim} pdej={2*fin_perim}
+NN1 M1 A VSS VSS nmos_lvt l=21n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim} pdej={2*fin_perim}
+NP2 M2 M1 VDD VDD pmos_lvt l=21n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim} pdej={6*fin_perim}
+NN2 M2 M1 VSS VSS nmos_lvt l=21n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim} pdej={6*fin_perim}
+NP3 CK M2 VDD VDD pmos_lvt l=21n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim} pdej={16*fin_perim}
+NN3 CK M2 VSS VSS nmos_lvt l=21n nfin=14 asej={14*fin_area} adej={14*fin_area} psej={14*fin_perim} pdej={14*fin_perim}
+NLP VDD CK VDD VDD pmos_lvt l=21n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim} pdej={12*fin_perim}
+NLN VSS CK VSS VSS nmos_lvt l=21n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim} pdej={10*fin_perim}
 XL CK CK CK VDD VSS nikso_clkload
 .ends phase
 vckee ckee0 0 pulse(0 {vdd} 40p 12p 12p 50.5p 125p)

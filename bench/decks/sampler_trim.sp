@@ -10,10 +10,10 @@ VSS vss 0 0
 * CLOCK FROM A CMOS CHAIN
 * The clock starts high, so the operating point is the reset state.
 .subckt ckchain A Y VDD VSS
-NP1 M A VDD VDD pmos_lvt l=21n nfin=1
-NN1 M A VSS VSS nmos_lvt l=21n nfin=1
-NP2 Y M VDD VDD pmos_lvt l=21n nfin=2
-NN2 Y M VSS VSS nmos_lvt l=21n nfin=2
+NP1 M A VDD VDD pmos_lvt l=21n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim} pdej={1*fin_perim}
+NN1 M A VSS VSS nmos_lvt l=21n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim} pdej={1*fin_perim}
+NP2 Y M VDD VDD pmos_lvt l=21n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim} pdej={2*fin_perim}
+NN2 Y M VSS VSS nmos_lvt l=21n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim} pdej={2*fin_perim}
 CM M VSS 0.3f
 .ends ckchain
 VCK ck0 0 PULSE({vdd} 0 40p 12p 12p 50.5p 125p)

@@ -9,6 +9,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import junction
+
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "nikso.limits.toml"
 CONFIG = ROOT / "signoff" / "nikso.toml"
@@ -64,9 +66,15 @@ def expand(text):
 
 
 def compose(deck_text, header_text, netlist_text):
-    """Title line of the deck first, then header, cells and the rest of the deck."""
+    """Title line of the deck first, then header, the fin junction, cells and the rest of the
+    deck. A transistor line without its junction terms for its own fins raises."""
     title, _, body = deck_text.partition("\n")
-    return "\n".join([title, header_text, netlist_text, expand(body)])
+    text = "\n".join([title, header_text, f".include {junction.DIFFUSION}", netlist_text, expand(body)])
+    try:
+        junction.check_text(text)
+    except junction.JunctionError as exc:
+        raise DeckError(str(exc)) from exc
+    return text
 
 
 def netlist(files=None):

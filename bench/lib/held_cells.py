@@ -2,6 +2,8 @@
 
 import re
 
+import junction
+
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)(.*?)^\.ends\b[^\n]*$", re.I | re.M | re.S)
 NFIN = re.compile(r"\bnfin=(\d+)", re.I)
 
@@ -28,7 +30,8 @@ def cell(netlist_text, name):
             fins = NFIN.search(line.partition("$")[0])
             if not fins:
                 raise HeldError(f"{name}: device {words[0]} has no nfin")
-            model = " ".join(word for word in words[5:] if not NFIN.fullmatch(word))
+            model = " ".join(word for word in words[5:]
+                             if not NFIN.fullmatch(word) and not junction.ANY_TERM.match(word))
             devices.append((words[0], words[1:5], model, int(fins.group(1))))
         elif head == "C" and len(words) == 4:
             value = words[3][1:-1] if words[3].startswith("{") else words[3]
@@ -39,7 +42,7 @@ def cell(netlist_text, name):
 
 
 def device_line(name, nets, model, fins):
-    return " ".join([name] + nets + [model, f"nfin={fins}"])
+    return " ".join([name] + nets + [model, f"nfin={fins}", junction.terms(fins)])
 
 
 def capacitor_line(name, nets, value):

@@ -2,6 +2,8 @@
 
 import re
 
+import junction
+
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)(.*?)^\.ends\b[^\n]*$", re.I | re.M | re.S)
 NFIN = re.compile(r"\bnfin=(\d+)", re.I)
 
@@ -36,8 +38,8 @@ def scaled_cell(netlist_text, name, factor):
             fins = NFIN.search(device)
             if not fins:
                 raise ParallelError(f"{name}: device {words[0]} has no nfin")
-            copy.append(device[:fins.start()] + f"nfin={int(fins.group(1)) * factor}"
-                        + device[fins.end():])
+            copy.append(junction.refit(device[:fins.start()] + f"nfin={int(fins.group(1)) * factor}"
+                                       + device[fins.end():]))
         elif head == "C" and len(words) == 4:
             value = words[3][1:-1] if words[3].startswith("{") else words[3]
             copy.append(" ".join(words[:3] + [f"{{{factor}*({value})}}"]))
@@ -77,7 +79,8 @@ def joined_nets(cell_text, name, new_name, partners, ports):
             if len(fins) != 1:
                 raise ParallelError(f"{name}: device {words[0]} has no single nfin")
             nets = tuple(partners.get(net, net) for net in words[1:5])
-            sizes = tuple(word for word in words[6:] if word not in fins)
+            sizes = tuple(word for word in words[6:]
+                          if word not in fins and not junction.ANY_TERM.match(word))
             key = (nets, words[5], sizes)
             count = int(fins[0].split("=", 1)[1])
             transistors.setdefault(key, [words[0], 0])[1] += count
@@ -90,7 +93,8 @@ def joined_nets(cell_text, name, new_name, partners, ports):
     missing = sorted(set(partners) - seen)
     if missing:
         raise ParallelError(f"{name}: nets {' '.join(missing)} to be joined are not in the cell")
-    body = [f"{device} {' '.join(nets)} {model} {' '.join(sizes)} nfin={fins}".replace("  ", " ")
+    body = [f"{device} {' '.join(nets)} {model} {' '.join(sizes)} nfin={fins} {junction.terms(fins)}"
+            .replace("  ", " ")
             for (nets, model, sizes), (device, fins) in transistors.items()]
     body += [f"{capacitor} {' '.join(nets)} {{{'+'.join(values)}}}"
              for nets, (capacitor, values) in capacitors.items()]

@@ -3,6 +3,8 @@ that the ties put in parallel run as one."""
 
 import re
 
+import junction
+
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+([^\n]*)\n(.*?)^\.ends\b[^\n]*$", re.I | re.M | re.S)
 NFIN = re.compile(r"\bnfin=(\d+)\b", re.I)
 LOAD_CELLS = ("nikso_sampler", "nikso_sampler_x4", "nikso_clkload")
@@ -46,12 +48,13 @@ def tied_copy(pins, lines, joined, name):
         nodes = [joined.get(node.upper(), node) for node in words[1:1 + count]]
         rest = words[1 + count:]
         if words[0][0].upper() in "NM" and NFIN.search(" ".join(rest)):
-            key = (tuple(node.upper() for node in nodes), NFIN.sub("nfin=", " ".join(rest)).lower())
+            sizes = junction.TERM.sub("", NFIN.sub("nfin=", " ".join(rest)))
+            key = (tuple(node.upper() for node in nodes), " ".join(sizes.split()).lower())
             if key in merged:
                 index, fins = merged[key]
                 fins += int(NFIN.search(" ".join(rest)).group(1))
                 merged[key] = (index, fins)
-                body[index] = NFIN.sub(f"nfin={fins}", body[index])
+                body[index] = junction.refit(NFIN.sub(f"nfin={fins}", body[index]))
                 removed += 1
                 continue
             merged[key] = (len(body), int(NFIN.search(" ".join(rest)).group(1)))
