@@ -8,6 +8,61 @@ capacitor to VSS. Nets between blocks get their wire load in ``spice/nikso_rx.sp
 defines ``rscale``, ``cscale``, ``wire_scale`` or ``vdd``, because the corner sets them. No
 voltage or current source, controlled source, switch or XSPICE element appears in a cell.
 
+Junction of a fin
+-----------------
+
+The kit's card leaves the junction area and perimeter of a device at zero, so a device line
+without them has no junction capacitance. Every transistor line therefore carries
+``asej={N*fin_area} adej={N*fin_area} psej={N*fin_perim} pdej={N*fin_perim}`` for its N
+fins, from one estimate in ``spice/nikso_diffusion.sp`` that every deck includes. The
+estimate follows the ASAP7 PDK Design Rule Manual, Tables 3.3.1 (FIN) and 3.4.1 (GATE), and
+the card's fin width.
+
+=============================================  ==========  ==============================
+Quantity                                       Value       Source
+=============================================  ==========  ==============================
+Gate pitch                                     54 nm       GATE.S.1
+Gate length                                    20 nm       GATE.W.1
+Diffusion between two gates                    34 nm       pitch less gate, GATE.S.2
+Fin width at its foot                          6.5 nm      ``tfin`` of the card
+Fin pitch                                      27 nm       FIN.S.1
+One fin's diffusion: area, outline             221 nm², 81 nm
+Share a terminal takes of a shared diffusion   one half
+``fin_area``, ``fin_perim``                    110.5 nm², 40.5 nm
+=============================================  ==========  ==============================
+
+The junction lies where the fin's source or drain meets the well, at the foot of the fin,
+so its area is the fin width times the diffusion length and its sidewall the outline of that
+patch. The 32 nm of fin above it face the isolation oxide and add no junction. A device is
+drawn in fingers that share their inner diffusions, so each fin carries half a diffusion at
+its source and half at its drain. The two outer diffusions of a device are counted the same
+way, which leaves a one-finger device of a few fins with about a third less sidewall than
+its unshared 25 nm ends would give (GATE.ACTIVE.EX.2). Those are small devices on local
+nets. At the model's default sidewall capacitance of 0.5 fF/µm the estimate gives 0.020 fF
+of sidewall a fin at zero bias. A coarser estimate from the fin and gate pitches alone gives
+0.02 to 0.027 fF, so this one sits at its low end. Without the shared diffusions it would
+double.
+
+``bench/decks/drain_cap.sp`` measures the drain of a 10-fin device by ``.ac`` at 1 GHz with
+gate and drain at half the supply (``python3 bench/lib/deck.py bench/decks/drain_cap.sp
+--corner C --cells nikso_bias``). Of the figures below, 11.5 aF a fin is the overlap that
+the card gives without the junction, and the rest is the junction.
+
+=========  ==============================  ==============================
+Corner     NMOS drain, aF a fin            PMOS drain, aF a fin
+=========  ==============================  ==============================
+tt         29.9                            29.6
+ss_hot     29.3                            29.2
+ss_cold    29.1                            29.0
+ff_cold    30.6                            30.1
+=========  ==============================  ==============================
+
+Each deck is composed by ``bench/lib/deck.py``, which refuses a transistor line whose four
+terms are missing or do not match its own fin count. The bench tools that merge or scale
+devices (``bench/lib/held_cells.py``, ``parallel_cells.py``, ``tied_cells.py`` and the
+merged interpolator of ``bench/decks/gen_model_pi.py``) write the terms again for the fins
+they give a device, and ``tests/test_junction.py`` checks every line of ``spice/``.
+
 Leaf blocks
 -----------
 

@@ -79,3 +79,15 @@ def test_the_per_fin_estimate_follows_the_design_rules():
     values = dict(re.findall(r"(\w+)=([-+0-9.e]+)", junction.params_line()))
     assert float(values["fin_area"]) == pytest.approx(between * tfin / 2)
     assert float(values["fin_perim"]) == pytest.approx((between + tfin) * 2 / 2)
+
+
+def test_a_fin_drain_carries_its_overlap_and_the_junction_sidewall(tmp_path):
+    text = deck.compose((ROOT / "bench" / "decks" / "drain_cap.sp").read_text(), deck.header("tt"), "")
+    path = tmp_path / "drain_cap.sp"
+    path.write_text(text)
+    figures, _ = deck.run(path, tmp_path)
+    overlap_af = 11.5
+    junction_af = 40.5e-9 * 5e-10 * 1e18
+    for kind in "np":
+        measured = figures[f"drain_cap_af_per_fin_{kind}"]
+        assert overlap_af + 0.8 * junction_af < measured < overlap_af + junction_af
