@@ -3,7 +3,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG = signoff/nikso.toml
 
-.PHONY: venv setup lane lane-wire2x lane-half wire-loads model bathtub jtol pi-plot flow lane-all crossings test unit signoff pending plots generated clean model-params budget
+.PHONY: venv setup lane lane-wire2x lane-half wire-runs wire-loads model bathtub jtol pi-plot flow lane-all crossings test unit signoff pending plots generated clean model-params budget
 
 # a fresh environment from requirements.txt, which .ci/run uses too, ahead of the machine's
 # Python for every recipe and for the benches that signoff starts
@@ -53,6 +53,10 @@ lane-wire2x: setup
 # the pulse (outside CI)
 lane-half: setup
 	$(PYTHON) bench/halfspeed.py --corner tt
+
+# every margin of doc/wire_loads.rst at one and two times the wire load, into build/wires
+wire-runs: setup
+	$(PYTHON) bench/wire_runs.py --out build/wires
 
 # doc/wire_loads.rst from the runs under build/wires
 wire-loads:

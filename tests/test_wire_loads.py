@@ -5,6 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import wire_loads  # noqa: E402
+import wire_runs  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -88,3 +89,14 @@ def test_figures_of_a_signoff_run_come_from_its_log(tmp_path):
     (tmp_path / "lane_tt_w2.txt").write_text(text)
     with pytest.raises(wire_loads.TableError):
         wire_loads.read_runs(tmp_path)
+
+
+def test_the_runner_makes_a_run_for_every_cell_of_the_tables(tmp_path):
+    names = {name for chain in wire_runs.chains(tmp_path) for name, *_ in chain}
+    benches = {bench for _, bench, *_ in wire_loads.MARGINS}
+    wanted = {f"{bench}_{corner}_w{scale}" for bench in benches for corner in wire_loads.CORNERS
+              for scale in wire_loads.SCALES}
+    wanted |= {f"lane_tt_w{scale}" for scale in wire_loads.SCALES} | {"halfspeed_tt", "params_half_tt"}
+    assert wanted <= names
+    for name in names:
+        assert wire_loads.RUN_NAME.match(name), name
