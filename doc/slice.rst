@@ -873,7 +873,7 @@ Immediate assertions end the run with ``$error`` (Verilator stops on the first):
 - TRIMC, HYST or a sampler trim is unknown. A known code cannot leave its range, because
   the ports are exactly as wide as the codes;
 - the CK0 period is more than 2% away from 125 ps (250 ps with HALF high);
-- the pad common mode leaves 0.35 to 0.55 V, IREF leaves 19 to 21 µA, or VDD leaves 0.665
+- the pad common mode leaves 0.40 to 0.50 V, IREF leaves 19 to 21 µA, or VDD leaves 0.665
   to 0.735 V, checked at every pad step;
 - a sampler's aperture window has left the front end's history, or the front end has not
   reached it within samp_decision_s of the edge.

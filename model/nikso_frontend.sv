@@ -55,8 +55,8 @@ module nikso_frontend
             else $error("front end: VDD %.4f V outside 0.665 to 0.735 V", VDD);
         assert (IREF >= 19.0e-6 && IREF <= 21.0e-6)
             else $error("front end: IREF %.3g A away from 20 uA", IREF);
-        assert (common_mode >= 0.35 && common_mode <= 0.55)
-            else $error("front end: input common mode %.4f V outside 0.35 to 0.55 V", common_mode);
+        assert (common_mode >= 0.40 - 1e-9 && common_mode <= 0.50 + 1e-9)
+            else $error("front end: input common mode %.4f V outside 0.40 to 0.50 V", common_mode);
     endfunction
 
     function automatic void pole_weights(real tau, real span, output real decay, output real new_weight,

@@ -79,15 +79,16 @@ def test_quadrant_flip_at_nonzero_weight_fires_an_assertion(folder):
 
 
 @pytest.mark.parametrize("option, value, message", [
-    ("vdd", 0.60, "VDD"), ("vdd", 0.74, "VDD"), ("iref_ua", 25, "IREF"), ("vcm", 0.30, "common mode"),
-    ("vcm", 0.60, "common mode"), ("clock_error", 0.03, "CK0 period"), ("clock_error", -0.03, "CK0 period"),
+    ("vdd", 0.60, "VDD"), ("vdd", 0.74, "VDD"), ("iref_ua", 25, "IREF"), ("vcm", 0.39, "common mode"),
+    ("vcm", 0.51, "common mode"), ("clock_error", 0.03, "CK0 period"), ("clock_error", -0.03, "CK0 period"),
 ])
 def test_operating_point_out_of_range_fires_an_assertion(folder, option, value, message):
     with pytest.raises(model_run.ModelRunError, match=message):
         model_run.run(folder, case(code=0, data_start=DATA_START_NS, bits=100, **{option: value}))
 
 
-@pytest.mark.parametrize("option, value", [("vdd", 0.665), ("vdd", 0.735), ("clock_error", 0.015)])
+@pytest.mark.parametrize("option, value", [("vdd", 0.665), ("vdd", 0.735), ("vcm", 0.40), ("vcm", 0.50),
+                                           ("clock_error", 0.015)])
 def test_operating_point_at_the_edge_of_its_range_runs(folder, option, value):
     figures = model_run.run(folder, case(code=0, data_start=DATA_START_NS, bits=100, **{option: value}))
     assert figures["simulated_ns"] > DATA_START_NS
