@@ -95,6 +95,9 @@ let fall_time = edge_low - edge_high
 echo "samp_clock_edge = $&edge"
 echo "samp_clock_fall = $&fall_time"
 set edge = "$&edge"
+* Each run of the instant ends 50 ps after the edge, so a slow corner's later edge is read too.
+let stop = edge + 50p
+set stop = "$&stop"
 destroy all
 
 * REFERENCE CROSSING
@@ -128,7 +131,7 @@ repeat 11
   let moment = (early + late) / 2
   let finish = moment + 40p
   alter @vsp[pwl] = [ 0 0.35 $&moment 0.35 $&finish 0.55 ]
-  tran 0.5p 235p
+  tran 0.5p $stop
   let split = v(xsee.ob) - v(xsee.oa)
   let read = $edge + 40p
   meas tran decided find split at=$&read
@@ -148,7 +151,7 @@ echo "samp_instant = $&instant"
 * The same edge crossing as the clocked samplers load and kick the inputs
 let finish = trip + 40p
 alter @vsp[pwl] = [ 0 0.35 $&trip 0.35 $&finish 0.55 ]
-tran 0.5p 235p
+tran 0.5p $stop
 let out = v(sampp) - v(sampn)
 let from = $edge - 40p
 meas tran loaded when out=0 cross=1 from=$&from
