@@ -25,17 +25,17 @@ TRIM_CODES = [0, 1, -1, 63, 64, -63, -64, 127, -127]
 TRIM_CODES_WINDOW = [64]
 UI = 62.5e-12
 PERIOD = 2 * UI
-SPAN = 0.035                  # pad differential reached by the sweep, each way
-RAMP = 100e-9                 # 0.7 mV/ns; 2.8 mV/ns read 1.5 mV wider at ss_hot
-# Only the trips need the slow rate. A sweep runs FAST_RATE times faster outside SLOW_SPAN
-# either side of the window's expected centre, and a trip nearer than SLOW_MARGIN to a fast
-# stretch sends its deck back to one slow ramp over the whole span.
-SLOW_SPAN = 17e-3
-SLOW_MARGIN = 3e-3
-FAST_RATE = 10
-TRAN_STEP = 20e-12            # 60 ps stops at the latching edge
-DC_STEP = 0.5e-3
-WINDOW_RESOLUTION = 1e-6      # a thousandth of the DC step, far below any window of a code
+CM = 0.45                     # line common mode of the trim, noise and idle runs
+CM_ENDS = (0.40, 0.50)        # ends of the line's common-mode range
+CM_CODES = (0, DEFAULT_CODE)  # codes whose window is also read at the ends
+SPAN = 0.035                  # sweep source level each side of common mode, past every window
+DC_STEP = 0.5e-3              # trim sweeps at code 0, where the output has one solution
+# A DC sweep carries each solution to the next point, so it stays on one branch of the window
+# and jumps where that branch ends. The jump lands within one step past the trip, so a width
+# is read within two steps (0.09 mV at the pads), where the 0.7 mV/ns ramp read 0.5 mV wide.
+WINDOW_STEP = 0.05e-3
+OFF_STEP = 0.1e-3             # code 0 has one solution, unless a fault opens a window there
+WINDOW_RESOLUTION = WINDOW_STEP / 1000   # far below any window of a code
 IDLE_UI = 2000
 IDLE_START = 2.6e-9           # NBIAS settles within 2.5 ns of power-up
 IDLE_PRESET = 20e-3           # pad differential that sets the comparator's state at the start
@@ -145,82 +145,56 @@ def controls(vdd, trim_code=0, hyst_code=0):
     return "\n".join(lines) + "\n"
 
 
-def slow_region(centre):
-    """Source levels between which a sweep about this centre runs slowly; all of it without one."""
-    if centre is None:
-        return -SPAN, SPAN
-    return max(-SPAN, centre - SLOW_SPAN), min(SPAN, centre + SLOW_SPAN)
+def sweep_sources():
+    """The pads held apart by the source vsp about the common mode set by vcm."""
+    return (f"vcm cm 0 {CM}\n"
+            f"vsp sp 0 dc {CM}\n"
+            "bsn sn 0 v = 2 * v(cm) - v(sp)\n")
 
 
-def ramp(centre=None):
-    """(time, source level) corners of one sweep up and back down, and the time it turns.
-
-    Levels are the sweep source's offset from common mode, which the pads see scaled by rscale.
-    """
-    low, high = slow_region(centre)
-    rate = 2 * SPAN / RAMP
-    levels = list(dict.fromkeys((-SPAN, low, high, SPAN)))
-    levels += levels[-2::-1]
-    points = [(0.0, levels[0])]
-    for level in levels[1:]:
-        before = points[-1][1]
-        slow = low <= min(before, level) and max(before, level) <= high
-        points.append((points[-1][0] + abs(level - before) / (rate if slow else FAST_RATE * rate), level))
-    return points, points[len(points) // 2][0]
+def cm_suffix(cm):
+    return "" if cm == CM else f"_cm{round(100 * cm):03d}"
 
 
-def sweep_sources(centre=None):
-    """The pads held apart by the source vsp about a 0.45 V common mode, swept up and down."""
-    points, _ = ramp(centre)
-    corners = " ".join(f"{0 if moment == 0 else f'{moment:.4e}'} {0.45 + level:.6g}" for moment, level in points)
-    return (f"vsp sp 0 pwl({corners})\n"
-            "bsn sn 0 v = 0.9 - v(sp)\n")
+def window_runs():
+    """(common mode, hysteresis codes) of the window deck, the bench's own common mode first."""
+    return [(CM, tuple(CODES))] + [(cm, CM_CODES) for cm in CM_ENDS]
 
 
-def inside_slow(trip_points, centre):
-    """Whether every trip lies in the slow stretch of the sweep about centre, with margin.
-
-    Trips and centre are in volts of the sweep source, which the pads see scaled by rscale.
-    """
-    if centre is None:
-        return True
-    low, high = slow_region(centre)
-    return all((low == -SPAN or point >= low + SLOW_MARGIN) and (high == SPAN or point <= high - SLOW_MARGIN)
-               for point in trip_points)
+def window_prefix(code, cm):
+    return f"window_code{code}{cm_suffix(cm)}"
 
 
-def sweep(prefix, tags, linear=False, centre=None):
-    """Control lines for one sweep up and down, written per front end.
+def sweep(prefix, tags, step, cm=CM):
+    """Control lines for a DC sweep up and one down, written per front end.
 
-    A front end without hysteresis has one solution at every input, so a DC sweep gives its
-    trip point. With hysteresis the sweep is a slow transient, which keeps the latched state.
+    Each sweep starts beyond every trip, where the front end has one solution, and each point
+    starts from the solution before, so a window keeps its state up to where it flips.
     """
     vectors = " ".join(f"pad{tag} out{tag}" for tag in tags)
     lets = "\n".join(f"let pad{tag} = v(padp{tag}) - v(padn{tag})\n"
                      f"let out{tag} = v(sampp{tag}) - v(sampn{tag})" for tag in tags)
-    if linear:
-        low = 0.45 - SPAN
-        high = 0.45 + SPAN
-        return (f"dc vsp {low} {high} {DC_STEP}\n{lets}\nwrdata {prefix}_up.txt {vectors}\n"
-                f"dc vsp {high} {low} {-DC_STEP}\n{lets}\nwrdata {prefix}_down.txt {vectors}\n")
-    points, _ = ramp(centre)
-    return (f"tran {TRAN_STEP:.3e} {points[-1][0]:.4e}\n{lets}\n"
-            f"wrdata {prefix}_sweep.txt {vectors}\n")
+    low = cm - SPAN
+    high = cm + SPAN
+    return (f"dc vsp {low:.6g} {high:.6g} {step:.6g}\n{lets}\nwrdata {prefix}_up.txt {vectors}\n"
+            f"dc vsp {high:.6g} {low:.6g} {-step:.6g}\n{lets}\nwrdata {prefix}_down.txt {vectors}\n")
 
 
-def hyst_loop(vdd, tags, prefix, centre=None):
-    """Control lines that sweep at every code."""
+def hyst_loop(vdd, tags):
+    """Control lines that sweep every code at common mode, and the end codes at each end."""
     text = ""
-    for code in CODES:
-        level0, level1 = hyst_levels(code, vdd)
-        text += (f"alter vh0 dc = {level0}\nalter vh1 dc = {level1}\n"
-                 + sweep(f"{prefix}{code}", tags, linear=code == 0, centre=centre))
+    for cm, codes in window_runs():
+        text += f"alter vcm dc = {cm}\n"
+        for code in codes:
+            level0, level1 = hyst_levels(code, vdd)
+            text += (f"alter vh0 dc = {level0}\nalter vh1 dc = {level1}\n"
+                     + sweep(window_prefix(code, cm), tags, WINDOW_STEP if code else OFF_STEP, cm))
     return text
 
 
-def window_deck(vdd, seed_text, seeds, centre=None):
+def window_deck(vdd, seed_text, seeds):
     tags = ["n"] + [f"s{seed}" for seed in seeds]
-    body = sweep_sources(centre) + controls(vdd)
+    body = sweep_sources() + controls(vdd)
     body += front_end("n", TRIM_ZERO, "nikso_gain", "nikso_bias")
     for seed in seeds:
         body += front_end(f"s{seed}", f"nikso_comp_s{seed}", f"nikso_gain_s{seed}",
@@ -232,7 +206,7 @@ def window_deck(vdd, seed_text, seeds, centre=None):
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-{hyst_loop(vdd, tags, "window_code", centre)}
+{hyst_loop(vdd, tags)}
 .endc
 .end
 """
@@ -249,7 +223,7 @@ def trim_deck(vdd):
     for code in TRIM_CODES:
         for bit, level in enumerate(trim_levels(code, vdd)):
             control += f"alter vtc{bit} dc = {level}\n"
-        control += sweep(trim_name(0, code), ["n"], linear=True)
+        control += sweep(trim_name(0, code), ["n"], DC_STEP)
     return f"""NIKSO front-end trim at code 0
 {sweep_sources()}{controls(vdd)}{front_end("n", "nikso_comp", "nikso_gain", "nikso_bias")}
 .control
@@ -262,15 +236,15 @@ option numdgt=7
 """
 
 
-def trim_window_deck(vdd, code, centre=None):
+def trim_window_deck(vdd, code):
     """Window of the nominal front end at the default code and one trim code."""
     return f"""NIKSO front-end window at trim code {code}
-{sweep_sources(centre)}{controls(vdd, code, DEFAULT_CODE)}{front_end("n", trim_comparator(code), "nikso_gain", "nikso_bias")}
+{sweep_sources()}{controls(vdd, code, DEFAULT_CODE)}{front_end("n", trim_comparator(code), "nikso_gain", "nikso_bias")}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-{sweep(trim_name(DEFAULT_CODE, code), ["n"], centre=centre)}
+{sweep(trim_name(DEFAULT_CODE, code), ["n"], WINDOW_STEP)}
 .endc
 .end
 """
@@ -278,8 +252,8 @@ option numdgt=7
 
 def noise_deck(vdd):
     """Noise of the nominal front end at code 0 at the sampler inputs, and its gain."""
-    sources = ("vsp sp 0 dc 0.45 ac 0.5\n"
-               "vsn sn 0 dc 0.45 ac -0.5\n")
+    sources = (f"vsp sp 0 dc {CM} ac 0.5\n"
+               f"vsn sn 0 dc {CM} ac -0.5\n")
     return f"""NIKSO front-end noise at code 0
 {sources}{controls(vdd)}{front_end("n", TRIM_ZERO, "nikso_gain", "nikso_bias")}
 .options sparse
@@ -319,7 +293,7 @@ def idle_deck(vdd, stop):
     # clocked sampler starts metastable and the transient stops.
     times = np.arange(count) * IDLE_NOISE_STEP
     preset = IDLE_PRESET * np.clip((IDLE_PRESET_END - times) / 100e-12, 0.0, 1.0)
-    plus = " ".join(f"{moment * 1e12:.6g}p {0.45 + value:.6f}"
+    plus = " ".join(f"{moment * 1e12:.6g}p {CM + value:.6f}"
                     for moment, value in zip(times, noise + preset))
     level0, level1 = hyst_levels(DEFAULT_CODE, vdd)
     text = f"""NIKSO front end on an idle line with clocked samplers
@@ -333,7 +307,7 @@ rh1 hyst1_src hyst1 1k
 """
     for bit in range(8):
         text += f"vtc{bit} trimc{bit}_src 0 0\nrtc{bit} trimc{bit}_src trimc{bit} 1k\n"
-    text += f"vsp sp 0 pwl({plus})\nbsn sn 0 v = 0.9 - v(sp)\n"
+    text += f"vsp sp 0 pwl({plus})\nbsn sn 0 v = {2 * CM:.6g} - v(sp)\n"
     text += front_end("n", TRIM_ZERO, "nikso_gain", "nikso_bias", samplers=False)
     guide = " ".join(f"{index * IDLE_START_STEP * 1e12:.6g}p 0"
                      for index in range(math.ceil(IDLE_START / IDLE_START_STEP) + 1))
@@ -397,35 +371,54 @@ def table(path):
         raise BenchError(f"ngspice wrote no {path.name}")
     with open(path) as handle:
         names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as exc:
+        raise BenchError(f"{path.name}: {exc}") from exc
     if data.shape[1] != len(names):
         raise BenchError(f"{path.name}: {len(names)} names for {data.shape[1]} columns")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def pad_gain(folder, prefix, tag):
-    """Pad differential for each volt of the sweep source, from the ends of one sweep."""
-    name = f"{prefix}_sweep.txt" if (folder / f"{prefix}_sweep.txt").exists() else f"{prefix}_up.txt"
-    pad = table(folder / name)[f"pad{tag}"]
-    return float(np.max(np.abs(pad))) / SPAN
-
-
-def trips(folder, prefix, tag, centre=None):
-    if (folder / f"{prefix}_sweep.txt").exists():
-        data = table(folder / f"{prefix}_sweep.txt")
-        _, turn = ramp(centre)
-        rising = data["time"] <= turn
-        falling = data["time"] >= turn
-        up = {key: value[rising] for key, value in data.items()}
-        down = {key: value[falling] for key, value in data.items()}
-    else:
-        up = table(folder / f"{prefix}_up.txt")
-        down = table(folder / f"{prefix}_down.txt")
+def trips(folder, prefix, tag):
+    up = table(folder / f"{prefix}_up.txt")
+    down = table(folder / f"{prefix}_down.txt")
     try:
         return window.trip_points(up[f"pad{tag}"], up[f"out{tag}"],
                                   down[f"pad{tag}"], down[f"out{tag}"])
     except (KeyError, window.WindowError) as exc:
         raise BenchError(f"front end {tag}, {prefix}: {exc}") from exc
+
+
+def window_figures(folder, seeds):
+    """Widths and trip points in mV from the window deck's sweeps, and the spread of the seeds."""
+    figures = {}
+    spread = {code: [] for code in CODES}
+    for cm, codes in window_runs():
+        for code in codes:
+            rise, fall = trips(folder, window_prefix(code, cm), "n")
+            width, _ = window.window(rise, fall, WINDOW_RESOLUTION)
+            label = "width" if code == DEFAULT_CODE else f"width_code{code}"
+            figures[f"{label}{cm_suffix(cm)}_mv"] = 1e3 * width
+            figures[f"trip_up_code{code}{cm_suffix(cm)}_mv"] = 1e3 * rise
+            figures[f"trip_down_code{code}{cm_suffix(cm)}_mv"] = 1e3 * fall
+            if cm != CM:
+                continue
+            for seed in seeds:
+                rise, fall = trips(folder, window_prefix(code, cm), f"s{seed}")
+                spread[code].append(window.window(rise, fall, WINDOW_RESOLUTION))
+    if seeds:
+        for code in CODES:
+            widths = 1e3 * np.array([item[0] for item in spread[code]])
+            centres = 1e3 * np.array([item[1] for item in spread[code]])
+            figures[f"seed_width_min_code{code}_mv"] = widths.min()
+            figures[f"seed_width_max_code{code}_mv"] = widths.max()
+            figures[f"seed_width_sigma_code{code}_mv"] = widths.std(ddof=1)
+            figures[f"seed_centre_sigma_code{code}_mv"] = centres.std(ddof=1)
+            index = np.argmax(np.abs(centres))
+            figures[f"seed_centre_worst_code{code}_mv"] = centres[index]
+        figures["seeds"] = len(seeds)
+    return figures
 
 
 def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False, corner=None):
@@ -442,39 +435,10 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False,
     netlist_text += reduced_cells(netlist_text)
     seed_text = "".join(mismatch_cells.seeded_cells(netlist_text, SEEDED, seed, f"_s{seed}")
                         for seed in seeds)
-    # A study's seeds spread their windows, so they sweep slowly over the whole span.
-    centre = None if seeds else 0.0
-    while True:
-        result = run("window", window_deck(vdd, seed_text, seeds, centre), folder, header_text, netlist_text)
-        cpu += result["_cpu_seconds"]
-        found = {code: trips(folder, f"window_code{code}", "n", centre) for code in CODES}
-        gain = pad_gain(folder, f"window_code{DEFAULT_CODE}", "n")
-        if inside_slow([point / gain for code in CODES[1:] for point in found[code]], centre):
-            break
-        centre = None
+    result = run("window", window_deck(vdd, seed_text, seeds), folder, header_text, netlist_text)
+    cpu += result["_cpu_seconds"]
     figures["cpu_window_seconds"] = cpu
-    spread = {code: [] for code in CODES}
-    for code in CODES:
-        rise, fall = found[code]
-        width, _ = window.window(rise, fall, WINDOW_RESOLUTION)
-        label = "width_mv" if code == DEFAULT_CODE else f"width_code{code}_mv"
-        figures[label] = 1e3 * width
-        figures[f"trip_up_code{code}_mv"] = 1e3 * rise
-        figures[f"trip_down_code{code}_mv"] = 1e3 * fall
-        for seed in seeds:
-            rise, fall = trips(folder, f"window_code{code}", f"s{seed}", centre)
-            spread[code].append(window.window(rise, fall, WINDOW_RESOLUTION))
-    if seeds:
-        for code in CODES:
-            widths = 1e3 * np.array([item[0] for item in spread[code]])
-            centres = 1e3 * np.array([item[1] for item in spread[code]])
-            figures[f"seed_width_min_code{code}_mv"] = widths.min()
-            figures[f"seed_width_max_code{code}_mv"] = widths.max()
-            figures[f"seed_width_sigma_code{code}_mv"] = widths.std(ddof=1)
-            figures[f"seed_centre_sigma_code{code}_mv"] = centres.std(ddof=1)
-            index = np.argmax(np.abs(centres))
-            figures[f"seed_centre_worst_code{code}_mv"] = centres[index]
-        figures["seeds"] = len(seeds)
+    figures.update(window_figures(folder, seeds))
 
     if study:
         figures["cpu_seconds"] = cpu
@@ -494,21 +458,15 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False,
     figures["trim_range_low_mv"] = 1e3 * (centre[-127] - centre[0])
     figures["trim_range_high_mv"] = 1e3 * (centre[127] - centre[0])
 
-    # window at the default code with the trim, about where the code-0 trim moves it
+    # window at the default code with the trim
     rise = figures[f"trip_up_code{DEFAULT_CODE}_mv"]
     fall = figures[f"trip_down_code{DEFAULT_CODE}_mv"]
-    gain = pad_gain(folder, trim_name(0, 0), "n")
     for code in TRIM_CODES_WINDOW:
-        expected = (0.5e-3 * (rise + fall) + centre[code] - centre[0]) / gain
-        while True:
-            result = run(f"window_{trim_name(DEFAULT_CODE, code)}", trim_window_deck(vdd, code, expected),
-                         folder, header_text, netlist_text)
-            cpu += result["_cpu_seconds"]
-            trim_cpu += result["_cpu_seconds"]
-            trip_up, trip_down = trips(folder, trim_name(DEFAULT_CODE, code), "n", expected)
-            if inside_slow([trip_up / gain, trip_down / gain], expected):
-                break
-            expected = None
+        result = run(f"window_{trim_name(DEFAULT_CODE, code)}", trim_window_deck(vdd, code),
+                     folder, header_text, netlist_text)
+        cpu += result["_cpu_seconds"]
+        trim_cpu += result["_cpu_seconds"]
+        trip_up, trip_down = trips(folder, trim_name(DEFAULT_CODE, code), "n")
         centre[code] = 0.5 * (trip_up + trip_down)
         figures[f"width_trim{code:+d}_mv"] = 1e3 * (trip_up - trip_down)
     figures["cpu_trim_seconds"] = trim_cpu

@@ -96,54 +96,112 @@ def test_idle_count_runs_at_its_step_after_a_finer_start():
     assert all(words[6:12] == ["0"] * 6 and words[13] == "0" for words in clocked)
 
 
-def test_uniform_ramp_sweeps_the_span_at_the_slow_rate():
-    points, turn = hysteresis.ramp()
-    assert points == [(0.0, -hysteresis.SPAN), (hysteresis.RAMP, hysteresis.SPAN),
-                      (2 * hysteresis.RAMP, -hysteresis.SPAN)]
-    assert turn == hysteresis.RAMP
+def test_sweeps_run_both_ways_about_their_common_mode():
+    text = hysteresis.sweep("w", ["n", "s3"], 5e-5, 0.40)
+    analyses = [line for line in text.splitlines() if line.startswith("dc ")]
+    assert analyses == ["dc vsp 0.365 0.435 5e-05", "dc vsp 0.435 0.365 -5e-05"]
+    assert "wrdata w_up.txt padn outn pads3 outs3" in text
+    assert "wrdata w_down.txt padn outn pads3 outs3" in text
+    assert "let outs3 = v(samppns3) - v(sampns3)" not in text
+    assert "let outs3 = v(sampps3) - v(sampns3)" in text
 
 
-def test_ramp_is_slow_only_about_the_centre():
-    points, turn = hysteresis.ramp(5e-3)
-    levels = [level for _, level in points]
-    assert levels == pytest.approx([-35e-3, -12e-3, 22e-3, 35e-3, 22e-3, -12e-3, -35e-3])
-    rates = [abs(b[1] - a[1]) / (b[0] - a[0]) for a, b in zip(points, points[1:])]
-    slow = 2 * hysteresis.SPAN / hysteresis.RAMP
-    assert rates == pytest.approx([10 * slow, slow, 10 * slow, 10 * slow, slow, 10 * slow])
-    assert turn == points[3][0]
-    assert points[-1][0] == pytest.approx(2 * (34e-3 / slow + 36e-3 / (10 * slow)))
+def test_the_line_is_balanced_about_the_common_mode_source():
+    lines = hysteresis.sweep_sources().splitlines()
+    assert lines == ["vcm cm 0 0.45", "vsp sp 0 dc 0.45", "bsn sn 0 v = 2 * v(cm) - v(sp)"]
 
 
-def test_slow_stretch_is_clipped_to_the_span():
-    points, _ = hysteresis.ramp(30e-3)
-    assert [level for _, level in points] == pytest.approx([-35e-3, 13e-3, 35e-3, 13e-3, -35e-3])
+def test_window_deck_reads_every_code_at_common_mode_and_the_end_codes_at_each_end():
+    assert hysteresis.window_runs() == [(0.45, (0, 1, 2, 3)), (0.40, (0, 2)), (0.50, (0, 2))]
+    assert [hysteresis.cm_suffix(cm) for cm in (0.45, 0.40, 0.50)] == ["", "_cm040", "_cm050"]
+    text = hysteresis.window_deck(0.7, "", [])
+    control = text[text.index(".control"):]
+    moves = [line for line in control.splitlines() if line.startswith("alter vcm")]
+    assert moves == ["alter vcm dc = 0.45", "alter vcm dc = 0.4", "alter vcm dc = 0.5"]
+    files = [line.split()[1] for line in control.splitlines() if line.startswith("wrdata")]
+    assert files[:2] == ["window_code0_up.txt", "window_code0_down.txt"]
+    assert files[8:] == ["window_code0_cm040_up.txt", "window_code0_cm040_down.txt",
+                         "window_code2_cm040_up.txt", "window_code2_cm040_down.txt",
+                         "window_code0_cm050_up.txt", "window_code0_cm050_down.txt",
+                         "window_code2_cm050_up.txt", "window_code2_cm050_down.txt"]
+    # the code-2 sweeps at 0.40 V run with the hysteresis bits of code 2
+    at_low = control[control.index("alter vcm dc = 0.4\n"):control.index("window_code2_cm040_up")]
+    assert at_low.rstrip().splitlines()[-6:-4] == ["alter vh0 dc = 0.0", "alter vh1 dc = 0.7"]
+    assert "dc vsp 0.365 0.435 5e-05" in at_low and "tran" not in text
+    assert "dc vsp 0.365 0.435 0.0001" in at_low
 
 
-def test_trips_near_a_fast_stretch_are_refused():
-    assert hysteresis.inside_slow([-8e-3, 8e-3], 0.0)
-    assert not hysteresis.inside_slow([-8e-3, 15e-3], 0.0)
-    assert not hysteresis.inside_slow([15e-3, -8e-3], 0.0)
-    assert not hysteresis.inside_slow([-14.5e-3, 0.0], 0.0)
-    assert hysteresis.inside_slow([-13.5e-3, 13.5e-3], 0.0)
-    assert hysteresis.inside_slow([30e-3, -40e-3], None)
-    assert hysteresis.inside_slow([34e-3], 30e-3)
+def write_sweep(path, rise, fall, tags=("n",), scale=0.92):
+    """A made-up up and down sweep whose output crosses zero at the given pad trips, per front end."""
+    level = np.linspace(-0.035, 0.035, 141)
+    for direction, drive, trip in (("up", level, rise), ("down", level[::-1], fall)):
+        names = ["v-sweep"]
+        columns = [0.45 + drive]
+        for tag in tags:
+            pad = scale * drive
+            output = np.clip(50 * (pad - trip), -0.3, 0.3)
+            names += [f"pad{tag}", f"out{tag}"]
+            columns += [pad, output]
+        rows = "\n".join(" ".join(f"{value:.9g}" for value in row) for row in np.array(columns).T)
+        (path.parent / f"{path.name}_{direction}.txt").write_text(" ".join(names) + "\n" + rows + "\n")
 
 
-def test_sweep_source_follows_the_ramp():
-    line = hysteresis.sweep_sources(0.0).splitlines()[0]
-    values = [float(word) for word in line[line.index("(") + 1:line.index(")")].split()]
-    assert values[1::2] == pytest.approx([0.415, 0.433, 0.467, 0.485, 0.467, 0.433, 0.415])
-    assert values[0::2][:2] == pytest.approx([0.0, 18e-3 / 7e6])
-    assert hysteresis.sweep("x", ["n"], centre=0.0).startswith(f"tran 2.000e-11 {values[-2]:.4e}")
+def sweeps_of_every_run(folder, widths):
+    for cm, codes in hysteresis.window_runs():
+        for code in codes:
+            rise, fall = widths[(cm, code)]
+            write_sweep(folder / hysteresis.window_prefix(code, cm), rise, fall)
 
 
-def test_pad_gain_reads_the_top_of_a_sweep(tmp_path):
-    (tmp_path / "w_sweep.txt").write_text("time padn outn\n0 -0.0322 -0.1\n1e-9 0.03217 0.1\n2e-9 -0.0322 -0.1\n")
-    assert hysteresis.pad_gain(tmp_path, "w", "n") == pytest.approx(0.0322 / 0.035)
-    (tmp_path / "d_up.txt").write_text("v-sweep padn outn\n0.415 -0.0366 -0.1\n0.45 0 0\n0.485 0.0366 0.1\n")
-    assert hysteresis.pad_gain(tmp_path, "d", "n") == pytest.approx(0.0366 / 0.035)
+def known_windows():
+    widths = {(cm, code): (0.0, 0.0) for cm, codes in hysteresis.window_runs() for code in codes}
+    widths[(0.45, 2)] = (7.7e-3, -7.7e-3)
+    widths[(0.40, 2)] = (5.0e-3, -0.5e-3)
+    widths[(0.50, 2)] = (4.0e-3, -9.0e-3)
+    widths[(0.40, 0)] = (1.2e-3, 0.3e-3)
+    return widths
+
+
+def test_window_figures_of_known_sweeps(tmp_path):
+    sweeps_of_every_run(tmp_path, known_windows())
+    figures = hysteresis.window_figures(tmp_path, [])
+    assert figures["width_mv"] == pytest.approx(15.4)
+    assert figures["width_cm040_mv"] == pytest.approx(5.5)
+    assert figures["width_cm050_mv"] == pytest.approx(13.0)
+    assert figures["trip_up_code2_cm040_mv"] == pytest.approx(5.0)
+    assert figures["trip_down_code2_cm050_mv"] == pytest.approx(-9.0)
+    assert figures["width_code0_cm040_mv"] == pytest.approx(0.9)
+    assert figures["width_code0_cm050_mv"] == 0.0
+    assert figures["width_code1_mv"] == 0.0
+    assert "width_code1_cm040_mv" not in figures and "width_code3_cm050_mv" not in figures
+
+
+def test_window_figures_keep_each_common_mode_apart(tmp_path):
+    widths = known_windows()
+    widths[(0.40, 2)], widths[(0.50, 2)] = widths[(0.50, 2)], widths[(0.40, 2)]
+    sweeps_of_every_run(tmp_path, widths)
+    figures = hysteresis.window_figures(tmp_path, [])
+    assert figures["width_cm040_mv"] == pytest.approx(13.0)
+    assert figures["width_cm050_mv"] == pytest.approx(5.5)
+
+
+def test_window_figures_fail_on_a_missing_or_garbled_sweep(tmp_path):
+    sweeps_of_every_run(tmp_path, known_windows())
+    (tmp_path / "window_code2_cm050_down.txt").unlink()
     with pytest.raises(hysteresis.BenchError):
-        hysteresis.pad_gain(tmp_path, "missing", "n")
+        hysteresis.window_figures(tmp_path, [])
+    sweeps_of_every_run(tmp_path, known_windows())
+    (tmp_path / "window_code0_cm040_up.txt").write_text("v-sweep padn outn\n0.415 nan\n0.45 rubbish 0\n")
+    with pytest.raises(hysteresis.BenchError):
+        hysteresis.window_figures(tmp_path, [])
+
+
+def test_a_sweep_that_starts_inside_the_window_fails(tmp_path):
+    # an up sweep that never leaves the high state has no upward trip
+    sweeps_of_every_run(tmp_path, known_windows())
+    write_sweep(tmp_path / "window_code2_cm040", -0.05, -0.5e-3)
+    with pytest.raises(hysteresis.BenchError):
+        hysteresis.window_figures(tmp_path, [])
 
 
 def test_decks_at_one_trim_code_use_a_merged_comparator():
