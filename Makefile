@@ -3,7 +3,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG = signoff/nikso.toml
 
-.PHONY: venv setup lane lane-wire2x lane-half wire-loads model bathtub jtol pi-plot flow lane-all crossings test unit signoff pending plots generated clean model-params budget
+.PHONY: venv setup lane lane-wire2x lane-half wire-loads model bathtub jtol pi-plot flow lane-all crossings test unit signoff pending plots generated clean model-params budget cm-scan
 
 # a fresh environment from requirements.txt, which .ci/run uses too, ahead of the machine's
 # Python for every recipe and for the benches that signoff starts
@@ -53,6 +53,10 @@ lane-wire2x: setup
 # the pulse (outside CI)
 lane-half: setup
 	$(PYTHON) bench/halfspeed.py --corner tt
+
+# static code-0 and code-2 windows over 0.35 to 0.55 V of line common mode, for the datasheet
+cm-scan: setup
+	$(PYTHON) bench/hysteresis.py --corner $(CORNER) --scan --out build/cm_scan/$(CORNER)
 
 # doc/wire_loads.rst from the runs under build/wires
 wire-loads:

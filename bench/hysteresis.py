@@ -28,6 +28,7 @@ PERIOD = 2 * UI
 CM = 0.45                     # line common mode of the trim, noise and idle runs
 CM_ENDS = (0.40, 0.50)        # ends of the line's common-mode range
 CM_CODES = (0, DEFAULT_CODE)  # codes whose window is also read at the ends
+CM_RANGE = [round(0.35 + 0.025 * index, 3) for index in range(9)]   # datasheet scan, 0.35 to 0.55 V
 SPAN = 0.035                  # sweep source level each side of common mode, past every window
 DC_STEP = 0.5e-3              # trim sweeps at code 0, where the output has one solution
 # A DC sweep carries each solution to the next point, so it stays on one branch of the window
@@ -153,11 +154,21 @@ def sweep_sources():
 
 
 def cm_suffix(cm):
-    return "" if cm == CM else f"_cm{round(100 * cm):03d}"
+    """Common mode in a figure's name: hundredths of a volt in three digits, else thousandths in four."""
+    if cm == CM:
+        return ""
+    if abs(100 * cm - round(100 * cm)) < 1e-6:
+        return f"_cm{round(100 * cm):03d}"
+    return f"_cm{round(1000 * cm):04d}"
 
 
-def window_runs():
-    """(common mode, hysteresis codes) of the window deck, the bench's own common mode first."""
+def window_runs(scan=False):
+    """(common mode, hysteresis codes) of the window deck, the bench's own common mode first.
+
+    A scan reads the end codes over the datasheet's range instead.
+    """
+    if scan:
+        return [(cm, CM_CODES) for cm in CM_RANGE]
     return [(CM, tuple(CODES))] + [(cm, CM_CODES) for cm in CM_ENDS]
 
 
@@ -180,10 +191,10 @@ def sweep(prefix, tags, step, cm=CM):
             f"dc vsp {high:.6g} {low:.6g} {-step:.6g}\n{lets}\nwrdata {prefix}_down.txt {vectors}\n")
 
 
-def hyst_loop(vdd, tags):
+def hyst_loop(vdd, tags, scan=False):
     """Control lines that sweep every code at common mode, and the end codes at each end."""
     text = ""
-    for cm, codes in window_runs():
+    for cm, codes in window_runs(scan):
         text += f"alter vcm dc = {cm}\n"
         for code in codes:
             level0, level1 = hyst_levels(code, vdd)
@@ -192,7 +203,7 @@ def hyst_loop(vdd, tags):
     return text
 
 
-def window_deck(vdd, seed_text, seeds):
+def window_deck(vdd, seed_text, seeds, scan=False):
     tags = ["n"] + [f"s{seed}" for seed in seeds]
     body = sweep_sources() + controls(vdd)
     body += front_end("n", TRIM_ZERO, "nikso_gain", "nikso_bias")
@@ -206,7 +217,7 @@ def window_deck(vdd, seed_text, seeds):
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-{hyst_loop(vdd, tags)}
+{hyst_loop(vdd, tags, scan)}
 .endc
 .end
 """
@@ -390,11 +401,11 @@ def trips(folder, prefix, tag):
         raise BenchError(f"front end {tag}, {prefix}: {exc}") from exc
 
 
-def window_figures(folder, seeds):
+def window_figures(folder, seeds, scan=False):
     """Widths and trip points in mV from the window deck's sweeps, and the spread of the seeds."""
     figures = {}
     spread = {code: [] for code in CODES}
-    for cm, codes in window_runs():
+    for cm, codes in window_runs(scan):
         for code in codes:
             rise, fall = trips(folder, window_prefix(code, cm), "n")
             width, _ = window.window(rise, fall, WINDOW_RESOLUTION)
@@ -421,7 +432,7 @@ def window_figures(folder, seeds):
     return figures
 
 
-def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False, corner=None):
+def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False, corner=None, scan=False):
     figures = {}
     cpu = 0.0
     for stale in folder.glob("*.txt"):
@@ -435,12 +446,12 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False,
     netlist_text += reduced_cells(netlist_text)
     seed_text = "".join(mismatch_cells.seeded_cells(netlist_text, SEEDED, seed, f"_s{seed}")
                         for seed in seeds)
-    result = run("window", window_deck(vdd, seed_text, seeds), folder, header_text, netlist_text)
+    result = run("window", window_deck(vdd, seed_text, seeds, scan), folder, header_text, netlist_text)
     cpu += result["_cpu_seconds"]
     figures["cpu_window_seconds"] = cpu
-    figures.update(window_figures(folder, seeds))
+    figures.update(window_figures(folder, seeds, scan))
 
-    if study:
+    if study or scan:
         figures["cpu_seconds"] = cpu
         return figures
 
@@ -520,6 +531,8 @@ def main():
     parser.add_argument("--seeds", type=int, default=0, help="mismatch seeds of the window study")
     parser.add_argument("--no-idle", action="store_true", help="skip the idle-line run")
     parser.add_argument("--study", action="store_true", help="window at every code over the seeds only")
+    parser.add_argument("--scan", action="store_true",
+                        help="windows at codes 0 and 2 only, over 0.35 to 0.55 V of common mode")
     parser.add_argument("--out", default=None, help="run folder (default build/hysteresis/CORNER)")
     args = parser.parse_args()
 
@@ -528,7 +541,7 @@ def main():
     header_text, netlist_text, vdd = deck.bench_inputs(args.corner, cells=CELLS)
     try:
         figures = bench(folder, header_text, netlist_text, vdd, list(range(1, args.seeds + 1)),
-                        idle=not args.no_idle, study=args.study, corner=args.corner)
+                        idle=not args.no_idle, study=args.study, corner=args.corner, scan=args.scan)
     except (BenchError, mismatch_cells.MismatchError, held_cells.HeldError) as exc:
         print(f"hysteresis: {exc}", file=sys.stderr)
         return 1

@@ -114,6 +114,10 @@ def test_the_line_is_balanced_about_the_common_mode_source():
 def test_window_deck_reads_every_code_at_common_mode_and_the_end_codes_at_each_end():
     assert hysteresis.window_runs() == [(0.45, (0, 1, 2, 3)), (0.40, (0, 2)), (0.50, (0, 2))]
     assert [hysteresis.cm_suffix(cm) for cm in (0.45, 0.40, 0.50)] == ["", "_cm040", "_cm050"]
+    assert [hysteresis.cm_suffix(cm) for cm in (0.35, 0.375, 0.525)] == ["_cm035", "_cm0375", "_cm0525"]
+    scan = hysteresis.window_runs(scan=True)
+    assert [cm for cm, _ in scan] == [0.35, 0.375, 0.4, 0.425, 0.45, 0.475, 0.5, 0.525, 0.55]
+    assert all(codes == (0, 2) for _, codes in scan)
     text = hysteresis.window_deck(0.7, "", [])
     control = text[text.index(".control"):]
     moves = [line for line in control.splitlines() if line.startswith("alter vcm")]

@@ -1,7 +1,8 @@
-NIKSO front-end headroom at every hysteresis code
+NIKSO front-end headroom at every hysteresis code and line common mode
 
 * SUPPLIES AND BIAS
 VDDC vddc 0 {vdd}
+VSSC vssc 0 0
 VDDG vddg 0 {vdd}
 VDDS vdds 0 {vdd}
 VDDB vddb 0 {vdd}
@@ -10,10 +11,12 @@ VEN en 0 {vdd}
 XBIAS iref en nbias pbias vddb 0 nikso_bias
 
 * LINE AT COMMON MODE
-* The offsets move the pads 40 mV apart to set the comparator's state before the line returns to
-* common mode, so the latched operating point is read at the end of the transient.
-VSP sp 0 dc 0.45 pwl(0 0.49 1n 0.49 1.5n 0.45)
-VSN sn 0 dc 0.45 pwl(0 0.41 1n 0.41 1.5n 0.45)
+* VCM sets the line's common mode. The offsets move the pads 40 mV apart to set the
+* comparator's state before the line returns to common mode, so the latched operating point
+* is read at the end of the transient.
+VCM cm 0 0.45
+VSP sp cm dc 0 pwl(0 0.04 1n 0.04 1.5n 0)
+VSN sn cm dc 0 pwl(0 -0.04 1n -0.04 1.5n 0)
 RSP sp padp 50
 RSN sn padn 50
 XTERM padp padn ct 0 nikso_term
@@ -21,7 +24,7 @@ XTERM padp padn ct 0 nikso_term
 * FRONT END
 VH0 hyst0 0 0
 VH1 hyst1 0 0
-XCOMP padp padn compp compn hyst0 hyst1 0 0 0 0 0 0 0 0 nbias vddc 0 nikso_comp
+XCOMP padp padn compp compn hyst0 hyst1 0 0 0 0 0 0 0 0 nbias vddc vssc nikso_comp
 XGAIN compp compn sampp sampn pbias vddg 0 nikso_gain
 
 * SAMPLERS HELD IN RESET
@@ -32,48 +35,68 @@ XSDO sampp sampn clk qdo qbdo 0 0 0 0 0 0 vdds 0 nikso_sampler
 XSEO sampp sampn clk qeo qbeo 0 0 0 0 0 0 vdds 0 nikso_sampler
 
 .control
-set worst = 1e3
-foreach code 0 1 2 3
-  let bit0 = $code - 2 * floor($code / 2)
-  let bit1 = floor($code / 2)
+* SATURATED DEVICES
+* Each device of the signal path that must stay saturated, with the nodes across it in the
+* order that gives a positive voltage. The comparator's ground is VSSC, because v(0) in a
+* control loop does not read ground. vdssat is the device's own saturation voltage from
+* BSIM-CMG, positive for both polarities.
+set labels = ( comp_tail comp_pair_p comp_pair_n gain_tail gain_pair_p gain_pair_n )
+set names = ( n.xcomp.nm0 n.xcomp.nm1 n.xcomp.nm2 n.xgain.np0 n.xgain.np1 n.xgain.np2 )
+set highs = ( xcomp.tail compn compp vddg xgain.tail xgain.tail )
+set lows = ( vssc xcomp.tail xcomp.tail xgain.tail sampn sampp )
 
-  * balanced point, metastable once the window is open
-  op
-  let level0 = v(vddc) * bit0
-  let level1 = v(vddc) * bit1
-  alter VH0 dc = $&level0
-  alter VH1 dc = $&level1
-  op
-  let comp_mv = 1000 * v(xcomp.tail)
-  let gain_mv = 1000 * (v(vddg) - v(xgain.tail))
-  let gain_ua = -1e6 * i(vddg)
-  let comp_ua = -1e6 * i(vddc)
-  let cm_mv = 500 * (v(sampp) + v(sampn))
-  let vsg_mv = 1000 * (v(vdds) - max(v(sampp), v(sampn)))
-  set comp_balanced = "$&comp_mv"
-  set gain_balanced = "$&gain_mv"
-  set vsg_balanced = "$&vsg_mv"
-  echo "gain_current_ua_code$code = $&gain_ua"
-  echo "comp_current_ua_code$code = $&comp_ua"
-  echo "gain_cm_mv_code$code = $&cm_mv"
+foreach cm 40 45 50
+  let level = $cm / 100
+  alter VCM dc = $&level
+  foreach code 0 1 2 3
+    let bit0 = $code - 2 * floor($code / 2)
+    let bit1 = floor($code / 2)
 
-  * latched point after the line returns to common mode
-  tran 5p 3n
-  let last = length(time) - 1
-  let comp_mv = min(1000 * v(xcomp.tail)[last], $comp_balanced)
-  let gain_mv = min(1000 * (v(vddg)[last] - v(xgain.tail)[last]), $gain_balanced)
-  let tail_mv = min(comp_mv, gain_mv)
-  let gain_ua = -1e6 * i(vddg)[last]
-  let high = max(v(sampp)[last], v(sampn)[last])
-  let vsg_mv = min(1000 * (v(vdds)[last] - high), $vsg_balanced)
-  let worst_mv = min(tail_mv, $worst)
-  set worst = "$&worst_mv"
-  echo "comp_tail_vds_mv_code$code = $&comp_mv"
-  echo "gain_tail_vsd_mv_code$code = $&gain_mv"
-  echo "tail_vds_min_mv_code$code = $&tail_mv"
-  echo "gain_current_latched_ua_code$code = $&gain_ua"
-  echo "sampler_vsg_min_mv_code$code = $&vsg_mv"
+    * balanced point, metastable once the window is open
+    op
+    let level0 = v(vddc) * bit0
+    let level1 = v(vddc) * bit1
+    alter VH0 dc = $&level0
+    alter VH1 dc = $&level1
+    op
+    foreach index 1 2 3 4 5 6
+      set label = $labels[$index]
+      set name = $names[$index]
+      set high = $highs[$index]
+      set low = $lows[$index]
+      let vds_mv = 1000 * (v($high) - v($low))
+      let vdsat_mv = 1000 * @{$name}[vdssat]
+      echo "{$label}_vds_mv_balanced_code{$code}_cm0{$cm} = $&vds_mv"
+      echo "{$label}_vdsat_mv_balanced_code{$code}_cm0{$cm} = $&vdsat_mv"
+    end
+    let gain_ua = -1e6 * i(vddg)
+    let comp_ua = -1e6 * i(vddc)
+    let cm_mv = 500 * (v(sampp) + v(sampn))
+    let vsg_mv = 1000 * (v(vdds) - max(v(sampp), v(sampn)))
+    set vsg_balanced = "$&vsg_mv"
+    echo "gain_current_ua_code{$code}_cm0{$cm} = $&gain_ua"
+    echo "comp_current_ua_code{$code}_cm0{$cm} = $&comp_ua"
+    echo "gain_cm_mv_code{$code}_cm0{$cm} = $&cm_mv"
+
+    * latched point after the line returns to common mode
+    tran 5p 3n
+    let last = length(time) - 1
+    foreach index 1 2 3 4 5 6
+      set label = $labels[$index]
+      set name = $names[$index]
+      set high = $highs[$index]
+      set low = $lows[$index]
+      let vds_mv = 1000 * (v($high)[last] - v($low)[last])
+      let vdsat_mv = 1000 * @{$name}[vdssat]
+      echo "{$label}_vds_mv_latched_code{$code}_cm0{$cm} = $&vds_mv"
+      echo "{$label}_vdsat_mv_latched_code{$code}_cm0{$cm} = $&vdsat_mv"
+    end
+    let gain_ua = -1e6 * i(vddg)[last]
+    let high = max(v(sampp)[last], v(sampn)[last])
+    let vsg_mv = min(1000 * (v(vdds)[last] - high), $vsg_balanced)
+    echo "gain_current_latched_ua_code{$code}_cm0{$cm} = $&gain_ua"
+    echo "sampler_vsg_min_mv_code{$code}_cm0{$cm} = $&vsg_mv"
+  end
 end
-echo "tail_vds_min_mv = $worst"
 .endc
 .end
