@@ -30,12 +30,14 @@ CM_ENDS = (0.40, 0.50)        # ends of the line's common-mode range
 CM_CODES = (0, DEFAULT_CODE)  # codes whose window is also read at the ends
 CM_RANGE = [round(0.35 + 0.025 * index, 3) for index in range(9)]   # datasheet scan, 0.35 to 0.55 V
 SPAN = 0.035                  # sweep source level each side of common mode, past every window
-DC_STEP = 0.5e-3              # trim sweeps at code 0, where the output has one solution
+DC_STEP = 0.5e-3              # trim sweeps at code 0 and the coarse window sweeps
 # A DC sweep carries each solution to the next point, so it stays on one branch of the window
 # and jumps where that branch ends. The jump lands within one step past the trip, so a width
-# is read within two steps (0.09 mV at the pads), where the 0.7 mV/ns ramp read 0.5 mV wide.
+# is read within two steps (0.1 mV), where the 0.7 mV/ns ramp read 1 mV wide. The fine sweeps
+# cover only the window found by the coarse ones and FINE_MARGIN beyond it, which is two
+# coarse steps, so each still starts where the front end has one solution.
 WINDOW_STEP = 0.05e-3
-OFF_STEP = 0.1e-3             # code 0 has one solution, unless a fault opens a window there
+FINE_MARGIN = 1e-3
 WINDOW_RESOLUTION = WINDOW_STEP / 1000   # far below any window of a code
 IDLE_UI = 2000
 IDLE_START = 2.6e-9           # NBIAS settles within 2.5 ns of power-up
@@ -176,34 +178,62 @@ def window_prefix(code, cm):
     return f"window_code{code}{cm_suffix(cm)}"
 
 
-def sweep(prefix, tags, step, cm=CM):
+def sweep(prefix, tags, step, cm=CM, limits=None):
     """Control lines for a DC sweep up and one down, written per front end.
 
     Each sweep starts beyond every trip, where the front end has one solution, and each point
-    starts from the solution before, so a window keeps its state up to where it flips.
+    starts from the solution before, so a window keeps its state up to where it flips. The
+    sweep covers the span about cm, or else the source levels given as limits.
     """
     vectors = " ".join(f"pad{tag} out{tag}" for tag in tags)
     lets = "\n".join(f"let pad{tag} = v(padp{tag}) - v(padn{tag})\n"
                      f"let out{tag} = v(sampp{tag}) - v(sampn{tag})" for tag in tags)
-    low = cm - SPAN
-    high = cm + SPAN
+    low, high = limits or (cm - SPAN, cm + SPAN)
     return (f"dc vsp {low:.6g} {high:.6g} {step:.6g}\n{lets}\nwrdata {prefix}_up.txt {vectors}\n"
             f"dc vsp {high:.6g} {low:.6g} {-step:.6g}\n{lets}\nwrdata {prefix}_down.txt {vectors}\n")
 
 
-def hyst_loop(vdd, tags, scan=False):
-    """Control lines that sweep every code at common mode, and the end codes at each end."""
+def hyst_loop(vdd, tags, scan=False, limits=None):
+    """Control lines that sweep every code at common mode, and the end codes at each end.
+
+    Without limits they are the coarse sweeps over the span; with them, the fine sweeps over
+    the limits of each common mode and code.
+    """
     text = ""
     for cm, codes in window_runs(scan):
         text += f"alter vcm dc = {cm}\n"
         for code in codes:
             level0, level1 = hyst_levels(code, vdd)
-            text += (f"alter vh0 dc = {level0}\nalter vh1 dc = {level1}\n"
-                     + sweep(window_prefix(code, cm), tags, WINDOW_STEP if code else OFF_STEP, cm))
+            text += f"alter vh0 dc = {level0}\nalter vh1 dc = {level1}\n"
+            if limits is None:
+                text += sweep(window_prefix(code, cm) + "_coarse", tags, DC_STEP, cm)
+            else:
+                text += sweep(window_prefix(code, cm), tags, WINDOW_STEP, cm, limits[(cm, code)])
     return text
 
 
-def window_deck(vdd, seed_text, seeds, scan=False):
+def fine_limits(folder, tags, scan=False):
+    """Source levels of each fine sweep: the coarse trips of every front end, widened by
+    FINE_MARGIN and held within the span."""
+    limits = {}
+    for cm, codes in window_runs(scan):
+        for code in codes:
+            prefix = window_prefix(code, cm) + "_coarse"
+            up = table(folder / f"{prefix}_up.txt")
+            down = table(folder / f"{prefix}_down.txt")
+            levels = []
+            for tag in tags:
+                try:
+                    levels += window.trip_points(up["v-sweep"], up[f"out{tag}"],
+                                                 down["v-sweep"], down[f"out{tag}"])
+                except (KeyError, window.WindowError) as exc:
+                    raise BenchError(f"front end {tag}, {prefix}: {exc}") from exc
+            limits[(cm, code)] = (max(cm - SPAN, min(levels) - FINE_MARGIN),
+                                  min(cm + SPAN, max(levels) + FINE_MARGIN))
+    return limits
+
+
+def window_deck(vdd, seed_text, seeds, scan=False, limits=None):
     tags = ["n"] + [f"s{seed}" for seed in seeds]
     body = sweep_sources() + controls(vdd)
     body += front_end("n", TRIM_ZERO, "nikso_gain", "nikso_bias")
@@ -217,7 +247,7 @@ def window_deck(vdd, seed_text, seeds, scan=False):
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-{hyst_loop(vdd, tags, scan)}
+{hyst_loop(vdd, tags, scan, limits)}
 .endc
 .end
 """
@@ -446,7 +476,10 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False,
     netlist_text += reduced_cells(netlist_text)
     seed_text = "".join(mismatch_cells.seeded_cells(netlist_text, SEEDED, seed, f"_s{seed}")
                         for seed in seeds)
-    result = run("window", window_deck(vdd, seed_text, seeds, scan), folder, header_text, netlist_text)
+    result = run("window_coarse", window_deck(vdd, seed_text, seeds, scan), folder, header_text, netlist_text)
+    cpu += result["_cpu_seconds"]
+    limits = fine_limits(folder, ["n"] + [f"s{seed}" for seed in seeds], scan)
+    result = run("window", window_deck(vdd, seed_text, seeds, scan, limits), folder, header_text, netlist_text)
     cpu += result["_cpu_seconds"]
     figures["cpu_window_seconds"] = cpu
     figures.update(window_figures(folder, seeds, scan))

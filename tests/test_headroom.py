@@ -74,6 +74,15 @@ def worst_margins(figures):
     return worst
 
 
+def short_margins(figures):
+    """One line for each device and common mode short of the margin, at its worst point."""
+    lines = []
+    for (device, cm), (vds, vdsat, margin, where) in worst_margins(figures).items():
+        if margin < SATURATION_MARGIN_MV:
+            lines.append(f"{device} {cm} {margin:.1f} mV ({where}: Vds {vds:.1f}, Vdsat {vdsat:.1f})")
+    return lines
+
+
 def violations(figures, reference):
     """Every broken headroom rule, given one corner's figures and the tt figures."""
     problems = []
@@ -130,6 +139,7 @@ def test_rules_pass_a_healthy_corner():
     worst = worst_margins(good_figures())
     assert len(worst) == len(DEVICES) * len(COMMON_MODES)
     assert worst[("gain_tail", "cm040")][:3] == (150.0, 120.0, 30.0)
+    assert short_margins(good_figures()) == []
 
 
 def test_margin_is_vds_over_the_devices_own_vdsat():
@@ -138,6 +148,7 @@ def test_margin_is_vds_over_the_devices_own_vdsat():
     problems = violations(figures, good_figures())
     assert problems == ["gain_tail latched code 3 cm040: Vds 150.0 mV against Vdsat 140.0 mV, "
                         "10.0 mV of margin"]
+    assert short_margins(figures) == ["gain_tail cm040 10.0 mV (code 3 latched: Vds 150.0, Vdsat 140.0)"]
     figures["gain_tail_vdsat_mv_latched_code3_cm040"] = 129.0
     assert violations(figures, good_figures()) == []
     figures["gain_tail_vdsat_mv_latched_code3_cm040"] = 131.0
@@ -215,4 +226,5 @@ def test_headroom(runs, corner):
     reference, _ = runs["tt"]
     assert reference is not None, "headroom deck failed at tt, so there is no reference current"
     problems = violations(figures, reference)
-    assert not problems, f"{corner}: " + "; ".join(problems)
+    others = [problem for problem in problems if "of margin" not in problem]
+    assert not problems, f"{corner}: " + "; ".join(short_margins(figures) + others)

@@ -123,16 +123,58 @@ def test_window_deck_reads_every_code_at_common_mode_and_the_end_codes_at_each_e
     moves = [line for line in control.splitlines() if line.startswith("alter vcm")]
     assert moves == ["alter vcm dc = 0.45", "alter vcm dc = 0.4", "alter vcm dc = 0.5"]
     files = [line.split()[1] for line in control.splitlines() if line.startswith("wrdata")]
-    assert files[:2] == ["window_code0_up.txt", "window_code0_down.txt"]
-    assert files[8:] == ["window_code0_cm040_up.txt", "window_code0_cm040_down.txt",
-                         "window_code2_cm040_up.txt", "window_code2_cm040_down.txt",
-                         "window_code0_cm050_up.txt", "window_code0_cm050_down.txt",
-                         "window_code2_cm050_up.txt", "window_code2_cm050_down.txt"]
-    # the code-2 sweeps at 0.40 V run with the hysteresis bits of code 2
-    at_low = control[control.index("alter vcm dc = 0.4\n"):control.index("window_code2_cm040_up")]
+    assert files[:2] == ["window_code0_coarse_up.txt", "window_code0_coarse_down.txt"]
+    assert files[8:] == ["window_code0_cm040_coarse_up.txt", "window_code0_cm040_coarse_down.txt",
+                         "window_code2_cm040_coarse_up.txt", "window_code2_cm040_coarse_down.txt",
+                         "window_code0_cm050_coarse_up.txt", "window_code0_cm050_coarse_down.txt",
+                         "window_code2_cm050_coarse_up.txt", "window_code2_cm050_coarse_down.txt"]
+    # the code-2 sweeps at 0.40 V run with the hysteresis bits of code 2, over the whole span
+    at_low = control[control.index("alter vcm dc = 0.4\n"):control.index("window_code2_cm040_coarse_up")]
     assert at_low.rstrip().splitlines()[-6:-4] == ["alter vh0 dc = 0.0", "alter vh1 dc = 0.7"]
-    assert "dc vsp 0.365 0.435 5e-05" in at_low and "tran" not in text
-    assert "dc vsp 0.365 0.435 0.0001" in at_low
+    assert "dc vsp 0.365 0.435 0.0005" in at_low and "tran" not in text
+
+
+def test_fine_sweeps_cover_only_their_limits():
+    limits = {(cm, code): (cm - 0.01, cm + 0.004) for cm, codes in hysteresis.window_runs() for code in codes}
+    limits[(0.40, 2)] = (0.3912345678, 0.4087654321)
+    text = hysteresis.window_deck(0.7, "", [], limits=limits)
+    control = text[text.index(".control"):]
+    files = [line.split()[1] for line in control.splitlines() if line.startswith("wrdata")]
+    assert files[10:12] == ["window_code2_cm040_up.txt", "window_code2_cm040_down.txt"]
+    at_low = control[control.index("alter vcm dc = 0.4\n"):control.index("window_code2_cm040_down")]
+    assert "dc vsp 0.391235 0.408765 5e-05" in at_low and "dc vsp 0.408765 0.391235 -5e-05" in at_low
+    assert "dc vsp 0.39 0.404 5e-05" in at_low
+
+
+def coarse_sweep(path, rise, fall, tags=("n",)):
+    """A made-up coarse sweep whose outputs cross zero at the given source levels, per front end."""
+    level = np.linspace(0.45 - 0.035, 0.45 + 0.035, 141)
+    for direction, drive in (("up", level), ("down", level[::-1])):
+        names = ["v-sweep"]
+        columns = [drive]
+        for tag, up, down in zip(tags, rise, fall):
+            trip = up if direction == "up" else down
+            names += [f"pad{tag}", f"out{tag}"]
+            columns += [0.92 * (drive - 0.45), np.clip(50 * (drive - trip), -0.3, 0.3)]
+        rows = "\n".join(" ".join(f"{value:.9g}" for value in row) for row in np.array(columns).T)
+        (path.parent / f"{path.name}_coarse_{direction}.txt").write_text(" ".join(names) + "\n" + rows + "\n")
+
+
+def test_fine_limits_span_the_coarse_trips_of_every_front_end(tmp_path, monkeypatch):
+    monkeypatch.setattr(hysteresis, "window_runs", lambda scan=False: [(0.45, (2,))])
+    for rise, fall, low, high in (((0.4571, 0.4602), (0.4431, 0.4455), 0.4421, 0.4612),
+                                  ((0.4602, 0.4571), (0.4455, 0.4431), 0.4421, 0.4612)):
+        coarse_sweep(tmp_path / "window_code2", rise, fall, ("n", "s1"))
+        limits = hysteresis.fine_limits(tmp_path, ["n", "s1"])
+        assert limits[(0.45, 2)] == pytest.approx((low, high))
+    # held within the span
+    coarse_sweep(tmp_path / "window_code2", (0.4845,), (0.4152,))
+    assert hysteresis.fine_limits(tmp_path, ["n"])[(0.45, 2)] == pytest.approx((0.415, 0.485))
+    with pytest.raises(hysteresis.BenchError):
+        hysteresis.fine_limits(tmp_path, ["n", "s2"])
+    (tmp_path / "window_code2_coarse_down.txt").unlink()
+    with pytest.raises(hysteresis.BenchError):
+        hysteresis.fine_limits(tmp_path, ["n"])
 
 
 def write_sweep(path, rise, fall, tags=("n",), scale=0.92):
