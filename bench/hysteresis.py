@@ -39,6 +39,9 @@ DC_STEP = 0.5e-3              # trim sweeps at code 0 and the coarse window swee
 WINDOW_STEP = 0.05e-3
 FINE_MARGIN = 1e-3
 WINDOW_RESOLUTION = WINDOW_STEP / 1000   # far below any window of a code
+# Past a fold the sweep solves its next point from a new operating point. Without a shunt on
+# every node that failed in the nodes of the switched-off trim stacks (tt, seed 3).
+FOLD_OPTIONS = ".options rshunt=1e10"
 IDLE_UI = 2000
 IDLE_START = 2.6e-9           # NBIAS settles within 2.5 ns of power-up
 IDLE_PRESET = 20e-3           # pad differential that sets the comparator's state at the start
@@ -174,26 +177,29 @@ def window_runs(scan=False):
     return [(CM, tuple(CODES))] + [(cm, CM_CODES) for cm in CM_ENDS]
 
 
-def window_prefix(code, cm):
-    return f"window_code{code}{cm_suffix(cm)}"
+def front_end_tag(seed=None):
+    return "n" if seed is None else f"s{seed}"
 
 
-def sweep(prefix, tags, step, cm=CM, limits=None):
-    """Control lines for a DC sweep up and one down, written per front end.
+def window_prefix(code, cm, seed=None):
+    return f"window{'' if seed is None else f'_s{seed}'}_code{code}{cm_suffix(cm)}"
+
+
+def sweep(prefix, tag, step, cm=CM, limits=None):
+    """Control lines for a DC sweep up and one down of one front end.
 
     Each sweep starts beyond every trip, where the front end has one solution, and each point
     starts from the solution before, so a window keeps its state up to where it flips. The
     sweep covers the span about cm, or else the source levels given as limits.
     """
-    vectors = " ".join(f"pad{tag} out{tag}" for tag in tags)
-    lets = "\n".join(f"let pad{tag} = v(padp{tag}) - v(padn{tag})\n"
-                     f"let out{tag} = v(sampp{tag}) - v(sampn{tag})" for tag in tags)
+    lets = (f"let pad{tag} = v(padp{tag}) - v(padn{tag})\n"
+            f"let out{tag} = v(sampp{tag}) - v(sampn{tag})")
     low, high = limits or (cm - SPAN, cm + SPAN)
-    return (f"dc vsp {low:.6g} {high:.6g} {step:.6g}\n{lets}\nwrdata {prefix}_up.txt {vectors}\n"
-            f"dc vsp {high:.6g} {low:.6g} {-step:.6g}\n{lets}\nwrdata {prefix}_down.txt {vectors}\n")
+    return (f"dc vsp {low:.6g} {high:.6g} {step:.6g}\n{lets}\nwrdata {prefix}_up.txt pad{tag} out{tag}\n"
+            f"dc vsp {high:.6g} {low:.6g} {-step:.6g}\n{lets}\nwrdata {prefix}_down.txt pad{tag} out{tag}\n")
 
 
-def hyst_loop(vdd, tags, scan=False, limits=None):
+def hyst_loop(vdd, seed=None, scan=False, limits=None):
     """Control lines that sweep every code at common mode, and the end codes at each end.
 
     Without limits they are the coarse sweeps over the span; with them, the fine sweeps over
@@ -205,49 +211,56 @@ def hyst_loop(vdd, tags, scan=False, limits=None):
         for code in codes:
             level0, level1 = hyst_levels(code, vdd)
             text += f"alter vh0 dc = {level0}\nalter vh1 dc = {level1}\n"
+            prefix = window_prefix(code, cm, seed)
             if limits is None:
-                text += sweep(window_prefix(code, cm) + "_coarse", tags, DC_STEP, cm)
+                text += sweep(prefix + "_coarse", front_end_tag(seed), DC_STEP, cm)
             else:
-                text += sweep(window_prefix(code, cm), tags, WINDOW_STEP, cm, limits[(cm, code)])
+                text += sweep(prefix, front_end_tag(seed), WINDOW_STEP, cm, limits[(cm, code)])
     return text
 
 
-def fine_limits(folder, tags, scan=False):
-    """Source levels of each fine sweep: the coarse trips of every front end, widened by
-    FINE_MARGIN and held within the span."""
+def fine_limits(folder, seed=None, scan=False):
+    """Source levels of each fine sweep: the coarse trips widened by FINE_MARGIN and held
+    within the span."""
     limits = {}
+    tag = front_end_tag(seed)
     for cm, codes in window_runs(scan):
         for code in codes:
-            prefix = window_prefix(code, cm) + "_coarse"
+            prefix = window_prefix(code, cm, seed) + "_coarse"
             up = table(folder / f"{prefix}_up.txt")
             down = table(folder / f"{prefix}_down.txt")
-            levels = []
-            for tag in tags:
-                try:
-                    levels += window.trip_points(up["v-sweep"], up[f"out{tag}"],
-                                                 down["v-sweep"], down[f"out{tag}"])
-                except (KeyError, window.WindowError) as exc:
-                    raise BenchError(f"front end {tag}, {prefix}: {exc}") from exc
-            limits[(cm, code)] = (max(cm - SPAN, min(levels) - FINE_MARGIN),
-                                  min(cm + SPAN, max(levels) + FINE_MARGIN))
+            try:
+                rise, fall = window.trip_points(up["v-sweep"], up[f"out{tag}"],
+                                                down["v-sweep"], down[f"out{tag}"])
+            except (KeyError, window.WindowError) as exc:
+                raise BenchError(f"front end {tag}, {prefix}: {exc}") from exc
+            limits[(cm, code)] = (max(cm - SPAN, min(rise, fall) - FINE_MARGIN),
+                                  min(cm + SPAN, max(rise, fall) + FINE_MARGIN))
     return limits
 
 
-def window_deck(vdd, seed_text, seeds, scan=False, limits=None):
-    tags = ["n"] + [f"s{seed}" for seed in seeds]
+def window_deck(vdd, seed_text="", seed=None, scan=False, limits=None):
+    """The window sweeps of the nominal front end, or of one seed's.
+
+    A sweep that passes a fold solves its next point from a new operating point, which would
+    reset any other front end in the deck that sits inside its window. So each front end has
+    a deck of its own.
+    """
     body = sweep_sources() + controls(vdd)
-    body += front_end("n", TRIM_ZERO, "nikso_gain", "nikso_bias")
-    for seed in seeds:
+    if seed is None:
+        body += front_end("n", TRIM_ZERO, "nikso_gain", "nikso_bias")
+    else:
         body += front_end(f"s{seed}", f"nikso_comp_s{seed}", f"nikso_gain_s{seed}",
                           f"nikso_bias_s{seed}", samplers=False)
     return f"""NIKSO front-end hysteresis window at every code
 {seed_text}
 {body}
+{FOLD_OPTIONS}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-{hyst_loop(vdd, tags, scan, limits)}
+{hyst_loop(vdd, seed, scan, limits)}
 .endc
 .end
 """
@@ -264,7 +277,7 @@ def trim_deck(vdd):
     for code in TRIM_CODES:
         for bit, level in enumerate(trim_levels(code, vdd)):
             control += f"alter vtc{bit} dc = {level}\n"
-        control += sweep(trim_name(0, code), ["n"], DC_STEP)
+        control += sweep(trim_name(0, code), "n", DC_STEP)
     return f"""NIKSO front-end trim at code 0
 {sweep_sources()}{controls(vdd)}{front_end("n", "nikso_comp", "nikso_gain", "nikso_bias")}
 .control
@@ -281,11 +294,12 @@ def trim_window_deck(vdd, code):
     """Window of the nominal front end at the default code and one trim code."""
     return f"""NIKSO front-end window at trim code {code}
 {sweep_sources()}{controls(vdd, code, DEFAULT_CODE)}{front_end("n", trim_comparator(code), "nikso_gain", "nikso_bias")}
+{FOLD_OPTIONS}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-{sweep(trim_name(DEFAULT_CODE, code), ["n"], WINDOW_STEP)}
+{sweep(trim_name(DEFAULT_CODE, code), "n", WINDOW_STEP)}
 .endc
 .end
 """
@@ -446,7 +460,7 @@ def window_figures(folder, seeds, scan=False):
             if cm != CM:
                 continue
             for seed in seeds:
-                rise, fall = trips(folder, window_prefix(code, cm), f"s{seed}")
+                rise, fall = trips(folder, window_prefix(code, cm, seed), f"s{seed}")
                 spread[code].append(window.window(rise, fall, WINDOW_RESOLUTION))
     if seeds:
         for code in CODES:
@@ -474,13 +488,14 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False,
     if missing:
         raise BenchError("netlist lacks " + ", ".join(missing))
     netlist_text += reduced_cells(netlist_text)
-    seed_text = "".join(mismatch_cells.seeded_cells(netlist_text, SEEDED, seed, f"_s{seed}")
-                        for seed in seeds)
-    result = run("window_coarse", window_deck(vdd, seed_text, seeds, scan), folder, header_text, netlist_text)
-    cpu += result["_cpu_seconds"]
-    limits = fine_limits(folder, ["n"] + [f"s{seed}" for seed in seeds], scan)
-    result = run("window", window_deck(vdd, seed_text, seeds, scan, limits), folder, header_text, netlist_text)
-    cpu += result["_cpu_seconds"]
+    for seed in [None] + seeds:
+        seed_text = "" if seed is None else mismatch_cells.seeded_cells(netlist_text, SEEDED, seed, f"_s{seed}")
+        name = "window" if seed is None else f"window_s{seed}"
+        result = run(f"{name}_coarse", window_deck(vdd, seed_text, seed, scan), folder, header_text, netlist_text)
+        cpu += result["_cpu_seconds"]
+        limits = fine_limits(folder, seed, scan)
+        result = run(name, window_deck(vdd, seed_text, seed, scan, limits), folder, header_text, netlist_text)
+        cpu += result["_cpu_seconds"]
     figures["cpu_window_seconds"] = cpu
     figures.update(window_figures(folder, seeds, scan))
 

@@ -97,12 +97,11 @@ def test_idle_count_runs_at_its_step_after_a_finer_start():
 
 
 def test_sweeps_run_both_ways_about_their_common_mode():
-    text = hysteresis.sweep("w", ["n", "s3"], 5e-5, 0.40)
+    text = hysteresis.sweep("w", "s3", 5e-5, 0.40)
     analyses = [line for line in text.splitlines() if line.startswith("dc ")]
     assert analyses == ["dc vsp 0.365 0.435 5e-05", "dc vsp 0.435 0.365 -5e-05"]
-    assert "wrdata w_up.txt padn outn pads3 outs3" in text
-    assert "wrdata w_down.txt padn outn pads3 outs3" in text
-    assert "let outs3 = v(samppns3) - v(sampns3)" not in text
+    assert "wrdata w_up.txt pads3 outs3" in text
+    assert "wrdata w_down.txt pads3 outs3" in text
     assert "let outs3 = v(sampps3) - v(sampns3)" in text
 
 
@@ -118,7 +117,7 @@ def test_window_deck_reads_every_code_at_common_mode_and_the_end_codes_at_each_e
     scan = hysteresis.window_runs(scan=True)
     assert [cm for cm, _ in scan] == [0.35, 0.375, 0.4, 0.425, 0.45, 0.475, 0.5, 0.525, 0.55]
     assert all(codes == (0, 2) for _, codes in scan)
-    text = hysteresis.window_deck(0.7, "", [])
+    text = hysteresis.window_deck(0.7)
     control = text[text.index(".control"):]
     moves = [line for line in control.splitlines() if line.startswith("alter vcm")]
     assert moves == ["alter vcm dc = 0.45", "alter vcm dc = 0.4", "alter vcm dc = 0.5"]
@@ -137,7 +136,7 @@ def test_window_deck_reads_every_code_at_common_mode_and_the_end_codes_at_each_e
 def test_fine_sweeps_cover_only_their_limits():
     limits = {(cm, code): (cm - 0.01, cm + 0.004) for cm, codes in hysteresis.window_runs() for code in codes}
     limits[(0.40, 2)] = (0.3912345678, 0.4087654321)
-    text = hysteresis.window_deck(0.7, "", [], limits=limits)
+    text = hysteresis.window_deck(0.7, limits=limits)
     control = text[text.index(".control"):]
     files = [line.split()[1] for line in control.splitlines() if line.startswith("wrdata")]
     assert files[10:12] == ["window_code2_cm040_up.txt", "window_code2_cm040_down.txt"]
@@ -146,35 +145,43 @@ def test_fine_sweeps_cover_only_their_limits():
     assert "dc vsp 0.39 0.404 5e-05" in at_low
 
 
-def coarse_sweep(path, rise, fall, tags=("n",)):
-    """A made-up coarse sweep whose outputs cross zero at the given source levels, per front end."""
+def coarse_sweep(path, rise, fall, tag="n"):
+    """A made-up coarse sweep whose output crosses zero at the given source levels."""
     level = np.linspace(0.45 - 0.035, 0.45 + 0.035, 141)
-    for direction, drive in (("up", level), ("down", level[::-1])):
-        names = ["v-sweep"]
-        columns = [drive]
-        for tag, up, down in zip(tags, rise, fall):
-            trip = up if direction == "up" else down
-            names += [f"pad{tag}", f"out{tag}"]
-            columns += [0.92 * (drive - 0.45), np.clip(50 * (drive - trip), -0.3, 0.3)]
+    for direction, drive, trip in (("up", level, rise), ("down", level[::-1], fall)):
+        columns = [drive, 0.92 * (drive - 0.45), np.clip(50 * (drive - trip), -0.3, 0.3)]
         rows = "\n".join(" ".join(f"{value:.9g}" for value in row) for row in np.array(columns).T)
-        (path.parent / f"{path.name}_coarse_{direction}.txt").write_text(" ".join(names) + "\n" + rows + "\n")
+        (path.parent / f"{path.name}_coarse_{direction}.txt").write_text(
+            f"v-sweep pad{tag} out{tag}\n" + rows + "\n")
 
 
-def test_fine_limits_span_the_coarse_trips_of_every_front_end(tmp_path, monkeypatch):
+def test_fine_limits_span_the_coarse_window(tmp_path, monkeypatch):
     monkeypatch.setattr(hysteresis, "window_runs", lambda scan=False: [(0.45, (2,))])
-    for rise, fall, low, high in (((0.4571, 0.4602), (0.4431, 0.4455), 0.4421, 0.4612),
-                                  ((0.4602, 0.4571), (0.4455, 0.4431), 0.4421, 0.4612)):
-        coarse_sweep(tmp_path / "window_code2", rise, fall, ("n", "s1"))
-        limits = hysteresis.fine_limits(tmp_path, ["n", "s1"])
-        assert limits[(0.45, 2)] == pytest.approx((low, high))
+    coarse_sweep(tmp_path / "window_code2", 0.4571, 0.4431)
+    assert hysteresis.fine_limits(tmp_path)[(0.45, 2)] == pytest.approx((0.4421, 0.4581))
+    coarse_sweep(tmp_path / "window_s4_code2", 0.4602, 0.4455, "s4")
+    assert hysteresis.fine_limits(tmp_path, 4)[(0.45, 2)] == pytest.approx((0.4445, 0.4612))
     # held within the span
-    coarse_sweep(tmp_path / "window_code2", (0.4845,), (0.4152,))
-    assert hysteresis.fine_limits(tmp_path, ["n"])[(0.45, 2)] == pytest.approx((0.415, 0.485))
+    coarse_sweep(tmp_path / "window_code2", 0.4845, 0.4152)
+    assert hysteresis.fine_limits(tmp_path)[(0.45, 2)] == pytest.approx((0.415, 0.485))
+    # a seed's sweep read as the nominal one's, or a sweep missing, fails
     with pytest.raises(hysteresis.BenchError):
-        hysteresis.fine_limits(tmp_path, ["n", "s2"])
-    (tmp_path / "window_code2_coarse_down.txt").unlink()
+        hysteresis.fine_limits(tmp_path, 5)
+    coarse_sweep(tmp_path / "window_code2", 0.4845, 0.4152, "s4")
     with pytest.raises(hysteresis.BenchError):
-        hysteresis.fine_limits(tmp_path, ["n"])
+        hysteresis.fine_limits(tmp_path)
+    (tmp_path / "window_s4_code2_coarse_down.txt").unlink()
+    with pytest.raises(hysteresis.BenchError):
+        hysteresis.fine_limits(tmp_path, 4)
+
+
+def test_each_front_end_has_a_window_deck_of_its_own():
+    nominal = hysteresis.window_deck(0.7)
+    seeded = hysteresis.window_deck(0.7, "* seed cells\n", 3)
+    assert [line.split()[0] for line in nominal.splitlines() if line.startswith("xcomp")] == ["xcompn"]
+    assert [line.split()[0] for line in seeded.splitlines() if line.startswith("xcomp")] == ["xcomps3"]
+    assert "wrdata window_s3_code2_coarse_up.txt pads3 outs3" in seeded
+    assert "* seed cells" in seeded and "xsheld" not in seeded
 
 
 def write_sweep(path, rise, fall, tags=("n",), scale=0.92):
@@ -231,6 +238,22 @@ def test_window_figures_keep_each_common_mode_apart(tmp_path):
     assert figures["width_cm050_mv"] == pytest.approx(5.5)
 
 
+def test_seed_spread_from_each_seeds_own_sweeps(tmp_path):
+    for first, second in (((8e-3, -6e-3), (6e-3, -6.5e-3)), ((6e-3, -6.5e-3), (8e-3, -6e-3))):
+        sweeps_of_every_run(tmp_path, known_windows())
+        for seed, (rise, fall) in ((1, first), (2, second)):
+            for cm, codes in hysteresis.window_runs():
+                for code in codes:
+                    trips = (rise, fall) if (cm, code) == (0.45, 2) else (0.0, 0.0)
+                    write_sweep(tmp_path / hysteresis.window_prefix(code, cm, seed), *trips, tags=(f"s{seed}",))
+        figures = hysteresis.window_figures(tmp_path, [1, 2])
+        assert figures["width_mv"] == pytest.approx(15.4)
+        assert figures["seed_width_min_code2_mv"] == pytest.approx(12.5)
+        assert figures["seed_width_max_code2_mv"] == pytest.approx(14.0)
+        assert figures["seed_centre_worst_code2_mv"] == pytest.approx(1.0)
+        assert figures["seeds"] == 2
+
+
 def test_window_figures_fail_on_a_missing_or_garbled_sweep(tmp_path):
     sweeps_of_every_run(tmp_path, known_windows())
     (tmp_path / "window_code2_cm050_down.txt").unlink()
@@ -252,14 +275,14 @@ def test_a_sweep_that_starts_inside_the_window_fails(tmp_path):
 
 def test_decks_at_one_trim_code_use_a_merged_comparator():
     comparators = {}
-    for name, text in (("window", hysteresis.window_deck(0.7, "", [])),
+    for name, text in (("window", hysteresis.window_deck(0.7)),
                        ("noise", hysteresis.noise_deck(0.7)),
                        ("trim", hysteresis.trim_deck(0.7)),
                        ("trim_window", hysteresis.trim_window_deck(0.7, 64))):
         comparators[name] = [line.split()[-1] for line in text.splitlines() if line.startswith("xcomp")]
     assert comparators == {"window": ["nikso_comp_trim0"], "noise": ["nikso_comp_trim0"],
                            "trim": ["nikso_comp"], "trim_window": ["nikso_comp_trimp64"]}
-    seeded = hysteresis.window_deck(0.7, "", [3])
+    seeded = hysteresis.window_deck(0.7, "", 3)
     assert "xcomps3 " in seeded and " nikso_comp_s3\n" in seeded
 
 
