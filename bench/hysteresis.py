@@ -33,14 +33,14 @@ SPAN = 0.035                  # sweep source level each side of common mode, pas
 DC_STEP = 0.5e-3              # trim sweeps at code 0 and the coarse window sweeps
 # A DC sweep carries each solution to the next point, so it stays on one branch of the window
 # and jumps where that branch ends. The jump lands within one step past the trip, so a width
-# is read within two steps (0.1 mV), where the 0.7 mV/ns ramp read 1 mV wide. The fine sweeps
+# is read within two steps (0.1 mV), where a 0.7 mV/ns ramp lags by about 1 mV. The fine sweeps
 # cover only the window found by the coarse ones and FINE_MARGIN beyond it, which is two
 # coarse steps, so each still starts where the front end has one solution.
 WINDOW_STEP = 0.05e-3
 FINE_MARGIN = 1e-3
 WINDOW_RESOLUTION = WINDOW_STEP / 1000   # far below any window of a code
-# Past a fold the sweep solves its next point from a new operating point. Without a shunt on
-# every node that failed in the nodes of the switched-off trim stacks (tt, seed 3).
+# Past a fold the sweep solves its next point from a new operating point. A 100 Gohm shunt on
+# every node lets that converge where the switched-off trim stacks float (tt seed 3 stopped).
 FOLD_OPTIONS = ".options rshunt=1e10"
 IDLE_UI = 2000
 IDLE_START = 2.6e-9           # NBIAS settles within 2.5 ns of power-up
