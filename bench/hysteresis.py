@@ -42,6 +42,10 @@ WINDOW_RESOLUTION = WINDOW_STEP / 1000   # far below any window of a code
 # Past a fold the sweep solves its next point from a new operating point. A 100 Gohm shunt on
 # every node lets that converge where the switched-off trim stacks float (tt seed 3 stopped).
 FOLD_OPTIONS = ".options rshunt=1e10"
+# That operating point can still fail (ff_cold, code 2 at 0.475 V in the scan, "trouble with
+# node en"). A grid moved by part of a step lands elsewhere past the fold, so a window deck that
+# stops runs again on the moved grid.
+GRID_SHIFTS = (0.0, 0.5, 0.25)   # fractions of a step
 IDLE_UI = 2000
 IDLE_START = 2.6e-9           # NBIAS settles within 2.5 ns of power-up
 IDLE_PRESET = 20e-3           # pad differential that sets the comparator's state at the start
@@ -195,15 +199,19 @@ def sweep(prefix, tag, step, cm=CM, limits=None):
     lets = (f"let pad{tag} = v(padp{tag}) - v(padn{tag})\n"
             f"let out{tag} = v(sampp{tag}) - v(sampn{tag})")
     low, high = limits or (cm - SPAN, cm + SPAN)
-    return (f"dc vsp {low:.6g} {high:.6g} {step:.6g}\n{lets}\nwrdata {prefix}_up.txt pad{tag} out{tag}\n"
-            f"dc vsp {high:.6g} {low:.6g} {-step:.6g}\n{lets}\nwrdata {prefix}_down.txt pad{tag} out{tag}\n")
+    return (f"dc vsp {low:.8g} {high:.8g} {step:.6g}\n{lets}\nwrdata {prefix}_up.txt pad{tag} out{tag}\n"
+            f"dc vsp {high:.8g} {low:.8g} {-step:.6g}\n{lets}\nwrdata {prefix}_down.txt pad{tag} out{tag}\n")
 
 
-def hyst_loop(vdd, seed=None, scan=False, limits=None):
+def shifted(limits, step, shift):
+    return limits[0] + shift * step, limits[1] + shift * step
+
+
+def hyst_loop(vdd, seed=None, scan=False, limits=None, shift=0.0):
     """Control lines that sweep every code at common mode, and the end codes at each end.
 
     Without limits they are the coarse sweeps over the span; with them, the fine sweeps over
-    the limits of each common mode and code.
+    the limits of each common mode and code. Each grid moves by shift steps.
     """
     text = ""
     for cm, codes in window_runs(scan):
@@ -213,9 +221,11 @@ def hyst_loop(vdd, seed=None, scan=False, limits=None):
             text += f"alter vh0 dc = {level0}\nalter vh1 dc = {level1}\n"
             prefix = window_prefix(code, cm, seed)
             if limits is None:
-                text += sweep(prefix + "_coarse", front_end_tag(seed), DC_STEP, cm)
+                span = shifted((cm - SPAN, cm + SPAN), DC_STEP, shift)
+                text += sweep(prefix + "_coarse", front_end_tag(seed), DC_STEP, cm, span)
             else:
-                text += sweep(prefix, front_end_tag(seed), WINDOW_STEP, cm, limits[(cm, code)])
+                span = shifted(limits[(cm, code)], WINDOW_STEP, shift)
+                text += sweep(prefix, front_end_tag(seed), WINDOW_STEP, cm, span)
     return text
 
 
@@ -239,7 +249,7 @@ def fine_limits(folder, seed=None, scan=False):
     return limits
 
 
-def window_deck(vdd, seed_text="", seed=None, scan=False, limits=None):
+def window_deck(vdd, seed_text="", seed=None, scan=False, limits=None, shift=0.0):
     """The window sweeps of the nominal front end, or of one seed's.
 
     A sweep that passes a fold solves its next point from a new operating point, which would
@@ -260,7 +270,7 @@ def window_deck(vdd, seed_text="", seed=None, scan=False, limits=None):
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-{hyst_loop(vdd, seed, scan, limits)}
+{hyst_loop(vdd, seed, scan, limits, shift)}
 .endc
 .end
 """
@@ -290,7 +300,7 @@ option numdgt=7
 """
 
 
-def trim_window_deck(vdd, code):
+def trim_window_deck(vdd, code, shift=0.0):
     """Window of the nominal front end at the default code and one trim code."""
     return f"""NIKSO front-end window at trim code {code}
 {sweep_sources()}{controls(vdd, code, DEFAULT_CODE)}{front_end("n", trim_comparator(code), "nikso_gain", "nikso_bias")}
@@ -299,7 +309,7 @@ def trim_window_deck(vdd, code):
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-{sweep(trim_name(DEFAULT_CODE, code), "n", WINDOW_STEP)}
+{sweep(trim_name(DEFAULT_CODE, code), "n", WINDOW_STEP, CM, shifted((CM - SPAN, CM + SPAN), WINDOW_STEP, shift))}
 .endc
 .end
 """
@@ -435,6 +445,22 @@ def table(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def run_window(name, text_at, folder, header_text, netlist_text):
+    """Run a deck that sweeps past folds, again on each moved grid while it stops, and return
+    the CPU seconds of every try."""
+    before = os.times()
+    for shift in GRID_SHIFTS:
+        try:
+            run(name, text_at(shift), folder, header_text, netlist_text)
+            break
+        except BenchError as exc:
+            error = exc
+    else:
+        raise error
+    after = os.times()
+    return after.children_user + after.children_system - before.children_user - before.children_system
+
+
 def trips(folder, prefix, tag):
     up = table(folder / f"{prefix}_up.txt")
     down = table(folder / f"{prefix}_down.txt")
@@ -491,11 +517,11 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False,
     for seed in [None] + seeds:
         seed_text = "" if seed is None else mismatch_cells.seeded_cells(netlist_text, SEEDED, seed, f"_s{seed}")
         name = "window" if seed is None else f"window_s{seed}"
-        result = run(f"{name}_coarse", window_deck(vdd, seed_text, seed, scan), folder, header_text, netlist_text)
-        cpu += result["_cpu_seconds"]
+        cpu += run_window(f"{name}_coarse", lambda shift: window_deck(vdd, seed_text, seed, scan, shift=shift),
+                          folder, header_text, netlist_text)
         limits = fine_limits(folder, seed, scan)
-        result = run(name, window_deck(vdd, seed_text, seed, scan, limits), folder, header_text, netlist_text)
-        cpu += result["_cpu_seconds"]
+        cpu += run_window(name, lambda shift: window_deck(vdd, seed_text, seed, scan, limits, shift),
+                          folder, header_text, netlist_text)
     figures["cpu_window_seconds"] = cpu
     figures.update(window_figures(folder, seeds, scan))
 
@@ -521,10 +547,10 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False,
     rise = figures[f"trip_up_code{DEFAULT_CODE}_mv"]
     fall = figures[f"trip_down_code{DEFAULT_CODE}_mv"]
     for code in TRIM_CODES_WINDOW:
-        result = run(f"window_{trim_name(DEFAULT_CODE, code)}", trim_window_deck(vdd, code),
-                     folder, header_text, netlist_text)
-        cpu += result["_cpu_seconds"]
-        trim_cpu += result["_cpu_seconds"]
+        seconds = run_window(f"window_{trim_name(DEFAULT_CODE, code)}",
+                             lambda shift: trim_window_deck(vdd, code, shift), folder, header_text, netlist_text)
+        cpu += seconds
+        trim_cpu += seconds
         trip_up, trip_down = trips(folder, trim_name(DEFAULT_CODE, code), "n")
         centre[code] = 0.5 * (trip_up + trip_down)
         figures[f"width_trim{code:+d}_mv"] = 1e3 * (trip_up - trip_down)

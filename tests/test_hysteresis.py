@@ -141,8 +141,42 @@ def test_fine_sweeps_cover_only_their_limits():
     files = [line.split()[1] for line in control.splitlines() if line.startswith("wrdata")]
     assert files[10:12] == ["window_code2_cm040_up.txt", "window_code2_cm040_down.txt"]
     at_low = control[control.index("alter vcm dc = 0.4\n"):control.index("window_code2_cm040_down")]
-    assert "dc vsp 0.391235 0.408765 5e-05" in at_low and "dc vsp 0.408765 0.391235 -5e-05" in at_low
+    assert "dc vsp 0.39123457 0.40876543 5e-05" in at_low and "dc vsp 0.40876543 0.39123457 -5e-05" in at_low
     assert "dc vsp 0.39 0.404 5e-05" in at_low
+
+
+def test_a_moved_grid_moves_every_sweep_by_part_of_its_step():
+    coarse = hysteresis.window_deck(0.7, shift=0.5)
+    assert "dc vsp 0.41525 0.48525 0.0005" in coarse and "dc vsp 0.48525 0.41525 -0.0005" in coarse
+    limits = {(cm, code): (cm - 0.01, cm + 0.004) for cm, codes in hysteresis.window_runs() for code in codes}
+    fine = hysteresis.window_deck(0.7, limits=limits, shift=0.5)
+    assert "dc vsp 0.440025 0.454025 5e-05" in fine
+    trim = hysteresis.trim_window_deck(0.7, 64, shift=0.25)
+    assert "dc vsp 0.4150125 0.4850125 5e-05" in trim
+
+
+def test_a_deck_that_stops_runs_again_on_each_moved_grid(tmp_path, monkeypatch):
+    tried = []
+
+    def stops_once(name, text, folder, header_text, netlist_text):
+        tried.append(text)
+        if len(tried) == 1:
+            raise hysteresis.BenchError("Timestep too small")
+        return {"_cpu_seconds": 1.0}
+
+    monkeypatch.setattr(hysteresis, "run", stops_once)
+    hysteresis.run_window("w", lambda shift: f"grid {shift}", tmp_path, "", "")
+    assert tried == ["grid 0.0", "grid 0.5"]
+
+    def always_stops(name, text, folder, header_text, netlist_text):
+        tried.append(text)
+        raise hysteresis.BenchError("Timestep too small")
+
+    tried.clear()
+    monkeypatch.setattr(hysteresis, "run", always_stops)
+    with pytest.raises(hysteresis.BenchError):
+        hysteresis.run_window("w", lambda shift: f"grid {shift}", tmp_path, "", "")
+    assert tried == ["grid 0.0", "grid 0.5", "grid 0.25"]
 
 
 def coarse_sweep(path, rise, fall, tag="n"):
