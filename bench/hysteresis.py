@@ -447,9 +447,9 @@ def table(path):
 
 def run_window(name, text_at, folder, header_text, netlist_text):
     """Run a deck that sweeps past folds, again on each moved grid while it stops, and return
-    the CPU seconds of every try."""
+    the CPU seconds of every try and the count of tries that stopped."""
     before = os.times()
-    for shift in GRID_SHIFTS:
+    for stopped, shift in enumerate(GRID_SHIFTS):
         try:
             run(name, text_at(shift), folder, header_text, netlist_text)
             break
@@ -458,7 +458,7 @@ def run_window(name, text_at, folder, header_text, netlist_text):
     else:
         raise error
     after = os.times()
-    return after.children_user + after.children_system - before.children_user - before.children_system
+    return after.children_user + after.children_system - before.children_user - before.children_system, stopped
 
 
 def trips(folder, prefix, tag):
@@ -505,6 +505,7 @@ def window_figures(folder, seeds, scan=False):
 def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False, corner=None, scan=False):
     figures = {}
     cpu = 0.0
+    retries = 0
     for stale in folder.glob("*.txt"):
         stale.unlink()
 
@@ -517,15 +518,21 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False,
     for seed in [None] + seeds:
         seed_text = "" if seed is None else mismatch_cells.seeded_cells(netlist_text, SEEDED, seed, f"_s{seed}")
         name = "window" if seed is None else f"window_s{seed}"
-        cpu += run_window(f"{name}_coarse", lambda shift: window_deck(vdd, seed_text, seed, scan, shift=shift),
-                          folder, header_text, netlist_text)
+        seconds, stopped = run_window(f"{name}_coarse",
+                                      lambda shift: window_deck(vdd, seed_text, seed, scan, shift=shift),
+                                      folder, header_text, netlist_text)
+        cpu += seconds
+        retries += stopped
         limits = fine_limits(folder, seed, scan)
-        cpu += run_window(name, lambda shift: window_deck(vdd, seed_text, seed, scan, limits, shift),
-                          folder, header_text, netlist_text)
+        seconds, stopped = run_window(name, lambda shift: window_deck(vdd, seed_text, seed, scan, limits, shift),
+                                      folder, header_text, netlist_text)
+        cpu += seconds
+        retries += stopped
     figures["cpu_window_seconds"] = cpu
     figures.update(window_figures(folder, seeds, scan))
 
     if study or scan:
+        figures["window_retries"] = retries
         figures["cpu_seconds"] = cpu
         return figures
 
@@ -547,10 +554,12 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False,
     rise = figures[f"trip_up_code{DEFAULT_CODE}_mv"]
     fall = figures[f"trip_down_code{DEFAULT_CODE}_mv"]
     for code in TRIM_CODES_WINDOW:
-        seconds = run_window(f"window_{trim_name(DEFAULT_CODE, code)}",
-                             lambda shift: trim_window_deck(vdd, code, shift), folder, header_text, netlist_text)
+        seconds, stopped = run_window(f"window_{trim_name(DEFAULT_CODE, code)}",
+                                      lambda shift: trim_window_deck(vdd, code, shift),
+                                      folder, header_text, netlist_text)
         cpu += seconds
         trim_cpu += seconds
+        retries += stopped
         trip_up, trip_down = trips(folder, trim_name(DEFAULT_CODE, code), "n")
         centre[code] = 0.5 * (trip_up + trip_down)
         figures[f"width_trim{code:+d}_mv"] = 1e3 * (trip_up - trip_down)
@@ -595,6 +604,7 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False,
         figures["idle_toggles"] = counts
         figures["idle_decisions"] = total
         figures["idle_sampler_input_min_mv"] = 1e3 * held
+    figures["window_retries"] = retries
     figures["cpu_seconds"] = cpu
     return figures
 

@@ -165,8 +165,8 @@ def test_a_deck_that_stops_runs_again_on_each_moved_grid(tmp_path, monkeypatch):
         return {"_cpu_seconds": 1.0}
 
     monkeypatch.setattr(hysteresis, "run", stops_once)
-    hysteresis.run_window("w", lambda shift: f"grid {shift}", tmp_path, "", "")
-    assert tried == ["grid 0.0", "grid 0.5"]
+    _, stopped = hysteresis.run_window("w", lambda shift: f"grid {shift}", tmp_path, "", "")
+    assert tried == ["grid 0.0", "grid 0.5"] and stopped == 1
 
     def always_stops(name, text, folder, header_text, netlist_text):
         tried.append(text)

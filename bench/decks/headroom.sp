@@ -42,8 +42,8 @@ XSEO sampp sampn clk qeo qbeo 0 0 0 0 0 0 vdds 0 nikso_sampler
 * BSIM-CMG, positive for both polarities.
 set labels = ( comp_tail comp_pair_p comp_pair_n gain_tail gain_pair_p gain_pair_n )
 set names = ( n.xcomp.nm0 n.xcomp.nm1 n.xcomp.nm2 n.xgain.np0 n.xgain.np1 n.xgain.np2 )
-set highs = ( xcomp.tail compn compp vddg xgain.tail xgain.tail )
-set lows = ( vssc xcomp.tail xcomp.tail xgain.tail sampn sampp )
+set positives = ( xcomp.tail compn compp vddg xgain.tail xgain.tail )
+set negatives = ( vssc xcomp.tail xcomp.tail xgain.tail sampn sampp )
 
 foreach cm 40 45 50
   let level = $cm / 100
@@ -62,9 +62,9 @@ foreach cm 40 45 50
     foreach index 1 2 3 4 5 6
       set label = $labels[$index]
       set name = $names[$index]
-      set high = $highs[$index]
-      set low = $lows[$index]
-      let vds_mv = 1000 * (v($high) - v($low))
+      set positive = $positives[$index]
+      set negative = $negatives[$index]
+      let vds_mv = 1000 * (v($positive) - v($negative))
       let vdsat_mv = 1000 * @{$name}[vdssat]
       echo "{$label}_vds_mv_balanced_code{$code}_cm0{$cm} = $&vds_mv"
       echo "{$label}_vdsat_mv_balanced_code{$code}_cm0{$cm} = $&vdsat_mv"
@@ -84,9 +84,9 @@ foreach cm 40 45 50
     foreach index 1 2 3 4 5 6
       set label = $labels[$index]
       set name = $names[$index]
-      set high = $highs[$index]
-      set low = $lows[$index]
-      let vds_mv = 1000 * (v($high)[last] - v($low)[last])
+      set positive = $positives[$index]
+      set negative = $negatives[$index]
+      let vds_mv = 1000 * (v($positive)[last] - v($negative)[last])
       let vdsat_mv = 1000 * @{$name}[vdssat]
       echo "{$label}_vds_mv_latched_code{$code}_cm0{$cm} = $&vds_mv"
       echo "{$label}_vdsat_mv_latched_code{$code}_cm0{$cm} = $&vdsat_mv"
