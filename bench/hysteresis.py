@@ -25,17 +25,27 @@ TRIM_CODES = [0, 1, -1, 63, 64, -63, -64, 127, -127]
 TRIM_CODES_WINDOW = [64]
 UI = 62.5e-12
 PERIOD = 2 * UI
-SPAN = 0.035                  # pad differential reached by the sweep, each way
-RAMP = 100e-9                 # 0.7 mV/ns; 2.8 mV/ns read 1.5 mV wider at ss_hot
-# Only the trips need the slow rate. A sweep runs FAST_RATE times faster outside SLOW_SPAN
-# either side of the window's expected centre, and a trip nearer than SLOW_MARGIN to a fast
-# stretch sends its deck back to one slow ramp over the whole span.
-SLOW_SPAN = 17e-3
-SLOW_MARGIN = 3e-3
-FAST_RATE = 10
-TRAN_STEP = 20e-12            # 60 ps stops at the latching edge
-DC_STEP = 0.5e-3
-WINDOW_RESOLUTION = 1e-6      # a thousandth of the DC step, far below any window of a code
+CM = 0.45                     # line common mode of the trim, noise and idle runs
+CM_ENDS = (0.40, 0.50)        # ends of the line's common-mode range
+CM_CODES = (0, DEFAULT_CODE)  # codes whose window is also read at the ends
+CM_RANGE = [round(0.35 + 0.025 * index, 3) for index in range(9)]   # datasheet scan, 0.35 to 0.55 V
+SPAN = 0.035                  # sweep source level each side of common mode, past every window
+DC_STEP = 0.5e-3              # trim sweeps at code 0 and the coarse window sweeps
+# A DC sweep carries each solution to the next point, so it stays on one branch of the window
+# and jumps where that branch ends. The jump lands within one step past the trip, so a width
+# is read within two steps (0.1 mV), where a 0.7 mV/ns ramp lags by about 1 mV. The fine sweeps
+# cover only the window found by the coarse ones and FINE_MARGIN beyond it, which is two
+# coarse steps, so each still starts where the front end has one solution.
+WINDOW_STEP = 0.05e-3
+FINE_MARGIN = 1e-3
+WINDOW_RESOLUTION = WINDOW_STEP / 1000   # far below any window of a code
+# Past a fold the sweep solves its next point from a new operating point. A 100 Gohm shunt on
+# every node lets that converge where the switched-off trim stacks float (tt seed 3 stopped).
+FOLD_OPTIONS = ".options rshunt=1e10"
+# That operating point can still fail (ff_cold, code 2 at 0.475 V in the scan, "trouble with
+# node en"). A grid moved by part of a step lands elsewhere past the fold, so a window deck that
+# stops runs again on the moved grid.
+GRID_SHIFTS = (0.0, 0.5, 0.25)   # fractions of a step
 IDLE_UI = 2000
 IDLE_START = 2.6e-9           # NBIAS settles within 2.5 ns of power-up
 IDLE_PRESET = 20e-3           # pad differential that sets the comparator's state at the start
@@ -145,94 +155,122 @@ def controls(vdd, trim_code=0, hyst_code=0):
     return "\n".join(lines) + "\n"
 
 
-def slow_region(centre):
-    """Source levels between which a sweep about this centre runs slowly; all of it without one."""
-    if centre is None:
-        return -SPAN, SPAN
-    return max(-SPAN, centre - SLOW_SPAN), min(SPAN, centre + SLOW_SPAN)
+def sweep_sources():
+    """The pads held apart by the source vsp about the common mode set by vcm."""
+    return (f"vcm cm 0 {CM}\n"
+            f"vsp sp 0 dc {CM}\n"
+            "bsn sn 0 v = 2 * v(cm) - v(sp)\n")
 
 
-def ramp(centre=None):
-    """(time, source level) corners of one sweep up and back down, and the time it turns.
+def cm_suffix(cm):
+    """Common mode in a figure's name: hundredths of a volt in three digits, else thousandths in four."""
+    if cm == CM:
+        return ""
+    if abs(100 * cm - round(100 * cm)) < 1e-6:
+        return f"_cm{round(100 * cm):03d}"
+    return f"_cm{round(1000 * cm):04d}"
 
-    Levels are the sweep source's offset from common mode, which the pads see scaled by rscale.
+
+def window_runs(scan=False):
+    """(common mode, hysteresis codes) of the window deck, the bench's own common mode first.
+
+    A scan reads the end codes over the datasheet's range instead.
     """
-    low, high = slow_region(centre)
-    rate = 2 * SPAN / RAMP
-    levels = list(dict.fromkeys((-SPAN, low, high, SPAN)))
-    levels += levels[-2::-1]
-    points = [(0.0, levels[0])]
-    for level in levels[1:]:
-        before = points[-1][1]
-        slow = low <= min(before, level) and max(before, level) <= high
-        points.append((points[-1][0] + abs(level - before) / (rate if slow else FAST_RATE * rate), level))
-    return points, points[len(points) // 2][0]
+    if scan:
+        return [(cm, CM_CODES) for cm in CM_RANGE]
+    return [(CM, tuple(CODES))] + [(cm, CM_CODES) for cm in CM_ENDS]
 
 
-def sweep_sources(centre=None):
-    """The pads held apart by the source vsp about a 0.45 V common mode, swept up and down."""
-    points, _ = ramp(centre)
-    corners = " ".join(f"{0 if moment == 0 else f'{moment:.4e}'} {0.45 + level:.6g}" for moment, level in points)
-    return (f"vsp sp 0 pwl({corners})\n"
-            "bsn sn 0 v = 0.9 - v(sp)\n")
+def front_end_tag(seed=None):
+    return "n" if seed is None else f"s{seed}"
 
 
-def inside_slow(trip_points, centre):
-    """Whether every trip lies in the slow stretch of the sweep about centre, with margin.
+def window_prefix(code, cm, seed=None):
+    return f"window{'' if seed is None else f'_s{seed}'}_code{code}{cm_suffix(cm)}"
 
-    Trips and centre are in volts of the sweep source, which the pads see scaled by rscale.
+
+def sweep(prefix, tag, step, cm=CM, limits=None):
+    """Control lines for a DC sweep up and one down of one front end.
+
+    Each sweep starts beyond every trip, where the front end has one solution, and each point
+    starts from the solution before, so a window keeps its state up to where it flips. The
+    sweep covers the span about cm, or else the source levels given as limits.
     """
-    if centre is None:
-        return True
-    low, high = slow_region(centre)
-    return all((low == -SPAN or point >= low + SLOW_MARGIN) and (high == SPAN or point <= high - SLOW_MARGIN)
-               for point in trip_points)
+    lets = (f"let pad{tag} = v(padp{tag}) - v(padn{tag})\n"
+            f"let out{tag} = v(sampp{tag}) - v(sampn{tag})")
+    low, high = limits or (cm - SPAN, cm + SPAN)
+    return (f"dc vsp {low:.8g} {high:.8g} {step:.6g}\n{lets}\nwrdata {prefix}_up.txt pad{tag} out{tag}\n"
+            f"dc vsp {high:.8g} {low:.8g} {-step:.6g}\n{lets}\nwrdata {prefix}_down.txt pad{tag} out{tag}\n")
 
 
-def sweep(prefix, tags, linear=False, centre=None):
-    """Control lines for one sweep up and down, written per front end.
+def shifted(limits, step, shift):
+    return limits[0] + shift * step, limits[1] + shift * step
 
-    A front end without hysteresis has one solution at every input, so a DC sweep gives its
-    trip point. With hysteresis the sweep is a slow transient, which keeps the latched state.
+
+def hyst_loop(vdd, seed=None, scan=False, limits=None, shift=0.0):
+    """Control lines that sweep every code at common mode, and the end codes at each end.
+
+    Without limits they are the coarse sweeps over the span; with them, the fine sweeps over
+    the limits of each common mode and code. Each grid moves by shift steps.
     """
-    vectors = " ".join(f"pad{tag} out{tag}" for tag in tags)
-    lets = "\n".join(f"let pad{tag} = v(padp{tag}) - v(padn{tag})\n"
-                     f"let out{tag} = v(sampp{tag}) - v(sampn{tag})" for tag in tags)
-    if linear:
-        low = 0.45 - SPAN
-        high = 0.45 + SPAN
-        return (f"dc vsp {low} {high} {DC_STEP}\n{lets}\nwrdata {prefix}_up.txt {vectors}\n"
-                f"dc vsp {high} {low} {-DC_STEP}\n{lets}\nwrdata {prefix}_down.txt {vectors}\n")
-    points, _ = ramp(centre)
-    return (f"tran {TRAN_STEP:.3e} {points[-1][0]:.4e}\n{lets}\n"
-            f"wrdata {prefix}_sweep.txt {vectors}\n")
-
-
-def hyst_loop(vdd, tags, prefix, centre=None):
-    """Control lines that sweep at every code."""
     text = ""
-    for code in CODES:
-        level0, level1 = hyst_levels(code, vdd)
-        text += (f"alter vh0 dc = {level0}\nalter vh1 dc = {level1}\n"
-                 + sweep(f"{prefix}{code}", tags, linear=code == 0, centre=centre))
+    for cm, codes in window_runs(scan):
+        text += f"alter vcm dc = {cm}\n"
+        for code in codes:
+            level0, level1 = hyst_levels(code, vdd)
+            text += f"alter vh0 dc = {level0}\nalter vh1 dc = {level1}\n"
+            prefix = window_prefix(code, cm, seed)
+            if limits is None:
+                span = shifted((cm - SPAN, cm + SPAN), DC_STEP, shift)
+                text += sweep(prefix + "_coarse", front_end_tag(seed), DC_STEP, cm, span)
+            else:
+                span = shifted(limits[(cm, code)], WINDOW_STEP, shift)
+                text += sweep(prefix, front_end_tag(seed), WINDOW_STEP, cm, span)
     return text
 
 
-def window_deck(vdd, seed_text, seeds, centre=None):
-    tags = ["n"] + [f"s{seed}" for seed in seeds]
-    body = sweep_sources(centre) + controls(vdd)
-    body += front_end("n", TRIM_ZERO, "nikso_gain", "nikso_bias")
-    for seed in seeds:
+def fine_limits(folder, seed=None, scan=False):
+    """Source levels of each fine sweep: the coarse trips widened by FINE_MARGIN and held
+    within the span."""
+    limits = {}
+    tag = front_end_tag(seed)
+    for cm, codes in window_runs(scan):
+        for code in codes:
+            prefix = window_prefix(code, cm, seed) + "_coarse"
+            up = table(folder / f"{prefix}_up.txt")
+            down = table(folder / f"{prefix}_down.txt")
+            try:
+                rise, fall = window.trip_points(up["v-sweep"], up[f"out{tag}"],
+                                                down["v-sweep"], down[f"out{tag}"])
+            except (KeyError, window.WindowError) as exc:
+                raise BenchError(f"front end {tag}, {prefix}: {exc}") from exc
+            limits[(cm, code)] = (max(cm - SPAN, min(rise, fall) - FINE_MARGIN),
+                                  min(cm + SPAN, max(rise, fall) + FINE_MARGIN))
+    return limits
+
+
+def window_deck(vdd, seed_text="", seed=None, scan=False, limits=None, shift=0.0):
+    """The window sweeps of the nominal front end, or of one seed's.
+
+    A sweep that passes a fold solves its next point from a new operating point, which would
+    reset any other front end in the deck that sits inside its window. So each front end has
+    a deck of its own.
+    """
+    body = sweep_sources() + controls(vdd)
+    if seed is None:
+        body += front_end("n", TRIM_ZERO, "nikso_gain", "nikso_bias")
+    else:
         body += front_end(f"s{seed}", f"nikso_comp_s{seed}", f"nikso_gain_s{seed}",
                           f"nikso_bias_s{seed}", samplers=False)
     return f"""NIKSO front-end hysteresis window at every code
 {seed_text}
 {body}
+{FOLD_OPTIONS}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-{hyst_loop(vdd, tags, "window_code", centre)}
+{hyst_loop(vdd, seed, scan, limits, shift)}
 .endc
 .end
 """
@@ -249,7 +287,7 @@ def trim_deck(vdd):
     for code in TRIM_CODES:
         for bit, level in enumerate(trim_levels(code, vdd)):
             control += f"alter vtc{bit} dc = {level}\n"
-        control += sweep(trim_name(0, code), ["n"], linear=True)
+        control += sweep(trim_name(0, code), "n", DC_STEP)
     return f"""NIKSO front-end trim at code 0
 {sweep_sources()}{controls(vdd)}{front_end("n", "nikso_comp", "nikso_gain", "nikso_bias")}
 .control
@@ -262,15 +300,16 @@ option numdgt=7
 """
 
 
-def trim_window_deck(vdd, code, centre=None):
+def trim_window_deck(vdd, code, shift=0.0):
     """Window of the nominal front end at the default code and one trim code."""
     return f"""NIKSO front-end window at trim code {code}
-{sweep_sources(centre)}{controls(vdd, code, DEFAULT_CODE)}{front_end("n", trim_comparator(code), "nikso_gain", "nikso_bias")}
+{sweep_sources()}{controls(vdd, code, DEFAULT_CODE)}{front_end("n", trim_comparator(code), "nikso_gain", "nikso_bias")}
+{FOLD_OPTIONS}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-{sweep(trim_name(DEFAULT_CODE, code), ["n"], centre=centre)}
+{sweep(trim_name(DEFAULT_CODE, code), "n", WINDOW_STEP, CM, shifted((CM - SPAN, CM + SPAN), WINDOW_STEP, shift))}
 .endc
 .end
 """
@@ -278,8 +317,8 @@ option numdgt=7
 
 def noise_deck(vdd):
     """Noise of the nominal front end at code 0 at the sampler inputs, and its gain."""
-    sources = ("vsp sp 0 dc 0.45 ac 0.5\n"
-               "vsn sn 0 dc 0.45 ac -0.5\n")
+    sources = (f"vsp sp 0 dc {CM} ac 0.5\n"
+               f"vsn sn 0 dc {CM} ac -0.5\n")
     return f"""NIKSO front-end noise at code 0
 {sources}{controls(vdd)}{front_end("n", TRIM_ZERO, "nikso_gain", "nikso_bias")}
 .options sparse
@@ -319,7 +358,7 @@ def idle_deck(vdd, stop):
     # clocked sampler starts metastable and the transient stops.
     times = np.arange(count) * IDLE_NOISE_STEP
     preset = IDLE_PRESET * np.clip((IDLE_PRESET_END - times) / 100e-12, 0.0, 1.0)
-    plus = " ".join(f"{moment * 1e12:.6g}p {0.45 + value:.6f}"
+    plus = " ".join(f"{moment * 1e12:.6g}p {CM + value:.6f}"
                     for moment, value in zip(times, noise + preset))
     level0, level1 = hyst_levels(DEFAULT_CODE, vdd)
     text = f"""NIKSO front end on an idle line with clocked samplers
@@ -333,7 +372,7 @@ rh1 hyst1_src hyst1 1k
 """
     for bit in range(8):
         text += f"vtc{bit} trimc{bit}_src 0 0\nrtc{bit} trimc{bit}_src trimc{bit} 1k\n"
-    text += f"vsp sp 0 pwl({plus})\nbsn sn 0 v = 0.9 - v(sp)\n"
+    text += f"vsp sp 0 pwl({plus})\nbsn sn 0 v = {2 * CM:.6g} - v(sp)\n"
     text += front_end("n", TRIM_ZERO, "nikso_gain", "nikso_bias", samplers=False)
     guide = " ".join(f"{index * IDLE_START_STEP * 1e12:.6g}p 0"
                      for index in range(math.ceil(IDLE_START / IDLE_START_STEP) + 1))
@@ -397,30 +436,34 @@ def table(path):
         raise BenchError(f"ngspice wrote no {path.name}")
     with open(path) as handle:
         names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as exc:
+        raise BenchError(f"{path.name}: {exc}") from exc
     if data.shape[1] != len(names):
         raise BenchError(f"{path.name}: {len(names)} names for {data.shape[1]} columns")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def pad_gain(folder, prefix, tag):
-    """Pad differential for each volt of the sweep source, from the ends of one sweep."""
-    name = f"{prefix}_sweep.txt" if (folder / f"{prefix}_sweep.txt").exists() else f"{prefix}_up.txt"
-    pad = table(folder / name)[f"pad{tag}"]
-    return float(np.max(np.abs(pad))) / SPAN
-
-
-def trips(folder, prefix, tag, centre=None):
-    if (folder / f"{prefix}_sweep.txt").exists():
-        data = table(folder / f"{prefix}_sweep.txt")
-        _, turn = ramp(centre)
-        rising = data["time"] <= turn
-        falling = data["time"] >= turn
-        up = {key: value[rising] for key, value in data.items()}
-        down = {key: value[falling] for key, value in data.items()}
+def run_window(name, text_at, folder, header_text, netlist_text):
+    """Run a deck that sweeps past folds, again on each moved grid while it stops, and return
+    the CPU seconds of every try and the count of tries that stopped."""
+    before = os.times()
+    for stopped, shift in enumerate(GRID_SHIFTS):
+        try:
+            run(name, text_at(shift), folder, header_text, netlist_text)
+            break
+        except BenchError as exc:
+            error = exc
     else:
-        up = table(folder / f"{prefix}_up.txt")
-        down = table(folder / f"{prefix}_down.txt")
+        raise error
+    after = os.times()
+    return after.children_user + after.children_system - before.children_user - before.children_system, stopped
+
+
+def trips(folder, prefix, tag):
+    up = table(folder / f"{prefix}_up.txt")
+    down = table(folder / f"{prefix}_down.txt")
     try:
         return window.trip_points(up[f"pad{tag}"], up[f"out{tag}"],
                                   down[f"pad{tag}"], down[f"out{tag}"])
@@ -428,42 +471,23 @@ def trips(folder, prefix, tag, centre=None):
         raise BenchError(f"front end {tag}, {prefix}: {exc}") from exc
 
 
-def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False, corner=None):
+def window_figures(folder, seeds, scan=False):
+    """Widths and trip points in mV from the window deck's sweeps, and the spread of the seeds."""
     figures = {}
-    cpu = 0.0
-    for stale in folder.glob("*.txt"):
-        stale.unlink()
-
-    # window at every code, nominal and seeds
-    found = mismatch_cells.subcircuits(netlist_text)
-    missing = [cell for cell in CELLS if cell not in found]
-    if missing:
-        raise BenchError("netlist lacks " + ", ".join(missing))
-    netlist_text += reduced_cells(netlist_text)
-    seed_text = "".join(mismatch_cells.seeded_cells(netlist_text, SEEDED, seed, f"_s{seed}")
-                        for seed in seeds)
-    # A study's seeds spread their windows, so they sweep slowly over the whole span.
-    centre = None if seeds else 0.0
-    while True:
-        result = run("window", window_deck(vdd, seed_text, seeds, centre), folder, header_text, netlist_text)
-        cpu += result["_cpu_seconds"]
-        found = {code: trips(folder, f"window_code{code}", "n", centre) for code in CODES}
-        gain = pad_gain(folder, f"window_code{DEFAULT_CODE}", "n")
-        if inside_slow([point / gain for code in CODES[1:] for point in found[code]], centre):
-            break
-        centre = None
-    figures["cpu_window_seconds"] = cpu
     spread = {code: [] for code in CODES}
-    for code in CODES:
-        rise, fall = found[code]
-        width, _ = window.window(rise, fall, WINDOW_RESOLUTION)
-        label = "width_mv" if code == DEFAULT_CODE else f"width_code{code}_mv"
-        figures[label] = 1e3 * width
-        figures[f"trip_up_code{code}_mv"] = 1e3 * rise
-        figures[f"trip_down_code{code}_mv"] = 1e3 * fall
-        for seed in seeds:
-            rise, fall = trips(folder, f"window_code{code}", f"s{seed}", centre)
-            spread[code].append(window.window(rise, fall, WINDOW_RESOLUTION))
+    for cm, codes in window_runs(scan):
+        for code in codes:
+            rise, fall = trips(folder, window_prefix(code, cm), "n")
+            width, _ = window.window(rise, fall, WINDOW_RESOLUTION)
+            label = "width" if code == DEFAULT_CODE else f"width_code{code}"
+            figures[f"{label}{cm_suffix(cm)}_mv"] = 1e3 * width
+            figures[f"trip_up_code{code}{cm_suffix(cm)}_mv"] = 1e3 * rise
+            figures[f"trip_down_code{code}{cm_suffix(cm)}_mv"] = 1e3 * fall
+            if cm != CM:
+                continue
+            for seed in seeds:
+                rise, fall = trips(folder, window_prefix(code, cm, seed), f"s{seed}")
+                spread[code].append(window.window(rise, fall, WINDOW_RESOLUTION))
     if seeds:
         for code in CODES:
             widths = 1e3 * np.array([item[0] for item in spread[code]])
@@ -475,8 +499,40 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False,
             index = np.argmax(np.abs(centres))
             figures[f"seed_centre_worst_code{code}_mv"] = centres[index]
         figures["seeds"] = len(seeds)
+    return figures
 
-    if study:
+
+def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False, corner=None, scan=False):
+    figures = {}
+    cpu = 0.0
+    retries = 0
+    for stale in folder.glob("*.txt"):
+        stale.unlink()
+
+    # window at every code, nominal and seeds
+    found = mismatch_cells.subcircuits(netlist_text)
+    missing = [cell for cell in CELLS if cell not in found]
+    if missing:
+        raise BenchError("netlist lacks " + ", ".join(missing))
+    netlist_text += reduced_cells(netlist_text)
+    for seed in [None] + seeds:
+        seed_text = "" if seed is None else mismatch_cells.seeded_cells(netlist_text, SEEDED, seed, f"_s{seed}")
+        name = "window" if seed is None else f"window_s{seed}"
+        seconds, stopped = run_window(f"{name}_coarse",
+                                      lambda shift: window_deck(vdd, seed_text, seed, scan, shift=shift),
+                                      folder, header_text, netlist_text)
+        cpu += seconds
+        retries += stopped
+        limits = fine_limits(folder, seed, scan)
+        seconds, stopped = run_window(name, lambda shift: window_deck(vdd, seed_text, seed, scan, limits, shift),
+                                      folder, header_text, netlist_text)
+        cpu += seconds
+        retries += stopped
+    figures["cpu_window_seconds"] = cpu
+    figures.update(window_figures(folder, seeds, scan))
+
+    if study or scan:
+        figures["window_retries"] = retries
         figures["cpu_seconds"] = cpu
         return figures
 
@@ -494,21 +550,17 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False,
     figures["trim_range_low_mv"] = 1e3 * (centre[-127] - centre[0])
     figures["trim_range_high_mv"] = 1e3 * (centre[127] - centre[0])
 
-    # window at the default code with the trim, about where the code-0 trim moves it
+    # window at the default code with the trim
     rise = figures[f"trip_up_code{DEFAULT_CODE}_mv"]
     fall = figures[f"trip_down_code{DEFAULT_CODE}_mv"]
-    gain = pad_gain(folder, trim_name(0, 0), "n")
     for code in TRIM_CODES_WINDOW:
-        expected = (0.5e-3 * (rise + fall) + centre[code] - centre[0]) / gain
-        while True:
-            result = run(f"window_{trim_name(DEFAULT_CODE, code)}", trim_window_deck(vdd, code, expected),
-                         folder, header_text, netlist_text)
-            cpu += result["_cpu_seconds"]
-            trim_cpu += result["_cpu_seconds"]
-            trip_up, trip_down = trips(folder, trim_name(DEFAULT_CODE, code), "n", expected)
-            if inside_slow([trip_up / gain, trip_down / gain], expected):
-                break
-            expected = None
+        seconds, stopped = run_window(f"window_{trim_name(DEFAULT_CODE, code)}",
+                                      lambda shift: trim_window_deck(vdd, code, shift),
+                                      folder, header_text, netlist_text)
+        cpu += seconds
+        trim_cpu += seconds
+        retries += stopped
+        trip_up, trip_down = trips(folder, trim_name(DEFAULT_CODE, code), "n")
         centre[code] = 0.5 * (trip_up + trip_down)
         figures[f"width_trim{code:+d}_mv"] = 1e3 * (trip_up - trip_down)
     figures["cpu_trim_seconds"] = trim_cpu
@@ -552,6 +604,7 @@ def bench(folder, header_text, netlist_text, vdd, seeds, idle=True, study=False,
         figures["idle_toggles"] = counts
         figures["idle_decisions"] = total
         figures["idle_sampler_input_min_mv"] = 1e3 * held
+    figures["window_retries"] = retries
     figures["cpu_seconds"] = cpu
     return figures
 
@@ -562,6 +615,8 @@ def main():
     parser.add_argument("--seeds", type=int, default=0, help="mismatch seeds of the window study")
     parser.add_argument("--no-idle", action="store_true", help="skip the idle-line run")
     parser.add_argument("--study", action="store_true", help="window at every code over the seeds only")
+    parser.add_argument("--scan", action="store_true",
+                        help="windows at codes 0 and 2 only, over 0.35 to 0.55 V of common mode")
     parser.add_argument("--out", default=None, help="run folder (default build/hysteresis/CORNER)")
     args = parser.parse_args()
 
@@ -570,7 +625,7 @@ def main():
     header_text, netlist_text, vdd = deck.bench_inputs(args.corner, cells=CELLS)
     try:
         figures = bench(folder, header_text, netlist_text, vdd, list(range(1, args.seeds + 1)),
-                        idle=not args.no_idle, study=args.study, corner=args.corner)
+                        idle=not args.no_idle, study=args.study, corner=args.corner, scan=args.scan)
     except (BenchError, mismatch_cells.MismatchError, held_cells.HeldError) as exc:
         print(f"hysteresis: {exc}", file=sys.stderr)
         return 1
