@@ -1041,6 +1041,29 @@ to 30 times, and coarse-then-fine code-0 and window sweeps, whose cost is their 
 points, not their points. The first seed at ff_cold still stops on the 4 ps transient step at
 node iref, so that corner runs on 3 ps.
 
+Static windows from DC sweeps
+-----------------------------
+
+The window read from a 0.7 mV/ns ramp was not the static window. Near a fold the comparator
+leaves its state late, and the ramp's excess fell only about four times for a ten times
+slower ramp (tt, code 2: 16.53 mV at 0.7 mV/ns and 15.78 mV at 0.07 mV/ns, read against the
+sweep source, against 15.57 mV static), so 0.2 mV would have needed 0.04 to 0.065 mV/ns. The
+figure was also read from the pad at the moment the output crossed zero, while the flip kicks
+the pads back by about 0.45 mV, so the two errors partly cancelled. A DC sweep carries each
+solution to the next point, so it stays on a branch until the branch ends. At tt it flips
+between 7.75 and 7.80 mV going up and between -7.75 and -7.80 mV going down, and a transient
+held at 7.72 mV from the low state for 2 µs stays there. The bench now sweeps coarse over the
+span and then at 0.05 mV over each window, which reads it within 0.1 mV (15.60 mV at tt
+against 15.57 mV at 0.01 mV steps, 11.50 against 11.48 mV at ss_hot, on commit 2bfec61).
+
+Past a fold ngspice solves the next point from a new operating point, which would reset any
+other front end inside its window, so every seed of a study has a deck of its own. A first
+3-seed try with all front ends in one deck read every one at 14.69 mV. That new solve can
+also fail: a study seed failed on floating trim-stack nodes, fixed by a 100 GΩ shunt on every
+node of the deck (figures unchanged), and the ff_cold scan stopped once at a fold. A window
+deck that stops reruns on a grid moved by half a step, then a quarter, the bench prints
+``window_retries``, and a window whose retries all fail fails the bench.
+
 Unit tests on several workers
 -----------------------------
 
