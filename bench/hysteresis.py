@@ -18,6 +18,9 @@ import window  # noqa: E402
 ROOT = deck.ROOT
 CELLS = ["nikso_term", "nikso_comp", "nikso_gain", "nikso_bias", "nikso_sampler"]
 SEEDED = ["nikso_bias", "nikso_comp", "nikso_gain"]
+# nets between blocks carry their floorplan wire, spice/nikso_wires.sp
+FLOORPLAN_WIRES = {"sampp": "cw_sampler_input", "sampn": "cw_sampler_input", "nbias": "cw_nbias",
+                   "pbias": "cw_pbias"}
 CODES = range(4)
 DEFAULT_CODE = 2
 TRIM_BITS = 7
@@ -128,7 +131,7 @@ xcomp{tag} padp{tag} padn{tag} compp{tag} compn{tag} hyst0 hyst1 {trims} nbias{t
 xgain{tag} compp{tag} compn{tag} sampp{tag} sampn{tag} pbias{tag} vdd 0 {gain}
 """
     for net in ("ct", "compp", "compn", "sampp", "sampn", "nbias", "pbias"):
-        text += f"cw{net}{tag} {net}{tag} 0 {{0.15f*wire_scale}}\n"
+        text += f"cw{net}{tag} {net}{tag} 0 {{{FLOORPLAN_WIRES.get(net, '0.15f')}*wire_scale}}\n"
     if samplers:
         text += (f"xsheld{tag} sampp{tag} sampn{tag} ckhold qheld{tag} qbheld{tag} "
                  f"0 0 0 0 0 0 vdd 0 {held_sampler(HELD_WINDOW)}\n")
@@ -354,8 +357,8 @@ npdb ckdb ck0 vdd vdd pmos_lvt l=21n nfin=4 asej={{4*fin_area}} adej={{4*fin_are
 nndb ckdb ck0 0 0 nmos_lvt l=21n nfin=3 asej={{3*fin_area}} adej={{3*fin_area}} psej={{3*fin_perim}} pdej={{3*fin_perim}}
 npd ckd ckdb vdd vdd pmos_lvt l=21n nfin=4 asej={{4*fin_area}} adej={{4*fin_area}} psej={{4*fin_perim}} pdej={{4*fin_perim}}
 nnd ckd ckdb 0 0 nmos_lvt l=21n nfin=3 asej={{3*fin_area}} adej={{3*fin_area}} psej={{3*fin_perim}} pdej={{3*fin_perim}}
-cwckdb ckdb 0 {{0.15f*wire_scale}}
-cwckd ckd 0 {{0.15f*wire_scale}}
+cwckdb ckdb 0 {{cw_sampler_clock*wire_scale}}
+cwckd ckd 0 {{cw_sampler_clock*wire_scale}}
 vckhold ckhold_src 0 {vdd}
 rckhold ckhold_src ckhold 1k
 

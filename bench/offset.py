@@ -28,6 +28,10 @@ SIGMA_4FIN = 8e-3
 CM = 0.45
 SAMPLERS = ("de", "ee", "do", "eo")     # in firing order: 0, 90, 180, 270 degrees
 CLOCK_PIN = {"de": "ckdb", "ee": "ckeb", "do": "ckd", "eo": "cke"}
+# nets between blocks carry their floorplan wire, spice/nikso_wires.sp
+FLOORPLAN_WIRES = {"sampp": "cw_sampler_input", "sampn": "cw_sampler_input", "nbias": "cw_nbias",
+                   "pbias": "cw_pbias", **{pin: "cw_sampler_clock" for pin in CLOCK_PIN.values()},
+                   **{f"q{name}": "cw_sampler_output" for name in SAMPLERS}}
 DATA = ("de", "do")
 EDGES = ("ee", "eo")
 MISMATCHED = {"xcomp": "nikso_comp", "xgain": "nikso_gain", "xbias": "nikso_bias",
@@ -188,7 +192,7 @@ def bench_text(trimmed, vdd, solver="klu"):
     lines += ["", "* WIRE LOAD"]
     for net in ["ct", "compp", "compn", "sampp", "sampn", "nbias", "pbias", "ckd", "ckdb", "cke",
                 "ckeb"] + [f"q{name}" for name in SAMPLERS] + [f"qb{name}" for name in SAMPLERS]:
-        lines.append(f"CW_{net.upper()} {net} 0 {{0.15f*wire_scale}}")
+        lines.append(f"CW_{net.upper()} {net} 0 {{{FLOORPLAN_WIRES.get(net, '0.15f')}*wire_scale}}")
     lines += ["",
               "* A 100 Gohm shunt on every node lets the operating point converge at ss_cold, where the",
               "* thermal and internal nodes of the trim varactors are otherwise singular.",

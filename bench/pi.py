@@ -52,6 +52,7 @@ HELD_PARTNERS = {f"{node}{late}": f"{node}{early}"
                  for late, early in ((3, 1), (4, 2), (7, 5), (8, 6)) for node in "AXYBC"}
 HELD_PARTNERS.update({"S3": "S1", "S4": "S2", "Q1": "Q3", "R0": "R2", "Q0": "Q2"})
 OUTPUTS_JOINED = 2
+WORD_OUTPUT = re.compile(r"^(de|do|ee|eo)\d$", re.I)
 # Both runs hold every trim bit at VSS, so each sampler's trim varactors and the dummy unit
 # on XA join into one device.
 SAMPLER = "nikso_sampler"
@@ -127,6 +128,17 @@ def held_instances(lines, cell, cell_ports, partners):
     return held
 
 
+def scaled_output_wire(line, loads):
+    """A word output's wire load times the outputs that the held copy's output stands for."""
+    words = line.split()
+    if not (words[0].upper().startswith("CW_") and WORD_OUTPUT.match(words[1])):
+        return line
+    value = words[3]
+    if not (value.startswith("{") and value.endswith("}")):
+        raise BenchError(f"wire load of {words[1]} is not an expression: {line}")
+    return " ".join(words[:3] + [f"{{{loads}*{value[1:-1]}}}"] + words[4:])
+
+
 def nets_of(line):
     words = line.split()
     head = words[0].lower()
@@ -172,6 +184,9 @@ def bench_slice(rx_text, keep_register, name, cell_ports=None):
             for net in nets_of(line)}
     kept = [line for line in kept
             if not line.split()[0].upper().startswith("CW_") or line.split()[1].upper() in used]
+    if not keep_register:
+        joined = OUTPUTS_JOINED if cell_ports else 1
+        kept = [scaled_output_wire(line, copies * joined) for line in kept]
     exposed = [net for net in EXPOSED if not (keep_register and net in DATA_CLOCKS)]
     if not keep_register:
         exposed += [f"W{i}" for i in range(32)] + ["S0", "S1"]

@@ -52,62 +52,86 @@ XDDO QDO CKD CK2G DO0 DO1 DO2 DO3 VDD VSS nikso_deser
 XDEO EOR CKD CK2G EO0 EO1 EO2 EO3 VDD VSS nikso_deser
 
 * WIRE LOAD
+* Nets inside one block or between neighbours
 CW_CT CT VSS {0.15f*wire_scale}
 CW_COMPP COMPP VSS {0.15f*wire_scale}
 CW_COMPN COMPN VSS {0.15f*wire_scale}
-CW_SAMPP SAMPP VSS {0.15f*wire_scale}
-CW_SAMPN SAMPN VSS {0.15f*wire_scale}
-CW_NBIAS NBIAS VSS {0.15f*wire_scale}
-CW_PBIAS PBIAS VSS {0.15f*wire_scale}
-CW_PIDP PIDP VSS {0.15f*wire_scale}
-CW_PIDN PIDN VSS {0.15f*wire_scale}
-CW_PIEP PIEP VSS {0.15f*wire_scale}
-CW_PIEN PIEN VSS {0.15f*wire_scale}
-CW_CKD CKD VSS {0.15f*wire_scale}
-CW_CKDB CKDB VSS {0.15f*wire_scale}
-CW_CKE CKE VSS {0.15f*wire_scale}
-CW_CKEB CKEB VSS {0.15f*wire_scale}
-CW_QDE QDE VSS {0.15f*wire_scale}
-CW_QDO QDO VSS {0.15f*wire_scale}
-CW_QEE QEE VSS {0.15f*wire_scale}
 CW_QEO QEO VSS {0.15f*wire_scale}
 CW_QBDE QBDE VSS {0.15f*wire_scale}
 CW_QBDO QBDO VSS {0.15f*wire_scale}
 CW_QBEE QBEE VSS {0.15f*wire_scale}
-CW_QBEO QBEO VSS {0.15f*wire_scale}
-CW_EOR EOR VSS {0.15f*wire_scale}
-CW_S0 S0 VSS {0.15f*wire_scale}
-CW_S1 S1 VSS {0.15f*wire_scale}
-CW_W0 W0 VSS {0.15f*wire_scale}
-CW_W1 W1 VSS {0.15f*wire_scale}
-CW_W2 W2 VSS {0.15f*wire_scale}
-CW_W3 W3 VSS {0.15f*wire_scale}
-CW_W4 W4 VSS {0.15f*wire_scale}
-CW_W5 W5 VSS {0.15f*wire_scale}
-CW_W6 W6 VSS {0.15f*wire_scale}
-CW_W7 W7 VSS {0.15f*wire_scale}
-CW_W8 W8 VSS {0.15f*wire_scale}
-CW_W9 W9 VSS {0.15f*wire_scale}
-CW_W10 W10 VSS {0.15f*wire_scale}
-CW_W11 W11 VSS {0.15f*wire_scale}
-CW_W12 W12 VSS {0.15f*wire_scale}
-CW_W13 W13 VSS {0.15f*wire_scale}
-CW_W14 W14 VSS {0.15f*wire_scale}
-CW_W15 W15 VSS {0.15f*wire_scale}
-CW_W16 W16 VSS {0.15f*wire_scale}
-CW_W17 W17 VSS {0.15f*wire_scale}
-CW_W18 W18 VSS {0.15f*wire_scale}
-CW_W19 W19 VSS {0.15f*wire_scale}
-CW_W20 W20 VSS {0.15f*wire_scale}
-CW_W21 W21 VSS {0.15f*wire_scale}
-CW_W22 W22 VSS {0.15f*wire_scale}
-CW_W23 W23 VSS {0.15f*wire_scale}
-CW_W24 W24 VSS {0.15f*wire_scale}
-CW_W25 W25 VSS {0.15f*wire_scale}
-CW_W26 W26 VSS {0.15f*wire_scale}
-CW_W27 W27 VSS {0.15f*wire_scale}
-CW_W28 W28 VSS {0.15f*wire_scale}
-CW_W29 W29 VSS {0.15f*wire_scale}
-CW_W30 W30 VSS {0.15f*wire_scale}
-CW_W31 W31 VSS {0.15f*wire_scale}
+
+* Nets between blocks, from the floorplan
+CW_SAMPP SAMPP VSS {cw_sampler_input*wire_scale}
+CW_SAMPN SAMPN VSS {cw_sampler_input*wire_scale}
+CW_NBIAS NBIAS VSS {cw_nbias*wire_scale}
+CW_PBIAS PBIAS VSS {cw_pbias*wire_scale}
+CW_PIDP PIDP VSS {cw_pi_output*wire_scale}
+CW_PIDN PIDN VSS {cw_pi_output*wire_scale}
+CW_PIEP PIEP VSS {cw_pi_output*wire_scale}
+CW_PIEN PIEN VSS {cw_pi_output*wire_scale}
+CW_CKD CKD VSS {cw_sampler_clock*wire_scale}
+CW_CKDB CKDB VSS {cw_sampler_clock*wire_scale}
+CW_CKE CKE VSS {cw_sampler_clock*wire_scale}
+CW_CKEB CKEB VSS {cw_sampler_clock*wire_scale}
+CW_QDE QDE VSS {cw_sampler_output*wire_scale}
+CW_QEE QEE VSS {cw_sampler_output*wire_scale}
+CW_QDO QDO VSS {cw_sampler_output*wire_scale}
+CW_QBEO QBEO VSS {cw_retime_input*wire_scale}
+CW_EOR EOR VSS {cw_sampler_output*wire_scale}
+CW_CK2G CK2G VSS {cw_ck2g*wire_scale}
+CW_CK0 CK0 VSS {cw_bench_clock*wire_scale}
+CW_CK90 CK90 VSS {cw_bench_clock*wire_scale}
+CW_CK180 CK180 VSS {cw_bench_clock*wire_scale}
+CW_CK270 CK270 VSS {cw_bench_clock*wire_scale}
+CW_DE0 DE0 VSS {cw_slice_output*wire_scale}
+CW_DE1 DE1 VSS {cw_slice_output*wire_scale}
+CW_DE2 DE2 VSS {cw_slice_output*wire_scale}
+CW_DE3 DE3 VSS {cw_slice_output*wire_scale}
+CW_DO0 DO0 VSS {cw_slice_output*wire_scale}
+CW_DO1 DO1 VSS {cw_slice_output*wire_scale}
+CW_DO2 DO2 VSS {cw_slice_output*wire_scale}
+CW_DO3 DO3 VSS {cw_slice_output*wire_scale}
+CW_EE0 EE0 VSS {cw_slice_output*wire_scale}
+CW_EE1 EE1 VSS {cw_slice_output*wire_scale}
+CW_EE2 EE2 VSS {cw_slice_output*wire_scale}
+CW_EE3 EE3 VSS {cw_slice_output*wire_scale}
+CW_EO0 EO0 VSS {cw_slice_output*wire_scale}
+CW_EO1 EO1 VSS {cw_slice_output*wire_scale}
+CW_EO2 EO2 VSS {cw_slice_output*wire_scale}
+CW_EO3 EO3 VSS {cw_slice_output*wire_scale}
+CW_S0 S0 VSS {cw_code_bus*wire_scale}
+CW_S1 S1 VSS {cw_code_bus*wire_scale}
+CW_W0 W0 VSS {cw_code_bus*wire_scale}
+CW_W1 W1 VSS {cw_code_bus*wire_scale}
+CW_W2 W2 VSS {cw_code_bus*wire_scale}
+CW_W3 W3 VSS {cw_code_bus*wire_scale}
+CW_W4 W4 VSS {cw_code_bus*wire_scale}
+CW_W5 W5 VSS {cw_code_bus*wire_scale}
+CW_W6 W6 VSS {cw_code_bus*wire_scale}
+CW_W7 W7 VSS {cw_code_bus*wire_scale}
+CW_W8 W8 VSS {cw_code_bus*wire_scale}
+CW_W9 W9 VSS {cw_code_bus*wire_scale}
+CW_W10 W10 VSS {cw_code_bus*wire_scale}
+CW_W11 W11 VSS {cw_code_bus*wire_scale}
+CW_W12 W12 VSS {cw_code_bus*wire_scale}
+CW_W13 W13 VSS {cw_code_bus*wire_scale}
+CW_W14 W14 VSS {cw_code_bus*wire_scale}
+CW_W15 W15 VSS {cw_code_bus*wire_scale}
+CW_W16 W16 VSS {cw_code_bus*wire_scale}
+CW_W17 W17 VSS {cw_code_bus*wire_scale}
+CW_W18 W18 VSS {cw_code_bus*wire_scale}
+CW_W19 W19 VSS {cw_code_bus*wire_scale}
+CW_W20 W20 VSS {cw_code_bus*wire_scale}
+CW_W21 W21 VSS {cw_code_bus*wire_scale}
+CW_W22 W22 VSS {cw_code_bus*wire_scale}
+CW_W23 W23 VSS {cw_code_bus*wire_scale}
+CW_W24 W24 VSS {cw_code_bus*wire_scale}
+CW_W25 W25 VSS {cw_code_bus*wire_scale}
+CW_W26 W26 VSS {cw_code_bus*wire_scale}
+CW_W27 W27 VSS {cw_code_bus*wire_scale}
+CW_W28 W28 VSS {cw_code_bus*wire_scale}
+CW_W29 W29 VSS {cw_code_bus*wire_scale}
+CW_W30 W30 VSS {cw_code_bus*wire_scale}
+CW_W31 W31 VSS {cw_code_bus*wire_scale}
 .ends nikso_rx

@@ -98,12 +98,12 @@ def test_params_wraps_a_merge_failure():
 def test_deck_drives_each_group_through_its_share_of_source_and_wire():
     text = (ROOT / "bench" / "decks" / "model_pi.sp").read_text()
     assert re.search(r"^rw8 w8_src w8 125$", text, re.M)
-    assert re.search(r"^cww24 w24 0 \{8\*0\.15f\*wire_scale\}$", text, re.M)
+    assert re.search(r"^cww24 w24 0 \{8\*cw_code_bus\*wire_scale\}$", text, re.M)
     assert not re.search(r"^vw1 ", text, re.M)
     assert re.search(r"^xpie ck90 ck270 ck180 ck0 w0 w8 w16 w24 s0 s1 half .* nikso_pi_merged$", text, re.M)
     half = (ROOT / "bench" / "decks" / "model_pi_half.sp").read_text()
     assert re.search(r"^rw16 w16_src w16 62\.5$", half, re.M)
-    assert re.search(r"^cww0 w0 0 \{16\*0\.15f\*wire_scale\}$", half, re.M)
+    assert re.search(r"^cww0 w0 0 \{16\*cw_code_bus\*wire_scale\}$", half, re.M)
 
 
 def test_group_source_steps_at_the_group_code_changes():

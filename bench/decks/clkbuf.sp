@@ -25,6 +25,10 @@ CIDP IDP 0 {45f*cscale}
 CIDN IDN 0 {45f*cscale}
 CIEP IEP 0 {45f*cscale}
 CIEN IEN 0 {45f*cscale}
+CWDP IDP 0 {cw_pi_output*wire_scale}
+CWDN IDN 0 {cw_pi_output*wire_scale}
+CWEP IEP 0 {cw_pi_output*wire_scale}
+CWEN IEN 0 {cw_pi_output*wire_scale}
 
 * BUFFERS
 XDATA IDP IDN CKD CKDB VDDB 0 nikso_clkbuf
@@ -37,7 +41,7 @@ XEDGE IEP IEN CKE CKEB VDDB 0 nikso_clkbuf
 NLP LD CK VDD VDD pmos_lvt l=21n nfin=56 asej={56*fin_area} adej={56*fin_area} psej={56*fin_perim} pdej={56*fin_perim}
 NLN LD CK 0 0 nmos_lvt l=21n nfin=58 asej={58*fin_area} adej={58*fin_area} psej={58*fin_perim} pdej={58*fin_perim}
 CLD LD 0 1f
-CW CK 0 1f
+CW CK 0 {cw_sampler_clock*wire_scale}
 .ends phase_load
 XLD1 CKD VDDL phase_load
 XLD2 CKDB VDDL phase_load

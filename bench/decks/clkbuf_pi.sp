@@ -79,6 +79,21 @@ XLE CKE CKE 0 VDDL 0 nikso_clkload
 XLEB CKEB CKEB CKEB VDDL 0 nikso_clkload
 XFL CKDB VDDL 0 pin2
 XBU CKE VDDL 0 pin2
+
+* WIRE LOAD
+CWDP PIDP 0 {cw_pi_output*wire_scale}
+CWDN PIDN 0 {cw_pi_output*wire_scale}
+CWEP PIEP 0 {cw_pi_output*wire_scale}
+CWEN PIEN 0 {cw_pi_output*wire_scale}
+CWD1 CKD 0 {cw_sampler_clock*wire_scale}
+CWD2 CKDB 0 {cw_sampler_clock*wire_scale}
+CWE1 CKE 0 {cw_sampler_clock*wire_scale}
+CWE2 CKEB 0 {cw_sampler_clock*wire_scale}
+CWC0 CK0 0 {cw_bench_clock*wire_scale}
+CWC90 CK90 0 {cw_bench_clock*wire_scale}
+CWC180 CK180 0 {cw_bench_clock*wire_scale}
+CWC270 CK270 0 {cw_bench_clock*wire_scale}
+CWNB NBIAS 0 {cw_nbias*wire_scale}
 BDIN DIN 0 V=v(pidp)-v(pidn)
 .control
 * Accumulators live in the constant plot, where every later run can reach them.

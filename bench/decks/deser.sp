@@ -49,10 +49,10 @@ XLDD 0 CKD CKD VDDL 0 nikso_clkload
 XLDB CKDB 0 CKDB VDDL 0 nikso_clkload
 XLE CKE CKE 0 VDDL 0 nikso_clkload
 XLEB CKEB CKEB CKEB VDDL 0 nikso_clkload
-CWD1 CKD 0 {0.15f*wire_scale}
-CWD2 CKDB 0 {0.15f*wire_scale}
-CWE1 CKE 0 {0.15f*wire_scale}
-CWE2 CKEB 0 {0.15f*wire_scale}
+CWD1 CKD 0 {cw_sampler_clock*wire_scale}
+CWD2 CKDB 0 {cw_sampler_clock*wire_scale}
+CWE1 CKE 0 {cw_sampler_clock*wire_scale}
+CWE2 CKEB 0 {cw_sampler_clock*wire_scale}
 
 * DIVIDER
 * CK2G also drives the code register's pulse generator (5 PMOS and 13 NMOS fins) and the logic.
@@ -61,6 +61,7 @@ RRST RSRC RSTB 1k
 XDIV CKE RSTB CK2G VDDV 0 nikso_div4
 XLG CK2G VDDL pins pfins=5 nfins=13
 CWG CK2G 0 2f
+CWK CK2G 0 {cw_ck2g*wire_scale}
 
 * SAMPLER OUTPUTS
 * Bit k of a stream leaves its latch lagd (data) or lage (edge) after its sampler fires. The
@@ -100,7 +101,7 @@ CEO DEO 0 0.5f
 
 * RETIMING AND DESERIALISERS
 XRET DEO CKDB EOR VDDX 0 nikso_retime
-CWR EOR 0 {0.15f*wire_scale}
+CWR EOR 0 {cw_sampler_output*wire_scale}
 XDE DDE CKD CK2G Q0_DE Q1_DE Q2_DE Q3_DE VDDX 0 nikso_deser
 XEE DEE CKD CK2G Q0_EE Q1_EE Q2_EE Q3_EE VDDX 0 nikso_deser
 XDO DDO CKD CK2G Q0_DO Q1_DO Q2_DO Q3_DO VDDX 0 nikso_deser

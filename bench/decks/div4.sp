@@ -35,8 +35,8 @@ XSEO CKE VDDL 0 sampler_pin
 XSEE CKEB VDDL 0 sampler_pin
 XLE CKE CKE 0 VDDL 0 nikso_clkload
 XLEB CKEB CKEB CKEB VDDL 0 nikso_clkload
-CWE1 CKE 0 {0.15f*wire_scale}
-CWE2 CKEB 0 {0.15f*wire_scale}
+CWE1 CKE 0 {cw_sampler_clock*wire_scale}
+CWE2 CKEB 0 {cw_sampler_clock*wire_scale}
 
 * RESET FROM THE LOGIC
 VRST RSRC 0 PWL(0 0 {release} 0 {release+20p} {vdd})
@@ -48,6 +48,7 @@ CRST RSTB 0 1f
 * pulse generator (5 and 13)
 XDIV CKE RSTB CK2G VDDV 0 nikso_div4
 XLG CK2G VDDL pins pfins=37 nfins=61
+CWK CK2G 0 {cw_ck2g*wire_scale}
 CWG CK2G 0 2f
 
 .control

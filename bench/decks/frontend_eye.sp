@@ -28,8 +28,8 @@ xbias iref en nbias pbias vdd 0 nikso_bias
 cwct ct 0 {0.15f*wire_scale}
 cwcompp compp 0 {0.15f*wire_scale}
 cwcompn compn 0 {0.15f*wire_scale}
-cwsampp sampp 0 {0.15f*wire_scale}
-cwsampn sampn 0 {0.15f*wire_scale}
+cwsampp sampp 0 {cw_sampler_input*wire_scale}
+cwsampn sampn 0 {cw_sampler_input*wire_scale}
 
 * SAMPLER CLOCKS
 * Rail-to-rail 8 GHz phases, each through an inverter, so CKD rises at 0 degrees.

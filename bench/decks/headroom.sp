@@ -23,6 +23,10 @@ VH0 hyst0 0 0
 VH1 hyst1 0 0
 XCOMP padp padn compp compn hyst0 hyst1 0 0 0 0 0 0 0 0 nbias vddc 0 nikso_comp
 XGAIN compp compn sampp sampn pbias vddg 0 nikso_gain
+CWSP sampp 0 {cw_sampler_input*wire_scale}
+CWSN sampn 0 {cw_sampler_input*wire_scale}
+CWNB nbias 0 {cw_nbias*wire_scale}
+CWPB pbias 0 {cw_pbias*wire_scale}
 
 * SAMPLERS HELD IN RESET
 VCLK clk 0 {vdd}

@@ -36,6 +36,11 @@ cq1 q1 0 1f
 cq2 q2 0 1f
 cq3 q3 0 1f
 cdr dr 0 1f
+cwq0 q0 0 {cw_slice_output*wire_scale}
+cwq1 q1 0 {cw_slice_output*wire_scale}
+cwq2 q2 0 {cw_slice_output*wire_scale}
+cwq3 q3 0 {cw_slice_output*wire_scale}
+cwdr dr 0 {cw_sampler_output*wire_scale}
 
 .control
 tran 2p 2n

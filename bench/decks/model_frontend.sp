@@ -47,10 +47,10 @@ xsamp sampp sampn ckhold q qb 0 0 0 0 0 0 vdd 0 nikso_sampler_x4
 cwct ct 0 {0.15f*wire_scale}
 cwcompp compp 0 {0.15f*wire_scale}
 cwcompn compn 0 {0.15f*wire_scale}
-cwsampp sampp 0 {0.15f*wire_scale}
-cwsampn sampn 0 {0.15f*wire_scale}
-cwnbias nbias 0 {0.15f*wire_scale}
-cwpbias pbias 0 {0.15f*wire_scale}
+cwsampp sampp 0 {cw_sampler_input*wire_scale}
+cwsampn sampn 0 {cw_sampler_input*wire_scale}
+cwnbias nbias 0 {cw_nbias*wire_scale}
+cwpbias pbias 0 {cw_pbias*wire_scale}
 
 .control
 set wr_singlescale

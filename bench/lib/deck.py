@@ -16,6 +16,7 @@ LIMITS = ROOT / "signoff" / "nikso.limits.toml"
 CONFIG = ROOT / "signoff" / "nikso.toml"
 MODELS = "$PDK_ROOT/asap7/models/ngspice/7nm_{process}.pm"
 OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
+WIRES = ROOT / "spice" / "nikso_wires.sp"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FATAL = re.compile(r"(^Error|error:|Fatal|aborted|singular matrix|Timestep too small|"
@@ -66,10 +67,12 @@ def expand(text):
 
 
 def compose(deck_text, header_text, netlist_text):
-    """Title line of the deck first, then header, the fin junction, cells and the rest of the
-    deck. A transistor line without its junction terms for its own fins raises."""
+    """Title line of the deck first, then header, the fin junction, the floorplan's wire loads,
+    cells and the rest of the deck. A transistor line without its junction terms for its own
+    fins raises."""
     title, _, body = deck_text.partition("\n")
-    text = "\n".join([title, header_text, f".include {junction.DIFFUSION}", netlist_text, expand(body)])
+    text = "\n".join([title, header_text, f".include {junction.DIFFUSION}", f".include {WIRES}",
+                      netlist_text, expand(body)])
     try:
         junction.check_text(text)
     except junction.JunctionError as exc:
