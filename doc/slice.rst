@@ -4,9 +4,10 @@ Slice interfaces and clocking
 Every leaf block is one subcircuit in ``spice/``, a SPICE netlist on ``nmos_lvt`` and
 ``pmos_lvt`` at ``l=21n``. Resistors and capacitors are ideal elements written as
 ``{R*rscale}`` and ``{C*cscale}``, and each internal net carries a ``{0.15f*wire_scale}``
-capacitor to VSS. Nets between blocks get their wire load in ``spice/nikso_rx.sp``. No cell
-defines ``rscale``, ``cscale``, ``wire_scale`` or ``vdd``, because the corner sets them. No
-voltage or current source, controlled source, switch or XSPICE element appears in a cell.
+capacitor to VSS. Nets between blocks get a wire load from their length in the floorplan
+below. No cell defines ``rscale``, ``cscale``, ``wire_scale`` or ``vdd``, because the corner
+sets them. No voltage or current source, controlled source, switch or XSPICE element appears
+in a cell.
 
 Leaf blocks
 -----------
@@ -37,6 +38,94 @@ The edge samplers have trim pins of their own (TRIMEE, TRIMEO on the slice), so 
 calibration can trim them like the data samplers. The sampler trim T5..T0 is a two's complement number with T5 as its sign, so code 0 is
 zero offset and a search can work on it as on an offset-binary word with T5 inverted.
 Zero on every trim pin is the untrimmed sampler.
+
+Floorplan and wire loads
+------------------------
+
+Nothing of the slice is drawn, so its floorplan is an estimate from its netlists. A fin of
+one finger takes one fin pitch by one gate pitch, 27 nm by 54 nm, and a block is taken as four
+times the area of its fins, about 0.0058 µm² a fin, for diffusion breaks, taps, spacing and
+its own routing. Load and coupling capacitors are taken as finger capacitors at 2 fF/µm² and
+decoupling as MOS capacitors at 10 fF/µm². The resistors are a few squares of gate material
+and add little.
+
+=============  ======  ===================  ===========  ============
+Block          Fins    Capacitors (fF)      Area (µm²)   Size (µm)
+=============  ======  ===================  ===========  ============
+nikso_comp     2193                         12.8         4.5 × 3.0
+nikso_gain     730                          4.3          2.2 × 2.0
+nikso_sampler  218                          1.3          1.2 × 1.1
+nikso_pi       1260    80 load, 50 decoup.  52           7.3 × 7.3
+nikso_picode   448                          2.6          2.0 × 1.4
+nikso_clkbuf   180     60 coupling          31           5.6 × 5.6
+nikso_div4     121                          0.7          1.0 × 0.8
+nikso_deser    92                           0.5          1.0 × 0.6
+nikso_bias     42      200 decoupling       20           4.5 × 4.5
+=============  ======  ===================  ===========  ============
+
+The comparator and gain stage are sized as they stand and will move with their redesign.
+The termination's 2 pF tap capacitor (about 200 µm²) sits by the pads, outside this plan.
+The slice is about 17 µm by 17 µm, in three rows:
+
+.. code-block:: text
+
+   17.3 +-----------------------------------------------------------+
+        |          +-----------+------+---+---+---+                 |
+        |          |   comp    | gain | S | D | R |            logic ->
+   12.9 +----------+------+----+------+---+---+---+---+-------+-----+
+        |   bias   |      CKD buffer      |   CKE buffer  |div|
+    7.3 +----------+--------+------+------+---------------+---+
+        |      data PI      | code |       edge PI        |
+      0 +-------------------+------+----------------------+
+        0                  7.3    9.3                   16.6  µm
+                       CK0 .. CK270 enter here
+
+The top row carries the signal from the pads on the left through the comparator and gain
+stage to the column of four samplers (S), the four deserialisers (D), and the retiming flop
+and dummy clock loads (R). The deserialiser outputs and CK2G leave on the right to the logic.
+The clock buffers sit under the samplers, and the interpolators under the buffers with the
+code register between them.
+
+A net's length is the half perimeter of the box round the centres of the blocks that it
+joins. The four sampler clocks are routed to the length of the longest of them and the two
+interpolator output pairs to the longer pair, so that no phase carries more wire than
+another. The capacitance a length is that of the OpenROAD flow's ASAP7 RC settings,
+0.173 fF/µm for a signal wire and 0.145 fF/µm for a clock wire. The lengths are defined once,
+as ``.param`` lines in ``spice/nikso_wires.sp``, which every composed deck includes. Each
+load is written as ``{cw_NAME*wire_scale}``, in the slice and in every bench deck that stands
+for the net. ``tests/test_wires.py`` fails if a net of the list has no floorplan load in
+``spice/nikso_rx.sp``.
+
+=======================  ================================================  ======  ===========  =========
+Net                      Joins                                             Wire    Length (µm)  Load (fF)
+=======================  ================================================  ======  ===========  =========
+SAMPP, SAMPN             gain stage, four samplers                         signal  5.1          0.88
+NBIAS                    bias cell, comparator, both interpolators         signal  22.2         3.84
+PBIAS                    bias cell, gain stage                             signal  12.4         2.15
+W0 to W31, S0, S1        code register, both interpolators                 signal  12.3         2.13
+CK0, CK90, CK180, CK270  slice clock pins, both interpolators              clock   13.0         1.89
+PIDP, PIDN, PIEP, PIEN   interpolator, its clock buffer                    clock   10.3         1.49
+CKD, CKDB, CKE, CKEB     clock buffer, samplers, flops, dummies, divider   clock   12.5         1.81
+CK2G                     divider, output registers, code register, logic   clock   18.8         2.73
+QDE, QEE, QDO, EOR       sampler or retiming flop, its deserialiser        signal  1.2          0.21
+QBEO                     EO sampler, retiming flop                         signal  2.4          0.42
+DE0 to EO3 (16 nets)     deserialiser, logic                               signal  4.8          0.83
+=======================  ================================================  ======  ===========  =========
+
+Each net of a row carries the load of that row. COMPP and COMPN keep the local 0.15 fF, since
+the gain stage sits beside the comparator, and so do the sampler outputs that no other block
+reads.
+
+The decks leave the wire resistance out. At 51 Ω/µm, the clock wire of the same RC settings
+(32 Ω/µm for a signal wire), a sampler clock has about 640 Ω in series with some 8 fF of
+clock pins at its far end, about 6 ps of delay and a slower far edge. It is the same on all
+four phases, whose routes and loads are matched, so it moves the recovered clock as a whole,
+which the loop takes out. CK2G arrives about 7 ps later at the output registers, which takes
+that much from the hold side of the hand-over. An interpolator output has about 530 Ω in
+series with the 20 fF coupling capacitor of its clock buffer, an 11 ps pole beside the
+20 ps of the output load, on both slices alike. On the upper metals (about 12 Ω/µm on M6 and
+M7 in the same settings) each of these falls to a quarter, and the clocks and interpolator
+outputs should be routed there.
 
 Comparator
 ----------
