@@ -55,11 +55,11 @@ CWE1 CKE 0 {cw_sampler_clock*wire_scale}
 CWE2 CKEB 0 {cw_sampler_clock*wire_scale}
 
 * DIVIDER
-* CK2G also drives the code register's pulse generator (5 PMOS and 13 NMOS fins) and the logic.
+* CK2G also drives the code register's pulse generator (9 PMOS and 25 NMOS fins) and the logic.
 VRST RSRC 0 PWL(0 0 {release} 0 {release+20p} {vdd})
 RRST RSRC RSTB 1k
 XDIV CKE RSTB CK2G VDDV 0 nikso_div4
-XLG CK2G VDDL pins pfins=5 nfins=13
+XLG CK2G VDDL pins pfins=9 nfins=25
 CWG CK2G 0 2f
 CWK CK2G 0 {cw_ck2g*wire_scale}
 

@@ -45,9 +45,9 @@ CRST RSTB 0 1f
 
 * DIVIDER AND ITS LOAD
 * 16 deserialiser output flops (2 PMOS and 3 NMOS clock fins each) and the code register's
-* pulse generator (5 and 13)
+* pulse generator (9 and 25)
 XDIV CKE RSTB CK2G VDDV 0 nikso_div4
-XLG CK2G VDDL pins pfins=37 nfins=61
+XLG CK2G VDDL pins pfins=41 nfins=73
 CWK CK2G 0 {cw_ck2g*wire_scale}
 CWG CK2G 0 2f
 

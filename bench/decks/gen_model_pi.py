@@ -224,14 +224,14 @@ xcke piep pien cke ckeb vddck 0 nikso_clkbuf
 
 * DIVIDER
 * CK2G drives the output registers of the four deserialisers, which one dummy bank stands
-* for, the code register's pulse generator (5 PMOS and 13 NMOS fins) and the logic (2 fF).
+* for, the code register's pulse generator (9 PMOS and 25 NMOS fins) and the logic (2 fF).
 .subckt pins CK VDD pfins=1 nfins=1
 NLP VDD CK VDD VDD pmos_lvt l=21n nfin={{pfins}} asej={{pfins*fin_area}} adej={{pfins*fin_area}} psej={{pfins*fin_perim}} pdej={{pfins*fin_perim}}
 NLN 0 CK 0 0 nmos_lvt l=21n nfin={{nfins}} asej={{nfins*fin_area}} adej={{nfins*fin_area}} psej={{nfins*fin_perim}} pdej={{nfins*fin_perim}}
 .ends pins
 xdiv cke rstb ck2g vddiv 0 nikso_div4
 xlw ck2g 0 0 vdd 0 nikso_clkload
-xlg ck2g vdd pins pfins=5 nfins=13
+xlg ck2g vdd pins pfins=9 nfins=25
 cck2g ck2g 0 2f
 
 * SAMPLER CLOCK LOADS
