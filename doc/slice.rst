@@ -295,7 +295,10 @@ steers carries no current. The data slice takes I, IB, Q, QB from CK0, CK180, CK
 The edge slice takes them from CK90, CK270, CK180, CK0, so it lags the data slice by 90°.
 The register ``nikso_picode`` loads the code on the rising edge of CK2G and drives both
 slices, so the slices never see skew on the code bus. Each bit is a static latch that a
-short pulse after the CK2G edge opens, so the bus must not move during that pulse. While
+short pulse after the CK2G edge opens, so the bus must not move during that pulse. The pulse
+closes about 74 ps after CK2G at ss_cold (92 ps with the wire loads doubled). Each weight line
+is its own latch node, so its 4-fin write gates charge the line's wire and both slices' gates
+within the pulse. While
 RSTB is low the register holds code 0 (every W low, S0 and S1 low) and ignores CK2G, so the
 recovered clocks start from a defined code.
 
