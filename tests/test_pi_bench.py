@@ -29,6 +29,24 @@ def test_sweep_slice_drops_front_end_and_register():
     assert "CW_COMPP" not in text and "CW_CKEB" in text and "CW_W0" in text
 
 
+def test_sweep_slice_scales_the_word_output_wire_of_the_merged_copy():
+    text, _ = pi.bench_slice(RX, False, "sweep")
+    assert "CW_DE0 DE0 VSS {4*cw_slice_output*wire_scale}" in text.splitlines()
+    assert "CW_DO0" not in text and "CW_CKD CKD VSS {cw_sampler_clock*wire_scale}" in text.splitlines()
+    slip, _ = pi.bench_slice(RX, True, "slip")
+    assert "*cw_slice_output" not in slip
+
+
+def test_output_wire_scaling_leaves_other_lines_and_refuses_a_bare_value():
+    assert pi.scaled_output_wire("CW_EO3 EO3 VSS {cw_slice_output*wire_scale}", 8) == \
+        "CW_EO3 EO3 VSS {8*cw_slice_output*wire_scale}"
+    assert pi.scaled_output_wire("CW_CKD CKD VSS {cw_sampler_clock*wire_scale}", 8).endswith(
+        "{cw_sampler_clock*wire_scale}")
+    assert pi.scaled_output_wire("XDESER QDE CKD CK2G DE0 nikso_deser_x4", 8).startswith("XDESER")
+    with pytest.raises(pi.BenchError, match="DE2"):
+        pi.scaled_output_wire("CW_DE2 DE2 VSS 0.8f", 8)
+
+
 def test_sweep_slice_merges_the_deserialisers_on_the_first_ones_nets():
     text, ports = pi.bench_slice(RX, False, "sweep")
     merged = [line.split() for line in text.splitlines() if line.endswith("nikso_deser_x4")]

@@ -64,3 +64,9 @@ def test_undefined_or_garbled_parameter_fails():
 def test_decks_include_the_wire_file():
     text = deck.compose("title\nV1 a 0 1\n.end\n", "* header\n", "")
     assert f".include {wires.WIRES}" in text.splitlines()
+
+
+def test_second_load_on_a_net_fails():
+    text = rx_text().replace(".ends nikso_rx", "CW_SAMPN2 SAMPN VSS {cw_b*wire_scale}\n.ends nikso_rx")
+    with pytest.raises(wires.WireError, match="SAMPN carries 2"):
+        wires.loads(text, WIRES_TEXT)
