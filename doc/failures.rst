@@ -1041,6 +1041,32 @@ to 30 times, and coarse-then-fine code-0 and window sweeps, whose cost is their 
 points, not their points. The first seed at ff_cold still stops on the 4 ps transient step at
 node iref, so that corner runs on 3 ps.
 
+Floorplan wire loads
+--------------------
+
+Every net between blocks carried the 0.15 fF of a local net (finding 28). The slice now has a
+floorplan sketch, from the fin counts on the kit's fin and gate pitch, and each net between
+blocks carries its length times the OpenROAD flow's ASAP7 RC settings (0.173 fF/µm signal,
+0.145 fF/µm clock), 0.2 to 3.8 fF, defined once in ``spice/nikso_wires.sp``. The pi bench met
+every row at tt, ss_hot and ff_cold with them and at twice them. At ss_cold the code register
+missed its write (above). INL moved by under 0.4°, quadrature by under 0.2°, the sampler-clock
+edges slowed by 1 to 2 ps, and at tt the lane's capture margins moved by under 2 ps.
+
+Code register write with the code-bus wire
+------------------------------------------
+
+With the floorplan's wire load on the code bus (2.13 fF a line, 12.3 µm from the code register
+to both interpolators), the pi bench's slip run at ss_cold counted 4 CK2G slips where it had
+counted none: at each quadrant boundary the code stepped wrongly and three words came out
+563 ps long. The weight line is the register's latch node. The 50 ps load pulse let its
+2-fin write gates take W0 only to mid-rail, 31 ps after the pulse opened, and the one-fin
+keeper pulled it back when the pulse closed (the slip deck cut to 6 ns, with the register's
+nodes saved). A 2-fin driver on each line, with the latch node inside, wrote the code but
+added 64 devices. The write gates are now 4 fins and the pulse drivers twice their size,
+which writes the line 21 ps into the pulse at ss_cold (28 ps with the wire doubled) and adds
+no device. The pulse now closes about 74 ps after CK2G at ss_cold, against the bench's 100 ps
+of bus delay. The slip run counts 0 slips at all four corners.
+
 Static windows from DC sweeps
 -----------------------------
 
