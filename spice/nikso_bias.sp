@@ -6,8 +6,8 @@ NM5 PBIAS IREF SRC VSS nmos_lvt l=21n nfin=5 asej={5*fin_area} adej={5*fin_area}
 NM7 SRC EN VSS VSS nmos_lvt l=21n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim} pdej={4*fin_perim} $ 4 fins: enable switch, 20 mV drop at 50 uA
 
 * PBIAS AND NBIAS DIODES
-NP5 PBIAS PBIAS VDD VDD pmos_lvt l=21n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perim} pdej={5*fin_perim} $ 5 fins at 50 uA: the 10 uA/fin PBIAS diode
-NP7 NBIAS PBIAS VDD VDD pmos_lvt l=21n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim} pdej={10*fin_perim} $ twice NP5, 100 uA into the NBIAS diode
+NP5 PBIAS PBIAS VDD VDD pmos_lvt l=21n nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perim} pdej={30*fin_perim} $ 30 fins: the 1 uA/fin PBIAS diode, low Vdsat for the gain-stage tail
+NP7 NBIAS PBIAS VDD VDD pmos_lvt l=21n nfin=60 asej={60*fin_area} adej={60*fin_area} psej={60*fin_perim} pdej={60*fin_perim} $ twice NP5, 100 uA into the NBIAS diode
 NM6 NBIAS NBIAS VSS VSS nmos_lvt l=21n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim} pdej={10*fin_perim} $ 10 fins at 100 uA: the 10 uA/fin NBIAS diode
 
 * ENABLE

@@ -1,44 +1,59 @@
 .subckt nikso_comp INP INN OUTP OUTN HYST0 HYST1 TRIMC0 TRIMC1 TRIMC2 TRIMC3 TRIMC4 TRIMC5 TRIMC6 TRIMC7 NBIAS VDD VSS
 
 * TAIL AND INPUT PAIR
-NM0 TAIL NBIAS VSS VSS nmos_lvt l=21n nfin=140 asej={140*fin_area} adej={140*fin_area} psej={140*fin_perim} pdej={140*fin_perim} $ 140 fins: about 780 uA at tt from the NBIAS mirror
-NM1 OUTN INP TAIL VSS nmos_lvt l=21n nfin=400 asej={400*fin_area} adej={400*fin_area} psej={400*fin_perim} pdej={400*fin_perim} $ 400 fins: 0.8 mV sigma Vt for the code-2 window centre
-NM2 OUTP INN TAIL VSS nmos_lvt l=21n nfin=400 asej={400*fin_area} adej={400*fin_area} psej={400*fin_perim} pdej={400*fin_perim} $ matches NM1
+NM0 TAIL NT VSS VSS nmos_lvt l=21n nfin=600 asej={600*fin_area} adej={600*fin_area} psej={600*fin_perim} pdej={600*fin_perim} $ 600 fins: about 1.2 mA at tt, 2 uA/fin keeps Vdsat near 0.1 V for a 0.40 V line
+NM1 CN INP TAIL VSS nmos_lvt l=21n nfin=400 asej={400*fin_area} adej={400*fin_area} psej={400*fin_perim} pdej={400*fin_perim} $ 400 fins: low Vgs leaves the tail its headroom at a 0.40 V line
+NM2 CP INN TAIL VSS nmos_lvt l=21n nfin=400 asej={400*fin_area} adej={400*fin_area} psej={400*fin_perim} pdej={400*fin_perim} $ matches NM1
+
+* TAIL BIAS
+* The tail runs at a third of the NBIAS current density, so it gets its own diode, fed from the
+* bleed reference. A tail on NBIAS leaves saturation at ss_cold with the line at 0.40 V.
+NP15 NT PB VDD VDD pmos_lvt l=21n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim} pdej={6*fin_perim} $ 6 fins: about 39 uA from the bleed reference
+NM15 NT NT VSS VSS nmos_lvt l=21n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_perim} pdej={18*fin_perim} $ 18 fins: the 2 uA/fin diode of the tail and the shift sinks
 
 * LOADS
-* The bleeds carry most of the pair current, so the small diodes keep the outputs near 0.33 V
-* at ss_hot, where the input pair would otherwise leave saturation and lose its code-0 gain.
-NP1 OUTN OUTN VDD VDD pmos_lvt l=21n nfin=34 asej={34*fin_area} adej={34*fin_area} psej={34*fin_perim} pdej={34*fin_perim} $ 34 fins: code-0 gain above 3 with little output load
-NP2 OUTP OUTP VDD VDD pmos_lvt l=21n nfin=34 asej={34*fin_area} adej={34*fin_area} psej={34*fin_perim} pdej={34*fin_perim} $ matches NP1
-NP12 OUTN PB VDD VDD pmos_lvt l=21n nfin=44 asej={44*fin_area} adej={44*fin_area} psej={44*fin_perim} pdej={44*fin_perim} $ 44 fins: bleed of about 240 uA at tt
-NP13 OUTP PB VDD VDD pmos_lvt l=21n nfin=44 asej={44*fin_area} adej={44*fin_area} psej={44*fin_perim} pdej={44*fin_perim} $ matches NP12
+* The bleeds carry most of the pair current and the diodes the rest, which sets the window.
+NP1 CN CN VDD VDD pmos_lvt l=21n nfin=50 asej={50*fin_area} adej={50*fin_area} psej={50*fin_perim} pdej={50*fin_perim} $ 50 fins: about 4 uA/fin, a window of 13 to 22 mV over corners
+NP2 CP CP VDD VDD pmos_lvt l=21n nfin=50 asej={50*fin_area} adej={50*fin_area} psej={50*fin_perim} pdej={50*fin_perim} $ matches NP1
+NP12 CN PB VDD VDD pmos_lvt l=21n nfin=86 asej={86*fin_area} adej={86*fin_area} psej={86*fin_perim} pdej={86*fin_perim} $ 86 fins: bleed of about 540 uA at tt
+NP13 CP PB VDD VDD pmos_lvt l=21n nfin=86 asej={86*fin_area} adej={86*fin_area} psej={86*fin_perim} pdej={86*fin_perim} $ matches NP12
 
 * BLEED REFERENCE
-* The reference diode has the bleeds' own fin count, so each bleed carries NM11's current and
-* the bleeds' share of the tail is the fin ratio NM11/NM0. A 2-fin reference mirrored 22 times
-* spread the code-2 window by 7 mV sigma.
-NM11 PB NBIAS VSS VSS nmos_lvt l=21n nfin=43 asej={43*fin_area} adej={43*fin_area} psej={43*fin_perim} pdej={43*fin_perim} $ 43 fins: each bleed takes 43/140 of the tail
-NP11 PB PB VDD VDD pmos_lvt l=21n nfin=44 asej={44*fin_area} adej={44*fin_area} psej={44*fin_perim} pdej={44*fin_perim} $ matches NP12
+* The reference diode has the bleeds' own fin count, so each bleed carries NM11's current. A
+* 2-fin reference mirrored 22 times spread the code-2 window by 7 mV sigma.
+NM11 PB NBIAS VSS VSS nmos_lvt l=21n nfin=85 asej={85*fin_area} adej={85*fin_area} psej={85*fin_perim} pdej={85*fin_perim} $ 85 fins: the bleed current from NBIAS
+NP11 PB PB VDD VDD pmos_lvt l=21n nfin=86 asej={86*fin_area} adej={86*fin_area} psej={86*fin_perim} pdej={86*fin_perim} $ matches NP12
 
 * SWITCHED POSITIVE FEEDBACK
 * One cross-coupled pair serves every code, so the outputs carry no second pair. HYST1 gives
-* it a wide source switch and HYST0 a narrow one that degenerates it to about half the window.
-NP5 OUTN OUTP S2 VDD pmos_lvt l=21n nfin=124 asej={124*fin_area} adej={124*fin_area} psej={124*fin_perim} pdej={124*fin_perim} $ 124 fins: sets the default window near 17 mV at tt
-NP6 OUTP OUTN S2 VDD pmos_lvt l=21n nfin=124 asej={124*fin_area} adej={124*fin_area} psej={124*fin_perim} pdej={124*fin_perim} $ matches NP5
+* it a wide source switch and HYST0 a narrow one that degenerates it.
+NP5 CN CP S2 VDD pmos_lvt l=21n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perim} pdej={220*fin_perim} $ 220 fins: sets the default window near 21 mV at tt
+NP6 CP CN S2 VDD pmos_lvt l=21n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perim} pdej={220*fin_perim} $ matches NP5
 
 * The switches sit in the sources at full gate drive. An NMOS switch in the drain sees only
 * VDD minus the output level as its Vgs and collapses the window at the slow corners.
-NP7 S2 H0B VDD VDD pmos_lvt l=21n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perim} pdej={40*fin_perim} $ 40 fins: code-1 window near 9 mV at tt
-NP8 S2 H1B VDD VDD pmos_lvt l=21n nfin=160 asej={160*fin_area} adej={160*fin_area} psej={160*fin_perim} pdej={160*fin_perim} $ 160 fins: a few mV of drop at code 2
+NP7 S2 H0B VDD VDD pmos_lvt l=21n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perim} pdej={40*fin_perim} $ 40 fins: code-1 window near 7 mV at tt
+NP8 S2 H1B VDD VDD pmos_lvt l=21n nfin=320 asej={320*fin_area} adej={320*fin_area} psej={320*fin_perim} pdej={320*fin_perim} $ 320 fins: the drop at ss_hot would narrow the window there
 NP9 H0B HYST0 VDD VDD pmos_lvt l=21n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim} pdej={1*fin_perim} $ static bit, minimum size
 NM9 H0B HYST0 VSS VSS nmos_lvt l=21n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim} pdej={1*fin_perim} $ static bit, minimum size
 NP10 H1B HYST1 VDD VDD pmos_lvt l=21n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim} pdej={1*fin_perim} $ static bit, minimum size
 NM10 H1B HYST1 VSS VSS nmos_lvt l=21n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim} pdej={1*fin_perim} $ static bit, minimum size
 
+* LEVEL SHIFT
+* The outputs sit about 140 mV below the pair's drains. A 0.50 V line needs the drains high
+* for the input pair, and the gain stage needs its gates low for its own tail, which no
+* single level gives at ss_hot. The capacitors carry the edges past the resistors.
+RSP CP OUTP {1.0k*rscale}
+RSN CN OUTN {1.0k*rscale}
+CSP CP OUTP {100f*cscale}
+CSN CN OUTN {100f*cscale}
+NM16 OUTP NT VSS VSS nmos_lvt l=21n nfin=69 asej={69*fin_area} adej={69*fin_area} psej={69*fin_perim} pdej={69*fin_perim} $ 69 fins: 140 uA, saturated down to a 0.16 V output
+NM17 OUTN NT VSS VSS nmos_lvt l=21n nfin=69 asej={69*fin_area} adej={69*fin_area} psej={69*fin_perim} pdej={69*fin_perim} $ matches NM16
+
 * OFFSET TRIM
 * Each magnitude bit switches a stack of three NBIAS devices into TRIM, which the sign bit
-* steers to OUTP (positive code, trip point up) or OUTN (trip point down). A stack carries
-* about a third of a single device's current, so the 1-fin unit is 0.19 mV at the pad at tt.
+* steers to CP (positive code, trip point up) or CN (trip point down). A stack carries
+* about a third of a single device's current.
 NT0A U0A NBIAS VSS VSS nmos_lvt l=21n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim} pdej={1*fin_perim} $ 1 fin: unit step
 NT0B U0B NBIAS U0A VSS nmos_lvt l=21n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim} pdej={1*fin_perim}
 NT0C U0C NBIAS U0B VSS nmos_lvt l=21n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim} pdej={1*fin_perim}
@@ -67,14 +82,17 @@ NT6A U6A NBIAS VSS VSS nmos_lvt l=21n nfin=64 asej={64*fin_area} adej={64*fin_ar
 NT6B U6B NBIAS U6A VSS nmos_lvt l=21n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim} pdej={64*fin_perim}
 NT6C U6C NBIAS U6B VSS nmos_lvt l=21n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim} pdej={64*fin_perim}
 NT6S TRIM TRIMC6 U6C VSS nmos_lvt l=21n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim} pdej={64*fin_perim}
-NT7P OUTP SIGNB TRIM VSS nmos_lvt l=21n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perim} pdej={24*fin_perim} $ 24 fins: 40 mV drop at full scale
-NT7N OUTN TRIMC7 TRIM VSS nmos_lvt l=21n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perim} pdej={24*fin_perim} $ matches NT7P
+NT7P CP SIGNB TRIM VSS nmos_lvt l=21n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perim} pdej={24*fin_perim} $ 24 fins: 40 mV drop at full scale
+NT7N CN TRIMC7 TRIM VSS nmos_lvt l=21n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perim} pdej={24*fin_perim} $ matches NT7P
 NP14 SIGNB TRIMC7 VDD VDD pmos_lvt l=21n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim} pdej={1*fin_perim} $ static bit, minimum size
 NM14 SIGNB TRIMC7 VSS VSS nmos_lvt l=21n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim} pdej={1*fin_perim} $ static bit, minimum size
 
 * WIRE LOAD
 CW_TAIL TAIL VSS {0.15f*wire_scale}
+CW_NT NT VSS {0.15f*wire_scale}
 CW_PB PB VSS {0.15f*wire_scale}
+CW_CP CP VSS {0.15f*wire_scale}
+CW_CN CN VSS {0.15f*wire_scale}
 CW_S2 S2 VSS {0.15f*wire_scale}
 CW_H0B H0B VSS {0.15f*wire_scale}
 CW_H1B H1B VSS {0.15f*wire_scale}

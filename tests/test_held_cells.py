@@ -144,3 +144,20 @@ def test_tying_an_unknown_port_fails():
         held_cells.tied_cell(VARACTORS, "bank", {"T7": "VSS"}, "bank_zero")
     with pytest.raises(held_cells.HeldError):
         held_cells.tied_cell(VARACTORS, "vault", {"T0": "VSS"}, "bank_zero")
+
+
+SHIFTED = STACKS.replace("CW_OUT OUT VSS 1f\n", "CW_OUT OUT VSS 1f\nRS OUT SHIFT {1.5k*rscale}\nCS OUT SHIFT {20f*cscale}\n")
+
+
+def test_resistors_outside_the_branches_are_copied_as_they_stand():
+    lines = held_cells.merged_branches(SHIFTED, "trim", BRANCHES, GATES, "trim_zero").splitlines()
+    assert "RS OUT SHIFT {1.5k*rscale}" in lines and "CS OUT SHIFT {20f*cscale}" in lines
+    tied = held_cells.tied_cell(SHIFTED, "trim", {"G1": "VSS"}, "trim_tied")
+    assert "RS OUT SHIFT {1.5k*rscale}" in tied.splitlines()
+
+
+def test_a_resistor_on_a_branch_net_or_in_an_input_load_fails():
+    with pytest.raises(held_cells.HeldError):
+        held_cells.merged_branches(SHIFTED.replace("RS OUT SHIFT", "RS U1 SHIFT"), "trim", BRANCHES, GATES, "t")
+    with pytest.raises(held_cells.HeldError):
+        held_cells.input_load(SHIFTED, "trim", 2, ["NLOAD"], "t")

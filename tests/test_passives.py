@@ -10,6 +10,7 @@ CELLS = sorted((ROOT / "spice").glob("nikso_*.sp"))
 # Wire loads (CW_*) are the estimated wiring of each net and are not listed.
 ROLES = {
     "nikso_term": {"R1": "termination", "R2": "termination", "C1": "centre-tap decoupling"},
+    "nikso_comp": {"RSP": "level shift", "RSN": "level shift", "CSP": "level-shift bypass", "CSN": "level-shift bypass"},
     "nikso_gain": {"R1": "load", "R2": "load"},
     "nikso_bias": {"C1": "bias-line decoupling", "C2": "bias-line decoupling"},
     "nikso_pi": {"RLP": "load", "RLN": "load", "CFP": "output filter", "CFN": "output filter",

@@ -13,7 +13,10 @@ class HeldError(ValueError):
 
 
 def cell(netlist_text, name):
-    """Port names and (name, nets, model text, fins) devices and (name, nets, value) capacitors."""
+    """Port names, (name, nets, model text, fins) devices and (name, nets, value) passives.
+
+    The passives are the capacitors and resistors, each named by its own first letter.
+    """
     text = re.sub(r"\n\+", " ", netlist_text)
     found = [match for match in SUBCKT.finditer(text) if match.group(1).lower() == name.lower()]
     if len(found) != 1:
@@ -33,7 +36,7 @@ def cell(netlist_text, name):
             model = " ".join(word for word in words[5:]
                              if not NFIN.fullmatch(word) and not junction.ANY_TERM.match(word))
             devices.append((words[0], words[1:5], model, int(fins.group(1))))
-        elif head == "C" and len(words) == 4:
+        elif head in "CR" and len(words) == 4:
             value = words[3][1:-1] if words[3].startswith("{") else words[3]
             capacitors.append((words[0], words[1:3], value))
         else:
@@ -58,6 +61,9 @@ def input_load(netlist_text, name, factor, kept, new_name):
     if factor < 1 or int(factor) != factor:
         raise HeldError(f"factor {factor} is not a positive whole number")
     ports, devices, capacitors = cell(netlist_text, name)
+    resistors = [passive[0] for passive in capacitors if passive[0][0].upper() == "R"]
+    if resistors:
+        raise HeldError(f"{name}: resistor {resistors[0]} cannot stand for {factor} in parallel")
     names = [device[0] for device in devices]
     missing = [device for device in kept if device not in names]
     if missing:
