@@ -461,3 +461,16 @@ def test_firing_time_takes_the_later_of_two_edges():
     end = falls[6] - 20e-12
     found = mp.firing_times(time, wave, 0.35, [end], period)
     assert found[0] == pytest.approx(falls[6] % period, abs=0.3e-12)
+
+
+def test_stage_fit_takes_a_pole_under_its_step_only_when_asked():
+    time, pad, comp, out = edges_case(15e-12, 0.1e-12, 9e-12)
+    taus = np.arange(0.25e-12, 40e-12, 0.25e-12)
+    tau, found_delay, misfit = mp.stage_fit(time, comp, out, 4.2, 0.40, taus=taus, floor_pole=True)
+    assert tau == taus[0]
+    assert found_delay == pytest.approx(9e-12, abs=0.3e-12)
+    with pytest.raises(mp.ParamsError):
+        mp.stage_fit(time, comp, out, 4.2, 0.40, taus=taus)
+    slow = edges_case(15e-12, 45e-12, 2e-12)
+    with pytest.raises(mp.ParamsError):
+        mp.stage_fit(slow[0], slow[2], slow[3], 4.2, 0.40, taus=taus, floor_pole=True)

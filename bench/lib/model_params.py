@@ -210,10 +210,12 @@ def limiting_stage(x, gain, limit, tau, dt, half_window=0.0):
     return y
 
 
-def stage_fit(time, x, y, gain, limit, half_window=0.0, taus=None, delays=None):
+def stage_fit(time, x, y, gain, limit, half_window=0.0, taus=None, delays=None, floor_pole=False):
     """Pole and pure delay of a limiting stage that best map its measured input x onto its
     measured output y over large-signal edges.
 
+    With floor_pole a pole at the lowest tau of the grid is taken as one too fast to resolve,
+    whose lag the delay carries; otherwise it fails as any other grid edge.
     Returns tau, delay and the rms misfit against the limit.
     """
     time = np.asarray(time, dtype=float)
@@ -240,7 +242,8 @@ def stage_fit(time, x, y, gain, limit, half_window=0.0, taus=None, delays=None):
                 best = (error, tau, shift * STEP_FIT_GRID)
     if best[1] is None:
         raise ParamsError("no pole and delay fit the edges")
-    if best[1] in (taus[0], taus[-1]) or (delays.size > 1 and best[2] == delays[-1]):
+    at_floor = best[1] == taus[0] and not floor_pole
+    if at_floor or best[1] == taus[-1] or (delays.size > 1 and best[2] == delays[-1]):
         raise ParamsError(f"the edge fit ends at its grid edge (tau {best[1]}, delay {best[2]})")
     return best[1], best[2], math.sqrt(best[0]) / limit
 
@@ -356,13 +359,16 @@ def front_end(folder, figures):
         params["fe_window2_v"] / 2, delays=np.zeros(1))
 
     # The gain stage is fitted on the comparator's model output, so that its delay carries what
-    # the comparator's pole leaves out.
+    # the comparator's pole leaves out. Its own pole can be shorter than the fit's step, and
+    # then the delay carries it too.
     grid = np.arange(columns["time"][0], columns["time"][-1], STEP_FIT_GRID)
     pad = np.interp(grid, columns["time"], columns["pad"]) - offset
     comp_model = limiting_stage(pad, comp_gain, comp_limit, comp_tau, STEP_FIT_GRID,
                                 params["fe_window2_v"] / 2)
     measured = np.interp(grid, columns["time"], columns["out"])
-    amp_tau, amp_delay, amp_misfit = stage_fit(grid, comp_model, measured, gain / comp_gain, limit)
+    amp_tau, amp_delay, amp_misfit = stage_fit(grid, comp_model, measured, gain / comp_gain, limit,
+                                               taus=np.arange(STEP_FIT_GRID, 40e-12, STEP_FIT_GRID),
+                                               floor_pole=True)
 
     # The samplers act on the zero crossings, so the delay moves the model's crossings of these
     # edges onto the deck's, which the shape fit alone leaves about a picosecond early.
