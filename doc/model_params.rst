@@ -30,7 +30,7 @@ Deck                   What it measures
                        as load: small-signal gain and ``.noise`` at code 0, DC transfer (offset
                        and limit), a 2 mV step, trim codes ±64 at code 0, and triangle sweeps
                        of the windows at codes 1 to 3 and at code 2 with trim +16
-``model_sampler``      two samplers behind the gain stage's 1.5 kΩ, bisected at trim 0, +16
+``model_sampler``      two samplers behind the gain stage's 0.9 kΩ, bisected at trim 0, +16
                        and −16 (ten decisions each)
 ``model_decision``     one sampler: decision time at ±5 mV, tail current, power, and the step
                        time that the decision follows for steps from −5 and −15 mV to +5 mV

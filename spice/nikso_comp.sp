@@ -32,7 +32,7 @@ NP6 CP CN S2 VDD pmos_lvt l=21n nfin=220 asej={220*fin_area} adej={220*fin_area}
 
 * The switches sit in the sources at full gate drive. An NMOS switch in the drain sees only
 * VDD minus the output level as its Vgs and collapses the window at the slow corners.
-NP7 S2 H0B VDD VDD pmos_lvt l=21n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perim} pdej={40*fin_perim} $ 40 fins: code-1 window near 7 mV at tt
+NP7 S2 H0B VDD VDD pmos_lvt l=21n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perim} pdej={40*fin_perim} $ 40 fins: code-1 window near 5 mV at tt
 NP8 S2 H1B VDD VDD pmos_lvt l=21n nfin=320 asej={320*fin_area} adej={320*fin_area} psej={320*fin_perim} pdej={320*fin_perim} $ 320 fins: the drop at ss_hot would narrow the window there
 NP9 H0B HYST0 VDD VDD pmos_lvt l=21n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim} pdej={1*fin_perim} $ static bit, minimum size
 NM9 H0B HYST0 VSS VSS nmos_lvt l=21n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim} pdej={1*fin_perim} $ static bit, minimum size

@@ -115,7 +115,9 @@ destroy all
 
 * INSTANT
 * The edge is bisected against the second EE clock fall, with all four samplers clocked. The
-* first fall decides on the low line. Eleven steps over 80 ps resolve 0.04 ps.
+* first fall decides on the low line. Eleven steps over 80 ps resolve 0.04 ps. The runs go on
+* to 260 ps, since the fall comes as late as 196 ps at ss_hot with junction loads and the
+* decision is read 40 ps after it.
 setplot const
 alter @vckee[pulse] = [ 0 $supply 40p 12p 12p 50.5p 125p ]
 alter @vckde[pulse] = [ 0 $supply 8.75p 12p 12p 50.5p 125p ]
@@ -128,7 +130,7 @@ repeat 11
   let moment = (early + late) / 2
   let finish = moment + 40p
   alter @vsp[pwl] = [ 0 0.35 $&moment 0.35 $&finish 0.55 ]
-  tran 0.5p 235p
+  tran 0.5p 260p
   let split = v(xsee.ob) - v(xsee.oa)
   let read = $edge + 40p
   meas tran decided find split at=$&read
@@ -148,7 +150,7 @@ echo "samp_instant = $&instant"
 * The same edge crossing as the clocked samplers load and kick the inputs
 let finish = trip + 40p
 alter @vsp[pwl] = [ 0 0.35 $&trip 0.35 $&finish 0.55 ]
-tran 0.5p 235p
+tran 0.5p 260p
 let out = v(sampp) - v(sampn)
 let from = $edge - 40p
 meas tran loaded when out=0 cross=1 from=$&from

@@ -24,8 +24,8 @@ vck ck0 0 pulse({vdd} 0 40p 12p 12p 50.5p 125p)
 * The input comes through the gain stage's load resistance.
 .subckt stream SP SN CK0 VDDC VDDS T0 T1 T2 T3 T4 T5
 XCK CK0 CLK VDDC 0 ckchain
-RSP SP INP {1.5k*rscale}
-RSN SN INN {1.5k*rscale}
+RSP SP INP {0.9k*rscale}
+RSN SN INN {0.9k*rscale}
 CSP INP 0 {1f*cscale}
 CSN INN 0 {1f*cscale}
 XS INP INN CLK Q QB T0 T1 T2 T3 T4 T5 VDDS 0 nikso_sampler
