@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+import calibration  # noqa: E402
 import deck  # noqa: E402
 import lane as transistor_lane  # noqa: E402
 import measure  # noqa: E402
@@ -38,6 +39,8 @@ HALF_PPM = 300
 # which samples land on them. The launch stays fixed, on the bench clocks' word grid, whatever
 # the transistor lane's own start.
 MODEL_EYE_START = 5.5e-9
+WORDS_PER_DENSITY = 4         # the register's reset value
+CHECK_STEPS_MAX = 15          # a four-bit register field
 
 
 class ModelBenchError(RuntimeError):
@@ -58,8 +61,22 @@ def characterise(folder, corner, half=False):
     return {f"deck_{name}": value for name, value in figures.items()}
 
 
+def calibration_plusargs(folder):
+    """The check span that the host writes for the corner, m = ceil(2.5 sigma / step) from the
+    front end's noise and comparator step at the pad, with the density count left at reset."""
+    params = model_params.read_params(Path(folder) / "params.txt")
+    for name in ("fe_noise_v", "trimc_step_v"):
+        if name not in params:
+            raise ModelBenchError(f"params.txt holds no {name}")
+    steps = calibration.check_steps(params["fe_noise_v"], params["trimc_step_v"])
+    if steps > CHECK_STEPS_MAX:
+        raise ModelBenchError(f"a check span of {steps} steps does not fit the register")
+    return {"words_per_density": WORDS_PER_DENSITY, "check_steps": steps}
+
+
 def options(folder, half_files=False, **extra):
     merged = {name: str(path) for name, path in model_run.case_files(folder, half=half_files).items()}
+    merged.update(calibration_plusargs(folder))
     merged.update(extra)
     return merged
 
