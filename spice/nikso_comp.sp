@@ -6,10 +6,15 @@ NM1 CN INP TAIL VSS nmos_lvt l=21n nfin=400 asej={400*fin_area} adej={400*fin_ar
 NM2 CP INN TAIL VSS nmos_lvt l=21n nfin=400 asej={400*fin_area} adej={400*fin_area} psej={400*fin_perim} pdej={400*fin_perim} $ matches NM1
 
 * TAIL BIAS
-* The tail runs at a third of the NBIAS current density, so it gets its own diode, fed from the
-* bleed reference. A tail on NBIAS leaves saturation at ss_cold with the line at 0.40 V.
-NP15 NT PB VDD VDD pmos_lvt l=21n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim} pdej={6*fin_perim} $ 6 fins: about 39 uA from the bleed reference
-NM15 NT NT VSS VSS nmos_lvt l=21n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_perim} pdej={18*fin_perim} $ 18 fins: the 2 uA/fin diode of the tail and the shift sinks
+* The tail, the shift sinks and the bleed reference all mirror one diode at about 2 uA/fin,
+* where the tail keeps its headroom with the line at 0.40 V at ss_cold. The diodes carry the
+* pair current less the bleed and plus the sink, a small difference of large currents, so all
+* three share this diode and an error of its feed scales them alike. With the bleeds on NBIAS
+* and the tail on this diode the code-2 window spread from 3.4 to 22 mV over 20 seeds at ss_hot.
+NM20 PX NBIAS VSS VSS nmos_lvt l=21n nfin=7 asej={7*fin_area} adej={7*fin_area} psej={7*fin_perim} pdej={7*fin_perim} $ 7 fins: about 42 uA from NBIAS
+NP20 PX PX VDD VDD pmos_lvt l=21n nfin=7 asej={7*fin_area} adej={7*fin_area} psej={7*fin_perim} pdej={7*fin_perim} $ matches NP15
+NP15 NT PX VDD VDD pmos_lvt l=21n nfin=7 asej={7*fin_area} adej={7*fin_area} psej={7*fin_perim} pdej={7*fin_perim} $ 7 fins: feeds the tail diode
+NM15 NT NT VSS VSS nmos_lvt l=21n nfin=21 asej={21*fin_area} adej={21*fin_area} psej={21*fin_perim} pdej={21*fin_perim} $ 21 fins: the 2 uA/fin diode of the tail, sinks and bleed reference
 
 * LOADS
 * The bleeds carry most of the pair current and the diodes the rest, which sets the window.
@@ -21,7 +26,7 @@ NP13 CP PB VDD VDD pmos_lvt l=21n nfin=86 asej={86*fin_area} adej={86*fin_area} 
 * BLEED REFERENCE
 * The reference diode has the bleeds' own fin count, so each bleed carries NM11's current. A
 * 2-fin reference mirrored 22 times spread the code-2 window by 7 mV sigma.
-NM11 PB NBIAS VSS VSS nmos_lvt l=21n nfin=85 asej={85*fin_area} adej={85*fin_area} psej={85*fin_perim} pdej={85*fin_perim} $ 85 fins: the bleed current from NBIAS
+NM11 PB NT VSS VSS nmos_lvt l=21n nfin=253 asej={253*fin_area} adej={253*fin_area} psej={253*fin_perim} pdej={253*fin_perim} $ 253 fins: the bleed current from the tail diode
 NP11 PB PB VDD VDD pmos_lvt l=21n nfin=86 asej={86*fin_area} adej={86*fin_area} psej={86*fin_perim} pdej={86*fin_perim} $ matches NP12
 
 * SWITCHED POSITIVE FEEDBACK
@@ -91,6 +96,7 @@ NM14 SIGNB TRIMC7 VSS VSS nmos_lvt l=21n nfin=1 asej={1*fin_area} adej={1*fin_ar
 CW_TAIL TAIL VSS {0.15f*wire_scale}
 CW_NT NT VSS {0.15f*wire_scale}
 CW_PB PB VSS {0.15f*wire_scale}
+CW_PX PX VSS {0.15f*wire_scale}
 CW_CP CP VSS {0.15f*wire_scale}
 CW_CN CN VSS {0.15f*wire_scale}
 CW_S2 S2 VSS {0.15f*wire_scale}
