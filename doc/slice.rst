@@ -17,7 +17,8 @@ Cell              Ports (in order)                                              
 nikso_term        PADP PADN CT VSS                                                    two 50 Ω to CT, CT to VSS by 2 pF
 nikso_comp        INP INN OUTP OUTN HYST0 HYST1 TRIMC0..TRIMC7 NBIAS VDD VSS          NMOS pair, PMOS diode loads, switched
                                                                                       cross-coupled PMOS, code 0 is off,
-                                                                                      sign and magnitude offset trim
+                                                                                      sign and magnitude offset trim,
+                                                                                      level-shifted outputs
 nikso_gain        INP INN OUTP OUTN PBIAS VDD VSS                                     PMOS pair, resistor loads to VSS
 nikso_sampler     INP INN CLK Q QB T0 T1 T2 T3 T4 T5 VDD VSS                          PMOS-input StrongARM and SR latch
 nikso_pi          CKI CKIB CKQ CKQB W0..W31 S0 S1 HALF OUTP OUTN NBIAS VDD VSS        current-mode interpolator slice
@@ -42,27 +43,59 @@ Comparator
 ----------
 
 The comparator is an NMOS pair on PMOS diode loads, with PMOS bleeds that take most of the
-pair current and one cross-coupled PMOS pair. The bleeds mirror a reference diode of their
-own fin count, so the share of the tail that they take is the fin ratio of NM11 to NM0. The
-cross-coupled pair has two source switches, a 160-fin one on HYST1 and a 40-fin one on HYST0,
-which degenerates the pair to about half the window. A second pair for code 1 would load
-the outputs and close the eye, so codes 2 and 3 differ little.
+pair current, one cross-coupled PMOS pair and a level shift on its outputs. The bleeds mirror
+a reference diode of their own fin count, so each carries the current of NM11. The tail
+(NM0, 600 fins, about 1.2 mA at tt) runs at about 2 µA a fin on a diode of its own (NM15),
+fed from NBIAS through NM20, NP20 and NP15. On NBIAS, at about 6 µA a fin, its Vdsat would
+leave it in triode at ss_cold with the line at 0.40 V. The bleed reference NM11 and the
+output sinks mirror the same diode. The diodes carry the pair current less the bleed, a small
+difference of large currents, and with only the tail on NM15 the code-2 window spread from
+3.4 to 22 mV over 20 seeds at ss_hot. With all three on it, an error of its feed scales
+them alike. The cross-coupled pair has two source
+switches, a 320-fin one on HYST1 and a 40-fin one on HYST0, which degenerates the pair. A
+second pair for code 1 would load the outputs and close the eye, so codes 2 and 3 differ
+little, and code 1 is narrow at ss_hot.
 
-====  ===========  ======================================================
-Code  HYST1 HYST0  Differential window at the pad, tt (range over corners)
-====  ===========  ======================================================
-0     0 0          0 (linear stage for calibration)
-1     0 1          7.7 mV (3.4 to 7.7 mV)
-2     1 0          15.7 mV (12.2 to 15.7 mV), the default
-3     1 1          16.4 mV (13.0 to 16.4 mV)
-====  ===========  ======================================================
+The pair's drain nodes (CP, CN) reach OUTP and OUTN through 1 kΩ, each bypassed by 100 fF,
+and a 69-fin sink on the tail diode pulls about 140 µA from each output, so the outputs sit
+about 140 mV below the drains. No single level serves both stages at ss_hot (0.665 V, where
+a PMOS at 1 µA a fin needs about 150 mV of Vds to saturate). With the line at 0.50 V the
+input pair needs its drains near 0.38 V, while the gain stage's tail keeps its headroom only
+with the gain stage's gates near 0.24 V. The bypass carries the edges, and without it the
+resistor and the gain stage's input form a pole near the data rate (the eye at ss_hot was
+0.52 UI with 20 fF, 0.56 UI with 100 fF, on an earlier sizing).
 
-The windows come from ``bench/hysteresis.py`` at each corner, swept at 0.7 mV/ns.
+====  ===========  ==================  ==========  ==========  ==========  ==========
+Code  HYST1 HYST0  Note                tt          ss_hot      ss_cold     ff_cold
+====  ===========  ==================  ==========  ==========  ==========  ==========
+0     0 0          linear, calibration 0           0           0           0
+1     0 1                              5.3 mV      0.9 mV      5.8 mV      6.0 mV
+2     1 0          the default         21.6 mV     17.5 mV     21.0 mV     18.5 mV
+3     1 1                              22.0 mV     18.0 mV     21.3 mV     18.7 mV
+====  ===========  ==================  ==========  ==========  ==========  ==========
+
+The table gives the differential window at the pad from ``bench/hysteresis.py`` at each
+corner, swept at 0.7 mV/ns with the line at 0.45 V. Such a ramp reads about 1 mV wider
+than the static window. The code-2 window with the line moved, from the bench's own window
+deck with its sources moved:
+
+==========  ==========  ==========  ==========  ==========
+Line        tt          ss_hot      ss_cold     ff_cold
+==========  ==========  ==========  ==========  ==========
+0.40 V      19.6 mV     16.3 mV     18.6 mV     16.6 mV
+0.45 V      21.6 mV     17.5 mV     21.0 mV     18.5 mV
+0.50 V      22.3 mV     15.8 mV     21.7 mV     19.6 mV
+==========  ==========  ==========  ==========  ==========
+
+The window grows with the diodes' share of the load current and with the cross-coupled pair's
+fins, and both slow the comparator's regeneration, so the default window is set as narrow as
+the idle margin at ss_hot allows. More bleed current narrows the window. Smaller or denser
+diodes widen it but pull the drains down, which costs the input pair its headroom at 0.50 V.
 
 The offset trim is sign and magnitude. TRIMC6..TRIMC0 give the magnitude m and TRIMC7 the
 sign, so the signed code is c = m with TRIMC7 low and c = −m with TRIMC7 high, and all zero
 is the untrimmed comparator. Each magnitude bit switches a binary-weighted stack of NMOS
-units from NBIAS, and the sign steers their sum to OUTP (c > 0) or OUTN (c < 0). A code c
+units from NBIAS, and the sign steers their sum to CP (c > 0) or CN (c < 0). A code c
 moves both trip points, referred to the differential pad voltage, by about c times the step,
 up for a positive code. A front end whose trip point sits at +V (a positive offset) is
 therefore cancelled by the negative code nearest −V divided by the step. Code −0 equals
@@ -84,13 +117,43 @@ code 0, with mismatch on the comparator, gain stage and bias cell. Over the 20 s
 code-2 window centre spreads by 1.22 to 1.35 mV sigma, so the range covers more than six
 sigma of both the code-0 offset and the window centre at every corner.
 
+Gain stage
+----------
+
+The gain stage is a PMOS pair of 80 fins on a 250-fin tail (NP0, about 250 µA at tt from
+PBIAS), with 0.9 kΩ loads to VSS. Its outputs rest near 115 mV at tt, and the data swing is
+about ±225 mV at the sampler inputs. The pair is small because its gate and Miller
+capacitance load the comparator. A 340-fin pair on 1.5 kΩ closed the eye at ss_hot once
+the junctions were in. A small pair needs a large Vsg, which the comparator's level shift
+provides, and the loads keep the conducting side of the pair saturated at ss_hot.
+
+Every device of the signal path stays in saturation over the line's 0.40 to 0.50 V with the
+front end balanced at code 0 and latched at code 2, except the input pair at ss_hot with the
+line at 0.50 V. The table gives the smallest Vds − Vdsat of each, with Vdsat read from the
+device's own operating point.
+
+=========================  ========  ========  ========  ========
+Device                     tt        ss_hot    ss_cold   ff_cold
+=========================  ========  ========  ========  ========
+comparator tail NM0        32 mV     26 mV     17 mV     41 mV
+comparator pair NM1, NM2   36 mV     −23 mV    19 mV     90 mV
+level-shift sinks          107 mV    50 mV     70 mV     159 mV
+gain-stage tail NP0        33 mV     27 mV     28 mV     59 mV
+gain-stage pair            172 mV    37 mV     154 mV    284 mV
+=========================  ========  ========  ========  ========
+
+The comparator pair's shortfall is at code 0 (calibration) with the line at 0.50 V, where
+its drains sit at about 0.30 V. Wider diodes would lift them but narrow the window at
+ss_hot below what the idle margin needs.
+
 Bias lines
 ----------
 
-The 20 µA reference is mirrored up into a 5-fin PMOS diode (PBIAS) and a 10-fin NMOS diode
-(NBIAS), so that the bias lines charge within the lane's start-up. The enable switch in
-the source of the first mirror degenerates it, and at tt the diodes carry about 6 µA a
-fin rather than the 10 µA of their ratios. Every block is sized against the current that
+The 20 µA reference is mirrored up into a 30-fin PMOS diode (PBIAS) and, through a 60-fin
+PMOS mirror of it, into a 10-fin NMOS diode (NBIAS), so that the bias lines charge within the
+lane's start-up. The enable switch in the source of the first mirror degenerates it, and at
+tt the NBIAS diode carries about 6 µA a fin and the PBIAS diode about 1 µA a fin, where the
+gain stage's tail has its lowest Vdsat. Every block is sized against the current that
 the bias cell delivers. With EN low NBIAS is pulled to VSS and PBIAS to VDD.
 
 Clocking

@@ -151,8 +151,9 @@ destroy all
 alter vh1 dc = 0
 
 * WINDOWS AT CODES 1 TO 3, AND AT CODE 2 WITH TRIM +16
-* Each code is swept from -14 mV to +14 mV and back at 2.5 and at 5 mV/ns, so the bench can
+* Each code is swept from -20 mV to +20 mV and back at 2.5 and at 5 mV/ns, so the bench can
 * take out the widening that the comparator's decision delay adds in proportion to the rate.
+* The span holds a 22 mV window moved by the trim and widened by the faster pace.
 * Pass 4 is code 2 with the trim.
 foreach code 1 2 3 4
   if $code eq 4
@@ -166,10 +167,10 @@ foreach code 1 2 3 4
   alter vh0 dc = $&level0
   alter vh1 dc = $&level1
   foreach pace 1 2
-    let low = 0.45 - 0.014
-    let high = 0.45 + 0.014
-    let half = 11.2n / $pace
-    let full = 22.4n / $pace
+    let low = 0.45 - 0.020
+    let high = 0.45 + 0.020
+    let half = 16n / $pace
+    let full = 32n / $pace
     alter @vsp[pwl] = [ 0 $&low $&half $&high $&full $&low ]
     tran 20p $&full
     let pad = v(padp) - v(padn)
