@@ -58,38 +58,37 @@ NM17 OUTN NT VSS VSS nmos_lvt l=21n nfin=69 asej={69*fin_area} adej={69*fin_area
 * OFFSET TRIM
 * Each magnitude bit switches a stack of three NBIAS devices into TRIM, which the sign bit
 * steers to CP (positive code, trip point up) or CN (trip point down). A stack carries
-* about a third of a single device's current. The 2-fin unit gives the range that the
-* centring walk needs across a 22 mV window, which the trim also widens.
-NT0A U0A NBIAS VSS VSS nmos_lvt l=21n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim} pdej={2*fin_perim} $ 2 fins: unit step
-NT0B U0B NBIAS U0A VSS nmos_lvt l=21n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim} pdej={2*fin_perim}
-NT0C U0C NBIAS U0B VSS nmos_lvt l=21n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim} pdej={2*fin_perim}
-NT0S TRIM TRIMC0 U0C VSS nmos_lvt l=21n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim} pdej={2*fin_perim}
-NT1A U1A NBIAS VSS VSS nmos_lvt l=21n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim} pdej={4*fin_perim} $ 4 fins: weight 2
-NT1B U1B NBIAS U1A VSS nmos_lvt l=21n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim} pdej={4*fin_perim}
-NT1C U1C NBIAS U1B VSS nmos_lvt l=21n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim} pdej={4*fin_perim}
-NT1S TRIM TRIMC1 U1C VSS nmos_lvt l=21n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim} pdej={4*fin_perim}
-NT2A U2A NBIAS VSS VSS nmos_lvt l=21n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim} pdej={8*fin_perim} $ 8 fins: weight 4
-NT2B U2B NBIAS U2A VSS nmos_lvt l=21n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim} pdej={8*fin_perim}
-NT2C U2C NBIAS U2B VSS nmos_lvt l=21n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim} pdej={8*fin_perim}
-NT2S TRIM TRIMC2 U2C VSS nmos_lvt l=21n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim} pdej={8*fin_perim}
-NT3A U3A NBIAS VSS VSS nmos_lvt l=21n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim} pdej={16*fin_perim} $ 16 fins: weight 8
-NT3B U3B NBIAS U3A VSS nmos_lvt l=21n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim} pdej={16*fin_perim}
-NT3C U3C NBIAS U3B VSS nmos_lvt l=21n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim} pdej={16*fin_perim}
-NT3S TRIM TRIMC3 U3C VSS nmos_lvt l=21n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim} pdej={16*fin_perim}
-NT4A U4A NBIAS VSS VSS nmos_lvt l=21n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim} pdej={32*fin_perim} $ 32 fins: weight 16
-NT4B U4B NBIAS U4A VSS nmos_lvt l=21n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim} pdej={32*fin_perim}
-NT4C U4C NBIAS U4B VSS nmos_lvt l=21n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim} pdej={32*fin_perim}
-NT4S TRIM TRIMC4 U4C VSS nmos_lvt l=21n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim} pdej={32*fin_perim}
-NT5A U5A NBIAS VSS VSS nmos_lvt l=21n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim} pdej={64*fin_perim} $ 64 fins: weight 32
-NT5B U5B NBIAS U5A VSS nmos_lvt l=21n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim} pdej={64*fin_perim}
-NT5C U5C NBIAS U5B VSS nmos_lvt l=21n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim} pdej={64*fin_perim}
-NT5S TRIM TRIMC5 U5C VSS nmos_lvt l=21n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim} pdej={64*fin_perim}
-NT6A U6A NBIAS VSS VSS nmos_lvt l=21n nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perim} pdej={128*fin_perim} $ 128 fins: weight 64
-NT6B U6B NBIAS U6A VSS nmos_lvt l=21n nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perim} pdej={128*fin_perim}
-NT6C U6C NBIAS U6B VSS nmos_lvt l=21n nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perim} pdej={128*fin_perim}
-NT6S TRIM TRIMC6 U6C VSS nmos_lvt l=21n nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perim} pdej={128*fin_perim}
-NT7P CP SIGNB TRIM VSS nmos_lvt l=21n nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim} pdej={48*fin_perim} $ 48 fins: 40 mV drop at full scale
-NT7N CN TRIMC7 TRIM VSS nmos_lvt l=21n nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim} pdej={48*fin_perim} $ matches NT7P
+* about a third of a single device's current.
+NT0A U0A NBIAS VSS VSS nmos_lvt l=21n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim} pdej={1*fin_perim} $ 1 fin: unit step
+NT0B U0B NBIAS U0A VSS nmos_lvt l=21n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim} pdej={1*fin_perim}
+NT0C U0C NBIAS U0B VSS nmos_lvt l=21n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim} pdej={1*fin_perim}
+NT0S TRIM TRIMC0 U0C VSS nmos_lvt l=21n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim} pdej={1*fin_perim}
+NT1A U1A NBIAS VSS VSS nmos_lvt l=21n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim} pdej={2*fin_perim} $ 2 fins: weight 2
+NT1B U1B NBIAS U1A VSS nmos_lvt l=21n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim} pdej={2*fin_perim}
+NT1C U1C NBIAS U1B VSS nmos_lvt l=21n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim} pdej={2*fin_perim}
+NT1S TRIM TRIMC1 U1C VSS nmos_lvt l=21n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim} pdej={2*fin_perim}
+NT2A U2A NBIAS VSS VSS nmos_lvt l=21n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim} pdej={4*fin_perim} $ 4 fins: weight 4
+NT2B U2B NBIAS U2A VSS nmos_lvt l=21n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim} pdej={4*fin_perim}
+NT2C U2C NBIAS U2B VSS nmos_lvt l=21n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim} pdej={4*fin_perim}
+NT2S TRIM TRIMC2 U2C VSS nmos_lvt l=21n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim} pdej={4*fin_perim}
+NT3A U3A NBIAS VSS VSS nmos_lvt l=21n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim} pdej={8*fin_perim} $ 8 fins: weight 8
+NT3B U3B NBIAS U3A VSS nmos_lvt l=21n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim} pdej={8*fin_perim}
+NT3C U3C NBIAS U3B VSS nmos_lvt l=21n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim} pdej={8*fin_perim}
+NT3S TRIM TRIMC3 U3C VSS nmos_lvt l=21n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim} pdej={8*fin_perim}
+NT4A U4A NBIAS VSS VSS nmos_lvt l=21n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim} pdej={16*fin_perim} $ 16 fins: weight 16
+NT4B U4B NBIAS U4A VSS nmos_lvt l=21n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim} pdej={16*fin_perim}
+NT4C U4C NBIAS U4B VSS nmos_lvt l=21n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim} pdej={16*fin_perim}
+NT4S TRIM TRIMC4 U4C VSS nmos_lvt l=21n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim} pdej={16*fin_perim}
+NT5A U5A NBIAS VSS VSS nmos_lvt l=21n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim} pdej={32*fin_perim} $ 32 fins: weight 32
+NT5B U5B NBIAS U5A VSS nmos_lvt l=21n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim} pdej={32*fin_perim}
+NT5C U5C NBIAS U5B VSS nmos_lvt l=21n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim} pdej={32*fin_perim}
+NT5S TRIM TRIMC5 U5C VSS nmos_lvt l=21n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim} pdej={32*fin_perim}
+NT6A U6A NBIAS VSS VSS nmos_lvt l=21n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim} pdej={64*fin_perim} $ 64 fins: weight 64
+NT6B U6B NBIAS U6A VSS nmos_lvt l=21n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim} pdej={64*fin_perim}
+NT6C U6C NBIAS U6B VSS nmos_lvt l=21n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim} pdej={64*fin_perim}
+NT6S TRIM TRIMC6 U6C VSS nmos_lvt l=21n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim} pdej={64*fin_perim}
+NT7P CP SIGNB TRIM VSS nmos_lvt l=21n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perim} pdej={24*fin_perim} $ 24 fins: 40 mV drop at full scale
+NT7N CN TRIMC7 TRIM VSS nmos_lvt l=21n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perim} pdej={24*fin_perim} $ matches NT7P
 NP14 SIGNB TRIMC7 VDD VDD pmos_lvt l=21n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim} pdej={1*fin_perim} $ static bit, minimum size
 NM14 SIGNB TRIMC7 VSS VSS nmos_lvt l=21n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim} pdej={1*fin_perim} $ static bit, minimum size
 
