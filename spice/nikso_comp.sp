@@ -18,21 +18,21 @@ NM15 NT NT VSS VSS nmos_lvt l=21n nfin=21 asej={21*fin_area} adej={21*fin_area} 
 
 * LOADS
 * The bleeds carry most of the pair current and the diodes the rest, which sets the window.
-NP1 CN CN VDD VDD pmos_lvt l=21n nfin=50 asej={50*fin_area} adej={50*fin_area} psej={50*fin_perim} pdej={50*fin_perim} $ 50 fins: about 4 uA/fin, a window of 16 to 22 mV over corners and lines
+NP1 CN CN VDD VDD pmos_lvt l=21n nfin=50 asej={50*fin_area} adej={50*fin_area} psej={50*fin_perim} pdej={50*fin_perim} $ 50 fins: about 3 uA/fin, a window of 13 to 19 mV over corners and lines
 NP2 CP CP VDD VDD pmos_lvt l=21n nfin=50 asej={50*fin_area} adej={50*fin_area} psej={50*fin_perim} pdej={50*fin_perim} $ matches NP1
-NP12 CN PB VDD VDD pmos_lvt l=21n nfin=86 asej={86*fin_area} adej={86*fin_area} psej={86*fin_perim} pdej={86*fin_perim} $ 86 fins: bleed of about 540 uA at tt
-NP13 CP PB VDD VDD pmos_lvt l=21n nfin=86 asej={86*fin_area} adej={86*fin_area} psej={86*fin_perim} pdej={86*fin_perim} $ matches NP12
+NP12 CN PB VDD VDD pmos_lvt l=21n nfin=91 asej={91*fin_area} adej={91*fin_area} psej={91*fin_perim} pdej={91*fin_perim} $ 91 fins: bleed of about 570 uA at tt
+NP13 CP PB VDD VDD pmos_lvt l=21n nfin=91 asej={91*fin_area} adej={91*fin_area} psej={91*fin_perim} pdej={91*fin_perim} $ matches NP12
 
 * BLEED REFERENCE
 * The reference diode has the bleeds' own fin count, so each bleed carries NM11's current. A
 * 2-fin reference mirrored 22 times spread the code-2 window by 7 mV sigma.
-NM11 PB NT VSS VSS nmos_lvt l=21n nfin=253 asej={253*fin_area} adej={253*fin_area} psej={253*fin_perim} pdej={253*fin_perim} $ 253 fins: the bleed current from the tail diode
-NP11 PB PB VDD VDD pmos_lvt l=21n nfin=86 asej={86*fin_area} adej={86*fin_area} psej={86*fin_perim} pdej={86*fin_perim} $ matches NP12
+NM11 PB NT VSS VSS nmos_lvt l=21n nfin=268 asej={268*fin_area} adej={268*fin_area} psej={268*fin_perim} pdej={268*fin_perim} $ 268 fins: the bleed current from the tail diode
+NP11 PB PB VDD VDD pmos_lvt l=21n nfin=91 asej={91*fin_area} adej={91*fin_area} psej={91*fin_perim} pdej={91*fin_perim} $ matches NP12
 
 * SWITCHED POSITIVE FEEDBACK
 * One cross-coupled pair serves every code, so the outputs carry no second pair. HYST1 gives
 * it a wide source switch and HYST0 a narrow one that degenerates it.
-NP5 CN CP S2 VDD pmos_lvt l=21n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perim} pdej={220*fin_perim} $ 220 fins: sets the default window near 21 mV at tt
+NP5 CN CP S2 VDD pmos_lvt l=21n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perim} pdej={220*fin_perim} $ 220 fins: sets the default window near 18 mV at tt
 NP6 CP CN S2 VDD pmos_lvt l=21n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perim} pdej={220*fin_perim} $ matches NP5
 
 * The switches sit in the sources at full gate drive. An NMOS switch in the drain sees only
@@ -58,32 +58,34 @@ NM17 OUTN NT VSS VSS nmos_lvt l=21n nfin=69 asej={69*fin_area} adej={69*fin_area
 * OFFSET TRIM
 * Each magnitude bit switches a stack of three NBIAS devices into TRIM, which the sign bit
 * steers to CP (positive code, trip point up) or CN (trip point down). A stack carries
-* about a third of a single device's current.
-NT0A U0A NBIAS VSS VSS nmos_lvt l=21n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim} pdej={1*fin_perim} $ 1 fin: unit step
+* about 0.4 of a single device's current, its bottom device being twice as wide as the rest,
+* which sets a step that lets the centring walk cross a 22 mV window within the 127 codes
+* while the range stays inside +-35 mV at ss_hot.
+NT0A U0A NBIAS VSS VSS nmos_lvt l=21n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim} pdej={2*fin_perim} $ 2 fins under 1-fin devices: the unit step
 NT0B U0B NBIAS U0A VSS nmos_lvt l=21n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim} pdej={1*fin_perim}
 NT0C U0C NBIAS U0B VSS nmos_lvt l=21n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim} pdej={1*fin_perim}
 NT0S TRIM TRIMC0 U0C VSS nmos_lvt l=21n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim} pdej={1*fin_perim}
-NT1A U1A NBIAS VSS VSS nmos_lvt l=21n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim} pdej={2*fin_perim} $ 2 fins: weight 2
+NT1A U1A NBIAS VSS VSS nmos_lvt l=21n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim} pdej={4*fin_perim} $ weight 2
 NT1B U1B NBIAS U1A VSS nmos_lvt l=21n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim} pdej={2*fin_perim}
 NT1C U1C NBIAS U1B VSS nmos_lvt l=21n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim} pdej={2*fin_perim}
 NT1S TRIM TRIMC1 U1C VSS nmos_lvt l=21n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim} pdej={2*fin_perim}
-NT2A U2A NBIAS VSS VSS nmos_lvt l=21n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim} pdej={4*fin_perim} $ 4 fins: weight 4
+NT2A U2A NBIAS VSS VSS nmos_lvt l=21n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim} pdej={8*fin_perim} $ weight 4
 NT2B U2B NBIAS U2A VSS nmos_lvt l=21n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim} pdej={4*fin_perim}
 NT2C U2C NBIAS U2B VSS nmos_lvt l=21n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim} pdej={4*fin_perim}
 NT2S TRIM TRIMC2 U2C VSS nmos_lvt l=21n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim} pdej={4*fin_perim}
-NT3A U3A NBIAS VSS VSS nmos_lvt l=21n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim} pdej={8*fin_perim} $ 8 fins: weight 8
+NT3A U3A NBIAS VSS VSS nmos_lvt l=21n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim} pdej={16*fin_perim} $ weight 8
 NT3B U3B NBIAS U3A VSS nmos_lvt l=21n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim} pdej={8*fin_perim}
 NT3C U3C NBIAS U3B VSS nmos_lvt l=21n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim} pdej={8*fin_perim}
 NT3S TRIM TRIMC3 U3C VSS nmos_lvt l=21n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim} pdej={8*fin_perim}
-NT4A U4A NBIAS VSS VSS nmos_lvt l=21n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim} pdej={16*fin_perim} $ 16 fins: weight 16
+NT4A U4A NBIAS VSS VSS nmos_lvt l=21n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim} pdej={32*fin_perim} $ weight 16
 NT4B U4B NBIAS U4A VSS nmos_lvt l=21n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim} pdej={16*fin_perim}
 NT4C U4C NBIAS U4B VSS nmos_lvt l=21n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim} pdej={16*fin_perim}
 NT4S TRIM TRIMC4 U4C VSS nmos_lvt l=21n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim} pdej={16*fin_perim}
-NT5A U5A NBIAS VSS VSS nmos_lvt l=21n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim} pdej={32*fin_perim} $ 32 fins: weight 32
+NT5A U5A NBIAS VSS VSS nmos_lvt l=21n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim} pdej={64*fin_perim} $ weight 32
 NT5B U5B NBIAS U5A VSS nmos_lvt l=21n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim} pdej={32*fin_perim}
 NT5C U5C NBIAS U5B VSS nmos_lvt l=21n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim} pdej={32*fin_perim}
 NT5S TRIM TRIMC5 U5C VSS nmos_lvt l=21n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim} pdej={32*fin_perim}
-NT6A U6A NBIAS VSS VSS nmos_lvt l=21n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim} pdej={64*fin_perim} $ 64 fins: weight 64
+NT6A U6A NBIAS VSS VSS nmos_lvt l=21n nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perim} pdej={128*fin_perim} $ weight 64
 NT6B U6B NBIAS U6A VSS nmos_lvt l=21n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim} pdej={64*fin_perim}
 NT6C U6C NBIAS U6B VSS nmos_lvt l=21n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim} pdej={64*fin_perim}
 NT6S TRIM TRIMC6 U6C VSS nmos_lvt l=21n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim} pdej={64*fin_perim}

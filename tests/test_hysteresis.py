@@ -61,7 +61,7 @@ def test_reduced_cells_of_the_kit_netlist():
     assert sorted(cells) == ["nikso_comp_trim0", "nikso_comp_trimp64", "nikso_sampler_held_x2",
                              "nikso_sampler_held_x4", "nikso_sampler_trim0"]
     code64 = [line for line in cells["nikso_comp_trimp64"].splitlines() if line.startswith("NT")]
-    assert code64[:4] == [junction.refit("NT0A U0A NBIAS VSS VSS nmos_lvt l=21n nfin=63"),
+    assert code64[:4] == [junction.refit("NT0A U0A NBIAS VSS VSS nmos_lvt l=21n nfin=126"),
                           junction.refit("NT0B U0B NBIAS U0A VSS nmos_lvt l=21n nfin=63"),
                           junction.refit("NT0C U0C NBIAS U0B VSS nmos_lvt l=21n nfin=63"),
                           junction.refit("NT0S TRIM TRIMC0 U0C VSS nmos_lvt l=21n nfin=63")]
@@ -74,7 +74,7 @@ def test_reduced_cells_of_the_kit_netlist():
     assert junction.refit("NINP XA INP TAIL VDD pmos_lvt l=21n nfin=48") in cells["nikso_sampler_held_x4"]
     comparator = cells["nikso_comp_trim0"]
     stacks = [line for line in comparator.splitlines() if line.startswith("NT")]
-    assert stacks[:4] == [junction.refit("NT0A U0A NBIAS VSS VSS nmos_lvt l=21n nfin=127"),
+    assert stacks[:4] == [junction.refit("NT0A U0A NBIAS VSS VSS nmos_lvt l=21n nfin=254"),
                           junction.refit("NT0B U0B NBIAS U0A VSS nmos_lvt l=21n nfin=127"),
                           junction.refit("NT0C U0C NBIAS U0B VSS nmos_lvt l=21n nfin=127"),
                           junction.refit("NT0S TRIM TRIMC0 U0C VSS nmos_lvt l=21n nfin=127")]
