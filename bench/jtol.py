@@ -36,7 +36,7 @@ def tolerance(results):
 
 def point(folder, frequency, amplitude, bits):
     """Training from power-up at 300 ppm, then bits with the jitter, as the model bench runs."""
-    figures = model_run.run(folder, model.options(folder, seed=SEED, bits=bits, ppm=model.JTOL_PPM,
+    figures = model_run.run(folder, model.training_options(folder, seed=SEED, bits=bits, ppm=model.JTOL_PPM,
                                                   sj_uipp=amplitude, sj_hz=frequency,
                                                   rj_ui=model.JTOL_RJ_UI))
     for name in ("bit_errors", "bits_checked", "state"):

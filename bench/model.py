@@ -76,9 +76,13 @@ def calibration_plusargs(folder):
 
 def options(folder, half_files=False, **extra):
     merged = {name: str(path) for name, path in model_run.case_files(folder, half=half_files).items()}
-    merged.update(calibration_plusargs(folder))
     merged.update(extra)
     return merged
+
+
+def training_options(folder, half_files=False, **extra):
+    """The options of a run that trains from power-up, with the host's calibration settings."""
+    return options(folder, half_files, **{**calibration_plusargs(folder), **extra})
 
 
 def code_plusargs(codes):
@@ -94,7 +98,7 @@ def train(folder):
     The far end launches its bits on the lane's UI grid, so the trained interpolator code
     places the transistor samplers as it places the model's.
     """
-    figures = model_run.run(folder, options(folder, seed=SEED, bits=TRAIN_BITS,
+    figures = model_run.run(folder, training_options(folder, seed=SEED, bits=TRAIN_BITS,
                                             trace="training_trace.txt"))
     codes = {name: int(checked(figures, name)) for name in transistor_lane.CODE_NAMES}
     return codes, figures
@@ -106,7 +110,7 @@ def write_codes(path, codes):
 
 def jitter_tolerance(folder):
     """Training from power-up, then 10^7 bits at 300 ppm with sinusoidal and random jitter."""
-    figures = model_run.run(folder, options(folder, seed=SEED + 1, bits=JTOL_BITS, ppm=JTOL_PPM,
+    figures = model_run.run(folder, training_options(folder, seed=SEED + 1, bits=JTOL_BITS, ppm=JTOL_PPM,
                                             sj_uipp=JTOL_SJ_UIPP, sj_hz=JTOL_SJ_HZ,
                                             rj_ui=JTOL_RJ_UI))
     return {"jtol_bit_errors": int(checked(figures, "bit_errors")),
@@ -122,7 +126,7 @@ def relock(folder):
     alignment of the words before the idle, and the codes and the interpolator's turn over
     the hold come from the same word trace.
     """
-    figures = model_run.run(folder, options(folder, seed=SEED + 2, ppm=RELOCK_PPM, rj_ui=JTOL_RJ_UI,
+    figures = model_run.run(folder, training_options(folder, seed=SEED + 2, ppm=RELOCK_PPM, rj_ui=JTOL_RJ_UI,
                                             idle_after_words=RELOCK_TRACK_WORDS, idle_ns=IDLE_NS,
                                             words_after_idle=RELOCK_WORDS_AFTER,
                                             word_trace="relock_words.txt"))
@@ -160,7 +164,7 @@ def relock(folder):
 def half_speed(folder):
     """Lock at full speed, then the half-speed bit through the host bus, retraining on 4 GHz
     clocks at 8 Gb/s, and 10^6 bits at 300 ppm."""
-    figures = model_run.run(folder, options(folder, half_files=True, half=True, seed=SEED + 3, ppm=HALF_PPM,
+    figures = model_run.run(folder, training_options(folder, half_files=True, half=True, seed=SEED + 3, ppm=HALF_PPM,
                                             rj_ui=JTOL_RJ_UI, bits=HALF_BITS))
     result = {"halfspeed_state": checked(figures, "state"),
               "halfspeed_mode": checked(figures, "half"),

@@ -69,9 +69,9 @@ resistor and the gain stage's input form a pole near the data rate (the eye at s
 Code  HYST1 HYST0  Note                tt          ss_hot      ss_cold     ff_cold
 ====  ===========  ==================  ==========  ==========  ==========  ==========
 0     0 0          linear, calibration 0           0           0           0
-1     0 1                              5.3 mV      0.9 mV      5.8 mV      6.0 mV
-2     1 0          the default         21.6 mV     17.5 mV     21.0 mV     18.5 mV
-3     1 1                              22.0 mV     18.0 mV     21.3 mV     18.7 mV
+1     0 1                              4.6 mV      0.7 mV      5.2 mV      5.3 mV
+2     1 0          the default         18.0 mV     14.0 mV     17.7 mV     15.3 mV
+3     1 1                              18.3 mV     14.4 mV     18.0 mV     15.5 mV
 ====  ===========  ==================  ==========  ==========  ==========  ==========
 
 The table gives the differential window at the pad from ``bench/hysteresis.py`` at each
@@ -82,14 +82,16 @@ deck with its sources moved:
 ==========  ==========  ==========  ==========  ==========
 Line        tt          ss_hot      ss_cold     ff_cold
 ==========  ==========  ==========  ==========  ==========
-0.40 V      19.6 mV     16.3 mV     18.6 mV     16.6 mV
-0.45 V      21.6 mV     17.5 mV     21.0 mV     18.5 mV
-0.50 V      22.3 mV     15.8 mV     21.7 mV     19.6 mV
+0.40 V      15.9 mV     12.7 mV     15.2 mV     13.3 mV
+0.45 V      18.0 mV     14.0 mV     17.7 mV     15.3 mV
+0.50 V      18.8 mV     12.9 mV     18.5 mV     16.5 mV
 ==========  ==========  ==========  ==========  ==========
 
 The window grows with the diodes' share of the load current and with the cross-coupled pair's
 fins, and both slow the comparator's regeneration, so the default window is set as narrow as
-the idle margin at ss_hot allows. More bleed current narrows the window. Smaller or denser
+the idle margin at ss_hot allows. With a 21.6 mV window at tt the transistors flipped 9 ps
+late on a weak single bit and held it for 9 ps, which the model's comparator could not
+follow. More bleed current narrows the window. Smaller or denser
 diodes widen it but pull the drains down, which costs the input pair its headroom at 0.50 V.
 
 The offset trim is sign and magnitude. TRIMC6..TRIMC0 give the magnitude m and TRIMC7 the
@@ -100,22 +102,26 @@ moves both trip points, referred to the differential pad voltage, by about c tim
 up for a positive code. A front end whose trip point sits at +V (a positive offset) is
 therefore cancelled by the negative code nearest −V divided by the step. Code −0 equals
 code 0. The trim works alike at code 2, where it centres the window, but its one-sided
-current widens the window by about 0.12 mV a code at tt.
+current widens the window by about 0.8 of the step a code at tt, so at code 2 one trip point
+moves by only 0.6 of the step. The centring walk must carry that trip across the window
+within the 127 codes, which sets the step (each unit stack has a bottom device twice as wide
+as the other three, 1.2 times the current of equal devices), while the ±127 trips must stay
+inside the ±35 mV and ±40 mV sweeps of the hysteresis and offset benches at ss_hot.
 
 =========  =========  ===========  =================================
 Corner     Step (mV)  Range (mV)   Worst untrimmed offset, 20 seeds
 =========  =========  ===========  =================================
-tt         0.19       ±24.3        2.7 mV (sigma 1.36 mV)
-ss_hot     0.26       ±33.5        2.7 mV (sigma 1.32 mV)
-ss_cold    0.17       ±21.4        2.7 mV (sigma 1.34 mV)
-ff_cold    0.15       ±18.8        2.9 mV (sigma 1.41 mV)
+tt         0.18       ±22.7        7.8 mV
+ss_hot     0.23       ±28.7        8.1 mV
+ss_cold    0.16       ±20.9        not run
+ff_cold    0.14       ±17.6        not run
 =========  =========  ===========  =================================
 
-The figures come from ``bench/hysteresis.py --seeds 20`` at each corner, with the windows
-swept at 2.8 mV/ns. The offset is the pad voltage at which the sampler inputs cross zero at
-code 0, with mismatch on the comparator, gain stage and bias cell. Over the 20 seeds the
-code-2 window centre spreads by 1.22 to 1.35 mV sigma, so the range covers more than six
-sigma of both the code-0 offset and the window centre at every corner.
+The step and range come from ``bench/hysteresis.py`` at each corner and the offsets from
+``bench/offset.py`` (the pad voltage at which the sampler inputs cross zero at code 0, with
+mismatch on the comparator, gain stage, bias cell and samplers). The range covers the worst
+offset with more than 14 mV to spare at tt and ss_hot. The offset bench was not run at
+ss_cold and ff_cold on this sizing.
 
 Gain stage
 ----------
@@ -130,21 +136,23 @@ provides, and the loads keep the conducting side of the pair saturated at ss_hot
 Every device of the signal path stays in saturation over the line's 0.40 to 0.50 V with the
 front end balanced at code 0 and latched at code 2, except the input pair at ss_hot with the
 line at 0.50 V. The table gives the smallest Vds − Vdsat of each, with Vdsat read from the
-device's own operating point.
+device's own operating point (``vdssat`` of the BSIM-CMG instance) in DC operating points
+of termination, front end, bias and four samplers in reset, at line common modes of 0.40,
+0.45 and 0.50 V, balanced at code 0 and latched both ways at code 2.
 
 =========================  ========  ========  ========  ========
 Device                     tt        ss_hot    ss_cold   ff_cold
 =========================  ========  ========  ========  ========
-comparator tail NM0        32 mV     26 mV     17 mV     41 mV
-comparator pair NM1, NM2   36 mV     −23 mV    19 mV     90 mV
-level-shift sinks          107 mV    50 mV     70 mV     159 mV
-gain-stage tail NP0        33 mV     27 mV     28 mV     59 mV
-gain-stage pair            172 mV    37 mV     154 mV    284 mV
+comparator tail NM0        33 mV     26 mV     17 mV     41 mV
+comparator pair NM1, NM2   36 mV     −13 mV    16 mV     87 mV
+level-shift sinks          110 mV    61 mV     76 mV     163 mV
+gain-stage tail NP0        54 mV     19 mV     46 mV     75 mV
+gain-stage pair            171 mV    48 mV     161 mV    287 mV
 =========================  ========  ========  ========  ========
 
 The comparator pair's shortfall is at code 0 (calibration) with the line at 0.50 V, where
-its drains sit at about 0.30 V. Wider diodes would lift them but narrow the window at
-ss_hot below what the idle margin needs.
+its drains sit about 0.1 V above its sources. Wider diodes would lift them but narrow the
+window at ss_hot below what the idle margin needs.
 
 Bias lines
 ----------

@@ -22,13 +22,13 @@ def test_no_passing_amplitude_gives_none():
 def test_a_run_that_checked_too_few_bits_counts_the_shortfall(monkeypatch):
     monkeypatch.setattr(jtol.model_run, "run", lambda folder, plusargs: {
         "bit_errors": 0, "bits_checked": 150, "state": 5})
-    monkeypatch.setattr(jtol.model, "options", lambda folder, **extra: extra)
+    monkeypatch.setattr(jtol.model, "training_options", lambda folder, **extra: extra)
     assert jtol.point("f", 4e6, 0.2, 200) == 50
 
 
 def test_a_run_without_figures_fails(monkeypatch):
     import pytest
     monkeypatch.setattr(jtol.model_run, "run", lambda folder, plusargs: {"bit_errors": 0})
-    monkeypatch.setattr(jtol.model, "options", lambda folder, **extra: extra)
+    monkeypatch.setattr(jtol.model, "training_options", lambda folder, **extra: extra)
     with pytest.raises(jtol.JtolError):
         jtol.point("f", 4e6, 0.2, 200)
