@@ -12,7 +12,8 @@ CELLS = "nikso_term,nikso_comp,nikso_gain,nikso_sampler,nikso_bias"
 CODES = range(4)
 COMMON_MODES = ["cm040", "cm045", "cm050"]
 STATES = ["balanced", "latched"]
-DEVICES = ["comp_tail", "comp_pair_p", "comp_pair_n", "gain_tail", "gain_pair_p", "gain_pair_n"]
+DEVICES = ["comp_tail", "comp_pair_p", "comp_pair_n", "comp_sink_p", "comp_sink_n", "gain_tail", "gain_pair_p",
+           "gain_pair_n"]
 SATURATION_MARGIN_MV = 20.0   # Vds over the device's own Vdsat
 CURRENT_SPREAD = 0.20
 

@@ -44,10 +44,10 @@ XSEO sampp sampn clk qeo qbeo 0 0 0 0 0 0 vdds 0 nikso_sampler
 * order that gives a positive voltage. The comparator's ground is VSSC, because v(0) in a
 * control loop does not read ground. vdssat is the device's own saturation voltage from
 * BSIM-CMG, positive for both polarities.
-set labels = ( comp_tail comp_pair_p comp_pair_n gain_tail gain_pair_p gain_pair_n )
-set names = ( n.xcomp.nm0 n.xcomp.nm1 n.xcomp.nm2 n.xgain.np0 n.xgain.np1 n.xgain.np2 )
-set positives = ( xcomp.tail compn compp vddg xgain.tail xgain.tail )
-set negatives = ( vssc xcomp.tail xcomp.tail xgain.tail sampn sampp )
+set labels = ( comp_tail comp_pair_p comp_pair_n comp_sink_p comp_sink_n gain_tail gain_pair_p gain_pair_n )
+set names = ( n.xcomp.nm0 n.xcomp.nm1 n.xcomp.nm2 n.xcomp.nm16 n.xcomp.nm17 n.xgain.np0 n.xgain.np1 n.xgain.np2 )
+set positives = ( xcomp.tail xcomp.cn xcomp.cp compp compn vddg xgain.tail xgain.tail )
+set negatives = ( vssc xcomp.tail xcomp.tail vssc vssc xgain.tail sampn sampp )
 
 foreach cm 40 45 50
   let level = $cm / 100
@@ -63,7 +63,7 @@ foreach cm 40 45 50
     alter VH0 dc = $&level0
     alter VH1 dc = $&level1
     op
-    foreach index 1 2 3 4 5 6
+    foreach index 1 2 3 4 5 6 7 8
       set label = $labels[$index]
       set name = $names[$index]
       set positive = $positives[$index]
@@ -85,7 +85,7 @@ foreach cm 40 45 50
     * latched point after the line returns to common mode
     tran 5p 3n
     let last = length(time) - 1
-    foreach index 1 2 3 4 5 6
+    foreach index 1 2 3 4 5 6 7 8
       set label = $labels[$index]
       set name = $names[$index]
       set positive = $positives[$index]
