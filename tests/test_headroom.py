@@ -18,6 +18,8 @@ SATURATION_MARGIN_MV = 20.0   # Vds over the device's own Vdsat
 CURRENT_SPREAD = 0.20
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+PENDING = ROOT / "signoff" / "pending"
+MISS_KEY = "headroom:"
 
 
 def points():
@@ -75,13 +77,17 @@ def worst_margins(figures):
     return worst
 
 
-def short_margins(figures):
-    """One line for each device and common mode short of the margin, at its worst point."""
-    lines = []
+def short_points(figures):
+    """Device and common mode -> one line, for each short of the margin at its worst point."""
+    lines = {}
     for (device, cm), (vds, vdsat, margin, where) in worst_margins(figures).items():
         if margin < SATURATION_MARGIN_MV:
-            lines.append(f"{device} {cm} {margin:.1f} mV ({where}: Vds {vds:.1f}, Vdsat {vdsat:.1f})")
+            lines[(device, cm)] = f"{device} {cm} {margin:.1f} mV ({where}: Vds {vds:.1f}, Vdsat {vdsat:.1f})"
     return lines
+
+
+def short_margins(figures):
+    return list(short_points(figures).values())
 
 
 def violations(figures, reference):
@@ -105,6 +111,37 @@ def violations(figures, reference):
         if not abs(change) <= CURRENT_SPREAD:
             problems.append(f"{name} = {figures[name]:.1f} uA, {100 * change:+.0f}% from tt")
     return problems
+
+
+def listed_misses(text):
+    """(corner, device, common mode) of every headroom:CORNER:DEVICE:CM row of the pending list."""
+    misses = set()
+    for line in text.splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() else ""
+        if not key.startswith(MISS_KEY):
+            continue
+        parts = key.split(":")
+        if len(parts) != 4 or parts[1] not in CORNERS or parts[2] not in DEVICES or parts[3] not in COMMON_MODES:
+            raise ValueError(f"pending row {key} is not headroom:CORNER:DEVICE:CM")
+        if len(line.split(maxsplit=1)) < 2:
+            raise ValueError(f"pending row {key} gives no reason")
+        misses.add(tuple(parts[1:]))
+    return misses
+
+
+def judged(figures, reference, corner, misses):
+    """Problems that fail the corner, and the listed short margins that stand open.
+
+    A listed device and common mode that now has its margin fails too, so that the list
+    follows the design.
+    """
+    problems = [problem for problem in violations(figures, reference) if "of margin" not in problem]
+    short = short_points(figures)
+    listed = {(device, cm) for miss_corner, device, cm in misses if miss_corner == corner}
+    problems += [line for key, line in short.items() if key not in listed]
+    problems += [f"{device} {cm} is listed as short in signoff/pending but has its margin"
+                 for device, cm in sorted(listed - set(short))]
+    return problems, [line for key, line in short.items() if key in listed]
 
 
 def run_corner(corner, folder):
@@ -218,6 +255,39 @@ def test_rules_catch_missing_and_garbled_output():
     assert any("not a number" in problem for problem in violations(figures, good_figures()))
 
 
+def test_listed_misses_read_the_pending_rows_and_refuse_a_garbled_key():
+    text = ("nikso:spec:idle_margin   ss_hot: 4.6 mV\n"
+            "headroom:ss_hot:gain_tail:cm040   1.2 mV short\n"
+            "headroom:ss_cold:comp_pair_p:cm050   3 mV short\n")
+    assert listed_misses(text) == {("ss_hot", "gain_tail", "cm040"), ("ss_cold", "comp_pair_p", "cm050")}
+    for bad in ("headroom:ss_warm:gain_tail:cm040 x", "headroom:ss_hot:gain_tails:cm040 x",
+                "headroom:ss_hot:gain_tail x", "headroom:ss_hot:gain_tail:cm040"):
+        with pytest.raises(ValueError):
+            listed_misses(bad)
+
+
+def test_a_listed_miss_stands_open_and_an_unlisted_one_fails():
+    figures = good_figures()
+    figures["gain_tail_vds_mv_balanced_code3_cm040"] = 130.0
+    figures["gain_tail_vdsat_mv_balanced_code3_cm040"] = 125.0
+    problems, open_items = judged(figures, good_figures(), "ss_hot", {("ss_hot", "gain_tail", "cm040")})
+    assert problems == [] and len(open_items) == 1 and "gain_tail cm040 5.0 mV" in open_items[0]
+    problems, open_items = judged(figures, good_figures(), "ss_cold", {("ss_hot", "gain_tail", "cm040")})
+    assert open_items == [] and len(problems) == 1 and "gain_tail cm040" in problems[0]
+
+
+def test_a_listed_device_that_has_its_margin_fails():
+    problems, _ = judged(good_figures(), good_figures(), "tt", {("tt", "comp_tail", "cm050")})
+    assert problems == ["comp_tail cm050 is listed as short in signoff/pending but has its margin"]
+
+
+def test_a_listed_miss_does_not_hide_a_missing_figure():
+    figures = good_figures()
+    del figures["gain_current_ua_code0_cm040"]
+    problems, _ = judged(figures, good_figures(), "tt", set())
+    assert problems == ["gain_current_ua_code0_cm040 missing"]
+
+
 # DECK AT EVERY CORNER
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -226,6 +296,7 @@ def test_headroom(runs, corner):
     assert figures is not None, f"headroom deck failed at {corner}:\n{log[-2000:]}"
     reference, _ = runs["tt"]
     assert reference is not None, "headroom deck failed at tt, so there is no reference current"
-    problems = violations(figures, reference)
-    others = [problem for problem in problems if "of margin" not in problem]
-    assert not problems, f"{corner}: " + "; ".join(short_margins(figures) + others)
+    problems, open_items = judged(figures, reference, corner, listed_misses(PENDING.read_text()))
+    for line in open_items:
+        print(f"listed miss at {corner}: {line}")
+    assert not problems, f"{corner}: " + "; ".join(problems)
