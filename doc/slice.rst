@@ -108,19 +108,23 @@ and add little.
 =============  ======  ===================  ===========  ============
 Block          Fins    Capacitors (fF)      Area (µm²)   Size (µm)
 =============  ======  ===================  ===========  ============
-nikso_comp     2193                         12.8         4.5 × 3.0
-nikso_gain     730                          4.3          2.2 × 2.0
+nikso_comp     3710    200 level shift      21.5         6.0 × 3.6
+nikso_gain     410                          2.4          1.5 × 1.6
 nikso_sampler  218                          1.3          1.2 × 1.1
 nikso_pi       1260    80 load, 50 decoup.  52           7.3 × 7.3
 nikso_picode   448                          2.6          2.0 × 1.4
 nikso_clkbuf   180     60 coupling          31           5.6 × 5.6
 nikso_div4     121                          0.7          1.0 × 0.8
 nikso_deser    92                           0.5          1.0 × 0.6
-nikso_bias     42      200 decoupling       20           4.5 × 4.5
+nikso_bias     117     200 decoupling       20           4.5 × 4.5
 =============  ======  ===================  ===========  ============
 
-The comparator and gain stage are sized as they stand and will move with their redesign.
-The termination's 2 pF tap capacitor (about 200 µm²) sits by the pads, outside this plan.
+The comparator's two 100 fF level-shift capacitors (about 100 µm² as finger capacitors)
+and the termination's 2 pF tap capacitor (about 200 µm²) sit by the pads, left of the
+comparator and outside this plan, so the level shift's wires stay inside the comparator's
+corner. The lengths below were taken with the comparator at 4.5 × 3.0 µm and the gain stage
+at 2.2 × 2.0 µm, before their redesign for the junction load. Their new sizes move the block
+centres by under 0.5 µm, under 0.1 fF on any net, so the lengths stand.
 The slice is about 17 µm by 17 µm, in three rows:
 
 .. code-block:: text
