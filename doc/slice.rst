@@ -124,7 +124,7 @@ and the termination's 2 pF tap capacitor (about 200 µm²) sit by the pads, left
 comparator and outside this plan, so the level shift's wires stay inside the comparator's
 corner. The lengths below were taken with the comparator at 4.5 × 3.0 µm and the gain stage
 at 2.2 × 2.0 µm, before their redesign for the junction load. Their new sizes move the block
-centres by under 0.5 µm, under 0.1 fF on any net, so the lengths stand.
+centres by under 1 µm, under 0.2 fF on any net, so the lengths stand.
 The slice is about 17 µm by 17 µm, in three rows:
 
 .. code-block:: text
