@@ -1041,6 +1041,59 @@ to 30 times, and coarse-then-fine code-0 and window sweeps, whose cost is their 
 points, not their points. The first seed at ff_cold still stops on the 4 ps transient step at
 node iref, so that corner runs on 3 ps.
 
+Front end with the junction load
+--------------------------------
+
+With junction area and perimeter on every device (commit 2bfec61) and nothing else changed,
+the front-end bench (``bench/frontend_eye.py``) closed the eye at the data-sampler inputs at
+ss_hot (0 mV, 0 UI) and left 210 mV and 0.36 UI at tt, while the pad eye stayed at 121 to
+128 mV. The lane at tt ran error-free but missed eye width, edge bias (0.103 UI) and both
+model agreements (30 %), and the model bench at ss_hot counted 578 jitter-tolerance errors.
+The 400-fin comparator pair carried 7.35 fF of drain junction a side, and the gain stage's
+tail sat in triode (Vsd 128 mV against a saturation voltage of 179 mV at tt).
+
+At ss_hot (0.665 V) the three stacked saturation voltages leave no room when the gain
+stage's gates sit on the comparator's drains: the comparator tail at a 0.40 V line, the pair
+at 0.50 V and the gain tail need about 0.34 V between them against 0.355 V, even with every
+tail at low current density. The comparator now drives the gain stage through a level shift,
+1 kΩ bypassed by 100 fF on each side with a 69-fin sink, about 140 mV, so its drains stay high
+for the pair and the gain stage's gates sit low for its tail. The attempts on the way, with
+the eye at the sampler inputs from the front-end bench and the code-2 window at 0.45 V read
+from a 0.7 mV/ns ramp:
+
+==========  ===============================================  ================  ================  ======================
+Attempt     Change                                           ss_hot eye        ss_cold eye       Window tt / ss_hot
+==========  ===============================================  ================  ================  ======================
+A           gain pair 340 to 170 fins                        236 mV, 0.41 UI
+C           comparator pair 400 to 200 fins                  closed                              the gain pair's Miller
+                                                                                                 load dominates
+A2          gain pair 100 fins                               303 mV, 0.50 UI                     gain tail deep in triode
+B4          level shift, low-density tails, gain pair 120    430 mV, 0.63 UI
+B8          sinks on the tail diode                                                              0.2 to 0.8 mV at slow
+                                                                                                 corners
+W6          diodes 52, cross-coupled pair 260                269 mV, 0.42 UI   3 mV, 0.05 UI     20.0 / 17.3
+V6          diodes 28, cross pair 130, 100 fF bypass         409 mV, 0.56 UI   472 mV, 0.61 UI   16.4 / 11.9
+Y1          every comparator current 1.5 times              475 mV, 0.59 UI   504 mV, 0.66 UI   21.6 / 16.2
+D3          diodes 50, cross pair 220, bleeds 86, 1 kΩ       424 mV, 0.59 UI   461 mV, 0.64 UI   21.6 / 16.3
+==========  ===============================================  ================  ================  ======================
+
+D3 then missed idle_margin at ss_hot with 1.6 mV: its tail and sinks hung on a diode fed
+through a 6-fin PMOS while the bleeds sat on NBIAS, so a seed moved the diodes' share of the
+load current by 30 % and the code-2 window spread from 3.4 to 22 mV over the 20 seeds. Feeding
+that diode six times harder gave 4.39 mV, and the tail and sinks on NBIAS gave 7.81 mV but put
+the tail into triode at 0.40 V. With the bleed reference, the tail and the sinks all on one
+low-density diode (commit 8fbd103) the feed's error scales all three alike: 7.17 mV, windows
+15.0 to 20.8 mV over the seeds.
+
+The lane at tt and ss_cold then stopped in the model's fit: on a weak single bit the
+transistor comparator, with its 21.6 mV window, flipped late and briefly (a 9 ps pulse at
+the sampler inputs at tt) where the model's pole with hysteresis flipped 11 ps earlier and
+held. A twice-wider trim unit, tried for the centring walk across the wider window, put the
+±127 trips outside the benches' sweeps and was taken back. The final sizing (commit 179fe2a)
+has more bleed, for windows of about 18 mV at tt and 14 mV at ss_hot, and trim stacks with a
+bottom device of twice the fins for 1.2 times the step. The figures of this design at every
+corner are those of the README's CI run.
+
 Floorplan wire loads
 --------------------
 
