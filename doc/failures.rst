@@ -1061,9 +1061,9 @@ for the pair and the gain stage's gates sit low for its tail. The attempts on th
 the eye at the sampler inputs from the front-end bench and the code-2 window at 0.45 V read
 from a 0.7 mV/ns ramp:
 
-==========  ===============================================  ================  ================  ======================
+==========  ===============================================  ================  ================  ==========================
 Attempt     Change                                           ss_hot eye        ss_cold eye       Window tt / ss_hot
-==========  ===============================================  ================  ================  ======================
+==========  ===============================================  ================  ================  ==========================
 A           gain pair 340 to 170 fins                        236 mV, 0.41 UI
 C           comparator pair 400 to 200 fins                  closed                              the gain pair's Miller
                                                                                                  load dominates
@@ -1075,7 +1075,7 @@ W6          diodes 52, cross-coupled pair 260                269 mV, 0.42 UI   3
 V6          diodes 28, cross pair 130, 100 fF bypass         409 mV, 0.56 UI   472 mV, 0.61 UI   16.4 / 11.9
 Y1          every comparator current 1.5 times              475 mV, 0.59 UI   504 mV, 0.66 UI   21.6 / 16.2
 D3          diodes 50, cross pair 220, bleeds 86, 1 kΩ       424 mV, 0.59 UI   461 mV, 0.64 UI   21.6 / 16.3
-==========  ===============================================  ================  ================  ======================
+==========  ===============================================  ================  ================  ==========================
 
 D3 then missed idle_margin at ss_hot with 1.6 mV: its tail and sinks hung on a diode fed
 through a 6-fin PMOS while the bleeds sat on NBIAS, so a seed moved the diodes' share of the
