@@ -1073,7 +1073,7 @@ B8          sinks on the tail diode                                             
                                                                                                  corners
 W6          diodes 52, cross-coupled pair 260                269 mV, 0.42 UI   3 mV, 0.05 UI     20.0 / 17.3
 V6          diodes 28, cross pair 130, 100 fF bypass         409 mV, 0.56 UI   472 mV, 0.61 UI   16.4 / 11.9
-Y1          every comparator current 1.5 times              475 mV, 0.59 UI   504 mV, 0.66 UI   21.6 / 16.2
+Y1          every comparator current 1.5 times               475 mV, 0.59 UI   504 mV, 0.66 UI   21.6 / 16.2
 D3          diodes 50, cross pair 220, bleeds 86, 1 kΩ       424 mV, 0.59 UI   461 mV, 0.64 UI   21.6 / 16.3
 ==========  ===============================================  ================  ================  ==========================
 
