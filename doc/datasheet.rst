@@ -85,14 +85,18 @@ Operating conditions
 The corners are those of the specification's rows (``signoff/nikso.limits.toml``).
 Resistors and capacitors move with ``rscale`` and ``cscale``.
 
-=========  =======  ==========  ============  ================  =====================
+=========  =======  ==========  ============  ================  ==========================
 Corner     Process  VDD (V)     Temperature   R and C scale     Wire loads
-=========  =======  ==========  ============  ================  =====================
-tt         tt       0.700       25 °C         1.00              0.15 fF a net, and 2x
-ss_hot     ss       0.665       125 °C        1.15              0.15 fF a net, and 2x
-ss_cold    ss       0.665       −40 °C        1.15              0.15 fF a net, and 2x
-ff_cold    ff       0.735       −40 °C        0.85              0.15 fF a net, and 2x
-=========  =======  ==========  ============  ================  =====================
+=========  =======  ==========  ============  ================  ==========================
+tt         tt       0.700       25 °C         1.00              floorplan, and 2x
+ss_hot     ss       0.665       125 °C        1.15              floorplan, and 2x
+ss_cold    ss       0.665       −40 °C        1.15              floorplan, and 2x
+ff_cold    ff       0.735       −40 °C        0.85              floorplan, and 2x
+=========  =======  ==========  ============  ================  ==========================
+
+Every local net carries 0.15 fF of wire and every net between blocks 0.2 to 3.8 fF from its
+length in the slice's floorplan (``doc/slice.rst``). Every transistor carries the junction
+area and perimeter of its fins, about 0.018 fF of drain sidewall a fin.
 
 =====================================  =========================================
 Condition                              Value
@@ -102,7 +106,15 @@ Frequency offset of the line           ±300 ppm held by the rows, ±1000 ppm lo
 Channel                                package trace, 7.0 dB at 8 GHz
 Bench clocks                           8 GHz quadrature, 25 ps edges
 Line idle                              common mode, any length
+Line common mode                       0.40 to 0.50 V
 =====================================  =========================================
+
+The line's common mode is measured at 0.40, 0.45 and 0.50 V. At each corner the hysteresis
+bench reads the code-0 and code-2 windows at all three (rows ``hysteresis``,
+``hysteresis_cm040`` and ``hysteresis_cm050`` and their code-0 rows), and the headroom test
+judges every device of the signal path that must stay saturated at all three. The idle run,
+the offset bench and the lane run at 0.45 V. ``make cm-scan CORNER=...`` reads the windows
+from 0.35 to 0.55 V outside CI.
 
 Rows of the specification
 -------------------------
