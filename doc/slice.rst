@@ -19,18 +19,18 @@ fins, from one estimate in ``spice/nikso_diffusion.sp`` that every deck includes
 estimate follows the ASAP7 PDK Design Rule Manual, Tables 3.3.1 (FIN) and 3.4.1 (GATE), and
 the card's fin width.
 
-=============================================  ==========  ==============================
-Quantity                                       Value       Source
-=============================================  ==========  ==============================
-Gate pitch                                     54 nm       GATE.S.1
-Gate length                                    20 nm       GATE.W.1
-Diffusion between two gates                    34 nm       pitch less gate, GATE.S.2
-Fin width at its foot                          6.5 nm      ``tfin`` of the card
-Fin pitch                                      27 nm       FIN.S.1
+=============================================  ====================  ==============================
+Quantity                                       Value                 Source
+=============================================  ====================  ==============================
+Gate pitch                                     54 nm                 GATE.S.1
+Gate length                                    20 nm                 GATE.W.1
+Diffusion between two gates                    34 nm                 pitch less gate, GATE.S.2
+Fin width at its foot                          6.5 nm                ``tfin`` of the card
+Fin pitch                                      27 nm                 FIN.S.1
 One fin's diffusion: area, outline             221 nm², 81 nm
 Share a terminal takes of a shared diffusion   one half
 ``fin_area``, ``fin_perim``                    110.5 nm², 40.5 nm
-=============================================  ==========  ==============================
+=============================================  ====================  ==============================
 
 The junction lies where the fin's source or drain meets the well, at the foot of the fin,
 so its area is the fin width times the diffusion length and its sidewall the outline of that
