@@ -213,14 +213,14 @@ with the gain stage's gates near 0.24 V. The bypass carries the edges, and witho
 resistor and the gain stage's input form a pole near the data rate (the eye at ss_hot was
 0.52 UI with 20 fF, 0.56 UI with 100 fF, on an earlier sizing).
 
-====  ===========  ==================  ==========  ==========  ==========  ==========
-Code  HYST1 HYST0  Note                tt          ss_hot      ss_cold     ff_cold
-====  ===========  ==================  ==========  ==========  ==========  ==========
-0     0 0          linear, calibration 0           0           0           0
-1     0 1                              4.6 mV      0.7 mV      5.2 mV      5.3 mV
-2     1 0          the default         18.0 mV     14.0 mV     17.7 mV     15.3 mV
-3     1 1                              18.3 mV     14.4 mV     18.0 mV     15.5 mV
-====  ===========  ==================  ==========  ==========  ==========  ==========
+====  ===========  ====================  ==========  ==========  ==========  ==========
+Code  HYST1 HYST0  Note                  tt          ss_hot      ss_cold     ff_cold
+====  ===========  ====================  ==========  ==========  ==========  ==========
+0     0 0          linear, calibration   0           0           0           0
+1     0 1                                4.6 mV      0.7 mV      5.2 mV      5.3 mV
+2     1 0          the default           18.0 mV     14.0 mV     17.7 mV     15.3 mV
+3     1 1                                18.3 mV     14.4 mV     18.0 mV     15.5 mV
+====  ===========  ====================  ==========  ==========  ==========  ==========
 
 The table gives the differential window at the pad from ``bench/hysteresis.py`` at each
 corner, swept at 0.7 mV/ns with the line at 0.45 V. Such a ramp reads about 1 mV wider
