@@ -1094,6 +1094,44 @@ has more bleed, for windows of about 18 mV at tt and 14 mV at ss_hot, and trim s
 bottom device of twice the fins for 1.2 times the step. The figures of this design at every
 corner are those of the README's CI run.
 
+Front-end headroom at the ends of the common-mode range
+-------------------------------------------------------
+
+The headroom test judges every device of the signal path against its own saturation voltage
+with 20 mV of margin, at 0.40, 0.45 and 0.50 V of line common mode. The redesigned front end
+misses it in four places: the gain-stage tail at ss_hot (-6.6 mV at 0.40 V, code 3 at its
+balanced point) and at ss_cold (18.9 mV at 0.40 V), the comparator pair at ss_hot with the
+line at 0.50 V (-12.9 mV, code 0), and the comparator tail at ss_cold with the line at
+0.40 V (17.4 mV). They stand open as listed misses in ``signoff/pending``, and the test fails
+on any other short device or on a listed one that has its margin.
+
+The gain-stage tail alone clears with the level-shift resistors at 1.35 kΩ, which lower the
+gain pair's gates by about 40 mV at ss_hot and open the eye at the sampler inputs from 432 mV
+and 0.61 UI to 470 mV and 0.66 UI (front-end bench). The shift sinks pay for it one for one
+and keep about 22 mV. The comparator tail at ss_cold clears with a wider bias diode and
+mirrors scaled to keep their currents. The comparator pair at ss_hot needs its drains about
+35 mV higher, and every way of lifting them also weakens the cross-coupled pair, whose gates
+are those drains:
+
+======  ===================================================  ============================  ====================  =================
+Try     Change against the design                            Headroom                      ss_hot window (mV)    ss_hot eye
+======  ===================================================  ============================  ====================  =================
+E3      gain pair 90, 1.35 kΩ, comparator pair 500           clear at ss_hot and ss_cold   0.7 / 0.9 / 0.4
+E8      1.5 kΩ, comparator tail 480, cross pair 340          clear at every corner         8.7 / 10.8 / 11.7     185 mV, 0.42 UI
+E13     1.5 kΩ, gain pair 85, cross pair 310                                               8.4 / 9.8 / 9.5       415 mV, 0.64 UI
+E19     2.0 kΩ, sinks 50, gain pair 70, wider tail diode,    clear at ss_hot and ss_cold   10.1 / 12.1 / 12.4    404 mV, 0.61 UI
+        code-2 switch 640
+E21     E19 with the cross pair at 310                       as E19                        10.9 / 13.0 / 13.3    387 mV, 0.59 UI
+======  ===================================================  ============================  ====================  =================
+
+The windows are at 0.40, 0.45 and 0.50 V, against 12.0, 13.4 and 12.3 mV for the design, whose
+eye in the same bench is 432 mV and 0.61 UI. None kept both the ss_hot window and the eye
+within 10 %, so no sizing was taken. The comparator pair wants a drain level that does not
+also bias the cross-coupled pair, such as a separate common-mode load or a cross-coupled pair
+on a reference of its own. The headroom deck itself stopped at ss_cold on two of these
+sizings ("timestep too small" in the transient operating point of the held samplers), which
+a deck that reads the latched states from a different start would avoid.
+
 Floorplan wire loads
 --------------------
 
