@@ -258,7 +258,8 @@ Review of the built slice
 
 A second review read the landed netlists, benches, logic, flow, model and documents, ran
 small decks, a synthesis and model runs, and made a clean-clone CI run with an empty HOME.
-The findings on CI are below. The other findings of that review (28 to 42, 44 to 46) stand
+The findings on CI, on the junction capacitance and wire loads and on the line's common mode
+are below. The other findings of that review (29 to 33, 36, 37, 39 to 42, 44 and 46) stand
 open in ``signoff/pending`` and the failure notes until their parts are built.
 
 .. list-table::
@@ -301,3 +302,60 @@ open in ``signoff/pending`` and the failure notes until their parts are built.
        fault run on one corner, and the model bench under the interpolator fault stops its
        runs early, so its rerun costs little more than the block decks and the build.
      - CPU table in the README (the three fault runs of the CI run of commit 0119f46).
+   * - 28
+     - No device had junction capacitance: the kit's card leaves ASEJ, ADEJ, PSEJ and PDEJ
+       at zero, so a drain carried its overlap alone. With a per-fin junction on every
+       device and nothing else changed, the eye at the data-sampler inputs closed at ss_hot
+       and fell to 210 mV and 0.36 UI at tt. Nets between blocks carried the 0.15 fF of a
+       local net.
+     - high
+     - Junction area and perimeter on every transistor from one per-fin estimate of the
+       diffusion after the design-rule manual (``spice/nikso_diffusion.sp``, 0.018 fF of
+       drain sidewall a fin), which every composed deck includes and checks. A floorplan
+       sketch of the slice gives each net between blocks a load from its length
+       (``spice/nikso_wires.sp``). The front end was redesigned for the load: a level shift
+       between comparator and gain stage, an 80-fin gain pair, low-density tails. The code
+       register's write gates were widened for the code-bus wire.
+     - ``tests/test_junction.py`` (every device line of ``spice/``, the drain capacitance
+       of a fin), ``tests/test_wires.py`` (every net between blocks), and every bench at
+       every corner in the CI run of commit CIRUN (eye at the data-sampler inputs 409 to 440 mV and 0.61 to 0.70 UI, no bit error, at every corner).
+   * - 34
+     - The comparator's window depended on the line's common mode, and no bench moved it:
+       at ss_hot the code-2 window was 8.8 mV with the line at 0.50 V. The model asserted
+       0.35 to 0.55 V.
+     - high
+     - A common-mode range of 0.40 to 0.50 V. The hysteresis bench reads the code-0 and
+       code-2 windows at 0.40, 0.45 and 0.50 V from DC sweeps in both directions, within
+       0.1 mV of the static window, as rows of our own (``hysteresis_cm040``,
+       ``hysteresis_cm050`` and their code-0 rows). The model asserts 0.40 to 0.50 V.
+     - Hysteresis bench at every corner in the CI run of commit CIRUN (code-2 windows
+       12.0 to 18.7 mV at 0.40, 0.45 and 0.50 V); ``tests/test_model.py`` (the range's
+       assertion at both ends).
+   * - 35
+     - The hysteresis switch weakened the cross-coupled pair when hot, and idle_margin
+       missed at ss_hot with 4.6 mV.
+     - medium
+     - The code-2 switch at 320 fins. The bleed reference, the comparator tail and the
+       level-shift sinks hang on one low-density diode, so a seed's error in its feed moves
+       all three alike and the window's spread over the seeds stays narrow.
+     - Offset bench (``idle_margin``) at every corner in the CI run of commit CIRUN
+       (5.67 mV at ss_hot, the least).
+   * - 38
+     - The gain stage's tail was in triode (102 to 169 mV against 131 to 250 mV of
+       saturation voltage), so its current followed the comparator's output level, and the
+       headroom test's 50 mV rule did not see it.
+     - medium
+     - The level shift puts the gain stage's gates about 140 mV under the comparator's
+       drains, and the tail runs at 1 µA a fin on a 250-fin device. The headroom test
+       judges each device against its own saturation voltage from the model, with 20 mV
+       of margin.
+     - ``tests/test_headroom.py`` at every corner and at 0.40, 0.45 and 0.50 V. The tail
+       still misses the 20 mV margin at ss_hot at its balanced point (-6.6 to 2.0 mV),
+       listed in ``signoff/pending`` with the sizings tried in ``doc/failures.rst``.
+   * - 45
+     - With the line at 0.40 V the gain stage's tail had 49.2 mV at ss_cold against the
+       50 mV rule.
+     - medium
+     - As for finding 38, with the headroom test run at 0.40, 0.45 and 0.50 V.
+     - ``tests/test_headroom.py``. At 0.40 V and ss_cold the comparator tail has 17.4 mV and
+       the gain tail 18.9 mV of the 20 mV margin, listed in ``signoff/pending``.
