@@ -341,10 +341,6 @@ measurement library with its tests in `bench/lib/` and `tests/`.
 Every row, cell, bench and fault that is not built or not met yet stands in
 `signoff/pending`, which CI prints. In short:
 
-- `pd_direction`: 1 wrong vote at ss_hot and 4 at ff_cold, from the interpolator's uneven
-  16-code spans. Three attempts are recorded in `doc/failures.rst`.
-- `idle_margin`: 4.6 mV at ss_hot against 5 mV, since the offset bench's centring stops
-  where the logic's walk does.
 - The five flow rows: the flow bench runs outside CI (`make flow`), since one run took 40
   minutes of wall time and setup does not close. Its last run routed cleanly and met hold, but missed setup by 633 ps
   at slow and 229 ps at fast on the code-bus stepper's path from the CK1G loop register.
@@ -353,9 +349,17 @@ Every row, cell, bench and fault that is not built or not met yet stands in
 - The half-speed lane on transistors runs outside CI (`make lane-half`) and met its two
   stretch rows at tt before the lane's start from the bias operating point, with which it
   has not been run.
-- No device carries junction area and perimeter yet, and nets between blocks carry the
-  local wire load (`junction_areas`), so every transistor figure is optimistic. The front
-  end's rows are measured at 0.45 V of line common mode only (`common_mode_range`).
+- The front end misses the headroom test's 20 mV saturation margin in four places: the
+  gain-stage tail at ss_hot (-6.6 to 2.0 mV) and at ss_cold with the line at 0.40 V, the
+  comparator pair at ss_hot with the line at 0.50 V (-12.9 mV), and the comparator tail at
+  ss_cold at 0.40 V (`headroom:...` rows). The sizings tried are in `doc/failures.rst`.
+- The offset bench's centring walk at code 2 reaches the end of the comparator trim on one
+  seed of 20 at tt and at ss_cold (`calibration_centring`), because the one-sided trim
+  current also widens the window.
+- The check span register resets to 3 steps, under the 4 to 8 that the redesigned front
+  end's noise asks for; the benches write the rule's value (`check_steps_reset`).
+- The decks leave out the wire resistance (`wire_resistance`), and the code register's
+  pulse at doubled wires is thin against the bus delay (`code_bus_hold_wire2x`).
 - `signoff run --release` has not been run yet (`release_run`).
 - No IBIS-AMI model of the slice is built (`ibis_ami`).
 - The wire-load tables lack the offset bench at three corners and the interpolator bench at
