@@ -29,7 +29,8 @@ module nikso_cdr (
     //
     // The limit cycle leaves the integrator up to 3.4 ppm off at any one word, and a held
     // frequency off by more than 2 ppm drifts by more than 0.3 UI over a 10 us idle. So the
-    // integrator is averaged over about 16 words of data, and hold loads the average.
+    // integrator is averaged over about 64 words of data, and hold loads the average. Over
+    // 16 words the model held 2.4 ppm off at ff_cold, where the loop dithers more.
     //
     // A word's last bit is sampled about 0.6 ns before the CK1G edge that registers the
     // word. The next CK1G edge registers the code, and the logic top moves the code bus a
@@ -38,7 +39,7 @@ module nikso_cdr (
     // second code in the same word reaches the slice half a CK1G period later.
     localparam int FRACTION = 10;
     localparam int AVERAGE_FRACTION = 8;
-    localparam int AVERAGE_SHIFT = 4;
+    localparam int AVERAGE_SHIFT = 6;
     localparam logic signed [12:0] FREQUENCY_LIMIT = 13'sd1049;
 
     logic        previous_bit;

@@ -47,12 +47,12 @@ def reference(script):
         sign = (early > late) - (late > early)
         if track:
             phase = (phase + frequency + (0 if hold else 1024 * sign)) % PERIOD
-            # average of the integrator in 1/256 units over about 16 words with transitions
+            # average of the integrator in 1/256 units over about 64 words with transitions
             if hold:
                 frequency = (average + 128) >> 8
             else:
                 if moved:
-                    average += (frequency * 256 - average) >> 4
+                    average += (frequency * 256 - average) >> 6
                 frequency = max(-LIMIT, min(LIMIT, frequency + gain * sign))
         previous, valid = data >> 15, 1
         out.append((late, early, int(moved != 0), phase >> 10, frequency))
@@ -108,16 +108,16 @@ TIE_WORD = (0xFFF9, 0xFFF5)     # bit 1 votes late and bit 3 early
 
 
 def test_hold_keeps_turning_at_the_held_frequency(words_image):
-    script = ([(1, 0, 15, *EARLY_WORD)] * 4 + [(1, 0, 15, *TIE_WORD)] * 100
+    script = ([(1, 0, 15, *EARLY_WORD)] * 4 + [(1, 0, 15, *TIE_WORD)] * 400
               + [(1, 1, 15, *EARLY_WORD)] * 100)
     result = simulate(words_image, script)
     assert [r[4] for r in result[:4]] == [15, 30, 45, 60]
     assert all(r[4] == 60 for r in result[3:])
-    assert all(r[:2] == (1, 1) for r in result[4:104])
+    assert all(r[:2] == (1, 1) for r in result[4:404])
     # four proportional steps while the integrator rose, then only the integrator
-    assert result[103][3] == (4 * 1024 + 15 + 30 + 45 + 60 * 100) >> 10
-    assert result[-1][3] == (4 * 1024 + 15 + 30 + 45 + 60 * 200) >> 10
-    assert all(r[1] == 16 for r in result[104:])
+    assert result[403][3] == (4 * 1024 + 15 + 30 + 45 + 60 * 400) >> 10
+    assert result[-1][3] == (4 * 1024 + 15 + 30 + 45 + 60 * 500) >> 10
+    assert all(r[1] == 16 for r in result[404:])
     assert result == reference(script)
 
 
