@@ -217,22 +217,23 @@ resistor and the gain stage's input form a pole near the data rate (the eye at s
 Code  HYST1 HYST0  Note                  tt          ss_hot      ss_cold     ff_cold
 ====  ===========  ====================  ==========  ==========  ==========  ==========
 0     0 0          linear, calibration   0           0           0           0
-1     0 1                                4.6 mV      0.7 mV      5.2 mV      5.3 mV
-2     1 0          the default           18.0 mV     14.0 mV     17.7 mV     15.3 mV
-3     1 1                                18.3 mV     14.4 mV     18.0 mV     15.5 mV
+1     0 1                                3.9 mV      0           4.5 mV      4.8 mV
+2     1 0          the default           17.8 mV     13.4 mV     17.5 mV     15.4 mV
+3     1 1                                18.2 mV     13.8 mV     17.8 mV     15.6 mV
 ====  ===========  ====================  ==========  ==========  ==========  ==========
 
-The table gives the differential window at the pad from ``bench/hysteresis.py`` at each
-corner, swept at 0.7 mV/ns with the line at 0.45 V. Such a ramp reads about 1 mV wider
-than the static window. The code-2 window with the line moved, from the bench's own window
-deck with its sources moved:
+The table gives the static differential window at the pad from ``bench/hysteresis.py`` at
+each corner with the line at 0.45 V, in the CI run of commit e448287. The bench sweeps the
+line in DC, up and then down, so each point starts from the comparator's state at the point
+before, and reads the window within 0.1 mV. It reads the code-0 and code-2 windows also with
+the line at 0.40 and 0.50 V, and ``make cm-scan CORNER=...`` reads them from 0.35 to 0.55 V:
 
 ==========  ==========  ==========  ==========  ==========
 Line        tt          ss_hot      ss_cold     ff_cold
 ==========  ==========  ==========  ==========  ==========
-0.40 V      15.9 mV     12.7 mV     15.2 mV     13.3 mV
-0.45 V      18.0 mV     14.0 mV     17.7 mV     15.3 mV
-0.50 V      18.8 mV     12.9 mV     18.5 mV     16.5 mV
+0.40 V      15.6 mV     12.0 mV     14.9 mV     13.3 mV
+0.45 V      17.8 mV     13.4 mV     17.5 mV     15.4 mV
+0.50 V      18.7 mV     12.3 mV     18.4 mV     16.7 mV
 ==========  ==========  ==========  ==========  ==========
 
 The window grows with the diodes' share of the load current and with the cross-coupled pair's
