@@ -1094,6 +1094,19 @@ has more bleed, for windows of about 18 mV at tt and 14 mV at ss_hot, and trim s
 bottom device of twice the fins for 1.2 times the step. The figures of this design at every
 corner are those of the README's CI run.
 
+Held frequency at ff_cold with the redesigned front end
+-------------------------------------------------------
+
+In the first sign-off run of the redesigned front end (commit 55c4a36) the model held
+297.64 ppm through the idle at ff_cold, 2.36 ppm off against the 2 ppm of
+``idle_held_frequency``, where the old front end had held 0.49 ppm off. The front end's
+lower gain raises its noise at the pad (0.28 against 0.18 mV rms at ff_cold), the bang-bang
+loop dithers more, and the integrator's average over about 16 words, which hold loads, still
+carried 2.5 steps of 0.95 ppm of that dither. Over about 64 words (``AVERAGE_SHIFT`` 6 in
+``rtl/nikso_cdr.sv``) the model bench held 0.45 ppm off at ff_cold and 0.46 ppm at tt, with
+every other model row unchanged, and the logic bench passed its 15 cases. The longer average
+only lags during acquisition, when hold is not used.
+
 Front-end headroom at the ends of the common-mode range
 -------------------------------------------------------
 
