@@ -128,34 +128,38 @@ stands open is listed with its reason in ``signoff/pending``.
 Energy and latency
 ------------------
 
-Energy per block at tt, from ``model/budget.py`` on the block figures of the CI run of
-commit 24dca01 (the lane's supply split by block), against the plan's allocation:
+Energy per block at tt, from ``model/budget.py`` on the block figures of the model bench's
+tt run in the CI run of commit e448287 (the lane's supply split by block), against the plan's
+allocation:
 
 =============================  ==================  ===================
 Block                          Measured (pJ/bit)   Allocated (pJ/bit)
 =============================  ==================  ===================
-comparator                     0.045               0.044
-gain stage                     0.010               0.069
-samplers                       0.007               0.081
-interpolators                  0.032               0.106
-clock buffers                  0.022               0.075
-deserialisers and divider      0.005               0.038
+comparator                     0.096               0.044
+gain stage                     0.011               0.069
+samplers                       0.008               0.081
+interpolators                  0.035               0.106
+clock buffers                  0.026               0.075
+deserialisers and divider      0.006               0.038
 bias                           0.005               0.006
-total                          0.125               0.419 of 0.6
+total                          0.186               0.419 of 0.6
 =============================  ==================  ===================
 
-The lane bench adds the charge drawn from the four bench clocks, 0.003 to 0.004 pJ/bit,
-to the slice supply's (CI run of commit ee4dbd8).
+The comparator takes twice its allocation since its redesign for the junction load, with
+1.5 times the pair current, a level shift and a low-density bias diode of its own. The lane
+bench adds the charge drawn from the four bench clocks, about 0.003 pJ/bit, to the slice
+supply's, and gives 0.194 pJ/bit at tt, 0.151 to 0.224 over the corners (CI run of commit
+e448287).
 
 The lane bench measures the latency from a bit's arrival at the pad to the word leaving
-``nikso_des2``. In the CI run of commit ee4dbd8 it was 1.63 to 1.66 ns over the corners:
+``nikso_des2``. In the CI run of commit e448287 it was 1.63 to 1.68 ns over the corners:
 
 ===========================================  ============
 Stage                                        tt (ns)
 ===========================================  ============
-pad to the deserialiser output (measured)    0.64
+pad to the deserialiser output (measured)    0.65
 two CK2G cycles of ``nikso_des2``            1.00
-total                                        1.64
+total                                        1.65
 ===========================================  ============
 
 ``model/budget.py`` holds the worst case for the first bit of a word, which waits for the
