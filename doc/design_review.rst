@@ -318,7 +318,7 @@ open in ``signoff/pending`` and the failure notes until their parts are built.
        register's write gates were widened for the code-bus wire.
      - ``tests/test_junction.py`` (every device line of ``spice/``, the drain capacitance
        of a fin), ``tests/test_wires.py`` (every net between blocks), and every bench at
-       every corner in the CI run of commit CIRUN (eye at the data-sampler inputs 409 to 440 mV and 0.61 to 0.70 UI, no bit error, at every corner).
+       every corner in the CI run of commit e448287 (eye at the data-sampler inputs 373 to 440 mV and 0.61 to 0.70 UI, no bit error, at every corner).
    * - 34
      - The comparator's window depended on the line's common mode, and no bench moved it:
        at ss_hot the code-2 window was 8.8 mV with the line at 0.50 V. The model asserted
@@ -328,7 +328,7 @@ open in ``signoff/pending`` and the failure notes until their parts are built.
        code-2 windows at 0.40, 0.45 and 0.50 V from DC sweeps in both directions, within
        0.1 mV of the static window, as rows of our own (``hysteresis_cm040``,
        ``hysteresis_cm050`` and their code-0 rows). The model asserts 0.40 to 0.50 V.
-     - Hysteresis bench at every corner in the CI run of commit CIRUN (code-2 windows
+     - Hysteresis bench at every corner in the CI run of commit e448287 (code-2 windows
        12.0 to 18.7 mV at 0.40, 0.45 and 0.50 V); ``tests/test_model.py`` (the range's
        assertion at both ends).
    * - 35
@@ -338,8 +338,8 @@ open in ``signoff/pending`` and the failure notes until their parts are built.
      - The code-2 switch at 320 fins. The bleed reference, the comparator tail and the
        level-shift sinks hang on one low-density diode, so a seed's error in its feed moves
        all three alike and the window's spread over the seeds stays narrow.
-     - Offset bench (``idle_margin``) at every corner in the CI run of commit CIRUN
-       (5.67 mV at ss_hot, the least).
+     - Offset bench (``idle_margin``) at every corner in the CI run of commit e448287
+       (5.42 mV at ff_cold the least, 5.67 mV at ss_hot).
    * - 38
      - The gain stage's tail was in triode (102 to 169 mV against 131 to 250 mV of
        saturation voltage), so its current followed the comparator's output level, and the

@@ -15,7 +15,7 @@ corner at a time and prints the figures.
 
 The bench is not yet in ``signoff/nikso.toml``, so CI does not run it. One flow took 40
 minutes of wall time on two threads, 24 of them in detailed routing, longer than the whole
-CI run of commit 0119f46 (24 minutes), and its setup slack is negative at both corners. The flow rows stand in ``signoff/pending`` with the figures below.
+CI run of commit e448287 (25 minutes), and its setup slack is negative at both corners. The flow rows stand in ``signoff/pending`` with the figures below.
 The layout fault (``tests/faults/logic_core_too_small.patch``) stops global placement, so
 the bench exits without a figure, which signoff takes for an error rather than a catch. It
 waits for a slip that leaves a failing figure.
