@@ -196,7 +196,9 @@ make test     # unit tests, then signoff run on signoff/nikso.toml, then the pen
 trace and the relock plot (`doc/training_tt.png`, `doc/relock_tt.png`). Outside CI,
 `make flow` takes the logic through the OpenROAD flow and draws `doc/logic_layout.png`,
 `make lane-wire2x` and `make lane-half` run the lane at tt with doubled wire loads and at
-half speed, `make wire-loads` writes the tables of `doc/wire_loads.rst` from their runs,
+half speed, `make wire-runs` runs every margin of `doc/wire_loads.rst` at one and two
+times the wire load and `make wire-loads` writes its tables from those runs,
+`make cm-scan CORNER=...` reads the front end's windows from 0.35 to 0.55 V of line common mode,
 `make jtol` and `make bathtub` sweep the model, and `make crossings` runs the block benches
 at the crossings of the ranges. `make generated` rewrites the generated netlists and decks.
 The project needs these tools on the machine:
