@@ -139,10 +139,11 @@ are in `doc/relock_tt.png`, and the model's jitter tolerance against frequency a
 
 The training trace at tt is in `doc/training_tt.png`, and the model's bathtub at tt in
 `doc/bathtub_tt.png` (`bench/bathtub.py --folder` on the model bench's tt run folder of the CI
-run of commit 0119f46, 100,000 bits a point with the model's noise): no error from 20 codes
-early to 20 codes late of the trained code 115, an open span of 0.625 UI at that count of
-bits, errors at 24 codes either side, and a checker that never synchronised from 28 codes
-out.
+run of commit e448287, 100,000 bits a point with the model's noise): no error from 24 codes
+early to 12 codes late of the trained code 106, an open span of 0.56 UI at that count of
+bits, 85 errors at 16 codes late, and a checker that never synchronised from 20 codes late
+and from 28 codes early. The jitter tolerance plot and the training trace are from earlier
+commits, before the junction terms.
 
 The samplers are nominal in the lane, so their trained trims sit within one code of zero;
 calibration under offsets is shown by the logic bench and the offset bench.
