@@ -142,7 +142,7 @@ The training trace at tt is in `doc/training_tt.png`, and the model's bathtub at
 run of commit e448287, 100,000 bits a point with the model's noise): no error from 24 codes
 early to 12 codes late of the trained code 106, an open span of 0.56 UI at that count of
 bits, 85 errors at 16 codes late, and a checker that never synchronised from 20 codes late
-and from 28 codes early. The jitter tolerance plot and the training trace are from earlier
+and from 28 codes early. The jitter tolerance plot, the training trace and the relock plot are from earlier
 commits, before the junction terms.
 
 The samplers are nominal in the lane, so their trained trims sit within one code of zero;
