@@ -177,18 +177,18 @@ at 300 ppm. Their rows are in the table above. ``doc/relock_tt.png`` shows the p
 codes through the idle at tt.
 
 The half-speed lane on transistors runs outside CI (``make lane-half``). At tt it compared
-264 bits at 8 Gb/s without error, with an eye of 798 mV and 0.91 UI at the sampler inputs
-(``bench/halfspeed.py`` on commit 4d76e6d, ``doc/wire_loads.rst``).
+264 bits at 8 Gb/s without error, with an eye of 481 mV and 0.91 UI at the sampler inputs
+(``bench/halfspeed.py`` on commit 349052c, ``doc/wire_loads.rst``).
 
 Doubled wire loads
 ------------------
 
-The samplers and the interpolator are rerun with every local net at twice its wire load.
-No margin collapsed. The largest moves at tt were the sampler trim range, 84.3 to 77.6 mV
-against a worst untrimmed offset of 36.7 to 39.1 mV, and the sampler decision at 5 mV,
-37.6 to 40.7 ps. The lane at tt with doubled wires (``make lane-wire2x``) compared 272 bits
-without error, with capture margins of 50.4 and 64.1 ps and no wrong phase-detector vote.
-The tables by corner, with the run of each figure and the cells not yet run, are in
+Every bench and block deck that prints a margin is rerun at every corner with every local
+net and every net between blocks at twice its wire load. Every row that a limit judges
+holds. One margin collapses: the deserialiser deck's hand-over setup at ss_hot falls from
+63.5 to 29.9 ps, which stands open in ``signoff/pending``. The lane at tt with doubled wires
+compared 272 bits without error, with capture margins of 55.9 and 57.7 ps and no wrong
+phase-detector vote. The tables by corner, with the run of each figure, are in
 ``doc/wire_loads.rst``.
 
 The logic's layout

@@ -370,5 +370,6 @@ Every row, cell, bench and fault that is not built or not met yet stands in
   pulse at doubled wires is thin against the bus delay (`code_bus_hold_wire2x`).
 - `signoff run --release` has not been run yet (`release_run`).
 - No IBIS-AMI model of the slice is built (`ibis_ami`).
-- The wire-load tables lack the offset bench at three corners and the interpolator bench at
-  ss_cold (`wire2x_reruns`).
+- With every wire doubled, the deserialiser deck's hand-over setup at ss_hot falls from
+  63.5 to 29.9 ps (`wire2x_handover`, `doc/wire_loads.rst`, where every margin is now run
+  at both loads at every corner).
