@@ -340,20 +340,21 @@ CK2G               divider                 the output registers of the four dese
 The clock buffer deck (``bench/decks/clkbuf.sp``) ramps the supply from 0 V with sine
 inputs behind the interpolator's load and finds the swing at which the buffer stops. The
 duty error is the worst of the four outputs over three input swings (0.06 to 0.34 Vppd at
-ss_cold), and delay and power are at about 0.12 Vppd for one buffer.
+ss_cold), and delay and power are at about 0.12 Vppd for one buffer. The figures come from
+the runs at the nominal wire load of ``make wire-runs`` on commit 14958da.
 
 =========  ==============  ================  ===========  ===========  ===========
 Corner     Stops (mVppd)   Starts at (ns)    Duty error   Delay (ps)   Power (µW)
 =========  ==============  ================  ===========  ===========  ===========
-tt         below 3.7       1.2               0.20%        30           195
-ss_hot     below 8.4       1.7               0.48%        44           164
-ss_cold    below 8.4       1.7               0.16%        40           130
-ff_cold    below 2.3       1.0               0.04%        19           252
+tt         below 7.1       1.2               0.18%        34           216
+ss_hot     below 16.4      1.7               0.56%        51           184
+ss_cold    below 11.5      1.9               0.22%        47           149
+ff_cold    below 3.2       1.0               0.09%        22           277
 =========  ==============  ================  ===========  ===========  ===========
 
 The start time is the latest over the swings at which it runs, counted from the start of the
 supply ramp. A mid-quadrant code gives the buffer about 0.20 Vppd at ss_cold, more than
-twenty times the swing at which it stops.
+fifteen times the swing at which it stops.
 
 CKD rises at 0°, CKDB at 180°, CKE at 90° and CKEB at 270°. Every phase carries one
 sampler clock pin, the clock pins of one 16-flop bank, one flop and one buffer input, real
@@ -384,15 +385,15 @@ middle of the 125 ps until the next one. The output register of each deserialise
 shift-register nets ``S1`` to ``S4`` (instances ``XDDE``, ``XDEE``, ``XDDO`` and ``XDEO`` of
 ``nikso_rx``) on the rising edge of CK2G. The deserialiser deck (``bench/decks/deser.sp``)
 measures the margins from the last move of any of those nets to the CK2G edge (setup) and
-from the edge to the next move (hold):
+from the edge to the next move (hold), here from the same runs:
 
 =========  ===========  ==========  =====================
 Corner     Setup (ps)   Hold (ps)   CK2G after CKD (ps)
 =========  ===========  ==========  =====================
-tt         52           66          66
-ss_hot     58           58          76
-ss_cold    54           63          70
-ff_cold    49           72          59
+tt         56           61          72
+ss_hot     64           50          85
+ss_cold    59           57          78
+ff_cold    51           68          63
 =========  ===========  ==========  =====================
 
 Bit order
