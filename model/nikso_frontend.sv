@@ -39,8 +39,6 @@ module nikso_frontend
     // TRIMS
     function automatic void update_trims();
         int code;
-        assert (!$isunknown(HYST)) else $error("front end: HYST is unknown (%b)", HYST);
-        assert (!$isunknown(TRIMC)) else $error("front end: TRIMC is unknown (%b)", TRIMC);
         code = TRIMC[7] ? -int'(TRIMC[6:0]) : int'(TRIMC[6:0]);
         centre = offset + code * trim_step;
         half_window = window[HYST] / 2.0;
@@ -59,14 +57,15 @@ module nikso_frontend
             else $error("front end: input common mode %.4f V outside 0.40 to 0.50 V", common_mode);
     endfunction
 
-    function automatic void pole_weights(real tau, real span, output real decay, output real new_weight,
-                                         output real old_weight);
+    // a task, since Icarus takes no output argument of a function
+    task automatic pole_weights(input real tau, input real span, output real decay, output real new_weight,
+                                output real old_weight);
         real ratio;
         decay = $exp(-span / tau);
         ratio = tau / span * (1.0 - decay);
         new_weight = 1.0 - ratio;
         old_weight = ratio - decay;
-    endfunction
+    endtask
 
     initial begin
         real variance, tail, decay, new_weight, old_weight;
@@ -151,11 +150,19 @@ module nikso_frontend
     // Only then does the front end wake again one pad step after each clock edge.
     event catch_up;
 
-    always @(CKD or CKE)
+    // The trims are checked at the sampler clock edges, not where they change, since a pin
+    // left undriven never changes. The clock buffers' start at time 0 is no edge, and the
+    // logic's reset reaches the pins only within that time slot.
+    always @(CKD or CKE) begin
+        if ($realtime > 0.0) begin
+            assert (!$isunknown(HYST)) else $error("front end: HYST is unknown (%b)", HYST);
+            assert (!$isunknown(TRIMC)) else $error("front end: TRIMC is unknown (%b)", TRIMC);
+        end
         if (ready && delay < step) begin
             #(step);
             -> catch_up;
         end
+    end
 
     // The pads are sampled on the grid n * step. The front end wakes when a pad moves, on
     // every sampler clock edge, for the catch-up above and on the time base below. Steps

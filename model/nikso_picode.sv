@@ -9,8 +9,15 @@ module nikso_picode (
     output int           code
 );
 
+    // The latches are open for a short pulse after each CK2G rising edge and take the bus as
+    // it stands when the pulse closes, so the bus must hold still from the edge until then. The
+    // widest pulse closes about 92 ps after CK2G (pi_code deck, ss_cold with the wire loads
+    // doubled), and the check holds the bus to it at every corner.
+    localparam real LOAD_PULSE = 92.0;   // ps
+
     logic [31:0] weight_bits;
     logic [1:0]  quadrant_bits;
+    real         load_time, bus_time;
 
     function automatic int decode(int weight, logic [1:0] select);
         int quadrant;
@@ -27,6 +34,18 @@ module nikso_picode (
         weight_bits = '0;
         quadrant_bits = '0;
         code = 0;
+        load_time = -1.0e9;
+        bus_time = -1.0e9;
+    end
+
+    // BUS HELD DURING THE LOAD PULSE
+    // A move in the time slot of the edge itself is caught here when the edge ran first and at
+    // the edge when the move ran first. Reset closes the pulse.
+    always @(PIW or PIS) begin
+        bus_time = $realtime;
+        assert (bus_time - load_time >= LOAD_PULSE)
+            else $error("code register: PIW or PIS moved %.1f ps after CK2G rose, inside the %.0f ps load pulse",
+                        bus_time - load_time, LOAD_PULSE);
     end
 
     // A quadrant bit may flip only where the pair it steers carries no current on one side
@@ -37,23 +56,34 @@ module nikso_picode (
             weight_bits = '0;
             quadrant_bits = '0;
             code = 0;
+            load_time = -1.0e9;
         end else begin
-            assert (!$isunknown({PIW, PIS})) else $error("code register: PIW or PIS unknown (%h, %b)", PIW, PIS);
-            assert (((33'(PIW) + 33'd1) & 33'(PIW)) == 33'd0)
-                else $error("code register: weight %h is not a thermometer code", PIW);
-            weight_old = $countones(weight_bits);
-            weight_new = $countones(PIW);
-            assert (PIS != ~quadrant_bits)
-                else $error("code register: both quadrant bits flip at once (%b to %b)", quadrant_bits, PIS);
-            if (PIS[1] != quadrant_bits[1])
-                assert (weight_old == 0 || weight_new == 0)
-                    else $error("code register: S1 flips at weight %0d to %0d", weight_old, weight_new);
-            if (PIS[0] != quadrant_bits[0])
-                assert (weight_old == 32 || weight_new == 32)
-                    else $error("code register: S0 flips at weight %0d to %0d", weight_old, weight_new);
-            weight_bits = PIW;
-            quadrant_bits = PIS;
-            code = decode(weight_new, PIS);
+            assert (bus_time != $realtime)
+                else $error("code register: PIW or PIS moved at the CK2G rising edge, inside the load pulse");
+            load_time = $realtime;
+
+            // An unknown bus leaves the code as it was, and its code checks would only repeat the
+            // message. Each bus is tested on its own, since Icarus 13 finds every concatenation
+            // unknown.
+            if ($isunknown(PIW) || $isunknown(PIS)) begin
+                $error("code register: PIW or PIS unknown (%h, %b)", PIW, PIS);
+            end else begin
+                assert (((33'(PIW) + 33'd1) & 33'(PIW)) == 33'd0)
+                    else $error("code register: weight %h is not a thermometer code", PIW);
+                weight_old = $countones(weight_bits);
+                weight_new = $countones(PIW);
+                assert (PIS != ~quadrant_bits)
+                    else $error("code register: both quadrant bits flip at once (%b to %b)", quadrant_bits, PIS);
+                if (PIS[1] != quadrant_bits[1])
+                    assert (weight_old == 0 || weight_new == 0)
+                        else $error("code register: S1 flips at weight %0d to %0d", weight_old, weight_new);
+                if (PIS[0] != quadrant_bits[0])
+                    assert (weight_old == 32 || weight_new == 32)
+                        else $error("code register: S0 flips at weight %0d to %0d", weight_old, weight_new);
+                weight_bits = PIW;
+                quadrant_bits = PIS;
+                code = decode(weight_new, PIS);
+            end
         end
     end
 

@@ -73,18 +73,22 @@ module nikso_sampler
     real    pending_last, pending_first, pending_fired;
     int     pending_code;
     longint needed;
+    event   late;
 
-    function automatic void decide();
+    task automatic decide();
         real level, trip;
         assert (pending_last <= newest && pending_first >= newest - longint'(RING) + 2)
             else $error("sampler %s: window at %.3f ps outside the front-end history", NAME, pending_fired);
         level = window_mean(pending_first, pending_last) + noise_rms * gauss(random_state);
         trip = offset - pending_code * trim_step;
         Q <= level > trip;
-    endfunction
+    endtask
 
+    // The clock buffer's start at time 0 is no edge, and the logic's reset reaches T only
+    // within that time slot.
     always @(negedge CLK) begin
-        assert (!$isunknown(T)) else $error("sampler %s: trim is unknown (%b)", NAME, T);
+        if ($realtime > 0.0)
+            assert (!$isunknown(T)) else $error("sampler %s: trim is unknown (%b)", NAME, T);
         pending_fired = $realtime;
         pending_code = int'(signed'(T));
         pending_last = (pending_fired + instant + aperture / 2.0 - delay) / step;
@@ -99,8 +103,6 @@ module nikso_sampler
     // A late front end is polled by a process of its own, because a process sensitive to
     // newest would add an evaluation to every pad step. The wait may last as long as the
     // sampler takes to decide.
-    event late;
-
     initial forever begin
         @(late);
         while (newest < needed) begin
