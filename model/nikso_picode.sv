@@ -11,9 +11,10 @@ module nikso_picode (
 
     // The latches are open for a short pulse after each CK2G rising edge and take the bus as
     // it stands when the pulse closes, so the bus must hold still from the edge until then. The
-    // widest pulse closes about 92 ps after CK2G (pi_code deck, ss_cold with the wire loads
-    // doubled), and the check holds the bus to it at every corner.
-    localparam real LOAD_PULSE = 92.0;   // ps
+    // pulse is widest at ss_hot with the wire loads doubled, where the pi_code deck has it close
+    // 102.9 ps after CK2G (84.0 ps at the nominal load), and the check holds the bus to that
+    // at every corner.
+    localparam real LOAD_PULSE = 103.0;  // ps
 
     logic [31:0] weight_bits;
     logic [1:0]  quadrant_bits;

@@ -192,14 +192,14 @@ def picode_run(binary, *plusargs):
     (["+move_ps=0", "+bus_first"], "moved at the CK2G rising edge"),
     (["+move_ps=0"], "moved at the CK2G rising edge"),
     (["+move_ps=10"], "moved 10.0 ps after CK2G rose"),
-    (["+move_ps=91"], "moved 91.0 ps after CK2G rose"),
+    (["+move_ps=102"], "moved 102.0 ps after CK2G rose"),
 ])
 def test_bus_moving_inside_the_load_pulse_fires(picode_bench, plusargs, message):
     code, text = picode_run(picode_bench, *plusargs)
     assert code != 0 and message in text, text
 
 
-@pytest.mark.parametrize("plusargs", [["+move_ps=93"], ["+move_ps=250"], ["+move_ps=260"], ["+move_ps=499"]])
+@pytest.mark.parametrize("plusargs", [["+move_ps=104"], ["+move_ps=250"], ["+move_ps=260"], ["+move_ps=499"]])
 def test_bus_moving_after_the_load_pulse_is_silent(picode_bench, plusargs):
     code, text = picode_run(picode_bench, *plusargs)
     assert code == 0 and "%Error" not in text, text
@@ -228,5 +228,5 @@ def test_bus_moving_inside_the_load_pulse_fires_in_icarus(tmp_path):
     after = subprocess.run([tool("vvp"), "-n", str(image), "+move_ps=250"], capture_output=True, text=True,
                            timeout=60).stdout
     assert distinct(reports(inside)) == {"code register: PIW or PIS moved 50.0 ps after CK2G rose, inside the "
-                                         "92 ps load pulse"}
+                                         "103 ps load pulse"}
     assert reports(after) == [] and figures(after, ["loads", "code"]) == {"loads": 8.0, "code": 9.0}
