@@ -207,6 +207,15 @@ def test_bus_moving_after_the_load_pulse_is_silent(picode_bench, plusargs):
     assert figures(text, ["loads", "code"]) == {"loads": 8.0, "code": 9.0}
 
 
+def test_quadrant_bit_moving_inside_the_load_pulse_fires(picode_bench):
+    code, text = picode_run(picode_bench, "+move_ps=50", "+quadrant")
+    assert code != 0 and "moved 50.0 ps after CK2G rose" in text, text
+    code, text = picode_run(picode_bench, "+move_ps=250", "+quadrant")
+    assert code == 0 and "%Error" not in text, text
+    # S0 flips at full weight, where quadrants 0 and 1 meet at code 32
+    assert figures(text, ["loads", "code"]) == {"loads": 8.0, "code": 32.0}
+
+
 def test_bus_moving_in_reset_is_silent(picode_bench):
     code, text = picode_run(picode_bench, "+move_ps=10", "+in_reset")
     assert code == 0 and "%Error" not in text, text

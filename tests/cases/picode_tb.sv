@@ -13,13 +13,17 @@ module picode_tb;
     nikso_picode picode (.*);
 
     real move;
-    bit  bus_first, in_reset;
+    bit  bus_first, in_reset, quadrant;
     int  weight = 0, loads = 0;
 
-    // one unit cell a move, quadrant 0
+    // one unit cell a move in quadrant 0, or S0 at full weight, where it may flip
     task automatic step_bus();
-        weight = (weight + 1) % 32;
-        PIW = (32'd1 << weight) - 32'd1;
+        if (quadrant) begin
+            PIS[0] = !PIS[0];
+        end else begin
+            weight = (weight + 1) % 32;
+            PIW = (32'd1 << weight) - 32'd1;
+        end
     endtask
 
     initial begin
@@ -27,6 +31,8 @@ module picode_tb;
         if (move < 0.0 || move >= 500.0) $fatal(1, "picode_tb: +move_ps must be 0 to 500");
         bus_first = $test$plusargs("bus_first");
         in_reset = $test$plusargs("in_reset");
+        quadrant = $test$plusargs("quadrant");
+        if (quadrant) PIW = '1;
     end
 
     // CK2G rises at 250 ps and every 500 ps, RSTB rises between the second and third edges.
