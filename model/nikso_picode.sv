@@ -11,9 +11,9 @@ module nikso_picode (
 
     // The latches are open for a short pulse after each CK2G rising edge and take the bus as
     // it stands when the pulse closes, so the bus must hold still from the edge until then. The
-    // pulse is widest at ss_hot with the wire loads doubled, where the pi_code deck has it close
-    // 102.9 ps after CK2G (84.0 ps at the nominal load), and the check holds the bus to that
-    // at every corner.
+    // pulse is widest at ss_hot with the wire loads doubled, where it closes 102.9 ps after
+    // CK2G (84.0 ps at the nominal load, pi_code deck with the wire loads of CK2G and the code
+    // lines), and the check holds the bus to that at every corner.
     localparam real LOAD_PULSE = 103.0;  // ps
 
     logic [31:0] weight_bits;
