@@ -16,7 +16,7 @@ WRAPPER = "bench/sv/model_icarus.sv"
 STAND_INS = ("model/nikso_model_pkg.sv", "model/nikso_pi.sv")
 PARAMS = "tests/cases/model_params_tt"
 TOP = "model_icarus"
-WORDS = 300
+WORDS = 2700
 TIMEOUT_S = 300
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9][0-9.eE+-]*)$")
 REPORT = re.compile(r"^(ERROR|FATAL|WARNING): [^:]+:\d+: (.*)$")
@@ -96,20 +96,25 @@ def distinct(messages):
     return {re.sub(r"\(.*\)", "()", message) for message in messages}
 
 
-FIGURES = ["words", "state", "hyst_moves", "trim_moves", "code_loads", "sampler_edges", "simulated_ns"]
+FIGURES = ["words", "state", "cal_words", "data_words", "hyst_moves", "trim_moves", "code_moves", "code_loads",
+           "sampler_edges", "simulated_ns"]
 
 
-def test_model_and_logic_run_from_reset_with_every_pin_known(tmp_path):
+def test_model_and_logic_run_from_reset_to_data_with_every_pin_known(tmp_path):
     text = run(ROOT, tmp_path)
     assert reports(text) == [], text[-3000:]
     found = figures(text, FIGURES)
     assert found["words"] == WORDS
-    # calibration has started, so the trims and the hysteresis have moved under the checks
-    assert found["state"] == 2
-    assert found["hyst_moves"] >= 1 and found["trim_moves"] >= 10
-    # CK2G at 2 GHz from the reset release at 20 ns, CKD at 8 GHz
-    assert 550 <= found["code_loads"] <= 650
-    assert 2000 <= found["sampler_edges"] <= 2700
+    # calibration moved the trims and the hysteresis under the checks, and the loop then moved
+    # the code bus under the code register's checks
+    assert found["state"] == 5
+    assert 1500 <= found["cal_words"] <= 2600
+    assert 0 < found["data_words"] - found["cal_words"] <= 200
+    assert found["hyst_moves"] >= 1 and found["trim_moves"] >= 50
+    assert found["code_moves"] >= 200
+    # CK2G at 2 GHz and CKD at 8 GHz from the reset release at 20 ns
+    assert 2 * WORDS - 50 <= found["code_loads"] <= 2 * WORDS + 50
+    assert 8 * WORDS - 200 <= found["sampler_edges"] <= 8 * WORDS + 400
 
 
 EXPECTED = {

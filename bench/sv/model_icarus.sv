@@ -218,13 +218,27 @@ module model_icarus;
         .VDD, .VSS
     );
 
-    // The line idles at the common mode, as the sequencer wants it for calibration.
+    // FAR END
+    // The line idles at the common mode, as the sequencer wants it for calibration, and then
+    // carries PRBS7 as ideal steps of 100 mV differential on the UI grid, with no channel.
+    localparam real UI = 62.5;
+    bit         far_end_on = 0;
+    logic [6:0] prbs = 7'h7f;
+
     initial begin
         IREF = 20.0e-6;
         VDD = 0.70;
         VSS = 0.0;
         PADP = 0.45;
         PADN = 0.45;
+        wait (far_end_on);
+        #(UI * $ceil($realtime / UI) - $realtime);
+        forever begin
+            prbs = {prbs[5:0], prbs[6] ^ prbs[5]};
+            PADP = prbs[0] ? 0.50 : 0.40;
+            PADN = prbs[0] ? 0.40 : 0.50;
+            #(UI);
+        end
     end
 
     // HOST BUS
@@ -242,21 +256,31 @@ module model_icarus;
     endtask
 
     // RUN
-    // From reset through a number of CK1G words, with the sequencer started as a host would.
-    int  words_wanted, words;
+    // From reset through a number of CK1G words, with the sequencer started as a host would
+    // and the far end started once calibration is done.
+    int  words_wanted, words, cal_words, data_words;
     int  hyst_moves, trim_moves, code_moves, code_loads, sampler_edges;
 
     initial begin
-        words_wanted = plusarg_int("words", 300);
+        words_wanted = plusarg_int("words", 2700);
         if (words_wanted < 1) $fatal(1, "bench: +words must be positive");
         words = 0;
+        cal_words = -1;
+        data_words = -1;
         #20000.0;
         rst_n = 1;
         repeat (4) @(posedge ckref);
         register_write(REG_CONTROL, 16'h0001);
+        while (words < words_wanted && state < 4'd3) @(posedge ck1g);
+        if (state >= 4'd3) begin
+            cal_words = words;
+            far_end_on = 1;
+        end
         while (words < words_wanted) @(posedge ck1g);
         $display("words = %0d", words);
         $display("state = %0d", state);
+        $display("cal_words = %0d", cal_words);
+        $display("data_words = %0d", data_words);
         $display("slice_rstb = %b", slice_rstb);
         $display("hyst_moves = %0d", hyst_moves);
         $display("trim_moves = %0d", trim_moves);
@@ -278,6 +302,7 @@ module model_icarus;
     end
 
     always @(posedge ck1g) if (rst_n) words++;
+    always @(state) if (state == 4'd5 && data_words < 0) data_words = words;
     always @(hyst) if (rst_n) hyst_moves++;
     always @(trimc or trim_de or trim_do or trim_ee or trim_eo) if (rst_n) trim_moves++;
     always @(piw or pis) if (rst_n) code_moves++;
