@@ -352,6 +352,24 @@ open in ``signoff/pending`` and the failure notes until their parts are built.
      - ``tests/test_headroom.py`` at every corner and at 0.40, 0.45 and 0.50 V. The tail
        still misses the 20 mV margin at ss_hot at its balanced point (-6.6 to 2.0 mV),
        listed in ``signoff/pending`` with the sizings tried in ``doc/failures.rst``.
+   * - 40
+     - Four ``$isunknown`` checks on the code bus, the trims and the hysteresis ran only in
+       Verilator, which has no X or Z, so an undriven code bus read as code 0 without a
+       message. The front end checked HYST and TRIMC only when they changed, which an
+       undriven pin never does. Nothing checked that the code bus holds still while the code
+       register's latches are open.
+     - medium
+     - ``bench/sv/model_icarus.sv`` runs the slice model and the logic in Icarus from reset
+       through calibration into data, with Icarus stand-ins for the model package and the
+       interpolator's table reader. The front end checks HYST and TRIMC at every sampler
+       clock edge. The code register checks that PIW and PIS do not move from the CK2G
+       rising edge until 103 ps after it, the widest load pulse (ss_hot with the wire loads
+       doubled).
+     - ``tests/test_model_checks.py``: the Icarus run is clean on the tree, and each of four
+       deliberate test bugs in ``tests/bugs`` (code bus, hysteresis, comparator trim and
+       sampler trims left unconnected) fires its own check and no other. The code register
+       alone fires on a bus that moves 0 to 102 ps after the edge and not at 104 ps or on the
+       falling edge. The model and logic benches run without an assertion.
    * - 45
      - With the line at 0.40 V the gain stage's tail had 49.2 mV at ss_cold against the
        50 mV rule.

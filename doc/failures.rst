@@ -1168,8 +1168,8 @@ keeper pulled it back when the pulse closed (the slip deck cut to 6 ns, with the
 nodes saved). A 2-fin driver on each line, with the latch node inside, wrote the code but
 added 64 devices. The write gates are now 4 fins and the pulse drivers twice their size,
 which writes the line 21 ps into the pulse at ss_cold (28 ps with the wire doubled) and adds
-no device. The pulse now closes about 74 ps after CK2G at ss_cold, against the bench's 100 ps
-of bus delay. The slip run counts 0 slips at all four corners.
+no device. The pulse now closes about 74 ps after CK2G at ss_cold and 84 ps at ss_hot, the
+widest corner, against the bench's 100 ps of bus delay. The slip run counts 0 slips at all four corners.
 
 Static windows from DC sweeps
 -----------------------------
@@ -1383,3 +1383,29 @@ machine with nothing else running) the benches took these CPU seconds a run: lan
 minutes, the three faults' reruns 20 minutes more, and the whole of CI 81 minutes of wall
 time against the aim of 30 and the limit of 45. It stands in ``signoff/pending`` as
 ``cpu_budget``.
+
+The model's unknown-value checks in Icarus
+------------------------------------------
+
+The model's checks of unknown values on the code bus, the trims and the hysteresis never
+fired, because the model ran only in Verilator, which is two-state. Icarus 13 could not
+compile the model as it stood. The model package keeps its parameters in an associative
+array and passes the random streams and the tables by reference, and the interpolator reads
+its table through an array reference, none of which Icarus takes. The front end computed its
+pole weights in a function with output arguments, and the sampler made a non-blocking
+assignment in a function and used its event before declaring it. The last three were changed
+in the model (a task each, and the event declared first) without moving any figure of the
+model bench at tt. The package and the interpolator are replaced in the Icarus bench by
+stand-ins with the same names, which read the same parameter files.
+
+In Icarus, ``$isunknown`` returned 1 for the concatenation ``{PIW, PIS}`` with both buses at
+0, so the code register's check fired at every load. Each bus is now tested on its own. The
+front end's check, moved to the sampler clock edges, fired at time 0, where the clock
+buffers' outputs leave X and the logic's reset reaches HYST and TRIMC within the same time
+slot. The samplers of DO and EO have the same race, since their clocks fall from X there.
+Both checks now start after time 0.
+
+The load pulse of the code register is widest at ss_hot, not ss_cold. A copy of
+``bench/decks/pi_code.sp`` with the floorplan's wire loads on CK2G and the code lines has the
+pulse close 84.0 ps after CK2G at ss_hot and 73.5 ps at ss_cold at the nominal load, and
+102.9 and 90.2 ps with the wire loads doubled. The model holds the bus for 103 ps.

@@ -428,7 +428,9 @@ The edge slice takes them from CK90, CK270, CK180, CK0, so it lags the data slic
 The register ``nikso_picode`` loads the code on the rising edge of CK2G and drives both
 slices, so the slices never see skew on the code bus. Each bit is a static latch that a
 short pulse after the CK2G edge opens, so the bus must not move during that pulse. The pulse
-closes about 74 ps after CK2G at ss_cold (92 ps with the wire loads doubled). Each weight line
+closes about 84 ps after CK2G at ss_hot, its widest corner, and 74 ps at ss_cold (103 and 90 ps
+with the wire loads doubled, from a copy of ``bench/decks/pi_code.sp`` with the floorplan's
+loads and a measure of the pulse node, not committed). Each weight line
 is its own latch node, so its 4-fin write gates charge the line's wire and both slices' gates
 within the pulse. While
 RSTB is low the register holds code 0 (every W low, S0 and S1 low) and ignores CK2G, so the
@@ -1036,16 +1038,25 @@ Assertions
 
 Immediate assertions end the run with ``$error`` (Verilator stops on the first):
 
-- the weight PIW is not a thermometer code, or PIW or PIS is unknown, at a CK2G load;
+- the weight PIW is not a thermometer code at a CK2G load, or PIW or PIS is unknown there;
+- PIW or PIS moves from a CK2G rising edge until 103 ps after it, while the code register's
+  latches are open. The load pulse is widest at ss_hot with the wire loads doubled, where it
+  closes 102.9 ps after CK2G (84.0 ps at the nominal load);
 - S1 flips while pair B carries current before and after the load (weight non-zero on both
   sides), S0 flips while pair A does (weight below 32 on both sides), or both flip at once;
-- TRIMC, HYST or a sampler trim is unknown. A known code cannot leave its range, because
-  the ports are exactly as wide as the codes;
+- TRIMC or HYST is unknown at a CKD or CKE edge, or a sampler trim at its sampler's clock
+  edge. A known code cannot leave its range, because the ports are exactly as wide as the
+  codes;
 - the CK0 period is more than 2% away from 125 ps (250 ps with HALF high);
 - the pad common mode leaves 0.40 to 0.50 V, IREF leaves 19 to 21 µA, or VDD leaves 0.665
   to 0.735 V, checked at every pad step;
 - a sampler's aperture window has left the front end's history, or the front end has not
   reached it within samp_decision_s of the edge.
+
+Verilator has no unknown values, so the unknown checks fire only in Icarus.
+``tests/test_model_checks.py`` runs the model and the logic in Icarus
+(``bench/sv/model_icarus.sv``) from reset through calibration into data, with stand-ins for
+the model package and the interpolator's table reader, which Icarus cannot compile.
 
 Testbench
 ~~~~~~~~~
