@@ -20,10 +20,12 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # FLOORPLAN
-export CORE_UTILIZATION = 30
+# A core near 60% of the cell area keeps the wires short enough for the detailed router to
+# finish in a few passes.
+export CORE_UTILIZATION  = 60
 export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN      = 2
-export PLACE_DENSITY    = 0.50
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.70
 
 # PORTS AND CLOCK TREE
 # An output buffer on ck1g would stop the tree builder at CK1G, so only inputs get one.
@@ -38,3 +40,7 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(NIKSO_ROOT)/flow/post_cts.tcl
 export SKIP_LAST_GASP         = 1
 export SKIP_INCREMENTAL_REPAIR = 1
+
+# REPORTS
+# The bench extracts and times the routed design itself, so the stage reports are skipped.
+export SKIP_REPORT_METRICS = 1
