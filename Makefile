@@ -71,9 +71,10 @@ crossings: setup
 	$(PYTHON) bench/crossings.py
 
 # LOGIC FLOW
-# the logic through the stock OpenROAD flow on ASAP7, with a picture of the routed layout
+# the logic through the stock OpenROAD flow on ASAP7, then its page and the routed layout's picture
 flow:
-	$(PYTHON) bench/flow.py --image doc/logic_layout.png
+	$(PYTHON) bench/flow.py --out build/flow
+	$(PYTHON) doc/gen_logic_flow.py build/flow
 
 # MODEL PARAMETERS AND BUDGET
 model-params: setup
