@@ -384,7 +384,8 @@ def commit():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=None, help="run folder (default $SIGNOFF_DIR or build/flow)")
-    parser.add_argument("--threads", type=int, default=FLOW_THREADS, help="the flow's threads")
+    parser.add_argument("--threads", type=int, default=min(FLOW_THREADS, len(os.sched_getaffinity(0))),
+                        help="the flow's threads")
     parser.add_argument("--timing-only", action="store_true",
                         help="time the routed design already in the run folder")
     args = parser.parse_args()

@@ -236,12 +236,12 @@ The picture is the routed layout's M2 to M7, drawn from ``5_route.odb`` of the s
 
 
 # LAYOUT IMAGE
-def make_variable(home, work, name):
+def make_variable(home, work, name, empty=False):
     result = subprocess.run(["make", "--no-print-directory", "-C", str(home),
                              f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}", f"WORK_HOME={work}",
                              f"NIKSO_ROOT={ROOT}", f"print-{name}"], capture_output=True, text=True, timeout=300)
     values = [line[len(name) + 1:].strip() for line in result.stdout.splitlines() if line.startswith(f"{name}:")]
-    if result.returncode != 0 or len(values) != 1 or not values[0]:
+    if result.returncode != 0 or len(values) != 1 or not (values[0] or empty):
         raise FlowDocError(f"the flow does not give {name}")
     return values[0]
 
@@ -271,11 +271,11 @@ def layout_image(folder, image):
             f"WORK_HOME={work}", f"NIKSO_ROOT={ROOT}"]
     run(make + ["do-klayout_tech", "do-klayout"], picture / "tech.log")
     objects = Path(make_variable(home, work, "OBJECTS_DIR"))
-    run([home / "scripts" / "klayout.sh", "-zz", "-rd", f"design_name={DESIGN}",
+    run([make_variable(home, work, "KLAYOUT_CMD"), "-zz", "-rd", f"design_name={DESIGN}",
          "-rd", f"in_def={picture / 'route.def'}", "-rd", f"in_files={make_variable(home, work, 'GDS_FILES')}",
          "-rd", "seal_file=", "-rd", f"out_file={picture / 'route.gds'}",
          "-rd", f"tech_file={objects / 'klayout.lyt'}",
-         "-rd", f"layer_map={make_variable(home, work, 'GDS_LAYER_MAP')}",
+         "-rd", f"layer_map={make_variable(home, work, 'GDS_LAYER_MAP', empty=True)}",
          "-r", home / "util" / "def2stream.py"], picture / "stream.log",
         env=os.environ | {"QT_QPA_PLATFORM": "offscreen"})
 
