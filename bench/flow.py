@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
 DESIGN = "nikso_logic"
-FLOW_TIMEOUT_S = 2400
+FLOW_TIMEOUT_S = 2100
 STA_TIMEOUT_S = 900
 
 # THREADS
@@ -24,9 +24,10 @@ STA_TIMEOUT_S = 900
 # finish inside 15 minutes, and the other runs lose less than a core each.
 FLOW_THREADS = 4
 
-# The flow stops after routing: the bench extracts and times the routed design itself, and
-# neither the final report nor the GDS is read.
-FLOW_TARGET = "route"
+# The flow stops after detailed routing: the bench extracts and times the routed design
+# itself, and reads neither the filler cells, the final report nor the GDS.
+FLOW_TARGET = "5_2_route"
+ROUTED = "5_2_route.odb"
 
 # The derate is pinned like the periods: the timing session drops every derate that the SDC
 # sets, reports it, and times with these.
@@ -394,7 +395,7 @@ def main():
     work = folder / "orfs"
     results = work / "results" / "asap7" / DESIGN / "base"
     logs = work / "logs" / "asap7" / DESIGN / "base"
-    odb = results / "5_route.odb"
+    odb = results / ROUTED
     summary = {"commit": commit(), "folder": str(folder), "threads": args.threads}
     try:
         if args.threads < 1:

@@ -157,7 +157,7 @@ Hold margin          10 ps                            ``HOLD_SLACK_MARGIN``
 Timing repair        after the tree                   ``SKIP_CTS_REPAIR_TIMING=1``, ``POST_CTS_TCL``
 Port buffers         inputs only                      an output buffer on ``ck1g`` stops the tree
 Stage reports        skipped                          ``SKIP_REPORT_METRICS=1``
-Last stage           ``make route``                   no final report, fill or GDS in the bench
+Last stage           ``make 5_2_route``               no fillers, final report or GDS in the bench
 Threads              {summary['threads']}                                ``NUM_CORES``, from ``bench/flow.py``
 ===================  ===============================  ==============================================
 
@@ -192,7 +192,7 @@ clock's source pin with it and the tree builder crashes.
 Timing
 ------
 
-The bench extracts ``5_route.odb`` once with the kit's RCX rules, then opens it in one
+The bench extracts ``5_2_route.odb`` once with the kit's RCX rules, then opens it in one
 OpenROAD session a corner with that corner's Liberty files (the lists that the flow itself
 used), reads the SDC and the extracted parasitics, and reports the worst setup and hold
 slack of every path group. Two things are pinned by the bench and not taken from the SDC
@@ -231,7 +231,7 @@ included.
 .. image:: logic_layout.png
    :width: 400
 
-The picture is the routed layout's M2 to M7, drawn from ``5_route.odb`` of the same run.
+The picture is the routed layout's M2 to M7, drawn from ``5_2_route.odb`` of the same run.
 """
 
 
@@ -258,7 +258,7 @@ def layout_image(folder, image):
     """Stream the routed design to GDS with the flow's own KLayout script and draw its wiring."""
     home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
     work = Path(folder).resolve() / "orfs"
-    odb = work / "results" / "asap7" / DESIGN / "base" / "5_route.odb"
+    odb = work / "results" / "asap7" / DESIGN / "base" / "5_2_route.odb"
     if not odb.exists():
         raise FlowDocError(f"no routed design at {odb}")
     picture = Path(folder).resolve() / "picture"
