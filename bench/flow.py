@@ -420,13 +420,15 @@ def main():
         for step, wall, cpu in steps:
             print(f"flow step {step}: {wall:.1f} s wall, {cpu:.1f} s CPU")
         if not args.timing_only:
+            summary["make"] = (flow_wall, cpu_seconds())
             print(f"flow make: {flow_wall:.1f} s wall, {cpu_seconds():.1f} s CPU, {args.threads} threads")
 
         start, cpu_start = time.monotonic(), cpu_seconds()
         design = extract(folder, odb, make_variable(home, work, "RCX_RULES")[0])
         texts = time_corners(folder, odb, {corner: make_variable(home, work, variable)
                                            for corner, variable in CORNER_LIBS.items()})
-        print(f"flow step timing: {time.monotonic() - start:.1f} s wall, {cpu_seconds() - cpu_start:.1f} s CPU")
+        summary["timing"] = (time.monotonic() - start, cpu_seconds() - cpu_start)
+        print(f"flow step timing: {summary['timing'][0]:.1f} s wall, {summary['timing'][1]:.1f} s CPU")
 
         figures = {"route_violations": violations}
         groups, derate_sdc = {}, {}

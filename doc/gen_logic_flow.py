@@ -89,8 +89,27 @@ def document(summary, run):
     flow_cpu = sum(cpu for _, _, cpu in stages)
     settings = summary["settings"]
 
+    setting_rows = [
+        ("Synthesis front end", "``SYNTH_HDL_FRONTEND=slang``", "Yosys reads the SystemVerilog"),
+        ("Cells", "ASAP7 LVT", "the RVT cells leave CK1G short at slow"),
+        ("Synthesis corner", "``CORNER=WC``", "the flow's default corner is the fast one"),
+        ("Repair corners", "``CORNERS=slow fast``", "slow and fast NLDM lists of the LVT cells"),
+        ("Floorplan", f"{settings['CORE_UTILIZATION']}% utilisation, aspect {settings['CORE_ASPECT_RATIO']}",
+         "short wires, few routing passes"),
+        ("Placement density", settings["PLACE_DENSITY"], "spreads the cells over the core"),
+        ("Hold margin", "10 ps", "``HOLD_SLACK_MARGIN``"),
+        ("Timing repair", "after the tree", "``SKIP_CTS_REPAIR_TIMING=1``, ``POST_CTS_TCL``"),
+        ("Port buffers", "inputs only", "an output buffer on ``ck1g`` stops the tree"),
+        ("Stage reports", "skipped", "``SKIP_REPORT_METRICS=1``"),
+        ("Last stage", "``make 5_2_route``", "the bench reads nothing after it"),
+        ("Threads", str(summary["threads"]), "``NUM_CORES``, set by ``bench/flow.py``"),
+    ]
     stage_rows = [(stage, f"{wall:,.0f}", f"{cpu:,.0f}") for stage, wall, cpu in stages]
-    stage_rows.append(("flow in all", f"{flow_wall:,.0f}", f"{flow_cpu:,.0f}"))
+    stage_rows.append(("steps in all", f"{flow_wall:,.0f}", f"{flow_cpu:,.0f}"))
+    if "make" in summary:
+        stage_rows.append(("flow as run by make", f"{summary['make'][0]:,.0f}", f"{summary['make'][1]:,.0f}"))
+    if "timing" in summary:
+        stage_rows.append(("extraction and timing", f"{summary['timing'][0]:,.0f}", f"{summary['timing'][1]:,.0f}"))
     design_rows = [
         ("cells", f"{design['cells']:,.0f}"),
         ("flip-flops", f"{design['flops']:,.0f}"),
@@ -144,22 +163,7 @@ The flow's configuration is ``flow/config.mk`` with the constraints in
 ``flow/constraint.sdc`` and two hooks around clock tree synthesis. Nothing of the flow is
 copied into the repository.
 
-===================  ===============================  ==============================================
-Setting              Value                            Why
-===================  ===============================  ==============================================
-Synthesis front end  ``SYNTH_HDL_FRONTEND=slang``     Yosys reads the SystemVerilog with ``read_slang``
-Cells                ASAP7 LVT                        the RVT cells leave CK1G short at slow
-Synthesis corner     ``CORNER=WC``                    the flow's default corner is the fast one
-Repair corners       ``CORNERS=slow fast``            slow and fast NLDM lists of the LVT cells
-Floorplan            {settings['CORE_UTILIZATION']}% utilisation, aspect {settings['CORE_ASPECT_RATIO']}           short wires, few detailed-routing passes
-Placement density    {settings['PLACE_DENSITY']}                             spreads the cells over the smaller core
-Hold margin          10 ps                            ``HOLD_SLACK_MARGIN``
-Timing repair        after the tree                   ``SKIP_CTS_REPAIR_TIMING=1``, ``POST_CTS_TCL``
-Port buffers         inputs only                      an output buffer on ``ck1g`` stops the tree
-Stage reports        skipped                          ``SKIP_REPORT_METRICS=1``
-Last stage           ``make 5_2_route``               no fillers, final report or GDS in the bench
-Threads              {summary['threads']}                                ``NUM_CORES``, from ``bench/flow.py``
-===================  ===============================  ==============================================
+{table(["Setting", "Value", "Why"], setting_rows)}
 
 The port budgets count from the mean clock arrival at the registers (``at_mean_arrival``
 of the sign-off tool's SDC helper), so the flow reads the SDC again once the tree is built
@@ -167,7 +171,7 @@ and repairs timing there. The incremental repair after global routing is skipped
 
 signoff counts the bench as one core and starts it first, beside seven one-core runs on
 eight cores. The flow runs on four threads, which then get about three of the eight cores,
-and the other runs lose less than half a core each while it runs.
+and the other seven runs lose about a quarter of a core each while it runs.
 
 Clocks and constraints
 ----------------------
@@ -221,12 +225,12 @@ Routed design:
 
 {table(["Item", "Value"], design_rows)}
 
-Wall time and CPU time of each stage, in seconds, from the time line of each step's log:
+Wall time and CPU time of each stage, in seconds, from the time line of each step's log.
+The flow as run by make adds each step's start-up and bookkeeping:
 
 {table(["Stage", "Wall (s)", "CPU (s)"], stage_rows)}
 
-The bench took {summary['cpu_seconds']:,.0f} CPU seconds in all, extraction and timing
-included.
+The bench took {summary['cpu_seconds']:,.0f} CPU seconds in all.
 
 .. image:: logic_layout.png
    :width: 400

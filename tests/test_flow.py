@@ -230,6 +230,7 @@ STEPS = [["1_2_yosys", 15.1, 15.4], ["1_synth", 6.9, 6.9], ["2_1_floorplan", 15.
          ["4_1_cts", 49.3, 96.7], ["5_1_grt", 36.4, 121.1], ["5_2_route", 300.0, 1100.0]]
 SUMMARY = {
     "commit": "abc1234", "threads": 4, "cpu_seconds": 1500.0, "steps": STEPS,
+    "make": [440.0, 1380.0], "timing": [11.6, 17.6],
     "settings": {"CORE_UTILIZATION": "60", "PLACE_DENSITY": "0.70", "CORE_ASPECT_RATIO": "1"},
     "design": {"cells": 4000, "flops": 700, "ties": 12, "buffers": 900, "taps": 150, "fill": 3000,
                "cell_area_um2": 540.0, "core_width_um": 30.0, "core_height_um": 30.0, "utilisation": 0.6},
@@ -263,7 +264,10 @@ def test_page_known_answer(tmp_path):
     assert re.search(r"^CK1G\s+3\.2$", text, re.M)
     assert re.search(r"^utilisation\s+60\.0%$", text, re.M)
     assert re.search(r"^detailed routing\s+300\s+1,100$", text, re.M)
-    assert re.search(r"^flow in all\s+423\s+1,369$", text, re.M)
+    assert re.search(r"^steps in all\s+423\s+1,369$", text, re.M)
+    assert re.search(r"^flow as run by make\s+440\s+1,380$", text, re.M)
+    assert re.search(r"^extraction and timing\s+12\s+18$", text, re.M)
+    assert re.search(r"^Floorplan\s+60% utilisation, aspect 1\s+short wires", text, re.M)
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "no figure", "no steps"])
