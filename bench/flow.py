@@ -6,6 +6,7 @@ import json
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -21,7 +22,7 @@ STA_TIMEOUT_S = 900
 # THREADS
 # signoff counts this bench as one core and starts it first, beside seven one-core runs.
 # Four threads take about three of the eight cores while all eight runs share them, enough to
-# finish inside 15 minutes, and the other runs lose less than a core each.
+# finish inside 15 minutes, and the seven other runs lose about a quarter of a core each.
 FLOW_THREADS = 4
 
 # The flow stops after detailed routing: the bench extracts and times the routed design
@@ -213,14 +214,18 @@ def make_variable(home, work, name):
 
 def run_flow(home, work, threads):
     log = work.parent / "flow.log"
+    # make runs in a process group of its own, so a time-out stops the tools under it too.
     with open(log, "w") as stream:
+        process = subprocess.Popen(make_command(home, work, f"NUM_CORES={threads}", FLOW_TARGET),
+                                   stdout=stream, stderr=subprocess.STDOUT, start_new_session=True)
         try:
-            result = subprocess.run(make_command(home, work, f"NUM_CORES={threads}", FLOW_TARGET),
-                                    stdout=stream, stderr=subprocess.STDOUT, timeout=FLOW_TIMEOUT_S)
+            code = process.wait(timeout=FLOW_TIMEOUT_S)
         except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
             raise BenchError(f"the flow ran past {FLOW_TIMEOUT_S} s ({log})") from None
-    if result.returncode != 0:
-        raise BenchError(f"the flow failed (exit {result.returncode}), see {log}")
+    if code != 0:
+        raise BenchError(f"the flow failed (exit {code}), see {log}")
 
 
 def flow_steps(logs):
