@@ -214,10 +214,12 @@ def make_variable(home, work, name):
 
 def run_flow(home, work, threads):
     log = work.parent / "flow.log"
-    # make runs in a process group of its own, so a time-out stops the tools under it too.
+    # make runs in a process group of its own, so a time-out stops the tools under it too. It
+    # stays in signoff's session, since a session of its own would give the flow a scheduler
+    # group of its own, as large as that of all the other runs together.
     with open(log, "w") as stream:
         process = subprocess.Popen(make_command(home, work, f"NUM_CORES={threads}", FLOW_TARGET),
-                                   stdout=stream, stderr=subprocess.STDOUT, start_new_session=True)
+                                   stdout=stream, stderr=subprocess.STDOUT, process_group=0)
         try:
             code = process.wait(timeout=FLOW_TIMEOUT_S)
         except subprocess.TimeoutExpired:
