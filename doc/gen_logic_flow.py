@@ -82,7 +82,18 @@ def slack_text(value):
     return f"{value:.1f}"
 
 
-def document(summary, run):
+def fault_text(fault, fault_run):
+    if fault is None:
+        return ("The layout fault ``tests/faults/logic_route_one_pass.patch`` holds the detailed router\n"
+                "to its first pass, whose violations then reach ``route_violations``.")
+    wall = fault["make"][0] if "make" in fault else sum(wall for _, wall, _ in fault["steps"])
+    return (f"The layout fault ``tests/faults/logic_route_one_pass.patch`` holds the detailed router\n"
+            f"to its first pass. In {fault_run} the bench reported\n"
+            f"{fault['figures']['route_violations']:,.0f} routing violations, so ``flow_violations`` fails, after "
+            f"{wall:,.0f} seconds of flow\nand {fault['cpu_seconds']:,.0f} CPU seconds in all.")
+
+
+def document(summary, run, fault=None, fault_run=None):
     design, figures, groups = summary["design"], summary["figures"], summary["groups"]
     stages = stage_times(summary["steps"])
     flow_wall = sum(wall for _, wall, _ in stages)
@@ -232,6 +243,11 @@ The flow as run by make adds each step's start-up and bookkeeping:
 
 The bench took {summary['cpu_seconds']:,.0f} CPU seconds in all.
 
+Layout fault
+------------
+
+{fault_text(fault, fault_run)}
+
 .. image:: logic_layout.png
    :width: 400
 
@@ -306,11 +322,16 @@ def main(argv=None):
     parser.add_argument("--rst", default=str(ROOT / "doc" / "logic_flow.rst"))
     parser.add_argument("--image", default=str(ROOT / "doc" / "logic_layout.png"))
     parser.add_argument("--no-image", action="store_true", help="write the page only")
+    parser.add_argument("--fault", default=None, help="the run folder of the flow under the layout fault")
+    parser.add_argument("--fault-run", default=None, help="the run that made the fault's folder")
     args = parser.parse_args(argv)
     try:
         summary = read_summary(args.folder)
         label = args.run or f"``bench/flow.py`` on commit {summary.get('commit') or 'unknown'}"
-        text = document(summary, label)
+        fault = read_summary(args.fault) if args.fault else None
+        fault_label = args.fault_run or (f"``bench/flow.py`` on commit {fault.get('commit') or 'unknown'}"
+                                         if fault else None)
+        text = document(summary, label, fault, fault_label)
         if not args.no_image:
             layout_image(args.folder, args.image)
     except (OSError, subprocess.TimeoutExpired, FlowDocError) as error:

@@ -282,3 +282,13 @@ def test_bad_summary_fails(tmp_path, damage):
         (tmp_path / "summary.json").write_text(text[:-9] if damage == "garbled" else text)
     with pytest.raises(gen_logic_flow.FlowDocError):
         gen_logic_flow.read_summary(tmp_path)
+
+
+def test_page_with_the_fault_run(tmp_path):
+    fault = json.loads(json.dumps(SUMMARY))
+    fault["figures"]["route_violations"] = 1201
+    fault["make"] = [320.0, 840.0]
+    text = gen_logic_flow.document(SUMMARY, "run A", fault, "run B")
+    assert "In run B the bench reported\n1,201 routing violations" in text
+    assert "after 320 seconds of flow" in text
+    assert "route_violations" in gen_logic_flow.document(SUMMARY, "run A")
