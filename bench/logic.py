@@ -46,6 +46,14 @@ CASES = [
     {"name": "halfspeed", "seed": 22, "check_words": 4096},
     {"name": "host_300ppm", "seed": 23},
     {"name": "reset_in_lock", "seed": 24, "check_words": 2048},
+    {"name": "stuck_0", "seed": 26, "check_words": 40960},
+    {"name": "stuck_1", "seed": 27, "check_words": 40960},
+    {"name": "idle_from_0", "seed": 28, "check_words": 2048},
+    {"name": "idle_from_1", "seed": 29, "check_words": 2048},
+    {"name": "idle_stray", "seed": 30},
+    {"name": "payload", "seed": 31, "check_words": 8192},
+    {"name": "lost_lock", "seed": 32},
+    {"name": "timeout_lowered", "seed": 33},
 ]
 SAMPLERS = ("samp_offset_de_v", "samp_offset_do_v", "samp_offset_ee_v", "samp_offset_eo_v")
 

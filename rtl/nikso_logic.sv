@@ -67,6 +67,8 @@ module nikso_logic (
     logic        cal_done_ref;
     logic        cal_failed_ref;
     logic        synced_ref;
+    logic        one_sided_ref;
+    logic        alive_ref;
     logic [74:0] readback_ref;
     logic [74:0] readback;
 
@@ -99,8 +101,9 @@ module nikso_logic (
     logic [7:0]  trimc_cal;
     logic        cal_done;
     logic        cal_failed;
-    logic [3:0]  quiet_words;
     logic        line_idle;
+    logic        one_sided;
+    logic        alive;
 
     /* verilator lint_off UNUSEDSIGNAL */
     logic [4:0]  votes_late;
@@ -137,7 +140,8 @@ module nikso_logic (
         .ckref, .rst_n(rst_ref_n), .start,
         .timeout_reset, .timeout_idle, .timeout_cal, .timeout_acquire, .timeout_lock,
         .running(running_ref), .line_idle(line_idle_ref), .cal_done(cal_done_ref),
-        .cal_failed(cal_failed_ref), .synced(synced_ref),
+        .cal_failed(cal_failed_ref), .synced(synced_ref), .one_sided(one_sided_ref),
+        .alive(alive_ref),
         .state, .fault_state, .slice_rstb, .cal_start, .track, .hold, .check, .freeze, .valid,
         .cal_fail, .locked, .idle
     );
@@ -173,10 +177,11 @@ module nikso_logic (
     // reset values rather than as the last run.
     assign readback = running_ref ? readback_ref : '0;
 
-    nikso_sync #(.WIDTH(5)) levels_to_ref (
+    nikso_sync #(.WIDTH(7)) levels_to_ref (
         .clk(ckref), .rst_n(rst_ref_n),
-        .d({rst_ck1g_n, line_idle, cal_done, cal_failed, synced}),
-        .q({running_ref, line_idle_ref, cal_done_ref, cal_failed_ref, synced_ref})
+        .d({rst_ck1g_n, line_idle, cal_done, cal_failed, synced, one_sided, alive}),
+        .q({running_ref, line_idle_ref, cal_done_ref, cal_failed_ref, synced_ref, one_sided_ref,
+            alive_ref})
     );
 
     // DATA DOMAIN
@@ -237,22 +242,14 @@ module nikso_logic (
             integral_gain_1g = acquire_gain_1g;
     end
 
-    // IDLE LINE
+    // IDLE LINE AND LOSS OF LOCK
     // Calibration toggles the samplers itself, so the line counts as idle while it runs and
-    // acquisition waits for a transition that comes after it.
-    always_ff @(posedge ck1g or negedge rst_ck1g_n) begin
-        if (!rst_ck1g_n) begin
-            quiet_words <= 4'd0;
-            line_idle   <= 1'b0;
-        end else if (cal_start_1g) begin
-            quiet_words <= 4'd8;
-            line_idle   <= 1'b1;
-        end else begin
-            if (transitions) quiet_words <= 4'd0;
-            else if (quiet_words != 4'd8) quiet_words <= quiet_words + 4'd1;
-            line_idle <= !transitions && quiet_words >= 4'd7;
-        end
-    end
+    // acquisition waits for transitions that come after it. The monitor takes the words
+    // that the loop takes, with a detector of its own, so the loop stays untouched.
+    nikso_line line (
+        .ck1g, .rst_n(rst_ck1g_n), .data_word, .edge_word, .calibrating(cal_start_1g),
+        .armed(check_1g), .line_idle, .one_sided, .alive
+    );
 
     // WORD OUTPUT
     assign word       = data_word;

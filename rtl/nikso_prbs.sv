@@ -76,6 +76,10 @@ module nikso_prbs (
     // bits every word. Once synced it runs on its own, so every received bit error counts
     // once. Errors are counted only while the reference runs on its own. A word's errors
     // are registered before they add up, so the count shows them one word later.
+    //
+    // A line stuck at 0 matches an all-zero reference for ever, so only words with a
+    // transition, taken against a reference that is not all zero, count towards sync. A
+    // matching word without one keeps the count, since PRBS31 has runs longer than a word.
     logic [30:0] reference;
     logic [30:0] reference_run;
     logic [15:0] expected;
@@ -84,6 +88,8 @@ module nikso_prbs (
     logic [4:0]  counted_errors;
     logic [16:0] errors_sum;
     logic        running;
+    logic        moving;
+    logic        seeded;
     logic [6:0]  clean_words;
     logic [2:0]  bad_words;
 
@@ -93,51 +99,60 @@ module nikso_prbs (
         mismatch_count = count16(mismatch);
         errors_sum = {1'b0, errors} + {12'b0, counted_errors};
         running    = synced | freeze;
+        moving     = data_word != '0 && data_word != '1;
+        seeded     = prbs31 ? reference != '0 : reference[6:0] != '0;
+    end
+
+    // Only the status that leaves the module is reset; the rest is cleared while check is
+    // low, which it is whenever the data domain leaves reset.
+    logic sync_now;
+    logic lose_now;
+
+    always_comb begin
+        sync_now = mismatch == '0 && moving && seeded && clean_words == 7'(SYNC_WORDS - 1);
+        lose_now = !freeze && counted_errors >= 5'(LOSS_ERRORS) && bad_words == 3'(LOSS_WORDS - 1);
     end
 
     always_ff @(posedge ck1g or negedge rst_n) begin
         if (!rst_n) begin
-            reference      <= '0;
-            synced         <= 1'b0;
-            errors         <= '0;
-            counted_errors <= '0;
-            clean_words    <= '0;
-            bad_words      <= '0;
+            synced <= 1'b0;
+            errors <= '0;
         end else if (!check) begin
+            synced <= 1'b0;
+            errors <= '0;
+        end else begin
+            errors <= errors_sum[16] ? 16'hffff : errors_sum[15:0];
+            if (!running && sync_now)
+                synced <= 1'b1;
+            else if (running && lose_now)
+                synced <= 1'b0;
+        end
+    end
+
+    always_ff @(posedge ck1g) begin
+        if (!check) begin
             reference      <= '0;
-            synced         <= 1'b0;
-            errors         <= '0;
             counted_errors <= '0;
             clean_words    <= '0;
             bad_words      <= '0;
         end else if (!running) begin
             reference      <= take(reference, data_word);
-            errors         <= errors_sum[16] ? 16'hffff : errors_sum[15:0];
             counted_errors <= '0;
             bad_words      <= '0;
-            if (mismatch != '0) begin
+            if (mismatch != '0 || sync_now)
                 clean_words <= '0;
-            end else if (clean_words == 7'(SYNC_WORDS - 1)) begin
-                clean_words <= '0;
-                synced      <= 1'b1;
-            end else begin
+            else if (moving && seeded)
                 clean_words <= clean_words + 7'd1;
-            end
         end else begin
             reference      <= reference_run;
-            errors         <= errors_sum[16] ? 16'hffff : errors_sum[15:0];
             counted_errors <= mismatch_count;
 
             // loss of sync after a run of badly errored words, judged on the registered
             // counts a word late
-            if (freeze || counted_errors < 5'(LOSS_ERRORS)) begin
-                bad_words   <= '0;
-            end else if (bad_words == 3'(LOSS_WORDS - 1)) begin
-                bad_words   <= '0;
-                synced      <= 1'b0;
-            end else begin
-                bad_words   <= bad_words + 3'd1;
-            end
+            if (freeze || counted_errors < 5'(LOSS_ERRORS) || lose_now)
+                bad_words <= '0;
+            else
+                bad_words <= bad_words + 3'd1;
         end
     end
 

@@ -16,6 +16,8 @@ module nikso_seq (
     input  wire         cal_done,         // synchronised
     input  wire         cal_failed,       // synchronised
     input  wire         synced,           // PRBS checker, synchronised
+    input  wire         one_sided,        // line monitor's vote window, synchronised
+    input  wire         alive,            // line monitor's clock toggle, synchronised
     output logic [3:0]  state,
     output logic [3:0]  fault_state,      // step that ended in the error state
     output logic        slice_rstb,
@@ -47,6 +49,10 @@ module nikso_seq (
     logic       timed_out;                // a cycle after the count is reached
     logic [3:0] next_state;
     logic       released;                 // copy of slice_rstb, which also resets the data domain
+    logic [5:0] still;                    // CKREF cycles since alive last moved
+    logic       alive_before;
+    logic       stopped;                  // recovered clock seen still
+    logic       fresh;                    // checker seen out of sync since lock was entered
 
     always_comb begin
         case (state)
@@ -59,7 +65,29 @@ module nikso_seq (
         endcase
     end
 
+    // LOSS OF LOCK
+    // alive moves every 8 CK1G cycles, 16 CKREF cycles at half speed, so 63 cycles without a
+    // move mean that the recovered clock has stopped and every level from the data domain
+    // is stale.
+    always_ff @(posedge ckref or negedge rst_n) begin
+        if (!rst_n) begin
+            still        <= '0;
+            alive_before <= 1'b0;
+        end else begin
+            alive_before <= alive;
+            if (alive != alive_before || !running)
+                still <= '0;
+            else if (!stopped)
+                still <= still + 6'd1;
+        end
+    end
+
+    assign stopped = &still;
+
     // NEXT STEP
+    // An idle line wins over a loss of lock, because the votes stop with the transitions
+    // and the monitor holds its last window. A stopped clock holds every level from the
+    // data domain, so it keeps the sequencer in lock until the lock time-out ends it.
     always_comb begin
         next_state = state;
         if (!start) begin
@@ -71,9 +99,13 @@ module nikso_seq (
                 CALIBRATE: if (cal_failed) next_state = ERROR;
                            else if (cal_done) next_state = ACQUIRE;
                 ACQUIRE:   if (!line_idle) next_state = LOCK;
-                LOCK:      if (synced) next_state = DATA;
-                DATA:      if (line_idle) next_state = IDLE;
-                IDLE:      if (!line_idle) next_state = LOCK;
+                LOCK:      if (stopped) next_state = LOCK;
+                           else if (line_idle) next_state = IDLE;
+                           else if (synced && fresh && !one_sided) next_state = DATA;
+                DATA:      if (stopped) next_state = LOCK;
+                           else if (line_idle) next_state = IDLE;
+                           else if (one_sided) next_state = LOCK;
+                IDLE:      if (stopped || !line_idle) next_state = LOCK;
                 ERROR:     next_state = ERROR;
                 default:   next_state = ERROR;
             endcase
@@ -89,9 +121,10 @@ module nikso_seq (
             elapsed     <= 8'd0;
             timed_out   <= 1'b0;
             cal_fail    <= 1'b0;
+            fresh       <= 1'b0;
         end else begin
             state     <= next_state;
-            timed_out <= timed && next_state == state && elapsed == limit;
+            timed_out <= timed && next_state == state && elapsed >= limit;
 
             if (next_state != state || !timed) begin
                 prescale <= 10'd0;
@@ -100,6 +133,13 @@ module nikso_seq (
                 prescale <= prescale + 10'd1;
                 if (prescale == 10'd1023) elapsed <= elapsed + 8'd1;
             end
+
+            // The checker restarts whenever lock is entered from another step than data, and
+            // its synced level takes a few cycles to fall, so data waits until it has.
+            if (next_state == LOCK && state != LOCK)
+                fresh <= state == DATA || !synced;
+            else if (!synced)
+                fresh <= 1'b1;
 
             if (next_state == ERROR && state != ERROR) begin
                 fault_state <= state;

@@ -27,14 +27,18 @@ module nikso_xfer #(
         .clk(src_clk), .rst_n(src_rst_n), .d(acknowledge), .q(acknowledge_seen)
     );
 
+    // The held word needs no reset: the first request after reset loads it, and the
+    // destination takes it only once that request has arrived.
     always_ff @(posedge src_clk or negedge src_rst_n) begin
-        if (!src_rst_n) begin
+        if (!src_rst_n)
             request <= 1'b0;
-            held    <= RESET_VALUE;
-        end else if (acknowledge_seen == request) begin
+        else if (acknowledge_seen == request)
             request <= ~request;
-            held    <= src_data;
-        end
+    end
+
+    always_ff @(posedge src_clk) begin
+        if (acknowledge_seen == request)
+            held <= src_data;
     end
 
     // DESTINATION SIDE

@@ -101,11 +101,16 @@ def test_calibration_fails_on_third_check(tmp_path):
 def test_sequencer_steps_and_timeouts(tmp_path):
     text = simulate(tmp_path, "seq_tb", ["nikso_seq"])
     found = rtl.figures(text, required=["seq_failures", "idle_timeout_cycles",
-                                        "reset_timeout_cycles"])
+                                        "reset_timeout_cycles", "stopped_clock_cycles",
+                                        "lowered_timeout_cycles"])
     assert found["seq_failures"] == 0, text
     assert 3 * 1024 <= found["idle_timeout_cycles"] <= 3 * 1024 + 4
     assert 2 * 1024 <= found["reset_timeout_cycles"] <= 2 * 1024 + 4
-    assert len(rtl.checks(text)) >= 25
+    # alive moves every 8 cycles and 63 still cycles mean a stopped clock
+    assert 55 <= found["stopped_clock_cycles"] <= 70
+    # a limit written under the elapsed count ends the step within the registered compare
+    assert found["lowered_timeout_cycles"] <= 3
+    assert len(rtl.checks(text)) >= 45
 
 
 def test_registers_write_read_and_crossing(tmp_path):

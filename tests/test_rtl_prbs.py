@@ -45,7 +45,10 @@ def test_checker_syncs_and_counts_each_injected_error_once(image, long_pattern, 
         data[word] ^= mask
     result = simulate(image, [(1, 0, long_pattern, d) for d in data])
     synced_at = next(k for k, (s, _, _) in enumerate(result) if s)
-    assert 64 <= synced_at <= 66
+    # words without a transition match but do not count; PRBS31 has two of them here
+    quiet = sum(1 for d in data[:synced_at] if d in (0, 0xFFFF))
+    assert quiet == (2 if long_pattern else 0)
+    assert 64 + quiet <= synced_at <= 66 + quiet
     assert all(s for s, _, _ in result[synced_at:])
     # each word's errors show in the count one word later
     assert result[150][1] == 0 and result[151][1] == 1 and result[152][1] == 2 and result[201][1] == 4
@@ -101,3 +104,28 @@ def test_error_count_saturates(image):
     assert result[99][:2] == (1, 0)
     assert result[100 + 4095][1] == 16 * 4095
     assert result[100 + 4096][1] == 0xFFFF and result[-1][1] == 0xFFFF
+
+
+@pytest.mark.parametrize("long_pattern, level", [(0, 0), (1, 0), (0, 0xFFFF), (1, 0xFFFF)])
+def test_a_stuck_line_never_syncs(image, long_pattern, level):
+    result = simulate(image, [(1, 0, long_pattern, level)] * 400)
+    assert not any(s for s, _, _ in result)
+    assert all(e == 0 for _, e, _ in result)
+
+
+def test_a_stuck_line_with_rare_glitches_never_syncs(image):
+    # a lone flipped bit every 40 words has transitions but no pattern behind it
+    data = [0x0100 if k % 40 == 39 else 0 for k in range(600)]
+    result = simulate(image, [(1, 0, 0, d) for d in data])
+    assert not any(s for s, _, _ in result)
+
+
+@pytest.mark.parametrize("long_pattern", [0, 1])
+def test_zero_words_inside_the_pattern_only_delay_sync(image, long_pattern):
+    # an all-zero word that the pattern itself predicts neither counts nor resets
+    data = stream(long_pattern, 200, 500)
+    result = simulate(image, [(1, 0, long_pattern, d) for d in data])
+    synced_at = next(k for k, (s, _, _) in enumerate(result) if s)
+    quiet = sum(1 for d in data[:synced_at] if d in (0, 0xFFFF))
+    assert quiet == (1 if long_pattern else 0)
+    assert 64 + quiet <= synced_at <= 66 + quiet

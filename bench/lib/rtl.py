@@ -11,7 +11,7 @@ RTL = ROOT / "rtl"
 TESTBENCHES = ROOT / "bench" / "logic"
 TOP = "nikso_logic"
 MODULES = ["nikso_sync", "nikso_xfer", "nikso_des2", "nikso_encoder", "nikso_cdr", "nikso_slew",
-           "nikso_prbs", "nikso_cal", "nikso_seq", "nikso_regs", "nikso_logic"]
+           "nikso_prbs", "nikso_cal", "nikso_line", "nikso_seq", "nikso_regs", "nikso_logic"]
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9][0-9.eE+-]*)\s*$")
 

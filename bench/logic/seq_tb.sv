@@ -1,4 +1,4 @@
-// Sequencer testbench: steps, time-outs, the calibration failure and a return from idle.
+// Sequencer testbench: steps, time-outs, the calibration failure, idle and loss of lock.
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -23,6 +23,8 @@ module seq_tb;
     logic       cal_done;
     logic       cal_failed;
     logic       synced;
+    logic       one_sided;
+    logic       alive;
     logic [3:0] state;
     logic [3:0] fault_state;
     logic       slice_rstb, cal_start, track, hold, check, freeze, valid, cal_fail, locked, idle;
@@ -31,7 +33,7 @@ module seq_tb;
         .ckref, .rst_n, .start,
         .timeout_reset(8'd2), .timeout_idle, .timeout_cal(8'd4), .timeout_acquire(8'd4),
         .timeout_lock(8'd4),
-        .running, .line_idle, .cal_done, .cal_failed, .synced,
+        .running, .line_idle, .cal_done, .cal_failed, .synced, .one_sided, .alive,
         .state, .fault_state, .slice_rstb, .cal_start, .track, .hold, .check, .freeze, .valid,
         .cal_fail, .locked, .idle
     );
@@ -39,12 +41,19 @@ module seq_tb;
     always #0.5 ckref = ~ckref;
 
     // DATA DOMAIN STAND-IN
-    // running follows slice_rstb a few cycles late, as the reset synchronisers would
+    // running follows slice_rstb a few cycles late, as the reset synchronisers would, and
+    // alive moves every 8 cycles while the recovered clock runs
     logic [3:0] rstb_delay;
     bit         clock_stopped;
+    bit         clock_frozen;
+    int         alive_count = 0;
     always @(posedge ckref) begin
         rstb_delay <= {rstb_delay[2:0], slice_rstb && !clock_stopped};
         running    <= rstb_delay[3] && slice_rstb;
+        if (running && !clock_frozen) begin
+            alive_count <= alive_count + 1;
+            if (alive_count % 8 == 7) alive <= ~alive;
+        end
     end
 
     int failures = 0;
@@ -82,6 +91,9 @@ module seq_tb;
         cal_done = 1'b0;
         cal_failed = 1'b0;
         synced = 1'b0;
+        one_sided = 1'b0;
+        alive = 1'b0;
+        clock_frozen = 1'b0;
         clock_stopped = 1'b0;
         rstb_delay = 4'd0;
         running = 1'b0;
@@ -145,12 +157,90 @@ module seq_tb;
         expect_value("idle_hold", hold, 1);
         expect_value("idle_track", track, 1);
         expect_value("idle_locked", locked, 0);
+        synced = 1'b0;
         repeat (5000) @(posedge ckref);
         expect_value("idle_stays", state, IDLE);
         line_idle = 1'b0;
+        wait_state(LOCK, 100, cycles);
+        expect_value("idle_to_lock", state, LOCK);
+        synced = 1'b1;
         wait_state(DATA, 100, cycles);
         expect_value("idle_return", state, DATA);
         expect_value("idle_return_rstb", slice_rstb, 1);
+
+        // LOSS OF LOCK
+        one_sided = 1'b1;
+        wait_state(LOCK, 100, cycles);
+        expect_value("lost_lock_state", state, LOCK);
+        @(posedge ckref);
+        expect_value("lost_lock_locked", locked, 0);
+        expect_value("lost_lock_check", check, 1);
+        repeat (500) @(posedge ckref);
+        expect_value("lost_lock_held", state, LOCK);
+        one_sided = 1'b0;
+        wait_state(DATA, 100, cycles);
+        expect_value("lost_lock_return", state, DATA);
+
+        // an idle line wins over a loss of lock
+        one_sided = 1'b1;
+        line_idle = 1'b1;
+        @(posedge ckref);
+        @(posedge ckref);
+        expect_value("idle_wins", state, IDLE);
+        repeat (20) @(posedge ckref);
+        expect_value("idle_wins_held", state, IDLE);
+        one_sided = 1'b0;
+
+        // a return to lock from idle waits for the checker to fall out of sync first, here
+        // held in sync from data
+        line_idle = 1'b0;
+        wait_state(LOCK, 100, cycles);
+        repeat (50) @(posedge ckref);
+        expect_value("stale_sync_waits", state, LOCK);
+        synced = 1'b0;
+        repeat (2) @(posedge ckref);
+        synced = 1'b1;
+        wait_state(DATA, 100, cycles);
+        expect_value("fresh_sync_data", state, DATA);
+
+        // lock and an idle line
+        one_sided = 1'b1;
+        wait_state(LOCK, 100, cycles);
+        line_idle = 1'b1;
+        wait_state(IDLE, 100, cycles);
+        expect_value("lock_to_idle", state, IDLE);
+        one_sided = 1'b0;
+        line_idle = 1'b0;
+        synced = 1'b0;
+        wait_state(LOCK, 100, cycles);
+        synced = 1'b1;
+        wait_state(DATA, 100, cycles);
+        expect_value("lock_to_idle_return", state, DATA);
+
+        // a recovered clock that stops in data ends at the lock time-out
+        clock_frozen = 1'b1;
+        wait_state(LOCK, 200, cycles);
+        $display("stopped_clock_cycles = %0d", cycles);
+        expect_value("stopped_clock_lock", state, LOCK);
+        expect_value("stopped_clock_detected", cycles >= 55 && cycles <= 70, 1);
+        wait_state(ERROR, 5000, cycles);
+        expect_value("stopped_clock_error", state, ERROR);
+        expect_value("stopped_clock_fault", fault_state, LOCK);
+        expect_value("stopped_clock_length", cycles >= 4 * 1024 - 80 && cycles <= 4 * 1024 + 4, 1);
+        clock_frozen = 1'b0;
+
+        // a time-out written below the count already elapsed
+        timeout_idle = 8'd40;
+        restart();
+        wait_state(WAIT_IDLE, 100, cycles);
+        wait_state(ERROR, 6 * 1024, cycles);
+        expect_value("long_timeout_running", state, WAIT_IDLE);
+        timeout_idle = 8'd2;
+        wait_state(ERROR, 100, cycles);
+        $display("lowered_timeout_cycles = %0d", cycles);
+        expect_value("lowered_timeout_state", state, ERROR);
+        expect_value("lowered_timeout_fault", fault_state, WAIT_IDLE);
+        expect_value("lowered_timeout_length", cycles <= 3, 1);
 
         // RECOVERED CLOCK THAT NEVER STARTS
         clock_stopped = 1'b1;

@@ -172,7 +172,12 @@ module logic_tb;
   localparam int FAR_FOLLOW = 0;       // idle until calibration is over, then data
   localparam int FAR_IDLE = 1;
   localparam int FAR_DATA = 2;
+  localparam int FAR_LEVEL = 3;        // one level, for far_level_bits bits or for ever if negative
+  localparam int FAR_RANDOM = 4;       // a payload that is not PRBS
   int far_mode = FAR_FOLLOW;
+  bit far_level = 1'b0;
+  int far_level_bits = -1;
+  logic [31:0] payload = 32'h2545f491;
   bit far_prbs31 = 1'b0;
   bit far_half = 1'b0;
   real ppm = 0.0;
@@ -198,6 +203,25 @@ module logic_tb;
     value = far_prbs31 ? (far_lfsr[27] ^ far_lfsr[30]) : (far_lfsr[5] ^ far_lfsr[6]);
     far_lfsr = {far_lfsr[29:0], value};
     return value;
+  endfunction
+
+  // Each bit's level against the idle level, or 0 for a bit that the driver does not send.
+  function automatic real next_amplitude();
+    bit value;
+    case (far_mode)
+      FAR_LEVEL: begin
+        if (far_level_bits == 0) return 0.0;
+        if (far_level_bits > 0) far_level_bits--;
+        return real'(far_level) - idle_level[far_half];
+      end
+      FAR_RANDOM: begin
+        payload ^= payload << 13;
+        payload ^= payload >> 17;
+        payload ^= payload << 5;
+        return real'(payload[0]) - idle_level[far_half];
+      end
+      default: return far_sends_data() ? real'(next_prbs_bit()) - idle_level[far_half] : 0.0;
+    endcase
   endfunction
 
   function automatic real pulse_area(ref real samples [PULSE_MAX], input int length, input real ui_ps);
@@ -249,7 +273,7 @@ module logic_tb;
       ui_ps = far_half ? 125.0 : 62.5;
       while (next_bit_ps <= $realtime) begin
         ring_time[ring_next] = next_bit_ps;
-        ring_amplitude[ring_next] = far_sends_data() ? real'(next_prbs_bit()) - idle_level[far_half] : 0.0;
+        ring_amplitude[ring_next] = next_amplitude();
         ring_next = (ring_next + 1) % RING;
         next_bit_ps += ui_ps * (1.0 - ppm * 1.0e-6);
       end
@@ -309,6 +333,51 @@ module logic_tb;
       last_state = state;
     end
   end
+
+  // Steps visited since the last mark, and cycles that read locked or synced while watched
+  logic [7:0] visited = '0;
+  bit watch_line = 1'b0;
+  int locked_cycles = 0;
+  int synced_cycles = 0;
+  int error_cycles = 0;
+
+  always @(posedge ckref) begin
+    visited[state[2:0]] = 1'b1;
+    if (watch_line) begin
+      if (locked || state == STATE_DATA || word_valid) locked_cycles++;
+      if (dut.synced) synced_cycles++;
+      if (state == STATE_ERROR) error_cycles++;
+    end
+  end
+
+  task automatic mark();
+    visited = '0;
+    visited[state[2:0]] = 1'b1;
+  endtask
+
+  // Largest vote balance of the line monitor's windows, taken at the end of each window
+  int window_count = 0;
+  int window_largest = 0;
+  int window_last = 0;
+
+  always @(posedge ck1g) begin
+    int magnitude;
+    if (dut.line.armed && dut.line.voted && &dut.line.window_words) begin
+      magnitude = int'(dut.line.balance);
+      if (magnitude < 0) magnitude = -magnitude;
+      window_count++;
+      window_last = magnitude;
+      if (trace)
+        $display("t = %0.1f ns vote window balance %0d, frequency %0d, state %0d", $realtime / 1000.0,
+                 int'(dut.line.balance), dut.frequency, state);
+      if (magnitude > window_largest) window_largest = magnitude;
+    end
+  end
+
+  task automatic window_restart();
+    window_count = 0;
+    window_largest = 0;
+  endtask
 
   int trim_changes = 0;
   bit trace = 1'b0;
@@ -664,8 +733,10 @@ module logic_tb;
     real frequency, expected, drift;
     longint code_start, words_start;
     ppm = 300.0;
+    void'($value$plusargs("ppm=%f", ppm));
     power_up(1'b0);
     bring_up("300 ppm");
+    window_restart();
     wait_words(4096);
     expected = expected_codes_a_word() * 1024.0;
     read_frequency(32, frequency);
@@ -677,6 +748,9 @@ module logic_tb;
     drift = real'(code_unwrapped - code_start) / real'(words_seen - words_start);
     check(near(drift, expected / 1024.0, 0.1 * (expected < 0.0 ? -expected : expected) / 1024.0),
           $sformatf("300 ppm: code moves %0.4f a word against %0.4f", drift, expected / 1024.0));
+    check(window_count >= 8 && window_largest < 384,
+          $sformatf("300 ppm: %0d vote windows in data from its entry, largest balance %0d of 2048",
+                    window_count, window_largest));
   endtask
 
   task automatic case_idle();
@@ -824,6 +898,189 @@ module logic_tb;
     count_errors(1'b0, check_words, "after reset");
   endtask
 
+  // LINE CASES
+  // A far end that drives one level for good is a stuck line: the logic must leave data for
+  // idle, never read locked or synced on it, never end in the error state, and lock again
+  // when data returns.
+  task automatic case_stuck(input bit level);
+    string label;
+    bit reached;
+    label = $sformatf("stuck at %0d", level);
+    ppm = 300.0;
+    power_up(1'b0);
+    bring_up(label);
+    wait_words(2048);
+    mark();
+    far_level = level;
+    far_level_bits = -1;
+    far_mode = FAR_LEVEL;
+    wait_state(STATE_IDLE, 200.0, reached);
+    check(reached, {label, ": sequencer enters idle"});
+    // the checker's synced level falls a few cycles after the step, through two crossings
+    repeat (16) @(posedge ckref);
+    check(visited == (8'd1 << STATE_DATA | 8'd1 << STATE_IDLE),
+          $sformatf("%s: straight from data to idle (steps %b)", label, visited));
+    watch_line = 1'b1;
+    wait_words(check_words);
+    watch_line = 1'b0;
+    check(locked_cycles == 0, $sformatf("%s: %0d cycles read locked, data or valid", label, locked_cycles));
+    check(synced_cycles == 0, $sformatf("%s: %0d cycles with the checker in sync", label, synced_cycles));
+    check(error_cycles == 0 && state == STATE_IDLE,
+          $sformatf("%s: held in idle, %0d cycles in the error state", label, error_cycles));
+    far_mode = FAR_FOLLOW;
+    wait_state(STATE_DATA, 20000.0, reached);
+    check(reached, {label, ": back to data when the pattern returns"});
+    wait_words(64);
+    count_errors(1'b0, 2048, {label, ", after"});
+  endtask
+
+  // The far end stops after a run of bits at one level, so the comparator holds that level.
+  task automatic case_idle_from(input bit level);
+    string label;
+    bit reached;
+    logic [7:0] trimc_before;
+    int trim_changes_before, cal_entries_before;
+    label = $sformatf("idle from %0d", level);
+    ppm = 300.0;
+    power_up(1'b0);
+    bring_up(label);
+    wait_words(2048);
+    trimc_before = trimc;
+    trim_changes_before = trim_changes;
+    cal_entries_before = cal_entries;
+    mark();
+    far_level = level;
+    far_level_bits = 16;
+    far_mode = FAR_LEVEL;
+    wait_state(STATE_IDLE, 200.0, reached);
+    check(reached, {label, ": sequencer enters idle"});
+    // the checker's synced level falls a few cycles after the step, through two crossings
+    repeat (16) @(posedge ckref);
+    check(visited == (8'd1 << STATE_DATA | 8'd1 << STATE_IDLE),
+          $sformatf("%s: straight from data to idle (steps %b)", label, visited));
+    watch_line = 1'b1;
+    wait_words(8192);
+    watch_line = 1'b0;
+    check(state == STATE_IDLE && locked_cycles == 0 && synced_cycles == 0 && error_cycles == 0,
+          $sformatf("%s: held in idle, %0d cycles locked, %0d synced, %0d in error", label,
+                    locked_cycles, synced_cycles, error_cycles));
+    far_mode = FAR_FOLLOW;
+    wait_state(STATE_DATA, 20000.0, reached);
+    check(reached, {label, ": back to data when transitions return"});
+    check(cal_entries == cal_entries_before && trimc == trimc_before && trim_changes == trim_changes_before,
+          {label, ": no recalibration, offset codes kept"});
+    wait_words(64);
+    count_errors(1'b0, check_words, {label, ", after"});
+  endtask
+
+  // One transition, and later a one-bit glitch, on an idle line
+  task automatic case_idle_stray();
+    bit reached;
+    ppm = 300.0;
+    power_up(1'b0);
+    bring_up("stray");
+    wait_words(2048);
+    far_level = 1'b0;
+    far_level_bits = 16;
+    far_mode = FAR_LEVEL;
+    wait_state(STATE_IDLE, 200.0, reached);
+    check(reached, "stray: sequencer enters idle");
+    wait_words(256);
+    mark();
+    watch_line = 1'b1;
+    far_level = 1'b1;
+    far_level_bits = 1;
+    wait_words(2048);
+    check(visited == 8'd1 << STATE_IDLE && dut.hold,
+          $sformatf("stray: one transition leaves idle alone (steps %b, hold %0d)", visited, dut.hold));
+    far_level = 1'b0;
+    far_level_bits = 1;
+    wait_words(2048);
+    watch_line = 1'b0;
+    check(visited == 8'd1 << STATE_IDLE && dut.hold,
+          $sformatf("stray: a one-bit glitch leaves idle alone (steps %b, hold %0d)", visited, dut.hold));
+    check(locked_cycles == 0 && synced_cycles == 0 && error_cycles == 0,
+          $sformatf("stray: %0d cycles locked, %0d synced, %0d in error", locked_cycles, synced_cycles,
+                    error_cycles));
+    far_mode = FAR_FOLLOW;
+    wait_state(STATE_DATA, 20000.0, reached);
+    check(reached, "stray: back to data when transitions return");
+    wait_words(64);
+    count_errors(1'b0, 2048, "stray, after");
+  endtask
+
+  // A payload that is not PRBS keeps data, lock and word valid; only the checker's count rises.
+  task automatic case_payload();
+    logic [15:0] errors_before, errors_after;
+    ppm = 300.0;
+    power_up(1'b0);
+    bring_up("payload");
+    wait_words(2048);
+    window_restart();
+    reg_read(REG_ERRORS, errors_before);
+    mark();
+    payload ^= 32'(seed);
+    far_mode = FAR_RANDOM;
+    wait_words(check_words);
+    reg_read(REG_ERRORS, errors_after);
+    check(visited == 8'd1 << STATE_DATA && locked && word_valid,
+          $sformatf("payload: held in data, locked and valid (steps %b)", visited));
+    check(window_count >= check_words / 2048 - 1 && window_largest < 384,
+          $sformatf("payload: %0d vote windows, largest balance %0d of 2048", window_count, window_largest));
+    check(errors_after > errors_before,
+          $sformatf("payload: checker count %0d before, %0d after", errors_before, errors_after));
+  endtask
+
+  // The far end jumps from 300 to 3000 ppm, past what the loop can follow, and later back.
+  task automatic case_lost_lock();
+    bit reached;
+    real jumped;
+    ppm = 300.0;
+    power_up(1'b0);
+    bring_up("lost lock");
+    wait_words(4096);
+    mark();
+    ppm = 3000.0;
+    jumped = $realtime;
+    wait_state(STATE_LOCK, 5000.0, reached);
+    repeat (4) @(posedge ckref);
+    check(reached && visited == (8'd1 << STATE_DATA | 8'd1 << STATE_LOCK),
+          $sformatf("lost lock: back to lock %0.2f us after the jump (steps %b, last balance %0d)",
+                    ($realtime - jumped) / 1.0e6, visited, window_last));
+    watch_line = 1'b1;
+    wait_words(8192);
+    watch_line = 1'b0;
+    check(state == STATE_LOCK && locked_cycles == 0,
+          $sformatf("lost lock: held in lock while out of range, %0d cycles locked", locked_cycles));
+    ppm = 300.0;
+    wait_state(STATE_DATA, 20000.0, reached);
+    check(reached, "lost lock: data again once the far end is back in range");
+    wait_words(64);
+    count_errors(1'b0, 2048, "lost lock, after");
+  endtask
+
+  // A time-out written below the count already elapsed ends the step at once.
+  task automatic case_timeout_lowered();
+    bit reached;
+    real written;
+    logic [15:0] status;
+    far_mode = FAR_DATA;
+    power_up(1'b0);
+    wait_state(STATE_WAIT_IDLE, 2000.0, reached);
+    check(reached, "lowered time-out: waiting for idle");
+    #6000000.0;
+    check(state == STATE_WAIT_IDLE && dut.seq.elapsed >= 8'd5,
+          $sformatf("lowered time-out: %0d of 16 units elapsed", dut.seq.elapsed));
+    reg_write(6'h03, 16'd2);
+    written = $realtime;
+    wait_state(STATE_ERROR, 2000.0, reached);
+    check(reached, $sformatf("lowered time-out: error state %0.0f ns after the write",
+                             ($realtime - written) / 1000.0));
+    reg_read(REG_STATUS, status);
+    check(status[11:8] == STATE_WAIT_IDLE && !status[STATUS_CAL_FAIL],
+          $sformatf("lowered time-out: status %h names the wait for idle", status));
+  endtask
+
   // The all-low level that the pulse files give must match pad_v0 within 5%, or the far
   // end's idle level is off its half-swing point.
   task automatic check_pulse();
@@ -853,6 +1110,14 @@ module logic_tb;
       "halfspeed":        case_halfspeed();
       "host_300ppm":      case_host();
       "reset_in_lock":    case_reset();
+      "stuck_0":          case_stuck(1'b0);
+      "stuck_1":          case_stuck(1'b1);
+      "idle_from_0":      case_idle_from(1'b0);
+      "idle_from_1":      case_idle_from(1'b1);
+      "idle_stray":       case_idle_stray();
+      "payload":          case_payload();
+      "lost_lock":        case_lost_lock();
+      "timeout_lowered":  case_timeout_lowered();
       default: $fatal(1, "unknown case %s", case_name);
     endcase
     finish_case();
