@@ -9,7 +9,7 @@ module nikso_line (
     input  wire         calibrating,      // the samplers toggle on their own, so the line counts as idle
     input  wire         armed,            // lock or data, synchronised
     output logic        line_idle,
-    output logic        one_sided,        // last window of votes leaned one way
+    output logic        lock_lost,        // verdict of the last vote window
     output logic        alive             // toggles every eight words
 );
 
@@ -17,13 +17,22 @@ module nikso_line (
     // BUSY_WORDS words with transitions in a row, because one stray transition or glitch
     // touches at most two words and a line that carries data has a transition in every word.
     //
-    // A locked loop dithers, so over WINDOW_WORDS words that vote its early and late words
-    // nearly cancel. A loop that has run out of range leans one way, and the last window
-    // is kept as a level until the next one ends or the monitor is disarmed.
+    // A locked loop keeps its edge samples on the crossings, so over a window of 2048 words
+    // with transitions its early and late words nearly cancel, and the crossings' jitter
+    // splits the votes inside most words. A loop held by its proportional path alone leans
+    // one way. A loop that slips sweeps its edge samples across the whole bit, so its words
+    // vote all one way for several words in a row, while at a few thousand ppm the sweep
+    // evens out the word votes. A window therefore ends in a loss of lock when its word
+    // votes lean by ONE_SIDED_WORDS, or when STEADY_WORDS of its words are the third or
+    // later in a row of unanimous words of 4 or more votes the same way. The verdict holds
+    // until the next window ends or the monitor is disarmed, and an idle line, which has no
+    // votes, never ends a window.
     localparam int QUIET_WORDS = 8;
     localparam int BUSY_WORDS = 8;
     localparam int WINDOW_BITS = 11;
     localparam int ONE_SIDED_WORDS = 384;
+    localparam int STEADY_WORDS = 160;
+    localparam int RUN_WORDS = 3;
 
     function automatic logic [4:0] count16(input logic [15:0] bits);
         return 5'(bits[0]) + 5'(bits[1]) + 5'(bits[2]) + 5'(bits[3]) + 5'(bits[4]) + 5'(bits[5])
@@ -53,6 +62,13 @@ module nikso_line (
     logic voted;
     logic late;
     logic early;
+    logic unanimous;
+    logic [5:0] vote_count;
+    logic [2:0] run_length;                // unanimous words in a row that vote the same way
+    logic       run_late;
+    logic       steady;
+
+    assign vote_count = 6'(late_count) + 6'(early_count);
 
     always_ff @(posedge ck1g or negedge rst_n) begin
         if (!rst_n)
@@ -62,10 +78,29 @@ module nikso_line (
     end
 
     always_ff @(posedge ck1g) begin
-        voted <= transitions;
-        late  <= late_count > early_count;
-        early <= early_count > late_count;
+        voted     <= transitions;
+        late      <= late_count > early_count;
+        early     <= early_count > late_count;
+        unanimous <= vote_count >= 6'd4 && (late_count == '0 || early_count == '0);
     end
+
+    // RUNS OF UNANIMOUS WORDS
+    always_ff @(posedge ck1g) begin
+        if (!armed) begin
+            run_length <= '0;
+            run_late   <= 1'b0;
+        end else if (voted) begin
+            run_late <= late;
+            if (!unanimous)
+                run_length <= '0;
+            else if (late != run_late || run_length == '0)
+                run_length <= 3'd1;
+            else if (!(&run_length))
+                run_length <= run_length + 3'd1;
+        end
+    end
+
+    assign steady = unanimous && late == run_late && run_length >= 3'(RUN_WORDS - 1);
 
     // IDLE LINE
     logic [3:0] quiet_words;
@@ -92,34 +127,42 @@ module nikso_line (
     end
 
     // VOTE WINDOW
-    logic [WINDOW_BITS-1:0]      window_words;
+    logic [WINDOW_BITS-1:0]        window_words;
     logic signed [WINDOW_BITS+1:0] balance;
-    logic [WINDOW_BITS+1:0]      magnitude;
+    logic [WINDOW_BITS+1:0]        magnitude;
+    logic [WINDOW_BITS-1:0]        steady_words;
 
     assign magnitude = balance[WINDOW_BITS+1] ? -balance : balance;
 
     always_ff @(posedge ck1g) begin
         if (!armed) begin
-            window_words <= '0;
-            balance      <= '0;
+            window_words    <= '0;
+            balance         <= '0;
+            steady_words <= '0;
         end else if (voted) begin
             window_words <= window_words + 1'b1;
-            if (&window_words)
-                balance <= '0;
-            else if (late)
-                balance <= balance + 1'b1;
-            else if (early)
-                balance <= balance - 1'b1;
+            if (&window_words) begin
+                balance         <= '0;
+                steady_words <= '0;
+            end else begin
+                if (late)
+                    balance <= balance + 1'b1;
+                else if (early)
+                    balance <= balance - 1'b1;
+                if (steady)
+                    steady_words <= steady_words + 1'b1;
+            end
         end
     end
 
     always_ff @(posedge ck1g or negedge rst_n) begin
         if (!rst_n)
-            one_sided <= 1'b0;
+            lock_lost <= 1'b0;
         else if (!armed)
-            one_sided <= 1'b0;
+            lock_lost <= 1'b0;
         else if (voted && &window_words)
-            one_sided <= magnitude >= (WINDOW_BITS + 2)'(ONE_SIDED_WORDS);
+            lock_lost <= magnitude >= (WINDOW_BITS + 2)'(ONE_SIDED_WORDS)
+                         || steady_words >= WINDOW_BITS'(STEADY_WORDS);
     end
 
     // CLOCK ACTIVITY

@@ -67,7 +67,7 @@ module nikso_logic (
     logic        cal_done_ref;
     logic        cal_failed_ref;
     logic        synced_ref;
-    logic        one_sided_ref;
+    logic        lock_lost_ref;
     logic        alive_ref;
     logic [74:0] readback_ref;
     logic [74:0] readback;
@@ -102,7 +102,7 @@ module nikso_logic (
     logic        cal_done;
     logic        cal_failed;
     logic        line_idle;
-    logic        one_sided;
+    logic        lock_lost;
     logic        alive;
 
     /* verilator lint_off UNUSEDSIGNAL */
@@ -140,7 +140,7 @@ module nikso_logic (
         .ckref, .rst_n(rst_ref_n), .start,
         .timeout_reset, .timeout_idle, .timeout_cal, .timeout_acquire, .timeout_lock,
         .running(running_ref), .line_idle(line_idle_ref), .cal_done(cal_done_ref),
-        .cal_failed(cal_failed_ref), .synced(synced_ref), .one_sided(one_sided_ref),
+        .cal_failed(cal_failed_ref), .synced(synced_ref), .lock_lost(lock_lost_ref),
         .alive(alive_ref),
         .state, .fault_state, .slice_rstb, .cal_start, .track, .hold, .check, .freeze, .valid,
         .cal_fail, .locked, .idle
@@ -179,8 +179,8 @@ module nikso_logic (
 
     nikso_sync #(.WIDTH(7)) levels_to_ref (
         .clk(ckref), .rst_n(rst_ref_n),
-        .d({rst_ck1g_n, line_idle, cal_done, cal_failed, synced, one_sided, alive}),
-        .q({running_ref, line_idle_ref, cal_done_ref, cal_failed_ref, synced_ref, one_sided_ref,
+        .d({rst_ck1g_n, line_idle, cal_done, cal_failed, synced, lock_lost, alive}),
+        .q({running_ref, line_idle_ref, cal_done_ref, cal_failed_ref, synced_ref, lock_lost_ref,
             alive_ref})
     );
 
@@ -248,7 +248,7 @@ module nikso_logic (
     // that the loop takes, with a detector of its own, so the loop stays untouched.
     nikso_line line (
         .ck1g, .rst_n(rst_ck1g_n), .data_word, .edge_word, .calibrating(cal_start_1g),
-        .armed(check_1g), .line_idle, .one_sided, .alive
+        .armed(check_1g), .line_idle, .lock_lost, .alive
     );
 
     // WORD OUTPUT

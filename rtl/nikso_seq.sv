@@ -16,7 +16,7 @@ module nikso_seq (
     input  wire         cal_done,         // synchronised
     input  wire         cal_failed,       // synchronised
     input  wire         synced,           // PRBS checker, synchronised
-    input  wire         one_sided,        // line monitor's vote window, synchronised
+    input  wire         lock_lost,        // line monitor's vote window, synchronised
     input  wire         alive,            // line monitor's clock toggle, synchronised
     output logic [3:0]  state,
     output logic [3:0]  fault_state,      // step that ended in the error state
@@ -101,10 +101,10 @@ module nikso_seq (
                 ACQUIRE:   if (!line_idle) next_state = LOCK;
                 LOCK:      if (stopped) next_state = LOCK;
                            else if (line_idle) next_state = IDLE;
-                           else if (synced && fresh && !one_sided) next_state = DATA;
+                           else if (synced && fresh && !lock_lost) next_state = DATA;
                 DATA:      if (stopped) next_state = LOCK;
                            else if (line_idle) next_state = IDLE;
-                           else if (one_sided) next_state = LOCK;
+                           else if (lock_lost) next_state = LOCK;
                 IDLE:      if (stopped || !line_idle) next_state = LOCK;
                 ERROR:     next_state = ERROR;
                 default:   next_state = ERROR;

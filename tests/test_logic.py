@@ -113,6 +113,42 @@ def test_sequencer_steps_and_timeouts(tmp_path):
     assert len(rtl.checks(text)) >= 45
 
 
+def test_line_monitor_counts_and_vote_window(tmp_path):
+    text = simulate(tmp_path, "line_tb", ["nikso_line"])
+    found = rtl.figures(text, required=["line_failures", "alive_toggles"])
+    results = dict(rtl.checks(text))
+    assert found["line_failures"] == 0, text
+    # idle after 8 quiet words, busy again after 8 words with transitions in a row
+    assert results["idle_at_8"] and results["busy_at_8"] and results["stray_word_kept_idle"]
+    # 385 one way in the first 2047 voting words fires, 383 does not, in either direction
+    assert results["late_385_fires"] and results["late_383_clears"] and results["early_385_fires"]
+    assert results["idle_never_ends_a_window"] and results["disarm_clears"]
+    # a run of 162 unanimous words holds 160 that are third or later in the run and fires,
+    # 161 do not, nor unanimous words that change sign every word or every second word, nor
+    # a long run of two-vote words
+    assert results["steady_160_fires"] and results["steady_159_clears"]
+    assert results["alternating_unanimous_clears"] and results["pairs_clear"]
+    assert results["sparse_words_not_unanimous"]
+    assert found["alive_toggles"] == 20
+    assert len(results) == 24
+
+
+def test_line_monitor_with_a_wrong_threshold_fails(tmp_path):
+    source = (rtl.RTL / "nikso_line.sv").read_text()
+    assert "localparam int ONE_SIDED_WORDS = 384;" in source
+    variant = tmp_path / "nikso_line.sv"
+    assert "localparam int STEADY_WORDS = 160;" in source
+    for old, new, check in [("ONE_SIDED_WORDS = 384;", "ONE_SIDED_WORDS = 192;", "late_383_clears"),
+                            ("STEADY_WORDS = 160;", "STEADY_WORDS = 80;", "steady_159_clears"),
+                            ("RUN_WORDS = 3;", "RUN_WORDS = 2;", "pairs_clear"),
+                            ("vote_count >= 6'd4", "vote_count >= 6'd1", "sparse_words_not_unanimous")]:
+        variant = tmp_path / old[:9] / "nikso_line.sv"
+        variant.parent.mkdir()
+        variant.write_text(source.replace(old, new))
+        output = rtl.icarus([variant, rtl.TESTBENCHES / "line_tb.sv"], "line_tb", variant.parent / "run")
+        assert not dict(rtl.checks(output))[check]
+
+
 def test_registers_write_read_and_crossing(tmp_path):
     text = simulate(tmp_path, "regs_tb", ["nikso_sync", "nikso_xfer", "nikso_regs"])
     found = rtl.figures(text, required=["regs_failures", "crossing_torn", "crossing_changes"])

@@ -23,7 +23,7 @@ module seq_tb;
     logic       cal_done;
     logic       cal_failed;
     logic       synced;
-    logic       one_sided;
+    logic       lock_lost;
     logic       alive;
     logic [3:0] state;
     logic [3:0] fault_state;
@@ -33,7 +33,7 @@ module seq_tb;
         .ckref, .rst_n, .start,
         .timeout_reset(8'd2), .timeout_idle, .timeout_cal(8'd4), .timeout_acquire(8'd4),
         .timeout_lock(8'd4),
-        .running, .line_idle, .cal_done, .cal_failed, .synced, .one_sided, .alive,
+        .running, .line_idle, .cal_done, .cal_failed, .synced, .lock_lost, .alive,
         .state, .fault_state, .slice_rstb, .cal_start, .track, .hold, .check, .freeze, .valid,
         .cal_fail, .locked, .idle
     );
@@ -91,7 +91,7 @@ module seq_tb;
         cal_done = 1'b0;
         cal_failed = 1'b0;
         synced = 1'b0;
-        one_sided = 1'b0;
+        lock_lost = 1'b0;
         alive = 1'b0;
         clock_frozen = 1'b0;
         clock_stopped = 1'b0;
@@ -169,7 +169,7 @@ module seq_tb;
         expect_value("idle_return_rstb", slice_rstb, 1);
 
         // LOSS OF LOCK
-        one_sided = 1'b1;
+        lock_lost = 1'b1;
         wait_state(LOCK, 100, cycles);
         expect_value("lost_lock_state", state, LOCK);
         @(posedge ckref);
@@ -177,19 +177,19 @@ module seq_tb;
         expect_value("lost_lock_check", check, 1);
         repeat (500) @(posedge ckref);
         expect_value("lost_lock_held", state, LOCK);
-        one_sided = 1'b0;
+        lock_lost = 1'b0;
         wait_state(DATA, 100, cycles);
         expect_value("lost_lock_return", state, DATA);
 
         // an idle line wins over a loss of lock
-        one_sided = 1'b1;
+        lock_lost = 1'b1;
         line_idle = 1'b1;
         @(posedge ckref);
         @(posedge ckref);
         expect_value("idle_wins", state, IDLE);
         repeat (20) @(posedge ckref);
         expect_value("idle_wins_held", state, IDLE);
-        one_sided = 1'b0;
+        lock_lost = 1'b0;
 
         // a return to lock from idle waits for the checker to fall out of sync first, here
         // held in sync from data
@@ -204,12 +204,12 @@ module seq_tb;
         expect_value("fresh_sync_data", state, DATA);
 
         // lock and an idle line
-        one_sided = 1'b1;
+        lock_lost = 1'b1;
         wait_state(LOCK, 100, cycles);
         line_idle = 1'b1;
         wait_state(IDLE, 100, cycles);
         expect_value("lock_to_idle", state, IDLE);
-        one_sided = 1'b0;
+        lock_lost = 1'b0;
         line_idle = 1'b0;
         synced = 1'b0;
         wait_state(LOCK, 100, cycles);

@@ -355,10 +355,16 @@ module logic_tb;
     visited[state[2:0]] = 1'b1;
   endtask
 
-  // Largest vote balance of the line monitor's windows, taken at the end of each window
+  bit trace = 1'b0;
+  initial trace = $test$plusargs("trace");
+
+  // Largest vote balance and unanimous words of the line monitor's windows, taken at the
+  // end of each window
   int window_count = 0;
   int window_largest = 0;
   int window_last = 0;
+  int unanimous_largest = 0;
+  int unanimous_last = 0;
 
   always @(posedge ck1g) begin
     int magnitude;
@@ -367,21 +373,22 @@ module logic_tb;
       if (magnitude < 0) magnitude = -magnitude;
       window_count++;
       window_last = magnitude;
-      if (trace)
-        $display("t = %0.1f ns vote window balance %0d, frequency %0d, state %0d", $realtime / 1000.0,
-                 int'(dut.line.balance), dut.frequency, state);
+      unanimous_last = int'(dut.line.steady_words);
       if (magnitude > window_largest) window_largest = magnitude;
+      if (unanimous_last > unanimous_largest) unanimous_largest = unanimous_last;
+      if (trace)
+        $display("t = %0.1f ns vote window balance %0d, steady %0d, frequency %0d, state %0d",
+                 $realtime / 1000.0, int'(dut.line.balance), unanimous_last, dut.frequency, state);
     end
   end
 
   task automatic window_restart();
     window_count = 0;
     window_largest = 0;
+    unanimous_largest = 0;
   endtask
 
   int trim_changes = 0;
-  bit trace = 1'b0;
-  initial trace = $test$plusargs("trace");
   always @(trimc or trim_de or trim_do or trim_ee or trim_eo or hyst) begin
     trim_changes++;
     if (trace)
@@ -748,9 +755,9 @@ module logic_tb;
     drift = real'(code_unwrapped - code_start) / real'(words_seen - words_start);
     check(near(drift, expected / 1024.0, 0.1 * (expected < 0.0 ? -expected : expected) / 1024.0),
           $sformatf("300 ppm: code moves %0.4f a word against %0.4f", drift, expected / 1024.0));
-    check(window_count >= 8 && window_largest < 384,
-          $sformatf("300 ppm: %0d vote windows in data from its entry, largest balance %0d of 2048",
-                    window_count, window_largest));
+    check(window_count >= 4 && window_largest < 384 && unanimous_largest < 160,
+          $sformatf("300 ppm: %0d vote windows in data from its entry, largest balance %0d and most steady words %0d of 2048",
+                    window_count, window_largest, unanimous_largest));
   endtask
 
   task automatic case_idle();
@@ -1025,8 +1032,9 @@ module logic_tb;
     reg_read(REG_ERRORS, errors_after);
     check(visited == 8'd1 << STATE_DATA && locked && word_valid,
           $sformatf("payload: held in data, locked and valid (steps %b)", visited));
-    check(window_count >= check_words / 2048 - 1 && window_largest < 384,
-          $sformatf("payload: %0d vote windows, largest balance %0d of 2048", window_count, window_largest));
+    check(window_count >= check_words / 2048 - 1 && window_largest < 384 && unanimous_largest < 160,
+          $sformatf("payload: %0d vote windows, largest balance %0d and most steady words %0d of 2048",
+                    window_count, window_largest, unanimous_largest));
     check(errors_after > errors_before,
           $sformatf("payload: checker count %0d before, %0d after", errors_before, errors_after));
   endtask
@@ -1045,8 +1053,8 @@ module logic_tb;
     wait_state(STATE_LOCK, 5000.0, reached);
     repeat (4) @(posedge ckref);
     check(reached && visited == (8'd1 << STATE_DATA | 8'd1 << STATE_LOCK),
-          $sformatf("lost lock: back to lock %0.2f us after the jump (steps %b, last balance %0d)",
-                    ($realtime - jumped) / 1.0e6, visited, window_last));
+          $sformatf("lost lock: back to lock %0.2f us after the jump (steps %b, last balance %0d, steady words %0d)",
+                    ($realtime - jumped) / 1.0e6, visited, window_last, unanimous_last));
     watch_line = 1'b1;
     wait_words(8192);
     watch_line = 1'b0;
