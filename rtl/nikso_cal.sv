@@ -116,14 +116,9 @@ module nikso_cal #(
     logic [3:0][3:0] word_pop;
     logic [5:0]      word_ones;
 
-    always_ff @(posedge ck1g or negedge rst_n) begin
-        if (!rst_n) begin
-            stream_held <= '0;
-            word_pop    <= '0;
-        end else begin
-            stream_held <= stream;
-            for (int s = 0; s < 4; s++) word_pop[s] <= ones8(stream_held[s]);
-        end
+    always_ff @(posedge ck1g) begin
+        stream_held <= stream;
+        for (int s = 0; s < 4; s++) word_pop[s] <= ones8(stream_held[s]);
     end
 
     assign word_ones = {2'd0, word_pop[DE]} + {2'd0, word_pop[DO]} + {2'd0, word_pop[EE]}
@@ -453,15 +448,7 @@ module nikso_cal #(
             measuring      <= 1'b0;
             counted        <= 1'b0;
             measured       <= 1'b0;
-            sum_decision   <= 1'b0;
-            samp_decision  <= 4'd0;
-            settle         <= '0;
-            words_left     <= 8'd0;
-            for (int s = 0; s < 4; s++) begin
-                ones[s]      <= 11'd0;
-                samp_word[s] <= 6'd0;
-            end
-            ones_sum       <= 13'd0;
+            for (int s = 0; s < 4; s++) samp_word[s] <= 6'd0;
             comp_value     <= 8'sd0;
             comp_result    <= 8'sd0;
             first_flip     <= 8'sd0;
@@ -514,37 +501,42 @@ module nikso_cal #(
             end
 
             // DENSITY OVER WORDS
-            counted       <= 1'b0;
-            measured      <= counted;
-            sum_decision  <= sum_decision_now;
-            samp_decision <= samp_decision_now;
-
-            // The counts clear while the trims settle, so a new density only sets the settle
-            // counter and the search logic stays off the count flops. The search begins a
-            // density only while none is being taken.
-            if (measuring) begin
-                if (settle != '0) begin
-                    settle     <= settle - 1'b1;
-                    words_left <= words_per_density;
-                    for (int s = 0; s < 4; s++) ones[s] <= 11'd0;
-                    ones_sum   <= 13'd0;
-                end else if (words_left == 8'd0) begin
-                    measuring <= 1'b0;
-                    counted   <= 1'b1;
-                end else begin
-                    words_left <= words_left - 8'd1;
-                    for (int s = 0; s < 4; s++) ones[s] <= ones[s] + {7'd0, word_pop[s]};
-                    ones_sum   <= ones_sum + {7'd0, word_ones};
-                end
-            end
-
-            if (!start) begin
+            counted  <= 1'b0;
+            measured <= counted;
+            if (measuring && settle == '0 && words_left == 8'd0) begin
                 measuring <= 1'b0;
-            end else if (begin_density) begin
+                counted   <= 1'b1;
+            end
+            if (!start)
+                measuring <= 1'b0;
+            else if (begin_density)
                 measuring <= 1'b1;
-                settle    <= SETTLE_BITS'(SETTLE_WORDS);
+        end
+    end
+
+    // DENSITY COUNTS
+    // The counts clear while the trims settle, so a new density only sets the settle
+    // counter and the search logic stays off the count flops. The search begins a density
+    // only while none is being taken. None of these needs a reset, because every density
+    // starts with the settle count, which clears the rest.
+    always_ff @(posedge ck1g) begin
+        sum_decision  <= sum_decision_now;
+        samp_decision <= samp_decision_now;
+
+        if (measuring) begin
+            if (settle != '0) begin
+                settle     <= settle - 1'b1;
+                words_left <= words_per_density;
+                for (int s = 0; s < 4; s++) ones[s] <= 11'd0;
+                ones_sum   <= 13'd0;
+            end else if (words_left != 8'd0) begin
+                words_left <= words_left - 8'd1;
+                for (int s = 0; s < 4; s++) ones[s] <= ones[s] + {7'd0, word_pop[s]};
+                ones_sum   <= ones_sum + {7'd0, word_ones};
             end
         end
+
+        if (start && begin_density) settle <= SETTLE_BITS'(SETTLE_WORDS);
     end
 
 endmodule

@@ -68,18 +68,13 @@ module nikso_seq (
     // LOSS OF LOCK
     // alive moves every 8 CK1G cycles, 16 CKREF cycles at half speed, so 63 cycles without a
     // move mean that the recovered clock has stopped and every level from the data domain
-    // is stale.
-    always_ff @(posedge ckref or negedge rst_n) begin
-        if (!rst_n) begin
-            still        <= '0;
-            alive_before <= 1'b0;
-        end else begin
-            alive_before <= alive;
-            if (alive != alive_before || !running)
-                still <= '0;
-            else if (!stopped)
-                still <= still + 6'd1;
-        end
+    // is stale. The count is cleared while the data domain is in reset.
+    always_ff @(posedge ckref) begin
+        alive_before <= alive;
+        if (alive != alive_before || !running)
+            still <= '0;
+        else if (!stopped)
+            still <= still + 6'd1;
     end
 
     assign stopped = &still;
@@ -117,22 +112,12 @@ module nikso_seq (
         if (!rst_n) begin
             state       <= RESET;
             fault_state <= RESET;
-            prescale    <= 10'd0;
-            elapsed     <= 8'd0;
             timed_out   <= 1'b0;
             cal_fail    <= 1'b0;
             fresh       <= 1'b0;
         end else begin
             state     <= next_state;
             timed_out <= timed && next_state == state && elapsed >= limit;
-
-            if (next_state != state || !timed) begin
-                prescale <= 10'd0;
-                elapsed  <= 8'd0;
-            end else begin
-                prescale <= prescale + 10'd1;
-                if (prescale == 10'd1023) elapsed <= elapsed + 8'd1;
-            end
 
             // The checker restarts whenever lock is entered from another step than data, and
             // its synced level takes a few cycles to fall, so data waits until it has.
@@ -148,6 +133,18 @@ module nikso_seq (
                 fault_state <= RESET;
                 cal_fail    <= 1'b0;
             end
+        end
+    end
+
+    // The count needs no reset: the sequencer stays in reset, where it is cleared, until the
+    // host starts it.
+    always_ff @(posedge ckref) begin
+        if (next_state != state || !timed) begin
+            prescale <= 10'd0;
+            elapsed  <= 8'd0;
+        end else begin
+            prescale <= prescale + 10'd1;
+            if (prescale == 10'd1023) elapsed <= elapsed + 8'd1;
         end
     end
 
