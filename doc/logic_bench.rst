@@ -84,7 +84,8 @@ idle_return         20    tracking at 300 ppm, then 2048 words of idle line: idl
                           at the held frequency within 4 codes, codes and hysteresis held;
                           back to data without recalibration and 0 errors after word 64
 track_300ppm        21    300 ppm: integrator within 10% of −314.6/1024 code a word, the
-                          code moving −0.307 codes a word within 10%, 0 errors
+                          code moving −0.307 codes a word within 10%, 0 errors, and every
+                          vote window from data entry under both loss-of-lock thresholds
 halfspeed           22    after lock the host stops the sequencer, sets the half-speed bit
                           and starts again: retraining on 4 GHz clocks and an 8 Gb/s line,
                           CK2G at 1000 ps, 0 errors
@@ -93,7 +94,80 @@ host_300ppm         23    at 300 ppm, register writes read back, a loop-gain wri
                           through the crossing, 0 errors while the host works
 reset_in_lock       24    chip reset during lock: status low, divider held with bias on,
                           hysteresis 2, trims and code 0, then a new bring-up to 0 errors
+stuck_0             26    in data at 300 ppm the far end drives 0 for 40,960 words: straight
+                          from data to idle, never locked, data or word valid, the checker
+                          never in sync, never the error state; then PRBS7 again, data and
+                          0 errors
+stuck_1             27    the same with the far end driving 1
+idle_from_0         28    in data at 300 ppm the far end sends 16 zeros and stops, so the
+                          comparator holds 0: straight from data to idle, held there for
+                          8192 words without lock or sync; back to data without
+                          recalibration, codes kept, 0 errors after word 64
+idle_from_1         29    the same with 16 ones, so the comparator holds 1
+idle_stray          30    in idle, one bit from the far end (a single transition), and
+                          2048 words later a one-bit glitch: the sequencer stays in idle
+                          with the loop on hold; then data and 0 errors
+payload             31    in data at 300 ppm the far end switches to a payload that is not
+                          PRBS (a xorshift stream): data, lock and word valid held over
+                          8192 words, no vote window near a loss of lock, the checker's
+                          count rising
+lost_lock           32    in data the far end jumps from 300 to 3000 ppm, past what the
+                          loop follows: back to lock within 5 µs, held there without lock
+                          over 8192 words; the far end back at 300 ppm gives data again
+                          and 0 errors
+timeout_lowered     33    a busy line keeps the sequencer waiting for idle; after 6 µs
+                          (5 of the 16 units) the host writes the limit to 2: the error
+                          state follows within 2 µs, with the status naming the wait
 ==================  ====  ===============================================================
+
+The line cases put the far end into a mode of its own. It may drive one level for ever (a
+stuck line, the pads at that level's steady value), drive a level for a given number of
+bits and then stop (an idle whose comparator holds that level), or send a payload from a
+32-bit xorshift generator seeded from the case. The bench follows which steps the
+sequencer visits from a mark, and counts the CKREF cycles in which it reads locked, data
+or word valid, or the checker reads in sync, while a case watches the line.
+
+Line monitor
+------------
+
+``nikso_line`` watches the CK1G data and edge words. It forms its own transitions and
+early and late votes with the pairing of the loop's detector, so it needs nothing from the
+loop. The line is idle after 8 words without a transition and busy again after 8 words with
+transitions in a row. A stray transition touches one word and a one-bit glitch at most two,
+while a line with data has a transition in nearly every word.
+
+While the sequencer is in lock or data, the monitor counts windows of 2048 words with
+transitions. A window ends in a loss of lock when its word votes lean one way by 384 or
+more, or when 160 or more of its words are the third or later in a run of unanimous words
+(four or more votes, all the same way) that vote the same way. The first sign catches a loop
+that holds the data on its proportional path alone, with the integrator at its limit. The
+second catches a loop that slips, whose edge samples sweep the whole bit so that its words
+vote all one way for several words in a row, while the sweep evens out the lean. An idle line
+has no votes and never ends a window, and the sequencer takes idle entry before a loss of
+lock. The verdict holds until the next window ends, so lock does not return to data while
+the loop still slips.
+
+The testbench reads both counts at the end of every window. On the tt parameter set:
+
+=================================================  ===========  ============
+Condition                                          Balance      Steady words
+=================================================  ===========  ============
+lock at 300 ppm, from data entry                   26 at most   0
+lock at ±1000 ppm, first window (acquisition)      152          37
+lock at half speed                                 16 at most   75 at most
+payload that is not PRBS, 300 ppm                  3 at most    0
+far end at 1500 ppm                                1048         (not read)
+far end jumps from 300 to 3000 ppm (lost_lock)     623 to 680   688 to 709
+far end at 5000 ppm                                91 to 109    333 to 349
+far end at 10000 ppm                               66 to 167    1 to 11
+=================================================  ===========  ============
+
+A far end 10000 ppm off is not seen in data: its edge samples move about 0.15 UI a word and
+the runs are too short. With a PRBS pattern the lock time-out still catches it at bring-up.
+
+The sequencer also watches a toggle that the monitor moves every 8 CK1G cycles. With no move
+for 63 CKREF cycles the recovered clock has stopped and every level from the data domain is
+stale, so the sequencer goes to lock and waits there for the lock time-out.
 
 Calibration offsets
 -------------------

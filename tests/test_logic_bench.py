@@ -113,3 +113,27 @@ def test_pulse_column_garbled_fails():
     for text in ("0.1\nx\n", "0.1 0.2\n0.3\n", "0.1\n"):
         with pytest.raises(logic.BenchError):
             logic.read_column(text)
+
+
+# CASE LIST
+
+def dispatched(text):
+    """Case names that the testbench's run block dispatches on."""
+    block = text[text.index("case (case_name)"):text.index("endcase", text.index("case (case_name)"))]
+    return [line.split('"')[1] for line in block.splitlines() if line.strip().startswith('"')]
+
+
+def test_every_case_runs_in_the_testbench_with_its_own_seed():
+    names = [case["name"] for case in logic.CASES]
+    assert sorted(names) == sorted(dispatched(logic.TESTBENCH.read_text()))
+    assert len(set(names)) == len(names) == 23
+    assert len({case["seed"] for case in logic.CASES}) == len(names)
+    line_cases = {"stuck_0", "stuck_1", "idle_from_0", "idle_from_1", "idle_stray", "payload",
+                  "lost_lock", "timeout_lowered"}
+    assert line_cases <= set(names)
+
+
+def test_a_case_missing_from_the_testbench_is_seen():
+    text = logic.TESTBENCH.read_text().replace('"lost_lock":', '"lost_lock_renamed":')
+    assert "lost_lock" not in dispatched(text)
+    assert sorted(case["name"] for case in logic.CASES) != sorted(dispatched(text))
