@@ -138,12 +138,12 @@ module nikso_line (
         if (!armed) begin
             window_words    <= '0;
             balance         <= '0;
-            steady_words <= '0;
+            steady_words    <= '0;
         end else if (voted) begin
             window_words <= window_words + 1'b1;
             if (&window_words) begin
                 balance         <= '0;
-                steady_words <= '0;
+                steady_words    <= '0;
             end else begin
                 if (late)
                     balance <= balance + 1'b1;
