@@ -54,6 +54,7 @@ CASES = [
     {"name": "payload", "seed": 31, "check_words": 8192},
     {"name": "lost_lock", "seed": 32},
     {"name": "timeout_lowered", "seed": 33},
+    {"name": "step_in_range", "seed": 34, "check_words": 2048},
 ]
 SAMPLERS = ("samp_offset_de_v", "samp_offset_do_v", "samp_offset_ee_v", "samp_offset_eo_v")
 

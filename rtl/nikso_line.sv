@@ -20,13 +20,15 @@ module nikso_line (
     // A locked loop keeps its edge samples on the crossings, so over a window of 2048 words
     // with transitions its early and late words nearly cancel, and the crossings' jitter
     // splits the votes inside most words. A loop held by its proportional path alone leans
-    // one way. A loop that slips sweeps its edge samples across the whole bit, so its words
-    // vote all one way for several words in a row, while at a few thousand ppm the sweep
-    // evens out the word votes. A window therefore ends in a loss of lock when its word
-    // votes lean by ONE_SIDED_WORDS, or when STEADY_WORDS of its words are the third or
-    // later in a row of unanimous words of 4 or more votes the same way. The verdict holds
-    // until the next window ends or the monitor is disarmed, and an idle line, which has no
-    // votes, never ends a window.
+    // one way. So does a loop whose integrator follows a step of the far end's frequency
+    // within range, but only for about one window, so a lean counts when two windows in a
+    // row show it. A loop that slips sweeps its edge samples across the whole bit, so its
+    // words vote all one way for several words in a row, while at a few thousand ppm the
+    // sweep evens out the lean. A window therefore ends in a loss of lock when it and the
+    // window before lean by ONE_SIDED_WORDS, or when STEADY_WORDS of its words are the
+    // third or later in a row of unanimous words of 4 or more votes the same way. The
+    // verdict holds until the next window ends or the monitor is disarmed, and an idle
+    // line, which has no votes, never ends a window.
     localparam int QUIET_WORDS = 8;
     localparam int BUSY_WORDS = 8;
     localparam int WINDOW_BITS = 11;
@@ -155,14 +157,22 @@ module nikso_line (
         end
     end
 
+    logic leans;
+    logic leaned;                           // the window before leaned
+
+    assign leans = magnitude >= (WINDOW_BITS + 2)'(ONE_SIDED_WORDS);
+
     always_ff @(posedge ck1g or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
+            leaned    <= 1'b0;
             lock_lost <= 1'b0;
-        else if (!armed)
+        end else if (!armed) begin
+            leaned    <= 1'b0;
             lock_lost <= 1'b0;
-        else if (voted && &window_words)
-            lock_lost <= magnitude >= (WINDOW_BITS + 2)'(ONE_SIDED_WORDS)
-                         || steady_words >= WINDOW_BITS'(STEADY_WORDS);
+        end else if (voted && &window_words) begin
+            leaned    <= leans;
+            lock_lost <= leans && leaned || steady_words >= WINDOW_BITS'(STEADY_WORDS);
+        end
     end
 
     // CLOCK ACTIVITY

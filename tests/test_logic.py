@@ -120,8 +120,11 @@ def test_line_monitor_counts_and_vote_window(tmp_path):
     assert found["line_failures"] == 0, text
     # idle after 8 quiet words, busy again after 8 words with transitions in a row
     assert results["idle_at_8"] and results["busy_at_8"] and results["stray_word_kept_idle"]
-    # 385 one way in the first 2047 voting words fires, 383 does not, in either direction
-    assert results["late_385_fires"] and results["late_383_clears"] and results["early_385_fires"]
+    # 385 one way in the first 2047 voting words of two windows in a row fires, once does
+    # not, nor 383, in either direction
+    assert results["late_385_once_holds"] and results["late_385_twice_fires"]
+    assert results["late_383_clears"] and results["early_385_after_383_holds"]
+    assert results["early_385_twice_fires"] and results["disarm_forgets_the_lean"]
     assert results["idle_never_ends_a_window"] and results["disarm_clears"]
     # a run of 162 unanimous words holds 160 that are third or later in the run and fires,
     # 161 do not, nor unanimous words that change sign every word or every second word, nor
@@ -130,7 +133,7 @@ def test_line_monitor_counts_and_vote_window(tmp_path):
     assert results["alternating_unanimous_clears"] and results["pairs_clear"]
     assert results["sparse_words_not_unanimous"]
     assert found["alive_toggles"] == 20
-    assert len(results) == 24
+    assert len(results) == 27
 
 
 def test_line_monitor_with_a_wrong_threshold_fails(tmp_path):
@@ -141,6 +144,7 @@ def test_line_monitor_with_a_wrong_threshold_fails(tmp_path):
     for old, new, check in [("ONE_SIDED_WORDS = 384;", "ONE_SIDED_WORDS = 192;", "late_383_clears"),
                             ("STEADY_WORDS = 160;", "STEADY_WORDS = 80;", "steady_159_clears"),
                             ("RUN_WORDS = 3;", "RUN_WORDS = 2;", "pairs_clear"),
+                            ("leans && leaned ||", "leans ||", "late_385_once_holds"),
                             ("vote_count >= 6'd4", "vote_count >= 6'd1", "sparse_words_not_unanimous")]:
         variant = tmp_path / old[:9] / "nikso_line.sv"
         variant.parent.mkdir()

@@ -126,10 +126,10 @@ def dispatched(text):
 def test_every_case_runs_in_the_testbench_with_its_own_seed():
     names = [case["name"] for case in logic.CASES]
     assert sorted(names) == sorted(dispatched(logic.TESTBENCH.read_text()))
-    assert len(set(names)) == len(names) == 23
+    assert len(set(names)) == len(names) == 24
     assert len({case["seed"] for case in logic.CASES}) == len(names)
     line_cases = {"stuck_0", "stuck_1", "idle_from_0", "idle_from_1", "idle_stray", "payload",
-                  "lost_lock", "timeout_lowered"}
+                  "lost_lock", "timeout_lowered", "step_in_range"}
     assert line_cases <= set(names)
 
 

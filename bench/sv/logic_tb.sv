@@ -1042,15 +1042,17 @@ module logic_tb;
   // The far end jumps from 300 to 3000 ppm, past what the loop can follow, and later back.
   task automatic case_lost_lock();
     bit reached;
-    real jumped;
+    real jumped, jump_ppm;
+    jump_ppm = 3000.0;
+    void'($value$plusargs("jump_ppm=%f", jump_ppm));
     ppm = 300.0;
     power_up(1'b0);
     bring_up("lost lock");
     wait_words(4096);
     mark();
-    ppm = 3000.0;
+    ppm = jump_ppm;
     jumped = $realtime;
-    wait_state(STATE_LOCK, 5000.0, reached);
+    wait_state(STATE_LOCK, 8000.0, reached);
     repeat (4) @(posedge ckref);
     check(reached && visited == (8'd1 << STATE_DATA | 8'd1 << STATE_LOCK),
           $sformatf("lost lock: back to lock %0.2f us after the jump (steps %b, last balance %0d, steady words %0d)",
@@ -1065,6 +1067,23 @@ module logic_tb;
     check(reached, "lost lock: data again once the far end is back in range");
     wait_words(64);
     count_errors(1'b0, 2048, "lost lock, after");
+  endtask
+
+  // A step of the far end's frequency within the loop's range, 300 to 900 ppm, leans the
+  // votes while the integrator follows, which must not count as a loss of lock.
+  task automatic case_step_in_range();
+    ppm = 300.0;
+    power_up(1'b0);
+    bring_up("step in range");
+    wait_words(4096);
+    window_restart();
+    mark();
+    ppm = 900.0;
+    wait_words(8192);
+    check(visited == 8'd1 << STATE_DATA && locked && word_valid,
+          $sformatf("step in range: held in data, locked and valid (steps %b, largest balance %0d, most steady words %0d)",
+                    visited, window_largest, unanimous_largest));
+    count_errors(1'b0, check_words, "step in range");
   endtask
 
   // A time-out written below the count already elapsed ends the step at once.
@@ -1126,6 +1145,7 @@ module logic_tb;
       "payload":          case_payload();
       "lost_lock":        case_lost_lock();
       "timeout_lowered":  case_timeout_lowered();
+      "step_in_range":    case_step_in_range();
       default: $fatal(1, "unknown case %s", case_name);
     endcase
     finish_case();
