@@ -112,12 +112,15 @@ payload             31    in data at 300 ppm the far end switches to a payload t
                           8192 words, no vote window near a loss of lock, the checker's
                           count rising
 lost_lock           32    in data the far end jumps from 300 to 3000 ppm, past what the
-                          loop follows: back to lock within 5 µs, held there without lock
+                          loop follows: back to lock within 8 µs, held there without lock
                           over 8192 words; the far end back at 300 ppm gives data again
                           and 0 errors
 timeout_lowered     33    a busy line keeps the sequencer waiting for idle; after 6 µs
                           (5 of the 16 units) the host writes the limit to 2: the error
                           state follows within 2 µs, with the status naming the wait
+step_in_range       34    in data the far end steps from 300 to 900 ppm, within the loop's
+                          range: data, lock and word valid held over 8192 words while the
+                          integrator follows, then 0 errors
 ==================  ====  ===============================================================
 
 The line cases put the far end into a mode of its own. It may drive one level for ever (a
@@ -137,15 +140,17 @@ transitions in a row. A stray transition touches one word and a one-bit glitch a
 while a line with data has a transition in nearly every word.
 
 While the sequencer is in lock or data, the monitor counts windows of 2048 words with
-transitions. A window ends in a loss of lock when its word votes lean one way by 384 or
-more, or when 160 or more of its words are the third or later in a run of unanimous words
-(four or more votes, all the same way) that vote the same way. The first sign catches a loop
-that holds the data on its proportional path alone, with the integrator at its limit. The
-second catches a loop that slips, whose edge samples sweep the whole bit so that its words
-vote all one way for several words in a row, while the sweep evens out the lean. An idle line
-has no votes and never ends a window, and the sequencer takes idle entry before a loss of
-lock. The verdict holds until the next window ends, so lock does not return to data while
-the loop still slips.
+transitions. A window ends in a loss of lock when its word votes and those of the window
+before lean one way by 384 or more, or when 160 or more of its words are the third or later
+in a run of unanimous words (four or more votes, all the same way) that vote the same way.
+The first sign catches a loop that holds the data on its proportional path alone, with the
+integrator at its limit. It needs two windows because the integrator that follows a step of
+the far end's frequency within range leans the votes for about one window. The second sign
+catches a loop that slips, whose edge samples sweep the whole bit so that its words vote all
+one way for several words in a row, while the sweep evens out the lean. An idle line has no
+votes and never ends a window, and the sequencer takes idle entry before a loss of lock. The
+verdict holds until the next window ends, so lock does not return to data while the loop
+still slips.
 
 The testbench reads both counts at the end of every window. On the tt parameter set:
 
@@ -156,6 +161,9 @@ lock at 300 ppm, from data entry                   26 at most   0
 lock at ±1000 ppm, first window (acquisition)      152          37
 lock at half speed                                 16 at most   75 at most
 payload that is not PRBS, 300 ppm                  3 at most    0
+step from 300 to 900 ppm in data                   545, 77      0
+step from 300 to −700 ppm in data                  893, 130     0
+far end at 1300 ppm after a step from 300 ppm      967, 631     126, 0
 far end at 1500 ppm                                1048         (not read)
 far end jumps from 300 to 3000 ppm (lost_lock)     623 to 680   688 to 709
 far end at 5000 ppm                                91 to 109    333 to 349
@@ -228,10 +236,11 @@ step. Every case that reaches data checks it on the codes that the slice receive
 Results
 -------
 
-The figures below come from ``python3 bench/logic.py`` on commit a3f7c40, with the tt
+The figures below come from ``python3 bench/logic.py`` on commit 335f68f, with the tt
 parameter set of ``tests/cases/model_params_tt`` (written by ``bench/lib/model_params.py``
-from the block decks) and its 8 Gb/s pulse. The run took 147.8 CPU seconds, the Verilator
-build included, and the Icarus reset test found 0 unknown outputs.
+from the block decks) and its 8 Gb/s pulse. The run took 140.6 CPU seconds, the Verilator
+build included, and the Icarus reset test found 0 unknown outputs. The same bench on
+ee6d4ad, with the first 15 cases, took 120.6 CPU seconds for 0 of 195 failed checks.
 
 ================  ======  ======  ==========  ===========  =========
 Case              Checks  Failed  Assertions  Bits after   Simulated
@@ -248,19 +257,33 @@ timeout_cal       7       0       0           0            3.1
 timeout_acquire   7       0       0           0            37.1
 timeout_lock      7       0       0           0            37.1
 idle_return       20      0       0           32,753       11.0
-track_300ppm      14      0       0           131,057      15.2
+track_300ppm      15      0       0           131,057      15.2
 halfspeed         19      0       0           65,521       15.5
 host_300ppm       23      0       0           16,369       5.9
 reset_in_lock     22      0       0           32,753       7.5
+stuck_0           18      0       0           32,753       47.7
+stuck_1           18      0       0           32,753       47.7
+idle_from_0       17      0       0           32,753       14.9
+idle_from_1       17      0       0           32,753       14.9
+idle_stray        17      0       0           32,753       11.0
+payload           10      0       0           0            12.7
+lost_lock         15      0       0           32,753       22.9
+timeout_lowered   6       0       0           0            6.0
+step_in_range     13      0       0           32,753       16.8
 ================  ======  ======  ==========  ===========  =========
 
-In all, 0 of 195 checks failed (``failures = 0``, ``cases = 15``), over 835,464 bits
+In all, 0 of 327 checks failed (``failures = 0``, ``cases = 24``), over 1,064,735 bits
 compared after lock with no bit in error. The checks column counts the model and logic
-assertions as one check a case. In cal_offsets the code-0 search found −29 against −29.21
+assertions as one check a case. In cal_offsets the code-0 search found −28 against −29.21
 and the walk ended at −42, its midpoint on the model's window, with the trip points at
-+7.93 and −12.75 mV. In idle_return the integrator held at −313.0 through 2048 idle words
-while the interpolator turned 630 codes against 630.6. At 300 ppm the integrator read
-−314.6/1024 code a word against −314.6.
++7.93 and −12.75 mV. In idle_return the integrator held at −314.0 through 2048 idle words
+while the interpolator turned 632 codes against 632.6. At 300 ppm the integrator read
+−314.9/1024 code a word against −314.6, and the vote windows from data entry leaned by 26
+at most with no steady word. On the stuck lines the sequencer went straight from data to
+idle and read no cycle locked, in data, valid or in sync over 40,960 words. In lost_lock the
+sequencer was back in lock 1.99 µs after the jump, on a window of 625 steady words, and in
+data again 4.1 µs after the far end came back to 300 ppm. In timeout_lowered the error state
+came 2 ns after the write.
 
 Faults found and cleared
 ------------------------
