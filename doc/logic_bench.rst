@@ -354,3 +354,9 @@ with the fault              291.9           128.8          36 of 178 failed befo
 With the fault every case that needs lock now fails two checks (data not reached, not
 locked) and ends at the lock time-out, 34.9 to 35.1 µs, and the calibration and time-out
 cases pass as before.
+
+Applied to a copy of commit 335f68f, with the line cases, the bench counted 32 failed checks
+of 170 in 24 cases (207.4 CPU seconds), with no bit compared after lock. Every case that
+needs lock failed its two checks, and the calibration and time-out cases passed,
+timeout_lowered among them. The nine cases that need lock and were added with the line
+monitor each wait for the lock time-out, which is where the cost grew.
