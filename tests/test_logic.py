@@ -101,11 +101,56 @@ def test_calibration_fails_on_third_check(tmp_path):
 def test_sequencer_steps_and_timeouts(tmp_path):
     text = simulate(tmp_path, "seq_tb", ["nikso_seq"])
     found = rtl.figures(text, required=["seq_failures", "idle_timeout_cycles",
-                                        "reset_timeout_cycles"])
+                                        "reset_timeout_cycles", "stopped_clock_cycles",
+                                        "lowered_timeout_cycles"])
     assert found["seq_failures"] == 0, text
     assert 3 * 1024 <= found["idle_timeout_cycles"] <= 3 * 1024 + 4
     assert 2 * 1024 <= found["reset_timeout_cycles"] <= 2 * 1024 + 4
-    assert len(rtl.checks(text)) >= 25
+    # alive moves every 8 cycles and 63 still cycles mean a stopped clock
+    assert 55 <= found["stopped_clock_cycles"] <= 70
+    # a limit written under the elapsed count ends the step within the registered compare
+    assert found["lowered_timeout_cycles"] <= 3
+    assert len(rtl.checks(text)) >= 45
+
+
+def test_line_monitor_counts_and_vote_window(tmp_path):
+    text = simulate(tmp_path, "line_tb", ["nikso_line"])
+    found = rtl.figures(text, required=["line_failures", "alive_toggles"])
+    results = dict(rtl.checks(text))
+    assert found["line_failures"] == 0, text
+    # idle after 8 quiet words, busy again after 8 words with transitions in a row
+    assert results["idle_at_8"] and results["busy_at_8"] and results["stray_word_kept_idle"]
+    # 385 one way in the first 2047 voting words of two windows in a row fires, once does
+    # not, nor 383, in either direction
+    assert results["late_385_once_holds"] and results["late_385_twice_fires"]
+    assert results["late_383_clears"] and results["early_385_after_383_holds"]
+    assert results["early_385_twice_fires"] and results["disarm_forgets_the_lean"]
+    assert results["idle_never_ends_a_window"] and results["disarm_clears"]
+    # a run of 162 unanimous words holds 160 that are third or later in the run and fires,
+    # 161 do not, nor unanimous words that change sign every word or every second word, nor
+    # a long run of two-vote words
+    assert results["steady_160_fires"] and results["steady_159_clears"]
+    assert results["alternating_unanimous_clears"] and results["pairs_clear"]
+    assert results["sparse_words_not_unanimous"]
+    assert found["alive_toggles"] == 20
+    assert len(results) == 27
+
+
+def test_line_monitor_with_a_wrong_threshold_fails(tmp_path):
+    source = (rtl.RTL / "nikso_line.sv").read_text()
+    assert "localparam int ONE_SIDED_WORDS = 384;" in source
+    variant = tmp_path / "nikso_line.sv"
+    assert "localparam int STEADY_WORDS = 160;" in source
+    for old, new, check in [("ONE_SIDED_WORDS = 384;", "ONE_SIDED_WORDS = 192;", "late_383_clears"),
+                            ("STEADY_WORDS = 160;", "STEADY_WORDS = 80;", "steady_159_clears"),
+                            ("RUN_WORDS = 3;", "RUN_WORDS = 2;", "pairs_clear"),
+                            ("leans && leaned ||", "leans ||", "late_385_once_holds"),
+                            ("vote_count >= 6'd4", "vote_count >= 6'd1", "sparse_words_not_unanimous")]:
+        variant = tmp_path / old[:9] / "nikso_line.sv"
+        variant.parent.mkdir()
+        variant.write_text(source.replace(old, new))
+        output = rtl.icarus([variant, rtl.TESTBENCHES / "line_tb.sv"], "line_tb", variant.parent / "run")
+        assert not dict(rtl.checks(output))[check]
 
 
 def test_registers_write_read_and_crossing(tmp_path):
