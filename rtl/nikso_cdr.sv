@@ -1,14 +1,17 @@
-// Bang-bang clock and data recovery loop that turns each word's edge votes into the interpolator code.
+// Bang-bang clock and data recovery loop on the CK2G falling edge that turns each word's edge votes into the interpolator code bus.
 `default_nettype none
 
 module nikso_cdr (
-    input  wire                ck1g,
-    input  wire                rst_n,
-    input  wire         [15:0] data_word,
-    input  wire         [15:0] edge_word,
-    input  wire                track,
-    input  wire                hold,
-    input  wire         [3:0]  integral_gain,
+    input  wire                ck2g,
+    input  wire                rst_n,          // released on a CK2G falling edge
+    input  wire                word_enable,
+    input  wire         [7:0]  half_data,      // first half of the next loop word
+    input  wire         [7:0]  half_edge,
+    input  wire         [15:7] loop_data,      // the loop word's second half and the bit before it
+    input  wire         [15:8] loop_edge,
+    input  wire                track,          // registered on the loop's edge
+    input  wire                hold,           // registered on the loop's edge
+    input  wire         [3:0]  integral_gain,  // registered on the loop's edge
     output logic        [4:0]  votes_late,
     output logic        [4:0]  votes_early,
     output logic        [6:0]  code,
@@ -25,29 +28,43 @@ module nikso_cdr (
     // integrator settles with a time constant of 1024 / integral_gain words. We acquire with
     // 8 for 512 words, then use 2 for 512 words and 1 from then on, which brings 300 ppm
     // within 10% by word 500 and within 7 steps by word 2048. One code of Kp is large against
-    // what the integrator adds over a three-word delay, so every gain up to 15 is stable.
+    // what the integrator adds over the loop delay, so every gain up to 15 is stable.
     //
     // The limit cycle leaves the integrator up to 3.4 ppm off at any one word, and a held
     // frequency off by more than 2 ppm drifts by more than 0.3 UI over a 10 us idle. So the
     // integrator is averaged over about 64 words of data, and hold loads the average. Over
     // 16 words the model held 2.4 ppm off at ff_cold, where the loop dithers more.
     //
-    // A word's last bit is sampled about 0.6 ns before the CK1G edge that registers the
-    // word. The next CK1G edge registers the code, and the logic top moves the code bus a
-    // quarter of a CK1G period later, so the slice's code register takes it 2.1 ns after the
-    // word's last bit and 3.1 ns after its first. The bus moves one code a CK2G cycle, so a
-    // second code in the same word reaches the slice half a CK1G period later.
+    // LOOP TIMING
+    // Every loop register moves on the CK2G falling edge that word_enable marks, once a word,
+    // and gets two CK2G cycles (a multicycle path in the constraints) from one to the next.
+    // nikso_des2 takes the loop word on such an edge, with its second half straight from the
+    // slice; the votes of the first half are counted in the cycle before, from the half-word
+    // register. The loop then has two CK2G cycles for the second half's votes, the step, the
+    // integrator and the accumulator, and the bus codes of both CK2G cycles of the next word,
+    // one and two steps towards the new phase. The bus register moves on every falling edge
+    // and only selects: the first code half a word after the loop registers, the second a
+    // word after them.
+    //
+    // The loop delay, from a word's last bit at the pad to the first bus step that it causes
+    // at the slice's code register, is 2.2 words. That bit leaves the slice about 0.22 ns
+    // after it reaches the pad (the lane's latency at tt, 1.66 ns for the first bit less 15 UI
+    // and a CK2G cycle), the loop word takes it a quarter of a CK2G period later, the loop
+    // registers two CK2G periods after that, the bus half a period later, and the slice's code
+    // register on the next CK2G rising edge: 0.22 + 0.25 + 1.0 + 0.5 + 0.25 = 2.22 ns at 1 ns
+    // a word. The bus's second step for the same word reaches the slice 0.5 ns later.
     localparam int FRACTION = 10;
     localparam int AVERAGE_FRACTION = 8;
     localparam int AVERAGE_SHIFT = 6;
     localparam logic signed [12:0] FREQUENCY_LIMIT = 13'sd1049;
 
-    logic        previous_bit;
     logic        previous_valid;
-    logic [15:0] preceding;
-    logic [15:0] moved;
-    logic [15:0] late;
-    logic [15:0] early;
+    logic [3:0]  first_moved;
+    logic [3:0]  first_late;
+    logic [3:0]  half_moved;
+    logic [3:0]  half_late;
+    logic [3:0]  second_moved;
+    logic [3:0]  second_late;
     logic [4:0]  moved_count;
     logic [4:0]  late_count;
     logic        step_up;
@@ -65,42 +82,66 @@ module nikso_cdr (
     logic signed [19:0]  average_error;
     logic signed [19:0]  average_next;
     logic signed [11:0]  frequency_held;
-    logic [33:0]         bus_turn;
-    logic [33:0]         bus_up;
-    logic [33:0]         bus_down;
-    logic [33:0]         bus_code;
-    logic [33:0]         bus_rest;
-    logic [33:0]         bus_next;
 
-    // VOTE COUNTS
-    // The step compares the transitions with twice the late votes, each count written as
-    // one sum of sixteen bits so that synthesis builds a carry-save tree for it.
-    function automatic logic [4:0] count16(input logic [15:0] bits);
-        return 5'(bits[0]) + 5'(bits[1]) + 5'(bits[2]) + 5'(bits[3]) + 5'(bits[4]) + 5'(bits[5])
-               + 5'(bits[6]) + 5'(bits[7]) + 5'(bits[8]) + 5'(bits[9]) + 5'(bits[10])
-               + 5'(bits[11]) + 5'(bits[12]) + 5'(bits[13]) + 5'(bits[14]) + 5'(bits[15]);
-    endfunction
+    logic [6:0]          bus_code;
+    logic [33:0]         bus_first;
+    logic [33:0]         bus_second;
+    logic [33:0]         bus_up_one;
+    logic [33:0]         bus_up_two;
+    logic [33:0]         bus_down_one;
+    logic [33:0]         bus_down_two;
+    logic [33:0]         first_next;
+    logic [33:0]         second_next;
+    logic [FRACTION:0]   fraction_sum;
+    logic [6:0]          still_distance;
+    logic [6:0]          turn_distance;
+    logic signed [2:0]   steps_still;
+    logic signed [2:0]   steps_turn [4];     // carry and step from -1 to +2
+    logic signed [2:0]   steps;
+    logic [6:0]          bus_code_next;
 
     // PHASE DETECTOR
-    // Bit 0 pairs with the last bit of the previous word, which is unknown right after reset.
+    // A transition votes late when the edge sample between its two bits equals the new bit.
+    function automatic logic [7:0] late_votes(input logic [7:0] moved, input logic [7:0] later,
+                                              input logic [7:0] edges);
+        return moved & ~(edges ^ later);
+    endfunction
+
+    function automatic logic [3:0] count8(input logic [7:0] bits);
+        return 4'(bits[0]) + 4'(bits[1]) + 4'(bits[2]) + 4'(bits[3]) + 4'(bits[4]) + 4'(bits[5])
+               + 4'(bits[6]) + 4'(bits[7]);
+    endfunction
+
+    // FIRST HALF, A CYCLE AHEAD
+    // Bit 0 pairs with the last bit of the loop word still registered, which is unknown
+    // right after reset.
     always_comb begin
-        preceding   = {data_word[14:0], previous_bit};
-        moved       = (preceding ^ data_word) & {15'h7fff, previous_valid};
-        late        = moved & ~(edge_word ^ data_word);
-        early       = moved & ~(edge_word ^ preceding);
-        votes_late  = 5'($countones(late));
-        votes_early = 5'($countones(early));
-        transitions = |moved;
-        moved_count = count16(moved);
-        late_count  = count16(late);
-        step_up     = moved_count > {late_count[3:0], 1'b0} && !late_count[4];
-        step_down   = moved_count < {late_count[3:0], 1'b0} || late_count[4];
+        logic [7:0] preceding;
+        logic [7:0] moved;
+        preceding  = {half_data[6:0], loop_data[15]};
+        moved      = (preceding ^ half_data) & {7'h7f, previous_valid};
+        half_moved = count8(moved);
+        half_late  = count8(late_votes(moved, half_data, half_edge));
+    end
+
+    // SECOND HALF AND STEP
+    always_comb begin
+        logic [7:0] moved;
+        moved        = loop_data[15:8] ^ loop_data[14:7];
+        second_moved = count8(moved);
+        second_late  = count8(late_votes(moved, loop_data[15:8], loop_edge[15:8]));
+        moved_count  = 5'(first_moved) + 5'(second_moved);
+        late_count   = 5'(first_late) + 5'(second_late);
+        votes_late   = late_count;
+        votes_early  = moved_count - late_count;
+        transitions  = moved_count != 5'd0;
+        step_up      = {1'b0, moved_count} > {late_count, 1'b0};
+        step_down    = {1'b0, moved_count} < {late_count, 1'b0};
     end
 
     // STEP CANDIDATES
     // The integrator and accumulator values for a step up, a step down and no step come
-    // from registers alone, so the votes of the word only pick one of them at the end of
-    // the cycle.
+    // from registers alone, so the votes of the word only pick one of them at the end.
     function automatic logic signed [11:0] limited(input logic signed [12:0] sum);
         if (sum > FREQUENCY_LIMIT) return FREQUENCY_LIMIT[11:0];
         if (sum < -FREQUENCY_LIMIT) return -FREQUENCY_LIMIT[11:0];
@@ -136,55 +177,108 @@ module nikso_cdr (
     // PHASE ACCUMULATOR AND PROPORTIONAL PATH
     // The accumulator wraps over the 128 codes of one clock period.
     always_comb begin
-        if (!hold && step_up)
+        if (track && !hold && step_up)
             phase_next = phase_up;
-        else if (!hold && step_down)
+        else if (track && !hold && step_down)
             phase_next = phase_down;
         else
-            phase_next = phase_turn;
+            phase_next = track ? phase_turn : phase;
     end
 
     assign code = phase[FRACTION+6:FRACTION];
 
-    // CODE ENCODER
-    nikso_encoder encode_turn (
-        .code(phase_turn[FRACTION+6:FRACTION]), .piw(bus_turn[31:0]), .pis(bus_turn[33:32])
+    // BUS STEPS
+    // The slice's code register takes the bus on each CK2G rising edge, and a load that sees
+    // two codes of change moves two unit cells at once, or flips a quadrant bit while its pair
+    // carries current. So the bus moves one code a CK2G cycle, the shorter way round the 128
+    // codes towards the loop's phase, two codes a word at most. Half way round, 64 codes,
+    // goes down. bus_code is the code that the bus reaches with this word's second step.
+    //
+    // Every candidate phase code is the accumulator's code plus the frequency's code bits,
+    // plus the carry out of the fraction and a step of -1, 0 or +1. The distances from
+    // bus_code to all of them are formed from registers alone, so that the votes only pick
+    // one at the end of the cycle.
+    function automatic logic signed [2:0] steps_to(input logic [6:0] distance);
+        if (distance == 7'd0) return 3'sd0;
+        if (distance == 7'd1) return 3'sd1;
+        if (distance == 7'd127) return -3'sd1;
+        return distance[6] ? -3'sd2 : 3'sd2;
+    endfunction
+
+    always_comb begin
+        fraction_sum   = {1'b0, phase[FRACTION-1:0]} + {1'b0, frequency[FRACTION-1:0]};
+        still_distance = phase[FRACTION+6:FRACTION] - bus_code;
+        turn_distance  = still_distance + {{5{frequency[11]}}, frequency[11:10]};
+        steps_still    = steps_to(still_distance);
+        for (int k = 0; k < 4; k++)
+            steps_turn[k] = steps_to(turn_distance + 7'(k) - 7'd1);
+    end
+
+    always_comb begin
+        if (!track)
+            steps = steps_still;
+        else if (!hold && step_up)
+            steps = fraction_sum[FRACTION] ? steps_turn[3] : steps_turn[2];
+        else if (!hold && step_down)
+            steps = fraction_sum[FRACTION] ? steps_turn[1] : steps_turn[0];
+        else
+            steps = fraction_sum[FRACTION] ? steps_turn[2] : steps_turn[1];
+    end
+
+    // NEIGHBOUR ENCODINGS
+    // The encodings come from bus_code alone, and the bus already holds that of bus_code.
+    nikso_encoder encode_up_one (
+        .code(bus_code + 7'd1), .piw(bus_up_one[31:0]), .pis(bus_up_one[33:32])
     );
-    nikso_encoder encode_up (
-        .code(phase_up[FRACTION+6:FRACTION]), .piw(bus_up[31:0]), .pis(bus_up[33:32])
+    nikso_encoder encode_up_two (
+        .code(bus_code + 7'd2), .piw(bus_up_two[31:0]), .pis(bus_up_two[33:32])
     );
-    nikso_encoder encode_down (
-        .code(phase_down[FRACTION+6:FRACTION]), .piw(bus_down[31:0]), .pis(bus_down[33:32])
+    nikso_encoder encode_down_one (
+        .code(bus_code - 7'd1), .piw(bus_down_one[31:0]), .pis(bus_down_one[33:32])
     );
-    nikso_encoder encode_code (
-        .code(code), .piw(bus_code[31:0]), .pis(bus_code[33:32])
+    nikso_encoder encode_down_two (
+        .code(bus_code - 7'd2), .piw(bus_down_two[31:0]), .pis(bus_down_two[33:32])
     );
 
     always_comb begin
-        bus_rest = track ? bus_turn : bus_code;
-        if (track && !hold && step_up)
-            bus_next = bus_up;
-        else if (track && !hold && step_down)
-            bus_next = bus_down;
-        else
-            bus_next = bus_rest;
+        case (steps)
+            3'sd2: begin
+                {first_next, second_next} = {bus_up_one, bus_up_two};
+                bus_code_next = bus_code + 7'd2;
+            end
+            3'sd1: begin
+                {first_next, second_next} = {bus_up_one, bus_up_one};
+                bus_code_next = bus_code + 7'd1;
+            end
+            -3'sd1: begin
+                {first_next, second_next} = {bus_down_one, bus_down_one};
+                bus_code_next = bus_code - 7'd1;
+            end
+            -3'sd2: begin
+                {first_next, second_next} = {bus_down_one, bus_down_two};
+                bus_code_next = bus_code - 7'd2;
+            end
+            default: begin
+                {first_next, second_next} = {bus_second, bus_second};
+                bus_code_next = bus_code;
+            end
+        endcase
     end
 
     // LOOP REGISTERS
-    always_ff @(posedge ck1g or negedge rst_n) begin
+    always_ff @(negedge ck2g or negedge rst_n) begin
         if (!rst_n) begin
-            previous_bit   <= 1'b0;
             previous_valid <= 1'b0;
             phase          <= '0;
             frequency      <= '0;
             average        <= '0;
-            piw            <= '0;
-            pis            <= '0;
-        end else begin
-            previous_bit   <= data_word[15];
+            bus_code       <= '0;
+            bus_first      <= '0;
+            bus_second     <= '0;
+        end else if (word_enable) begin
             previous_valid <= 1'b1;
+            phase          <= phase_next;
             if (track) begin
-                phase <= phase_next;
                 if (hold)
                     frequency <= frequency_held;
                 else
@@ -192,8 +286,29 @@ module nikso_cdr (
                 if (!hold && transitions)
                     average <= average_next;
             end
-            {pis, piw} <= bus_next;
+            bus_code   <= bus_code_next;
+            bus_first  <= first_next;
+            bus_second <= second_next;
         end
+    end
+
+    // FIRST-HALF COUNTS
+    // Counts of a half word that the loop uses only while tracking need no reset.
+    always_ff @(negedge ck2g) begin
+        if (word_enable) begin
+            first_moved <= half_moved;
+            first_late  <= half_late;
+        end
+    end
+
+    // BUS REGISTER
+    always_ff @(negedge ck2g or negedge rst_n) begin
+        if (!rst_n)
+            {pis, piw} <= '0;
+        else if (word_enable)
+            {pis, piw} <= bus_second;
+        else
+            {pis, piw} <= bus_first;
     end
 
 endmodule

@@ -80,14 +80,19 @@ module nikso_logic (
     logic [1:0]  hyst_code_1g;
     logic [7:0]  words_per_density_1g;
     logic [3:0]  check_steps_1g;
-    logic [3:0]  acquire_gain_1g;
-    logic [3:0]  middle_gain_1g;
-    logic [3:0]  track_gain_1g;
-    logic [3:0]  integral_gain_1g;
+    logic        word_enable;
+    logic [7:0]  half_data;
+    logic [7:0]  half_edge;
+    logic        track_2g;
+    logic        hold_2g;
+    logic [3:0]  acquire_gain_2g;
+    logic [3:0]  middle_gain_2g;
+    logic [3:0]  track_gain_2g;
+    logic        track_loop;
+    logic        hold_loop;
+    logic [3:0]  integral_gain;
     logic [10:0] voted_words;
     logic        cal_start_1g;
-    logic        track_1g;
-    logic        hold_1g;
     logic        check_1g;
     logic        freeze_1g;
     logic        valid_1g;
@@ -106,16 +111,19 @@ module nikso_logic (
     logic [4:0]  votes_late;
     logic [4:0]  votes_early;
     logic [15:0] gen_word;
-    logic [6:0]  code_bus;
-    logic [31:0] piw_loop;
-    logic [1:0]  pis_loop;
+    logic        track_1g;
+    logic        hold_1g;
+    logic [15:0] loop_data;
+    logic [15:0] loop_edge;
     /* verilator lint_on UNUSEDSIGNAL */
 
     // RESETS
     // The data domain is reset with the divider: slice_rstb comes from a CKREF flop that the
-    // chip reset clears asynchronously, and the recovered clocks stop while it is low.
+    // chip reset clears asynchronously, and the recovered clocks stop while it is low. The
+    // CK2G reset is released on a falling edge, so the loop's falling-edge registers get a
+    // whole CK2G cycle of recovery and the rising-edge ones half a cycle.
     nikso_sync reset_ref  (.clk(ckref), .rst_n(rst_n),      .d(1'b1), .q(rst_ref_n));
-    nikso_sync reset_ck2g (.clk(ck2g),  .rst_n(slice_rstb), .d(1'b1), .q(rst_ck2g_n));
+    nikso_sync reset_ck2g (.clk(~ck2g), .rst_n(slice_rstb), .d(1'b1), .q(rst_ck2g_n));
     nikso_sync reset_ck1g (.clk(ck1g),  .rst_n(rst_ck2g_n), .d(1'b1), .q(rst_ck1g_n));
 
     // CONTROL DOMAIN
@@ -146,14 +154,26 @@ module nikso_logic (
 
     // CROSSINGS
     nikso_xfer #(
-        .WIDTH(28), .RESET_VALUE({1'b0, 1'b0, 2'd2, 8'd4, 4'd3, 4'd8, 4'd2, 4'd1})
+        .WIDTH(16), .RESET_VALUE({1'b0, 1'b0, 2'd2, 8'd4, 4'd3})
     ) config_to_1g (
         .src_clk(ckref), .src_rst_n(rst_ref_n),
-        .src_data({prbs31, hyst_override, hyst_code, words_per_density, check_steps,
-                   acquire_gain, middle_gain, track_gain}),
+        .src_data({prbs31, hyst_override, hyst_code, words_per_density, check_steps}),
         .dst_clk(ck1g), .dst_rst_n(rst_ck1g_n),
         .dst_data({prbs31_1g, hyst_override_1g, hyst_code_1g, words_per_density_1g,
-                   check_steps_1g, acquire_gain_1g, middle_gain_1g, track_gain_1g})
+                   check_steps_1g})
+    );
+
+    // The loop's gains and levels cross straight into CK2G, because no path into the loop
+    // may come from CK1G.
+    nikso_xfer #(.WIDTH(12), .RESET_VALUE({4'd8, 4'd2, 4'd1})) gains_to_loop (
+        .src_clk(ckref), .src_rst_n(rst_ref_n),
+        .src_data({acquire_gain, middle_gain, track_gain}),
+        .dst_clk(ck2g), .dst_rst_n(rst_ck2g_n),
+        .dst_data({acquire_gain_2g, middle_gain_2g, track_gain_2g})
+    );
+
+    nikso_sync #(.WIDTH(2)) levels_to_loop (
+        .clk(ck2g), .rst_n(rst_ck2g_n), .d({track, hold}), .q({track_2g, hold_2g})
     );
 
     nikso_sync #(.WIDTH(6)) levels_to_1g (
@@ -182,15 +202,45 @@ module nikso_logic (
     // DATA DOMAIN
     nikso_des2 des2 (
         .ck2g, .rst_n(rst_ck2g_n), .data_even, .data_odd, .edge_even, .edge_odd,
-        .ck1g, .data_word, .edge_word
+        .ck1g, .word_enable, .half_data, .half_edge, .loop_data, .loop_edge, .data_word, .edge_word
     );
 
+    // LOOP AND INTERPOLATOR CODE BUS
+    // nikso_picode opens its latches for a short pulse after each CK2G rising edge, so the
+    // loop moves the bus on the CK2G falling edge, one code a cycle. The other slice controls
+    // are levels that the slice never samples on CK2G.
     nikso_cdr cdr (
-        .ck1g, .rst_n(rst_ck1g_n), .data_word, .edge_word,
-        .track(track_1g), .hold(hold_1g), .integral_gain(integral_gain_1g),
-        .votes_late, .votes_early, .code, .frequency, .piw(piw_loop), .pis(pis_loop),
-        .transitions
+        .ck2g, .rst_n(rst_ck2g_n), .word_enable, .half_data, .half_edge,
+        .loop_data(loop_data[15:7]), .loop_edge(loop_edge[15:8]),
+        .track(track_loop), .hold(hold_loop), .integral_gain,
+        .votes_late, .votes_early, .code, .frequency, .piw, .pis, .transitions
     );
+
+    // LEVELS INTO THE LOOP AND GAIN SCHEDULE
+    // The loop takes acquire_gain for its first 512 words with transitions, middle_gain for
+    // the next 512 and track_gain from then on. Only words that vote count, so a far end
+    // that starts late still meets the acquisition gain, and an idle keeps the finer gain.
+    // A restart resets the data domain and with it the schedule. Everything here moves on the
+    // loop's own edge, so the loop sees it still for its two cycles.
+    always_ff @(negedge ck2g or negedge rst_ck2g_n) begin
+        if (!rst_ck2g_n) begin
+            track_loop    <= 1'b0;
+            hold_loop     <= 1'b0;
+            integral_gain <= '0;
+            voted_words   <= '0;
+        end else if (word_enable) begin
+            track_loop <= track_2g;
+            hold_loop  <= hold_2g;
+            if (voted_words[10])
+                integral_gain <= track_gain_2g;
+            else if (voted_words[9])
+                integral_gain <= middle_gain_2g;
+            else
+                integral_gain <= acquire_gain_2g;
+            if (track_loop && !hold_loop && transitions && !voted_words[10])
+                voted_words <= voted_words + 11'd1;
+        end
+    end
 
     nikso_prbs prbs (
         .ck1g, .rst_n(rst_ck1g_n), .prbs31(prbs31_1g), .data_word,
@@ -205,37 +255,6 @@ module nikso_logic (
         .hyst, .trimc, .trimc_cal, .trim_de, .trim_do, .trim_ee, .trim_eo,
         .done(cal_done), .fail(cal_failed)
     );
-
-    // INTERPOLATOR CODE BUS
-    // nikso_picode opens its latches for a short pulse after each CK2G rising edge, and CK1G
-    // rises with one of those edges. The bus therefore moves on the CK2G falling edge, a
-    // quarter of a CK1G period after the loop register and a quarter before the CK2G edge
-    // that loads it, one code a cycle towards the loop's code. The other slice controls are
-    // levels that the slice never samples on CK2G.
-    nikso_slew slew (
-        .ck2g, .rst_n(rst_ck2g_n), .target(code), .code(code_bus), .piw, .pis
-    );
-
-    // INTEGRAL GAIN SCHEDULE
-    // The loop takes acquire_gain for its first 512 words with transitions, middle_gain for
-    // the next 512 and track_gain from then on. Only words that vote count, so a far end
-    // that starts late still meets the acquisition gain, and an idle keeps the finer gain.
-    // A restart resets the data domain and with it the schedule.
-    always_ff @(posedge ck1g or negedge rst_ck1g_n) begin
-        if (!rst_ck1g_n)
-            voted_words <= '0;
-        else if (track_1g && !hold_1g && transitions && !voted_words[10])
-            voted_words <= voted_words + 11'd1;
-    end
-
-    always_comb begin
-        if (voted_words[10])
-            integral_gain_1g = track_gain_1g;
-        else if (voted_words[9])
-            integral_gain_1g = middle_gain_1g;
-        else
-            integral_gain_1g = acquire_gain_1g;
-    end
 
     // IDLE LINE
     // Calibration toggles the samplers itself, so the line counts as idle while it runs and

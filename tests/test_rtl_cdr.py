@@ -62,7 +62,8 @@ def reference(script):
 @pytest.fixture(scope="module")
 def words_image(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cdr_words")
-    return folder, build(folder, RTL / "nikso_encoder.sv", RTL / "nikso_cdr.sv", CASES / "cdr_words_tb.sv")
+    return folder, build(folder, RTL / "nikso_des2.sv", RTL / "nikso_encoder.sv", RTL / "nikso_cdr.sv",
+                         CASES / "cdr_words_tb.sv")
 
 
 def simulate(words_image, script):
@@ -165,13 +166,14 @@ DRIFT = 300e-6 * 16 * 64
 @pytest.fixture(scope="module")
 def loop_image(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cdr_loop")
-    return build(folder, RTL / "nikso_encoder.sv", RTL / "nikso_cdr.sv", RTL / "nikso_slew.sv", CASES / "cdr_loop_tb.sv")
+    return build(folder, RTL / "nikso_des2.sv", RTL / "nikso_encoder.sv", RTL / "nikso_cdr.sv",
+                 CASES / "cdr_loop_tb.sv")
 
 
 @pytest.mark.parametrize("drift, start", [(DRIFT, 20.0), (-DRIFT, -10.0)])
-def test_loop_tracks_300_ppm_with_three_words_of_delay(loop_image, drift, start):
+def test_loop_tracks_300_ppm_through_the_slice(loop_image, drift, start):
     words = 4000
-    text = run(loop_image, f"+drift={drift}", f"+start={start}", f"+words={words}", "+delay=3",
+    text = run(loop_image, f"+drift={drift}", f"+start={start}", f"+words={words}",
                "+acquire_gain=8", "+acquire_words=512", "+middle_gain=2", "+middle_words=512",
                "+track_gain=1")
     fields = rows(text, "loop", words)

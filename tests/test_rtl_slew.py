@@ -9,6 +9,8 @@ from rtl_tools import CASES, RTL, build, rows, run  # noqa: E402
 
 # 300 ppm at 16 Gb/s is 0.307 codes a word: 16 UI a word and 64 codes a UI
 DRIFT = 300e-6 * 16 * 64
+EARLY_WORD = (0xAAAA, 0x5555)   # sixteen early votes
+LATE_WORD = (0xAAAA, 0xAAAA)    # sixteen late votes
 
 
 def pin_word(code):
@@ -51,58 +53,69 @@ def test_fault_finder_catches_a_two_code_load_across_a_quadrant():
     assert bus_faults([pin_word(5), (0x5, 0)]) == [(0, "cells"), (0, "code")]
 
 
-# STEPS OF THE LOOP'S CODE
+# BUS STEPS OF THE LOOP
 
 @pytest.fixture(scope="module")
-def slew_image(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("slew")
-    return folder, build(folder, RTL / "nikso_encoder.sv", RTL / "nikso_slew.sv", CASES / "slew_tb.sv")
+def words_image(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bus_words")
+    return folder, build(folder, RTL / "nikso_des2.sv", RTL / "nikso_encoder.sv", RTL / "nikso_cdr.sv",
+                         CASES / "cdr_words_tb.sv")
 
 
-def follow(slew_image, targets):
-    folder, image = slew_image
+def drive(words_image, script):
+    """Loop codes after each word, and every load of the slice."""
+    folder, image = words_image
     path = folder / f"script_{len(list(folder.iterdir()))}.txt"
-    path.write_text("".join(f"{t}\n" for t in targets))
-    text = run(image, f"+script={path}")
-    assert f"words {len(targets)}" in text.splitlines()
-    return loads_of(text)
+    path.write_text("".join(f"{t} {h} {g} {d:04x} {e:04x}\n" for t, h, g, d, e in script))
+    text = run(image, f"+script={path}", "+loads=1")
+    codes = [int(fields[4]) for fields in rows(text, "word", len(script))]
+    reset = next(line.split()[1:] for line in text.splitlines() if line.startswith("reset "))
+    return reset, codes, loads_of(text)
 
 
-@pytest.mark.parametrize("start, step", [(29, 5), (34, -5), (61, 5), (66, -5), (93, 5), (98, -5),
-                                         (125, 5), (2, -5), (126, 2)])
-def test_step_is_followed_one_code_a_load(slew_image, start, step):
-    # 40 words settle the bus from reset, 64 codes at most
-    loads = follow(slew_image, [start] * 40 + [(start + step) % 128] * 10)
+def test_reset_bus_is_code_zero(words_image):
+    reset, codes, loads = drive(words_image, [(0, 0, 0, *EARLY_WORD)] * 4)
+    assert reset == ["0", "0", "0", "00000000"]
+    assert codes == [0] * 4 and {CODE_OF[load] for load in loads} == {0}
+
+
+@pytest.mark.parametrize("vote", ["early", "late"])
+def test_two_codes_a_word_step_one_code_a_load_round_every_quadrant(words_image, vote):
+    # the integrator climbs to its limit, so the phase moves up to 2.02 codes a word and
+    # the bus, at two codes a word, falls behind by a code now and then
+    word = EARLY_WORD if vote == "early" else LATE_WORD
+    script = [(1, 0, 15, *word)] * 200 + [(0, 0, 15, *word)] * 8
+    reset, codes, loads = drive(words_image, script)
+    moves = [((b - a + 64) % 128) - 64 for a, b in zip(codes, codes[1:])]
+    assert sum(1 for move in moves[:199] if abs(move) == 2) > 50
+    assert any(abs(move) == 3 for move in moves) and all(abs(move) <= 3 for move in moves)
+
     assert bus_faults(loads) == []
-    codes = [CODE_OF[load] for load in loads]
-    settled = max(index for index, code in enumerate(codes) if code == start)
-    ramp = [(start + k * (1 if step > 0 else -1)) % 128 for k in range(abs(step) + 1)]
-    assert codes[settled:settled + len(ramp)] == ramp
-    assert set(codes[settled + len(ramp) - 1:]) == {(start + step) % 128}
-    assert len(codes) - settled > 10
-
-
-def test_reset_bus_is_code_zero_and_half_way_goes_down(slew_image):
-    codes = [CODE_OF[load] for load in follow(slew_image, [64] * 40)]
-    leaving = codes.index(127)
-    assert leaving >= 1 and set(codes[:leaving]) == {0}
-    assert codes[leaving:leaving + 64] == list(range(127, 63, -1))
-    assert set(codes[leaving + 63:]) == {64}
+    bus = [CODE_OF[load] for load in loads]
+    steps = {((b - a + 64) % 128) - 64 for a, b in zip(bus, bus[1:])}
+    assert steps <= {0, 1} if vote == "early" else steps <= {0, -1}
+    crossings = {(a, b) for a, b in zip(bus, bus[1:]) if a // 32 != b // 32}
+    if vote == "early":
+        assert {(31, 32), (63, 64), (95, 96), (127, 0)} <= crossings
+    else:
+        assert {(32, 31), (64, 63), (96, 95), (0, 127)} <= crossings
+    # with tracking off the bus settles on the loop's code
+    assert bus[-4:] == [codes[-1]] * 4
 
 
 # CLOSED LOOP
 
 @pytest.fixture(scope="module")
 def loop_image(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("slew_loop")
-    return build(folder, RTL / "nikso_encoder.sv", RTL / "nikso_cdr.sv", RTL / "nikso_slew.sv",
+    folder = tmp_path_factory.mktemp("bus_loop")
+    return build(folder, RTL / "nikso_des2.sv", RTL / "nikso_encoder.sv", RTL / "nikso_cdr.sv",
                  CASES / "cdr_loop_tb.sv")
 
 
 @pytest.mark.parametrize("drift", [DRIFT, -DRIFT])
 def test_loop_at_300_ppm_loads_one_cell_at_a_time(loop_image, drift):
     words = 3000
-    text = run(loop_image, f"+drift={drift}", f"+words={words}", "+delay=3", "+loads=1",
+    text = run(loop_image, f"+drift={drift}", f"+words={words}", "+loads=1",
                "+acquire_gain=8", "+acquire_words=512", "+middle_gain=2", "+middle_words=512",
                "+track_gain=1")
     codes = [int(f[1]) for f in rows(text, "loop", words)]

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl"
 TESTBENCHES = ROOT / "bench" / "logic"
 TOP = "nikso_logic"
-MODULES = ["nikso_sync", "nikso_xfer", "nikso_des2", "nikso_encoder", "nikso_cdr", "nikso_slew",
+MODULES = ["nikso_sync", "nikso_xfer", "nikso_des2", "nikso_encoder", "nikso_cdr",
            "nikso_prbs", "nikso_cal", "nikso_seq", "nikso_regs", "nikso_logic"]
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9][0-9.eE+-]*)\s*$")

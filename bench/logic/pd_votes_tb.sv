@@ -17,6 +17,11 @@ module pd_votes_tb;
     logic [3:0]  edge_even = '0;
     logic [3:0]  edge_odd = '0;
     logic        ck1g;
+    logic        word_enable;
+    logic [7:0]  half_data;
+    logic [7:0]  half_edge;
+    logic [15:0] loop_data;
+    logic [15:0] loop_edge;
     logic [15:0] data_word;
     logic [15:0] edge_word;
     logic [4:0]  votes_late;
@@ -32,11 +37,13 @@ module pd_votes_tb;
     nikso_des2 des2 (
         .ck2g(ck2g), .rst_n(des2_rst_n),
         .data_even(data_even), .data_odd(data_odd), .edge_even(edge_even), .edge_odd(edge_odd),
-        .ck1g(ck1g), .data_word(data_word), .edge_word(edge_word)
+        .ck1g(ck1g), .word_enable(word_enable), .half_data(half_data), .half_edge(half_edge),
+        .loop_data(loop_data), .loop_edge(loop_edge), .data_word(data_word), .edge_word(edge_word)
     );
 
     nikso_cdr cdr (
-        .ck1g(ck1g), .rst_n(cdr_rst_n), .data_word(data_word), .edge_word(edge_word),
+        .ck2g(ck2g), .rst_n(cdr_rst_n), .word_enable(word_enable), .half_data(half_data),
+        .half_edge(half_edge), .loop_data(loop_data[15:7]), .loop_edge(loop_edge[15:8]),
         .track(1'b0), .hold(1'b0), .integral_gain(4'd0),
         .votes_late(votes_late), .votes_early(votes_early), .code(code), .frequency(frequency),
         .piw(piw), .pis(pis), .transitions(transitions)
@@ -55,7 +62,7 @@ module pd_votes_tb;
     logic [15:0] edge_in;
 
     task automatic report_votes();
-        if ($isunknown({votes_late, votes_early}))
+        if ($isunknown(votes_late) || $isunknown(votes_early))
             $fatal(1, "unknown votes at word %0d", words - 1);
         $display("votes %0d %0d %0d", words - 1, votes_late, votes_early);
     endtask
@@ -105,16 +112,17 @@ module pd_votes_tb;
             end
 
             // The stand-in slice moves its outputs just after the CK2G rising edge, the earlier
-            // half on the edge where CK1G rises and the later one on the next. The word comes
-            // out on the CK1G edge after that, and its votes hold until the one after.
+            // half on the edge where CK1G rises and the later one on the next. The loop word
+            // takes the later half on the falling edge after that, and its votes hold until the
+            // loop word of the next word. The loop leaves reset with the first word, whose
+            // bit 0 has no bit before it.
             do begin
                 @(posedge ck2g);
                 #1;
             end while (ck1g !== 1'b1);
-            if (pending) begin
+            if (pending)
                 report_votes();
-                cdr_rst_n = 1'b1;
-            end
+            cdr_rst_n = 1'b1;
             for (int i = 0; i < 4; i++) begin
                 data_even[i] = data_in[2 * i];
                 data_odd[i]  = data_in[2 * i + 1];

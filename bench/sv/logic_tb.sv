@@ -762,7 +762,7 @@ module logic_tb;
       check(value == pattern, $sformatf("host: wrote %h, read %h", pattern, value));
     end
 
-    // The loop register reaches the word domain through the request and acknowledge
+    // The loop register reaches the loop's CK2G domain through the request and acknowledge
     // crossing. Its acquisition gain no longer acts once locked, so a new value there leaves
     // the loop alone while the tracking gain is written back unchanged.
     reg_read(REG_LOOP, loop_before);
@@ -770,12 +770,12 @@ module logic_tb;
     reg_write(REG_LOOP, value);
     reg_read(REG_LOOP, loop_after);
     wait_words(16);
-    check(loop_after == value && dut.acquire_gain_1g == 4'd11 && dut.track_gain_1g == loop_before[7:4],
-          $sformatf("host: loop register %h written, read %h, word domain gains %0d and %0d",
-                    value, loop_after, dut.acquire_gain_1g, dut.track_gain_1g));
+    check(loop_after == value && dut.acquire_gain_2g == 4'd11 && dut.track_gain_2g == loop_before[7:4],
+          $sformatf("host: loop register %h written, read %h, loop domain gains %0d and %0d",
+                    value, loop_after, dut.acquire_gain_2g, dut.track_gain_2g));
     reg_write(REG_LOOP, loop_before);
     wait_words(16);
-    check(dut.acquire_gain_1g == loop_before[3:0], "host: acquisition gain restored in the word domain");
+    check(dut.acquire_gain_2g == loop_before[3:0], "host: acquisition gain restored in the loop domain");
 
     reg_read(REG_STATUS, status);
     check(status[3:0] == STATE_DATA && status[STATUS_LOCKED] && !status[STATUS_CAL_FAIL],
