@@ -44,7 +44,9 @@ module nikso_cdr (
     // integrator and the accumulator, and the bus codes of both CK2G cycles of the next word,
     // one and two steps towards the new phase. The bus register moves on every falling edge
     // and only selects: the first code half a word after the loop registers, the second a
-    // word after them.
+    // word after them. The votes and the transition flag of each word leave from loop
+    // registers, on the same edge as the code that the word moved, a quarter of a CK1G period
+    // before the CK1G edge that takes them.
     //
     // The loop delay, from a word's last bit at the pad to the first bus step that it causes
     // at the slice's code register, is 2.2 words. That bit leaves the slice about 0.22 ns
@@ -59,14 +61,19 @@ module nikso_cdr (
     localparam logic signed [12:0] FREQUENCY_LIMIT = 13'sd1049;
 
     logic        previous_valid;
-    logic [3:0]  first_moved;
+    logic [7:0]  half_moved;
+    logic [7:0]  half_late;
+    logic [7:0]  half_early;
     logic [3:0]  first_late;
-    logic [3:0]  half_moved;
-    logic [3:0]  half_late;
-    logic [3:0]  second_moved;
-    logic [3:0]  second_late;
-    logic [4:0]  moved_count;
-    logic [4:0]  late_count;
+    logic [3:0]  first_early;
+    logic        first_moved;
+    logic [4:0]  first_threshold;
+    logic [7:0]  second_moved;
+    logic [7:0]  second_late;
+    logic [7:0]  second_early;
+    logic [4:0]  second_score;
+    logic        moved_any;
+    logic        moving;
     logic        step_up;
     logic        step_down;
 
@@ -75,6 +82,7 @@ module nikso_cdr (
     logic [FRACTION+6:0] phase_turn;
     logic [FRACTION+6:0] phase_up;
     logic [FRACTION+6:0] phase_down;
+    logic [FRACTION+6:0] phase_rest;
     logic signed [11:0]  frequency_up;
     logic signed [11:0]  frequency_down;
     logic signed [11:0]  frequency_next;
@@ -90,18 +98,19 @@ module nikso_cdr (
     logic [33:0]         bus_up_two;
     logic [33:0]         bus_down_one;
     logic [33:0]         bus_down_two;
-    logic [33:0]         first_next;
-    logic [33:0]         second_next;
     logic [FRACTION:0]   fraction_sum;
     logic [6:0]          still_distance;
     logic [6:0]          turn_distance;
     logic signed [2:0]   steps_still;
     logic signed [2:0]   steps_turn [4];     // carry and step from -1 to +2
-    logic signed [2:0]   steps;
-    logic [6:0]          bus_code_next;
+    logic [74:0]         bus_rest;           // bus_code, bus_first, bus_second after no step
+    logic [74:0]         bus_up;
+    logic [74:0]         bus_down;
+    logic [74:0]         bus_next;
 
     // PHASE DETECTOR
-    // A transition votes late when the edge sample between its two bits equals the new bit.
+    // A transition votes late when the edge sample between its two bits equals the new bit,
+    // and early when it equals the bit before.
     function automatic logic [7:0] late_votes(input logic [7:0] moved, input logic [7:0] later,
                                               input logic [7:0] edges);
         return moved & ~(edges ^ later);
@@ -112,36 +121,40 @@ module nikso_cdr (
                + 4'(bits[6]) + 4'(bits[7]);
     endfunction
 
+    function automatic logic [4:0] count16(input logic [15:0] bits);
+        return 5'(bits[0]) + 5'(bits[1]) + 5'(bits[2]) + 5'(bits[3]) + 5'(bits[4]) + 5'(bits[5])
+               + 5'(bits[6]) + 5'(bits[7]) + 5'(bits[8]) + 5'(bits[9]) + 5'(bits[10])
+               + 5'(bits[11]) + 5'(bits[12]) + 5'(bits[13]) + 5'(bits[14]) + 5'(bits[15]);
+    endfunction
+
     // FIRST HALF, A CYCLE AHEAD
     // Bit 0 pairs with the last bit of the loop word still registered, which is unknown
-    // right after reset.
+    // right after reset. The word steps up when its early votes outnumber its late ones,
+    // e1 + e2 > l1 + l2, which is e2 + (8 - l2) > (8 - e1) + l1. The right side is the
+    // first half's threshold, a count of sixteen bits, so the second half needs only one
+    // count and a compare.
     always_comb begin
         logic [7:0] preceding;
-        logic [7:0] moved;
         preceding  = {half_data[6:0], loop_data[15]};
-        moved      = (preceding ^ half_data) & {7'h7f, previous_valid};
-        half_moved = count8(moved);
-        half_late  = count8(late_votes(moved, half_data, half_edge));
+        half_moved = (preceding ^ half_data) & {7'h7f, previous_valid};
+        half_late  = late_votes(half_moved, half_data, half_edge);
+        half_early = half_moved & ~half_late;
     end
 
     // SECOND HALF AND STEP
     always_comb begin
-        logic [7:0] moved;
-        moved        = loop_data[15:8] ^ loop_data[14:7];
-        second_moved = count8(moved);
-        second_late  = count8(late_votes(moved, loop_data[15:8], loop_edge[15:8]));
-        moved_count  = 5'(first_moved) + 5'(second_moved);
-        late_count   = 5'(first_late) + 5'(second_late);
-        votes_late   = late_count;
-        votes_early  = moved_count - late_count;
-        transitions  = moved_count != 5'd0;
-        step_up      = {1'b0, moved_count} > {late_count, 1'b0};
-        step_down    = {1'b0, moved_count} < {late_count, 1'b0};
+        second_moved = loop_data[15:8] ^ loop_data[14:7];
+        second_late  = late_votes(second_moved, loop_data[15:8], loop_edge[15:8]);
+        second_early = second_moved & ~second_late;
+        second_score = count16({second_early, ~second_late});
+        moved_any    = first_moved || second_moved != 8'd0;
+        step_up      = second_score > first_threshold;
+        step_down    = second_score < first_threshold;
     end
 
     // STEP CANDIDATES
-    // The integrator and accumulator values for a step up, a step down and no step come
-    // from registers alone, so the votes of the word only pick one of them at the end.
+    // The integrator, accumulator and bus values for a step up, a step down and no step
+    // come from registers alone, so the votes of the word only pick one of them at the end.
     function automatic logic signed [11:0] limited(input logic signed [12:0] sum);
         if (sum > FREQUENCY_LIMIT) return FREQUENCY_LIMIT[11:0];
         if (sum < -FREQUENCY_LIMIT) return -FREQUENCY_LIMIT[11:0];
@@ -149,11 +162,13 @@ module nikso_cdr (
     endfunction
 
     always_comb begin
+        moving         = track && !hold;
         frequency_up   = limited({frequency[11], frequency} + $signed({9'b0, integral_gain}));
         frequency_down = limited({frequency[11], frequency} - $signed({9'b0, integral_gain}));
         phase_turn     = phase + {{(FRACTION - 5){frequency[11]}}, frequency};
         phase_up       = phase_turn + (1 << FRACTION);
         phase_down     = phase_turn - (1 << FRACTION);
+        phase_rest     = track ? phase_turn : phase;
     end
 
     // INTEGRATOR
@@ -177,12 +192,12 @@ module nikso_cdr (
     // PHASE ACCUMULATOR AND PROPORTIONAL PATH
     // The accumulator wraps over the 128 codes of one clock period.
     always_comb begin
-        if (track && !hold && step_up)
+        if (moving && step_up)
             phase_next = phase_up;
-        else if (track && !hold && step_down)
+        else if (moving && step_down)
             phase_next = phase_down;
         else
-            phase_next = track ? phase_turn : phase;
+            phase_next = phase_rest;
     end
 
     assign code = phase[FRACTION+6:FRACTION];
@@ -196,8 +211,7 @@ module nikso_cdr (
     //
     // Every candidate phase code is the accumulator's code plus the frequency's code bits,
     // plus the carry out of the fraction and a step of -1, 0 or +1. The distances from
-    // bus_code to all of them are formed from registers alone, so that the votes only pick
-    // one at the end of the cycle.
+    // bus_code to all of them are formed from registers alone.
     function automatic logic signed [2:0] steps_to(input logic [6:0] distance);
         if (distance == 7'd0) return 3'sd0;
         if (distance == 7'd1) return 3'sd1;
@@ -212,17 +226,6 @@ module nikso_cdr (
         steps_still    = steps_to(still_distance);
         for (int k = 0; k < 4; k++)
             steps_turn[k] = steps_to(turn_distance + 7'(k) - 7'd1);
-    end
-
-    always_comb begin
-        if (!track)
-            steps = steps_still;
-        else if (!hold && step_up)
-            steps = fraction_sum[FRACTION] ? steps_turn[3] : steps_turn[2];
-        else if (!hold && step_down)
-            steps = fraction_sum[FRACTION] ? steps_turn[1] : steps_turn[0];
-        else
-            steps = fraction_sum[FRACTION] ? steps_turn[2] : steps_turn[1];
     end
 
     // NEIGHBOUR ENCODINGS
@@ -240,32 +243,50 @@ module nikso_cdr (
         .code(bus_code - 7'd2), .piw(bus_down_two[31:0]), .pis(bus_down_two[33:32])
     );
 
-    always_comb begin
+    // bus_code, bus_first and bus_second after the given steps
+    function automatic logic [74:0] bus_after(input logic signed [2:0] steps, input logic [6:0] from,
+                                              input logic [33:0] up_one, input logic [33:0] up_two,
+                                              input logic [33:0] down_one, input logic [33:0] down_two,
+                                              input logic [33:0] still);
         case (steps)
-            3'sd2: begin
-                {first_next, second_next} = {bus_up_one, bus_up_two};
-                bus_code_next = bus_code + 7'd2;
-            end
-            3'sd1: begin
-                {first_next, second_next} = {bus_up_one, bus_up_one};
-                bus_code_next = bus_code + 7'd1;
-            end
-            -3'sd1: begin
-                {first_next, second_next} = {bus_down_one, bus_down_one};
-                bus_code_next = bus_code - 7'd1;
-            end
-            -3'sd2: begin
-                {first_next, second_next} = {bus_down_one, bus_down_two};
-                bus_code_next = bus_code - 7'd2;
-            end
-            default: begin
-                {first_next, second_next} = {bus_second, bus_second};
-                bus_code_next = bus_code;
-            end
+            3'sd2:   return {from + 7'd2, up_one, up_two};
+            3'sd1:   return {from + 7'd1, up_one, up_one};
+            -3'sd1:  return {from - 7'd1, down_one, down_one};
+            -3'sd2:  return {from - 7'd2, down_one, down_two};
+            default: return {from, still, still};
         endcase
+    endfunction
+
+    always_comb begin
+        logic signed [2:0] steps_up;
+        logic signed [2:0] steps_down;
+        logic signed [2:0] steps_rest;
+        steps_up   = fraction_sum[FRACTION] ? steps_turn[3] : steps_turn[2];
+        steps_down = fraction_sum[FRACTION] ? steps_turn[1] : steps_turn[0];
+        if (!track)
+            steps_rest = steps_still;
+        else
+            steps_rest = fraction_sum[FRACTION] ? steps_turn[2] : steps_turn[1];
+        bus_up   = bus_after(steps_up, bus_code, bus_up_one, bus_up_two, bus_down_one, bus_down_two,
+                             bus_second);
+        bus_down = bus_after(steps_down, bus_code, bus_up_one, bus_up_two, bus_down_one, bus_down_two,
+                             bus_second);
+        bus_rest = bus_after(steps_rest, bus_code, bus_up_one, bus_up_two, bus_down_one, bus_down_two,
+                             bus_second);
+    end
+
+    always_comb begin
+        if (moving && step_up)
+            bus_next = bus_up;
+        else if (moving && step_down)
+            bus_next = bus_down;
+        else
+            bus_next = bus_rest;
     end
 
     // LOOP REGISTERS
+    // The votes and the transition flag of a word leave the loop from registers, a word
+    // after the loop word that held it.
     always_ff @(negedge ck2g or negedge rst_n) begin
         if (!rst_n) begin
             previous_valid <= 1'b0;
@@ -275,6 +296,9 @@ module nikso_cdr (
             bus_code       <= '0;
             bus_first      <= '0;
             bus_second     <= '0;
+            votes_late     <= '0;
+            votes_early    <= '0;
+            transitions    <= 1'b0;
         end else if (word_enable) begin
             previous_valid <= 1'b1;
             phase          <= phase_next;
@@ -283,12 +307,13 @@ module nikso_cdr (
                     frequency <= frequency_held;
                 else
                     frequency <= frequency_next;
-                if (!hold && transitions)
+                if (!hold && moved_any)
                     average <= average_next;
             end
-            bus_code   <= bus_code_next;
-            bus_first  <= first_next;
-            bus_second <= second_next;
+            {bus_code, bus_first, bus_second} <= bus_next;
+            votes_late  <= 5'(first_late) + 5'(count8(second_late));
+            votes_early <= 5'(first_early) + 5'(count8(second_early));
+            transitions <= moved_any;
         end
     end
 
@@ -296,8 +321,10 @@ module nikso_cdr (
     // Counts of a half word that the loop uses only while tracking need no reset.
     always_ff @(negedge ck2g) begin
         if (word_enable) begin
-            first_moved <= half_moved;
-            first_late  <= half_late;
+            first_late      <= count8(half_late);
+            first_early     <= count8(half_early);
+            first_moved     <= half_moved != 8'd0;
+            first_threshold <= count16({~half_early, half_late});
         end
     end
 

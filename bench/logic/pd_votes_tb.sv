@@ -56,15 +56,16 @@ module pd_votes_tb;
     int          words;
     int          line_number;
     logic        binary;
-    logic        pending;
+    int          reported;
     logic [31:0] field [4];
     logic [15:0] data_in;
     logic [15:0] edge_in;
 
     task automatic report_votes();
         if ($isunknown(votes_late) || $isunknown(votes_early))
-            $fatal(1, "unknown votes at word %0d", words - 1);
-        $display("votes %0d %0d %0d", words - 1, votes_late, votes_early);
+            $fatal(1, "unknown votes at word %0d", reported);
+        $display("votes %0d %0d %0d", reported, votes_late, votes_early);
+        reported++;
     endtask
 
     // READ AND DRIVE
@@ -81,7 +82,7 @@ module pd_votes_tb;
         des2_rst_n = 1'b1;
         words = 0;
         line_number = 0;
-        pending = 1'b0;
+        reported = 0;
 
         while ($fgets(line, file) != 0) begin
             line_number++;
@@ -113,14 +114,14 @@ module pd_votes_tb;
 
             // The stand-in slice moves its outputs just after the CK2G rising edge, the earlier
             // half on the edge where CK1G rises and the later one on the next. The loop word
-            // takes the later half on the falling edge after that, and its votes hold until the
-            // loop word of the next word. The loop leaves reset with the first word, whose
-            // bit 0 has no bit before it.
+            // takes the later half on the falling edge after that, and the loop registers its
+            // votes on the loop word's next edge, a word later. The loop leaves reset with the
+            // first word, whose bit 0 has no bit before it.
             do begin
                 @(posedge ck2g);
                 #1;
             end while (ck1g !== 1'b1);
-            if (pending)
+            if (words >= 2)
                 report_votes();
             cdr_rst_n = 1'b1;
             for (int i = 0; i < 4; i++) begin
@@ -138,16 +139,17 @@ module pd_votes_tb;
                 edge_odd[i]  = edge_in[8 + 2 * i];
                 edge_even[i] = edge_in[9 + 2 * i];
             end
-            pending = 1'b1;
             words++;
         end
 
-        do begin
-            @(posedge ck2g);
-            #1;
-        end while (ck1g !== 1'b1);
-        if (pending)
-            report_votes();
+        for (int last = 0; last < 2; last++) begin
+            do begin
+                @(posedge ck2g);
+                #1;
+            end while (ck1g !== 1'b1);
+            if (reported < words && (last == 1 || words >= 2))
+                report_votes();
+        end
         $display("words %0d", words);
         $finish;
     end

@@ -69,8 +69,6 @@ module cdr_loop_tb;
     real    unwrapped;
     real    error;
     real    error_last;
-    logic [4:0] late_last;
-    logic [4:0] early_last;
     int     words;
     int     pipeline;
     int     acquire_gain;
@@ -196,10 +194,8 @@ module cdr_loop_tb;
             @(negedge ck2g);
             #1;
             if (n > 0)
-                $display("loop %0d %0d %0d %0.3f %0d %0d", n - 1, code, frequency, error_last, late_last,
-                         early_last);
-            late_last = votes_late;
-            early_last = votes_early;
+                $display("loop %0d %0d %0d %0.3f %0d %0d", n - 1, code, frequency, error_last, votes_late,
+                         votes_early);
             error_last = error;
         end
         $display("words %0d", words);

@@ -79,9 +79,6 @@ module cdr_words_tb;
     logic [15:0] data_read;
     logic [15:0] edge_read;
     logic  enable_seen;
-    logic [4:0] late_seen;
-    logic [4:0] early_seen;
-    logic  moved_seen;
 
     task automatic drive_half(input logic [15:0] data, input logic [15:0] edges, input int half);
         for (int i = 0; i < 4; i++) begin
@@ -141,8 +138,8 @@ module cdr_words_tb;
     end
 
     // RESULTS
-    // The votes of a word hold from the enabled edge that takes it to the next one, where the
-    // loop registers its result.
+    // The loop registers a word's code, votes and transition flag on the enabled edge after
+    // the one that takes the word.
     initial begin
         wait (words > 0 && started);
         for (int k = 0; k <= words; k++) begin
@@ -153,11 +150,8 @@ module cdr_words_tb;
                 #1;
             end while (!enable_seen);
             if (k > 0)
-                $display("word %0d %0d %0d %0d %0d %0d %0d %h", k - 1, late_seen, early_seen, moved_seen,
+                $display("word %0d %0d %0d %0d %0d %0d %0d %h", k - 1, votes_late, votes_early, transitions,
                          code, frequency, pis, piw);
-            late_seen = votes_late;
-            early_seen = votes_early;
-            moved_seen = transitions;
         end
         $display("words %0d", words);
         $finish;
