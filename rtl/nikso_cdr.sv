@@ -67,6 +67,7 @@ module nikso_cdr (
     logic [3:0]  first_late;
     logic [3:0]  first_early;
     logic        first_moved;
+    logic [3:0][2:0] first_pairs;
     logic [4:0]  first_threshold;
     logic [7:0]  second_moved;
     logic [7:0]  second_late;
@@ -78,16 +79,11 @@ module nikso_cdr (
     logic        step_down;
 
     logic [FRACTION+6:0] phase;
-    logic [FRACTION+6:0] phase_next;
-    logic [FRACTION+6:0] phase_turn;
-    logic [FRACTION+6:0] phase_up;
-    logic [FRACTION+6:0] phase_down;
-    logic [FRACTION+6:0] phase_rest;
+    logic [6:0][6:0]     code_after;         // the phase's code moved by -3 to +3
     logic signed [11:0]  frequency_up;
     logic signed [11:0]  frequency_down;
     logic signed [11:0]  frequency_next;
     logic signed [19:0]  average;
-    logic signed [19:0]  average_error;
     logic signed [19:0]  average_next;
     logic signed [11:0]  frequency_held;
 
@@ -98,15 +94,14 @@ module nikso_cdr (
     logic [33:0]         bus_up_two;
     logic [33:0]         bus_down_one;
     logic [33:0]         bus_down_two;
+    logic [6:0]          lead;               // the phase's code less bus_code
     logic [FRACTION:0]   fraction_sum;
-    logic [6:0]          still_distance;
-    logic [6:0]          turn_distance;
-    logic signed [2:0]   steps_still;
-    logic signed [2:0]   steps_turn [4];     // carry and step from -1 to +2
-    logic [74:0]         bus_rest;           // bus_code, bus_first, bus_second after no step
-    logic [74:0]         bus_up;
-    logic [74:0]         bus_down;
-    logic [74:0]         bus_next;
+    logic [6:0][2:0]     lead_steps;         // for the phase's code moving by -3 to +3
+    logic [6:0][6:0]     lead_after;
+    logic [88:0]         bus_rest;           // phase code, lead, bus_code, bus_first, bus_second
+    logic [88:0]         bus_up;
+    logic [88:0]         bus_down;
+    logic [88:0]         bus_next;
 
     // PHASE DETECTOR
     // A transition votes late when the edge sample between its two bits equals the new bit,
@@ -121,18 +116,27 @@ module nikso_cdr (
                + 4'(bits[6]) + 4'(bits[7]);
     endfunction
 
-    function automatic logic [4:0] count16(input logic [15:0] bits);
-        return 5'(bits[0]) + 5'(bits[1]) + 5'(bits[2]) + 5'(bits[3]) + 5'(bits[4]) + 5'(bits[5])
-               + 5'(bits[6]) + 5'(bits[7]) + 5'(bits[8]) + 5'(bits[9]) + 5'(bits[10])
-               + 5'(bits[11]) + 5'(bits[12]) + 5'(bits[13]) + 5'(bits[14]) + 5'(bits[15]);
+    // Eight scores of 0 to 2, one a bit, summed as a balanced tree of adders: a single sum
+    // of sixteen terms becomes an adder chain of more than 600 ps at the slow corner.
+    function automatic logic [3:0][2:0] pair_scores(input logic [7:0] high, input logic [7:0] low);
+        logic [3:0][2:0] pairs;
+        for (int i = 0; i < 4; i++)
+            pairs[i] = 3'({high[2 * i], low[2 * i]}) + 3'({high[2 * i + 1], low[2 * i + 1]});
+        return pairs;
+    endfunction
+
+    function automatic logic [4:0] pairs_sum(input logic [3:0][2:0] pairs);
+        return 5'(4'(pairs[0]) + 4'(pairs[1])) + 5'(4'(pairs[2]) + 4'(pairs[3]));
     endfunction
 
     // FIRST HALF, A CYCLE AHEAD
     // Bit 0 pairs with the last bit of the loop word still registered, which is unknown
     // right after reset. The word steps up when its early votes outnumber its late ones,
     // e1 + e2 > l1 + l2, which is e2 + (8 - l2) > (8 - e1) + l1. The right side is the
-    // first half's threshold, a count of sixteen bits, so the second half needs only one
-    // count and a compare.
+    // first half's threshold, a sum of 1 + l - e over its bits, so the second half needs
+    // only its own sum of 1 + e - l and a compare. Votes are exclusive, so each bit's score
+    // is two bits wide. The first half's scores are registered in pairs, which leaves its
+    // sum a shallower tree than the second half's.
     always_comb begin
         logic [7:0] preceding;
         preceding  = {half_data[6:0], loop_data[15]};
@@ -146,7 +150,8 @@ module nikso_cdr (
         second_moved = loop_data[15:8] ^ loop_data[14:7];
         second_late  = late_votes(second_moved, loop_data[15:8], loop_edge[15:8]);
         second_early = second_moved & ~second_late;
-        second_score = count16({second_early, ~second_late});
+        second_score = pairs_sum(pair_scores(second_early, ~(second_early | second_late)));
+        first_threshold = pairs_sum(first_pairs);
         moved_any    = first_moved || second_moved != 8'd0;
         step_up      = second_score > first_threshold;
         step_down    = second_score < first_threshold;
@@ -165,10 +170,6 @@ module nikso_cdr (
         moving         = track && !hold;
         frequency_up   = limited({frequency[11], frequency} + $signed({9'b0, integral_gain}));
         frequency_down = limited({frequency[11], frequency} - $signed({9'b0, integral_gain}));
-        phase_turn     = phase + {{(FRACTION - 5){frequency[11]}}, frequency};
-        phase_up       = phase_turn + (1 << FRACTION);
-        phase_down     = phase_turn - (1 << FRACTION);
-        phase_rest     = track ? phase_turn : phase;
     end
 
     // INTEGRATOR
@@ -182,24 +183,36 @@ module nikso_cdr (
     end
 
     // INTEGRATOR AVERAGE
-    // First-order average in 1/256 units, frozen on words without transitions and during hold.
+    // First-order average in 1/256 units, frozen on words without transitions and during hold:
+    // A + (256 F - A) / 64, rounded down, which is (63 A + 256 F) / 64. The three terms go
+    // through one carry-save stage, and the carry-propagate sum is split at bit 13 with its
+    // upper part formed for both carries, so that no 20-bit ripple chain follows another.
     always_comb begin
-        average_error  = (20'(frequency) <<< AVERAGE_FRACTION) - average;
-        average_next   = average + (average_error >>> AVERAGE_SHIFT);
+        logic [26:0] scaled;
+        logic [26:0] negated;
+        logic [26:0] target;
+        logic [26:0] sums;
+        logic [26:0] carries;
+        logic [13:0] low;
+        logic [13:0] high;
+        logic [13:0] high_carried;
+        scaled  = 27'({{7{average[19]}}, average}) << AVERAGE_SHIFT;
+        negated = ~27'({{7{average[19]}}, average});
+        target  = 27'({{7{frequency[11]}}, frequency, 8'b0});
+        sums    = scaled ^ negated ^ target;
+        carries = {(scaled[25:0] & negated[25:0]) | (scaled[25:0] & target[25:0])
+                   | (negated[25:0] & target[25:0]), 1'b1};
+        low          = {1'b0, sums[12:0]} + {1'b0, carries[12:0]};
+        high         = sums[26:13] + carries[26:13];
+        high_carried = sums[26:13] + carries[26:13] + 14'd1;
+        average_next = 20'({low[13] ? high_carried : high, low[12:0]} >> AVERAGE_SHIFT);
         frequency_held = 12'((average + 20'sd128) >>> AVERAGE_FRACTION);
     end
 
     // PHASE ACCUMULATOR AND PROPORTIONAL PATH
-    // The accumulator wraps over the 128 codes of one clock period.
-    always_comb begin
-        if (moving && step_up)
-            phase_next = phase_up;
-        else if (moving && step_down)
-            phase_next = phase_down;
-        else
-            phase_next = phase_rest;
-    end
-
+    // The accumulator wraps over the 128 codes of one clock period. Its fraction turns by the
+    // frequency's fraction, and its code by the frequency's code bits, the fraction's carry
+    // and the step, which the bus candidates below pick with it.
     assign code = phase[FRACTION+6:FRACTION];
 
     // BUS STEPS
@@ -209,9 +222,10 @@ module nikso_cdr (
     // codes towards the loop's phase, two codes a word at most. Half way round, 64 codes,
     // goes down. bus_code is the code that the bus reaches with this word's second step.
     //
-    // Every candidate phase code is the accumulator's code plus the frequency's code bits,
-    // plus the carry out of the fraction and a step of -1, 0 or +1. The distances from
-    // bus_code to all of them are formed from registers alone.
+    // lead, the distance from bus_code to the phase's code, is a register of its own. In a
+    // word the phase's code moves by the frequency's code bits, the carry out of the
+    // fraction and the step, -3 to +3 codes in all, so the steps and the next lead for every
+    // such move come from lead alone, and the carry and the votes only pick one.
     function automatic logic signed [2:0] steps_to(input logic [6:0] distance);
         if (distance == 7'd0) return 3'sd0;
         if (distance == 7'd1) return 3'sd1;
@@ -220,12 +234,16 @@ module nikso_cdr (
     endfunction
 
     always_comb begin
-        fraction_sum   = {1'b0, phase[FRACTION-1:0]} + {1'b0, frequency[FRACTION-1:0]};
-        still_distance = phase[FRACTION+6:FRACTION] - bus_code;
-        turn_distance  = still_distance + {{5{frequency[11]}}, frequency[11:10]};
-        steps_still    = steps_to(still_distance);
-        for (int k = 0; k < 4; k++)
-            steps_turn[k] = steps_to(turn_distance + 7'(k) - 7'd1);
+        for (int move = -3; move <= 3; move++) begin
+            logic [6:0] distance;
+            logic signed [2:0] steps;
+            distance = lead + 7'(move);
+            steps = steps_to(distance);
+            lead_steps[move + 3] = steps;
+            lead_after[move + 3] = distance - {{4{steps[2]}}, steps};
+            code_after[move + 3] = phase[FRACTION+6:FRACTION] + 7'(move);
+        end
+        fraction_sum = {1'b0, phase[FRACTION-1:0]} + {1'b0, frequency[FRACTION-1:0]};
     end
 
     // NEIGHBOUR ENCODINGS
@@ -243,45 +261,51 @@ module nikso_cdr (
         .code(bus_code - 7'd2), .piw(bus_down_two[31:0]), .pis(bus_down_two[33:32])
     );
 
-    // bus_code, bus_first and bus_second after the given steps
-    function automatic logic [74:0] bus_after(input logic signed [2:0] steps, input logic [6:0] from,
+    // The phase's code, lead, bus_code, bus_first and bus_second after the phase's code
+    // moves by move - 3
+    function automatic logic [88:0] bus_after(input logic [2:0] move, input logic [6:0][6:0] codes,
+                                              input logic [6:0][2:0] steps,
+                                              input logic [6:0][6:0] after, input logic [6:0] from,
                                               input logic [33:0] up_one, input logic [33:0] up_two,
                                               input logic [33:0] down_one, input logic [33:0] down_two,
                                               input logic [33:0] still);
-        case (steps)
-            3'sd2:   return {from + 7'd2, up_one, up_two};
-            3'sd1:   return {from + 7'd1, up_one, up_one};
-            -3'sd1:  return {from - 7'd1, down_one, down_one};
-            -3'sd2:  return {from - 7'd2, down_one, down_two};
-            default: return {from, still, still};
+        case ($signed(steps[move]))
+            3'sd2:   return {codes[move], after[move], from + 7'd2, up_one, up_two};
+            3'sd1:   return {codes[move], after[move], from + 7'd1, up_one, up_one};
+            -3'sd1:  return {codes[move], after[move], from - 7'd1, down_one, down_one};
+            -3'sd2:  return {codes[move], after[move], from - 7'd2, down_one, down_two};
+            default: return {codes[move], after[move], from, still, still};
         endcase
     endfunction
 
+    // The carry out of the fraction comes late, so the candidates are formed for both of its
+    // values and it picks one of each pair.
     always_comb begin
-        logic signed [2:0] steps_up;
-        logic signed [2:0] steps_down;
-        logic signed [2:0] steps_rest;
-        steps_up   = fraction_sum[FRACTION] ? steps_turn[3] : steps_turn[2];
-        steps_down = fraction_sum[FRACTION] ? steps_turn[1] : steps_turn[0];
+        logic [2:0]  turn;
+        logic [88:0] by_move [5];      // the phase's code moving by turn - 4 to turn
+        turn = 3'd3 + {frequency[11], frequency[11:10]};
+        for (int k = 0; k < 4; k++)
+            by_move[k] = bus_after(turn + 3'(k) - 3'd1, code_after, lead_steps, lead_after, bus_code,
+                                   bus_up_one, bus_up_two, bus_down_one, bus_down_two, bus_second);
+        by_move[4] = bus_after(3'd3, code_after, lead_steps, lead_after, bus_code, bus_up_one,
+                               bus_up_two, bus_down_one, bus_down_two, bus_second);
+        bus_up   = fraction_sum[FRACTION] ? by_move[3] : by_move[2];
+        bus_down = fraction_sum[FRACTION] ? by_move[1] : by_move[0];
         if (!track)
-            steps_rest = steps_still;
+            bus_rest = by_move[4];
         else
-            steps_rest = fraction_sum[FRACTION] ? steps_turn[2] : steps_turn[1];
-        bus_up   = bus_after(steps_up, bus_code, bus_up_one, bus_up_two, bus_down_one, bus_down_two,
-                             bus_second);
-        bus_down = bus_after(steps_down, bus_code, bus_up_one, bus_up_two, bus_down_one, bus_down_two,
-                             bus_second);
-        bus_rest = bus_after(steps_rest, bus_code, bus_up_one, bus_up_two, bus_down_one, bus_down_two,
-                             bus_second);
+            bus_rest = fraction_sum[FRACTION] ? by_move[2] : by_move[1];
     end
 
+    // The three candidates are picked by one-hot selects, one gate deep.
     always_comb begin
-        if (moving && step_up)
-            bus_next = bus_up;
-        else if (moving && step_down)
-            bus_next = bus_down;
-        else
-            bus_next = bus_rest;
+        logic take_up;
+        logic take_down;
+        logic take_rest;
+        take_up   = moving && step_up;
+        take_down = moving && step_down;
+        take_rest = !take_up && !take_down;
+        bus_next  = ({89{take_up}} & bus_up) | ({89{take_down}} & bus_down) | ({89{take_rest}} & bus_rest);
     end
 
     // LOOP REGISTERS
@@ -293,6 +317,7 @@ module nikso_cdr (
             phase          <= '0;
             frequency      <= '0;
             average        <= '0;
+            lead           <= '0;
             bus_code       <= '0;
             bus_first      <= '0;
             bus_second     <= '0;
@@ -301,7 +326,8 @@ module nikso_cdr (
             transitions    <= 1'b0;
         end else if (word_enable) begin
             previous_valid <= 1'b1;
-            phase          <= phase_next;
+            if (track)
+                phase[FRACTION-1:0] <= fraction_sum[FRACTION-1:0];
             if (track) begin
                 if (hold)
                     frequency <= frequency_held;
@@ -310,7 +336,7 @@ module nikso_cdr (
                 if (!hold && moved_any)
                     average <= average_next;
             end
-            {bus_code, bus_first, bus_second} <= bus_next;
+            {phase[FRACTION+6:FRACTION], lead, bus_code, bus_first, bus_second} <= bus_next;
             votes_late  <= 5'(first_late) + 5'(count8(second_late));
             votes_early <= 5'(first_early) + 5'(count8(second_early));
             transitions <= moved_any;
@@ -324,7 +350,7 @@ module nikso_cdr (
             first_late      <= count8(half_late);
             first_early     <= count8(half_early);
             first_moved     <= half_moved != 8'd0;
-            first_threshold <= count16({~half_early, half_late});
+            first_pairs     <= pair_scores(half_late, ~(half_early | half_late));
         end
     end
 

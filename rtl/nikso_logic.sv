@@ -164,16 +164,17 @@ module nikso_logic (
     );
 
     // The loop's gains and levels cross straight into CK2G, because no path into the loop
-    // may come from CK1G.
+    // may come from CK1G. They land on the falling edge like the loop, so that the CK2G reset,
+    // released on a falling edge, leaves half a cycle of recovery to the divider alone.
     nikso_xfer #(.WIDTH(12), .RESET_VALUE({4'd8, 4'd2, 4'd1})) gains_to_loop (
         .src_clk(ckref), .src_rst_n(rst_ref_n),
         .src_data({acquire_gain, middle_gain, track_gain}),
-        .dst_clk(ck2g), .dst_rst_n(rst_ck2g_n),
+        .dst_clk(~ck2g), .dst_rst_n(rst_ck2g_n),
         .dst_data({acquire_gain_2g, middle_gain_2g, track_gain_2g})
     );
 
     nikso_sync #(.WIDTH(2)) levels_to_loop (
-        .clk(ck2g), .rst_n(rst_ck2g_n), .d({track, hold}), .q({track_2g, hold_2g})
+        .clk(~ck2g), .rst_n(rst_ck2g_n), .d({track, hold}), .q({track_2g, hold_2g})
     );
 
     nikso_sync #(.WIDTH(6)) levels_to_1g (
