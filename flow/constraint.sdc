@@ -136,7 +136,7 @@ set loop_registers [counted_all cells {
     des2.loop_data* 16 des2.loop_edge* 16
     cdr.previous_valid* 1 cdr.first_moved* 1 cdr.first_pairs* 12 cdr.phase* 17
     cdr.frequency* 12 cdr.average* 20 cdr.lead* 7 cdr.bus_code* 7 cdr.bus_first* 34 cdr.bus_second* 34
-    cdr.transitions* 1 track_loop* 1 hold_loop* 1 integral_gain* 4 voted_words* 11
+    cdr.transitions* 1 track_loop* 1 integral_gain* 4 voted_words* 11
 }]
 set_multicycle_path -setup 2 -from $loop_registers -to $loop_registers
 set_multicycle_path -hold 1 -from $loop_registers -to $loop_registers

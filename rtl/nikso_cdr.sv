@@ -10,7 +10,7 @@ module nikso_cdr (
     input  wire         [15:7] loop_data,      // the loop word's second half and the bit before it
     input  wire         [15:8] loop_edge,
     input  wire                track,          // registered on the loop's edge
-    input  wire                hold,           // registered on the loop's edge
+    input  wire                hold,           // from its CK2G synchroniser
     input  wire         [3:0]  integral_gain,  // registered on the loop's edge
     output logic        [4:0]  votes_late,
     output logic        [4:0]  votes_early,

@@ -89,7 +89,6 @@ module nikso_logic (
     logic [3:0]  middle_gain_2g;
     logic [3:0]  track_gain_2g;
     logic        track_loop;
-    logic        hold_loop;
     logic [3:0]  integral_gain;
     logic [10:0] voted_words;
     logic        cal_start_1g;
@@ -213,7 +212,7 @@ module nikso_logic (
     nikso_cdr cdr (
         .ck2g, .rst_n(rst_ck2g_n), .word_enable, .half_data, .half_edge,
         .loop_data(loop_data[15:7]), .loop_edge(loop_edge[15:8]),
-        .track(track_loop), .hold(hold_loop), .integral_gain,
+        .track(track_loop), .hold(hold_2g), .integral_gain,
         .votes_late, .votes_early, .code, .frequency, .piw, .pis, .transitions
     );
 
@@ -222,23 +221,24 @@ module nikso_logic (
     // the next 512 and track_gain from then on. Only words that vote count, so a far end
     // that starts late still meets the acquisition gain, and an idle keeps the finer gain.
     // A restart resets the data domain and with it the schedule. Everything here moves on the
-    // loop's own edge, so the loop sees it still for its two cycles.
+    // loop's own edge, so the loop sees it still for its two cycles. Hold goes to the loop
+    // straight from its synchroniser, within one CK2G cycle: a word later, the integrator would
+    // load the held average a word after hold_1g shows the hold, and the model bench counts
+    // that load as a change of the held codes.
     always_ff @(negedge ck2g or negedge rst_ck2g_n) begin
         if (!rst_ck2g_n) begin
             track_loop    <= 1'b0;
-            hold_loop     <= 1'b0;
             integral_gain <= '0;
             voted_words   <= '0;
         end else if (word_enable) begin
             track_loop <= track_2g;
-            hold_loop  <= hold_2g;
             if (voted_words[10])
                 integral_gain <= track_gain_2g;
             else if (voted_words[9])
                 integral_gain <= middle_gain_2g;
             else
                 integral_gain <= acquire_gain_2g;
-            if (track_loop && !hold_loop && transitions && !voted_words[10])
+            if (track_loop && !hold_2g && transitions && !voted_words[10])
                 voted_words <= voted_words + 11'd1;
         end
     end

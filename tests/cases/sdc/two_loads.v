@@ -77,7 +77,6 @@ module nikso_logic (ckref, rst_n, host_valid, host_write, host_addr, host_wdata,
   DFFHQNx1_ASAP7_75t_L \cdr.bus_first[0]$_DFFE_NN0P_  (.CLK(ck2g_n), .D(data_even[0]), .QN());
   DFFHQNx1_ASAP7_75t_L \cdr.bus_second[0]$_DFFE_NN0P_  (.CLK(ck2g_n), .D(data_even[0]), .QN());
   DFFHQNx1_ASAP7_75t_L \track_loop$_DFFE_NN0P_  (.CLK(ck2g_n), .D(data_even[0]), .QN());
-  DFFHQNx1_ASAP7_75t_L \hold_loop$_DFFE_NN0P_  (.CLK(ck2g_n), .D(data_even[0]), .QN());
   DFFHQNx1_ASAP7_75t_L \integral_gain[0]$_DFFE_NN0P_  (.CLK(ck2g_n), .D(data_even[0]), .QN());
   DFFHQNx1_ASAP7_75t_L \voted_words[0]$_DFFE_NN0P_  (.CLK(ck2g_n), .D(data_even[0]), .QN());
   DFFHQNx1_ASAP7_75t_L \cdr.transitions$_DFFE_NN0P_  (.CLK(ck2g_n), .D(data_even[0]), .QN());
