@@ -5,9 +5,14 @@ source /opt/signoff/sdc.tcl
 # COLLECTIONS
 # OpenSTA drops an exception whose pattern matches nothing, and a pattern that matches more
 # than its registers moves the exception onto other paths, so every collection used below is
-# counted and the constraints stop on one that is empty or larger than its RTL.
+# counted and the constraints stop on one that is empty or larger than its RTL. Registers
+# are the flops among the cells, because the flow names each flop's tie cell after it.
 proc counted {kind pattern most} {
-    set found [get_$kind -quiet $pattern]
+    if {$kind eq "registers"} {
+        set found [get_cells -quiet -filter "ref_name =~ DFF*" $pattern]
+    } else {
+        set found [get_$kind -quiet $pattern]
+    }
     set size [llength $found]
     if {$size == 0 || $size > $most} {
         error "constraint.sdc: '$pattern' gives $size $kind, expected 1 to $most"
@@ -132,7 +137,7 @@ set_false_path -hold -from [get_clocks CK2G] -to $divided_reset_release
 # marks, once a word, so a path from one to another has two CK2G cycles. The hold check
 # stays on the launching edge. Registers that move on every falling edge (the half word and
 # the code bus) are not in this set.
-set loop_registers [counted_all cells {
+set loop_registers [counted_all registers {
     des2.loop_data* 16 des2.loop_edge* 16
     cdr.previous_valid* 1 cdr.first_moved* 1 cdr.first_pairs* 12 cdr.phase* 17
     cdr.frequency* 12 cdr.average* 20 cdr.lead* 7 cdr.bus_code* 7 cdr.bus_first* 34 cdr.bus_second* 34

@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SDC = ROOT / "flow" / "constraint.sdc"
 NETLIST = ROOT / "tests" / "cases" / "sdc" / "two_loads.v"
 PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "asap7"
-LIBRARIES = ["asap7sc7p5t_SEQ_LVT_SS_nldm_*.lib*", "asap7sc7p5t_INVBUF_LVT_SS_nldm_*.lib*"]
+LIBRARIES = ["asap7sc7p5t_SEQ_LVT_SS_nldm_*.lib*", "asap7sc7p5t_INVBUF_LVT_SS_nldm_*.lib*",
+             "asap7sc7p5t_SIMPLE_LVT_SS_nldm_*.lib*"]
 LAYOUTS = ["asap7_tech_1x_*.lef", "asap7sc7p5t_28_L_1x_*.lef"]
 TIMEOUT_S = 120
 
@@ -54,6 +55,8 @@ def test_netlist_puts_a_second_load_beside_the_gate():
     text = NETLIST.read_text()
     loads = [line for line in text.splitlines() if ".A(divider_n)" in line]
     assert len(loads) == 2 and any("des2.ck1g_gate" in line for line in loads)
+    # the flow names each flop's tie cell after the flop, and the loop set must not count it
+    assert "TIEHIx1_ASAP7_75t_L \\cdr.previous_valid$_DFFE_NN0P__7 " in text
 
 
 def test_ck1g_lands_on_the_named_gate(tmp_path):
@@ -78,4 +81,4 @@ def test_loop_register_group_larger_than_its_rtl_stops(tmp_path):
     text = NETLIST.read_text().replace("endmodule", extra)
     code, output = timing(text, tmp_path)
     assert code != 0
-    assert "'cdr.previous_valid*' gives 2 cells, expected 1 to 1" in output
+    assert "'cdr.previous_valid*' gives 2 registers, expected 1 to 1" in output

@@ -71,6 +71,7 @@ module nikso_logic (ckref, rst_n, host_valid, host_write, host_addr, host_wdata,
   DFFHQNx1_ASAP7_75t_L \cdr.first_moved$_DFFE_NP_  (.CLK(ck2g_n), .D(data_even[0]), .QN());
   DFFHQNx1_ASAP7_75t_L \cdr.first_pairs[0][0]$_DFFE_NP_  (.CLK(ck2g_n), .D(data_even[0]), .QN());
   DFFHQNx1_ASAP7_75t_L \cdr.phase[0]$_DFFE_NN0P_  (.CLK(ck2g_n), .D(data_even[0]), .QN());
+  TIEHIx1_ASAP7_75t_L \cdr.previous_valid$_DFFE_NN0P__7  (.H());
   DFFHQNx1_ASAP7_75t_L \cdr.frequency[0]$_DFFE_NN0P_  (.CLK(ck2g_n), .D(data_even[0]), .QN());
   DFFHQNx1_ASAP7_75t_L \cdr.average[0]$_DFFE_NN0P_  (.CLK(ck2g_n), .D(data_even[0]), .QN());
   DFFHQNx1_ASAP7_75t_L \cdr.bus_code[0]$_DFFE_NN0P_  (.CLK(ck2g_n), .D(data_even[0]), .QN());
