@@ -355,14 +355,21 @@ module nikso_cdr (
     end
 
     // BUS REGISTER
+    // It holds the bus inverted, so that the kit flop's inverting output drives each port
+    // without a gate: the bus has a quarter CK2G period, less the logic's clock tree, to
+    // reach the slice.
+    logic [33:0] bus_inverted;
+
     always_ff @(negedge ck2g or negedge rst_n) begin
         if (!rst_n)
-            {pis, piw} <= '0;
+            bus_inverted <= '1;
         else if (word_enable)
-            {pis, piw} <= bus_second;
+            bus_inverted <= ~bus_second;
         else
-            {pis, piw} <= bus_first;
+            bus_inverted <= ~bus_first;
     end
+
+    assign {pis, piw} = ~bus_inverted;
 
 endmodule
 
