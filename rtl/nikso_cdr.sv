@@ -355,21 +355,14 @@ module nikso_cdr (
     end
 
     // BUS REGISTER
-    // It holds the bus inverted, so that the kit flop's inverting output drives each port
-    // without a gate: the bus has a quarter CK2G period, less the logic's clock tree, to
-    // reach the slice.
-    logic [33:0] bus_inverted;
-
     always_ff @(negedge ck2g or negedge rst_n) begin
         if (!rst_n)
-            bus_inverted <= '1;
+            {pis, piw} <= '0;
         else if (word_enable)
-            bus_inverted <= ~bus_second;
+            {pis, piw} <= bus_second;
         else
-            bus_inverted <= ~bus_first;
+            {pis, piw} <= bus_first;
     end
-
-    assign {pis, piw} = ~bus_inverted;
 
 endmodule
 
