@@ -282,7 +282,7 @@ module nikso_cdr (
     // values and it picks one of each pair.
     always_comb begin
         logic [2:0]  turn;
-        logic [88:0] by_move [5];      // the phase's code moving by turn - 4 to turn
+        logic [88:0] by_move [5];      // code moves by the frequency's code bits + k - 1, or stays
         turn = 3'd3 + {frequency[11], frequency[11:10]};
         for (int k = 0; k < 4; k++)
             by_move[k] = bus_after(turn + 3'(k) - 3'd1, code_after, lead_steps, lead_after, bus_code,
@@ -326,9 +326,8 @@ module nikso_cdr (
             transitions    <= 1'b0;
         end else if (word_enable) begin
             previous_valid <= 1'b1;
-            if (track)
-                phase[FRACTION-1:0] <= fraction_sum[FRACTION-1:0];
             if (track) begin
+                phase[FRACTION-1:0] <= fraction_sum[FRACTION-1:0];
                 if (hold)
                     frequency <= frequency_held;
                 else
