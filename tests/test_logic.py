@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -150,7 +151,11 @@ def test_verilator_lint(tmp_path):
 
 def test_yosys_synthesis_has_no_latch(tmp_path):
     files = " ".join(str(path) for path in rtl.sources())
-    script = (f"read_slang {files}; synth -top {rtl.TOP}; check -assert; "
+    # nikso_des2 draws the CK1G gate as a kit cell, read here as a black box
+    kit = sorted((Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "asap7" / "lib"
+                  / "NLDM").glob("asap7sc7p5t_INVBUF_LVT_SS_nldm_*.lib*"))
+    assert len(kit) == 1, kit
+    script = (f"read_liberty -lib {kit[0]}; read_slang {files}; synth -top {rtl.TOP}; check -assert; "
               "select -assert-none t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_*; "
               "stat")
     run = subprocess.run([rtl.tool("yosys"), "-q", "-l", str(tmp_path / "yosys.log"), "-p", script],
@@ -177,9 +182,10 @@ def test_bringup_to_data_and_through_idle(tmp_path):
     assert found["readback_matches"] == 1
     assert found["integral_gain_arrived"] == 1
     assert found["tracking_gain"] == 1
-    # acquisition 8, then 2, then 1, counted in words that vote
+    # acquisition 8, then 2, then 1, counted in words that vote; the gain register in CK2G
+    # takes the count on the loop's next edge, so the middle gain starts a voting word later
     assert found["gain_schedule"] == 821
-    assert found["middle_from_words"] == 512 and found["track_from_words"] == 1024
+    assert found["middle_from_words"] == 513 and found["track_from_words"] == 1024
     assert found["errors_before_idle"] == 0, text
     assert found["idle_status"] == 1 and found["visited_idle"] == 1
     assert found["final_state"] == 5 and found["final_cal_fail"] == 0

@@ -17,14 +17,17 @@ DOWN_WORDS = 280
 @pytest.fixture(scope="module")
 def sweep(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rtl_code")
-    image = build(folder, RTL / "nikso_encoder.sv", RTL / "nikso_cdr.sv", CASES / "cdr_words_tb.sv")
+    image = build(folder, RTL / "nikso_des2.sv", RTL / "nikso_encoder.sv", RTL / "nikso_cdr.sv",
+                  CASES / "cdr_words_tb.sv")
     script = folder / "script.txt"
     script.write_text(EARLY * UP_WORDS + LATE * DOWN_WORDS)
     text = run(image, f"+script={script}")
     reset = next(line.split()[1:] for line in text.splitlines() if line.startswith("reset "))
     states = [(0, int(reset[3], 16), int(reset[2]))]
-    for fields in rows(text, "word", UP_WORDS + DOWN_WORDS):
-        states.append((int(fields[4]), int(fields[7], 16), int(fields[6])))
+    found = rows(text, "word", UP_WORDS + DOWN_WORDS)
+    # the bus register takes a word's second code on the loop's next edge, a word after its code
+    for fields, later in zip(found, found[1:]):
+        states.append((int(fields[4]), int(later[7], 16), int(later[6])))
     return states
 
 

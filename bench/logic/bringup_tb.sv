@@ -204,12 +204,12 @@ module bringup_tb;
     logic [3:0] gain_last = 4'd0;
 
     always @(posedge ck1g) begin
-        if (dut.track_1g && dut.integral_gain_1g != gain_last) begin
-            gain_schedule = 10 * gain_schedule + int'(dut.integral_gain_1g);
+        if (dut.track_loop && dut.integral_gain != gain_last) begin
+            gain_schedule = 10 * gain_schedule + int'(dut.integral_gain);
             if (gain_changes > 0 && gain_changes <= 2)
                 gain_change_words[gain_changes - 1] = int'(dut.voted_words);
             gain_changes++;
-            gain_last = dut.integral_gain_1g;
+            gain_last = dut.integral_gain;
         end
     end
 
@@ -305,14 +305,14 @@ module bringup_tb;
                  && edge_trims_read == {2'd0, trim_eo, 2'd0, trim_ee});
         $display("trimc_cal = %0d", comparator_signed(comparator_read[15:8]));
         $display("trimc = %0d", comparator_signed(trimc));
-        $display("tracking_gain = %0d", dut.integral_gain_1g);
+        $display("tracking_gain = %0d", dut.integral_gain);
         $display("gain_schedule = %0d", gain_schedule);
         $display("middle_from_words = %0d", gain_change_words[0]);
         $display("track_from_words = %0d", gain_change_words[1]);
         host(1'b1, 6'h08, 16'h0027, value);
         repeat (50) @(posedge ckref);
         $display("integral_gain_arrived = %0d",
-                 dut.acquire_gain_1g == 4'd7 && dut.track_gain_1g == 4'd2 && dut.integral_gain_1g == 4'd2);
+                 dut.acquire_gain_2g == 4'd7 && dut.track_gain_2g == 4'd2 && dut.integral_gain == 4'd2);
         host(1'b0, 6'h15, 16'd0, value);
         $display("errors_before_idle = %0d", value);
 
