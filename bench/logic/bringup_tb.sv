@@ -204,7 +204,7 @@ module bringup_tb;
     logic [3:0] gain_last = 4'd0;
 
     always @(posedge ck1g) begin
-        if (dut.track_1g && dut.integral_gain != gain_last) begin
+        if (dut.track_loop && dut.integral_gain != gain_last) begin
             gain_schedule = 10 * gain_schedule + int'(dut.integral_gain);
             if (gain_changes > 0 && gain_changes <= 2)
                 gain_change_words[gain_changes - 1] = int'(dut.voted_words);
