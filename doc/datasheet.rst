@@ -14,11 +14,12 @@ Features
 - 100 Ω centre-tapped termination and a comparator at the pad with four hysteresis codes,
   which hold the samplers still on an idle line.
 - Offset calibration of the comparator and of the four samplers, data and edge, with a
-  check of each result.
+  check of each result. Calibration fails on the mismatch seeds where the centring walk
+  reaches the end of the comparator trim (1 of 20 at tt and ss_cold, 5 of 20 at ff_cold).
 - Bang-bang clock and data recovery on a 128-code phase interpolator, with a second-order
   loop that tracks ±1000 ppm and keeps turning through an idle line.
-- Pad to 16-bit word in 1.63 to 1.66 ns of measured latency over the corners.
-- About 0.13 pJ/bit at 16 Gb/s, the clock pins included.
+- Pad to 16-bit word in 1.63 to 1.68 ns of measured latency over the corners.
+- About 0.19 pJ/bit at 16 Gb/s at tt, the clock pins included.
 - A synchronous 16-bit host bus on the 1 GHz reference clock.
 
 Block diagram

@@ -363,7 +363,7 @@ Every row, cell, bench and fault that is not built or not met yet stands in
   ss_cold at 0.40 V (`headroom:...` rows). The sizings tried are in `doc/failures.rst`.
 - The offset bench's centring walk at code 2 reaches the end of the comparator trim on one
   seed of 20 at tt and at ss_cold and on five at ff_cold (`calibration_centring`), because
-  the one-sided trim current also widens the window.
+  the one-sided trim current also widens the window, so calibration fails on those seeds.
 - The check span register resets to 3 steps, under the 4 to 8 that the redesigned front
   end's noise asks for; the benches write the rule's value (`check_steps_reset`).
 - The decks leave out the wire resistance (`wire_resistance`), and the code register's
